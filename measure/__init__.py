@@ -1,0 +1,1 @@
+"""Waveform measurements and ngspice runs for the rufous-tick benches."""

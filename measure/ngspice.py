@@ -1,0 +1,91 @@
+"""Running ngspice decks from the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+# lines that make a run worthless, whatever it printed after them
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+    r"no such command|is not a valid .* line|unable to open input file|"
+    r"too (few|many) parameters for subcircuit|could not find a valid modelname",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+def header_and_netlist():
+    """The corner's model header and the bench's cells, as signoff hands them over."""
+    paths = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value:
+            raise RuntimeError(f"{name} is not set: run this bench through signoff")
+        if not Path(value).is_file():
+            raise RuntimeError(f"{name} names no file: {value}")
+        paths.append(Path(value))
+    return tuple(paths)
+
+
+def run_folder():
+    """The folder that signoff gives this run."""
+    value = os.environ.get("SIGNOFF_DIR")
+    if not value:
+        raise RuntimeError("SIGNOFF_DIR is not set: run this bench through signoff")
+    return Path(value)
+
+
+def run(deck_text, folder, name, minutes=30):
+    """Write folder/name.sp, run ngspice in batch mode there, and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    text = deck_text if deck_text.rstrip().lower().endswith(".end") else deck_text.rstrip() + "\n.end\n"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"ngspice ran past {minutes} minutes on {deck}") from error
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    found = FATAL.search(output)
+    if found:
+        raise RuntimeError(f"ngspice failed on {deck}: {found.group(0).strip()} (see {log})")
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {done.returncode} on {deck} (see {log})")
+    return output
+
+
+def read_wrdata(path):
+    """The columns of an ngspice wrdata file as one array, a column for each printed value."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no wrdata file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a row of numbers: {line[:80]!r}") from None
+    if not rows:
+        raise ValueError(f"{path} holds no data")
+    if len({len(row) for row in rows}) != 1:
+        raise ValueError(f"{path} has rows of different lengths")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a value that is not finite")
+    return data
+
+
+def figure(name, value):
+    """One figure in the form that signoff reads."""
+    if value is None or not np.isfinite(value):
+        raise ValueError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)
