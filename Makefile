@@ -17,3 +17,15 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# set-up on a fresh machine: Python packages and xschem's user folder
+.PHONY: setup test loop
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(HOME)/.xschem
+
+test: setup
+	python3 -m pytest -q tests
+
+loop: setup all
+	signoff sim signoff/rufous_tick.toml loop --corner typical

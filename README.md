@@ -1,0 +1,61 @@
+# rufous-tick
+
+rufous-tick is a per-tile clock generator IP for IHP SG13G2. It is a bang-bang digital PLL that
+multiplies a 100 MHz reference by N = 8 to 16 and gives 0.8 to 1.6 GHz in 100 MHz steps. Its phase
+detector is a feedback time-difference amplifier (TDA) followed by a short delay line, so near lock
+the loop sees a sign and a magnitude of up to 3.5 LSB of 8 ps instead of a bare sign. The oscillator
+is a four-stage npn13G2 CML ring at twice the output frequency, tuned by three band bits and a 9-bit
+tail DAC, and a CML divide-by-2 gives the output clock. A duty-cycle corrector will follow the output
+buffer.
+
+```
+          +-------------------- phase detector ----------------------+
+ref_in -->| input buffer --+--> TDA (2 mirrored generators, --+--> delay lines (3 taps) --> SAFFs |--> up, dn
+          |                |    keeper bank sets the gain)  |                                  |      |
+fb ------>| input buffer --+                                 +----------------------------------+      v
+  ^       +-----------------------------------------------------------------------------------+  logic (SV)
+  |                                                                                               loop filter,
+  |  divider: 2/3 CML cell --> CML to CMOS --> 3 TSPC 2/3 cells --> retiming flop                  sigma-delta
+  |     ^
+  |   CML /2 <--- DCO: 4-stage npn13G2 CML ring, 3 band bits, 9-bit tail DAC <--- band, code -------+
+  |     |
+  |     +--> CML to CMOS --> output buffer --> clk_out
+  +--- bias cell serves every block
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this kind (Debian with the IHP SG13G2 kit,
+ngspice, xschem, Verilator, Icarus and signoff installed):
+
+| Command | What it does |
+|---|---|
+| `bash .ci/run` | installs the Python packages, builds everything, runs the tests and signs off every configuration, including the closed loop at typical, slow and fast |
+| `make test` | installs nothing; builds what the tests need and runs them (measurement code and the logic's own test) |
+
+`make` netlists the xschem leaf cells into `build/netlist/` and builds the logic's simulation model.
+`signoff sim signoff/rufous_tick.toml loop --corner typical` runs the closed loop at typical alone.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command, which runs the benches at every corner
+and holds each figure to the specification's limits (`signoff/rufous_tick.limits.toml`, an unchanged
+copy of the locked limits). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`, which lists every row not met yet and every
+part not built yet, with its reason. CI prints that list on every run.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells, one xschem schematic each |
+| `spice/` | hand-written subcircuits above the leaf cells |
+| `benches/` | ngspice decks and command benches that signoff runs |
+| `rtl/` | the logic, synthesisable SystemVerilog |
+| `measure/` | waveform measurements used by the benches, with tests in `tests/` |
+| `doc/` | design review, design notes and plots |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
