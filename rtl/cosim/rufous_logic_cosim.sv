@@ -1,0 +1,36 @@
+// rufous_logic behind one control vector, one preset vector and one status vector for d_cosim
+`timescale 1ns / 1ps
+
+module rufous_logic_cosim (
+  input  logic [11:0] control,
+  input  logic [26:0] preset,
+  output logic [30:0] status
+);
+
+  logic [8:0] integral_code;
+
+  rufous_logic u_logic (
+    .ref_in           (control[11]),
+    .rst_n            (control[10]),
+    .up               (control[9:6]),
+    .dn               (control[5:2]),
+    .hold_acquisition (control[1]),
+    .track            (control[0]),
+    .preset_band      (preset[26:24]),
+    .preset_code      (preset[23:9]),
+    .preset_n         (preset[8:4]),
+    .preset_keeper    (preset[3:0]),
+    .band             (status[30:28]),
+    .code             (status[27:19]),
+    .p                (status[18:16]),
+    .n16              (status[15]),
+    .keeper           (status[14:11]),
+    .locked           (status[10]),
+    .tracking         (status[9]),
+    .d2               (status[8:5]),
+    .integral_code    (integral_code)
+  );
+
+  assign status[4:0] = integral_code[8:4];
+
+endmodule

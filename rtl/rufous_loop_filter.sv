@@ -1,0 +1,76 @@
+// Proportional-integral loop filter on the detector value, with two gears.
+// The integral is kept in code units (Q9.15), so a gear shift changes only the gains and leaves
+// the average code, and with it the phase, where it was. While the detector is saturated the
+// proportional term becomes a fixed slew of SLEW_CODES and the integral holds. Every sum clamps
+// to the code range 0 to 511 and never wraps.
+`timescale 1ns / 1ps
+
+module rufous_loop_filter #(
+  // Gains in 2^-14 code per detector LSB. Each one is K = g * LSB / Kdco, with g the loop gain
+  // per reference cycle and Kdco the DCO's phase step per reference cycle per code (5.5 ps
+  // nominal). g_p = 0.165 gives 4.1 MHz closed loop and g_p = 0.089 gives 1.9 MHz with the one
+  // cycle latency, and g_i = g_p^2 / 8 keeps the phase margin near 70 degrees.
+  parameter int KDCO_FS    = 5500,
+  parameter int LSB_FS     = 8000,
+  parameter int KP_ACQ     = 2703 * LSB_FS / KDCO_FS,
+  parameter int KI_ACQ     = 56 * LSB_FS / KDCO_FS,
+  parameter int KP_TRK     = 1458 * LSB_FS / KDCO_FS,
+  parameter int KI_TRK     = 16 * LSB_FS / KDCO_FS,
+  parameter int SLEW_CODES = 4
+) (
+  input  logic              clk,          // state changes on the falling edge
+  input  logic              load,
+  input  logic              advance,
+  input  logic [14:0]       preset_word,  // Q9.6
+  input  logic              tracking,
+  input  logic signed [3:0] d2,
+  input  logic              saturated,
+  output logic [14:0]       word,         // Q9.6, for the modulator
+  output logic [23:0]       integral      // Q9.15, the value behind word
+);
+
+  localparam int FRAC = 15;
+  localparam logic signed [26:0] TOP = 27'sd16777215;  // 511 + (2^15 - 1) / 2^15
+
+  logic [23:0]        integral_q;
+  logic signed [15:0] kp, ki;
+  logic signed [26:0] integral_sum, proportional, total, rounded;
+
+  function automatic logic [23:0] clamp(input logic signed [26:0] value);
+    if (value < 0)
+      return '0;
+    else if (value > TOP)
+      return TOP[23:0];
+    else
+      return value[23:0];
+  endfunction
+
+  // gear
+  assign kp = 16'(tracking ? KP_TRK : KP_ACQ);
+  assign ki = 16'(tracking ? KI_TRK : KI_ACQ);
+
+  // integral path, held while saturated
+  always_comb begin
+    integral_sum = $signed({3'b0, integral_q}) + (saturated ? 27'sd0 : 27'(ki) * 27'(d2));
+    integral     = clamp(integral_sum);
+  end
+
+  // proportional path, or the fixed slew
+  always_comb begin
+    if (saturated)
+      proportional = d2 < 0 ? -27'(SLEW_CODES <<< FRAC) : 27'(SLEW_CODES <<< FRAC);
+    else
+      proportional = 27'(kp) * 27'(d2);
+    total   = $signed({3'b0, clamp($signed({3'b0, integral}) + proportional)});
+    rounded = (total + 27'sd256) >>> 9;
+    word    = rounded > 27'sd32767 ? 15'h7fff : rounded[14:0];
+  end
+
+  always_ff @(negedge clk) begin
+    if (load)
+      integral_q <= {preset_word, 9'b0};
+    else if (advance)
+      integral_q <= integral;
+  end
+
+endmodule

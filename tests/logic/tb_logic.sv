@@ -1,0 +1,295 @@
+// Self-checking test of the loop logic: gears, saturation, slew, modulator, lock and presets
+`timescale 1ns / 1ps
+
+module tb_logic;
+
+  localparam real PERIOD_NS = 10.0;
+  localparam real KDCO_PS   = 5.5;
+  localparam real LSB_PS    = 8.0;
+
+  logic              ref_in = 1'b0;
+  logic              rst_n = 1'b0;
+  logic [3:0]        up = 4'b0000;
+  logic [3:0]        dn = 4'b0001;
+  logic              hold_acquisition = 1'b0;
+  logic              track = 1'b0;
+  logic [2:0]        preset_band = 3'd5;
+  logic [14:0]       preset_code = 15'd0;
+  logic [4:0]        preset_n = 5'd16;
+  logic [3:0]        preset_keeper = 4'd9;
+  logic [2:0]        band;
+  logic [8:0]        code;
+  logic [2:0]        p;
+  logic              n16;
+  logic [3:0]        keeper;
+  logic              locked;
+  logic              tracking;
+  logic signed [3:0] d2;
+  logic [8:0]        integral_code;
+
+  int passed = 0;
+  int failed = 0;
+
+  rufous_logic dut (.*);
+
+  // standalone modulator
+  logic [14:0] sd_word = '0;
+  logic        sd_load = 1'b1;
+  logic [8:0]  sd_code;
+
+  rufous_sigma_delta u_sd (
+    .clk     (ref_in),
+    .load    (sd_load),
+    .advance (1'b1),
+    .word    (sd_word),
+    .code    (sd_code)
+  );
+
+  always #(PERIOD_NS / 2) ref_in = ~ref_in;
+
+  // detector: thermometer of the phase error, fb late positive
+  task automatic detect(input real error_ps);
+    for (int k = 0; k < 4; k++) begin
+      up[k] = error_ps > k * LSB_PS;
+      dn[k] = k == 0 ? !(error_ps > 0.0) : error_ps < -k * LSB_PS;
+    end
+  endtask
+
+  function automatic logic [14:0] q96(input real codes);
+    return 15'($rtoi(codes * 64.0 + 0.5));
+  endfunction
+
+  function automatic real magnitude_of(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic real integral_now();
+    return real'(dut.integral) / 32768.0;
+  endfunction
+
+  task automatic report(input string name, input bit ok, input string detail);
+    if (ok) begin
+      passed++;
+      $display("PASS %s: %s", name, detail);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  // reset onto a preset, released just after a rising edge
+  task automatic restart(input real preset);
+    rst_n = 1'b0;
+    hold_acquisition = 1'b0;
+    track = 1'b0;
+    preset_code = q96(preset);
+    repeat (2) @(posedge ref_in);
+    #0.1 rst_n = 1'b1;
+  endtask
+
+  // one reference cycle with a fixed detector value, returning the code captured at its end
+  task automatic cycle_fixed(input real error_ps, output int captured);
+    detect(error_ps);
+    @(posedge ref_in);
+    captured = code;
+  endtask
+
+  // closed loop around the logic: the code captured on a rising edge holds for one cycle
+  real error_ps;
+  real lock_code;
+
+  task automatic loop_cycle(output int captured);
+    @(posedge ref_in);
+    captured = code;
+    #2 detect(error_ps);
+    error_ps = error_ps - KDCO_PS * (real'(captured) - lock_code);
+  endtask
+
+  // gear shift: no phase step and the integral kept
+  task automatic case_gear_shift();
+    int captured;
+    real before_sum, after_sum, worst, integral_before, integral_after;
+    bit before_tracking;
+    lock_code = 300.3;
+    error_ps  = 50.0;
+    restart(300.0);
+    hold_acquisition = 1'b1;
+    repeat (150) loop_cycle(captured);
+    before_tracking = tracking;
+    before_sum = 0.0;
+    for (int k = 0; k < 64; k++) begin
+      loop_cycle(captured);
+      before_sum += captured;
+    end
+    @(negedge ref_in);
+    #1 integral_before = integral_now();
+    hold_acquisition = 1'b0;
+    track = 1'b1;
+    @(negedge ref_in);
+    #1 integral_after = integral_now();
+    worst = 0.0;
+    after_sum = 0.0;
+    for (int k = 0; k < 64; k++) begin
+      loop_cycle(captured);
+      after_sum += captured;
+      if (magnitude_of(error_ps) > worst) worst = magnitude_of(error_ps);
+    end
+    report("gear_shift", !before_tracking && tracking && worst <= 2.0 * LSB_PS
+           && magnitude_of(integral_after - integral_before) <= 0.01
+           && magnitude_of(after_sum - before_sum) / 64.0 <= 0.1,
+           $sformatf("gear %0d -> %0d, worst error %.2f ps after the shift, integral %.4f -> %.4f, mean code %.3f -> %.3f",
+                     before_tracking, tracking, worst, integral_before, integral_after, before_sum / 64.0, after_sum / 64.0));
+  endtask
+
+  // automatic shift TRACK_AFTER cycles after lock
+  task automatic case_gear_auto();
+    int captured, lock_at, track_at;
+    lock_code = 287.7;
+    error_ps  = -45.0;
+    restart(287.5);
+    lock_at = -1;
+    track_at = -1;
+    for (int k = 0; k < 200; k++) begin
+      loop_cycle(captured);
+      if (locked && lock_at < 0) lock_at = k;
+      if (tracking && track_at < 0) track_at = k;
+    end
+    report("gear_auto", lock_at > 0 && track_at - lock_at == dut.TRACK_AFTER,
+           $sformatf("locked at cycle %0d, tracking at cycle %0d (TRACK_AFTER %0d)", lock_at, track_at,
+                     dut.TRACK_AFTER));
+  endtask
+
+  // saturation at the top: d held at +2.5 and at +3.5 from near 511
+  task automatic case_saturate_top();
+    int captured, previous, low;
+    bit monotonic = 1'b1;
+    restart(509.0);
+    previous = 509 * 64;
+    low = 511;
+    for (int k = 0; k < 1200; k++) begin
+      cycle_fixed(k < 600 ? 20.0 : 40.0, captured);
+      if (k > 2 && int'(dut.word) < previous) monotonic = 1'b0;
+      if (k > 2 && captured < low) low = captured;
+      previous = int'(dut.word);
+    end
+    report("saturate_top", monotonic && captured == 511 && integral_code == 511 && low >= 509,
+           $sformatf("final code %0d, integral %0d, lowest code %0d, filter word monotonic %0d",
+                     captured, integral_code, low, monotonic));
+  endtask
+
+  // saturation at the bottom
+  task automatic case_saturate_bottom();
+    int captured, previous, high;
+    bit monotonic = 1'b1;
+    restart(2.0);
+    previous = 2 * 64;
+    high = 0;
+    for (int k = 0; k < 1200; k++) begin
+      cycle_fixed(k < 600 ? -20.0 : -40.0, captured);
+      if (k > 2 && int'(dut.word) > previous) monotonic = 1'b0;
+      if (k > 2 && captured > high) high = captured;
+      previous = int'(dut.word);
+    end
+    report("saturate_bottom", monotonic && captured == 0 && integral_code == 0 && high <= 2,
+           $sformatf("final code %0d, integral %0d, highest code %0d, filter word monotonic %0d",
+                     captured, integral_code, high, monotonic));
+  endtask
+
+  // fixed slew of four codes while saturated, integral held
+  task automatic case_slew(input real error_ps_in, input int expected);
+    int captured;
+    bit steady = 1'b1;
+    real integral_seen;
+    restart(200.0);
+    cycle_fixed(error_ps_in, captured);
+    cycle_fixed(error_ps_in, captured);
+    for (int k = 0; k < 20; k++) begin
+      cycle_fixed(error_ps_in, captured);
+      integral_seen = integral_now();
+      if (captured != expected || integral_seen != 200.0) steady = 1'b0;
+    end
+    report(error_ps_in > 0 ? "slew_up" : "slew_down", steady,
+           $sformatf("code %0d (expected %0d), integral %.4f (held at 200)", captured, expected, integral_seen));
+  endtask
+
+  // modulator average over 64 cycles equals the word
+  task automatic case_modulator();
+    int sum;
+    bit ok = 1'b1;
+    string detail = "";
+    int fractions[5] = '{0, 1, 23, 32, 63};
+    foreach (fractions[i]) begin
+      @(posedge ref_in);
+      sd_load = 1'b1;
+      sd_word = {9'd300, 6'(fractions[i])};
+      @(negedge ref_in);
+      #1 sd_load = 1'b0;
+      sum = 0;
+      for (int k = 0; k < 64; k++) begin
+        @(posedge ref_in);
+        sum += sd_code;
+      end
+      if (sum != 64 * 300 + fractions[i]) ok = 1'b0;
+      detail = {detail, $sformatf(" %0d/64:%0d", fractions[i], sum - 64 * 300)};
+    end
+    sd_word = {9'd511, 6'd40};
+    for (int k = 0; k < 64; k++) begin
+      @(posedge ref_in);
+      if (sd_code != 511) ok = 1'b0;
+    end
+    report("modulator_average", ok, {"sum over 64 cycles minus 64 x 300 for each fraction:", detail,
+                                     ", 511 + 40/64 stays at 511"});
+  endtask
+
+  // lock after 28 of 32 quiet samples, loss after 64 saturated ones
+  task automatic case_lock();
+    int captured, first_lock, first_loss;
+    restart(250.0);
+    first_lock = -1;
+    for (int k = 0; k < 40; k++) begin
+      cycle_fixed((k % 2 == 1) ? 3.0 : -3.0, captured);
+      if (locked && first_lock < 0) first_lock = k;
+    end
+    first_loss = -1;
+    for (int k = 0; k < 80; k++) begin
+      cycle_fixed(60.0, captured);
+      if (!locked && first_loss < 0) first_loss = k;
+    end
+    // the flag seen at the end of cycle k holds the samples of cycles 0 to k - 1
+    report("lock_detect", first_lock == 28 && first_loss == 64,
+           $sformatf("locked after %0d quiet samples, lost after %0d saturated samples", first_lock, first_loss));
+  endtask
+
+  // presets while in reset, and the divider program for every N
+  task automatic case_presets();
+    bit ok = 1'b1;
+    int n;
+    rst_n = 1'b0;
+    preset_code = q96(123.5);
+    for (n = 8; n <= 16; n++) begin
+      preset_n = 5'(n);
+      #1;
+      if (n16 ? (n != 16 || p != 0) : (8 + 4 * p[2] + 2 * p[1] + p[0] != n)) ok = 1'b0;
+    end
+    if (band != preset_band || code != 123 || keeper != preset_keeper || locked || tracking) ok = 1'b0;
+    report("presets", ok, $sformatf("band %0d code %0d keeper %0d, N = 8 to 16 decoded", band, code, keeper));
+    preset_n = 5'd16;
+  endtask
+
+  initial begin
+    case_presets();
+    case_modulator();
+    case_slew(40.0, 204);
+    case_slew(-40.0, 196);
+    case_saturate_top();
+    case_saturate_bottom();
+    case_lock();
+    case_gear_shift();
+    case_gear_auto();
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "logic test failed");
+    $finish;
+  end
+
+endmodule
