@@ -29,3 +29,32 @@ test: setup
 
 loop: setup all
 	signoff sim signoff/rufous_tick.toml loop --corner typical
+
+# logic: the d_cosim library for ngspice, and the Verilator test
+RTL   := $(sort $(wildcard rtl/*.sv))
+COSIM := build/cosim/rufous_logic.so
+
+.PHONY: logic test-logic
+logic: $(COSIM)
+
+# vlnggen names its output after a .v source, so with .sv sources it writes ".so" and we rename it.
+# Verilator orders ports by width, so the order that d_cosim sees is checked against the wrapper.
+$(COSIM): rtl/cosim/rufous_logic_cosim.sv $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen -- --build-jobs 1 --top-module rufous_logic_cosim -Wno-fatal \
+		$(abspath $^) > vlnggen.log 2>&1
+	@test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
+	@printf '%s\n' 'VL_DATA(16,control,11,0)' 'VL_DATA(,preset,26,0)' 'VL_DATA(,status,30,0)' > build/cosim/ports.expected
+	@grep -h VL_DATA build/cosim/_obj_dir/inputs.h build/cosim/_obj_dir/outputs.h | diff build/cosim/ports.expected - \
+		|| { echo "d_cosim port order changed: see rtl/cosim/rufous_logic_cosim.sv"; exit 1; }
+	mv build/cosim/.so $@
+
+test-logic:
+	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module rufous_logic_cosim rtl/cosim/rufous_logic_cosim.sv $(RTL)
+	verilator --binary --timing --build-jobs 1 -Wno-fatal -Wno-UNUSEDSIGNAL -Wno-WIDTHEXPAND --top-module tb_logic \
+		--Mdir build/test_logic -o tb_logic tests/logic/tb_logic.sv $(RTL) > build/test_logic.log 2>&1 \
+		|| { tail -30 build/test_logic.log; exit 1; }
+	@build/test_logic/tb_logic +verilator+quiet > build/test_logic/result.txt; status=$$?; \
+		grep -v '^- ' build/test_logic/result.txt; \
+		if [ $$status -ne 0 ]; then grep -h 'passed, .* failed$$' build/test_logic/result.txt || echo "0 passed, 1 failed"; fi; \
+		exit $$status
