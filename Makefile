@@ -5,7 +5,7 @@ CELLS    := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
 
@@ -24,7 +24,7 @@ setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p $(HOME)/.xschem
 
-test: setup
+test: setup test-logic
 	python3 -m pytest -q tests
 
 loop: setup all

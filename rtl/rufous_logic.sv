@@ -8,10 +8,10 @@
 module rufous_logic #(
   parameter int KDCO_FS     = 5500,
   parameter int LSB_FS      = 8000,
-  parameter int KP_ACQ      = 2703 * LSB_FS / KDCO_FS,
-  parameter int KI_ACQ      = 56 * LSB_FS / KDCO_FS,
-  parameter int KP_TRK      = 1458 * LSB_FS / KDCO_FS,
-  parameter int KI_TRK      = 16 * LSB_FS / KDCO_FS,
+  parameter int KP_ACQ      = 2478 * LSB_FS / KDCO_FS,
+  parameter int KI_ACQ      = 94 * LSB_FS / KDCO_FS,
+  parameter int KP_TRK      = 1408 * LSB_FS / KDCO_FS,
+  parameter int KI_TRK      = 30 * LSB_FS / KDCO_FS,
   parameter int SLEW_CODES  = 4,
   parameter int TRACK_AFTER = 32
 ) (

@@ -6,16 +6,16 @@
 `timescale 1ns / 1ps
 
 module rufous_loop_filter #(
-  // Gains in 2^-14 code per detector LSB. Each one is K = g * LSB / Kdco, with g the loop gain
-  // per reference cycle and Kdco the DCO's phase step per reference cycle per code (5.5 ps
-  // nominal). g_p = 0.165 gives 4.1 MHz closed loop and g_p = 0.089 gives 1.9 MHz with the one
-  // cycle latency, and g_i = g_p^2 / 8 keeps the phase margin near 70 degrees.
+  // Gains in 2^-14 code per detector LSB. Each is K = g * LSB / Kdco, with g the loop gain per
+  // reference cycle and Kdco the DCO's phase step per reference cycle per code (5.5 ps nominal).
+  // With one cycle of latency, g_p = 0.151 gives 4.0 MHz closed loop and g_p = 0.086 gives
+  // 2.0 MHz, and g_i = g_p^2 / 4 keeps the phase margin above 60 degrees.
   parameter int KDCO_FS    = 5500,
   parameter int LSB_FS     = 8000,
-  parameter int KP_ACQ     = 2703 * LSB_FS / KDCO_FS,
-  parameter int KI_ACQ     = 56 * LSB_FS / KDCO_FS,
-  parameter int KP_TRK     = 1458 * LSB_FS / KDCO_FS,
-  parameter int KI_TRK     = 16 * LSB_FS / KDCO_FS,
+  parameter int KP_ACQ     = 2478 * LSB_FS / KDCO_FS,
+  parameter int KI_ACQ     = 94 * LSB_FS / KDCO_FS,
+  parameter int KP_TRK     = 1408 * LSB_FS / KDCO_FS,
+  parameter int KI_TRK     = 30 * LSB_FS / KDCO_FS,
   parameter int SLEW_CODES = 4
 ) (
   input  logic              clk,          // state changes on the falling edge
