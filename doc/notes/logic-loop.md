@@ -1,0 +1,150 @@
+# Loop logic
+
+The loop logic (`rtl/rufous_logic.sv`) turns the detector's thermometer outputs into the DCO's band
+and code. Every flop in it changes on the falling edge of `ref_in`, 5 ns after the edges that the
+detector compared. The filter and the sigma-delta modulator then work through the second half of the
+cycle, and the register bank beside the DAC captures band and code on the next rising edge. The code
+that a comparison produces therefore governs the DCO from one reference cycle after that comparison,
+and the gains below are designed for exactly that latency.
+
+## Detector value
+
+The detector value is `d = +(0.5 + m)` LSB when `up[0]` is set (ref came first, so fb is late and the
+code must rise), with `m` the number of `up[3:1]` set, and `d = -(0.5 + m)` from `dn[3:1]` otherwise.
+The logic carries `2d` (odd, -7 to +7). At `|d| = 3.5` the detector is saturated.
+
+## Loop filter
+
+The filter is proportional plus integral, `code = I + Kp d` with `I += Ki d` every cycle. The integral
+is held in code units with 15 fractional bits (Q9.15), and the filter's output word has six
+fractional bits (Q9.6), which the modulator dithers onto the 9-bit code. The gains are module
+parameters in units of 2^-14 code per LSB, derived from `KDCO_FS`, the DCO's phase step per reference
+cycle per code in femtoseconds:
+
+    K = g * LSB / Kdco        g_i = g_p^2 / 4
+
+| Gear | g_p | g_i | KP | KI | Closed-loop -3 dB | Phase margin | Peaking |
+|---|---|---|---|---|---|---|---|
+| acquisition | 0.151 | 0.0057 | 3604 | 136 | 4.0 MHz | 63 deg | 1.5 dB |
+| tracking | 0.086 | 0.0018 | 2048 | 43 | 2.0 MHz | 69 deg | 1.3 dB |
+
+These figures come from the discrete-time loop `L(z) = g (Kp + Ki / (1 - 1/z)) / (z (z - 1))`, with
+the integer gains above and the nominal Kdco of 5.5 ps. Near lock the first detector step behaves as
+a bang-bang detector whose gain can be 1.45 times the linear one (2.2 ps of jitter). With that, the
+acquisition gear reaches 6.7 MHz at 61 degrees, and with a further 20% of Kdco error 8.9 MHz at
+59 degrees, so it stays under 10 MHz. The integrator sets `KDCO_FS` from the measured DCO gain.
+
+While the detector is saturated the proportional term is replaced by a fixed offset of
+`SLEW_CODES = 4` codes in the direction of the sign (22 ps a cycle at nominal gain), and the integral
+holds. Every sum (integral, integral plus proportional, modulator) clamps at 0 and 511 and never wraps.
+
+The integral stays in code units when the gear changes, so a shift alters only the gains, the average
+code stays where it was, and no phase step follows. The filter moves to tracking `TRACK_AFTER = 32`
+cycles after lock, or at once when `track` is asserted. `hold_acquisition` keeps it in acquisition, and
+loss of lock returns it there.
+
+## Lock detector
+
+`locked` rises once 28 of the last 32 samples had magnitude 0 (`|e| < 8 ps`), and falls after 64
+saturated samples in a row of one sign.
+
+## Reset and presets
+
+While `rst_n` is low the outputs show the presets directly: band, the integer part of the preset code,
+the divider bits for `preset_n` and the keeper code. Every falling edge in reset loads the presets into
+the filter (integral = preset code with its fraction, modulator residue = 0). The loop runs from the
+first falling edge after `rst_n` rises, so `rst_n` must be low over at least one falling edge.
+
+The divider program is `N = 8 + 4 p[2] + 2 p[1] + p[0]` with `n16 = 0`, or `N = 16` with `n16 = 1`
+and `p = 0`. `preset_n` outside 8 to 16 is clamped.
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| ref_in | input | 1 | 100 MHz reference, every flop on its falling edge |
+| rst_n | input | 1 | reset, low loads the presets |
+| up | input | 4 | detector, ref first (thermometer) |
+| dn | input | 4 | detector, fb first (thermometer) |
+| hold_acquisition | input | 1 | stay in the acquisition gear |
+| track | input | 1 | go to the tracking gear now |
+| preset_band | input | 3 | band while in reset |
+| preset_code | input | 15 | code while in reset, Q9.6 |
+| preset_n | input | 5 | divide ratio N, 8 to 16 |
+| preset_keeper | input | 4 | keeper code |
+| band | output | 3 | DCO band |
+| code | output | 9 | DCO code after the modulator |
+| p | output | 3 | divider program |
+| n16 | output | 1 | divide by 16 |
+| keeper | output | 4 | keeper code |
+| locked | output | 1 | lock status |
+| tracking | output | 1 | 1 in the tracking gear |
+| d2 | output | 4 | twice the detector value, signed |
+| integral_code | output | 9 | integer part of the integral |
+
+## d_cosim wrapper
+
+`rtl/cosim/rufous_logic_cosim.sv` packs the ports into vectors for ngspice's d_cosim. The Verilator
+shim of ngspice sets and reads port bits with a 32-bit shift, so no port may be wider than 32 bits,
+and the inputs take two vectors. Verilator orders ports by width, so d_cosim sees `control` first and
+then `preset`, and `make logic` fails if the generated port list ever differs. In the instance line,
+each vector is listed from its most significant bit.
+
+| Vector | Bits, most significant first |
+|---|---|
+| control[11:0] | ref_in, rst_n, up[3:0], dn[3:0], hold_acquisition, track |
+| preset[26:0] | preset_band[2:0], preset_code[14:0], preset_n[4:0], preset_keeper[3:0] |
+| status[30:0] | band[2:0], code[8:0], p[2:0], n16, keeper[3:0], locked, tracking, d2[3:0], integral_code[8:4] |
+
+An instance takes the 39 input bits in that order and then the 31 output bits:
+
+    .model logic d_cosim simulation="build/cosim/rufous_logic.so" delay=200p
+    alogic [dref drst up3 up2 up1 up0 dn3 dn2 dn1 dn0 dhold dtrack pb2 pb1 pb0 pc14 ... pk0]
+    +      [s30 s29 ... s0] logic
+
+`delay` is the logic's clock-to-output time (ngspice's default is 1 ns). `make logic` builds
+`build/cosim/rufous_logic.so` with ngspice's vlnggen.
+
+## Tests
+
+`make test-logic` lints the RTL with Verilator and runs `tests/logic/tb_logic.sv`, which prints one
+line a case and a closing `N passed, N failed`. The same bench runs in Icarus (`iverilog -g2012`).
+
+| Case | What is checked |
+|---|---|
+| presets | outputs equal the presets in reset, divider bits for N = 8 to 16 |
+| modulator_average | over 64 cycles the code sums to exactly 64 x word for fractions 0, 1, 23, 32 and 63/64, and 511 + 40/64 stays at 511 |
+| slew_up, slew_down | saturated at +3.5 and -3.5, the code is the integral plus or minus 4 every cycle and the integral holds |
+| saturate_top, saturate_bottom | d held at 2.5 and then 3.5 LSB from codes 509 and 2, the filter word never moves back and ends at 511 and 0 |
+| lock_detect | locked after exactly 28 quiet samples, lost after exactly 64 saturated samples |
+| gear_shift | closed loop in the bench, forced shift in lock: integral unchanged, mean code unchanged within 0.1, phase error within 2 LSB after the shift |
+| gear_auto | tracking exactly `TRACK_AFTER` cycles after lock |
+
+## Behavioural loop
+
+`benches/loop_behavioural.py` (bench `loop_behavioural`) closes the loop around the logic in d_cosim
+with a behavioural DCO, divider and detector. The DCO is a straight line of 0.055% of frequency per
+code through 3.2 GHz at code 287.7 in band 5 (1.18 a band), and the fb phase is the integral of
+`f_dco / 2N` against the reference, with `N` taken from the logic's `p` and `n16`. A node `lag` holds
+the fb lag in ps, and the fb clock is drawn from that phase. The detector quantises `lag` to 8 ps at
+each reference edge and holds its thermometer outputs until the next one. A bank of d_dff captures
+band and code on the rising edge of ref, as the bank beside the DAC does. The run starts from code
+287.4 (0.3 code slow) with fb 60 ps late, releases reset at 30 ns and runs 64 reference cycles.
+
+The figures below come from `signoff sim signoff/rufous_tick.toml loop_behavioural --corner typical`,
+with behavioural blocks around the RTL as committed with this note:
+
+| Figure | Value |
+|---|---|
+| start_error_ps | 70.8 (60 ps plus the drift up to the first compared edge) |
+| settle_cycles | 4 |
+| lock_cycles (within 20 ps at the end of the run) | 61 of 65 |
+| final_error_ps (worst of the last 20 cycles) | 5.9 |
+| mean code over the last 32 cycles | 287.719 against 287.7 |
+| locked flag | from cycle 55 |
+| CPU | 2.2 s |
+
+The code trajectory goes 287, 291, 291, 292, 291 while saturated (the slew of 4 codes on the held
+integral, dithered), then settles to a dither between 287 and 288. A run by hand with the preset
+0.9 code fast (the most that frequency acquisition may leave) and fb 60 ps early settled within
+20 ps after 44 cycles and held it to the end of 120 cycles.
