@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import logic_cosim
 from measure import ngspice, wave
 
-ROOT = Path.cwd()
-LIBRARY = ROOT / "build" / "cosim" / "rufous_logic.so"
+LIBRARY = Path.cwd() / logic_cosim.LIBRARY
 
 PERIOD_NS = 10.0
 RELEASE_NS = 30.0
@@ -29,17 +29,12 @@ DCO_START_NS = 2.0
 REF_MID_PS = 22.0       # half the edge plus the 100 ohm and 20 fF behind the source
 
 
-def bits(value, width):
-    """Most significant bit first."""
-    return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
-
-
 def deck(header):
-    preset_word = int(round(PRESET_CODE * 64))
-    preset = bits(BAND_LOCK, 3) + bits(preset_word, 15) + bits(N_LOCK, 5) + bits(8, 4)
-    preset_nodes = " ".join("d_hi" if bit else "d_lo" for bit in preset)
-    status = " ".join(f"s{index}" for index in range(30, -1, -1))
-    bank_bits = bits(BAND_LOCK, 3) + bits(preset_word >> 6, 9)
+    preset = logic_cosim.preset_bits(BAND_LOCK, PRESET_CODE, N_LOCK, 8)
+    control = {"ref_in": "dref", "rst_n": "drst", "hold_acquisition": "d_lo", "track": "d_lo"}
+    control.update({f"{side}{tap}": f"{side}{tap}" for side in ("up", "dn") for tap in range(4)})
+    status = {bit: f"s{30 - index}" for index, bit in enumerate(logic_cosim.STATUS)}
+    bank_bits = preset[:3] + preset[3:12]
     bank_names = ["b2", "b1", "b0"] + [f"c{index}" for index in range(8, -1, -1)]
     bank_status = [f"s{index}" for index in range(30, 18, -1)]
 
@@ -79,9 +74,8 @@ def deck(header):
         lines.append(f"aholdd{tap} da{tap} dref null null dn{tap} null pd_hold")
     lines += [
         "",
-        "* the logic: control {ref, rst_n, up, dn, hold_acquisition, track}, then the presets",
-        f".model logic d_cosim simulation=\"{LIBRARY}\" delay=200p",
-        f"alogic [dref drst up3 up2 up1 up0 dn3 dn2 dn1 dn0 d_lo d_lo {preset_nodes}] [{status}] logic",
+        "* the logic",
+        logic_cosim.instance(control, ["d_hi" if bit else "d_lo" for bit in preset], status, LIBRARY),
         "",
         "* register bank of band and code, captured on the rising edge of ref",
         ".model bank_0 d_dff clk_delay=100p set_delay=100p reset_delay=100p rise_delay=20p fall_delay=20p ic=0",

@@ -103,7 +103,9 @@ An instance takes the 39 input bits in that order and then the 31 output bits:
     +      [s30 s29 ... s0] logic
 
 `delay` is the logic's clock-to-output time (ngspice's default is 1 ns). `make logic` builds
-`build/cosim/rufous_logic.so` with ngspice's vlnggen.
+`build/cosim/rufous_logic.so` with ngspice's vlnggen. Benches can write these two lines with
+`benches/logic_cosim.py` (`preset_bits` and `instance`), which holds the bit order and is tested
+against the wrapper by `tests/test_logic_cosim.py`.
 
 ## Tests
 
