@@ -50,6 +50,7 @@ $(COSIM): rtl/cosim/rufous_logic_cosim.sv $(RTL)
 	mv build/cosim/.so $@
 
 test-logic:
+	@mkdir -p build
 	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module rufous_logic_cosim rtl/cosim/rufous_logic_cosim.sv $(RTL)
 	verilator --binary --timing --build-jobs 1 -Wno-fatal -Wno-UNUSEDSIGNAL -Wno-WIDTHEXPAND --top-module tb_logic \
 		--Mdir build/test_logic -o tb_logic tests/logic/tb_logic.sv $(RTL) > build/test_logic.log 2>&1 \
