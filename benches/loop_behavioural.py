@@ -26,7 +26,7 @@ LSB_PS = 8.0
 LOCK_WINDOW_PS = 20.0
 REF_EDGE_PS = 40.0
 DCO_START_NS = 2.0
-REF_MID_PS = 22.0       # half the edge plus the 100 ohm and 20 fF behind the source
+REF_MID_PS = 22.0          # half the edge plus the 100 ohm and 20 fF behind the source
 
 
 def deck(header):
@@ -84,7 +84,7 @@ def deck(header):
     for name, source, start in zip(bank_names, bank_status, bank_bits):
         lines.append(f"abank_{name} {source} dref null null q_{name} null bank_{start}")
     analog = [f"q_{name}" for name in bank_names] + ["s18", "s17", "s16", "s15", "s10", "s9", "s8", "s7",
-                                                     "s6", "s5", "s4", "s3", "s2", "s1", "s0"]
+                                                     "s6", "s5"]
     lines += [
         ".model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=30p t_fall=30p",
         f"aout [{' '.join(analog)}] [{' '.join('v_' + node for node in analog)}] to_analog",
@@ -98,17 +98,17 @@ def deck(header):
         f"bdco fdco 0 v=3.2*pow({BAND_RATIO}, v(band)-{BAND_LOCK})*(1 + {STEP_PER_CODE}*(v(code)-{LOCK_CODE}))",
         f"blag 0 lag i=u(time-{DCO_START_NS}n)*(1 - {PERIOD_NS}*v(fdco)/(2*v(ndiv)))",
         f"clag lag 0 1p ic={START_LAG_PS}",
+        "* fb clock drawn from the divided phase, rising where the phase is a whole cycle",
         "bfb fb 0 v={vdd}/2*(1 + tanh(20*sin(2*3.14159265358979*((time - tmid)/tref - v(lag)*1e-12/tref))))",
         "",
         "* logic status for the record",
         "bd2 d2 0 v=-8*v(v_s8) + 4*v(v_s7) + 2*v(v_s6) + v(v_s5)",
-        "bintegral integral 0 v=256*v(v_s4) + 128*v(v_s3) + 64*v(v_s2) + 32*v(v_s1) + 16*v(v_s0)",
         "",
         ".option method=trap",
         ".control",
         "set num_threads=1",
         f"tran 5p {RELEASE_NS + (CYCLES + 1) * PERIOD_NS}n 0 20p uic",
-        "wrdata loop.dat v(ref_in) v(fb) v(lag) v(code) v(ndiv) v(v_s10) v(v_s9) v(d2) v(integral) v(band)",
+        "wrdata loop.dat v(ref_in) v(fb) v(lag) v(code) v(ndiv) v(v_s10) v(v_s9) v(d2)",
         ".endc",
         ".end",
     ]
@@ -116,7 +116,7 @@ def deck(header):
 
 
 def per_cycle(t, value, edges, after):
-    """value just after each edge"""
+    """The value a fixed time after each edge."""
     return np.interp(edges + after, t, value)
 
 
@@ -134,7 +134,7 @@ def main():
     data = ngspice.read_wrdata(folder / "loop.dat")
     t = data[:, 0]
     ref_in, fb, lag, code, ndiv = data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
-    locked, tracking, d2, integral = data[:, 11], data[:, 13], data[:, 15], data[:, 17]
+    locked, tracking, d2 = data[:, 11], data[:, 13], data[:, 15]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
     ref_edges = wave.crossings(t, ref_in, vdd / 2, "rise")
@@ -161,8 +161,7 @@ def main():
               f"  {int(locks[index]):6d}  {'trk' if gears[index] else 'acq'}")
     print("code trajectory:", " ".join(f"{value:.0f}" for value in codes))
     print(f"mean code over the last 32 cycles: {codes[-32:].mean():.3f} (lock point {LOCK_CODE})")
-    first_lock = int(np.argmax(locks)) if locks.any() else -1
-    print(f"locked flag from cycle {first_lock}")
+    print(f"locked flag from cycle {int(np.argmax(locks))}" if locks.any() else "locked flag never set")
 
     ngspice.figure("start_error_ps", abs(errors_ps[0]))
     ngspice.figure("lock_cycles", wave.lock_cycles(errors_ps, LOCK_WINDOW_PS))
