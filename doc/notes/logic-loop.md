@@ -32,11 +32,13 @@ These figures come from the discrete-time loop `L(z) = g (Kp + Ki / (1 - 1/z)) /
 the integer gains above and the nominal Kdco of 5.5 ps. Near lock the first detector step behaves as
 a bang-bang detector whose gain can be 1.45 times the linear one (2.2 ps of jitter). With that, the
 acquisition gear reaches 6.7 MHz at 61 degrees, and with a further 20% of Kdco error 8.9 MHz at
-59 degrees, so it stays under 10 MHz. The integrator sets `KDCO_FS` from the measured DCO gain.
+59 degrees, so it stays under 10 MHz. `KDCO_FS` must be set from the measured DCO gain, never from the
+schematic's estimate.
 
 While the detector is saturated the proportional term is replaced by a fixed offset of
 `SLEW_CODES = 4` codes in the direction of the sign (22 ps a cycle at nominal gain), and the integral
 holds. Every sum (integral, integral plus proportional, modulator) clamps at 0 and 511 and never wraps.
+The modulator only adds its carry, so it needs the clamp at 511 alone.
 
 The integral stays in code units when the gear changes, so a shift alters only the gains, the average
 code stays where it was, and no phase step follows. The filter moves to tracking `TRACK_AFTER = 32`
@@ -144,9 +146,10 @@ with behavioural blocks around the RTL as committed with this note:
 | final_error_ps (worst of the last 20 cycles) | 5.9 |
 | mean code over the last 32 cycles | 287.719 against 287.7 |
 | locked flag | from cycle 55 |
-| CPU | 2.2 s |
+| CPU (ngspice, one thread) | 1.5 to 2.9 s over five runs |
 
-The code trajectory goes 287, 291, 291, 292, 291 while saturated (the slew of 4 codes on the held
+The slow and fast corners give the same figures within 0.03 ps, because only the supply changes in
+this deck and the behavioural blocks are not yet fitted at the corners. The code trajectory goes 287, 291, 291, 292, 291 while saturated (the slew of 4 codes on the held
 integral, dithered), then settles to a dither between 287 and 288. A run by hand with the preset
 0.9 code fast (the most that frequency acquisition may leave) and fb 60 ps early settled within
 20 ps after 44 cycles and held it to the end of 120 cycles.
