@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import logic_cosim
 from measure import ngspice, wave
 
 ROOT = Path.cwd()
@@ -27,18 +28,6 @@ FIT_SETTLE = 1.5e-9
 TRANSISTOR_CYCLES = int(os.environ.get("RUFOUS_LOOP_CYCLES", "12"))
 SETTLING_CYCLES = 60
 STEPS_PER_DCO_CYCLE = 200
-
-# d_cosim vectors of rtl/cosim/rufous_logic_cosim.sv, most significant bit first
-STATUS_BITS = 31
-BAND_BITS = range(30, 27, -1)
-CODE_BITS = range(27, 18, -1)
-P_BITS = range(18, 15, -1)
-N16_BIT = 15
-KEEPER_BITS = range(14, 10, -1)
-LOCKED_BIT = 10
-TRACKING_BIT = 9
-D2_BITS = range(8, 4, -1)
-
 
 def bits(value, width):
     """Most significant bit first."""
@@ -164,35 +153,33 @@ def lock_point(header, netlist, folder):
 # logic in d_cosim
 
 def logic_lines(band, code, clock_node, reset_node, up, dn, outputs):
-    """The logic with its presets, fed by the detector and driving the given analog nodes."""
-    word = int(round(code * 64))
-    preset = bits(band, 3) + bits(word, 15) + bits(N, 5) + bits(KEEPER, 4)
-    status = [f"s{index}" for index in range(STATUS_BITS - 1, -1, -1)]
-    lines = [
+    """The logic with its presets, fed by the detector; outputs maps analog nodes to status bits."""
+    control = {"ref_in": "dref", "rst_n": "drst", "hold_acquisition": "d_lo", "track": "d_lo"}
+    control |= {f"up{k}": f"du{k}" for k in range(4)} | {f"dn{k}": f"dd{k}" for k in range(4)}
+    preset = ["d_hi" if bit else "d_lo" for bit in logic_cosim.preset_bits(band, code, N, KEEPER)]
+    status = {bit: f"dig_{bit}" for bit in logic_cosim.STATUS}
+    analog = list(outputs)
+    return [
         ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p",
         "vtie_hi tie_hi 0 {vdd}", "vtie_lo tie_lo 0 0",
         "aconst [tie_hi tie_lo] [d_hi d_lo] to_digital",
-        f"ain [{clock_node} {reset_node} {' '.join(up[::-1])} {' '.join(dn[::-1])}] "
-        f"[dref drst du3 du2 du1 du0 dd3 dd2 dd1 dd0] to_digital",
-        f".model logic d_cosim simulation=\"{LIBRARY}\" delay=200p",
-        "alogic [dref drst du3 du2 du1 du0 dd3 dd2 dd1 dd0 d_lo d_lo "
-        + " ".join("d_hi" if bit else "d_lo" for bit in preset) + "] [" + " ".join(status) + "] logic",
+        f"ain [{clock_node} {reset_node} {' '.join(up)} {' '.join(dn)}] "
+        f"[dref drst {' '.join(f'du{k}' for k in range(4))} {' '.join(f'dd{k}' for k in range(4))}] to_digital",
+        logic_cosim.instance(control, preset, status, LIBRARY).rstrip(),
+        f"aout [{' '.join(status[outputs[node]] for node in analog)}] [{' '.join(analog)}] to_analog",
     ]
-    wanted = {name: f"s{index}" for name, index in outputs.items()}
-    lines.append(f"aout [{' '.join(wanted.values())}] [{' '.join(wanted)}] to_analog")
-    return lines
 
 
 def status_outputs(include_drive):
-    outputs = {"st_locked": LOCKED_BIT, "st_tracking": TRACKING_BIT}
-    outputs |= {f"st_d{3 - k}": bit for k, bit in enumerate(D2_BITS)}
+    outputs = {"st_locked": "locked", "st_tracking": "tracking"}
+    outputs |= {f"st_d{k}": f"d2_{k}" for k in range(3, -1, -1)}
     if include_drive:
-        outputs |= {f"l_band{2 - k}": bit for k, bit in enumerate(BAND_BITS)}
-        outputs |= {f"l_code{8 - k}": bit for k, bit in enumerate(CODE_BITS)}
-        outputs |= {f"l_p{2 - k}": bit for k, bit in enumerate(P_BITS)}
-        outputs |= {"l_n16": N16_BIT}
-        outputs |= {f"l_keeper{3 - k}": bit for k, bit in enumerate(KEEPER_BITS)}
+        outputs |= {f"l_band{k}": f"band{k}" for k in range(3)}
+        outputs |= {f"l_code{k}": f"code{k}" for k in range(9)}
+        outputs |= {f"l_p{k}": f"p{k}" for k in range(3)}
+        outputs |= {"l_n16": "n16"}
+        outputs |= {f"l_keeper{k}": f"keeper{k}" for k in range(4)}
     return outputs
 
 
@@ -304,7 +291,7 @@ def settling_deck(header, netlist, band, code, slope, offset, divider_delay):
         "* edge of ref as the register bank does, and lag integrates 1 - Tref f_out / N in ps",
         ".model bank d_dff clk_delay=60p set_delay=60p reset_delay=60p rise_delay=20p fall_delay=20p",
         "aclock [ref_clk] [dclk] to_digital",
-        *(f"abank{8 - k} s{bit} dclk null null bq{8 - k} null bank" for k, bit in enumerate(CODE_BITS)),
+        *(f"abank{k} dig_code{k} dclk null null bq{k} null bank" for k in range(9)),
         "aback [" + " ".join(f"bq{k}" for k in range(9)) + "] [" + " ".join(f"code_bit{k}" for k in range(9)) + "] to_analog",
         "bcode code 0 v=(" + " + ".join(f"{2 ** k}*v(code_bit{k})" for k in range(9)) + ")/{vdd}",
         f"bfout fout 0 v={offset:.9e} + {slope:.9e}*v(code)",
