@@ -9,11 +9,14 @@ all: netlists logic
 
 netlists: $(NETLISTS)
 
-# xschem exits 0 even when a symbol is missing, so the netlist is checked for that
+# xschem exits 0 even when a symbol is missing or it fails to start, so the netlist is checked.
+# Many xschem runs started at once can fail to start, so netlists are made one at a time.
+.NOTPARALLEL: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath build/netlist) $<
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
+	@grep -qi '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build
