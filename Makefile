@@ -11,7 +11,7 @@ netlists: $(NETLISTS)
 
 # xschem exits 0 even when a symbol is missing or it fails to start, so the netlist is checked.
 # Many xschem runs started at once can fail to start, so netlists are made one at a time.
-.NOTPARALLEL: $(NETLISTS)
+.NOTPARALLEL: netlists
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath build/netlist) $<
