@@ -23,11 +23,13 @@ LOCK_WINDOW = 20e-12
 START_ERROR = 50e-12        # fb late at the first compared edge, above the 40 ps asked for
 SIGN_DEAD_BAND = 12e-12     # errors below the detector's offset limit carry no sign
 KEEPER = 8                  # mid code until the keeper calibration exists
-FIT_WINDOW = 6e-9           # one band and code setting per window of the fit run
-FIT_SETTLE = 1.5e-9
-TRANSISTOR_CYCLES = int(os.environ.get("RUFOUS_LOOP_CYCLES", "12"))
+FIT_WINDOW = 4e-9           # one band and code setting per window of the fit run
+FIT_SETTLE = 1.2e-9
+TRANSISTOR_CYCLES = 10
 SETTLING_CYCLES = 60
-STEPS_PER_DCO_CYCLE = 200
+CAPTURE = 12e-9             # transistor run: fb edge after this time sets the reference grid
+SWITCH = 22.5e-9            # and the reference moves onto that grid here, while it is low
+STEPS_PER_DCO_CYCLE = 100     # 200 costs about 250 s a reference cycle at typical
 
 def bits(value, width):
     """Most significant bit first."""
@@ -110,7 +112,9 @@ def fit_deck(header, netlist, settings):
     lines += top_instance(LOGIC_SIDE)
     stop = edges[-1] + FIT_WINDOW
     step = 1 / (2 * 2.4e9 * 50)
-    lines += [".option method=trap", ".control", "set num_threads=1",
+    cml = float(os.environ["SIGNOFF_VDD_CML"])
+    lines += [f".ic v(xtop.dco_p)={cml - 0.05:.3f} v(xtop.dco_n)={cml - 0.35:.3f}",
+              ".option method=trap rshunt=1e10", ".control", "set num_threads=1",
               f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
               "wrdata fit.dat v(xtop.out_cmos)", ".endc", ".end"]
     return "\n".join(lines) + "\n", edges
@@ -191,52 +195,68 @@ def detector_value(data, first):
 
 # transistor run
 
-def transistor_deck(header, netlist, band, code, ref_edges, release, stop, record):
+def transistor_deck(header, netlist, band, code):
+    """The whole loop on transistors, with the reference moved onto the fb grid before release.
+
+    The ring starts from preset voltages and the bank captures the preset code at 6 ns. A bench
+    latch holds the time of the first fb edge after CAPTURE, and from SWITCH on the reference
+    runs on that grid less the start error, so the first compared edge sees fb START_ERROR late.
+    """
+    cml = float(os.environ["SIGNOFF_VDD_CML"])
+    step = 1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE)
+    stop = SWITCH + 2e-9 + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
+    grid = f"({CAPTURE:.4e} + v(held) - {START_ERROR:.4e})"
+    first = f"({grid} + {REF_PERIOD:.4e}*ceil(({SWITCH + 2e-9:.4e} - {grid})/{REF_PERIOD:.4e}))"
+    phase = (f"u({SWITCH:.4e}-time)*(time+4n)/{REF_PERIOD:.4e} + "
+             f"u(time-{SWITCH:.4e})*(time-{grid})/{REF_PERIOD:.4e}")
     lines = ["* rufous-tick loop bench: the whole loop on transistors", *includes(header, netlist)]
-    lines += clock_source(ref_edges)
-    lines.append(f"vrst rst_a 0 pwl(0 0 {release:.6e} 0 {release + 40e-12:.6e} {{vdd}})")
+    lines += [
+        "* reference with real edges through a source impedance",
+        f"bref ref_src 0 v={{vdd}}/2*(1 + tanh(100*sin(2*3.14159265358979*({phase}))))",
+        "rref ref_src ref_in 100", "cref ref_in 0 20f",
+        "* time of the first fb edge after the capture time, held on a 1 F capacitor in seconds",
+        f"ven en_a 0 pwl(0 0 {CAPTURE:.4e} 0 {CAPTURE + 1e-12:.4e} 1)",
+        ".model fb_latch d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
+        ".model to_unit dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p",
+        ".model half_unit adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
+        "aen [en_a] [den] half_unit",
+        "afbd [fb_half] [dfb] half_unit",
+        "bfbhalf fb_half 0 v=v(fb)/{vdd}",
+        "alatch den dfb null null dstop null fb_latch",
+        "astop [dstop] [stop_a] to_unit",
+        f"bheld 0 held i=u(time-{CAPTURE:.4e})*(1-v(stop_a))",
+        "cheld held 0 1",
+        "* reset released just after the first compared edge",
+        f"brst rst_a 0 v={{vdd}}*u(time - {first} - 1n)",
+        "bfirst first_edge 0 v=" + first,
+    ]
     lines += logic_lines(band, code, "ref_logic", "rst_a", [f"up{k}_logic" for k in range(4)],
                          [f"dn{k}_logic" for k in range(4)], status_outputs(True))
     lines += top_instance(LOGIC_SIDE)
-    step = 1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE)
-    lines += [".option method=trap", ".control", "set num_threads=1",
-              f"tran {step:.3e} {stop:.4e} 0 {step:.3e}"]
-    if record:
-        lines.append("wrdata transistor.dat v(ref_in) v(fb) v(clk_out) i(vsupply) i(vsupply_cml) "
-                     "v(st_locked) v(st_tracking) v(st_d3) v(st_d2) v(st_d1) v(st_d0)")
-    else:
-        lines.append("wrdata transistor.dat v(ref_in) v(fb)")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += [
+        "* the ring starts from preset voltages, off its balanced point",
+        f".ic v(xtop.dco_p)={cml - 0.05:.3f} v(xtop.dco_n)={cml - 0.35:.3f}",
+        ".option method=trap rshunt=1e10",
+        ".control", "set num_threads=1",
+        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+        "wrdata transistor.dat v(ref_in) v(fb) v(clk_out) i(vsupply) i(vsupply_cml) "
+        "v(st_locked) v(st_tracking) v(st_d3) v(st_d2) v(st_d1) v(st_d0) v(first_edge) v(held)",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
 
 
 def transistor_run(header, netlist, folder, band, code):
-    """Run A finds where fb settles with the loop held; run B moves ref to meet it with the start error."""
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    first = [10e-9 + index * REF_PERIOD for index in range(4)]
-    ngspice.run(transistor_deck(header, netlist, band, code, first, 1.0, 45e-9, False), folder, "transistor_a")
-    data = ngspice.read_wrdata(folder / "transistor.dat")
-    fb = wave.crossings(data[:, 0], data[:, 3], vdd / 2)
-    fb = fb[fb > 22e-9]
-    if len(fb) < 2:
-        raise RuntimeError("fb has fewer than two edges after 22 ns with the loop held")
-    fb_period = fb[1] - fb[0]
-    print(f"transistor run A: fb period {fb_period * 1e9:.5f} ns with the loop held at code {code:.2f}")
-
-    # ref: one capture edge at 10 ns, then a stretched cycle onto the fb grid, then 10 ns periods
-    compare = 4
-    target = fb[0] + (compare - 1) * fb_period
-    grid = target - np.arange(compare - 1, 0, -1) * REF_PERIOD - START_ERROR
-    edges = [10e-9, *grid] if grid[0] - 10e-9 > 3e-9 else [10e-9, *(grid[1:])]
-    release_edge = target - START_ERROR
-    edges += [release_edge + index * REF_PERIOD for index in range(0, TRANSISTOR_CYCLES + 1)]
-    edges = sorted(set(round(edge, 15) for edge in edges))
-    release = release_edge + 1e-9
-    stop = edges[-1] + 0.6 * REF_PERIOD
+    deck, stop = transistor_deck(header, netlist, band, code)
     before = cpu_seconds()
-    ngspice.run(transistor_deck(header, netlist, band, code, edges, release, stop, True), folder, "transistor_b")
+    ngspice.run(deck, folder, "transistor", minutes=80)
     cpu = cpu_seconds() - before
     data = ngspice.read_wrdata(folder / "transistor.dat")
+    release_edge = float(data[-1, 23])
+    if not SWITCH < release_edge < stop - TRANSISTOR_CYCLES * REF_PERIOD:
+        raise RuntimeError(f"the first compared edge at {release_edge * 1e9:.2f} ns is outside the run")
+    print(f"transistor run: fb held at {(CAPTURE + data[-1, 25]) * 1e9:.3f} ns, first compared edge at "
+          f"{release_edge * 1e9:.3f} ns")
     return data, release_edge, cpu, stop
 
 
