@@ -96,12 +96,12 @@ C {lab_pin.sym} 180 320 0 0 {name=l48 lab=o1}
 C {lab_pin.sym} 220 350 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 220 320 0 0 {name=l50 lab=vss}
 T {restoring inverter, trip near mid-rail} 140 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=MV1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=MV1P l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 350 0 0 {name=l51 lab=i1}
 C {lab_pin.sym} 380 320 0 0 {name=l52 lab=o1}
 C {lab_pin.sym} 420 290 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 420 320 0 0 {name=l54 lab=vdd}
-T {PMOS three times the NMOS: trip at the middle of the comparator swing} 340 365 0 0 0.15 0.15 {}
+T {2.2u centres the duty between slow-cold and fast-hot} 340 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 600 320 0 0 {name=CWI1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 600 290 0 0 {name=l55 lab=i1}
 C {lab_pin.sym} 600 350 0 0 {name=l56 lab=vss}
@@ -150,34 +150,34 @@ C {lab_pin.sym} 780 480 0 0 {name=l84 lab=o2}
 C {lab_pin.sym} 820 510 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 820 480 0 0 {name=l86 lab=vss}
 T {restoring inverter, trip near mid-rail} 740 525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 480 0 0 {name=MV2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 480 0 0 {name=MV2P l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 510 0 0 {name=l87 lab=i2}
 C {lab_pin.sym} 980 480 0 0 {name=l88 lab=o2}
 C {lab_pin.sym} 1020 450 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1020 480 0 0 {name=l90 lab=vdd}
-T {PMOS three times the NMOS: trip at the middle of the comparator swing} 940 525 0 0 0.15 0.15 {}
+T {2.2u centres the duty between slow-cold and fast-hot} 940 525 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 480 0 0 {name=CWI2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1200 450 0 0 {name=l91 lab=i2}
 C {lab_pin.sym} 1200 510 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=MK1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=MK1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 450 0 0 {name=l93 lab=i2}
 C {lab_pin.sym} 1380 480 0 0 {name=l94 lab=i1}
 C {lab_pin.sym} 1420 510 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1420 480 0 0 {name=l96 lab=vss}
-T {keeper, a third of the restoring inverter} 1340 525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MK1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {keeper at half strength: averages the slow and fast comparator edges; at 1u it latches up at slow and cold} 1340 525 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MK1P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l97 lab=i2}
 C {lab_pin.sym} -20 640 0 0 {name=l98 lab=i1}
 C {lab_pin.sym} 20 610 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 20 640 0 0 {name=l100 lab=vdd}
 T {keeper} -60 685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MK2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MK2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 610 0 0 {name=l101 lab=i1}
 C {lab_pin.sym} 180 640 0 0 {name=l102 lab=i2}
 C {lab_pin.sym} 220 670 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 220 640 0 0 {name=l104 lab=vss}
 T {keeper} 140 685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 640 0 0 {name=MK2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 640 0 0 {name=MK2P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 670 0 0 {name=l105 lab=i1}
 C {lab_pin.sym} 380 640 0 0 {name=l106 lab=i2}
 C {lab_pin.sym} 420 610 0 0 {name=l107 lab=vdd}
