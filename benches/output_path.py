@@ -66,7 +66,8 @@ vcml vdd_cml 0 {{vdd_cml}}
 vcml_div2 vdd_cml_div2 0 {{vdd_cml}}
 vdd_conv vdd_conv 0 {{vdd}}
 vdd_buf vdd_buf 0 {{vdd}}
-vcml_replica vdd_cml_replica 0 {{vdd_cml}}
+vcml_divider vdd_cml_divider 0 {{vdd_cml}}
+vdd_divider vdd_divider 0 {{vdd}}
 
 * bias cell; the DCO's share goes to a bench diode
 xbias vdd_cml 0 ib_dco ib_div2 ib_divcml ib_conv_out ib_conv_div bias_cell
@@ -78,10 +79,10 @@ vsn sn 0 pulse({{vdd_cml}} {{vdd_cml-0.3}} 0 30p 30p {period / 2 - 30e-12:.6e} {
 rsp sp clkp 500
 rsn sn clkn 500
 
-* /2 loaded by the output converter and a divider-input replica
+* /2 loaded by the output converter and the divider's first cell, dividing by 2
 xdiv2 vdd_cml_div2 0 ib_div2 clkp clkn outp outn cml_divide2
 xconv vdd_conv vdd_cml 0 ib_conv_out outp outn clk_cmos cml_to_cmos
-xdivin vdd_cml_replica 0 ib_divcml outp outn replica_p replica_n cml_divide2
+xdivider vdd_divider vdd_cml_divider 0 ib_divcml outp outn 0 0 divider_p divider_n divider_cml_cell
 
 * the divider's converter hangs on the divider, so its bias goes to a bench diode
 xconv_div_diode ib_conv_div ib_conv_div 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
@@ -99,7 +100,7 @@ meas tran i_div2 avg i(vcml_div2) from={stop_ns / 4}n to={stop_ns}n
 meas tran i_conv avg i(vdd_conv) from={stop_ns / 4}n to={stop_ns}n
 meas tran i_buf avg i(vdd_buf) from={stop_ns / 4}n to={stop_ns}n
 meas tran i_cml avg i(vcml) from={stop_ns / 4}n to={stop_ns}n
-wrdata {wave_file} v(clk_out) v(outp) v(outn) v(xdiv2.tail1)
+wrdata {wave_file} v(clk_out) v(outp) v(outn) v(xdiv2.tail1) v(divider_p) v(divider_n)
 .endc
 """
 
@@ -110,9 +111,9 @@ def clock_case(folder, header, netlist, label, frequency_hz, stop_ns):
     data = read_wrdata(folder / wave_file)
     t = data[:, 0]
     # wrdata repeats the time column before every vector
-    clk_out, outp, outn, tail = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
     settled = t > stop_ns * 1e-9 / 4
-    t, clk_out, outp, outn, tail = t[settled], clk_out[settled], outp[settled], outn[settled], tail[settled]
+    t = t[settled]
+    clk_out, outp, outn, tail, divider_p, divider_n = (data[settled, column] for column in range(1, 13, 2))
 
     vdd = float(os.environ["SIGNOFF_VDD"])
     level = vdd / 2
@@ -128,6 +129,7 @@ def clock_case(folder, header, netlist, label, frequency_hz, stop_ns):
         f"fall_{label}_ps": edge_time(t, clk_out, 0.1 * vdd, 0.9 * vdd, "fall") * 1e12,
         f"div2_swing_{label}_v": float(np.max(outp - outn)),
         f"tail_min_{label}_v": float(np.min(tail)),
+        f"divider_load_{label}_ghz": wave.frequency(t, divider_p - divider_n, 0.0, skip_cycles=1) / 1e9,
         f"div2_{label}_mw": div2_mw,
         f"conv_{label}_mw": conv_mw,
         f"buffer_{label}_mw": buffer_mw,
