@@ -109,10 +109,10 @@ def clock_case(folder, header, netlist, label, frequency_hz, stop_ns):
     wave_file = f"wave_{label}.txt"
     log = run(clock_deck(header, netlist, frequency_hz, stop_ns, wave_file), folder, f"clock_{label}")
     data = read_wrdata(folder / wave_file)
-    t = data[:, 0]
+    settled = data[:, 0] > stop_ns * 1e-9 / 4
+    t = data[settled, 0]
+
     # wrdata repeats the time column before every vector
-    settled = t > stop_ns * 1e-9 / 4
-    t = t[settled]
     clk_out, outp, outn, tail, divider_p, divider_n = (data[settled, column] for column in range(1, 13, 2))
 
     vdd = float(os.environ["SIGNOFF_VDD"])
