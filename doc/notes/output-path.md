@@ -1,0 +1,75 @@
+# Output path and bias cell
+
+The output path takes the DCO's CML clock (1.6 to 3.2 GHz), halves it in `cml_divide2`, turns it into
+a 1.2 V CMOS clock in `cml_to_cmos`, and drives the tile load through `output_buffer`. The
+`bias_cell` serves every CML block with 50 uA.
+
+## Cells
+
+| Cell | Ports, in order | Supply |
+|---|---|---|
+| bias_cell | vdd_cml vss ib_dco ib_div2 ib_divcml ib_conv_out ib_conv_div | vdd_cml |
+| cml_divide2 | vdd_cml vss ibias clkp clkn outp outn | vdd_cml |
+| cml_to_cmos | vdd vdd_cml vss ibias inp inn out | vdd (vdd_cml is not used inside) |
+| output_buffer | vdd vss in out | vdd |
+
+**bias_cell** is a beta multiplier at 10 uA a branch (M2 four times M1) with an rsil source resistor
+of 620 um by 0.5 um. The pair sits near weak inversion, so the current goes as VT over R, and rsil's
++3100 ppm/K cancels VT's rise: at typical process the current moves by 4% from -40 to 125 C. Each
+output is a PMOS five units wide. Start-up is a weak hv PMOS pull-up on node `st`, an lv NMOS that
+pulls `st` low once M1 conducts, and an hv NMOS that feeds M1 from vdd_cml while `st` is high. The
+two start-up devices that see the whole supply on their gate are hv devices.
+
+**cml_divide2** is a master-slave pair of latches. Each latch has an npn13G2 track pair and latch pair
+over an sg13_lv_nmos clock pair and a 300 uA tail, with 1 kohm rppd loads for a 0.3 V swing. The
+clock is AC coupled through 100 fF cap_cmim capacitors and re-biased through 20 kohm from the
+`ibias` node, which sits 0.47 V above the mirror diode (9.5 kohm in series with it). This holds
+the tail node near 0.3 V whatever the DCO's common mode, and keeps it at 0.25 V or more at 1.71 V
+and -40 C, where the emitters fall to about 0.64 V. Inputs see about 20 fF in series with the
+coupling capacitor.
+
+**cml_to_cmos** AC couples each input (100 fF) onto gates biased from `ibias` in the same way, 6 kohm
+above its diode. Two five-transistor comparators on vdd (100 uA tails, swapped inputs) give
+complementary clocks, each restored by an inverter. Half-strength cross-coupled keepers between the
+two restored clocks pair each comparator's slow rising edge with the other's fast falling edge, so
+the duty stays near 50%. The output driver (2u/4u) has a dummy on the other side. Because of the
+coupling, the threshold follows the input's mean: a 1/3-duty input at 267 MHz (divider cell in
+/3) comes out at 34.7% at typical, slow-cold and fast-hot.
+
+**output_buffer** is four inverters tapering by about 3 (NMOS 1, 3, 8 and 20 um, PMOS twice that)
+into 0.5 pF.
+
+## Results
+
+From `signoff sim signoff/rufous_tick.toml output_path`, schematics with wire loads, the /2 loaded
+by `cml_to_cmos` and the divider's own `divider_cml_cell` (copied from its branch for the run). The
+DCO stand-in is a 0.3 V CML pulse with 30 ps edges behind 500 ohm. Figures are at the 3.2 GHz
+input (1.6 GHz out) unless marked.
+
+| Corner | typical | slow, -40 C | slow | fast | fast, 125 C, 1.14 V and 1.71 V |
+|---|---|---|---|---|---|
+| bias output (uA) | 51.4 | 42.9 | 41.8 | 67.5 | 60.9 |
+| bias total (uA) | 278 | 232 | 226 | 365 | 329 |
+| bias started after (us, 5 us ramp) | 3.3 | 4.5 | 4.6 | 2.5 | 2.4 |
+| clk_out (GHz) | 1.601 | 1.601 | 1.601 | 1.600 | 1.601 |
+| duty at clk_out (%) | 51.6 | 50.2 | 51.1 | 51.4 | 51.9 |
+| duty at 0.8 GHz (%) | 50.9 | 50.6 | 50.9 | 50.8 | 51.0 |
+| clk_out rise / fall, 10-90 (ps) | 103 / 90 | 128 / 113 | 143 / 130 | 73 / 68 | 95 / 96 |
+| /2 swing, each side (V) | 0.27 | 0.25 | 0.23 | 0.33 | 0.31 |
+| lowest latch tail node (V) | 0.31 | 0.26 | 0.30 | 0.36 | 0.38 |
+| /2 power (mW) | 1.09 | 0.84 | 0.83 | 1.53 | 1.26 |
+| converter power (mW) | 0.42 | 0.32 | 0.34 | 0.54 | 0.46 |
+| buffer power into 0.5 pF (mW) | 1.76 | 1.56 | 1.57 | 1.96 | 1.60 |
+| CPU time of the bench (s) | 30 | 30 | 29 | 28 | 29 |
+
+The divider's first cell divided the /2 output by 2 in every run. Outside the bench, hand runs of
+the same deck showed the /2 dividing from 1.2 to 6 GHz at typical, slow-hot and slow-cold.
+
+## Known limits
+
+- The bias current follows the resistor corner and the MOS corner: 42 to 67 uA over the corners.
+  A block that needs a tighter current must trim for it.
+- On 1.89 V the PMOS mirror outputs of the bias cell see up to 1.35 V from drain to source, a little
+  over the lv rating. Cascoding the outputs or using hv devices would remove this.
+- The converter's duty sits 0.2% to 1.9% above 50% at 1.6 GHz. The corrector takes it from there.
+- Nothing here has been run with mismatch.
