@@ -63,7 +63,9 @@ input (1.6 GHz out) unless marked.
 | CPU time of the bench (s) | 30 | 30 | 29 | 28 | 29 |
 
 The divider's first cell divided the /2 output by 2 in every run. Outside the bench, hand runs of
-the same deck showed the /2 dividing from 1.2 to 6 GHz at typical, slow-hot and slow-cold.
+the same deck showed the /2 dividing correctly at 4.6 and 6 GHz (typical, slow-hot and slow-cold)
+and at 1.2 GHz (typical, slow-cold and fast-hot), and the bias cell starting from a 50 ns supply
+ramp at all four process and temperature corners and typical.
 
 ## Known limits
 
