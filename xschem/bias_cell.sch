@@ -26,22 +26,22 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=n1}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=rs}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 T {four units: K = 4} 140 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=RS w=0.5u l=620u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=RS w=0.5u l=550u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=rs}
 C {lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
 T {sets 10 uA; rsil's +3100 ppm/K cancels the drop in mobility} 340 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3 l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=pg}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=pg}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=vdd_cml}
 C {lab_pin.sym} 620 0 0 0 {name=l14 lab=vdd_cml}
-T {PMOS diode of the M2 branch} 540 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {hv PMOS diode of the M2 branch: the mirror sees up to 1.4 V, over the lv rating} 540 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M4 l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l15 lab=n1}
 C {lab_pin.sym} 780 0 0 0 {name=l16 lab=pg}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=vdd_cml}
 C {lab_pin.sym} 820 0 0 0 {name=l18 lab=vdd_cml}
-T {mirror into M1} 740 45 0 0 0.15 0.15 {}
+T {hv mirror into M1} 740 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWN1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l19 lab=n1}
 C {lab_pin.sym} 1000 30 0 0 {name=l20 lab=vss}
@@ -74,52 +74,52 @@ T {hv: injects into n1 while st is high, sees the full supply on its gate} 340 2
 C {sg13g2_pr/cap_cpara.sym} 600 160 0 0 {name=CWST model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 130 0 0 {name=l37 lab=st}
 C {lab_pin.sym} 600 190 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=MO_ib_dco l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 160 0 0 {name=MO_ib_dco l=1u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 190 0 0 {name=l39 lab=ib_dco}
 C {lab_pin.sym} 780 160 0 0 {name=l40 lab=pg}
 C {lab_pin.sym} 820 130 0 0 {name=l41 lab=vdd_cml}
 C {lab_pin.sym} 820 160 0 0 {name=l42 lab=vdd_cml}
-T {five units: 50 uA} 740 205 0 0 0.15 0.15 {}
+T {five units: 50 uA, hv for 1.4 V across it at 1.89 V} 740 205 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 160 0 0 {name=CW_ib_dco model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1000 130 0 0 {name=l43 lab=ib_dco}
 C {lab_pin.sym} 1000 190 0 0 {name=l44 lab=vss}
 T {route to the served block} 940 205 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 160 0 0 {name=MO_ib_div2 l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 160 0 0 {name=MO_ib_div2 l=1u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 190 0 0 {name=l45 lab=ib_div2}
 C {lab_pin.sym} 1180 160 0 0 {name=l46 lab=pg}
 C {lab_pin.sym} 1220 130 0 0 {name=l47 lab=vdd_cml}
 C {lab_pin.sym} 1220 160 0 0 {name=l48 lab=vdd_cml}
-T {five units: 50 uA} 1140 205 0 0 0.15 0.15 {}
+T {five units: 50 uA, hv for 1.4 V across it at 1.89 V} 1140 205 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 160 0 0 {name=CW_ib_div2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1400 130 0 0 {name=l49 lab=ib_div2}
 C {lab_pin.sym} 1400 190 0 0 {name=l50 lab=vss}
 T {route to the served block} 1340 205 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MO_ib_divcml l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=MO_ib_divcml l=1u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 0 {name=l51 lab=ib_divcml}
 C {lab_pin.sym} -20 320 0 0 {name=l52 lab=pg}
 C {lab_pin.sym} 20 290 0 0 {name=l53 lab=vdd_cml}
 C {lab_pin.sym} 20 320 0 0 {name=l54 lab=vdd_cml}
-T {five units: 50 uA} -60 365 0 0 0.15 0.15 {}
+T {five units: 50 uA, hv for 1.4 V across it at 1.89 V} -60 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 200 320 0 0 {name=CW_ib_divcml model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 200 290 0 0 {name=l55 lab=ib_divcml}
 C {lab_pin.sym} 200 350 0 0 {name=l56 lab=vss}
 T {route to the served block} 140 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=MO_ib_conv_out l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 320 0 0 {name=MO_ib_conv_out l=1u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 350 0 0 {name=l57 lab=ib_conv_out}
 C {lab_pin.sym} 380 320 0 0 {name=l58 lab=pg}
 C {lab_pin.sym} 420 290 0 0 {name=l59 lab=vdd_cml}
 C {lab_pin.sym} 420 320 0 0 {name=l60 lab=vdd_cml}
-T {five units: 50 uA} 340 365 0 0 0.15 0.15 {}
+T {five units: 50 uA, hv for 1.4 V across it at 1.89 V} 340 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 600 320 0 0 {name=CW_ib_conv_out model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 290 0 0 {name=l61 lab=ib_conv_out}
 C {lab_pin.sym} 600 350 0 0 {name=l62 lab=vss}
 T {route to the served block} 540 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=MO_ib_conv_div l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 320 0 0 {name=MO_ib_conv_div l=1u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 350 0 0 {name=l63 lab=ib_conv_div}
 C {lab_pin.sym} 780 320 0 0 {name=l64 lab=pg}
 C {lab_pin.sym} 820 290 0 0 {name=l65 lab=vdd_cml}
 C {lab_pin.sym} 820 320 0 0 {name=l66 lab=vdd_cml}
-T {five units: 50 uA} 740 365 0 0 0.15 0.15 {}
+T {five units: 50 uA, hv for 1.4 V across it at 1.89 V} 740 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 320 0 0 {name=CW_ib_conv_div model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1000 290 0 0 {name=l67 lab=ib_conv_div}
 C {lab_pin.sym} 1000 350 0 0 {name=l68 lab=vss}

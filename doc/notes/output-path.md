@@ -14,9 +14,10 @@ a 1.2 V CMOS clock in `cml_to_cmos`, and drives the tile load through `output_bu
 | output_buffer | vdd vss in out | vdd |
 
 **bias_cell** is a beta multiplier at 10 uA a branch (M2 four times M1) with an rsil source resistor
-of 620 um by 0.5 um. The pair sits near weak inversion, so the current goes as VT over R, and rsil's
+of 550 um by 0.5 um. The pair sits near weak inversion, so the current goes as VT over R, and rsil's
 +3100 ppm/K cancels VT's rise: at typical process the current moves by 4% from -40 to 125 C. Each
-output is a PMOS five units wide. Start-up is a weak hv PMOS pull-up on node `st`, an lv NMOS that
+output is a PMOS five units wide. The PMOS mirror is of sg13_hv_pmos, because on 1.89 V an output
+into a 0.55 V diode sees 1.35 V, over the lv rating. Start-up is a weak hv PMOS pull-up on node `st`, an lv NMOS that
 pulls `st` low once M1 conducts, and an hv NMOS that feeds M1 from vdd_cml while `st` is high. The
 two start-up devices that see the whole supply on their gate are hv devices.
 
@@ -48,19 +49,19 @@ input (1.6 GHz out) unless marked.
 
 | Corner | typical | slow, -40 C | slow | fast | fast, 125 C, 1.14 V and 1.71 V |
 |---|---|---|---|---|---|
-| bias output (uA) | 51.4 | 42.9 | 41.8 | 67.5 | 60.9 |
-| bias total (uA) | 278 | 232 | 226 | 365 | 329 |
-| bias started after (us, 5 us ramp) | 3.3 | 4.5 | 4.6 | 2.5 | 2.4 |
-| clk_out (GHz) | 1.601 | 1.601 | 1.601 | 1.600 | 1.601 |
-| duty at clk_out (%) | 51.6 | 50.2 | 51.1 | 51.4 | 51.9 |
-| duty at 0.8 GHz (%) | 50.9 | 50.6 | 50.9 | 50.8 | 51.0 |
-| clk_out rise / fall, 10-90 (ps) | 103 / 90 | 128 / 113 | 143 / 130 | 73 / 68 | 95 / 96 |
-| /2 swing, each side (V) | 0.27 | 0.25 | 0.23 | 0.33 | 0.31 |
-| lowest latch tail node (V) | 0.31 | 0.26 | 0.30 | 0.36 | 0.38 |
-| /2 power (mW) | 1.09 | 0.84 | 0.83 | 1.53 | 1.26 |
-| converter power (mW) | 0.42 | 0.32 | 0.34 | 0.54 | 0.46 |
+| bias output (uA) | 51.8 | 41.4 | 42.4 | 68.1 | 62.5 |
+| bias total (uA) | 280 | 224 | 229 | 368 | 338 |
+| bias started after (us, 5 us ramp) | 3.6 | 4.8 | 4.6 | 2.8 | 3.0 |
+| clk_out (GHz) | 1.601 | 1.601 | 1.601 | 1.601 | 1.601 |
+| duty at clk_out (%) | 51.7 | 49.7 | 51.3 | 51.5 | 52.0 |
+| duty at 0.8 GHz (%) | 50.9 | 50.5 | 51.0 | 50.8 | 51.0 |
+| clk_out rise / fall, 10-90 (ps) | 104 / 90 | 128 / 113 | 143 / 130 | 73 / 68 | 95 / 96 |
+| /2 swing, each side (V) | 0.27 | 0.24 | 0.23 | 0.34 | 0.32 |
+| lowest latch tail node (V) | 0.32 | 0.25 | 0.30 | 0.37 | 0.39 |
+| /2 power (mW) | 1.11 | 0.81 | 0.85 | 1.57 | 1.30 |
+| converter power (mW) | 0.42 | 0.32 | 0.34 | 0.54 | 0.47 |
 | buffer power into 0.5 pF (mW) | 1.76 | 1.56 | 1.57 | 1.96 | 1.60 |
-| CPU time of the bench (s) | 30 | 30 | 29 | 28 | 29 |
+| CPU time of the bench (s) | 33 | 31 | 29 | 33 | 30 |
 
 The divider's first cell divided the /2 output by 2 in every run. Outside the bench, hand runs of
 the same deck showed the /2 dividing correctly at 4.6 and 6 GHz (typical, slow-hot and slow-cold)
@@ -69,9 +70,8 @@ ramp at all four process and temperature corners and typical.
 
 ## Known limits
 
-- The bias current follows the resistor corner and the MOS corner: 42 to 67 uA over the corners.
+- The bias current follows the resistor corner and the MOS corner: 41 to 68 uA over the corners.
   A block that needs a tighter current must trim for it.
-- On 1.89 V the PMOS mirror outputs of the bias cell see up to 1.35 V from drain to source, a little
-  over the lv rating. Cascoding the outputs or using hv devices would remove this.
-- The converter's duty sits 0.2% to 1.9% above 50% at 1.6 GHz. The corrector takes it from there.
+- The converter's duty sits between 49.7% and 52.0% at 1.6 GHz. The corrector takes it from there.
+- The buffer and converter together take 2.2 mW at 1.6 GHz, of which 1.15 mW is the tile load itself.
 - Nothing here has been run with mismatch.
