@@ -15,7 +15,7 @@ a 1.2 V CMOS clock in `cml_to_cmos`, and drives the tile load through `output_bu
 
 **bias_cell** is a beta multiplier at 10 uA a branch (M2 four times M1) with an rsil source resistor
 of 550 um by 0.5 um. The pair sits near weak inversion, so the current goes as VT over R, and rsil's
-+3100 ppm/K cancels VT's rise: at typical process the current moves by 4% from -40 to 125 C. Each
++3100 ppm/K cancels VT's rise: at typical process the current moves by less than 3% from -40 to 125 C. Each
 output is a PMOS five units wide. The PMOS mirror is of sg13_hv_pmos, because on 1.89 V an output
 into a 0.55 V diode sees 1.35 V, over the lv rating. Start-up is a weak hv PMOS pull-up on node `st`, an lv NMOS that
 pulls `st` low once M1 conducts, and an hv NMOS that feeds M1 from vdd_cml while `st` is high. The
