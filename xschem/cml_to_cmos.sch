@@ -96,12 +96,12 @@ C {lab_pin.sym} 180 320 0 0 {name=l48 lab=o1}
 C {lab_pin.sym} 220 350 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 220 320 0 0 {name=l50 lab=vss}
 T {restoring inverter, trip near mid-rail} 140 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=MV1P l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=MV1P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 350 0 0 {name=l51 lab=i1}
 C {lab_pin.sym} 380 320 0 0 {name=l52 lab=o1}
 C {lab_pin.sym} 420 290 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 420 320 0 0 {name=l54 lab=vdd}
-T {2.2u centres the duty between slow-cold and fast-hot} 340 365 0 0 0.15 0.15 {}
+T {2.4u centres the duty between slow-cold and fast-hot} 340 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 600 320 0 0 {name=CWI1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 600 290 0 0 {name=l55 lab=i1}
 C {lab_pin.sym} 600 350 0 0 {name=l56 lab=vss}
@@ -150,12 +150,12 @@ C {lab_pin.sym} 780 480 0 0 {name=l84 lab=o2}
 C {lab_pin.sym} 820 510 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 820 480 0 0 {name=l86 lab=vss}
 T {restoring inverter, trip near mid-rail} 740 525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 480 0 0 {name=MV2P l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 480 0 0 {name=MV2P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 510 0 0 {name=l87 lab=i2}
 C {lab_pin.sym} 980 480 0 0 {name=l88 lab=o2}
 C {lab_pin.sym} 1020 450 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1020 480 0 0 {name=l90 lab=vdd}
-T {2.2u centres the duty between slow-cold and fast-hot} 940 525 0 0 0.15 0.15 {}
+T {2.4u centres the duty between slow-cold and fast-hot} 940 525 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 480 0 0 {name=CWI2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1200 450 0 0 {name=l91 lab=i2}
 C {lab_pin.sym} 1200 510 0 0 {name=l92 lab=vss}

@@ -53,8 +53,8 @@ input (1.6 GHz out) unless marked.
 | bias total (uA) | 280 | 224 | 229 | 368 | 338 |
 | bias started after (us, 5 us ramp) | 3.6 | 4.8 | 4.6 | 2.8 | 3.0 |
 | clk_out (GHz) | 1.601 | 1.601 | 1.601 | 1.601 | 1.601 |
-| duty at clk_out (%) | 51.7 | 49.7 | 51.3 | 51.5 | 52.0 |
-| duty at 0.8 GHz (%) | 50.9 | 50.5 | 51.0 | 50.8 | 51.0 |
+| duty at clk_out (%) | 51.1 | 48.5 | 50.2 | 51.2 | 51.5 |
+| duty at 0.8 GHz (%) | 50.7 | 50.0 | 50.6 | 50.6 | 50.8 |
 | clk_out rise / fall, 10-90 (ps) | 104 / 90 | 128 / 113 | 143 / 130 | 73 / 68 | 95 / 96 |
 | /2 swing, each side (V) | 0.27 | 0.24 | 0.23 | 0.34 | 0.32 |
 | lowest latch tail node (V) | 0.32 | 0.25 | 0.30 | 0.37 | 0.39 |
@@ -72,6 +72,6 @@ ramp at all four process and temperature corners and typical.
 
 - The bias current follows the resistor corner and the MOS corner: 41 to 68 uA over the corners.
   A block that needs a tighter current must trim for it.
-- The converter's duty sits between 49.7% and 52.0% at 1.6 GHz. The corrector takes it from there.
+- The converter's duty sits between 48.5% and 51.5% at 1.6 GHz. The corrector takes it from there.
 - The buffer and converter together take 2.2 mW at 1.6 GHz, of which 1.15 mW is the tile load itself.
 - Nothing here has been run with mismatch.
