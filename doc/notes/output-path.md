@@ -42,7 +42,7 @@ into 0.5 pF.
 
 ## Results
 
-From `signoff sim signoff/rufous_tick.toml output_path`, schematics with wire loads, the /2 loaded
+From `signoff sim signoff/rufous_tick.toml output_path --corner ...` (with `--at` for the two crossings), schematics with wire loads, the /2 loaded
 by `cml_to_cmos` and the divider's own `divider_cml_cell` (copied from its branch for the run). The
 DCO stand-in is a 0.3 V CML pulse with 30 ps edges behind 500 ohm. Figures are at the 3.2 GHz
 input (1.6 GHz out) unless marked.
@@ -52,16 +52,16 @@ input (1.6 GHz out) unless marked.
 | bias output (uA) | 51.8 | 41.4 | 42.4 | 68.1 | 62.5 |
 | bias total (uA) | 280 | 224 | 229 | 368 | 338 |
 | bias started after (us, 5 us ramp) | 3.6 | 4.8 | 4.6 | 2.8 | 3.0 |
-| clk_out (GHz) | 1.601 | 1.601 | 1.601 | 1.601 | 1.601 |
-| duty at clk_out (%) | 51.1 | 48.5 | 50.2 | 51.2 | 51.5 |
+| clk_out (GHz) | 1.601 | 1.601 | 1.601 | 1.600 | 1.601 |
+| duty at clk_out (%) | 51.1 | 48.5 | 50.2 | 51.1 | 51.5 |
 | duty at 0.8 GHz (%) | 50.7 | 50.0 | 50.6 | 50.6 | 50.8 |
 | clk_out rise / fall, 10-90 (ps) | 104 / 90 | 128 / 113 | 143 / 130 | 73 / 68 | 95 / 96 |
 | /2 swing, each side (V) | 0.27 | 0.24 | 0.23 | 0.34 | 0.32 |
 | lowest latch tail node (V) | 0.32 | 0.25 | 0.30 | 0.37 | 0.39 |
 | /2 power (mW) | 1.11 | 0.81 | 0.85 | 1.57 | 1.30 |
-| converter power (mW) | 0.42 | 0.32 | 0.34 | 0.54 | 0.47 |
+| converter power (mW) | 0.42 | 0.32 | 0.34 | 0.54 | 0.46 |
 | buffer power into 0.5 pF (mW) | 1.76 | 1.56 | 1.57 | 1.96 | 1.60 |
-| CPU time of the bench (s) | 33 | 31 | 29 | 33 | 30 |
+| CPU time of the bench (s) | 21 | 21 | 21 | 23 | 28 |
 
 The divider's first cell divided the /2 output by 2 in every run. Outside the bench, hand runs of
 the same deck showed the /2 dividing correctly at 4.6 and 6 GHz (typical, slow-hot and slow-cold)
