@@ -35,7 +35,7 @@ complementary clocks, each restored by an inverter. Half-strength cross-coupled 
 two restored clocks pair each comparator's slow rising edge with the other's fast falling edge, so
 the duty stays near 50%. The output driver (2u/4u) has a dummy on the other side. Because of the
 coupling, the threshold follows the input's mean: a 1/3-duty input at 267 MHz (divider cell in
-/3) comes out at 34.7% at typical, slow-cold and fast-hot.
+/3) comes out at 34.5% to 34.6% at typical, slow-cold and fast-hot (hand runs with the bias cell).
 
 **output_buffer** is four inverters tapering by about 3 (NMOS 1, 3, 8 and 20 um, PMOS twice that)
 into 0.5 pF.
