@@ -6,29 +6,11 @@ import sys
 
 import numpy as np
 
-from measure import wave
+from measure import ngspice, wave
 from measure.ngspice import header_and_netlist, read_wrdata, run, run_folder
 
 BIAS_OUTPUTS = ("ib_dco", "ib_div2", "ib_divcml", "ib_conv_out", "ib_conv_div")
 POINTS_PER_CYCLE = 50
-
-
-def measured(log, name):
-    found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-    if not found:
-        raise RuntimeError(f"the run printed no {name}")
-    return float(found.group(1))
-
-
-def edge_time(t, v, low, high, edge):
-    """Mean 10-90 transition time: each first crossing of the far level after one of the near level."""
-    start, stop = (low, high) if edge == "rise" else (high, low)
-    begins = wave.crossings(t, v, start, edge)
-    ends = wave.crossings(t, v, stop, edge)
-    spans = [ends[ends > begin][0] - begin for begin in begins if np.any(ends > begin)]
-    if not spans:
-        raise ValueError(f"no whole {edge} edge")
-    return float(np.mean(spans))
 
 
 def startup_deck(header, netlist):
@@ -118,23 +100,23 @@ def clock_case(folder, header, netlist, label, frequency_hz, stop_ns):
     vdd = float(os.environ["SIGNOFF_VDD"])
     level = vdd / 2
     vdd_cml = float(os.environ["SIGNOFF_VDD_CML"])
-    div2_mw = -measured(log, "i_div2") * vdd_cml * 1e3
-    conv_mw = -measured(log, "i_conv") * vdd * 1e3
-    buffer_mw = -measured(log, "i_buf") * vdd * 1e3
+    div2_mw = -ngspice.value(log, "i_div2") * vdd_cml * 1e3
+    conv_mw = -ngspice.value(log, "i_conv") * vdd * 1e3
+    buffer_mw = -ngspice.value(log, "i_buf") * vdd * 1e3
     return {
         f"out_{label}_ghz": wave.frequency(t, clk_out, level, skip_cycles=1) / 1e9,
         f"duty_{label}_pct": 100 * wave.duty_cycle(t, clk_out, level),
         f"swing_{label}_v": float(np.max(clk_out) - np.min(clk_out)),
-        f"rise_{label}_ps": edge_time(t, clk_out, 0.1 * vdd, 0.9 * vdd, "rise") * 1e12,
-        f"fall_{label}_ps": edge_time(t, clk_out, 0.1 * vdd, 0.9 * vdd, "fall") * 1e12,
+        f"rise_{label}_ps": wave.transition_time(t, clk_out, 0.1 * vdd, 0.9 * vdd, "rise") * 1e12,
+        f"fall_{label}_ps": wave.transition_time(t, clk_out, 0.1 * vdd, 0.9 * vdd, "fall") * 1e12,
         f"div2_swing_{label}_v": float(np.max(outp - outn)),
         f"tail_min_{label}_v": float(np.min(tail)),
         f"divider_load_{label}_ghz": wave.frequency(t, divider_p - divider_n, 0.0, skip_cycles=1) / 1e9,
         f"div2_{label}_mw": div2_mw,
         f"conv_{label}_mw": conv_mw,
         f"buffer_{label}_mw": buffer_mw,
-        f"vdd_{label}_ma": -(measured(log, "i_conv") + measured(log, "i_buf")) * 1e3,
-        f"vdd_cml_{label}_ma": -(measured(log, "i_div2") + measured(log, "i_cml")) * 1e3,
+        f"vdd_{label}_ma": -(ngspice.value(log, "i_conv") + ngspice.value(log, "i_buf")) * 1e3,
+        f"vdd_cml_{label}_ma": -(ngspice.value(log, "i_div2") + ngspice.value(log, "i_cml")) * 1e3,
     }
 
 
@@ -144,11 +126,11 @@ def main():
     figures = {}
 
     log = run(startup_deck(header, netlist), folder, "startup")
-    currents = [measured(log, f"i_{name}") * 1e6 for name in BIAS_OUTPUTS]
+    currents = [ngspice.value(log, f"i_{name}") * 1e6 for name in BIAS_OUTPUTS]
     figures["bias_min_ua"] = min(currents)
     figures["bias_max_ua"] = max(currents)
-    figures["bias_total_ua"] = -measured(log, "i_total") * 1e6
-    figures["bias_start_us"] = measured(log, "t_started") * 1e6
+    figures["bias_total_ua"] = -ngspice.value(log, "i_total") * 1e6
+    figures["bias_start_us"] = ngspice.value(log, "t_started") * 1e6
 
     figures.update(clock_case(folder, header, netlist, "3g2", 3.2e9, 16))
     figures.update(clock_case(folder, header, netlist, "1g6", 1.6e9, 24))

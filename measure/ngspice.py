@@ -84,6 +84,20 @@ def read_wrdata(path):
     return data
 
 
+def value(log, name):
+    """The number that a log prints as 'name = number'; a missing or failed measure raises."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise RuntimeError(f"the run printed no {name}")
+    try:
+        number = float(found[-1])
+    except ValueError:
+        raise RuntimeError(f"{name} is not a number: {found[-1]!r}") from None
+    if not np.isfinite(number):
+        raise RuntimeError(f"{name} is not finite")
+    return number
+
+
 def figure(name, value):
     """One figure in the form that signoff reads."""
     if value is None or not np.isfinite(value):

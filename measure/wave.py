@@ -46,6 +46,19 @@ def crossings(t, v, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def transition_time(t, v, low, high, edge):
+    """Mean transition time between two levels (10 and 90% for example), over every whole edge."""
+    if high <= low:
+        raise ValueError("the high level must lie above the low level")
+    start, stop = (low, high) if edge == "rise" else (high, low)
+    begins = crossings(t, v, start, edge)
+    ends = crossings(t, v, stop, edge)
+    spans = [ends[ends > begin][0] - begin for begin in begins if np.any(ends > begin)]
+    if not spans:
+        raise ValueError(f"no whole {edge} edge")
+    return float(np.mean(spans))
+
+
 def periods(t, v, level):
     """Rising-edge to rising-edge intervals."""
     edges = crossings(t, v, level, "rise")

@@ -171,3 +171,20 @@ def test_run_returns_a_working_deck_and_fails_a_broken_one(tmp_path):
     assert "vb" in log
     with pytest.raises(RuntimeError):
         ngspice.run("* broken\nr1 a b\n.tran 1p 1n\n.end\n", tmp_path, "broken")
+
+
+def test_transition_time_of_known_edges():
+    t, v = square(1e9, cycles=4)
+    assert wave.transition_time(t, v, 0.12, 1.08, "rise") == pytest.approx(16e-12, rel=0.05)
+    assert wave.transition_time(t, v, 0.12, 1.08, "fall") == pytest.approx(16e-12, rel=0.05)
+    with pytest.raises(ValueError):
+        wave.transition_time(t, v, 1.08, 0.12, "rise")
+
+
+def test_value_reads_the_last_print_and_fails_when_absent():
+    log = "freq = 1.5e9\nduty = 0.51\nfreq = 1.6e9\n"
+    assert ngspice.value(log, "freq") == pytest.approx(1.6e9)
+    with pytest.raises(RuntimeError):
+        ngspice.value(log, "swing")
+    with pytest.raises(RuntimeError):
+        ngspice.value("swing = failed\n", "swing")
