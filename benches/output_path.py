@@ -1,7 +1,6 @@
 """Output path testbench: bias start-up, then the CML /2, converter and buffer at 3.2 and 1.6 GHz."""
 
 import os
-import re
 import sys
 
 import numpy as np
