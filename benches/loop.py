@@ -26,7 +26,7 @@ KEEPER = 8                  # mid code until the keeper calibration exists
 FIT_WINDOW = 4e-9           # one band and code setting per window of the fit run
 FIT_SETTLE = 1.2e-9
 TRANSISTOR_CYCLES = 10
-SETTLING_CYCLES = 60
+SETTLING_CYCLES = 50
 CAPTURE = 12e-9             # transistor run: fb edge after this time sets the reference grid
 SWITCH = 22.5e-9            # and the reference moves onto that grid here, while it is low
 STEPS_PER_DCO_CYCLE = 100     # 200 costs about 250 s a reference cycle at typical
@@ -323,7 +323,7 @@ def settling_deck(header, netlist, band, code, slope, offset, divider_delay):
     ]
     stop = 10e-9 + (SETTLING_CYCLES + 2) * REF_PERIOD
     lines += [".option method=trap", ".control", "set num_threads=1",
-              f"tran 2p {stop:.4e} 0 10p uic",
+              f"tran 2p {stop:.4e} 0 25p uic",
               "wrdata settling.dat v(ref_in) v(fb) v(lag) v(code) v(st_locked) v(st_d3) v(st_d2) v(st_d1) v(st_d0)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", release
