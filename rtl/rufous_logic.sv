@@ -6,7 +6,7 @@
 `timescale 1ns / 1ps
 
 module rufous_logic #(
-  parameter int KDCO_FS     = 5500,
+  parameter int KDCO_FS     = 3750,   // measured: 375 ppm a code at 1.6 GHz, bench dco, typical, schematic
   parameter int LSB_FS      = 8000,
   parameter int KP_ACQ      = 2478 * LSB_FS / KDCO_FS,
   parameter int KI_ACQ      = 94 * LSB_FS / KDCO_FS,

@@ -4,7 +4,7 @@
 module tb_logic;
 
   localparam real PERIOD_NS = 10.0;
-  localparam real KDCO_PS   = 5.5;
+  localparam real KDCO_PS   = 3.75;
   localparam real LSB_PS    = 8.0;
 
   logic              ref_in = 1'b0;
