@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Plot the DCO tuning curves that the dco bench writes."""
+
+import argparse
+import csv
+from collections import defaultdict
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("csv", help="dco_tuning.csv from the bench's run folder")
+    parser.add_argument("png", nargs="?", default="doc/plots/dco_tuning.png")
+    parser.add_argument("--title", default="DCO tuning, typical corner, schematic")
+    args = parser.parse_args()
+
+    curves = defaultdict(list)
+    with open(args.csv, newline="") as handle:
+        for row in csv.DictReader(handle):
+            curves[int(row["band"])].append((int(row["code"]), float(row["out_ghz"])))
+    if not curves:
+        raise SystemExit(f"{args.csv} holds no rows")
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for band in sorted(curves):
+        points = sorted(curves[band])
+        axes.plot([code for code, _ in points], [freq for _, freq in points], marker="o", markersize=3,
+                  label=f"band {band}")
+    for target in (0.8, 1.6):
+        axes.axhline(target, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlabel("code")
+    axes.set_ylabel("output frequency (DCO / 2), GHz")
+    axes.set_title(args.title, fontsize=10)
+    axes.set_xlim(0, 511)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(args.png)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,296 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=ibias}
+C {ipin.sym} -400 30 0 0 {name=p2 lab=seg0}
+C {ipin.sym} -400 60 0 0 {name=p3 lab=seg1}
+C {ipin.sym} -400 90 0 0 {name=p4 lab=q0}
+C {ipin.sym} -400 120 0 0 {name=p5 lab=q1}
+C {ipin.sym} -400 150 0 0 {name=p6 lab=q2}
+C {ipin.sym} -400 180 0 0 {name=p7 lab=q3}
+C {ipin.sym} -400 210 0 0 {name=p8 lab=q4}
+C {ipin.sym} -400 240 0 0 {name=p9 lab=q5}
+C {ipin.sym} -400 270 0 0 {name=p10 lab=q6}
+C {ipin.sym} -400 300 0 0 {name=p11 lab=q7}
+C {ipin.sym} -400 330 0 0 {name=p12 lab=q8}
+C {ipin.sym} -400 360 0 0 {name=p13 lab=qn0}
+C {ipin.sym} -400 390 0 0 {name=p14 lab=qn1}
+C {ipin.sym} -400 420 0 0 {name=p15 lab=qn2}
+C {ipin.sym} -400 450 0 0 {name=p16 lab=qn3}
+C {ipin.sym} -400 480 0 0 {name=p17 lab=qn4}
+C {ipin.sym} -400 510 0 0 {name=p18 lab=qn5}
+C {ipin.sym} -400 540 0 0 {name=p19 lab=qn6}
+C {ipin.sym} -400 570 0 0 {name=p20 lab=qn7}
+C {ipin.sym} -400 600 0 0 {name=p21 lab=qn8}
+C {opin.sym} -400 630 0 0 {name=p22 lab=vtail}
+C {iopin.sym} -400 660 0 0 {name=p23 lab=vdd}
+C {iopin.sym} -400 690 0 0 {name=p24 lab=vdd_cml}
+C {iopin.sym} -400 720 0 0 {name=p25 lab=vss}
+T {DCO tail DAC: base plus 9-bit binary steering DAC, mirrored into the tail diode, two band segments} -400 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=208u l=1u ng=21 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {diode for the 50 uA bias, unit current 72 nA} -40 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=365.1u l=1u ng=37 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isum}
+C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
+C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
+T {base current, 1217 units; full scale is 42% of it for 28% of frequency} 220 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M10 w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=s0}
+C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ibias}
+C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
+T {bit 0: 1 units} 480 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M20 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=isum}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=q0}
+C {lab_pin.sym} 800 30 0 0 {name=l15 lab=s0}
+C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
+T {steering switch, source stays saturated} 740 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M30 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=qn0}
+C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=s0}
+C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vss}
+T {dump switch} 1000 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=C10 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=s0}
+C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=vss}
+T {steering node} 1260 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=M11 w=0.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 0 {name=l23 lab=s1}
+C {lab_pin.sym} 1540 0 0 0 {name=l24 lab=ibias}
+C {lab_pin.sym} 1580 30 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 1580 0 0 0 {name=l26 lab=vss}
+T {bit 1: 2 units} 1520 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M21 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 -30 0 0 {name=l27 lab=isum}
+C {lab_pin.sym} 1800 0 0 0 {name=l28 lab=q1}
+C {lab_pin.sym} 1840 30 0 0 {name=l29 lab=s1}
+C {lab_pin.sym} 1840 0 0 0 {name=l30 lab=vss}
+T {steering switch, source stays saturated} 1780 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M31 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} -20 260 0 0 {name=l32 lab=qn1}
+C {lab_pin.sym} 20 290 0 0 {name=l33 lab=s1}
+C {lab_pin.sym} 20 260 0 0 {name=l34 lab=vss}
+T {dump switch} -40 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 260 0 0 {name=C11 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 230 0 0 {name=l35 lab=s1}
+C {lab_pin.sym} 260 290 0 0 {name=l36 lab=vss}
+T {steering node} 220 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 260 0 0 {name=M12 w=1.2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 230 0 0 {name=l37 lab=s2}
+C {lab_pin.sym} 500 260 0 0 {name=l38 lab=ibias}
+C {lab_pin.sym} 540 290 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 540 260 0 0 {name=l40 lab=vss}
+T {bit 2: 4 units} 480 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=M22 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 230 0 0 {name=l41 lab=isum}
+C {lab_pin.sym} 760 260 0 0 {name=l42 lab=q2}
+C {lab_pin.sym} 800 290 0 0 {name=l43 lab=s2}
+C {lab_pin.sym} 800 260 0 0 {name=l44 lab=vss}
+T {steering switch, source stays saturated} 740 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M32 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 230 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 1020 260 0 0 {name=l46 lab=qn2}
+C {lab_pin.sym} 1060 290 0 0 {name=l47 lab=s2}
+C {lab_pin.sym} 1060 260 0 0 {name=l48 lab=vss}
+T {dump switch} 1000 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 260 0 0 {name=C12 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1300 230 0 0 {name=l49 lab=s2}
+C {lab_pin.sym} 1300 290 0 0 {name=l50 lab=vss}
+T {steering node} 1260 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 260 0 0 {name=M13 w=2.4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 230 0 0 {name=l51 lab=s3}
+C {lab_pin.sym} 1540 260 0 0 {name=l52 lab=ibias}
+C {lab_pin.sym} 1580 290 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1580 260 0 0 {name=l54 lab=vss}
+T {bit 3: 8 units} 1520 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 260 0 0 {name=M23 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 230 0 0 {name=l55 lab=isum}
+C {lab_pin.sym} 1800 260 0 0 {name=l56 lab=q3}
+C {lab_pin.sym} 1840 290 0 0 {name=l57 lab=s3}
+C {lab_pin.sym} 1840 260 0 0 {name=l58 lab=vss}
+T {steering switch, source stays saturated} 1780 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M33 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} -20 520 0 0 {name=l60 lab=qn3}
+C {lab_pin.sym} 20 550 0 0 {name=l61 lab=s3}
+C {lab_pin.sym} 20 520 0 0 {name=l62 lab=vss}
+T {dump switch} -40 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 520 0 0 {name=C13 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 490 0 0 {name=l63 lab=s3}
+C {lab_pin.sym} 260 550 0 0 {name=l64 lab=vss}
+T {steering node} 220 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 520 0 0 {name=M14 w=4.8u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 490 0 0 {name=l65 lab=s4}
+C {lab_pin.sym} 500 520 0 0 {name=l66 lab=ibias}
+C {lab_pin.sym} 540 550 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 540 520 0 0 {name=l68 lab=vss}
+T {bit 4: 16 units} 480 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=M24 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 490 0 0 {name=l69 lab=isum}
+C {lab_pin.sym} 760 520 0 0 {name=l70 lab=q4}
+C {lab_pin.sym} 800 550 0 0 {name=l71 lab=s4}
+C {lab_pin.sym} 800 520 0 0 {name=l72 lab=vss}
+T {steering switch, source stays saturated} 740 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=M34 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 490 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1020 520 0 0 {name=l74 lab=qn4}
+C {lab_pin.sym} 1060 550 0 0 {name=l75 lab=s4}
+C {lab_pin.sym} 1060 520 0 0 {name=l76 lab=vss}
+T {dump switch} 1000 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 520 0 0 {name=C14 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1300 490 0 0 {name=l77 lab=s4}
+C {lab_pin.sym} 1300 550 0 0 {name=l78 lab=vss}
+T {steering node} 1260 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 520 0 0 {name=M15 w=9.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 490 0 0 {name=l79 lab=s5}
+C {lab_pin.sym} 1540 520 0 0 {name=l80 lab=ibias}
+C {lab_pin.sym} 1580 550 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 1580 520 0 0 {name=l82 lab=vss}
+T {bit 5: 32 units} 1520 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 520 0 0 {name=M25 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 490 0 0 {name=l83 lab=isum}
+C {lab_pin.sym} 1800 520 0 0 {name=l84 lab=q5}
+C {lab_pin.sym} 1840 550 0 0 {name=l85 lab=s5}
+C {lab_pin.sym} 1840 520 0 0 {name=l86 lab=vss}
+T {steering switch, source stays saturated} 1780 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M35 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} -20 780 0 0 {name=l88 lab=qn5}
+C {lab_pin.sym} 20 810 0 0 {name=l89 lab=s5}
+C {lab_pin.sym} 20 780 0 0 {name=l90 lab=vss}
+T {dump switch} -40 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 780 0 0 {name=C15 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 750 0 0 {name=l91 lab=s5}
+C {lab_pin.sym} 260 810 0 0 {name=l92 lab=vss}
+T {steering node} 220 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 780 0 0 {name=M16 w=19.2u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 750 0 0 {name=l93 lab=s6}
+C {lab_pin.sym} 500 780 0 0 {name=l94 lab=ibias}
+C {lab_pin.sym} 540 810 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 540 780 0 0 {name=l96 lab=vss}
+T {bit 6: 64 units} 480 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 780 0 0 {name=M26 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 750 0 0 {name=l97 lab=isum}
+C {lab_pin.sym} 760 780 0 0 {name=l98 lab=q6}
+C {lab_pin.sym} 800 810 0 0 {name=l99 lab=s6}
+C {lab_pin.sym} 800 780 0 0 {name=l100 lab=vss}
+T {steering switch, source stays saturated} 740 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=M36 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 750 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 1020 780 0 0 {name=l102 lab=qn6}
+C {lab_pin.sym} 1060 810 0 0 {name=l103 lab=s6}
+C {lab_pin.sym} 1060 780 0 0 {name=l104 lab=vss}
+T {dump switch} 1000 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 780 0 0 {name=C16 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1300 750 0 0 {name=l105 lab=s6}
+C {lab_pin.sym} 1300 810 0 0 {name=l106 lab=vss}
+T {steering node} 1260 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 780 0 0 {name=M17 w=38.4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 750 0 0 {name=l107 lab=s7}
+C {lab_pin.sym} 1540 780 0 0 {name=l108 lab=ibias}
+C {lab_pin.sym} 1580 810 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 1580 780 0 0 {name=l110 lab=vss}
+T {bit 7: 128 units} 1520 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 780 0 0 {name=M27 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 750 0 0 {name=l111 lab=isum}
+C {lab_pin.sym} 1800 780 0 0 {name=l112 lab=q7}
+C {lab_pin.sym} 1840 810 0 0 {name=l113 lab=s7}
+C {lab_pin.sym} 1840 780 0 0 {name=l114 lab=vss}
+T {steering switch, source stays saturated} 1780 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M37 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} -20 1040 0 0 {name=l116 lab=qn7}
+C {lab_pin.sym} 20 1070 0 0 {name=l117 lab=s7}
+C {lab_pin.sym} 20 1040 0 0 {name=l118 lab=vss}
+T {dump switch} -40 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 1040 0 0 {name=C17 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 1010 0 0 {name=l119 lab=s7}
+C {lab_pin.sym} 260 1070 0 0 {name=l120 lab=vss}
+T {steering node} 220 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1040 0 0 {name=M18 w=76.8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1010 0 0 {name=l121 lab=s8}
+C {lab_pin.sym} 500 1040 0 0 {name=l122 lab=ibias}
+C {lab_pin.sym} 540 1070 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 540 1040 0 0 {name=l124 lab=vss}
+T {bit 8: 256 units} 480 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=M28 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1010 0 0 {name=l125 lab=isum}
+C {lab_pin.sym} 760 1040 0 0 {name=l126 lab=q8}
+C {lab_pin.sym} 800 1070 0 0 {name=l127 lab=s8}
+C {lab_pin.sym} 800 1040 0 0 {name=l128 lab=vss}
+T {steering switch, source stays saturated} 740 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=M38 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1010 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 1020 1040 0 0 {name=l130 lab=qn8}
+C {lab_pin.sym} 1060 1070 0 0 {name=l131 lab=s8}
+C {lab_pin.sym} 1060 1040 0 0 {name=l132 lab=vss}
+T {dump switch} 1000 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1040 0 0 {name=C18 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1300 1010 0 0 {name=l133 lab=s8}
+C {lab_pin.sym} 1300 1070 0 0 {name=l134 lab=vss}
+T {steering node} 1260 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1040 0 0 {name=M3 w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1070 0 0 {name=l135 lab=isum}
+C {lab_pin.sym} 1540 1040 0 0 {name=l136 lab=isum}
+C {lab_pin.sym} 1580 1010 0 0 {name=l137 lab=vdd_cml}
+C {lab_pin.sym} 1580 1040 0 0 {name=l138 lab=vdd_cml}
+T {summing diode} 1520 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1040 0 0 {name=M4 w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 1070 0 0 {name=l139 lab=vtail}
+C {lab_pin.sym} 1800 1040 0 0 {name=l140 lab=isum}
+C {lab_pin.sym} 1840 1010 0 0 {name=l141 lab=vdd_cml}
+C {lab_pin.sym} 1840 1040 0 0 {name=l142 lab=vdd_cml}
+T {1:1 copy into the tail diode} 1780 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M5 w=4u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 0 {name=l143 lab=vtail}
+C {lab_pin.sym} -20 1300 0 0 {name=l144 lab=vtail}
+C {lab_pin.sym} 20 1330 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 20 1300 0 0 {name=l146 lab=vss}
+T {tail diode, half a stage tail} -40 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=M6 w=1.12u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1270 0 0 {name=l147 lab=vtail}
+C {lab_pin.sym} 240 1300 0 0 {name=l148 lab=vtail}
+C {lab_pin.sym} 280 1330 0 0 {name=l149 lab=sg0}
+C {lab_pin.sym} 280 1300 0 0 {name=l150 lab=vss}
+T {band 0 segment: stage current / 1.28} 220 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=M7 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1270 0 0 {name=l151 lab=sg0}
+C {lab_pin.sym} 500 1300 0 0 {name=l152 lab=seg0}
+C {lab_pin.sym} 540 1330 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} 540 1300 0 0 {name=l154 lab=vss}
+T {segment switch} 480 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1300 0 0 {name=M8 w=2.56u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1270 0 0 {name=l155 lab=vtail}
+C {lab_pin.sym} 760 1300 0 0 {name=l156 lab=vtail}
+C {lab_pin.sym} 800 1330 0 0 {name=l157 lab=sg1}
+C {lab_pin.sym} 800 1300 0 0 {name=l158 lab=vss}
+T {band 1 segment: stage current / 1.64} 740 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1300 0 0 {name=M9 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1270 0 0 {name=l159 lab=sg1}
+C {lab_pin.sym} 1020 1300 0 0 {name=l160 lab=seg1}
+C {lab_pin.sym} 1060 1330 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 1060 1300 0 0 {name=l162 lab=vss}
+T {segment switch} 1000 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1300 0 0 {name=C1 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1300 1270 0 0 {name=l163 lab=isum}
+C {lab_pin.sym} 1300 1330 0 0 {name=l164 lab=vss}
+T {summing bus along the DAC} 1260 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 1300 0 0 {name=C2 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1560 1270 0 0 {name=l165 lab=vtail}
+C {lab_pin.sym} 1560 1330 0 0 {name=l166 lab=vss}
+T {vtail runs to five tails} 1520 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1820 1300 0 0 {name=C3 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1820 1270 0 0 {name=l167 lab=ibias}
+C {lab_pin.sym} 1820 1330 0 0 {name=l168 lab=vss}
+T {unit bias bus} 1780 1350 0 0 0.15 0.15 {}
