@@ -40,10 +40,10 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=gate}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=ref}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd_cml}
 T {diode matched to M3, cancels its VSG} 1000 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 w=0.5e-6 l=14.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 w=0.5e-6 l=19.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=vdd_cml}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=ref}
-T {7.5 kOhm x 40 uA sets the 0.3 V swing} 1260 50 0 0 0.15 0.15 {}
+T {10 kOhm x 40 uA sets the 0.4 V swing} 1260 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=M5 w=166u l=1u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l23 lab=sr}
 C {lab_pin.sym} 1540 0 0 0 {name=l24 lab=vbn}
