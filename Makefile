@@ -12,7 +12,7 @@ netlists: $(NETLISTS)
 # xschem exits 0 even when a symbol is missing, so the netlist is checked for that
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' -o $(abspath build/netlist) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath build/netlist) $<
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
 
 clean:
