@@ -20,10 +20,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {50 uA diode, long L for mirror accuracy, Vov near 0.2 V} 40 10 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=vdd_cml}
 C {lab_pin.sym} 300 30 0 0 {name=l6 lab=vref}
-T {3 kohm at 50 uA puts vref half a swing below vdd_cml} 320 0 0 0 0.15 0.15 {}
+T {2.4 kohm: the 50 uA mirror runs near 65 uA at this drain voltage, so vref sits half a swing down} 320 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=M2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 120 0 0 {name=l7 lab=vref}
 C {lab_pin.sym} 280 150 0 0 {name=l8 lab=ibias}
@@ -100,7 +100,7 @@ C {sg13g2_pr/cap_cpara.sym} 650 950 0 0 {name=C6 model=cparasitic C=2f spicepref
 C {lab_pin.sym} 650 920 0 0 {name=l50 lab=ws}
 C {lab_pin.sym} 650 980 0 0 {name=l51 lab=vss}
 T {wire} 670 950 0 0 0.15 0.15 {}
-T {q master: q or e against vref, one emitter-coupled level} 1200 -80 0 0 0.15 0.15 {}
+T {q master: not q or e against vref, one emitter-coupled level} 1200 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RA1 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l52 lab=vdd_cml}
 C {lab_pin.sym} 1200 30 0 0 {name=l53 lab=qmp}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1400 30 0 0 {name=l55 lab=qmn}
 T {2 kohm x 150 uA = 0.3 V swing} 1420 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1200 150 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 120 0 0 {name=l56 lab=qmn}
-C {lab_pin.sym} 1180 150 0 0 {name=l57 lab=outp}
+C {lab_pin.sym} 1180 150 0 0 {name=l57 lab=outn}
 C {lab_pin.sym} 1220 180 0 0 {name=l58 lab=es_A}
 C {lab_pin.sym} 1220 150 0 0 {name=l59 lab=vss}
 T {Nx=1, far below peak fT current, fT still above 30 GHz} 1240 160 0 0 0.15 0.15 {}

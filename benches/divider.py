@@ -1,0 +1,131 @@
+"""Feedback divider bench: every N from 8 to 16, each driven by the real CML /2 at its own rate."""
+
+import os
+import sys
+
+import numpy as np
+
+from measure import ngspice, wave
+
+MODULI = [int(n) for n in os.environ.get("DIVIDER_MODULI", "8 9 10 11 12 13 14 15 16").split()]
+REFERENCE_HZ = 100e6
+SETTLE_S = 12e-9
+STOP_S = 43e-9
+POINTS_PER_CYCLE = 50
+
+
+def program_bits(modulus):
+    if modulus == 16:
+        return {"b0": 0, "b1": 0, "b2": 0, "b16": 1}
+    code = modulus - 8
+    return {"b0": code & 1, "b1": (code >> 1) & 1, "b2": (code >> 2) & 1, "b16": 0}
+
+
+def deck(header, netlist, folder):
+    lines = [
+        "feedback divider at every modulus",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".include {os.path.abspath('spice/divider.sp')}",
+        ".option method=trap",
+        ".param fdco=1.6e9 b0=0 b1=0 b2=0 b16=0",
+        "",
+        "* supplies ramp up so that the operating point is the trivial one",
+        "vdd vdd 0 pwl(0 0 1n {vdd})",
+        "vcml vdd_cml 0 pwl(0 0 1n {vdd_cml})",
+        "vss vss 0 0",
+        "",
+        "* bias: 50 uA into a PMOS mirror, one output per block",
+        "ibias ib_ref 0 pwl(0 0 1n 50u)",
+        "xmref ib_ref ib_ref vdd_cml vdd_cml sg13_lv_pmos w=4u l=0.5u ng=1 m=1",
+        "xmdiv2 ib_div2 ib_ref vdd_cml vdd_cml sg13_lv_pmos w=4u l=0.5u ng=1 m=1",
+        "xmdivcml ib_divcml ib_ref vdd_cml vdd_cml sg13_lv_pmos w=4u l=0.5u ng=1 m=1",
+        "xmconvd ib_conv_div ib_ref vdd_cml vdd_cml sg13_lv_pmos w=4u l=0.5u ng=1 m=1",
+        "xmconvo ib_conv_out ib_ref vdd_cml vdd_cml sg13_lv_pmos w=4u l=0.5u ng=1 m=1",
+        "",
+        "* DCO stand-in: CML levels, 30 ps edges, 100 ohm source per side",
+        "vdcop dco_ps 0 pulse({vdd_cml-0.3} {vdd_cml} 1.5n 30p 30p {0.5/fdco-30p} {1/fdco})",
+        "vdcon dco_ns 0 pulse({vdd_cml} {vdd_cml-0.3} 1.5n 30p 30p {0.5/fdco-30p} {1/fdco})",
+        "rdcop dco_ps dco_p 100",
+        "rdcon dco_ns dco_n 100",
+        "",
+        "* output path: the /2 and its converter as the divider's neighbour",
+        "xdiv2 vdd_cml vss ib_div2 dco_p dco_n out_p out_n cml_divide2",
+        "xconvout vdd vdd_cml vss ib_conv_out out_p out_n out_cmos cml_to_cmos",
+        "xobuf out_load out_cmos vdd vss sg13g2_inv_4",
+        "cobuf out_load 0 20f",
+        "",
+        "* program bits through kit buffers",
+    ]
+    for bit in ("b0", "b1", "b2", "b16"):
+        lines += [f"v{bit} {bit}_src 0 pwl(0 0 0.2n 0 0.25n {{{bit}*vdd}})",
+                  f"r{bit} {bit}_src {bit}_in 200",
+                  f"x{bit} {bit}_buf {bit}_in vdd vss sg13g2_buf_1"]
+    lines += [
+        "",
+        "xdut vdd vdd_cml vss ib_divcml ib_conv_div out_p out_n b0_buf b1_buf b2_buf b16_buf fb divider",
+        "",
+        "* detector input as the load on fb",
+        "xpdin pd_in fb vdd vss sg13g2_inv_2",
+        "cpdin pd_in 0 5f",
+        "",
+        ".control",
+        "set wr_singlescale",
+    ]
+    for modulus in MODULI:
+        fdco = 2 * modulus * REFERENCE_HZ
+        step = 2 / (fdco * POINTS_PER_CYCLE)
+        lines.append(f"alterparam fdco={fdco:.6g}")
+        for bit, value in program_bits(modulus).items():
+            lines.append(f"alterparam {bit}={value}")
+        lines += ["reset",
+                  f"tran {step:.4g} {STOP_S:.4g} 0 {step:.4g}",
+                  f"wrdata {folder}/n{modulus}.txt v(out_p)-v(out_n) v(fb)",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(folder, modulus, vdd):
+    data = ngspice.read_wrdata(os.path.join(folder, f"n{modulus}.txt"))
+    time, clock, fb = data[:, 0], data[:, 1], data[:, 2]
+    clock_edges = wave.crossings(time, clock, 0.0, "rise")
+    fb_rise = wave.crossings(time, fb, vdd / 2, "rise")
+    fb_fall = wave.crossings(time, fb, vdd / 2, "fall")
+    fb_rise = fb_rise[fb_rise > SETTLE_S]
+    if len(fb_rise) < 3:  # two whole periods at least
+        raise ValueError(f"N = {modulus}: only {len(fb_rise)} feedback edges after {SETTLE_S * 1e9:g} ns")
+    errors = wave.count_errors(clock_edges, fb_rise, modulus)
+    highs = []
+    for rise in fb_rise[:-1]:
+        later = fb_fall[fb_fall > rise]
+        if len(later) == 0:
+            raise ValueError(f"N = {modulus}: feedback never falls after {rise * 1e9:.3f} ns")
+        highs.append(later[0] - rise)
+    clock_period = np.mean(np.diff(clock_edges[clock_edges > SETTLE_S]))
+    return errors, min(highs), np.mean(np.diff(fb_rise)), clock_period, len(fb_rise) - 1
+
+
+def main():
+    header, netlist = ngspice.header_and_netlist()
+    folder = str(ngspice.run_folder())
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ngspice.run(deck(header, netlist, folder), folder, "divider")
+    total = 0
+    shortest_high = np.inf
+    for modulus in MODULI:
+        errors, high, fb_period, clock_period, counted = measure(folder, modulus, vdd)
+        total += errors
+        shortest_high = min(shortest_high, high)
+        ngspice.figure(f"divider_n{modulus}_errors", errors)
+        ngspice.figure(f"divider_n{modulus}_periods_counted", counted)
+        ngspice.figure(f"divider_n{modulus}_fb_period_ns", fb_period * 1e9)
+        ngspice.figure(f"divider_n{modulus}_clk_period_ps", clock_period * 1e12)
+        ngspice.figure(f"divider_n{modulus}_fb_high_ns", high * 1e9)
+    ngspice.figure("divider_fb_high_ns_min", shortest_high * 1e9)
+    ngspice.figure("count_errors", total)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

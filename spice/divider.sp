@@ -1,0 +1,20 @@
+* feedback divider: CML 2/3 cell, converter, three TSPC 2/3 cells, retiming flop
+.subckt divider vdd vdd_cml vss ibias_cml ibias_conv clkp clkn p0 p1 p2 n16 fb
+
+* first cell at the output clock rate
+xcell1 vdd vdd_cml vss ibias_cml clkp clkn p0 mod2 c1p c1n divider_cml_cell
+xconv vdd vdd_cml vss ibias_conv c1p c1n q1 cml_to_cmos
+
+* CMOS cells
+xcell2 vdd vss q1 p1 mod3 mod2 q2 divider_tspc_cell
+xcell3 vdd vss q2 p2 mod3x mod3 q3 divider_tspc_cell
+xcell4 vdd vss q3 vss vdd mod4 q4 divider_tspc_cell
+
+* range extension: with n16 low the third cell ends the chain
+xinv16 n16b n16 vdd vss sg13g2_inv_1
+xext mod3x mod4 n16b vdd vss sg13g2_or2_1
+
+* the last cell's long phase, retimed on the converted first-cell clock
+xsel fbd q3 q4 n16 vdd vss sg13g2_mux2_1
+xretime vdd vss q1 fbd fb divider_retime
+.ends
