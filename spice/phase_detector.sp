@@ -12,17 +12,17 @@ xkeep_a vdd vss ta keeper0 keeper1 keeper2 keeper3 keeper_bank
 xkeep_b vdd vss tb keeper0 keeper1 keeper2 keeper3 keeper_bank
 
 * delay lines
-xline_a vdd vss ya ya1 ya2 ya3 delay_line
-xline_b vdd vss yb yb1 yb2 yb3 delay_line
+xline_a vdd vss ya ya0 ya1 ya2 ya3 delay_line
+xline_b vdd vss yb yb0 yb1 yb2 yb3 delay_line
 
-* up side: yb and its taps sampled by ya
-xsaff_up0 vdd vss yb ya up0 saff
+* up side: taps of yb sampled by ya
+xsaff_up0 vdd vss yb0 ya up0 saff
 xsaff_up1 vdd vss yb1 ya up1 saff
 xsaff_up2 vdd vss yb2 ya up2 saff
 xsaff_up3 vdd vss yb3 ya up3 saff
 
-* down side: ya and its taps sampled by yb
-xsaff_dn0 vdd vss ya yb dn0 saff
+* down side: taps of ya sampled by yb
+xsaff_dn0 vdd vss ya0 yb dn0 saff
 xsaff_dn1 vdd vss ya1 yb dn1 saff
 xsaff_dn2 vdd vss ya2 yb dn2 saff
 xsaff_dn3 vdd vss ya3 yb dn3 saff

@@ -27,18 +27,18 @@ C {lab_pin.sym} 920 100 0 0 {name=l15 lab=clk}
 C {lab_pin.sym} 960 130 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 960 100 0 0 {name=l17 lab=vss}
 T {tail: fast evaluation} 880 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 100 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 100 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 70 0 0 {name=l18 lab=x1}
 C {lab_pin.sym} 1240 100 0 0 {name=l19 lab=d}
 C {lab_pin.sym} 1280 130 0 0 {name=l20 lab=tail}
 C {lab_pin.sym} 1280 100 0 0 {name=l21 lab=vss}
-T {input pair, matched} 1200 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 100 0 0 {name=M2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, light load on the line} 1200 145 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 100 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 70 0 0 {name=l22 lab=x2}
 C {lab_pin.sym} 1560 100 0 0 {name=l23 lab=db}
 C {lab_pin.sym} 1600 130 0 0 {name=l24 lab=tail}
 C {lab_pin.sym} 1600 100 0 0 {name=l25 lab=vss}
-T {input pair, matched} 1520 145 0 0 0.15 0.15 {}
+T {input pair, light load on the line} 1520 145 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 70 0 0 {name=l26 lab=o1}
 C {lab_pin.sym} 1880 100 0 0 {name=l27 lab=o2}

@@ -36,12 +36,12 @@ C {lab_pin.sym} 1240 100 0 0 {name=l20 lab=r}
 C {lab_pin.sym} 1280 130 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 1280 100 0 0 {name=l22 lab=vss}
 T {nand1 stack, as MN1A} 1200 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 100 0 0 {name=MKB l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 100 0 0 {name=MKB l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 130 0 0 {name=l23 lab=t}
 C {lab_pin.sym} 1560 100 0 0 {name=l24 lab=t}
 C {lab_pin.sym} 1600 70 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1600 100 0 0 {name=l26 lab=vdd}
-T {b keeper, diode: holds t at balance} 1520 145 0 0 0.15 0.15 {}
+T {b keeper, diode: holds t at balance, highest gain at code 0} 1520 145 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CT model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 70 0 0 {name=l27 lab=t}
 C {lab_pin.sym} 1900 130 0 0 {name=l28 lab=vss}
@@ -92,30 +92,30 @@ C {lab_pin.sym} 600 540 0 0 {name=l56 lab=r}
 C {lab_pin.sym} 640 570 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 640 540 0 0 {name=l58 lab=vss}
 T {output buffer, first stage} 560 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 540 0 0 {name=MPO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 540 0 0 {name=MPO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 570 0 0 {name=l59 lab=rob}
 C {lab_pin.sym} 920 540 0 0 {name=l60 lab=ro}
 C {lab_pin.sym} 960 510 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 960 540 0 0 {name=l62 lab=vdd}
-T {output buffer} 880 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 540 0 0 {name=MNO2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output buffer, taper} 880 585 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 540 0 0 {name=MNO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 510 0 0 {name=l63 lab=rob}
 C {lab_pin.sym} 1240 540 0 0 {name=l64 lab=ro}
 C {lab_pin.sym} 1280 570 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1280 540 0 0 {name=l66 lab=vss}
-T {output buffer} 1200 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 540 0 0 {name=MPO3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output buffer, taper} 1200 585 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 540 0 0 {name=MPO3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l67 lab=y}
 C {lab_pin.sym} 1560 540 0 0 {name=l68 lab=rob}
 C {lab_pin.sym} 1600 510 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 1600 540 0 0 {name=l70 lab=vdd}
-T {drives line and 4 SAFF clocks} 1520 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 540 0 0 {name=MNO3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sharp clock edge into 4 SAFFs and the line} 1520 585 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 540 0 0 {name=MNO3 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 510 0 0 {name=l71 lab=y}
 C {lab_pin.sym} 1880 540 0 0 {name=l72 lab=rob}
 C {lab_pin.sym} 1920 570 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 1920 540 0 0 {name=l74 lab=vss}
-T {drives line and 4 SAFF clocks} 1840 585 0 0 0.15 0.15 {}
+T {sharp clock edge into 4 SAFFs and the line} 1840 585 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 300 760 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 300 730 0 0 {name=l75 lab=t}
 C {lab_pin.sym} 300 790 0 0 {name=l76 lab=vss}
