@@ -2,8 +2,8 @@
 .subckt phase_detector vdd vss ref fb keeper0 keeper1 keeper2 keeper3 up0 up1 up2 up3 dn0 dn1 dn2 dn3
 
 * input buffers, equal load on ref and fb
-xbuf_ref refb ref vdd vss sg13g2_buf_4
-xbuf_fb fbb fb vdd vss sg13g2_buf_4
+xbuf_ref refb ref vdd vss sg13g2_buf_8
+xbuf_fb fbb fb vdd vss sg13g2_buf_8
 
 * generators: ya is late when ref leads, yb is late when fb leads
 xgen_a vdd vss refb fbb ya ta tda_generator

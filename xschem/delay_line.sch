@@ -12,25 +12,25 @@ C {opin.sym} -200 340 0 0 {name=p5 lab=tap1}
 C {opin.sym} -200 400 0 0 {name=p6 lab=tap2}
 C {opin.sym} -200 460 0 0 {name=p7 lab=tap3}
 T {tap0 lags in by about the SAFF aperture, so the sign sampler decides at equal edges.} -200 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MP0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MP0 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 130 0 0 {name=l8 lab=m0}
 C {lab_pin.sym} 280 100 0 0 {name=l9 lab=in}
 C {lab_pin.sym} 320 70 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 320 100 0 0 {name=l11 lab=vdd}
 T {pre-delay matched to the SAFF aperture} 240 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 100 0 0 {name=MN0 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 100 0 0 {name=MN0 l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 70 0 0 {name=l12 lab=m0}
 C {lab_pin.sym} 600 100 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 640 130 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 640 100 0 0 {name=l15 lab=vss}
 T {half the PMOS width} 560 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 100 0 0 {name=MP1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 100 0 0 {name=MP1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 130 0 0 {name=l16 lab=tap0}
 C {lab_pin.sym} 920 100 0 0 {name=l17 lab=m0}
 C {lab_pin.sym} 960 70 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 960 100 0 0 {name=l19 lab=vdd}
 T {pre-delay matched to the SAFF aperture} 880 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 100 0 0 {name=MN1 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 100 0 0 {name=MN1 l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 70 0 0 {name=l20 lab=tap0}
 C {lab_pin.sym} 1240 100 0 0 {name=l21 lab=m0}
 C {lab_pin.sym} 1280 130 0 0 {name=l22 lab=vss}

@@ -24,18 +24,18 @@ C {lab_pin.sym} 600 100 0 0 {name=l13 lab=keeper0}
 C {lab_pin.sym} 640 130 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 640 100 0 0 {name=l15 lab=vss}
 T {code inverter, static} 560 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 100 0 0 {name=MS0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 100 0 0 {name=MS0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 130 0 0 {name=l16 lab=x0}
 C {lab_pin.sym} 920 100 0 0 {name=l17 lab=kb0}
 C {lab_pin.sym} 960 70 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 960 100 0 0 {name=l19 lab=vdd}
 T {switch, twice the keeper width} 880 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 100 0 0 {name=MK0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 100 0 0 {name=MK0 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 130 0 0 {name=l20 lab=t}
 C {lab_pin.sym} 1240 100 0 0 {name=l21 lab=t}
 C {lab_pin.sym} 1280 70 0 0 {name=l22 lab=x0}
 C {lab_pin.sym} 1280 100 0 0 {name=l23 lab=vdd}
-T {keeper step of 1 um} 1200 145 0 0 0.15 0.15 {}
+T {keeper step of 2 um} 1200 145 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1580 100 0 0 {name=CW0 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 1580 70 0 0 {name=l24 lab=x0}
 C {lab_pin.sym} 1580 130 0 0 {name=l25 lab=vss}
@@ -52,18 +52,18 @@ C {lab_pin.sym} 280 320 0 0 {name=l31 lab=keeper1}
 C {lab_pin.sym} 320 350 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 320 320 0 0 {name=l33 lab=vss}
 T {code inverter, static} 240 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 320 0 0 {name=MS1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 320 0 0 {name=MS1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 350 0 0 {name=l34 lab=x1}
 C {lab_pin.sym} 600 320 0 0 {name=l35 lab=kb1}
 C {lab_pin.sym} 640 290 0 0 {name=l36 lab=vdd}
 C {lab_pin.sym} 640 320 0 0 {name=l37 lab=vdd}
 T {switch, twice the keeper width} 560 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 320 0 0 {name=MK1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 320 0 0 {name=MK1 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 350 0 0 {name=l38 lab=t}
 C {lab_pin.sym} 920 320 0 0 {name=l39 lab=t}
 C {lab_pin.sym} 960 290 0 0 {name=l40 lab=x1}
 C {lab_pin.sym} 960 320 0 0 {name=l41 lab=vdd}
-T {keeper step of 2 um} 880 365 0 0 0.15 0.15 {}
+T {keeper step of 4 um} 880 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1260 320 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 1260 290 0 0 {name=l42 lab=x1}
 C {lab_pin.sym} 1260 350 0 0 {name=l43 lab=vss}
@@ -80,18 +80,18 @@ C {lab_pin.sym} 1880 320 0 0 {name=l49 lab=keeper2}
 C {lab_pin.sym} 1920 350 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 1920 320 0 0 {name=l51 lab=vss}
 T {code inverter, static} 1840 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 540 0 0 {name=MS2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 540 0 0 {name=MS2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l52 lab=x2}
 C {lab_pin.sym} 280 540 0 0 {name=l53 lab=kb2}
 C {lab_pin.sym} 320 510 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 320 540 0 0 {name=l55 lab=vdd}
 T {switch, twice the keeper width} 240 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 540 0 0 {name=MK2 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 540 0 0 {name=MK2 l=0.13u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 570 0 0 {name=l56 lab=t}
 C {lab_pin.sym} 600 540 0 0 {name=l57 lab=t}
 C {lab_pin.sym} 640 510 0 0 {name=l58 lab=x2}
 C {lab_pin.sym} 640 540 0 0 {name=l59 lab=vdd}
-T {keeper step of 4 um} 560 585 0 0 0.15 0.15 {}
+T {keeper step of 8 um} 560 585 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 940 540 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 940 510 0 0 {name=l60 lab=x2}
 C {lab_pin.sym} 940 570 0 0 {name=l61 lab=vss}
@@ -108,18 +108,18 @@ C {lab_pin.sym} 1560 540 0 0 {name=l67 lab=keeper3}
 C {lab_pin.sym} 1600 570 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} 1600 540 0 0 {name=l69 lab=vss}
 T {code inverter, static} 1520 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 540 0 0 {name=MS3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 540 0 0 {name=MS3 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 570 0 0 {name=l70 lab=x3}
 C {lab_pin.sym} 1880 540 0 0 {name=l71 lab=kb3}
 C {lab_pin.sym} 1920 510 0 0 {name=l72 lab=vdd}
 C {lab_pin.sym} 1920 540 0 0 {name=l73 lab=vdd}
 T {switch, twice the keeper width} 1840 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 760 0 0 {name=MK3 l=0.13u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 760 0 0 {name=MK3 l=0.13u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 790 0 0 {name=l74 lab=t}
 C {lab_pin.sym} 280 760 0 0 {name=l75 lab=t}
 C {lab_pin.sym} 320 730 0 0 {name=l76 lab=x3}
 C {lab_pin.sym} 320 760 0 0 {name=l77 lab=vdd}
-T {keeper step of 8 um} 240 805 0 0 0.15 0.15 {}
+T {keeper step of 16 um} 240 805 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 620 760 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 620 730 0 0 {name=l78 lab=x3}
 C {lab_pin.sym} 620 790 0 0 {name=l79 lab=vss}
