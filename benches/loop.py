@@ -76,11 +76,15 @@ def clock_source(edges, high=5e-9):
 
 
 def top_instance(logic_side):
-    ports = ["vdd", "vdd_cml", "0", "ref_in", "clk_out", "fb", *logic_side,
+    ports = ["vdd", "vdd_cml", "0", "ref_in", "clk_out", "fb", "dco_p", "dco_n", *logic_side,
              "ref_logic", *(f"up{k}_logic" for k in range(4)), *(f"dn{k}_logic" for k in range(4))]
     return ["xtop " + " ".join(ports) + " rufous_tick_analog",
             "* tile load: two halves of a pi model",
-            "cload1 clk_out 0 0.25p", "rload clk_out clk_tile 50", "cload2 clk_tile 0 0.25p"]
+            "cload1 clk_out 0 0.25p", "rload clk_out clk_tile 50", "cload2 clk_tile 0 0.25p",
+            "* the balanced ring sits at its metastable point after the operating point, so it is kicked",
+            "ikick dco_p 0 pulse(0 200u 50p 20p 20p 50p 1)",
+            "* fb starts low, as the divider leaves reset, so that the detector has a clean operating point",
+            ".nodeset v(fb)=0"]
 
 
 LOGIC_SIDE = ([f"l_band{k}" for k in range(3)] + [f"l_code{k}" for k in range(9)]
@@ -112,9 +116,7 @@ def fit_deck(header, netlist, settings):
     lines += top_instance(LOGIC_SIDE)
     stop = edges[-1] + FIT_WINDOW
     step = 1 / (2 * 2.4e9 * 50)
-    cml = float(os.environ["SIGNOFF_VDD_CML"])
-    lines += [f".ic v(xtop.dco_p)={cml - 0.05:.3f} v(xtop.dco_n)={cml - 0.35:.3f}",
-              ".option method=trap rshunt=1e10", ".control", "set num_threads=1",
+    lines += [".option method=trap rshunt=1e10", ".control", "set num_threads=1",
               f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
               "wrdata fit.dat v(xtop.out_cmos)", ".endc", ".end"]
     return "\n".join(lines) + "\n", edges
@@ -198,11 +200,10 @@ def detector_value(data, first):
 def transistor_deck(header, netlist, band, code):
     """The whole loop on transistors, with the reference moved onto the fb grid before release.
 
-    The ring starts from preset voltages and the bank captures the preset code at 6 ns. A bench
+    The ring is kicked off its balanced point and the bank captures the preset code at 6 ns. A bench
     latch holds the time of the first fb edge after CAPTURE, and from SWITCH on the reference
     runs on that grid less the start error, so the first compared edge sees fb START_ERROR late.
     """
-    cml = float(os.environ["SIGNOFF_VDD_CML"])
     step = 1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE)
     stop = SWITCH + 2e-9 + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
     grid = f"({CAPTURE:.4e} + v(held) - {START_ERROR:.4e})"
@@ -234,8 +235,6 @@ def transistor_deck(header, netlist, band, code):
                          [f"dn{k}_logic" for k in range(4)], status_outputs(True))
     lines += top_instance(LOGIC_SIDE)
     lines += [
-        "* the ring starts from preset voltages, off its balanced point",
-        f".ic v(xtop.dco_p)={cml - 0.05:.3f} v(xtop.dco_n)={cml - 0.35:.3f}",
         ".option method=trap rshunt=1e10",
         ".control", "set num_threads=1",
         f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",

@@ -2,9 +2,10 @@
 *
 * The logic runs beside this subcircuit (d_cosim in the benches). Its outputs arrive on the l_*
 * ports and reach the blocks only through kit buffers; the detector's outputs and the reference
-* leave for the logic through kit buffers too.
+* leave for the logic through kit buffers too. fb and the DCO outputs are brought out for the
+* benches to observe.
 
-.subckt rufous_tick_analog vdd vdd_cml vss ref_in clk_out fb
+.subckt rufous_tick_analog vdd vdd_cml vss ref_in clk_out fb dco_p dco_n
 + l_band0 l_band1 l_band2
 + l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8
 + l_p0 l_p1 l_p2 l_n16 l_keeper0 l_keeper1 l_keeper2 l_keeper3
