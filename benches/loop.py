@@ -58,9 +58,13 @@ def pwl(points):
 
 
 def level_source(name, node, values, times, edge=30e-12):
-    """A bench source that holds values[k] from times[k] on, with real edges."""
-    points = [(0.0, f"{{{values[0]}*vdd}}")]
-    for time, before, after in zip(times[1:], values[:-1], values[1:]):
+    """A bench source that holds values[k] from times[k] on, with real edges.
+
+    It starts at 0 whatever values[0] is, because the whole top finds its operating point only
+    with band and code low (a band 5 start did not converge in 300 s).
+    """
+    points = [(0.0, "0")]
+    for time, before, after in zip(times, [0] + values[:-1], values):
         if before != after:
             points += [(time, f"{{{before}*vdd}}"), (time + edge, f"{{{after}*vdd}}")]
     return f"v{name} {node} 0 {pwl(points)}"
@@ -100,7 +104,7 @@ def divider_bits(n):
 def fit_deck(header, netlist, settings):
     """settings: (band, code) for each window, captured by the bank at the window's ref edge."""
     edges = [1e-9 + index * FIT_WINDOW for index in range(len(settings))]
-    changes = [0.0] + [edge - FIT_WINDOW / 2 for edge in edges[1:]]
+    changes = [0.2e-9] + [edge - FIT_WINDOW / 2 for edge in edges[1:]]
     p_bits, n16 = divider_bits(N)
     lines = ["* rufous-tick loop bench: DCO fit on the whole analog top", *includes(header, netlist)]
     lines += clock_source(edges, high=FIT_WINDOW / 2)
@@ -167,7 +171,7 @@ def logic_lines(band, code, clock_node, reset_node, up, dn, outputs):
     analog = list(outputs)
     return [
         ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-        ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p",
+        ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=30p t_fall=30p",
         "vtie_hi tie_hi 0 {vdd}", "vtie_lo tie_lo 0 0",
         "aconst [tie_hi tie_lo] [d_hi d_lo] to_digital",
         f"ain [{clock_node} {reset_node} {' '.join(up)} {' '.join(dn)}] "
