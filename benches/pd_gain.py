@@ -11,7 +11,7 @@ FIRST = 1e-9
 STEP = 1e-12
 START = -30e-12
 CYCLES = 61
-CODES = (0, 4, 8, 12, 15)
+CODES = (0, 4, 6, 8, 11)
 OUTPUTS = ["up0", "up1", "up2", "up3", "dn0", "dn1", "dn2", "dn3"]
 
 
@@ -61,8 +61,10 @@ def main():
         t = data[:, 0]
         ref_edges = wave.crossings(t, data[:, 1], 0.6)
         fb_edges = wave.crossings(t, data[:, 3], 0.6)
-        inputs = np.array(wave.phase_errors(ref_edges, fb_edges))
-        count = len(inputs)
+        # programmed input times: the crossings of 30 ps edges sampled every 20 ps are only good to
+        # about half a picosecond, while the sources place every edge exactly
+        count = min(CYCLES, len(ref_edges), len(fb_edges))
+        inputs = START + STEP * np.arange(count)
         ya = wave.crossings(t, data[:, 5], 0.6)[:count]
         yb = wave.crossings(t, data[:, 7], 0.6)[:count]
         yb0 = wave.crossings(t, data[:, 9], 0.6)[:count]

@@ -11,7 +11,7 @@ C {ipin.sym} -200 280 0 0 {name=p4 lab=in2}
 C {opin.sym} -200 340 0 0 {name=p5 lab=y}
 C {iopin.sym} -200 400 0 0 {name=p6 lab=t}
 T {Keepers take their gate from t itself, not through a buffer, because the t-to-s loop of the buffered form oscillated} -200 -80 0 0 0.15 0.15 {}
-T {in its balance state. The keeper bank on t sets the gain, and c_keeper on r only shortens the saturated tail.} -200 -55 0 0 0.15 0.15 {}
+T {in its balance state. The load that the keeper bank switches onto t sets the gain, and MKC on r stretches the saturated tail.} -200 -55 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MP1A l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 130 0 0 {name=l7 lab=t}
 C {lab_pin.sym} 280 100 0 0 {name=l8 lab=in1}
@@ -42,10 +42,10 @@ C {lab_pin.sym} 1560 100 0 0 {name=l24 lab=t}
 C {lab_pin.sym} 1600 70 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1600 100 0 0 {name=l26 lab=vdd}
 T {b keeper, diode: holds t at balance, highest gain at code 0} 1520 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CT model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CT model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 70 0 0 {name=l27 lab=t}
 C {lab_pin.sym} 1900 130 0 0 {name=l28 lab=vss}
-T {40 fF: slows t over the input range} 1840 145 0 0 0.15 0.15 {}
+T {46 fF: with the bank, sets the fall of t} 1840 145 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 320 0 0 {name=MP2A l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 350 0 0 {name=l29 lab=r}
 C {lab_pin.sym} 280 320 0 0 {name=l30 lab=in2}

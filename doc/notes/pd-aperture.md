@@ -1,10 +1,19 @@
 # Detector: SAFF aperture gave a dead zone at the sign
 
 With the sign SAFFs sampling the other generator's output directly, both up0 and dn0 read 1 at
-4 ps input (hand run pd1 at code 8): the StrongARM decides about 35 ps after its clock edge, so a
-data edge that comes up to 35 ps late still counts as early. The up0 flip would sit near -6 ps.
+4 ps input (hand run at code 8, one cycle a point): the StrongARM decides some 35 ps after its clock
+edge, so a data edge up to that late still counts as early, and the up0 flip would sit near -6 ps.
 
-The fix is a pre-delay of two inverters in front of every tap (tap0), so the sign SAFF sees the
-other output as late as its own aperture. With 8/4 um inverters the nominal pd_offset run put the
-up0 flip at +3.25 ps and the dn0 flip at -1.75 ps. The first pre-delay of 4/2 um inverters was too
-slow (65 ps) and moved the up0 flip to +6.25 ps.
+The fix is a pre-delay of two inverters in front of the taps (tap0), so the sign SAFF sees the other
+output delayed by about its own aperture. The nominal pd_offset deck at typical, run by hand without
+mismatch, put the flips as follows.
+
+| Pre-delay inverters | up0 flip | dn0 flip |
+|---|---|---|
+| 4/2 um | +6.25 ps | -3.75 ps |
+| 8/4 um | +3.25 ps | -1.25 ps |
+| 8/4 um, isolated SAFF latch, wider generator | +2.75 ps | -2.75 ps |
+| 16/8 um, as above | +1.75 ps | -2.75 ps |
+
+The remaining dead zone of about 4.5 ps means the pre-delay is still some 15 ps longer than the
+aperture.
