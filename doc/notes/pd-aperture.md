@@ -15,5 +15,7 @@ mismatch, put the flips as follows.
 | 8/4 um, isolated SAFF latch, wider generator | +2.75 ps | -2.75 ps |
 | 16/8 um, as above | +1.75 ps | -2.75 ps |
 
-The remaining dead zone of about 4.5 ps means the pre-delay is still some 15 ps longer than the
-aperture.
+With the final keeper bank the pd_gain bench at code 8 puts the flips at +2.5 ps and -2.5 ps. The
+remaining dead zone of about 5 ps means the pre-delay is still some 14 ps longer than the aperture,
+and it is the main part of the pd_offset figure at typical (0.75 to 3.25 ps over five mismatch
+samples).

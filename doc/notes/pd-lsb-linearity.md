@@ -1,0 +1,24 @@
+# Detector: LSB steps are not uniform
+
+The pd_gain bench at typical (codes 0, 4, 6, 8 and 11, fb stepped 1 ps a cycle from -30 ps to
++30 ps) shows thresholds that crowd together at the outer taps. Thresholds are the input times
+halfway across each output's flip, good to 0.5 ps.
+
+| Code | tau | up0 | up1 | up2 | up3 | Steps, up side | Steps, dn side |
+|---|---|---|---|---|---|---|---|
+| 0 | 54.1 ps | +1.5 | +6.5 | +11.5 | +14.5 | 5, 5, 3 | 5, 5, 2 |
+| 4 | 54.1 ps | +1.5 | +11.5 | +17.5 | +21.5 | 10, 6, 4 | 10, 6, 3 |
+| 6 | 54.2 ps | +2.5 | +12.5 | +20.5 | +25.5 | 10, 8, 5 | 9, 9, 5 |
+| 8 | 54.2 ps | +2.5 | +13.5 | +22.5 | +27.5 | 11, 9, 5 | 11, 9, 5 |
+| 11 | 54.4 ps | +3.5 | +17.5 | +27.5 | beyond 30 | 14, 10 | 14, 10 |
+
+The generator is close to linear while the output difference stays below about 130 ps: a hand run at
+code 8 gave 40, 80 and 131 ps of output difference at 8, 16 and 24 ps input. The third tap compares
+at 3 tau plus the pre-delay excess, about 176 ps, where the late generator has entered its slow
+keeper-limited tail and the gain rises. The first step is also stretched by the pre-delay excess of
+about 14 ps, which the low gain near zero turns into the 2.5 ps offset of up0.
+
+A shorter tau would keep all three taps in the linear part. Two inverters already make the 54 ps
+tau with a light load, so the next step is one inverter a tap, with the SAFF outputs of the inverted
+taps inverted by kit cells in spice/phase_detector.sp, and a pre-delay trimmed to the aperture. That
+needs 2g near 3.5, which a larger base load on t gives.
