@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import logic_cosim
 from measure import ngspice, wave
 
-ROOT = Path.cwd()
-LIBRARY = ROOT / "build" / "cosim" / "rufous_logic.so"
+LIBRARY = Path.cwd() / logic_cosim.LIBRARY
 
 PERIOD_NS = 10.0
 RELEASE_NS = 30.0
@@ -20,26 +20,21 @@ BAND_LOCK = 5
 LOCK_CODE = 287.7          # fractional, so the modulator has work to do
 PRESET_CODE = 287.4        # 0.3 code slow: 1.65 ps of drift a cycle
 START_LAG_PS = 60.0        # fb late, in the same direction as the drift
-STEP_PER_CODE = 0.00055    # relative frequency step of one code
+STEP_PER_CODE = 0.000375   # relative frequency step of one code, bench dco at 1.6 GHz, typical
 BAND_RATIO = 1.18
 LSB_PS = 8.0
 LOCK_WINDOW_PS = 20.0
 REF_EDGE_PS = 40.0
 DCO_START_NS = 2.0
-REF_MID_PS = 22.0       # half the edge plus the 100 ohm and 20 fF behind the source
-
-
-def bits(value, width):
-    """Most significant bit first."""
-    return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
+REF_MID_PS = 22.0          # half the edge plus the 100 ohm and 20 fF behind the source
 
 
 def deck(header):
-    preset_word = int(round(PRESET_CODE * 64))
-    preset = bits(BAND_LOCK, 3) + bits(preset_word, 15) + bits(N_LOCK, 5) + bits(8, 4)
-    preset_nodes = " ".join("d_hi" if bit else "d_lo" for bit in preset)
-    status = " ".join(f"s{index}" for index in range(30, -1, -1))
-    bank_bits = bits(BAND_LOCK, 3) + bits(preset_word >> 6, 9)
+    preset = logic_cosim.preset_bits(BAND_LOCK, PRESET_CODE, N_LOCK, 8)
+    control = {"ref_in": "dref", "rst_n": "drst", "hold_acquisition": "d_lo", "track": "d_lo"}
+    control.update({f"{side}{tap}": f"{side}{tap}" for side in ("up", "dn") for tap in range(4)})
+    status = {bit: f"s{30 - index}" for index, bit in enumerate(logic_cosim.STATUS)}
+    bank_bits = preset[:3] + preset[3:12]
     bank_names = ["b2", "b1", "b0"] + [f"c{index}" for index in range(8, -1, -1)]
     bank_status = [f"s{index}" for index in range(30, 18, -1)]
 
@@ -79,9 +74,8 @@ def deck(header):
         lines.append(f"aholdd{tap} da{tap} dref null null dn{tap} null pd_hold")
     lines += [
         "",
-        "* the logic: control {ref, rst_n, up, dn, hold_acquisition, track}, then the presets",
-        f".model logic d_cosim simulation=\"{LIBRARY}\" delay=200p",
-        f"alogic [dref drst up3 up2 up1 up0 dn3 dn2 dn1 dn0 d_lo d_lo {preset_nodes}] [{status}] logic",
+        "* the logic",
+        logic_cosim.instance(control, ["d_hi" if bit else "d_lo" for bit in preset], status, LIBRARY),
         "",
         "* register bank of band and code, captured on the rising edge of ref",
         ".model bank_0 d_dff clk_delay=100p set_delay=100p reset_delay=100p rise_delay=20p fall_delay=20p ic=0",
@@ -90,7 +84,7 @@ def deck(header):
     for name, source, start in zip(bank_names, bank_status, bank_bits):
         lines.append(f"abank_{name} {source} dref null null q_{name} null bank_{start}")
     analog = [f"q_{name}" for name in bank_names] + ["s18", "s17", "s16", "s15", "s10", "s9", "s8", "s7",
-                                                     "s6", "s5", "s4", "s3", "s2", "s1", "s0"]
+                                                     "s6", "s5"]
     lines += [
         ".model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=30p t_fall=30p",
         f"aout [{' '.join(analog)}] [{' '.join('v_' + node for node in analog)}] to_analog",
@@ -104,17 +98,17 @@ def deck(header):
         f"bdco fdco 0 v=3.2*pow({BAND_RATIO}, v(band)-{BAND_LOCK})*(1 + {STEP_PER_CODE}*(v(code)-{LOCK_CODE}))",
         f"blag 0 lag i=u(time-{DCO_START_NS}n)*(1 - {PERIOD_NS}*v(fdco)/(2*v(ndiv)))",
         f"clag lag 0 1p ic={START_LAG_PS}",
+        "* fb clock drawn from the divided phase, rising where the phase is a whole cycle",
         "bfb fb 0 v={vdd}/2*(1 + tanh(20*sin(2*3.14159265358979*((time - tmid)/tref - v(lag)*1e-12/tref))))",
         "",
         "* logic status for the record",
         "bd2 d2 0 v=-8*v(v_s8) + 4*v(v_s7) + 2*v(v_s6) + v(v_s5)",
-        "bintegral integral 0 v=256*v(v_s4) + 128*v(v_s3) + 64*v(v_s2) + 32*v(v_s1) + 16*v(v_s0)",
         "",
         ".option method=trap",
         ".control",
         "set num_threads=1",
         f"tran 5p {RELEASE_NS + (CYCLES + 1) * PERIOD_NS}n 0 20p uic",
-        "wrdata loop.dat v(ref_in) v(fb) v(lag) v(code) v(ndiv) v(v_s10) v(v_s9) v(d2) v(integral) v(band)",
+        "wrdata loop.dat v(ref_in) v(fb) v(lag) v(code) v(ndiv) v(v_s10) v(v_s9) v(d2)",
         ".endc",
         ".end",
     ]
@@ -122,7 +116,7 @@ def deck(header):
 
 
 def per_cycle(t, value, edges, after):
-    """value just after each edge"""
+    """The value a fixed time after each edge."""
     return np.interp(edges + after, t, value)
 
 
@@ -140,7 +134,7 @@ def main():
     data = ngspice.read_wrdata(folder / "loop.dat")
     t = data[:, 0]
     ref_in, fb, lag, code, ndiv = data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
-    locked, tracking, d2, integral = data[:, 11], data[:, 13], data[:, 15], data[:, 17]
+    locked, tracking, d2 = data[:, 11], data[:, 13], data[:, 15]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
     ref_edges = wave.crossings(t, ref_in, vdd / 2, "rise")
@@ -167,8 +161,7 @@ def main():
               f"  {int(locks[index]):6d}  {'trk' if gears[index] else 'acq'}")
     print("code trajectory:", " ".join(f"{value:.0f}" for value in codes))
     print(f"mean code over the last 32 cycles: {codes[-32:].mean():.3f} (lock point {LOCK_CODE})")
-    first_lock = int(np.argmax(locks)) if locks.any() else -1
-    print(f"locked flag from cycle {first_lock}")
+    print(f"locked flag from cycle {int(np.argmax(locks))}" if locks.any() else "locked flag never set")
 
     ngspice.figure("start_error_ps", abs(errors_ps[0]))
     ngspice.figure("lock_cycles", wave.lock_cycles(errors_ps, LOCK_WINDOW_PS))
