@@ -95,7 +95,7 @@ def main():
     ngspice.figure("lsb_mean_ps", np.mean(steps) * 1e12)
     ngspice.figure("lsb_min_ps", min(steps) * 1e12)
     ngspice.figure("lsb_max_ps", max(steps) * 1e12)
-    ngspice.figure("offset_ps", abs(0.5 * (up[0] + dn[0])) * 1e12)
+    ngspice.figure("offset_ps", abs(up[0]) * 1e12)
     return 0
 
 
