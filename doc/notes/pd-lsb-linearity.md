@@ -22,3 +22,16 @@ A shorter tau would keep all three taps in the linear part. Two inverters alread
 tau with a light load, so the next step is one inverter a tap, with the SAFF outputs of the inverted
 taps inverted by kit cells in spice/phase_detector.sp, and a pre-delay trimmed to the aperture. That
 needs 2g near 3.5, which a larger base load on t gives.
+
+## Other corners
+
+The same bench at the slow and fast corners, without mismatch, gave the rows below. At slow, tau is
+75.6 ps and only code 0 keeps all three taps inside 30 ps, so the bank has no gain left above it.
+
+| Corner | Code | tau | Steps, up side | Steps, dn side | up0, dn0 |
+|---|---|---|---|---|---|
+| slow | 0 | 75.6 ps | 8, 7, 6 | 8, 7, 5 | +2.5, -0.5 |
+| slow | 4 | 75.8 ps | 12, 11 | 13, 9, 7 | +3.5, -0.5 |
+| fast | 4 | 39.7 ps | 7, 7, 4 | 7, 7, 4 | +1.5, -1.5 |
+| fast | 8 | 39.7 ps | 9, 7, 5 | 9, 7, 5 | +2.5, -2.5 |
+| fast | 11 | 39.7 ps | 12, 8, 6 | 12, 8, 6 | +2.5, -2.5 |
