@@ -40,17 +40,6 @@ def deck(header, netlist, code):
     return "\n".join(lines) + "\n"
 
 
-def flip(states, inputs):
-    """Input time halfway across the single change of a per-cycle output."""
-    changes = np.flatnonzero(np.diff(states) != 0)
-    if len(changes) == 0:
-        return float("nan")
-    if len(changes) != 1:
-        raise ValueError(f"output changes {len(changes)} times across the sweep")
-    index = changes[0]
-    return 0.5 * (inputs[index] + inputs[index + 1])
-
-
 def main():
     header, netlist = ngspice.header_and_netlist()
     folder = ngspice.run_folder()
@@ -77,8 +66,8 @@ def main():
         for column, name in enumerate(OUTPUTS):
             values = np.interp(sample_times, t, data[:, 13 + 2 * column])
             states[name] = (values > 0.6).astype(int)
-        up = [flip(states[f"up{k}"], inputs) for k in range(4)]
-        dn = [flip(states[f"dn{k}"], inputs) for k in range(4)]
+        up = [wave.flip(states[f"up{k}"], inputs) for k in range(4)]
+        dn = [wave.flip(states[f"dn{k}"], inputs) for k in range(4)]
         steps = [up[k + 1] - up[k] for k in range(3)] + [dn[k] - dn[k + 1] for k in range(3)]
         table.append((code, tau, resolve, up, dn, steps))
         print(f"code {code}: tau {tau * 1e12:.1f} ps, resolve {resolve * 1e12:.0f} ps, "

@@ -109,6 +109,21 @@ def phase_errors(ref_edges, fb_edges):
     return errors
 
 
+def flip(states, inputs):
+    """Input halfway across the single change of a per-cycle output; nan if it never changes."""
+    states = np.asarray(states)
+    inputs = np.asarray(inputs, dtype=float)
+    if states.ndim != 1 or states.shape != inputs.shape or len(states) < 2:
+        raise ValueError("states and inputs must be two 1-D arrays of one length, two or more")
+    changes = np.flatnonzero(np.diff(states) != 0)
+    if len(changes) == 0:
+        return float("nan")
+    if len(changes) != 1:
+        raise ValueError(f"output changes {len(changes)} times across the sweep")
+    index = changes[0]
+    return 0.5 * (inputs[index] + inputs[index + 1])
+
+
 def lock_cycles(errors, window):
     """Cycles at the end of the run whose phase error stays within the window; nan counts as out."""
     if window <= 0:

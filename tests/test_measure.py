@@ -188,3 +188,15 @@ def test_value_reads_the_last_print_and_fails_when_absent():
         ngspice.value(log, "swing")
     with pytest.raises(RuntimeError):
         ngspice.value("swing = failed\n", "swing")
+
+
+def test_flip_finds_the_input_of_a_single_change():
+    inputs = np.arange(-3.0, 3.5, 0.5)
+    states = (inputs > 1.2).astype(int)
+    assert wave.flip(states, inputs) == pytest.approx(1.25)
+    assert wave.flip(1 - states, inputs) == pytest.approx(1.25)
+    assert np.isnan(wave.flip(np.zeros(len(inputs)), inputs))
+    with pytest.raises(ValueError):
+        wave.flip(np.array([0, 1, 0, 1]), inputs[:4])
+    with pytest.raises(ValueError):
+        wave.flip(states[:3], inputs)
