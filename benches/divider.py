@@ -79,7 +79,7 @@ def deck(header, netlist, folder):
             lines.append(f"alterparam {bit}={value}")
         lines += ["reset",
                   f"tran {step:.4g} {STOP_S:.4g} 0 {step:.4g}",
-                  f"wrdata {folder}/n{modulus}.txt v(out_p)-v(out_n) v(fb)",
+                  f"wrdata {folder}/n{modulus}.txt v(out_p)-v(out_n) v(fb) v(xdut.c1p)-v(xdut.c1n) v(xdut.xcell1.wb)",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -102,7 +102,32 @@ def measure(folder, modulus, vdd):
             raise ValueError(f"N = {modulus}: feedback never falls after {rise * 1e9:.3f} ns")
         highs.append(later[0] - rise)
     clock_period = np.mean(np.diff(clock_edges[clock_edges > SETTLE_S]))
-    return errors, min(highs), np.mean(np.diff(fb_rise)), clock_period, len(fb_rise) - 1
+    loop = modulus_loop(time, clock_edges, data[:, 3], data[:, 4]) if program_bits(modulus)["b0"] else None
+    return errors, min(highs), np.mean(np.diff(fb_rise)), clock_period, len(fb_rise) - 1, loop
+
+
+def modulus_loop(time, clock_edges, first_cell, request):
+    """Longest delay from the clock edge that starts a first-cell period to its swallow request.
+
+    The request (wb, CML level) falls after the edge has passed the first cell, the converter and the
+    second cell's modulus flop; the first cell samples it one output period after that edge.
+    """
+    settled = time > SETTLE_S
+    middle = (np.max(request[settled]) + np.min(request[settled])) / 2
+    falls = wave.crossings(time, request, middle, "fall")
+    first_rise = wave.crossings(time, first_cell, 0.0, "rise")
+    delays = []
+    for fall in falls[falls > SETTLE_S]:
+        started = first_rise[first_rise < fall]
+        if len(started) == 0:
+            raise ValueError("a swallow request with no first-cell edge before it")
+        launch = clock_edges[clock_edges < started[-1]]
+        if len(launch) == 0:
+            raise ValueError("a first-cell edge with no clock edge before it")
+        delays.append(fall - launch[-1])
+    if not delays:
+        raise ValueError("no swallow request after start-up")
+    return max(delays)
 
 
 def main():
@@ -112,8 +137,12 @@ def main():
     ngspice.run(deck(header, netlist, folder), folder, "divider")
     total = 0
     shortest_high = np.inf
+    longest_loop = 0.0
     for modulus in MODULI:
-        errors, high, fb_period, clock_period, counted = measure(folder, modulus, vdd)
+        errors, high, fb_period, clock_period, counted, loop = measure(folder, modulus, vdd)
+        if loop is not None:
+            longest_loop = max(longest_loop, loop)
+            ngspice.figure(f"divider_n{modulus}_cell1_loop_ps", loop * 1e12)
         total += errors
         shortest_high = min(shortest_high, high)
         ngspice.figure(f"divider_n{modulus}_errors", errors)
@@ -122,6 +151,9 @@ def main():
         ngspice.figure(f"divider_n{modulus}_clk_period_ps", clock_period * 1e12)
         ngspice.figure(f"divider_n{modulus}_fb_high_ns", high * 1e9)
     ngspice.figure("divider_fb_high_ns_min", shortest_high * 1e9)
+    if longest_loop > 0:
+        # share of the shortest first-cell period, two output periods at 1.6 GHz
+        ngspice.figure("divider_cell1_loop_pct", 100 * longest_loop * 1.6e9 / 2)
     ngspice.figure("count_errors", total)
 
 
