@@ -11,7 +11,13 @@ MODULI = [int(n) for n in os.environ.get("DIVIDER_MODULI", "8 9 10 11 12 13 14 1
 REFERENCE_HZ = 100e6
 SETTLE_S = 12e-9
 STOP_S = 43e-9
-POINTS_PER_CYCLE = 50
+
+# The npn models of the CML /2 now and then stall in its first nanosecond ("timestep too small"),
+# depending on the step pattern alone. A stalled run is repeated with another clock start, step or
+# truncation-error bound; the count always comes from a run that finished.
+RETRY_POINTS = [50, 50, 64, 64, 80]
+RETRY_OPTIONS = ["", "trtol=1", "trtol=1", "", "trtol=1"]
+RETRY_START = ["0", "0.2n", "0", "0.1n", "0.3n"]
 
 
 def program_bits(modulus):
@@ -21,17 +27,18 @@ def program_bits(modulus):
     return {"b0": code & 1, "b1": (code >> 1) & 1, "b2": (code >> 2) & 1, "b16": 0}
 
 
-def deck(header, netlist, folder):
+def deck(header, netlist, folder, modulus, attempt):
     lines = [
-        "feedback divider at every modulus",
+        f"feedback divider at N = {modulus}",
         f".include {header}",
         f".include {netlist}",
         f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         f".include {os.path.abspath('spice/divider.sp')}",
         "* The TSPC flops' dynamic nodes leave the operating point singular; 1 Gohm to ground at every",
         "* node (about 1 nA) lets it converge.",
-        ".option method=trap rshunt=1e9",
-        ".param fdco=1.6e9 b0=0 b1=0 b2=0 b16=0",
+        f".option method=trap rshunt=1e9 {RETRY_OPTIONS[attempt]}",
+        f".param fdco={2 * modulus * REFERENCE_HZ:.6g} "
+        + " ".join(f"{bit}={value}" for bit, value in program_bits(modulus).items()),
         "",
         "* supplies",
         "vdd vdd 0 {vdd}",
@@ -43,8 +50,8 @@ def deck(header, netlist, folder):
         "",
         "* DCO stand-in: CML levels with 30 ps edges behind 500 ohm a side. It clocks from the first",
         "* step, because a CML latch held at its balanced operating point stalls the npn models.",
-        "vdcop dco_ps 0 pulse({vdd_cml-0.3} {vdd_cml} 0 30p 30p {0.5/fdco-30p} {1/fdco})",
-        "vdcon dco_ns 0 pulse({vdd_cml} {vdd_cml-0.3} 0 30p 30p {0.5/fdco-30p} {1/fdco})",
+        f"vdcop dco_ps 0 pulse({{vdd_cml-0.3}} {{vdd_cml}} {RETRY_START[attempt]} 30p 30p {{0.5/fdco-30p}} {{1/fdco}})",
+        f"vdcon dco_ns 0 pulse({{vdd_cml}} {{vdd_cml-0.3}} {RETRY_START[attempt]} 30p 30p {{0.5/fdco-30p}} {{1/fdco}})",
         "rdcop dco_ps dco_p 500",
         "rdcon dco_ns dco_n 500",
         "",
@@ -71,16 +78,9 @@ def deck(header, netlist, folder):
         ".control",
         "set wr_singlescale",
     ]
-    for modulus in MODULI:
-        fdco = 2 * modulus * REFERENCE_HZ
-        step = 2 / (fdco * POINTS_PER_CYCLE)
-        lines.append(f"alterparam fdco={fdco:.6g}")
-        for bit, value in program_bits(modulus).items():
-            lines.append(f"alterparam {bit}={value}")
-        lines += ["reset",
-                  f"tran {step:.4g} {STOP_S:.4g} 0 {step:.4g}",
-                  f"wrdata {folder}/n{modulus}.txt v(out_p)-v(out_n) v(fb) v(xdut.c1p)-v(xdut.c1n) v(xdut.xcell1.wb)",
-                  "destroy all"]
+    step = 2 / (2 * modulus * REFERENCE_HZ * RETRY_POINTS[attempt])
+    lines += [f"tran {step:.4g} {STOP_S:.4g} 0 {step:.4g}",
+              f"wrdata {folder}/n{modulus}.txt v(out_p)-v(out_n) v(fb) v(xdut.c1p)-v(xdut.c1n) v(xdut.xcell1.wb)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -134,7 +134,18 @@ def main():
     header, netlist = ngspice.header_and_netlist()
     folder = str(ngspice.run_folder())
     vdd = float(os.environ["SIGNOFF_VDD"])
-    ngspice.run(deck(header, netlist, folder), folder, "divider")
+    retries = 0
+    for modulus in MODULI:
+        for attempt in range(len(RETRY_POINTS)):
+            try:
+                ngspice.run(deck(header, netlist, folder, modulus, attempt), folder, f"n{modulus}_{attempt}")
+                break
+            except RuntimeError as error:
+                if "timestep too small" not in str(error).lower() or attempt == len(RETRY_POINTS) - 1:
+                    raise
+                print(f"N = {modulus}: run {attempt} stalled at start-up, repeated (see n{modulus}_{attempt}.log)",
+                      file=sys.stderr)
+                retries += 1
     total = 0
     shortest_high = np.inf
     longest_loop = 0.0
@@ -154,6 +165,7 @@ def main():
     if longest_loop > 0:
         # share of the shortest first-cell period, two output periods at 1.6 GHz
         ngspice.figure("divider_cell1_loop_pct", 100 * longest_loop * 1.6e9 / 2)
+    ngspice.figure("divider_retries", retries)
     ngspice.figure("count_errors", total)
 
 

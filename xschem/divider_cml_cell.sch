@@ -114,19 +114,19 @@ C {lab_pin.sym} 1220 120 0 0 {name=l56 lab=qmn}
 C {lab_pin.sym} 1180 150 0 0 {name=l57 lab=outn}
 C {lab_pin.sym} 1220 180 0 0 {name=l58 lab=es_A}
 C {lab_pin.sym} 1220 150 0 0 {name=l59 lab=vss}
-T {Nx=1, far below peak fT current, fT still above 30 GHz} 1240 160 0 0 0.15 0.15 {}
+T {Nx=1: 150 uA sits well below its peak-fT current and is ample for 1.6 GHz} 1240 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1400 150 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 120 0 0 {name=l60 lab=qmn}
 C {lab_pin.sym} 1380 150 0 0 {name=l61 lab=ep}
 C {lab_pin.sym} 1420 180 0 0 {name=l62 lab=es_A}
 C {lab_pin.sym} 1420 150 0 0 {name=l63 lab=vss}
-T {Nx=1, far below peak fT current, fT still above 30 GHz} 1440 160 0 0 0.15 0.15 {}
+T {Nx=1: 150 uA sits well below its peak-fT current and is ample for 1.6 GHz} 1440 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1600 150 0 0 {name=QA3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 120 0 0 {name=l64 lab=qmp}
 C {lab_pin.sym} 1580 150 0 0 {name=l65 lab=vref}
 C {lab_pin.sym} 1620 180 0 0 {name=l66 lab=es_A}
 C {lab_pin.sym} 1620 150 0 0 {name=l67 lab=vss}
-T {Nx=1, far below peak fT current, fT still above 30 GHz} 1640 160 0 0 0.15 0.15 {}
+T {Nx=1: 150 uA sits well below its peak-fT current and is ample for 1.6 GHz} 1640 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1800 150 0 0 {name=QA4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 120 0 0 {name=l68 lab=qmn}
 C {lab_pin.sym} 1780 150 0 0 {name=l69 lab=qmp}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1220 270 0 0 {name=l76 lab=es_A}
 C {lab_pin.sym} 1180 300 0 0 {name=l77 lab=cfn}
 C {lab_pin.sym} 1220 330 0 0 {name=l78 lab=t_A}
 C {lab_pin.sym} 1220 300 0 0 {name=l79 lab=vss}
-T {clock pair, 4u keeps its drop near 0.1 V} 1240 310 0 0 0.15 0.15 {}
+T {clock pair, 4u steers 150 uA with the followers' 0.3 V swing} 1240 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MA2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l80 lab=eh_A}
 C {lab_pin.sym} 1480 300 0 0 {name=l81 lab=cfp}
@@ -191,13 +191,13 @@ C {lab_pin.sym} 1220 820 0 0 {name=l102 lab=outn}
 C {lab_pin.sym} 1180 850 0 0 {name=l103 lab=qmp}
 C {lab_pin.sym} 1220 880 0 0 {name=l104 lab=es_B}
 C {lab_pin.sym} 1220 850 0 0 {name=l105 lab=vss}
-T {Nx=1, far below peak fT current, fT still above 30 GHz} 1240 860 0 0 0.15 0.15 {}
+T {Nx=1: 150 uA sits well below its peak-fT current and is ample for 1.6 GHz} 1240 860 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1400 850 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 820 0 0 {name=l106 lab=outp}
 C {lab_pin.sym} 1380 850 0 0 {name=l107 lab=qmn}
 C {lab_pin.sym} 1420 880 0 0 {name=l108 lab=es_B}
 C {lab_pin.sym} 1420 850 0 0 {name=l109 lab=vss}
-T {Nx=1, far below peak fT current, fT still above 30 GHz} 1440 860 0 0 0.15 0.15 {}
+T {Nx=1: 150 uA sits well below its peak-fT current and is ample for 1.6 GHz} 1440 860 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1600 850 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 820 0 0 {name=l110 lab=outn}
 C {lab_pin.sym} 1580 850 0 0 {name=l111 lab=outp}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 1220 970 0 0 {name=l118 lab=es_B}
 C {lab_pin.sym} 1180 1000 0 0 {name=l119 lab=cfp}
 C {lab_pin.sym} 1220 1030 0 0 {name=l120 lab=t_B}
 C {lab_pin.sym} 1220 1000 0 0 {name=l121 lab=vss}
-T {clock pair, 4u keeps its drop near 0.1 V} 1240 1010 0 0 0.15 0.15 {}
+T {clock pair, 4u steers 150 uA with the followers' 0.3 V swing} 1240 1010 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MB2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 0 {name=l122 lab=eh_B}
 C {lab_pin.sym} 1480 1000 0 0 {name=l123 lab=cfn}
@@ -262,19 +262,19 @@ C {lab_pin.sym} 2820 120 0 0 {name=l144 lab=emp}
 C {lab_pin.sym} 2780 150 0 0 {name=l145 lab=outp}
 C {lab_pin.sym} 2820 180 0 0 {name=l146 lab=es_C}
 C {lab_pin.sym} 2820 150 0 0 {name=l147 lab=vss}
-T {Nx=1, far below peak fT current, fT still above 30 GHz} 2840 160 0 0 0.15 0.15 {}
+T {Nx=1: 150 uA sits well below its peak-fT current and is ample for 1.6 GHz} 2840 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 3000 150 0 0 {name=QC2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3020 120 0 0 {name=l148 lab=emp}
 C {lab_pin.sym} 2980 150 0 0 {name=l149 lab=wb}
 C {lab_pin.sym} 3020 180 0 0 {name=l150 lab=es_C}
 C {lab_pin.sym} 3020 150 0 0 {name=l151 lab=vss}
-T {Nx=1, far below peak fT current, fT still above 30 GHz} 3040 160 0 0 0.15 0.15 {}
+T {Nx=1: 150 uA sits well below its peak-fT current and is ample for 1.6 GHz} 3040 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 3200 150 0 0 {name=QC3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3220 120 0 0 {name=l152 lab=emn}
 C {lab_pin.sym} 3180 150 0 0 {name=l153 lab=vref}
 C {lab_pin.sym} 3220 180 0 0 {name=l154 lab=es_C}
 C {lab_pin.sym} 3220 150 0 0 {name=l155 lab=vss}
-T {Nx=1, far below peak fT current, fT still above 30 GHz} 3240 160 0 0 0.15 0.15 {}
+T {Nx=1: 150 uA sits well below its peak-fT current and is ample for 1.6 GHz} 3240 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 3400 150 0 0 {name=QC4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3420 120 0 0 {name=l156 lab=emn}
 C {lab_pin.sym} 3380 150 0 0 {name=l157 lab=emp}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 2820 270 0 0 {name=l164 lab=es_C}
 C {lab_pin.sym} 2780 300 0 0 {name=l165 lab=cfn}
 C {lab_pin.sym} 2820 330 0 0 {name=l166 lab=t_C}
 C {lab_pin.sym} 2820 300 0 0 {name=l167 lab=vss}
-T {clock pair, 4u keeps its drop near 0.1 V} 2840 310 0 0 0.15 0.15 {}
+T {clock pair, 4u steers 150 uA with the followers' 0.3 V swing} 2840 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 300 0 0 {name=MC2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 270 0 0 {name=l168 lab=eh_C}
 C {lab_pin.sym} 3080 300 0 0 {name=l169 lab=cfp}
@@ -339,13 +339,13 @@ C {lab_pin.sym} 2820 820 0 0 {name=l190 lab=en}
 C {lab_pin.sym} 2780 850 0 0 {name=l191 lab=emp}
 C {lab_pin.sym} 2820 880 0 0 {name=l192 lab=es_D}
 C {lab_pin.sym} 2820 850 0 0 {name=l193 lab=vss}
-T {Nx=1, far below peak fT current, fT still above 30 GHz} 2840 860 0 0 0.15 0.15 {}
+T {Nx=1: 150 uA sits well below its peak-fT current and is ample for 1.6 GHz} 2840 860 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 3000 850 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3020 820 0 0 {name=l194 lab=ep}
 C {lab_pin.sym} 2980 850 0 0 {name=l195 lab=emn}
 C {lab_pin.sym} 3020 880 0 0 {name=l196 lab=es_D}
 C {lab_pin.sym} 3020 850 0 0 {name=l197 lab=vss}
-T {Nx=1, far below peak fT current, fT still above 30 GHz} 3040 860 0 0 0.15 0.15 {}
+T {Nx=1: 150 uA sits well below its peak-fT current and is ample for 1.6 GHz} 3040 860 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 3200 850 0 0 {name=QD3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3220 820 0 0 {name=l198 lab=en}
 C {lab_pin.sym} 3180 850 0 0 {name=l199 lab=ep}
@@ -363,7 +363,7 @@ C {lab_pin.sym} 2820 970 0 0 {name=l206 lab=es_D}
 C {lab_pin.sym} 2780 1000 0 0 {name=l207 lab=cfp}
 C {lab_pin.sym} 2820 1030 0 0 {name=l208 lab=t_D}
 C {lab_pin.sym} 2820 1000 0 0 {name=l209 lab=vss}
-T {clock pair, 4u keeps its drop near 0.1 V} 2840 1010 0 0 0.15 0.15 {}
+T {clock pair, 4u steers 150 uA with the followers' 0.3 V swing} 2840 1010 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1000 0 0 {name=MD2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 970 0 0 {name=l210 lab=eh_D}
 C {lab_pin.sym} 3080 1000 0 0 {name=l211 lab=cfn}

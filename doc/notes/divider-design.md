@@ -1,0 +1,51 @@
+# Feedback divider
+
+The divider counts N = 8 to 16 periods of the output clock (clkp/clkn from cml_divide2) for every
+rising edge of fb. It is a chain of 2/3 cells with range extension: a CML first cell on vdd_cml, the
+output path's cml_to_cmos as its own converter, three TSPC cells on vdd, and a TSPC retiming flop.
+With n16 low the third cell ends the chain and N = 8 + 4 p2 + 2 p1 + p0. With n16 high the fourth
+cell joins through the OR gate at the third cell's modin, and the p bits must be 0 (N = 16).
+
+## Cell operation
+
+Every cell runs the same logic on the rising edge of its input clock. Its output period starts when
+out rises and lasts two input periods, or three when the swallow bit e is set:
+
+    out'    = not out or e
+    modout' = not out and modin
+    e       = modout and p        (in the CML cell: e' = not out and modin and p)
+
+So a cell samples modin at the edge that starts its output period, and stretches that period's high
+phase by one input period when modin and p are both high. The modin that it samples was launched by
+the previous output period, so the path through the converter and the next cell has a whole output
+period to settle. The last cell's high phase is the long one, and the mux picks the third or fourth
+cell's output; the retiming flop samples it on the converted first-cell clock (q1), so the rising
+edge of fb is one flop delay after a q1 edge and its high time is at least four clock periods.
+
+The CML cell has one npn level: the sampling group is an emitter-coupled OR or NOR against vref
+(half a swing below vdd_cml), over an NMOS clock pair and an NMOS tail. Source followers drop the
+clock by about 0.6 V to suit the clock pair and keep the load on cml_divide2 small. The CMOS product
+of modin and p is shifted to a CML level by a switched 150 uA sink into 2 kohm.
+
+## Ports
+
+| Cell | Ports, in order |
+|---|---|
+| divider (spice/divider.sp) | vdd vdd_cml vss ibias_cml ibias_conv clkp clkn p0 p1 p2 n16 fb |
+| divider_cml_cell | vdd vdd_cml vss ibias clkp clkn p modin outp outn |
+| divider_tspc_cell | vdd vss clk p modin modout out |
+| divider_retime | vdd vss clk d q |
+
+The CML cell has no modout, because nothing sits ahead of it. Its p and modin are 1.2 V CMOS, and
+outp/outn are CML levels for the converter. ibias_cml feeds the CML cell's own diode and ibias_conv
+the converter's, 50 uA each from the bias cell.
+
+## Results
+
+Bench `divider` (benches/divider.py), schematic, with the output path's cml_divide2, cml_to_cmos and
+bias_cell from their own branch:
+
+| Corner | count_errors | fb high time, min | first-cell modulus loop (share of 1.25 ns) | CPU |
+|---|---|---|---|---|
+| typical | 0 | 3.65 ns (N = 11) | not run at typical | 6 min 42 s |
+| slow | 0 | 3.65 ns (N = 11) | 812 ps, 65% (N = 15 run alone) | 6 min 38 s |
