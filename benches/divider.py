@@ -34,9 +34,10 @@ def deck(header, netlist, folder, modulus, attempt):
         f".include {netlist}",
         f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         f".include {os.path.abspath('spice/divider.sp')}",
-        "* The TSPC flops' dynamic nodes leave the operating point singular; 1 Gohm to ground at every",
-        "* node (about 1 nA) lets it converge.",
-        f".option method=trap rshunt=1e9 {RETRY_OPTIONS[attempt]}",
+        "* The TSPC flops' dynamic nodes leave the matrix near singular: the operating point fails and",
+        "* the CML /2 stalls at start-up. 100 Mohm from every node to ground (12 nA at 1.2 V, a 15 mV",
+        "* droop on a held TSPC node over 5 ns) cures both.",
+        f".option method=trap rshunt=1e8 {RETRY_OPTIONS[attempt]}",
         f".param fdco={2 * modulus * REFERENCE_HZ:.6g} "
         + " ".join(f"{bit}={value}" for bit, value in program_bits(modulus).items()),
         "",
@@ -143,7 +144,7 @@ def main():
             except RuntimeError as error:
                 if "timestep too small" not in str(error).lower() or attempt == len(RETRY_POINTS) - 1:
                     raise
-                print(f"N = {modulus}: run {attempt} stalled at start-up, repeated (see n{modulus}_{attempt}.log)",
+                print(f"modulus {modulus}: run {attempt} stalled at start-up, repeated (see n{modulus}_{attempt}.log)",
                       file=sys.stderr)
                 retries += 1
     total = 0

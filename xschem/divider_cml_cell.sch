@@ -35,35 +35,35 @@ C {lab_pin.sym} 500 -30 0 0 {name=l11 lab=vref}
 C {lab_pin.sym} 500 30 0 0 {name=l12 lab=vss}
 T {vref wire to two latches} 520 0 0 0 0.15 0.15 {}
 T {clock followers: drop the CML clock about 0.6 V so the NMOS clock pairs fit under the npn emitters} 0 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l13 lab=vdd_cml}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=clkp}
 C {lab_pin.sym} 20 430 0 0 {name=l15 lab=cfp}
 C {lab_pin.sym} 20 400 0 0 {name=l16 lab=vss}
-T {source follower, small gate load on the /2} 40 410 0 0 0.15 0.15 {}
+T {source follower, 8u for a small drop so the tails keep 0.2 V at 1.71 V and -40 C} 40 410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=M4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 520 0 0 {name=l17 lab=cfp}
 C {lab_pin.sym} -20 550 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 20 580 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 550 0 0 {name=l20 lab=vss}
 T {100 uA follower bias} 40 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l21 lab=vdd_cml}
 C {lab_pin.sym} 380 400 0 0 {name=l22 lab=clkn}
 C {lab_pin.sym} 420 430 0 0 {name=l23 lab=cfn}
 C {lab_pin.sym} 420 400 0 0 {name=l24 lab=vss}
-T {source follower, small gate load on the /2} 440 410 0 0 0.15 0.15 {}
+T {source follower, 8u for a small drop so the tails keep 0.2 V at 1.71 V and -40 C} 440 410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 550 0 0 {name=M6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 520 0 0 {name=l25 lab=cfn}
 C {lab_pin.sym} 380 550 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 420 580 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 420 550 0 0 {name=l28 lab=vss}
 T {100 uA follower bias} 440 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 700 400 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 400 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 700 370 0 0 {name=l29 lab=cfp}
 C {lab_pin.sym} 700 430 0 0 {name=l30 lab=vss}
 T {clock wire to four latches} 720 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 700 550 0 0 {name=C3 model=cparasitic C=8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 550 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 700 520 0 0 {name=l31 lab=cfn}
 C {lab_pin.sym} 700 580 0 0 {name=l32 lab=vss}
 T {clock wire to four latches} 720 550 0 0 0.15 0.15 {}
@@ -139,13 +139,13 @@ C {lab_pin.sym} 1980 150 0 0 {name=l73 lab=qmn}
 C {lab_pin.sym} 2020 180 0 0 {name=l74 lab=eh_A}
 C {lab_pin.sym} 2020 150 0 0 {name=l75 lab=vss}
 T {hold pair} 2040 160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MA1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MA1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l76 lab=es_A}
 C {lab_pin.sym} 1180 300 0 0 {name=l77 lab=cfn}
 C {lab_pin.sym} 1220 330 0 0 {name=l78 lab=t_A}
 C {lab_pin.sym} 1220 300 0 0 {name=l79 lab=vss}
-T {clock pair, 4u steers 150 uA with the followers' 0.3 V swing} 1240 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MA2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, 8u: low Vgs leaves the tail 0.24 V at ss, 1.71 V, -40 C} 1240 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MA2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l80 lab=eh_A}
 C {lab_pin.sym} 1480 300 0 0 {name=l81 lab=cfp}
 C {lab_pin.sym} 1520 330 0 0 {name=l82 lab=t_A}
@@ -210,13 +210,13 @@ C {lab_pin.sym} 1780 850 0 0 {name=l115 lab=outn}
 C {lab_pin.sym} 1820 880 0 0 {name=l116 lab=eh_B}
 C {lab_pin.sym} 1820 850 0 0 {name=l117 lab=vss}
 T {hold pair} 1840 860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MB1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MB1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l118 lab=es_B}
 C {lab_pin.sym} 1180 1000 0 0 {name=l119 lab=cfp}
 C {lab_pin.sym} 1220 1030 0 0 {name=l120 lab=t_B}
 C {lab_pin.sym} 1220 1000 0 0 {name=l121 lab=vss}
-T {clock pair, 4u steers 150 uA with the followers' 0.3 V swing} 1240 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MB2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, 8u: low Vgs leaves the tail 0.24 V at ss, 1.71 V, -40 C} 1240 1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MB2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 0 {name=l122 lab=eh_B}
 C {lab_pin.sym} 1480 1000 0 0 {name=l123 lab=cfn}
 C {lab_pin.sym} 1520 1030 0 0 {name=l124 lab=t_B}
@@ -287,13 +287,13 @@ C {lab_pin.sym} 3580 150 0 0 {name=l161 lab=emn}
 C {lab_pin.sym} 3620 180 0 0 {name=l162 lab=eh_C}
 C {lab_pin.sym} 3620 150 0 0 {name=l163 lab=vss}
 T {hold pair} 3640 160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=MC1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=MC1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 0 {name=l164 lab=es_C}
 C {lab_pin.sym} 2780 300 0 0 {name=l165 lab=cfn}
 C {lab_pin.sym} 2820 330 0 0 {name=l166 lab=t_C}
 C {lab_pin.sym} 2820 300 0 0 {name=l167 lab=vss}
-T {clock pair, 4u steers 150 uA with the followers' 0.3 V swing} 2840 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 300 0 0 {name=MC2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, 8u: low Vgs leaves the tail 0.24 V at ss, 1.71 V, -40 C} 2840 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 300 0 0 {name=MC2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 270 0 0 {name=l168 lab=eh_C}
 C {lab_pin.sym} 3080 300 0 0 {name=l169 lab=cfp}
 C {lab_pin.sym} 3120 330 0 0 {name=l170 lab=t_C}
@@ -358,13 +358,13 @@ C {lab_pin.sym} 3380 850 0 0 {name=l203 lab=en}
 C {lab_pin.sym} 3420 880 0 0 {name=l204 lab=eh_D}
 C {lab_pin.sym} 3420 850 0 0 {name=l205 lab=vss}
 T {hold pair} 3440 860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MD1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MD1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 970 0 0 {name=l206 lab=es_D}
 C {lab_pin.sym} 2780 1000 0 0 {name=l207 lab=cfp}
 C {lab_pin.sym} 2820 1030 0 0 {name=l208 lab=t_D}
 C {lab_pin.sym} 2820 1000 0 0 {name=l209 lab=vss}
-T {clock pair, 4u steers 150 uA with the followers' 0.3 V swing} 2840 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1000 0 0 {name=MD2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, 8u: low Vgs leaves the tail 0.24 V at ss, 1.71 V, -40 C} 2840 1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1000 0 0 {name=MD2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 970 0 0 {name=l210 lab=eh_D}
 C {lab_pin.sym} 3080 1000 0 0 {name=l211 lab=cfn}
 C {lab_pin.sym} 3120 1030 0 0 {name=l212 lab=t_D}
