@@ -92,7 +92,8 @@ def measure(folder, modulus, vdd):
     clock_edges = wave.crossings(time, clock, 0.0, "rise")
     fb_rise = wave.crossings(time, fb, vdd / 2, "rise")
     fb_fall = wave.crossings(time, fb, vdd / 2, "fall")
-    fb_rise = fb_rise[fb_rise > SETTLE_S]
+    # count only feedback edges that whole clock periods enclose
+    fb_rise = fb_rise[(fb_rise > SETTLE_S) & (fb_rise < clock_edges[-1])]
     if len(fb_rise) < 3:  # two whole periods at least
         raise ValueError(f"N = {modulus}: only {len(fb_rise)} feedback edges after {SETTLE_S * 1e9:g} ns")
     errors = wave.count_errors(clock_edges, fb_rise, modulus)
