@@ -8,10 +8,13 @@ while N = 9 with trtol=1 stalled, and 50 ps clock edges moved the stall from N =
 also prints "The temperature limiting function received NaN", which comes from the self-heating
 node of the npn model.
 
-The bench now writes one deck per N and repeats a stalled run with another clock start, maximum
-step or truncation-error bound (up to five runs), and prints divider_retries. Counts come only from
-runs that finished. Note that the stall belongs to the simulation of cml_divide2 and that the loop
-bench, which runs the same cell, can meet it as well.
+The /2 alone with the bias cell never stalled, and neither did the deck without the divider, even
+though no divider node touches the failing device: the divider's TSPC nodes make the whole matrix
+near singular. Raising the shunt conductance from rshunt=1e9 to 1e8 helped the cut-down case but
+not every run. The bench therefore writes one deck per N and repeats a stalled run with another
+clock start, maximum step or truncation-error bound (up to five runs), and prints divider_retries.
+Counts come only from runs that finished. The loop bench, which runs the same cells, can meet the
+same stall.
 
 Runs: `signoff sim signoff/rufous_tick.toml divider --corner fast` (one deck for all N, then one
 deck per N), and hand copies of the fast N = 8 and N = 9 decks with each option.
