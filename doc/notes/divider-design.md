@@ -43,9 +43,12 @@ the converter's, 50 uA each from the bias cell.
 ## Results
 
 Bench `divider` (benches/divider.py), schematic, with the output path's cml_divide2, cml_to_cmos and
-bias_cell from their own branch:
+bias_cell from their own branch. Each N runs 43 ns at its own clock rate and counts the feedback
+periods after 12 ns. The first-cell modulus loop is the longest delay from the clock edge that starts
+a first-cell period to the swallow request at the CML cell (wb), as a share of 1.25 ns, the
+first-cell period at 1.6 GHz; the budget is 80% at the slow corner.
 
-| Corner | count_errors | fb high time, min | first-cell modulus loop (share of 1.25 ns) | CPU |
-|---|---|---|---|---|
-| typical | 0 | 3.65 ns (N = 11) | not run at typical | 6 min 42 s |
-| slow | 0 | 3.65 ns (N = 11) | 812 ps, 65% (N = 15 run alone) | 6 min 38 s |
+| Corner | count_errors | fb high time, min | first-cell modulus loop | retries | CPU |
+|---|---|---|---|---|---|
+| typical | 0 | 3.65 ns (N = 11) | 578 ps, 46% | 1 | 7 min 24 s |
+| slow | 0 | 3.65 ns (N = 11) | 808 ps, 65% | 0 | 7 min 33 s |
