@@ -52,3 +52,4 @@ first-cell period at 1.6 GHz; the budget is 80% at the slow corner.
 |---|---|---|---|---|---|
 | typical | 0 | 3.65 ns (N = 11) | 578 ps, 46% | 1 | 7 min 24 s |
 | slow | 0 | 3.65 ns (N = 11) | 808 ps, 65% | 0 | 7 min 33 s |
+| fast | 0 | 3.65 ns (N = 11) | 417 ps, 33% | 4 | 8 min 57 s |
