@@ -16,7 +16,7 @@ CODES = (0, 256, 511)
 TARGETS_GHZ = {8: 0.8, 16: 1.6}
 CLOCK_EDGE = 40e-12
 SETUP = 1.0e-9
-SETTLE = 2.5e-9
+SETTLE = 3.0e-9
 
 
 def stdcells():
@@ -79,7 +79,7 @@ def instance(tag, clock, bits):
         f"xcv{tag} vdd vdd_cml 0 ibc{tag} d2p{tag} d2n{tag} ck{tag} cml_to_cmos",
         f"xld{tag} ckb{tag} ck{tag} vdd 0 sg13g2_inv_2",
         # the balanced ring sits at its metastable point after the operating point, so it is kicked
-        f"ikick{tag} outp{tag} 0 pulse(0 200u 50p 20p 20p 50p 1)",
+        f"ikick{tag} xdco{tag}.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)",
     ]
     return lines
 
@@ -134,7 +134,7 @@ def sweep(header, netlist, folder):
     edges, spans = [], []
     time = 2.0e-9
     for band, code in settings:
-        span = max(0.6e-9, 1.6 / (guess_ghz(band, code) * 1e9))
+        span = max(0.6e-9, 2.2 / (guess_ghz(band, code) * 1e9))
         edges.append(time)
         spans.append(span)
         time += SETTLE + span
@@ -218,8 +218,6 @@ def carry_kick_ps(edges, phase):
         return (phi(tag, e3) - phi(tag, e1)) / (e3 - e1)
 
     f255, f256 = freq("b"), freq("c")
-    if not f256 > f255:
-        raise ValueError(f"code 256 is not faster than 255: {f256:.6e} vs {f255:.6e} Hz")
     gap = {time: phi("a", time) - phi("b", time) for time in (e1, e2, e3)}
     up = (gap[e2] - gap[e1] - (f256 - f255) * (e2 - e1)) / f256
     down = (gap[e3] - gap[e2]) / f255
@@ -260,6 +258,7 @@ def main():
     up, down, f255, f256 = carry_kick_ps(edges, phase)
     print(f"carry step band {bands[16]}: 255 at {f255 / 1e9:.5f} GHz, 256 at {f256 / 1e9:.5f} GHz, "
           f"kick up {up:.3f} ps, down {down:.3f} ps", flush=True)
+    ngspice.figure("dco_carry_step_ppm", 1e6 * (f256 / f255 - 1))
     ngspice.figure("carry_kick_ps", max(abs(up), abs(down)))
 
 

@@ -30,30 +30,30 @@ C {iopin.sym} -400 660 0 0 {name=p23 lab=vdd}
 C {iopin.sym} -400 690 0 0 {name=p24 lab=vdd_cml}
 C {iopin.sym} -400 720 0 0 {name=p25 lab=vss}
 T {DCO tail DAC: base plus 9-bit binary steering DAC, mirrored into the tail diode, two band segments} -400 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=208u l=1u ng=21 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=189u l=1u ng=630 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {diode for the 50 uA bias, unit current 72 nA} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=365.1u l=1u ng=37 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode for the 50 uA bias, unit current 79 nA} -40 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=319.5u l=1u ng=1065 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isum}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {base current, 1217 units; full scale is 42% of it for 28% of frequency} 220 50 0 0 0.15 0.15 {}
+T {base current, 1065 units; full scale is 48% of it for about 28% of frequency} 220 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M10 w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=s0}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-T {bit 0: 1 units} 480 50 0 0 0.15 0.15 {}
+T {bit 0: 1 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 480 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M20 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=isum}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=q0}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=s0}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-T {steering switch, source stays saturated} 740 50 0 0 0.15 0.15 {}
+T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 740 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M30 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=qn0}
@@ -64,18 +64,18 @@ C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=C10 C=1f model=cparasitic spicepref
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=s0}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=vss}
 T {steering node} 1260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=M11 w=0.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=M11 w=0.6u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l23 lab=s1}
 C {lab_pin.sym} 1540 0 0 0 {name=l24 lab=ibias}
 C {lab_pin.sym} 1580 30 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l26 lab=vss}
-T {bit 1: 2 units} 1520 50 0 0 0.15 0.15 {}
+T {bit 1: 2 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 1520 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M21 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l27 lab=isum}
 C {lab_pin.sym} 1800 0 0 0 {name=l28 lab=q1}
 C {lab_pin.sym} 1840 30 0 0 {name=l29 lab=s1}
 C {lab_pin.sym} 1840 0 0 0 {name=l30 lab=vss}
-T {steering switch, source stays saturated} 1780 50 0 0 0.15 0.15 {}
+T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 1780 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M31 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l32 lab=qn1}
@@ -86,18 +86,18 @@ C {sg13g2_pr/cap_cpara.sym} 260 260 0 0 {name=C11 C=1f model=cparasitic spicepre
 C {lab_pin.sym} 260 230 0 0 {name=l35 lab=s1}
 C {lab_pin.sym} 260 290 0 0 {name=l36 lab=vss}
 T {steering node} 220 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 260 0 0 {name=M12 w=1.2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 260 0 0 {name=M12 w=1.2u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 0 {name=l37 lab=s2}
 C {lab_pin.sym} 500 260 0 0 {name=l38 lab=ibias}
 C {lab_pin.sym} 540 290 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 540 260 0 0 {name=l40 lab=vss}
-T {bit 2: 4 units} 480 310 0 0 0.15 0.15 {}
+T {bit 2: 4 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 480 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=M22 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l41 lab=isum}
 C {lab_pin.sym} 760 260 0 0 {name=l42 lab=q2}
 C {lab_pin.sym} 800 290 0 0 {name=l43 lab=s2}
 C {lab_pin.sym} 800 260 0 0 {name=l44 lab=vss}
-T {steering switch, source stays saturated} 740 310 0 0 0.15 0.15 {}
+T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 740 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M32 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1020 260 0 0 {name=l46 lab=qn2}
@@ -108,18 +108,18 @@ C {sg13g2_pr/cap_cpara.sym} 1300 260 0 0 {name=C12 C=1f model=cparasitic spicepr
 C {lab_pin.sym} 1300 230 0 0 {name=l49 lab=s2}
 C {lab_pin.sym} 1300 290 0 0 {name=l50 lab=vss}
 T {steering node} 1260 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 260 0 0 {name=M13 w=2.4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 260 0 0 {name=M13 w=2.4u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 230 0 0 {name=l51 lab=s3}
 C {lab_pin.sym} 1540 260 0 0 {name=l52 lab=ibias}
 C {lab_pin.sym} 1580 290 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1580 260 0 0 {name=l54 lab=vss}
-T {bit 3: 8 units} 1520 310 0 0 0.15 0.15 {}
+T {bit 3: 8 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 1520 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 260 0 0 {name=M23 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 230 0 0 {name=l55 lab=isum}
 C {lab_pin.sym} 1800 260 0 0 {name=l56 lab=q3}
 C {lab_pin.sym} 1840 290 0 0 {name=l57 lab=s3}
 C {lab_pin.sym} 1840 260 0 0 {name=l58 lab=vss}
-T {steering switch, source stays saturated} 1780 310 0 0 0.15 0.15 {}
+T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 1780 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M33 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l60 lab=qn3}
@@ -130,18 +130,18 @@ C {sg13g2_pr/cap_cpara.sym} 260 520 0 0 {name=C13 C=1f model=cparasitic spicepre
 C {lab_pin.sym} 260 490 0 0 {name=l63 lab=s3}
 C {lab_pin.sym} 260 550 0 0 {name=l64 lab=vss}
 T {steering node} 220 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 520 0 0 {name=M14 w=4.8u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 520 0 0 {name=M14 w=4.8u l=1u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 490 0 0 {name=l65 lab=s4}
 C {lab_pin.sym} 500 520 0 0 {name=l66 lab=ibias}
 C {lab_pin.sym} 540 550 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 540 520 0 0 {name=l68 lab=vss}
-T {bit 4: 16 units} 480 570 0 0 0.15 0.15 {}
+T {bit 4: 16 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 480 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=M24 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 490 0 0 {name=l69 lab=isum}
 C {lab_pin.sym} 760 520 0 0 {name=l70 lab=q4}
 C {lab_pin.sym} 800 550 0 0 {name=l71 lab=s4}
 C {lab_pin.sym} 800 520 0 0 {name=l72 lab=vss}
-T {steering switch, source stays saturated} 740 570 0 0 0.15 0.15 {}
+T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 740 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=M34 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 490 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1020 520 0 0 {name=l74 lab=qn4}
@@ -152,18 +152,18 @@ C {sg13g2_pr/cap_cpara.sym} 1300 520 0 0 {name=C14 C=1f model=cparasitic spicepr
 C {lab_pin.sym} 1300 490 0 0 {name=l77 lab=s4}
 C {lab_pin.sym} 1300 550 0 0 {name=l78 lab=vss}
 T {steering node} 1260 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 520 0 0 {name=M15 w=9.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 520 0 0 {name=M15 w=9.6u l=1u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 490 0 0 {name=l79 lab=s5}
 C {lab_pin.sym} 1540 520 0 0 {name=l80 lab=ibias}
 C {lab_pin.sym} 1580 550 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1580 520 0 0 {name=l82 lab=vss}
-T {bit 5: 32 units} 1520 570 0 0 0.15 0.15 {}
+T {bit 5: 32 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 1520 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 520 0 0 {name=M25 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 490 0 0 {name=l83 lab=isum}
 C {lab_pin.sym} 1800 520 0 0 {name=l84 lab=q5}
 C {lab_pin.sym} 1840 550 0 0 {name=l85 lab=s5}
 C {lab_pin.sym} 1840 520 0 0 {name=l86 lab=vss}
-T {steering switch, source stays saturated} 1780 570 0 0 0.15 0.15 {}
+T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 1780 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M35 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l88 lab=qn5}
@@ -174,18 +174,18 @@ C {sg13g2_pr/cap_cpara.sym} 260 780 0 0 {name=C15 C=1f model=cparasitic spicepre
 C {lab_pin.sym} 260 750 0 0 {name=l91 lab=s5}
 C {lab_pin.sym} 260 810 0 0 {name=l92 lab=vss}
 T {steering node} 220 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 780 0 0 {name=M16 w=19.2u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 780 0 0 {name=M16 w=19.2u l=1u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 750 0 0 {name=l93 lab=s6}
 C {lab_pin.sym} 500 780 0 0 {name=l94 lab=ibias}
 C {lab_pin.sym} 540 810 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 540 780 0 0 {name=l96 lab=vss}
-T {bit 6: 64 units} 480 830 0 0 0.15 0.15 {}
+T {bit 6: 64 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 480 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 780 0 0 {name=M26 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 750 0 0 {name=l97 lab=isum}
 C {lab_pin.sym} 760 780 0 0 {name=l98 lab=q6}
 C {lab_pin.sym} 800 810 0 0 {name=l99 lab=s6}
 C {lab_pin.sym} 800 780 0 0 {name=l100 lab=vss}
-T {steering switch, source stays saturated} 740 830 0 0 0.15 0.15 {}
+T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 740 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=M36 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 1020 780 0 0 {name=l102 lab=qn6}
@@ -196,19 +196,19 @@ C {sg13g2_pr/cap_cpara.sym} 1300 780 0 0 {name=C16 C=1f model=cparasitic spicepr
 C {lab_pin.sym} 1300 750 0 0 {name=l105 lab=s6}
 C {lab_pin.sym} 1300 810 0 0 {name=l106 lab=vss}
 T {steering node} 1260 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 780 0 0 {name=M17 w=38.4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 780 0 0 {name=M17 w=38.4u l=1u ng=128 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 750 0 0 {name=l107 lab=s7}
 C {lab_pin.sym} 1540 780 0 0 {name=l108 lab=ibias}
 C {lab_pin.sym} 1580 810 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 1580 780 0 0 {name=l110 lab=vss}
-T {bit 7: 128 units} 1520 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 780 0 0 {name=M27 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 7: 128 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 1520 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 780 0 0 {name=M27 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 750 0 0 {name=l111 lab=isum}
 C {lab_pin.sym} 1800 780 0 0 {name=l112 lab=q7}
 C {lab_pin.sym} 1840 810 0 0 {name=l113 lab=s7}
 C {lab_pin.sym} 1840 780 0 0 {name=l114 lab=vss}
-T {steering switch, source stays saturated} 1780 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M37 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 1780 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M37 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} -20 1040 0 0 {name=l116 lab=qn7}
 C {lab_pin.sym} 20 1070 0 0 {name=l117 lab=s7}
@@ -218,19 +218,19 @@ C {sg13g2_pr/cap_cpara.sym} 260 1040 0 0 {name=C17 C=1f model=cparasitic spicepr
 C {lab_pin.sym} 260 1010 0 0 {name=l119 lab=s7}
 C {lab_pin.sym} 260 1070 0 0 {name=l120 lab=vss}
 T {steering node} 220 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1040 0 0 {name=M18 w=76.8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1040 0 0 {name=M18 w=76.8u l=1u ng=256 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1010 0 0 {name=l121 lab=s8}
 C {lab_pin.sym} 500 1040 0 0 {name=l122 lab=ibias}
 C {lab_pin.sym} 540 1070 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 540 1040 0 0 {name=l124 lab=vss}
-T {bit 8: 256 units} 480 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=M28 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 8: 256 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 480 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=M28 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1010 0 0 {name=l125 lab=isum}
 C {lab_pin.sym} 760 1040 0 0 {name=l126 lab=q8}
 C {lab_pin.sym} 800 1070 0 0 {name=l127 lab=s8}
 C {lab_pin.sym} 800 1040 0 0 {name=l128 lab=vss}
-T {steering switch, source stays saturated} 740 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=M38 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 740 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=M38 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 1020 1040 0 0 {name=l130 lab=qn8}
 C {lab_pin.sym} 1060 1070 0 0 {name=l131 lab=s8}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 20 1270 0 0 {name=l143 lab=vtail}
 C {lab_pin.sym} -20 1300 0 0 {name=l144 lab=vtail}
 C {lab_pin.sym} 20 1330 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l146 lab=vss}
-T {tail diode, half a stage tail} -40 1350 0 0 0.15 0.15 {}
+T {tail diode, a quarter of a stage tail} -40 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=M6 w=1.12u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1270 0 0 {name=l147 lab=vtail}
 C {lab_pin.sym} 240 1300 0 0 {name=l148 lab=vtail}

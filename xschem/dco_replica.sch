@@ -16,41 +16,41 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vdd_cml}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=rtail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {half-stage fully switched, as the ON side of a stage} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M1 w=4u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M1 w=8u l=0.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=rtail}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=vtail}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
 T {half a stage tail, to save current} 220 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M2 w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l9 lab=rep}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vpl}
 C {lab_pin.sym} 540 -30 0 0 {name=l11 lab=vdd_cml}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd_cml}
 T {half a stage load, so rep drops like a stage output} 480 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M3 w=4u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M3 w=8u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l13 lab=vpl}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=gate}
 C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=rep}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vdd_cml}
 T {common-gate amplifier: holds rep at ref} 740 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M4 w=4u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M4 w=8u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=gate}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=gate}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=ref}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd_cml}
 T {diode matched to M3, cancels its VSG} 1000 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 w=0.5e-6 l=19.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 w=0.5e-6 l=16.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=vdd_cml}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=ref}
-T {10 kOhm x 40 uA sets the 0.4 V swing} 1260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=M5 w=166u l=1u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8.5 kOhm x 47 uA sets the 0.4 V swing} 1260 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=M5 w=166u l=0.5u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l23 lab=sr}
 C {lab_pin.sym} 1540 0 0 0 {name=l24 lab=vbn}
 C {lab_pin.sym} 1580 30 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l26 lab=vss}
-T {40 uA reference sink from the DAC bias} 1520 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M8 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {47 uA reference sink from the DAC bias; the short L raises the unit density} 1520 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M8 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l27 lab=gate}
 C {lab_pin.sym} 1800 0 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 1840 30 0 0 {name=l29 lab=sr}
@@ -60,13 +60,13 @@ C {sg13g2_pr/cap_cpara.sym} 0 260 0 0 {name=C7 C=2f model=cparasitic spiceprefix
 C {lab_pin.sym} 0 230 0 0 {name=l31 lab=sr}
 C {lab_pin.sym} 0 290 0 0 {name=l32 lab=vss}
 T {cascode node} -40 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 260 0 0 {name=M6 w=166u l=1u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 260 0 0 {name=M6 w=166u l=0.5u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 0 {name=l33 lab=sk}
 C {lab_pin.sym} 240 260 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 280 290 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 280 260 0 0 {name=l36 lab=vss}
 T {amplifier load, equal to M5} 220 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=M7 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=M7 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 0 {name=l37 lab=vpl}
 C {lab_pin.sym} 500 260 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 540 290 0 0 {name=l39 lab=sk}
@@ -76,25 +76,25 @@ C {sg13g2_pr/cap_cpara.sym} 780 260 0 0 {name=C6 C=2f model=cparasitic spicepref
 C {lab_pin.sym} 780 230 0 0 {name=l41 lab=sk}
 C {lab_pin.sym} 780 290 0 0 {name=l42 lab=vss}
 T {cascode node} 740 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 260 0 0 {name=M9 w=166u l=1u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 260 0 0 {name=M9 w=166u l=0.5u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l43 lab=sp}
 C {lab_pin.sym} 1020 260 0 0 {name=l44 lab=vbn}
 C {lab_pin.sym} 1060 290 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1060 260 0 0 {name=l46 lab=vss}
 T {third copy of the 40 uA sink} 1000 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=M10 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=M10 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l47 lab=pb}
 C {lab_pin.sym} 1280 260 0 0 {name=l48 lab=vbn}
 C {lab_pin.sym} 1320 290 0 0 {name=l49 lab=sp}
 C {lab_pin.sym} 1320 260 0 0 {name=l50 lab=vss}
 T {cascode, as M7} 1260 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=M11 w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=M11 w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 290 0 0 {name=l51 lab=pb}
 C {lab_pin.sym} 1540 260 0 0 {name=l52 lab=pb}
 C {lab_pin.sym} 1580 230 0 0 {name=l53 lab=vdd_cml}
 C {lab_pin.sym} 1580 260 0 0 {name=l54 lab=vdd_cml}
 T {diode of the make-up source} 1520 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 260 0 0 {name=M12 w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 260 0 0 {name=M12 w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 290 0 0 {name=l55 lab=rep}
 C {lab_pin.sym} 1800 260 0 0 {name=l56 lab=pb}
 C {lab_pin.sym} 1840 230 0 0 {name=l57 lab=vdd_cml}

@@ -19,56 +19,56 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {minimum emitter, 0.3 to 0.5 mA stays below peak fT current} -40 50 0 0 0.15 0.15 {}
+T {minimum emitter; 0.3 to 0.5 mA stays below the peak-fT current} -40 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q2 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=outp}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
 T {pair with Q1} 220 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M1 w=8u l=0.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M1 w=16u l=0.3u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vtail}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-T {tail, twice the DAC diode; 0.8 V headroom allows a short L} 480 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M2 w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 4x the DAC diode, 0.5 mA at full scale; 0.8 V headroom allows a short L} 480 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M2 w=8u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=vpl}
 C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=vdd_cml}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vdd_cml}
 T {triode load, gate from the replica for 0.3 V swing} 740 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M3 w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M3 w=8u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=vpl}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd_cml}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd_cml}
 T {load, as M2} 1000 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=4.6u l=4.6u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=6.8u l=6.8u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=cbn}
-T {band 2 capacitor, doubles the node load for the low bands} 1260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=4.6u l=4.6u model=cap_cmim spiceprefix=X m=1}
+T {band 2 capacitor: bands 0 to 3 run 1.85 times slower} 1260 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=6.8u l=6.8u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l23 lab=outp}
 C {lab_pin.sym} 1560 30 0 0 {name=l24 lab=cbp}
 T {as C1} 1520 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M4 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M4 w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l25 lab=cbn}
 C {lab_pin.sym} 1800 0 0 0 {name=l26 lab=capon}
 C {lab_pin.sym} 1840 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1840 0 0 0 {name=l28 lab=vss}
-T {switch well below the capacitor's reactance at 4 GHz} 1780 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M5 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 16 um keeps its resistance well below the capacitor's reactance} 1780 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M5 w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l29 lab=cbp}
 C {lab_pin.sym} -20 260 0 0 {name=l30 lab=capon}
 C {lab_pin.sym} 20 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l32 lab=vss}
 T {as M4} -40 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=C8 w=3.3u l=3.3u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=C8 w=5.5u l=5.5u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 260 290 0 0 {name=l34 lab=vss}
-T {fixed load, puts the top band near 4.6 GHz} 220 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C9 w=3.3u l=3.3u model=cap_cmim spiceprefix=X m=1}
+T {fixed load, puts band 7 at code 511 near 4.6 GHz} 220 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C9 w=5.5u l=5.5u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 520 230 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 520 290 0 0 {name=l36 lab=vss}
 T {as C8} 480 310 0 0 0.15 0.15 {}

@@ -1,0 +1,62 @@
+# DCO
+
+The DCO is a four-stage differential ring of npn13G2 CML stages on vdd_cml, with a fifth stage as
+an output buffer into the CML /2. Its frequency follows the tail current, because the stage loads
+are PMOS triode devices whose gate (vpl) is set by a replica so that a stage at full current drops
+a fixed swing. The tail current is a fixed base plus a 9-bit binary DAC, and three band bits pick
+the current range and the load capacitance. Band and code reach the DAC through one bank of kit
+flip-flops clocked by the reference, so every bit changes on the same edge.
+
+## Cells
+
+| Cell | Ports, in order | Contents |
+|---|---|---|
+| dco_stage | inp inn outp outn vtail vpl capon vdd_cml vss | npn pair, lv_nmos tail, two PMOS triode loads, band capacitor (cap_cmim and lv_nmos switch to vss) and a fixed cap_cmim on each output |
+| dco_replica | vtail vbn vpl vdd_cml vss | half stage fully switched, common-gate PMOS amplifier that holds the replica drain at vdd_cml minus the swing, rppd reference |
+| dco_dac | ibias seg0 seg1 q0 ... q8 qn0 ... qn8 vtail vdd vdd_cml vss | 50 uA bias diode, base source and nine binary hv_nmos sources with steering switches, PMOS summing mirror, tail diode with two switched segments |
+| dco (spice/dco.sp) | vdd vdd_cml vss ibias clk band0 band1 band2 code0 ... code8 outp outn | register bank of twelve sg13g2_dfrbp_1, DAC, replica, four ring stages and the buffer |
+
+band0, band1 and code are 1.2 V CMOS levels. Every switch that they drive sits at vss (the band
+capacitor switches, the segment switches and the DAC steering pairs, whose dump side goes to vdd),
+so no level shifter is needed. The flip-flops' Q_N drives the band switches, so a band bit at 0
+adds the capacitor or the segment, and band 0 is the slowest.
+
+## Tuning
+
+f goes roughly as I / (swing x C). The DAC adds up to 42% of the base current, which gives about 25%
+of frequency because the intrinsic capacitance of the npn pair grows with current. band2 switches the
+load capacitor (a factor of about 1.8 in frequency), and band0 and band1 switch diode segments that
+divide the stage current by 1.28 and 1.64. The frequency is the product of the two, so the eight bands
+step by 11% to 18%. A single capacitor domain would leave steps of up to 27%
+(see dco-band-weights.md).
+
+The stage tail is four times the DAC's tail diode, so a stage draws up to 0.5 mA. The replica is a
+half stage, so it draws half that. The swing reference is an rppd resistor from vdd_cml carrying a
+copy of the DAC's unit bias, and a matched PMOS diode cancels the amplifier's VSG, so the replica
+drain sits at the reference. The amplifier current is returned to the replica drain by a PMOS
+make-up source, so the replica load carries the tail current only.
+
+The ring itself swings only about half of the replica's DC swing, because the stages never settle
+within a half period. That was too little for cml_divide2, which then ran 1:1 at the low bands, so
+the buffer stage restores a full CML swing for the /2.
+
+## Bench
+
+`benches/dco.py` runs two decks at the corner:
+
+- a sweep that walks every band through codes 0, 256 and 511 on one transient, with a clock edge
+  into the register bank for each slot, 3 ns of settling and about two output periods measured at
+  the /2 output (rising and falling crossings of the differential output);
+- a carry deck with three copies of the DCO on one clock: copy a steps from 255 to 256 at one edge
+  and back at the next, while b and c hold 255 and 256.
+
+The DCO is loaded by the real cml_divide2, that by cml_to_cmos and that by a kit inverter, and
+biased by the real bias_cell. Bits come from PWL sources with 40 ps edges through sg13g2_buf_1.
+
+The carry kick is the phase of copy a minus copy b, against an ideal step that changes the
+frequency from f255 to f256 exactly at the clock edge. It is measured at the next clock edge, so it
+holds both a glitch through a wrong code and the DAC and replica settling lag. The bench uses a
+4 ns clock, shorter than the reference, which leaves less time to settle and so overstates the kick.
+
+The fine gain (dco_kdco_ppm_0g8, dco_kdco_ppm_1g6) is the slope between the two sweep codes
+around the lock point, in ppm of the target frequency per code.
