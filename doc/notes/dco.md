@@ -23,14 +23,15 @@ adds the capacitor or the segment, and band 0 is the slowest.
 
 ## Tuning
 
-f goes roughly as I / (swing x C). The DAC adds up to 42% of the base current, which gives about 25%
-of frequency because the intrinsic capacitance of the npn pair grows with current. band2 switches the
+f goes roughly as I / (swing x C). The DAC adds about 40% to the base current, which gives about 25%
+of frequency, because f grows only as about I to the power 0.66 (the npn pair's own charge grows
+with current). band2 switches the
 load capacitor (a factor of about 1.8 in frequency), and band0 and band1 switch diode segments that
-divide the stage current by 1.28 and 1.64. The frequency is the product of the two, so the eight bands
-step by 11% to 18%. A single capacitor domain would leave steps of up to 27%
+divide the stage current by 1.28, 1.64 or both (1.92). The frequency is the product of the two domains,
+so the eight bands step by 10% to 19%. A single capacitor domain would leave steps of up to 27%
 (see dco-band-weights.md).
 
-The stage tail is four times the DAC's tail diode, so a stage draws up to 0.5 mA. The replica is a
+The stage tail is four times the DAC's tail diode, so a stage draws up to 0.5 mA. The swing is 0.4 V. The replica is a
 half stage, so it draws half that. The swing reference is an rppd resistor from vdd_cml carrying a
 copy of the DAC's unit bias, and a matched PMOS diode cancels the amplifier's VSG, so the replica
 drain sits at the reference. The amplifier current is returned to the replica drain by a PMOS
@@ -60,3 +61,23 @@ holds both a glitch through a wrong code and the DAC and replica settling lag. T
 
 The fine gain (dco_kdco_ppm_0g8, dco_kdco_ppm_1g6) is the slope between the two sweep codes
 around the lock point, in ppm of the target frequency per code.
+
+## Results
+
+From `signoff sim signoff/rufous_tick.toml dco --corner ...` on the schematics with wire loads.
+The slow corner gave no figures (see dco-slow-corner.md).
+
+| Figure | Typical | Limit |
+|---|---|---|
+| out_min_ghz (band 0, code 0) | 0.673 | at most 0.8 |
+| out_max_ghz (band 7, code 511) | 2.290 | at least 1.6 |
+| band_overlap_pct, pairs 0-1 to 6-7 | 53.9, 26.6, 28.3, 37.9, 53.3, 25.7, 26.6 | at least 20 |
+| code_margin | 122 (N = 8 in band 0 at code 375, N = 16 in band 5 at code 389) | at least 32 |
+| carry_kick_ps | 7.06 (up step 1.15, down step -7.06) | at most 5 |
+| dco_kdco_ppm_0g8 | 419 | |
+| dco_kdco_ppm_1g6 | 371 | |
+| dco_carry_step_ppm | 1402 (overstated, see dco-carry-kick.md) | |
+
+The tuning curves are in doc/plots/dco_tuning.png (tools/plot_dco.py on the bench's
+dco_tuning.csv). One typical run takes about 13 minutes of one core: 9 for the sweep and 4 for the
+carry deck, against the 3 minutes that the plan allows.
