@@ -67,16 +67,22 @@ around the lock point, in ppm of the target frequency per code.
 From `signoff sim signoff/rufous_tick.toml dco --corner ...` on the schematics with wire loads.
 The slow corner gave no figures (see dco-slow-corner.md).
 
-| Figure | Typical | Limit |
-|---|---|---|
-| out_min_ghz (band 0, code 0) | 0.673 | at most 0.8 |
-| out_max_ghz (band 7, code 511) | 2.290 | at least 1.6 |
-| band_overlap_pct, pairs 0-1 to 6-7 | 53.9, 26.6, 28.3, 37.9, 53.3, 25.7, 26.6 | at least 20 |
-| code_margin | 122 (N = 8 in band 0 at code 375, N = 16 in band 5 at code 389) | at least 32 |
-| carry_kick_ps | 7.06 (up step 1.15, down step -7.06) | at most 5 |
-| dco_kdco_ppm_0g8 | 419 | |
-| dco_kdco_ppm_1g6 | 371 | |
-| dco_carry_step_ppm | 1402 (overstated, see dco-carry-kick.md) | |
+| Figure | Typical | Fast | Limit |
+|---|---|---|---|
+| out_min_ghz (band 0, code 0) | 0.673 | 0.834 (missed) | at most 0.8 |
+| out_max_ghz (band 7, code 511) | 2.290 | 2.765 | at least 1.6 |
+| band_overlap_pct, pairs 0-1 to 6-7 | 53.9, 26.6, 28.3, 37.9, 53.3, 25.7, 26.6 | 54.0, 25.5, 25.2, 23.7, 50.8, 24.5, 23.7 | at least 20 |
+| code_margin | 122 (N = 8 in band 0 at code 375, N = 16 in band 5 at code 389) | missed: 0.8 GHz lies below band 0, printed as -1e9 | at least 32 |
+| carry_kick_ps | 7.06 (up step 1.15, down step -7.06) | not run | at most 5 |
+| dco_kdco_ppm_0g8 | 419 | 466 | |
+| dco_kdco_ppm_1g6 | 371 | 420 | |
+| dco_carry_step_ppm | 1402 (overstated, see dco-carry-kick.md) | not run | |
+
+At the fast corner (ff, 1.26 V and 1.89 V, -40 C) the whole range moves up by about 22%, so
+band 0 no longer reaches 0.8 GHz. The typical range should move down by about 10% (more fixed
+load capacitance) and widen at the bottom, and the DAC should get back the range that the
+change to unit fingers took (base of about 950 units instead of 1065), which also widens the
+overlaps.
 
 The tuning curves are in doc/plots/dco_tuning.png (tools/plot_dco.py on the bench's
 dco_tuning.csv). One typical run takes about 13 minutes of one core: 9 for the sweep and 4 for the
