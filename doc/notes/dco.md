@@ -73,10 +73,10 @@ The slow corner gave no figures (see dco-slow-corner.md).
 | out_max_ghz (band 7, code 511) | 2.290 | 2.765 | at least 1.6 |
 | band_overlap_pct, pairs 0-1 to 6-7 | 53.9, 26.6, 28.3, 37.9, 53.3, 25.7, 26.6 | 54.0, 25.5, 25.2, 23.7, 50.8, 24.5, 23.7 | at least 20 |
 | code_margin | 122 (N = 8 in band 0 at code 375, N = 16 in band 5 at code 389) | missed: 0.8 GHz lies below band 0, printed as -1e9 | at least 32 |
-| carry_kick_ps | 7.06 (up step 1.15, down step -7.06) | not run | at most 5 |
+| carry_kick_ps | 7.06 (up step 1.15, down step -7.06) | 4.50 | at most 5 |
 | dco_kdco_ppm_0g8 | 419 | 466 | |
 | dco_kdco_ppm_1g6 | 371 | 420 | |
-| dco_carry_step_ppm | 1402 (overstated, see dco-carry-kick.md) | not run | |
+| dco_carry_step_ppm | 1402 (overstated, see dco-carry-kick.md) | 1310 | |
 
 At the fast corner (ff, 1.26 V and 1.89 V, -40 C) the whole range moves up by about 22%, so
 band 0 no longer reaches 0.8 GHz. The typical range should move down by about 10% (more fixed
@@ -86,4 +86,4 @@ overlaps.
 
 The tuning curves are in doc/plots/dco_tuning.png (tools/plot_dco.py on the bench's
 dco_tuning.csv). One typical run takes about 13 minutes of one core: 9 for the sweep and 4 for the
-carry deck, against the 3 minutes that the plan allows.
+carry deck, against the 3 minutes that the plan allows. The fast run took 18 minutes.
