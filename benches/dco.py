@@ -159,12 +159,17 @@ def sweep(header, netlist, folder):
 
 
 def lock_point(curve, target):
-    """Band whose mid-code frequency is nearest the target, and the interpolated code there."""
+    """Band whose mid-code frequency is nearest the target, and the interpolated code there.
+
+    Code and slope are None when the target lies outside that band, so no margin is made up.
+    """
     band = min(range(8), key=lambda b: abs(np.interp(256, CODES, [curve[(b, c)] for c in CODES]) - target))
     freqs = np.array([curve[(band, code)] for code in CODES])
     if np.any(np.diff(freqs) <= 0):
         raise ValueError(f"band {band} does not rise with code: {freqs}")
-    code = float(np.interp(target, freqs, CODES, left=-1e9, right=1e9))
+    if not freqs[0] <= target <= freqs[-1]:
+        return band, None, None
+    code = float(np.interp(target, freqs, CODES))
     segment = int(np.clip(np.searchsorted(CODES, code) - 1, 0, len(CODES) - 2))
     lo, hi = CODES[segment], CODES[segment + 1]
     slope = (curve[(band, hi)] - curve[(band, lo)]) / (hi - lo)
@@ -249,10 +254,17 @@ def main():
     for n, target in TARGETS_GHZ.items():
         band, code, kdco = lock_point(curve, target)
         bands[n] = band
+        if code is None:
+            margins.append(None)
+            print(f"lock point N = {n}: {target} GHz lies outside band {band}, so no code locks it", flush=True)
+            continue
         margins.append(min(code, 511 - code))
         print(f"lock point N = {n}: band {band}, code {code:.1f}", flush=True)
         ngspice.figure(f"dco_kdco_ppm_{'0g8' if n == 8 else '1g6'}", kdco)
-    ngspice.figure("code_margin", min(margins))
+    if None in margins:
+        print("code_margin not printed: a lock point lies outside the band that the search picks", flush=True)
+    else:
+        ngspice.figure("code_margin", min(margins))
 
     edges, phase = carry(header, netlist, folder, bands[16])
     up, down, f255, f256 = carry_kick_ps(edges, phase)
