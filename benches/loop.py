@@ -284,8 +284,11 @@ def transistor_figures(data, release_edge, cpu, stop):
     signs = wave.sign_errors(errors[signed], samples[signed], SIGN_DEAD_BAND)
     settled = clk > release_edge + 3 * REF_PERIOD
     jitter = wave.period_jitter_pp(np.diff(clk[settled]))
+    # time-weighted mean over the run after release: the solver's points crowd at the edges
     window = t > release_edge
-    power = float(np.mean(-data[window, 7]) * vdd + np.mean(-data[window, 9]) * vdd_cml)
+    span = t[window][-1] - t[window][0]
+    energy = np.trapezoid(-data[window, 7] * vdd - data[window, 9] * vdd_cml, t[window])
+    power = float(energy / span)
     simulated = (stop - release_edge) / REF_PERIOD
     return {"errors": errors, "count": count, "signs": signs, "jitter": jitter, "power": power,
             "cpu_per_cycle": cpu / (stop / REF_PERIOD), "cycles": cycles, "simulated": simulated}
