@@ -23,8 +23,9 @@ LOCK_WINDOW = 20e-12
 START_ERROR = 50e-12        # fb late at the first compared edge, above the 40 ps asked for
 SIGN_DEAD_BAND = 12e-12     # errors below the detector's offset limit carry no sign
 KEEPER = 6                  # best keeper code of bench pd_gain at typical; the calibration is not built yet
-FIT_WINDOW = 4e-9           # one band and code setting per window of the fit run
-FIT_SETTLE = 1.2e-9
+FIT_WINDOW = 6e-9           # one band and code setting per window of the fit run
+FIT_SETTLE = 3.5e-9         # the swing replica settles with about 0.9 ns, so a 24-code step is within a code
+FINE_SPAN = 24              # codes either side of the coarse lock estimate
 TRANSISTOR_CYCLES = 10
 SETTLING_CYCLES = 50
 CAPTURE = 12e-9             # transistor run: fb edge after this time sets the reference grid
@@ -145,17 +146,23 @@ def lock_point(header, netlist, folder):
     for band, frequency in enumerate(mid):
         print(f"fit: band {band} code 256: {frequency / 1e9:.4f} GHz")
     band = int(np.argmin(np.abs(mid - TARGET_HZ)))
-    codes = np.array([128, 256, 384])
-    frequencies = fit(header, netlist, folder, [(band, int(code)) for code in codes], "fit_codes")
-    slope, offset = np.polyfit(codes, frequencies, 1)
-    if slope <= 0:
-        raise RuntimeError(f"the DCO does not speed up with code in band {band}")
-    code = (TARGET_HZ - offset) / slope
-    if not 0 <= code <= 511:
-        raise RuntimeError(f"1.6 GHz needs code {code:.1f} in band {band}, outside 0 to 511")
+
+    # a coarse straight line across the band, then a fine one around its estimate, where the
+    # curve is nearly straight, so that the transistor run starts within a code or so of lock
+    for codes, name in ((np.array([128, 256, 384]), "fit_codes"), (None, "fit_fine")):
+        if codes is None:
+            centre = int(np.clip(round(code), FINE_SPAN, 511 - FINE_SPAN))
+            codes = np.array([centre - FINE_SPAN, centre, centre + FINE_SPAN])
+        frequencies = fit(header, netlist, folder, [(band, int(value)) for value in codes], name)
+        slope, offset = np.polyfit(codes, frequencies, 1)
+        if slope <= 0:
+            raise RuntimeError(f"the DCO does not speed up with code in band {band}")
+        code = (TARGET_HZ - offset) / slope
+        if not 0 <= code <= 511:
+            raise RuntimeError(f"1.6 GHz needs code {code:.1f} in band {band}, outside 0 to 511")
+        print(f"fit: band {band}, codes {[int(value) for value in codes]}: "
+              + ", ".join(f"{value / 1e9:.5f}" for value in frequencies) + f" GHz, lock code {code:.2f}")
     kdco_ps = slope / TARGET_HZ * REF_PERIOD * 1e12
-    print(f"fit: band {band}, codes {list(codes)}: "
-          + ", ".join(f"{value / 1e9:.5f}" for value in frequencies) + " GHz")
     print(f"fit: lock code {code:.2f}, {slope / 1e6:.3f} MHz a code, Kdco {kdco_ps:.2f} ps a code a cycle")
     return band, code, slope, offset
 
