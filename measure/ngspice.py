@@ -54,7 +54,10 @@ def run(deck_text, folder, name, minutes=30):
     log.write_text(output)
     found = FATAL.search(output)
     if found:
-        raise RuntimeError(f"ngspice failed on {deck}: {found.group(0).strip()} (see {log})")
+        start = output.rfind("\n", 0, found.start()) + 1
+        stop = output.find("\n", found.end())
+        line = output[start:stop if stop >= 0 else len(output)].strip()
+        raise RuntimeError(f"ngspice failed on {deck}: {line} (see {log})")
     if done.returncode != 0:
         raise RuntimeError(f"ngspice exited with {done.returncode} on {deck} (see {log})")
     return output

@@ -200,3 +200,9 @@ def test_flip_finds_the_input_of_a_single_change():
         wave.flip(np.array([0, 1, 0, 1]), inputs[:4])
     with pytest.raises(ValueError):
         wave.flip(states[:3], inputs)
+
+
+def test_run_names_the_whole_error_line(tmp_path):
+    with pytest.raises(RuntimeError) as caught:
+        ngspice.run("* missing include\n.include no_such_file_xyz.sp\nv1 a 0 1\n.tran 1p 1n\n.end\n", tmp_path, "missing")
+    assert "no_such_file_xyz" in str(caught.value)

@@ -29,16 +29,18 @@ RESULTS_TABLE
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine of this kind (Debian with the IHP SG13G2 kit,
-ngspice, xschem, Verilator, Icarus and signoff installed):
+Two commands do all the set-up on a fresh machine of this kind (Debian with the IHP SG13G2 kit in
+`$PDK_ROOT`, ngspice, xschem, Verilator, Icarus and signoff installed). Each installs the Python
+packages of `requirements.txt` and builds what it needs.
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs the Python packages, builds everything, runs the tests and signs off every configuration, including the closed loop at typical, slow and fast |
-| `make test` | installs nothing; builds what the tests need and runs them (measurement code and the logic's own test) |
+| `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical (about an hour of one core) |
+| `make test` | runs the tests: the logic's Verilator test and the measurement tests (pytest) |
 
-`make` netlists the xschem leaf cells into `build/netlist/` and builds the logic's simulation model.
-`signoff sim signoff/rufous_tick.toml loop --corner typical` runs the closed loop at typical alone.
+`bash .ci/run` is what CI runs: the set-up, `make all`, `make test`, then `signoff run` on every
+configuration in `signoff/`, and the list of open items. The plots are made by
+`tools/plot_dco.py` and `tools/plot_loop.py` from a bench's run folder.
 
 ## Sign-off
 
