@@ -25,7 +25,7 @@ def main():
     axis.axhspan(-20, 20, color="0.9", label="lock window")
     axis.set_xlabel("reference cycle after reset release")
     axis.set_ylabel("phase error (ps), fb late > 0")
-    axis.set_title(f"rufous-tick lock at 1.6 GHz ({folder.name}, schematic)")
+    axis.set_title(f"rufous-tick loop at 1.6 GHz ({folder.name}, schematic)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

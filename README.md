@@ -25,7 +25,26 @@ fb ------>| input buffer --+                                 +------------------
 
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off run of commit 896a867 (CI script in a fresh clone), every block simulated
+from its schematic with estimated wire loads, no layout yet. "settling run" and "transistor run"
+are the two runs of the loop bench (see `doc/notes/loop-cpu-time.md`). A row marked open stands in
+`signoff/pending` with its reason.
+
+| Row | Limit | Typical | Slow | Fast | Source | Status |
+|---|---|---|---|---|---|---|
+| out_min | at most 0.8 GHz | 0.673 | no figure | 0.834 | schematic, bench dco | open |
+| out_max | at least 1.6 GHz | 2.290 | no figure | 2.765 | schematic, bench dco | open |
+| band_overlap (worst pair) | at least 20% | 25.7 | no figure | 23.7 | schematic, bench dco | open |
+| code_margin | at least 32 | 122 | no figure | no lock code in band 0 | schematic, bench dco | open |
+| carry_kick | at most 5 ps | 7.06 | no figure | 4.50 | schematic, bench dco | open |
+| divider_count | 0 | 0 | 0 | no figure (start-up stall) | schematic, bench divider | open |
+| pd_offset (30 samples) | at most 12 ps | 7.75 worst | | | schematic with mismatch, bench pd_offset | met |
+LOOP_ROWS
+| pd_lsb, model rows, jitter, duty, logic bench, flow | | | | | not built yet | open |
+
+The detector's keeper code is fixed at 6 in the loop, the best code of the development bench
+`pd_gain` at typical (mean step 7.7 ps, steps from 5 to 10 ps). Its calibration is not built.
+
 
 ## Set-up and use
 
