@@ -39,8 +39,25 @@ are the two runs of the loop bench (see `doc/notes/loop-cpu-time.md`). A row mar
 | carry_kick | at most 5 ps | 7.06 | no figure | 4.50 | schematic, bench dco | open |
 | divider_count | 0 | 0 | 0 | no figure (start-up stall) | schematic, bench divider | open |
 | pd_offset (30 samples) | at most 12 ps | 7.75 worst | | | schematic with mismatch, bench pd_offset | met |
-LOOP_ROWS
+| lock_typical | at least 20 cycles | 47 | | | settling run: schematic detector, DCO and divider fitted | met |
+| lock | at least 20 cycles | 47 | no figure | no figure | settling run: schematic detector, DCO and divider fitted | open |
+| start_error | at least 40 ps | 51.8 | no figure | no figure | settling run: schematic detector, DCO and divider fitted | open |
+| count_errors | 0 | 0 | no figure | no figure | transistor run: schematic, every block | open |
+| sign_errors | 0 | 0 | no figure | no figure | transistor run: schematic, every block | open |
+| period_jitter | at most 15 ps, in lock | 0.42, not in lock | no figure | no figure | transistor run: schematic, every block | open |
+| loop power (half of the 30 mW goal) | | 10.75 mW | | | transistor run: schematic, every block | goal open |
 | pd_lsb, model rows, jitter, duty, logic bench, flow | | | | | not built yet | open |
+
+At slow and fast the loop bench stops at its first fit run, because the operating point of the
+whole top does not converge there. At typical the settling run starts 51.8 ps late and holds lock
+for the last 47 of 50 cycles, but the transistor run does not start in lock: its DCO runs about
+0.5% above the fitted lock point and fb drifts 45 to 60 ps a cycle with the detector saturated
+(`doc/notes/loop-transistor-drift.md`, and the plot below). Its count and sign are right in every
+cycle. The power figure is that of the whole analog top and the tile load in the transistor run.
+
+![Phase error against reference cycle, settling run and transistor run, typical](doc/plots/lock_transient.png)
+
+![DCO tuning curves, typical, schematic](doc/plots/dco_tuning.png)
 
 The detector's keeper code is fixed at 6 in the loop, the best code of the development bench
 `pd_gain` at typical (mean step 7.7 ps, steps from 5 to 10 ps). Its calibration is not built.
@@ -57,7 +74,8 @@ packages of `requirements.txt` and builds what it needs.
 | `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical (about an hour of one core) |
 | `make test` | runs the tests: the logic's Verilator test and the measurement tests (pytest) |
 
-`bash .ci/run` is what CI runs: the set-up, `make all`, `make test`, then `signoff run` on every
+`bash .ci/run` is what CI runs (4315 s of wall time on an 8-core machine for commit 896a867,
+most of it the loop bench at typical): the set-up, `make all`, `make test`, then `signoff run` on every
 configuration in `signoff/`, and the list of open items. The plots are made by
 `tools/plot_dco.py` and `tools/plot_loop.py` from a bench's run folder.
 
