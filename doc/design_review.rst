@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and
-worked from the specification and the plan alone. They worked concrete cases by hand and reported
-only faults that they could show. A second review of the plan added four cases (S1 to S4). The
+Before any circuit was designed, concrete cases were worked through the plan by calculation, from
+the specification and the plan alone, and only faults shown by a failing case were kept. A second
+pass over the plan added four cases (S1 to S4). The
 table keeps each failing case, its severity, the fix, and the test or run that covers it. A case
 marked *to come* has no test yet, and its part stands in the pending list.
 

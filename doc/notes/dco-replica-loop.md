@@ -3,7 +3,7 @@
 The first cut of dco_replica put a 600 fF MIM capacitor on vpl and hung the amplifier's 10 uA
 sink (a wide hv_nmos in weak inversion, as it copies the DAC's unit bias) right on vpl. After a
 code or band change vpl took about 2 ns to settle, and the ring frequency drifted for ten
-cycles (hand deck of one DCO with its /2 at band 7, code 511, typical). That costs loop latency
+cycles (separate deck of one DCO with its /2 at band 7, code 511, typical). That costs loop latency
 and makes the sweep slots long.
 
 The compensation capacitor is now 3 um by 3 um, the amplifier runs at 40 uA, and an lv_nmos

@@ -2,7 +2,7 @@
 
 At the slow corner (ss, 1.14 V and 1.71 V, 125 C) the dco bench's sweep found the /2 output
 crossing zero several times in each DCO period in every band, so no band could be measured and
-the bench stopped. A hand deck of one DCO with its /2 at the slow corner, band 0, code 0, shows
+the bench stopped. A separate deck of one DCO with its /2 at the slow corner, band 0, code 0, shows
 the DCO itself running (1.26 GHz, 0.63 GHz after /2), but the replica holds its drain at
 1.50 V against a 1.71 V supply, a swing of only 0.21 V, and the buffer gives 0.15 V on each side.
 cml_divide2 was designed for 0.3 V and free-runs near 3 GHz with this input.

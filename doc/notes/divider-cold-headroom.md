@@ -7,12 +7,12 @@ followers (4u) and clock pairs (4u) both ran at a large Vgs in the cold slow cor
 8u lifted the minimum to 0.24 V, with 0.31 V of output swing. The npn emitters sit at 0.65 V at
 least, so the clock pairs keep about 0.4 V across them.
 
-| Crossing (hand deck, 1.6 GHz, 500 ohm clock source, ideal 50 uA bias) | /2 and /3 | tail min | emitter min |
+| Crossing (separate deck, 1.6 GHz, 500 ohm clock source, ideal 50 uA bias) | /2 and /3 | tail min | emitter min |
 |---|---|---|---|
 | slow, 1.71 V and 1.14 V, -40 C, before | right | 0.14 V | 0.65 V |
 | slow, 1.71 V and 1.14 V, -40 C, after | right | 0.24 V | 0.65 V |
 | fast, 1.71 V and 1.14 V, 125 C, after | right | 0.55 V | 0.85 V |
 | typical, after | right | 0.45 V | 0.82 V |
 
-Runs: hand decks build/sim/cross_*.sp (not committed) of divider_cml_cell with the kit's corner
+Runs: separate decks build/sim/cross_*.sp (not committed) of divider_cml_cell with the kit's corner
 libraries, outside signoff.

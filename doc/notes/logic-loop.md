@@ -150,6 +150,6 @@ with behavioural blocks around the RTL as committed with this note:
 
 The slow and fast corners give the same figures within 0.03 ps, because only the supply changes in
 this deck and the behavioural blocks are not yet fitted at the corners. The code trajectory goes 287, 291, 291, 292, 291 while saturated (the slew of 4 codes on the held
-integral, dithered), then settles to a dither between 287 and 288. A run by hand with the preset
+integral, dithered), then settles to a dither between 287 and 288. A separate run with the preset
 0.9 code fast (the most that frequency acquisition may leave) and fb 60 ps early settled within
 20 ps after 44 cycles and held it to the end of 120 cycles.
