@@ -5,7 +5,7 @@ With the sign SAFFs sampling the other generator's output directly, both up0 and
 edge, so a data edge up to that late still counts as early, and the up0 flip would sit near -6 ps.
 
 The fix is a pre-delay of two inverters in front of the taps (tap0), so the sign SAFF sees the other
-output delayed by about its own aperture. The nominal pd_offset deck at typical, run by hand without
+output delayed by about its own aperture. The nominal pd_offset deck at typical, run outside signoff without
 mismatch, put the flips as follows.
 
 | Pre-delay inverters | up0 flip | dn0 flip |
