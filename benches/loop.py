@@ -296,16 +296,15 @@ def transistor_figures(data, release_edge, cpu, stop):
     span = t[window][-1] - t[window][0]
     energy = np.trapezoid(-data[window, 7] * vdd - data[window, 9] * vdd_cml, t[window])
     power = float(energy / span)
-    simulated = (stop - release_edge) / REF_PERIOD
     return {"errors": errors, "count": count, "signs": signs, "jitter": jitter, "power": power,
-            "cpu_per_cycle": cpu / (stop / REF_PERIOD), "cycles": cycles, "simulated": simulated}
+            "cpu_per_cycle": cpu / (stop / REF_PERIOD), "cycles": cycles}
 
 
-# settling run: behavioural DCO and divider fitted at this corner, transistor detector, logic
+# settling run: behavioural DCO fitted at this corner, exact divider, transistor detector, logic
 
-def settling_deck(header, netlist, band, code, slope, offset, divider_delay):
+def settling_deck(header, netlist, band, code, slope, offset):
     release = 30e-9
-    lines = ["* rufous-tick loop bench: settling run, fitted DCO and divider, transistor detector",
+    lines = ["* rufous-tick loop bench: settling run, fitted DCO, exact divider, transistor detector",
              *includes(header, netlist)]
     lines += clock_source([10e-9 + index * REF_PERIOD for index in range(SETTLING_CYCLES + 3)])
     lines.append(f"vrst rst_a 0 pwl(0 0 {release + 1e-9:.6e} 0 {release + 1.04e-9:.6e} {{vdd}})")
@@ -320,7 +319,8 @@ def settling_deck(header, netlist, band, code, slope, offset, divider_delay):
         "xpd vdd 0 ref_in fb keeper0 keeper1 keeper2 keeper3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 phase_detector",
         *(f"xbu{k} up{k}_logic up{k} vdd 0 sg13g2_buf_1" for k in range(4)),
         *(f"xbd{k} dn{k}_logic dn{k} vdd 0 sg13g2_buf_1" for k in range(4)),
-        "* behavioural DCO and divider, fitted at this corner: the code is captured on the rising",
+        "* behavioural DCO fitted at this corner, and an exact divide by N whose delay is left out",
+        "* (a constant phase): the code is captured on the rising",
         "* edge of ref as the register bank does, and lag integrates 1 - Tref f_out / N in ps",
         ".model bank d_dff clk_delay=60p set_delay=60p reset_delay=60p rise_delay=20p fall_delay=20p",
         "aclock [ref_clk] [dclk] to_digital",
@@ -330,7 +330,7 @@ def settling_deck(header, netlist, band, code, slope, offset, divider_delay):
         f"bfout fout 0 v={offset:.9e} + {slope:.9e}*v(code)",
         f"blag 0 lag i=u(time-12n)*(1e12 - 1e12*{REF_PERIOD}*v(fout)/{N})",
         f"clag lag 0 1 ic={START_ERROR * 1e12:.3f}",
-        f"bfb fb_src 0 v={{vdd}}/2*(1 + tanh(90*sin(2*3.14159265358979*((time - {10e-9 + divider_delay:.6e})/{REF_PERIOD} - v(lag)*1e-12/{REF_PERIOD}))))",
+        f"bfb fb_src 0 v={{vdd}}/2*(1 + tanh(90*sin(2*3.14159265358979*((time - {10e-9:.6e})/{REF_PERIOD} - v(lag)*1e-12/{REF_PERIOD}))))",
         "rfb fb_src fb 100",
         "cfb fb 0 5f",
     ]
@@ -343,7 +343,7 @@ def settling_deck(header, netlist, band, code, slope, offset, divider_delay):
 
 
 def settling_run(header, netlist, folder, band, code, slope, offset):
-    deck, release = settling_deck(header, netlist, band, code, slope, offset, 0.0)
+    deck, release = settling_deck(header, netlist, band, code, slope, offset)
     ngspice.run(deck, folder, "settling")
     data = ngspice.read_wrdata(folder / "settling.dat")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -357,7 +357,7 @@ def settling_run(header, netlist, folder, band, code, slope, offset):
     print("settling run: cycle, phase error (ps), detector value (LSB), code")
     for index, error in enumerate(errors):
         print(f"  {index:3d}  {error * 1e12:8.2f}  {samples[index] / 2:5.1f}  {codes[index]:6.1f}")
-    return errors, samples, ref
+    return errors
 
 
 def main():
@@ -367,15 +367,15 @@ def main():
         raise RuntimeError(f"{LIBRARY} is missing: run make logic")
 
     band, code, slope, offset = lock_point(header, netlist, folder)
-    errors, samples, ref = settling_run(header, netlist, folder, band, code, slope, offset)
+    errors = settling_run(header, netlist, folder, band, code, slope, offset)
     data, release_edge, cpu, stop = transistor_run(header, netlist, folder, band, code)
     figures = transistor_figures(data, release_edge, cpu, stop)
     print(f"CPU: {figures['cpu_per_cycle']:.1f} s a reference cycle of the whole transistor loop "
           f"at {STEPS_PER_DCO_CYCLE} points a DCO cycle")
 
     # each figure names its run
-    print("run: start_error_ps and lock_cycles from the settling run (DCO and divider fitted at this "
-          "corner, detector on transistors, logic in d_cosim)")
+    print("run: start_error_ps and lock_cycles from the settling run (DCO fitted at this corner, exact "
+          "divide by N, detector on transistors, logic in d_cosim)")
     print("run: count_errors, sign_errors, period_jitter_pp_ps and power_mw from the transistor run "
           f"({figures['cycles']} reference cycles, every analog block on transistors)")
     for name, values in (("settling", errors), ("transistor", figures["errors"])):

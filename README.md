@@ -39,9 +39,9 @@ are the two runs of the loop bench (see `doc/notes/loop-cpu-time.md`). A row mar
 | carry_kick | at most 5 ps | 7.06 | no figure | 4.50 | schematic, bench dco | open |
 | divider_count | 0 | 0 | 0 | no figure (start-up stall) | schematic, bench divider | open |
 | pd_offset (30 samples) | at most 12 ps | 7.75 worst | | | schematic with mismatch, bench pd_offset | met |
-| lock_typical | at least 20 cycles | 47 | | | settling run: schematic detector, DCO and divider fitted | met |
-| lock | at least 20 cycles | 47 | no figure | no figure | settling run: schematic detector, DCO and divider fitted | open |
-| start_error | at least 40 ps | 51.8 | no figure | no figure | settling run: schematic detector, DCO and divider fitted | open |
+| lock_typical | at least 20 cycles | 47 | | | settling run: schematic detector, DCO fitted, exact divider | met |
+| lock | at least 20 cycles | 47 | no figure | no figure | settling run: schematic detector, DCO fitted, exact divider | open |
+| start_error | at least 40 ps | 51.8 | no figure | no figure | settling run: schematic detector, DCO fitted, exact divider | open |
 | count_errors | 0 | 0 | no figure | no figure | transistor run: schematic, every block | open |
 | sign_errors | 0 | 0 | no figure | no figure | transistor run: schematic, every block | open |
 | period_jitter | at most 15 ps, in lock | 0.42, not in lock | no figure | no figure | transistor run: schematic, every block | open |

@@ -13,7 +13,7 @@ far over 30 minutes, so the loop bench takes the plan's two-run form:
 
 | Run | Blocks | Length | What it gives |
 |---|---|---|---|
-| settling | DCO and divider behavioural, fitted at the corner by a short transistor run of the whole top; detector and its buffers on transistors; logic in d_cosim | 50 reference cycles | start_error_ps, lock_cycles |
+| settling | DCO behavioural, fitted at the corner by a short transistor run of the whole top; divider an exact divide by N with no delay; detector and its buffers on transistors; logic in d_cosim | 50 reference cycles | start_error_ps, lock_cycles |
 | transistor | every analog block on transistors, logic in d_cosim, reference moved onto the fb grid 50 ps early before the loop is released | 10 reference cycles after release | count_errors, sign_errors, period_jitter_pp_ps, power_mw |
 
 The transistor run holds the step to 100 points a DCO cycle (3.125 ps). A trial of it at typical
