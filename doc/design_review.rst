@@ -3,8 +3,8 @@ Design review
 
 Before any circuit was designed, concrete cases were worked through the plan by calculation, from
 the specification and the plan alone, and only faults shown by a failing case were kept. A second
-pass over the plan added four cases (S1 to S4). The
-table keeps each failing case, its severity, the fix, and the test or run that covers it. A case
+pass over the plan added four cases (S1 to S4), and a review of the changes after the first loop
+on transistors added five more (R1 to R5). The table keeps each failing case, its severity, the fix, and the test or run that covers it. A case
 marked *to come* has no test yet, and its part stands in the pending list.
 
 .. list-table::
@@ -70,8 +70,8 @@ marked *to come* has no test yet, and its part stands in the pending list.
    * - 9
      - A retarget pull-in, saturated at 3.5 LSB, takes 81 to 195 cycles of the 200 allowed.
      - medium
-     - While the detector is saturated the filter applies a fixed offset of 4 codes, about
-       22 ps a cycle, with the integral held.
+     - While the detector is saturated the filter applies a fixed slew of 4 codes a cycle, about
+       22 ps, and the integral moves at most 4 codes in one saturated run (R1).
      - Verilator filter test, slew case; row retarget of the model *to come*
    * - 10
      - Loss of lock fires on a normal retarget.
@@ -99,8 +99,8 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - A retarget that lands more than 4 codes off (unequal drift of two bands) slews 22 ps a
        cycle against 30 ps of drift and never locks, while loss of lock is held off.
      - high
-     - The integral moves slowly while saturated, and frequency acquisition is entered again
-       when no lock follows a TARGET write within a set count.
+     - Every loaded entry lands within the 4-code slew (R3), and frequency acquisition is
+       entered again on evidence that pull-in failed, never on a plain count (R2).
      - model case with unequal band drift *to come*
    * - S3
      - The band chosen at start-up may not hold lock from -40 to 125 C, with about 1% of tuning
@@ -116,3 +116,41 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - The sequencer keeps its own internal lock; the locked port stays low and loss of lock
        held off until calibration ends and the loop has relocked in tracking.
      - logic bench case *to come*
+   * - R1
+     - An entry 13 codes off leaves 9 codes beyond the slew. The saturated integral nulls it only
+       after 107 cycles with the phase 1.8 ns off and settles near 255 cycles, past the 2 us row.
+     - high
+     - Every loaded entry lands within the 4-code slew at every corner, frequency acquisition
+       hands over at 0.05%, and the integral moves at most 4 codes in one saturated run.
+     - Verilator filter test of the saturated integral; model cases with entry errors of 4 and
+       13 codes, first edge one output period early and late; row retarget *to come*
+   * - R2
+     - A fallback after 200 cycles abandons a retarget that is within 20 ps by cycle 157 and would
+       lock near cycle 221.
+     - high
+     - The sequencer falls back on evidence only: a saturated run longer than an in-slew entry
+       can give, or the counter reading an error beyond the slew.
+     - logic bench case that settles near cycle 180 and is not abandoned *to come*
+   * - R3
+     - Drift carried in codes lands about 4 codes off for each 1% of drift, because 1% is 19 codes
+       near code 84 and 23 near code 443.
+     - medium
+     - Each table entry keeps its local slope from start-up, and the drift is carried as a
+       fraction of frequency and converted back with the new entry's slope.
+     - row retarget_drift with the lock codes at opposite ends of their bands *to come*
+   * - R4
+     - A binary keeper bank on a fixed current spans at most 3.2 to 1, and a small shift of NMOS
+       against PMOS drive uses up the window that the corners need.
+     - medium
+     - The keeper current is referenced to the bias cell and dominates the current that
+       discharges r, and the bank steps by about 10% in ratio over about 4 to 1.
+     - development bench ``pd_gain`` at three corners with the codes left at each end; row
+       pd_lsb *to come*
+   * - R5
+     - A DAC that settles within 0.7 ns removes at most 0.07% of the 0.5% between a held-code fit
+       and the running loop, so acquisition would start 8 to 10 times outside the hand-over.
+     - medium
+     - The offset is located by short DCO runs at one code under the loop's conditions, and the
+       preset, the model and the counter are fitted under those conditions.
+     - a loop note with those runs; the transistor run started within a code of lock at every
+       corner; row model_agreement *to come*
