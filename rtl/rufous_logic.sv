@@ -111,6 +111,7 @@ module rufous_logic #(
     .tracking    (tracking_q),
     .d2          (d2_sample),
     .saturated   (saturated),
+    .lead        (lead),
     .word        (word),
     .integral    (integral)
   );

@@ -1,7 +1,8 @@
 // Proportional-integral loop filter on the detector value, with two gears.
 // The integral is kept in code units (Q9.15), so a gear shift changes only the gains and leaves
 // the average code, and with it the phase, where it was. While the detector is saturated the
-// proportional term becomes a fixed slew of SLEW_CODES and the integral holds. Every sum clamps
+// proportional term becomes a fixed slew of SLEW_CODES, and the integral goes on integrating the
+// saturated value but moves at most SLEW_CODES from where the saturated run began. Every sum clamps
 // to the code range 0 to 511 and never wraps.
 `timescale 1ns / 1ps
 
@@ -25,6 +26,7 @@ module rufous_loop_filter #(
   input  logic              tracking,
   input  logic signed [3:0] d2,
   input  logic              saturated,
+  input  logic              lead,
   output logic [14:0]       word,         // Q9.6, for the modulator
   output logic [23:0]       integral      // Q9.15, the value behind word
 );
@@ -32,9 +34,12 @@ module rufous_loop_filter #(
   localparam int FRAC = 15;
   localparam logic signed [26:0] TOP = 27'sd16777215;  // 511 + (2^15 - 1) / 2^15
 
-  logic [23:0]        integral_q;
+  localparam logic signed [26:0] RUN_LIMIT = 27'(SLEW_CODES <<< FRAC);
+
+  logic [23:0]        integral_q, run_start_q, run_start;
+  logic               run_q, run_lead_q, run_begins;
   logic signed [15:0] kp, ki;
-  logic signed [26:0] integral_sum, proportional, total, rounded;
+  logic signed [26:0] integral_sum, run_low, run_high, proportional, total, rounded;
 
   function automatic logic [23:0] clamp(input logic signed [26:0] value);
     if (value < 0)
@@ -49,10 +54,22 @@ module rufous_loop_filter #(
   assign kp = 16'(tracking ? KP_TRK : KP_ACQ);
   assign ki = 16'(tracking ? KI_TRK : KI_ACQ);
 
-  // integral path, held while saturated
+  // saturated run of one sign and the integral where it began
   always_comb begin
-    integral_sum = $signed({3'b0, integral_q}) + (saturated ? 27'sd0 : 27'(ki) * 27'(d2));
-    integral     = clamp(integral_sum);
+    run_begins = saturated && (!run_q || lead != run_lead_q);
+    run_start  = run_begins ? integral_q : run_start_q;
+    run_low    = $signed({3'b0, run_start}) - RUN_LIMIT;
+    run_high   = $signed({3'b0, run_start}) + RUN_LIMIT;
+  end
+
+  // integral path, bounded within a saturated run
+  always_comb begin
+    integral_sum = $signed({3'b0, integral_q}) + 27'(ki) * 27'(d2);
+    if (saturated && integral_sum > run_high)
+      integral_sum = run_high;
+    else if (saturated && integral_sum < run_low)
+      integral_sum = run_low;
+    integral = clamp(integral_sum);
   end
 
   // proportional path, or the fixed slew
@@ -67,10 +84,17 @@ module rufous_loop_filter #(
   end
 
   always_ff @(negedge clk) begin
-    if (load)
-      integral_q <= {preset_word, 9'b0};
-    else if (advance)
-      integral_q <= integral;
+    if (load) begin
+      integral_q  <= {preset_word, 9'b0};
+      run_q       <= 1'b0;
+      run_lead_q  <= 1'b0;
+      run_start_q <= '0;
+    end else if (advance) begin
+      integral_q  <= integral;
+      run_q       <= saturated;
+      run_lead_q  <= lead;
+      run_start_q <= run_start;
+    end
   end
 
 endmodule

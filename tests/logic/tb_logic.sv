@@ -195,21 +195,69 @@ module tb_logic;
                      captured, integral_code, high, monotonic));
   endtask
 
-  // fixed slew of four codes while saturated, integral held
-  task automatic case_slew(input real error_ps_in, input int expected);
-    int captured;
+  // fixed slew of four codes while saturated, integral integrating the saturated value
+  task automatic case_slew(input real error_ps_in, input int direction);
+    int captured, step, expected_integral, expected_word;
+    // dut.integral is the value that the next falling edge stores, one sample ahead of the flop
     bit steady = 1'b1;
-    real integral_seen;
+    step = dut.u_filter.KI_ACQ * 7;
     restart(200.0);
     cycle_fixed(error_ps_in, captured);
-    cycle_fixed(error_ps_in, captured);
-    for (int k = 0; k < 20; k++) begin
+    for (int k = 1; k <= 20; k++) begin
       cycle_fixed(error_ps_in, captured);
-      integral_seen = integral_now();
-      if (captured != expected || integral_seen != 200.0) steady = 1'b0;
+      expected_integral = 200 * 32768 + direction * (k + 1) * step;
+      expected_word = (expected_integral + direction * 4 * 32768 + 256) >>> 9;
+      if (int'(dut.integral) != expected_integral || int'(dut.word) != expected_word
+          || captured < expected_word / 64 || captured > expected_word / 64 + 1)
+        steady = 1'b0;
     end
     report(error_ps_in > 0 ? "slew_up" : "slew_down", steady,
-           $sformatf("code %0d (expected %0d), integral %.4f (held at 200)", captured, expected, integral_seen));
+           $sformatf("code %0d, integral %.4f after 21 saturated samples (%.4f a cycle from 200, slew %0d codes)",
+                     captured, integral_now(), real'(step) / 32768.0, 4 * direction));
+  endtask
+
+  // the integral moves at most four codes in one saturated run of one sign
+  task automatic case_saturated_run();
+    int captured;
+    real first_run, second_run, third_run, at_94;
+    restart(200.0);
+    for (int k = 0; k < 200; k++) begin
+      cycle_fixed(40.0, captured);
+      if (k == 60) at_94 = integral_now();
+    end
+    first_run = integral_now();
+    cycle_fixed(12.0, captured);
+    second_run = integral_now();
+    for (int k = 0; k < 200; k++) cycle_fixed(40.0, captured);
+    second_run = integral_now() - second_run;
+    third_run = integral_now();
+    for (int k = 0; k < 200; k++) cycle_fixed(-40.0, captured);
+    third_run = integral_now() - third_run;
+    report("saturated_run_limit", first_run == 204.0 && at_94 < 204.0 && second_run == 4.0
+           && third_run == -4.0 && captured == int'(integral_now()) - 4,
+           $sformatf("integral 200 -> %.4f (at cycle 61 %.4f), next run +%.4f, run of the other sign %.4f, code %0d",
+                     first_run, at_94, second_run, third_run, captured));
+  endtask
+
+  // saturated at the top from 509: the integral stops at 511, not at its run limit of 513
+  task automatic case_saturated_clamp();
+    int captured;
+    bit ok = 1'b1;
+    restart(509.0);
+    for (int k = 0; k < 200; k++) begin
+      cycle_fixed(40.0, captured);
+      if (k > 1 && captured != 511) ok = 1'b0;
+    end
+    report("saturated_clamp_top", ok && dut.integral == 24'hffffff,
+           $sformatf("code %0d, integral %.5f", captured, integral_now()));
+    restart(2.0);
+    ok = 1'b1;
+    for (int k = 0; k < 200; k++) begin
+      cycle_fixed(-40.0, captured);
+      if (k > 1 && captured != 0) ok = 1'b0;
+    end
+    report("saturated_clamp_bottom", ok && dut.integral == 0,
+           $sformatf("code %0d, integral %.5f", captured, integral_now()));
   endtask
 
   // modulator average over 64 cycles equals the word
@@ -279,8 +327,10 @@ module tb_logic;
   initial begin
     case_presets();
     case_modulator();
-    case_slew(40.0, 204);
-    case_slew(-40.0, 196);
+    case_slew(40.0, 1);
+    case_slew(-40.0, -1);
+    case_saturated_run();
+    case_saturated_clamp();
     case_saturate_top();
     case_saturate_bottom();
     case_lock();
