@@ -62,3 +62,17 @@ test-logic:
 		grep -v '^- ' build/test_logic/result.txt; \
 		if [ $$status -ne 0 ]; then grep -h 'passed, .* failed$$' build/test_logic/result.txt || echo "0 passed, 1 failed"; fi; \
 		exit $$status
+
+# closed-loop model: the real logic around the block models
+MODEL := $(sort $(wildcard model/rufous_*.sv))
+
+.PHONY: model
+model: build/model/rufous_model
+
+# the package is listed first because every block model imports it
+build/model/rufous_model: $(MODEL) $(RTL)
+	@mkdir -p build/model
+	verilator --binary --timing --build-jobs 1 -Wno-fatal -Wno-UNUSEDSIGNAL -Wno-WIDTHEXPAND -Wno-ZERODLY \
+		--top-module rufous_model_top --Mdir build/model/obj -o ../rufous_model \
+		model/rufous_model_pkg.sv $(filter-out model/rufous_model_pkg.sv,$(MODEL)) $(RTL) > build/model/build.log 2>&1 \
+		|| { tail -30 build/model/build.log; exit 1; }

@@ -1,0 +1,34 @@
+// DCO: f = f_table(band, code) x (1 + drift), with white period jitter
+`timescale 1ns / 1fs
+
+module rufous_dco_model (
+  input  logic [2:0] band,
+  input  logic [8:0] code,
+  output logic       dco
+);
+  import rufous_model_pkg::*;
+
+  real drift = 0.0;     // fraction of frequency, set by the harness
+  int  seed  = 1;
+  real frequency_mhz, period_ns;
+
+  function automatic real frequency_now();
+    return dco_table_mhz(int'(band), int'(code)) * (1.0 + drift);
+  endfunction
+
+  initial begin
+    dco = 1'b0;
+    #0.001;
+    forever begin
+      frequency_mhz = frequency_now();
+      period_ns     = 1000.0 / frequency_mhz + dco_jitter * normal(seed);
+      #(period_ns / 2.0) dco = 1'b1;
+      #(period_ns / 2.0) dco = 1'b0;
+    end
+  end
+
+  // code range
+  always @(band or code)
+    assert (!$isunknown({band, code})) else $error("dco: band or code unknown at %0t", $realtime);
+
+endmodule

@@ -1,0 +1,86 @@
+# Closed-loop model harness
+
+The model closes the PLL around the real logic with one real-number model for each block. The
+reference source drives `ref_in`, the detector model compares it with the divider's feedback and
+returns the same `up` and `dn` thermometer bits as the transistor detector, the logic sets band and
+code, and the DCO model runs at the frequency that the band and code give. Every edge is an event in
+simulated time with femtosecond resolution, so a run of a few hundred microseconds takes about a
+second.
+
+`make model` builds `build/model/rufous_model` with Verilator (`--binary --timing`). A run takes these
+plusargs:
+
+| Plusarg | Meaning |
+|---|---|
+| `+params=FILE` | block parameters (required) |
+| `+case=FILE` | scenario (required) |
+| `+trace=FILE` | one CSV line a reference cycle (optional) |
+| `+seed=N` | seed of the reference and DCO jitter (default 1) |
+
+The run prints one line for each `expect`, then `expects = N, failed = M`, and exits non-zero when an
+expect fails or a file cannot be read.
+
+## Block models
+
+| Model | Equation |
+|---|---|
+| `rufous_dco_model` | `f = f_table(band, code) (1 + drift)`, with `f_table` linear in code between the points of the band, and each period drawn with `dco_jitter_ps` rms of white jitter |
+| `rufous_divider_model` | `clk_out` toggles on each DCO rising edge; fb rises `divider_delay_ps` after the N-th rising edge of `clk_out`, and stays high for 4 ns |
+| `rufous_pd_model` | `e = t_fb - t_ref - offset`; `up[0]` when `e > 0`, and level `k` of the magnitude when `abs(e)` exceeds `pd_threshold_ps(keeper, k)`; `dn` likewise for `e < 0`. A missing fb edge within 5 ns before ref counts as fb late. Outputs settle 2 ns after the ref edge |
+
+The DCO asserts that band and code are never unknown. The top asserts that `locked` never stays high
+over more than 64 saturated cycles, and that the loop is never locked at code 0 or 511.
+
+## Parameter file
+
+One entry a line, `NAME INDEX1 INDEX2 VALUE`, with `#` starting a comment. Every entry in the table
+must be present, and a missing or unknown entry stops the run.
+
+| Entry | Indices | Value |
+|---|---|---|
+| `dco_mhz` | band 0 to 7, code | DCO frequency in MHz (twice the output); every band needs codes 0 and 511, and any codes between |
+| `divider_delay_ps` | N 8 to 16, 0 | delay from the output edge that ends the count to the fb edge |
+| `pd_offset_ps` | 0, 0 | input time where the sign flips, fb late positive |
+| `pd_threshold_ps` | keeper 0 to 15, level 1 to 3 | input time above the offset where the magnitude reaches the level, mirrored for the other sign; must rise with level |
+| `ref_jitter_ps` | 0, 0 | rms white period jitter of the reference |
+| `dco_jitter_ps` | 0, 0 | rms white period jitter of the DCO |
+
+`tests/cases/logic/typical.params` holds the typical figures of the design notes, and says where
+each one comes from.
+
+## Scenario file
+
+One command a line, `TIME_US COMMAND ARGS`, in rising time, with `#` comments. The run stops at `end`,
+and a file without `end` is an error.
+
+| Command | Action |
+|---|---|
+| `reset` | drive `rst_n` low |
+| `release` | release `rst_n` 0.1 ns after the next rising edge of `ref_in` |
+| `write ADDR VALUE` | write a register through the register port |
+| `drift PERCENT` | move every DCO frequency by this fraction from its table |
+| `ref_pm PS MHZ` | sinusoidal phase modulation of the reference, amplitude in ps |
+| `first_edge PS` | from now on, place the first fb edge after each divider restart this far after the next reference edge (negative is early) |
+| `expect SIGNAL OP VALUE` | compare a signal now with `==`, `!=`, `<`, `<=`, `>` or `>=` |
+| `preset BAND CODE N KEEPER` | presets of the loop logic while `rst_n` is low (code may carry a fraction) |
+| `gear MODE` | `auto`, `acquisition` (hold the acquisition gear) or `tracking` |
+| `end` | stop the run |
+
+The signals that `expect` reads are `locked`, `band`, `code`, `integral` (codes, with fraction),
+`keeper`, `gear` (1 in tracking), `state`, `n`, `phase_error_ps`, `abs_phase_error_ps`,
+`saturated` and `out_mhz`.
+
+The first fb edge after a restart is placed exactly: the divider counts output edges until one more
+would land past the requested time, then delays that edge by the rest. The added delay stays until
+the next restart, which in the loop is the same as a step of the DCO's phase.
+
+## Trace
+
+The trace has a header and then one line at each falling edge of `ref_in`, just after the logic has
+sampled the detector:
+
+    cycle,time_ns,phase_error_ps,band,code,code_fraction,locked,gear,state,saturated
+
+`phase_error_ps` is `t_fb - t_ref` of the comparison that was sampled, `code` the code that the
+DCO runs at, `code_fraction` the filter word's fraction (0 to 63/64), `gear` 1 in tracking, and
+`state` the sequencer state.
