@@ -1,4 +1,4 @@
-// DCO: f = f_table(band, code) x (1 + drift), with white period jitter
+// DCO: f = f_table(band, code) x (1 + drift + band_drift[band]), with white period jitter
 `timescale 1ns / 1fs
 
 module rufous_dco_model (
@@ -9,11 +9,12 @@ module rufous_dco_model (
   import rufous_model_pkg::*;
 
   real drift = 0.0;     // fraction of frequency, set by the harness
+  real band_drift [8] = '{default: 0.0};
   int  seed  = 1;
   real frequency_mhz, period_ns;
 
   function automatic real frequency_now();
-    return dco_table_mhz(int'(band), int'(code)) * (1.0 + drift);
+    return dco_table_mhz(int'(band), int'(code)) * (1.0 + drift + band_drift[band]);
   endfunction
 
   initial begin

@@ -6,15 +6,13 @@ module rufous_model_top;
 
   localparam real REF_PERIOD_NS = 10.0;
 
-  // reference and control
-  logic       ref_in = 1'b0;
-  logic       rst_n  = 1'b0;
-  logic [2:0] preset_band   = 3'd5;
-  logic [14:0] preset_code  = 15'(256 * 64);
-  logic [4:0] preset_n      = 5'd16;
-  logic [3:0] preset_keeper = 4'd6;
-  logic       hold_acquisition = 1'b0;
-  logic       track = 1'b0;
+  // reference, reset and register port
+  logic        ref_in = 1'b0;
+  logic        rst_n  = 1'b0;
+  logic [4:0]  reg_addr  = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_write = 1'b0;
+  logic [15:0] reg_rdata;
 
   // loop nets
   logic [3:0] up, dn;
@@ -23,17 +21,16 @@ module rufous_model_top;
   logic [2:0] p;
   logic       n16;
   logic [3:0] keeper;
-  logic       locked, tracking;
-  logic signed [3:0] d2;
-  logic [8:0] integral_code;
+  logic       locked, divider_restart;
+  logic [5:0] dcc_code;
   logic       dco, out_clk, fb;
-  logic       divider_restart = 1'b0;
   real        interval_ps;
 
-  rufous_logic u_logic (
-    .ref_in, .rst_n, .up, .dn, .hold_acquisition, .track,
-    .preset_band, .preset_code, .preset_n, .preset_keeper,
-    .band, .code, .p, .n16, .keeper, .locked, .tracking, .d2, .integral_code
+  rufous_tick_logic u_logic (
+    .ref_in, .rst_n, .up, .dn,
+    .count_clk (out_clk),
+    .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
+    .band, .code, .p, .n16, .keeper, .divider_restart, .dcc_code, .locked
   );
 
   rufous_dco_model     u_dco     (.band, .code, .dco);
@@ -64,14 +61,32 @@ module rufous_model_top;
       "locked":         return real'(locked);
       "band":           return real'(band);
       "code":           return real'(code);
-      "integral":       return real'(u_logic.integral) / 32768.0;
+      "integral":       return real'(u_logic.integral_word) / 64.0;
       "keeper":         return real'(keeper);
-      "gear":           return real'(tracking);
-      "state":          return 0.0;
+      "gear":           return real'(u_logic.tracking);
+      "state":          return real'(u_logic.state);
+      "loop_locked":    return real'(u_logic.loop_locked);
+      "cal_failed":     return real'(u_logic.cal_failed);
+      "refused":        return real'(u_logic.u_registers.refused);
+      "target":         return real'(u_logic.target);
+      "table_valid":    return real'(u_logic.table_valid);
+      "loss_seen":      return real'(u_logic.loss_seen);
+      "fallbacks":      return real'(fallbacks);
+      "locked_in_cal":  return real'(locked_in_cal);
+      "internal_lock_in_cal": return real'(internal_lock_in_cal);
+      "losses":         return real'(losses);
+      "settle_us":      return (last_large_error - last_write) / 1000.0;
+      "lock_us":        return lock_after_write < 0.0 ? 1.0e9 : (lock_after_write - last_write) / 1000.0;
+      "code_jumps":     return real'(code_jumps);
+      "lock_errors":    return real'(lock_errors);
+      "lowest_code":    return real'(lowest_code);
+      "highest_code":   return real'(highest_code);
+      "read":           return real'(read_value);
       "n":              return real'(u_divider.modulus);
       "phase_error_ps": return interval_ps;
       "abs_phase_error_ps": return interval_ps < 0.0 ? -interval_ps : interval_ps;
       "saturated":      return real'(u_logic.saturated);
+      "drift_pct":      return u_dco.drift * 100.0;
       "out_mhz":        return u_dco.frequency_mhz / 2.0;
       default: begin
         $fatal(1, "scenario: unknown signal %s", name);
@@ -86,16 +101,54 @@ module rufous_model_top;
   always @(negedge ref_in)
     if (trace_fd != 0)
       $fdisplay(trace_fd, "%0d,%.4f,%.3f,%0d,%0d,%.6f,%0d,%0d,%0d,%0d", cycle, $realtime, interval_ps, band, code,
-                real'(u_logic.word[5:0]) / 64.0, locked, tracking, 0, u_logic.saturated);
+                real'(u_logic.u_loop.word[5:0]) / 64.0, locked, u_logic.tracking, u_logic.state, u_logic.saturated);
 
-  // lock assertions
-  int saturated_in_lock = 0;
+  // lock and code assertions, counted so that a scenario can expect none
+  int saturated_in_lock = 0, lock_errors = 0, code_jumps = 0, fallbacks = 0, losses = 0;
+  int locked_in_cal = 0, internal_lock_in_cal = 0;
+  int lowest_code = 511, highest_code = 0;
+  logic [8:0] last_code = '0;
+  logic [3:0] last_state = '0;
+  logic       last_load = 1'b0;
+  logic [15:0] read_value = '0;
+
+  // settling after the last register write: the last cycle with more than 20 ps, and the first lock
+  real last_write = 0.0, last_large_error = 0.0, lock_after_write = -1.0;
+  bit  unlocked_since_write = 1'b0;
+
+  always @(negedge ref_in) begin
+    if (interval_ps > 20.0 || interval_ps < -20.0) last_large_error = $realtime;
+    if (!locked) unlocked_since_write = 1'b1;
+    if (locked && unlocked_since_write && lock_after_write < 0.0) lock_after_write = $realtime;
+  end
 
   always @(negedge ref_in) begin
     saturated_in_lock = locked && u_logic.saturated ? saturated_in_lock + 1 : 0;
-    assert (saturated_in_lock <= 64) else $error("model: locked high over %0d saturated cycles", saturated_in_lock);
-    assert (!(locked && (code == 9'd0 || code == 9'd511)))
-      else $error("model: locked at code %0d, the end of the code range", code);
+    if (saturated_in_lock > 64) begin
+      lock_errors++;
+      $display("model: locked high over %0d saturated cycles at %.3f us", saturated_in_lock, $realtime / 1000.0);
+    end
+    if (locked && (code == 9'd0 || code == 9'd511)) begin
+      lock_errors++;
+      $display("model: locked at code %0d, the end of the code range, at %.3f us", code, $realtime / 1000.0);
+    end
+    // a wrapping sum would jump by hundreds of codes while the loop is closed
+    if (!u_logic.open_loop && u_logic.state == last_state && !u_logic.load_request && !last_load
+        && (code > last_code + 9'd64 || last_code > code + 9'd64)) begin
+      code_jumps++;
+      $display("model: code jumped from %0d to %0d at %.3f us", last_code, code, $realtime / 1000.0);
+    end
+    if (last_state == 4'd8 && u_logic.state == 4'd2) fallbacks++;
+    if (last_state == 4'd11 && u_logic.state == 4'd2) losses++;
+    if (locked && (u_logic.state == 4'd9 || u_logic.state == 4'd10)) locked_in_cal++;
+    if (u_logic.loop_locked && u_logic.state == 4'd9) internal_lock_in_cal++;
+    if (!u_logic.open_loop && rst_n) begin
+      if (int'(code) < lowest_code) lowest_code = int'(code);
+      if (int'(code) > highest_code) highest_code = int'(code);
+    end
+    last_code  = code;
+    last_state = u_logic.state;
+    last_load  = u_logic.load_request;
   end
 
   // scenario
@@ -122,7 +175,7 @@ module rufous_model_top;
   endtask
 
   task automatic run_case(string file);
-    int    fd, line_number, fields, first, second, third, fourth;
+    int    fd, line_number, fields, first, second;
     string line, command, signal, op;
     real   at_us, value, extra_value;
 
@@ -150,24 +203,18 @@ module rufous_model_top;
           @(posedge ref_in);
           #0.1 rst_n = 1'b1;
         end
-        "preset": begin
-          if ($sscanf(line, "%f %s %d %f %d %d", at_us, command, first, value, third, fourth) != 6)
-            $fatal(1, "scenario: %s line %0d: preset BAND CODE N KEEPER", file, line_number);
-          preset_band   = 3'(first);
-          preset_code   = 15'($rtoi(value * 64.0 + 0.5));
-          preset_n      = 5'(third);
-          preset_keeper = 4'(fourth);
-        end
-        "gear": begin
-          if ($sscanf(line, "%f %s %s", at_us, command, signal) != 3)
-            $fatal(1, "scenario: %s line %0d: gear auto, acquisition or tracking", file, line_number);
-          hold_acquisition = signal == "acquisition";
-          track            = signal == "tracking";
-        end
         "drift": begin
           if ($sscanf(line, "%f %s %f", at_us, command, value) != 3)
             $fatal(1, "scenario: %s line %0d: drift PERCENT", file, line_number);
           u_dco.drift = value / 100.0;
+        end
+        "drift_ramp": begin
+          if ($sscanf(line, "%f %s %f %f", at_us, command, value, extra_value) != 4 || extra_value <= 0.0)
+            $fatal(1, "scenario: %s line %0d: drift_ramp PERCENT US", file, line_number);
+          ramp_from  = u_dco.drift;
+          ramp_to    = value / 100.0;
+          ramp_start = $realtime;
+          ramp_ns    = extra_value * 1000.0;
         end
         "ref_pm": begin
           if ($sscanf(line, "%f %s %f %f", at_us, command, value, extra_value) != 4)
@@ -181,7 +228,36 @@ module rufous_model_top;
           first_edge_ps = value;
           first_edge_set = 1'b1;
         end
-        "write": $fatal(1, "scenario: %s line %0d: this logic has no register port yet", file, line_number);
+        "write": begin
+          if ($sscanf(line, "%f %s %d %d", at_us, command, first, second) != 4)
+            $fatal(1, "scenario: %s line %0d: write ADDR VALUE", file, line_number);
+          @(posedge ref_in);
+          #1 reg_addr = 5'(first);
+          reg_wdata = 16'(second);
+          reg_write = 1'b1;
+          @(posedge ref_in);
+          #1 reg_write = 1'b0;
+          last_write       = $realtime;
+          last_large_error = $realtime;
+          lock_after_write = -1.0;
+          unlocked_since_write = 1'b0;
+        end
+        "read": begin
+          if ($sscanf(line, "%f %s %d", at_us, command, first) != 3)
+            $fatal(1, "scenario: %s line %0d: read ADDR", file, line_number);
+          reg_addr = 5'(first);
+          #1 read_value = reg_rdata;
+          $display("read %.3f us: register %0d = 0x%04x", $realtime / 1000.0, first, read_value);
+        end
+        "lowest_reset": begin
+          lowest_code  = 511;
+          highest_code = 0;
+        end
+        "band_drift": begin
+          if ($sscanf(line, "%f %s %d %f", at_us, command, first, value) != 4 || first < 0 || first > 7)
+            $fatal(1, "scenario: %s line %0d: band_drift BAND PERCENT", file, line_number);
+          u_dco.band_drift[first] = value / 100.0;
+        end
         "expect": begin
           if ($sscanf(line, "%f %s %s %s %f", at_us, command, signal, op, value) != 5)
             $fatal(1, "scenario: %s line %0d: expect SIGNAL OP VALUE", file, line_number);
@@ -196,6 +272,18 @@ module rufous_model_top;
     end
     $fatal(1, "scenario: %s has no end", file);
   endtask
+
+  // linear drift ramp, updated every reference cycle
+  real ramp_from = 0.0, ramp_to = 0.0, ramp_start = 0.0, ramp_ns = 0.0;
+
+  always @(posedge ref_in)
+    if (ramp_ns > 0.0) begin
+      if ($realtime >= ramp_start + ramp_ns) begin
+        u_dco.drift = ramp_to;
+        ramp_ns     = 0.0;
+      end else
+        u_dco.drift = ramp_from + (ramp_to - ramp_from) * ($realtime - ramp_start) / ramp_ns;
+    end
 
   // first feedback edge after a divider restart, relative to the next reference edge
   real first_edge_ps  = 0.0;

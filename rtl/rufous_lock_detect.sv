@@ -2,7 +2,8 @@
 // Lock is declared once 28 of the last 32 detector samples had magnitude 0, and lost after
 // 64 saturated samples in a row with one sign. The filter moves to the tracking gear after
 // TRACK_AFTER cycles in lock, or at once when track is asserted. hold_acquisition keeps it
-// in acquisition, and loss of lock returns it there.
+// in acquisition, and loss of lock returns it there. clear restarts the count from an empty
+// window, and hold_off keeps a saturated run from dropping the lock.
 `timescale 1ns / 1ps
 
 module rufous_lock_detect #(
@@ -16,6 +17,9 @@ module rufous_lock_detect #(
   input  logic       lead,
   input  logic       hold_acquisition,
   input  logic       track,
+  input  logic       clear,
+  input  logic       hold_off,
+  output logic       lost,
   output logic       locked,
   output logic       tracking
 );
@@ -25,7 +29,7 @@ module rufous_lock_detect #(
   logic [6:0]  slewing, slewing_next;
   logic        slew_lead;
   logic [7:0]  lock_age;
-  logic        settled, lost;
+  logic        settled, run_full;
 
   always_comb begin
     settled      = magnitude == 2'd0;
@@ -38,12 +42,16 @@ module rufous_lock_detect #(
       slewing_next = slewing;
     else
       slewing_next = slewing + 7'd1;
-    lost = slewing_next == 7'd64;
+    run_full = slewing_next == 7'd64;
+    lost     = run_full && !hold_off;
   end
 
   // window of the last 32 samples
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      window <= '0;
+      quiet  <= '0;
+    end else if (clear) begin
       window <= '0;
       quiet  <= '0;
     end else if (advance) begin
@@ -57,6 +65,9 @@ module rufous_lock_detect #(
     if (!rst_n) begin
       slewing   <= '0;
       slew_lead <= 1'b0;
+    end else if (clear) begin
+      slewing   <= '0;
+      slew_lead <= 1'b0;
     end else if (advance) begin
       slew_lead <= lead;
       slewing   <= slewing_next;
@@ -66,6 +77,8 @@ module rufous_lock_detect #(
   // lock flag
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
+      locked <= 1'b0;
+    else if (clear)
       locked <= 1'b0;
     else if (advance) begin
       if (lost)

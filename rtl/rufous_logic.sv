@@ -2,7 +2,9 @@
 // Every flop changes on the falling edge of ref_in, 5 ns after the compared edges. The filter
 // works through the next half cycle, so band and code are settled when the register bank
 // beside the DAC captures them on the rising edge. While rst_n is low the outputs show the
-// presets, and the loop starts from them at the first falling edge after rst_n rises.
+// presets, and the loop starts from them at the first falling edge after rst_n rises. The
+// sequencer can load the presets again at any falling edge (load_request), open the loop with
+// the integral held, and add a code step for one cycle.
 `timescale 1ns / 1ps
 
 module rufous_logic #(
@@ -21,6 +23,11 @@ module rufous_logic #(
   input  logic [3:0]        dn,
   input  logic              hold_acquisition,
   input  logic              track,
+  input  logic              load_request,
+  input  logic              open_loop,
+  input  logic signed [5:0] code_step,
+  input  logic              clear_lock,
+  input  logic              hold_off,
   input  logic [2:0]        preset_band,
   input  logic [14:0]       preset_code,     // Q9.6
   input  logic [4:0]        preset_n,        // 8 to 16
@@ -33,7 +40,12 @@ module rufous_logic #(
   output logic              locked,
   output logic              tracking,
   output logic signed [3:0] d2,
-  output logic [8:0]        integral_code
+  output logic [8:0]        integral_code,
+  output logic [14:0]       integral_word,   // Q9.6
+  output logic [1:0]        magnitude,
+  output logic              saturated,
+  output logic              lead,
+  output logic              lost
 );
 
   logic              running;
@@ -41,8 +53,7 @@ module rufous_logic #(
   logic [2:0]        band_q;
   logic [3:0]        p_q;
   logic [3:0]        keeper_q;
-  logic              load, lead, saturated;
-  logic [1:0]        magnitude;
+  logic              load;
   logic signed [3:0] d2_sample;
   logic [14:0]       word;
   logic [23:0]       integral;
@@ -50,7 +61,7 @@ module rufous_logic #(
   logic [3:0]        preset_p;
   logic              lock_q, tracking_q;
 
-  assign load = !rst_n;
+  assign load = !rst_n || load_request;
 
   // divider program: N = 8 + 4 p2 + 2 p1 + p0, or 16 with n16
   always_comb begin
@@ -106,12 +117,13 @@ module rufous_logic #(
   ) u_filter (
     .clk         (ref_in),
     .load        (load),
-    .advance     (running),
+    .advance     (running && !open_loop),
     .preset_word (preset_code),
     .tracking    (tracking_q),
     .d2          (d2_sample),
     .saturated   (saturated),
     .lead        (lead),
+    .code_step   (code_step),
     .word        (word),
     .integral    (integral)
   );
@@ -135,6 +147,9 @@ module rufous_logic #(
     .lead             (lead),
     .hold_acquisition (hold_acquisition),
     .track            (track),
+    .clear            (clear_lock),
+    .hold_off         (hold_off),
+    .lost             (lost),
     .locked           (lock_q),
     .tracking         (tracking_q)
   );
@@ -147,12 +162,14 @@ module rufous_logic #(
       {n16, p}      = p_q;
       keeper        = keeper_q;
       integral_code = integral[23:15];
+      integral_word = integral[23:9];
     end else begin
       band          = preset_band;
       code          = preset_code[14:6];
       {n16, p}      = preset_p;
       keeper        = preset_keeper;
       integral_code = preset_code[14:6];
+      integral_word = preset_code;
     end
     locked   = lock_q;
     tracking = tracking_q;

@@ -27,6 +27,7 @@ module rufous_loop_filter #(
   input  logic signed [3:0] d2,
   input  logic              saturated,
   input  logic              lead,
+  input  logic signed [5:0] code_step,    // codes added to the word, for the calibration step
   output logic [14:0]       word,         // Q9.6, for the modulator
   output logic [23:0]       integral      // Q9.15, the value behind word
 );
@@ -69,15 +70,18 @@ module rufous_loop_filter #(
       integral_sum = run_high;
     else if (saturated && integral_sum < run_low)
       integral_sum = run_low;
-    integral = clamp(integral_sum);
+    integral = advance ? clamp(integral_sum) : integral_q;
   end
 
   // proportional path, or the fixed slew
   always_comb begin
-    if (saturated)
+    if (!advance)
+      proportional = '0;
+    else if (saturated)
       proportional = d2 < 0 ? -27'(SLEW_CODES <<< FRAC) : 27'(SLEW_CODES <<< FRAC);
     else
       proportional = 27'(kp) * 27'(d2);
+    proportional = proportional + (27'(code_step) <<< FRAC);
     total   = $signed({3'b0, clamp($signed({3'b0, integral}) + proportional)});
     rounded = (total + 27'sd256) >>> 9;
     word    = rounded > 27'sd32767 ? 15'h7fff : rounded[14:0];

@@ -1,4 +1,5 @@
-// rufous_logic behind one control vector, one preset vector and one status vector for d_cosim
+// rufous_logic behind one control vector, one preset vector and one status vector for d_cosim.
+// The sequencer's hooks are tied off, so the loop runs from the presets exactly as in reset.
 `timescale 1ns / 1ps
 
 module rufous_logic_cosim (
@@ -7,7 +8,10 @@ module rufous_logic_cosim (
   output logic [30:0] status
 );
 
-  logic [8:0] integral_code;
+  logic [8:0]  integral_code;
+  logic [14:0] integral_word;
+  logic [1:0]  magnitude;
+  logic        saturated, lead, lost;
 
   rufous_logic u_logic (
     .ref_in           (control[11]),
@@ -16,6 +20,11 @@ module rufous_logic_cosim (
     .dn               (control[5:2]),
     .hold_acquisition (control[1]),
     .track            (control[0]),
+    .load_request     (1'b0),
+    .open_loop        (1'b0),
+    .code_step        (6'sd0),
+    .clear_lock       (1'b0),
+    .hold_off         (1'b0),
     .preset_band      (preset[26:24]),
     .preset_code      (preset[23:9]),
     .preset_n         (preset[8:4]),
@@ -28,7 +37,12 @@ module rufous_logic_cosim (
     .locked           (status[10]),
     .tracking         (status[9]),
     .d2               (status[8:5]),
-    .integral_code    (integral_code)
+    .integral_code    (integral_code),
+    .integral_word    ,
+    .magnitude        ,
+    .saturated        ,
+    .lead             ,
+    .lost             
   );
 
   assign status[4:0] = integral_code[8:4];

@@ -26,6 +26,14 @@ module tb_logic;
   logic              tracking;
   logic signed [3:0] d2;
   logic [8:0]        integral_code;
+  logic              load_request = 1'b0;
+  logic              open_loop = 1'b0;
+  logic signed [5:0] code_step = 6'sd0;
+  logic              clear_lock = 1'b0;
+  logic              hold_off = 1'b0;
+  logic [14:0]       integral_word;
+  logic [1:0]        magnitude;
+  logic              saturated, lead, lost;
 
   int passed = 0;
   int failed = 0;

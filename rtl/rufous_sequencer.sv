@@ -1,0 +1,698 @@
+// Start-up sequencer, band search and table, keeper calibration, retarget and lock supervision.
+// At start-up it waits for the bias, then fills one table entry for every N from 8 to 16: a
+// binary search of the band bits at mid code, a comparison of the neighbouring bands, a binary
+// search of the code, and two long counts a few tens of codes apart that give the entry's code
+// with a fraction and its local slope. It then loads the target's entry, locks in the acquisition
+// gear, calibrates the keeper code and relocks in the tracking gear, and only then raises locked.
+// A retarget carries the drift since start-up as a fraction of frequency to the new entry. Every
+// flop changes on the falling edge of ref_in, as the loop does.
+`timescale 1ns / 1ps
+
+module rufous_sequencer #(
+  parameter int BIAS_CYCLES   = 32,
+  parameter int COARSE_CYCLES = 64,     // 0.2% a count at N = 8, enough for bands and code bits
+  parameter int FINE_CYCLES   = 512,    // 0.024% a count at N = 8, for the entry and its slope
+  parameter int WATCH_CYCLES  = 256,    // counter beside the loop
+  parameter int SETTLE_CYCLES = 3,      // bank and DCO settling before a gate opens
+  parameter int RUN_LIMIT     = 224,    // saturated run of one sign that an in-slew entry can't give
+  parameter int ENTRY_LIMIT   = 10,     // codes of entry error that the slew and integral can't absorb
+  parameter int CAL_TRIALS    = 8,
+  parameter int CAL_SETTLE    = 12
+) (
+  input  logic              ref_in,
+  input  logic              rst_n,
+  // loop
+  input  logic [14:0]       integral_word,
+  input  logic [8:0]        code,
+  input  logic [1:0]        magnitude,
+  input  logic              saturated,
+  input  logic              lead,
+  input  logic              loop_locked,
+  input  logic              loop_lost,
+  input  logic              tracking,
+  output logic              load_request,
+  output logic              open_loop,
+  output logic signed [5:0] code_step,
+  output logic              clear_lock,
+  output logic              hold_off,
+  output logic              hold_acquisition,
+  output logic              track,
+  output logic [2:0]        load_band,
+  output logic [14:0]       load_code,
+  output logic [4:0]        load_n,
+  output logic [3:0]        keeper,
+  output logic              restart_request,
+  // counter
+  output logic              count_start,
+  output logic [9:0]        gate_cycles,
+  input  logic              count_done,
+  input  logic              count_busy,
+  input  logic [15:0]       count,
+  // registers
+  input  logic [4:0]        target,
+  input  logic              target_write,
+  input  logic              keeper_write,
+  input  logic [3:0]        keeper_value,
+  input  logic              skip_calibration,
+  input  logic [3:0]        table_index,
+  output logic [2:0]        table_band,
+  output logic [14:0]       table_code,
+  output logic [15:0]       table_gain,
+  output logic              table_valid,
+  output logic              cal_failed,
+  output logic              locked,
+  output logic              loss_seen,
+  output logic [3:0]        state_number
+);
+
+  typedef enum logic [3:0] {
+    S_RESET, S_BIAS, S_BAND, S_NEIGHBOUR, S_CODE, S_FINE, S_ENTRY, S_LOAD,
+    S_PHASE, S_CAL, S_RELOCK, S_LOCKED, S_RETARGET
+  } state_t;
+
+  state_t      state;
+  logic [3:0]  step;
+  logic [10:0] wait_count;
+
+  // band table, one entry for each N from 8 to 16
+  logic [2:0]  entry_band [9];
+  logic [14:0] entry_code [9];
+  logic [15:0] entry_gain [9];
+
+  // search
+  logic [4:0]  search_n;
+  logic        filling;
+  logic [2:0]  band_sel, best_band;
+  logic [8:0]  code_sel;
+  logic [2:0]  bit_index;
+  logic [16:0] best_distance;
+  logic [3:0]  probe;
+  logic [8:0]  fine_low, fine_high;
+  logic [15:0] count_low, count_high;
+  logic [15:0] target_count;
+
+  // measurement
+  logic        measuring, measure_fine;
+  logic [2:0]  measure_band;
+  logic [8:0]  measure_code;
+  logic [2:0]  measure_phase;
+
+  // divider
+  logic        divide_start, divide_done, divide_busy;
+  logic [47:0] divide_numerator, quotient;
+  logic [31:0] divide_denominator;
+
+  // loop supervision
+  logic [4:0]  current_n;
+  logic [14:0] loaded_code;
+  logic        started, retarget_pending;
+  logic [8:0]  run_length;
+  logic        run_lead;
+  logic [24:0] code_sum;
+  logic [9:0]  watch_cycle;
+  logic        watch_busy, watch_divide, watch_ready, watch_count_ready;
+  logic signed [17:0] watch_error;
+  logic [15:0] watch_count;
+  logic        watch_negative, from_table;
+  logic [5:0]  trial_codes;
+
+  // calibration
+  logic [4:0]  cal_low, cal_high, cal_mid;
+  logic [3:0]  cal_trial;
+  logic [3:0]  cal_hits, hits_at_zero;
+  logic [11:0] step_eighths;
+  logic [5:0]  step_codes;
+  logic [3:0]  default_keeper;
+
+  logic [7:0]  gain_span;
+
+  // calibration step of this trial: eighths of the 16 ps step spread over the trials
+  always_comb begin
+    if ((step_eighths >> 3) > 12'd31)
+      trial_codes = 6'd31;
+    else
+      trial_codes = 6'(step_eighths >> 3) + 6'(cal_trial < 4'(step_eighths[2:0]));
+  end
+
+  rufous_divide u_divide (
+    .clk         (ref_in),
+    .rst_n       (rst_n),
+    .start       (divide_start),
+    .numerator   (divide_numerator),
+    .denominator (divide_denominator),
+    .done        (divide_done),
+    .busy        (divide_busy),
+    .quotient    (quotient)
+  );
+
+  function automatic logic [15:0] counts_for(input logic [4:0] n, input logic fine);
+    return fine ? 16'(n) * 16'(FINE_CYCLES) : 16'(n) * 16'(COARSE_CYCLES);
+  endfunction
+
+  function automatic logic [16:0] distance(input logic [15:0] a, input logic [15:0] b);
+    return a > b ? 17'(a - b) : 17'(b - a);
+  endfunction
+
+  function automatic logic [14:0] clamp_code(input logic signed [17:0] value);
+    if (value < 0) return '0;
+    if (value > 18'sd32767) return 15'h7fff;
+    return value[14:0];
+  endfunction
+
+  assign table_band   = table_index <= 4'd8 ? entry_band[table_index] : '0;
+  assign table_code   = table_index <= 4'd8 ? entry_code[table_index] : '0;
+  assign table_gain   = table_index <= 4'd8 ? entry_gain[table_index] : '0;
+  assign state_number = state;
+  assign target_count = counts_for(search_n, measure_fine);
+  assign locked       = state == S_LOCKED && loop_locked && !retarget_pending;
+
+  always_comb begin
+    hold_acquisition = state == S_PHASE || state == S_CAL;
+    track            = state == S_RELOCK;
+    gate_cycles      = measuring ? (measure_fine ? 10'(FINE_CYCLES) : 10'(COARSE_CYCLES)) : 10'(WATCH_CYCLES);
+  end
+
+  always_ff @(negedge ref_in or negedge rst_n) begin
+    if (!rst_n) begin
+      state            <= S_RESET;
+      step             <= '0;
+      wait_count       <= '0;
+      for (int k = 0; k < 9; k++) begin
+        entry_band[k] <= '0;
+        entry_code[k] <= '0;
+        entry_gain[k] <= '0;
+      end
+      search_n         <= 5'd8;
+      filling          <= 1'b1;
+      band_sel         <= '0;
+      best_band        <= '0;
+      code_sel         <= '0;
+      bit_index        <= '0;
+      best_distance    <= '1;
+      probe            <= '0;
+      fine_low         <= '0;
+      fine_high        <= '0;
+      count_low        <= '0;
+      count_high       <= '0;
+      measuring        <= 1'b0;
+      measure_fine     <= 1'b0;
+      measure_band     <= '0;
+      measure_code     <= '0;
+      measure_phase    <= '0;
+      divide_start     <= 1'b0;
+      divide_numerator <= '0;
+      divide_denominator <= 32'd1;
+      current_n        <= 5'd16;
+      loaded_code      <= '0;
+      started          <= 1'b0;
+      retarget_pending <= 1'b0;
+      run_length       <= '0;
+      run_lead         <= 1'b0;
+      code_sum         <= '0;
+      watch_cycle      <= '0;
+      watch_busy       <= 1'b0;
+      watch_divide     <= 1'b0;
+      watch_error      <= '0;
+      watch_negative   <= 1'b0;
+      watch_ready      <= 1'b0;
+      watch_count_ready <= 1'b0;
+      watch_count      <= '0;
+      from_table       <= 1'b0;
+      cal_low          <= '0;
+      cal_high         <= '0;
+      cal_mid          <= '0;
+      cal_trial        <= '0;
+      cal_hits         <= '0;
+      hits_at_zero     <= '0;
+      step_eighths     <= '0;
+      step_codes       <= '0;
+      default_keeper   <= 4'd6;
+      keeper           <= 4'd6;
+      cal_failed       <= 1'b0;
+      table_valid      <= 1'b0;
+      loss_seen        <= 1'b0;
+      gain_span        <= '0;
+      load_request     <= 1'b0;
+      open_loop        <= 1'b1;
+      code_step        <= '0;
+      clear_lock       <= 1'b0;
+      hold_off         <= 1'b1;
+      load_band        <= '0;
+      load_code        <= 15'(256 * 64);
+      load_n           <= 5'd16;
+      restart_request  <= 1'b0;
+      count_start      <= 1'b0;
+    end else begin
+      load_request    <= 1'b0;
+      clear_lock      <= 1'b0;
+      restart_request <= 1'b0;
+      count_start     <= 1'b0;
+      divide_start    <= 1'b0;
+      watch_ready       <= 1'b0;
+      watch_count_ready <= 1'b0;
+
+      // register writes
+      if (keeper_write) begin
+        keeper         <= keeper_value;
+        default_keeper <= keeper_value;
+      end
+      if (target_write) begin
+        retarget_pending <= 1'b1;
+        clear_lock       <= 1'b1;
+        hold_off         <= 1'b1;
+      end
+
+      // one count at a set band and code with the loop open
+      if (measuring) begin
+        case (measure_phase)
+          3'd0: begin
+            load_band     <= measure_band;
+            load_code     <= {measure_code, 6'd0};
+            load_n        <= search_n;
+            load_request  <= 1'b1;
+            open_loop     <= 1'b1;
+            wait_count    <= 11'(SETTLE_CYCLES);
+            measure_phase <= 3'd1;
+          end
+          3'd1: begin
+            if (wait_count != '0)
+              wait_count <= wait_count - 11'd1;
+            else if (!count_busy) begin
+              count_start   <= 1'b1;
+              measure_phase <= 3'd2;
+            end
+          end
+          default: begin
+            if (count_done) begin
+              measuring     <= 1'b0;
+              measure_phase <= 3'd0;
+            end
+          end
+        endcase
+      end else begin
+        case (state)
+          S_RESET: begin
+            open_loop  <= 1'b1;
+            hold_off   <= 1'b1;
+            wait_count <= 11'(BIAS_CYCLES);
+            state      <= S_BIAS;
+          end
+
+          S_BIAS: begin
+            if (wait_count == '0) begin
+              search_n  <= 5'd8;
+              filling   <= 1'b1;
+              state     <= S_BAND;
+              step      <= '0;
+            end else
+              wait_count <= wait_count - 11'd1;
+          end
+
+          // band bits at mid code: the highest band whose mid code is not above the target
+          S_BAND: begin
+            case (step)
+              4'd0: begin
+                band_sel  <= '0;
+                bit_index <= 3'd2;
+                step      <= 4'd1;
+              end
+              4'd1: begin
+                measure_band <= band_sel | (3'd1 << bit_index);
+                measure_code <= 9'd256;
+                measure_fine <= 1'b0;
+                measuring    <= 1'b1;
+                step         <= 4'd2;
+              end
+              default: begin
+                if (count <= counts_for(search_n, 1'b0))
+                  band_sel <= measure_band;
+                if (bit_index == '0) begin
+                  probe         <= '0;
+                  best_distance <= '1;
+                  state         <= S_NEIGHBOUR;
+                  step          <= '0;
+                end else begin
+                  bit_index <= bit_index - 3'd1;
+                  step      <= 4'd1;
+                end
+              end
+            endcase
+          end
+
+          // the band found and its two neighbours at mid code, keeping the nearest to the target
+          S_NEIGHBOUR: begin
+            case (step)
+              4'd0: begin
+                if (probe == 4'd3) begin
+                  band_sel  <= best_band;
+                  code_sel  <= '0;
+                  bit_index <= 3'd4;
+                  state     <= S_CODE;
+                  step      <= '0;
+                end else if ((probe == 4'd0 && band_sel == 3'd0) || (probe == 4'd2 && band_sel == 3'd7))
+                  probe <= probe + 4'd1;
+                else begin
+                  measure_band <= band_sel + 3'(probe) - 3'd1;
+                  measure_code <= 9'd256;
+                  measure_fine <= 1'b0;
+                  measuring    <= 1'b1;
+                  step         <= 4'd1;
+                end
+              end
+              default: begin
+                if (distance(count, counts_for(search_n, 1'b0)) < best_distance) begin
+                  best_distance <= distance(count, counts_for(search_n, 1'b0));
+                  best_band     <= measure_band;
+                end
+                probe <= probe + 4'd1;
+                step  <= '0;
+              end
+            endcase
+          end
+
+          // code bits 8 to 4 with coarse counts
+          S_CODE: begin
+            case (step)
+              4'd0: begin
+                measure_band <= band_sel;
+                measure_code <= code_sel | (9'd16 << bit_index);
+                measure_fine <= 1'b0;
+                measuring    <= 1'b1;
+                step         <= 4'd1;
+              end
+              default: begin
+                if (count <= counts_for(search_n, 1'b0))
+                  code_sel <= measure_code;
+                if (bit_index == '0) begin
+                  state <= S_FINE;
+                  step  <= '0;
+                end else begin
+                  bit_index <= bit_index - 3'd1;
+                  step      <= '0;
+                end
+              end
+            endcase
+          end
+
+          // two fine counts around the code found
+          S_FINE: begin
+            case (step)
+              4'd0: begin
+                fine_low     <= code_sel < 9'd16 ? 9'd0 : code_sel - 9'd16;
+                fine_high    <= code_sel > 9'd479 ? 9'd511 : code_sel + 9'd32;
+                step         <= 4'd1;
+              end
+              4'd1: begin
+                measure_band <= band_sel;
+                measure_code <= fine_low;
+                measure_fine <= 1'b1;
+                measuring    <= 1'b1;
+                step         <= 4'd2;
+              end
+              4'd2: begin
+                count_low    <= count;
+                measure_code <= fine_high;
+                measuring    <= 1'b1;
+                step         <= 4'd3;
+              end
+              default: begin
+                count_high <= count;
+                gain_span  <= 8'(fine_high - fine_low);
+                state      <= S_ENTRY;
+                step       <= '0;
+              end
+            endcase
+          end
+
+          // entry code by interpolation, and the slope as a fraction of frequency a code (2^-24)
+          S_ENTRY: begin
+            case (step)
+              4'd0: if (!divide_busy) begin
+                divide_numerator   <= 48'(target_count > count_low ? target_count - count_low : count_low - target_count)
+                                      * 48'(gain_span) * 48'd64;
+                divide_denominator <= count_high > count_low ? 32'(count_high - count_low) : 32'd1;
+                divide_start       <= 1'b1;
+                step               <= 4'd1;
+              end
+              4'd1: begin
+                if (divide_done) begin
+                  if (target_count > count_low)
+                    loaded_code <= clamp_code(18'({fine_low, 6'd0}) + 18'(quotient[16:0]));
+                  else
+                    loaded_code <= clamp_code(18'({fine_low, 6'd0}) - 18'(quotient[16:0]));
+                  divide_numerator   <= 48'(count_high > count_low ? count_high - count_low : 16'd0) << 24;
+                  divide_denominator <= 32'(gain_span) * 32'(search_n) * 32'(FINE_CYCLES);
+                  divide_start       <= 1'b1;
+                  step               <= 4'd2;
+                end
+              end
+              default: begin
+                if (divide_done) begin
+                  if (filling) begin
+                    entry_band[search_n - 5'd8] <= band_sel;
+                    entry_code[search_n - 5'd8] <= loaded_code;
+                    entry_gain[search_n - 5'd8] <= quotient[15:0] == '0 ? 16'd1 : quotient[15:0];
+                  end
+                  if (filling && search_n != 5'd16) begin
+                    search_n <= search_n + 5'd1;
+                    state    <= S_BAND;
+                  end else begin
+                    from_table  <= filling;
+                    filling     <= 1'b0;
+                    table_valid <= 1'b1;
+                    state       <= S_LOAD;
+                  end
+                  step <= '0;
+                end
+              end
+            endcase
+          end
+
+          // load an entry (start-up) or the code just found (frequency acquisition again)
+          S_LOAD: begin
+            if (from_table) begin
+              from_table       <= 1'b0;
+              current_n        <= target;
+              band_sel         <= entry_band[target - 5'd8];
+              loaded_code      <= entry_code[target - 5'd8];
+              retarget_pending <= 1'b0;
+            end else begin
+              load_band       <= band_sel;
+              load_code       <= loaded_code;
+              load_n          <= current_n;
+              load_request    <= 1'b1;
+              restart_request <= 1'b1;
+              open_loop       <= 1'b0;
+              clear_lock      <= 1'b1;
+              hold_off        <= 1'b1;
+              watch_busy      <= 1'b0;
+              watch_cycle     <= '0;
+              state           <= S_PHASE;
+            end
+          end
+
+          // phase acquisition, watching for evidence that pull-in failed
+          S_PHASE: begin
+            if (loop_locked) begin
+              if (!started) begin
+                cal_low   <= '0;
+                cal_high  <= 5'd16;
+                step      <= '0;
+                state     <= skip_calibration ? S_RELOCK : S_CAL;
+                clear_lock <= skip_calibration;
+              end else begin
+                hold_off <= 1'b0;
+                state    <= S_LOCKED;
+              end
+            end else if (retarget_pending && started) begin
+              step  <= '0;
+              state <= S_RETARGET;
+            end else if (run_length >= 9'(RUN_LIMIT)
+                         || (watch_ready && (watch_error > 18'sd64 * 18'(ENTRY_LIMIT)
+                                             || watch_error < -18'sd64 * 18'(ENTRY_LIMIT)))) begin
+              search_n <= current_n;
+              filling  <= 1'b0;
+              state    <= S_BAND;
+              step     <= '0;
+            end
+          end
+
+          // keeper code: binary search for the lowest code whose 16 ps step reads level 2 at most half the time
+          S_CAL: begin
+            case (step)
+              4'd0: if (!divide_busy) begin
+                divide_numerator   <= 48'd214748;     // 8 x 16 ps x 2^24 / 10 ns
+                divide_denominator <= 32'(entry_gain[current_n - 5'd8]);
+                divide_start       <= 1'b1;
+                step               <= 4'd1;
+              end
+              4'd1: begin
+                if (divide_done) begin
+                  step_eighths <= quotient[47:12] != '0 ? 12'hfff : quotient[11:0];
+                  step         <= 4'd2;
+                end
+              end
+              4'd2: begin
+                if (cal_low == cal_high) begin
+                  cal_failed <= cal_low == 5'd16 || (cal_low == 5'd0 && hits_at_zero == '0);
+                  keeper     <= (cal_low == 5'd16 || (cal_low == 5'd0 && hits_at_zero == '0))
+                                ? default_keeper : cal_low[3:0];
+                  clear_lock <= 1'b1;
+                  state      <= S_RELOCK;
+                  step       <= '0;
+                end else begin
+                  cal_mid    <= (cal_low + cal_high) >> 1;
+                  keeper     <= 4'((cal_low + cal_high) >> 1);
+                  cal_trial  <= '0;
+                  cal_hits   <= '0;
+                  wait_count <= 11'(CAL_SETTLE);
+                  step       <= 4'd3;
+                end
+              end
+              // settle closed, then step the code for one cycle and back
+              4'd3: begin
+                if (wait_count == '0) begin
+                  open_loop  <= 1'b1;
+                  step_codes <= trial_codes;
+                  code_step  <= cal_trial[0] ? -$signed(trial_codes) : $signed(trial_codes);
+                  step       <= 4'd4;
+                end else
+                  wait_count <= wait_count - 11'd1;
+              end
+              4'd4: begin
+                code_step <= '0;
+                step      <= 4'd5;
+              end
+              4'd5: begin
+                code_step <= cal_trial[0] ? $signed(step_codes) : -$signed(step_codes);
+                step      <= 4'd6;
+              end
+              4'd6: begin
+                code_step <= '0;
+                if (magnitude >= 2'd2) cal_hits <= cal_hits + 4'd1;
+                step      <= 4'd7;
+              end
+              default: begin
+                open_loop <= 1'b0;
+                if (cal_trial == 4'(CAL_TRIALS - 1)) begin
+                  if (cal_mid == 5'd0) hits_at_zero <= cal_hits;
+                  if (cal_hits > 4'(CAL_TRIALS / 2))
+                    cal_low <= cal_mid + 5'd1;
+                  else
+                    cal_high <= cal_mid;
+                  step <= 4'd2;
+                end else begin
+                  cal_trial  <= cal_trial + 4'd1;
+                  wait_count <= 11'(CAL_SETTLE);
+                  step       <= 4'd3;
+                end
+              end
+            endcase
+          end
+
+          // relock in the tracking gear before locked is shown
+          S_RELOCK: begin
+            if (loop_locked && tracking) begin
+              started  <= 1'b1;
+              hold_off <= 1'b0;
+              state    <= S_LOCKED;
+            end
+          end
+
+          // locked: a retarget, or loss of lock back to frequency acquisition
+          S_LOCKED: begin
+            if (retarget_pending) begin
+              step  <= '0;
+              state <= S_RETARGET;
+            end else if (loop_lost || (watch_count_ready
+                                       && distance(watch_count, 16'(current_n) * 16'(WATCH_CYCLES))
+                                          > 17'(current_n) * 17'(WATCH_CYCLES) / 17'd100)) begin
+              loss_seen <= 1'b1;
+              hold_off  <= 1'b1;
+              search_n  <= current_n;
+              filling   <= 1'b0;
+              state     <= S_BAND;
+              step      <= '0;
+            end
+          end
+
+          // drift since start-up as a fraction, carried to the new entry
+          S_RETARGET: begin
+            case (step)
+              4'd0: if (!divide_busy) begin
+                watch_negative     <= integral_word < entry_code[current_n - 5'd8];
+                divide_numerator   <= 48'(integral_word < entry_code[current_n - 5'd8]
+                                          ? entry_code[current_n - 5'd8] - integral_word
+                                          : integral_word - entry_code[current_n - 5'd8])
+                                      * 48'(entry_gain[current_n - 5'd8]);
+                divide_denominator <= 32'(entry_gain[target - 5'd8]);
+                divide_start       <= 1'b1;
+                step               <= 4'd1;
+              end
+              default: begin
+                if (divide_done) begin
+                  current_n        <= target;
+                  retarget_pending <= 1'b0;
+                  band_sel         <= entry_band[target - 5'd8];
+                  loaded_code      <= watch_negative
+                                      ? clamp_code(18'(entry_code[target - 5'd8]) - 18'(quotient[16:0]))
+                                      : clamp_code(18'(entry_code[target - 5'd8]) + 18'(quotient[16:0]));
+                  state            <= S_LOAD;
+                  step             <= '0;
+                end
+              end
+            endcase
+          end
+
+          default: state <= S_RESET;
+        endcase
+      end
+
+      // counter and saturated run beside the closed loop
+      if (!measuring && (state == S_PHASE || state == S_LOCKED)) begin
+        if (saturated && (run_length == '0 || lead == run_lead))
+          run_length <= run_length == 9'h1ff ? run_length : run_length + 9'd1;
+        else
+          run_length <= saturated ? 9'd1 : 9'd0;
+        run_lead <= lead;
+
+        if (!watch_busy && !watch_divide && !count_busy) begin
+          count_start <= 1'b1;
+          watch_busy  <= 1'b1;
+          watch_cycle <= '0;
+          code_sum    <= '0;
+        end else if (watch_busy) begin
+          if (watch_cycle != 10'(WATCH_CYCLES)) begin
+            watch_cycle <= watch_cycle + 10'd1;
+            code_sum    <= code_sum + 25'(code);
+          end
+          if (count_done) begin
+            watch_busy        <= 1'b0;
+            watch_count       <= count;
+            watch_count_ready <= 1'b1;
+            if (state == S_PHASE && !divide_busy) begin
+              // entry error in codes: counted error over the slope, less the code's own move
+              watch_divide       <= 1'b1;
+              watch_negative     <= count < 16'(current_n) * 16'(WATCH_CYCLES);
+              divide_numerator   <= 48'(count < 16'(current_n) * 16'(WATCH_CYCLES)
+                                        ? 16'(current_n) * 16'(WATCH_CYCLES) - count
+                                        : count - 16'(current_n) * 16'(WATCH_CYCLES)) << 30;
+              divide_denominator <= 32'(entry_gain[current_n - 5'd8]) * 32'(current_n) * 32'(WATCH_CYCLES);
+              divide_start       <= 1'b1;
+            end
+          end
+        end else if (watch_divide && divide_done) begin
+          watch_divide <= 1'b0;
+          watch_ready  <= 1'b1;
+          watch_error  <= (watch_negative ? -$signed(18'(quotient[16:0])) : $signed(18'(quotient[16:0])))
+                          - ($signed(18'(code_sum[24:2])) - $signed(18'(loaded_code)));
+        end
+      end else begin
+        run_length   <= '0;
+        watch_busy   <= 1'b0;
+        watch_divide <= 1'b0;
+      end
+    end
+  end
+
+endmodule
