@@ -55,6 +55,7 @@ $(COSIM): rtl/cosim/rufous_logic_cosim.sv $(RTL)
 test-logic:
 	@mkdir -p build
 	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module rufous_logic_cosim rtl/cosim/rufous_logic_cosim.sv $(RTL)
+	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module rufous_tick_logic $(RTL)
 	verilator --binary --timing --build-jobs 1 -Wno-fatal -Wno-UNUSEDSIGNAL -Wno-WIDTHEXPAND --top-module tb_logic \
 		--Mdir build/test_logic -o tb_logic tests/logic/tb_logic.sv $(RTL) > build/test_logic.log 2>&1 \
 		|| { tail -30 build/test_logic.log; exit 1; }

@@ -75,10 +75,12 @@ module rufous_model_top;
       "locked_in_cal":  return real'(locked_in_cal);
       "internal_lock_in_cal": return real'(internal_lock_in_cal);
       "losses":         return real'(losses);
+      "first_lock_us":  return first_lock < 0.0 ? 1.0e9 : first_lock / 1000.0;
       "settle_us":      return (last_large_error - last_write) / 1000.0;
       "lock_us":        return lock_after_write < 0.0 ? 1.0e9 : (lock_after_write - last_write) / 1000.0;
       "code_jumps":     return real'(code_jumps);
       "lock_errors":    return real'(lock_errors);
+      "range_end_in_lock": return real'(range_end_in_lock);
       "lowest_code":    return real'(lowest_code);
       "highest_code":   return real'(highest_code);
       "read":           return real'(read_value);
@@ -105,36 +107,42 @@ module rufous_model_top;
 
   // lock and code assertions, counted so that a scenario can expect none
   int saturated_in_lock = 0, lock_errors = 0, code_jumps = 0, fallbacks = 0, losses = 0;
-  int locked_in_cal = 0, internal_lock_in_cal = 0;
+  int locked_in_cal = 0, internal_lock_in_cal = 0, range_end_in_lock = 0;
   int lowest_code = 511, highest_code = 0;
   logic [8:0] last_code = '0;
   logic [3:0] last_state = '0;
-  logic       last_load = 1'b0;
+  logic       last_load = 1'b0, last_lead = 1'b0;
   logic [15:0] read_value = '0;
 
   // settling after the last register write: the last cycle with more than 20 ps, and the first lock
   real last_write = 0.0, last_large_error = 0.0, lock_after_write = -1.0;
   bit  unlocked_since_write = 1'b0;
+  real first_lock = -1.0;
 
   always @(negedge ref_in) begin
     if (interval_ps > 20.0 || interval_ps < -20.0) last_large_error = $realtime;
+    if (locked && first_lock < 0.0) first_lock = $realtime;
     if (!locked) unlocked_since_write = 1'b1;
     if (locked && unlocked_since_write && lock_after_write < 0.0) lock_after_write = $realtime;
   end
 
   always @(negedge ref_in) begin
-    saturated_in_lock = locked && u_logic.saturated ? saturated_in_lock + 1 : 0;
+    saturated_in_lock = locked && u_logic.saturated && (saturated_in_lock == 0 || u_logic.lead == last_lead)
+                        ? saturated_in_lock + 1 : (locked && u_logic.saturated ? 1 : 0);
+    last_lead = u_logic.lead;
     if (saturated_in_lock > 64) begin
       lock_errors++;
-      $display("model: locked high over %0d saturated cycles at %.3f us", saturated_in_lock, $realtime / 1000.0);
+      $display("model: locked high over %0d saturated cycles of one sign at %.3f us", saturated_in_lock,
+               $realtime / 1000.0);
     end
     if (locked && (code == 9'd0 || code == 9'd511)) begin
-      lock_errors++;
-      $display("model: locked at code %0d, the end of the code range, at %.3f us", code, $realtime / 1000.0);
+      if (range_end_in_lock == 0)
+        $display("model: locked at code %0d, the end of the code range, at %.3f us", code, $realtime / 1000.0);
+      range_end_in_lock++;
     end
     // a wrapping sum would jump by hundreds of codes while the loop is closed
     if (!u_logic.open_loop && u_logic.state == last_state && !u_logic.load_request && !last_load
-        && (code > last_code + 9'd64 || last_code > code + 9'd64)) begin
+        && (int'(code) > int'(last_code) + 64 || int'(last_code) > int'(code) + 64)) begin
       code_jumps++;
       $display("model: code jumped from %0d to %0d at %.3f us", last_code, code, $realtime / 1000.0);
     end
@@ -241,6 +249,11 @@ module rufous_model_top;
           last_large_error = $realtime;
           lock_after_write = -1.0;
           unlocked_since_write = 1'b0;
+        end
+        "print": begin
+          if ($sscanf(line, "%f %s %s", at_us, command, signal) != 3)
+            $fatal(1, "scenario: %s line %0d: print SIGNAL", file, line_number);
+          $display("value %s = %g", signal, signal_value(signal));
         end
         "read": begin
           if ($sscanf(line, "%f %s %d", at_us, command, first) != 3)

@@ -149,6 +149,10 @@ module rufous_sequencer #(
     return fine ? 16'(n) * 16'(FINE_CYCLES) : 16'(n) * 16'(COARSE_CYCLES);
   endfunction
 
+  function automatic logic [3:0] slot(input logic [4:0] n);
+    return 4'(n - 5'd8);
+  endfunction
+
   function automatic logic [16:0] distance(input logic [15:0] a, input logic [15:0] b);
     return a > b ? 17'(a - b) : 17'(b - a);
   endfunction
@@ -428,8 +432,7 @@ module rufous_sequencer #(
           S_ENTRY: begin
             case (step)
               4'd0: if (!divide_busy) begin
-                divide_numerator   <= 48'(target_count > count_low ? target_count - count_low : count_low - target_count)
-                                      * 48'(gain_span) * 48'd64;
+                divide_numerator   <= 48'(distance(target_count, count_low)) * 48'(gain_span) * 48'd64;
                 divide_denominator <= count_high > count_low ? 32'(count_high - count_low) : 32'd1;
                 divide_start       <= 1'b1;
                 step               <= 4'd1;
@@ -440,7 +443,7 @@ module rufous_sequencer #(
                     loaded_code <= clamp_code(18'({fine_low, 6'd0}) + 18'(quotient[16:0]));
                   else
                     loaded_code <= clamp_code(18'({fine_low, 6'd0}) - 18'(quotient[16:0]));
-                  divide_numerator   <= 48'(count_high > count_low ? count_high - count_low : 16'd0) << 24;
+                  divide_numerator   <= count_high > count_low ? 48'(count_high - count_low) << 24 : 48'd0;
                   divide_denominator <= 32'(gain_span) * 32'(search_n) * 32'(FINE_CYCLES);
                   divide_start       <= 1'b1;
                   step               <= 4'd2;
@@ -449,9 +452,9 @@ module rufous_sequencer #(
               default: begin
                 if (divide_done) begin
                   if (filling) begin
-                    entry_band[search_n - 5'd8] <= band_sel;
-                    entry_code[search_n - 5'd8] <= loaded_code;
-                    entry_gain[search_n - 5'd8] <= quotient[15:0] == '0 ? 16'd1 : quotient[15:0];
+                    entry_band[slot(search_n)] <= band_sel;
+                    entry_code[slot(search_n)] <= loaded_code;
+                    entry_gain[slot(search_n)] <= quotient[15:0] == '0 ? 16'd1 : quotient[15:0];
                   end
                   if (filling && search_n != 5'd16) begin
                     search_n <= search_n + 5'd1;
@@ -473,8 +476,8 @@ module rufous_sequencer #(
             if (from_table) begin
               from_table       <= 1'b0;
               current_n        <= target;
-              band_sel         <= entry_band[target - 5'd8];
-              loaded_code      <= entry_code[target - 5'd8];
+              band_sel         <= entry_band[slot(target)];
+              loaded_code      <= entry_code[slot(target)];
               retarget_pending <= 1'b0;
             end else begin
               load_band       <= band_sel;
@@ -522,7 +525,7 @@ module rufous_sequencer #(
             case (step)
               4'd0: if (!divide_busy) begin
                 divide_numerator   <= 48'd214748;     // 8 x 16 ps x 2^24 / 10 ns
-                divide_denominator <= 32'(entry_gain[current_n - 5'd8]);
+                divide_denominator <= 32'(entry_gain[slot(current_n)]);
                 divide_start       <= 1'b1;
                 step               <= 4'd1;
               end
@@ -620,12 +623,12 @@ module rufous_sequencer #(
           S_RETARGET: begin
             case (step)
               4'd0: if (!divide_busy) begin
-                watch_negative     <= integral_word < entry_code[current_n - 5'd8];
-                divide_numerator   <= 48'(integral_word < entry_code[current_n - 5'd8]
-                                          ? entry_code[current_n - 5'd8] - integral_word
-                                          : integral_word - entry_code[current_n - 5'd8])
-                                      * 48'(entry_gain[current_n - 5'd8]);
-                divide_denominator <= 32'(entry_gain[target - 5'd8]);
+                watch_negative     <= integral_word < entry_code[slot(current_n)];
+                divide_numerator   <= 48'(integral_word < entry_code[slot(current_n)]
+                                          ? 15'(entry_code[slot(current_n)] - integral_word)
+                                          : 15'(integral_word - entry_code[slot(current_n)]))
+                                      * 48'(entry_gain[slot(current_n)]);
+                divide_denominator <= 32'(entry_gain[slot(target)]);
                 divide_start       <= 1'b1;
                 step               <= 4'd1;
               end
@@ -633,10 +636,10 @@ module rufous_sequencer #(
                 if (divide_done) begin
                   current_n        <= target;
                   retarget_pending <= 1'b0;
-                  band_sel         <= entry_band[target - 5'd8];
+                  band_sel         <= entry_band[slot(target)];
                   loaded_code      <= watch_negative
-                                      ? clamp_code(18'(entry_code[target - 5'd8]) - 18'(quotient[16:0]))
-                                      : clamp_code(18'(entry_code[target - 5'd8]) + 18'(quotient[16:0]));
+                                      ? clamp_code(18'(entry_code[slot(target)]) - 18'(quotient[16:0]))
+                                      : clamp_code(18'(entry_code[slot(target)]) + 18'(quotient[16:0]));
                   state            <= S_LOAD;
                   step             <= '0;
                 end
@@ -674,10 +677,8 @@ module rufous_sequencer #(
               // entry error in codes: counted error over the slope, less the code's own move
               watch_divide       <= 1'b1;
               watch_negative     <= count < 16'(current_n) * 16'(WATCH_CYCLES);
-              divide_numerator   <= 48'(count < 16'(current_n) * 16'(WATCH_CYCLES)
-                                        ? 16'(current_n) * 16'(WATCH_CYCLES) - count
-                                        : count - 16'(current_n) * 16'(WATCH_CYCLES)) << 30;
-              divide_denominator <= 32'(entry_gain[current_n - 5'd8]) * 32'(current_n) * 32'(WATCH_CYCLES);
+              divide_numerator   <= 48'(distance(count, 16'(current_n) * 16'(WATCH_CYCLES))) << 30;
+              divide_denominator <= 32'(entry_gain[slot(current_n)]) * 32'(current_n) * 32'(WATCH_CYCLES);
               divide_start       <= 1'b1;
             end
           end
