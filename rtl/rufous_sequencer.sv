@@ -501,8 +501,11 @@ module rufous_sequencer #(
                 cal_low   <= '0;
                 cal_high  <= 5'd16;
                 step      <= '0;
-                state     <= skip_calibration ? S_RELOCK : S_CAL;
                 clear_lock <= skip_calibration;
+                if (skip_calibration)
+                  state <= S_RELOCK;
+                else
+                  state <= S_CAL;
               end else begin
                 hold_off <= 1'b0;
                 state    <= S_LOCKED;

@@ -1,0 +1,135 @@
+"""Logic bench: closed-loop cases of the whole logic around the block models, the loop filter's
+unit test and an Icarus reset test. Prints one line a case, then failures and cases."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CASES_DIR = Path("tests") / "cases" / "logic"
+MODEL = Path("build") / "model" / "rufous_model"
+RESET_DIR = Path("build") / "reset"
+TIMEOUT_S = 60
+
+# case file and the block parameters it runs with
+CASES = [
+    ("cold_start", "typical"),
+    ("retarget_drift", "typical"),
+    ("unequal_drift", "typical"),
+    ("retarget_slow", "typical"),
+    ("cal_success", "typical"),
+    ("cal_failure", "pd_low_gain"),
+    ("locked_low_in_cal", "typical"),
+    ("band_gap", "band_gap"),
+    ("code_ends", "typical"),
+    ("loss_relock", "typical"),
+    ("bad_writes", "typical"),
+]
+
+
+class BenchError(RuntimeError):
+    """The bench itself cannot run."""
+
+
+def model_result(output, returncode):
+    """(passed, detail) of one model run from its printed lines and exit status."""
+    expects = re.findall(r"^\s*(expect|EXPECT FAILED) ", output, re.M)
+    summary = re.search(r"^expects = (\d+), failed = (\d+)$", output, re.M)
+    values = dict(re.findall(r"^value (\w+) = (\S+)$", output, re.M))
+    shown = ", ".join(f"{name} {value}" for name, value in values.items())
+    if summary is None:
+        last = output.strip().splitlines()[-1:] or ["no output"]
+        return False, f"no summary line, exit {returncode}: {last[0]}"
+    total, failed = int(summary.group(1)), int(summary.group(2))
+    if total == 0 or total != len(expects):
+        return False, f"{total} expects in the summary against {len(expects)} printed"
+    missed = [line.strip() for line in output.splitlines() if line.startswith("EXPECT FAILED")]
+    if failed != len(missed):
+        return False, f"summary says {failed} failed, {len(missed)} printed"
+    if returncode != 0 and failed == 0:
+        return False, f"exit {returncode} with every expect met"
+    if failed:
+        return False, f"{failed} of {total} expects missed: " + "; ".join(missed)
+    return True, f"{total} expects met" + (f" ({shown})" if shown else "")
+
+
+def unit_result(output, returncode):
+    """(passed, detail) of the loop filter's Verilator test."""
+    summary = re.search(r"^(\d+) passed, (\d+) failed$", output, re.M)
+    if summary is None:
+        return False, f"no summary line, exit {returncode}"
+    passed, failed = int(summary.group(1)), int(summary.group(2))
+    if passed == 0:
+        return False, "no test ran"
+    if failed or returncode != 0:
+        missed = [line for line in output.splitlines() if line.startswith("FAIL")]
+        return False, f"{failed} of {passed + failed} failed: " + "; ".join(missed)
+    return True, f"{passed} tests passed"
+
+
+def reset_result(output, returncode):
+    """(passed, detail) of the Icarus reset test."""
+    summary = re.search(r"^(\d+) checks, (\d+) with an unknown output$", output, re.M)
+    if summary is None:
+        return False, f"no summary line, exit {returncode}"
+    checks, unknown = int(summary.group(1)), int(summary.group(2))
+    if checks == 0:
+        return False, "no check ran"
+    if unknown or returncode != 0:
+        return False, f"{unknown} of {checks} checks saw an unknown output"
+    return True, f"{checks} checks, no unknown output"
+
+
+def run(command, timeout=TIMEOUT_S):
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise BenchError(f"cannot start {command[0]}: {error}") from error
+    except subprocess.TimeoutExpired:
+        return "timed out\n", -1
+    return done.stdout + done.stderr, done.returncode
+
+
+def build():
+    output, status = run(["make", "model"], timeout=600)
+    if status != 0 or not MODEL.exists():
+        raise BenchError("make model failed:\n" + output[-2000:])
+    RESET_DIR.mkdir(parents=True, exist_ok=True)
+    sources = sorted(str(path) for path in Path("rtl").glob("*.sv"))
+    output, status = run(["iverilog", "-g2012", "-o", str(RESET_DIR / "tb_reset"),
+                          "tests/logic/tb_reset.sv", *sources], timeout=300)
+    if status != 0:
+        raise BenchError("iverilog failed:\n" + output[-2000:])
+
+
+def main():
+    build()
+    results = []
+    for name, params in CASES:
+        case = CASES_DIR / f"{name}.case"
+        parameters = CASES_DIR / f"{params}.params"
+        if not case.exists() or not parameters.exists():
+            results.append((name, False, f"missing {case if not case.exists() else parameters}"))
+            continue
+        output, status = run([str(MODEL), f"+params={parameters}", f"+case={case}",
+                              f"+trace=build/model/{name}.csv"])
+        results.append((name, *model_result(output, status)))
+
+    output, status = run(["make", "test-logic"], timeout=600)
+    results.append(("loop_filter_unit", *unit_result(output, status)))
+
+    output, status = run(["vvp", "-n", str(RESET_DIR / "tb_reset")])
+    results.append(("reset_icarus", *reset_result(output, status)))
+
+    for name, passed, detail in results:
+        print(f"{'PASS' if passed else 'FAIL'} {name}: {detail}")
+    print(f"failures = {sum(not passed for _, passed, _ in results)}")
+    print(f"cases = {len(results)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)
