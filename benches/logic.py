@@ -35,8 +35,8 @@ def model_result(output, returncode):
     """(passed, detail) of one model run from its printed lines and exit status."""
     expects = re.findall(r"^\s*(expect|EXPECT FAILED) ", output, re.M)
     summary = re.search(r"^expects = (\d+), failed = (\d+)$", output, re.M)
-    values = dict(re.findall(r"^value (\w+) = (\S+)$", output, re.M))
-    shown = ", ".join(f"{name} {value}" for name, value in values.items())
+    values = re.findall(r"^value (\w+) = (\S+)$", output, re.M)
+    shown = ", ".join(f"{name} {value}" for name, value in values)
     if summary is None:
         last = output.strip().splitlines()[-1:] or ["no output"]
         return False, f"no summary line, exit {returncode}: {last[0]}"

@@ -1,6 +1,7 @@
 # Loop logic
 
-The loop logic (`rtl/rufous_logic.sv`) turns the detector's thermometer outputs into the DCO's band
+The loop logic (`rtl/rufous_logic.sv`) sits inside the whole logic (`rtl/rufous_tick_logic.sv`, see
+the sequencer note) and turns the detector's thermometer outputs into the DCO's band
 and code. Every flop in it changes on the falling edge of `ref_in`, 5 ns after the edges that the
 detector compared. The filter and the sigma-delta modulator then work through the second half of the
 cycle, and the register bank beside the DAC captures band and code on the next rising edge. The code
@@ -78,6 +79,11 @@ and `p = 0`. `preset_n` outside 8 to 16 is clamped.
 | preset_code | input | 15 | code while in reset, Q9.6 |
 | preset_n | input | 5 | divide ratio N, 8 to 16 |
 | preset_keeper | input | 4 | keeper code |
+| load_request | input | 1 | load the presets at this falling edge, as in reset |
+| open_loop | input | 1 | hold the integral, no proportional term |
+| code_step | input | 6 | signed codes added to the word (calibration step) |
+| clear_lock | input | 1 | restart the lock detector from an empty window |
+| hold_off | input | 1 | no loss of lock from a saturated run |
 | band | output | 3 | DCO band |
 | code | output | 9 | DCO code after the modulator |
 | p | output | 3 | divider program |
@@ -87,10 +93,14 @@ and `p = 0`. `preset_n` outside 8 to 16 is clamped.
 | tracking | output | 1 | 1 in the tracking gear |
 | d2 | output | 4 | twice the detector value, signed |
 | integral_code | output | 9 | integer part of the integral |
+| integral_word | output | 15 | integral, Q9.6 |
+| magnitude, saturated, lead | output | 2, 1, 1 | decoded detector sample |
+| lost | output | 1 | 64 saturated samples of one sign, not held off |
 
 ## d_cosim wrapper
 
-`rtl/cosim/rufous_logic_cosim.sv` packs the ports into vectors for ngspice's d_cosim. The Verilator
+`rtl/cosim/rufous_logic_cosim.sv` packs the ports into vectors for ngspice's d_cosim, and ties the
+sequencer's inputs (`load_request`, `open_loop`, `code_step`, `clear_lock`, `hold_off`) to 0. The Verilator
 shim of ngspice sets and reads port bits with a 32-bit shift, so no port may be wider than 32 bits,
 and the inputs take two vectors. Verilator orders ports by width, so d_cosim sees `control` first and
 then `preset`, and `make logic` fails if the generated port list ever differs. In the instance line,

@@ -1,11 +1,13 @@
 # Closed-loop model harness
 
-The model closes the PLL around the real logic with one real-number model for each block. The
-reference source drives `ref_in`, the detector model compares it with the divider's feedback and
-returns the same `up` and `dn` thermometer bits as the transistor detector, the logic sets band and
-code, and the DCO model runs at the frequency that the band and code give. Every edge is an event in
-simulated time with femtosecond resolution, so a run of a few hundred microseconds takes about a
-second.
+The model closes the PLL around the real logic (`rufous_tick_logic`, with its sequencer, counter and
+registers) with one real-number model for each block. The reference source drives `ref_in`, the
+detector model compares it with the divider's feedback and returns the same `up` and `dn`
+thermometer bits as the transistor detector, the logic sets band and code, and the DCO model runs at
+the frequency that the band and code give. The divider's output clock also feeds the logic's
+frequency counter (`count_clk`), and the logic's `divider_restart` restarts the divider model.
+Every edge is an event in simulated time with femtosecond resolution, and a run of a few hundred
+microseconds takes about half a second of one core.
 
 `make model` builds `build/model/rufous_model` with Verilator (`--binary --timing`). A run takes these
 plusargs:
@@ -25,11 +27,14 @@ expect fails or a file cannot be read.
 | Model | Equation |
 |---|---|
 | `rufous_dco_model` | `f = f_table(band, code) (1 + drift)`, with `f_table` linear in code between the points of the band, and each period drawn with `dco_jitter_ps` rms of white jitter |
-| `rufous_divider_model` | `clk_out` toggles on each DCO rising edge; fb rises `divider_delay_ps` after the N-th rising edge of `clk_out`, and stays high for 4 ns |
+| `rufous_divider_model` | `clk_out` toggles on each DCO rising edge; fb rises `divider_delay_ps` after the N-th rising edge of `clk_out`, and stays high for 4 ns; a restart starts a new count |
 | `rufous_pd_model` | `e = t_fb - t_ref - offset`; `up[0]` when `e > 0`, and level `k` of the magnitude when `abs(e)` exceeds `pd_threshold_ps(keeper, k)`; `dn` likewise for `e < 0`. A missing fb edge within 5 ns before ref counts as fb late. Outputs settle 2 ns after the ref edge |
 
-The DCO asserts that band and code are never unknown. The top asserts that `locked` never stays high
-over more than 64 saturated cycles, and that the loop is never locked at code 0 or 511.
+The DCO asserts that band and code are never unknown. The top counts three kinds of assertion, so a
+scenario can expect none of them: `locked` high over more than 64 saturated cycles of one sign
+(`lock_errors`), `locked` high with the code at 0 or 511 (`range_end_in_lock`), and a step of more
+than 64 codes in one cycle while the loop is closed and nothing was loaded (`code_jumps`, the mark of
+a wrapping sum). Each prints its first occurrence.
 
 ## Parameter file
 
@@ -57,18 +62,37 @@ and a file without `end` is an error.
 |---|---|
 | `reset` | drive `rst_n` low |
 | `release` | release `rst_n` 0.1 ns after the next rising edge of `ref_in` |
-| `write ADDR VALUE` | write a register through the register port |
-| `drift PERCENT` | move every DCO frequency by this fraction from its table |
+| `write ADDR VALUE` | write a register through the register port (takes two reference cycles) |
+| `read ADDR` | read a register, printed and kept as the signal `read` |
+| `drift PERCENT` | step every DCO frequency to this fraction from its table |
+| `drift_ramp PERCENT US` | ramp the drift linearly to PERCENT over US microseconds |
+| `band_drift BAND PERCENT` | a further drift of one band alone, for unequal drift |
 | `ref_pm PS MHZ` | sinusoidal phase modulation of the reference, amplitude in ps |
 | `first_edge PS` | from now on, place the first fb edge after each divider restart this far after the next reference edge (negative is early) |
 | `expect SIGNAL OP VALUE` | compare a signal now with `==`, `!=`, `<`, `<=`, `>` or `>=` |
-| `preset BAND CODE N KEEPER` | presets of the loop logic while `rst_n` is low (code may carry a fraction) |
-| `gear MODE` | `auto`, `acquisition` (hold the acquisition gear) or `tracking` |
+| `print SIGNAL` | print `value SIGNAL = X` |
+| `lowest_reset` | restart the lowest and highest code seen |
 | `end` | stop the run |
 
-The signals that `expect` reads are `locked`, `band`, `code`, `integral` (codes, with fraction),
-`keeper`, `gear` (1 in tracking), `state`, `n`, `phase_error_ps`, `abs_phase_error_ps`,
-`saturated` and `out_mhz`.
+A command that takes time (`release`, `write`) moves the clock on, so the next line must lie later.
+
+| Signal | Meaning |
+|---|---|
+| `locked`, `loop_locked` | the locked port, and the loop's own lock detector |
+| `band`, `code`, `keeper`, `n` | DCO band and code, keeper code, divide ratio |
+| `integral` | the filter's integral in codes, with its fraction |
+| `gear` | 1 in tracking |
+| `state` | sequencer state (see the sequencer note) |
+| `target`, `refused`, `cal_failed`, `table_valid`, `loss_seen` | register and status bits |
+| `phase_error_ps`, `abs_phase_error_ps`, `saturated` | the last comparison |
+| `out_mhz`, `drift_pct` | output frequency and the common drift |
+| `first_lock_us` | first rise of `locked` after time 0 |
+| `lock_us`, `settle_us` | after the last register write: first rise of `locked` after it went low, and the last cycle with more than 20 ps of error |
+| `fallbacks`, `losses` | returns to frequency acquisition from phase acquisition and from lock |
+| `locked_in_cal`, `internal_lock_in_cal` | cycles of calibration and relock with `locked` high, and calibration cycles with the loop's own lock high |
+| `lowest_code`, `highest_code` | codes seen with the loop closed since `lowest_reset` |
+| `lock_errors`, `range_end_in_lock`, `code_jumps` | assertion counts |
+| `read` | the last register read |
 
 The first fb edge after a restart is placed exactly: the divider counts output edges until one more
 would land past the requested time, then delays that edge by the rest. The added delay stays until
