@@ -24,6 +24,7 @@ CASES = [
     ("code_ends", "typical"),
     ("loss_relock", "typical"),
     ("bad_writes", "typical"),
+    ("jitter_start", "jitter"),
 ]
 
 

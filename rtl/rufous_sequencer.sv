@@ -16,7 +16,6 @@ module rufous_sequencer #(
   parameter int SETTLE_CYCLES = 3,      // bank and DCO settling before a gate opens
   parameter int RUN_LIMIT     = 224,    // saturated run of one sign that an in-slew entry can't give
   parameter int ENTRY_LIMIT   = 10,     // codes of entry error that the slew and integral can't absorb
-  parameter int CAL_TRIALS    = 8,
   parameter int CAL_SETTLE    = 12
 ) (
   input  logic              ref_in,
@@ -119,19 +118,19 @@ module rufous_sequencer #(
   // calibration
   logic [4:0]  cal_low, cal_high, cal_mid;
   logic [3:0]  cal_trial;
-  logic [3:0]  cal_hits, hits_at_zero;
-  logic [11:0] step_eighths;
+  logic [4:0]  cal_hits, hits_at_zero;
+  logic [11:0] step_sixteenths;
   logic [5:0]  step_codes;
   logic [3:0]  default_keeper;
 
   logic [7:0]  gain_span;
 
-  // calibration step of this trial: eighths of the 16 ps step spread over the trials
+  // calibration step of this trial: sixteen trials whose steps add up to 16 x 16 ps
   always_comb begin
-    if ((step_eighths >> 3) > 12'd31)
+    if ((step_sixteenths >> 4) > 12'd30)
       trial_codes = 6'd31;
     else
-      trial_codes = 6'(step_eighths >> 3) + 6'(cal_trial < 4'(step_eighths[2:0]));
+      trial_codes = 6'(step_sixteenths >> 4) + 6'(cal_trial < step_sixteenths[3:0]);
   end
 
   rufous_divide u_divide (
@@ -228,7 +227,7 @@ module rufous_sequencer #(
       cal_trial        <= '0;
       cal_hits         <= '0;
       hits_at_zero     <= '0;
-      step_eighths     <= '0;
+      step_sixteenths  <= '0;
       step_codes       <= '0;
       default_keeper   <= 4'd6;
       keeper           <= 4'd6;
@@ -527,14 +526,14 @@ module rufous_sequencer #(
           S_CAL: begin
             case (step)
               4'd0: if (!divide_busy) begin
-                divide_numerator   <= 48'd214748;     // 8 x 16 ps x 2^24 / 10 ns
+                divide_numerator   <= 48'd429497;     // 16 x 16 ps x 2^24 / 10 ns
                 divide_denominator <= 32'(entry_gain[slot(current_n)]);
                 divide_start       <= 1'b1;
                 step               <= 4'd1;
               end
               4'd1: begin
                 if (divide_done) begin
-                  step_eighths <= quotient[47:12] != '0 ? 12'hfff : quotient[11:0];
+                  step_sixteenths <= quotient[47:12] != '0 ? 12'hfff : quotient[11:0];
                   step         <= 4'd2;
                 end
               end
@@ -575,14 +574,14 @@ module rufous_sequencer #(
               end
               4'd6: begin
                 code_step <= '0;
-                if (magnitude >= 2'd2) cal_hits <= cal_hits + 4'd1;
+                if (magnitude >= 2'd2) cal_hits <= cal_hits + 5'd1;
                 step      <= 4'd7;
               end
               default: begin
                 open_loop <= 1'b0;
-                if (cal_trial == 4'(CAL_TRIALS - 1)) begin
+                if (cal_trial == 4'd15) begin
                   if (cal_mid == 5'd0) hits_at_zero <= cal_hits;
-                  if (cal_hits > 4'(CAL_TRIALS / 2))
+                  if (cal_hits > 5'd8)
                     cal_low <= cal_mid + 5'd1;
                   else
                     cal_high <= cal_mid;

@@ -34,7 +34,7 @@ entry of `TARGET` (16 after reset), locks, calibrates, and relocks in tracking. 
 detector is the internal lock: it gates the step from phase acquisition to calibration and from relock
 to the locked state, and the `locked` port stays low, with loss of lock held off, until the loop has
 relocked in the tracking gear after calibration. In the typical model run the table is full at
-175 us and `locked` rises at 182 us (cold_start case).
+175 us and `locked` rises at 187 us (cold_start case).
 
 ## Frequency counter
 
@@ -81,7 +81,7 @@ The new band, code and N are loaded on a falling edge, and the divider restarts 
 edge, when the bank takes them, so the first fb edge lands within about one output period of the
 reference edge. The loop runs in the acquisition gear and moves to tracking 32 cycles after lock.
 Because the drift is taken against the start-up entry, a second retarget never applies it twice
-(retarget_drift case: 1.0, 1.2 and 1.0 GHz after 1% of drift, locked 0.77 and 0.61 us after the
+(retarget_drift case: 1.0, 1.2 and 1.0 GHz after 1% of drift, locked 0.79 and 0.61 us after the
 two writes, and within 20 ps from 0.25 and 0.29 us).
 
 Phase acquisition returns to frequency acquisition only on evidence that pull-in has failed:
@@ -93,7 +93,7 @@ Phase acquisition returns to frequency acquisition only on evidence that pull-in
   gate, so the slew and the integral do not count as error.
 
 Neither is a count of cycles since the write. A retarget whose entry lands 6 codes off with the first
-edge 833 ps late settles near cycle 190 and is kept (retarget_slow case), while one that lands 15
+edge 833 ps late settles near cycle 180 and is kept (retarget_slow case), while one that lands 15
 codes off is sent back after the first gate and relocks after a search of its own N (unequal_drift
 case, locked 28 us after the write). Frequency acquisition after a fallback or a loss of lock loads
 the code it finds but leaves the table as it was, so later retargets still take their drift against
@@ -113,17 +113,17 @@ loads the result and goes through phase acquisition again.
 Calibration runs in lock with the loop's own gains. For a keeper code under test, the loop is opened
 and the code is stepped for exactly one reference cycle, which moves fb by `k x slope x 10 ns`, and
 stepped back one cycle later. The detector's magnitude for the displaced edge is read, and the loop is
-closed again for 12 cycles. Eight trials alternate the sign, and their step sizes are spread so that
-they average exactly 16 ps (two LSB), using the slope that the counter measured for this N:
+closed again for 12 cycles. Sixteen trials alternate the sign, and their step sizes are spread so
+that they average exactly 16 ps (two LSB), using the slope that the counter measured for this N:
 
-    k_total = 8 x 16 ps x 2^24 / (10 ns x slope)        k of trial i = k_total / 8, plus 1 for the first (k_total mod 8)
+    k_total = 16 x 16 ps x 2^24 / (10 ns x slope)       k of trial i = k_total / 16, plus 1 for the first (k_total mod 16)
 
 A keeper code whose second level is below 16 ps reads magnitude 2 or more in most trials. A binary
 search finds the lowest code that reads it in at most half the trials, which puts the second level at
 16 ps and the LSB at 8 ps. When every code reads it in most trials (gain too high everywhere), or code 0
 never reads it at all (gain too low everywhere), `cal_failed` is set and the keeper code goes back to
-its default (6, or the last `KEEPER` write). With the typical thresholds calibration picks code 5 in
-about 6 us (cal_success case); with thresholds of 20, 40 and 60 ps at every code it fails and the loop
+its default (6, or the last `KEEPER` write). With the typical thresholds calibration picks code 4 in
+about 11 us (cal_success case), and with 1 ps of reference jitter code 5 (jitter_start case); with thresholds of 20, 40 and 60 ps at every code it fails and the loop
 still locks on code 6 (cal_failure case).
 
 ## Registers
@@ -163,17 +163,18 @@ From `signoff sim signoff/rufous_tick.toml logic --corner typical` on the RTL of
 
 | Case | Parameters | What is checked | Result |
 |---|---|---|---|
-| cold_start | typical | lock at 1.6 GHz in band 5, table valid, tracking, within 20 ps, no fallback, no assertion | pass, first lock at 181.8 us |
-| retarget_drift | typical | 1.0, 1.2, 1.0 GHz after 1% of drift: each locked and settled within 2 us of its write, no fallback | pass, locked 0.77 and 0.61 us after the writes |
-| unequal_drift | typical | band 2 drifted 1%, band 3 0.4%: fallback, then lock in band 3 | pass, locked 27.8 us after the write |
-| retarget_slow | typical | entry 6 codes off, first edge 833 ps late: settled after 1.5 to 2.1 us with no fallback | pass, settled at 1.96 us |
-| cal_success | typical | cal_failed low, keeper code 3 to 5, locked | pass, code 5 |
+| cold_start | typical | lock at 1.6 GHz in band 5, table valid, tracking, within 20 ps, no fallback, no assertion | pass, first lock at 187.3 us |
+| retarget_drift | typical | 1.0, 1.2, 1.0 GHz after 1% of drift: each locked and settled within 2 us of its write, no fallback | pass, locked 0.79 and 0.61 us after the writes |
+| unequal_drift | typical | band 2 drifted 1%, band 3 0.4%: fallback, then lock in band 3 | pass, locked 27.9 us after the write |
+| retarget_slow | typical | entry 6 codes off, first edge 833 ps late: settled after 1.5 to 2.1 us with no fallback | pass, settled at 1.81 us |
+| cal_success | typical | cal_failed low, keeper code 3 to 5, locked | pass, code 4 |
 | cal_failure | pd_low_gain | cal_failed, keeper code 6, locked within 20 ps | pass |
 | locked_low_in_cal | typical | internal lock during calibration with `locked` low throughout, then locked | pass |
 | band_gap | band_gap | 2400 MHz between the mid codes of bands 3 and 4 goes to band 4 below code 200 | pass |
 | code_ends | typical | drift to code 511 and later to code 0: both reached, lock lost and found in another band, no jump | pass |
 | loss_relock | typical | 2% step: locked low within 7 us, loss seen, relocked | pass |
 | bad_writes | typical | six refused writes, each setting refused and changing nothing, lock kept | pass |
+| jitter_start | jitter | cold start, calibration (code 3 to 5) and a 1.6 to 1.2 GHz retarget with 1 ps of reference and 0.3 ps of DCO period jitter | pass, code 5, locked 0.64 us after the write |
 | loop_filter_unit | | the loop filter's Verilator test (loop note) | pass, 12 tests |
 | reset_icarus | | no unknown output in reset, after release and in a second reset | pass, 9,696 checks |
 
