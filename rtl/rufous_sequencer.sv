@@ -1,11 +1,9 @@
 // Start-up sequencer, band search and table, keeper calibration, retarget and lock supervision.
-// At start-up it waits for the bias, then fills one table entry for every N from 8 to 16: a
-// binary search of the band bits at mid code, a comparison of the neighbouring bands, a binary
-// search of the code, and two long counts a few tens of codes apart that give the entry's code
-// with a fraction and its local slope. It then loads the target's entry, locks in the acquisition
-// gear, calibrates the keeper code and relocks in the tracking gear, and only then raises locked.
-// A retarget carries the drift since start-up as a fraction of frequency to the new entry. Every
-// flop changes on the falling edge of ref_in, as the loop does.
+// After the bias wait it fills one table entry (band, code with fraction, local slope) for every N
+// by counting the output clock, then loads the target's entry, locks, calibrates the keeper code
+// and relocks in tracking before it raises locked. A retarget carries the drift since start-up to
+// the new entry as a fraction of frequency, and only evidence of a failed pull-in sends the loop
+// back to frequency acquisition.
 `timescale 1ns / 1ps
 
 module rufous_sequencer #(
