@@ -151,21 +151,26 @@ each reference edge and holds its thermometer outputs until the next one. A bank
 band and code on the rising edge of ref, as the bank beside the DAC does. The run starts from code
 287.4 (0.3 code slow) with fb 60 ps late, releases reset at 30 ns and runs 64 reference cycles.
 
-The figures below come from `signoff sim signoff/rufous_tick.toml loop_behavioural --corner typical`,
-with behavioural blocks around the RTL as committed with this note:
+The figures below come from `signoff sim signoff/rufous_tick.toml loop_behavioural --corner typical`
+with the bench as it stands, once with the RTL whose integral moves while saturated and once with the
+earlier RTL whose integral held (rebuilt into the d_cosim library for that run only):
 
-| Figure | Value |
-|---|---|
-| start_error_ps | 70.8 (60 ps plus the drift up to the first compared edge) |
-| settle_cycles | 4 |
-| lock_cycles (within 20 ps at the end of the run) | 61 of 65 |
-| final_error_ps (worst of the last 20 cycles) | 5.9 |
-| mean code over the last 32 cycles | 287.719 against 287.7 |
-| locked flag | from cycle 55 |
-| CPU (ngspice, one thread) | 1.5 to 2.9 s over five runs |
+| Figure | Integral moves while saturated | Integral held |
+|---|---|---|
+| start_error_ps | 67.4 (60 ps plus the drift up to the first compared edge) | 67.4 |
+| settle_cycles | 5 | 5 |
+| lock_cycles (within 20 ps at the end of the run) | 60 of 65 | 60 of 65 |
+| final_error_ps (worst of the last 20 cycles) | 2.88 | 2.86 |
+| mean code over the last 32 cycles | 287.719 against 287.7 | |
+| locked flag | from cycle 35 | from cycle 35 |
+| CPU (ngspice, one thread) | 0.5 s | 0.5 s |
 
-The slow and fast corners give the same figures within 0.03 ps, because only the supply changes in
-this deck and the behavioural blocks are not yet fitted at the corners. The code trajectory goes 287, 291, 291, 292, 291 while saturated (the slew of 4 codes on the held
-integral, dithered), then settles to a dither between 287 and 288. A separate run with the preset
-0.9 code fast (the most that frequency acquisition may leave) and fb 60 ps early settled within
-20 ps after 44 cycles and held it to the end of 120 cycles.
+The saturated part of this run lasts only a few cycles, so the integral moves by about 0.2 code and
+the two differ only in the dither. The code trajectory goes 287, 291, 291, 292, 292, 291 while
+saturated (the slew of 4 codes, dithered), then settles to a dither between 287 and 288. The slow and
+fast corners gave the same figures within 0.03 ps on an earlier bench, because only the supply
+changes in this deck and the behavioural blocks are not fitted at the corners.
+
+With the same RTL, `signoff sim signoff/rufous_tick.toml loop --corner typical` gave lock_cycles 47
+from the settling run, start_error_ps 51.8, and no count or sign error in the transistor run, as
+before the change.
