@@ -178,6 +178,6 @@ From `signoff sim signoff/rufous_tick.toml logic --corner typical` on the RTL of
 | loop_filter_unit | | the loop filter's Verilator test (loop note) | pass, 12 tests |
 | reset_icarus | | no unknown output in reset, after release and in a second reset | pass, 9,696 checks |
 
-The bench takes about 18 s of one core with its builds. The OpenROAD flow has not been run on this
+The bench takes about 19 s of one core from a clean build, with its builds. The OpenROAD flow has not been run on this
 logic, so its timing is not known yet. The widest paths are the sequencer's products in one step
 (16 by 16 bits for the retarget) and the divider's two subtractions a cycle.
