@@ -1,20 +1,53 @@
 # Divider bench: the CML /2 stalls at start-up
 
-At the fast corner, three of the nine runs stopped in their first nanosecond with "Timestep too
-small ... trouble with xdiv2.xq1a", always the same npn of the output path's cml_divide2, which the
-bench uses as the divider's clock source. The typical corner showed it once as well. The stall
-depends on the step pattern alone: at N = 8, gmin 1e-11 passed and 1e-10 stalled, trtol=1 passed
-while N = 9 with trtol=1 stalled, and 50 ps clock edges moved the stall from N = 9 to N = 8. The log
-also prints "The temperature limiting function received NaN", which comes from the self-heating
-node of the npn model.
+At the fast corner (ff, vdd 1.26 V, vdd_cml 1.89 V, -40 C) the divider bench stopped at N = 8 with
+"Timestep too small ... trouble with xdiv2.xq1a" in every one of its five retries, and the log
+printed "The temperature limiting function received NaN" from the npn model's thermal node. The NaN
+line turned out to be harmless: it also appears in runs that go on to converge. The stall had two
+causes, one in the operating point and one in the first nanosecond of the transient, and both
+come from how the bench started the /2, not from the divider.
 
-The /2 alone with the bias cell never stalled, and neither did the deck without the divider, even
-though no divider node touches the failing device: the divider's TSPC nodes make the whole matrix
-near singular. Raising the shunt conductance from rshunt=1e9 to 1e8 helped the cut-down case but
-not every run. The bench therefore writes one deck per N and repeats a stalled run with another
-clock start, maximum step or truncation-error bound (up to five runs), and prints divider_retries.
-Counts come only from runs that finished. The loop bench, which runs the same cells, can meet the
-same stall.
+## Balanced latches in the operating point
 
-Runs: `signoff sim signoff/rufous_tick.toml divider --corner fast` (one deck for all N, then one
-deck per N), and hand copies of the fast N = 8 and N = 9 decks with each option.
+The /2's clock pairs are AC-coupled, so at DC both gates sit at the same bias and both latches
+share their tail current evenly. The operating point then lands on the balanced, metastable state
+of each latch, where the cross-coupled npn pairs make the Jacobian nearly singular. Without the
+divider the solver still finds it. With the divider the matrix is larger and worse conditioned, and
+gmin and source stepping both fail at xdiv2.xq1a.
+
+In silicon, noise and mismatch leave every latch decided long before the clock runs. The bench now
+starts the /2 from one decided state (`.ic` on its master and slave outputs, vdd_cml and
+vdd_cml - 0.4 V), and the operating point converges directly.
+
+## Offset clock after the first edge
+
+With the operating point fixed, N = 8 still stalled at 0.57 ns. The old DCO stand-in was a pulse
+source that rests at its low level at DC, so the /2's coupling capacitors charged to that level. Once
+clocked, one phase drove the clock pairs 0.44 V apart and the other only 0.07 V, and the coupling
+takes nanoseconds to re-centre through the bias resistors. In each weak phase the /2 hovered near
+balance and rang at about 10 GHz until the npn models stalled.
+
+A ring oscillator does not start that way: it rests balanced at its common mode, and its swing grows
+around that level. The stand-in now does the same: a PWL source that rests at vdd_cml - 0.15 V on
+both sides and steps half a swing to its first level. The clock pairs then see about ±0.11 V from the
+first edge at the fast corner.
+
+| Run (fast, N = 8, hand copies of the bench) | Result |
+|---|---|
+| old stand-in, no `.ic` | operating point fails at xdiv2.xq1a |
+| same at 27 C | converges after gmin stepping |
+| same without the divider | converges |
+| `.ic` on the divider's CML cell only | operating point fails |
+| old stand-in, `.ic` on the /2 | converges, stalls at 0.57 ns |
+| balanced stand-in, no `.ic` | operating point fails |
+| balanced stand-in, `.ic` on the /2 | 55 ns finish, count right |
+
+The retry loop is gone, and so is the rshunt value change that the retries leaned on. The bench runs
+every N in one ngspice process (`alterparam`), and with this start every N from 8 to 16 counted right
+at the fast corner. The loop bench starts the same /2 from the DCO, whose outputs also rest balanced,
+but its operating point can meet the same balanced latches, so a decided `.ic` on the /2 is the
+remedy there as well.
+
+Runs: `signoff sim signoff/rufous_tick.toml divider --corner fast` before the change (five stalled
+retries at N = 8), hand copies of that deck with each change above (operating point and 3 ns or
+55 ns transients), and the same signoff command after the change.
