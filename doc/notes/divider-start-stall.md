@@ -42,7 +42,7 @@ first edge at the fast corner.
 | balanced stand-in, no `.ic` | operating point fails |
 | balanced stand-in, `.ic` on the /2 | 55 ns finish, count right |
 
-The retry loop is gone, and so is the rshunt value change that the retries leaned on. The bench runs
+The retry loop is gone. The bench runs
 every N in one ngspice process (`alterparam`), and with this start every N from 8 to 16 counted right
 at the fast corner. The loop bench starts the same /2 from the DCO, whose outputs also rest balanced,
 but its operating point can meet the same balanced latches, so a decided `.ic` on the /2 is the
