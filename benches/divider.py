@@ -44,7 +44,11 @@ def measure(folder, modulus, vdd):
     clock_edges = wave.crossings(time, clock, 0.0, "rise")
     fb_rise = wave.crossings(time, fb, vdd / 2, "rise")
     fb_fall = wave.crossings(time, fb, vdd / 2, "fall")
-    # count only feedback edges that whole clock periods enclose
+    # The first feedback period still holds the states that the operating point gave the chain, so
+    # the count starts at the second feedback edge, and only edges that clock edges enclose count.
+    if len(fb_rise) == 0:
+        raise ValueError(f"N = {modulus}: no feedback edge")
+    fb_rise = fb_rise[1:]
     fb_rise = fb_rise[(fb_rise > SETTLE_S) & (fb_rise < clock_edges[-1])]
     if len(fb_rise) < PERIODS + 1:
         raise ValueError(f"N = {modulus}: only {len(fb_rise)} feedback edges after {SETTLE_S * 1e9:g} ns")

@@ -1,6 +1,7 @@
 * divider: every N from 8 to 16, each clocked by the output path's CML /2 at its own rate
 * Ahead of this deck, benches/divider.py includes the corner's header, the cells, the kit's
-* stdcells and spice/divider.sp, and sets settle, periods and points (time steps a /2 output cycle).
+* stdcells and spice/divider.sp, and sets settle, periods and points (time steps a /2 output cycle). The count starts at the
+* second feedback edge of the run and after settle.
 
 .param modulus=8
 .param fdco={2*modulus*100e6}
@@ -9,7 +10,7 @@
 .param b0={b16 ? 0 : code - 2*floor(code/2)}
 .param b1={b16 ? 0 : floor(code/2) - 2*floor(code/4)}
 .param b2={b16 ? 0 : floor(code/4)}
-.param tstop={settle + (periods+1)*10n + 1n}
+.param tstop={settle + (periods+2)*10n}
 .param step={2/(fdco*points)}
 
 * The TSPC flops' dynamic nodes leave the operating-point matrix near singular. 100 Mohm from
@@ -22,6 +23,11 @@ vcml vdd_cml 0 {vdd_cml}
 vss vss 0 0
 
 xbias vdd_cml vss ib_dco ib_div2 ib_divcml ib_conv_out ib_conv_div bias_cell
+
+* The bias cell's loop also has a state with no current, which its start-up branch leaves at once.
+* Newton is pointed at the conducting state, without which the operating point failed at the fast
+* process, 125 C and low supplies.
+.nodeset v(xbias.pg)={vdd_cml-0.95} v(xbias.n1)=0.3
 xdcodiode ib_dco ib_dco vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * DCO stand-in: CML levels with 30 ps edges behind 500 ohm a side. Like the ring, it rests

@@ -82,3 +82,13 @@ def test_program_bits_give_every_modulus():
         bits = divider.program_bits(modulus)
         assert 8 + 4 * bits["b2"] + 2 * bits["b1"] + bits["b0"] == modulus and bits["b16"] == 0
     assert divider.program_bits(16) == {"b0": 0, "b1": 0, "b2": 0, "b16": 1}
+
+
+def test_the_first_feedback_period_of_the_run_is_start_up(tmp_path):
+    # the first period, from edge 41 to 55, holds 14 clock periods; the count starts at edge 55
+    write_run(tmp_path, 10, [41, 55, 65, 75, 85, 95, 105], stop=112e-9)
+    errors, _, _, _, counted, _ = divider.measure(tmp_path, 10, VDD)
+    assert errors == 0 and counted == 5
+    write_run(tmp_path, 10, [41, 51, 65, 75, 85, 95, 105], stop=112e-9)
+    errors, *_ = divider.measure(tmp_path, 10, VDD)
+    assert errors == 1

@@ -45,15 +45,16 @@ the converter's, 50 uA each from the bias cell.
 Bench `divider` (benches/divider.sp, run by benches/divider.py), schematic, with the output path's
 cml_divide2, cml_to_cmos and bias_cell. The DCO stand-in drives the /2 at 2N x 100 MHz through 500 ohm
 a side, and the /2 starts from a decided state (see the note on the start-up stall). One ngspice process
-runs every N for 55 ns and counts the feedback periods that start after 4 ns, at least four of them.
+runs every N for 64 ns and counts the feedback periods that start after 4 ns and after the run's
+first feedback edge, four of them at every N.
 The first-cell modulus loop is the longest delay from the clock edge that starts a first-cell period
 to the swallow request at the CML cell (wb), as a share of 1.25 ns, the first-cell period at
 1.6 GHz; the budget is 80% at the slow corner.
 
 | Corner | count_errors | periods counted per N | fb high time, min | first-cell modulus loop | CPU |
 |---|---|---|---|---|---|
-| typical | 0 | 4 to 5 | 3.65 ns (N = 11) | 46% | 2 min 3 s |
-| slow | 0 | 4 to 5 | 3.65 ns (N = 11) | 64% | 2 min 1 s |
-| fast | 0 | 4 | 3.65 ns (N = 11) | 34% | 2 min 18 s |
+| typical | 0 | 4 | 3.65 ns (N = 11) | 46% | 2 min 25 s |
+| slow | 0 | 4 | 3.65 ns (N = 11) | 64% | 2 min 21 s |
+| fast | 0 | 4 | 3.65 ns (N = 11) | 34% | 2 min 45 s |
 
 Runs: `signoff sim signoff/rufous_tick.toml divider --corner CORNER -j 1`, one for each corner.

@@ -41,13 +41,28 @@ first edge at the fast corner.
 | old stand-in, `.ic` on the /2 | converges, stalls at 0.57 ns |
 | balanced stand-in, no `.ic` | operating point fails |
 | balanced stand-in, `.ic` on the /2 | 55 ns finish, count right |
+| fast, 125 C, low supplies, N = 10, `.ic` on the /2 | operating point fails |
+| same with `.ic` on the divider's CML cell as well | operating point fails |
+| same with the bias cell's `.nodeset` | converges |
 
-The retry loop is gone. The bench runs
-every N in one ngspice process (`alterparam`), and with this start every N from 8 to 16 counted right
-at the fast corner. The loop bench starts the same /2 from the DCO, whose outputs also rest balanced,
+## The bias cell's zero-current state
+
+The first crossing run at the fast process, 125 C and low supplies (vdd 1.14 V, vdd_cml 1.71 V)
+failed the operating point at N = 10 alone, again at xdiv2.xq1a, with the decided `.ic` in place. The
+bias cell is a self-biased loop, and like every such loop it has a state that carries no current.
+Its start-up branch leaves that state in silicon, but nothing holds Newton away from it. A `.nodeset`
+of the cell's conducting state (pg at vdd_cml - 0.95 V, n1 at 0.3 V) points Newton there, and a hand
+copy of that N = 10 deck then converged after dynamic gmin stepping. The failed run left every node
+at NaN, so it does not show which state Newton had been near; the nodeset's effect is what ties the
+failure to the bias loop.
+
+The retry loop is gone. The bench runs every N in one ngspice process (`alterparam`), and with this
+start every N from 8 to 16 counts right at every corner. The loop bench starts the same /2 from the DCO, whose outputs also rest balanced,
 but its operating point can meet the same balanced latches, so a decided `.ic` on the /2 is the
-remedy there as well.
+remedy there as well, together with the bias cell's `.nodeset`.
 
 Runs: `signoff sim signoff/rufous_tick.toml divider --corner fast` before the change (five stalled
 retries at N = 8), hand copies of that deck with each change above (operating point and 3 ns or
-55 ns transients), and the same signoff command after the change.
+55 ns transients), the same signoff command after the change, and the crossing at the fast
+process, 125 C, vdd 1.14 V and vdd_cml 1.71 V (`--at temp=125 --at vdd=1.14 --at vdd_cml=1.71`) with a
+hand copy of its N = 10 deck.
