@@ -14,7 +14,7 @@ first feedback edge and after 4 ns. Every crossing counts right.
 
 The modulus loop is the share of the 1.25 ns first-cell period at 1.6 GHz that the swallow request
 takes to come back, against a budget of 80%. The slow, cold crossing is the tightest, at 66%
-(N = 13 takes 827 ps).
+(N = 15 takes 831 ps).
 
 ## Two findings on the way
 
