@@ -1,7 +1,7 @@
 * divider: every N from 8 to 16, each clocked by the output path's CML /2 at its own rate
 * Ahead of this deck, benches/divider.py includes the corner's header, the cells, the kit's
-* stdcells and spice/divider.sp, and sets settle, periods and points (time steps a /2 output cycle). The count starts at the
-* second feedback edge of the run and after settle.
+* stdcells and spice/divider.sp, and sets settle, periods and points (time steps a /2 output
+* cycle). The count starts at the second feedback edge of the run and after settle.
 
 .param modulus=8
 .param fdco={2*modulus*100e6}
@@ -23,12 +23,12 @@ vcml vdd_cml 0 {vdd_cml}
 vss vss 0 0
 
 xbias vdd_cml vss ib_dco ib_div2 ib_divcml ib_conv_out ib_conv_div bias_cell
+xdcodiode ib_dco ib_dco vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * The bias cell's loop also has a state with no current, which its start-up branch leaves at once.
 * Newton is pointed at the conducting state, without which the operating point failed at the fast
 * process, 125 C and low supplies.
 .nodeset v(xbias.pg)={vdd_cml-0.95} v(xbias.n1)=0.3
-xdcodiode ib_dco ib_dco vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * DCO stand-in: CML levels with 30 ps edges behind 500 ohm a side. Like the ring, it rests
 * balanced at the common mode before its first edge, so the /2's coupling capacitors start at the

@@ -53,8 +53,8 @@ to the swallow request at the CML cell (wb), as a share of 1.25 ns, the first-ce
 
 | Corner | count_errors | periods counted per N | fb high time, min | first-cell modulus loop | CPU |
 |---|---|---|---|---|---|
-| typical | 0 | 4 | 3.65 ns (N = 11) | 46% | 2 min 25 s |
-| slow | 0 | 4 | 3.65 ns (N = 11) | 64% | 2 min 21 s |
-| fast | 0 | 4 | 3.65 ns (N = 11) | 34% | 2 min 45 s |
+| typical | 0 | 4 | 3.65 ns (N = 11) | 46% | 2 min 23 s |
+| slow | 0 | 4 | 3.65 ns (N = 11) | 64% | 2 min 19 s |
+| fast | 0 | 4 | 3.65 ns (N = 11) | 34% | 2 min 40 s |
 
 Runs: `signoff sim signoff/rufous_tick.toml divider --corner CORNER -j 1`, one for each corner.
