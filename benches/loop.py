@@ -1,8 +1,10 @@
 """Closed loop at one corner: DCO fit, transistor run started near lock, and settling run."""
 
 import os
-import resource
+import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,10 +22,12 @@ TARGET_HZ = 1.6e9
 REF_PERIOD = 10e-9
 REF_EDGE = 40e-12
 LOCK_WINDOW = 20e-12
-START_ERROR = 50e-12        # fb late at the first compared edge, above the 40 ps asked for
+START_ERROR = 50e-12        # settling run: fb late at the first compared edge, above the 40 ps asked for
+TRANSISTOR_START = 15e-12   # transistor run: inside the lock window, above the sign dead band
 SIGN_DEAD_BAND = 12e-12     # errors below the detector's offset limit carry no sign
 KEEPER = 6                  # best keeper code of bench pd_gain at typical; the calibration is not built yet
 FIT_WINDOW = 6e-9           # one band and code setting per window of the fit run
+BAND_WINDOW = 4e-9          # the band only needs the nearest mid-code frequency
 FIT_SETTLE = 3.5e-9         # the swing replica settles with about 0.9 ns, so a 24-code step is within a code
 FINE_SPAN = 24              # codes either side of the coarse lock estimate
 TRANSISTOR_CYCLES = 10
@@ -31,15 +35,32 @@ SETTLING_CYCLES = 50
 CAPTURE = 12e-9             # transistor run: fb edge after this time sets the reference grid
 SWITCH = 22.5e-9            # and the reference moves onto that grid here, while it is low
 STEPS_PER_DCO_CYCLE = 100     # 200 costs about 250 s a reference cycle at typical
+PRESET_SPAN = 8             # codes between the two preset fit runs
+PRESET_SETTLE = 2           # reference cycles before the preset fit measures; the npn's thermal time constant is about 5 ns
+PRESET_MEASURE = 2          # one cycle at each of the two alternating codes
+# A 10 GOhm shunt left the whole top without an operating point at slow (NaN from the replica npn);
+# 100 MOhm converges there and still draws at most 19 nA from a node.
+RSHUNT = "1e8"
 
 def bits(value, width):
     """Most significant bit first."""
     return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def run_timed(deck, folder, name, minutes=30):
+    """Run a deck and return its CPU seconds, as ngspice's own rusage prints them."""
+    log = ngspice.run(deck, folder, name, minutes=minutes)
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.MULTILINE)
+    if not found:
+        raise RuntimeError(f"ngspice printed no analysis time for {name}")
+    return float(found[-1])
+
+
+def in_parallel(*calls):
+    """Run the calls on two workers (each starts one ngspice) and return their results in order."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
 
 
 def includes(header, netlist):
@@ -102,13 +123,13 @@ def divider_bits(n):
 
 # DCO fit: the whole analog top with the logic's side held by bench sources
 
-def fit_deck(header, netlist, settings):
+def fit_deck(header, netlist, settings, window):
     """settings: (band, code) for each window, captured by the bank at the window's ref edge."""
-    edges = [1e-9 + index * FIT_WINDOW for index in range(len(settings))]
-    changes = [0.2e-9] + [edge - FIT_WINDOW / 2 for edge in edges[1:]]
+    edges = [1e-9 + index * window for index in range(len(settings))]
+    changes = [0.2e-9] + [edge - window / 2 for edge in edges[1:]]
     p_bits, n16 = divider_bits(N)
     lines = ["* rufous-tick loop bench: DCO fit on the whole analog top", *includes(header, netlist)]
-    lines += clock_source(edges, high=FIT_WINDOW / 2)
+    lines += clock_source(edges, high=window / 2)
     for k in range(3):
         lines.append(level_source(f"band{k}", f"l_band{k}", [(band >> k) & 1 for band, _ in settings], changes))
     for k in range(9):
@@ -119,61 +140,73 @@ def fit_deck(header, netlist, settings):
     for k in range(4):
         lines.append(f"vkeeper{k} l_keeper{k} 0 {{{(KEEPER >> k) & 1}*vdd}}")
     lines += top_instance(LOGIC_SIDE)
-    stop = edges[-1] + FIT_WINDOW
+    stop = edges[-1] + window
     step = 1 / (2 * 2.4e9 * 50)
-    lines += [".option method=trap rshunt=1e10", ".control", "set num_threads=1",
+    lines += [f".option method=trap rshunt={RSHUNT}", ".control", "set num_threads=1",
               f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-              "wrdata fit.dat v(xtop.out_cmos)", ".endc", ".end"]
+              "wrdata fit.dat v(xtop.out_cmos)", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", edges
 
 
-def fit(header, netlist, folder, settings, name):
-    deck, edges = fit_deck(header, netlist, settings)
-    ngspice.run(deck, folder, name)
+def fit(header, netlist, folder, settings, name, window=FIT_WINDOW):
+    deck, edges = fit_deck(header, netlist, settings, window)
+    cpu = run_timed(deck, folder, name)
     data = ngspice.read_wrdata(folder / "fit.dat")
     (folder / "fit.dat").rename(folder / f"{name}.dat")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    settle = window - (FIT_WINDOW - FIT_SETTLE)
     frequencies = []
     for edge in edges:
-        inside = (data[:, 0] > edge + FIT_SETTLE) & (data[:, 0] < edge + FIT_WINDOW - 0.1e-9)
+        inside = (data[:, 0] > edge + settle) & (data[:, 0] < edge + window - 0.1e-9)
         frequencies.append(wave.frequency(data[inside, 0], data[inside, 1], vdd / 2))
-    return np.array(frequencies)
+    print(f"cpu: {name} {cpu:.0f} s")
+    return np.array(frequencies), cpu
 
 
-def lock_point(header, netlist, folder):
-    """Band by the nearest mid-code frequency, then the lock code from a straight fit in that band."""
-    mid = fit(header, netlist, folder, [(band, 256) for band in range(8)], "fit_bands")
+def line_code(codes, frequencies, target):
+    """Slope, offset and the code that reaches target on the straight line through the points."""
+    if not np.all(np.isfinite(frequencies)):
+        raise ValueError(f"a fit frequency is missing: {list(frequencies)}")
+    slope, offset = np.polyfit(np.asarray(codes, float), np.asarray(frequencies, float), 1)
+    if not slope > 0:
+        raise RuntimeError(f"the DCO does not speed up with code between codes {list(codes)}")
+    code = (target - offset) / slope
+    if not 0 <= code <= 511:
+        raise RuntimeError(f"{target / 1e9:.4f} GHz needs code {code:.1f}, outside 0 to 511")
+    return slope, offset, code
+
+
+def coarse_lock_point(header, netlist, folder):
+    """Band by the nearest mid-code frequency, then a lock estimate from a straight line in that band."""
+    mid, cpu_bands = fit(header, netlist, folder, [(band, 256) for band in range(8)], "fit_bands", BAND_WINDOW)
     for band, frequency in enumerate(mid):
         print(f"fit: band {band} code 256: {frequency / 1e9:.4f} GHz")
     band = int(np.argmin(np.abs(mid - TARGET_HZ)))
-
-    # a coarse straight line across the band, then a fine one around its estimate, where the
-    # curve is nearly straight, so that the transistor run starts within a code or so of lock
-    for codes, name in ((np.array([128, 256, 384]), "fit_codes"), (None, "fit_fine")):
-        if codes is None:
-            centre = int(np.clip(round(code), FINE_SPAN, 511 - FINE_SPAN))
-            codes = np.array([centre - FINE_SPAN, centre, centre + FINE_SPAN])
-        frequencies = fit(header, netlist, folder, [(band, int(value)) for value in codes], name)
-        slope, offset = np.polyfit(codes, frequencies, 1)
-        if slope <= 0:
-            raise RuntimeError(f"the DCO does not speed up with code in band {band}")
-        code = (TARGET_HZ - offset) / slope
-        if not 0 <= code <= 511:
-            raise RuntimeError(f"1.6 GHz needs code {code:.1f} in band {band}, outside 0 to 511")
-        print(f"fit: band {band}, codes {[int(value) for value in codes]}: "
-              + ", ".join(f"{value / 1e9:.5f}" for value in frequencies) + f" GHz, lock code {code:.2f}")
-    kdco_ps = slope / TARGET_HZ * REF_PERIOD * 1e12
-    print(f"fit: lock code {code:.2f}, {slope / 1e6:.3f} MHz a code, Kdco {kdco_ps:.2f} ps a code a cycle")
-    return band, code, slope, offset
+    codes = [128, 256, 384]
+    frequencies, cpu_codes = fit(header, netlist, folder, [(band, code) for code in codes], "fit_codes")
+    _, _, code = line_code(codes, frequencies, TARGET_HZ)
+    print(f"fit: band {band}, codes {codes}: " + ", ".join(f"{value / 1e9:.5f}" for value in frequencies)
+          + f" GHz, lock estimate {code:.2f}")
+    return band, code, cpu_bands + cpu_codes
 
 
 # logic in d_cosim
 
-def logic_lines(band, code, clock_node, reset_node, up, dn, outputs):
-    """The logic with its presets, fed by the detector; outputs maps analog nodes to status bits."""
+CODE_LSB = 11               # the preset bit of the code's integer LSB, most significant bit first
+
+
+def logic_lines(band, code, clock_node, reset_node, up, dn, outputs, lsb_node=None):
+    """The logic with its presets, fed by the detector; outputs maps analog nodes to status bits.
+
+    With lsb_node, the bench drives the preset code's integer LSB from that analog node.
+    """
     control = {"ref_in": "dref", "rst_n": "drst", "hold_acquisition": "d_lo", "track": "d_lo"}
     control |= {f"up{k}": f"du{k}" for k in range(4)} | {f"dn{k}": f"dd{k}" for k in range(4)}
     preset = ["d_hi" if bit else "d_lo" for bit in logic_cosim.preset_bits(band, code, N, KEEPER)]
+    bridges = []
+    if lsb_node:
+        preset[CODE_LSB] = "dlsb"
+        bridges.append(f"alsb [{lsb_node}] [dlsb] to_digital")
     status = {bit: f"dig_{bit}" for bit in logic_cosim.STATUS}
     analog = list(outputs)
     return [
@@ -183,6 +216,7 @@ def logic_lines(band, code, clock_node, reset_node, up, dn, outputs):
         "aconst [tie_hi tie_lo] [d_hi d_lo] to_digital",
         f"ain [{clock_node} {reset_node} {' '.join(up)} {' '.join(dn)}] "
         f"[dref drst {' '.join(f'du{k}' for k in range(4))} {' '.join(f'dd{k}' for k in range(4))}] to_digital",
+        *bridges,
         logic_cosim.instance(control, preset, status, LIBRARY).rstrip(),
         f"aout [{' '.join(status[outputs[node]] for node in analog)}] [{' '.join(analog)}] to_analog",
     ]
@@ -206,6 +240,62 @@ def detector_value(data, first):
     return -8 * levels[:, 0] + 4 * levels[:, 1] + 2 * levels[:, 2] + levels[:, 3]
 
 
+# preset fit: the transistor run's own conditions with the logic held in reset
+
+def preset_fit_deck(header, netlist, band, code):
+    """The whole loop with the logic in reset, showing code and code + 1 on alternate reference cycles.
+
+    The logic shows its preset combinationally while in reset, so toggling the preset's integer LSB at
+    every falling edge of ref moves the code through the logic, its buffers and the register bank
+    exactly when the modulator would at a fraction of 1/2. code must be even.
+    """
+    if code % 2:
+        raise ValueError(f"the preset fit toggles the LSB of an even code, not {code}")
+    cycles = PRESET_SETTLE + PRESET_MEASURE
+    edges = [1e-9 + index * REF_PERIOD for index in range(cycles + 1)]
+    falls = [edge + REF_PERIOD / 2 for edge in edges]
+    step = 1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE)
+    stop = edges[-1] + 0.3e-9
+    lines = ["* rufous-tick loop bench: preset fit, the whole loop with the logic in reset",
+             *includes(header, netlist)]
+    lines += clock_source(edges)
+    lines.append(level_source("lsb", "lsb_a", [index % 2 for index in range(1, len(falls) + 1)], falls))
+    lines.append("vrst rst_a 0 0")
+    lines += logic_lines(band, code, "ref_logic", "rst_a", [f"up{k}_logic" for k in range(4)],
+                         [f"dn{k}_logic" for k in range(4)], status_outputs(True), lsb_node="lsb_a")
+    lines += top_instance(LOGIC_SIDE)
+    lines += [f".option method=trap rshunt={RSHUNT}", ".control", "set num_threads=1",
+              f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+              f"wrdata preset_{code}.dat v(clk_out)", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", (edges[PRESET_SETTLE], edges[-1])
+
+
+def preset_fit_run(header, netlist, folder, band, code):
+    """Mean output frequency over whole reference cycles at code + 1/2, and the run's CPU seconds."""
+    deck, (start, stop) = preset_fit_deck(header, netlist, band, code)
+    cpu = run_timed(deck, folder, f"preset_fit_{code}", minutes=40)
+    data = ngspice.read_wrdata(folder / f"preset_{code}.dat")
+    inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
+    return wave.frequency(data[inside, 0], data[inside, 1], float(os.environ["SIGNOFF_VDD"]) / 2), cpu
+
+
+def preset_lock_point(header, netlist, folder, band, estimate):
+    """Lock code from two preset fit runs side by side, a few codes either side of the estimate."""
+    low = int(np.clip(2 * round(estimate / 2) - PRESET_SPAN // 2, 0, 510 - PRESET_SPAN))
+    codes = [low, low + PRESET_SPAN]
+    results = in_parallel(*(lambda code=code: preset_fit_run(header, netlist, folder, band, code)
+                            for code in codes))
+    frequencies = [frequency for frequency, _ in results]
+    slope, offset, code = line_code([value + 0.5 for value in codes], frequencies, TARGET_HZ)
+    print(f"preset fit: band {band}, codes {codes[0]}.5 and {codes[1]}.5: "
+          + ", ".join(f"{value / 1e9:.5f}" for value in frequencies)
+          + f" GHz, lock code {code:.2f}, {slope / 1e6:.3f} MHz a code, "
+          f"Kdco {slope / TARGET_HZ * REF_PERIOD * 1e12:.2f} ps a code a cycle")
+    for (_, cpu), value in zip(results, codes):
+        print(f"cpu: preset_fit_{value} {cpu:.0f} s")
+    return code, slope, offset, sum(cpu for _, cpu in results)
+
+
 # transistor run
 
 def transistor_deck(header, netlist, band, code):
@@ -213,11 +303,11 @@ def transistor_deck(header, netlist, band, code):
 
     The ring is kicked off its balanced point and the bank captures the preset code at 6 ns. A bench
     latch holds the time of the first fb edge after CAPTURE, and from SWITCH on the reference
-    runs on that grid less the start error, so the first compared edge sees fb START_ERROR late.
+    runs on that grid less the start error, so the first compared edge sees fb TRANSISTOR_START late.
     """
     step = 1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE)
     stop = SWITCH + 2e-9 + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
-    grid = f"({CAPTURE:.4e} + v(held) - {START_ERROR:.4e})"
+    grid = f"({CAPTURE:.4e} + v(held) - {TRANSISTOR_START:.4e})"
     first = f"({grid} + {REF_PERIOD:.4e}*ceil(({SWITCH + 2e-9:.4e} - {grid})/{REF_PERIOD:.4e}))"
     phase = (f"u({SWITCH:.4e}-time)*(time+4n)/{REF_PERIOD:.4e} + "
              f"u(time-{SWITCH:.4e})*(time-{grid})/{REF_PERIOD:.4e}")
@@ -246,21 +336,19 @@ def transistor_deck(header, netlist, band, code):
                          [f"dn{k}_logic" for k in range(4)], status_outputs(True))
     lines += top_instance(LOGIC_SIDE)
     lines += [
-        ".option method=trap rshunt=1e10",
+        f".option method=trap rshunt={RSHUNT}",
         ".control", "set num_threads=1",
         f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
         "wrdata transistor.dat v(ref_in) v(fb) v(clk_out) i(vsupply) i(vsupply_cml) "
         "v(st_locked) v(st_tracking) v(st_d3) v(st_d2) v(st_d1) v(st_d0) v(first_edge) v(held)",
-        ".endc", ".end",
+        "rusage all", ".endc", ".end",
     ]
     return "\n".join(lines) + "\n", stop
 
 
 def transistor_run(header, netlist, folder, band, code):
     deck, stop = transistor_deck(header, netlist, band, code)
-    before = cpu_seconds()
-    ngspice.run(deck, folder, "transistor", minutes=80)
-    cpu = cpu_seconds() - before
+    cpu = run_timed(deck, folder, "transistor", minutes=80)
     data = ngspice.read_wrdata(folder / "transistor.dat")
     release_edge = float(data[-1, 23])
     if not SWITCH < release_edge < stop - TRANSISTOR_CYCLES * REF_PERIOD:
@@ -289,8 +377,7 @@ def transistor_figures(data, release_edge, cpu, stop):
     count = wave.count_errors(clk, fb[fb > release_edge], N)
     signed = np.isfinite(errors) & valid
     signs = wave.sign_errors(errors[signed], samples[signed], SIGN_DEAD_BAND)
-    settled = clk > release_edge + 3 * REF_PERIOD
-    jitter = wave.period_jitter_pp(np.diff(clk[settled]))
+    jitter = wave.period_jitter_pp(in_lock_periods(clk, ref, errors, LOCK_WINDOW))
     # time-weighted mean over the run after release: the solver's points crowd at the edges
     window = t > release_edge
     span = t[window][-1] - t[window][0]
@@ -298,6 +385,25 @@ def transistor_figures(data, release_edge, cpu, stop):
     power = float(energy / span)
     return {"errors": errors, "count": count, "signs": signs, "jitter": jitter, "power": power,
             "cpu_per_cycle": cpu / (stop / REF_PERIOD), "cycles": cycles}
+
+
+def in_lock_periods(edges, ref, errors, window):
+    """Periods of the output edges that lie inside reference cycles with both ends in lock.
+
+    errors[k] is the phase error at ref[k]; a cycle counts when |error| is within the window at its
+    start and at its end. No cycle in lock raises, because the jitter figure would mean nothing.
+    """
+    edges, ref, errors = (np.asarray(values, dtype=float) for values in (edges, ref, errors))
+    if len(ref) != len(errors):
+        raise ValueError("one phase error is needed for each reference edge")
+    inside = np.isfinite(errors) & (np.abs(errors) <= window)
+    periods = []
+    for index in np.flatnonzero(inside[:-1] & inside[1:]):
+        cycle = edges[(edges >= ref[index]) & (edges < ref[index + 1])]
+        periods.extend(np.diff(cycle))
+    if len(periods) < 2:
+        raise ValueError("no reference cycle in lock, so no in-lock period jitter")
+    return np.array(periods)
 
 
 # settling run: behavioural DCO fitted at this corner, exact divider, transistor detector, logic
@@ -338,13 +444,13 @@ def settling_deck(header, netlist, band, code, slope, offset):
     lines += [".option method=trap", ".control", "set num_threads=1",
               f"tran 2p {stop:.4e} 0 25p uic",
               "wrdata settling.dat v(ref_in) v(fb) v(lag) v(code) v(st_locked) v(st_d3) v(st_d2) v(st_d1) v(st_d0)",
-              ".endc", ".end"]
+              "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", release
 
 
 def settling_run(header, netlist, folder, band, code, slope, offset):
     deck, release = settling_deck(header, netlist, band, code, slope, offset)
-    ngspice.run(deck, folder, "settling")
+    cpu = run_timed(deck, folder, "settling")
     data = ngspice.read_wrdata(folder / "settling.dat")
     vdd = float(os.environ["SIGNOFF_VDD"])
     t = data[:, 0]
@@ -357,7 +463,7 @@ def settling_run(header, netlist, folder, band, code, slope, offset):
     print("settling run: cycle, phase error (ps), detector value (LSB), code")
     for index, error in enumerate(errors):
         print(f"  {index:3d}  {error * 1e12:8.2f}  {samples[index] / 2:5.1f}  {codes[index]:6.1f}")
-    return errors
+    return errors, cpu
 
 
 def main():
@@ -365,19 +471,28 @@ def main():
     folder = ngspice.run_folder()
     if not LIBRARY.is_file():
         raise RuntimeError(f"{LIBRARY} is missing: run make logic")
+    began = time.monotonic()
 
-    band, code, slope, offset = lock_point(header, netlist, folder)
-    errors = settling_run(header, netlist, folder, band, code, slope, offset)
-    data, release_edge, cpu, stop = transistor_run(header, netlist, folder, band, code)
-    figures = transistor_figures(data, release_edge, cpu, stop)
-    print(f"CPU: {figures['cpu_per_cycle']:.1f} s a reference cycle of the whole transistor loop "
-          f"at {STEPS_PER_DCO_CYCLE} points a DCO cycle")
+    band, estimate, cpu_coarse = coarse_lock_point(header, netlist, folder)
+    code, slope, offset, cpu_preset = preset_lock_point(header, netlist, folder, band, estimate)
+    fitted = time.monotonic()
+
+    # the two runs share nothing after the fit, so they go side by side
+    (errors, cpu_settling), (data, release_edge, cpu_transistor, stop) = in_parallel(
+        lambda: settling_run(header, netlist, folder, band, code, slope, offset),
+        lambda: transistor_run(header, netlist, folder, band, code))
+    figures = transistor_figures(data, release_edge, cpu_transistor, stop)
+    done = time.monotonic()
+    print(f"cpu: coarse fit {cpu_coarse:.0f} s, preset fit {cpu_preset:.0f} s, settling run "
+          f"{cpu_settling:.0f} s, transistor run {cpu_transistor:.0f} s "
+          f"({figures['cpu_per_cycle']:.1f} s a reference cycle at {STEPS_PER_DCO_CYCLE} points a DCO cycle)")
+    print(f"wall: fit {(fitted - began) / 60:.1f} min, settling and transistor runs {(done - fitted) / 60:.1f} min")
 
     # each figure names its run
     print("run: start_error_ps and lock_cycles from the settling run (DCO fitted at this corner, exact "
           "divide by N, detector on transistors, logic in d_cosim)")
-    print("run: count_errors, sign_errors, period_jitter_pp_ps and power_mw from the transistor run "
-          f"({figures['cycles']} reference cycles, every analog block on transistors)")
+    print("run: count_errors, sign_errors, period_jitter_pp_ps (in-lock cycles only) and power_mw from the "
+          f"transistor run ({figures['cycles']} reference cycles, every analog block on transistors)")
     for name, values in (("settling", errors), ("transistor", figures["errors"])):
         np.savetxt(folder / f"{name}_errors.csv", values * 1e12, fmt="%.3f", header=f"{name} run: phase error (ps) each reference cycle")
     ngspice.figure("start_error_ps", abs(errors[0]) * 1e12)
@@ -389,6 +504,8 @@ def main():
     ngspice.figure("period_jitter_pp_ps", figures["jitter"] * 1e12)
     ngspice.figure("power_mw", figures["power"] * 1e3)
     ngspice.figure("cpu_s_per_cycle", figures["cpu_per_cycle"])
+    ngspice.figure("cpu_minutes", (cpu_coarse + cpu_preset + cpu_settling + cpu_transistor) / 60)
+    ngspice.figure("wall_minutes", (done - began) / 60)
 
 
 if __name__ == "__main__":

@@ -1,17 +1,53 @@
 # Whole-top operating point and ring start
 
 The loop bench puts every analog block together in `rufous_tick_analog`, and its first fit run
-asked ngspice for an operating point of the whole top. At typical it failed: gmin stepping, source
-stepping and the transient fallback all stopped with "timestep too small", and a plain `op` had
-not finished after 300 s.
+asks ngspice for an operating point of the whole top. At typical it first failed: gmin stepping,
+source stepping and the transient fallback all stopped with "timestep too small", and a plain `op`
+had not finished after 300 s.
 
-Two things were needed. With `.option rshunt=1e10` the top with the first-cut cells converged in
-14 s. With the later cells the operating point hung again, although the top without the detector
-and the top without the divider each converged in about 12 s. Without the detector fb settled
-at 1.2 V, so the interaction lies between the divider's output state and the detector's input
-latches, which we have not traced further. A `.nodeset v(fb)=0` gave the whole top an operating
-point in 20 s. A 10 GOhm path from every node to
-ground draws at most 0.2 nA, far below any bias current of the design.
+Two things were needed at typical. With `.option rshunt=1e10` the top with the first-cut cells
+converged in 14 s. With the later cells the operating point hung again, although the top without
+the detector and the top without the divider each converged in about 12 s. Without the detector fb
+settled at 1.2 V, so the interaction lies between the divider's output state and the detector's
+input latches. A `.nodeset v(fb)=0` gave the whole top an operating point in 20 s.
+
+## Slow and fast
+
+With those two settings the whole top still had no operating point at slow (ss, 125 C, 1.14 V and
+1.71 V) or fast (ff, -40 C, 1.26 V and 1.89 V). Every failure ends at the same device, the npn of
+the DCO's swing replica (`xtop.xdco.xrep.xq1`), after the solution has already become NaN at every
+node, so that device is where the solver gives up, not the cause. We ran the operating point alone
+(the fit deck with `op`, cells of the sign-off netlist) on reduced tops:
+
+| Deck | Slow | Fast |
+|---|---|---|
+| whole top, rshunt 10 GOhm, nodeset fb | fails | fails |
+| whole top, no shunt or with 10 GOhm, no nodeset | transient fallback unfinished after 2 minutes | not run |
+| whole top, rshunt 10 GOhm, `.ic v(fb)=0` instead of the nodeset | fails | fails |
+| whole top, npn self-heating off in a copy of the model (investigation only) | fails | not run |
+| top without the detector, rshunt 10 GOhm | converges, fb at 0.80 V | |
+| top without the divider, rshunt 10 GOhm | converges | |
+| DCO alone, as in the DCO bench | converges | |
+| whole top, rshunt 100 MOhm, nodeset fb | converges | fails |
+| top without the detector, rshunt 100 MOhm | | fails |
+| top without the divider, rshunt 100 MOhm | | converges |
+| whole top, nodesets of every node from the top without the divider | | fails |
+| whole top from zero supplies ramped over 5 ns | converges, but the bias cell has not started 15 ns later and the ring stays at the rail | same |
+
+At slow the divider's output sits at 0.80 V at the operating point, in the middle of the detector's
+input swing, and the 10 GOhm shunt is too weak to help the solver past it. The bench now uses a
+100 MOhm shunt, which converges at slow and draws at most 19 nA from a node (the divider bench uses
+the same value). The fit, preset fit and transistor run all use it.
+
+At fast the whole top has no operating point even with the detector removed, and converges as soon
+as the divider block (`divider`: its CML 2/3 cell, converter, TSPC cells and retiming flop) is taken
+out, with the CML /2 and the rest of the output path left in. The divider bench reports a start-up
+stall at fast in the same block. The cause therefore lies inside the divider at fast and is not
+fixed on the bench side. A real supply ramp would reach an operating point, but the bias cell's
+start-up takes longer than a whole-top run can afford (the output-path bench ramps over 5 us), so a
+ramped start is not a fix either.
+
+## Ring start
 
 At the operating point the differential ring is balanced, and a noiseless transient never leaves
 that point. Holding the DCO outputs apart with `.ic` made the operating point fail, and `uic` with
