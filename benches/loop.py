@@ -240,43 +240,15 @@ def detector_value(data, first):
     return -8 * levels[:, 0] + 4 * levels[:, 1] + 2 * levels[:, 2] + levels[:, 3]
 
 
-# preset fit: the transistor run's own conditions with the logic held in reset
-
-def preset_fit_deck(header, netlist, band, code):
-    """The whole loop with the logic in reset, showing code and code + 1 on alternate reference cycles.
-
-    The logic shows its preset combinationally while in reset, so toggling the preset's integer LSB at
-    every falling edge of ref moves the code through the logic, its buffers and the register bank
-    exactly when the modulator would at a fraction of 1/2. code must be even.
-    """
-    if code % 2:
-        raise ValueError(f"the preset fit toggles the LSB of an even code, not {code}")
-    cycles = PRESET_SETTLE + PRESET_MEASURE
-    edges = [1e-9 + index * REF_PERIOD for index in range(cycles + 1)]
-    falls = [edge + REF_PERIOD / 2 for edge in edges]
-    step = 1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE)
-    stop = edges[-1] + 0.3e-9
-    lines = ["* rufous-tick loop bench: preset fit, the whole loop with the logic in reset",
-             *includes(header, netlist)]
-    lines += clock_source(edges)
-    lines.append(level_source("lsb", "lsb_a", [index % 2 for index in range(1, len(falls) + 1)], falls))
-    lines.append("vrst rst_a 0 0")
-    lines += logic_lines(band, code, "ref_logic", "rst_a", [f"up{k}_logic" for k in range(4)],
-                         [f"dn{k}_logic" for k in range(4)], status_outputs(True), lsb_node="lsb_a")
-    lines += top_instance(LOGIC_SIDE)
-    lines += [f".option method=trap rshunt={RSHUNT}", ".control", "set num_threads=1",
-              f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-              f"wrdata preset_{code}.dat v(clk_out)", "rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n", (edges[PRESET_SETTLE], edges[-1])
-
+# preset fit: the transistor run's own deck with the logic held in reset
 
 def preset_fit_run(header, netlist, folder, band, code):
     """Mean output frequency over whole reference cycles at code + 1/2, and the run's CPU seconds."""
-    deck, (start, stop) = preset_fit_deck(header, netlist, band, code)
+    deck, (start, stop) = transistor_deck(header, netlist, band, code, preset_fit=True)
     cpu = run_timed(deck, folder, f"preset_fit_{code}", minutes=40)
     data = ngspice.read_wrdata(folder / f"preset_{code}.dat")
     inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
-    return wave.frequency(data[inside, 0], data[inside, 1], float(os.environ["SIGNOFF_VDD"]) / 2), cpu
+    return wave.frequency(data[inside, 0], data[inside, 3], float(os.environ["SIGNOFF_VDD"]) / 2), cpu
 
 
 def preset_lock_point(header, netlist, folder, band, estimate):
@@ -298,19 +270,27 @@ def preset_lock_point(header, netlist, folder, band, estimate):
 
 # transistor run
 
-def transistor_deck(header, netlist, band, code):
+def transistor_deck(header, netlist, band, code, preset_fit=False):
     """The whole loop on transistors, with the reference moved onto the fb grid before release.
 
     The ring is kicked off its balanced point and the bank captures the preset code at 6 ns. A bench
     latch holds the time of the first fb edge after CAPTURE, and from SWITCH on the reference
     runs on that grid less the start error, so the first compared edge sees fb TRANSISTOR_START late.
+
+    With preset_fit the same deck keeps the logic in reset and the reference on its first grid, and
+    the preset code (even) and the next one alternate at every falling edge of ref, as the modulator
+    does at a fraction of 1/2. It returns the window to measure instead of the stop time.
     """
+    if preset_fit and code % 2:
+        raise ValueError(f"the preset fit toggles the LSB of an even code, not {code}")
     step = 1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE)
     stop = SWITCH + 2e-9 + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
+    switch = 1.0 if preset_fit else SWITCH
     grid = f"({CAPTURE:.4e} + v(held) - {TRANSISTOR_START:.4e})"
     first = f"({grid} + {REF_PERIOD:.4e}*ceil(({SWITCH + 2e-9:.4e} - {grid})/{REF_PERIOD:.4e}))"
-    phase = (f"u({SWITCH:.4e}-time)*(time+4n)/{REF_PERIOD:.4e} + "
-             f"u(time-{SWITCH:.4e})*(time-{grid})/{REF_PERIOD:.4e}")
+    phase = (f"u({switch:.4e}-time)*(time+4n)/{REF_PERIOD:.4e} + "
+             f"u(time-{switch:.4e})*(time-{grid})/{REF_PERIOD:.4e}")
+    rises = [6e-9 + index * REF_PERIOD for index in range(PRESET_SETTLE + PRESET_MEASURE + 1)]
     lines = ["* rufous-tick loop bench: the whole loop on transistors", *includes(header, netlist)]
     lines += [
         "* reference with real edges through a source impedance",
@@ -328,21 +308,31 @@ def transistor_deck(header, netlist, band, code):
         "astop [dstop] [stop_a] to_unit",
         f"bheld 0 held i=u(time-{CAPTURE:.4e})*(1-v(stop_a))",
         "cheld held 0 1",
-        "* reset released just after the first compared edge",
-        f"brst rst_a 0 v={{vdd}}*u(time - {first} - 1n)",
         "bfirst first_edge 0 v=" + first,
     ]
+    if preset_fit:
+        falls = [rise + REF_PERIOD / 2 for rise in rises[:-1]]
+        lines += ["vrst rst_a 0 0",
+                  level_source("lsb", "lsb_a", [index % 2 for index in range(1, len(falls) + 1)], falls)]
+        stop = rises[-1] + 0.3e-9
+    else:
+        lines += ["* reset released just after the first compared edge",
+                  f"brst rst_a 0 v={{vdd}}*u(time - {first} - 1n)"]
     lines += logic_lines(band, code, "ref_logic", "rst_a", [f"up{k}_logic" for k in range(4)],
-                         [f"dn{k}_logic" for k in range(4)], status_outputs(True))
+                         [f"dn{k}_logic" for k in range(4)], status_outputs(True),
+                         lsb_node="lsb_a" if preset_fit else None)
     lines += top_instance(LOGIC_SIDE)
     lines += [
         f".option method=trap rshunt={RSHUNT}",
         ".control", "set num_threads=1",
         f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+        f"wrdata preset_{code}.dat v(ref_in) v(clk_out)" if preset_fit else
         "wrdata transistor.dat v(ref_in) v(fb) v(clk_out) i(vsupply) i(vsupply_cml) "
         "v(st_locked) v(st_tracking) v(st_d3) v(st_d2) v(st_d1) v(st_d0) v(first_edge) v(held)",
         "rusage all", ".endc", ".end",
     ]
+    if preset_fit:
+        return "\n".join(lines) + "\n", (rises[PRESET_SETTLE], rises[-1])
     return "\n".join(lines) + "\n", stop
 
 

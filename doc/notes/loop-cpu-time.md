@@ -1,25 +1,34 @@
-# CPU time of the transistor loop, and the two-run form
+# CPU time of the loop bench, and the two-run form
 
-We measured the whole analog top (`rufous_tick_analog` with every leaf cell, the kit buffers and
-the tile load, logic side held by bench sources) at typical, with trap integration and the time
-step held to 200 points a cycle of the 3.2 GHz DCO (1.5625 ps). Six nanoseconds of transient took
-148 s of one core, about 25 s a nanosecond, so one 10 ns reference cycle costs about 250 s. The
-operating point took another 14 s. At 50 points a DCO cycle the same top ran at about 12 s a
-nanosecond.
-
-The single long run of the plan, from a 40 ps start error through settling and 20 cycles held in
-lock, needs at least 35 reference cycles, which is about 2.4 hours a corner at 200 points. That is
-far over 30 minutes, so the loop bench takes the plan's two-run form:
+The first measurement of the whole analog top (`rufous_tick_analog` with every leaf cell, the kit
+buffers and the tile load, logic side held by bench sources) at typical, with trap integration and
+the step held to 200 points a cycle of the 3.2 GHz DCO (1.5625 ps), took about 25 s of one core a
+nanosecond. The single long run of the plan, from a 40 ps start error through settling and 20 cycles
+held in lock, needs at least 35 reference cycles, about 2.4 hours a corner at that rate. The loop
+bench therefore takes the plan's two-run form:
 
 | Run | Blocks | Length | What it gives |
 |---|---|---|---|
-| settling | DCO behavioural, fitted at the corner by a short transistor run of the whole top; divider an exact divide by N with no delay; detector and its buffers on transistors; logic in d_cosim | 50 reference cycles | start_error_ps, lock_cycles |
-| transistor | every analog block on transistors, logic in d_cosim, reference moved onto the fb grid 50 ps early before the loop is released | 10 reference cycles after release | count_errors, sign_errors, period_jitter_pp_ps, power_mw |
+| settling | DCO behavioural, fitted at the corner by the preset fit; divider an exact divide by N with no delay; detector and its buffers on transistors; logic in d_cosim | 50 reference cycles | start_error_ps, lock_cycles |
+| transistor | every analog block on transistors, logic in d_cosim, reference moved onto the fb grid 15 ps early before the loop is released | 10 reference cycles after release | count_errors, sign_errors, period_jitter_pp_ps (in-lock cycles only), power_mw |
 
-The transistor run holds the step to 100 points a DCO cycle (3.125 ps). A trial of it at typical
-took 33.8 minutes of one core for 11.5 reference cycles, about 143 s a cycle with the logic in
-d_cosim and the detector on transistors. Most of its devices are
-the twelve kit flip-flops of the DAC's register bank, which are evaluated at every point although
-they switch once a reference cycle.
+## Parts and their time
 
-The single long run is not a make target yet, and stands in the pending list.
+The bench runs in four parts. The coarse fit (bands at code 256 in 4 ns windows, then codes 128,
+256 and 384 of the chosen band in 6 ns windows) runs alone. The two preset fit runs go side by side,
+and so do the settling and transistor runs, each as its own ngspice process. The CPU figures are
+ngspice's own analysis time of each run. Run 2 is the loop bench at typical with the preset fit on
+the transistor run's own deck (46 ns each), on a machine shared with other benches; run 1 (commit
+f45d8ce) had a 41 ns preset fit deck of its own.
+
+| Part | Run 2, typical: CPU | Run 2: wall | Run 1: CPU |
+|---|---|---|---|
+| coarse fit (two runs, 33 ns and 19 ns of the whole top at 4.2 ps) | 152 s | 6.0 min with the preset fit | 151 s |
+| preset fit (two runs side by side at 3.125 ps) | 400 s | | 332 s |
+| settling run (52 reference cycles) | 73 s | 8.4 min with the transistor run | 72 s |
+| transistor run (14 reference cycles at 3.125 ps) | 505 s (36.0 s a reference cycle) | | 543 s |
+| whole bench | 18.8 min | 14.4 min | 18.3 min |
+
+The whole top now runs at about 4 s of one core a nanosecond at 100 points a DCO cycle, far below
+the first measurement's 14 s. One corner of the bench fits well inside 45 minutes of wall time and
+65 core-minutes. The single long run is not a make target yet, and stands in the pending list.
