@@ -156,9 +156,13 @@ def fit(header, netlist, folder, settings, name, window=FIT_WINDOW):
     vdd = float(os.environ["SIGNOFF_VDD"])
     settle = window - (FIT_WINDOW - FIT_SETTLE)
     frequencies = []
-    for edge in edges:
+    for edge, (band, code) in zip(edges, settings):
         inside = (data[:, 0] > edge + settle) & (data[:, 0] < edge + window - 0.1e-9)
-        frequencies.append(wave.frequency(data[inside, 0], data[inside, 1], vdd / 2))
+        try:
+            frequencies.append(wave.frequency(data[inside, 0], data[inside, 1], vdd / 2))
+        except ValueError as error:
+            raise RuntimeError(f"{name}: the output does not toggle at band {band} code {code} "
+                               f"({error})") from None
     print(f"cpu: {name} {cpu:.0f} s")
     return np.array(frequencies), cpu
 
