@@ -26,19 +26,45 @@ cth) is about 5 ns at Nx = 1. The same deck with the subcircuit's `selft` set to
 of the kit's model file, for this investigation only, which zeroes rth) gave the same frequencies to
 five digits, so the creep does not come from self-heating in this model.
 
+## Where it settles
+
+A second run of the same deck recorded the DCO's internal nodes (1 ns means at the times given).
+
+| Node | 5 ns | 10 ns | 20 ns | 45 ns | 59 ns |
+|---|---|---|---|---|---|
+| DAC output `vtail` (V) | 0.5229 | 0.5243 | 0.5246 | 0.5248 | 0.5248 |
+| replica output `vpl` (V) | 0.9853 | 0.9833 | 0.9826 | 0.9824 | 0.9824 |
+| bottom plate `cbn` of stage 1's band capacitor, switch off (V) | -0.0463 | -0.0463 | -0.0453 | -0.0545 | -0.0540 |
+
+`vtail` and `vpl` move the right way for a faster ring and settle within about 10 ns, not the
+0.9 ns the replica's design note expects after a step. They match the early part of the creep.
+From 15 ns on they hold within 0.3 mV while the output still rises by 0.17%, and over the same
+time the bottom plate of the switched-off band capacitor (band 5 turns `capon` off) drifts by
+8 mV. That node is held only by the off switch's junction, so its level, and with it the
+capacitance the stage sees, settles slowly. This is a likely cause of the late creep, not a proven
+one. Both lie inside the DCO's cells.
+
+Toggling the code does not add to it. The same deck at code 380, band 5, gave 1.59625 GHz held and
+1.59656 GHz toggling between 380 and 381 on alternate 10 ns cycles (mean from 21 to 41 ns), half a
+code apart as expected (0.67 MHz a code).
+
 ## What the loop bench does with it
 
-The lock point is now fitted under the transistor run's own conditions (see the loop bench): the
-whole top with the logic in d_cosim held in reset, a 10 ns reference, the code reaching the bank
-through the logic and its kit buffers, and the code toggling between two neighbours at every
-falling edge of the reference, as the modulator does at a fraction of 1/2. Two such runs side by
-side, eight codes apart, measure over the third and fourth reference cycles (21 to 41 ns), after
-20 ns of settling. On the curve above the mean of that window is within about 0.03% (half a code)
-of the settled value.
+The lock point is now fitted with the transistor run's own deck: the whole top with the logic in
+d_cosim held in reset, the same 10 ns reference and operating point, the code reaching the bank
+through the logic and its kit buffers, and the code toggling between two neighbours at every falling
+edge of the reference, as the modulator does at a fraction of 1/2. Two such runs side by side, eight
+codes apart, measure from 26 to 46 ns, the first two cycles of the transistor run's loop. At typical
+this put the lock point at code 377.2, 13.7 codes (0.57%) below the coarse fit's estimate of 390.9
+from 6 ns windows, and the transistor run started 4.2 ps late and stayed within 12 ps of lock in all 12 cycles.
+
+The whole top also runs faster than the DCO alone at the same code: at code 380 in band 5 the
+preset fit's line gives 1.6019 GHz against the DCO alone's 1.5966 GHz (0.33%). The whole top
+has the kit buffers' clock to the bank, the divider loading the /2 and a 100 MOhm shunt on every
+node, which pulls the floating band-capacitor plates towards ground. We have not separated these.
 
 ## Not run
 
 The runs with the modulator at fractions 0 and 1/64, with the logic and its buffers toggling while
-the code is held, and without the /2 and converter load were not run, nor was the creep traced to a
-node inside the DCO. Those runs, and the DCO bench's own windows (3 ns after each step), belong to
-the DCO's designers.
+the code is held, and without the /2 and converter load were not run. The DCO bench measures 3 ns
+after each step, so its figures carry part of this creep too.

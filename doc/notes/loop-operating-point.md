@@ -47,6 +47,14 @@ fixed on the bench side. A real supply ramp would reach an operating point, but 
 start-up takes longer than a whole-top run can afford (the output-path bench ramps over 5 us), so a
 ramped start is not a fix either.
 
+With the 100 MOhm shunt the loop bench at slow gets past the operating point and then stops in its
+band fit: the CMOS output toggles in the windows of bands 0 to 3 (code 256) and stops in the
+window of band 4 (from 17 ns). A probe of the same deck shows the DCO's differential swing falling
+from 0.33 to 0.40 V peak to peak in bands 0 to 3 to 0.24 to 0.27 V in band 4, and the /2's from
+about 0.46 V to 0.34 V. That matches the DCO's slow-corner note (swing reference at 0.21 V, /2 designed
+for 0.3 V), so the loop has no figure at slow until the DCO's swing is fixed in its cells. The fit
+now names the band and code whose window has no output edges.
+
 ## Ring start
 
 At the operating point the differential ring is balanced, and a noiseless transient never leaves
