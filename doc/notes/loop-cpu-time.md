@@ -17,17 +17,17 @@ bench therefore takes the plan's two-run form:
 The bench runs in four parts. The coarse fit (bands at code 256 in 4 ns windows, then codes 128,
 256 and 384 of the chosen band in 6 ns windows) runs alone. The two preset fit runs go side by side,
 and so do the settling and transistor runs, each as its own ngspice process. The CPU figures are
-ngspice's own analysis time of each run. Run 2 is the loop bench at typical with the preset fit on
-the transistor run's own deck (46 ns each), on a machine shared with other benches; run 1 (commit
-f45d8ce) had a 41 ns preset fit deck of its own.
+ngspice's own analysis time of each run. Run 3 is the loop bench at typical from commit ea76c0c, with
+the preset fit on the transistor run's own deck (46 ns each); run 1 (commit f45d8ce) had a 41 ns
+preset fit deck of its own. Both ran on a machine shared with other benches.
 
-| Part | Run 2, typical: CPU | Run 2: wall | Run 1: CPU |
+| Part | Run 3, typical: CPU | Run 3: wall | Run 1: CPU |
 |---|---|---|---|
-| coarse fit (two runs, 33 ns and 19 ns of the whole top at 4.2 ps) | 152 s | 6.0 min with the preset fit | 151 s |
-| preset fit (two runs side by side at 3.125 ps) | 400 s | | 332 s |
-| settling run (52 reference cycles) | 73 s | 8.4 min with the transistor run | 72 s |
-| transistor run (14 reference cycles at 3.125 ps) | 505 s (36.0 s a reference cycle) | | 543 s |
-| whole bench | 18.8 min | 14.4 min | 18.3 min |
+| coarse fit (two runs, 33 ns and 19 ns of the whole top at 4.2 ps) | 150 s | 5.5 min with the preset fit | 151 s |
+| preset fit (two runs side by side at 3.125 ps) | 333 s | | 332 s |
+| settling run (52 reference cycles) | 72 s | 8.8 min with the transistor run | 72 s |
+| transistor run (14 reference cycles at 3.125 ps) | 524 s (37.3 s a reference cycle) | | 543 s |
+| whole bench | 18.0 min | 14.2 min | 18.3 min |
 
 The whole top now runs at about 4 s of one core a nanosecond at 100 points a DCO cycle, far below
 the first measurement's 14 s. One corner of the bench fits well inside 45 minutes of wall time and

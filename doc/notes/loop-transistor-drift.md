@@ -27,6 +27,7 @@ which was low at the operating point, and measured from 21 to 41 ns.
 |---|---|---|---|---|
 | 1, typical | f45d8ce | 386.5: 1.60447 GHz, 394.5: 1.60982 GHz | 379.80 | fb 6.2 ps early at the first compared edge, then 8 to 12 ps earlier each cycle to 54 ps, recovering to 29 ps by the tenth cycle |
 | 2, typical | a217824 | 386.5: 1.60620 GHz, 394.5: 1.61155 GHz | 377.22 | fb 4.2 ps late at the first compared edge, then within 12 ps in all 12 compared cycles |
+| 3, typical | ea76c0c | same as run 2 | 377.22 | same as run 2 |
 
 In run 1 the DCO held at code 379 before release ran at 1.6019 GHz (fb period 9.988 ns), 2.4 MHz
 (0.15%, about 3.6 codes) above the fitted line, although the preset fit measured later in the
