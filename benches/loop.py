@@ -110,7 +110,12 @@ def top_instance(logic_side):
             "* the balanced ring sits at its metastable point after the operating point, so it is kicked",
             "ikick dco_p 0 pulse(0 200u 50p 20p 20p 50p 1)",
             "* fb starts low, as the divider leaves reset, so that the detector has a clean operating point",
-            ".nodeset v(fb)=0"]
+            ".nodeset v(fb)=0",
+            "* the bias cell's loop also has a state with no current: point Newton at the conducting one",
+            ".nodeset v(xtop.xbias.pg)={vdd_cml-0.95} v(xtop.xbias.n1)=0.3",
+            "* the /2 starts with both latches decided, as noise and mismatch leave them in silicon;",
+            "* with its AC-coupled clock pairs balanced, Newton fails on its latch at fast and -40 C",
+            ".ic v(xtop.xdiv2.mp)={vdd_cml} v(xtop.xdiv2.mn)={vdd_cml-0.4} v(xtop.out_p)={vdd_cml} v(xtop.out_n)={vdd_cml-0.4}"]
 
 
 LOGIC_SIDE = ([f"l_band{k}" for k in range(3)] + [f"l_code{k}" for k in range(9)]
