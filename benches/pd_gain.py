@@ -1,90 +1,155 @@
-"""pd_gain: detector thresholds against input time for a set of keeper codes."""
+"""pd_gain: 2g at every keeper code, then the thresholds and the saturated resolve time at the code that
+calibration would pick (2g = tau / 8 ps)."""
+import os
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from measure import ngspice, wave
 
-PERIOD = 1.5e-9
-FIRST = 1e-9
-STEP = 1e-12
-START = -30e-12
-CYCLES = 61
-CODES = (0, 4, 6, 8, 11)
+DECK = Path(__file__).with_name("pd_gain.sp")
+LSB = 8e-12
+CODES = range(16)
+WORKERS = 2
 OUTPUTS = ["up0", "up1", "up2", "up3", "dn0", "dn1", "dn2", "dn3"]
 
+# runs: a short sweep for 2g at every code, the threshold sweep, and saturation at a 100 MHz period
+GAIN_RUN = {"first": 1e-9, "period": 4e-9, "tstart": -12e-12, "tstep": 6e-12, "cycles": 5}
+STEP_RUN = {"first": 1e-9, "period": 4e-9, "tstart": -30e-12, "tstep": 1e-12, "cycles": 61}
+SATURATION_RUN = {"period": 10e-9, "tstart": -2e-9, "tstep": 1e-9, "cycles": 5, "first": 3e-9}
 
-def deck(header, netlist, code):
-    bits = [(code >> k) & 1 for k in range(4)]
-    lines = [f"* pd_gain at keeper code {code}",
-             f".include {header}", f".include {netlist}",
-             ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-             f".include {Path.cwd() / 'spice' / 'phase_detector.sp'}",
-             "vdd vdd 0 {vdd}", "vss vss 0 0",
-             f"vref ref_src 0 pulse({{vdd}} 0 {FIRST} 30p 30p 0.75n {PERIOD})",
-             f"vfb fb_src 0 pulse({{vdd}} 0 {FIRST + START} 30p 30p 0.75n {PERIOD + STEP})",
-             "xdrv_ref ref ref_src vdd vss sg13g2_inv_2", "xdrv_fb fb fb_src vdd vss sg13g2_inv_2"]
-    for k, bit in enumerate(bits):
-        lines.append(f"vcode{k} code{k} 0 {'{vdd}' if bit else 0}")
-        lines.append(f"xk{k} keeper{k} code{k} vdd vss sg13g2_buf_1")
-    lines.append("xdut vdd vss ref fb keeper0 keeper1 keeper2 keeper3 " + " ".join(OUTPUTS) + " phase_detector")
-    for name in OUTPUTS:
-        lines.append(f"xl_{name} {name}_in {name} vdd vss sg13g2_buf_1")
-    stop = FIRST + CYCLES * PERIOD
-    probes = " ".join(f"v({name}_in)" for name in OUTPUTS)
-    lines += [".option method=trap", ".control", "set num_threads=1",
-              f"tran 5p {stop:.4g} 0 20p",
-              f"wrdata code{code}.txt v(ref) v(fb) v(xdut.ya) v(xdut.yb) v(xdut.yb0) v(xdut.yb3) {probes}",
-              ".endc", ".end"]
+
+def set_params(text, values):
+    """The deck with the named values written into its .param lines; an unknown name raises."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(\s{re.escape(name)}=)(\S+)")
+        hits = [k for k, line in enumerate(lines) if line.lower().startswith(".param") and pattern.search(line)]
+        if len(hits) != 1:
+            raise ValueError(f"the deck has {len(hits)} .param entries for {name}, not one")
+        lines[hits[0]] = pattern.sub(lambda found: f"{found.group(1)}{value:.6g}", lines[hits[0]])
     return "\n".join(lines) + "\n"
 
 
+def per_cycle(times, first, period, count, what):
+    """One edge a cycle: the first edge in the period centred on each reference edge."""
+    times = np.asarray(times, dtype=float)
+    starts = first - 0.5 * period + period * np.arange(count)
+    index = np.searchsorted(times, starts)
+    if np.any(index >= len(times)):
+        raise ValueError(f"{what} has no edge in some cycle")
+    picked = times[index]
+    if np.any(picked >= starts + period):
+        raise ValueError(f"{what} misses a cycle")
+    return picked
+
+
+def gain2(inputs, ya, yb):
+    """2g: the slope of the output difference ya - yb against the input time."""
+    inputs = np.asarray(inputs, dtype=float)
+    difference = np.asarray(ya, dtype=float) - np.asarray(yb, dtype=float)
+    if inputs.shape != difference.shape or len(inputs) < 3:
+        raise ValueError("2g needs three or more inputs with one output difference each")
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("an output difference is not finite")
+    return float(np.polyfit(inputs, difference, 1)[0])
+
+
+def choose_code(gains, tau):
+    """The code whose 2g lies nearest tau / LSB (by ratio), and the codes left below and above it."""
+    codes = sorted(gains)
+    if codes != list(range(len(codes))) or len(codes) < 2:
+        raise ValueError("2g is needed at every code from 0 up")
+    values = np.array([gains[code] for code in codes])
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("2g must be positive and finite at every code")
+    target = tau / LSB
+    code = int(np.argmin(np.abs(np.log(values / target))))
+    return code, code, codes[-1] - code
+
+
+def largest_gain_step(gains):
+    """The largest ratio between the 2g of neighbouring codes, as a fraction (0.1 for 10%)."""
+    values = np.array([gains[code] for code in sorted(gains)])
+    ratios = values[1:] / values[:-1]
+    return float(np.max(np.abs(ratios - 1)))
+
+
+def steps(up, dn):
+    """Input steps between neighbouring thresholds: three on the up side, then three on the down side."""
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if up.shape != (4,) or dn.shape != (4,):
+        raise ValueError("steps need four up and four down thresholds")
+    return np.concatenate([np.diff(up), -np.diff(dn)])
+
+
+def run(header, netlist, folder, code, values):
+    text = DECK.read_text()
+    deck = f"* pd_gain run at code {code}\n.include {header}\n.include {netlist}\n" + set_params(
+        text, {"code": code, **values})
+    ngspice.run(deck, folder, "pd_gain")
+    data = ngspice.read_wrdata(folder / "pd_gain.txt")
+    t = data[:, 0]
+    first, period, count = values["first"], values["period"], values["cycles"]
+    edges = {}
+    for column, name in ((1, "ref"), (3, "fb"), (5, "ya"), (7, "yb"), (9, "yb0"), (11, "yb3")):
+        edges[name] = per_cycle(wave.crossings(t, data[:, column], 0.6), first, period, count, name)
+    inputs = values["tstart"] + values["tstep"] * np.arange(count)
+    later = np.maximum(edges["ref"], edges["fb"])
+    resolve = float(np.max(np.maximum(edges["ya"], edges["yb"]) - later))
+    tau = float(np.mean(edges["yb3"] - edges["yb0"])) / 3
+    # each output read just before the next compare
+    sample_times = edges["ref"] + 0.9 * period
+    states = {name: (np.interp(sample_times, t, data[:, 13 + 2 * k]) > 0.6).astype(int)
+              for k, name in enumerate(OUTPUTS)}
+    return {"inputs": inputs, "ya": edges["ya"], "yb": edges["yb"], "tau": tau, "resolve": resolve,
+            "states": states}
+
+
 def main():
+    os.environ.setdefault("ROOT", str(Path.cwd()))
     header, netlist = ngspice.header_and_netlist()
     folder = ngspice.run_folder()
-    table = []
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = dict(zip(CODES, pool.map(
+            lambda code: run(header, netlist, folder / f"gain{code}", code, GAIN_RUN), CODES)))
+    gains = {code: gain2(r["inputs"], r["ya"], r["yb"]) for code, r in results.items()}
+    tau = float(np.mean([r["tau"] for r in results.values()]))
     for code in CODES:
-        ngspice.run(deck(header, netlist, code), folder, f"code{code}")
-        data = ngspice.read_wrdata(folder / f"code{code}.txt")
-        t = data[:, 0]
-        ref_edges = wave.crossings(t, data[:, 1], 0.6)
-        fb_edges = wave.crossings(t, data[:, 3], 0.6)
-        # programmed input times: the crossings of 30 ps edges sampled every 20 ps are only good to
-        # about half a picosecond, while the sources place every edge exactly
-        count = min(CYCLES, len(ref_edges), len(fb_edges))
-        inputs = START + STEP * np.arange(count)
-        ya = wave.crossings(t, data[:, 5], 0.6)[:count]
-        yb = wave.crossings(t, data[:, 7], 0.6)[:count]
-        yb0 = wave.crossings(t, data[:, 9], 0.6)[:count]
-        yb3 = wave.crossings(t, data[:, 11], 0.6)[:count]
-        tau = float(np.mean(yb3 - yb0)) / 3
-        resolve = float(np.max(np.maximum(ya, yb) - np.maximum(ref_edges[:count], fb_edges[:count])))
-        # each output read just before the next compare
-        sample_times = ref_edges[:count] + 0.9 * PERIOD
-        states = {}
-        for column, name in enumerate(OUTPUTS):
-            values = np.interp(sample_times, t, data[:, 13 + 2 * column])
-            states[name] = (values > 0.6).astype(int)
-        up = [wave.flip(states[f"up{k}"], inputs) for k in range(4)]
-        dn = [wave.flip(states[f"dn{k}"], inputs) for k in range(4)]
-        steps = [up[k + 1] - up[k] for k in range(3)] + [dn[k] - dn[k + 1] for k in range(3)]
-        table.append((code, tau, resolve, up, dn, steps))
-        print(f"code {code}: tau {tau * 1e12:.1f} ps, resolve {resolve * 1e12:.0f} ps, "
-              f"up {' '.join(f'{x * 1e12:+.1f}' for x in up)} ps, dn {' '.join(f'{x * 1e12:+.1f}' for x in dn)} ps, "
-              f"steps {' '.join(f'{x * 1e12:.1f}' for x in steps)} ps", flush=True)
-    complete = [row for row in table if np.all(np.isfinite(row[5]))]
-    if not complete:
-        raise ValueError("no keeper code put every threshold inside the sweep")
-    best = min(complete, key=lambda row: abs(np.mean(row[5]) - 8e-12))
-    code, tau, resolve, up, dn, steps = best
+        print(f"code {code}: 2g {gains[code]:.2f}, tau {results[code]['tau'] * 1e12:.1f} ps, "
+              f"resolve {results[code]['resolve'] * 1e12:.0f} ps", flush=True)
+    code, low, high = choose_code(gains, tau)
+    print(f"tau / 8 ps = {tau / LSB:.2f}: code {code}, {low} codes below and {high} above", flush=True)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        sweep, saturated = pool.map(lambda args: run(header, netlist, folder / args[0], code, args[1]),
+                                    [("steps", STEP_RUN), ("saturation", SATURATION_RUN)])
+    up = [wave.flip(sweep["states"][f"up{k}"], sweep["inputs"]) for k in range(4)]
+    dn = [wave.flip(sweep["states"][f"dn{k}"], sweep["inputs"]) for k in range(4)]
+    found = steps(up, dn)
+    print(f"code {code}: up {' '.join(f'{x * 1e12:+.1f}' for x in up)} ps, "
+          f"dn {' '.join(f'{x * 1e12:+.1f}' for x in dn)} ps, "
+          f"steps {' '.join(f'{x * 1e12:.1f}' for x in found)} ps", flush=True)
+    if not np.all(np.isfinite(found)):
+        raise ValueError(f"at code {code} some threshold lies outside the sweep")
+
     ngspice.figure("best_code", code)
+    ngspice.figure("codes_below", low)
+    ngspice.figure("codes_above", high)
+    ngspice.figure("gain2", gains[code])
+    ngspice.figure("gain_step_max_pct", largest_gain_step(gains) * 100)
     ngspice.figure("tau_ps", tau * 1e12)
-    ngspice.figure("resolve_ps", max(row[2] for row in table) * 1e12)
-    ngspice.figure("lsb_mean_ps", np.mean(steps) * 1e12)
-    ngspice.figure("lsb_min_ps", min(steps) * 1e12)
-    ngspice.figure("lsb_max_ps", max(steps) * 1e12)
-    ngspice.figure("offset_ps", abs(up[0]) * 1e12)
+    ngspice.figure("lsb_mean_ps", np.mean(found) * 1e12)
+    ngspice.figure("lsb_min_ps", np.min(found) * 1e12)
+    ngspice.figure("lsb_max_ps", np.max(found) * 1e12)
+    ngspice.figure("offset_ps", max(abs(up[0]), abs(dn[0])) * 1e12)
+    ngspice.figure("resolve_ps", max(r["resolve"] for r in results.values()) * 1e12)
+    ngspice.figure("resolve_saturated_ps", saturated["resolve"] * 1e12)
     return 0
 
 

@@ -3,7 +3,7 @@
 .include $ROOT/spice/phase_detector.sp
 
 * fb runs 0.5 ps a cycle slower than ref, from 15 ps early to 15 ps late
-.param period=1.5n first=1n tstep=0.5p tstart=-15p
+.param period=2.5n first=1n tstep=0.5p tstart=-15p
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -14,13 +14,13 @@ vfb fb_src 0 pulse({vdd} 0 {first+tstart} 30p 30p 0.75n {period+tstep})
 xdrv_ref ref ref_src vdd vss sg13g2_inv_2
 xdrv_fb fb fb_src vdd vss sg13g2_inv_2
 
-* keeper code 8 through the logic's buffers
+* keeper code 7 through the logic's buffers, the code of an 8 ps step at typical
 vcode_lo code_lo 0 0
 vcode_hi code_hi 0 {vdd}
-xk0 keeper0 code_lo vdd vss sg13g2_buf_1
-xk1 keeper1 code_lo vdd vss sg13g2_buf_1
-xk2 keeper2 code_lo vdd vss sg13g2_buf_1
-xk3 keeper3 code_hi vdd vss sg13g2_buf_1
+xk0 keeper0 code_hi vdd vss sg13g2_buf_1
+xk1 keeper1 code_hi vdd vss sg13g2_buf_1
+xk2 keeper2 code_hi vdd vss sg13g2_buf_1
+xk3 keeper3 code_lo vdd vss sg13g2_buf_1
 
 xdut vdd vss ref fb keeper0 keeper1 keeper2 keeper3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 phase_detector
 
@@ -35,7 +35,8 @@ xl6 dn2_in dn2 vdd vss sg13g2_buf_1
 xl7 dn3_in dn3 vdd vss sg13g2_buf_1
 
 .option method=trap
-.tran 5p 93n 0 20p
+* The generator ramps r slowly, so a 20 ps step limit put several ps of noise on its output time.
+.tran 2p 154n 0 5p
 
 * the first cycle with up0 set lies half a step past the flip
 .meas tran up0_rise when v(up0_in)=0.6 rise=1
