@@ -35,8 +35,9 @@ xl6 dn2_in dn2 vdd vss sg13g2_buf_1
 xl7 dn3_in dn3 vdd vss sg13g2_buf_1
 
 .option method=trap
-* The generator ramps r slowly, so a 20 ps step limit put several ps of noise on its output time.
-.tran 2p 154n 0 5p
+* r ramps slowly, and a 20 ps step limit put picoseconds of noise on the output times; 10 ps gives
+* the same flip as 5 ps in the nominal deck.
+.tran 2p 154n 0 10p
 
 * the first cycle with up0 set lies half a step past the flip
 .meas tran up0_rise when v(up0_in)=0.6 rise=1
