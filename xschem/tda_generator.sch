@@ -25,13 +25,13 @@ C {lab_pin.sym} 600 100 0 0 {name=l6 lab=r}
 C {lab_pin.sym} 640 70 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 640 100 0 0 {name=l8 lab=vdd}
 T {nand1 feedback pull-up} 560 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=MN1A l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=MN1A l=0.3u w=1.38u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 70 0 0 {name=l9 lab=t}
 C {lab_pin.sym} 920 100 0 0 {name=l10 lab=in1}
 C {lab_pin.sym} 960 130 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 960 100 0 0 {name=l12 lab=vss}
-T {nand1: sets the fall of t before s follows} 880 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 100 0 0 {name=MN1B l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nand1: fall of t, long for matching} 880 145 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 100 0 0 {name=MN1B l=0.3u w=1.38u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 70 0 0 {name=l13 lab=n1}
 C {lab_pin.sym} 1240 100 0 0 {name=l14 lab=r}
 C {lab_pin.sym} 1280 130 0 0 {name=l15 lab=vss}
@@ -43,10 +43,10 @@ C {lab_pin.sym} 1560 100 0 0 {name=l18 lab=s}
 C {lab_pin.sym} 1600 70 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1600 100 0 0 {name=l20 lab=vdd}
 T {B-PMOS: holds t at balance near 0.8 V} 1520 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CT model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CT model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 70 0 0 {name=l21 lab=t}
 C {lab_pin.sym} 1900 130 0 0 {name=l22 lab=vss}
-T {20 fF: the fall of t} 1840 145 0 0 0.15 0.15 {}
+T {14 fF: with the MN2B gate, the fall of t} 1840 145 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 320 0 0 {name=MP2A l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 350 0 0 {name=l23 lab=r}
 C {lab_pin.sym} 280 320 0 0 {name=l24 lab=in2}
@@ -59,18 +59,18 @@ C {lab_pin.sym} 600 320 0 0 {name=l28 lab=t}
 C {lab_pin.sym} 640 290 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 640 320 0 0 {name=l30 lab=vdd}
 T {nand2 feedback pull-up, minimum} 560 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 320 0 0 {name=MN2A l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 320 0 0 {name=MN2A l=0.3u w=2.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 290 0 0 {name=l31 lab=r}
 C {lab_pin.sym} 920 320 0 0 {name=l32 lab=in2}
 C {lab_pin.sym} 960 350 0 0 {name=l33 lab=n2}
 C {lab_pin.sym} 960 320 0 0 {name=l34 lab=vss}
-T {nand2: discharges r} 880 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 320 0 0 {name=MN2B l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nand2: discharges r, long for matching} 880 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 320 0 0 {name=MN2B l=0.3u w=2.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 290 0 0 {name=l35 lab=n2}
 C {lab_pin.sym} 1240 320 0 0 {name=l36 lab=t}
 C {lab_pin.sym} 1280 350 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 1280 320 0 0 {name=l38 lab=vss}
-T {nand2: r current follows t} 1200 365 0 0 0.15 0.15 {}
+T {nand2: r current follows t, the largest offset term} 1200 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 320 0 0 {name=MKC l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 350 0 0 {name=l39 lab=r}
 C {lab_pin.sym} 1560 320 0 0 {name=l40 lab=s}
