@@ -35,9 +35,10 @@ def set_params(text, values):
 
 
 def per_cycle(times, first, period, count, what):
-    """One edge a cycle: the first edge in the period centred on each reference edge."""
+    """One edge a cycle: the first edge from a quarter period before each reference edge."""
     times = np.asarray(times, dtype=float)
-    starts = first - 0.5 * period + period * np.arange(count)
+    # the late outputs of the top codes at slow come up to 2 ns after ref, half of the 4 ns period
+    starts = first - 0.25 * period + period * np.arange(count)
     index = np.searchsorted(times, starts)
     if np.any(index >= len(times)):
         raise ValueError(f"{what} has no edge in some cycle")

@@ -19,3 +19,6 @@ With the final keeper bank the pd_gain bench at code 8 puts the flips at +2.5 ps
 remaining dead zone of about 5 ps means the pre-delay is still some 14 ps longer than the aperture,
 and it is the main part of the pd_offset figure at typical (0.75 to 3.25 ps over five mismatch
 samples).
+
+With the follower generator the pd_gain bench puts the sign flips at +1.5 ps and -1.5 ps at the
+calibrated code of each corner, and the nominal pd_offset deck at typical (code 7) reads 2.25 ps.

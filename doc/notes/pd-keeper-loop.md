@@ -10,3 +10,7 @@ late generator hung.
 The fix gates both keepers from t itself: the B-PMOS is a diode on t, so the balance is a plain DC
 point, and the C-PMOS on r takes its gate from t as well. After that the same sweep resolved at every
 input time, up to 300 ps.
+
+This fix is superseded. The generator gates both keepers from s again, now through an NMOS follower
+whose gain is below one, so the loop settles (see "Detector: generator with keepers gated from a
+follower on t").

@@ -19,3 +19,7 @@ already halved the gain of code 0, a step far over 20%.
 The bank now switches cap_cmim steps of 2, 4, 8 and 16 fF onto t through PMOS switches, which pass t
 over its whole swing, on a 46 fF base. In the same hand run code 0 gave 2g = 11 and code 15 gave
 2g = 3.4. The B-PMOS diode stays a fixed 12 um and sets the balance of t.
+
+The capacitor bank is superseded. With the keepers gated from a follower on t, the net current on r
+sets the gain, and the bank now switches C-PMOS width (see "Detector: keeper bank of switched C-PMOS
+width").

@@ -35,3 +35,13 @@ The same bench at the slow and fast corners, without mismatch, gave the rows bel
 | fast | 4 | 39.7 ps | 7, 7, 4 | 7, 7, 4 | +1.5, -1.5 |
 | fast | 8 | 39.7 ps | 9, 7, 5 | 9, 7, 5 | +2.5, -2.5 |
 | fast | 11 | 39.7 ps | 12, 8, 6 | 12, 8, 6 | +2.5, -2.5 |
+
+## Follower generator
+
+With the follower generator and the C-PMOS bank, the output difference stays linear out to the
+third tap, and the pd_gain bench gives steps equal within 1 ps at typical, slow and fast (see
+"Detector: keeper bank of switched C-PMOS width"). With this generator the bench's 20 ps step limit
+put up to 10 ps of noise on the output difference, so an output flipped more than once across the
+sweep. A hand run of the same deck with a 5 ps limit gave a smooth 6.5 ps of output difference for
+each picosecond of input, and the bench now uses that limit. The rows above were not rerun, so how
+much of their crowding was numerical is not known.
