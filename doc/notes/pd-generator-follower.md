@@ -50,4 +50,8 @@ With the follower, a sweep of the total C-PMOS width (B-PMOS 4 um, 80 fF on r, h
 
 ## Settling of t and s
 
-(Filled in below from the detector run with t and s probed.)
+A hand run of the pd_gain deck at typical and code 7 (10 ns period, fb 2 ns after ref) probed the
+early generator while it waited for its second input. After in1 rose, t fell to 0.66 V at 0.36 ns,
+came back with a single 8 mV overshoot at 0.82 ns, and sat at its balance of 0.91 V, within 10 mV
+of it from 0.69 ns after the edge. s fell to 0.31 V at 0.65 ns and rose without overshoot to
+0.32 V, within 10 mV from 0.72 ns. Neither node rings through the rest of the 2 ns wait.
