@@ -1,0 +1,228 @@
+"""Known-answer tests of the jitter estimate's measurements."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import jitter
+
+CASES = Path(__file__).parent / "cases"
+
+
+# integration
+
+def test_white_time_noise_integrates_to_its_known_rms():
+    frequency = np.logspace(4, np.log10(50e6), 500)
+    spectrum = np.full_like(frequency, 1e-30)
+    expected = np.sqrt(1e-30 * (50e6 - 1e4))
+    assert jitter.rms_time(frequency, spectrum, 1e4, 50e6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_integration_band_is_honoured():
+    frequency = np.logspace(3, 8, 2001)
+    spectrum = np.where(frequency < 1e4, 1e-20, 1e-30)
+    inside = jitter.rms_time(frequency, spectrum, 1e4, 50e6)
+    assert inside == pytest.approx(np.sqrt(1e-30 * (50e6 - 1e4)), rel=1e-3)
+
+
+def test_integration_refuses_a_short_or_garbled_spectrum():
+    frequency = np.logspace(5, 7, 50)
+    with pytest.raises(ValueError):
+        jitter.rms_time(frequency, np.ones(50), 1e4, 50e6)
+    frequency = np.logspace(4, 8, 50)
+    with pytest.raises(ValueError):
+        jitter.rms_time(frequency, -np.ones(50), 1e4, 50e6)
+    with pytest.raises(ValueError):
+        jitter.rms_time(frequency, np.full(50, np.nan), 1e4, 50e6)
+    with pytest.raises(ValueError):
+        jitter.rms_time(frequency[::-1], np.ones(50), 1e4, 50e6)
+
+
+# loop
+
+def first_order_corner(gain, reference):
+    cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain))
+    return reference * np.arccos(cosine) / (2 * np.pi)
+
+
+def test_first_order_loop_corner():
+    assert jitter.bandwidth(0.01, 0.0, 100e6, latency=0) == pytest.approx(first_order_corner(0.01, 100e6), rel=2e-3)
+    assert first_order_corner(0.01, 100e6) == pytest.approx(0.01 * 100e6 / (2 * np.pi), rel=0.02)
+
+
+def test_doubled_gain_doubles_the_corner():
+    one = jitter.bandwidth(0.01, 0.0, 100e6, latency=0)
+    two = jitter.bandwidth(0.02, 0.0, 100e6, latency=0)
+    assert two / one == pytest.approx(2.0, rel=0.03)
+
+
+def test_tracking_gear_of_the_design_is_near_two_megahertz():
+    # g_p = 0.086 and g_i = g_p^2 / 4 with one cycle of latency, as the filter's comment gives
+    corner = jitter.bandwidth(0.086, 0.086 ** 2 / 4, 100e6, latency=1)
+    assert 1.6e6 < corner < 2.6e6
+
+
+def test_closed_loop_tracks_low_and_rejects_dco_noise():
+    closed, error = jitter.transfers(np.array([1e3, 45e6]), 0.086, 0.086 ** 2 / 4, 100e6)
+    assert closed[0] == pytest.approx(1.0, abs=1e-4)
+    assert error[0] < 1e-6
+    assert error[1] == pytest.approx(1.0, abs=0.3)
+
+
+def test_loop_gain_from_filter_words():
+    proportional, integral = jitter.loop_gains(3003, 64, 3.75e-12, 8e-12)
+    assert proportional == pytest.approx(3003 / 16384 * 3.75 / 8)
+    assert integral == pytest.approx(64 / 16384 * 3.75 / 8)
+    with pytest.raises(ValueError):
+        jitter.loop_gains(3003, 64, 0.0, 8e-12)
+
+
+# sources
+
+def test_reference_floor_reads_back_in_dbc():
+    spectrum = jitter.reference_time_noise(np.array([1e5]), -150, 100e6)
+    assert jitter.dbc(spectrum, 100e6)[0] == pytest.approx(-150, abs=1e-9)
+
+
+def test_sigma_delta_error_has_a_twelfth_of_a_step_squared():
+    frequency = np.linspace(1.0, 50e6, 1001)
+    spectrum = jitter.sigma_delta_time_noise(frequency, 4e-12, 100e6)
+    assert jitter.rms_time(frequency, spectrum, 1.0, 50e6) == pytest.approx(4e-12 / np.sqrt(12), rel=1e-6)
+
+
+def test_sampled_white_source_keeps_its_variance_to_nyquist():
+    frequency = np.linspace(1.0, 50e6, 11)
+    spectrum = np.full_like(frequency, jitter.sampled_white(9e-24, 100e6))
+    assert jitter.rms_time(frequency, spectrum, 1.0, 50e6) == pytest.approx(3e-12, rel=1e-6)
+
+
+def test_quantiser_error_inside_and_below_its_window():
+    lsb = 8e-12
+    assert jitter.quantiser_variance(lsb, 1.2 * lsb, levels=40) == pytest.approx(lsb ** 2 / 12, rel=0.02)
+    assert jitter.quantiser_variance(lsb, 0.01 * lsb) == pytest.approx(lsb ** 2 / 4, rel=0.05)
+
+
+def test_quantiser_saturation_adds_error():
+    lsb = 8e-12
+    assert jitter.quantiser_variance(lsb, 4 * lsb, levels=4) > 2 * jitter.quantiser_variance(lsb, 4 * lsb, levels=40)
+
+
+def test_white_isf_formula_against_hajimiri():
+    # L = Gamma_rms^2 S_i / (2 q_max^2 (2 pi f)^2), with h = Gamma / q_max
+    gamma_rms, q_max, current, ring, offset = 0.5, 30e-15, 1e-23, 3.2e9, 1e6
+    h_squared = (gamma_rms / q_max) ** 2
+    spectrum = jitter.dco_time_noise(np.array([offset]), ring, h_squared * current, 0.0)
+    expected = 10 * np.log10(gamma_rms ** 2 * current / (2 * q_max ** 2 * (2 * np.pi * offset) ** 2))
+    assert jitter.dbc(spectrum, ring)[0] == pytest.approx(expected, abs=1e-9)
+
+
+def test_flicker_falls_a_decade_faster():
+    spectrum = jitter.dco_time_noise(np.array([1e5, 1e6]), 3.2e9, 0.0, 1.0)
+    assert spectrum[0] / spectrum[1] == pytest.approx(1000.0)
+
+
+# noise spectra
+
+def test_white_and_flicker_of_a_known_spectrum():
+    frequency = np.logspace(3, 10, 71)
+    density = np.sqrt(1e-22 + 1e-16 / frequency)
+    white, flicker = jitter.white_and_flicker(frequency, density, 3e9, 1e5)
+    assert white == pytest.approx(1e-22 + 1e-16 / 3e9, rel=1e-3)
+    assert flicker == pytest.approx(1e-16, rel=1e-3)
+
+
+def test_spectrum_file_reads_and_garbled_ones_fail(tmp_path):
+    frequency, density = jitter.read_spectrum(CASES / "jitter_noise_spectrum.txt")
+    assert frequency[0] == pytest.approx(1e3)
+    assert density[0] == pytest.approx(6.14e-10)
+    with pytest.raises(ValueError):
+        jitter.read_spectrum(CASES / "jitter_noise_garbled.txt")
+    with pytest.raises(OSError):
+        jitter.read_spectrum(tmp_path / "missing.txt")
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        jitter.read_spectrum(empty)
+
+
+def test_spectrum_below_its_white_level_fails():
+    frequency = np.logspace(3, 10, 71)
+    density = np.where(frequency < 1e5, 1e-12, 1e-11)
+    with pytest.raises(ValueError):
+        jitter.white_and_flicker(frequency, density, 3e9, 1e5)
+
+
+# impulse sensitivity from kicks
+
+def ring_pair(kicks, steps, frequency=3.2e9, stop=None, points=400):
+    """A reference sine and a copy whose phase steps by each radian value at its kick."""
+    stop = stop or kicks[-1] + 6 / frequency
+    t = np.linspace(0, stop, int(stop * frequency * points))
+    phase = np.zeros_like(t)
+    for kick, step in zip(kicks, steps):
+        phase += step * (t >= kick)
+    return t, np.sin(2 * np.pi * frequency * t), np.sin(2 * np.pi * frequency * t + phase)
+
+
+def test_kick_of_known_isf_value():
+    frequency, charge = 3.2e9, 2e-15
+    period = 1 / frequency
+    kicks = 3e-9 + (5 + 1 / 8) * period * np.arange(8)
+    kicks = kicks + 0.01 * period
+    gamma = lambda x: 0.6 * np.cos(2 * np.pi * x) + 0.1
+    swing = 40e-15
+    # each kick lands at the phase of the kicked copy, which the earlier kicks have moved
+    phases_true, steps, moved = [], [], 0.0
+    for kick in kicks:
+        phases_true.append((kick * frequency + moved / (2 * np.pi)) % 1.0)
+        steps.append(gamma(phases_true[-1]) * charge / swing)
+        moved += steps[-1]
+    phases_true = np.array(phases_true)
+    t, reference, kicked = ring_pair(kicks, steps)
+    phases, shifts, measured_period = jitter.kick_response(t, reference, kicked, kicks)
+    assert measured_period == pytest.approx(period, rel=1e-4)
+    assert phases == pytest.approx(phases_true, abs=2e-3)
+    h = jitter.sensitivity(phases, shifts, charge, measured_period)
+    assert h * swing == pytest.approx(gamma(phases_true), abs=2e-3)
+
+
+def test_advanced_phase_gives_a_positive_isf():
+    frequency = 3.2e9
+    kicks = 3e-9 + 5.2 / frequency * np.arange(3)
+    t, reference, kicked = ring_pair(kicks, [0.02, 0.02, 0.02])
+    _, shifts, period = jitter.kick_response(t, reference, kicked, kicks)
+    assert np.all(shifts < 0)
+    assert np.all(jitter.sensitivity(np.zeros(3), shifts, 1e-15, period) > 0)
+
+
+def test_kicks_too_close_or_unsettled_fail():
+    frequency = 3.2e9
+    kicks = 3e-9 + 2.0 / frequency * np.arange(3)
+    t, reference, kicked = ring_pair(kicks, [0.01] * 3)
+    with pytest.raises(ValueError):
+        jitter.kick_response(t, reference, kicked, kicks)
+    kicks = 3e-9 + 5.2 / frequency * np.arange(3)
+    t, reference, kicked = ring_pair(kicks, [0.01] * 3, stop=kicks[-1] + 1 / frequency)
+    with pytest.raises(ValueError):
+        jitter.kick_response(t, reference, kicked, kicks)
+
+
+def test_a_slip_of_a_half_period_fails():
+    frequency = 3.2e9
+    kicks = 3e-9 + 5.2 / frequency * np.arange(3)
+    t, reference, kicked = ring_pair(kicks, [0.0, np.pi, 0.0])
+    with pytest.raises(ValueError):
+        jitter.kick_response(t, reference, kicked, kicks)
+
+
+def test_isf_rms_and_dc():
+    phases = np.arange(32) / 32
+    h = (np.cos(2 * np.pi * phases) + 0.1) / 20e-15
+    rms, dc = jitter.isf_summary(phases, h, 20e-15)
+    assert rms == pytest.approx(np.sqrt(0.5 + 0.01), rel=1e-2)
+    assert dc == pytest.approx(0.1, abs=1e-3)
+    with pytest.raises(ValueError):
+        jitter.isf_summary(phases[:3], h[:3], 20e-15)
+    with pytest.raises(ValueError):
+        jitter.isf_summary(phases, h, 0.0)
