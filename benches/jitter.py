@@ -17,6 +17,14 @@ RTL = ROOT / "rtl" / "rufous_logic.sv"
 TARGET_HZ = 1.6e9
 REFERENCE_HZ = 100e6
 FIRST_BAND = 5
+STAGES = 4
+KICKS = 24
+KICK_GAP_CYCLES = 5
+KICK_CHARGE = 0.25e-15
+HELD_FRACTIONS = (0.0, 0.15, 0.35, 0.65, 1.0)
+FLICKER_BELOW = 1e5
+LOW_HZ, HIGH_HZ = 1e4, 50e6
+REFERENCE_FLOOR_DBC = -150
 
 
 def stdcells():
@@ -48,7 +56,7 @@ def band_bits(band):
 def run_pair(header, netlist, folder, name, band, code_a, code_b, extra=None):
     """Both copies of jitter_dco.sp; returns time and the five saved columns."""
     params = {**band_bits(band), **code_bits("codea", code_a), **code_bits("codeb", code_b),
-              "tstop": 12e-9, "tstep": 2e-12, "tsave": 4e-9, **(extra or {})}
+              "tstop": 10e-9, "tstep": 2e-12, "tsave": 4e-9, **(extra or {})}
     ngspice.run(bench_deck("jitter_dco.sp", name, header, netlist, params), folder, name)
     data = ngspice.read_wrdata(folder / "dco.txt")
     (folder / "dco.txt").replace(folder / f"{name}.txt")
@@ -87,7 +95,9 @@ def lock_point(header, netlist, folder):
         gain = (above - below) / 16
         step = int(round((ring_target - 0.5 * (below + above)) / gain))
         print(f"band {band} code {code}: ring {below / 1e9:.4f} to {above / 1e9:.4f} GHz over 16 codes", flush=True)
-        if abs(step) <= 4:
+        if abs(step) <= 8:
+            # the pair brackets the lock point, so the last step needs no run of its own
+            code += step
             break
         code = int(np.clip(code + step, 8, 503))
     else:
@@ -95,11 +105,169 @@ def lock_point(header, netlist, folder):
     return band, code, gain
 
 
+def rtl_gains(path=RTL):
+    """Tracking-gear filter words and the detector LSB that the logic was built for, from its parameters."""
+    text = Path(path).read_text()
+    values = {}
+    for name, expression in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*([^,\n/]+(?:/[^,\n/]+)*?)\s*(?:,|\n|\))", text):
+        expression = expression.split("//")[0].strip()
+        if not re.fullmatch(r"[\w\s*/+-]+", expression):
+            raise ValueError(f"{path}: cannot read parameter {name} = {expression!r}")
+        python = re.sub(r"(?<!/)/(?!/)", "//", expression)
+        values[name] = eval(python, {"__builtins__": {}}, dict(values))
+    for name in ("KP_TRK", "KI_TRK", "LSB_FS"):
+        if name not in values:
+            raise ValueError(f"{path}: no parameter {name}")
+    return values["KP_TRK"], values["KI_TRK"], values["LSB_FS"] * 1e-15
+
+
+def isf_run(header, netlist, folder, band, code, ring_period):
+    """Kicked and reference copies at the lock code; returns the kick response and the node swing."""
+    spacing = (KICK_GAP_CYCLES + 1 / KICKS) * ring_period
+    edge, width = 2e-12, 3e-12
+    first = 5e-9
+    extra = {"kick": KICK_CHARGE / (width + edge), "kickedge": edge, "kickwidth": width,
+             "kickfirst": first, "kickperiod": spacing,
+             "tstop": first + KICKS * spacing - 0.02 * ring_period, "tsave": 3e-9,
+             "tstep": ring_period / 200}
+    t, columns = run_pair(header, netlist, folder, "isf", band, code, code, extra)
+    reference, kicked, stage_input = columns[0], columns[1], columns[2]
+    # pulse peaks are centred half a width after the rising edge
+    kicks = first + edge + 0.5 * width + spacing * np.arange(KICKS)
+    phases, shifts, period = jitter.kick_response(t, reference, kicked, kicks)
+
+    # differential node capacitance from the step that the first kick leaves on r1
+    difference = kicked - reference
+    before = np.interp(first, t, difference)
+    after = np.interp(first + 2 * edge + width, t, difference)
+    if abs(before) > 1e-3 * np.ptp(reference) or after - before <= 0:
+        raise ValueError(f"the first kick left no clean step on r1 ({before:.3g} V to {after:.3g} V)")
+    capacitance = KICK_CHARGE / (after - before)
+
+    # one cycle of the reference copy before the first kick: the stage input against phase
+    rises = wave.crossings(t, reference, 0.0, "rise")
+    rises = rises[rises < first - ring_period]
+    if len(rises) < 2:
+        raise ValueError("no whole reference cycle before the first kick")
+    start = rises[-2]
+    grid = np.arange(256) / 256
+    cycle_input = np.interp(start + grid * period, t, stage_input)
+    amplitude = float(np.max(np.abs(reference[t > 3.5e-9])))
+    return phases, shifts, period, capacitance, amplitude, grid, cycle_input
+
+
+def noise_run(header, netlist, folder, band, code, input_peak):
+    """Differential current noise of a held stage at each bias point, shared and local, W and K."""
+    held = {f"vd{index + 1}": fraction * input_peak for index, fraction in enumerate(HELD_FRACTIONS)}
+    params = {**band_bits(band), **code_bits("code", code), **held}
+    output = ngspice.run(bench_deck("jitter_noise.sp", "noise", header, netlist, params), folder, "noise")
+    if output.count("No. of Data Rows") < 2 * len(HELD_FRACTIONS):
+        raise ValueError("the noise deck did not finish every noise analysis")
+    return held, output
+
+
+def spectra(folder, kind, white_at):
+    result = []
+    for index in range(len(HELD_FRACTIONS)):
+        frequency, density = jitter.read_spectrum(folder / f"noise_{kind}_{index + 1}.txt")
+        result.append(jitter.white_and_flicker(frequency, density, white_at, FLICKER_BELOW))
+    return np.array(result)
+
+
 def main():
     header, netlist = ngspice.header_and_netlist()
     folder = ngspice.run_folder()
+    for cell in ("bias_cell", "dco_stage", "dco_dac", "dco_replica", "cml_divide2", "cml_to_cmos"):
+        if f".subckt {cell} " not in Path(netlist).read_text().lower():
+            raise RuntimeError(f"{cell} is not in {netlist}")
+
+    # lock point and gain
     band, code, gain = lock_point(header, netlist, folder)
-    print(f"lock point: band {band}, code {code}, ring gain {gain / 1e6:.4f} MHz a code", flush=True)
+    ring_hz = 2 * TARGET_HZ
+    step_s = gain / ring_hz / REFERENCE_HZ
+    print(f"lock point: band {band}, code {code}, ring gain {gain / 1e6:.4f} MHz a code, "
+          f"{1e6 * gain / ring_hz:.1f} ppm a code, phase step {1e12 * step_s:.3f} ps a reference cycle", flush=True)
+
+    # impulse sensitivity
+    phases, shifts, period, capacitance, amplitude, grid, cycle_input = isf_run(
+        header, netlist, folder, band, code, 1 / ring_hz)
+    h = jitter.sensitivity(phases, shifts, KICK_CHARGE, period)
+    swing = capacitance * amplitude
+    gamma_rms, gamma_dc = jitter.isf_summary(phases, h, swing)
+    with open(folder / "isf.csv", "w") as handle:
+        handle.write("phase,shift_ps,gamma\n")
+        for order in np.argsort(phases):
+            handle.write(f"{phases[order]:.4f},{1e12 * shifts[order]:.5f},{h[order] * swing:.5f}\n")
+    print(f"isf: {len(phases)} kicks of {1e15 * KICK_CHARGE:.1f} fC, ring {1e-9 / period:.4f} GHz, "
+          f"node {1e15 * capacitance:.1f} fF differential, amplitude {amplitude:.3f} V, charge swing "
+          f"{1e15 * swing:.2f} fC, Gamma rms {gamma_rms:.4f}, dc {gamma_dc:.4f}", flush=True)
+
+    # device noise at the held bias points
+    held, _ = noise_run(header, netlist, folder, band, code, float(np.max(np.abs(cycle_input))))
+    shared = spectra(folder, "shared", 1 / period)
+    local = spectra(folder, "local", 1 / period)
+    points = np.array(list(held.values()))
+    for index, value in enumerate(points):
+        print(f"held input {1e3 * value:6.1f} mV: white {1e12 * np.sqrt(shared[index, 0]):.2f} pA/rtHz "
+              f"({1e12 * np.sqrt(local[index, 0]):.2f} local), flicker at 1 MHz "
+              f"{1e12 * np.sqrt(shared[index, 1] / 1e6):.2f} pA/rtHz ({1e12 * np.sqrt(local[index, 1] / 1e6):.2f} local)",
+              flush=True)
+
+    # ISF with each node's noise over the cycle
+    _, h_grid = jitter.on_grid(phases, h, len(grid))
+    level = np.abs(cycle_input)
+    sign = np.sign(cycle_input)
+    white_local = np.interp(level, points, local[:, 0])
+    white_shared = np.clip(np.interp(level, points, shared[:, 0]) - white_local, 0, None)
+    flicker_local = np.interp(level, points, local[:, 1])
+    flicker_shared = np.clip(np.interp(level, points, shared[:, 1]) - flicker_local, 0, None)
+    white_terms = STAGES * np.mean(h_grid ** 2 * (white_local + white_shared))
+    flicker_local_terms = STAGES * np.mean(h_grid * sign * np.sqrt(flicker_local)) ** 2
+    flicker_shared_terms = (STAGES * np.mean(h_grid * sign * np.sqrt(flicker_shared))) ** 2
+
+    # loop in the tracking gear
+    kp_word, ki_word, lsb_s = rtl_gains()
+    proportional, integral = jitter.loop_gains(kp_word, ki_word, step_s, lsb_s)
+    corner = jitter.bandwidth(proportional, integral, REFERENCE_HZ)
+    print(f"tracking gear: KP {kp_word}, KI {ki_word}, LSB {1e12 * lsb_s:.1f} ps, loop gain {proportional:.4f} "
+          f"proportional, {integral:.5f} integral, closed-loop -3 dB at {corner / 1e6:.2f} MHz", flush=True)
+
+    frequency = np.logspace(np.log10(LOW_HZ), np.log10(HIGH_HZ), 600)
+    closed, error = jitter.transfers(frequency, proportional, integral, REFERENCE_HZ)
+    sources = {
+        "dco_white": jitter.dco_time_noise(frequency, ring_hz, white_terms, 0.0) * error,
+        "dco_flicker_stage": jitter.dco_time_noise(frequency, ring_hz, 0.0, flicker_local_terms) * error,
+        "dco_flicker_bias": jitter.dco_time_noise(frequency, ring_hz, 0.0, flicker_shared_terms) * error,
+        "sigma_delta": jitter.sigma_delta_time_noise(frequency, step_s, REFERENCE_HZ) * error,
+        "reference": jitter.reference_time_noise(frequency, REFERENCE_FLOOR_DBC, REFERENCE_HZ) * closed,
+    }
+    # the detector's error depends on the jitter it sees, so it is iterated
+    sigma = 0.5 * lsb_s
+    for _ in range(20):
+        variance = jitter.quantiser_variance(lsb_s, sigma)
+        sources["detector"] = jitter.sampled_white(variance, REFERENCE_HZ) * closed
+        total = sum(sources.values())
+        sigma = jitter.rms_time(frequency, total, LOW_HZ, HIGH_HZ)
+    rms = {name: jitter.rms_time(frequency, value, LOW_HZ, HIGH_HZ) for name, value in sources.items()}
+    total_rms = jitter.rms_time(frequency, total, LOW_HZ, HIGH_HZ)
+
+    for name, value in rms.items():
+        print(f"estimate {name}: {1e12 * value:.3f} ps rms, {100 * value ** 2 / total_rms ** 2:.1f}% of the power",
+              flush=True)
+    with open(folder / "phase_noise.json", "w") as handle:
+        json.dump({"carrier_hz": TARGET_HZ, "frequency_hz": frequency.tolist(),
+                   "sources_s2_per_hz": {name: value.tolist() for name, value in sources.items()},
+                   "total_s2_per_hz": total.tolist(), "rms_s": {**rms, "total": total_rms},
+                   "bandwidth_hz": corner}, handle)
+    print(f"estimate of random jitter, 10 kHz to 50 MHz at 1.6 GHz, from .noise, the ISF and the linear loop: "
+          f"{1e12 * total_rms:.3f} ps rms", flush=True)
+
+    # weight of the assumption that the bias network's flicker reaches all four stages in phase
+    apart = sources["dco_flicker_bias"] / STAGES
+    total_apart = jitter.rms_time(frequency, total - sources["dco_flicker_bias"] + apart, LOW_HZ, HIGH_HZ)
+    print(f"estimate with the bias network's flicker taken as independent in each stage: "
+          f"{1e12 * total_apart:.3f} ps rms (not the figure)", flush=True)
+    ngspice.figure("rms_ps", 1e12 * total_rms)
 
 
 if __name__ == "__main__":
