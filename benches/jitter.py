@@ -54,9 +54,14 @@ def band_bits(band):
 
 
 def run_pair(header, netlist, folder, name, band, code_a, code_b, extra=None):
-    """Both copies of jitter_dco.sp; returns time and the five saved columns."""
+    """Both copies of jitter_dco.sp; returns time and the five saved columns.
+
+    Every run holds the step to 200 points a cycle of the 3.2 GHz ring, as the kick run needs.
+    The ring is still speeding up when the held-code runs end (about 0.5% from 4 to 40 ns), so the
+    lock code is a little low and the kick run reads the settled frequency itself.
+    """
     params = {**band_bits(band), **code_bits("codea", code_a), **code_bits("codeb", code_b),
-              "tstop": 10e-9, "tstep": 2e-12, "tsave": 4e-9, **(extra or {})}
+              "tstop": 10e-9, "tstep": 1 / (200 * 2 * TARGET_HZ), "tsave": 4e-9, **(extra or {})}
     ngspice.run(bench_deck("jitter_dco.sp", name, header, netlist, params), folder, name)
     data = ngspice.read_wrdata(folder / "dco.txt")
     (folder / "dco.txt").replace(folder / f"{name}.txt")
@@ -71,7 +76,7 @@ def ring_hz(t, v, skip=0.0):
 
 
 def lock_point(header, netlist, folder):
-    """Band and code of the 1.6 GHz lock point and the local gain, from held codes."""
+    """Band and code of the 1.6 GHz lock point, the local gain and the ring frequency there, from held codes."""
     ring_target = 2 * TARGET_HZ
     band, tried = FIRST_BAND, set()
     while True:
@@ -98,11 +103,12 @@ def lock_point(header, netlist, folder):
         if abs(step) <= 8:
             # the pair brackets the lock point, so the last step needs no run of its own
             code += step
+            ring = 0.5 * (below + above) + step * gain
             break
         code = int(np.clip(code + step, 8, 503))
     else:
         raise ValueError("the lock code search did not settle within three runs")
-    return band, code, gain
+    return band, code, gain, ring
 
 
 def rtl_gains(path=RTL):
@@ -152,7 +158,7 @@ def isf_run(header, netlist, folder, band, code, ring_period):
     start = rises[-2]
     grid = np.arange(256) / 256
     cycle_input = np.interp(start + grid * period, t, stage_input)
-    amplitude = float(np.max(np.abs(reference[t > 3.5e-9])))
+    amplitude = float(np.max(np.abs(reference[t > first - 1.5e-9])))
     return phases, shifts, period, capacitance, amplitude, grid, cycle_input
 
 
@@ -160,8 +166,11 @@ def noise_run(header, netlist, folder, band, code, input_peak):
     """Differential current noise of a held stage at each bias point, shared and local, W and K."""
     held = {f"vd{index + 1}": fraction * input_peak for index, fraction in enumerate(HELD_FRACTIONS)}
     params = {**band_bits(band), **code_bits("code", code), **held}
+    for stale in folder.glob("noise_*.txt"):
+        stale.unlink()
     output = ngspice.run(bench_deck("jitter_noise.sp", "noise", header, netlist, params), folder, "noise")
-    if output.count("No. of Data Rows") < 2 * len(HELD_FRACTIONS):
+    # each noise analysis makes a spectrum and an integrated plot, for shared and local copies
+    if output.count("No. of Data Rows") < 4 * len(HELD_FRACTIONS):
         raise ValueError("the noise deck did not finish every noise analysis")
     return held, output
 
@@ -182,7 +191,7 @@ def main():
             raise RuntimeError(f"{cell} is not in {netlist}")
 
     # lock point and gain
-    band, code, gain = lock_point(header, netlist, folder)
+    band, code, gain, ring = lock_point(header, netlist, folder)
     ring_hz = 2 * TARGET_HZ
     step_s = gain / ring_hz / REFERENCE_HZ
     print(f"lock point: band {band}, code {code}, ring gain {gain / 1e6:.4f} MHz a code, "
@@ -190,7 +199,7 @@ def main():
 
     # impulse sensitivity
     phases, shifts, period, capacitance, amplitude, grid, cycle_input = isf_run(
-        header, netlist, folder, band, code, 1 / ring_hz)
+        header, netlist, folder, band, code, 1 / ring)
     h = jitter.sensitivity(phases, shifts, KICK_CHARGE, period)
     swing = capacitance * amplitude
     gamma_rms, gamma_dc = jitter.isf_summary(phases, h, swing)
@@ -198,7 +207,7 @@ def main():
         handle.write("phase,shift_ps,gamma\n")
         for order in np.argsort(phases):
             handle.write(f"{phases[order]:.4f},{1e12 * shifts[order]:.5f},{h[order] * swing:.5f}\n")
-    print(f"isf: {len(phases)} kicks of {1e15 * KICK_CHARGE:.1f} fC, ring {1e-9 / period:.4f} GHz, "
+    print(f"isf: {len(phases)} kicks of {1e15 * KICK_CHARGE:.2f} fC, ring {1e-9 / period:.4f} GHz, "
           f"node {1e15 * capacitance:.1f} fF differential, amplitude {amplitude:.3f} V, charge swing "
           f"{1e15 * swing:.2f} fC, Gamma rms {gamma_rms:.4f}, dc {gamma_dc:.4f}", flush=True)
 

@@ -48,26 +48,27 @@ Run: jitter bench, typical corner, schematic of every DCO cell, `build/signoff/j
 
 | Quantity | Value |
 |---|---|
-| lock point | band 5, code 398 |
-| ring gain | 1.264 MHz a code (395 ppm), 3.95 ps a reference cycle a code |
-| ISF | Gamma rms 0.576, dc -0.007, on 43.9 fF differential at 0.215 V amplitude (9.42 fC) |
+| lock point | band 5, code 397 (ring at 3.217 GHz once settled, see below) |
+| ring gain | 1.263 MHz a code (395 ppm), 3.95 ps a reference cycle a code |
+| ISF | Gamma rms 0.574, dc -0.007, on 43.8 fF differential at 0.215 V amplitude (9.40 fC) |
 | white current noise, held stage | 7.6 to 9.5 pA/rtHz differential over the cycle |
 | flicker current noise at 1 MHz, held stage | 19 pA/rtHz at the crossing to 97 pA/rtHz switched |
-| tracking gear | g_p 0.0905, g_i 0.00193, closed-loop -3 dB at 2.08 MHz |
-| rms_ps (estimate) | 32.7 ps, 10 kHz to 50 MHz at 1.6 GHz |
+| tracking gear | g_p 0.0904, g_i 0.00193, closed-loop -3 dB at 2.08 MHz |
+| rms_ps (estimate) | 32.9 ps, 10 kHz to 50 MHz at 1.6 GHz |
 
 | Source | Estimate, ps rms | Share of the power | Planned, ps rms |
 |---|---|---|---|
-| DCO flicker, DAC and replica | 26.5 | 66% | 2.8 (all DCO) |
-| DCO flicker, stage devices | 16.2 | 25% | |
+| DCO flicker, DAC and replica | 26.7 | 66% | 2.8 (all DCO) |
+| DCO flicker, stage devices | 16.4 | 25% | |
 | DCO white | 9.3 | 8% | |
-| detector quantisation | 3.8 | 1.4% | 0.7 |
+| detector quantisation | 3.9 | 1.4% | 0.7 |
 | sigma-delta | 1.2 | 0.1% | 1.5 |
 | reference | 0.13 | below 0.1% | 0.2 |
 
 The specification's limit is 10 ps (typical only) and the stretch goal 7 ps, so both rows are
-missed. `doc/plots/phase_noise.png` shows the phase noise of each source and the total; it is
-made by `tools/plot_phase_noise.py` from the run folder. The bench took 8 min of one core (7 min 58 s
+missed. Earlier runs of the bench with the kicks landing at other phases gave 32.6 and 32.7 ps,
+so the sampling of the ISF moves the figure by about 1%. `doc/plots/phase_noise.png` shows the phase noise of each source and the total; it is
+made by `tools/plot_phase_noise.py` from the run folder. The bench took 8 min of one core (7 min 38 s
 in the run above), most of it in the ISF transient.
 
 ## Assumptions of the estimate
@@ -80,7 +81,7 @@ in the run above), most of it in the ISF transient.
   tail current does. That gives the largest upconversion. A source of fixed sign on a symmetric
   waveform would cancel, so the stage-flicker term is an upper bound.
 - The DAC and replica's flicker is taken as one source on all four stages. Taken as four
-  independent sources the estimate is 23.3 ps; the bench prints that figure beside the real one.
+  independent sources the estimate is 23.4 ps; the bench prints that figure beside the real one.
 - The shared noise is the held stage on the real bias minus the copy on noiseless bias, floored at
   zero where the replica's feedback makes the difference negative.
 - The detector LSB is 8 ps, the value the keeper calibration aims at and the RTL gains assume; it
@@ -88,3 +89,7 @@ in the run above), most of it in the ISF transient.
 - At this much jitter the detector saturates often, so the linear loop itself is only a guide; the
   figure says that the DCO's noise is far too high, not by how much exactly.
 - The sigma-delta's code error is white and uniform over one code, with no tones.
+- The held-code runs read the ring between 4 and 10 ns, while it is still speeding up, so the kick
+  run settles 0.5% above 3.2 GHz. The noise hardly depends on so small a step, and the kick
+  spacing, planned from the held-code frequency, spreads the 24 kicks over 1.7 cycles instead of
+  one.
