@@ -17,7 +17,7 @@ period jitter) is deterministic and is never counted here.
 | noise | `jitter_noise.sp`, a stage on the real DAC and replica held at five input voltages from 0 to the ring's peak, with the next stage as load, and a copy on noiseless copies of vtail and vpl | differential current noise at the stage output, white (at the ring frequency) and flicker (K/f below 100 kHz), shared and local |
 | loop | RTL parameters of `rufous_logic` | tracking-gear words KP_TRK and KI_TRK, the detector LSB the gains were built for |
 
-Every step runs at the corner's models through the cells that signoff hands over, so nothing of
+Every deck runs at the corner's models through the cells that signoff hands over, so nothing of
 the circuit is typed into the bench.
 
 Each kick's phase shift is the mean shift of the kicked copy's zero crossings against the
@@ -34,8 +34,9 @@ minus local) reaches every stage at once, so its flicker term is summed over the
 squaring. The free ring's time error is then S_x(f) = (white + flicker / f) / ((2 pi f)^2 (2 pi f_ring)^2).
 
 The loop is the discrete model of the filter with one cycle of latency,
-L(z) = (g_p + g_i / (1 - 1/z)) z^-1 / (z - 1), where g = K LSB_code x step / LSB and the step is
-the measured ring gain over the ring frequency times 10 ns. The DCO and sigma-delta see 1/(1 + L),
+L(z) = (g_p + g_i / (1 - 1/z)) z^-1 / (z - 1). Each gain is g = (K / 2^14) x step / LSB, with K
+the filter word (2^-14 code per LSB) and the step the measured ring gain over the ring frequency
+times 10 ns, the phase that one code adds in a reference cycle. The DCO and sigma-delta see 1/(1 + L),
 the detector and reference see L/(1 + L). The detector is a sampled white source whose variance is
 that of its quantiser (outputs at +-0.5 to +-3.5 LSB, saturated beyond) for a Gaussian time error
 equal to the total, iterated to agree. The sigma-delta is a first-order modulator whose code error
