@@ -36,7 +36,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {diode for the 50 uA bias, unit current 79 nA} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=319.5u l=1u ng=1065 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=210u l=1u ng=700 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isum}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
@@ -258,7 +258,7 @@ C {lab_pin.sym} -20 1300 0 0 {name=l144 lab=vtail}
 C {lab_pin.sym} 20 1330 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l146 lab=vss}
 T {tail diode, a quarter of a stage tail} -40 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=M6 w=1.12u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=M6 w=1.32u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1270 0 0 {name=l147 lab=vtail}
 C {lab_pin.sym} 240 1300 0 0 {name=l148 lab=vtail}
 C {lab_pin.sym} 280 1330 0 0 {name=l149 lab=sg0}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 500 1300 0 0 {name=l152 lab=seg0}
 C {lab_pin.sym} 540 1330 0 0 {name=l153 lab=vss}
 C {lab_pin.sym} 540 1300 0 0 {name=l154 lab=vss}
 T {segment switch} 480 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1300 0 0 {name=M8 w=2.56u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1300 0 0 {name=M8 w=3.04u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1270 0 0 {name=l155 lab=vtail}
 C {lab_pin.sym} 760 1300 0 0 {name=l156 lab=vtail}
 C {lab_pin.sym} 800 1330 0 0 {name=l157 lab=sg1}

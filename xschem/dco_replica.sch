@@ -16,7 +16,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vdd_cml}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=rtail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {half-stage fully switched, as the ON side of a stage} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M1 w=8u l=0.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M1 w=10u l=0.3u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=rtail}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=vtail}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
@@ -40,16 +40,16 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=gate}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=ref}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd_cml}
 T {diode matched to M3, cancels its VSG} 1000 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 w=0.5e-6 l=16.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 w=0.5e-6 l=19.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=vdd_cml}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=ref}
-T {8.5 kOhm x 47 uA sets the 0.4 V swing} 1260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=M5 w=166u l=0.5u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 kOhm x 40 uA sets the 0.4 V swing} 1260 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=M5 w=178.2u l=1u ng=594 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l23 lab=sr}
 C {lab_pin.sym} 1540 0 0 0 {name=l24 lab=vbn}
 C {lab_pin.sym} 1580 30 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l26 lab=vss}
-T {47 uA reference sink from the DAC bias; the short L raises the unit density} 1520 50 0 0 0.15 0.15 {}
+T {reference sink, 594 of the bias diode's 0.3 um by 1 um fingers: 47 uA that tracks ibias at every corner} 1520 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M8 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l27 lab=gate}
 C {lab_pin.sym} 1800 0 0 0 {name=l28 lab=vbn}
@@ -60,7 +60,7 @@ C {sg13g2_pr/cap_cpara.sym} 0 260 0 0 {name=C7 C=2f model=cparasitic spiceprefix
 C {lab_pin.sym} 0 230 0 0 {name=l31 lab=sr}
 C {lab_pin.sym} 0 290 0 0 {name=l32 lab=vss}
 T {cascode node} -40 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 260 0 0 {name=M6 w=166u l=0.5u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 260 0 0 {name=M6 w=178.2u l=1u ng=594 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 0 {name=l33 lab=sk}
 C {lab_pin.sym} 240 260 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 280 290 0 0 {name=l35 lab=vss}
@@ -76,12 +76,12 @@ C {sg13g2_pr/cap_cpara.sym} 780 260 0 0 {name=C6 C=2f model=cparasitic spicepref
 C {lab_pin.sym} 780 230 0 0 {name=l41 lab=sk}
 C {lab_pin.sym} 780 290 0 0 {name=l42 lab=vss}
 T {cascode node} 740 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 260 0 0 {name=M9 w=166u l=0.5u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 260 0 0 {name=M9 w=178.2u l=1u ng=594 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l43 lab=sp}
 C {lab_pin.sym} 1020 260 0 0 {name=l44 lab=vbn}
 C {lab_pin.sym} 1060 290 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1060 260 0 0 {name=l46 lab=vss}
-T {third copy of the 40 uA sink} 1000 310 0 0 0.15 0.15 {}
+T {third copy of the reference sink} 1000 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=M10 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l47 lab=pb}
 C {lab_pin.sym} 1280 260 0 0 {name=l48 lab=vbn}

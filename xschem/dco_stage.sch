@@ -26,7 +26,7 @@ C {lab_pin.sym} 240 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
 T {pair with Q1} 220 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M1 w=16u l=0.3u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M1 w=20u l=0.3u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vtail}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
@@ -44,11 +44,11 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=vpl}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd_cml}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd_cml}
 T {load, as M2} 1000 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=6.8u l=6.8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=7.6u l=7.6u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=cbn}
 T {band 2 capacitor: bands 0 to 3 run 1.85 times slower} 1260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=6.8u l=6.8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=7.6u l=7.6u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l23 lab=outp}
 C {lab_pin.sym} 1560 30 0 0 {name=l24 lab=cbp}
 T {as C1} 1520 50 0 0 0.15 0.15 {}
@@ -64,11 +64,11 @@ C {lab_pin.sym} -20 260 0 0 {name=l30 lab=capon}
 C {lab_pin.sym} 20 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l32 lab=vss}
 T {as M4} -40 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=C8 w=5.5u l=5.5u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=C8 w=5.4u l=5.4u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 260 290 0 0 {name=l34 lab=vss}
 T {fixed load, puts band 7 at code 511 near 4.6 GHz} 220 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C9 w=5.5u l=5.5u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C9 w=5.4u l=5.4u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 520 230 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 520 290 0 0 {name=l36 lab=vss}
 T {as C8} 480 310 0 0 0.15 0.15 {}
