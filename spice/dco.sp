@@ -21,11 +21,12 @@ xdac ibias seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 
 xrep vtail ibias vpl vdd_cml vss dco_replica
 
 * ring, one inversion at the wrap
-xs1 r1n r1p r2p r2n vtail vpl capon vdd_cml vss dco_stage
-xs2 r2p r2n r3p r3n vtail vpl capon vdd_cml vss dco_stage
-xs3 r3p r3n r4p r4n vtail vpl capon vdd_cml vss dco_stage
-xs4 r4p r4n r1p r1n vtail vpl capon vdd_cml vss dco_stage
+xs1 r1n r1p r2p r2n vtail vpl capon vdd_cml vss vss vss dco_stage
+xs2 r2p r2n r3p r3n vtail vpl capon vdd_cml vss vss vss dco_stage
+xs3 r3p r3n r4p r4n vtail vpl capon vdd_cml vss vss vss dco_stage
+xs4 r4p r4n r1p r1n vtail vpl capon vdd_cml vss vss vss dco_stage
 
-* output buffer: the ring's own swing is about half the replica's, too little for the /2
-xbuf r1p r1n outp outn vtail vpl vss vdd_cml vss dco_stage
+* output buffer: the ring's own swing is about half the replica's, too little for the /2.
+* Its band and fixed capacitors are out, so it drives only the /2 and keeps its edges fast at low current.
+xbuf r1p r1n outp outn vtail vpl vss vdd_cml vss outp outn dco_stage
 .ends dco

@@ -36,12 +36,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {diode for the 50 uA bias, unit current 79 nA} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=210u l=1u ng=700 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=255u l=1u ng=850 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isum}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {base current, 1065 units; full scale is 48% of it for about 28% of frequency} 220 50 0 0 0.15 0.15 {}
+T {base current, 850 units; full scale adds 60% of it for about 33% of frequency, 0.05% to 0.065% a code} 220 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M10 w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=s0}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ibias}
@@ -257,25 +257,25 @@ C {lab_pin.sym} 20 1270 0 0 {name=l143 lab=vtail}
 C {lab_pin.sym} -20 1300 0 0 {name=l144 lab=vtail}
 C {lab_pin.sym} 20 1330 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l146 lab=vss}
-T {tail diode, a quarter of a stage tail} -40 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=M6 w=1.32u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail diode, a fifth of a stage tail} -40 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=M6 w=1.56u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1270 0 0 {name=l147 lab=vtail}
 C {lab_pin.sym} 240 1300 0 0 {name=l148 lab=vtail}
 C {lab_pin.sym} 280 1330 0 0 {name=l149 lab=sg0}
 C {lab_pin.sym} 280 1300 0 0 {name=l150 lab=vss}
-T {band 0 segment: stage current / 1.28} 220 1350 0 0 0.15 0.15 {}
+T {band 0 segment: stage current / 1.39} 220 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=M7 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1270 0 0 {name=l151 lab=sg0}
 C {lab_pin.sym} 500 1300 0 0 {name=l152 lab=seg0}
 C {lab_pin.sym} 540 1330 0 0 {name=l153 lab=vss}
 C {lab_pin.sym} 540 1300 0 0 {name=l154 lab=vss}
 T {segment switch} 480 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1300 0 0 {name=M8 w=3.04u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1300 0 0 {name=M8 w=3.16u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1270 0 0 {name=l155 lab=vtail}
 C {lab_pin.sym} 760 1300 0 0 {name=l156 lab=vtail}
 C {lab_pin.sym} 800 1330 0 0 {name=l157 lab=sg1}
 C {lab_pin.sym} 800 1300 0 0 {name=l158 lab=vss}
-T {band 1 segment: stage current / 1.64} 740 1350 0 0 0.15 0.15 {}
+T {band 1 segment: stage current / 1.79, so bands 1 to 2 step about 21% at every corner} 740 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1300 0 0 {name=M9 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1270 0 0 {name=l159 lab=sg1}
 C {lab_pin.sym} 1020 1300 0 0 {name=l160 lab=seg1}

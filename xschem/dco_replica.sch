@@ -9,7 +9,7 @@ C {ipin.sym} -400 30 0 0 {name=p2 lab=vbn}
 C {opin.sym} -400 60 0 0 {name=p3 lab=vpl}
 C {iopin.sym} -400 90 0 0 {name=p4 lab=vdd_cml}
 C {iopin.sym} -400 120 0 0 {name=p5 lab=vss}
-T {DCO swing replica: sets the load gate so a half stage at full current drops 0.3 V} -400 -240 0 0 0.3 0.3 {}
+T {DCO swing replica: sets the load gate so a half stage at full current drops 0.4 V} -400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=rep}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vdd_cml}

@@ -13,6 +13,8 @@ C {ipin.sym} -400 150 0 0 {name=p6 lab=vpl}
 C {ipin.sym} -400 180 0 0 {name=p7 lab=capon}
 C {iopin.sym} -400 210 0 0 {name=p8 lab=vdd_cml}
 C {iopin.sym} -400 240 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 270 0 0 {name=p10 lab=fixp}
+C {iopin.sym} -400 300 0 0 {name=p11 lab=fixn}
 T {DCO ring stage: npn13G2 pair, replica-biased PMOS triode loads, switched band capacitor} -400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outn}
@@ -31,24 +33,24 @@ C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vtail}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-T {tail, 4x the DAC diode, 0.5 mA at full scale; 0.8 V headroom allows a short L} 480 50 0 0 0.15 0.15 {}
+T {tail, 5x the DAC diode, about 0.5 mA at full scale; 0.8 V headroom allows a short L} 480 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M2 w=8u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=vpl}
 C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=vdd_cml}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vdd_cml}
-T {triode load, gate from the replica for 0.3 V swing} 740 50 0 0 0.15 0.15 {}
+T {triode load, gate from the replica for 0.4 V swing} 740 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M3 w=8u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=vpl}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd_cml}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd_cml}
 T {load, as M2} 1000 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=7.6u l=7.6u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=8.1u l=8.1u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=cbn}
-T {band 2 capacitor: bands 0 to 3 run 1.85 times slower} 1260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=7.6u l=7.6u model=cap_cmim spiceprefix=X m=1}
+T {band 2 capacitor: bands 0 to 3 run about 2.1 times slower} 1260 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=8.1u l=8.1u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l23 lab=outp}
 C {lab_pin.sym} 1560 30 0 0 {name=l24 lab=cbp}
 T {as C1} 1520 50 0 0 0.15 0.15 {}
@@ -64,13 +66,13 @@ C {lab_pin.sym} -20 260 0 0 {name=l30 lab=capon}
 C {lab_pin.sym} 20 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l32 lab=vss}
 T {as M4} -40 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=C8 w=5.4u l=5.4u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=C8 w=5.75u l=5.75u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l33 lab=outn}
-C {lab_pin.sym} 260 290 0 0 {name=l34 lab=vss}
-T {fixed load, puts band 7 at code 511 near 4.6 GHz} 220 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C9 w=5.4u l=5.4u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 260 290 0 0 {name=l34 lab=fixn}
+T {fixed load to fixn (vss in the ring); the buffer ties it to its own output, so it carries only the /2} 220 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C9 w=5.75u l=5.75u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 520 230 0 0 {name=l35 lab=outp}
-C {lab_pin.sym} 520 290 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 520 290 0 0 {name=l36 lab=fixp}
 T {as C8} 480 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 780 260 0 0 {name=C3 C=6f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 780 230 0 0 {name=l37 lab=outn}
