@@ -4,6 +4,7 @@
 import argparse
 import csv
 from collections import defaultdict
+from pathlib import Path
 
 import matplotlib
 
@@ -13,23 +14,26 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("csv", help="dco_tuning.csv from the bench's run folder")
+    parser.add_argument("run", help="the dco bench's run folder, or its dco_tuning.csv")
     parser.add_argument("png", nargs="?", default="doc/plots/dco_tuning.png")
     parser.add_argument("--title", default="DCO tuning, typical corner, schematic")
     args = parser.parse_args()
 
+    source = Path(args.run)
+    if source.is_dir():
+        source = source / "dco_tuning.csv"
     curves = defaultdict(list)
-    with open(args.csv, newline="") as handle:
+    with open(source, newline="") as handle:
         for row in csv.DictReader(handle):
             curves[int(row["band"])].append((int(row["code"]), float(row["out_ghz"])))
     if not curves:
-        raise SystemExit(f"{args.csv} holds no rows")
+        raise SystemExit(f"{source} holds no rows")
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band in sorted(curves):
         points = sorted(curves[band])
-        axes.plot([code for code, _ in points], [freq for _, freq in points], marker="o", markersize=3,
-                  label=f"band {band}")
+        axes.plot([code for code, _ in points], [freq for _, freq in points], marker="o", markersize=2,
+                  linewidth=1, label=f"band {band}")
     for target in (0.8, 1.6):
         axes.axhline(target, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("code")

@@ -36,12 +36,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {diode for the 50 uA bias, unit current 79 nA} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=255u l=1u ng=850 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=240u l=1u ng=800 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isum}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {base current, 850 units; full scale adds 60% of it for about 33% of frequency, 0.05% to 0.065% a code} 220 50 0 0 0.15 0.15 {}
+T {base current, 800 units; full scale adds 64% of it for about 35% of frequency, 0.05% to 0.065% a code} 220 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M10 w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=s0}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ibias}

@@ -1,0 +1,40 @@
+# DCO: drift of a fixed band and code
+
+Band search picks a band at start-up, and the loop then holds lock with the code alone. The band
+must keep its lock code from -40 to 125 C and over vdd_cml 1.71 to 1.89 V, so the dco bench
+measures the drift of each lock point's band and code at the corner's process: the output
+frequency at the four combinations of temperature and vdd_cml, converted to codes with the fine
+gain at the lock point. The spread of those code moves is the drift that every lock code must keep
+in reserve from both ends of the code range, and the figure drift_reserve_codes is the code margin
+left after it (project row drift_reserve, min 0).
+
+## Figures
+
+From the dco bench at typical with the DAC base at 850 units and the band 1 segment at 3.74 um
+(N = 8 at band 2, code 177, 0.800 GHz, 593 ppm a code):
+
+| | vdd_cml 1.71 V | vdd_cml 1.89 V |
+|---|---|---|
+| -40 C | +4.4% | +14.6% |
+| 125 C | -11.3% | -5.2% |
+
+The drift is about 26% of frequency, 437 codes at N = 8 and 473 at N = 16, against a band span of
+about 33%. No band and code can hold it, so drift_reserve_codes is negative at every corner (see
+the DCO design note for the last run's figures).
+
+## Cause
+
+Temperature moves the frequency by about 16% from -40 to 125 C and vdd_cml by 7% to 10% over its
+range. The supply term comes from current, not swing: the replica holds the swing, but the stage
+tails (0.3 um lv_nmos) see their drain move with vdd_cml while the tail diode does not, and the
+bias cell's output and the DAC's summing mirror see the same. The temperature term is the
+ring's own (npn charge and the triode loads), which the swing reference does not cancel.
+
+## Not fixed
+
+Not fixed. A supply term of this size calls for cascoded or longer stage tails and a cascoded
+summing mirror, and the temperature term for a reference current with a set temperature
+coefficient. Even then the drift must come down by more than a factor of ten before a band can
+hold it with margin, so the retarget and band table of the logic (which re-run band search or
+carry the settled drift) are the likely answer at the system level. The row stands in the pending
+list.
