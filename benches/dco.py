@@ -192,10 +192,10 @@ def sweep(header, netlist, folder):
     where the /2 does not give exactly one output edge for every two ring edges are listed.
     """
     curve, unclean = {}, []
-    first = 0.3e-9
     for band in range(8):
         # slots sized for a corner 30% slower than the guess
         slot = STEP_SETTLE + 1.6 / (0.7 * guess_ghz(band, 0) * 1e9)
+        first = 0.3e-9 + slot
         step = float(np.clip(1 / (50 * 2 * guess_ghz(band, 511) * 1e9), 2.5e-12, 10e-12))
         name = f"dco_band_{band}"
         params = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
@@ -276,8 +276,9 @@ def lock_point(curve, target):
 
 def carry(header, netlist, folder, band):
     """Code 255 to 256 at one clock edge and back at the next, against copies held at 255 and 256."""
+    # the first edge waits for the ring to start at the slow corner
     period = 4e-9
-    edges = [3e-9, 3e-9 + period, 3e-9 + 2 * period]
+    edges = [5e-9, 5e-9 + period, 5e-9 + 2 * period]
     stop = edges[-1] + period
     step = min(6e-12, 1 / (50 * 2 * guess_ghz(band, 256) * 1e9))
     plans = {"a": [(band, 255), (band, 256), (band, 255), (band, 255)],

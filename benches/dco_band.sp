@@ -46,8 +46,8 @@ xbc6 c6 c6s vdd 0 sg13g2_buf_1
 xbc7 c7 c7s vdd 0 sg13g2_buf_1
 xbc8 c8 c8s vdd 0 sg13g2_buf_1
 
-* clock: one edge a slot, the first loads code 0
-vclk clks 0 pulse(0 {vdd} {first} {edge} {edge} {slot/2} {slot})
+* clock: one edge a slot from a slot before first, so code 0 and the band settle for two slots
+vclk clks 0 pulse(0 {vdd} {first-slot} {edge} {edge} {slot/2} {slot})
 xbclk clk clks vdd 0 sg13g2_buf_2
 
 * DCO, its /2 and the converter with its inverter load

@@ -10,25 +10,27 @@ left after it (project row drift_reserve, min 0).
 
 ## Figures
 
-From the dco bench at typical with the DAC base at 850 units and the band 1 segment at 3.74 um
-(N = 8 at band 2, code 177, 0.800 GHz, 593 ppm a code):
+From the dco bench at typical (N = 8 at band 2, code 218, 0.799 GHz, 595 ppm a code), as a
+change of the output frequency:
 
 | | vdd_cml 1.71 V | vdd_cml 1.89 V |
 |---|---|---|
-| -40 C | +4.4% | +14.6% |
-| 125 C | -11.3% | -5.2% |
+| -40 C | +4.3% | +14.4% |
+| 125 C | -11.2% | -5.1% |
 
-The drift is about 26% of frequency, 437 codes at N = 8 and 473 at N = 16, against a band span of
-about 33%. No band and code can hold it, so drift_reserve_codes is negative at every corner (see
-the DCO design note for the last run's figures).
+The drift is about 26% of frequency: 430 codes at N = 8 and 473 at N = 16 at typical, 350 and 432
+at fast (dco bench, fast). A band spans about 33%, so no band and code can hold it, and
+drift_reserve_codes is -232 at typical and -283 at fast. At slow N = 16 has no lock code, so the
+bench gives no drift figure there.
 
 ## Cause
 
-Temperature moves the frequency by about 16% from -40 to 125 C and vdd_cml by 7% to 10% over its
-range. The supply term comes from current, not swing: the replica holds the swing, but the stage
-tails (0.3 um lv_nmos) see their drain move with vdd_cml while the tail diode does not, and the
-bias cell's output and the DAC's summing mirror see the same. The temperature term is the
-ring's own (npn charge and the triode loads), which the swing reference does not cancel.
+Temperature moves the frequency by about 16% from -40 to 125 C, and vdd_cml by 7% to 10% over
+its range. We have not split either term by device. The replica holds the swing, so the supply
+term must come from current: the likely sources are the stage tails (0.3 um lv_nmos), whose drain
+moves with vdd_cml while the tail diode's does not, the bias cell's output and the DAC's summing
+mirror. The temperature term is the ring's own (npn charge and triode loads), which the swing
+reference does not cancel.
 
 ## Not fixed
 

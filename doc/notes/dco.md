@@ -11,8 +11,8 @@ flip-flops clocked by the reference, so every bit changes on the same edge.
 
 | Cell | Ports, in order | Contents |
 |---|---|---|
-| dco_stage | inp inn outp outn vtail vpl capon vdd_cml vss | npn pair, lv_nmos tail, two PMOS triode loads, band capacitor (cap_cmim and lv_nmos switch to vss) and a fixed cap_cmim on each output |
-| dco_replica | vtail vbn vpl vdd_cml vss | half stage fully switched, common-gate PMOS amplifier that holds the replica drain at vdd_cml minus the swing, rppd reference |
+| dco_stage | inp inn outp outn vtail vpl capon vdd_cml vss fixp fixn | npn pair, lv_nmos tail, two PMOS triode loads, band capacitor (cap_cmim and lv_nmos switch to vss) and a fixed cap_cmim on each output, its bottom plate on fixp or fixn |
+| dco_replica | vtail vbn vpl vdd_cml vss | half stage fully switched, common-gate PMOS amplifier that holds the replica drain at vdd_cml minus the swing, rppd reference carrying a copy of ibias |
 | dco_dac | ibias seg0 seg1 q0 ... q8 qn0 ... qn8 vtail vdd vdd_cml vss | 50 uA bias diode, base source and nine binary hv_nmos sources with steering switches, PMOS summing mirror, tail diode with two switched segments |
 | dco (spice/dco.sp) | vdd vdd_cml vss ibias clk band0 band1 band2 code0 ... code8 outp outn | register bank of twelve sg13g2_dfrbp_1, DAC, replica, four ring stages and the buffer |
 
@@ -21,21 +21,27 @@ capacitor switches, the segment switches and the DAC steering pairs, whose dump 
 so no level shifter is needed. The flip-flops' Q_N drives the band switches, so a band bit at 0
 adds the capacitor or the segment, and band 0 is the slowest.
 
+The ring stages tie fixp and fixn to vss. The buffer ties them to its own outputs and its band
+switch off, so its only load is the /2. That keeps its edges fast at the low currents of the low
+bands, where cml_divide2 at slow otherwise miscounted.
+
 ## Tuning
 
-f goes roughly as I / (swing x C). The DAC adds about 40% to the base current, which gives about 25%
-of frequency, because f grows only as about I to the power 0.66 (the npn pair's own charge grows
-with current). band2 switches the
-load capacitor (a factor of about 1.8 in frequency), and band0 and band1 switch diode segments that
-divide the stage current by 1.28, 1.64 or both (1.92). The frequency is the product of the two domains,
-so the eight bands step by 10% to 19%. A single capacitor domain would leave steps of up to 27%
-(see dco-band-weights.md).
+f goes roughly as I / (swing x C). The swing reference is an rppd resistor (about 10 kOhm)
+carrying a fixed fraction of ibias, made of the bias diode's own fingers, so the swing follows
+ibias (0.38 V at slow, 0.40 V at typical, 0.45 V at fast) and the stage current over the swing
+does not depend on the bias cell. The replica is a half stage, and a matched PMOS diode cancels the
+amplifier's VSG, so the replica drain sits at the reference. The amplifier current is returned to
+the replica drain by a PMOS make-up source, so the replica load carries the tail current only.
 
-The stage tail is four times the DAC's tail diode, so a stage draws up to 0.5 mA. The swing is 0.4 V. The replica is a
-half stage, so it draws half that. The swing reference is an rppd resistor from vdd_cml carrying a
-copy of the DAC's unit bias, and a matched PMOS diode cancels the amplifier's VSG, so the replica
-drain sits at the reference. The amplifier current is returned to the replica drain by a PMOS
-make-up source, so the replica load carries the tail current only.
+The DAC adds up to 64% to a base of 800 units, which gives about 33% of frequency in each band,
+because f grows only as about I to the power 0.65 (the npn pair's own charge grows with current).
+The fine gain is then between 0.05% and 0.065% of frequency a code, higher at low codes. The stage
+tail is five times the DAC's tail diode. band2 switches the load capacitor (a factor of about 2),
+and band0 and band1 switch diode segments that divide the stage current by 1.39, 1.79 or both
+(2.18). The frequency is the product of the two domains, so the eight bands step by 13% to 27%.
+Each domain is additive, so the step from band 0 to band 1 stays smaller than the others (see
+dco-band-weights.md). The sizes and the attempts that led to them are in dco-range.md.
 
 The ring itself swings only about half of the replica's DC swing, because the stages never settle
 within a half period. That was too little for cml_divide2, which then ran 1:1 at the low bands, so
@@ -43,47 +49,76 @@ the buffer stage restores a full CML swing for the /2.
 
 ## Bench
 
-`benches/dco.py` runs two decks at the corner:
+`benches/dco.py` sets the parameters of three decks, runs them at the corner and measures:
 
-- a sweep that walks every band through codes 0, 256 and 511 on one transient, with a clock edge
-  into the register bank for each slot, 3 ns of settling and about two output periods measured at
-  the /2 output (rising and falling crossings of the differential output);
-- a carry deck with three copies of the DCO on one clock: copy a steps from 255 to 256 at one edge
-  and back at the next, while b and c hold 255 and 256.
+| Deck | Runs | What it gives |
+|---|---|---|
+| benches/dco_band.sp | once for each band | the register bank steps through codes 0, 32, ... 480 and 511, a slot each and two for code 0 (1.6 ns to settle, then at least 1.6 output periods); the output frequency is half the ring's, read at the buffer output, and a slot where the /2 does not give one edge for every two ring edges is listed |
+| benches/dco_dac.sp | at codes 0, 127, 128, 255, 256, 383, 384, 511 | the DAC alone at its operating point: the step at each major carry in LSB |
+| benches/dco_point.sp | at each lock point, at the corner and at the four corners of -40 and 125 C by 1.71 and 1.89 V of vdd_cml | the drift of a fixed band and code |
+
+The carry kick comes from a fourth deck that is still written by the Python: three copies of the
+DCO on one clock, copy a stepping from 255 to 256 at one edge and back at the next, while b and c
+hold 255 and 256. The kick is the phase of copy a minus copy b, against an ideal step that changes
+the frequency from f255 to f256 exactly at the clock edge, measured at the next clock edge, so it
+holds both a glitch through a wrong code and the settling lag of the code path. The bench uses a
+4 ns clock, shorter than the reference, which overstates the kick.
 
 The DCO is loaded by the real cml_divide2, that by cml_to_cmos and that by a kit inverter, and
-biased by the real bias_cell. Bits come from PWL sources with 40 ps edges through sg13g2_buf_1.
+biased by the real bias_cell. Bits come from sources with 40 ps edges through sg13g2_buf_1.
 
-The carry kick is the phase of copy a minus copy b, against an ideal step that changes the
-frequency from f255 to f256 exactly at the clock edge. It is measured at the next clock edge, so it
-holds both a glitch through a wrong code and the DAC and replica settling lag. The bench uses a
-4 ns clock, shorter than the reference, which leaves less time to settle and so overstates the kick.
+Lock points take the band whose code-256 frequency is nearest the target, as band search does,
+and interpolate the code on the 32-code curve. The fine gain (dco_kdco_ppm_0g8, dco_kdco_ppm_1g6)
+is the slope of the 32-code segment around the lock point, in ppm of the target a code.
 
-The fine gain (dco_kdco_ppm_0g8, dco_kdco_ppm_1g6) is the slope between the two sweep codes
-around the lock point, in ppm of the target frequency per code.
+| Figure | Meaning |
+|---|---|
+| out_min_ghz, out_max_ghz | band 0 at code 0, band 7 at code 511 |
+| band_overlap_pct | each adjacent pair, as a share of the narrower band |
+| code_margin | nearer end of the code range from the N = 8 and N = 16 lock points |
+| dco_kdco_ppm_0g8, dco_kdco_ppm_1g6 | fine gain at the lock points |
+| dco_dac_carry_step_lsb | DAC step at 127 to 128, 255 to 256 and 383 to 384 |
+| dco_drift_codes, drift_reserve_codes | drift at each lock point in codes, and the code margin left after it |
+| dco_div2_clean_min_ghz | lowest output frequency at which the /2 divides cleanly |
+| carry_kick_ps, dco_carry_step_ppm | carry kick and the frequency step at the carry |
+
+One corner takes 10 to 13 minutes of one core, most of it in the band decks, against the 3 minutes
+that the plan allows.
 
 ## Results
 
-From `signoff sim signoff/rufous_tick.toml dco --corner ...` on the schematics with wire loads.
-The slow corner gave no figures (see dco-slow-corner.md).
+From `signoff sim signoff/rufous_tick.toml dco --corner ...` on the schematics with wire loads,
+the last runs of this circuit. At slow the sweep and DAC figures come from one run and the carry
+kick from a second, whose carry deck starts its steps 2 ns later so that the ring has started.
 
-| Figure | Typical | Fast | Limit |
-|---|---|---|---|
-| out_min_ghz (band 0, code 0) | 0.673 | 0.834 (missed) | at most 0.8 |
-| out_max_ghz (band 7, code 511) | 2.290 | 2.765 | at least 1.6 |
-| band_overlap_pct, pairs 0-1 to 6-7 | 53.9, 26.6, 28.3, 37.9, 53.3, 25.7, 26.6 | 54.0, 25.5, 25.2, 23.7, 50.8, 24.5, 23.7 | at least 20 |
-| code_margin | 122 (N = 8 in band 0 at code 375, N = 16 in band 5 at code 389) | missed: 0.8 GHz lies below band 0, printed as -1e9 | at least 32 |
-| carry_kick_ps | 7.06 (up step 1.15, down step -7.06) | 4.50 | at most 5 |
-| dco_kdco_ppm_0g8 | 419 | 466 | |
-| dco_kdco_ppm_1g6 | 371 | 420 | |
-| dco_carry_step_ppm | 1402 (overstated, see dco-carry-kick.md) | 1310 | |
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| out_min_ghz | 0.505 | 0.357 | 0.769 | at most 0.8 |
+| out_max_ghz | 2.236 | 1.581 (missed) | 3.292 | at least 1.6 |
+| band_overlap_pct, worst pair | 38.1 (pair 2-3) | 46.1 (pair 3-4) | 27.1 (pair 5-6) | at least 20 |
+| code_margin | 218 (N = 8 in band 2 at code 218, N = 16 in band 6 at code 242) | missed: 1.6 GHz lies above band 7 | 83 (N = 8 in band 0 at code 83, N = 16 in band 3 at code 361) | at least 32 |
+| dco_kdco_ppm_0g8 | 595 | 612 | 627 | |
+| dco_kdco_ppm_1g6 | 570 | no lock code | 504 | |
+| dco_dac_carry_step_lsb (127, 255, 383) | 1.12, 2.14, 1.10 | 1.17, 2.00, 1.16 | 0.94, 2.17, 0.93 | 0.5 to 1.5 |
+| dco_drift_codes (N = 8, N = 16) | 430, 473 | no figure | 350, 432 | |
+| drift_reserve_codes | -232 | no figure | -283 | at least 0 |
+| carry_kick_ps (up, down) | 7.35 (4.57, -7.35) | 8.26 (4.02, -8.26), band 7 | 8.85 (8.85, -5.00) | at most 5 |
 
-At the fast corner (ff, 1.26 V and 1.89 V, -40 C) the whole range moves up by about 22%, so
-band 0 no longer reaches 0.8 GHz. The typical range should move down by about 10% (more fixed
-load capacitance) and widen at the bottom, and the DAC should get back the range that the
-change to unit fingers took (base of about 950 units instead of 1065), which also widens the
-overlaps.
+The fine gain is 0.050% to 0.063% of frequency a code at the lock points, near the 0.055% that
+the frequency plan designs the loop filter for and about 40% above the first cut's 0.037% to
+0.047%. The /2 divides cleanly at every point of every band at all three corners.
 
-The tuning curves are in doc/plots/dco_tuning.png (tools/plot_dco.py on the bench's
-dco_tuning.csv). One typical run takes about 13 minutes of one core: 9 for the sweep and 4 for the
-carry deck, against the 3 minutes that the plan allows. The fast run took 18 minutes.
+In these runs the first slot of each band (code 0) was read before the ring had settled from its
+start, so the code-0 points of the upper bands read up to 4% low (band 7 at typical: 1.623 GHz
+against 1.691 GHz extrapolated from codes 32 and 64). The bench now gives code 0 two slots. With the
+code-0 points extrapolated, the worst overlaps are 30.5% at typical, 34.3% at slow and 27.1% at
+fast, and out_min is 0.504, 0.355 and 0.761 GHz, so no row changes its verdict.
+
+The range now covers 0.8 GHz at fast and misses 1.6 GHz at slow by 1.2%. The overlaps have
+room (27% worst), so the next cut can take a larger capacitor step and a smaller fixed capacitor,
+and the drift (about 26% of frequency, dco-drift.md) and the code path (dco-code-path.md) remain
+the larger problems. The carry step of the held copies (dco_carry_step_ppm) comes from copies that
+are still settling, so it is only a rough figure.
+
+The tuning curves at typical are in doc/plots/dco_tuning.png (tools/plot_dco.py on the bench's
+run folder).
