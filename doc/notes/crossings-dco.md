@@ -14,7 +14,7 @@ corner figures stand in the DCO design note.
 | dco_kdco_ppm_0g8, dco_kdco_ppm_1g6 | 617, 566 | 629, 549 | |
 | dco_dac_carry_step_lsb (127, 255, 383) | 1.41, 2.92, 1.40 | 0.92, 1.62, 0.91 | 0.5 to 1.5 |
 | drift_reserve_codes | -247 | -326 | at least 0 |
-| carry_kick_ps | no figure: the carry deck had not finished when this note was written | 5.42 (4.08, -5.42), band 5 | at most 5 |
+| carry_kick_ps | 11.2 (4.92, -11.22), band 7 | 5.42 (4.08, -5.42), band 5 | at most 5 |
 
 The /2 divides cleanly at every point at both crossings, and both cover 0.8 to 1.6 GHz with
 lock codes well inside their bands. Cold slow process is the better case for out_max (1.859 GHz
