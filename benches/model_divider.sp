@@ -1,0 +1,60 @@
+* model fit: feedback divider delay at one N, driven through the real CML /2
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/divider.sp
+
+* The TSPC flops' dynamic nodes leave the matrix near singular, so 100 Mohm from every node to
+* ground (12 nA at 1.2 V) lets the operating point converge, as in the divider bench.
+.option method=trap rshunt=1e8
+
+.param n=16 start=0 points=50 stop=33n
+.param fdco={2*n*100e6} tstep={1/(fdco*points)}
+.param n16={floor(n/16)} pcode={n-8-8*floor(n/16)}
+.param b0={pcode-2*floor(pcode/2)} b1={floor(pcode/2)-2*floor(pcode/4)} b2={floor(pcode/4)-2*floor(pcode/8)}
+
+vdd vdd 0 {vdd}
+vcml vdd_cml 0 {vdd_cml}
+vss vss 0 0
+
+xbias vdd_cml vss ib_dco ib_div2 ib_divcml ib_conv_out ib_conv_div bias_cell
+xdcodiode ib_dco ib_dco vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+
+* DCO stand-in: CML levels with 30 ps edges behind 500 ohm a side, clocking from the first step
+* because a CML latch held at its balanced operating point stalls the npn models
+vdcop dco_ps 0 pulse({vdd_cml-0.3} {vdd_cml} {start} 30p 30p {0.5/fdco-30p} {1/fdco})
+vdcon dco_ns 0 pulse({vdd_cml} {vdd_cml-0.3} {start} 30p 30p {0.5/fdco-30p} {1/fdco})
+rdcop dco_ps dco_p 500
+rdcon dco_ns dco_n 500
+
+* output path: the /2 and its converter beside the divider
+xdiv2 vdd_cml vss ib_div2 dco_p dco_n out_p out_n cml_divide2
+xconvout vdd vdd_cml vss ib_conv_out out_p out_n out_cmos cml_to_cmos
+xobuf out_load out_cmos vdd vss sg13g2_inv_4
+cobuf out_load 0 20f
+
+* program bits through kit buffers
+vb0 b0_src 0 pwl(0 0 0.2n 0 0.25n {b0*vdd})
+vb1 b1_src 0 pwl(0 0 0.2n 0 0.25n {b1*vdd})
+vb2 b2_src 0 pwl(0 0 0.2n 0 0.25n {b2*vdd})
+vb16 b16_src 0 pwl(0 0 0.2n 0 0.25n {n16*vdd})
+rb0 b0_src b0_in 200
+rb1 b1_src b1_in 200
+rb2 b2_src b2_in 200
+rb16 b16_src b16_in 200
+xb0 b0_buf b0_in vdd vss sg13g2_buf_1
+xb1 b1_buf b1_in vdd vss sg13g2_buf_1
+xb2 b2_buf b2_in vdd vss sg13g2_buf_1
+xb16 b16_buf b16_in vdd vss sg13g2_buf_1
+
+xdut vdd vdd_cml vss ib_divcml ib_conv_div out_p out_n b0_buf b1_buf b2_buf b16_buf fb divider
+
+* detector input as the load on fb
+xpdin pd_in fb vdd vss sg13g2_inv_2
+cpdin pd_in 0 5f
+
+.csparam tstep={tstep} stop={stop}
+.control
+set num_threads=1
+tran $&tstep $&stop 0 $&tstep
+wrdata divider.txt v(out_p)-v(out_n) v(xdut.q1) v(fb)
+.endc
+.end

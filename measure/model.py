@@ -1,0 +1,287 @@
+"""Measurements of the model fit and of the closed-loop model's traces."""
+
+import csv
+from pathlib import Path
+
+import numpy as np
+
+from measure import wave
+
+LEVELS = (1, 2, 3)
+TRACE_COLUMNS = ["cycle", "time_ns", "phase_error_ps", "band", "code", "code_fraction", "locked", "gear",
+                 "state", "saturated"]
+
+
+# fit: DCO, divider and detector
+
+def slot_frequency(rises, falls, start, stop):
+    """Mean frequency of a differential signal from both its crossings inside one window.
+
+    Rising and falling crossings together split the window into half periods, so a slow band
+    still gets a few of them in a short window.
+    """
+    edges = np.sort(np.concatenate([np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)]))
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 4:
+        raise ValueError(f"fewer than four crossings between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (len(inside) - 1) / (2 * (inside[-1] - inside[0]))
+
+
+def divider_delay(clock_rises, retime_rises, fb_rises, after):
+    """Delay from the output clock edge that starts the last count to the fb edge, mean over edges.
+
+    Each fb edge is traced back to the retiming clock edge just before it, and that edge to the
+    output clock edge just before it, so the delay never wraps by a clock period.
+    """
+    clock = np.asarray(clock_rises, dtype=float)
+    retime = np.asarray(retime_rises, dtype=float)
+    fb = np.asarray(fb_rises, dtype=float)
+    fb = fb[fb > after]
+    if len(fb) == 0:
+        raise ValueError(f"no fb edge after {after * 1e9:.1f} ns")
+    delays = []
+    for edge in fb:
+        launch = retime[retime < edge]
+        if len(launch) == 0:
+            raise ValueError(f"no retiming edge before the fb edge at {edge * 1e9:.3f} ns")
+        source = clock[clock < launch[-1]]
+        if len(source) == 0:
+            raise ValueError(f"no clock edge before the retiming edge at {launch[-1] * 1e9:.3f} ns")
+        delays.append(edge - source[-1])
+    if np.ptp(delays) > 5e-12:
+        raise ValueError(f"fb delays differ by {np.ptp(delays) * 1e12:.1f} ps from edge to edge")
+    return float(np.mean(delays))
+
+
+def detector_thresholds(inputs, up, dn):
+    """Offset and the three level thresholds from a sweep of the input time (fb after ref).
+
+    up and dn are lists of four per-compare output states (0 or 1). The sign flips where up0
+    does; level L is reached at up_L on the up side and at dn_L on the down side, and its
+    threshold is the mean distance of the two from each other's side, (up_L - dn_L) / 2, so
+    that it stands above the offset. A threshold outside the sweep is nan.
+    """
+    if len(up) != 4 or len(dn) != 4:
+        raise ValueError("four up and four dn outputs are needed")
+    offset = wave.flip(up[0], inputs)
+    if not np.isfinite(offset):
+        raise ValueError("the sign never flips across the sweep")
+    thresholds = []
+    for level in LEVELS:
+        rise = wave.flip(up[level], inputs)
+        fall = wave.flip(dn[level], inputs)
+        thresholds.append(0.5 * (rise - fall))
+    for level, (low, high) in zip(LEVELS[1:], zip(thresholds, thresholds[1:])):
+        if np.isfinite(low) and np.isfinite(high) and high <= low:
+            raise ValueError(f"level {level} is reached no later than level {level - 1}")
+    return offset, thresholds
+
+
+def interpolate_log(points, values, at):
+    """Piecewise-linear interpolation of log(value) against points, linear extension at the ends."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(points) < 2 or points.shape != values.shape or np.any(np.diff(points) <= 0):
+        raise ValueError("two or more increasing points with one value each are needed")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("values must be finite and positive")
+    logs = np.log(values)
+    segment = int(np.clip(np.searchsorted(points, at) - 1, 0, len(points) - 2))
+    x0, x1 = points[segment], points[segment + 1]
+    return float(np.exp(logs[segment] + (logs[segment + 1] - logs[segment]) * (at - x0) / (x1 - x0)))
+
+
+def interpolate_linear(points, values, at):
+    """Piecewise-linear interpolation with linear extension past the ends."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(points) < 2 or points.shape != values.shape or np.any(np.diff(points) <= 0):
+        raise ValueError("two or more increasing points with one value each are needed")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values must be finite")
+    segment = int(np.clip(np.searchsorted(points, at) - 1, 0, len(points) - 2))
+    x0, x1 = points[segment], points[segment + 1]
+    return float(values[segment] + (values[segment + 1] - values[segment]) * (at - x0) / (x1 - x0))
+
+
+def write_parameters(path, header, entries):
+    """The model's parameter file: comment lines, then one NAME INDEX1 INDEX2 VALUE a line."""
+    lines = [f"# {line}" for line in header]
+    for name, first, second, value in entries:
+        if not np.isfinite(value):
+            raise ValueError(f"{name} {first} {second} has no finite value")
+        lines.append(f"{name} {int(first)} {int(second)} {value:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """The entries of a parameter file as a dict keyed by (name, index1, index2)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no parameter file {path}")
+    entries = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].split()
+        if not text:
+            continue
+        if len(text) != 4:
+            raise ValueError(f"{path}:{number}: expected NAME INDEX1 INDEX2 VALUE")
+        try:
+            key = (text[0], int(text[1]), int(text[2]))
+            value = float(text[3])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a parameter line: {line!r}") from None
+        if key in entries:
+            raise ValueError(f"{path}:{number}: {key} appears twice")
+        entries[key] = value
+    if not entries:
+        raise ValueError(f"{path} holds no parameters")
+    return entries
+
+
+# closed-loop traces
+
+def read_trace(path):
+    """The model's trace as a dict of column arrays, one row a reference cycle."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no trace {path}")
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.reader(handle) if row and not row[0].startswith("#")]
+    if rows and rows[0][0].strip() == "cycle":
+        rows = rows[1:]
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds fewer than two cycles")
+    columns = {name: [] for name in TRACE_COLUMNS}
+    for number, row in enumerate(rows, 1):
+        if len(row) != len(TRACE_COLUMNS):
+            raise ValueError(f"{path}: row {number} has {len(row)} fields, not {len(TRACE_COLUMNS)}")
+        for name, text in zip(TRACE_COLUMNS, row):
+            text = text.strip()
+            try:
+                columns[name].append(float(text) if name != "state" else text)
+            except ValueError:
+                raise ValueError(f"{path}: row {number}: {name} is not a number: {text!r}") from None
+    trace = {name: np.array(values) if name != "state" else values for name, values in columns.items()}
+    for name in TRACE_COLUMNS:
+        if name != "state" and not np.all(np.isfinite(trace[name])):
+            raise ValueError(f"{path}: {name} holds a value that is not finite")
+    if np.any(np.diff(trace["time_ns"]) <= 0):
+        raise ValueError(f"{path}: time does not increase from cycle to cycle")
+    return trace
+
+
+def settling_time(times, errors, start, window, tail):
+    """Time from start until the error stays within window of its final value.
+
+    The final value is the mean of the last tail samples, which must all lie within the window
+    of it; a run that has not settled by its end raises.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or len(times) < tail + 1 or tail < 1:
+        raise ValueError("times and errors must be two 1-D arrays longer than the tail")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ValueError("a time or error is not finite")
+    if window <= 0:
+        raise ValueError("the window must be positive")
+    final = float(np.mean(errors[-tail:]))
+    outside = np.abs(errors - final) > window
+    if np.any(outside[-tail:]):
+        raise ValueError("the error has not settled by the end of the run")
+    after = times >= start
+    if not np.any(after):
+        raise ValueError("no sample after the start time")
+    late = np.flatnonzero(outside & after)
+    if len(late) == 0:
+        return 0.0
+    return float(times[late[-1] + 1] - start)
+
+
+def lock_time(times, locked, start):
+    """Time from start until the locked flag rises for the last time and holds to the end."""
+    times = np.asarray(times, dtype=float)
+    locked = np.asarray(locked, dtype=float)
+    if times.ndim != 1 or times.shape != locked.shape or len(times) < 2:
+        raise ValueError("times and flags must be two 1-D arrays of one length")
+    if not np.all(np.isin(locked, (0, 1))):
+        raise ValueError("the locked flag holds a value other than 0 and 1")
+    if locked[-1] != 1:
+        raise ValueError("the run ends out of lock")
+    low = np.flatnonzero((locked == 0) & (times >= start))
+    first = low[-1] + 1 if len(low) else int(np.searchsorted(times, start))
+    return float(times[first] - start)
+
+
+def transfer_at(reference, feedback, cycles, frequency):
+    """Complex ratio of the feedback phase to the reference phase at one frequency (cycles in
+    reference periods, frequency in cycles a reference period), by a lock-in over whole periods."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if reference.shape != feedback.shape or reference.shape != cycles.shape or reference.ndim != 1:
+        raise ValueError("reference, feedback and cycles must be three 1-D arrays of one length")
+    if not 0 < frequency < 0.5:
+        raise ValueError("the frequency must lie between 0 and half the reference rate")
+    whole = int(np.floor(len(cycles) * frequency)) / frequency
+    keep = cycles - cycles[0] < whole
+    if int(np.floor(len(cycles) * frequency)) < 3:
+        raise ValueError("fewer than three whole modulation periods")
+    phasor = np.exp(-2j * np.pi * frequency * cycles[keep])
+    ref = np.sum((reference[keep] - reference[keep].mean()) * phasor)
+    if abs(ref) == 0:
+        raise ValueError("the reference holds no modulation at that frequency")
+    fb = np.sum((feedback[keep] - feedback[keep].mean()) * phasor)
+    return fb / ref
+
+
+def transfer_noise(reference, feedback, segment):
+    """Feedback over reference phase, Pxy / Pxx from Hann-windowed half-overlapping segments.
+
+    Returns frequencies in cycles a reference period and the complex transfer.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.shape != feedback.shape or reference.ndim != 1:
+        raise ValueError("reference and feedback must be two 1-D arrays of one length")
+    if segment < 16 or len(reference) < 4 * segment:
+        raise ValueError("the run must hold at least four segments of at least 16 cycles")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise ValueError("a phase is not finite")
+    window = np.hanning(segment)
+    pxx = np.zeros(segment // 2 + 1)
+    pxy = np.zeros(segment // 2 + 1, dtype=complex)
+    for first in range(0, len(reference) - segment + 1, segment // 2):
+        x = reference[first:first + segment]
+        y = feedback[first:first + segment]
+        fx = np.fft.rfft((x - x.mean()) * window)
+        fy = np.fft.rfft((y - y.mean()) * window)
+        pxx += np.abs(fx) ** 2
+        pxy += np.conj(fx) * fy
+    if np.any(pxx[1:] == 0):
+        raise ValueError("the reference holds no noise at some frequency")
+    frequencies = np.fft.rfftfreq(segment)
+    return frequencies[1:], pxy[1:] / pxx[1:]
+
+
+def bandwidth_3db(frequencies, gains):
+    """Lowest frequency at which the gain falls below 1/sqrt(2) of its lowest-frequency value,
+    interpolated on a log frequency axis."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.abs(np.asarray(gains, dtype=complex))
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or len(frequencies) < 2:
+        raise ValueError("frequencies and gains must be two 1-D arrays of one length")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise ValueError("frequencies must be positive and increasing")
+    if not np.all(np.isfinite(gains)):
+        raise ValueError("a gain is not finite")
+    level = gains[0] / np.sqrt(2)
+    below = np.flatnonzero(gains < level)
+    if len(below) == 0:
+        raise ValueError("the gain never falls 3 dB within the frequencies measured")
+    index = below[0]
+    if index == 0:
+        raise ValueError("the gain is already 3 dB down at the first frequency")
+    f0, f1 = np.log(frequencies[index - 1]), np.log(frequencies[index])
+    g0, g1 = gains[index - 1], gains[index]
+    return float(np.exp(f0 + (level - g0) * (f1 - f0) / (g1 - g0)))

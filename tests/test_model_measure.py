@@ -1,0 +1,216 @@
+"""Known-answer tests of the model fit's and the model bench's measurements."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import model
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+# fit
+
+def test_slot_frequency_counts_only_the_window():
+    rises = np.concatenate([np.arange(0, 5e-9, 1 / 1.0e9), np.arange(5e-9, 10e-9, 1 / 2.0e9)])
+    falls = np.concatenate([np.arange(0.5e-9, 5e-9, 1 / 1.0e9), np.arange(5.25e-9, 10e-9, 1 / 2.0e9)])
+    assert model.slot_frequency(rises, falls, 5.2e-9, 9.9e-9) == pytest.approx(2.0e9, rel=1e-9)
+    assert model.slot_frequency(rises, falls, 0.0, 4.9e-9) == pytest.approx(1.0e9, rel=1e-9)
+
+
+def test_slot_frequency_needs_edges():
+    with pytest.raises(ValueError):
+        model.slot_frequency([1e-9, 2e-9], [1.5e-9], 0.0, 3e-9)
+
+
+def test_divider_delay_traces_back_through_the_retiming_edge():
+    clock = np.arange(0, 40e-9, 625e-12)
+    # the retiming clock launches 359 ps after a clock edge, and fb follows it by 112 ps
+    retime = clock[::2] + 359e-12
+    fb = np.array([7.5e-9, 17.5e-9, 27.5e-9]) + 359e-12 + 112e-12
+    assert model.divider_delay(clock, retime, fb, 12e-9) == pytest.approx(471e-12, abs=1e-15)
+
+
+def test_divider_delay_longer_than_a_clock_period_does_not_wrap():
+    clock = np.arange(0, 40e-9, 625e-12)
+    retime = clock[::2] + 500e-12
+    fb = np.array([20e-9, 30e-9]) + 500e-12 + 300e-12
+    assert model.divider_delay(clock, retime, fb, 12e-9) == pytest.approx(800e-12, abs=1e-15)
+
+
+def test_divider_delay_fails_without_fb_edges_or_on_unequal_edges():
+    clock = np.arange(0, 40e-9, 625e-12)
+    with pytest.raises(ValueError):
+        model.divider_delay(clock, clock[::2], [5e-9], 12e-9)
+    with pytest.raises(ValueError):
+        model.divider_delay(clock, clock[::2] + 100e-12, np.array([20e-9, 30e-9]) + [150e-12, 200e-12], 12e-9)
+
+
+def detector_sweep(offset, thresholds, down_thresholds=None):
+    """Per-compare states of a detector with the given offset and level thresholds."""
+    inputs = -60e-12 + 1.5e-12 * np.arange(81)
+    down = down_thresholds or thresholds
+    up = [(inputs > offset).astype(int)] + [(inputs > offset + level).astype(int) for level in thresholds]
+    dn = [(inputs < offset).astype(int)] + [(inputs < offset - level).astype(int) for level in down]
+    return inputs, up, dn
+
+
+def test_detector_thresholds_stand_above_the_offset():
+    inputs, up, dn = detector_sweep(3e-12, [8e-12, 16e-12, 24e-12])
+    offset, thresholds = model.detector_thresholds(inputs, up, dn)
+    assert offset == pytest.approx(3e-12, abs=0.8e-12)
+    assert thresholds == pytest.approx([8e-12, 16e-12, 24e-12], abs=0.8e-12)
+
+
+def test_detector_thresholds_average_the_two_sides():
+    inputs, up, dn = detector_sweep(-2e-12, [10e-12, 20e-12, 30e-12], [6e-12, 12e-12, 18e-12])
+    offset, thresholds = model.detector_thresholds(inputs, up, dn)
+    assert offset == pytest.approx(-2e-12, abs=0.8e-12)
+    assert thresholds == pytest.approx([8e-12, 16e-12, 24e-12], abs=0.8e-12)
+
+
+def test_detector_threshold_beyond_the_sweep_is_nan():
+    inputs, up, dn = detector_sweep(0.0, [20e-12, 40e-12, 70e-12])
+    _, thresholds = model.detector_thresholds(inputs, up, dn)
+    assert np.isfinite(thresholds[:2]).all() and np.isnan(thresholds[2])
+
+
+def test_detector_fails_on_swapped_levels_or_no_sign_flip():
+    inputs, up, dn = detector_sweep(0.0, [8e-12, 16e-12, 24e-12])
+    with pytest.raises(ValueError):
+        model.detector_thresholds(inputs, [up[0], up[2], up[1], up[3]], [dn[0], dn[2], dn[1], dn[3]])
+    with pytest.raises(ValueError):
+        model.detector_thresholds(inputs, [np.zeros(81, int)] + up[1:], dn)
+    with pytest.raises(ValueError):
+        model.detector_thresholds(inputs, up[:3], dn)
+
+
+def test_interpolation_log_and_linear():
+    assert model.interpolate_log([0, 10], [4.0, 16.0], 5) == pytest.approx(8.0)
+    assert model.interpolate_log([0, 10], [4.0, 16.0], 15) == pytest.approx(32.0)
+    assert model.interpolate_linear([8, 12, 16], [460.0, 470.0, 472.0], 10) == pytest.approx(465.0)
+    assert model.interpolate_linear([8, 12, 16], [460.0, 470.0, 472.0], 14) == pytest.approx(471.0)
+    with pytest.raises(ValueError):
+        model.interpolate_log([0, 10], [4.0, -1.0], 5)
+    with pytest.raises(ValueError):
+        model.interpolate_linear([10, 0], [1.0, 2.0], 5)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    model.write_parameters(path, ["fitted"], [("dco_mhz", 3, 256, 2345.6), ("pd_offset_ps", 0, 0, -1.5)])
+    assert model.read_parameters(path) == {("dco_mhz", 3, 256): 2345.6, ("pd_offset_ps", 0, 0): -1.5}
+    with pytest.raises(ValueError):
+        model.write_parameters(path, [], [("dco_mhz", 0, 0, float("nan"))])
+
+
+def test_garbled_parameter_file_fails():
+    with pytest.raises(ValueError):
+        model.read_parameters(CASES / "params_garbled.txt")
+    with pytest.raises(ValueError):
+        model.read_parameters(CASES / "no_such_file.txt")
+
+
+# closed-loop traces
+
+def test_read_trace():
+    trace = model.read_trace(CASES / "trace_short.csv")
+    assert len(trace["cycle"]) == 6
+    assert trace["phase_error_ps"][2] == pytest.approx(-12.5)
+    assert trace["state"][0] == "track"
+
+
+def test_garbled_or_missing_trace_fails():
+    with pytest.raises(ValueError):
+        model.read_trace(CASES / "trace_garbled.csv")
+    with pytest.raises(ValueError):
+        model.read_trace(CASES / "no_such_trace.csv")
+
+
+def settling_errors(settle_cycle, final=3.0, cycles=400):
+    times = 10.0 * np.arange(cycles)
+    errors = np.full(cycles, final)
+    errors[:settle_cycle] = final + 300.0 * np.exp(-np.arange(settle_cycle) / 30.0) + 25.0
+    return times, errors
+
+
+def test_settling_time_from_the_start():
+    times, errors = settling_errors(150)
+    assert model.settling_time(times, errors, 100.0, 20.0, 64) == pytest.approx(1400.0)
+    assert model.settling_time(times, errors, 0.0, 20.0, 64) == pytest.approx(1500.0)
+
+
+def test_settling_time_is_against_the_final_value_and_both_signs():
+    times, errors = settling_errors(100, final=-40.0)
+    errors[:100] = -40.0 - (errors[:100] + 40.0)
+    assert model.settling_time(times, errors, 0.0, 20.0, 64) == pytest.approx(1000.0)
+
+
+def test_settling_time_fails_when_the_run_never_settles():
+    times = 10.0 * np.arange(300)
+    errors = 50.0 * np.sin(np.arange(300) / 5.0)
+    with pytest.raises(ValueError):
+        model.settling_time(times, errors, 0.0, 20.0, 64)
+    with pytest.raises(ValueError):
+        model.settling_time(times[:10], errors[:10], 0.0, 20.0, 64)
+
+
+def test_lock_time_takes_the_last_rise():
+    times = np.arange(100.0)
+    locked = np.zeros(100)
+    locked[30:40] = 1
+    locked[60:] = 1
+    assert model.lock_time(times, locked, 5.0) == pytest.approx(55.0)
+    with pytest.raises(ValueError):
+        model.lock_time(times, np.concatenate([locked[:-1], [0]]), 5.0)
+    with pytest.raises(ValueError):
+        model.lock_time(times, locked * 2, 5.0)
+
+
+def first_order_loop(reference, gain):
+    """fb follows the reference through a first-order loop of the given gain a cycle."""
+    feedback = np.zeros_like(reference)
+    for index in range(1, len(reference)):
+        feedback[index] = feedback[index - 1] + gain * (reference[index - 1] - feedback[index - 1])
+    return feedback
+
+
+def first_order_bandwidth(gain):
+    """-3 dB frequency of the sampled first-order loop, in cycles a reference period."""
+    frequencies = np.linspace(1e-4, 0.49, 200000)
+    z = np.exp(2j * np.pi * frequencies)
+    response = np.abs(gain / (z - 1 + gain))
+    return frequencies[np.argmax(response < 1 / np.sqrt(2))]
+
+
+def test_transfer_at_one_frequency():
+    cycles = np.arange(4000.0)
+    reference = 10.0 * np.sin(2 * np.pi * 0.01 * cycles)
+    feedback = 0.5 * 10.0 * np.sin(2 * np.pi * 0.01 * (cycles - 3))
+    ratio = model.transfer_at(reference, feedback, cycles, 0.01)
+    assert abs(ratio) == pytest.approx(0.5, rel=1e-3)
+    assert np.angle(ratio) == pytest.approx(-2 * np.pi * 0.03, abs=1e-3)
+    with pytest.raises(ValueError):
+        model.transfer_at(reference[:100], feedback[:100], cycles[:100], 0.01)
+
+
+def test_bandwidth_from_noise_of_a_known_loop():
+    rng = np.random.default_rng(1)
+    reference = rng.normal(0.0, 1.0, 65536)
+    for gain in (0.05, 0.2):
+        frequencies, transfer = model.transfer_noise(reference, first_order_loop(reference, gain), 1024)
+        assert model.bandwidth_3db(frequencies, transfer) == pytest.approx(first_order_bandwidth(gain), rel=0.08)
+
+
+def test_bandwidth_from_a_sine_sweep_picks_the_first_drop():
+    frequencies = np.array([0.001, 0.003, 0.01, 0.03, 0.1])
+    gains = np.array([1.0, 1.2, 0.9, 0.5, 0.1])
+    bandwidth = model.bandwidth_3db(frequencies, gains)
+    assert 0.01 < bandwidth < 0.03
+    with pytest.raises(ValueError):
+        model.bandwidth_3db(frequencies, np.ones(5))
+    with pytest.raises(ValueError):
+        model.bandwidth_3db(frequencies[::-1], gains)
+    with pytest.raises(ValueError):
+        model.transfer_noise(np.zeros(100), np.zeros(100), 64)
