@@ -1,6 +1,7 @@
 # Loop logic
 
-The loop logic (`rtl/rufous_logic.sv`) turns the detector's thermometer outputs into the DCO's band
+The loop logic (`rtl/rufous_logic.sv`) sits inside the whole logic (`rtl/rufous_tick_logic.sv`, see
+the sequencer note) and turns the detector's thermometer outputs into the DCO's band
 and code. Every flop in it changes on the falling edge of `ref_in`, 5 ns after the edges that the
 detector compared. The filter and the sigma-delta modulator then work through the second half of the
 cycle, and the register bank beside the DAC captures band and code on the next rising edge. The code
@@ -36,8 +37,12 @@ acquisition gear reaches 6.7 MHz at 61 degrees, and with a further 20% of Kdco e
 schematic's estimate.
 
 While the detector is saturated the proportional term is replaced by a fixed offset of
-`SLEW_CODES = 4` codes in the direction of the sign (22 ps a cycle at nominal gain), and the integral
-holds. Every sum (integral, integral plus proportional, modulator) clamps at 0 and 511 and never wraps.
+`SLEW_CODES = 4` codes in the direction of the sign (22 ps a cycle at nominal gain). The integral goes
+on integrating the saturated value (0.043 code a cycle in acquisition), but it moves at most 4 codes
+from where a saturated run of one sign began. A run ends at a sample below saturation or at a change
+of sign, and the next run may move another 4 codes. The integral can therefore absorb an entry error
+within the slew, but never winds up far past lock while the phase is out of the detector's range. A
+larger frequency error is left to the counter. Every sum (integral, integral plus proportional, modulator) clamps at 0 and 511 and never wraps.
 The modulator only adds its carry, so it needs the clamp at 511 alone.
 
 The integral stays in code units when the gear changes, so a shift alters only the gains, the average
@@ -74,6 +79,11 @@ and `p = 0`. `preset_n` outside 8 to 16 is clamped.
 | preset_code | input | 15 | code while in reset, Q9.6 |
 | preset_n | input | 5 | divide ratio N, 8 to 16 |
 | preset_keeper | input | 4 | keeper code |
+| load_request | input | 1 | load the presets at this falling edge, as in reset |
+| open_loop | input | 1 | hold the integral, no proportional term |
+| code_step | input | 6 | signed codes added to the word (calibration step) |
+| clear_lock | input | 1 | restart the lock detector from an empty window |
+| hold_off | input | 1 | no loss of lock from a saturated run |
 | band | output | 3 | DCO band |
 | code | output | 9 | DCO code after the modulator |
 | p | output | 3 | divider program |
@@ -83,10 +93,14 @@ and `p = 0`. `preset_n` outside 8 to 16 is clamped.
 | tracking | output | 1 | 1 in the tracking gear |
 | d2 | output | 4 | twice the detector value, signed |
 | integral_code | output | 9 | integer part of the integral |
+| integral_word | output | 15 | integral, Q9.6 |
+| magnitude, saturated, lead | output | 2, 1, 1 | decoded detector sample |
+| lost | output | 1 | 64 saturated samples of one sign, not held off |
 
 ## d_cosim wrapper
 
-`rtl/cosim/rufous_logic_cosim.sv` packs the ports into vectors for ngspice's d_cosim. The Verilator
+`rtl/cosim/rufous_logic_cosim.sv` packs the ports into vectors for ngspice's d_cosim, and ties the
+sequencer's inputs (`load_request`, `open_loop`, `code_step`, `clear_lock`, `hold_off`) to 0. The Verilator
 shim of ngspice sets and reads port bits with a 32-bit shift, so no port may be wider than 32 bits,
 and the inputs take two vectors. Verilator orders ports by width, so d_cosim sees `control` first and
 then `preset`, and `make logic` fails if the generated port list ever differs. In the instance line,
@@ -118,7 +132,9 @@ line a case and a closing `N passed, N failed`. The same bench runs in Icarus (`
 |---|---|
 | presets | outputs equal the presets in reset, divider bits for N = 8 to 16 |
 | modulator_average | over 64 cycles the code sums to exactly 64 x word for fractions 0, 1, 23, 32 and 63/64, and 511 + 40/64 stays at 511 |
-| slew_up, slew_down | saturated at +3.5 and -3.5, the code is the integral plus or minus 4 every cycle and the integral holds |
+| slew_up, slew_down | saturated at +3.5 and -3.5, the word is the integral plus or minus 4 every cycle, and the integral moves by exactly `KI_ACQ x 7` a sample |
+| saturated_run_limit | a run of 200 saturated samples moves the integral exactly 4 codes, a sample below saturation starts a new run of 4, and a run of the other sign moves it back 4 |
+| saturated_clamp_top, saturated_clamp_bottom | saturated runs from codes 509 and 2 stop the integral at 511 and 0, inside their run limits |
 | saturate_top, saturate_bottom | d held at 2.5 and then 3.5 LSB from codes 509 and 2, the filter word never moves back and ends at 511 and 0 |
 | lock_detect | locked after exactly 28 quiet samples, lost after exactly 64 saturated samples |
 | gear_shift | closed loop in the bench, forced shift in lock: integral unchanged, mean code unchanged within 0.1, phase error within 2 LSB after the shift |
