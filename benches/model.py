@@ -39,10 +39,9 @@ SETTLE_WINDOW_PS = 20.0
 SETTLE_TAIL = 64            # cycles at the end of a run that set the final phase error
 RETARGET_FROM, RETARGET_TO = 10, 12
 ENTRY_ERRORS = (4, 13)
-PM_PS = 2.0
-PM_MHZ = (0.25, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 13.0, 16.0, 20.0, 25.0)
-PM_SKIP_US = 5.0
-PM_START_US = 320.0
+NOISE_START_US = 320.0     # 20 us after CTRL holds the gear
+NOISE_SEEDS = (1, 2, 3)
+NOISE_SEGMENT = 128        # cycles, 0.78 MHz bins
 
 
 def cpu_seconds():
@@ -276,7 +275,7 @@ def run_case(name, params, folder, values=None, tag=None, seed=1):
     case = folder / f"{tag}.case"
     case.write_text(text)
     trace = folder / f"{tag}.csv"
-    command = [str(MODEL), f"+params={params}", f"+case={case}", f"+trace={trace}", f"+seed={seed}"]
+    command = [str(MODEL), f"+params={Path(params).resolve()}", f"+case={case}", f"+trace={trace}", f"+seed={seed}"]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{tag}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -328,31 +327,45 @@ def final_code(trace):
     return trace["band"][-1], float(np.mean(trace["code"][-SETTLE_TAIL:] + trace["code_fraction"][-SETTLE_TAIL:]))
 
 
-def bandwidth_mhz(trace, segments):
-    """-3 dB frequency of fb against the modulated reference, a lock-in in each segment."""
-    cycles = trace["cycle"]
-    # the trace is written at the falling edge, half a period after the rising edge that is compared
-    reference = 1e3 * (trace["time_ns"] - REF_PERIOD_NS / 2 - REF_PERIOD_NS * cycles)
-    feedback = reference + trace["phase_error_ps"]
-    gains = []
-    for mhz, start_us, stop_us in segments:
-        inside = (trace["time_ns"] >= (start_us + PM_SKIP_US) * 1e3) & (trace["time_ns"] < stop_us * 1e3)
-        ratio = model.transfer_at(reference[inside], feedback[inside], cycles[inside], mhz / REFERENCE_MHZ)
-        gains.append(abs(ratio))
-        print(f"  {mhz:6.2f} MHz  |H| {abs(ratio):.3f}  {np.degrees(np.angle(ratio)):7.1f} deg", flush=True)
-    return model.bandwidth_3db([mhz for mhz, _, _ in segments], gains)
+def bandwidth_mhz(traces):
+    """-3 dB frequency of fb against the reference's own jitter, from the cross-spectrum of each
+    run after NOISE_START_US, averaged over the runs."""
+    transfers = []
+    for trace in traces:
+        keep = trace["time_ns"] >= NOISE_START_US * 1e3
+        cycles = trace["cycle"][keep]
+        # the trace is written at the falling edge, half a period after the rising edge compared
+        reference = 1e3 * (trace["time_ns"][keep] - REF_PERIOD_NS / 2 - REF_PERIOD_NS * cycles)
+        frequencies, transfer = model.transfer_noise(reference, reference + trace["phase_error_ps"][keep],
+                                                     NOISE_SEGMENT)
+        transfers.append(transfer)
+    transfer = np.mean(transfers, axis=0)
+    for mhz in (0.5, 1, 2, 4, 6, 8, 10, 13, 16, 20, 25):
+        index = int(np.argmin(np.abs(frequencies * REFERENCE_MHZ - mhz)))
+        print(f"  {frequencies[index] * REFERENCE_MHZ:6.2f} MHz  |H| {abs(transfer[index]):.3f}  "
+              f"{np.degrees(np.angle(transfer[index])):7.1f} deg", flush=True)
+    return model.bandwidth_3db(frequencies * REFERENCE_MHZ, transfer)
 
 
-def pm_sweep():
-    """ref_pm lines, one segment a frequency, and each segment's span in us."""
-    lines, segments = [], []
-    start = PM_START_US
-    for mhz in PM_MHZ:
-        span = max(30.0, PM_SKIP_US + 15.0 / mhz)
-        lines.append(f"{start:g} ref_pm {PM_PS:g} {mhz:g}")
-        segments.append((mhz, start, start + span))
-        start += span
-    return lines, segments, start
+def entered_code(trace, write_us):
+    """Band and code of the first cycle after the write that has left the old lock point."""
+    before = int(np.searchsorted(trace["time_ns"], write_us * 1e3)) - 1
+    if before < 0:
+        raise RuntimeError("the trace starts after the write")
+    band, code = trace["band"][before], trace["code"][before]
+    for index in range(before + 1, len(trace["code"])):
+        if trace["band"][index] != band or abs(trace["code"][index] - code) > 8:
+            return trace["band"][index], trace["code"][index] + trace["code_fraction"][index]
+    raise RuntimeError("the loop never leaves the old lock point after the write")
+
+
+def local_step(curve, band, code):
+    """The fitted DCO's relative step a code at a point of a band."""
+    codes = sorted(c for b, c in curve if b == band)
+    segment = int(np.clip(np.searchsorted(codes, code) - 1, 0, len(codes) - 2))
+    low, high = codes[segment], codes[segment + 1]
+    frequency = np.interp(code, codes, [curve[(band, c)] for c in codes])
+    return (curve[(band, high)] - curve[(band, low)]) / (high - low) / frequency
 
 
 def run_model(params, curve, folder):
@@ -370,6 +383,7 @@ def run_model(params, curve, folder):
     retarget = settle_us(trace, write)
     band_from, code_from = code_at(trace, write - 0.05)
     band_to, code_to = final_code(trace)
+    trace_plain, band_to_plain, code_to_plain = trace, band_to, code_to
     print(f"retarget: N = {RETARGET_FROM} locked at band {band_from:.0f} code {code_from:.2f}, N = {RETARGET_TO} "
           f"settles at band {band_to:.0f} code {code_to:.2f}; within {SETTLE_WINDOW_PS:g} ps of final "
           f"{retarget:.3f} us after the write, locked after {lock_us(trace, write):.3f} us "
@@ -388,25 +402,29 @@ def run_model(params, curve, folder):
               f"{band_to:.0f} code {code_to:.2f}, settled {drifts[sign]:.3f} us, locked after "
               f"{lock_us(trace, write):.3f} us (harness settle_us {printed.get('settle_us')})")
 
-    # entry errors of finding R1: the new entry off by a drift of the target band alone
-    _, _, slope = lock_point(curve, RETARGET_TO)
-    if slope is None:
-        raise RuntimeError(f"N = {RETARGET_TO} has no lock code in the fitted table")
+    # entry errors of finding R1: the table's own entry error, topped up by a drift of the new
+    # band alone at the write, which the carried drift cannot see
+    write = command_time_us("retarget", ["write", "1", str(RETARGET_TO)])
+    own = entered_code(trace_plain, write)[1] - code_to_plain
+    step = local_step(curve, int(band_to_plain), code_to_plain)
     output_period_ps = 1e6 / (RETARGET_TO * REFERENCE_MHZ)
+    print(f"entry: the table's entry for N = {RETARGET_TO} lands {own:+.2f} codes from lock; the fitted DCO "
+          f"steps {step * 1e6:.0f} ppm a code there")
     entry = {}
     for codes in ENTRY_ERRORS:
         for edge, name in ((-output_period_ps, "early"), (output_period_ps, "late")):
             tag = f"entry{codes}_{name}"
-            values = {"band": int(band_to), "percent": f"{100 * codes * slope:.4f}", "edge": f"{edge:.1f}"}
+            values = {"band": int(band_to_plain), "percent": f"{100 * (codes - own) * step:.4f}",
+                      "edge": f"{edge:.1f}"}
             trace, printed = run_case("entry_error", params, folder, values, tag=tag)
             write = command_time_us("entry_error", ["write", "1", str(RETARGET_TO)])
-            entered = code_at(trace, write + 2 * REF_PERIOD_NS * 1e-3)[1]
+            entered = entered_code(trace, write)[1]
             settled = final_code(trace)[1]
-            states = set(trace["state"][trace["time_ns"] > write * 1e3])
             entry[tag] = (settle_us(trace, write), lock_us(trace, write), printed.get("fallbacks"))
-            print(f"entry error {codes} codes, first edge {name} ({edge:+.0f} ps): entered at code {entered:.2f}, "
-                  f"settled at {settled:.2f}; within {SETTLE_WINDOW_PS:g} ps after {entry[tag][0]:.3f} us, locked "
-                  f"after {entry[tag][1]:.3f} us, fallbacks {entry[tag][2]}, states {sorted(states)}")
+            print(f"entry {codes} codes, first edge {name} ({edge:+.0f} ps): entered at code {entered:.2f}, "
+                  f"settled at {settled:.2f} ({entered - settled:+.2f} codes); within {SETTLE_WINDOW_PS:g} ps "
+                  f"after {entry[tag][0]:.3f} us, locked after {entry[tag][1]:.3f} us, "
+                  f"falls back to frequency acquisition {printed.get('fallbacks', float('nan')):.0f} times")
 
     # closed-loop bandwidth in both gears, with noise, where the DCO's step a code is largest
     gains = {}
@@ -419,14 +437,14 @@ def run_model(params, curve, folder):
     if not gains:
         raise RuntimeError("no N has a lock code in the fitted table")
     n_fast = max(gains, key=gains.get)
-    lines, segments, stop = pm_sweep()
     bandwidth = {}
     for gear, control in (("acquisition", 1), ("tracking", 2)):
-        values = {"n": n_fast, "control": control, "sweep": "\n".join(lines), "stop": f"{stop:g}"}
-        trace, _ = run_case("bandwidth", params, folder, values, tag=f"bandwidth_{gear}")
-        print(f"bandwidth, {gear} gear held, N = {n_fast}, {PM_PS:g} ps of phase modulation:")
-        bandwidth[gear] = bandwidth_mhz(trace, segments)
-        print(f"  -3 dB at {bandwidth[gear]:.2f} MHz")
+        traces = [run_case("bandwidth", params, folder, {"n": n_fast, "control": control},
+                           tag=f"bandwidth_{gear}_{seed}", seed=seed)[0] for seed in NOISE_SEEDS]
+        print(f"bandwidth, {gear} gear held, N = {n_fast}, reference jitter as the stimulus, "
+              f"{len(NOISE_SEEDS)} seeds:")
+        bandwidth[gear] = bandwidth_mhz(traces)
+        print(f"  -3 dB at {bandwidth[gear]:.2f} MHz", flush=True)
 
     return {"cold": cold, "retarget": retarget, "drift": max(drifts.values()), "entry": entry,
             "acq": bandwidth["acquisition"], "ratio": bandwidth["tracking"] / bandwidth["acquisition"],

@@ -159,12 +159,12 @@ def read_trace(path):
         for name, text in zip(TRACE_COLUMNS, row):
             text = text.strip()
             try:
-                columns[name].append(float(text) if name != "state" else text)
+                columns[name].append(float(text))
             except ValueError:
                 raise ValueError(f"{path}: row {number}: {name} is not a number: {text!r}") from None
-    trace = {name: np.array(values) if name != "state" else values for name, values in columns.items()}
+    trace = {name: np.array(values) for name, values in columns.items()}
     for name in TRACE_COLUMNS:
-        if name != "state" and not np.all(np.isfinite(trace[name])):
+        if not np.all(np.isfinite(trace[name])):
             raise ValueError(f"{path}: {name} holds a value that is not finite")
     if np.any(np.diff(trace["time_ns"]) <= 0):
         raise ValueError(f"{path}: time does not increase from cycle to cycle")

@@ -118,7 +118,7 @@ def test_read_trace():
     trace = model.read_trace(CASES / "trace_short.csv")
     assert len(trace["cycle"]) == 6
     assert trace["phase_error_ps"][2] == pytest.approx(-12.5)
-    assert trace["state"][0] == "track"
+    assert trace["state"][0] == 11 and trace["locked"][4] == 1
 
 
 def test_garbled_or_missing_trace_fails():
