@@ -213,28 +213,6 @@ def lock_time(times, locked, start):
     return float(times[first] - start)
 
 
-def transfer_at(reference, feedback, cycles, frequency):
-    """Complex ratio of the feedback phase to the reference phase at one frequency (cycles in
-    reference periods, frequency in cycles a reference period), by a lock-in over whole periods."""
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
-    cycles = np.asarray(cycles, dtype=float)
-    if reference.shape != feedback.shape or reference.shape != cycles.shape or reference.ndim != 1:
-        raise ValueError("reference, feedback and cycles must be three 1-D arrays of one length")
-    if not 0 < frequency < 0.5:
-        raise ValueError("the frequency must lie between 0 and half the reference rate")
-    whole = int(np.floor(len(cycles) * frequency)) / frequency
-    keep = cycles - cycles[0] < whole
-    if int(np.floor(len(cycles) * frequency)) < 3:
-        raise ValueError("fewer than three whole modulation periods")
-    phasor = np.exp(-2j * np.pi * frequency * cycles[keep])
-    ref = np.sum((reference[keep] - reference[keep].mean()) * phasor)
-    if abs(ref) == 0:
-        raise ValueError("the reference holds no modulation at that frequency")
-    fb = np.sum((feedback[keep] - feedback[keep].mean()) * phasor)
-    return fb / ref
-
-
 def transfer_noise(reference, feedback, segment):
     """Feedback over reference phase, Pxy / Pxx from Hann-windowed half-overlapping segments.
 

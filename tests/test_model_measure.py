@@ -184,17 +184,6 @@ def first_order_bandwidth(gain):
     return frequencies[np.argmax(response < 1 / np.sqrt(2))]
 
 
-def test_transfer_at_one_frequency():
-    cycles = np.arange(4000.0)
-    reference = 10.0 * np.sin(2 * np.pi * 0.01 * cycles)
-    feedback = 0.5 * 10.0 * np.sin(2 * np.pi * 0.01 * (cycles - 3))
-    ratio = model.transfer_at(reference, feedback, cycles, 0.01)
-    assert abs(ratio) == pytest.approx(0.5, rel=1e-3)
-    assert np.angle(ratio) == pytest.approx(-2 * np.pi * 0.03, abs=1e-3)
-    with pytest.raises(ValueError):
-        model.transfer_at(reference[:100], feedback[:100], cycles[:100], 0.01)
-
-
 def test_bandwidth_from_noise_of_a_known_loop():
     rng = np.random.default_rng(1)
     reference = rng.normal(0.0, 1.0, 65536)

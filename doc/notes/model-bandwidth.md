@@ -1,0 +1,29 @@
+# Closed-loop bandwidth above 10 MHz in the model
+
+In bench `model` at typical (model fitted at typical, N = 11, whose lock point has the largest
+DCO step, 4.85 ps a reference cycle a code), the closed-loop -3 dB bandwidth is 14.2 MHz with the
+acquisition gear held and 11.8 MHz with the tracking gear held, so acq_bandwidth (at most 10 MHz)
+and gear_ratio (0.836, at most 0.8) are both missed. Both responses peak by about 10% near 4 MHz.
+
+The cause is the bang-bang gain near lock. The model's only noise is the reference's 0.2 ps of
+period jitter, because the DCO's random jitter is not fitted yet, so in lock the phase error is
+1.1 to 1.3 ps rms. That lies far inside the detector's first level (6.75 to 20 ps over the keeper
+codes), where the detector gives only a sign, and its gain there is about 0.4/sigma half-LSB per
+ps, some 2.5 times the 8 ps LSB that the filter's gains assume. The loop's own dither then sets
+sigma, and sigma follows the proportional step, so the tracking gear's lower gains barely lower
+the bandwidth.
+
+The figure depends on the noise, so we ran the model by hand with a DCO jitter typed in for
+the purpose (not a fitted value), one seed, 5 ms in lock, 256-cycle segments, typical, N = 11:
+
+| DCO jitter a DCO period | Acquisition | Tracking | Ratio |
+|---|---|---|---|
+| 0 (as fitted) | 14.1 MHz | 12.3 MHz | 0.87 |
+| 0.05 ps | 12.5 MHz | 10.2 MHz | 0.81 |
+| 0.1 ps | 10.8 MHz | 7.0 MHz | 0.65 |
+| 0.2 ps | 7.3 MHz | 3.5 MHz | 0.48 |
+
+Not fixed. The rows stay open until the DCO's jitter is fitted from the jitter bench's `.noise`
+and impulse sensitivity, so that the model runs with the noise the circuit has. If the bandwidth
+is still above 10 MHz then, the acquisition gains must be set for the bang-bang gain at the
+lowest noise of the corner, not for the 8 ps LSB.
