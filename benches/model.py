@@ -16,8 +16,9 @@ REFERENCE_MHZ = 100.0
 BANDS = range(8)
 COARSE_CODES = (0, 256, 511)
 FINE_CODES = (0, 128, 256, 384, 511)
-DCO_SLOT = 6e-9
-DCO_SETTLE = 4e-9           # the tail DAC creeps for several ns after a capture
+# The tail DAC settles with about 1.7 ns at slow, so a held code is read 8 ns after its capture.
+DCO_SLOT = 10e-9
+DCO_SETTLE = 8e-9
 DCO_FIRST = 0.5e-9
 DCO_STEP = 5e-12
 DIVIDER_MODULI = (8, 12, 16)

@@ -13,11 +13,11 @@ xsink2 ibs2 ibs2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 * Band and code walk through a schedule of slots, as levels that kit buffers turn into bits.
 * The bench replaces the two level sources with its schedule; each setting is decoded half a
 * slot before the clock edge that the DCO's register bank captures it on.
-.param slot=4n first=0.5n tstep=4p stop=40n
+.param slot=10n first=0.5n tstep=5p stop=90.5n
 vband band 0 pwl(0 3)
-vcode code 0 pwl(0 0 2.5n 0 2.501n 64 6.5n 64 6.501n 128
-+ 10.5n 128 10.501n 192 14.5n 192 14.501n 256 18.5n 256 18.501n 320
-+ 22.5n 320 22.501n 384 26.5n 384 26.501n 448 30.5n 448 30.501n 511)
+vcode code 0 pwl(0 0 5.5n 0 5.501n 64 15.5n 64 15.501n 128
++ 25.5n 128 25.501n 192 35.5n 192 35.501n 256 45.5n 256 45.501n 320
++ 55.5n 320 55.501n 384 65.5n 384 65.501n 448 75.5n 448 75.501n 511)
 
 * bit k of a level, through 2 kohm and 10 fF into a kit buffer
 .func bit(level, k) {floor(level/pow(2, k) + 1e-3) - 2*floor(level/pow(2, k+1) + 1e-3)}

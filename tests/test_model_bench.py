@@ -1,0 +1,78 @@
+"""Known-answer tests of the model bench's own helpers."""
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+
+
+def straight_curve(start, step_ppm):
+    """A fitted table whose bands rise by step_ppm of start a code, 18% apart."""
+    curve = {}
+    for band in range(8):
+        base = start * 1.18 ** band
+        for code in (0, 128, 256, 384, 511):
+            curve[(band, code)] = base * (1 + step_ppm * 1e-6 * code)
+    return curve
+
+
+def test_lock_point_picks_the_nearest_mid_code_and_interpolates():
+    curve = straight_curve(1500.0, 500.0)
+    band, code, step = bench.lock_point(curve, 10)
+    # band 1 runs 1770 MHz at code 0, so 2000 MHz lies near its mid code
+    assert band == 1
+    base = 1500.0 * 1.18
+    assert code == pytest.approx((2000.0 / base - 1) / 500e-6, abs=0.01)
+    assert step == pytest.approx(500e-6 * base / 2000.0, rel=1e-6)
+
+
+def test_lock_point_outside_its_band_has_no_code():
+    curve = straight_curve(1500.0, 50.0)
+    assert bench.lock_point(curve, 10)[1:] == (None, None)
+
+
+def test_local_step_uses_the_segment_around_the_code():
+    curve = straight_curve(1500.0, 500.0)
+    curve[(3, 384)] += 10.0
+    assert bench.local_step(curve, 3, 300) > bench.local_step(curve, 3, 200)
+    assert bench.local_step(curve, 3, 200) == pytest.approx(
+        500e-6 * curve[(3, 0)] / np.interp(200, [128, 256], [curve[(3, 128)], curve[(3, 256)]]), rel=1e-6)
+
+
+def trace_of(bands, codes, times):
+    count = len(codes)
+    return {"time_ns": np.asarray(times, float), "band": np.asarray(bands, float),
+            "code": np.asarray(codes, float), "code_fraction": np.zeros(count)}
+
+
+def test_entered_code_is_the_first_cycle_off_the_old_lock_point():
+    times = 10.0 * np.arange(8)
+    trace = trace_of([2, 2, 2, 2, 3, 3, 3, 3], [243, 244, 243, 243, 281, 285, 284, 283], times)
+    assert bench.entered_code(trace, 0.025) == (3, 281)
+    trace = trace_of([2] * 8, [243, 244, 243, 250, 300, 296, 292, 290], times)
+    assert bench.entered_code(trace, 0.015) == (2, 300)
+
+
+def test_entered_code_fails_when_nothing_moves():
+    trace = trace_of([2] * 4, [243, 244, 243, 243], 10.0 * np.arange(4))
+    with pytest.raises(RuntimeError):
+        bench.entered_code(trace, 0.015)
+    with pytest.raises(RuntimeError):
+        bench.entered_code(trace, -1.0)
+
+
+def test_level_source_steps_only_where_the_level_changes():
+    line = bench.level_source("vcode", "code", [0, 0, 256], [0.0, 1e-9, 2e-9])
+    assert line.startswith("vcode code 0 pwl(0 0 ")
+    assert "1.000000e-09" not in line and "2.000000e-09 0" in line and "2.001000e-09 256" in line
+
+
+def test_deck_sets_parameters_and_refuses_unknown_ones(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    text = bench.deck("model_pd", "header.spice", "cells.spice", params={"keeper": 11, "tstep": "2p"})
+    assert ".param keeper=11 " in text and " tstep=2p " in text
+    assert text.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
+    with pytest.raises(RuntimeError):
+        bench.deck("model_pd", "header.spice", "cells.spice", params={"no_such": 1})
+    with pytest.raises(RuntimeError):
+        bench.deck("model_pd", "header.spice", "cells.spice", sources={"vnone": "vnone a 0 1"})
