@@ -229,9 +229,10 @@ def fit_detector(header, netlist, folder):
 
 def fit(header, netlist, folder):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    curve, bands = fit_dco(header, netlist, folder)
+    # the divider goes first: its start-up stall is the likeliest failure, and the DCO the longest run
     delays = fit_divider(header, netlist, folder)
     offset, thresholds = fit_detector(header, netlist, folder)
+    curve, bands = fit_dco(header, netlist, folder)
 
     entries = [("dco_mhz", band, code, value) for (band, code), value in sorted(curve.items())]
     entries += [("divider_delay_ps", n, 0, delays[n] * 1e12) for n in range(8, 17)]
