@@ -1,20 +1,24 @@
 # Closed-loop bandwidth above 10 MHz in the model
 
-In bench `model` at typical (model fitted at typical, N = 11, whose lock point has the largest
-DCO step, 4.85 ps a reference cycle a code), the closed-loop -3 dB bandwidth is 14.2 MHz with the
-acquisition gear held and 11.8 MHz with the tracking gear held, so acq_bandwidth (at most 10 MHz)
-and gear_ratio (0.836, at most 0.8) are both missed. Both responses peak by about 10% near 4 MHz.
+In bench `model` (model fitted at each corner from the schematics of commit e09c941, N = 11,
+whose lock point has the largest DCO step, 5.0 ps a reference cycle a code at typical and 6.0 at
+slow), the closed-loop -3 dB bandwidth with the acquisition gear held is 13.7 MHz at typical and
+19.0 MHz at slow, so acq_bandwidth (at most 10 MHz) is missed. With the tracking gear held it is
+7.4 and 10.2 MHz, which meets gear_ratio (0.544 and 0.536), but that ratio is not robust: the
+first cut of the fit at typical gave 14.2 and 11.8 MHz (0.836). Both responses peak by about 10%
+near 4 MHz.
 
 The cause is the bang-bang gain near lock. The model's only noise is the reference's 0.2 ps of
 period jitter, because the DCO's random jitter is not fitted yet, so in lock the phase error is
 1.1 to 1.3 ps rms. That lies far inside the detector's first level (6.75 to 20 ps over the keeper
 codes), where the detector gives only a sign, and its gain there is about 0.4/sigma half-LSB per
 ps, some 2.5 times the 8 ps LSB that the filter's gains assume. The loop's own dither then sets
-sigma, and sigma follows the proportional step, so the tracking gear's lower gains barely lower
-the bandwidth.
+sigma, and sigma follows the proportional step, so the tracking gear's lower gains lower the
+bandwidth by less than their own ratio, and by an amount that scatters from one run to the next.
 
 The figure depends on the noise, so we ran the model by hand with a DCO jitter typed in for
-the purpose (not a fitted value), one seed, 5 ms in lock, 256-cycle segments, typical, N = 11:
+the purpose (not a fitted value), one seed, 5 ms in lock, 256-cycle segments, N = 11, on the
+first cut of the typical fit (commit c8b4a32):
 
 | DCO jitter a DCO period | Acquisition | Tracking | Ratio |
 |---|---|---|---|

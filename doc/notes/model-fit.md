@@ -13,7 +13,7 @@ Each block has its own deck, which the bench fills with the corner's header and 
 
 | Block | Deck | What runs | Parameters |
 |---|---|---|---|
-| DCO | `benches/model_dco.sp` | `dco` with its CML /2, converter and an inverter as load, from the bias cell; band and code walk through 6 ns slots and are captured by the DCO's own register bank | `dco_mhz`, from the crossings of the DCO output 4.0 to 5.9 ns after each capture |
+| DCO | `benches/model_dco.sp` | `dco` with its CML /2, converter and an inverter as load, from the bias cell; band and code walk through 10 ns slots and are captured by the DCO's own register bank | `dco_mhz`, from the crossings of the DCO output 8.0 to 9.9 ns after each capture |
 | divider | `benches/model_divider.sp` | `divider` behind the real CML /2, driven by CML levels at 2N x 100 MHz through 500 ohm, at N = 8, 12 and 16 | `divider_delay_ps`, from the /2 output's rising edge that launches the retiming clock edge to fb, linear in N between |
 | detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, fb 1.5 ps later at each compare from 60 ps early, 81 compares, at keeper codes 0, 5, 10 and 15 | `pd_offset_ps` (mean of the sign flips), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in keeper code between |
 
@@ -24,39 +24,46 @@ jitter is the input's own 0.2 ps. The DCO's random jitter needs the jitter bench
 impulse-sensitivity estimate, which is not built, so `dco_jitter_ps` is 0 and the model's only
 noise is the reference and its own quantisation.
 
-Note that the tail DAC still creeps after a capture. In the coarse walk at typical the frequency
-still moves by about 0.1% a nanosecond 4 ns after a 256-code step, so a held-code value can read
-up to about 0.2% (four codes) below or above its settled value. A longer slot costs about 1.3 s
-of CPU a nanosecond. The values are also held-code values, not values under the loop's own
-conditions (code path toggling, modulator dithering), which the loop bench found 0.5% apart.
+Note that the tail DAC settles slowly after a capture. At slow the frequency still moves by about
+1% in the fifth nanosecond after a 256-code step (time constant about 1.7 ns), so the first cut of
+the fit, which read each code 4 ns after its capture, gave tables whose local slope changed by a
+factor of four from one segment to the next. A retarget at slow then landed 55 codes off and fell
+back to band search. The fit now reads each code 8 ns after its capture. The two walks of one band
+still disagree by up to about 10% in local slope at slow, and the values are held-code values,
+not values under the loop's own conditions (code path toggling, modulator dithering), which the
+loop bench found 0.5% apart.
+
+At fast the divider's operating point does not converge in any of its five starts (the CML /2's
+npn stalls, as in the divider bench), so the bench stops there and gives no figure at fast.
 
 ## Fitted parameters
 
-Bench `model`, typical, schematics of commit c8b4a32:
+Bench `model`, schematics of commit e09c941, DCO frequency in MHz:
 
-| Band | Code 0 | 128 | 256 | 384 | 511 (DCO, MHz) |
-|---|---|---|---|---|---|
-| 0 | 1344.8 | 1436.8 | 1521.1 | 1609.2 | 1693.7 |
-| 1 | 1503.4 | 1602.7 | 1703.3 | 1791.3 | 1886.5 |
-| 2 | 1784.2 | 1903.8 | 2011.2 | 2126.3 | 2235.2 |
-| 3 | 2100.2 | 2236.9 | 2376.0 | 2497.3 | 2627.6 |
-| 4 | 2425.2 | 2585.5 | 2725.4 | 2878.2 | 3021.4 |
-| 5 | 2693.2 | 2864.7 | 3038.6 | 3188.3 | 3349.8 |
-| 6 | 3175.1 | | 3560.0 | | 3937.0 |
-| 7 | 3711.2 | | 4173.0 | | 4587.7 |
+| Band | Typical, code 0 | 256 | 511 | Slow, code 0 | 256 | 511 |
+|---|---|---|---|---|---|---|
+| 0 | 1345.1 | 1526.3 | 1700.1 | 1256.4 | 1442.0 | 1625.2 |
+| 1 | 1496.6 | 1699.9 | 1889.6 | 1404.7 | 1618.9 | 1820.8 |
+| 2 | 1781.0 | 2015.9 | 2243.6 | 1693.7 | 1946.0 | 2194.3 |
+| 3 | 2089.6 | 2370.7 | 2632.2 | 2016.9 | 2328.7 | 2613.8 |
+| 4 | 2419.5 | 2731.9 | 3031.9 | 2208.7 | 2516.2 | 2822.7 |
+| 5 | 2680.1 | 3031.8 | 3355.8 | 2455.1 | 2813.5 | 3145.6 |
+| 6 | 3169.7 | 3569.0 | 3951.3 | 2936.7 | 3352.7 | 3757.6 |
+| 7 | 3694.1 | 4164.1 | 4595.1 | 3468.6 | 3973.0 | 4425.8 |
 
-The divider's delay is 454.6, 465.1 and 470.9 ps at N = 8, 12 and 16. The detector's sign flips
-at +0.75, +2.25, +3.75 and +5.25 ps at keeper codes 0, 5, 10 and 15 (mean +3.0 ps, on a 1.5 ps
-grid), and its level thresholds are:
+Codes 128 and 384 are fitted too in bands 0 to 5 at typical and 1 to 6 at slow. The other blocks:
 
-| Keeper code | Level 1 (ps) | Level 2 | Level 3 |
-|---|---|---|---|
-| 0 | 6.75 | 11.25 | 14.25 |
-| 5 | 11.25 | 18.75 | 24.00 |
-| 10 | 15.00 | 26.25 | 32.25 |
-| 15 | 20.25 | 33.75 | 41.25 |
+| Parameter | Typical | Slow |
+|---|---|---|
+| divider delay at N = 8, 12, 16 (ps) | 454.6, 465.1, 470.9 | 629.3, 642.9, 651.5 |
+| sign flip at keeper 0, 5, 10, 15 (ps) | +0.75, +2.25, +3.75, +5.25 | +2.25, +3.75, +5.25, +7.50 |
+| levels 1, 2, 3 at keeper 0 (ps) | 6.75, 11.25, 14.25 | 9.75, 16.50, 21.75 |
+| levels at keeper 5 | 11.25, 18.75, 24.00 | 15.75, 26.25, 33.00 |
+| levels at keeper 10 | 15.00, 26.25, 32.25 | 21.00, 36.00, 46.50 |
+| levels at keeper 15 | 20.25, 33.75, 41.25 | 27.00, 46.50, 60.00 (swept to 120 ps) |
 
-The fit takes 417 s of CPU at typical, and the whole bench 504 s.
+The sign flips on a 1.5 ps grid, and the model takes their mean (+3.0 ps typical, +4.7 ps slow).
+The fit takes 598 s of CPU at typical and 565 s at slow, and the whole bench 666 s and 632 s.
 
 ## Cases
 
@@ -75,22 +82,31 @@ trace's edge times, so no stimulus is added that could set the bang-bang gain it
 
 ## Results
 
-Bench `model`, model fitted at each corner:
+Bench `model`, model fitted at each corner from the schematics of commit e09c941:
 
-| Figure | Typical | Limit |
-|---|---|---|
-| retarget_us | 0.325 | at most 2 |
-| retarget_drift_us | 0.325 (+1% and -1%) | at most 2 |
-| acq_bandwidth_mhz | 14.2 (N = 11) | at most 10 |
-| gear_ratio | 0.836 (tracking 11.8 MHz) | at most 0.8 |
-| cold_start_us | 187.2 | stretch, none |
-| entry 4 codes, early / late: settled, locked (us) | 1.32, 1.63 / 1.77, 2.33 | |
-| entry 13 codes, early / late: settled, locked (us) | 26.5, 27.1 / 26.8, 27.4, one fallback each | |
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| retarget_us | 0.325 | 0.325 | no figure | at most 2 |
+| retarget_drift_us (worse of +1% and -1%) | 0.315 | 0.315 | no figure | at most 2 |
+| acq_bandwidth_mhz (N = 11) | 13.7 | 19.0 | no figure | at most 10 |
+| gear_ratio | 0.544 (tracking 7.4 MHz) | 0.536 (tracking 10.2 MHz) | no figure | at most 0.8 |
+| cold_start_us | 187.2 | 190.1 | no figure | stretch, none |
+| entry 4 codes, early: settled, locked (us) | 1.44, 2.05 | 1.34, 1.80 | | |
+| entry 4 codes, late: settled, locked (us) | 1.77, 2.40 | 1.74, 2.36 | | |
+| entry 13 codes, early: settled, locked (us) | 25.9, 26.6 | 26.2, 26.8 | | |
+| entry 13 codes, late: settled, locked (us) | 25.9, 26.7 | 26.3, 26.9 | | |
 
-At typical the table puts N = 10 at code 242.7 of band 2 and N = 12 at code 281.3 of band 3, both
-near mid-band, so the case of two lock codes at opposite ends of their bands does not arise from
-the fitted table. The drift moves them to 220 and 257 (+1%) or 266 and 307 (-1%). The table's own
-entry for N = 12 lands 0.2 codes from lock, and the 4-code and 13-code cases land 3.8 and 12.7
-codes above it. With 4 codes the loop stays in phase acquisition and settles within the 2 us of
-the retarget row in both cases, though with the first edge late the locked flag comes at 2.33 us.
-With 13 codes the sequencer falls back to frequency acquisition once and relocks after about 27 us.
+The table puts N = 10 at code 238 of band 2 and N = 12 at code 285 of band 3 at typical (309 and
+326 at slow), all near mid-band, so the case of two lock codes at opposite ends of their bands
+does not arise from the fitted tables. A 1% drift moves them by about 22 codes either way. The
+table's own entry for N = 12 lands within 0.6 codes of lock, and the entry cases land 4.05 and
+12.90 codes above lock at typical (4.24 and 13.11 at slow). With 4 codes the loop stays in phase
+acquisition and its phase settles within the retarget row's 2 us in every case, but the locked
+flag comes 2.05 to 2.41 us after the write (205 to 241 cycles), later than the 140 cycles the
+design review asked of the model. With 13 codes the sequencer falls back to frequency acquisition
+once and relocks after about 26 us.
+
+The bandwidth estimates scatter: at typical the first cut of the fit, whose table differed by a
+few tenths of a percent, gave 14.2 MHz and a tracking bandwidth of 11.8 MHz (ratio 0.84), where
+this fit gives 13.7 and 7.4 MHz. The responses peak near 4 MHz and again near 10 MHz, so the
+first crossing of 0.707 moves with small changes.
