@@ -27,8 +27,8 @@ noise is the reference and its own quantisation.
 Note that the tail DAC settles slowly after a capture. At slow the frequency still moves by about
 1% in the fifth nanosecond after a 256-code step (time constant about 1.7 ns), so the first cut of
 the fit, which read each code 4 ns after its capture, gave tables whose local slope changed by a
-factor of four from one segment to the next. A retarget at slow then landed 55 codes off and fell
-back to band search. The fit now reads each code 8 ns after its capture. The two walks of one band
+factor of four from one segment to the next. A retarget at slow after a -1% drift then landed far
+enough off to fall back to band search, and had not relocked 10 us after the write. The fit now reads each code 8 ns after its capture. The two walks of one band
 still disagree by up to about 10% in local slope at slow, and the values are held-code values,
 not values under the loop's own conditions (code path toggling, modulator dithering), which the
 loop bench found 0.5% apart.
