@@ -11,15 +11,15 @@ CASES = Path(__file__).parent / "cases"
 
 def test_tracking_gains_of_the_logic():
     kp, ki, lsb = jitter.rtl_gains()
-    assert kp == 1408 * 8000 // 3750
-    assert ki == 30 * 8000 // 3750
+    assert kp == 1408 * 8000 // 5700
+    assert ki == 30 * 8000 // 5700
     assert lsb == pytest.approx(8e-12)
 
 
 def test_integer_division_as_in_systemverilog():
     kp, ki, _ = jitter.rtl_gains()
-    assert kp == 3003
-    assert ki == 64
+    assert kp == 1976
+    assert ki == 42
 
 
 def test_unreadable_or_missing_gain_fails():
