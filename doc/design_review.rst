@@ -54,7 +54,8 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - high
      - Bandwidth means the closed-loop -3 dB frequency, designed for 4 MHz in acquisition and
        2 MHz in tracking.
-     - rows acq_bandwidth and gear_ratio of the model *to come*
+     - rows acq_bandwidth and gear_ratio of bench ``model`` (acq_bandwidth missed at typical
+       and slow, see ``doc/notes/model-bandwidth.md``)
    * - 7
      - One long transistor run takes far over 30 minutes a corner.
      - high
@@ -64,25 +65,26 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - Band search can end on code 511 of the wrong band, and a wrapping sum drops the frequency
        by 26% for a cycle.
      - high
-     - Band search compares the neighbouring bands at mid code (*to come*), and every sum of the
+     - Band search compares the neighbouring bands at mid code, and every sum of the
        filter saturates at 0 and 511.
-     - Verilator filter test, cases for saturation at both ends; band search *to come*
+     - Verilator filter test, cases for saturation at both ends; logic bench cases band_gap and
+       code_ends
    * - 9
      - A retarget pull-in, saturated at 3.5 LSB, takes 81 to 195 cycles of the 200 allowed.
      - medium
      - While the detector is saturated the filter applies a fixed slew of 4 codes a cycle, about
        22 ps, and the integral moves at most 4 codes in one saturated run (R1).
-     - Verilator filter test, slew case; row retarget of the model *to come*
+     - Verilator filter test, slew case; row retarget of bench ``model``
    * - 10
      - Loss of lock fires on a normal retarget.
      - medium
      - A TARGET write clears locked and holds off loss of lock until the next lock.
-     - logic bench *to come*
+     - logic bench cases retarget_slow and loss_relock
    * - 11
      - The band table goes stale as the tile warms, and a retarget starts 0.8% off.
      - medium
      - The integral is written back before each retarget and the new entry shifted.
-     - row retarget_drift *to come*; see S1 and S2
+     - row retarget_drift of bench ``model``; see S1 and S2
    * - 12
      - The detector row does not test the logic's calibration.
      - medium
@@ -94,28 +96,29 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - high
      - The start-up entries stay unchanged, and each retarget takes the drift from the settled
        integral against the current N's start-up entry and adds it to the new N's entry.
-     - logic bench case 1.0 to 1.2 to 1.0 GHz *to come*
+     - logic bench case retarget_drift (1.0 to 1.2 to 1.0 GHz after a 1% drift)
    * - S2
      - A retarget that lands more than 4 codes off (unequal drift of two bands) slews 22 ps a
        cycle against 30 ps of drift and never locks, while loss of lock is held off.
      - high
      - Every loaded entry lands within the 4-code slew (R3), and frequency acquisition is
        entered again on evidence that pull-in failed, never on a plain count (R2).
-     - model case with unequal band drift *to come*
+     - logic bench case unequal_drift; model entry-error cases of bench ``model``
    * - S3
      - The band chosen at start-up may not hold lock from -40 to 125 C, with about 1% of tuning
        left at the limit overlap.
      - medium
      - Measure the drift at fixed band and code over temperature and supply, and keep that
        drift in reserve at every N's lock code.
-     - DCO drift row *to come*
+     - row drift_reserve of bench ``dco`` (missed: the drift is about 26% of frequency, see
+       ``doc/notes/dco-drift.md``)
    * - S4
      - locked rises before keeper calibration moves the code by tens of codes, so the tile runs
        on an overclocked, unlocked clock.
      - medium
      - The sequencer keeps its own internal lock; the locked port stays low and loss of lock
        held off until calibration ends and the loop has relocked in tracking.
-     - logic bench case *to come*
+     - logic bench case locked_low_in_cal
    * - R1
      - An entry 13 codes off leaves 9 codes beyond the slew. The saturated integral nulls it only
        after 107 cycles with the phase 1.8 ns off and settles near 255 cycles, past the 2 us row.
@@ -123,34 +126,35 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - Every loaded entry lands within the 4-code slew at every corner, frequency acquisition
        hands over at 0.05%, and the integral moves at most 4 codes in one saturated run.
      - Verilator filter test of the saturated integral; model cases with entry errors of 4 and
-       13 codes, first edge one output period early and late; row retarget *to come*
+       13 codes, first edge one output period early and late, in bench ``model``; row retarget
    * - R2
      - A fallback after 200 cycles abandons a retarget that is within 20 ps by cycle 157 and would
        lock near cycle 221.
      - high
      - The sequencer falls back on evidence only: a saturated run longer than an in-slew entry
        can give, or the counter reading an error beyond the slew.
-     - logic bench case that settles near cycle 180 and is not abandoned *to come*
+     - logic bench case retarget_slow, which settles near cycle 180 and is not abandoned
    * - R3
      - Drift carried in codes lands about 4 codes off for each 1% of drift, because 1% is 19 codes
        near code 84 and 23 near code 443.
      - medium
      - Each table entry keeps its local slope from start-up, and the drift is carried as a
        fraction of frequency and converted back with the new entry's slope.
-     - row retarget_drift with the lock codes at opposite ends of their bands *to come*
+     - row retarget_drift; the fitted tables put both lock codes near mid-band, so the case with
+       the lock codes at opposite ends of their bands is *to come*
    * - R4
      - A binary keeper bank on a fixed current spans at most 3.2 to 1, and a small shift of NMOS
        against PMOS drive uses up the window that the corners need.
      - medium
      - The keeper current is referenced to the bias cell and dominates the current that
        discharges r, and the bank steps by about 10% in ratio over about 4 to 1.
-     - development bench ``pd_gain`` at three corners with the codes left at each end; row
-       pd_lsb *to come*
+     - development bench ``pd_gain`` at three corners with the codes left at each end
+       (``doc/notes/pd-keeper-bank.md``); row pd_lsb *to come*
    * - R5
      - A DAC that settles within 0.7 ns removes at most 0.07% of the 0.5% between a held-code fit
        and the running loop, so acquisition would start 8 to 10 times outside the hand-over.
      - medium
      - The offset is located by short DCO runs at one code under the loop's conditions, and the
        preset, the model and the counter are fitted under those conditions.
-     - a loop note with those runs; the transistor run started within a code of lock at every
-       corner; row model_agreement *to come*
+     - ``doc/notes/loop-dco-settle.md`` with those runs; the transistor run started in lock at
+       typical; slow and fast and row model_agreement *to come*
