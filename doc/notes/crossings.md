@@ -1,0 +1,100 @@
+# Crossings of the corners
+
+The corners put slow process with heat and fast process with cold. Each block's shortest bench was
+also run once, outside CI, where the specification's ranges cross the other way: slow process at
+-40 C, fast process at 125 C with both supplies low, and, for the divider, passives at one extreme
+against transistors at the other. All runs are schematic runs with wire loads. A block that stopped
+working or missed a row there is mended, or its miss stands in the pending list under the row or
+part named below.
+
+The loop, model and jitter benches were not run at the crossings: the loop has figures only at
+typical so far, and the model and jitter benches take their blocks from the same cells.
+
+## DCO
+
+The dco bench was run once at two crossings of the corners, with `signoff sim ... dco --at`:
+slow process at -40 C (vdd 1.14 V, vdd_cml 1.71 V), and fast process at 125 C with both supplies
+low (vdd 1.14 V, vdd_cml 1.71 V). Both are schematic runs with wire loads, of the circuit whose
+corner figures stand in the DCO design note.
+
+| Figure | Slow, -40 C | Fast, 125 C, low supplies | Limit |
+|---|---|---|---|
+| out_min_ghz | 0.406 | 0.595 | at most 0.8 |
+| out_max_ghz | 1.859 | 2.544 | at least 1.6 |
+| band_overlap_pct, worst pair | 35.7 (pair 1-2) | 32.2 (pair 6-7) | at least 20 |
+| code_margin | 189 (N = 8 in band 3 at code 189, N = 16 in band 7 at code 205) | 202 (N = 8 in band 1 at code 251, N = 16 in band 5 at code 309) | at least 32 |
+| dco_kdco_ppm_0g8, dco_kdco_ppm_1g6 | 617, 566 | 629, 549 | |
+| dco_dac_carry_step_lsb (127, 255, 383) | 1.41, 2.92, 1.40 | 0.92, 1.62, 0.91 | 0.5 to 1.5 |
+| drift_reserve_codes | -247 | -326 | at least 0 |
+| carry_kick_ps | 11.2 (4.92, -11.22), band 7 | 5.42 (4.08, -5.42), band 5 | at most 5 |
+
+The /2 divides cleanly at every point at both crossings, and both cover 0.8 to 1.6 GHz with
+lock codes well inside their bands. Cold slow process is the better case for out_max (1.859 GHz
+against 1.581 at the slow corner), so the slow corner's miss comes from heat and process
+together. Both crossings miss only the rows that miss at the corners too: the drift reserve, the
+carry kick and the DAC step at the 255 to 256 carry. The DAC step is worst at slow and -40 C
+(2.92 LSB, and 1.41 LSB at the other two carries), where the weak-inversion sources are furthest
+from the diode's conditions. These stand in the pending list, and the DAC row now names the
+crossing.
+
+## Divider
+
+The divider bench was run once at each crossing below, on the schematics, with the bench as it
+stands after the start-up fix (decided /2, balanced DCO stand-in, bias cell nodeset). Every N from
+8 to 16 runs at its own clock rate, and four feedback periods are counted at every N after the run's
+first feedback edge and after 4 ns. Every crossing counts right.
+
+| Crossing | Models | vdd, vdd_cml | Temp | count_errors | fb high min | first-cell modulus loop | CPU |
+|---|---|---|---|---|---|---|---|
+| slow process, cold | ss, res/cap/hbt wcs | 1.14 V, 1.71 V | -40 C | 0 | 3.65 ns | 66% | 2 min 34 s |
+| fast process, hot, low supplies | ff, res/cap/hbt bcs | 1.14 V, 1.71 V | 125 C | 0 | 3.65 ns | 40% | 2 min 30 s |
+| fast transistors, slow passives | ff, hbt bcs, res/cap wcs | 1.26 V, 1.89 V | -40 C | 0 | 3.65 ns | 42% | 2 min 55 s |
+| slow transistors, fast passives | ss, hbt wcs, res/cap bcs | 1.14 V, 1.71 V | 125 C | 0 | 3.65 ns | 57% | 2 min 28 s |
+
+The modulus loop is the share of the 1.25 ns first-cell period at 1.6 GHz that the swallow request
+takes to come back, against a budget of 80%. The slow, cold crossing is the tightest, at 66%
+(N = 15 takes 831 ps).
+
+### Two findings on the way
+
+The first run of the slow, cold crossing, with the count starting at the first feedback edge after
+4 ns, counted 14 instead of 15 in its first period at N = 15, and 15 in the three after it. That
+first edge (6.59 ns) was the first of the whole run, so the period after it still carried the
+states that the operating point gave the cells. The bench now starts counting at the second
+feedback edge of the run, and the same crossing counts right in all four periods at every N.
+
+The first run of the fast, hot, low-supply crossing failed the operating point at N = 10 in
+cml_divide2's npn. The note on the start-up stall traces it to the bias cell's zero-current state.
+After the nodeset was added, the crossing ran every N.
+
+### How they were run
+
+The first two crossings use `--at`:
+
+    signoff sim signoff/rufous_tick.toml divider --corner slow --at temp=-40 -j 1
+    signoff sim signoff/rufous_tick.toml divider --corner fast --at temp=125 --at vdd=1.14 --at vdd_cml=1.71 -j 1
+
+Neither `--at` nor `-D` can set the resistor, capacitor or npn libraries, because the configuration
+has no variable for them. The last two crossings were therefore hand runs of benches/divider.py with
+the corner header copied from the signoff run and its RES and CAP sections swapped (res_wcs and
+cap_wcs into the fast header, res_bcs and cap_bcs into the slow one), the schematic netlist of the
+typical run, and the supplies and temperature of the transistors' own corner.
+
+## Detector
+
+The pd_gain bench was run once at each of two crossings of process with the other end of the
+temperature range, on the schematic detector with the follower generator and the C-PMOS bank.
+
+| Crossing | tau | tau / 8 ps | Result |
+|---|---|---|---|
+| slow process, -40 C, vdd 1.14 V | 72.2 ps | 9.03 | Codes 8 and 10 stopped at the transient's operating point ("timestep too small" after gmin and source stepping), so the bench gave no figures. The other codes ran: 2g from 3.53 at code 0 to 8.12 at code 9, about 10% a code, so the calibrated code would be 10 with 5 codes left above. Resolve times at +-12 ps were 0.74 to 0.97 ns. |
+| fast process, 125 C, vdd 1.14 V | 48.3 ps | 6.04 | Code 8, with 8 codes left below and 7 above. Steps 9, 9, 8 ps on both sides, sign flips at +-0.5 ps, saturated resolve 0.90 ns. 2g runs from 2.32 at code 0 to 17.80 at code 15, and the last step (14 to 15) is 23.6%, over the 20% limit. |
+
+The operating-point failure at slow and -40 C is not fixed. It was not traced whether it is only a
+convergence problem of the initial point (the loop bench's whole-top operating point has a similar
+open item) or a second stable state of the generator with its inputs low, which a transient from a
+given initial condition would tell.
+
+The last step at fast and 125 C is the top of the bank, where the net current on r is smallest. It
+is 8 codes away from the calibrated code at that crossing, but it breaks the 20% rule for the bank
+as a whole, and it is listed as open.
