@@ -50,8 +50,8 @@ must be present, and a missing or unknown entry stops the run.
 | `ref_jitter_ps` | 0, 0 | rms white period jitter of the reference |
 | `dco_jitter_ps` | 0, 0 | rms white period jitter of the DCO |
 
-`tests/cases/logic/typical.params` holds the typical figures of the design notes, and says where
-each one comes from.
+`tests/cases/logic/typical.params` holds the parameters that the model bench fits at typical on
+the schematic, and says where each one comes from.
 
 ## Scenario file
 

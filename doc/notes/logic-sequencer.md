@@ -33,8 +33,8 @@ States 2 to 6 run once for every N from 8 to 16, which fills the table. The sequ
 entry of `TARGET` (16 after reset), locks, calibrates, and relocks in tracking. The loop's lock
 detector is the internal lock: it gates the step from phase acquisition to calibration and from relock
 to the locked state, and the `locked` port stays low, with loss of lock held off, until the loop has
-relocked in the tracking gear after calibration. In the typical model run the table is full at
-175 us and `locked` rises at 187 us (cold_start case).
+relocked in the tracking gear after calibration. In the typical model run `locked` rises at 190 us
+(cold_start case).
 
 ## Frequency counter
 
@@ -92,7 +92,7 @@ Phase acquisition returns to frequency acquisition only on evidence that pull-in
   is the counted frequency error in codes, less the code's own move from the loaded entry over the
   gate, so the slew and the integral do not count as error.
 
-Neither is a count of cycles since the write. A retarget whose entry lands 6 codes off with the first
+Neither is a count of cycles since the write. A retarget whose entry lands 4 codes off with the first
 edge 833 ps late settles near cycle 180 and is kept (retarget_slow case), while one that lands 15
 codes off is sent back after the first gate and relocks after a search of its own N (unequal_drift
 case, locked 28 us after the write). Frequency acquisition after a fallback or a loss of lock loads
@@ -122,9 +122,13 @@ A keeper code whose second level is below 16 ps reads magnitude 2 or more in mos
 search finds the lowest code that reads it in at most half the trials, which puts the second level at
 16 ps and the LSB at 8 ps. When every code reads it in most trials (gain too high everywhere), or code 0
 never reads it at all (gain too low everywhere), `cal_failed` is set and the keeper code goes back to
-its default (6, or the last `KEEPER` write). With the typical thresholds calibration picks code 4 in
-about 11 us (cal_success case), and with 1 ps of reference jitter code 5 (jitter_start case); with thresholds of 20, 40 and 60 ps at every code it fails and the loop
-still locks on code 6 (cal_failure case).
+its default (6, or the last `KEEPER` write). With thresholds of 20, 40 and 60 ps at every code it fails
+and the loop still locks on code 6 (cal_failure case).
+
+Note that the search assumes thresholds that rise with the code. The rebuilt detector's fall with the
+code, so calibration fails on the fitted typical thresholds, where it should pick code 8 (cal_success
+and jitter_start cases). The note on keeper calibration against the rebuilt detector gives the cause and
+the fix, which is not made yet.
 
 ## Registers
 
@@ -159,22 +163,23 @@ reset, for 300 cycles after release, and in a second reset.
 `benches/logic.py` (bench `logic`, no corners) builds the model, runs each case in
 `tests/cases/logic/` around the block models with its parameter file, runs the loop filter's
 Verilator test and the Icarus reset test, and prints one line a case, then `failures` and `cases`.
-From `signoff sim signoff/rufous_tick.toml logic --corner typical` on the RTL of this note:
+From `signoff sim signoff/rufous_tick.toml logic --corner typical` on the RTL of this note, with the
+block parameters that the model bench fitted at typical on the schematic:
 
 | Case | Parameters | What is checked | Result |
 |---|---|---|---|
-| cold_start | typical | lock at 1.6 GHz in band 5, table valid, tracking, within 20 ps, no fallback, no assertion | pass, first lock at 187.3 us |
-| retarget_drift | typical | 1.0, 1.2, 1.0 GHz after 1% of drift: each locked and settled within 2 us of its write, no fallback | pass, locked 0.79 and 0.61 us after the writes |
-| unequal_drift | typical | band 2 drifted 1%, band 3 0.4%: fallback, then lock in band 3 | pass, locked 27.9 us after the write |
-| retarget_slow | typical | entry 6 codes off, first edge 833 ps late: settled after 1.5 to 2.1 us with no fallback | pass, settled at 1.81 us |
-| cal_success | typical | cal_failed low, keeper code 3 to 5, locked | pass, code 4 |
+| cold_start | typical | lock at 1.6 GHz in band 6, table valid, tracking, within 20 ps, no fallback, no assertion | pass, first lock at 190.3 us |
+| retarget_drift | typical | 1.0, 1.2, 1.0 GHz after 1% of drift: each locked and settled within 2 us of its write, no fallback | pass, locked 0.59 us after each write |
+| unequal_drift | typical | band 3 drifted 1%, band 4 0.2%: fallback, then lock in band 4 | pass, locked 28.4 us after the write |
+| retarget_slow | typical | entry 4 codes off, first edge 833 ps late: settled after 1.5 to 2.1 us with no fallback | pass, settled at 1.82 us |
+| cal_success | typical | cal_failed low, keeper code 7 to 9, locked | fail, cal_failed and code 6 |
 | cal_failure | pd_low_gain | cal_failed, keeper code 6, locked within 20 ps | pass |
 | locked_low_in_cal | typical | internal lock during calibration with `locked` low throughout, then locked | pass |
 | band_gap | band_gap | 2400 MHz between the mid codes of bands 3 and 4 goes to band 4 below code 200 | pass |
 | code_ends | typical | drift to code 511 and later to code 0: both reached, lock lost and found in another band, no jump | pass |
 | loss_relock | typical | 2% step: locked low within 7 us, loss seen, relocked | pass |
 | bad_writes | typical | six refused writes, each setting refused and changing nothing, lock kept | pass |
-| jitter_start | jitter | cold start, calibration (code 3 to 5) and a 1.6 to 1.2 GHz retarget with 1 ps of reference and 0.3 ps of DCO period jitter | pass, code 5, locked 0.64 us after the write |
+| jitter_start | jitter | cold start, calibration (code 7 to 9) and a 1.6 to 1.2 GHz retarget with 1 ps of reference and 0.3 ps of DCO period jitter | fail, cal_failed and code 6 |
 | loop_filter_unit | | the loop filter's Verilator test (loop note) | pass, 12 tests |
 | reset_icarus | | no unknown output in reset, after release and in a second reset | pass, 9,696 checks |
 
