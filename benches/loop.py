@@ -149,7 +149,7 @@ def fit_deck(header, netlist, settings, window):
     step = 1 / (2 * 2.4e9 * 50)
     lines += [f".option method=trap rshunt={RSHUNT}", ".control", "set num_threads=1",
               f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-              "wrdata fit.dat v(xtop.out_cmos)", "rusage all", ".endc", ".end"]
+              "wrdata fit.dat v(xtop.out_cmos) v(dco_p) v(dco_n)", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", edges
 
 
@@ -164,7 +164,13 @@ def fit(header, netlist, folder, settings, name, window=FIT_WINDOW):
     for edge, (band, code) in zip(edges, settings):
         inside = (data[:, 0] > edge + settle) & (data[:, 0] < edge + window - 0.1e-9)
         try:
-            frequencies.append(wave.frequency(data[inside, 0], data[inside, 1], vdd / 2))
+            if window == BAND_WINDOW:
+                # The band scan reads the ring itself, twice the output, because the lowest
+                # band's output gives fewer than two edges in its short window.
+                ring = data[inside, 3] - data[inside, 5]
+                frequencies.append(wave.frequency(data[inside, 0], ring, 0.0) / 2)
+            else:
+                frequencies.append(wave.frequency(data[inside, 0], data[inside, 1], vdd / 2))
         except ValueError as error:
             raise RuntimeError(f"{name}: the output does not toggle at band {band} code {code} "
                                f"({error})") from None

@@ -26,7 +26,7 @@ DIVIDER_STOP = 22e-9
 DIVIDER_SETTLE = 12e-9
 DIVIDER_POINTS = 50
 KEEPER_CODES = (0, 5, 10, 15)
-PD_PERIOD = 1.5e-9
+PD_PERIOD = 2.5e-9          # as bench pd_offset: the outputs resolve and reset inside a period at every corner
 PD_FIRST = 1e-9
 PD_SWEEPS = [(-60e-12, 1.5e-12, 81), (-120e-12, 3e-12, 81)]
 PD_OUTPUTS = [f"up{k}" for k in range(4)] + [f"dn{k}" for k in range(4)]
@@ -175,7 +175,8 @@ def detector_run(header, netlist, folder, keeper, sweep):
     text = deck("model_pd", header, netlist,
                 params={"keeper": keeper, "period": f"{PD_PERIOD:.4g}", "first": f"{PD_FIRST:.4g}",
                         "tstep": f"{step:.4g}", "tstart": f"{start:.4g}", "compares": compares},
-                control=["set num_threads=1", "tran 5p $&stop 0 20p",
+                # a 20 ps step limit put about 10 ps of solver noise on the outputs at fast
+                control=["set num_threads=1", "tran 2p $&stop 0 5p",
                          f"wrdata {name}.txt " + " ".join(f"v({output}_in)" for output in PD_OUTPUTS)])
     ngspice.run(text, folder, name)
     data = ngspice.read_wrdata(folder / f"{name}.txt")

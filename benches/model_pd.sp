@@ -3,7 +3,7 @@
 .include $ROOT/spice/phase_detector.sp
 
 * fb moves tstep later each compare, from tstart on; one compare every period
-.param keeper=6 period=1.5n first=1n tstep=1.5p tstart=-45p compares=61
+.param keeper=6 period=2.5n first=1n tstep=1.5p tstart=-45p compares=61
 .param k0={keeper-2*floor(keeper/2)} k1={floor(keeper/2)-2*floor(keeper/4)}
 .param k2={floor(keeper/4)-2*floor(keeper/8)} k3={floor(keeper/8)-2*floor(keeper/16)}
 
@@ -42,7 +42,7 @@ xl7 dn3_in dn3 vdd vss sg13g2_buf_1
 .option method=trap
 .control
 set num_threads=1
-tran 5p $&stop 0 20p
+tran 2p $&stop 0 5p
 wrdata pd.txt v(up0_in) v(up1_in) v(up2_in) v(up3_in) v(dn0_in) v(dn1_in) v(dn2_in) v(dn3_in)
 .endc
 .end

@@ -520,7 +520,8 @@ module rufous_sequencer #(
             end
           end
 
-          // keeper code: binary search for the lowest code whose 16 ps step reads level 2 at most half the time
+          // keeper code: binary search for the highest code whose 16 ps step reads level 2 at most half
+          // the time. The bank's gain rises with the code, so the search runs over 15 - code.
           S_CAL: begin
             case (step)
               4'd0: if (!divide_busy) begin
@@ -539,13 +540,13 @@ module rufous_sequencer #(
                 if (cal_low == cal_high) begin
                   cal_failed <= cal_low == 5'd16 || (cal_low == 5'd0 && hits_at_zero == '0);
                   keeper     <= (cal_low == 5'd16 || (cal_low == 5'd0 && hits_at_zero == '0))
-                                ? default_keeper : cal_low[3:0];
+                                ? default_keeper : 4'd15 - cal_low[3:0];
                   clear_lock <= 1'b1;
                   state      <= S_RELOCK;
                   step       <= '0;
                 end else begin
                   cal_mid    <= (cal_low + cal_high) >> 1;
-                  keeper     <= 4'((cal_low + cal_high) >> 1);
+                  keeper     <= 4'd15 - 4'((cal_low + cal_high) >> 1);
                   cal_trial  <= '0;
                   cal_hits   <= '0;
                   wait_count <= 11'(CAL_SETTLE);

@@ -1,9 +1,9 @@
 # Keeper calibration against the rebuilt detector
 
-Keeper calibration fails at typical on the rebuilt detector, and this is not fixed. In the logic
-bench (`signoff sim signoff/rufous_tick.toml logic --corner typical`, model parameters fitted at
-typical on the schematic) the cal_success and jitter_start cases end with `cal_failed` set and the
-default keeper code 6, where they expect a code from 7 to 9.
+Keeper calibration failed at typical on the rebuilt detector until the search was turned round.
+In the logic bench (`signoff sim signoff/rufous_tick.toml logic --corner typical`, model
+parameters fitted at typical on the schematic) the cal_success and jitter_start cases ended with
+`cal_failed` set and the default keeper code 6, where they expect a code from 7 to 9.
 
 ## Cause
 
@@ -23,8 +23,9 @@ the mirror of code 8, which confirms that the search direction is the only fault
 
 ## Fix
 
-The search must look for the lowest code that reads level 2 in more than half the trials, and the
-test for a gain out of range at either end must swap with it. This is a change to the sequencer,
-which has not been made. The cases keep their expectation of the code whose second level sits at
-16 ps (code 8 of the fitted thresholds, the pd_gain bench reads code 7 at typical), and the logic
-bench reports both as failures until the sequencer follows the detector.
+The search now runs over 15 - code, so it finds the highest code whose 16 ps step reads level 2
+in at most half the trials, and the tests for a gain out of range at either end keep their meaning
+(no code meets it, or even code 15 never reads level 2). With that change the logic bench gives
+failures = 0 and cases = 14: cal_success picks code 8 and jitter_start code 9, against code 7 from
+the pd_gain bench at typical. The difference comes from the model's thresholds, which interpolate
+between the fitted codes 0, 5 and 10.
