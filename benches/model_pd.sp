@@ -3,7 +3,7 @@
 .include $ROOT/spice/phase_detector.sp
 
 * fb moves tstep later each compare, from tstart on; one compare every period
-.param keeper=6 period=2.5n first=1n tstep=1.5p tstart=-45p compares=61
+.param keeper=6 period=4n first=1n tstep=1.5p tstart=-45p compares=61
 .param k0={keeper-2*floor(keeper/2)} k1={floor(keeper/2)-2*floor(keeper/4)}
 .param k2={floor(keeper/4)-2*floor(keeper/8)} k3={floor(keeper/8)-2*floor(keeper/16)}
 

@@ -7,7 +7,7 @@ same figure holds at the ring and after the /2. L(f) in dBc/Hz at a carrier f_c 
 
 import numpy as np
 
-from measure import wave
+from measure import ngspice, wave
 
 
 def _positive(value, what):
@@ -21,20 +21,10 @@ def _positive(value, what):
 
 def read_spectrum(path):
     """Frequency and input-referred noise density (A/sqrt(Hz)) from an ngspice wrdata file."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                rows.append([float(word) for word in words])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a row of numbers") from None
-    if len(rows) < 3 or len({len(row) for row in rows}) != 1 or len(rows[0]) != 2:
+    data = ngspice.read_wrdata(path)
+    if data.shape[0] < 3 or data.shape[1] != 2:
         raise ValueError(f"{path}: expected at least three rows of frequency and density")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0) or np.any(data[:, 1] < 0):
+    if np.any(data[:, 0] <= 0) or np.any(data[:, 1] < 0):
         raise ValueError(f"{path}: a frequency or density is not finite and positive")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: frequencies must rise")

@@ -138,7 +138,7 @@ def test_spectrum_file_reads_and_garbled_ones_fail(tmp_path):
     assert density[0] == pytest.approx(6.14e-10)
     with pytest.raises(ValueError):
         jitter.read_spectrum(CASES / "jitter_noise_garbled.txt")
-    with pytest.raises(OSError):
+    with pytest.raises(ValueError, match="no wrdata file"):
         jitter.read_spectrum(tmp_path / "missing.txt")
     empty = tmp_path / "empty.txt"
     empty.write_text("")

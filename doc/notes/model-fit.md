@@ -15,7 +15,7 @@ Each block has its own deck, which the bench fills with the corner's header and 
 |---|---|---|---|
 | DCO | `benches/model_dco.sp` | `dco` with its CML /2, converter and an inverter as load, from the bias cell; band and code walk through 10 ns slots and are captured by the DCO's own register bank | `dco_mhz`, from the crossings of the DCO output 8.0 to 9.9 ns after each capture |
 | divider | `benches/model_divider.sp` | `divider` behind the real CML /2, driven by CML levels at 2N x 100 MHz through 500 ohm, at N = 8, 12 and 16 | `divider_delay_ps`, from the /2 output's rising edge that launches the retiming clock edge to fb, linear in N between |
-| detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, fb 1.5 ps later at each compare from 60 ps early, 81 compares of 2.5 ns with a 5 ps step limit, at keeper codes 0, 5, 10 and 15 | `pd_offset_ps` (mean of the sign flips), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in keeper code between |
+| detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, fb 1.5 ps later at each compare from 60 ps early, 81 compares of 4 ns with a 5 ps step limit, at keeper codes 0, 5, 10 and 15 | `pd_offset_ps` (mean of the sign flips), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in keeper code between |
 
 The DCO walk runs twice: every band at codes 0, 256 and 511, then codes 128 and 384 in every band
 that holds a lock point of N = 8 to 16 (the band whose mid-code frequency is nearest, as band
