@@ -31,3 +31,13 @@ Not fixed. The rows stay open until the DCO's jitter is fitted from the jitter b
 and impulse sensitivity, so that the model runs with the noise the circuit has. If the bandwidth
 is still above 10 MHz then, the acquisition gains must be set for the bang-bang gain at the
 lowest noise of the corner, not for the 8 ps LSB.
+
+## On the redesigned DCO and detector
+
+The figures above come from the first detector and DCO. With the keeper-width detector, the DCO
+with the replica swing reference and the filter gains scaled to its measured 5.7 ps a code, the CI
+run of commit 29afa71 gives 12.5 MHz in the acquisition gear at typical (N = 15) and a gear ratio
+of 0.85, so both rows are missed there. A development run at fast with a 2.5 ns detector compare
+period gave 6.7 MHz and 0.77. The cause is the same, and so is the next step: the DCO's jitter
+from the jitter bench goes into the model, and if the bandwidth is still above 10 MHz, the
+acquisition gains are set for the bang-bang gain at the lowest noise of the corner.
