@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,13 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import logic_cosim
+from benches import model as model_bench
+from measure import model as model_measure
 from measure import ngspice, wave
 
 ROOT = Path.cwd()
 LIBRARY = ROOT / "build" / "cosim" / "rufous_logic.so"
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-HIERARCHY = ["dco", "divider", "phase_detector", "rufous_tick"]
 
 N = 16
 TARGET_HZ = 1.6e9
@@ -25,7 +25,9 @@ LOCK_WINDOW = 20e-12
 START_ERROR = 50e-12        # settling run: fb late at the first compared edge, above the 40 ps asked for
 TRANSISTOR_START = 15e-12   # transistor run: inside the lock window, above the sign dead band
 SIGN_DEAD_BAND = 12e-12     # errors below the detector's offset limit carry no sign
-KEEPER = 7                  # code of an 8 ps LSB in bench pd_gain at typical; the pd bench with the logic's calibration is not built yet
+# Keeper code of an 8 ps LSB at each corner, read from bench pd_gain's 2g against the code. The pd
+# bench with the logic's calibration will give it once built.
+KEEPER_CODES = {"typical": 7, "slow": 10, "fast": 6}
 FIT_WINDOW = 6e-9           # one band and code setting per window of the fit run
 BAND_WINDOW = 4e-9          # the band only needs the nearest mid-code frequency
 FIT_SETTLE = 3.5e-9         # the swing replica settles with about 0.9 ns, so a 24-code step is within a code
@@ -38,13 +40,15 @@ STEPS_PER_DCO_CYCLE = 100     # 200 costs about 250 s a reference cycle at typic
 PRESET_SPAN = 8             # codes between the two preset fit runs
 PRESET_SETTLE = 2           # reference cycles before the preset fit measures; the npn's thermal time constant is about 5 ns
 PRESET_MEASURE = 2          # one cycle at each of the two alternating codes
-# A 10 GOhm shunt left the whole top without an operating point at slow (NaN from the replica npn);
-# 100 MOhm converges there and still draws at most 19 nA from a node.
-RSHUNT = "1e8"
+MODEL_CASE = "phase_step"
+STEP_AT_US = 300.0          # model: well after its cold start has locked at N = 16
+CODE_LSB = 15               # vpre15 carries the code's integer LSB, bit 6 of the code in 1/64
 
-def bits(value, width):
-    """Most significant bit first."""
-    return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
+def keeper_code():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in KEEPER_CODES:
+        raise RuntimeError(f"no keeper code for corner {corner!r}")
+    return KEEPER_CODES[corner]
 
 
 def run_timed(deck, folder, name, minutes=30):
@@ -63,20 +67,26 @@ def in_parallel(*calls):
         return [future.result() for future in futures]
 
 
-def includes(header, netlist):
-    return [
-        f".include {header}",
-        f".include {netlist}",
-        f".include {STDCELLS}",
-        *(f".include {ROOT / 'spice' / (name + '.sp')}" for name in HIERARCHY),
-        "",
-        "vsupply vdd 0 {vdd}",
-        "vsupply_cml vdd_cml 0 {vdd_cml}",
-    ]
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
+def deck(name, header, netlist, params=None, sources=None, control=None):
+    """benches/NAME.sp with the corner's header and cells, some .param values and sources replaced."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$ROOT", str(ROOT))
+    title, rest = text.split("\n", 1)
+    text = "\n".join([title, f".include {header}", f".include {netlist}", rest])
+    for key, value in (params or {}).items():
+        pattern = re.compile(rf"(^\.param\b.*?\s){re.escape(key)}=\S+", re.MULTILINE | re.IGNORECASE)
+        text, count = pattern.subn(lambda match: f"{match.group(1)}{key}={value}", text, count=1)
+        if count != 1:
+            raise RuntimeError(f"benches/{name}.sp has no .param {key}")
+    for element, line in (sources or {}).items():
+        pattern = re.compile(rf"^{re.escape(element)}\s.*(\n\+.*)*", re.MULTILINE)
+        text, count = pattern.subn(lambda match: line, text, count=1)
+        if count != 1:
+            raise RuntimeError(f"benches/{name}.sp has no source {element}")
+    if control is not None:
+        start, stop = text.index(".control"), text.index(".endc")
+        text = text[:start] + ".control\n" + "\n".join(control) + "\n" + text[stop:]
+    return text
 
 
 def level_source(name, node, values, times, edge=30e-12):
@@ -89,41 +99,7 @@ def level_source(name, node, values, times, edge=30e-12):
     for time, before, after in zip(times, [0] + values[:-1], values):
         if before != after:
             points += [(time, f"{{{before}*vdd}}"), (time + edge, f"{{{after}*vdd}}")]
-    return f"v{name} {node} 0 {pwl(points)}"
-
-
-def clock_source(edges, high=5e-9):
-    """The reference from its rising-edge times, through a real source impedance."""
-    points = [(0.0, "0")]
-    for edge in edges:
-        points += [(edge - REF_EDGE / 2, "0"), (edge + REF_EDGE / 2, "{vdd}"),
-                   (edge + high - REF_EDGE / 2, "{vdd}"), (edge + high + REF_EDGE / 2, "0")]
-    return [f"vref ref_src 0 {pwl(points)}", "rref ref_src ref_in 100", "cref ref_in 0 20f"]
-
-
-def top_instance(logic_side):
-    ports = ["vdd", "vdd_cml", "0", "ref_in", "clk_out", "fb", "dco_p", "dco_n", *logic_side,
-             "ref_logic", *(f"up{k}_logic" for k in range(4)), *(f"dn{k}_logic" for k in range(4))]
-    return ["xtop " + " ".join(ports) + " rufous_tick_analog",
-            "* tile load: two halves of a pi model",
-            "cload1 clk_out 0 0.25p", "rload clk_out clk_tile 50", "cload2 clk_tile 0 0.25p",
-            "* the balanced ring sits at its metastable point after the operating point, so it is kicked",
-            "ikick dco_p 0 pulse(0 200u 50p 20p 20p 50p 1)",
-            "* fb starts low, as the divider leaves reset, so that the detector has a clean operating point",
-            ".nodeset v(fb)=0",
-            "* the bias cell's loop also has a state with no current: point Newton at the conducting one",
-            ".nodeset v(xtop.xbias.pg)={vdd_cml-0.95} v(xtop.xbias.n1)=0.3",
-            "* the /2 starts with both latches decided, as noise and mismatch leave them in silicon;",
-            "* with its AC-coupled clock pairs balanced, Newton fails on its latch at fast and -40 C",
-            ".ic v(xtop.xdiv2.mp)={vdd_cml} v(xtop.xdiv2.mn)={vdd_cml-0.4} v(xtop.out_p)={vdd_cml} v(xtop.out_n)={vdd_cml-0.4}"]
-
-
-LOGIC_SIDE = ([f"l_band{k}" for k in range(3)] + [f"l_code{k}" for k in range(9)]
-              + [f"l_p{k}" for k in range(3)] + ["l_n16"] + [f"l_keeper{k}" for k in range(4)])
-
-
-def divider_bits(n):
-    return (bits(n - 8, 3)[::-1], 0) if n < 16 else ([0, 0, 0], 1)
+    return f"v{name} {node} 0 pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
 
 
 # DCO fit: the whole analog top with the logic's side held by bench sources
@@ -132,25 +108,13 @@ def fit_deck(header, netlist, settings, window):
     """settings: (band, code) for each window, captured by the bank at the window's ref edge."""
     edges = [1e-9 + index * window for index in range(len(settings))]
     changes = [0.2e-9] + [edge - window / 2 for edge in edges[1:]]
-    p_bits, n16 = divider_bits(N)
-    lines = ["* rufous-tick loop bench: DCO fit on the whole analog top", *includes(header, netlist)]
-    lines += clock_source(edges, high=window / 2)
+    sources = {}
     for k in range(3):
-        lines.append(level_source(f"band{k}", f"l_band{k}", [(band >> k) & 1 for band, _ in settings], changes))
+        sources[f"vband{k}"] = level_source(f"band{k}", f"l_band{k}", [(band >> k) & 1 for band, _ in settings], changes)
     for k in range(9):
-        lines.append(level_source(f"code{k}", f"l_code{k}", [(code >> k) & 1 for _, code in settings], changes))
-    for k in range(3):
-        lines.append(f"vp{k} l_p{k} 0 {{{p_bits[k]}*vdd}}")
-    lines.append(f"vn16 l_n16 0 {{{n16}*vdd}}")
-    for k in range(4):
-        lines.append(f"vkeeper{k} l_keeper{k} 0 {{{(KEEPER >> k) & 1}*vdd}}")
-    lines += top_instance(LOGIC_SIDE)
-    stop = edges[-1] + window
-    step = 1 / (2 * 2.4e9 * 50)
-    lines += [f".option method=trap rshunt={RSHUNT}", ".control", "set num_threads=1",
-              f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-              "wrdata fit.dat v(xtop.out_cmos) v(dco_p) v(dco_n)", "rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n", edges
+        sources[f"vcode{k}"] = level_source(f"code{k}", f"l_code{k}", [(code >> k) & 1 for _, code in settings], changes)
+    params = {"window": f"{window:.4g}", "windows": len(settings), "n": N, "keeper": keeper_code()}
+    return deck("loop_fit", header, netlist, params, sources), edges
 
 
 def fit(header, netlist, folder, settings, name, window=FIT_WINDOW):
@@ -192,61 +156,25 @@ def line_code(codes, frequencies, target):
 
 
 def coarse_lock_point(header, netlist, folder):
-    """Band by the nearest mid-code frequency, then a lock estimate from a straight line in that band."""
+    """Band by the nearest mid-code frequency, then a lock estimate from a straight line in that band.
+
+    Returns the band, the estimate, the output frequencies (band scan at code 256 and the band's
+    codes) and the CPU seconds.
+    """
     mid, cpu_bands = fit(header, netlist, folder, [(band, 256) for band in range(8)], "fit_bands", BAND_WINDOW)
     for band, frequency in enumerate(mid):
         print(f"fit: band {band} code 256: {frequency / 1e9:.4f} GHz")
     band = int(np.argmin(np.abs(mid - TARGET_HZ)))
     codes = [128, 256, 384]
     frequencies, cpu_codes = fit(header, netlist, folder, [(band, code) for code in codes], "fit_codes")
-    _, _, code = line_code(codes, frequencies, TARGET_HZ)
-    print(f"fit: band {band}, codes {codes}: " + ", ".join(f"{value / 1e9:.5f}" for value in frequencies)
-          + f" GHz, lock estimate {code:.2f}")
-    return band, code, cpu_bands + cpu_codes
-
-
-# logic in d_cosim
-
-CODE_LSB = 11               # the preset bit of the code's integer LSB, most significant bit first
-
-
-def logic_lines(band, code, clock_node, reset_node, up, dn, outputs, lsb_node=None):
-    """The logic with its presets, fed by the detector; outputs maps analog nodes to status bits.
-
-    With lsb_node, the bench drives the preset code's integer LSB from that analog node.
-    """
-    control = {"ref_in": "dref", "rst_n": "drst", "hold_acquisition": "d_lo", "track": "d_lo"}
-    control |= {f"up{k}": f"du{k}" for k in range(4)} | {f"dn{k}": f"dd{k}" for k in range(4)}
-    preset = ["d_hi" if bit else "d_lo" for bit in logic_cosim.preset_bits(band, code, N, KEEPER)]
-    bridges = []
-    if lsb_node:
-        preset[CODE_LSB] = "dlsb"
-        bridges.append(f"alsb [{lsb_node}] [dlsb] to_digital")
-    status = {bit: f"dig_{bit}" for bit in logic_cosim.STATUS}
-    analog = list(outputs)
-    return [
-        ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-        ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=30p t_fall=30p",
-        "vtie_hi tie_hi 0 {vdd}", "vtie_lo tie_lo 0 0",
-        "aconst [tie_hi tie_lo] [d_hi d_lo] to_digital",
-        f"ain [{clock_node} {reset_node} {' '.join(up)} {' '.join(dn)}] "
-        f"[dref drst {' '.join(f'du{k}' for k in range(4))} {' '.join(f'dd{k}' for k in range(4))}] to_digital",
-        *bridges,
-        logic_cosim.instance(control, preset, status, LIBRARY).rstrip(),
-        f"aout [{' '.join(status[outputs[node]] for node in analog)}] [{' '.join(analog)}] to_analog",
-    ]
-
-
-def status_outputs(include_drive):
-    outputs = {"st_locked": "locked", "st_tracking": "tracking"}
-    outputs |= {f"st_d{k}": f"d2_{k}" for k in range(3, -1, -1)}
-    if include_drive:
-        outputs |= {f"l_band{k}": f"band{k}" for k in range(3)}
-        outputs |= {f"l_code{k}": f"code{k}" for k in range(9)}
-        outputs |= {f"l_p{k}": f"p{k}" for k in range(3)}
-        outputs |= {"l_n16": "n16"}
-        outputs |= {f"l_keeper{k}": f"keeper{k}" for k in range(4)}
-    return outputs
+    print(f"fit: band {band}, codes {codes}: " + ", ".join(f"{value / 1e9:.5f}" for value in frequencies) + " GHz")
+    try:
+        _, _, code = line_code(codes, frequencies, TARGET_HZ)
+    except RuntimeError as error:
+        where = " (the top band)" if band == 7 else " (the bottom band)" if band == 0 else ""
+        raise RuntimeError(f"no lock point in band {band}{where} at this corner: {error}") from None
+    print(f"fit: lock estimate {code:.2f}")
+    return band, code, {"bands": mid, "codes": dict(zip(codes, frequencies))}, cpu_bands + cpu_codes
 
 
 def detector_value(data, first):
@@ -280,7 +208,7 @@ def preset_lock_point(header, netlist, folder, band, estimate):
           f"Kdco {slope / TARGET_HZ * REF_PERIOD * 1e12:.2f} ps a code a cycle")
     for (_, cpu), value in zip(results, codes):
         print(f"cpu: preset_fit_{value} {cpu:.0f} s")
-    return code, slope, offset, sum(cpu for _, cpu in results)
+    return code, slope, offset, codes, sum(cpu for _, cpu in results)
 
 
 # transistor run
@@ -288,67 +216,29 @@ def preset_lock_point(header, netlist, folder, band, estimate):
 def transistor_deck(header, netlist, band, code, preset_fit=False):
     """The whole loop on transistors, with the reference moved onto the fb grid before release.
 
-    The ring is kicked off its balanced point and the bank captures the preset code at 6 ns. A bench
-    latch holds the time of the first fb edge after CAPTURE, and from SWITCH on the reference
-    runs on that grid less the start error, so the first compared edge sees fb TRANSISTOR_START late.
-
     With preset_fit the same deck keeps the logic in reset and the reference on its first grid, and
     the preset code (even) and the next one alternate at every falling edge of ref, as the modulator
     does at a fraction of 1/2. It returns the window to measure instead of the stop time.
     """
     if preset_fit and code % 2:
         raise ValueError(f"the preset fit toggles the LSB of an even code, not {code}")
-    step = 1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE)
     stop = SWITCH + 2e-9 + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
-    switch = 1.0 if preset_fit else SWITCH
-    grid = f"({CAPTURE:.4e} + v(held) - {TRANSISTOR_START:.4e})"
-    first = f"({grid} + {REF_PERIOD:.4e}*ceil(({SWITCH + 2e-9:.4e} - {grid})/{REF_PERIOD:.4e}))"
-    phase = (f"u({switch:.4e}-time)*(time+4n)/{REF_PERIOD:.4e} + "
-             f"u(time-{switch:.4e})*(time-{grid})/{REF_PERIOD:.4e}")
+    params = {"band": band, "code": f"{code:.9g}", "n": N, "keeper": keeper_code(),
+              "period": f"{REF_PERIOD:.4g}", "capture": f"{CAPTURE:.4g}", "switch": f"{SWITCH:.4g}",
+              "first_after": f"{SWITCH + 2e-9:.4g}", "start": f"{TRANSISTOR_START:.4g}",
+              "tstep": f"{1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE):.4g}"}
+    if not preset_fit:
+        return deck("loop_transistor", header, netlist, params | {"stop": f"{stop:.5g}"}), stop
+
     rises = [6e-9 + index * REF_PERIOD for index in range(PRESET_SETTLE + PRESET_MEASURE + 1)]
-    lines = ["* rufous-tick loop bench: the whole loop on transistors", *includes(header, netlist)]
-    lines += [
-        "* reference with real edges through a source impedance",
-        f"bref ref_src 0 v={{vdd}}/2*(1 + tanh(100*sin(2*3.14159265358979*({phase}))))",
-        "rref ref_src ref_in 100", "cref ref_in 0 20f",
-        "* time of the first fb edge after the capture time, held on a 1 F capacitor in seconds",
-        f"ven en_a 0 pwl(0 0 {CAPTURE:.4e} 0 {CAPTURE + 1e-12:.4e} 1)",
-        ".model fb_latch d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
-        ".model to_unit dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p",
-        ".model half_unit adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
-        "aen [en_a] [den] half_unit",
-        "afbd [fb_half] [dfb] half_unit",
-        "bfbhalf fb_half 0 v=v(fb)/{vdd}",
-        "alatch den dfb null null dstop null fb_latch",
-        "astop [dstop] [stop_a] to_unit",
-        f"bheld 0 held i=u(time-{CAPTURE:.4e})*(1-v(stop_a))",
-        "cheld held 0 1",
-        "bfirst first_edge 0 v=" + first,
-    ]
-    if preset_fit:
-        falls = [rise + REF_PERIOD / 2 for rise in rises[:-1]]
-        lines += ["vrst rst_a 0 0",
-                  level_source("lsb", "lsb_a", [index % 2 for index in range(1, len(falls) + 1)], falls)]
-        stop = rises[-1] + 0.3e-9
-    else:
-        lines += ["* reset released just after the first compared edge",
-                  f"brst rst_a 0 v={{vdd}}*u(time - {first} - 1n)"]
-    lines += logic_lines(band, code, "ref_logic", "rst_a", [f"up{k}_logic" for k in range(4)],
-                         [f"dn{k}_logic" for k in range(4)], status_outputs(True),
-                         lsb_node="lsb_a" if preset_fit else None)
-    lines += top_instance(LOGIC_SIDE)
-    lines += [
-        f".option method=trap rshunt={RSHUNT}",
-        ".control", "set num_threads=1",
-        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-        f"wrdata preset_{code}.dat v(ref_in) v(clk_out)" if preset_fit else
-        "wrdata transistor.dat v(ref_in) v(fb) v(clk_out) i(vsupply) i(vsupply_cml) "
-        "v(st_locked) v(st_tracking) v(st_d3) v(st_d2) v(st_d1) v(st_d0) v(first_edge) v(held)",
-        "rusage all", ".endc", ".end",
-    ]
-    if preset_fit:
-        return "\n".join(lines) + "\n", (rises[PRESET_SETTLE], rises[-1])
-    return "\n".join(lines) + "\n", stop
+    falls = [rise + REF_PERIOD / 2 for rise in rises[:-1]]
+    params |= {"release": 0, "switch": 1, "stop": f"{rises[-1] + 0.3e-9:.5g}"}
+    sources = {f"vpre{CODE_LSB}": level_source(f"pre{CODE_LSB}", f"pre{CODE_LSB}_a",
+                                               [index % 2 for index in range(1, len(falls) + 1)], falls)}
+    control = ["set num_threads=1", "tran $&tstep $&stop 0 $&tstep",
+               f"wrdata preset_{code}.dat v(ref_in) v(clk_out)", "rusage all"]
+    text = deck("loop_transistor", header, netlist, params, sources, control)
+    return text, (rises[PRESET_SETTLE], rises[-1])
 
 
 def transistor_run(header, netlist, folder, band, code):
@@ -415,42 +305,10 @@ def in_lock_periods(edges, ref, errors, window):
 
 def settling_deck(header, netlist, band, code, slope, offset):
     release = 30e-9
-    lines = ["* rufous-tick loop bench: settling run, fitted DCO, exact divider, transistor detector",
-             *includes(header, netlist)]
-    lines += clock_source([10e-9 + index * REF_PERIOD for index in range(SETTLING_CYCLES + 3)])
-    lines.append(f"vrst rst_a 0 pwl(0 0 {release + 1e-9:.6e} 0 {release + 1.04e-9:.6e} {{vdd}})")
-    lines += logic_lines(band, code, "ref_logic", "rst_a", [f"up{k}_logic" for k in range(4)],
-                         [f"dn{k}_logic" for k in range(4)], status_outputs(False))
-    lines += [
-        "* reference to the logic through the same kit buffers as the top",
-        "xrefbuf ref_clk ref_in vdd 0 sg13g2_buf_4",
-        "xreflogic ref_logic ref_clk vdd 0 sg13g2_buf_1",
-        "* detector on transistors, its keeper code and its buffers to the logic",
-        *(f"vkeeper{k} keeper{k} 0 {{{(KEEPER >> k) & 1}*vdd}}" for k in range(4)),
-        "xpd vdd 0 ref_in fb keeper0 keeper1 keeper2 keeper3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 phase_detector",
-        *(f"xbu{k} up{k}_logic up{k} vdd 0 sg13g2_buf_1" for k in range(4)),
-        *(f"xbd{k} dn{k}_logic dn{k} vdd 0 sg13g2_buf_1" for k in range(4)),
-        "* behavioural DCO fitted at this corner, and an exact divide by N whose delay is left out",
-        "* (a constant phase): the code is captured on the rising",
-        "* edge of ref as the register bank does, and lag integrates 1 - Tref f_out / N in ps",
-        ".model bank d_dff clk_delay=60p set_delay=60p reset_delay=60p rise_delay=20p fall_delay=20p",
-        "aclock [ref_clk] [dclk] to_digital",
-        *(f"abank{k} dig_code{k} dclk null null bq{k} null bank" for k in range(9)),
-        "aback [" + " ".join(f"bq{k}" for k in range(9)) + "] [" + " ".join(f"code_bit{k}" for k in range(9)) + "] to_analog",
-        "bcode code 0 v=(" + " + ".join(f"{2 ** k}*v(code_bit{k})" for k in range(9)) + ")/{vdd}",
-        f"bfout fout 0 v={offset:.9e} + {slope:.9e}*v(code)",
-        f"blag 0 lag i=u(time-12n)*(1e12 - 1e12*{REF_PERIOD}*v(fout)/{N})",
-        f"clag lag 0 1 ic={START_ERROR * 1e12:.3f}",
-        f"bfb fb_src 0 v={{vdd}}/2*(1 + tanh(90*sin(2*3.14159265358979*((time - {10e-9:.6e})/{REF_PERIOD} - v(lag)*1e-12/{REF_PERIOD}))))",
-        "rfb fb_src fb 100",
-        "cfb fb 0 5f",
-    ]
-    stop = 10e-9 + (SETTLING_CYCLES + 2) * REF_PERIOD
-    lines += [".option method=trap", ".control", "set num_threads=1",
-              f"tran 2p {stop:.4e} 0 25p uic",
-              "wrdata settling.dat v(ref_in) v(fb) v(lag) v(code) v(st_locked) v(st_d3) v(st_d2) v(st_d1) v(st_d0)",
-              "rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n", release
+    params = {"band": band, "code": f"{code:.9g}", "n": N, "keeper": keeper_code(),
+              "slope": f"{slope:.9e}", "offset": f"{offset:.9e}", "start_error": f"{START_ERROR:.4g}",
+              "period": f"{REF_PERIOD:.4g}", "release": f"{release:.4g}", "cycles": SETTLING_CYCLES}
+    return deck("loop_settling", header, netlist, params), release
 
 
 def settling_run(header, netlist, folder, band, code, slope, offset):
@@ -471,6 +329,132 @@ def settling_run(header, netlist, folder, band, code, slope, offset):
     return errors, cpu
 
 
+# model agreement: the real-number model fitted from this bench's runs, stepped as the transistor run
+
+def analysis_seconds(log):
+    """CPU seconds that an ngspice log prints, or 0 for a run that printed none."""
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", Path(log).read_text(), re.MULTILINE)
+    return float(found[-1]) if found else 0.0
+
+
+def block_fits(header, netlist, folder):
+    """The detector at this corner's keeper code and the divider's delay at N, as bench model fits them."""
+    keeper = keeper_code()
+    for sweep in model_bench.PD_SWEEPS:
+        offset, thresholds = model_bench.detector_run(header, netlist, folder, keeper, sweep)
+        if np.all(np.isfinite(thresholds)):
+            break
+    else:
+        raise RuntimeError(f"keeper code {keeper}: a detector threshold lies beyond the widest sweep")
+    delay = model_bench.divider_run(header, netlist, folder, N)
+    print(f"model fit: keeper {keeper}: offset {offset * 1e12:+.2f} ps, thresholds "
+          + " ".join(f"{value * 1e12:.2f}" for value in thresholds)
+          + f" ps; divider N = {N}: {delay * 1e12:.1f} ps", flush=True)
+    return offset, thresholds, delay
+
+
+def dco_table(band, coarse, slope, offset, codes):
+    """DCO frequency (Hz, twice the output) at (band, code) for every band, codes 0 and 511 included.
+
+    The lock band follows the preset fit's line between the preset codes and the coarse fit outside
+    them, scaled to meet the line at the lock point, because the coarse fit reads the DCO early in its
+    creep. The other bands are their code 256 point with the same scale and the lock band's shape.
+    """
+    points = sorted(coarse["codes"].items())
+    spans = [code for code, _ in points]
+    values = [value for _, value in points]
+    lock = (TARGET_HZ - offset) / slope
+    scale = TARGET_HZ / np.interp(lock, spans, values)
+    shape = {code: value * scale for code, value in points}
+    for end, (first, second) in ((0, (0, 1)), (511, (-2, -1))):
+        left, right = spans[first], spans[second]
+        shape[end] = scale * (values[first] + (values[second] - values[first]) * (end - left) / (right - left))
+    for code in codes:
+        shape[code] = offset + slope * code
+    if any(value <= 0 for value in shape.values()):
+        raise RuntimeError("the DCO table extends to a frequency of 0 or less")
+    table = {}
+    for other in range(8):
+        ratio = 1.0 if other == band else coarse["bands"][other] * scale / shape[256]
+        for code in (0, 256, 511) if other != band else shape:
+            table[(other, code)] = 2 * shape[code] * ratio
+    return table
+
+
+def model_parameters(path, band, coarse, slope, offset, codes, blocks):
+    pd_offset, thresholds, delay = blocks
+    keeper = keeper_code()
+    entries = [("dco_mhz", b, c, value / 1e6) for (b, c), value in sorted(dco_table(band, coarse, slope, offset, codes).items())]
+    entries += [("divider_delay_ps", n, 0, delay * 1e12) for n in range(8, 17)]
+    entries += [("pd_offset_ps", 0, 0, pd_offset * 1e12)]
+    entries += [("pd_threshold_ps", code, level, value * 1e12) for code in range(16)
+                for level, value in zip(model_measure.LEVELS, thresholds)]
+    entries += [("ref_jitter_ps", 0, 0, 0.0), ("dco_jitter_ps", 0, 0, 0.0)]
+    model_measure.write_parameters(path, [
+        f"rufous-tick model parameters for the loop bench's phase step, corner {os.environ.get('SIGNOFF_CORNER')}",
+        f"dco_mhz: band {band} from the preset fit's line at codes {codes} and the coarse fit scaled to it; "
+        f"other bands at code 256 from the band scan, shaped as band {band}",
+        f"divider_delay_ps: N = {N} only, written for every N",
+        f"pd_threshold_ps: keeper code {keeper} only, written for every code; the case writes that code",
+        "ref_jitter_ps and dco_jitter_ps: 0, as in the noiseless transistor run",
+    ], entries)
+
+
+def leading_finite(errors):
+    """The errors up to the first missing one."""
+    errors = np.asarray(errors, dtype=float)
+    missing = np.flatnonzero(~np.isfinite(errors))
+    return errors[:missing[0]] if len(missing) else errors
+
+
+def step_difference_pct(transistor, model):
+    """Largest difference of two phase-error sequences over their cycles, in % of the first error.
+
+    Both start from the same error, the step, which must be at least 1 ps.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape or len(transistor) < 2:
+        raise ValueError("two phase-error sequences of one length, two cycles or more, are needed")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise ValueError("a phase error is missing (a slipped cycle or an unread edge)")
+    step = abs(transistor[0])
+    if step < 1e-12:
+        raise ValueError(f"a step of {step * 1e12:.2f} ps is too small to judge a share of")
+    return 100 * float(np.max(np.abs(transistor - model))) / step
+
+
+def step_rows(trace, at_ns, cycles):
+    """Trace rows of the compares at at_ns and the cycles after it, each read at the following fall of ref."""
+    times = trace["time_ns"]
+    first = int(np.searchsorted(times, at_ns + 0.5 * REF_PERIOD * 1e9 - 1.0))
+    if first + cycles > len(times) or abs(times[first] - at_ns - 0.5 * REF_PERIOD * 1e9) > 1.0:
+        raise RuntimeError(f"the model's trace has no compare at {at_ns:.1f} ns and {cycles - 1} after it")
+    return slice(first, first + cycles)
+
+
+def model_step(folder, params, band, transistor):
+    """The model's errors (s) from a step of the transistor run's start error, one per transistor cycle."""
+    at_ns = STEP_AT_US * 1e3
+    values = {"keeper": keeper_code(), "start": f"{(at_ns - REF_PERIOD * 1e9 + 0.5) / 1e3:.7f}",
+              "stop": f"{(at_ns - 0.5) / 1e3:.7f}", "end": f"{at_ns / 1e3 + 0.01 * (len(transistor) + 2):.7f}"}
+    base, _ = model_bench.run_case(MODEL_CASE, params, folder, values | {"percent": 0}, tag="phase_step_base")
+    rows = step_rows(base, at_ns, len(transistor))
+    for name, wanted in (("locked", 1), ("gear", 0), ("band", band)):
+        if base[name][rows.start] != wanted:
+            raise RuntimeError(f"the model is not in lock in band {band} in the acquisition gear at the step "
+                               f"({name} {base[name][rows.start]:g})")
+    before = base["phase_error_ps"][rows.start] * 1e-12
+    percent = -100 * (transistor[0] - before) / ((REF_PERIOD * 1e9 - 1.0) * 1e-9)
+    stepped, _ = model_bench.run_case(MODEL_CASE, params, folder, values | {"percent": f"{percent:.6f}"},
+                                      tag="phase_step")
+    errors = stepped["phase_error_ps"][step_rows(stepped, at_ns, len(transistor))] * 1e-12
+    print("model step: cycle, transistor run, model (ps)")
+    for index, (ours, theirs) in enumerate(zip(transistor, errors)):
+        print(f"  {index:3d}  {ours * 1e12:8.2f}  {theirs * 1e12:8.2f}")
+    return errors
+
+
 def main():
     header, netlist = ngspice.header_and_netlist()
     folder = ngspice.run_folder()
@@ -478,8 +462,11 @@ def main():
         raise RuntimeError(f"{LIBRARY} is missing: run make logic")
     began = time.monotonic()
 
-    band, estimate, cpu_coarse = coarse_lock_point(header, netlist, folder)
-    code, slope, offset, cpu_preset = preset_lock_point(header, netlist, folder, band, estimate)
+    # the detector and divider fits for the model use the core that the coarse fit leaves idle
+    (band, estimate, coarse, cpu_coarse), blocks = in_parallel(
+        lambda: coarse_lock_point(header, netlist, folder),
+        lambda: block_fits(header, netlist, folder))
+    code, slope, offset, codes, cpu_preset = preset_lock_point(header, netlist, folder, band, estimate)
     fitted = time.monotonic()
 
     # the two runs share nothing after the fit, so they go side by side
@@ -509,8 +496,22 @@ def main():
     ngspice.figure("period_jitter_pp_ps", figures["jitter"] * 1e12)
     ngspice.figure("power_mw", figures["power"] * 1e3)
     ngspice.figure("cpu_s_per_cycle", figures["cpu_per_cycle"])
-    ngspice.figure("cpu_minutes", (cpu_coarse + cpu_preset + cpu_settling + cpu_transistor) / 60)
-    ngspice.figure("wall_minutes", (done - began) / 60)
+
+    # A model that fails leaves model_error_pct unprinted, so that row fails and the others stand.
+    try:
+        params = folder / "model_params.txt"
+        model_parameters(params, band, coarse, slope, offset, [codes[0], codes[1] + 1], blocks)
+        model_bench.build_model()
+        compared = leading_finite(figures["errors"])
+        model_errors = model_step(folder, params, band, compared)
+        ngspice.figure("model_error_pct", step_difference_pct(compared, model_errors))
+    except (RuntimeError, ValueError) as error:
+        print(f"loop: model agreement: {error}", file=sys.stderr)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rest = usage.ru_utime + usage.ru_stime - cpu_coarse - cpu_preset - cpu_settling - cpu_transistor
+    print(f"cpu: the rest (detector and divider fits, model build and runs, ngspice start-up) {rest:.0f} s")
+    ngspice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+    ngspice.figure("wall_minutes", (time.monotonic() - began) / 60)
 
 
 if __name__ == "__main__":

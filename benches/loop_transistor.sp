@@ -1,0 +1,148 @@
+* loop: the whole loop on transistors, released near lock with fb start late
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/dco.sp
+.include $ROOT/spice/divider.sp
+.include $ROOT/spice/phase_detector.sp
+.include $ROOT/spice/rufous_tick.sp
+
+* The bank captures the preset at the first rising edge of ref (6 ns). A bench latch holds the time
+* of the first fb edge after capture, and from switch on ref runs on that grid less start, so the
+* first compared edge after first_after sees fb start late. The preset fit runs the same deck
+* with the logic held in reset (release=0), ref left on its first grid (switch far beyond the
+* run) and the code's integer LSB toggled by vpre15.
+.param band=5 code=377.22 n=16 keeper=7 release=1
+.param period=10n capture=12n switch=22.5n first_after=24.5n start=15p
+.param stop=140.5n tstep=3.125p
+
+* preset bits, most significant first: band, code in 1/64, N and keeper
+.param code64={floor(code*64+0.5)}
+.param pre26={floor(band/4)} pre25={floor(band/2)-2*floor(band/4)} pre24={band-2*floor(band/2)}
+.param pre23={floor(code64/16384)-2*floor(code64/32768)} pre22={floor(code64/8192)-2*floor(code64/16384)}
+.param pre21={floor(code64/4096)-2*floor(code64/8192)} pre20={floor(code64/2048)-2*floor(code64/4096)}
+.param pre19={floor(code64/1024)-2*floor(code64/2048)} pre18={floor(code64/512)-2*floor(code64/1024)}
+.param pre17={floor(code64/256)-2*floor(code64/512)} pre16={floor(code64/128)-2*floor(code64/256)}
+.param pre15={floor(code64/64)-2*floor(code64/128)} pre14={floor(code64/32)-2*floor(code64/64)}
+.param pre13={floor(code64/16)-2*floor(code64/32)} pre12={floor(code64/8)-2*floor(code64/16)}
+.param pre11={floor(code64/4)-2*floor(code64/8)} pre10={floor(code64/2)-2*floor(code64/4)}
+.param pre9={code64-2*floor(code64/2)}
+.param pre8={floor(n/16)-2*floor(n/32)} pre7={floor(n/8)-2*floor(n/16)} pre6={floor(n/4)-2*floor(n/8)}
+.param pre5={floor(n/2)-2*floor(n/4)} pre4={n-2*floor(n/2)}
+.param pre3={floor(keeper/8)} pre2={floor(keeper/4)-2*floor(keeper/8)}
+.param pre1={floor(keeper/2)-2*floor(keeper/4)} pre0={keeper-2*floor(keeper/2)}
+
+vsupply vdd 0 {vdd}
+vsupply_cml vdd_cml 0 {vdd_cml}
+
+* Reference with real edges through a source impedance. It is held low until 3 ns, inside its low
+* phase, because with ref high at the operating point the detector sits mid-compare and Newton
+* fails at the fast corner.
+bref ref_src 0 v=u(time-3n)*{vdd}/2*(1 + tanh(100*sin(2*3.14159265358979*(u({switch}-time)*(time+4n)/{period}
++ + u(time-{switch})*(time-({capture} + v(held) - {start}))/{period}))))
+rref ref_src ref_in 100
+cref ref_in 0 20f
+
+* time of the first fb edge after capture, held on a 1 F capacitor in seconds
+ven en_a 0 pwl(0 0 {capture} 0 {capture+1p} 1)
+.model fb_latch d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
+.model to_unit dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
+.model half_unit adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+aen [en_a] [den] half_unit
+afbd [fb_half] [dfb] half_unit
+bfbhalf fb_half 0 v=v(fb)/{vdd}
+alatch den dfb null null dstop null fb_latch
+astop [dstop] [stop_a] to_unit
+bheld 0 held i=u(time-{capture})*(1-v(stop_a))
+cheld held 0 1
+bfirst first_edge 0 v=(({capture} + v(held) - {start})
++ + {period}*ceil(({first_after} - ({capture} + v(held) - {start}))/{period}))
+
+* reset released just after the first compared edge
+brst rst_a 0 v={vdd*release}*u(time - (({capture} + v(held) - {start})
++ + {period}*ceil(({first_after} - ({capture} + v(held) - {start}))/{period})) - 1n)
+
+* logic in d_cosim with its presets
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=30p t_fall=30p
+vtie_lo tie_lo 0 0
+aconst [tie_lo] [d_lo] to_digital
+ain [ref_logic rst_a up0_logic up1_logic up2_logic up3_logic dn0_logic dn1_logic dn2_logic dn3_logic]
++ [dref drst du0 du1 du2 du3 dd0 dd1 dd2 dd3] to_digital
+vpre26 pre26_a 0 {pre26*vdd}
+vpre25 pre25_a 0 {pre25*vdd}
+vpre24 pre24_a 0 {pre24*vdd}
+vpre23 pre23_a 0 {pre23*vdd}
+vpre22 pre22_a 0 {pre22*vdd}
+vpre21 pre21_a 0 {pre21*vdd}
+vpre20 pre20_a 0 {pre20*vdd}
+vpre19 pre19_a 0 {pre19*vdd}
+vpre18 pre18_a 0 {pre18*vdd}
+vpre17 pre17_a 0 {pre17*vdd}
+vpre16 pre16_a 0 {pre16*vdd}
+vpre15 pre15_a 0 {pre15*vdd}
+vpre14 pre14_a 0 {pre14*vdd}
+vpre13 pre13_a 0 {pre13*vdd}
+vpre12 pre12_a 0 {pre12*vdd}
+vpre11 pre11_a 0 {pre11*vdd}
+vpre10 pre10_a 0 {pre10*vdd}
+vpre9 pre9_a 0 {pre9*vdd}
+vpre8 pre8_a 0 {pre8*vdd}
+vpre7 pre7_a 0 {pre7*vdd}
+vpre6 pre6_a 0 {pre6*vdd}
+vpre5 pre5_a 0 {pre5*vdd}
+vpre4 pre4_a 0 {pre4*vdd}
+vpre3 pre3_a 0 {pre3*vdd}
+vpre2 pre2_a 0 {pre2*vdd}
+vpre1 pre1_a 0 {pre1*vdd}
+vpre0 pre0_a 0 {pre0*vdd}
+apre [pre26_a pre25_a pre24_a pre23_a pre22_a pre21_a pre20_a pre19_a pre18_a pre17_a pre16_a pre15_a pre14_a
++ pre13_a pre12_a pre11_a pre10_a pre9_a pre8_a pre7_a pre6_a pre5_a pre4_a pre3_a pre2_a pre1_a pre0_a]
++ [dpre26 dpre25 dpre24 dpre23 dpre22 dpre21 dpre20 dpre19 dpre18 dpre17 dpre16 dpre15 dpre14
++ dpre13 dpre12 dpre11 dpre10 dpre9 dpre8 dpre7 dpre6 dpre5 dpre4 dpre3 dpre2 dpre1 dpre0] to_digital
+.model alogic_model d_cosim simulation="$ROOT/build/cosim/rufous_logic.so" delay=200p
+alogic [dref drst du3 du2 du1 du0 dd3 dd2 dd1 dd0 d_lo d_lo
++ dpre26 dpre25 dpre24 dpre23 dpre22 dpre21 dpre20 dpre19 dpre18 dpre17 dpre16 dpre15 dpre14
++ dpre13 dpre12 dpre11 dpre10 dpre9 dpre8 dpre7 dpre6 dpre5 dpre4 dpre3 dpre2 dpre1 dpre0]
++ [dig_band2 dig_band1 dig_band0 dig_code8 dig_code7 dig_code6 dig_code5 dig_code4 dig_code3 dig_code2
++ dig_code1 dig_code0 dig_p2 dig_p1 dig_p0 dig_n16 dig_keeper3 dig_keeper2 dig_keeper1 dig_keeper0
++ dig_locked dig_tracking dig_d2_3 dig_d2_2 dig_d2_1 dig_d2_0
++ dig_integral8 dig_integral7 dig_integral6 dig_integral5 dig_integral4] alogic_model
+aout [dig_locked dig_tracking dig_d2_3 dig_d2_2 dig_d2_1 dig_d2_0 dig_band0 dig_band1 dig_band2
++ dig_code0 dig_code1 dig_code2 dig_code3 dig_code4 dig_code5 dig_code6 dig_code7 dig_code8
++ dig_p0 dig_p1 dig_p2 dig_n16 dig_keeper0 dig_keeper1 dig_keeper2 dig_keeper3]
++ [st_locked st_tracking st_d3 st_d2 st_d1 st_d0 l_band0 l_band1 l_band2
++ l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8
++ l_p0 l_p1 l_p2 l_n16 l_keeper0 l_keeper1 l_keeper2 l_keeper3] to_analog
+
+xtop vdd vdd_cml 0 ref_in clk_out fb dco_p dco_n l_band0 l_band1 l_band2
++ l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8 l_p0 l_p1 l_p2 l_n16
++ l_keeper0 l_keeper1 l_keeper2 l_keeper3 ref_logic up0_logic up1_logic up2_logic up3_logic
++ dn0_logic dn1_logic dn2_logic dn3_logic rufous_tick_analog
+
+* tile load: two halves of a pi model
+cload1 clk_out 0 0.25p
+rload clk_out clk_tile 50
+cload2 clk_tile 0 0.25p
+
+* The balanced ring sits at its metastable point after the operating point, so it is kicked.
+ikick dco_p 0 pulse(0 200u 50p 20p 20p 50p 1)
+
+* start-up state
+* fb starts low, as the divider leaves reset. The bias cell's loop also has a state with no
+* current, so Newton is pointed at the conducting one. The /2 starts with both latches decided, as
+* noise and mismatch leave them in silicon: with its AC-coupled clock pairs balanced, Newton fails
+* on its latch at fast and -40 C.
+.nodeset v(fb)=0
+.nodeset v(xtop.xbias.pg)={vdd_cml-0.95} v(xtop.xbias.n1)=0.3
+.ic v(xtop.xdiv2.mp)={vdd_cml} v(xtop.xdiv2.mn)={vdd_cml-0.4} v(xtop.out_p)={vdd_cml} v(xtop.out_n)={vdd_cml-0.4}
+
+* A 10 GOhm shunt left the whole top without an operating point at slow; 100 MOhm converges there
+* and draws at most 19 nA from a node.
+.option method=trap rshunt=1e8
+.csparam tstep={tstep} stop={stop}
+.control
+set num_threads=1
+tran $&tstep $&stop 0 $&tstep
+wrdata transistor.dat v(ref_in) v(fb) v(clk_out) i(vsupply) i(vsupply_cml) v(st_locked) v(st_tracking) v(st_d3) v(st_d2) v(st_d1) v(st_d0) v(first_edge) v(held)
+rusage all
+.endc
+.end

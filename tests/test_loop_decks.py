@@ -1,0 +1,55 @@
+"""The loop bench's decks: parameters set by the bench, and the preset bits that the decks derive."""
+
+import math
+import re
+
+import pytest
+
+from benches import logic_cosim, loop
+
+
+def preset_bits(deck_name, band, code, n, keeper):
+    """pre26 to pre0 of a deck, evaluated as ngspice would from its .param lines."""
+    text = (loop.ROOT / "benches" / f"{deck_name}.sp").read_text()
+    values = {"band": band, "code": code, "n": n, "keeper": keeper}
+    for name, expression in re.findall(r"\b(code64|pre\d+)=\{([^}]*)\}", text):
+        values[name] = eval(expression, {"floor": math.floor}, dict(values))
+    return [values[f"pre{index}"] for index in range(26, -1, -1)]
+
+
+@pytest.mark.parametrize("deck_name", ["loop_transistor", "loop_settling"])
+@pytest.mark.parametrize("band, code, n, keeper", [(5, 377.22, 16, 7), (3, 354.0, 16, 6), (7, 0.5, 8, 10),
+                                                   (0, 511.984375, 15, 15)])
+def test_deck_preset_bits_match_the_logic_port(deck_name, band, code, n, keeper):
+    assert preset_bits(deck_name, band, code, n, keeper) == logic_cosim.preset_bits(band, code, n, keeper)
+
+
+def test_the_code_lsb_source_carries_bit_6_of_the_code():
+    ones = preset_bits("loop_transistor", 5, 377.0, 16, 7)
+    twos = preset_bits("loop_transistor", 5, 378.0, 16, 7)
+    changed = [index for index, (one, two) in enumerate(zip(ones, twos)) if one != two]
+    assert 26 - loop.CODE_LSB in changed
+
+
+def test_deck_sets_a_parameter_and_includes_the_corner(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = loop.deck("loop_settling", "/corner/header.spice", "/corner/cells.spice", {"band": 3, "slope": "1e6"})
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
+    assert ".param band=3 code=377.22 n=16 keeper=7" in lines
+    assert ".param slope=1e6 offset=-9e8 start_error=50p" in lines
+    assert "$ROOT" not in text and "$PDK_ROOT" not in text
+
+
+def test_deck_replaces_a_source_and_its_continuation_lines(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = loop.deck("loop_transistor", "h", "c", sources={"bref": "bref ref_src 0 v=0"})
+    assert "bref ref_src 0 v=0\nrref" in text
+
+
+def test_deck_refuses_an_unknown_parameter_or_source(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    with pytest.raises(RuntimeError, match="no .param bogus"):
+        loop.deck("loop_fit", "h", "c", {"bogus": 1})
+    with pytest.raises(RuntimeError, match="no source vbogus"):
+        loop.deck("loop_fit", "h", "c", sources={"vbogus": "vbogus a 0 0"})
