@@ -29,6 +29,26 @@ preset fit deck of its own. Both ran on a machine shared with other benches.
 | transistor run (14 reference cycles at 3.125 ps) | 524 s (37.3 s a reference cycle) | | 543 s |
 | whole bench | 18.0 min | 14.2 min | 18.3 min |
 
+Since commit eb71473 the bench also fits the detector at the corner's keeper code and the divider
+at N = 16 for the model comparison, beside the coarse fit on the core that the coarse fit leaves
+idle, and then builds and runs the model. Its total below is the CPU time of every child process
+of the bench (ngspice's start-up, `make model` and the model's two runs included), so it is larger
+than the sum of the parts.
+
+| Part | typical, eb71473 | fast, eb71473 |
+|---|---|---|
+| coarse fit | 217 s | 238 s |
+| preset fit (two runs) | 502 s | 572 s |
+| settling run | 114 s | 114 s |
+| transistor run | 663 s (47 s a reference cycle) | 834 s (59 s a reference cycle) |
+| the rest: detector and divider fits, model, start-up | 285 s | 245 s |
+| whole bench, CPU | 29.7 min | 33.4 min |
+| whole bench, wall | 20.0 min | 22.8 min |
+
+An earlier run at fast on the same machine (before the decks moved into `benches/loop_*.sp`, without
+the model) took 1030 s for the transistor run and 38.7 core-minutes in all, so these times move by
+20% or so with the machine's load.
+
 The whole top now runs at about 4 s of one core a nanosecond at 100 points a DCO cycle, far below
 the first measurement's 14 s. One corner of the bench fits well inside 45 minutes of wall time and
 65 core-minutes. The single long run is not a make target yet, and stands in the pending list.

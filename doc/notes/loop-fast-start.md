@@ -36,11 +36,38 @@ fit deck converges with the same levels.
 
 ## Fix
 
-The bench holds its reference low until 3 ns, inside the low phase that runs from 1 ns to the first
-rising edge at 6 ns, so no edge moves and the operating point sees ref low, as every other bench of
-the detector does. The fix is in the bench's start, not in the circuit. We did not trace whether
+The bench holds its reference low until 3 ns, inside its first low phase (1 to 6 ns). The operating
+point then sees ref low, as in the detector's own benches, and every rising edge stays where it was.
+Only the first high phase (0 to 1 ns) goes. The fix is in the bench's start, not in the circuit. We did not trace whether
 the detector has a DC solution with ref high and fb low at fast, or whether Newton only fails to
 find it.
 
-With the fix the fast corner runs through the preset fit, the settling run and the transistor run
-(bench loop at fast, schematic, with the corner's keeper code 6).
+With the fix the whole bench runs at fast (bench loop, commit eb71473, keeper code 6): lock_cycles
+46 and start_error_ps 56.5 in the settling run, and count_errors 0, sign_errors 0,
+period_jitter_pp_ps 1.75 and 17.6 mW in the transistor run, which starts 41.9 ps late and stays
+within 20 ps from its fourth cycle on.
+
+## Effect at typical
+
+The start also changes what the register bank holds before its first capture at 6 ns. With ref
+high at the operating point the bank's masters held their state and Newton put every bit at 1, so
+the DCO ran at band 7, code 511 for the first 6 ns. With ref low the masters follow the logic's
+bridges, which give 0 before their first event, and the slaves hold band 0, code 0 (both read from
+the first time point of the preset fit deck at typical, code 224). The DCO's slow creep after a
+start or a large step remembers this. At typical the preset fit at code 224.5 read 1.59709 GHz
+against 1.59806 GHz with the old start (a hand run of the old deck), about one code, and the
+transistor run now begins 28.3 ps late, against a target of 15 ps.
+
+| Figure, typical | CI run of 29afa71 (old start) | bench loop, commit eb71473 |
+|---|---|---|
+| start_error_ps (settling run) | 54.8 | 55.37 |
+| lock_cycles (settling run) | 47 | 47 |
+| count_errors, sign_errors | 0, 0 | 0, 0 |
+| period_jitter_pp_ps (in-lock cycles) | 2.22 | 3.76 |
+| power_mw | 10.99 | 11.00 |
+| transistor run, first error | | 28.3 ps, then 31.0, 17.7, -10.7, -35.9, -43.9, -40.8, -29.7, 0.2, -4.6, -8.1 |
+
+Every row stays met, but the transistor run no longer stays within 20 ps of lock: it is out of the
+window for four cycles after pulling in its start error. The move of the bench's decks into
+`benches/loop_*.sp` changed no waveform (fit, preset fit and settling decks run side by side with
+the Python-written ones over their first 5 to 60 ns gave equal results).

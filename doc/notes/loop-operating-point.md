@@ -47,6 +47,11 @@ fixed on the bench side. A real supply ramp would reach an operating point, but 
 start-up takes longer than a whole-top run can afford (the output-path bench ramps over 5 us), so a
 ramped start is not a fix either.
 
+Those runs used the transistor run's early deck. With the /2's latches decided by `.ic` (see the
+divider's note on its start-up stall), the fit decks converge at fast. The transistor run's deck
+then still failed, because its reference stood high at the operating point. That is traced and fixed
+in the note on the transistor run's operating point at fast.
+
 With the 100 MOhm shunt the loop bench at slow gets past the operating point and then stops in its
 band fit: the CMOS output toggles in the windows of bands 0 to 3 (code 256) and stops in the
 window of band 4 (from 17 ns). A probe of the same deck shows the DCO's differential swing falling
