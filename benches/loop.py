@@ -20,7 +20,6 @@ LIBRARY = ROOT / "build" / "cosim" / "rufous_logic.so"
 N = 16
 TARGET_HZ = 1.6e9
 REF_PERIOD = 10e-9
-REF_EDGE = 40e-12
 LOCK_WINDOW = 20e-12
 START_ERROR = 50e-12        # settling run: fb late at the first compared edge, above the 40 ps asked for
 TRANSISTOR_START = 15e-12   # transistor run: inside the lock window, above the sign dead band
@@ -43,6 +42,7 @@ PRESET_MEASURE = 2          # one cycle at each of the two alternating codes
 MODEL_CASE = "phase_step"
 STEP_AT_US = 300.0          # model: well after its cold start has locked at N = 16
 CODE_LSB = 15               # vpre15 carries the code's integer LSB, bit 6 of the code in 1/64
+
 
 def keeper_code():
     corner = os.environ.get("SIGNOFF_CORNER")
@@ -118,8 +118,8 @@ def fit_deck(header, netlist, settings, window):
 
 
 def fit(header, netlist, folder, settings, name, window=FIT_WINDOW):
-    deck, edges = fit_deck(header, netlist, settings, window)
-    cpu = run_timed(deck, folder, name)
+    text, edges = fit_deck(header, netlist, settings, window)
+    cpu = run_timed(text, folder, name)
     data = ngspice.read_wrdata(folder / "fit.dat")
     (folder / "fit.dat").rename(folder / f"{name}.dat")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -187,8 +187,8 @@ def detector_value(data, first):
 
 def preset_fit_run(header, netlist, folder, band, code):
     """Mean output frequency over whole reference cycles at code + 1/2, and the run's CPU seconds."""
-    deck, (start, stop) = transistor_deck(header, netlist, band, code, preset_fit=True)
-    cpu = run_timed(deck, folder, f"preset_fit_{code}", minutes=40)
+    text, (start, stop) = transistor_deck(header, netlist, band, code, preset_fit=True)
+    cpu = run_timed(text, folder, f"preset_fit_{code}", minutes=40)
     data = ngspice.read_wrdata(folder / f"preset_{code}.dat")
     inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
     return wave.frequency(data[inside, 0], data[inside, 3], float(os.environ["SIGNOFF_VDD"]) / 2), cpu
@@ -242,8 +242,8 @@ def transistor_deck(header, netlist, band, code, preset_fit=False):
 
 
 def transistor_run(header, netlist, folder, band, code):
-    deck, stop = transistor_deck(header, netlist, band, code)
-    cpu = run_timed(deck, folder, "transistor", minutes=80)
+    text, stop = transistor_deck(header, netlist, band, code)
+    cpu = run_timed(text, folder, "transistor", minutes=80)
     data = ngspice.read_wrdata(folder / "transistor.dat")
     release_edge = float(data[-1, 23])
     if not SWITCH < release_edge < stop - TRANSISTOR_CYCLES * REF_PERIOD:
@@ -312,8 +312,8 @@ def settling_deck(header, netlist, band, code, slope, offset):
 
 
 def settling_run(header, netlist, folder, band, code, slope, offset):
-    deck, release = settling_deck(header, netlist, band, code, slope, offset)
-    cpu = run_timed(deck, folder, "settling")
+    text, release = settling_deck(header, netlist, band, code, slope, offset)
+    cpu = run_timed(text, folder, "settling")
     data = ngspice.read_wrdata(folder / "settling.dat")
     vdd = float(os.environ["SIGNOFF_VDD"])
     t = data[:, 0]
