@@ -36,124 +36,124 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {diode for the 50 uA bias, unit current 79 nA} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=240u l=1u ng=800 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=228u l=1u ng=760 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isum}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {base current, 800 units; full scale adds 64% of it for about 35% of frequency, 0.05% to 0.065% a code} 220 50 0 0 0.15 0.15 {}
+T {base current, 760 units; full scale adds 52% of it for about 32% of frequency, 0.05% to 0.065% a code} 220 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M10 w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=s0}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=h0}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
 T {bit 0: 1 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 480 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M20 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M20 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=isum}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=q0}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=s0}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 740 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M30 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steering switch, width in step with the current above bit 3, so the flop edges couple a carry into isum in proportion} 740 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M30 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=qn0}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=s0}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vss}
-T {dump switch} 1000 50 0 0 0.15 0.15 {}
+T {dump switch, as the steering switch} 1000 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=C10 C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=s0}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=vss}
 T {steering node} 1260 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=M11 w=0.6u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=l23 lab=s1}
+C {lab_pin.sym} 1580 -30 0 0 {name=l23 lab=h1}
 C {lab_pin.sym} 1540 0 0 0 {name=l24 lab=ibias}
 C {lab_pin.sym} 1580 30 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l26 lab=vss}
 T {bit 1: 2 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 1520 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M21 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M21 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l27 lab=isum}
 C {lab_pin.sym} 1800 0 0 0 {name=l28 lab=q1}
 C {lab_pin.sym} 1840 30 0 0 {name=l29 lab=s1}
 C {lab_pin.sym} 1840 0 0 0 {name=l30 lab=vss}
-T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 1780 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M31 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steering switch, width in step with the current above bit 3, so the flop edges couple a carry into isum in proportion} 1780 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M31 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l32 lab=qn1}
 C {lab_pin.sym} 20 290 0 0 {name=l33 lab=s1}
 C {lab_pin.sym} 20 260 0 0 {name=l34 lab=vss}
-T {dump switch} -40 310 0 0 0.15 0.15 {}
+T {dump switch, as the steering switch} -40 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 260 260 0 0 {name=C11 C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 260 230 0 0 {name=l35 lab=s1}
 C {lab_pin.sym} 260 290 0 0 {name=l36 lab=vss}
 T {steering node} 220 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 260 0 0 {name=M12 w=1.2u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 230 0 0 {name=l37 lab=s2}
+C {lab_pin.sym} 540 230 0 0 {name=l37 lab=h2}
 C {lab_pin.sym} 500 260 0 0 {name=l38 lab=ibias}
 C {lab_pin.sym} 540 290 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 540 260 0 0 {name=l40 lab=vss}
 T {bit 2: 4 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 480 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=M22 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=M22 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l41 lab=isum}
 C {lab_pin.sym} 760 260 0 0 {name=l42 lab=q2}
 C {lab_pin.sym} 800 290 0 0 {name=l43 lab=s2}
 C {lab_pin.sym} 800 260 0 0 {name=l44 lab=vss}
-T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 740 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M32 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steering switch, width in step with the current above bit 3, so the flop edges couple a carry into isum in proportion} 740 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M32 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1020 260 0 0 {name=l46 lab=qn2}
 C {lab_pin.sym} 1060 290 0 0 {name=l47 lab=s2}
 C {lab_pin.sym} 1060 260 0 0 {name=l48 lab=vss}
-T {dump switch} 1000 310 0 0 0.15 0.15 {}
+T {dump switch, as the steering switch} 1000 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 260 0 0 {name=C12 C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l49 lab=s2}
 C {lab_pin.sym} 1300 290 0 0 {name=l50 lab=vss}
 T {steering node} 1260 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 260 0 0 {name=M13 w=2.4u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 230 0 0 {name=l51 lab=s3}
+C {lab_pin.sym} 1580 230 0 0 {name=l51 lab=h3}
 C {lab_pin.sym} 1540 260 0 0 {name=l52 lab=ibias}
 C {lab_pin.sym} 1580 290 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1580 260 0 0 {name=l54 lab=vss}
 T {bit 3: 8 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 1520 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 260 0 0 {name=M23 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 260 0 0 {name=M23 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 230 0 0 {name=l55 lab=isum}
 C {lab_pin.sym} 1800 260 0 0 {name=l56 lab=q3}
 C {lab_pin.sym} 1840 290 0 0 {name=l57 lab=s3}
 C {lab_pin.sym} 1840 260 0 0 {name=l58 lab=vss}
-T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 1780 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M33 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steering switch, width in step with the current above bit 3, so the flop edges couple a carry into isum in proportion} 1780 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M33 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l60 lab=qn3}
 C {lab_pin.sym} 20 550 0 0 {name=l61 lab=s3}
 C {lab_pin.sym} 20 520 0 0 {name=l62 lab=vss}
-T {dump switch} -40 570 0 0 0.15 0.15 {}
+T {dump switch, as the steering switch} -40 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 260 520 0 0 {name=C13 C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 260 490 0 0 {name=l63 lab=s3}
 C {lab_pin.sym} 260 550 0 0 {name=l64 lab=vss}
 T {steering node} 220 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 520 0 0 {name=M14 w=4.8u l=1u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 490 0 0 {name=l65 lab=s4}
+C {lab_pin.sym} 540 490 0 0 {name=l65 lab=h4}
 C {lab_pin.sym} 500 520 0 0 {name=l66 lab=ibias}
 C {lab_pin.sym} 540 550 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 540 520 0 0 {name=l68 lab=vss}
 T {bit 4: 16 unit fingers of 0.3 um, as the diode, so narrow-width effects match} 480 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=M24 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=M24 w=0.25u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 490 0 0 {name=l69 lab=isum}
 C {lab_pin.sym} 760 520 0 0 {name=l70 lab=q4}
 C {lab_pin.sym} 800 550 0 0 {name=l71 lab=s4}
 C {lab_pin.sym} 800 520 0 0 {name=l72 lab=vss}
-T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 740 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=M34 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steering switch, width in step with the current above bit 3, so the flop edges couple a carry into isum in proportion} 740 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=M34 w=0.25u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 490 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1020 520 0 0 {name=l74 lab=qn4}
 C {lab_pin.sym} 1060 550 0 0 {name=l75 lab=s4}
 C {lab_pin.sym} 1060 520 0 0 {name=l76 lab=vss}
-T {dump switch} 1000 570 0 0 0.15 0.15 {}
+T {dump switch, as the steering switch} 1000 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 520 0 0 {name=C14 C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l77 lab=s4}
 C {lab_pin.sym} 1300 550 0 0 {name=l78 lab=vss}
 T {steering node} 1260 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 520 0 0 {name=M15 w=9.6u l=1u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 490 0 0 {name=l79 lab=s5}
+C {lab_pin.sym} 1580 490 0 0 {name=l79 lab=h5}
 C {lab_pin.sym} 1540 520 0 0 {name=l80 lab=ibias}
 C {lab_pin.sym} 1580 550 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1580 520 0 0 {name=l82 lab=vss}
@@ -163,19 +163,19 @@ C {lab_pin.sym} 1840 490 0 0 {name=l83 lab=isum}
 C {lab_pin.sym} 1800 520 0 0 {name=l84 lab=q5}
 C {lab_pin.sym} 1840 550 0 0 {name=l85 lab=s5}
 C {lab_pin.sym} 1840 520 0 0 {name=l86 lab=vss}
-T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 1780 570 0 0 0.15 0.15 {}
+T {steering switch, width in step with the current above bit 3, so the flop edges couple a carry into isum in proportion} 1780 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M35 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l88 lab=qn5}
 C {lab_pin.sym} 20 810 0 0 {name=l89 lab=s5}
 C {lab_pin.sym} 20 780 0 0 {name=l90 lab=vss}
-T {dump switch} -40 830 0 0 0.15 0.15 {}
+T {dump switch, as the steering switch} -40 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 260 780 0 0 {name=C15 C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 260 750 0 0 {name=l91 lab=s5}
 C {lab_pin.sym} 260 810 0 0 {name=l92 lab=vss}
 T {steering node} 220 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 780 0 0 {name=M16 w=19.2u l=1u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 750 0 0 {name=l93 lab=s6}
+C {lab_pin.sym} 540 750 0 0 {name=l93 lab=h6}
 C {lab_pin.sym} 500 780 0 0 {name=l94 lab=ibias}
 C {lab_pin.sym} 540 810 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 540 780 0 0 {name=l96 lab=vss}
@@ -185,19 +185,19 @@ C {lab_pin.sym} 800 750 0 0 {name=l97 lab=isum}
 C {lab_pin.sym} 760 780 0 0 {name=l98 lab=q6}
 C {lab_pin.sym} 800 810 0 0 {name=l99 lab=s6}
 C {lab_pin.sym} 800 780 0 0 {name=l100 lab=vss}
-T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 740 830 0 0 0.15 0.15 {}
+T {steering switch, width in step with the current above bit 3, so the flop edges couple a carry into isum in proportion} 740 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=M36 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 1020 780 0 0 {name=l102 lab=qn6}
 C {lab_pin.sym} 1060 810 0 0 {name=l103 lab=s6}
 C {lab_pin.sym} 1060 780 0 0 {name=l104 lab=vss}
-T {dump switch} 1000 830 0 0 0.15 0.15 {}
+T {dump switch, as the steering switch} 1000 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 780 0 0 {name=C16 C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 0 {name=l105 lab=s6}
 C {lab_pin.sym} 1300 810 0 0 {name=l106 lab=vss}
 T {steering node} 1260 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 780 0 0 {name=M17 w=38.4u l=1u ng=128 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 750 0 0 {name=l107 lab=s7}
+C {lab_pin.sym} 1580 750 0 0 {name=l107 lab=h7}
 C {lab_pin.sym} 1540 780 0 0 {name=l108 lab=ibias}
 C {lab_pin.sym} 1580 810 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 1580 780 0 0 {name=l110 lab=vss}
@@ -207,19 +207,19 @@ C {lab_pin.sym} 1840 750 0 0 {name=l111 lab=isum}
 C {lab_pin.sym} 1800 780 0 0 {name=l112 lab=q7}
 C {lab_pin.sym} 1840 810 0 0 {name=l113 lab=s7}
 C {lab_pin.sym} 1840 780 0 0 {name=l114 lab=vss}
-T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 1780 830 0 0 0.15 0.15 {}
+T {steering switch, width in step with the current above bit 3, so the flop edges couple a carry into isum in proportion} 1780 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M37 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} -20 1040 0 0 {name=l116 lab=qn7}
 C {lab_pin.sym} 20 1070 0 0 {name=l117 lab=s7}
 C {lab_pin.sym} 20 1040 0 0 {name=l118 lab=vss}
-T {dump switch} -40 1090 0 0 0.15 0.15 {}
+T {dump switch, as the steering switch} -40 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 260 1040 0 0 {name=C17 C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 260 1010 0 0 {name=l119 lab=s7}
 C {lab_pin.sym} 260 1070 0 0 {name=l120 lab=vss}
 T {steering node} 220 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1040 0 0 {name=M18 w=76.8u l=1u ng=256 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1010 0 0 {name=l121 lab=s8}
+C {lab_pin.sym} 540 1010 0 0 {name=l121 lab=h8}
 C {lab_pin.sym} 500 1040 0 0 {name=l122 lab=ibias}
 C {lab_pin.sym} 540 1070 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 540 1040 0 0 {name=l124 lab=vss}
@@ -229,13 +229,13 @@ C {lab_pin.sym} 800 1010 0 0 {name=l125 lab=isum}
 C {lab_pin.sym} 760 1040 0 0 {name=l126 lab=q8}
 C {lab_pin.sym} 800 1070 0 0 {name=l127 lab=s8}
 C {lab_pin.sym} 800 1040 0 0 {name=l128 lab=vss}
-T {steering switch; from bit 5 up its width follows the current, so the sources see one drain voltage} 740 1090 0 0 0.15 0.15 {}
+T {steering switch, width in step with the current above bit 3, so the flop edges couple a carry into isum in proportion} 740 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=M38 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 1020 1040 0 0 {name=l130 lab=qn8}
 C {lab_pin.sym} 1060 1070 0 0 {name=l131 lab=s8}
 C {lab_pin.sym} 1060 1040 0 0 {name=l132 lab=vss}
-T {dump switch} 1000 1090 0 0 0.15 0.15 {}
+T {dump switch, as the steering switch} 1000 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 1040 0 0 {name=C18 C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1300 1010 0 0 {name=l133 lab=s8}
 C {lab_pin.sym} 1300 1070 0 0 {name=l134 lab=vss}
@@ -294,3 +294,93 @@ C {sg13g2_pr/cap_cpara.sym} 1820 1300 0 0 {name=C3 C=5f model=cparasitic spicepr
 C {lab_pin.sym} 1820 1270 0 0 {name=l167 lab=ibias}
 C {lab_pin.sym} 1820 1330 0 0 {name=l168 lab=vss}
 T {unit bias bus} 1780 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=M40 w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l1000 lab=s0}
+C {lab_pin.sym} -20 1560 0 0 {name=l1001 lab=vdd}
+C {lab_pin.sym} 20 1590 0 0 {name=l1002 lab=h0}
+C {lab_pin.sym} 20 1560 0 0 {name=l1003 lab=vss}
+T {bit 0 cascode, gate on vdd, one 0.3 um finger a unit: every source sees one drain voltage, so the carries match} -40 1610 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 1560 0 0 {name=C20 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 1530 0 0 {name=l1004 lab=h0}
+C {lab_pin.sym} 260 1590 0 0 {name=l1005 lab=vss}
+T {cascode node} 220 1610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1560 0 0 {name=M41 w=0.6u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1530 0 0 {name=l1006 lab=s1}
+C {lab_pin.sym} 500 1560 0 0 {name=l1007 lab=vdd}
+C {lab_pin.sym} 540 1590 0 0 {name=l1008 lab=h1}
+C {lab_pin.sym} 540 1560 0 0 {name=l1009 lab=vss}
+T {as M40, 2 fingers} 480 1610 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 780 1560 0 0 {name=C21 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 780 1530 0 0 {name=l1010 lab=h1}
+C {lab_pin.sym} 780 1590 0 0 {name=l1011 lab=vss}
+T {cascode node} 740 1610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1560 0 0 {name=M42 w=1.2u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1530 0 0 {name=l1012 lab=s2}
+C {lab_pin.sym} 1020 1560 0 0 {name=l1013 lab=vdd}
+C {lab_pin.sym} 1060 1590 0 0 {name=l1014 lab=h2}
+C {lab_pin.sym} 1060 1560 0 0 {name=l1015 lab=vss}
+T {as M40, 4 fingers} 1000 1610 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1560 0 0 {name=C22 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1300 1530 0 0 {name=l1016 lab=h2}
+C {lab_pin.sym} 1300 1590 0 0 {name=l1017 lab=vss}
+T {cascode node} 1260 1610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1560 0 0 {name=M43 w=2.4u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1530 0 0 {name=l1018 lab=s3}
+C {lab_pin.sym} 1540 1560 0 0 {name=l1019 lab=vdd}
+C {lab_pin.sym} 1580 1590 0 0 {name=l1020 lab=h3}
+C {lab_pin.sym} 1580 1560 0 0 {name=l1021 lab=vss}
+T {as M40, 8 fingers} 1520 1610 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1820 1560 0 0 {name=C23 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1820 1530 0 0 {name=l1022 lab=h3}
+C {lab_pin.sym} 1820 1590 0 0 {name=l1023 lab=vss}
+T {cascode node} 1780 1610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1560 0 0 {name=M44 w=4.8u l=0.45u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 1530 0 0 {name=l1024 lab=s4}
+C {lab_pin.sym} 2060 1560 0 0 {name=l1025 lab=vdd}
+C {lab_pin.sym} 2100 1590 0 0 {name=l1026 lab=h4}
+C {lab_pin.sym} 2100 1560 0 0 {name=l1027 lab=vss}
+T {as M40, 16 fingers} 2040 1610 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2340 1560 0 0 {name=C24 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 2340 1530 0 0 {name=l1028 lab=h4}
+C {lab_pin.sym} 2340 1590 0 0 {name=l1029 lab=vss}
+T {cascode node} 2300 1610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=M45 w=9.6u l=0.45u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l1030 lab=s5}
+C {lab_pin.sym} -20 1820 0 0 {name=l1031 lab=vdd}
+C {lab_pin.sym} 20 1850 0 0 {name=l1032 lab=h5}
+C {lab_pin.sym} 20 1820 0 0 {name=l1033 lab=vss}
+T {as M40, 32 fingers} -40 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 1820 0 0 {name=C25 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 1790 0 0 {name=l1034 lab=h5}
+C {lab_pin.sym} 260 1850 0 0 {name=l1035 lab=vss}
+T {cascode node} 220 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1820 0 0 {name=M46 w=19.2u l=0.45u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1790 0 0 {name=l1036 lab=s6}
+C {lab_pin.sym} 500 1820 0 0 {name=l1037 lab=vdd}
+C {lab_pin.sym} 540 1850 0 0 {name=l1038 lab=h6}
+C {lab_pin.sym} 540 1820 0 0 {name=l1039 lab=vss}
+T {as M40, 64 fingers} 480 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 780 1820 0 0 {name=C26 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 780 1790 0 0 {name=l1040 lab=h6}
+C {lab_pin.sym} 780 1850 0 0 {name=l1041 lab=vss}
+T {cascode node} 740 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1820 0 0 {name=M47 w=38.4u l=0.45u ng=128 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1790 0 0 {name=l1042 lab=s7}
+C {lab_pin.sym} 1020 1820 0 0 {name=l1043 lab=vdd}
+C {lab_pin.sym} 1060 1850 0 0 {name=l1044 lab=h7}
+C {lab_pin.sym} 1060 1820 0 0 {name=l1045 lab=vss}
+T {as M40, 128 fingers} 1000 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1820 0 0 {name=C27 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1300 1790 0 0 {name=l1046 lab=h7}
+C {lab_pin.sym} 1300 1850 0 0 {name=l1047 lab=vss}
+T {cascode node} 1260 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1820 0 0 {name=M48 w=76.8u l=0.45u ng=256 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1790 0 0 {name=l1048 lab=s8}
+C {lab_pin.sym} 1540 1820 0 0 {name=l1049 lab=vdd}
+C {lab_pin.sym} 1580 1850 0 0 {name=l1050 lab=h8}
+C {lab_pin.sym} 1580 1820 0 0 {name=l1051 lab=vss}
+T {as M40, 256 fingers} 1520 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1820 1820 0 0 {name=C28 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1820 1790 0 0 {name=l1052 lab=h8}
+C {lab_pin.sym} 1820 1850 0 0 {name=l1053 lab=vss}
+T {cascode node} 1780 1870 0 0 0.15 0.15 {}

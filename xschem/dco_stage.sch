@@ -46,11 +46,11 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=vpl}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd_cml}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd_cml}
 T {load, as M2} 1000 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=7.75u l=7.75u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=7.8u l=7.8u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=cbn}
-T {band 2 capacitor: bands 0 to 3 run about 2.1 times slower} 1260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=7.75u l=7.75u model=cap_cmim spiceprefix=X m=1}
+T {band 2 capacitor: bands 0 to 3 run about 2.3 times slower} 1260 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=7.8u l=7.8u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l23 lab=outp}
 C {lab_pin.sym} 1560 30 0 0 {name=l24 lab=cbp}
 T {as C1} 1520 50 0 0 0.15 0.15 {}
@@ -66,11 +66,11 @@ C {lab_pin.sym} -20 260 0 0 {name=l30 lab=capon}
 C {lab_pin.sym} 20 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l32 lab=vss}
 T {as M4} -40 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=C8 w=5.8u l=5.8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=C8 w=5.5u l=5.5u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 260 290 0 0 {name=l34 lab=fixn}
 T {fixed load to fixn (vss in the ring); the buffer ties it to its own output, so it carries only the /2} 220 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C9 w=5.8u l=5.8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C9 w=5.5u l=5.5u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 520 230 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 520 290 0 0 {name=l36 lab=fixp}
 T {as C8} 480 310 0 0 0.15 0.15 {}
