@@ -20,103 +20,17 @@ DRIFT_VDD_CML = (1.71, 1.89)
 TARGETS_GHZ = {8: 0.8, 16: 1.6}
 CLOCK_EDGE = 40e-12
 SETUP = 1.0e-9
-SETTLE = 3.0e-9
 STEP_SETTLE = 1.6e-9
+WINDOW_PERIODS = 1.6
 
 
 def stdcells():
     return STDCELLS.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
 
 
-def supply():
-    return float(os.environ["SIGNOFF_VDD"])
-
-
 def has_cell(netlist, name):
     text = Path(netlist).read_text().lower()
     return f".subckt {name} " in text
-
-
-def pwl(points, high):
-    """PWL text for a logic level that moves at the given times with real edges."""
-    words = ["0", f"{points[0][1] * high:g}"]
-    for time, level in points[1:]:
-        words += [f"{time:.6e}", f"{words[-1]}", f"{time + CLOCK_EDGE:.6e}", f"{level * high:g}"]
-    return "pwl(" + " ".join(words) + ")"
-
-
-def clock_pwl(edges, width):
-    words = ["0", "0"]
-    for edge in edges:
-        words += [f"{edge:.6e}", "0", f"{edge + CLOCK_EDGE:.6e}", f"{supply():g}",
-                  f"{edge + width:.6e}", f"{supply():g}", f"{edge + width + CLOCK_EDGE:.6e}", "0"]
-    return "pwl(" + " ".join(words) + ")"
-
-
-def bias(netlist, tags):
-    """ibias for every copy: the bias cell once it exists, else a bench mirror of 50 uA."""
-    lines = []
-    if has_cell(netlist, "bias_cell"):
-        for tag in tags:
-            lines.append(f"xbias{tag} vdd_cml 0 ibd{tag} ibv{tag} ibs1{tag} ibc{tag} ibs2{tag} bias_cell")
-            for spare in (f"ibs1{tag}", f"ibs2{tag}"):
-                lines.append(f"xsink{spare} {spare} {spare} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1")
-        return lines
-    lines.append("ibref pbias 0 50u")
-    lines.append("xmref pbias pbias vdd_cml vdd_cml sg13_lv_pmos w=4u l=1u ng=1 m=1")
-    for tag in tags:
-        for net in (f"ibd{tag}", f"ibv{tag}", f"ibc{tag}"):
-            lines.append(f"xm{net} {net} pbias vdd_cml vdd_cml sg13_lv_pmos w=4u l=1u ng=1 m=1")
-    return lines
-
-
-def instance(tag, clock, bits):
-    """One DCO with its /2 and converter load; bits maps input name to PWL text."""
-    lines = []
-    for name, wave_text in bits.items():
-        lines.append(f"v{name}{tag} {name}{tag}_src 0 {wave_text}")
-        lines.append(f"xb{name}{tag} {name}{tag} {name}{tag}_src vdd 0 sg13g2_buf_1")
-    ports = " ".join(f"{name}{tag}" for name in
-                     ["band0", "band1", "band2"] + [f"code{bit}" for bit in range(9)])
-    lines += [
-        f"xdco{tag} vdd vdd_cml 0 ibd{tag} {clock} {ports} outp{tag} outn{tag} dco",
-        f"xdiv{tag} vdd_cml 0 ibv{tag} outp{tag} outn{tag} d2p{tag} d2n{tag} cml_divide2",
-        f"xcv{tag} vdd vdd_cml 0 ibc{tag} d2p{tag} d2n{tag} ck{tag} cml_to_cmos",
-        f"xld{tag} ckb{tag} ck{tag} vdd 0 sg13g2_inv_2",
-        # the balanced ring sits at its metastable point after the operating point, so it is kicked
-        f"ikick{tag} xdco{tag}.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)",
-    ]
-    return lines
-
-
-def bit_waves(settings, changes):
-    """PWL text for each band and code input that walks through the settings at the change times."""
-    waves = {}
-    for index, name in enumerate(["band0", "band1", "band2"]):
-        waves[name] = [(time, (band >> index) & 1) for time, (band, _) in zip(changes, settings)]
-    for bit in range(9):
-        waves[f"code{bit}"] = [(time, (code >> bit) & 1) for time, (_, code) in zip(changes, settings)]
-    return {name: pwl(points, supply()) for name, points in waves.items()}
-
-
-def deck(title, header, netlist, body, stop, step, probes, data):
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {stdcells()}",
-        f".include {ROOT / 'spice' / 'dco.sp'}",
-        "vdd vdd 0 {vdd}",
-        "vcml vdd_cml 0 {vdd_cml}",
-        *body,
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-        f"wrdata {data} {' '.join(probes)}",
-        ".endc",
-        ".end",
-    ])
 
 
 def columns(path, count):
@@ -193,10 +107,10 @@ def sweep(header, netlist, folder):
     """
     curve, unclean = {}, []
     for band in range(8):
-        # slots sized for a corner 30% slower than the guess
-        slot = STEP_SETTLE + 1.6 / (0.7 * guess_ghz(band, 0) * 1e9)
+        # slots sized for a corner 30% slower than the guess, 50 steps a ring cycle at the guess
+        slot = STEP_SETTLE + WINDOW_PERIODS / (0.7 * guess_ghz(band, 0) * 1e9)
         first = 0.3e-9 + slot
-        step = float(np.clip(1 / (50 * 2 * guess_ghz(band, 511) * 1e9), 2.5e-12, 10e-12))
+        step = float(np.clip(1 / (50 * 2 * guess_ghz(band, 511) * 1e9), 2.5e-12, 25e-12))
         name = f"dco_band_{band}"
         params = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
                   "first": first, "slot": slot, "tstep": step, "tstop": first + len(CODES) * slot}
@@ -276,26 +190,16 @@ def lock_point(curve, target):
 
 def carry(header, netlist, folder, band):
     """Code 255 to 256 at one clock edge and back at the next, against copies held at 255 and 256."""
-    # the first edge waits for the ring to start at the slow corner
-    period = 4e-9
-    edges = [5e-9, 5e-9 + period, 5e-9 + 2 * period]
-    stop = edges[-1] + period
-    step = min(6e-12, 1 / (50 * 2 * guess_ghz(band, 256) * 1e9))
-    plans = {"a": [(band, 255), (band, 256), (band, 255), (band, 255)],
-             "b": [(band, 255)] * 4,
-             "c": [(band, 256)] * 4}
-    changes = [0.0] + [edge - SETUP for edge in edges]
-    body = bias(netlist, list(plans))
-    for tag, settings in plans.items():
-        body += instance(tag, "clk", bit_waves(settings, changes))
-    body += [f"vclk clk_src 0 {clock_pwl([1.5e-9] + edges, 0.5e-9)}", "xbclk clk clk_src vdd 0 sg13g2_buf_4"]
-    data = folder / "carry.txt"
-    probes = [f"v(d2p{tag})-v(d2n{tag})" for tag in plans]
-    text = deck("* DCO carry kick", header, netlist, body, stop, step, probes, data.name)
-    ngspice.run(text, folder, "carry")
-    t, outs = columns(data, 3)
+    # the first step waits for the ring to start at the slow corner
+    first, period = 1e-9, 4e-9
+    edges = [first + period, first + 2 * period, first + 3 * period]
+    params = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
+              "first": first, "period": period, "setup": SETUP, "edge": CLOCK_EDGE,
+              "tstep": min(6e-12, 1 / (50 * 2 * guess_ghz(band, 256) * 1e9)), "tstop": first + 4 * period}
+    ngspice.run(bench_deck("dco_carry.sp", "dco_carry", header, netlist, folder, params), folder, "dco_carry")
+    t, outs = columns(folder / "carry.txt", 3)
     phase = {}
-    for tag, out in zip(plans, outs):
+    for tag, out in zip("abc", outs):
         rises = wave.crossings(t, out, 0.0, "rise")
         rises = rises[rises > 2e-9]
         phase[tag] = (rises, np.arange(len(rises), dtype=float))

@@ -108,3 +108,48 @@ def test_divides_cleanly_needs_a_running_ring():
     t = np.linspace(0, 4e-9, 40001)
     with pytest.raises(ValueError):
         dco.divides_cleanly(t, np.full_like(t, 0.1), np.full_like(t, 0.1), [0.0], 4e-9, 1e-9)
+
+
+# deck parameters
+
+class Captured(Exception):
+    pass
+
+
+def declared(deck):
+    names = set()
+    for line in (dco.ROOT / "benches" / deck).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            names.update(word.split("=")[0] for word in line.split()[1:])
+    return names
+
+
+def test_carry_sets_only_parameters_that_its_deck_declares(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.temp 27\n.param vdd=1.2\n")
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    seen = {}
+
+    def capture(text, folder, name, minutes=30):
+        seen["text"] = text
+        raise Captured
+
+    monkeypatch.setattr(dco.ngspice, "run", capture)
+    with pytest.raises(Captured):
+        dco.carry(header, tmp_path / "cells.spice", tmp_path, 6)
+    assert ".include" in seen["text"] and "dco_carry.sp" in seen["text"]
+    line = next(line for line in seen["text"].splitlines() if line.startswith(".param "))
+    values = dict(word.split("=") for word in line.split()[1:])
+    assert set(values) <= declared("dco_carry.sp")
+    assert (values["band0"], values["band1"], values["band2"]) == ("0", "1", "1")
+    # the three step edges lie a period apart after the load edge
+    assert float(values["tstop"]) == pytest.approx(float(values["first"]) + 4 * float(values["period"]))
+
+
+def test_carry_deck_fails_without_its_data(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.temp 27\n.param vdd=1.2\n")
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(dco.ngspice, "run", lambda text, folder, name, minutes=30: "")
+    with pytest.raises(ValueError):
+        dco.carry(header, tmp_path / "cells.spice", tmp_path, 6)
