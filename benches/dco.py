@@ -107,10 +107,11 @@ def sweep(header, netlist, folder):
     """
     curve, unclean = {}, []
     for band in range(8):
-        # slots sized for a corner 30% slower than the guess, 50 steps a ring cycle at the guess
+        # slots sized for a corner 30% slower than the guess. Steps longer than 10 ps lose the
+        # replica's npn at the ring's start at fast (timestep too small in band 1).
         slot = STEP_SETTLE + WINDOW_PERIODS / (0.7 * guess_ghz(band, 0) * 1e9)
         first = 0.3e-9 + slot
-        step = float(np.clip(1 / (50 * 2 * guess_ghz(band, 511) * 1e9), 2.5e-12, 25e-12))
+        step = float(np.clip(1 / (50 * 2 * guess_ghz(band, 511) * 1e9), 2.5e-12, 10e-12))
         name = f"dco_band_{band}"
         params = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
                   "first": first, "slot": slot, "tstep": step, "tstop": first + len(CODES) * slot}
