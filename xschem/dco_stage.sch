@@ -49,7 +49,7 @@ T {load, as M2} 1000 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=7.8u l=7.8u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=cbn}
-T {band 2 capacitor: bands 0 to 3 run about 2.3 times slower} 1260 50 0 0 0.15 0.15 {}
+T {band 2 capacitor: bands 0 to 3 run about 2.05 times slower} 1260 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=7.8u l=7.8u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l23 lab=outp}
 C {lab_pin.sym} 1560 30 0 0 {name=l24 lab=cbp}

@@ -1,39 +1,60 @@
 # DCO: code step settling
 
 A code step must reach the ring as a clean step, settling within 0.7 ns with no excursion beyond
-one code. It does not yet. This note records what the band sweep of the dco bench shows, so that
-the next cut starts from figures.
+one code. The excursion at the carry is now about one code, but the step still takes about 2.5 ns
+to settle. This note records the runs that located the delay.
 
 ## What a step looks like
 
-The band sweep steps the code by 32 at each clock edge. Reading the /2 output period by period
-after an edge (band 3, typical, dco bench with the DAC base at 700 units) gives this, in GHz at
-the output:
+The deck is a copy of benches/dco_carry.sp in which copy a steps from code 256 to 288 (bit 5
+alone) at the clock edge at 5 ns and back at 9 ns, against copies held at 256 and 288 (hand run,
+typical, band 6, the design with the cascoded DAC). The table gives copy a's frequency over the held
+copy at 256, per output period, as a share of the 32-code step (1.68%). The register bank's Q
+crosses half supply at 5.41 ns.
 
-| Time after the edge (ns) | 0.1 | 0.6 | 1.2 | 1.7 | 2.3 | 2.8 | 3.3 |
-|---|---|---|---|---|---|---|---|
-| code 96 to 128 | 0.9119 | 0.9123 | 0.9162 | 0.9228 | 0.9286 | 0.9317 | 0.9328 |
+| End of the output period (ns) | 5.99 | 6.58 | 7.18 | 7.77 | 8.36 | 8.94 |
+|---|---|---|---|---|---|---|
+| share of the step | 0.02 | 0.21 | 0.63 | 0.87 | 0.94 | 0.97 |
 
-The frequency does not move for about 0.8 ns and then settles over about 2 ns. The step from
-480 to 511 (bits 0 to 4 rise together) first moves the wrong way by about 0.2% before it rises.
-
-The carry deck gives the carry kick from the same behaviour at the 255 to 256 carry: +2.6 ps on
-the up step and -7.8 ps on the down step (band 6, typical, same run), so the stepping copy
-overshoots in the direction of each step for 1 to 2 ns.
+A step of 32 codes settles without overshoot, but only 63% of it has arrived about 1.5 ns after Q
+and 90% after about 2.5 ns. The 255 to 256 carry in the carry deck shows the same lag and a peak of
+about two codes before it settles to one (575 ppm, see the carry-kick note), so what is left of the
+carry's excursion is about one code.
 
 ## Where the time goes
 
-The ring's frequency hardly follows the tail current until the replica has moved vpl, because a
-stage with a fixed load resistance keeps its RC when its current changes. So the frequency waits
-for the whole chain: flip-flop, steering switches, the PMOS summing mirror (about 70 fF of gate on
-the summing diode), the tail diode driving five stage tails and the replica tail (about 300 fF on
-vtail, about 0.3 ns at its gm), and then the replica loop. The estimate of the replica loop's own
-time constant is about 0.3 ns.
+The same run recorded the DAC's summing node (isum), the tail bias (vtail) and the load gate from
+the swing replica (vpl) of both copies. Their difference, averaged over one ring period and given as
+a share of its final value (isum 4.8 mV, vtail 2.5 mV, vpl 4.9 mV), is:
+
+| Time (ns) | 5.6 | 5.8 | 6.0 | 6.2 | 6.4 | 6.6 | 7.0 | 7.4 | 7.8 |
+|---|---|---|---|---|---|---|---|---|---|
+| isum | 0.23 | 0.60 | 0.76 | 0.83 | 0.88 | 0.90 | 0.93 | 0.95 | 0.97 |
+| vtail | -0.01 | 0.16 | 0.38 | 0.56 | 0.69 | 0.78 | 0.88 | 0.93 | 0.97 |
+| vpl | -0.01 | 0.03 | 0.15 | 0.31 | 0.48 | 0.62 | 0.81 | 0.91 | 0.96 |
+
+The delay is spread over three lags in a row. isum follows Q within about 0.5 ns for three
+quarters of the step and then creeps. vtail lags isum by 0.3 to 0.4 ns, because the tail diode, a
+fifth of a stage tail, drives five stage tails and the replica tail (110 um of gate). vpl lags vtail
+by another 0.3 to 0.5 ns, the swing replica's loop. The ring's frequency follows vpl, since a stage
+with a fixed load keeps its RC when only its current changes.
+
+## Tried and not kept
+
+| Change | Share of the step in the second and third output periods after Q | Outcome |
+|---|---|---|
+| none | 0.21, 0.63 | |
+| replica at four times its current (tail 40 um, load 16 um, npn Nx = 2) | 0.33, 0.73 | about 0.1 ns faster, 0.75 mA more |
+| cascode on the base source, so isum no longer moves its drain | 0.30, 0.70 | isum's creep smaller (0.96 against 0.93 at 7 ns), the ring no faster |
 
 ## Not fixed
 
-Not fixed in this cut. The candidates for the next one are a faster replica loop (more amplifier
-current, with the VSG-matching diode and the make-up source scaled with it), a smaller vtail
-capacitance (shorter tails at the same headroom) and, for the excursion at a carry, matching the
-Q and Q_N delays of the register bank at the steering pairs. Filtering vtail would remove the
-excursion but lengthen the settling further. Both rows stand in the pending list.
+The step takes about 1.5 ns to reach 63% and 2.5 ns to reach 90%, against 0.7 ns. Meeting 0.7 ns
+needs the tail diode and the replica loop both about three times faster at once (more current in
+the tail diode with a smaller ratio to the stage tails, or a buffer on vtail, and more gm in the
+replica), which changes the DAC's current, the swing reference and the power, so it was not tried
+in this cut. The carry kick meets its row at every corner (see the carry-kick note).
+
+The dco bench reads each slot of its band sweep from 1.6 ns after the clock edge, so the readings
+of a 32-code step lie about 6 codes (0.35%) behind the settled curve. That makes out_max and the
+upper code margins conservative, and the lower code margins a few codes optimistic.

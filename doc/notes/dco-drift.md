@@ -23,6 +23,12 @@ at fast (dco bench, fast). A band spans about 33%, so no band and code can hold 
 drift_reserve_codes is -232 at typical and -283 at fast. At slow N = 16 has no lock code, so the
 bench gives no drift figure there.
 
+After the second cut of the range (cascoded DAC, new capacitors), the dco bench gives a drift of
+422 and 476 codes at typical (N = 8 in band 2, N = 16 in band 6), 446 and 554 at slow and 331 and
+443 at fast, so drift_reserve_codes is -295, -499 and -309. Slow now has lock codes and so a figure.
+Its top lock point sits at code 457, where a code is worth least (0.049%), which makes its drift the
+largest in codes.
+
 ## Cause
 
 Temperature moves the frequency by about 16% from -40 to 125 C, and vdd_cml by 7% to 10% over

@@ -52,6 +52,36 @@ hand from benches/dco_point.sp) unless a bench run is named.
 | as above, buffer without its capacitors (dco bench, typical and fast) | 0.754 | | 0.494 to 2.316 | overlap of bands 1 and 2 17.4% at typical, 5.7% at fast, bands 5 and 6 0.95% at fast: the band 1 segment step too large |
 | band 1 segment 3.16 um, band cap 8.1 um (dco bench) | 0.768 | | 0.503 to 2.313 | overlap of bands 3 and 4 15.4% at fast: the capacitor step grew with the smaller segment domain |
 | base 800, band cap 7.6 um, fixed 5.5 um (dco bench) | 0.814 | | 0.534 to 2.389 | every overlap 27% or more at fast, but out_min missed at fast |
-| band cap 7.75 um, fixed 5.8 um (dco bench) | 0.769 | 1.581 | 0.505 to 2.236 | taken: every overlap 27% or more, out_max missed at slow by 1.2% |
+| band cap 7.75 um, fixed 5.8 um (dco bench) | 0.769 | 1.581 | 0.505 to 2.236 | every overlap 27% or more, out_max missed at slow by 1.2% |
 
-The figures of the last design at every corner are in the DCO design note.
+## Second cut
+
+The first cut missed out_max at slow by 1.2%, and 1.6 GHz needs about 2% more again to keep 32
+codes inside band 7. The bottom at fast had about 4% to spare, so the range could not simply move
+up: the span had to grow. Cascoding the DAC's sources (see the DAC carry note) also took 5.4% off
+the DAC's full scale, and the base went from 800 to 760 units to keep each band's span and fine
+gain.
+
+We widened the range by the capacitor domain alone. A smaller fixed capacitor lifts every band, and
+most of all the upper four, where it is the only capacitor. A larger band capacitor pulls the lower
+four back down. Both move only the step between bands 3 and 4, so the other six steps and their
+overlaps stay as they were. The segment steps were left alone, because the pair of bands 5 and 6 was
+already the worst overlap at fast (26.3%).
+
+Each line is a pair of point decks (benches/dco_point.sp run by hand, read 4 ns after the first
+edge). These read about 0.7% below the bench's sweep, which reads after a longer run (1.5696 against
+1.581 GHz for the first cut at slow).
+
+| Base, band cap, fixed cap | Fast, band 0 code 0 (GHz) | Slow, band 7 code 511 (GHz) | Outcome |
+|---|---|---|---|
+| 800, 7.75 um, 5.8 um, first cut | 0.7624 | 1.5696 | pair 3-4 overlaps 44.2% at fast |
+| 800, 7.75 um, 5.8 um, cascoded DAC | 0.7568 | 1.5559 | top falls with the DAC's full scale |
+| 760, 7.75 um, 5.8 um | 0.7356 | 1.5245 | |
+| 760, 7.75 um, 5.4 um | 0.7703 | 1.6619 | |
+| 760, 7.75 um, 5.5 um | 0.7614 | 1.6273 | |
+| 760, 7.9 um, 5.5 um | 0.7447 | 1.6266 | pair 3-4 overlaps 23.3% at fast |
+| 760, 7.8 um, 5.5 um | 0.7560 | 1.6271 | taken: pair 3-4 overlaps 28.6% at fast, 32.0% at typical, 35.3% at slow |
+
+The dco bench on the design that was taken gives out_max 1.642 GHz at slow with N = 16 at code 457
+of band 7 (54 codes from the top), and out_min 0.753 GHz at fast with N = 8 at code 97 of band 0.
+The figures at every corner are in the DCO design note.

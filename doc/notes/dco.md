@@ -13,7 +13,7 @@ flip-flops clocked by the reference, so every bit changes on the same edge.
 |---|---|---|
 | dco_stage | inp inn outp outn vtail vpl capon vdd_cml vss fixp fixn | npn pair, lv_nmos tail, two PMOS triode loads, band capacitor (cap_cmim and lv_nmos switch to vss) and a fixed cap_cmim on each output, its bottom plate on fixp or fixn |
 | dco_replica | vtail vbn vpl vdd_cml vss | half stage fully switched, common-gate PMOS amplifier that holds the replica drain at vdd_cml minus the swing, rppd reference carrying a copy of ibias |
-| dco_dac | ibias seg0 seg1 q0 ... q8 qn0 ... qn8 vtail vdd vdd_cml vss | 50 uA bias diode, base source and nine binary hv_nmos sources with steering switches, PMOS summing mirror, tail diode with two switched segments |
+| dco_dac | ibias seg0 seg1 q0 ... q8 qn0 ... qn8 vtail vdd vdd_cml vss | 50 uA bias diode, base source and nine binary hv_nmos sources, each with an hv_nmos cascode and a steering pair sized with its current, PMOS summing mirror, tail diode with two switched segments |
 | dco (spice/dco.sp) | vdd vdd_cml vss ibias clk band0 band1 band2 code0 ... code8 outp outn | register bank of twelve sg13g2_dfrbp_1, DAC, replica, four ring stages and the buffer |
 
 band0, band1 and code are 1.2 V CMOS levels. Every switch that they drive sits at vss (the band
@@ -34,12 +34,14 @@ does not depend on the bias cell. The replica is a half stage, and a matched PMO
 amplifier's VSG, so the replica drain sits at the reference. The amplifier current is returned to
 the replica drain by a PMOS make-up source, so the replica load carries the tail current only.
 
-The DAC adds up to 64% to a base of 800 units, which gives about 33% of frequency in each band,
+The DAC adds up to 52% to a base of 760 units, which gives about 31% of frequency in each band,
 because f grows only as about I to the power 0.65 (the npn pair's own charge grows with current).
-The fine gain is then between 0.05% and 0.065% of frequency a code, higher at low codes. The stage
+The fine gain is then between 0.045% and 0.068% of frequency a code, higher at low codes, so a
+lock point near the top of a band sees the lowest. The stage
 tail is five times the DAC's tail diode. band2 switches the load capacitor (a factor of about 2),
 and band0 and band1 switch diode segments that divide the stage current by 1.39, 1.79 or both
-(2.18). The frequency is the product of the two domains, so the eight bands step by 13% to 27%.
+(2.18). The frequency is the product of the two domains, so the eight bands step by 13% to 30%,
+the largest step being the capacitor's between bands 3 and 4.
 Each domain is additive, so the step from band 0 to band 1 stays smaller than the others (see
 dco-band-weights.md). The sizes and the attempts that led to them are in dco-range.md.
 
@@ -47,19 +49,24 @@ The ring itself swings only about half of the replica's DC swing, because the st
 within a half period. That was too little for cml_divide2, which then ran 1:1 at the low bands, so
 the buffer stage restores a full CML swing for the /2.
 
+Each DAC source drains into a cascode of the same unit fingers with its gate on vdd, so every
+source sees the same drain voltage and the bits match to within 0.1 LSB at every carry (see
+dco-dac-carry.md). The steering and dump switches are as wide as their current from bit 4 up, so a
+carry couples a charge into the summing node that follows the code step (see dco-carry-kick.md).
+
 ## Bench
 
-`benches/dco.py` sets the parameters of three decks, runs them at the corner and measures:
+`benches/dco.py` sets the parameters of four decks, runs them at the corner and measures:
 
 | Deck | Runs | What it gives |
 |---|---|---|
 | benches/dco_band.sp | once for each band | the register bank steps through codes 0, 32, ... 480 and 511, a slot each and two for code 0 (1.6 ns to settle, then at least 1.6 output periods); the output frequency is half the ring's, read at the buffer output, and a slot where the /2 does not give one edge for every two ring edges is listed |
 | benches/dco_dac.sp | at codes 0, 127, 128, 255, 256, 383, 384, 511 | the DAC alone at its operating point: the step at each major carry in LSB |
 | benches/dco_point.sp | at each lock point, at the corner and at the four corners of -40 and 125 C by 1.71 and 1.89 V of vdd_cml | the drift of a fixed band and code |
+| benches/dco_carry.sp | once, in the band of N = 16 | the carry kick |
 
-The carry kick comes from a fourth deck that is still written by the Python: three copies of the
-DCO on one clock, copy a stepping from 255 to 256 at one edge and back at the next, while b and c
-hold 255 and 256. The kick is the phase of copy a minus copy b, against an ideal step that changes
+The carry deck runs three copies of the DCO on one clock, copy a stepping from 255 to 256 at one
+edge and back at the next, while b and c hold 255 and 256. The kick is the phase of copy a minus copy b, against an ideal step that changes
 the frequency from f255 to f256 exactly at the clock edge, measured at the next clock edge, so it
 holds both a glitch through a wrong code and the settling lag of the code path. The bench uses a
 4 ns clock, shorter than the reference, which overstates the kick.
@@ -82,42 +89,45 @@ is the slope of the 32-code segment around the lock point, in ppm of the target 
 | dco_div2_clean_min_ghz | lowest output frequency at which the /2 divides cleanly |
 | carry_kick_ps, dco_carry_step_ppm | carry kick and the frequency step at the carry |
 
-One corner takes 10 to 13 minutes of one core, most of it in the band decks, against the 3 minutes
-that the plan allows.
+The band decks take 50 time steps a ring cycle at the guessed frequency, at most 10 ps. A 25 ps
+limit saved about a quarter of the band decks' time at slow, but at fast the transient then lost the
+replica's npn at the ring's start (timestep too small in band 1), so it was dropped. One corner
+takes about 11 minutes of one core (dco bench, typical), most of it in the band decks, against the 3
+minutes that the plan allows. Each slot is read from 1.6 ns after the clock edge, while a 32-code step is still
+settling (see dco-code-path.md), so the points lie a few codes behind the settled curve.
 
 ## Results
 
 From `signoff sim signoff/rufous_tick.toml dco --corner ...` on the schematics with wire loads,
-the last runs of this circuit. At slow the sweep and DAC figures come from one run and the carry
-kick from a second, whose carry deck starts its steps 2 ns later so that the ring has started.
+one run at each corner of this circuit with the bench as it now stands.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| out_min_ghz | 0.505 | 0.357 | 0.769 | at most 0.8 |
-| out_max_ghz | 2.236 | 1.581 (missed) | 3.292 | at least 1.6 |
-| band_overlap_pct, worst pair | 38.1 (pair 2-3) | 46.1 (pair 3-4) | 27.1 (pair 5-6) | at least 20 |
-| code_margin | 218 (N = 8 in band 2 at code 218, N = 16 in band 6 at code 242) | missed: 1.6 GHz lies above band 7 | 83 (N = 8 in band 0 at code 83, N = 16 in band 3 at code 361) | at least 32 |
-| dco_kdco_ppm_0g8 | 595 | 612 | 627 | |
-| dco_kdco_ppm_1g6 | 570 | no lock code | 504 | |
-| dco_dac_carry_step_lsb (127, 255, 383) | 1.12, 2.14, 1.10 | 1.17, 2.00, 1.16 | 0.94, 2.17, 0.93 | 0.5 to 1.5 |
-| dco_drift_codes (N = 8, N = 16) | 430, 473 | no figure | 350, 432 | |
-| drift_reserve_codes | -232 | no figure | -283 | at least 0 |
-| carry_kick_ps (up, down) | 7.35 (4.57, -7.35) | 8.26 (4.02, -8.26), band 7 | 8.85 (8.85, -5.00) | at most 5 |
+| out_min_ghz | 0.501 | 0.354 | 0.753 | at most 0.8 |
+| out_max_ghz | 2.314 | 1.642 | 3.400 | at least 1.6 |
+| band_overlap_pct, worst pair | 28.9 (pair 6-7) | 33.2 (pair 6-7) | 24.6 (pair 6-7) | at least 20 |
+| code_margin | 181 (N = 8 in band 2 at code 230, N = 16 in band 6 at code 181) | 54 (N = 8 in band 4 at code 130, N = 16 in band 7 at code 457) | 97 (N = 8 in band 0 at code 97, N = 16 in band 3 at code 377) | at least 32 |
+| dco_kdco_ppm_0g8 | 592 | 650 | 639 | |
+| dco_kdco_ppm_1g6 | 571 | 495 | 482 | |
+| dco_dac_carry_step_lsb (127, 255, 383) | 1.02, 1.07, 1.02 | 1.04, 1.08, 1.03 | 1.01, 1.06, 1.01 | 0.5 to 1.5 |
+| dco_drift_codes (N = 8, N = 16) | 422, 476 | 446, 554 | 331, 443 | |
+| drift_reserve_codes | -295 | -499 | -309 | at least 0 |
+| carry_kick_ps (up, down) | 0.71 (-0.11, -0.71), band 6 | 1.10 (-1.10, -0.87), band 7 | 0.85 (+0.85, +0.33), band 3 | at most 5 |
 
-The fine gain is 0.050% to 0.063% of frequency a code at the lock points, near the 0.055% that
-the frequency plan designs the loop filter for and about 40% above the first cut's 0.037% to
-0.047%. The /2 divides cleanly at every point of every band at all three corners.
+Every row of the DCO is met at the three corners except drift_reserve (see dco-drift.md). The /2
+divides cleanly at every point of every band at all three corners.
 
-In these runs the first slot of each band (code 0) was read before the ring had settled from its
-start, so the code-0 points of the upper bands read up to 4% low (band 7 at typical: 1.623 GHz
-against 1.691 GHz extrapolated from codes 32 and 64). The bench now gives code 0 two slots. With the
-code-0 points extrapolated, the worst overlaps are 30.5% at typical, 34.3% at slow and 27.1% at
-fast, and out_min is 0.504, 0.355 and 0.761 GHz, so no row changes its verdict.
+The fine gain at the lock points lies between 0.048% and 0.065% of frequency a code. It is lowest
+where 1.6 GHz falls high in a band (code 457 of band 7 at slow, code 377 of band 3 at fast),
+because the DAC adds 52% to its base, so one code is worth about 1.5 times more at code 0 than at
+code 511. The loop filter's KDCO_FS (570 ppm) matches typical at 1.6 GHz.
 
-The range now covers 0.8 GHz at fast and misses 1.6 GHz at slow by 1.2%. The overlaps have
-room (27% worst), so the next cut can take a larger capacitor step and a smaller fixed capacitor,
-and the drift (about 26% of frequency, dco-drift.md) and the code path (dco-code-path.md) remain
-the larger problems. The carry step of the held copies (dco_carry_step_ppm) comes from copies that
+The DAC's carry steps also hold at the crossings (operating-point runs of benches/dco_dac.sp by
+hand): 1.04, 1.09 and 1.04 LSB at slow process and -40 C, and 1.02, 1.09 and 1.02 LSB at fast
+process, 125 C and 1.14 V and 1.71 V. The carry deck at slow and -40 C was started by hand and
+stopped after 13 minutes without finishing, so the carry kick has no figure at the crossings.
+
+The carry step of the held copies (dco_carry_step_ppm, 594 ppm at typical) comes from copies that
 are still settling, so it is only a rough figure.
 
 The tuning curves at typical are in doc/plots/dco_tuning.png (tools/plot_dco.py on the bench's
