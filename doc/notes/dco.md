@@ -37,12 +37,11 @@ the replica drain by a PMOS make-up source, so the replica load carries the tail
 The DAC adds up to 52% to a base of 760 units, which gives about 31% of frequency in each band,
 because f grows only as about I to the power 0.65 (the npn pair's own charge grows with current).
 The fine gain is then between 0.045% and 0.068% of frequency a code, higher at low codes, so a
-lock point near the top of a band sees the lowest. The stage
-tail is five times the DAC's tail diode. band2 switches the load capacitor (a factor of about 2),
-and band0 and band1 switch diode segments that divide the stage current by 1.39, 1.79 or both
-(2.18). The frequency is the product of the two domains, so the eight bands step by 13% to 30%,
-the largest step being the capacitor's between bands 3 and 4.
-Each domain is additive, so the step from band 0 to band 1 stays smaller than the others (see
+lock point near the top of a band sees the lowest. The stage tail is five times the DAC's tail
+diode. band2 switches the load capacitor (a factor of about 2), and band0 and band1 switch diode
+segments that divide the stage current by 1.39, 1.79 or both (2.18). The frequency is the product
+of the two domains, so the eight bands step by 13% to 24% at code 0 (typical). Each domain is
+additive, so the step from band 0 to band 1 stays smaller than the others (see
 dco-band-weights.md). The sizes and the attempts that led to them are in dco-range.md.
 
 The ring itself swings only about half of the replica's DC swing, because the stages never settle
