@@ -64,9 +64,10 @@ gain.
 
 We widened the range by the capacitor domain alone. A smaller fixed capacitor lifts every band, and
 most of all the upper four, where it is the only capacitor. A larger band capacitor pulls the lower
-four back down. Both move only the step between bands 3 and 4, so the other six steps and their
-overlaps stay as they were. The segment steps were left alone, because the pair of bands 5 and 6 was
-already the worst overlap at fast (26.3%).
+four back down. Both move only the step between bands 3 and 4, so the other six steps stay as
+they were, and their overlaps move only with the DAC's span (the worst at fast is now 24.6%, bands
+6 and 7). The segment steps were left alone, because the pair of bands 5 and 6 was already the
+worst overlap at fast (26.3%) in the first cut.
 
 Each line is a pair of point decks (benches/dco_point.sp run by hand, read 4 ns after the first
 edge). These read about 0.7% below the bench's sweep, which reads after a longer run (1.5696 against
