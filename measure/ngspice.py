@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+
 # lines that make a run worthless, whatever it printed after them
 FATAL = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
@@ -35,6 +37,28 @@ def run_folder():
     if not value:
         raise RuntimeError("SIGNOFF_DIR is not set: run this bench through signoff")
     return Path(value)
+
+
+def deck(name, header, netlist, params=None, sources=None, control=None):
+    """benches/NAME.sp with the corner's header and cells, some .param values and sources replaced."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$ROOT", str(ROOT))
+    title, rest = text.split("\n", 1)
+    text = "\n".join([title, f".include {header}", f".include {netlist}", rest])
+    for key, value in (params or {}).items():
+        pattern = re.compile(rf"(^\.param\b.*?\s){re.escape(key)}=\S+", re.MULTILINE | re.IGNORECASE)
+        text, count = pattern.subn(lambda match: f"{match.group(1)}{key}={value}", text, count=1)
+        if count != 1:
+            raise RuntimeError(f"benches/{name}.sp has no .param {key}")
+    for element, line in (sources or {}).items():
+        pattern = re.compile(rf"^{re.escape(element)}\s.*(\n\+.*)*", re.MULTILINE)
+        text, count = pattern.subn(lambda match: line, text, count=1)
+        if count != 1:
+            raise RuntimeError(f"benches/{name}.sp has no source {element}")
+    if control is not None:
+        start, stop = text.index(".control"), text.index(".endc")
+        text = text[:start] + ".control\n" + "\n".join(control) + "\n" + text[stop:]
+    return text
 
 
 def run(deck_text, folder, name, minutes=30):
