@@ -1,5 +1,6 @@
 """pd_gain: 2g at every keeper code, then the thresholds and the saturated resolve time at the code that
 calibration would pick (2g = tau / 8 ps)."""
+import argparse
 import os
 import re
 import sys
@@ -20,6 +21,10 @@ OUTPUTS = ["up0", "up1", "up2", "up3", "dn0", "dn1", "dn2", "dn3"]
 GAIN_RUN = {"first": 1e-9, "period": 4e-9, "tstart": -12e-12, "tstep": 6e-12, "cycles": 5}
 STEP_RUN = {"first": 1e-9, "period": 4e-9, "tstart": -30e-12, "tstep": 1e-12, "cycles": 61}
 SATURATION_RUN = {"period": 10e-9, "tstart": -2e-9, "tstep": 1e-9, "cycles": 5, "first": 3e-9}
+
+# fine threshold runs: a short sweep across each threshold that the 1 ps sweep found
+FINE_STEP = 0.1e-12
+FINE_SPAN = 0.7e-12
 
 
 def set_params(text, values):
@@ -88,6 +93,25 @@ def steps(up, dn):
     return np.concatenate([np.diff(up), -np.diff(dn)])
 
 
+def fine_run(threshold, step=FINE_STEP, span=FINE_SPAN):
+    """Threshold run values for a sweep from span before a coarse threshold to span after it."""
+    if not (np.isfinite(threshold) and step > 0 and span >= step):
+        raise ValueError("a fine run needs a finite threshold and a step no larger than its span")
+    cycles = int(round(2 * span / step)) + 1
+    return {**STEP_RUN, "tstart": threshold - span, "tstep": step, "cycles": cycles}
+
+
+def output_difference(inputs, ya, yb, threshold):
+    """ya - yb at one input time, interpolated between the cycles either side of it."""
+    inputs = np.asarray(inputs, dtype=float)
+    difference = np.asarray(ya, dtype=float) - np.asarray(yb, dtype=float)
+    if inputs.shape != difference.shape or len(inputs) < 2 or np.any(np.diff(inputs) <= 0):
+        raise ValueError("the output difference needs increasing inputs with one difference each")
+    if not inputs[0] <= threshold <= inputs[-1]:
+        raise ValueError("the threshold lies outside the sweep")
+    return float(np.interp(threshold, inputs, difference))
+
+
 def run(header, netlist, folder, code, values):
     text = DECK.read_text()
     deck = f"* pd_gain run at code {code}\n.include {header}\n.include {netlist}\n" + set_params(
@@ -103,15 +127,22 @@ def run(header, netlist, folder, code, values):
     later = np.maximum(edges["ref"], edges["fb"])
     resolve = float(np.max(np.maximum(edges["ya"], edges["yb"]) - later))
     tau = float(np.mean(edges["yb3"] - edges["yb0"])) / 3
+    for column, name in ((29, "yb1"), (31, "yb2")):
+        edges[name] = per_cycle(wave.crossings(t, data[:, column], 0.6), first, period, count, name)
+    taps = [float(np.mean(edges[f"yb{k + 1}"] - edges[f"yb{k}"])) for k in range(3)]
     # each output read just before the next compare
     sample_times = edges["ref"] + 0.9 * period
     states = {name: (np.interp(sample_times, t, data[:, 13 + 2 * k]) > 0.6).astype(int)
               for k, name in enumerate(OUTPUTS)}
-    return {"inputs": inputs, "ya": edges["ya"], "yb": edges["yb"], "tau": tau, "resolve": resolve,
-            "states": states}
+    return {"inputs": inputs, "ya": edges["ya"], "yb": edges["yb"], "tau": tau, "taps": taps,
+            "resolve": resolve, "states": states}
 
 
 def main():
+    parser = argparse.ArgumentParser(description="pd_gain bench")
+    parser.add_argument("--fine-step", type=float, default=FINE_STEP * 1e12,
+                        help="step of the fine threshold runs in ps, 0 for the 1 ps sweep alone")
+    fine_step = parser.parse_args().fine_step * 1e-12
     os.environ.setdefault("ROOT", str(Path.cwd()))
     header, netlist = ngspice.header_and_netlist()
     folder = ngspice.run_folder()
@@ -132,12 +163,29 @@ def main():
                                     [("steps", STEP_RUN), ("saturation", SATURATION_RUN)])
     up = [wave.flip(sweep["states"][f"up{k}"], sweep["inputs"]) for k in range(4)]
     dn = [wave.flip(sweep["states"][f"dn{k}"], sweep["inputs"]) for k in range(4)]
-    found = steps(up, dn)
-    print(f"code {code}: up {' '.join(f'{x * 1e12:+.1f}' for x in up)} ps, "
-          f"dn {' '.join(f'{x * 1e12:+.1f}' for x in dn)} ps, "
-          f"steps {' '.join(f'{x * 1e12:.1f}' for x in found)} ps", flush=True)
-    if not np.all(np.isfinite(found)):
+    if not np.all(np.isfinite(up + dn)):
         raise ValueError(f"at code {code} some threshold lies outside the sweep")
+    print(f"code {code}, 1 ps sweep: up {' '.join(f'{x * 1e12:+.1f}' for x in up)} ps, "
+          f"dn {' '.join(f'{x * 1e12:+.1f}' for x in dn)} ps", flush=True)
+    differences = [output_difference(sweep["inputs"], sweep["ya"], sweep["yb"], x) * 1e12 for x in up + dn]
+    print(f"tap delays {' '.join(f'{x * 1e12:.2f}' for x in sweep['taps'])} ps, output difference at the "
+          f"thresholds {' '.join(f'{x:.1f}' for x in differences)} ps", flush=True)
+
+    if fine_step > 0:
+        names = [f"up{k}" for k in range(4)] + [f"dn{k}" for k in range(4)]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            fine = list(pool.map(
+                lambda item: run(header, netlist, folder / f"fine_{item[0]}", code, fine_run(item[1], fine_step)),
+                zip(names, up + dn)))
+        refined = [wave.flip(r["states"][name], r["inputs"]) for name, r in zip(names, fine)]
+        if not np.all(np.isfinite(refined)):
+            missed = [name for name, x in zip(names, refined) if not np.isfinite(x)]
+            raise ValueError(f"at code {code} the fine runs saw no flip of {', '.join(missed)}")
+        up, dn = refined[:4], refined[4:]
+    found = steps(up, dn)
+    print(f"code {code}: up {' '.join(f'{x * 1e12:+.2f}' for x in up)} ps, "
+          f"dn {' '.join(f'{x * 1e12:+.2f}' for x in dn)} ps, "
+          f"steps {' '.join(f'{x * 1e12:.2f}' for x in found)} ps", flush=True)
 
     ngspice.figure("best_code", code)
     ngspice.figure("codes_below", low)

@@ -37,10 +37,12 @@ xl6 dn2_in dn2 vdd vss sg13g2_buf_1
 xl7 dn3_in dn3 vdd vss sg13g2_buf_1
 
 .option method=trap
-.tran 2p {first+cycles*period} 0 5p
+* A 5 ps step limit stalled at a reference edge (timestep too small) in one fine run at slow; 4 ps
+* does not.
+.tran 2p {first+cycles*period} 0 4p
 .control
 set num_threads=1
 run
-wrdata pd_gain.txt v(ref) v(fb) v(xdut.ya) v(xdut.yb) v(xdut.yb0) v(xdut.yb3) v(up0_in) v(up1_in) v(up2_in) v(up3_in) v(dn0_in) v(dn1_in) v(dn2_in) v(dn3_in)
+wrdata pd_gain.txt v(ref) v(fb) v(xdut.ya) v(xdut.yb) v(xdut.yb0) v(xdut.yb3) v(up0_in) v(up1_in) v(up2_in) v(up3_in) v(dn0_in) v(dn1_in) v(dn2_in) v(dn3_in) v(xdut.yb1) v(xdut.yb2)
 .endc
 .end

@@ -108,3 +108,43 @@ def test_steps_are_positive_on_both_sides_for_ordered_thresholds():
 def test_steps_fail_without_four_thresholds_a_side():
     with pytest.raises(ValueError):
         pd_gain.steps([1e-12, 2e-12, 3e-12], [0, 0, 0, 0])
+
+
+def test_fine_run_spans_the_coarse_threshold_at_its_step():
+    values = pd_gain.fine_run(9.5e-12, 0.1e-12, 0.7e-12)
+    assert values["tstart"] == pytest.approx(8.8e-12)
+    assert values["tstep"] == pytest.approx(0.1e-12)
+    assert values["cycles"] == 15
+    assert values["period"] == pd_gain.STEP_RUN["period"]
+    assert values["first"] == pd_gain.STEP_RUN["first"]
+    below = pd_gain.fine_run(-9.5e-12, 0.25e-12, 1e-12)
+    assert below["tstart"] == pytest.approx(-10.5e-12)
+    assert below["cycles"] == 9
+
+
+def test_fine_run_refuses_a_missing_threshold_or_a_step_past_its_span():
+    with pytest.raises(ValueError):
+        pd_gain.fine_run(float("nan"))
+    with pytest.raises(ValueError):
+        pd_gain.fine_run(1e-12, 0, 0.7e-12)
+    with pytest.raises(ValueError):
+        pd_gain.fine_run(1e-12, 1e-12, 0.5e-12)
+
+
+def test_output_difference_interpolates_with_its_sign():
+    inputs = np.array([-2, -1, 0, 1, 2]) * 1e-12
+    ya = 1e-9 + 3.0 * inputs
+    yb = 1e-9 - 3.5 * inputs
+    assert pd_gain.output_difference(inputs, ya, yb, 1.5e-12) == pytest.approx(9.75e-12)
+    assert pd_gain.output_difference(inputs, yb, ya, 1.5e-12) == pytest.approx(-9.75e-12)
+    assert pd_gain.output_difference(inputs, ya, yb, -0.5e-12) == pytest.approx(-3.25e-12)
+
+
+def test_output_difference_fails_outside_the_sweep_or_on_broken_input():
+    inputs = np.array([0, 1, 2]) * 1e-12
+    with pytest.raises(ValueError):
+        pd_gain.output_difference(inputs, inputs, 0 * inputs, 2.5e-12)
+    with pytest.raises(ValueError):
+        pd_gain.output_difference(inputs, inputs[:2], inputs, 1e-12)
+    with pytest.raises(ValueError):
+        pd_gain.output_difference(inputs[::-1], inputs, inputs, 1e-12)
