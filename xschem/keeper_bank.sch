@@ -169,36 +169,36 @@ C {lab_pin.sym} 1880 760 0 0 {name=l94 lab=seg12}
 C {lab_pin.sym} 1920 730 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1920 760 0 0 {name=l96 lab=vdd}
 T {switch, small drop} 1840 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 980 0 0 {name=MC13 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 980 0 0 {name=MC13 l=0.15u w=0.23u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1010 0 0 {name=l97 lab=r}
 C {lab_pin.sym} 280 980 0 0 {name=l98 lab=s}
 C {lab_pin.sym} 320 950 0 0 {name=l99 lab=k13}
 C {lab_pin.sym} 320 980 0 0 {name=l100 lab=vdd}
-T {segment} 240 1025 0 0 0.15 0.15 {}
+T {segment, longer channel: below 0.23u the current no longer falls with width} 240 1025 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 980 0 0 {name=MS13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1010 0 0 {name=l101 lab=k13}
 C {lab_pin.sym} 600 980 0 0 {name=l102 lab=seg13}
 C {lab_pin.sym} 640 950 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 640 980 0 0 {name=l104 lab=vdd}
 T {switch, small drop} 560 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 980 0 0 {name=MC14 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 980 0 0 {name=MC14 l=0.19u w=0.23u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1010 0 0 {name=l105 lab=r}
 C {lab_pin.sym} 920 980 0 0 {name=l106 lab=s}
 C {lab_pin.sym} 960 950 0 0 {name=l107 lab=k14}
 C {lab_pin.sym} 960 980 0 0 {name=l108 lab=vdd}
-T {segment} 880 1025 0 0 0.15 0.15 {}
+T {segment, longer channel} 880 1025 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 980 0 0 {name=MS14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1010 0 0 {name=l109 lab=k14}
 C {lab_pin.sym} 1240 980 0 0 {name=l110 lab=seg14}
 C {lab_pin.sym} 1280 950 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 1280 980 0 0 {name=l112 lab=vdd}
 T {switch, small drop} 1200 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 980 0 0 {name=MC15 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 980 0 0 {name=MC15 l=0.22u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 1010 0 0 {name=l113 lab=r}
 C {lab_pin.sym} 1560 980 0 0 {name=l114 lab=s}
 C {lab_pin.sym} 1600 950 0 0 {name=l115 lab=k15}
 C {lab_pin.sym} 1600 980 0 0 {name=l116 lab=vdd}
-T {segment} 1520 1025 0 0 0.15 0.15 {}
+T {segment, longer channel} 1520 1025 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 980 0 0 {name=MS15 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 1010 0 0 {name=l117 lab=k15}
 C {lab_pin.sym} 1880 980 0 0 {name=l118 lab=seg15}
