@@ -36,9 +36,10 @@ xl5 dn1_in dn1 vdd vss sg13g2_buf_1
 xl6 dn2_in dn2 vdd vss sg13g2_buf_1
 xl7 dn3_in dn3 vdd vss sg13g2_buf_1
 
-.option method=trap
-* A 5 ps step limit stalled at a reference edge (timestep too small) in one fine run at slow; 4 ps
-* does not.
+* With trap, Newton stopped converging at an input edge at slow (timestep too small, at 5 ps and at
+* 4 ps step limits), and at slow and -40 C the operating point went to nan at some codes. Gear and a
+* 1 Tohm shunt on every node pass both.
+.option method=gear rshunt=1e12
 .tran 2p {first+cycles*period} 0 4p
 .control
 set num_threads=1
