@@ -174,7 +174,7 @@ C {lab_pin.sym} 320 1010 0 0 {name=l97 lab=r}
 C {lab_pin.sym} 280 980 0 0 {name=l98 lab=s}
 C {lab_pin.sym} 320 950 0 0 {name=l99 lab=k13}
 C {lab_pin.sym} 320 980 0 0 {name=l100 lab=vdd}
-T {segment, longer channel: below 0.23u the current no longer falls with width} 240 1025 0 0 0.15 0.15 {}
+T {segment, longer channel: below about 0.2u the current no longer falls with width} 240 1025 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 980 0 0 {name=MS13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1010 0 0 {name=l101 lab=k13}
 C {lab_pin.sym} 600 980 0 0 {name=l102 lab=seg13}
