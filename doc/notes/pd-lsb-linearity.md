@@ -38,10 +38,56 @@ The same bench at the slow and fast corners, without mismatch, gave the rows bel
 
 ## Follower generator
 
-With the follower generator and the C-PMOS bank, the output difference stays linear out to the
-third tap, and the pd_gain bench gives steps equal within 1 ps at typical, slow and fast (see
-"Detector: keeper bank of switched C-PMOS width"). With this generator the bench's 20 ps step limit
-put up to 10 ps of noise on the output difference, so an output flipped more than once across the
-sweep. A hand run of the same deck with a 5 ps limit gave a smooth 6.5 ps of output difference for
-each picosecond of input, and the bench now uses that limit. The rows above were not rerun, so how
-much of their crowding was numerical is not known.
+With the follower generator and the C-PMOS bank, the output difference stays close to linear out to
+the third tap. With this generator the bench's 20 ps step limit put up to 10 ps of noise on the
+output difference, so an output flipped more than once across the sweep. A hand run of the same
+deck with a 5 ps limit gave a smooth 6.5 ps of output difference for each picosecond of input, and
+the bench used that limit. The rows above were not rerun, so how much of their crowding was
+numerical is not known.
+
+## Tap stages
+
+At 1 ps resolution the pd_gain bench read steps of 8, 10, 7 ps (up) and 8, 10, 8 ps (down) at
+typical and code 7, which fails the 20% rule between steps. The bench now also prints the delay of
+each tap stage and the output difference ya - yb at each threshold, and it reruns each threshold at
+0.1 ps a cycle over 1.4 ps around it. The typical run of the bench before the change (schematic,
+code 7, 1 ps sweep) gave these figures.
+
+| Figure | Stage 1 (tap0 to tap1) | Stage 2 | Stage 3 |
+|---|---|---|---|
+| tap delay | 49.8 ps | 57.9 ps | 50.8 ps |
+| output difference between thresholds, up side | 50.1 ps | 61.5 ps | 41.9 ps |
+| output difference between thresholds, down side | 50.1 ps | 61.5 ps | 47.8 ps |
+
+The generator is not the cause. Its output difference is 6.4 ps a picosecond near zero and 5.7 at
++-30 ps, so it compresses slightly at the outer taps instead of rising, and the outer steps would
+come out longer, not shorter. The uneven steps come from the delay line. Stage 1 is driven by the
+16/8 um pre-delay inverter, whose sharp edge makes it some 8 ps faster than stage 2. Stage 3 drives
+only its SAFF, with no next stage on tap3, so it is 7 ps faster than stage 2 as well.
+
+The fix gives every stage the same input edge and the same load. The second pre-delay inverter
+(the tap0 driver) is now sized as the tap stages, and a dummy stage loads tap3. Every inverter of
+the taps is 6/3 um instead of 4/2 um, which brings tau back to about 53 ps at typical, so the
+calibrated codes stay where they were. The pre-delay is 0.5 ps shorter (55.5 against 56.0 ps at
+typical, hand run at code 7), because the first pre-delay inverter now drives a smaller gate.
+
+After the change the tap delays at the calibrated code are 52.8, 53.3 and 53.2 ps at typical,
+74.0, 74.6 and 74.5 ps at slow, and 38.4, 38.8 and 38.8 ps at fast (pd_gain, schematic). The steps
+below come from the fine runs at 0.1 ps.
+
+| Corner | Code | Thresholds, up (ps) | Thresholds, down (ps) | Steps, up | Steps, down |
+|---|---|---|---|---|---|
+| typical | 7 | +1.55, +9.85, +18.65, +27.45 | -1.65, -9.95, -18.75, -27.55 | 8.3, 8.8, 8.8 ps | 8.3, 8.8, 8.8 ps |
+| slow | 10 | +1.55, +9.55, +17.95, +26.35 | -1.55, -9.45, -17.95, -26.35 | 8.0, 8.4, 8.4 ps | 7.9, 8.5, 8.4 ps |
+| fast | 6 | +1.35, +9.45, +17.95, +26.95 | -1.45, -9.55, -18.05, -27.05 | 8.1, 8.5, 9.0 ps | 8.1, 8.5, 9.0 ps |
+
+Every step lies between 7.9 and 9.0 ps, and at each corner the longest is at most 11% above the
+shortest. The first step is the shortest everywhere, by 0.4 to 0.9 ps, because the generator's gain
+falls slightly towards the outer taps. The sign flips sit at +-1.35 to 1.65 ps, set by the pre-delay's
+excess over the SAFF aperture as before.
+
+These runs use the deck with Gear integration and a 4 ps step limit (see "Detector: pd_gain deck
+without an operating point at slow and -40 C"). The same cells with trap and a 5 ps limit gave
+8.4, 8.5, 9.0 ps on both sides at typical and 8.1, 8.4, 8.9 ps at fast, so the integration
+method moves a step by 0.3 ps at most. The "before" figures in the table above came from that
+deck as well.
