@@ -82,7 +82,7 @@ typical run, and the supplies and temperature of the transistors' own corner.
 
 ## Detector
 
-The pd_gain bench was run once at each of two crossings of process with the other end of the
+The pd_gain bench was first run once at each of two crossings of process with the other end of the
 temperature range, on the schematic detector with the follower generator and the C-PMOS bank.
 
 | Crossing | tau | tau / 8 ps | Result |
@@ -90,11 +90,23 @@ temperature range, on the schematic detector with the follower generator and the
 | slow process, -40 C, vdd 1.14 V | 72.2 ps | 9.03 | Codes 8 and 10 stopped at the transient's operating point ("timestep too small" after gmin and source stepping), so the bench gave no figures. The other codes ran: 2g from 3.53 at code 0 to 8.12 at code 9, about 10% a code, so the calibrated code would be 10 with 5 codes left above. Resolve times at +-12 ps were 0.74 to 0.97 ns. |
 | fast process, 125 C, vdd 1.14 V | 48.3 ps | 6.04 | Code 8, with 8 codes left below and 7 above. Steps 9, 9, 8 ps on both sides, sign flips at +-0.5 ps, saturated resolve 0.90 ns. 2g runs from 2.32 at code 0 to 17.80 at code 15, and the last step (14 to 15) is 23.6%, over the 20% limit. |
 
-The operating-point failure at slow and -40 C is not fixed. It was not traced whether it is only a
-convergence problem of the initial point (the loop bench's whole-top operating point has a similar
-open item) or a second stable state of the generator with its inputs low, which a transient from a
-given initial condition would tell.
+The operating-point failure was the solver's and not a second stable state of the circuit. The
+pd_gain deck now runs with Gear integration and a shunt of 1 Tohm on every node, and the detail is
+in "Detector: pd_gain deck without an operating point at slow and -40 C". The top three keeper
+segments now take longer channels, which brings the steps at the top of the bank under 20% (see
+"Detector: keeper bank of switched C-PMOS width"). With the equal tap stages and that bank, the
+deck's gain runs at every code (hand runs, Gear, 4 ps limit) gave the figures below.
 
-The last step at fast and 125 C is the top of the bank, where the net current on r is smallest. It
-is 8 codes away from the calibrated code at that crossing, but it breaks the 20% rule for the bank
-as a whole, and it is listed as open.
+| Crossing | tau | tau / 8 ps | Code, codes left below and above | 2g, code 0 to 15 | Largest step between codes |
+|---|---|---|---|---|---|
+| slow process, -40 C, vdd 1.14 V | 71.5 ps | 8.94 | 10, 10 and 5 | 3.58 to 14.22 | 10.0% |
+| fast process, 125 C, vdd 1.14 V | 48.8 ps | 6.10 | 9, 9 and 6 | 2.33 to 14.91 | 17.1% (11 to 12), 12.9% at 14 to 15 |
+
+The whole pd_gain bench at slow and -40 C (`--at temp=-40`) then found its operating point at every
+code and ran the 1 ps sweep at code 10: thresholds at +2.5, +9.5, +18.5, +27.5 ps (up) and -1.5,
+-8.5, -17.5, -25.5 ps (down), tap delays 71.0, 71.6 and 71.5 ps. Its fine runs then failed: none of
+up0 to up3 changed state within 0.7 ps of its 1 ps threshold, while the down side did. A fine run
+starts fresh 0.7 ps before the threshold, so this points at memory in the up-side SAFFs at this
+crossing, as in "Detector: SAFF output latch gave hysteresis", with both up and down thresholds
+shifted about 1 ps the way the sweep runs. It was not traced further, and the bench gives no
+figures at this crossing.
