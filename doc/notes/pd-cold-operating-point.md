@@ -7,17 +7,18 @@ reproduced it with the cells as they stood before the delay line change.
 
 ## Convergence, not a second state
 
-Two runs tell a second stable state from a solver failure.
+Runs that start from a supply ramp tell a second stable state from a solver failure.
 
 | Hand run of the pd_gain deck (slow, -40 C, 1.14 V, code 8, trap, 5 ps limit) | t, s, r of both generators before the first edge | ya - yb at -6, 0, +6, +12 ps |
 |---|---|---|
 | earlier cells, vdd ramped from 0 V in 0.5 ns, transient from zero (uic) | 1.140, 0.429, 1.138 V | -44.9, 0.0, 44.9, 88.2 ps |
-| new delay line, vdd ramped from 0 V in 0.5 ns, transient from zero | 1.140, 0.430, 1.138 V | -44.8, 0.0, 44.8, 88.0 ps |
-| new delay line, operating point found | | -44.8, 0.0, 44.8, 88.0 ps |
+| present cells, vdd ramped from 0 V in 0.5 ns, transient from zero | 1.140, 0.430, 1.138 V | -44.8, 0.0, 44.8, 88.0 ps |
+| present cells, operating point found | | -44.8, 0.0, 44.8, 88.0 ps |
 
 From the supply ramp the earlier cells reach the same point as the new ones, and the outputs from
-the second cycle on are those of the run that found its operating point. (The first cycle of a
-ramped run falls inside the ramp, so 2g is taken from the operating-point run.) With the inputs
+the second cycle on are those of the run that found its operating point. (The outputs of a ramped
+run rise once during the ramp, which the bench reads as the first cycle's edges, so the table starts
+at the second cycle.) With the inputs
 low the generators have one state, t and r held at vdd through the input PMOS. The only change
 between a failing and a passing case at codes 8 and 10 was the delay line, an inverter chain with
 no feedback. So the failure is the solver's: Newton goes to nan from the initial guess and gmin
