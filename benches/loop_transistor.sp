@@ -135,6 +135,23 @@ ikick dco_p 0 pulse(0 200u 50p 20p 20p 50p 1)
 .nodeset v(xtop.xbias.pg)={vdd_cml-0.95} v(xtop.xbias.n1)=0.3
 .ic v(xtop.xdiv2.mp)={vdd_cml} v(xtop.xdiv2.mn)={vdd_cml-0.4} v(xtop.out_p)={vdd_cml} v(xtop.out_n)={vdd_cml-0.4}
 
+* The DAC's register bank starts at the preset band and integer code. With ref low through the
+* operating point its slaves hold whatever Newton picks (band 0, code 0), and the DCO's creep
+* would remember those 6 ns before the first capture. Each slave (net5, Q) and its feedback node
+* (net2) are set.
+.ic v(xtop.xdco.xrb0.net5)={pre24*vdd} v(xtop.xdco.xrb0.net2)={(1-pre24)*vdd}
+.ic v(xtop.xdco.xrb1.net5)={pre25*vdd} v(xtop.xdco.xrb1.net2)={(1-pre25)*vdd}
+.ic v(xtop.xdco.xrb2.net5)={pre26*vdd} v(xtop.xdco.xrb2.net2)={(1-pre26)*vdd}
+.ic v(xtop.xdco.xrc0.net5)={pre15*vdd} v(xtop.xdco.xrc0.net2)={(1-pre15)*vdd}
+.ic v(xtop.xdco.xrc1.net5)={pre16*vdd} v(xtop.xdco.xrc1.net2)={(1-pre16)*vdd}
+.ic v(xtop.xdco.xrc2.net5)={pre17*vdd} v(xtop.xdco.xrc2.net2)={(1-pre17)*vdd}
+.ic v(xtop.xdco.xrc3.net5)={pre18*vdd} v(xtop.xdco.xrc3.net2)={(1-pre18)*vdd}
+.ic v(xtop.xdco.xrc4.net5)={pre19*vdd} v(xtop.xdco.xrc4.net2)={(1-pre19)*vdd}
+.ic v(xtop.xdco.xrc5.net5)={pre20*vdd} v(xtop.xdco.xrc5.net2)={(1-pre20)*vdd}
+.ic v(xtop.xdco.xrc6.net5)={pre21*vdd} v(xtop.xdco.xrc6.net2)={(1-pre21)*vdd}
+.ic v(xtop.xdco.xrc7.net5)={pre22*vdd} v(xtop.xdco.xrc7.net2)={(1-pre22)*vdd}
+.ic v(xtop.xdco.xrc8.net5)={pre23*vdd} v(xtop.xdco.xrc8.net2)={(1-pre23)*vdd}
+
 * A 10 GOhm shunt left the whole top without an operating point at slow; 100 MOhm converges there
 * and draws at most 19 nA from a node.
 .option method=trap rshunt=1e8

@@ -33,7 +33,18 @@ module rufous_model_top;
     .band, .code, .p, .n16, .keeper, .divider_restart, .dcc_code, .locked
   );
 
-  rufous_dco_model     u_dco     (.band, .code, .dco);
+  // DAC register bank
+  // The analog top captures band and code on the rising edge of ref_in, half a cycle after the
+  // logic changes them, so the model's DCO reads them through the same register.
+  logic [2:0] dco_band = '0;
+  logic [8:0] dco_code = '0;
+
+  always @(posedge ref_in) begin
+    dco_band <= band;
+    dco_code <= code;
+  end
+
+  rufous_dco_model     u_dco     (.band(dco_band), .code(dco_code), .dco);
   rufous_divider_model u_divider (.dco, .p, .n16, .restart(divider_restart), .out_clk, .fb);
   rufous_pd_model      u_pd      (.ref_clk(ref_in), .fb, .keeper, .up, .dn, .interval_ps);
 

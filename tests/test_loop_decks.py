@@ -53,3 +53,27 @@ def test_deck_refuses_an_unknown_parameter_or_source(monkeypatch):
         loop.deck("loop_fit", "h", "c", {"bogus": 1})
     with pytest.raises(RuntimeError, match="no source vbogus"):
         loop.deck("loop_fit", "h", "c", sources={"vbogus": "vbogus a 0 0"})
+
+
+def bank_start(band, code, vdd=1.2):
+    """Band and integer code that the transistor deck's .ic lines put in the DAC's register bank."""
+    text = (loop.ROOT / "benches" / "loop_transistor.sp").read_text()
+    values = {"band": band, "code": code, "n": 16, "keeper": 7, "vdd": vdd}
+    for name, expression in re.findall(r"\b(code64|pre\d+)=\{([^}]*)\}", text):
+        values[name] = eval(expression, {"floor": math.floor}, dict(values))
+    levels = {}
+    for cell, node, expression in re.findall(r"v\(xtop\.xdco\.(xr[bc]\d)\.(net5|net2)\)=\{([^}]*)\}", text):
+        levels[(cell, node)] = eval(expression, {}, dict(values)) / vdd
+    cells = [f"xrb{bit}" for bit in range(3)] + [f"xrc{bit}" for bit in range(9)]
+    if sorted({cell for cell, _ in levels}) != sorted(cells) or len(levels) != 2 * len(cells):
+        raise ValueError("the deck does not set every bank flip-flop's slave and feedback node")
+    for cell in cells:
+        assert levels[(cell, "net2")] == 1 - levels[(cell, "net5")]
+    start_band = sum(int(levels[(f"xrb{bit}", "net5")]) << bit for bit in range(3))
+    start_code = sum(int(levels[(f"xrc{bit}", "net5")]) << bit for bit in range(9))
+    return start_band, start_code
+
+
+@pytest.mark.parametrize("band, code", [(5, 377.22), (3, 354.0), (6, 256.5), (0, 511.984375), (7, 1.0)])
+def test_register_bank_starts_at_the_preset_band_and_integer_code(band, code):
+    assert bank_start(band, code) == (band, int(code))
