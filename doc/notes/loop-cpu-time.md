@@ -52,3 +52,14 @@ the model) took 1030 s for the transistor run and 38.7 core-minutes in all, so t
 The whole top now runs at about 4 s of one core a nanosecond at 100 points a DCO cycle, far below
 the first measurement's 14 s. One corner of the bench fits well inside 45 minutes of wall time and
 65 core-minutes. The single long run is not a make target yet, and stands in the pending list.
+
+The runs of commit 2a5d759 shared the machine with other benches, so their fast figures are high.
+
+| Part | typical, 2a5d759 | fast, 2a5d759 |
+|---|---|---|
+| coarse fit | 176 s | 225 s |
+| preset fit (two runs) | 391 s | 583 s |
+| settling run | 101 s | 136 s |
+| transistor run | 588 s (42 s a reference cycle) | 1224 s (87 s a reference cycle) |
+| whole bench, CPU | 25.1 min | 40.2 min |
+| whole bench, wall | 17.3 min | 29.3 min |

@@ -71,3 +71,41 @@ Every row stays met, but the transistor run no longer stays within 20 ps of lock
 window for four cycles after pulling in its start error. The move of the bench's decks into
 `benches/loop_*.sp` changed no waveform (fit, preset fit and settling decks run side by side with
 the Python-written ones over their first 5 to 60 ns gave equal results).
+
+## Register bank started at the preset
+
+The transistor deck now sets the register bank's slaves (`net5`, which is Q, and its feedback node
+`net2` in each of the twelve `sg13g2_dfrbp_1` cells) to the preset band and integer code by `.ic`.
+The operating point then holds them there, the DCO runs at the preset code from time 0, and the
+bank's first capture at 6 ns finds the same value at its inputs. The circuit is unchanged, and the
+masters still follow the logic's bridges with ref low. The operating point log of the preset fit
+at typical shows band 6 and code 224 in the slaves. The preset fit, which runs the same deck, starts
+the same way.
+
+| Figure, typical | bench loop, commit eb71473 (bank at band 0, code 0) | bench loop, commit 2a5d759 (bank at the preset) |
+|---|---|---|
+| preset fit at code 224.5 | 1.59709 GHz | 1.59724 GHz |
+| lock code | | 227.53 (0.910 MHz a code) |
+| transistor run, first error | 28.3 ps | 10.5 ps |
+| transistor run, largest error | 43.9 ps | 14.5 ps (last cycle) |
+| transistor run, cycles outside 20 ps | 0, 1 and 4 to 7 | none of 12 |
+
+| Figure, fast | bench loop, commit eb71473 | bench loop, commit 2a5d759 |
+|---|---|---|
+| transistor run, first error | 41.9 ps | 14.3 ps |
+| transistor run, largest error | 49.0 ps | 25.3 ps (cycle 2) |
+| transistor run, cycles outside 20 ps | 0 to 2 | 1 and 2 |
+
+At typical the run now starts 10.5 ps late against its 15 ps target, and its error grows by only
+2.1 ps in the first cycle, about 0.4 code of frequency. It stays within 20 ps in all 12 compared
+cycles. Its error still moves about 3.2 ps a cycle earlier from the fifth cycle on and ends at
+-14.5 ps, because the loop settles onto the detector's own zero, which lies about 12 ps early of
+the bench's crossings (the note on model agreement on the phase step). Whether it turns inside
+the window is not seen in the 12 cycles that were run.
+
+At fast the run starts 14.3 ps late but is still not within the window in every cycle. Its error
+grows by 7.0 ps and then 3.9 ps in its first two cycles (the DCO 1.5 codes slow at 4.73 ps a code a
+cycle), reaches 25.3 ps, and the loop, saturated for two cycles, swings to -13.7 ps before it
+settles to -1.5 ps by cycle 11. This part is not fixed and its cause was not traced. The preset
+fit averages the DCO from 26 to 46 ns, while the run's first cycles follow the release at 28.6 ns,
+so a DCO that still creeps there would give such a slow start.
