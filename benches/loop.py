@@ -13,6 +13,7 @@ import numpy as np
 from benches import model as model_bench
 from measure import model as model_measure
 from measure import ngspice, wave
+from measure.ngspice import deck
 
 ROOT = Path.cwd()
 LIBRARY = ROOT / "build" / "cosim" / "rufous_logic.so"
@@ -65,28 +66,6 @@ def in_parallel(*calls):
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = [pool.submit(call) for call in calls]
         return [future.result() for future in futures]
-
-
-def deck(name, header, netlist, params=None, sources=None, control=None):
-    """benches/NAME.sp with the corner's header and cells, some .param values and sources replaced."""
-    text = (ROOT / "benches" / f"{name}.sp").read_text()
-    text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$ROOT", str(ROOT))
-    title, rest = text.split("\n", 1)
-    text = "\n".join([title, f".include {header}", f".include {netlist}", rest])
-    for key, value in (params or {}).items():
-        pattern = re.compile(rf"(^\.param\b.*?\s){re.escape(key)}=\S+", re.MULTILINE | re.IGNORECASE)
-        text, count = pattern.subn(lambda match: f"{match.group(1)}{key}={value}", text, count=1)
-        if count != 1:
-            raise RuntimeError(f"benches/{name}.sp has no .param {key}")
-    for element, line in (sources or {}).items():
-        pattern = re.compile(rf"^{re.escape(element)}\s.*(\n\+.*)*", re.MULTILINE)
-        text, count = pattern.subn(lambda match: line, text, count=1)
-        if count != 1:
-            raise RuntimeError(f"benches/{name}.sp has no source {element}")
-    if control is not None:
-        start, stop = text.index(".control"), text.index(".endc")
-        text = text[:start] + ".control\n" + "\n".join(control) + "\n" + text[stop:]
-    return text
 
 
 def level_source(name, node, values, times, edge=30e-12):
