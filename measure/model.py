@@ -14,17 +14,49 @@ TRACE_COLUMNS = ["cycle", "time_ns", "phase_error_ps", "band", "code", "code_fra
 
 # fit: DCO, divider and detector
 
-def slot_frequency(rises, falls, start, stop):
+def window_crossings(rises, falls, start, stop):
+    """Rising and falling crossings together, in time order, inside one window."""
+    edges = np.sort(np.concatenate([np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)]))
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+def slot_frequency(rises, falls, start, stop, minimum=4):
     """Mean frequency of a differential signal from both its crossings inside one window.
 
     Rising and falling crossings together split the window into half periods, so a slow band
     still gets a few of them in a short window.
     """
-    edges = np.sort(np.concatenate([np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)]))
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if len(inside) < 4:
-        raise ValueError(f"fewer than four crossings between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    inside = window_crossings(rises, falls, start, stop)
+    if len(inside) < max(minimum, 3):
+        raise ValueError(f"fewer than {max(minimum, 3)} crossings between {start * 1e9:.2f} and "
+                         f"{stop * 1e9:.2f} ns")
     return (len(inside) - 1) / (2 * (inside[-1] - inside[0]))
+
+
+def slot_length(frequency, settle, crossings, spare=0.1e-9, grid=1e-9):
+    """Slot that holds the settling time and then a window of the given number of crossings.
+
+    The length is rounded up to the grid, and one more half period keeps the last crossing clear
+    of the window's end.
+    """
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"no slot for a frequency of {frequency}")
+    needed = settle + (crossings + 1) / (2 * frequency) + spare
+    return float(grid * np.ceil(needed / grid - 1e-9))
+
+
+def period_jitter(white_terms, ring_hz):
+    """rms period jitter of a ring from the white part of its phase noise.
+
+    white_terms is the ISF-weighted white current noise, so that the one-sided phase noise is
+    S_phi = white_terms / (2 pi f)^2. The phase then diffuses by white_terms / 2 rad^2 a second,
+    and one period of 1 / ring_hz gathers that in time as white_terms / (2 (2 pi ring_hz)^2 ring_hz).
+    """
+    if not np.isfinite(white_terms) or white_terms < 0:
+        raise ValueError(f"white noise terms must be finite and not negative, not {white_terms}")
+    if not np.isfinite(ring_hz) or ring_hz <= 0:
+        raise ValueError(f"ring frequency must be positive, not {ring_hz}")
+    return float(np.sqrt(white_terms / (2 * (2 * np.pi * ring_hz) ** 2 * ring_hz)))
 
 
 def divider_delay(clock_rises, retime_rises, fb_rises, after):

@@ -203,3 +203,54 @@ def test_bandwidth_from_a_sine_sweep_picks_the_first_drop():
         model.bandwidth_3db(frequencies[::-1], gains)
     with pytest.raises(ValueError):
         model.transfer_noise(np.zeros(100), np.zeros(100), 64)
+
+
+def test_window_crossings_merges_both_edges_in_order():
+    rises = [1e-9, 3e-9, 5e-9]
+    falls = [2e-9, 4e-9, 6e-9]
+    assert list(model.window_crossings(falls, rises, 1.5e-9, 5.5e-9)) == pytest.approx([2e-9, 3e-9, 4e-9, 5e-9])
+    assert len(model.window_crossings(rises, falls, 7e-9, 8e-9)) == 0
+
+
+def test_slot_frequency_honours_a_higher_minimum():
+    rises = np.arange(0, 10e-9, 1e-9)
+    falls = rises + 0.5e-9
+    assert model.slot_frequency(rises, falls, 8e-9, 9.9e-9) == pytest.approx(1e9, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.slot_frequency(rises, falls, 8e-9, 9.9e-9, minimum=6)
+
+
+def test_slot_length_holds_the_crossings_after_the_settling():
+    # 0.36 GHz: six crossings and one spare half period take 9.72 ns after 8 ns of settling
+    assert model.slot_length(0.36e9, 8e-9, 6) == pytest.approx(18e-9)
+    assert model.slot_length(3.2e9, 8e-9, 6) == pytest.approx(10e-9)
+    assert model.slot_length(0.18e9, 8e-9, 6) > model.slot_length(0.36e9, 8e-9, 6)
+    for bad in (0.0, -1e9, float("nan")):
+        with pytest.raises(ValueError):
+            model.slot_length(bad, 8e-9, 6)
+
+
+def test_period_jitter_matches_the_phase_noise_it_came_from():
+    ring = 3.2e9
+    sigma = 1e-12
+    white = 2 * (2 * np.pi * ring) ** 2 * ring * sigma ** 2
+    assert model.period_jitter(white, ring) == pytest.approx(sigma, rel=1e-9)
+    # four times the noise doubles the jitter; a ring twice as fast has 2^-1.5 of it
+    assert model.period_jitter(4 * white, ring) == pytest.approx(2 * sigma, rel=1e-9)
+    assert model.period_jitter(white, 2 * ring) == pytest.approx(sigma / 2 ** 1.5, rel=1e-9)
+
+
+def test_period_jitter_of_a_simulated_random_walk():
+    # a ring whose periods carry white jitter: the phase noise of the walk gives the jitter back
+    from measure import jitter
+    ring, sigma = 2.0e9, 0.5e-12
+    white = 2 * (2 * np.pi * ring) ** 2 * ring * sigma ** 2
+    spectrum = jitter.dco_time_noise(np.array([1e6]), ring, white, 0.0)[0]
+    # one-sided S_x of a walk with variance sigma^2 a period is 2 sigma^2 ring / (2 pi f)^2
+    assert spectrum == pytest.approx(2 * sigma ** 2 * ring / (2 * np.pi * 1e6) ** 2, rel=1e-9)
+
+
+def test_period_jitter_refuses_bad_input():
+    for white, ring in ((-1.0, 1e9), (float("nan"), 1e9), (1e-20, 0.0), (1e-20, float("inf"))):
+        with pytest.raises(ValueError):
+            model.period_jitter(white, ring)
