@@ -5,22 +5,29 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from measure import model, ngspice, wave
+from benches import jitter as jitter_bench
+from benches import pd_gain
+from measure import jitter, model, ngspice, wave
 
 ROOT = Path.cwd()
+WORKERS = 2                 # ngspice processes at once, one thread each
 REFERENCE_MHZ = 100.0
 BANDS = range(8)
 COARSE_CODES = (0, 256, 511)
 FINE_CODES = (0, 128, 256, 384, 511)
-# The tail DAC settles with about 1.7 ns at slow, so a held code is read 8 ns after its capture.
+# The tail DAC settles with about 1.7 ns at slow, so a held code is read 8 ns after its capture,
+# and a slot is longer than 10 ns where the band is too slow for the window.
 DCO_SLOT = 10e-9
 DCO_SETTLE = 8e-9
 DCO_FIRST = 0.5e-9
 DCO_STEP = 5e-12
+DCO_CROSSINGS = 6          # in the read window, else the setting is walked again in a longer slot
+DCO_ROUGH_AFTER = 2e-9
 DIVIDER_MODULI = (8, 12, 16)
 DIVIDER_STOP = 22e-9
 DIVIDER_SETTLE = 12e-9
@@ -29,6 +36,10 @@ KEEPER_CODES = (0, 5, 10, 15)
 PD_PERIOD = 4e-9            # as bench pd_gain: at slow the saturated outputs take about 1.4 ns, past the high phase of 2.5 ns
 PD_FIRST = 1e-9
 PD_SWEEPS = [(-60e-12, 1.5e-12, 81), (-120e-12, 3e-12, 81)]
+PD_STEP = 1.5e-12
+PD_MARGIN = 1.3             # sweep of a middle code, in units of its predicted level 3
+PD_FINE = 0.25e-12          # bench pd: step around each 1 ps threshold
+PD_FINE_REACH = 0.75e-12
 PD_OUTPUTS = [f"up{k}" for k in range(4)] + [f"dn{k}" for k in range(4)]
 
 MODEL = ROOT / "build" / "model" / "rufous_model"
@@ -87,31 +98,63 @@ def level_source(name, node, levels, changes):
 
 # DCO
 
-def dco_walk(header, netlist, folder, settings, name):
-    """One transient that walks the settings (band, code), each for one slot; MHz of the DCO each.
+def dco_walk(header, netlist, folder, settings, name, lengths=None):
+    """One transient that walks the settings (band, code), each for a slot of its own length.
 
-    The first setting gets a slot of its own first, for the start-up of the ring and its bias.
+    Returns the MHz of each setting whose read window holds DCO_CROSSINGS crossings or more, and
+    for each of the others a rough frequency from the whole slot after the DAC's first settling,
+    from which a longer slot can be sized. The first setting gets a spare slot first, for the
+    start-up of the ring and its bias.
     """
+    lengths = list(lengths or [DCO_SLOT] * len(settings))
+    if len(lengths) != len(settings) or min(lengths) < DCO_SLOT:
+        raise ValueError("every setting needs a slot of DCO_SLOT or longer")
     slots = [settings[0]] + list(settings)
-    changes = [0.0] + [DCO_FIRST + (index - 0.5) * DCO_SLOT for index in range(1, len(slots))]
-    stop = DCO_FIRST + len(slots) * DCO_SLOT
+    lengths = [lengths[0]] + lengths
+    captures = DCO_FIRST + np.concatenate([[0.0], np.cumsum(lengths)])
+    stop = captures[-1]
+    changes = [0.0] + [capture - 0.5 * DCO_SLOT for capture in captures[1:-1]]
+    clock = ["0 0"]
+    for capture in captures[:-1]:
+        high = capture + 0.5 * DCO_SLOT
+        clock += [f"{capture:.6e} 0", f"{capture + 40e-12:.6e} {{vdd}}",
+                  f"{high:.6e} {{vdd}}", f"{high + 40e-12:.6e} 0"]
+    clock_body = re.sub(r"(.{1,90})(\s|$)", r"\1\n+ ", " ".join(clock)).rstrip("+ \n")
     text = deck("model_dco", header, netlist,
                 params={"slot": f"{DCO_SLOT:.4g}", "first": f"{DCO_FIRST:.4g}", "tstep": f"{DCO_STEP:.4g}",
                         "stop": f"{stop:.6g}"},
                 sources={"vband": level_source("vband", "band", [band for band, _ in slots], changes),
-                         "vcode": level_source("vcode", "code", [code for _, code in slots], changes)},
+                         "vcode": level_source("vcode", "code", [code for _, code in slots], changes),
+                         "vclk": f"vclk clk_src 0 pwl({clock_body})"},
                 control=["set num_threads=1", "tran $&tstep $&stop 0 $&tstep",
                          f"wrdata {name}.txt v(outp)-v(outn)"])
     ngspice.run(text, folder, name)
     data = ngspice.read_wrdata(folder / f"{name}.txt")
     rises = wave.crossings(data[:, 0], data[:, 1], 0.0, "rise")
     falls = wave.crossings(data[:, 0], data[:, 1], 0.0, "fall")
-    frequencies = {}
+    frequencies, short = {}, {}
     for index, setting in enumerate(slots[1:], 1):
-        capture = DCO_FIRST + index * DCO_SLOT
-        frequencies[setting] = 1e-6 * model.slot_frequency(rises, falls, capture + DCO_SETTLE,
-                                                           capture + DCO_SLOT - 0.1e-9)
-    return frequencies
+        start, end = captures[index] + DCO_SETTLE, captures[index + 1] - 0.1e-9
+        if len(model.window_crossings(rises, falls, start, end)) >= DCO_CROSSINGS:
+            frequencies[setting] = 1e-6 * model.slot_frequency(rises, falls, start, end, DCO_CROSSINGS)
+        else:
+            short[setting] = model.slot_frequency(rises, falls, captures[index] + DCO_ROUGH_AFTER, end)
+    return frequencies, short
+
+
+def dco_walk_all(header, netlist, folder, settings, name, lengths=None):
+    """The walk, then a second walk with longer slots for every setting that read too few crossings."""
+    curve, short = dco_walk(header, netlist, folder, settings, name, lengths)
+    if short:
+        longer = [model.slot_length(rough, DCO_SETTLE, DCO_CROSSINGS) for rough in short.values()]
+        print(f"fit: DCO {len(short)} settings read fewer than {DCO_CROSSINGS} crossings in "
+              f"{(DCO_SLOT - DCO_SETTLE) * 1e9:.1f} ns, walked again in slots of "
+              f"{min(longer) * 1e9:.0f} to {max(longer) * 1e9:.0f} ns", flush=True)
+        again, still = dco_walk(header, netlist, folder, list(short), name + "_long", longer)
+        if still:
+            raise RuntimeError(f"the DCO still reads too few crossings at {sorted(still)}")
+        curve |= again
+    return curve
 
 
 def zigzag(bands, codes):
@@ -126,11 +169,28 @@ def lock_bands(curve):
     return {n: min(BANDS, key=lambda band: abs(curve[(band, 256)] - 2 * n * REFERENCE_MHZ)) for n in range(8, 17)}
 
 
-def fit_dco(header, netlist, folder):
-    curve = dco_walk(header, netlist, folder, zigzag(list(BANDS), list(COARSE_CODES)), "dco_coarse")
+def fit_dco(header, netlist, folder, pool):
+    """Both walks, each split into a low and a high half of its bands that run side by side."""
+    def walks(bands, codes, name, length_of=lambda band: DCO_SLOT):
+        halves = [bands[:len(bands) // 2], bands[len(bands) // 2:]]
+        jobs = []
+        for index, half in enumerate(halves):
+            if not half:
+                continue
+            settings = zigzag(half, codes)
+            jobs.append(pool.submit(dco_walk_all, header, netlist, folder / f"{name}{index}", settings,
+                                    f"{name}{index}", [length_of(band) for band, _ in settings]))
+        curve = {}
+        for job in jobs:
+            curve |= job.result()
+        return curve
+
+    curve = walks(list(BANDS), list(COARSE_CODES), "dco_coarse")
     bands = sorted(set(lock_bands(curve).values()))
     extra = [code for code in FINE_CODES if code not in COARSE_CODES]
-    curve |= dco_walk(header, netlist, folder, zigzag(bands, extra), "dco_fine")
+    # each band's slot from its slowest code, so the fine walk needs no second pass
+    curve |= walks(bands, extra, "dco_fine",
+                   lambda band: max(DCO_SLOT, model.slot_length(1e6 * curve[(band, 0)], DCO_SETTLE, DCO_CROSSINGS)))
     for band in BANDS:
         codes = sorted(code for b, code in curve if b == band)
         values = [curve[(band, code)] for code in codes]
@@ -139,6 +199,57 @@ def fit_dco(header, netlist, folder):
         if np.any(np.diff(values) <= 0):
             raise RuntimeError(f"the DCO does not speed up with code in band {band}")
     return curve, bands
+
+
+def bandwidth_point(curve):
+    """The N whose lock point has the largest DCO step a code, with its band, code and step."""
+    points = {}
+    for n in range(8, 17):
+        band, code, step = lock_point(curve, n)
+        if code is not None:
+            points[n] = (band, code, step)
+    if not points:
+        raise RuntimeError("no N has a lock code in the fitted table")
+    n = max(points, key=lambda key: points[key][2])
+    return (n, *points[n])
+
+
+def dco_noise(header, netlist, folder, band, code, ring_mhz):
+    """White period jitter of the DCO a ring period at a held code, from the jitter bench's decks.
+
+    The ISF comes from the jitter bench's charge kicks and the device noise from its .noise at
+    bias points of the cycle, combined as that bench combines them. Flicker is left out, because
+    the model's DCO carries white period jitter only.
+    """
+    phases, shifts, period, _, _, grid, cycle_input = jitter_bench.isf_run(
+        header, netlist, folder, band, code, 1e-6 / ring_mhz)
+    h = jitter.sensitivity(phases, shifts, jitter_bench.KICK_CHARGE, period)
+    held, _ = jitter_bench.noise_run(header, netlist, folder, band, code, float(np.max(np.abs(cycle_input))))
+    shared = jitter_bench.spectra(folder, "shared", 1 / period)
+    local = jitter_bench.spectra(folder, "local", 1 / period)
+    points = np.array(list(held.values()))
+    _, h_grid = jitter.on_grid(phases, h, len(grid))
+    level = np.abs(cycle_input)
+    white_local = np.interp(level, points, local[:, 0])
+    white_shared = np.clip(np.interp(level, points, shared[:, 0]) - white_local, 0, None)
+    white_terms = jitter_bench.STAGES * np.mean(h_grid ** 2 * (white_local + white_shared))
+    return model.period_jitter(white_terms, 1 / period), 1e-6 / period
+
+
+def fit_dco_and_noise(header, netlist, folder, pool):
+    curve, bands = fit_dco(header, netlist, folder, pool)
+    n, band, code, _ = bandwidth_point(curve)
+    jitter_s, ring_mhz = pool.submit(dco_noise, header, netlist, folder / "noise", band, int(round(code)),
+                                     curve_mhz(curve, band, code)).result()
+    print(f"fit: DCO white period jitter {jitter_s * 1e12:.3f} ps rms a period at the lock point of N = {n} "
+          f"(band {band}, code {code:.0f}, ring {ring_mhz:.1f} MHz in the kick run), from .noise and the ISF",
+          flush=True)
+    return curve, bands, jitter_s * 1e12
+
+
+def curve_mhz(curve, band, code):
+    codes = sorted(c for b, c in curve if b == band)
+    return float(np.interp(code, codes, [curve[(band, c)] for c in codes]))
 
 
 # divider
@@ -175,7 +286,6 @@ def detector_run(header, netlist, folder, keeper, sweep):
     text = deck("model_pd", header, netlist,
                 params={"keeper": keeper, "period": f"{PD_PERIOD:.4g}", "first": f"{PD_FIRST:.4g}",
                         "tstep": f"{step:.4g}", "tstart": f"{start:.4g}", "compares": compares},
-                # a 20 ps step limit put about 10 ps of solver noise on the outputs at fast
                 control=["set num_threads=1", "tran 2p $&stop 0 5p",
                          f"wrdata {name}.txt " + " ".join(f"v({output}_in)" for output in PD_OUTPUTS)])
     ngspice.run(text, folder, name)
@@ -193,45 +303,80 @@ def detector_run(header, netlist, folder, keeper, sweep):
     return model.detector_thresholds(inputs, states[:4], states[4:])
 
 
-def fit_detector(header, netlist, folder):
-    offsets, table = [], {}
+def fit_keeper(header, netlist, folder, keeper, sweeps):
+    """Offset and thresholds at one keeper code, from the first sweep that holds every threshold."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for sweep in sweeps:
+        offset, thresholds = detector_run(header, netlist, folder, keeper, sweep)
+        if np.all(np.isfinite(thresholds)):
+            return offset, thresholds
+        print(f"fit: keeper {keeper}: a threshold lies beyond {-sweep[0] * 1e12:.0f} ps, swept wider", flush=True)
+    raise RuntimeError(f"keeper code {keeper}: a threshold lies beyond the widest sweep")
+
+
+def inner_sweep(offset, level3):
+    """A sweep of PD_STEP from the offset less PD_MARGIN times level 3 to as far above it."""
+    reach = PD_MARGIN * level3 + PD_STEP
+    compares = int(np.ceil(2 * reach / PD_STEP)) + 1
+    start = PD_STEP * np.floor((offset - reach) / PD_STEP)
+    return (start, PD_STEP, compares)
+
+
+def fit_detector(header, netlist, folder, pool, then=lambda: None):
+    """The end codes on the fixed sweeps, then the codes between on sweeps sized from the ends.
+
+    then() is called once the end codes are queued, so that other jobs queue behind them.
+    """
+    table, offsets = {}, {}
+    ends = (KEEPER_CODES[-1], KEEPER_CODES[0])
+    jobs = {keeper: pool.submit(fit_keeper, header, netlist, folder / f"pd_k{keeper}", keeper, PD_SWEEPS)
+            for keeper in ends}
+    queued = then()
+    for keeper in ends:
+        offsets[keeper], table[keeper] = jobs[keeper].result()
+    middle = [keeper for keeper in KEEPER_CODES if keeper not in ends]
+    offset = float(np.mean(list(offsets.values())))
+    jobs = {}
+    for keeper in middle:
+        level3 = model.interpolate_log(list(ends[::-1]), [table[code][-1] for code in ends[::-1]], keeper)
+        sweeps = [inner_sweep(offset, level3)] + PD_SWEEPS
+        jobs[keeper] = pool.submit(fit_keeper, header, netlist, folder / f"pd_k{keeper}", keeper, sweeps)
+    for keeper in middle:
+        offsets[keeper], table[keeper] = jobs[keeper].result()
     for keeper in KEEPER_CODES:
-        for sweep in PD_SWEEPS:
-            offset, thresholds = detector_run(header, netlist, folder, keeper, sweep)
-            if np.all(np.isfinite(thresholds)):
-                break
-            print(f"fit: keeper {keeper}: a threshold lies beyond {-sweep[0] * 1e12:.0f} ps, swept wider",
-                  flush=True)
-        else:
-            raise RuntimeError(f"keeper code {keeper}: a threshold lies beyond the widest sweep")
-        offsets.append(offset)
-        table[keeper] = thresholds
-        print(f"fit: keeper {keeper}: offset {offset * 1e12:+.2f} ps, thresholds "
-              + " ".join(f"{value * 1e12:.2f}" for value in thresholds) + " ps", flush=True)
+        print(f"fit: keeper {keeper}: offset {offsets[keeper] * 1e12:+.2f} ps, thresholds "
+              + " ".join(f"{value * 1e12:.2f}" for value in table[keeper]) + " ps", flush=True)
     fitted = {}
     for keeper in range(16):
         for index, level in enumerate(model.LEVELS):
             fitted[(keeper, level)] = model.interpolate_log(
-                list(table), [table[code][index] for code in table], keeper)
-    return float(np.mean(offsets)), fitted
+                KEEPER_CODES, [table[code][index] for code in KEEPER_CODES], keeper)
+    return float(np.mean([offsets[code] for code in KEEPER_CODES])), fitted, table, queued
 
 
 # parameter file
 
 def fit(header, netlist, folder):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    # the divider goes first: its start-up stall is the likeliest failure, and the DCO the longest run
-    delays = fit_divider(header, netlist, folder)
-    offset, thresholds = fit_detector(header, netlist, folder)
-    curve, bands = fit_dco(header, netlist, folder)
+    # Only the pool's workers run ngspice; the DCO's chain of walks and noise waits in a thread of
+    # its own, so that no worker sits blocked on another job.
+    with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(1) as chain:
+        dco_job = chain.submit(fit_dco_and_noise, header, netlist, folder, pool)
+        offset, thresholds, table, divider_jobs = fit_detector(header, netlist, folder, pool, lambda: {
+            modulus: pool.submit(divider_run, header, netlist, folder / f"divider_n{modulus}", modulus)
+            for modulus in DIVIDER_MODULI})
+        curve, bands, jitter_ps = dco_job.result()
+        delays = {modulus: job.result() for modulus, job in divider_jobs.items()}
+    for modulus, delay in delays.items():
+        print(f"fit: divider N = {modulus}: {delay * 1e12:.1f} ps from the output clock edge to fb", flush=True)
+    delays = {n: model.interpolate_linear(list(delays), list(delays.values()), n) for n in range(8, 17)}
 
     entries = [("dco_mhz", band, code, value) for (band, code), value in sorted(curve.items())]
     entries += [("divider_delay_ps", n, 0, delays[n] * 1e12) for n in range(8, 17)]
     entries += [("pd_offset_ps", 0, 0, offset * 1e12)]
     entries += [("pd_threshold_ps", keeper, level, value * 1e12) for (keeper, level), value in sorted(thresholds.items())]
-    # The reference's jitter is the input's own, from its -150 dBc/Hz floor; the DCO's random
-    # jitter needs the jitter bench's .noise and ISF estimate, which is not built, so it stays 0.
-    entries += [("ref_jitter_ps", 0, 0, 0.2), ("dco_jitter_ps", 0, 0, 0.0)]
+    # The reference's jitter is the input's own, from its -150 dBc/Hz floor.
+    entries += [("ref_jitter_ps", 0, 0, 0.2), ("dco_jitter_ps", 0, 0, jitter_ps)]
     path = folder / "model_params.txt"
     model.write_parameters(path, [
         f"rufous-tick model parameters, fitted at corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
@@ -240,7 +385,7 @@ def fit(header, netlist, folder):
         f"{bands} on codes {list(FINE_CODES)}, the rest on {list(COARSE_CODES)}",
         f"divider_delay_ps: output clock edge to fb, simulated at N = {list(DIVIDER_MODULI)}, linear in N between",
         f"pd_threshold_ps: simulated at keeper codes {list(KEEPER_CODES)}, log-linear in the code between",
-        "ref_jitter_ps: the reference input's own; dco_jitter_ps: not fitted, the DCO noise estimate is not built",
+        "ref_jitter_ps: the reference input's own; dco_jitter_ps: white period jitter a DCO period, from .noise and the ISF",
     ], entries)
     print(f"fit: parameters in {path}", flush=True)
     return path, curve
@@ -362,114 +507,240 @@ def local_step(curve, band, code):
 
 
 def run_model(params, curve, folder):
+    """Every case of the model; a case that fails is reported and the others still run."""
     build_model()
+    figures, failures = {}, []
 
-    # cold start
-    trace, printed = run_case("cold_start", params, folder)
-    release = command_time_us("cold_start", ["release"])
-    cold = lock_us(trace, release)
-    print(f"cold start: locked {cold:.2f} us after release (harness first lock {printed.get('first_lock_us')} us)")
-
-    # retarget 1.0 to 1.2 GHz
-    trace, printed = run_case("retarget", params, folder)
-    write = command_time_us("retarget", ["write", "1", str(RETARGET_TO)])
-    retarget = settle_us(trace, write)
-    band_from, code_from = code_at(trace, write - 0.05)
-    band_to, code_to = final_code(trace)
-    trace_plain, band_to_plain, code_to_plain = trace, band_to, code_to
-    print(f"retarget: N = {RETARGET_FROM} locked at band {band_from:.0f} code {code_from:.2f}, N = {RETARGET_TO} "
-          f"settles at band {band_to:.0f} code {code_to:.2f}; within {SETTLE_WINDOW_PS:g} ps of final "
-          f"{retarget:.3f} us after the write, locked after {lock_us(trace, write):.3f} us "
-          f"(harness settle_us {printed.get('settle_us')}, lock_us {printed.get('lock_us')})")
-
-    # the same after a 1% drift since the table was filled, both signs
-    drifts = {}
-    for sign in (1, -1):
-        tag = f"retarget_drift_{'up' if sign > 0 else 'down'}"
-        trace, printed = run_case("retarget_drift", params, folder, {"percent": sign * 1.0}, tag=tag)
-        write = command_time_us("retarget_drift", ["write", "1", str(RETARGET_TO)])
-        drifts[sign] = settle_us(trace, write)
-        band_from, code_from = code_at(trace, write - 0.05)
-        band_to, code_to = final_code(trace)
-        print(f"retarget after {sign:+d}% drift: from band {band_from:.0f} code {code_from:.2f} to band "
-              f"{band_to:.0f} code {code_to:.2f}, settled {drifts[sign]:.3f} us, locked after "
-              f"{lock_us(trace, write):.3f} us (harness settle_us {printed.get('settle_us')})")
-
-    # entry errors of finding R1: the table's own entry error, topped up by a drift of the new
-    # band alone at the write, which the carried drift cannot see
-    write = command_time_us("retarget", ["write", "1", str(RETARGET_TO)])
-    own = entered_code(trace_plain, write)[1] - code_to_plain
-    step = local_step(curve, int(band_to_plain), code_to_plain)
-    output_period_ps = 1e6 / (RETARGET_TO * REFERENCE_MHZ)
-    print(f"entry: the table's entry for N = {RETARGET_TO} lands {own:+.2f} codes from lock; the fitted DCO "
-          f"steps {step * 1e6:.0f} ppm a code there")
-    entry = {}
-    for codes in ENTRY_ERRORS:
-        for edge, name in ((-output_period_ps, "early"), (output_period_ps, "late")):
-            tag = f"entry{codes}_{name}"
-            values = {"band": int(band_to_plain), "percent": f"{100 * (codes - own) * step:.4f}",
-                      "edge": f"{edge:.1f}"}
-            trace, printed = run_case("entry_error", params, folder, values, tag=tag)
-            write = command_time_us("entry_error", ["write", "1", str(RETARGET_TO)])
-            entered = entered_code(trace, write)[1]
-            settled = final_code(trace)[1]
-            entry[tag] = (settle_us(trace, write), lock_us(trace, write), printed.get("fallbacks"))
-            print(f"entry {codes} codes, first edge {name} ({edge:+.0f} ps): entered at code {entered:.2f}, "
-                  f"settled at {settled:.2f} ({entered - settled:+.2f} codes); within {SETTLE_WINDOW_PS:g} ps "
-                  f"after {entry[tag][0]:.3f} us, locked after {entry[tag][1]:.3f} us, "
-                  f"falls back to frequency acquisition {printed.get('fallbacks', float('nan')):.0f} times")
-
-    # closed-loop bandwidth in both gears, with noise, where the DCO's step a code is largest
-    gains = {}
     for n in range(8, 17):
         band, code, step = lock_point(curve, n)
-        if code is not None:
-            gains[n] = step
+        if code is None:
+            failures.append(f"N = {n}: {2 * n * REFERENCE_MHZ:.0f} MHz lies outside band {band} of the fitted DCO, "
+                            f"so N = {n} has no lock code")
+            print(f"lock point N = {n}: none, {2 * n * REFERENCE_MHZ:.0f} MHz lies outside band {band}")
+        else:
             print(f"lock point N = {n}: band {band}, code {code:.1f}, {step * 1e6:.0f} ppm a code, "
                   f"{step * REF_PERIOD_NS * 1e3:.2f} ps a reference cycle a code")
-    if not gains:
-        raise RuntimeError("no N has a lock code in the fitted table")
-    n_fast = max(gains, key=gains.get)
-    bandwidth = {}
-    for gear, control in (("acquisition", 1), ("tracking", 2)):
-        traces = [run_case("bandwidth", params, folder, {"n": n_fast, "control": control},
-                           tag=f"bandwidth_{gear}_{seed}", seed=seed)[0] for seed in NOISE_SEEDS]
-        print(f"bandwidth, {gear} gear held, N = {n_fast}, reference jitter as the stimulus, "
-              f"{len(NOISE_SEEDS)} seeds:")
-        bandwidth[gear] = bandwidth_mhz(traces)
-        print(f"  -3 dB at {bandwidth[gear]:.2f} MHz", flush=True)
 
-    return {"cold": cold, "retarget": retarget, "drift": max(drifts.values()), "entry": entry,
-            "acq": bandwidth["acquisition"], "ratio": bandwidth["tracking"] / bandwidth["acquisition"],
-            "n_fast": n_fast}
+    def attempt(label, work):
+        try:
+            work()
+        except (RuntimeError, ValueError) as error:
+            failures.append(f"{label}: {error}")
+            print(f"{label}: failed: {error}", flush=True)
+
+    def cold_start():
+        trace, printed = run_case("cold_start", params, folder)
+        release = command_time_us("cold_start", ["release"])
+        figures["cold"] = lock_us(trace, release)
+        print(f"cold start: locked {figures['cold']:.2f} us after release "
+              f"(harness first lock {printed.get('first_lock_us')} us)")
+
+    plain = {}
+
+    def retarget():
+        trace, printed = run_case("retarget", params, folder)
+        write = command_time_us("retarget", ["write", "1", str(RETARGET_TO)])
+        figures["retarget"] = settle_us(trace, write)
+        band_from, code_from = code_at(trace, write - 0.05)
+        band_to, code_to = final_code(trace)
+        plain.update(trace=trace, band=band_to, code=code_to)
+        print(f"retarget: N = {RETARGET_FROM} locked at band {band_from:.0f} code {code_from:.2f}, N = {RETARGET_TO} "
+              f"settles at band {band_to:.0f} code {code_to:.2f}; within {SETTLE_WINDOW_PS:g} ps of final "
+              f"{figures['retarget']:.3f} us after the write, locked after {lock_us(trace, write):.3f} us "
+              f"(harness settle_us {printed.get('settle_us')}, lock_us {printed.get('lock_us')})")
+
+    def retarget_drift():
+        drifts = {}
+        for sign in (1, -1):
+            tag = f"retarget_drift_{'up' if sign > 0 else 'down'}"
+            trace, printed = run_case("retarget_drift", params, folder, {"percent": sign * 1.0}, tag=tag)
+            write = command_time_us("retarget_drift", ["write", "1", str(RETARGET_TO)])
+            drifts[sign] = settle_us(trace, write)
+            band_from, code_from = code_at(trace, write - 0.05)
+            band_to, code_to = final_code(trace)
+            print(f"retarget after {sign:+d}% drift: from band {band_from:.0f} code {code_from:.2f} to band "
+                  f"{band_to:.0f} code {code_to:.2f}, settled {drifts[sign]:.3f} us, locked after "
+                  f"{lock_us(trace, write):.3f} us (harness settle_us {printed.get('settle_us')})")
+        figures["drift"] = max(drifts.values())
+
+    def entry_errors():
+        # the table's own entry error, topped up by a drift of the new band alone at the write,
+        # which the carried drift cannot see
+        if not plain:
+            raise RuntimeError("the plain retarget did not run")
+        write = command_time_us("retarget", ["write", "1", str(RETARGET_TO)])
+        own = entered_code(plain["trace"], write)[1] - plain["code"]
+        step = local_step(curve, int(plain["band"]), plain["code"])
+        output_period_ps = 1e6 / (RETARGET_TO * REFERENCE_MHZ)
+        print(f"entry: the table's entry for N = {RETARGET_TO} lands {own:+.2f} codes from lock; the fitted DCO "
+              f"steps {step * 1e6:.0f} ppm a code there")
+        entry = {}
+        for codes in ENTRY_ERRORS:
+            for edge, name in ((-output_period_ps, "early"), (output_period_ps, "late")):
+                tag = f"entry{codes}_{name}"
+                values = {"band": int(plain["band"]), "percent": f"{100 * (codes - own) * step:.4f}",
+                          "edge": f"{edge:.1f}"}
+                trace, printed = run_case("entry_error", params, folder, values, tag=tag)
+                write = command_time_us("entry_error", ["write", "1", str(RETARGET_TO)])
+                entered = entered_code(trace, write)[1]
+                settled = final_code(trace)[1]
+                entry[tag] = (settle_us(trace, write), lock_us(trace, write), printed.get("fallbacks"))
+                print(f"entry {codes} codes, first edge {name} ({edge:+.0f} ps): entered at code {entered:.2f}, "
+                      f"settled at {settled:.2f} ({entered - settled:+.2f} codes); within {SETTLE_WINDOW_PS:g} ps "
+                      f"after {entry[tag][0]:.3f} us, locked after {entry[tag][1]:.3f} us, "
+                      f"falls back to frequency acquisition {printed.get('fallbacks', float('nan')):.0f} times")
+        figures["entry"] = entry
+
+    def bandwidth():
+        # closed-loop bandwidth in both gears, with noise, where the DCO's step a code is largest
+        n_fast = bandwidth_point(curve)[0]
+        result = {}
+        for gear, control in (("acquisition", 1), ("tracking", 2)):
+            traces = [run_case("bandwidth", params, folder, {"n": n_fast, "control": control},
+                               tag=f"bandwidth_{gear}_{seed}", seed=seed)[0] for seed in NOISE_SEEDS]
+            print(f"bandwidth, {gear} gear held, N = {n_fast}, reference and DCO jitter as the stimulus, "
+                  f"{len(NOISE_SEEDS)} seeds:")
+            result[gear] = bandwidth_mhz(traces)
+            print(f"  -3 dB at {result[gear]:.2f} MHz", flush=True)
+        figures.update(n_fast=n_fast, acq=result["acquisition"],
+                       ratio=result["tracking"] / result["acquisition"])
+
+    attempt("cold start", cold_start)
+    attempt("retarget", retarget)
+    attempt("retarget after drift", retarget_drift)
+    attempt("entry errors", entry_errors)
+    attempt("bandwidth", bandwidth)
+    return figures, failures
 
 
-def main():
+# bench pd: keeper code from the logic's calibration around the model, steps on transistors
+
+def calibration_n(curve):
+    """N = 16, where the logic calibrates at start-up, or the highest N with a lock code below it."""
+    for n in range(16, 7, -1):
+        if lock_point(curve, n)[1] is not None:
+            return n
+    raise RuntimeError("no N has a lock code in the fitted table")
+
+
+def calibrated_keeper(params, curve, folder):
+    build_model()
+    n = calibration_n(curve)
+    if n != 16:
+        print(f"calibration: N = 16 has no lock code in the fitted table, so the logic calibrates at N = {n}")
+    trace, printed = run_case("calibrate", params, folder, {"n": n})
+    for name in ("keeper", "cal_failed", "locked"):
+        if name not in printed:
+            raise RuntimeError(f"the calibration case printed no {name}")
+    if printed["cal_failed"] != 0:
+        raise RuntimeError(f"the logic's calibration failed at N = {n} (cal_failed)")
+    if printed["locked"] != 1:
+        raise RuntimeError(f"the loop is not locked at the end of the calibration case at N = {n}")
+    keeper = int(printed["keeper"])
+    print(f"calibration: the logic picks keeper code {keeper} at N = {n}, model fitted at this corner", flush=True)
+    return keeper
+
+
+def step_sweep(offset, level3, step):
+    """The pd_gain step run at a finer step or wider span: tstart and cycles to hold every threshold."""
+    reach = PD_MARGIN * level3 + 2 * step
+    start = step * np.floor((offset - reach) / step)
+    cycles = int(np.ceil((offset + reach - start) / step)) + 1
+    return {**pd_gain.STEP_RUN, "tstart": float(start), "tstep": step, "cycles": max(cycles, pd_gain.STEP_RUN["cycles"])}
+
+
+def output_flip(result, output):
+    return wave.flip(result["states"][output], result["inputs"])
+
+
+def measure_steps(header, netlist, folder, keeper, offset, level3):
+    """Thresholds at the keeper code from a 1 ps sweep, each refined by a sweep of PD_FINE around it."""
+    os.environ.setdefault("ROOT", str(ROOT))
+    coarse_values = step_sweep(offset, level3, pd_gain.STEP_RUN["tstep"])
+    coarse = pd_gain.run(header, netlist, folder / "steps", keeper, coarse_values)
+    outputs = pd_gain.OUTPUTS
+    coarse_flips = {name: output_flip(coarse, name) for name in outputs}
+    missing = [name for name, value in coarse_flips.items() if not np.isfinite(value)]
+    if missing:
+        raise RuntimeError(f"keeper {keeper}: {', '.join(missing)} never flip in the 1 ps sweep")
+    print(f"pd: keeper {keeper}, 1 ps sweep from {coarse_values['tstart'] * 1e12:+.0f} ps: "
+          + " ".join(f"{name} {value * 1e12:+.1f}" for name, value in coarse_flips.items()) + " ps", flush=True)
+
+    def refine(name):
+        centre = coarse_flips[name]
+        values = {**pd_gain.STEP_RUN, "tstart": centre - PD_FINE_REACH, "tstep": PD_FINE,
+                  "cycles": int(round(2 * PD_FINE_REACH / PD_FINE)) + 1}
+        result = pd_gain.run(header, netlist, folder / f"fine_{name}", keeper, values)
+        value = output_flip(result, name)
+        if not np.isfinite(value):
+            raise RuntimeError(f"keeper {keeper}: {name} does not flip within {PD_FINE_REACH * 1e12:.2f} ps "
+                               f"of its 1 ps threshold {centre * 1e12:+.1f} ps")
+        return value
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        fine = dict(zip(outputs, pool.map(refine, outputs)))
+    up = [fine[f"up{k}"] for k in range(4)]
+    dn = [fine[f"dn{k}"] for k in range(4)]
+    return up, dn, pd_gain.steps([coarse_flips[f"up{k}"] for k in range(4)], [coarse_flips[f"dn{k}"] for k in range(4)])
+
+
+def run_pd(header, netlist, folder, params, curve):
+    keeper = calibrated_keeper(params, curve, folder)
+    entries = model.read_parameters(params)
+    offset = entries[("pd_offset_ps", 0, 0)] * 1e-12
+    level3 = entries[("pd_threshold_ps", keeper, 3)] * 1e-12
+    up, dn, coarse_steps = measure_steps(header, netlist, folder, keeper, offset, level3)
+    steps = pd_gain.steps(up, dn)
+    print(f"pd: keeper {keeper}, thresholds at {PD_FINE * 1e12:g} ps: up "
+          + " ".join(f"{value * 1e12:+.2f}" for value in up) + ", dn "
+          + " ".join(f"{value * 1e12:+.2f}" for value in dn) + " ps", flush=True)
+    print("pd: steps at 1 ps (up 1-0, 2-1, 3-2, then down): "
+          + " ".join(f"{value * 1e12:.1f}" for value in coarse_steps) + " ps", flush=True)
+    print(f"pd: steps at {PD_FINE * 1e12:g} ps: " + " ".join(f"{value * 1e12:.2f}" for value in steps) + " ps",
+          flush=True)
+    return keeper, steps
+
+
+def main(mode):
     header, netlist = ngspice.header_and_netlist()
     folder = ngspice.run_folder()
     before = cpu_seconds()
     params, curve = fit(header, netlist, folder)
     fit_cpu = cpu_seconds() - before
     print(f"CPU: fit {fit_cpu:.0f} s of ngspice", flush=True)
-    figures = run_model(params, curve, folder)
-    print(f"CPU: fit and model {cpu_seconds() - before:.0f} s", flush=True)
 
+    if mode == "pd":
+        keeper, steps = run_pd(header, netlist, folder, params, curve)
+        print(f"CPU: fit, calibration and steps {cpu_seconds() - before:.0f} s", flush=True)
+        print("run: keeper code from the model fitted at this corner, every step on transistors (schematic)")
+        ngspice.figure("keeper_code", keeper)
+        for value in steps:
+            ngspice.figure("lsb_ps", value * 1e12)
+        ngspice.figure("cpu_s", cpu_seconds() - before)
+        return 0
+
+    figures, failures = run_model(params, curve, folder)
+    print(f"CPU: fit and model {cpu_seconds() - before:.0f} s", flush=True)
     print("run: every figure below comes from the model, fitted at this corner by the runs above")
-    for tag, (settle, lock, fallbacks) in figures["entry"].items():
+    for tag, (settle, lock, fallbacks) in figures.get("entry", {}).items():
         ngspice.figure(f"{tag}_settle_us", settle)
         ngspice.figure(f"{tag}_lock_us", lock)
-    ngspice.figure("bandwidth_n", figures["n_fast"])
-    ngspice.figure("retarget_us", figures["retarget"])
-    ngspice.figure("retarget_drift_us", figures["drift"])
-    ngspice.figure("acq_bandwidth_mhz", figures["acq"])
-    ngspice.figure("gear_ratio", figures["ratio"])
-    ngspice.figure("cold_start_us", figures["cold"])
+    for name, key in (("bandwidth_n", "n_fast"), ("retarget_us", "retarget"), ("retarget_drift_us", "drift"),
+                      ("acq_bandwidth_mhz", "acq"), ("gear_ratio", "ratio"), ("cold_start_us", "cold")):
+        if key in figures:
+            ngspice.figure(name, figures[key])
     ngspice.figure("fit_cpu_s", fit_cpu)
+    ngspice.figure("cpu_s", cpu_seconds() - before)
+    if failures:
+        for failure in failures:
+            print(f"model: {failure}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "model"))
     except (RuntimeError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{sys.argv[1] if len(sys.argv) > 1 else 'model'}: {error}", file=sys.stderr)
         sys.exit(1)

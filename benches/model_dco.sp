@@ -11,8 +11,8 @@ xsink1 ibs1 ibs1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xsink2 ibs2 ibs2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * Band and code walk through a schedule of slots, as levels that kit buffers turn into bits.
-* The bench replaces the two level sources with its schedule; each setting is decoded half a
-* slot before the clock edge that the DCO's register bank captures it on.
+* The bench replaces the two level sources with its schedule; each setting is decoded 5 ns
+* before the clock edge that the DCO's register bank captures it on.
 .param slot=10n first=0.5n tstep=5p stop=90.5n
 vband band 0 pwl(0 3)
 vcode code 0 pwl(0 0 5.5n 0 5.501n 64 15.5n 64 15.501n 128
@@ -70,7 +70,8 @@ xc6 c6 c6_in vdd 0 sg13g2_buf_1
 xc7 c7 c7_in vdd 0 sg13g2_buf_1
 xc8 c8 c8_in vdd 0 sg13g2_buf_1
 
-* register bank clock, 40 ps edges
+* register bank clock, 40 ps edges; the bench replaces it with one rising edge a slot, as a slow
+* band gets a longer slot
 vclk clk_src 0 pulse(0 {vdd} {first} 40p 40p {slot/2} {slot})
 xbclk clk clk_src vdd 0 sg13g2_buf_2
 

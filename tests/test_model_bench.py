@@ -76,3 +76,48 @@ def test_deck_sets_parameters_and_refuses_unknown_ones(monkeypatch):
         bench.deck("model_pd", "header.spice", "cells.spice", params={"no_such": 1})
     with pytest.raises(RuntimeError):
         bench.deck("model_pd", "header.spice", "cells.spice", sources={"vnone": "vnone a 0 1"})
+
+
+def test_bandwidth_point_takes_the_largest_step_a_code():
+    curve = straight_curve(1500.0, 500.0)
+    n, band, code, step = bench.bandwidth_point(curve)
+    steps = {m: bench.lock_point(curve, m)[2] for m in range(8, 17) if bench.lock_point(curve, m)[1] is not None}
+    assert step == max(steps.values())
+    assert n == max(steps, key=steps.get)
+    # a band made steeper around one lock point moves the choice there
+    for code_point in (0, 128, 256, 384, 511):
+        curve[(2, code_point)] = 1900.0 * (1 + 1000e-6 * code_point)
+    assert bench.bandwidth_point(curve)[:2] == (11, 2)
+
+
+def test_bandwidth_point_fails_without_lock_points():
+    with pytest.raises(RuntimeError):
+        bench.bandwidth_point(straight_curve(1500.0, 5.0))
+
+
+def test_calibration_n_falls_back_below_16():
+    assert bench.calibration_n(straight_curve(1500.0, 500.0)) == 16
+    # the top band ends at 2.94 GHz: the highest N with a lock code is taken
+    curve = straight_curve(800.0, 300.0)
+    assert bench.lock_point(curve, 16)[1] is None and bench.lock_point(curve, 15)[1] is None
+    assert bench.calibration_n(curve) == 14
+    with pytest.raises(RuntimeError):
+        bench.calibration_n(straight_curve(1500.0, 5.0))
+
+
+def test_inner_sweep_covers_both_sides_of_the_offset():
+    start, step, compares = bench.inner_sweep(3e-12, 20e-12)
+    stop = start + step * (compares - 1)
+    assert step == bench.PD_STEP
+    assert start <= 3e-12 - 1.3 * 20e-12 and stop >= 3e-12 + 1.3 * 20e-12
+    assert compares < 81
+    # a wider level widens the sweep
+    assert bench.inner_sweep(3e-12, 40e-12)[2] > compares
+
+
+def test_step_sweep_holds_every_threshold_at_the_step():
+    values = bench.step_sweep(5e-12, 26e-12, 1e-12)
+    stop = values["tstart"] + values["tstep"] * (values["cycles"] - 1)
+    assert values["tstep"] == 1e-12
+    assert values["tstart"] <= 5e-12 - 1.3 * 26e-12 and stop >= 5e-12 + 1.3 * 26e-12
+    assert values["period"] == bench.pd_gain.STEP_RUN["period"]
