@@ -39,7 +39,10 @@ xl6 dn2_in dn2 vdd vss sg13g2_buf_1
 xl7 dn3_in dn3 vdd vss sg13g2_buf_1
 
 .csparam stop={first+compares*period}
-.option method=trap
+* At fast, keeper code 15, the matrix went singular at a source's corner in a saturated compare
+* ("timestep too small" at xdut.ya, with trap, gear and itl4=40 alike); 1 Tohm from every node to
+* ground (1 pA at 1 V) lets it through and moves no threshold.
+.option method=trap rshunt=1e12
 .control
 set num_threads=1
 tran 2p $&stop 0 5p
