@@ -236,8 +236,10 @@ def dco_noise(header, netlist, folder, band, code, ring_mhz):
     return model.period_jitter(white_terms, 1 / period), 1e-6 / period
 
 
-def fit_dco_and_noise(header, netlist, folder, pool):
+def fit_dco_and_noise(header, netlist, folder, pool, noise=True):
     curve, bands = fit_dco(header, netlist, folder, pool)
+    if not noise:
+        return curve, bands, None
     n, band, code, _ = bandwidth_point(curve)
     jitter_s, ring_mhz = pool.submit(dco_noise, header, netlist, folder / "noise", band, int(round(code)),
                                      curve_mhz(curve, band, code)).result()
@@ -356,12 +358,13 @@ def fit_detector(header, netlist, folder, pool, then=lambda: None):
 
 # parameter file
 
-def fit(header, netlist, folder):
+def fit(header, netlist, folder, noise=True):
+    """The parameter file; without noise the DCO's jitter is left at 0 and its runs are saved."""
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     # Only the pool's workers run ngspice; the DCO's chain of walks and noise waits in a thread of
     # its own, so that no worker sits blocked on another job.
     with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(1) as chain:
-        dco_job = chain.submit(fit_dco_and_noise, header, netlist, folder, pool)
+        dco_job = chain.submit(fit_dco_and_noise, header, netlist, folder, pool, noise)
         offset, thresholds, table, divider_jobs = fit_detector(header, netlist, folder, pool, lambda: {
             modulus: pool.submit(divider_run, header, netlist, folder / f"divider_n{modulus}", modulus)
             for modulus in DIVIDER_MODULI})
@@ -376,7 +379,7 @@ def fit(header, netlist, folder):
     entries += [("pd_offset_ps", 0, 0, offset * 1e12)]
     entries += [("pd_threshold_ps", keeper, level, value * 1e12) for (keeper, level), value in sorted(thresholds.items())]
     # The reference's jitter is the input's own, from its -150 dBc/Hz floor.
-    entries += [("ref_jitter_ps", 0, 0, 0.2), ("dco_jitter_ps", 0, 0, jitter_ps)]
+    entries += [("ref_jitter_ps", 0, 0, 0.2), ("dco_jitter_ps", 0, 0, jitter_ps if noise else 0.0)]
     path = folder / "model_params.txt"
     model.write_parameters(path, [
         f"rufous-tick model parameters, fitted at corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
@@ -385,7 +388,8 @@ def fit(header, netlist, folder):
         f"{bands} on codes {list(FINE_CODES)}, the rest on {list(COARSE_CODES)}",
         f"divider_delay_ps: output clock edge to fb, simulated at N = {list(DIVIDER_MODULI)}, linear in N between",
         f"pd_threshold_ps: simulated at keeper codes {list(KEEPER_CODES)}, log-linear in the code between",
-        "ref_jitter_ps: the reference input's own; dco_jitter_ps: white period jitter a DCO period, from .noise and the ISF",
+        "ref_jitter_ps: the reference input's own; dco_jitter_ps: " + (
+            "white period jitter a DCO period, from .noise and the ISF" if noise else "not fitted in this mode, 0"),
     ], entries)
     print(f"fit: parameters in {path}", flush=True)
     return path, curve
@@ -507,9 +511,16 @@ def local_step(curve, band, code):
 
 
 def run_model(params, curve, folder):
-    """Every case of the model; a case that fails is reported and the others still run."""
+    """Every case of the model; a case that fails is reported and the others still run.
+
+    The retarget and entry cases time the settling of the phase error to 20 ps, which the DCO's
+    random jitter (about 8 ps rms of phase error in lock at typical) would cross at random long
+    after the loop has settled, so they run on the same parameters with the DCO's jitter at 0.
+    Cold start and the bandwidth run with it.
+    """
     build_model()
     figures, failures = {}, []
+    quiet = quiet_parameters(params)
 
     for n in range(8, 17):
         band, code, step = lock_point(curve, n)
@@ -538,7 +549,7 @@ def run_model(params, curve, folder):
     plain = {}
 
     def retarget():
-        trace, printed = run_case("retarget", params, folder)
+        trace, printed = run_case("retarget", quiet, folder)
         write = command_time_us("retarget", ["write", "1", str(RETARGET_TO)])
         figures["retarget"] = settle_us(trace, write)
         band_from, code_from = code_at(trace, write - 0.05)
@@ -553,7 +564,7 @@ def run_model(params, curve, folder):
         drifts = {}
         for sign in (1, -1):
             tag = f"retarget_drift_{'up' if sign > 0 else 'down'}"
-            trace, printed = run_case("retarget_drift", params, folder, {"percent": sign * 1.0}, tag=tag)
+            trace, printed = run_case("retarget_drift", quiet, folder, {"percent": sign * 1.0}, tag=tag)
             write = command_time_us("retarget_drift", ["write", "1", str(RETARGET_TO)])
             drifts[sign] = settle_us(trace, write)
             band_from, code_from = code_at(trace, write - 0.05)
@@ -580,7 +591,7 @@ def run_model(params, curve, folder):
                 tag = f"entry{codes}_{name}"
                 values = {"band": int(plain["band"]), "percent": f"{100 * (codes - own) * step:.4f}",
                           "edge": f"{edge:.1f}"}
-                trace, printed = run_case("entry_error", params, folder, values, tag=tag)
+                trace, printed = run_case("entry_error", quiet, folder, values, tag=tag)
                 write = command_time_us("entry_error", ["write", "1", str(RETARGET_TO)])
                 entered = entered_code(trace, write)[1]
                 settled = final_code(trace)[1]
@@ -611,6 +622,17 @@ def run_model(params, curve, folder):
     attempt("entry errors", entry_errors)
     attempt("bandwidth", bandwidth)
     return figures, failures
+
+
+def quiet_parameters(params):
+    """A copy of the parameter file beside it with the DCO's jitter at 0."""
+    text = Path(params).read_text()
+    text, count = re.subn(r"^dco_jitter_ps 0 0 \S+$", "dco_jitter_ps 0 0 0", text, flags=re.MULTILINE)
+    if count != 1:
+        raise RuntimeError(f"{params} has no single dco_jitter_ps entry")
+    path = Path(params).with_name("model_params_quiet.txt")
+    path.write_text(text.replace("\n", "\n# dco_jitter_ps set to 0 for the settling cases\n", 1))
+    return path
 
 
 # bench pd: keeper code from the logic's calibration around the model, steps on transistors
@@ -705,7 +727,11 @@ def main(mode):
     header, netlist = ngspice.header_and_netlist()
     folder = ngspice.run_folder()
     before = cpu_seconds()
-    params, curve = fit(header, netlist, folder)
+    if mode not in ("model", "pd"):
+        raise RuntimeError(f"unknown mode {mode}: model or pd")
+    # Calibration's choice rests on the detector's thresholds and the DCO's step a code, so the
+    # pd mode saves the DCO noise runs.
+    params, curve = fit(header, netlist, folder, noise=(mode == "model"))
     fit_cpu = cpu_seconds() - before
     print(f"CPU: fit {fit_cpu:.0f} s of ngspice", flush=True)
 

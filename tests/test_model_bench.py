@@ -121,3 +121,57 @@ def test_step_sweep_holds_every_threshold_at_the_step():
     assert values["tstep"] == 1e-12
     assert values["tstart"] <= 5e-12 - 1.3 * 26e-12 and stop >= 5e-12 + 1.3 * 26e-12
     assert values["period"] == bench.pd_gain.STEP_RUN["period"]
+
+
+def fake_detector(up_thresholds, dn_thresholds, runs):
+    """A stand-in for pd_gain.run: outputs that flip exactly at the given input times."""
+    def run(header, netlist, folder, code, values):
+        runs.append(values)
+        inputs = values["tstart"] + values["tstep"] * np.arange(values["cycles"])
+        states = {f"up{k}": (inputs > up).astype(int) for k, up in enumerate(up_thresholds)}
+        states |= {f"dn{k}": (inputs < dn).astype(int) for k, dn in enumerate(dn_thresholds)}
+        return {"inputs": inputs, "states": states}
+    return run
+
+
+def test_measure_steps_refines_each_threshold(monkeypatch, tmp_path):
+    up = [3.1e-12, 11.3e-12, 19.6e-12, 27.2e-12]
+    dn = [2.9e-12, -5.2e-12, -13.9e-12, -21.4e-12]
+    runs = []
+    monkeypatch.setattr(bench.pd_gain, "run", fake_detector(up, dn, runs))
+    found_up, found_dn, coarse = bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
+    # the fine sweep halves 0.25 ps, so every threshold comes back within 0.125 ps
+    assert found_up == pytest.approx(up, abs=0.13e-12)
+    assert found_dn == pytest.approx(dn, abs=0.13e-12)
+    steps = bench.pd_gain.steps(found_up, found_dn)
+    assert steps == pytest.approx([8.2e-12, 8.3e-12, 7.6e-12, 8.1e-12, 8.7e-12, 7.5e-12], abs=0.26e-12)
+    assert coarse == pytest.approx(steps, abs=1.01e-12)
+    assert runs[0]["tstep"] == 1e-12 and all(values["tstep"] == bench.PD_FINE for values in runs[1:])
+    assert len(runs) == 9
+
+
+def test_measure_steps_fails_when_a_threshold_is_out_of_reach(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.pd_gain, "run", fake_detector([3e-12, 11e-12, 19e-12, 90e-12],
+                                                            [3e-12, -5e-12, -13e-12, -21e-12], []))
+    with pytest.raises(RuntimeError):
+        bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
+
+
+def test_quiet_parameters_zero_only_the_dco_jitter(tmp_path):
+    params = tmp_path / "model_params.txt"
+    params.write_text("# fitted\nref_jitter_ps 0 0 0.2\ndco_jitter_ps 0 0 0.666\npd_offset_ps 0 0 0.75\n")
+    quiet = bench.quiet_parameters(params)
+    entries = bench.model.read_parameters(quiet)
+    assert entries[("dco_jitter_ps", 0, 0)] == 0
+    assert entries[("ref_jitter_ps", 0, 0)] == 0.2 and entries[("pd_offset_ps", 0, 0)] == 0.75
+    assert bench.model.read_parameters(params)[("dco_jitter_ps", 0, 0)] == 0.666
+
+
+def test_quiet_parameters_fail_without_one_jitter_entry(tmp_path):
+    params = tmp_path / "model_params.txt"
+    params.write_text("ref_jitter_ps 0 0 0.2\n")
+    with pytest.raises(RuntimeError):
+        bench.quiet_parameters(params)
+    params.write_text("dco_jitter_ps 0 0 0.1\ndco_jitter_ps 0 0 0.2\n")
+    with pytest.raises(RuntimeError):
+        bench.quiet_parameters(params)

@@ -9,32 +9,52 @@ ngspice runs one deck at a time.
 ## Fit
 
 Each block has its own deck, which the bench fills with the corner's header and cells and a few
-`.param` values.
+`.param` values. Two ngspice processes run at once, one thread each, every run in a folder of its
+own.
 
 | Block | Deck | What runs | Parameters |
 |---|---|---|---|
-| DCO | `benches/model_dco.sp` | `dco` with its CML /2, converter and an inverter as load, from the bias cell; band and code walk through 10 ns slots and are captured by the DCO's own register bank | `dco_mhz`, from the crossings of the DCO output 8.0 to 9.9 ns after each capture |
+| DCO | `benches/model_dco.sp` | `dco` with its CML /2, converter and an inverter as load, from the bias cell; band and code walk through slots of 10 ns or more and are captured by the DCO's own register bank | `dco_mhz`, from the crossings of the DCO output from 8 ns after each capture to the next |
+| DCO noise | the jitter bench's `jitter_dco.sp` and `jitter_noise.sp` | 24 charge kicks at the lock point of the bandwidth case, then `.noise` at five held bias points | `dco_jitter_ps`, white period jitter a DCO period |
 | divider | `benches/model_divider.sp` | `divider` behind the real CML /2, driven by CML levels at 2N x 100 MHz through 500 ohm, at N = 8, 12 and 16 | `divider_delay_ps`, from the /2 output's rising edge that launches the retiming clock edge to fb, linear in N between |
-| detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, fb 1.5 ps later at each compare from 60 ps early, 81 compares of 4 ns with a 5 ps step limit, at keeper codes 0, 5, 10 and 15 | `pd_offset_ps` (mean of the sign flips), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in keeper code between |
+| detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, fb 1.5 ps later at each compare, compares of 4 ns with a 5 ps step limit, at keeper codes 0, 5, 10 and 15 | `pd_offset_ps` (mean of the sign flips), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in keeper code between |
 
 The DCO walk runs twice: every band at codes 0, 256 and 511, then codes 128 and 384 in every band
 that holds a lock point of N = 8 to 16 (the band whose mid-code frequency is nearest, as band
-search picks it). The first slot of each walk is a spare for the ring's start-up. The reference
-jitter is the input's own 0.2 ps. The DCO's random jitter is not taken from the jitter bench's `.noise` and
-impulse-sensitivity estimate yet, so `dco_jitter_ps` is 0 and the model's only noise is the
-reference and its own quantisation.
+search picks it). Each walk is split into its lower and upper bands, which run side by side. The
+first slot of each walk is a spare for the ring's start-up.
+
+A slot is 10 ns unless its band is too slow for that. The window from 8 ns after the capture to the
+next capture must hold six crossings of the DCO output, and at slow the lower bands run at 0.7 to
+1.2 GHz, so they hold two to four. A setting that reads fewer than six is walked again in a slot
+sized from a rough frequency (the crossings from 2 ns after its capture), 11 to 14 ns at slow, and
+the fine walk sizes each band's slots from its code 0. The 8 ns of settling are kept in every slot.
+
+The detector's end codes (0 and 15) run first, from -60 ps in 81 compares, or from -120 ps in
+3 ps steps where a threshold lies beyond 60 ps. Codes 5 and 10 then sweep only 1.3 times their
+level 3 either side of the offset, which the ends predict log-linearly, and fall back to the wide
+sweeps if a threshold still lies outside. At typical the prediction lies within 18% of the first
+cut's fitted level 3.
+
+The DCO's white period jitter comes from the jitter bench's own functions, run at the lock point
+of the bandwidth case (the N with the largest DCO step a code) rather than at 1.6 GHz, which slow
+cannot reach. With white current noise weighted by the ISF, `white_terms`, the phase diffuses as
+`white_terms / 2` rad^2 a second, so one DCO period of T gathers `white_terms T / (2 (2 pi f)^2)`
+of time variance. The flicker part, which dominates the jitter bench's estimate, is left out,
+because the model's DCO has white period jitter only. The reference's jitter is the input's own
+0.2 ps.
 
 Note that the tail DAC settles slowly after a capture. At slow the frequency still moves by about
 1% in the fifth nanosecond after a 256-code step (time constant about 1.7 ns), so the first cut of
 the fit, which read each code 4 ns after its capture, gave tables whose local slope changed by a
 factor of four from one segment to the next. A retarget at slow after a -1% drift then landed far
-enough off to fall back to band search, and had not relocked 10 us after the write. The fit now reads each code 8 ns after its capture. The two walks of one band
-still disagree by up to about 10% in local slope at slow, and the values are held-code values,
-not values under the loop's own conditions (code path toggling, modulator dithering), which the
-loop bench found 0.5% apart.
+enough off to fall back to band search, and had not relocked 10 us after the write. The fit now
+reads each code 8 ns after its capture. The values are held-code values, not values under the
+loop's own conditions (code path toggling, modulator dithering), which the loop bench found 0.5%
+apart.
 
-At fast the divider's operating point does not converge in any of its five starts (the CML /2's
-npn stalls, as in the divider bench), so the bench stops there and gives no figure at fast.
+At fast, keeper code 15 stopped with "timestep too small" until the detector deck got a 1 Tohm
+shunt on every node (see the note on the detector fit at fast).
 
 ## Fitted parameters
 
@@ -110,3 +130,19 @@ The bandwidth estimates scatter: at typical the first cut of the fit, whose tabl
 few tenths of a percent, gave 14.2 MHz and a tracking bandwidth of 11.8 MHz (ratio 0.84), where
 this fit gives 13.7 and 7.4 MHz. The responses peak near 4 MHz and again near 10 MHz, so the
 first crossing of 0.707 moves with small changes.
+
+## Bench pd
+
+The bench `pd` runs the same script in its pd mode (`benches/model.py pd`). It makes the fit above
+but for the DCO noise runs, because calibration needs the DCO table and the detector's thresholds
+and the noise runs cost about 6 minutes of one core (the model then carries no DCO jitter in this
+mode). It then runs the case
+`calibrate` on the model: start-up with TARGET written in the bias wait, band search, lock, keeper
+calibration and relock, with the keeper code, `cal_failed` and `locked` printed at 300 us. The
+target is N = 16, or the highest N with a lock code where 1.6 GHz lies outside the fitted DCO (slow).
+
+At the code that calibration leaves, the detector is simulated on transistors with the pd_gain
+bench's own deck and function (`pd_gain.sp`, 4 ns compares), first in 1 ps steps over 1.3 times the
+fitted level 3 either side of the offset, then in 0.25 ps steps over 1.5 ps around each of the
+eight flips, two runs at once. Each step between neighbouring thresholds (three up, three down) is
+printed as `lsb_ps`, from the 0.25 ps thresholds.
