@@ -28,6 +28,7 @@ DCO_FIRST = 0.5e-9
 DCO_STEP = 5e-12
 DCO_CROSSINGS = 6          # in the read window, else the setting is walked again in a longer slot
 DCO_ROUGH_AFTER = 2e-9
+NOISE_KICKS = 12            # half the jitter bench's 24, to halve the kick run
 DIVIDER_MODULI = (8, 12, 16)
 DIVIDER_STOP = 22e-9
 DIVIDER_SETTLE = 12e-9
@@ -169,8 +170,11 @@ def lock_bands(curve):
     return {n: min(BANDS, key=lambda band: abs(curve[(band, 256)] - 2 * n * REFERENCE_MHZ)) for n in range(8, 17)}
 
 
-def fit_dco(header, netlist, folder, pool):
-    """Both walks, each split into a low and a high half of its bands that run side by side."""
+def fit_dco(header, netlist, folder, pool, then=lambda curve: None):
+    """Both walks, each split into a low and a high half of its bands that run side by side.
+
+    then(curve) is called with the first walk's table before the second walk is queued.
+    """
     def walks(bands, codes, name, length_of=lambda band: DCO_SLOT):
         halves = [bands[:len(bands) // 2], bands[len(bands) // 2:]]
         jobs = []
@@ -186,6 +190,7 @@ def fit_dco(header, netlist, folder, pool):
         return curve
 
     curve = walks(list(BANDS), list(COARSE_CODES), "dco_coarse")
+    queued = then(curve)
     bands = sorted(set(lock_bands(curve).values()))
     extra = [code for code in FINE_CODES if code not in COARSE_CODES]
     # each band's slot from its slowest code, so the fine walk needs no second pass
@@ -198,7 +203,7 @@ def fit_dco(header, netlist, folder, pool):
               + " MHz", flush=True)
         if np.any(np.diff(values) <= 0):
             raise RuntimeError(f"the DCO does not speed up with code in band {band}")
-    return curve, bands
+    return curve, bands, queued
 
 
 def bandwidth_point(curve):
@@ -221,6 +226,8 @@ def dco_noise(header, netlist, folder, band, code, ring_mhz):
     bias points of the cycle, combined as that bench combines them. Flicker is left out, because
     the model's DCO carries white period jitter only.
     """
+    # isf_run reads the jitter bench's kick count from its module
+    jitter_bench.KICKS = NOISE_KICKS
     phases, shifts, period, _, _, grid, cycle_input = jitter_bench.isf_run(
         header, netlist, folder, band, code, 1e-6 / ring_mhz)
     h = jitter.sensitivity(phases, shifts, jitter_bench.KICK_CHARGE, period)
@@ -237,15 +244,24 @@ def dco_noise(header, netlist, folder, band, code, ring_mhz):
 
 
 def fit_dco_and_noise(header, netlist, folder, pool, noise=True):
-    curve, bands = fit_dco(header, netlist, folder, pool)
-    if not noise:
+    """The DCO's table, and its noise at the bandwidth case's lock point as the first walk finds it."""
+    point = {}
+
+    def queue_noise(coarse):
+        if not noise:
+            return None
+        n, band, code, _ = bandwidth_point(coarse)
+        point.update(n=n, band=band, code=int(round(code)))
+        return pool.submit(dco_noise, header, netlist, folder / "noise", band, point["code"],
+                           curve_mhz(coarse, band, code))
+
+    curve, bands, job = fit_dco(header, netlist, folder, pool, queue_noise)
+    if job is None:
         return curve, bands, None
-    n, band, code, _ = bandwidth_point(curve)
-    jitter_s, ring_mhz = pool.submit(dco_noise, header, netlist, folder / "noise", band, int(round(code)),
-                                     curve_mhz(curve, band, code)).result()
-    print(f"fit: DCO white period jitter {jitter_s * 1e12:.3f} ps rms a period at the lock point of N = {n} "
-          f"(band {band}, code {code:.0f}, ring {ring_mhz:.1f} MHz in the kick run), from .noise and the ISF",
-          flush=True)
+    jitter_s, ring_mhz = job.result()
+    print(f"fit: DCO white period jitter {jitter_s * 1e12:.3f} ps rms a period at the lock point of "
+          f"N = {point['n']} in the first walk (band {point['band']}, code {point['code']}, ring {ring_mhz:.1f} MHz "
+          f"in the kick run), from .noise and the ISF of {NOISE_KICKS} kicks", flush=True)
     return curve, bands, jitter_s * 1e12
 
 
