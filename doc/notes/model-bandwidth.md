@@ -41,3 +41,27 @@ of 0.85, so both rows are missed there. A development run at fast with a 2.5 ns 
 period gave 6.7 MHz and 0.77. The cause is the same, and so is the next step: the DCO's jitter
 from the jitter bench goes into the model, and if the bandwidth is still above 10 MHz, the
 acquisition gains are set for the bang-bang gain at the lowest noise of the corner.
+
+## With the DCO's white jitter from .noise and the ISF
+
+The model bench now takes the DCO's white period jitter from the jitter bench's decks at the
+corner (see the note on the model fit). At typical that is 0.666 ps rms a DCO period at the lock
+point of N = 15 (bench model, typical, schematic, commit 9b2afd5, 24 kicks), about 3.6 ps
+accumulated over a reference cycle. In lock the phase error is then 7.3 ps rms before the retarget
+and 8.6 ps after it, about one LSB, so the detector works in its multi-level range and the
+bang-bang gain no longer inflates the loop gain.
+
+| Run | DCO jitter a period | Acquisition | Tracking | Ratio |
+|---|---|---|---|---|
+| CI run of 29afa71, typical | 0 | 12.5 MHz | 10.6 MHz | 0.85 |
+| bench model, typical, 9b2afd5 | 0.666 ps | 3.69 MHz | 2.84 MHz | 0.77 |
+
+Both rows are met at typical with the filter gains unchanged, and the acquisition figure lies near
+the 4 MHz that the gains were designed for. The flicker part of the DCO's noise is not in the model,
+and it would lower the gain near lock further, not raise it.
+
+The same run shows what the noise does to the settling rows. With the DCO's jitter in every case
+the phase error crosses 20 ps from its final value at random (6% of the cycles after the write),
+so retarget_us read 59.0 us and retarget_drift_us 57.7 us, the length of the run after the write,
+while the loop had relocked 1.0 to 1.2 us after the write. The settling cases therefore run on the
+same fit with the DCO's jitter at 0, and the cold start and bandwidth cases keep it.

@@ -37,8 +37,9 @@ sweeps if a threshold still lies outside. At typical the prediction lies within 
 cut's fitted level 3.
 
 The DCO's white period jitter comes from the jitter bench's own functions, run at the lock point
-of the bandwidth case (the N with the largest DCO step a code) rather than at 1.6 GHz, which slow
-cannot reach. With white current noise weighted by the ISF, `white_terms`, the phase diffuses as
+of the bandwidth case (the N with the largest DCO step a code, as the first walk finds it) rather
+than at 1.6 GHz, which slow cannot reach. The kick run uses 12 kicks where the jitter bench uses 24,
+which halves its 6 minutes. With white current noise weighted by the ISF, `white_terms`, the phase diffuses as
 `white_terms / 2` rad^2 a second, so one DCO period of T gathers `white_terms T / (2 (2 pi f)^2)`
 of time variance. The flicker part, which dominates the jitter bench's estimate, is left out,
 because the model's DCO has white period jitter only. The reference's jitter is the input's own
