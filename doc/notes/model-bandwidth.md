@@ -65,3 +65,36 @@ the phase error crosses 20 ps from its final value at random (6% of the cycles a
 so retarget_us read 59.0 us and retarget_drift_us 57.7 us, the length of the run after the write,
 while the loop had relocked 1.0 to 1.2 us after the write. The settling cases therefore run on the
 same fit with the DCO's jitter at 0, and the cold start and bandwidth cases keep it.
+
+### Where the jitter is taken, and how far the figures move
+
+The fit now takes the jitter at the first walk's lock point with 12 kicks, so that the kick run
+starts early. That point can differ from the bandwidth case's own: at typical the first walk's
+largest step a code lies at N = 13 (a 2.6 GHz ring, 0.821 ps a period) while the finer table puts
+the bandwidth case at N = 15 (3.0 GHz). The model applies one jitter a period in every band, so the
+bandwidth case then runs with about 1.24 times the jitter its own point would give, if the jitter
+scales as the period to the power 1.5. The figures move a lot with it:
+
+| Run (bench model, schematic) | DCO jitter | Phase error in lock | Saturated cycles | Acquisition | Tracking | Ratio |
+|---|---|---|---|---|---|---|
+| typical, 9b2afd5 (N = 15, 24 kicks) | 0.666 ps | 6.4 to 7.5 ps rms | 0 to 0.9% | 3.69 MHz | 2.84 MHz | 0.77 |
+| typical, c0a6cb6 (N = 13, 12 kicks) | 0.821 ps | 7.6 to 8.6 ps rms | 0.9 to 2.4% | 5.97 MHz | 5.59 MHz | 0.94 |
+| slow, e9dc76c (N = 9, 12 kicks) | 1.155 ps | 10.5 ps rms | 1.8% | 5.83 MHz | 5.95 MHz | 1.02 |
+| fast, c0a6cb6 (N = 8, 12 kicks) | 1.149 ps | 8.8 ps rms | 0.3% | 4.11 MHz | 2.90 MHz | 0.70 |
+
+The phase error and saturation are over seed 1 (slow, fast) or the three seeds (typical), in the
+acquisition gear. With more noise the detector saturates more often, and a saturated cycle applies
+the same 4-code slew in both gears, so the tracking gear's lower gains lower the bandwidth less.
+
+The estimate itself also scatters, because its stimulus is the reference's own 0.2 ps of period
+jitter, which is weak against the DCO's jitter in fb. A hand run of the model on the fit of the
+c0a6cb6 typical run with the reference's jitter raised to 1 ps (25 times the stimulus power, still
+a small part of the phase error) gave 6.04 and 5.11 MHz (ratio 0.85) where the bench's 0.2 ps gave
+5.97 and 5.59 MHz, so the acquisition figure holds and the ratio moves by about 0.1.
+
+acq_bandwidth is met at every corner. gear_ratio is met at fast and missed at typical (c0a6cb6) and
+slow. Not fixed. The next steps, in order: take the jitter at the bandwidth case's own lock point
+(or give the model a jitter that scales with the period, which the cold start at fast needs too,
+see the note on the cold start out of lock), and give the bandwidth estimate a stronger stimulus.
+The filter's acquisition gains were not changed, because the acquisition bandwidth is below 10 MHz
+at every corner.
