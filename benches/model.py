@@ -705,15 +705,17 @@ def measure_steps(header, netlist, folder, keeper, offset, level3):
           + " ".join(f"{name} {value * 1e12:+.1f}" for name, value in coarse_flips.items()) + " ps", flush=True)
 
     def refine(name):
+        # The first compare of a run is a lead-in and is dropped, because the detector's state
+        # before it is the operating point's, not that of a neighbouring compare.
         centre = coarse_flips[name]
-        values = {**pd_gain.STEP_RUN, "tstart": centre - PD_FINE_REACH, "tstep": PD_FINE,
-                  "cycles": int(round(2 * PD_FINE_REACH / PD_FINE)) + 1}
+        values = {**pd_gain.STEP_RUN, "tstart": centre - PD_FINE_REACH - PD_FINE, "tstep": PD_FINE,
+                  "cycles": int(round(2 * PD_FINE_REACH / PD_FINE)) + 2}
         result = pd_gain.run(header, netlist, folder / f"fine_{name}", keeper, values)
-        value = output_flip(result, name)
-        if not np.isfinite(value):
-            raise RuntimeError(f"keeper {keeper}: {name} does not flip within {PD_FINE_REACH * 1e12:.2f} ps "
-                               f"of its 1 ps threshold {centre * 1e12:+.1f} ps")
-        return value
+        try:
+            return model.count_threshold(result["states"][name][1:], result["inputs"][1:], name.startswith("up"))
+        except ValueError as error:
+            raise RuntimeError(f"keeper {keeper}: {name} within {PD_FINE_REACH * 1e12:.2f} ps of its 1 ps "
+                               f"threshold {centre * 1e12:+.1f} ps: {error}") from None
 
     with ThreadPoolExecutor(WORKERS) as pool:
         fine = dict(zip(outputs, pool.map(refine, outputs)))

@@ -109,6 +109,28 @@ def detector_thresholds(inputs, up, dn):
     return offset, thresholds
 
 
+def count_threshold(states, inputs, rising):
+    """Threshold of an output from a fine sweep in equal steps, by counting the compares below it.
+
+    Near its threshold the detector can dither between compares, so the output may change more than
+    once. Each compare on the low side counts one step, which gives the midpoint of a clean change
+    and the mean position of a dithered one. The sweep must start and end on settled sides.
+    """
+    states = np.asarray(states)
+    inputs = np.asarray(inputs, dtype=float)
+    if states.ndim != 1 or states.shape != inputs.shape or len(states) < 3:
+        raise ValueError("states and inputs must be two 1-D arrays of one length, three or more")
+    if not np.all(np.isin(states, (0, 1))):
+        raise ValueError("states must be 0 or 1")
+    steps = np.diff(inputs)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps[0]:
+        raise ValueError("inputs must rise in equal steps")
+    low = 0 if rising else 1
+    if states[0] != low or states[-1] == low:
+        raise ValueError("the sweep does not reach both sides of the threshold")
+    return float(inputs[0] - 0.5 * steps[0] + steps[0] * np.count_nonzero(states == low))
+
+
 def interpolate_log(points, values, at):
     """Piecewise-linear interpolation of log(value) against points, linear extension at the ends."""
     points = np.asarray(points, dtype=float)

@@ -254,3 +254,30 @@ def test_period_jitter_refuses_bad_input():
     for white, ring in ((-1.0, 1e9), (float("nan"), 1e9), (1e-20, 0.0), (1e-20, float("inf"))):
         with pytest.raises(ValueError):
             model.period_jitter(white, ring)
+
+
+def test_count_threshold_of_a_clean_change_both_ways():
+    inputs = 0.75e-12 + 0.25e-12 * np.arange(7)
+    rising = np.array([0, 0, 0, 1, 1, 1, 1])
+    assert model.count_threshold(rising, inputs, True) == pytest.approx(1.375e-12, abs=1e-18)
+    assert model.count_threshold(1 - rising, inputs, False) == pytest.approx(1.375e-12, abs=1e-18)
+
+
+def test_count_threshold_of_a_dithered_change():
+    inputs = 0.25e-12 * np.arange(8)
+    # two compares low after the first high one: the count puts it as a clean change would with three lows
+    assert model.count_threshold([0, 0, 1, 0, 1, 1, 1, 1], inputs, True) == pytest.approx(0.625e-12, abs=1e-18)
+
+
+def test_count_threshold_refuses_bad_sweeps():
+    inputs = 0.25e-12 * np.arange(6)
+    with pytest.raises(ValueError):
+        model.count_threshold([1, 0, 0, 1, 1, 1], inputs, True)     # starts on the wrong side
+    with pytest.raises(ValueError):
+        model.count_threshold([0, 0, 0, 0, 0, 0], inputs, True)     # never changes
+    with pytest.raises(ValueError):
+        model.count_threshold([0, 0, 2, 1, 1, 1], inputs, True)     # not a state
+    with pytest.raises(ValueError):
+        model.count_threshold([0, 0, 1, 1, 1, 1], [0, 1, 2, 4, 5, 6], True)  # unequal steps
+    with pytest.raises(ValueError):
+        model.count_threshold([0, 1], [0.0, 1.0], True)
