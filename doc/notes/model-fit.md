@@ -57,6 +57,25 @@ apart.
 At fast, keeper code 15 stopped with "timestep too small" until the detector deck got a 1 Tohm
 shunt on every node (see the note on the detector fit at fast).
 
+## Run time
+
+Two ngspice processes run at once, one thread each. CPU is that of the bench's child processes
+(ngspice, the model build and the model runs), wall time from the start of `signoff sim` to its end.
+
+| Run (bench model, schematic) | Fit CPU | Whole bench CPU | Wall |
+|---|---|---|---|
+| typical, 9b2afd5 (24 kicks) | 30.1 min | 31.9 min | 20.6 min |
+| typical, c0a6cb6 | 24.0 min | 25.5 min | 14.3 min |
+| slow, e9dc76c | 34.4 min | 35.7 min | 19.4 min |
+| fast, c0a6cb6 | 23.6 min | 24.5 min | 13.2 min |
+
+At typical (c0a6cb6) the detector takes about 13 minutes of CPU (4.4 and 4.2 for the end codes at 81
+compares, 2.9 and 1.7 for the middle codes on their narrower sweeps), the DCO walks about 10 (the
+first walk 2.8 and 2.9, the second walk of the slow bands 1.6, the fine walk 2.7), the DCO noise
+about 3 and the dividers 0.4. The fit went from about 27 minutes of wall time at typical to 14, but
+its CPU stays near 24 minutes against the 10 planned, and at slow, where the lower bands need longer
+slots and code 0 needs the wide detector sweep, it is 34.
+
 ## Fitted parameters
 
 Bench `model`, schematics of commit e09c941, DCO frequency in MHz:
