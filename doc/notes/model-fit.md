@@ -69,11 +69,11 @@ Two ngspice processes run at once, one thread each. CPU is that of the bench's c
 | slow, e9dc76c | 34.4 min | 35.7 min | 19.4 min |
 | fast, c0a6cb6 | 23.6 min | 24.5 min | 13.2 min |
 
-At typical (c0a6cb6) the detector takes about 13 minutes of CPU (4.4 and 4.2 for the end codes at 81
-compares, 2.9 and 1.7 for the middle codes on their narrower sweeps), the DCO walks about 10 (the
-first walk 2.8 and 2.9, the second walk of the slow bands 1.6, the fine walk 2.7), the DCO noise
-about 3 and the dividers 0.4. The fit went from about 27 minutes of wall time at typical to 14, but
-its CPU stays near 24 minutes against the 10 planned, and at slow, where the lower bands need longer
+At typical (c0a6cb6) the detector takes about 12.6 minutes of CPU (4.1 and 4.0 for the end codes
+at 81 compares, 2.8 and 1.7 for the middle codes on their narrower sweeps), the DCO walks about 8.3
+(the first walk 2.3 and 2.4, the second walk of the slow bands 1.4, the fine walk 1.0 and 1.25), the
+DCO noise 2.8 and the dividers 0.3. The fit went from about 27 minutes of wall time at typical to 14,
+but its CPU stays near 24 minutes against the 10 planned, and at slow, where the lower bands need longer
 slots and code 0 needs the wide detector sweep, it is 34.
 
 ## Fitted parameters
