@@ -166,3 +166,10 @@ bench's own deck and function (`pd_gain.sp`, 4 ns compares), first in 1 ps steps
 fitted level 3 either side of the offset, then in 0.25 ps steps over 1.5 ps around each of the
 eight flips, two runs at once. Each step between neighbouring thresholds (three up, three down) is
 printed as `lsb_ps`, from the 0.25 ps thresholds.
+
+The first run of bench pd at typical (commit 02c0886) stopped in the fine
+sweeps: at keeper code 8, up0 read 1, 0, 1, 1, 1, 1, 1 from +0.75 ps in 0.25 ps steps, so the output
+changed twice. Near its threshold the sign comparator dithers over a quarter picosecond, and the
+first compare of a run starts from the operating point rather than from a neighbouring compare.
+Each fine run now begins with one compare that is dropped, and its threshold counts the compares on
+the low side, which gives the midpoint of a clean change and the mean position of a dithered one.
