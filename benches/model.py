@@ -707,12 +707,24 @@ def measure_steps(header, netlist, folder, keeper, offset, level3):
     def refine(name):
         # The first compare of a run is a lead-in and is dropped, because the detector's state
         # before it is the operating point's, not that of a neighbouring compare.
+        # pd_gain.sp has no node shunt, and a run can stop with "timestep too small" at a source's
+        # corner, as the model's detector deck did at fast; the run is then repeated once with one
+        # more lead-in compare, which moves every corner in time, and that compare is dropped too.
         centre = coarse_flips[name]
-        values = {**pd_gain.STEP_RUN, "tstart": centre - PD_FINE_REACH - PD_FINE, "tstep": PD_FINE,
-                  "cycles": int(round(2 * PD_FINE_REACH / PD_FINE)) + 2}
-        result = pd_gain.run(header, netlist, folder / f"fine_{name}", keeper, values)
+        for lead in (1, 2):
+            values = {**pd_gain.STEP_RUN, "tstart": centre - PD_FINE_REACH - lead * PD_FINE, "tstep": PD_FINE,
+                      "cycles": int(round(2 * PD_FINE_REACH / PD_FINE)) + 1 + lead}
+            try:
+                result = pd_gain.run(header, netlist, folder / f"fine_{name}_{lead}", keeper, values)
+                break
+            except RuntimeError as error:
+                if "timestep too small" not in str(error).lower() or lead == 2:
+                    raise
+                print(f"pd: {name} fine run stopped with timestep too small, run again from one compare "
+                      f"earlier", flush=True)
         try:
-            return model.count_threshold(result["states"][name][1:], result["inputs"][1:], name.startswith("up"))
+            return model.count_threshold(result["states"][name][lead:], result["inputs"][lead:],
+                                         name.startswith("up"))
         except ValueError as error:
             raise RuntimeError(f"keeper {keeper}: {name} within {PD_FINE_REACH * 1e12:.2f} ps of its 1 ps "
                                f"threshold {centre * 1e12:+.1f} ps: {error}") from None

@@ -175,3 +175,33 @@ def test_quiet_parameters_fail_without_one_jitter_entry(tmp_path):
     params.write_text("dco_jitter_ps 0 0 0.1\ndco_jitter_ps 0 0 0.2\n")
     with pytest.raises(RuntimeError):
         bench.quiet_parameters(params)
+
+
+def test_measure_steps_repeats_a_fine_run_that_stops_once(monkeypatch, tmp_path):
+    up = [3.1e-12, 11.3e-12, 19.6e-12, 27.2e-12]
+    dn = [2.9e-12, -5.2e-12, -13.9e-12, -21.4e-12]
+    runs = []
+    clean = fake_detector(up, dn, runs)
+    stopped = []
+
+    def run(header, netlist, folder, code, values):
+        if folder.name == "fine_up2_1":
+            stopped.append(folder)
+            raise RuntimeError("ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 1e-08")
+        return clean(header, netlist, folder, code, values)
+
+    monkeypatch.setattr(bench.pd_gain, "run", run)
+    found_up, _, _ = bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
+    assert len(stopped) == 1
+    assert found_up[2] == pytest.approx(up[2], abs=0.13e-12)
+
+
+def test_measure_steps_does_not_repeat_other_failures(monkeypatch, tmp_path):
+    def run(header, netlist, folder, code, values):
+        if folder.name.startswith("fine"):
+            raise RuntimeError("ngspice exited with 1")
+        return fake_detector([3e-12, 11e-12, 19e-12, 27e-12], [3e-12, -5e-12, -13e-12, -21e-12], [])(
+            header, netlist, folder, code, values)
+    monkeypatch.setattr(bench.pd_gain, "run", run)
+    with pytest.raises(RuntimeError):
+        bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
