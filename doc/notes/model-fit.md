@@ -173,3 +173,9 @@ changed twice. Near its threshold the sign comparator dithers over a quarter pic
 first compare of a run starts from the operating point rather than from a neighbouring compare.
 Each fine run now begins with one compare that is dropped, and its threshold counts the compares on
 the low side, which gives the midpoint of a clean change and the mean position of a dithered one.
+
+The second run at typical (commit 3d7487d) stopped in the fine run of dn2 with "timestep too small"
+at 16.98 ns, at node vss#branch, the kind of stop that the model's detector deck met at fast (see
+the note on the detector fit at fast). The pd_gain bench's deck carries no node shunt and is not
+edited here, so a fine run that stops that way is repeated once with one more lead-in compare,
+which moves every source corner in time, and the extra compare is dropped as well.
