@@ -179,3 +179,9 @@ at 16.98 ns, at node vss#branch, the kind of stop that the model's detector deck
 the note on the detector fit at fast). The pd_gain bench's deck carries no node shunt and is not
 edited here, so a fine run that stops that way is repeated once with one more lead-in compare,
 which moves every source corner in time, and the extra compare is dropped as well.
+
+The third run at typical (commit aeaf14d) stopped the same way: the repeated run of dn2 stopped at
+20.98 ns, 4 ns after the first, that is, at the same input (near -17.5 ps) one compare later. The
+stop follows the input, not the time of the source corners, so the repeat does not help and bench
+pd gives no figure yet. The likely remedy is the node shunt that the model's detector deck carries,
+in pd_gain.sp or in a deck of bench pd's own; it was not run.
