@@ -76,3 +76,132 @@ def test_deck_sets_parameters_and_refuses_unknown_ones(monkeypatch):
         bench.deck("model_pd", "header.spice", "cells.spice", params={"no_such": 1})
     with pytest.raises(RuntimeError):
         bench.deck("model_pd", "header.spice", "cells.spice", sources={"vnone": "vnone a 0 1"})
+
+
+def test_bandwidth_point_takes_the_largest_step_a_code():
+    curve = straight_curve(1500.0, 500.0)
+    n, band, code, step = bench.bandwidth_point(curve)
+    steps = {m: bench.lock_point(curve, m)[2] for m in range(8, 17) if bench.lock_point(curve, m)[1] is not None}
+    assert step == max(steps.values())
+    assert n == max(steps, key=steps.get)
+    # a band made steeper around one lock point moves the choice there
+    for code_point in (0, 128, 256, 384, 511):
+        curve[(2, code_point)] = 1900.0 * (1 + 1000e-6 * code_point)
+    assert bench.bandwidth_point(curve)[:2] == (11, 2)
+
+
+def test_bandwidth_point_fails_without_lock_points():
+    with pytest.raises(RuntimeError):
+        bench.bandwidth_point(straight_curve(1500.0, 5.0))
+
+
+def test_calibration_n_falls_back_below_16():
+    assert bench.calibration_n(straight_curve(1500.0, 500.0)) == 16
+    # the top band ends at 2.94 GHz: the highest N with a lock code is taken
+    curve = straight_curve(800.0, 300.0)
+    assert bench.lock_point(curve, 16)[1] is None and bench.lock_point(curve, 15)[1] is None
+    assert bench.calibration_n(curve) == 14
+    with pytest.raises(RuntimeError):
+        bench.calibration_n(straight_curve(1500.0, 5.0))
+
+
+def test_inner_sweep_covers_both_sides_of_the_offset():
+    start, step, compares = bench.inner_sweep(3e-12, 20e-12)
+    stop = start + step * (compares - 1)
+    assert step == bench.PD_STEP
+    assert start <= 3e-12 - 1.3 * 20e-12 and stop >= 3e-12 + 1.3 * 20e-12
+    assert compares < 81
+    # a wider level widens the sweep
+    assert bench.inner_sweep(3e-12, 40e-12)[2] > compares
+
+
+def test_step_sweep_holds_every_threshold_at_the_step():
+    values = bench.step_sweep(5e-12, 26e-12, 1e-12)
+    stop = values["tstart"] + values["tstep"] * (values["cycles"] - 1)
+    assert values["tstep"] == 1e-12
+    assert values["tstart"] <= 5e-12 - 1.3 * 26e-12 and stop >= 5e-12 + 1.3 * 26e-12
+    assert values["period"] == bench.pd_gain.STEP_RUN["period"]
+
+
+def fake_detector(up_thresholds, dn_thresholds, runs):
+    """A stand-in for pd_gain.run: outputs that flip exactly at the given input times."""
+    def run(header, netlist, folder, code, values):
+        runs.append(values)
+        inputs = values["tstart"] + values["tstep"] * np.arange(values["cycles"])
+        states = {f"up{k}": (inputs > up).astype(int) for k, up in enumerate(up_thresholds)}
+        states |= {f"dn{k}": (inputs < dn).astype(int) for k, dn in enumerate(dn_thresholds)}
+        return {"inputs": inputs, "states": states}
+    return run
+
+
+def test_measure_steps_refines_each_threshold(monkeypatch, tmp_path):
+    up = [3.1e-12, 11.3e-12, 19.6e-12, 27.2e-12]
+    dn = [2.9e-12, -5.2e-12, -13.9e-12, -21.4e-12]
+    runs = []
+    monkeypatch.setattr(bench.pd_gain, "run", fake_detector(up, dn, runs))
+    found_up, found_dn, coarse = bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
+    # the fine sweep halves 0.25 ps, so every threshold comes back within 0.125 ps
+    assert found_up == pytest.approx(up, abs=0.13e-12)
+    assert found_dn == pytest.approx(dn, abs=0.13e-12)
+    steps = bench.pd_gain.steps(found_up, found_dn)
+    assert steps == pytest.approx([8.2e-12, 8.3e-12, 7.6e-12, 8.1e-12, 8.7e-12, 7.5e-12], abs=0.26e-12)
+    assert coarse == pytest.approx(steps, abs=1.01e-12)
+    assert runs[0]["tstep"] == 1e-12 and all(values["tstep"] == bench.PD_FINE for values in runs[1:])
+    assert len(runs) == 9
+
+
+def test_measure_steps_fails_when_a_threshold_is_out_of_reach(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.pd_gain, "run", fake_detector([3e-12, 11e-12, 19e-12, 90e-12],
+                                                            [3e-12, -5e-12, -13e-12, -21e-12], []))
+    with pytest.raises(RuntimeError):
+        bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
+
+
+def test_quiet_parameters_zero_only_the_dco_jitter(tmp_path):
+    params = tmp_path / "model_params.txt"
+    params.write_text("# fitted\nref_jitter_ps 0 0 0.2\ndco_jitter_ps 0 0 0.666\npd_offset_ps 0 0 0.75\n")
+    quiet = bench.quiet_parameters(params)
+    entries = bench.model.read_parameters(quiet)
+    assert entries[("dco_jitter_ps", 0, 0)] == 0
+    assert entries[("ref_jitter_ps", 0, 0)] == 0.2 and entries[("pd_offset_ps", 0, 0)] == 0.75
+    assert bench.model.read_parameters(params)[("dco_jitter_ps", 0, 0)] == 0.666
+
+
+def test_quiet_parameters_fail_without_one_jitter_entry(tmp_path):
+    params = tmp_path / "model_params.txt"
+    params.write_text("ref_jitter_ps 0 0 0.2\n")
+    with pytest.raises(RuntimeError):
+        bench.quiet_parameters(params)
+    params.write_text("dco_jitter_ps 0 0 0.1\ndco_jitter_ps 0 0 0.2\n")
+    with pytest.raises(RuntimeError):
+        bench.quiet_parameters(params)
+
+
+def test_measure_steps_repeats_a_fine_run_that_stops_once(monkeypatch, tmp_path):
+    up = [3.1e-12, 11.3e-12, 19.6e-12, 27.2e-12]
+    dn = [2.9e-12, -5.2e-12, -13.9e-12, -21.4e-12]
+    runs = []
+    clean = fake_detector(up, dn, runs)
+    stopped = []
+
+    def run(header, netlist, folder, code, values):
+        if folder.name == "fine_up2_1":
+            stopped.append(folder)
+            raise RuntimeError("ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 1e-08")
+        return clean(header, netlist, folder, code, values)
+
+    monkeypatch.setattr(bench.pd_gain, "run", run)
+    found_up, _, _ = bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
+    assert len(stopped) == 1
+    assert found_up[2] == pytest.approx(up[2], abs=0.13e-12)
+
+
+def test_measure_steps_does_not_repeat_other_failures(monkeypatch, tmp_path):
+    def run(header, netlist, folder, code, values):
+        if folder.name.startswith("fine"):
+            raise RuntimeError("ngspice exited with 1")
+        return fake_detector([3e-12, 11e-12, 19e-12, 27e-12], [3e-12, -5e-12, -13e-12, -21e-12], [])(
+            header, netlist, folder, code, values)
+    monkeypatch.setattr(bench.pd_gain, "run", run)
+    with pytest.raises(RuntimeError):
+        bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
