@@ -13,6 +13,7 @@ import numpy as np
 from benches import jitter as jitter_bench
 from benches import pd_gain
 from measure import jitter, model, ngspice, wave
+from measure.ngspice import deck
 
 ROOT = Path.cwd()
 WORKERS = 2                 # ngspice processes at once, one thread each
@@ -61,30 +62,6 @@ def cpu_seconds():
 
 
 # decks
-
-def deck(name, header, netlist, params=None, sources=None, control=None):
-    """benches/NAME.sp with the corner's header and cells, some .param values and sources replaced."""
-    text = (ROOT / "benches" / f"{name}.sp").read_text()
-    text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$ROOT", str(ROOT))
-    title, rest = text.split("\n", 1)
-    lines = [title, f".include {header}", f".include {netlist}"] + rest.split("\n")
-    text = "\n".join(lines)
-    for key, value in (params or {}).items():
-        pattern = re.compile(rf"(^\.param\b.*?\s){re.escape(key)}=\S+", re.MULTILINE | re.IGNORECASE)
-        text, count = pattern.subn(rf"\g<1>{key}={value}", text, count=1)
-        if count != 1:
-            raise RuntimeError(f"benches/{name}.sp has no .param {key}")
-    for element, line in (sources or {}).items():
-        pattern = re.compile(rf"^{re.escape(element)}\s.*(\n\+.*)*", re.MULTILINE)
-        text, count = pattern.subn(line.replace("\\", "\\\\"), text, count=1)
-        if count != 1:
-            raise RuntimeError(f"benches/{name}.sp has no source {element}")
-    if control is not None:
-        start = text.index(".control")
-        stop = text.index(".endc")
-        text = text[:start] + ".control\n" + "\n".join(control) + "\n" + text[stop:]
-    return text
-
 
 def level_source(name, node, levels, changes):
     """A level that holds levels[k] from changes[k] on, stepping in 1 ps."""
