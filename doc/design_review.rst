@@ -110,7 +110,7 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - medium
      - Measure the drift at fixed band and code over temperature and supply, and keep that
        drift in reserve at every N's lock code.
-     - row drift_reserve of bench ``dco`` (missed: the drift is about 26% of frequency, see
+     - row drift_reserve of bench ``dco`` (missed: the drift is 21% to 29% of frequency, see
        ``doc/notes/dco-drift.md``)
    * - S4
      - locked rises before keeper calibration moves the code by tens of codes, so the tile runs
@@ -156,5 +156,6 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - medium
      - The offset is located by short DCO runs at one code under the loop's conditions, and the
        preset, the model and the counter are fitted under those conditions.
-     - ``doc/notes/loop-dco-settle.md`` with those runs; the transistor run started in lock at
-       typical; slow and fast and row model_agreement *to come*
+     - ``doc/notes/loop-dco-settle.md`` with those runs; the transistor run of bench ``loop``
+       started within 12.2 ps of lock at all three corners, with the register bank preset; row
+       model_agreement of bench ``loop`` (missed, see ``doc/notes/loop-model-agreement.md``)

@@ -89,3 +89,23 @@ equal edges. The fit also compares every 4 ns, against 10 ns in the loop. A dete
 the loop drives it (fb from the divider's output stage, ref through the reference's source
 impedance, a 10 ns period) would give the model the loop's zero. That fit is made by the model
 bench's detector deck and was not changed here.
+
+## On the merged design
+
+With the DCO's cascoded DAC and the detector's equalised delay line merged, bench loop on the
+schematics gives model_agreement 365% at typical (step 12.2 ps) and 79% at fast (step 10.3 ps), and
+no figure at slow, where the model run is not yet in lock in band 7 in the acquisition gear when
+the step comes. The transistor runs show the offset more plainly than before.
+
+| Corner | Start | Largest error in cycles 0 to 3 | Cycles 4 to 11 | Level read at the end |
+|---|---|---|---|---|
+| typical | 12.2 ps | 16.4 ps | -29.9 to -37.9 ps | -2.5 to -1.5 |
+| slow | 11.9 ps | 16.3 ps | -23.3 to -36.4 ps | -0.5 |
+| fast | 10.3 ps | 16.2 ps | -2.4 to 14.9 ps | 0.5 |
+
+At slow the detector reads only its sign at -24 to -32 ps, so there the loop's zero lies some 25 to
+30 ps early of the vdd/2 crossings, against the 12 ps seen at typical before the merge. The
+transistor run at typical and slow therefore leaves the 20 ps window from cycle 4, while the
+settling run, whose fb comes from an exact divider through kit inverters, locks within 2 to 3 ps.
+Not fixed. The next step is the same as above: a detector fit driven as the loop drives it, and
+then either fb edges as fast as ref's at the detector or the zero taken into the model.
