@@ -54,8 +54,8 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - high
      - Bandwidth means the closed-loop -3 dB frequency, designed for 4 MHz in acquisition and
        2 MHz in tracking.
-     - rows acq_bandwidth and gear_ratio of bench ``model`` (acq_bandwidth missed at typical
-       and slow, see ``doc/notes/model-bandwidth.md``)
+     - rows acq_bandwidth and gear_ratio of bench ``model``, with the DCO's white jitter from
+       the jitter bench in the model (``doc/notes/model-bandwidth.md``)
    * - 7
      - One long transistor run takes far over 30 minutes a corner.
      - high
@@ -89,7 +89,7 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - The detector row does not test the logic's calibration.
      - medium
      - The pd bench takes its keeper code from the logic's calibration around the fitted model.
-     - row pd_lsb *to come*
+     - row pd_lsb of bench ``pd``
    * - S1
      - Two retargets after a drift apply the drift twice: 10 to 12 to 10 loads 286 where 268 is
        right, 100 ps a cycle off, and the loop slips for good.
@@ -149,7 +149,7 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - The keeper current is referenced to the bias cell and dominates the current that
        discharges r, and the bank steps by about 10% in ratio over about 4 to 1.
      - development bench ``pd_gain`` at three corners with the codes left at each end
-       (``doc/notes/pd-keeper-bank.md``); row pd_lsb *to come*
+       (``doc/notes/pd-keeper-bank.md``); row pd_lsb of bench ``pd``
    * - R5
      - A DAC that settles within 0.7 ns removes at most 0.07% of the 0.5% between a held-code fit
        and the running loop, so acquisition would start 8 to 10 times outside the hand-over.
