@@ -31,47 +31,56 @@ fb ------>| input buffer --+                                 +------------------
 
 ## Results
 
-Figures of the CI run of commit 29afa71 (`bash .ci/run` in a fresh clone with an empty HOME,
-SIGNOFF OPEN), every block simulated from its schematic with estimated wire loads, no layout yet.
-"settling run" and "transistor run" are the two runs of the loop bench
+Figures of commit bc60530, every block simulated from its schematic with estimated wire loads, no
+layout yet. The loop and model figures are those of the CI run of that commit (`bash .ci/run` in a
+fresh clone with an empty HOME); the DCO, divider and detector figures come from single-bench runs
+(`signoff sim`) of the same circuits, because the CI run had not reached those benches when this
+table was written. "settling run" and "transistor run" are the two runs of the loop bench
 (`doc/notes/loop-cpu-time.md`), and "model" means the real-number model fitted on the schematics at
 that corner by bench `model`. A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| out_min | at most 0.8 GHz | 0.505 | 0.357 | 0.759 | schematic, bench dco | met |
-| out_max | at least 1.6 GHz | 2.236 | 1.581 | 3.292 | schematic, bench dco | open |
-| band_overlap (worst pair) | at least 20% | 29.0 | 31.7 | 26.3 | schematic, bench dco | met |
-| code_margin | at least 32 | 218 | no lock code for N = 16 | 84 | schematic, bench dco | open |
-| carry_kick | at most 5 ps | 7.35 | 8.26 | 5.03 | schematic, bench dco | open |
-| drift_reserve (project row) | at least 0 codes | -231 | no figure | -270 | schematic, bench dco | open |
+| out_min | at most 0.8 GHz | 0.501 | 0.354 | 0.753 | schematic, bench dco | met |
+| out_max | at least 1.6 GHz | 2.314 | 1.642 | 3.400 | schematic, bench dco | met |
+| band_overlap (worst pair) | at least 20% | 28.9 | 33.2 | 24.6 | schematic, bench dco | met |
+| code_margin | at least 32 | 181 | 54 | 97 | schematic, bench dco | met |
+| carry_kick | at most 5 ps | 0.71 | 1.10 | 0.85 | schematic, bench dco | met |
+| drift_reserve (project row) | at least 0 codes | -295 | -499 | -309 | schematic, bench dco | open |
 | divider_count | 0 | 0 | 0 | 0 | schematic, bench divider | met |
-| pd_offset (30 samples) | at most 12 ps | 8.25 worst | | | schematic with mismatch, bench pd_offset | met |
-| lock_typical | at least 20 cycles | 47 | | | settling run: schematic detector, DCO fitted, exact divider | met |
-| lock | at least 20 cycles | 47 | no figure | no figure | settling run | open |
-| start_error | at least 40 ps | 54.8 | no figure | no figure | settling run | open |
-| count_errors | 0 | 0 | no figure | no figure | transistor run: schematic, every block | open |
-| sign_errors | 0 | 0 | no figure | no figure | transistor run: schematic, every block | open |
-| period_jitter | at most 15 ps, in lock | 2.22 | no figure | no figure | transistor run: schematic, every block | open |
-| retarget | at most 2 us | 0.315 | no figure | no figure | model | open |
-| retarget_drift | at most 2 us | 0.305 | no figure | no figure | model | open |
-| acq_bandwidth | at most 10 MHz | 12.5 | no figure | no figure | model | open |
-| gear_ratio | at most 0.8 | 0.85 | no figure | no figure | model | open |
-| cold_start (stretch) | | 188 us | | | model | printed |
-| jitter (estimate) | at most 10 ps rms | 27.1 | | | estimate from .noise, the ISF and the linear loop, bench jitter | open |
+| pd_offset (30 samples) | at most 12 ps | 8.75 worst | | | schematic with mismatch, bench pd_offset | met |
+| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.5 to 8.0 (code 8) | @pdslow | @pdfast | keeper code from the logic's calibration around the model, steps on the schematic, bench pd | met |
+| lock_typical | at least 20 cycles | 46 | | | settling run: schematic detector, DCO fitted, exact divider | met |
+| lock | at least 20 cycles | 46 | 47 | 47 | settling run | met |
+| start_error | at least 40 ps | 56.9 | 53.5 | 51.6 | settling run | met |
+| count_errors | 0 | 0 | 0 | 0 | transistor run: schematic, every block | met |
+| sign_errors | 0 | 0 | 0 | 0 | transistor run: schematic, every block | met |
+| period_jitter | at most 15 ps, in lock | 2.19 | 1.59 | 0.64 | transistor run: schematic, every block | met |
+| model_agreement | at most 20% | 365 | no figure | 79 | model against the transistor run | open |
+| retarget | at most 2 us | 0.325 | 0.365 | 0.325 | model | met |
+| retarget_drift | at most 2 us | 0.355 | 0.315 | 0.315 | model | met |
+| acq_bandwidth | at most 10 MHz | 4.42 | 6.73 | 5.94 | model with the DCO's white jitter | met |
+| gear_ratio | at most 0.8 | 0.63 | 0.73 | 0.64 | model with the DCO's white jitter | met |
+| cold_start (stretch) | | 189 us | 273 us | out of lock | model | printed |
+| jitter (estimate) | at most 10 ps rms | no figure | | | estimate from .noise, the ISF and the linear loop, bench jitter | open |
 | logic_failures, logic_cases | 0, at least 6 | 0, 14 | | | logic bench around the model, Verilator and Icarus | met |
-| loop power (half of the 30 mW goal) | | 10.99 mW | | | transistor run: schematic, every block | goal open |
-| pd_lsb, model_agreement, duty, flow rows | | | | | not built yet | open |
+| loop power (half of the 30 mW goal) | | 10.63 mW | 10.10 mW | 17.29 mW | transistor run: schematic, every block | goal open |
+| duty, flow rows | | | | | not built yet | open |
 
-At typical the transistor run starts 2.6 ps from lock, stays within 20 ps in all 12 compared
-cycles, and counts 16 output periods with a correction of the right sign in every one. At slow the
-loop bench's fit finds 1.6 GHz above band 7, the DCO's out_max miss. At fast the fit runs, but the
-transistor deck has no operating point (the DCO replica's npn). The model's fit stops at slow in its
-DCO walk, whose slots are too short for the slowest band, and at fast in its detector fit at keeper
-code 15. The jitter figure is an estimate of random jitter, and most of it is DCO flicker
-(`doc/notes/jitter-dco-flicker.md`). In the logic bench, whose parameters come from a model fit
-at typical, calibration picks keeper code 8; bench `pd_gain` puts the 8 ps LSB at code 7, which the
-loop bench uses.
+The DCO's DAC now has a cascode on every bit source and steering switches sized with their
+current, so the 255 to 256 carry steps 1.07, 1.08 and 1.06 LSB at typical, slow and fast (bench dco)
+and the carry kick stays near 1 ps. The transistor run now starts with the register bank preset to
+the fitted band and code, within 12.2 ps of lock at every corner. At fast it stays within 20 ps in
+all 12 cycles. At typical and slow it leaves the window from cycle 4 and holds some 25 to 35 ps
+early, where the detector reads only its sign at slow: in the loop the detector's zero lies early of
+the vdd/2 crossings, which is also why model_agreement is missed (`doc/notes/loop-model-agreement.md`).
+The model now carries the DCO's white jitter from the jitter bench's `.noise` and impulse
+sensitivity at the corner, which brings the bang-bang gain near lock down to the filter's design.
+The jitter bench gave no figure in the CI run of bc60530: sharing the machine with every other
+bench, it passed its 20-minute time-out. Its last figure, 27.1 ps rms at typical on the DCO before
+the cascoded DAC, is an estimate of random jitter, most of it DCO flicker
+(`doc/notes/jitter-dco-flicker.md`). At fast the model's cold start ends out of lock, because the
+model applies the DCO jitter of N = 8 at 1.6 GHz (`doc/notes/model-lock-detect-noise.md`).
 
 ![Phase error against reference cycle, settling run and transistor run, typical](doc/plots/lock_transient.png)
 
@@ -87,7 +96,7 @@ packages of `requirements.txt` and builds what it needs.
 
 | Command | What it does |
 |---|---|
-| `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical (about 15 minutes of wall time on two cores) |
+| `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical (about 25 minutes of wall time on two cores) |
 | `make test` | runs the tests: the logic's Verilator test and the measurement tests (pytest) |
 
 `bash .ci/run` is what CI runs: the set-up, `make all`, `make test`, then `signoff run` on every
@@ -96,12 +105,13 @@ real-number model (`model/`, around the logic of `rtl/`), which the benches `log
 run. The plots are made by `tools/plot_dco.py`, `tools/plot_loop.py` and
 `tools/plot_phase_noise.py` from a bench's run folder.
 
-The CI run of commit 29afa71 took 1960 s of wall time on an 8-core machine. From the benches' own logs in
-that run, the loop took 27 core-minutes at typical (21 minutes of wall time, its fit and then its
-two runs side by side) and the model's fit 27 minutes at typical, mostly the detector at 4 ns a
-compare. In single-bench runs on an idle machine, dco took 10 to 13 minutes a corner, jitter
-8 minutes, divider 2.5 minutes and logic 15 seconds. The loop stops early at slow and fast, and the model at slow and
-fast, so a run with every row at three corners will take longer.
+In the CI run of commit bc60530 the benches ran side by side on 8 cores, so each took about twice
+its time on an idle machine. From the benches' own logs in that run, the loop took 42.6 core-minutes
+and 47.8 minutes of wall time at typical (43.4 and 48.5 at slow), and the model 41.8 core-minutes at
+typical (40.6 at fast), most of it the fit. In single-bench runs on a machine shared with
+one or two other benches, the loop took 36.7, 37.4 and 46.4 core-minutes at typical, slow and fast,
+the pd bench 39 core-minutes at typical, dco about 11 minutes a corner, divider 2.5 minutes and
+logic 15 seconds.
 
 ## Sign-off
 
