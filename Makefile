@@ -5,7 +5,7 @@ CELLS    := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean
-all: netlists logic
+all: netlists logic model
 
 netlists: $(NETLISTS)
 

@@ -5,6 +5,7 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,7 @@ REFERENCE_HZ = 100e6
 FIRST_BAND = 5
 STAGES = 4
 KICKS = 24
+KICK_PARTS = 2             # kick runs side by side, one ngspice process each
 KICK_GAP_CYCLES = 5
 KICK_CHARGE = 0.25e-15
 HELD_FRACTIONS = (0.0, 0.15, 0.35, 0.65, 1.0)
@@ -62,6 +64,9 @@ def run_pair(header, netlist, folder, name, band, code_a, code_b, extra=None):
     """
     params = {**band_bits(band), **code_bits("codea", code_a), **code_bits("codeb", code_b),
               "tstop": 10e-9, "tstep": 1 / (200 * 2 * TARGET_HZ), "tsave": 4e-9, **(extra or {})}
+    # each run in a folder of its own, because the deck's output file has one name
+    folder = folder / name
+    folder.mkdir(parents=True, exist_ok=True)
     ngspice.run(bench_deck("jitter_dco.sp", name, header, netlist, params), folder, name)
     data = ngspice.read_wrdata(folder / "dco.txt")
     (folder / "dco.txt").replace(folder / f"{name}.txt")
@@ -78,10 +83,17 @@ def ring_hz(t, v, skip=0.0):
 def lock_point(header, netlist, folder):
     """Band and code of the 1.6 GHz lock point, the local gain and the ring frequency there, from held codes."""
     ring_target = 2 * TARGET_HZ
+
+    def band_run(band):
+        return run_pair(header, netlist, folder, f"band_{band}", band, 0, 511)
+
+    # the first band and the one above it side by side, since the walk mostly needs both
+    with ThreadPoolExecutor(2) as pool:
+        runs = dict(zip((FIRST_BAND, FIRST_BAND + 1), pool.map(band_run, (FIRST_BAND, FIRST_BAND + 1))))
     band, tried = FIRST_BAND, set()
     while True:
         tried.add(band)
-        t, columns = run_pair(header, netlist, folder, f"band_{band}", band, 0, 511)
+        t, columns = runs[band] if band in runs else band_run(band)
         low, high = ring_hz(t, columns[0]), ring_hz(t, columns[1])
         print(f"band {band}: ring {low / 1e9:.4f} GHz at code 0, {high / 1e9:.4f} GHz at code 511", flush=True)
         if low > ring_target and band - 1 not in tried and band > 0:
@@ -127,22 +139,44 @@ def rtl_gains(path=RTL):
     return values["KP_TRK"], values["KI_TRK"], values["LSB_FS"] * 1e-15
 
 
-def isf_run(header, netlist, folder, band, code, ring_period):
-    """Kicked and reference copies at the lock code; returns the kick response and the node swing."""
-    spacing = (KICK_GAP_CYCLES + 1 / KICKS) * ring_period
+def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts=1):
+    """Kicked and reference copies at the lock code; returns the kick response and the node swing.
+
+    Kick k of a run lands k/kicks of a cycle later in the ring's phase than the one before. With
+    parts > 1 the kicks are shared among runs from the same start, side by side, each starting its
+    kicks later in phase by its share, so that together they hold the same phases as one run.
+    """
+    if kicks % parts:
+        raise ValueError(f"{kicks} kicks do not split into {parts} equal parts")
+    each = kicks // parts
+    spacing = (KICK_GAP_CYCLES + 1 / kicks) * ring_period
     edge, width = 2e-12, 3e-12
     first = 5e-9
-    extra = {"kick": KICK_CHARGE / (width + edge), "kickedge": edge, "kickwidth": width,
-             "kickfirst": first, "kickperiod": spacing,
-             "tstop": first + KICKS * spacing - 0.02 * ring_period, "tsave": 3e-9,
-             "tstep": ring_period / 200}
-    t, columns = run_pair(header, netlist, folder, "isf", band, code, code, extra)
-    reference, kicked, stage_input = columns[0], columns[1], columns[2]
-    # pulse peaks are centred half a width after the rising edge
-    kicks = first + edge + 0.5 * width + spacing * np.arange(KICKS)
-    phases, shifts, period = jitter.kick_response(t, reference, kicked, kicks)
+
+    def part(index):
+        start = first + index * each / kicks * ring_period
+        extra = {"kick": KICK_CHARGE / (width + edge), "kickedge": edge, "kickwidth": width,
+                 "kickfirst": start, "kickperiod": spacing,
+                 "tstop": start + each * spacing - 0.02 * ring_period, "tsave": 3e-9,
+                 "tstep": ring_period / 200}
+        t, columns = run_pair(header, netlist, folder, "isf" if parts == 1 else f"isf_{index}", band, code, code,
+                              extra)
+        # pulse peaks are centred half a width after the rising edge
+        kick_times = start + edge + 0.5 * width + spacing * np.arange(each)
+        return t, columns, jitter.kick_response(t, columns[0], columns[1], kick_times)
+
+    if parts == 1:
+        results = [part(0)]
+    else:
+        with ThreadPoolExecutor(parts) as pool:
+            results = list(pool.map(part, range(parts)))
+    phases = np.concatenate([result[2][0] for result in results])
+    shifts = np.concatenate([result[2][1] for result in results])
+    period = float(np.mean([result[2][2] for result in results]))
 
     # differential node capacitance from the step that the first kick leaves on r1
+    t, columns, _ = results[0]
+    reference, kicked, stage_input = columns[0], columns[1], columns[2]
     difference = kicked - reference
     before = np.interp(first, t, difference)
     after = np.interp(first + 2 * edge + width, t, difference)
@@ -199,7 +233,7 @@ def main():
 
     # impulse sensitivity
     phases, shifts, period, capacitance, amplitude, grid, cycle_input = isf_run(
-        header, netlist, folder, band, code, 1 / ring)
+        header, netlist, folder, band, code, 1 / ring, parts=KICK_PARTS)
     h = jitter.sensitivity(phases, shifts, KICK_CHARGE, period)
     swing = capacitance * amplitude
     gamma_rms, gamma_dc = jitter.isf_summary(phases, h, swing)

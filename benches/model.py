@@ -1,7 +1,10 @@
 """Model bench: block fits at the corner on transistors, then the closed-loop model's cases."""
 
+import fcntl
+import hashlib
 import os
 import re
+import time
 import resource
 import subprocess
 import sys
@@ -44,6 +47,7 @@ PD_FINE = 0.25e-12          # bench pd: step around each 1 ps threshold
 PD_FINE_REACH = 0.75e-12
 PD_OUTPUTS = [f"up{k}" for k in range(4)] + [f"dn{k}" for k in range(4)]
 
+FITS = ROOT / "build" / "fit"
 MODEL = ROOT / "build" / "model" / "rufous_model"
 CASES = ROOT / "model" / "cases"
 REF_PERIOD_NS = 10.0
@@ -203,10 +207,8 @@ def dco_noise(header, netlist, folder, band, code, ring_mhz):
     bias points of the cycle, combined as that bench combines them. Flicker is left out, because
     the model's DCO carries white period jitter only.
     """
-    # isf_run reads the jitter bench's kick count from its module
-    jitter_bench.KICKS = NOISE_KICKS
     phases, shifts, period, _, _, grid, cycle_input = jitter_bench.isf_run(
-        header, netlist, folder, band, code, 1e-6 / ring_mhz)
+        header, netlist, folder, band, code, 1e-6 / ring_mhz, kicks=NOISE_KICKS)
     h = jitter.sensitivity(phases, shifts, jitter_bench.KICK_CHARGE, period)
     held, _ = jitter_bench.noise_run(header, netlist, folder, band, code, float(np.max(np.abs(cycle_input))))
     shared = jitter_bench.spectra(folder, "shared", 1 / period)
@@ -220,21 +222,17 @@ def dco_noise(header, netlist, folder, band, code, ring_mhz):
     return model.period_jitter(white_terms, 1 / period), 1e-6 / period
 
 
-def fit_dco_and_noise(header, netlist, folder, pool, noise=True):
+def fit_dco_and_noise(header, netlist, folder, pool):
     """The DCO's table, and its noise at the bandwidth case's lock point as the first walk finds it."""
     point = {}
 
     def queue_noise(coarse):
-        if not noise:
-            return None
         n, band, code, _ = bandwidth_point(coarse)
         point.update(n=n, band=band, code=int(round(code)))
         return pool.submit(dco_noise, header, netlist, folder / "noise", band, point["code"],
                            curve_mhz(coarse, band, code))
 
     curve, bands, job = fit_dco(header, netlist, folder, pool, queue_noise)
-    if job is None:
-        return curve, bands, None
     jitter_s, ring_mhz = job.result()
     print(f"fit: DCO white period jitter {jitter_s * 1e12:.3f} ps rms a period at the lock point of "
           f"N = {point['n']} in the first walk (band {point['band']}, code {point['code']}, ring {ring_mhz:.1f} MHz "
@@ -351,13 +349,13 @@ def fit_detector(header, netlist, folder, pool, then=lambda: None):
 
 # parameter file
 
-def fit(header, netlist, folder, noise=True):
-    """The parameter file; without noise the DCO's jitter is left at 0 and its runs are saved."""
+def fit(header, netlist, folder):
+    """The parameter file of the model at this corner."""
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     # Only the pool's workers run ngspice; the DCO's chain of walks and noise waits in a thread of
     # its own, so that no worker sits blocked on another job.
     with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(1) as chain:
-        dco_job = chain.submit(fit_dco_and_noise, header, netlist, folder, pool, noise)
+        dco_job = chain.submit(fit_dco_and_noise, header, netlist, folder, pool)
         offset, thresholds, table, divider_jobs = fit_detector(header, netlist, folder, pool, lambda: {
             modulus: pool.submit(divider_run, header, netlist, folder / f"divider_n{modulus}", modulus)
             for modulus in DIVIDER_MODULI})
@@ -372,7 +370,7 @@ def fit(header, netlist, folder, noise=True):
     entries += [("pd_offset_ps", 0, 0, offset * 1e12)]
     entries += [("pd_threshold_ps", keeper, level, value * 1e12) for (keeper, level), value in sorted(thresholds.items())]
     # The reference's jitter is the input's own, from its -150 dBc/Hz floor.
-    entries += [("ref_jitter_ps", 0, 0, 0.2), ("dco_jitter_ps", 0, 0, jitter_ps if noise else 0.0)]
+    entries += [("ref_jitter_ps", 0, 0, 0.2), ("dco_jitter_ps", 0, 0, jitter_ps)]
     path = folder / "model_params.txt"
     model.write_parameters(path, [
         f"rufous-tick model parameters, fitted at corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
@@ -381,17 +379,74 @@ def fit(header, netlist, folder, noise=True):
         f"{bands} on codes {list(FINE_CODES)}, the rest on {list(COARSE_CODES)}",
         f"divider_delay_ps: output clock edge to fb, simulated at N = {list(DIVIDER_MODULI)}, linear in N between",
         f"pd_threshold_ps: simulated at keeper codes {list(KEEPER_CODES)}, log-linear in the code between",
-        "ref_jitter_ps: the reference input's own; dco_jitter_ps: " + (
-            "white period jitter a DCO period, from .noise and the ISF" if noise else "not fitted in this mode, 0"),
+        "ref_jitter_ps: the reference input's own; dco_jitter_ps: white period jitter a DCO period, from .noise "
+        "and the ISF",
     ], entries)
     print(f"fit: parameters in {path}", flush=True)
     return path, curve
 
 
+def fit_key(header, netlist):
+    """A digest of all that the fit reads: the corner's header and cells, the benches and measurements.
+
+    Comment lines of the header and cells are left out, because signoff names the bench in them.
+    """
+    digest = hashlib.sha256()
+    for path in (header, netlist):
+        lines = Path(path).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
+    for path in [*sorted((ROOT / "benches").glob("*.sp")), *sorted((ROOT / "benches").glob("*.py")),
+                 *sorted((ROOT / "measure").glob("*.py"))]:
+        digest.update(path.read_bytes())
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            digest.update(f"{name}={os.environ[name]}\n".encode())
+    return digest.hexdigest()[:16]
+
+
+def shared_fit(header, netlist, mode):
+    """The fit at this corner, made once for the benches model and pd, which run side by side.
+
+    The first bench to take the lock fits and builds the model; the other waits and reads the same
+    files. A fit that stops leaves no done file, and the next bench fits again.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    folder = FITS / f"{corner}-{fit_key(header, netlist)}"
+    folder.mkdir(parents=True, exist_ok=True)
+    done = folder / "fit.done"
+    waited = time.monotonic()
+    with open(folder / "fit.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if done.is_file():
+            print(f"fit: read from {folder.relative_to(ROOT)} after waiting {time.monotonic() - waited:.0f} s "
+                  f"({done.read_text().strip()})", flush=True)
+        else:
+            before = cpu_seconds()
+            params, _ = fit(header, netlist, folder)
+            quiet_parameters(params)
+            done.write_text(f"fitted by bench {mode} in {os.environ.get('SIGNOFF_DIR', '?')}, "
+                            f"{cpu_seconds() - before:.0f} s of ngspice\n")
+            print(f"fit: made in {folder.relative_to(ROOT)}", flush=True)
+        build_model()
+    fit_cpu = re.search(r"(\d+) s of ngspice", done.read_text())
+    if not fit_cpu:
+        raise RuntimeError(f"{done} does not say the fit's CPU time")
+    params = folder / "model_params.txt"
+    curve = {(band, code): value for (name, band, code), value in model.read_parameters(params).items()
+             if name == "dco_mhz"}
+    if not curve:
+        raise RuntimeError(f"{params} holds no dco_mhz entries")
+    return params, curve, float(fit_cpu[1])
+
+
 # closed-loop model
 
 def build_model():
-    done = subprocess.run(["make", "--no-print-directory", "model"], cwd=ROOT, capture_output=True, text=True)
+    # benches at other corners build it at the same time
+    MODEL.parent.mkdir(parents=True, exist_ok=True)
+    with open(MODEL.parent.parent / "model.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = subprocess.run(["make", "--no-print-directory", "model"], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0 or not MODEL.is_file():
         raise RuntimeError("make model failed: " + (done.stdout + done.stderr).strip()[-400:])
 
@@ -511,9 +566,8 @@ def run_model(params, curve, folder):
     after the loop has settled, so they run on the same parameters with the DCO's jitter at 0.
     Cold start and the bandwidth run with it.
     """
-    build_model()
     figures, failures = {}, []
-    quiet = quiet_parameters(params)
+    quiet = quiet_path(params)
 
     for n in range(8, 17):
         band, code, step = lock_point(curve, n)
@@ -617,13 +671,17 @@ def run_model(params, curve, folder):
     return figures, failures
 
 
+def quiet_path(params):
+    return Path(params).with_name("model_params_quiet.txt")
+
+
 def quiet_parameters(params):
     """A copy of the parameter file beside it with the DCO's jitter at 0."""
     text = Path(params).read_text()
     text, count = re.subn(r"^dco_jitter_ps 0 0 \S+$", "dco_jitter_ps 0 0 0", text, flags=re.MULTILINE)
     if count != 1:
         raise RuntimeError(f"{params} has no single dco_jitter_ps entry")
-    path = Path(params).with_name("model_params_quiet.txt")
+    path = quiet_path(params)
     path.write_text(text.replace("\n", "\n# dco_jitter_ps set to 0 for the settling cases\n", 1))
     return path
 
@@ -639,7 +697,6 @@ def calibration_n(curve):
 
 
 def calibrated_keeper(params, curve, folder):
-    build_model()
     n = calibration_n(curve)
     if n != 16:
         print(f"calibration: N = 16 has no lock code in the fitted table, so the logic calibrates at N = {n}")
@@ -733,18 +790,16 @@ def run_pd(header, netlist, folder, params, curve):
 def main(mode):
     header, netlist = ngspice.header_and_netlist()
     folder = ngspice.run_folder()
-    before = cpu_seconds()
     if mode not in ("model", "pd"):
         raise RuntimeError(f"unknown mode {mode}: model or pd")
-    # Calibration's choice rests on the detector's thresholds and the DCO's step a code, so the
-    # pd mode saves the DCO noise runs.
-    params, curve = fit(header, netlist, folder, noise=(mode == "model"))
-    fit_cpu = cpu_seconds() - before
-    print(f"CPU: fit {fit_cpu:.0f} s of ngspice", flush=True)
+    before = cpu_seconds()
+    params, curve, fit_cpu = shared_fit(header, netlist, mode)
+    print(f"CPU: fit {fit_cpu:.0f} s of ngspice, by whichever bench made it", flush=True)
 
     if mode == "pd":
-        keeper, steps = run_pd(header, netlist, folder, params, curve)
-        print(f"CPU: fit, calibration and steps {cpu_seconds() - before:.0f} s", flush=True)
+        # calibration with the DCO's jitter at 0, as in the model's settling cases
+        keeper, steps = run_pd(header, netlist, folder, quiet_path(params), curve)
+        print(f"CPU: calibration and steps {cpu_seconds() - before:.0f} s in this bench", flush=True)
         print("run: keeper code from the model fitted at this corner, every step on transistors (schematic)")
         ngspice.figure("keeper_code", keeper)
         for value in steps:
@@ -753,7 +808,7 @@ def main(mode):
         return 0
 
     figures, failures = run_model(params, curve, folder)
-    print(f"CPU: fit and model {cpu_seconds() - before:.0f} s", flush=True)
+    print(f"CPU: {cpu_seconds() - before:.0f} s in this bench, with the fit where this bench made it", flush=True)
     print("run: every figure below comes from the model, fitted at this corner by the runs above")
     for tag, (settle, lock, fallbacks) in figures.get("entry", {}).items():
         ngspice.figure(f"{tag}_settle_us", settle)

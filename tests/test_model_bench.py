@@ -205,3 +205,68 @@ def test_measure_steps_does_not_repeat_other_failures(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.pd_gain, "run", run)
     with pytest.raises(RuntimeError):
         bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
+
+
+def shared_fit_setup(monkeypatch, tmp_path, corner="typical"):
+    """A fake fit that counts its calls and writes a two-entry table."""
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(f"* {corner}\n")
+    netlist.write_text(".subckt a\n.ends\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setattr(bench, "FITS", tmp_path / "build" / "fit")
+    monkeypatch.setattr(bench, "build_model", lambda: None)
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    calls = []
+
+    def fake_fit(header, netlist, folder):
+        calls.append(folder)
+        path = folder / "model_params.txt"
+        path.write_text("dco_mhz 2 0 790.5\ndco_mhz 2 511 1010.25\ndco_jitter_ps 0 0 0.3\n")
+        return path, {}
+
+    monkeypatch.setattr(bench, "fit", fake_fit)
+    return header, netlist, calls
+
+
+def test_shared_fit_fits_once_and_reads_back(monkeypatch, tmp_path):
+    header, netlist, calls = shared_fit_setup(monkeypatch, tmp_path)
+    params, curve, _ = bench.shared_fit(header, netlist, "model")
+    again, curve_again, _ = bench.shared_fit(header, netlist, "pd")
+    assert len(calls) == 1 and again == params
+    assert curve == curve_again == {(2, 0): 790.5, (2, 511): 1010.25}
+    assert bench.model.read_parameters(bench.quiet_path(params))[("dco_jitter_ps", 0, 0)] == 0
+
+
+def test_shared_fit_fits_again_after_a_stopped_fit_or_a_changed_corner(monkeypatch, tmp_path):
+    header, netlist, calls = shared_fit_setup(monkeypatch, tmp_path)
+    params, _, _ = bench.shared_fit(header, netlist, "model")
+    (params.parent / "fit.done").unlink()
+    bench.shared_fit(header, netlist, "pd")
+    assert len(calls) == 2 and calls[0] == calls[1]
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    bench.shared_fit(header, netlist, "pd")
+    assert len(calls) == 3 and calls[2] != calls[0]
+
+
+def test_shared_fit_fails_on_a_table_without_dco_entries(monkeypatch, tmp_path):
+    header, netlist, calls = shared_fit_setup(monkeypatch, tmp_path)
+
+    def empty_fit(header, netlist, folder):
+        path = folder / "model_params.txt"
+        path.write_text("dco_jitter_ps 0 0 0.3\n")
+        return path, {}
+
+    monkeypatch.setattr(bench, "fit", empty_fit)
+    with pytest.raises(RuntimeError):
+        bench.shared_fit(header, netlist, "model")
+
+
+def test_shared_fit_is_shared_between_benches_whose_cells_differ_in_comments_only(monkeypatch, tmp_path):
+    header, netlist, calls = shared_fit_setup(monkeypatch, tmp_path)
+    netlist.write_text("* The cells of bench model\n.subckt a\n.ends\n")
+    bench.shared_fit(header, netlist, "model")
+    netlist.write_text("* The cells of bench pd\n.subckt a\n.ends\n")
+    bench.shared_fit(header, netlist, "pd")
+    netlist.write_text("* The cells of bench pd\n.subckt b\n.ends\n")
+    bench.shared_fit(header, netlist, "pd")
+    assert len(calls) == 2 and calls[0] != calls[1]
