@@ -22,3 +22,22 @@ independent sources, one a stage, still gives 23.4 ps (same run).
 Not fixed. The cells belong to the DCO design, and the changes that would help are there: larger
 gate area in the DAC's output mirror and in the stage tail devices, a filter on vtail and vpl to
 keep the bias flicker off the ring, and a larger ring swing or node charge for the white part.
+
+## On the cascoded DAC
+
+With the cascode on every DAC bit source, the jitter bench at typical (commit f97d167, schematic,
+`signoff sim ... jitter --corner typical`) estimates 30.1 ps rms. The lock point is band 6, code 175,
+at 564 ppm a code, and the ring holds 9.44 fC of charge swing (44.3 fF at 0.213 V, Gamma rms 0.58).
+
+| Source | rms | Share of the power |
+|---|---|---|
+| DCO flicker, bias network (DAC, replica) | 22.5 ps | 55.8% |
+| DCO flicker, stage devices | 17.2 ps | 32.7% |
+| DCO white | 9.6 ps | 10.1% |
+| Detector quantisation (8 ps LSB) | 3.2 ps | 1.1% |
+| Modulator | 1.7 ps | 0.3% |
+| Reference | 0.1 ps | 0.0% |
+
+The cascodes took the DAC's flicker down only a little against the stage's own, and the held
+stage's flicker at 1 MHz still rises from 19 to 96 pA/rtHz as it switches. With the bias flicker
+taken as independent in each stage the estimate is 23.0 ps. Not fixed, for the reasons above.

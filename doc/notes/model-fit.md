@@ -185,3 +185,29 @@ The third run at typical (commit aeaf14d) stopped the same way: the repeated run
 stop follows the input, not the time of the source corners, so the repeat does not help and bench
 pd gives no figure yet. The likely remedy is the node shunt that the model's detector deck carries,
 in pd_gain.sp or in a deck of bench pd's own; it was not run.
+
+## One fit for benches model and pd
+
+Bench pd used to repeat the model bench's fit at every corner, and in the CI run of commit bc60530
+both benches passed their 45-minute time-outs at some corners while every bench shared the machine.
+The two benches now share one fit a corner. The first to take a lock file in `build/fit/` fits there
+and builds the model; the other waits and reads the same parameter file. The folder is named by the
+corner and a digest of the corner's header, the cells and the benches' sources, so a changed circuit
+or bench fits again and a fit that stopped leaves no done file. Bench pd still calibrates with the
+DCO's jitter at 0 (the quiet copy that the model's settling cases use), so its choice of keeper code
+is made as before.
+
+At typical (commit f97d167, model and pd started side by side) the fit took 4429 s of ngspice on two
+workers and 38 minutes of wall time, on a machine that also carried a loop bench. By run:
+
+| Runs | ngspice CPU |
+|---|---|
+| Detector sweeps at keeper codes 0, 5, 10 and 15 | 2361 s |
+| DCO walks (coarse, the longer re-walk, fine) | 1532 s |
+| DCO kick run for the jitter (12 kicks) and .noise | 479 s |
+| Divider at N = 8, 12 and 16 | 64 s |
+
+Bench pd waited 2275 s for the fit and then passed its 45-minute time-out in the steps, so the
+time-outs of model and pd are now 90 minutes, which covers the wait. The detector sweep at a maximum
+step of 10 ps or 20 ps in place of 5 ps took 196 s or 130 s against 356 s at code 10, and moved
+level 3 from 19.50 to 20.25 ps, so the step was kept.
