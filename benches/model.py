@@ -387,7 +387,8 @@ def fit(header, netlist, folder):
 
 
 def fit_key(header, netlist):
-    """A digest of all that the fit reads: the corner's header and cells, the benches and measurements.
+    """A digest of all that the fit reads: the corner's header and cells, the subcircuits above them,
+    the benches and the measurements.
 
     Comment lines of the header and cells are left out, because signoff names the bench in them.
     """
@@ -395,8 +396,8 @@ def fit_key(header, netlist):
     for path in (header, netlist):
         lines = Path(path).read_text().splitlines()
         digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
-    for path in [*sorted((ROOT / "benches").glob("*.sp")), *sorted((ROOT / "benches").glob("*.py")),
-                 *sorted((ROOT / "measure").glob("*.py"))]:
+    for path in [*sorted((ROOT / "spice").glob("*.sp")), *sorted((ROOT / "benches").glob("*.sp")),
+                 *sorted((ROOT / "benches").glob("*.py")), *sorted((ROOT / "measure").glob("*.py"))]:
         digest.update(path.read_bytes())
     for name in sorted(os.environ):
         if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):

@@ -270,3 +270,18 @@ def test_shared_fit_is_shared_between_benches_whose_cells_differ_in_comments_onl
     netlist.write_text("* The cells of bench pd\n.subckt b\n.ends\n")
     bench.shared_fit(header, netlist, "pd")
     assert len(calls) == 2 and calls[0] != calls[1]
+
+
+def test_shared_fit_fits_again_after_a_subcircuit_changes(monkeypatch, tmp_path):
+    header, netlist, calls = shared_fit_setup(monkeypatch, tmp_path)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "divider.sp").write_text(".subckt divider fb
+.ends
+")
+    bench.shared_fit(header, netlist, "model")
+    (tmp_path / "spice" / "divider.sp").write_text(".subckt divider fb
+xdrive fb q buf
+.ends
+")
+    bench.shared_fit(header, netlist, "model")
+    assert len(calls) == 2 and calls[0] != calls[1]

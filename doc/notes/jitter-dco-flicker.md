@@ -38,6 +38,6 @@ at 564 ppm a code, and the ring holds 9.44 fC of charge swing (44.3 fF at 0.213 
 | Modulator | 1.7 ps | 0.3% |
 | Reference | 0.1 ps | 0.0% |
 
-The cascodes took the DAC's flicker down only a little against the stage's own, and the held
+The bias network's flicker is 22.5 ps against 26.7 ps in the first run above, and the held
 stage's flicker at 1 MHz still rises from 19 to 96 pA/rtHz as it switches. With the bias flicker
 taken as independent in each stage the estimate is 23.0 ps. Not fixed, for the reasons above.
