@@ -275,13 +275,8 @@ def test_shared_fit_is_shared_between_benches_whose_cells_differ_in_comments_onl
 def test_shared_fit_fits_again_after_a_subcircuit_changes(monkeypatch, tmp_path):
     header, netlist, calls = shared_fit_setup(monkeypatch, tmp_path)
     (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / "divider.sp").write_text(".subckt divider fb
-.ends
-")
+    (tmp_path / "spice" / "divider.sp").write_text(".subckt divider fb\n.ends\n")
     bench.shared_fit(header, netlist, "model")
-    (tmp_path / "spice" / "divider.sp").write_text(".subckt divider fb
-xdrive fb q buf
-.ends
-")
+    (tmp_path / "spice" / "divider.sp").write_text(".subckt divider fb\nxdrive fb q buf\n.ends\n")
     bench.shared_fit(header, netlist, "model")
     assert len(calls) == 2 and calls[0] != calls[1]
