@@ -68,8 +68,8 @@ xb16 b16_buf b16_in vdd vss sg13g2_buf_1
 
 xdut vdd vdd_cml vss ib_divcml ib_conv_div out_p out_n b0_buf b1_buf b2_buf b16_buf fb divider
 
-* detector input as the load on fb
-xpdin pd_in fb vdd vss sg13g2_inv_2
+* detector's input buffer as the load on fb
+xpdin pd_in fb vdd vss sg13g2_buf_8
 cpdin pd_in 0 5f
 
 .tran {step} {tstop} 0 {step}

@@ -16,5 +16,11 @@ xext mod3x mod4 n16b vdd vss sg13g2_or2_1
 
 * the last cell's long phase, retimed on the converted first-cell clock
 xsel fbd q3 q4 n16 vdd vss sg13g2_mux2_1
-xretime vdd vss q1 fbd fb divider_retime
+xretime vdd vss q1 fbd fbq divider_retime
+
+* fb driver
+* The detector's input buffer is slower on a slower edge (about 0.6 ps a ps), so fb must reach it
+* with edges like ref's. The flop's own output gave 44 ps edges and a zero 13 ps early at typical;
+* buf_8 gives 15 to 24 ps over the corners against ref's 24 ps.
+xfbdrive fb fbq vdd vss sg13g2_buf_8
 .ends
