@@ -1,9 +1,9 @@
-* pd_input: detector zero with the loop's input drives, for candidate input stages and fb drivers
+* pd_input: input buffer delays of the detector with the loop's ref drive, for fb drivers and input stages
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/phase_detector.sp
 
 * fb rises near first + k * period, ref tstart + k * tstep ahead of it
-.param keeper=7 period=10n first={0.25*period} tstep=4p tstart=-8p compares=4 maxstep=10p
+.param keeper=7 period=10n first={0.25*period} tstep=4p tstart=-8p compares=3 maxstep=10p
 .param clkdiv=16 clkperiod={period/clkdiv} retime=92p
 .param sharp={100*period/10n}
 .param k0={keeper-2*floor(keeper/2)} k1={floor(keeper/2)-2*floor(keeper/4)}
@@ -50,7 +50,7 @@ xclk clk clk_src vdd vss sg13g2_inv_4
 vd d_src 0 pulse({vdd} 0 {first-retime-clkperiod/2-15p} 30p 30p {floor(0.4*clkdiv)*clkperiod} {period})
 xd d d_src vdd vss sg13g2_inv_1
 
-* a: as built
+* a: the flop's own output, as before the fb driver
 xretime_a vdd vss clk d fb_a divider_retime
 xref_a ref_a vdd vss ref_drive
 xpd_a vdd vss ref_a fb_a keeper0 keeper1 keeper2 keeper3 pd_loaded
@@ -84,18 +84,44 @@ xfbbuf_e fb_e fbq_e vdd vss sg13g2_buf_4
 xref_e ref_e vdd vss ref_drive
 xpd_e vdd vss ref_e fb_e keeper0 keeper1 keeper2 keeper3 pd_loaded
 
-* f: fb through buf_8 after the retiming flop
+* f: fb through buf_8 after the retiming flop, as built
 xretime_f vdd vss clk d fbq_f divider_retime
 xfbbuf_f fb_f fbq_f vdd vss sg13g2_buf_8
 xref_f ref_f vdd vss ref_drive
 xpd_f vdd vss ref_f fb_f keeper0 keeper1 keeper2 keeper3 pd_loaded
 
-.csparam stop={first+compares*period} maxstep={maxstep}
+.csparam stop={first+compares*period} maxstep={maxstep} half={vdd/2} low={0.2*vdd} high={0.8*vdd}
 .option method=trap rshunt=1e12
 .control
 set num_threads=1
 tran 2p $&stop 0 $&maxstep
 wrdata pd_input.dat v(ref_a) v(fb_a) v(xpd_a.xdut.refb) v(xpd_a.xdut.fbb) v(xpd_a.xdut.ya) v(xpd_a.xdut.yb) v(ref_b) v(fb_b) v(xpd_b.xdut.refb) v(xpd_b.xdut.fbb) v(xpd_b.xdut.ya) v(xpd_b.xdut.yb) v(ref_c) v(fb_c) v(xpd_c.xdut.refb) v(xpd_c.xdut.fbb) v(xpd_c.xdut.ya) v(xpd_c.xdut.yb) v(ref_d) v(fb_d) v(xpd_d.xdut.refb) v(xpd_d.xdut.fbb) v(xpd_d.xdut.ya) v(xpd_d.xdut.yb) v(ref_e) v(fb_e) v(xpd_e.xdut.refb) v(xpd_e.xdut.fbb) v(xpd_e.xdut.ya) v(xpd_e.xdut.yb) v(ref_f) v(fb_f) v(xpd_f.xdut.refb) v(xpd_f.xdut.fbb) v(xpd_f.xdut.ya) v(xpd_f.xdut.yb)
+
+* third compare: each input's edge, and its delay from the vdd/2 crossing to the generators
+foreach x a b c d e f
+  set refnode = ref_{$x}
+  set fbnode = fb_{$x}
+  set refbnode = xpd_{$x}.xdut.refb
+  set fbbnode = xpd_{$x}.xdut.fbb
+  meas tran tref when v($refnode)=$&half rise=3
+  meas tran trefb when v($refbnode)=$&half rise=3
+  meas tran tfb when v($fbnode)=$&half rise=3
+  meas tran tfbb when v($fbbnode)=$&half rise=3
+  meas tran reflow when v($refnode)=$&low rise=3
+  meas tran refhigh when v($refnode)=$&high rise=3
+  meas tran fblow when v($fbnode)=$&low rise=3
+  meas tran fbhigh when v($fbnode)=$&high rise=3
+  let edge_ref = (refhigh - reflow)*1e12
+  let edge_fb = (fbhigh - fblow)*1e12
+  let delay_ref = (trefb - tref)*1e12
+  let delay_fb = (tfbb - tfb)*1e12
+  let offset = delay_fb - delay_ref
+  echo "edge_ref_ps_$x = $&edge_ref"
+  echo "edge_fb_ps_$x = $&edge_fb"
+  echo "delay_ref_ps_$x = $&delay_ref"
+  echo "delay_fb_ps_$x = $&delay_fb"
+  echo "offset_ps_$x = $&offset"
+end
 rusage all
 .endc
 .end

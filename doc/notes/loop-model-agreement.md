@@ -109,3 +109,110 @@ transistor run at typical and slow therefore leaves the 20 ps window from cycle 
 settling run, whose fb comes from an exact divider through kit inverters, locks within 2 to 3 ps.
 Not fixed. The next step is the same as above: a detector fit driven as the loop drives it, and
 then either fb edges as fast as ref's at the detector or the zero taken into the model.
+
+## Input edges and the detector's zero
+
+The early zero came from the edge on fb, not from the reference period. The detector's input
+buffers (buf_8) take longer on a slower edge, about 0.6 ps for every ps of 20 to 80% edge, and fb
+reached its buffer straight from the retiming flop's output inverter (2 um over 1 um). That inverter
+drives the buffer's gate and 3 fF of wire, 12.7 fF in all at typical, so fb arrived with 44 ps edges
+while ref_in had 24 ps edges from the bench's 100 ohm source. The ref_in node carries 14.2 fF of
+gates (the detector's buf_8 and the register bank's buf_4) beside the bench's 20 fF of wire. Both
+loads were read as the charge of a 40 ps ramp at typical.
+
+Deck pd_drive runs three detectors side by side at keeper code 7 at every corner, each with ref driven as
+the loop bench drives it (tanh edges through 100 ohm and 20 fF, loaded by the top's buf_4 and buf_1),
+and steps fb 8 ps a compare against ref. One fb comes from the retiming flop (divider_retime, clocked
+at 16 times the reference), one from a kit inverter as in the model's detector fit, and one from a
+tanh source through 100 ohm as in the settling run. The zero is the input time at which the
+generators' outputs ya and yb cross vdd/2 together, read from a line through the compares whose
+ya - yb lies within 200 ps (a slope of 4.9 to 6.5). All figures are from the schematics, run in
+ngspice with the corner's model sections, on the circuits of commit 01a095f before its fb driver
+(neither deck includes the divider).
+
+| fb driver | Corner | fb edge | fb to fbb | ref_in to refb | Zero at the inputs | Zero at refb and fbb |
+|---|---|---|---|---|---|---|
+| retiming flop | typical | 44.0 ps | 71.1 ps | 58.3 ps | -13.17 ps | -0.33 ps |
+| retiming flop | slow | 60.9 ps | 99.4 ps | 76.8 ps | beyond the sweep | |
+| retiming flop | fast | 32.7 ps | 52.3 ps | 46.3 ps | -6.25 ps | -0.32 ps |
+| kit inverter | typical | 21.2 ps | 61.2 ps | 58.3 ps | -3.05 ps | -0.21 ps |
+| tanh, 100 ohm | typical | 23.5 ps | 58.1 ps | 58.3 ps | +0.30 ps | +0.04 ps |
+| tanh, 100 ohm | slow | 23.4 ps | 76.5 ps | 76.8 ps | +0.29 ps | -0.05 ps |
+| tanh, 100 ohm | fast | 23.6 ps | 45.9 ps | 46.3 ps | +0.34 ps | -0.07 ps |
+
+Behind the buffers the generators balance within 0.35 ps whatever drives the inputs, so the whole
+offset is the difference of the two buffer delays. It is 13 ps at typical, 23 ps at slow (where the
+flop's fb lay beyond the sweep's range) and 6 ps at fast, close to what the transistor runs showed
+(12 ps at typical before the merge, 25 to 30 ps at slow, 5 ps at fast).
+
+The period does not matter. The same deck at a 4 ns period gives every zero and delay at typical
+within 0.03 ps of the 10 ns run (slow and fast were not run at 4 ns). The model's
+detector fit drives both inputs from kit inverters with equal edges, so it cannot see this offset.
+
+## Fix: a buffer drives fb
+
+The divider now drives fb through a buf_8 after its retiming flop, so fb reaches the detector with
+edges close to ref's at every corner. The detector itself is unchanged. Deck pd_input compared this
+with input stages ahead of the detector's buffers, each with the loop's ref drive and fb from the
+retiming flop, and reads the offset as the difference of the two buffer delays at the third compare
+(schematic, same circuits). A positive offset means that fb's buffer is the slower, so the zero lies
+that much early of the crossings.
+
+| Case | typical | slow | fast | fb edge (typical, slow, fast) |
+|---|---|---|---|---|
+| flop alone (before) | +13.07 ps | +22.75 ps | +6.09 ps | 45.1, 62.3, 33.4 ps |
+| buf_1 ahead of each input | +5.28 ps | +12.15 ps | +0.76 ps | 32.7, 45.7, 24.6 ps |
+| buf_2 ahead of each input | +6.07 ps | +13.53 ps | +1.22 ps | 33.2, 46.7, 25.1 ps |
+| inv_1 and inv_2 ahead of each input | +6.59 ps | +13.94 ps | +1.62 ps | 33.9, 48.2, 25.6 ps |
+| flop, then buf_4 | +1.38 ps | +6.28 ps | -1.95 ps | 24.5, 31.9, 20.1 ps |
+| flop, then buf_8 (built) | -2.49 ps | +0.90 ps | -4.45 ps | 17.8, 23.5, 15.0 ps |
+
+ref_in's edge is 24.1 to 24.5 ps in every case and at every corner.
+
+A stage ahead of the buffers only lightens the flop's load. Each new stage is about as slow on a slow
+edge as the buf_8 was, so the offset at slow stays above 12 ps. A driver whose edge is close to ref's
+removes it, and buf_8 keeps the offset within 4.5 ps at all three corners with the smallest spread.
+The divider and model benches now load fb with a buf_8, the detector's own input buffer, in place of
+an inv_2, so the model's divider delay includes the new stage (541 ps at N = 16 at typical, 750 ps
+at slow and 392 ps at fast, bench loop, commit 01a095f). Note that the zero still follows ref's edge
+by about 0.6 ps a ps, so a reference much slower or faster than the bench's 24 ps moves it.
+
+## Loop with the fb driver
+
+Bench loop on the schematics, commit 01a095f. The fast corner's run had not finished when this
+section was written. In the transistor run fb now has 16.3 ps edges at
+typical and 22.3 ps at slow (20 to 80%), against 23.0 ps and 22.9 ps on ref_in.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| start_error_ps (settling run) | 57.08 | 53.49 | not finished |
+| lock_cycles (settling run) | 46 | 47 | not finished |
+| count_errors, sign_errors | 0, 0 | 0, 0 | not finished |
+| period_jitter_pp_ps (in-lock cycles) | 0.72 | 0.85 | not finished |
+| power_mw | 10.64 | 10.10 | not finished |
+| model_error_pct | 92.2 (step 12.4 ps) | no figure | not finished |
+| transistor run, first error | 12.36 ps | 10.22 ps | not finished |
+| transistor run, largest error | 20.66 ps (cycle 2) | 19.27 ps (cycle 3) | not finished |
+| transistor run, cycles outside 20 ps | cycle 2 | none of 12 | not finished |
+
+| Run | Transistor run, cycles 0 to 11 (ps) | Detector value, cycles 0 to 10 (LSB) |
+|---|---|---|
+| typical | 12.36, 16.54, 20.66, 15.76, 13.90, 11.20, 8.47, 5.71, 2.91, 0.08, -2.77, -5.65 | 0.5, 1.5, 1.5, 1.5, 1.5, 0.5, 0.5, 0.5, -0.5, -0.5, -0.5 |
+| slow | 10.22, 14.55, 18.67, 19.27, 17.43, 16.20, 17.22, 18.11, 18.87, 16.29, 14.34, 14.63 | 1.5, 1.5, 2.5, 2.5, 2.5, 1.5, 2.5, 2.5, 2.5, 1.5, 1.5 |
+
+The loop no longer runs away early. At typical the error turns after cycle 2 and passes through
+zero at cycle 9. The detector's sign changes between 5.7 and 2.9 ps, a few ps late of the
+crossings, as expected with fb's buffer 2.5 ps quicker than ref's at typical (pd_input). At slow the
+detector reads +1.5 to +2.5 LSB for an error of 14 to 19 ps, where it read only -0.5 LSB at -24 to
+-32 ps before, so the detector and the crossings now agree at both corners.
+
+Two things are left, and neither is the detector. At typical the error still grows by 4.2 and 4.1 ps
+in the first two cycles, about 0.7 code of frequency (5.73 ps a code a cycle), and peaks 0.66 ps
+outside the window at cycle 2. The model's step has no such growth (12.25, 12.91, 9.26 ps), and that
+difference sets model_agreement at 92%. It looks like the slow start seen at fast in the note on
+the transistor run's operating point at the fast corner, and it was not traced here. At slow the
+error holds at 14 to 19 ps for ten cycles while the detector asks for a correction, which points at
+a preset off by a code or more. The preset fit there measured codes 488.5 and 496.5 and extrapolated
+the lock code to 431.60, 60 codes away, because the coarse fit's estimate was 491. At slow the model
+run is still not in lock in band 7 in the acquisition gear at the step, so there is no
+model_agreement figure.
