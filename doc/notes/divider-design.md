@@ -58,3 +58,12 @@ to the swallow request at the CML cell (wb), as a share of 1.25 ns, the first-ce
 | fast | 0 | 4 | 3.65 ns (N = 11) | 34% | 2 min 40 s |
 
 Runs: `signoff sim signoff/rufous_tick.toml divider --corner CORNER -j 1`, one for each corner.
+
+## fb driver
+
+The retiming flop drove fb itself, with 44 ps edges at the detector's input, which put the
+detector's zero in the loop early of the vdd/2 crossings (see the note on the loop's agreement with
+the model). fb now leaves the divider through a buf_8, and the divider bench loads it with the
+detector's buf_8 input buffer in place of an inverter. With it (commit 01a095f, bench divider at
+each corner) count_errors stays 0 at every N and corner, over four periods each, and the fb high
+time and the first-cell modulus loop are unchanged.
