@@ -120,15 +120,15 @@ while ref_in had 24 ps edges from the bench's 100 ohm source. The ref_in node ca
 gates (the detector's buf_8 and the register bank's buf_4) beside the bench's 20 fF of wire. Both
 loads were read as the charge of a 40 ps ramp at typical.
 
-Deck pd_drive runs three detectors side by side at keeper code 7 at every corner, each with ref driven as
-the loop bench drives it (tanh edges through 100 ohm and 20 fF, loaded by the top's buf_4 and buf_1),
-and steps fb 8 ps a compare against ref. One fb comes from the retiming flop (divider_retime, clocked
-at 16 times the reference), one from a kit inverter as in the model's detector fit, and one from a
-tanh source through 100 ohm as in the settling run. The zero is the input time at which the
-generators' outputs ya and yb cross vdd/2 together, read from a line through the compares whose
-ya - yb lies within 200 ps (a slope of 4.9 to 6.5). All figures are from the schematics, run in
-ngspice with the corner's model sections, on the circuits of commit 01a095f before its fb driver
-(neither deck includes the divider).
+Deck pd_drive runs three detectors side by side at keeper code 7 at every corner, each with ref
+driven as the loop bench drives it (tanh edges through 100 ohm and 20 fF, loaded by the top's buf_4
+and buf_1), and steps fb 8 ps a compare against ref. One fb comes from the retiming flop
+(divider_retime, clocked at 16 times the reference), one from a kit inverter as in the model's
+detector fit, and one from a tanh source through 100 ohm as in the settling run. The zero is the
+input time at which the generators' outputs ya and yb cross vdd/2 together, read from a line through
+the compares whose ya - yb lies within 200 ps (a slope of 4.9 to 6.5). All figures are from the
+schematics, run in ngspice with the corner's model sections, on the circuits of commit 01a095f
+before its fb driver (neither deck includes the divider).
 
 | fb driver | Corner | fb edge | fb to fbb | ref_in to refb | Zero at the inputs | Zero at refb and fbb |
 |---|---|---|---|---|---|---|
