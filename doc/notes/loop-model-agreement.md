@@ -179,14 +179,14 @@ by about 0.6 ps a ps, so a reference much slower or faster than the bench's 24 p
 
 ## Loop with the fb driver
 
-Bench loop on the schematics, commit 01a095f. The fast corner's run had not finished when this
-section was written. In the transistor run fb now has 16.3 ps edges at
+Bench loop on the schematics, commit 01a095f. At fast only the settling run had finished when this section
+was written (its lock_cycles counted from the run's printed errors with the bench's own measure). In the transistor run fb now has 16.3 ps edges at
 typical and 22.3 ps at slow (20 to 80%), against 23.0 ps and 22.9 ps on ref_in.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| start_error_ps (settling run) | 57.08 | 53.49 | not finished |
-| lock_cycles (settling run) | 46 | 47 | not finished |
+| start_error_ps (settling run) | 57.08 | 53.49 | 51.60 |
+| lock_cycles (settling run) | 46 | 47 | 47 |
 | count_errors, sign_errors | 0, 0 | 0, 0 | not finished |
 | period_jitter_pp_ps (in-lock cycles) | 0.72 | 0.85 | not finished |
 | power_mw | 10.64 | 10.10 | not finished |
