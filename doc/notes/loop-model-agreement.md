@@ -179,9 +179,10 @@ by about 0.6 ps a ps, so a reference much slower or faster than the bench's 24 p
 
 ## Loop with the fb driver
 
-Bench loop on the schematics, commit 01a095f. At fast only the settling run had finished when this section
-was written (its lock_cycles counted from the run's printed errors with the bench's own measure). In the transistor run fb now has 16.3 ps edges at
-typical and 22.3 ps at slow (20 to 80%), against 23.0 ps and 22.9 ps on ref_in.
+Bench loop on the schematics, commit 01a095f. At fast only the settling run had finished when this
+section was written (its lock_cycles counted from the run's printed errors with the bench's own
+measure). In the transistor run fb now has 16.3 ps edges at typical and 22.3 ps at slow (20 to 80%),
+against 23.0 ps and 22.9 ps on ref_in.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
