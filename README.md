@@ -31,63 +31,54 @@ fb ------>| input buffer --+                                 +------------------
 
 ## Results
 
-Figures of commit bc60530, every block simulated from its schematic with estimated wire loads, no
+Figures of commit 5ce969c, every block simulated from its schematic with estimated wire loads, no
 layout yet, from its CI run (`bash .ci/run` in a fresh clone with an empty HOME), which ended
-SIGNOFF FAIL after 4639 s: the model bench at slow, the pd bench at typical and slow and the jitter
-bench passed their time-outs while every bench shared the machine. Figures marked (single) come
-from single-bench runs (`signoff sim`) of the same circuits. "settling run" and "transistor run" are
-the two runs of the loop bench (`doc/notes/loop-cpu-time.md`), and "model" means the real-number
-model fitted on the schematics at that corner by bench `model`. A row marked open stands in
+SIGNOFF FAIL after 6744 s. Three things failed that were not on the pending list: the dco bench at
+fast passed its 30-minute time-out, and acq_bandwidth and gear_ratio missed at fast. The dco bench
+now has a 60-minute time-out and the two rows stand in `signoff/pending`. The DCO figures at fast are
+from the CI run of commit bc60530, whose DCO is the same. "settling run" and "transistor run" are the
+two runs of the loop bench (`doc/notes/loop-cpu-time.md`), and "model" means the real-number model
+fitted on the schematics at that corner by bench `model`. A row marked open stands in
 `signoff/pending` with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| out_min | at most 0.8 GHz | 0.501 | 0.354 | 0.753 | schematic, bench dco | met |
-| out_max | at least 1.6 GHz | 2.314 | 1.642 | 3.400 | schematic, bench dco | met |
-| band_overlap (worst pair) | at least 20% | 28.9 | 33.2 | 24.6 | schematic, bench dco | met |
-| code_margin | at least 32 | 181 | 54 | 97 | schematic, bench dco | met |
-| carry_kick | at most 5 ps | 0.71 | 1.10 | 0.85 | schematic, bench dco | met |
-| drift_reserve (project row) | at least 0 codes | -295 | -499 | -309 | schematic, bench dco | open |
+| out_min | at most 0.8 GHz | 0.501 | 0.354 | 0.753 (bc60530) | schematic, bench dco | met |
+| out_max | at least 1.6 GHz | 2.314 | 1.642 | 3.400 (bc60530) | schematic, bench dco | met |
+| band_overlap (worst pair) | at least 20% | 28.9 | 33.2 | 24.6 (bc60530) | schematic, bench dco | met |
+| code_margin | at least 32 | 181 | 54 | 97 (bc60530) | schematic, bench dco | met |
+| carry_kick | at most 5 ps | 0.71 | 1.10 | 0.85 (bc60530) | schematic, bench dco | met |
+| drift_reserve (project row) | at least 0 codes | -295 | -499 | -309 (bc60530) | schematic, bench dco | open |
 | divider_count | 0 | 0 | 0 | 0 | schematic, bench divider | met |
-| pd_offset (30 samples) | at most 12 ps | 8.75 worst (single), met in CI | | | schematic with mismatch, bench pd_offset | met |
-| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.5 to 8.0 (code 8, single) | no figure | 6.5 to 7.25 (code 8) | keeper code from the logic's calibration around the model, steps on the schematic, bench pd | met |
+| pd_offset (30 samples) | at most 12 ps | 8.75 worst | | | schematic with mismatch, bench pd_offset | met |
+| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 6.50 to 7.00 (code 9) | 6.25 to 7.00 (code 12) | 5.75 to 6.25 (code 9) | keeper code from the logic's calibration around the model, steps on the schematic, bench pd | open |
 | lock_typical | at least 20 cycles | 46 | | | settling run: schematic detector, DCO fitted, exact divider | met |
 | lock | at least 20 cycles | 46 | 47 | 47 | settling run | met |
-| start_error | at least 40 ps | 56.9 | 53.5 | 51.6 | settling run | met |
+| start_error | at least 40 ps | 57.1 | 53.5 | 51.6 | settling run | met |
 | count_errors | 0 | 0 | 0 | 0 | transistor run: schematic, every block | met |
 | sign_errors | 0 | 0 | 0 | 0 | transistor run: schematic, every block | met |
-| period_jitter | at most 15 ps, in lock | 2.19 | 1.59 | 0.64 | transistor run: schematic, every block | met |
-| model_agreement | at most 20% | 365 | no figure | 79 | model against the transistor run | open |
-| retarget | at most 2 us | 0.325 | 0.365 (single) | 0.325 | model | met |
-| retarget_drift | at most 2 us | 0.355 | 0.315 (single) | 0.315 | model | met |
-| acq_bandwidth | at most 10 MHz | 4.42 | 6.73 (single) | 5.94 | model with the DCO's white jitter | met |
-| gear_ratio | at most 0.8 | 0.63 | 0.73 (single) | 0.64 | model with the DCO's white jitter | met |
-| cold_start (stretch) | | 189 us | 273 us (single) | out of lock | model | printed |
-| jitter (estimate) | at most 10 ps rms | no figure | | | estimate from .noise, the ISF and the linear loop, bench jitter | open |
+| period_jitter | at most 15 ps, in lock | 0.72 | 0.85 | 0.67 | transistor run: schematic, every block | met |
+| model_agreement | at most 20% | 92.2 | no figure | 122 | model against the transistor run | open |
+| retarget | at most 2 us | 0.325 | 0.365 | 0.325 | model | met |
+| retarget_drift | at most 2 us | 0.345 | 0.355 | 0.315 | model | met |
+| acq_bandwidth | at most 10 MHz | 4.47 | 9.12 | 17.06 | model with the DCO's white jitter | open |
+| gear_ratio | at most 0.8 | 0.63 | 0.73 | 1.19 | model with the DCO's white jitter | open |
+| cold_start (stretch) | | 193 us | 500 us | out of lock | model | printed |
+| jitter (estimate) | at most 10 ps rms | 30.1 | | | estimate from .noise, the ISF and the linear loop, bench jitter | open |
 | logic_failures, logic_cases | 0, at least 6 | 0, 14 | | | logic bench around the model, Verilator and Icarus | met |
-| loop power (half of the 30 mW goal) | | 10.63 mW | 10.10 mW | 17.29 mW | transistor run: schematic, every block | goal open |
+| loop power (half of the 30 mW goal) | | 10.64 mW | 10.09 mW | 17.30 mW | transistor run: schematic, every block | goal open |
 | duty, flow rows | | | | | not built yet | open |
 
-The DCO's DAC now has a cascode on every bit source and steering switches sized with their
-current, so the 255 to 256 carry steps 1.07, 1.08 and 1.06 LSB at typical, slow and fast (bench dco)
-and the carry kick stays near 1 ps. The transistor run now starts with the register bank preset to
-the fitted band and code, within 12.2 ps of lock at every corner. At fast it stays within 20 ps in
-all 12 cycles. At typical and slow it leaves the window from cycle 4 and holds some 25 to 35 ps
-early, where the detector reads only its sign at slow: in the loop the detector's zero lies early of
-the vdd/2 crossings, which is also why model_agreement is missed (`doc/notes/loop-model-agreement.md`).
-The model now carries the DCO's white jitter from the jitter bench's `.noise` and impulse
-sensitivity at the corner, which brings the bang-bang gain near lock down to the filter's design.
-The jitter bench gave no figure in the CI run of bc60530: sharing the machine with every other
-bench, it passed its 20-minute time-out. Its last figure, 27.1 ps rms at typical on the DCO before
-the cascoded DAC, is an estimate of random jitter, most of it DCO flicker
-(`doc/notes/jitter-dco-flicker.md`). At fast the model's cold start ends out of lock, because the
-model applies the DCO jitter of N = 8 at 1.6 GHz (`doc/notes/model-lock-detect-noise.md`).
-
-![Phase error against reference cycle, settling run and transistor run, typical](doc/plots/lock_transient.png)
-
-![DCO tuning curves, typical, schematic](doc/plots/dco_tuning.png)
-
-![Phase noise by source at 1.6 GHz, typical, estimate](doc/plots/phase_noise.png)
+The divider now drives fb through a kit buf_8. Before, fb reached the detector's input buffer with
+44 ps edges against ref's 24 ps, and that buffer's delay grows about 0.6 ps for every ps of input
+edge, so the detector's zero in the loop lay 13, 23 and 6 ps early at typical, slow and fast. With
+the driver it lies within 4.5 ps at every corner (`doc/notes/loop-model-agreement.md`). The
+transistor run now stays within 20 ps in all 12 cycles at slow and fast (largest 19.3 and 19.7 ps)
+and peaks at 20.7 ps in cycle 2 at typical, and model_agreement fell from 365% to 92% at typical.
+The new fb delay also moved the model's calibration from keeper code 8 to 9 at typical and fast,
+where the steps at fast fall to 5.75 ps, and at fast the model's bandwidth case now reads past a
+peak near 15 MHz (both listed). The jitter estimate on the cascoded DAC is 30.1 ps rms, most of it
+DCO flicker (`doc/notes/jitter-dco-flicker.md`).
 
 ## Set-up and use
 
@@ -97,7 +88,7 @@ packages of `requirements.txt` and builds what it needs.
 
 | Command | What it does |
 |---|---|
-| `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical (about 25 minutes of wall time on two cores) |
+| `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical (25 to 55 minutes of wall time on two cores, with the machine's load) |
 | `make test` | runs the tests: the logic's Verilator test and the measurement tests (pytest) |
 
 `bash .ci/run` is what CI runs: the set-up, `make all`, `make test`, then `signoff run` on every
@@ -106,13 +97,19 @@ real-number model (`model/`, around the logic of `rtl/`), which the benches `log
 run. The plots are made by `tools/plot_dco.py`, `tools/plot_loop.py` and
 `tools/plot_phase_noise.py` from a bench's run folder.
 
-In the CI run of commit bc60530 the benches ran side by side on 8 cores, so each took about twice
-its time on an idle machine. From the benches' own logs in that run, the loop took 42.6 core-minutes
-and 47.8 minutes of wall time at typical (43.4 and 48.5 at slow), and the model 41.8 core-minutes at
-typical (40.6 at fast), most of it the fit. In single-bench runs on a machine shared with
-one or two other benches, the loop took 36.7, 37.4 and 46.4 core-minutes at typical, slow and fast,
-the pd bench 39 core-minutes at typical, dco about 11 minutes a corner, divider 2.5 minutes and
-logic 15 seconds.
+In the CI run of commit 5ce969c the benches ran side by side on 8 cores, at most eight bench runs
+at once. Set-up, build and tests took about a minute and a half, and sign-off 111 minutes. From the
+benches' own logs, the loop took 72.3, 71.8 and 89.1 core-minutes and 68.8, 68.7 and 81.4 minutes of
+wall time at typical, slow and fast. The shared fit of benches model and pd took 75, 87 and 74
+core-minutes at typical, slow and fast (4515, 5247 and 4467 s of ngspice), and bench pd 12, 18 and
+12 core-minutes after it, in 69, 48 and 9 minutes of wall time (at typical and slow mostly waiting
+for the fit). The jitter bench took 32.5 minutes of wall time, and the dco bench 29 and 28 minutes at
+typical and slow at the end of the run, while at fast it passed its 30-minute time-out. A pd_offset
+sample takes about 3.3 core-minutes (single run), 30 of them in CI. The same runs cost about half this
+CPU time in the CI run of commit bc60530 (loop 42.6 core-minutes at typical, model 41.8), so the same
+work took about twice the CPU time on this machine on this day, and the 80-minute budget was missed by
+32 minutes. The time-outs are now 110 minutes for the loop, 90 for model and pd, and 60 for jitter
+and dco.
 
 ## Sign-off
 
