@@ -98,3 +98,18 @@ slow. Not fixed. The next steps, in order: take the jitter at the bandwidth case
 see the note on the cold start out of lock), and give the bandwidth estimate a stronger stimulus.
 The filter's acquisition gains were not changed, because the acquisition bandwidth is below 10 MHz
 at every corner.
+
+## At fast after the fb driver
+
+With the buf_8 that now drives fb, the model's fitted divider delay at fast grew from 341 to 392 ps
+at N = 16 (380 ps at N = 8), and the bandwidth case at fast (N = 8, three seeds) no longer crosses
+0.707 near 6 MHz. In the CI run of commit 5ce969c the acquisition gear's transfer stays at 0.80 to
+0.94 from 6.25 to 10.2 MHz and peaks at 1.25 and 1.66 at 13.3 and 15.6 MHz, so the -3 dB point reads
+17.06 MHz. The tracking gear peaks at 1.90 at 15.6 MHz and reads 20.25 MHz, which makes the ratio
+1.19. Before the driver (commit f97d167) the same case read 0.72 at 6.25 MHz and 0.82 at 13.3 MHz, so
+5.94 MHz. Typical (4.47 MHz, ratio 0.63) and slow (9.12 MHz, 0.73) are met.
+
+A peak of this size near a sixth of the reference points at a loop close to its stability edge at
+N = 8 at fast, where the DCO's step a code is largest. Calibration at fast now also picks keeper code
+9 rather than 8, a detector about 10% more sensitive, and the delay and the code were not separated.
+Not fixed, and both rows stand in the pending list.

@@ -91,3 +91,14 @@ without an operating point at slow and -40 C"). The same cells with trap and a 5
 8.4, 8.5, 9.0 ps on both sides at typical and 8.1, 8.4, 8.9 ps at fast, so the integration
 method moves a step by 0.3 ps at most. The "before" figures in the table above came from that
 deck as well.
+
+## Calibrated steps on the small side
+
+In the CI run of commit 5ce969c, the logic's calibration around the model picks keeper code 9 at
+typical and fast and 12 at slow (bench pd). The steps at those codes, measured at 0.25 ps on the
+schematic, are 6.50 to 7.00 ps at typical, 5.75 to 6.25 ps at fast and 6.25 to 7.00 ps at slow,
+against 6.4 to 9.6 ps. Before the divider drove fb through a buf_8 (commit f97d167) calibration
+picked code 8 at typical and fast, where fast read 6.50 to 7.25 ps. Every corner lands near the
+bottom of the window, about 1 ps under the 8 ps aim, so the model's thresholds at the picked code
+are read larger than the transistors give, or the logic rounds toward the more sensitive code. This
+was not separated. Not fixed.
