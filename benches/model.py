@@ -4,10 +4,10 @@ import fcntl
 import hashlib
 import os
 import re
-import time
 import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
