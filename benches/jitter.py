@@ -142,7 +142,7 @@ def rtl_gains(path=RTL):
 def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts=1):
     """Kicked and reference copies at the lock code; returns the kick response and the node swing.
 
-    Kick k of a run lands k/kicks of a cycle later in the ring's phase than the one before. With
+    Each kick of a run lands 1/kicks of a cycle later in the ring's phase than the one before. With
     parts > 1 the kicks are shared among runs from the same start, side by side, each starting its
     kicks later in phase by its share, so that together they hold the same phases as one run.
     """
