@@ -18,7 +18,7 @@ ref_in -->| input buffer --+--> TDA (2 mirrored generators, --+--> delay lines (
 fb ------>| input buffer --+                                 +----------------------------------+      v
   ^       +-----------------------------------------------------------------------------------+  logic (SV)
   |                                                                                               loop filter,
-  |  divider: 2/3 CML cell --> CML to CMOS --> 3 TSPC 2/3 cells --> retiming flop                  sigma-delta,
+  |  divider: 2/3 CML cell --> CML to CMOS --> 3 TSPC 2/3 cells --> retiming flop, fb buffer       sigma-delta,
   |     ^                                                                                          sequencer,
   |     |                                                                                          band table,
   |     |                                                                                          calibration,
