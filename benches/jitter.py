@@ -165,11 +165,8 @@ def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts
         kick_times = start + edge + 0.5 * width + spacing * np.arange(each)
         return t, columns, jitter.kick_response(t, columns[0], columns[1], kick_times)
 
-    if parts == 1:
-        results = [part(0)]
-    else:
-        with ThreadPoolExecutor(parts) as pool:
-            results = list(pool.map(part, range(parts)))
+    with ThreadPoolExecutor(parts) as pool:
+        results = list(pool.map(part, range(parts)))
     phases = np.concatenate([result[2][0] for result in results])
     shifts = np.concatenate([result[2][1] for result in results])
     period = float(np.mean([result[2][2] for result in results]))

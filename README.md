@@ -97,9 +97,8 @@ real-number model (`model/`, around the logic of `rtl/`), which the benches `log
 run. The plots are made by `tools/plot_dco.py`, `tools/plot_loop.py` and
 `tools/plot_phase_noise.py` from a bench's run folder.
 
-In the CI run of commit 5ce969c the benches ran side by side on 8 cores, at most eight bench runs
-at once. Set-up, build and tests took about a minute and a half, and sign-off 111 minutes. From the
-benches' own logs, the loop took 72.3, 71.8 and 89.1 core-minutes and 68.8, 68.7 and 81.4 minutes of
+In the CI run of commit 5ce969c the benches ran side by side on 8 cores. Set-up, build and tests
+took about a minute and a half, and sign-off 111 minutes. From the benches' own logs, the loop took 72.3, 71.8 and 89.1 core-minutes and 68.8, 68.7 and 81.4 minutes of
 wall time at typical, slow and fast. The shared fit of benches model and pd took 75, 87 and 74
 core-minutes at typical, slow and fast (4515, 5247 and 4467 s of ngspice), and bench pd 12, 18 and
 12 core-minutes after it, in 69, 48 and 9 minutes of wall time (at typical and slow mostly waiting
