@@ -92,7 +92,7 @@ def main():
     header, netlist = ngspice.header_and_netlist()
     folder = str(ngspice.run_folder())
     vdd = float(os.environ["SIGNOFF_VDD"])
-    ngspice.run(wrapper(header, netlist), folder, "divider", minutes=20)
+    ngspice.run(wrapper(header, netlist), folder, "divider")
     total = 0
     shortest_high = np.inf
     longest_loop = 0.0

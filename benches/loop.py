@@ -52,9 +52,9 @@ def keeper_code():
     return KEEPER_CODES[corner]
 
 
-def run_timed(deck, folder, name, minutes=30):
+def run_timed(deck, folder, name):
     """Run a deck and return its CPU seconds, as ngspice's own rusage prints them."""
-    log = ngspice.run(deck, folder, name, minutes=minutes)
+    log = ngspice.run(deck, folder, name)
     found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.MULTILINE)
     if not found:
         raise RuntimeError(f"ngspice printed no analysis time for {name}")
@@ -167,7 +167,7 @@ def detector_value(data, first):
 def preset_fit_run(header, netlist, folder, band, code):
     """Mean output frequency over whole reference cycles at code + 1/2, and the run's CPU seconds."""
     text, (start, stop) = transistor_deck(header, netlist, band, code, preset_fit=True)
-    cpu = run_timed(text, folder, f"preset_fit_{code}", minutes=40)
+    cpu = run_timed(text, folder, f"preset_fit_{code}")
     data = ngspice.read_wrdata(folder / f"preset_{code}.dat")
     inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
     return wave.frequency(data[inside, 0], data[inside, 3], float(os.environ["SIGNOFF_VDD"]) / 2), cpu
@@ -222,7 +222,7 @@ def transistor_deck(header, netlist, band, code, preset_fit=False):
 
 def transistor_run(header, netlist, folder, band, code):
     text, stop = transistor_deck(header, netlist, band, code)
-    cpu = run_timed(text, folder, "transistor", minutes=80)
+    cpu = run_timed(text, folder, "transistor")
     data = ngspice.read_wrdata(folder / "transistor.dat")
     release_edge = float(data[-1, 23])
     if not SWITCH < release_edge < stop - TRANSISTOR_CYCLES * REF_PERIOD:

@@ -61,19 +61,19 @@ def deck(name, header, netlist, params=None, sources=None, control=None):
     return text
 
 
-def run(deck_text, folder, name, minutes=30):
-    """Write folder/name.sp, run ngspice in batch mode there, and return its log."""
+def run(deck_text, folder, name):
+    """Write folder/name.sp, run ngspice in batch mode there, and return its log.
+
+    The run is bounded by its own transient length and ngspice's step and iteration limits, never
+    by the clock, so that a loaded machine gives the same result as an idle one.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     text = deck_text if deck_text.rstrip().lower().endswith(".end") else deck_text.rstrip() + "\n.end\n"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise RuntimeError(f"ngspice ran past {minutes} minutes on {deck}") from error
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     log.write_text(output)
     found = FATAL.search(output)

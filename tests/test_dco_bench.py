@@ -130,7 +130,7 @@ def test_carry_sets_only_parameters_that_its_deck_declares(tmp_path, monkeypatch
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     seen = {}
 
-    def capture(text, folder, name, minutes=30):
+    def capture(text, folder, name):
         seen["text"] = text
         raise Captured
 
@@ -150,6 +150,6 @@ def test_carry_deck_fails_without_its_data(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("* typical\n.temp 27\n.param vdd=1.2\n")
     monkeypatch.setenv("PDK_ROOT", "/nokit")
-    monkeypatch.setattr(dco.ngspice, "run", lambda text, folder, name, minutes=30: "")
+    monkeypatch.setattr(dco.ngspice, "run", lambda text, folder, name: "")
     with pytest.raises(ValueError):
         dco.carry(header, tmp_path / "cells.spice", tmp_path, 6)
