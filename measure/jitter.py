@@ -235,6 +235,19 @@ def reference_time_noise(frequency, floor_dbc, reference_hz):
     return np.full_like(frequency, 2 * 10 ** (floor_dbc / 10) / (2 * np.pi * _positive(reference_hz, "reference")) ** 2)
 
 
+def reference_edge_jitter(floor_dbc, reference_hz):
+    """rms time error (s) of each reference edge from a flat phase noise floor L in dBc/Hz.
+
+    The edges are seen once a reference cycle, so the floor folds into the band from 0 to half the
+    reference, where S_x = 2 L / (2 pi f_ref)^2, and white edge jitter of sigma has the same S_x.
+    """
+    if not np.isfinite(floor_dbc):
+        raise ValueError(f"the floor must be finite, not {floor_dbc}")
+    reference_hz = _positive(reference_hz, "reference")
+    density = reference_time_noise(np.array([reference_hz / 4]), floor_dbc, reference_hz)[0]
+    return float(np.sqrt(density * reference_hz / 2))
+
+
 # integration
 
 def rms_time(frequency, spectrum, low, high):

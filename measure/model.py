@@ -59,6 +59,39 @@ def period_jitter(white_terms, ring_hz):
     return float(np.sqrt(white_terms / (2 * (2 * np.pi * ring_hz) ** 2 * ring_hz)))
 
 
+def phase_at(rises, falls, times):
+    """Phase in cycles of a differential signal at the given times, from both its crossings.
+
+    Crossing k is k half cycles from the first one, and the phase is interpolated linearly between
+    crossings, so a time outside the crossings raises.
+    """
+    edges = window_crossings(rises, falls, -np.inf, np.inf)
+    times = np.asarray(times, dtype=float)
+    if len(edges) < 2:
+        raise ValueError("fewer than two crossings")
+    if np.any(times < edges[0]) or np.any(times > edges[-1]):
+        raise ValueError("a time lies outside the crossings")
+    return 0.5 * np.interp(times, edges, np.arange(len(edges)))
+
+
+def step_time_constant(rises, falls, capture, end, before_hz, after_hz):
+    """Time constant of a frequency step, from the phase it loses against an instant step.
+
+    The frequency moves from before_hz to after_hz from the capture on, and has reached after_hz by
+    the end. The phase lost against a step at the capture, over the size of the step, is the
+    integral of the part of the step that has not arrived yet: tau for a first-order settling,
+    and the dead time plus tau when the settling starts late.
+    """
+    step = after_hz - before_hz
+    if not (np.isfinite(step) and abs(step) > 1e-4 * abs(after_hz)):
+        raise ValueError(f"no frequency step to time ({before_hz:.6g} to {after_hz:.6g} Hz)")
+    if not end > capture:
+        raise ValueError("the window must end after the capture")
+    start, stop = phase_at(rises, falls, [capture, end])
+    lost = after_hz * (end - capture) - (stop - start)
+    return float(lost / step)
+
+
 def divider_delay(clock_rises, retime_rises, fb_rises, after):
     """Delay from the output clock edge that starts the last count to the fb edge, mean over edges.
 
@@ -109,6 +142,59 @@ def detector_thresholds(inputs, up, dn):
     return offset, thresholds
 
 
+def flip_bracket(inputs, states, rising):
+    """The two neighbouring inputs across which an output last changes to its high side.
+
+    inputs rise; a rising output goes from 0 to 1 with the input, a falling one from 1 to 0. The
+    change is the one after which the output holds its high side to the end of the sweep. Returns
+    None when the output never reaches its high side or is there from the first input.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    states = np.asarray(states)
+    if inputs.ndim != 1 or inputs.shape != states.shape or len(inputs) < 2:
+        raise ValueError("inputs and states must be two 1-D arrays of one length, two or more")
+    if np.any(np.diff(inputs) <= 0):
+        raise ValueError("inputs must rise")
+    if not np.all(np.isin(states, (0, 1))):
+        raise ValueError("states must be 0 or 1")
+    high = states == (1 if rising else 0)
+    if not high[-1] or np.all(high):
+        return None
+    last_low = int(np.flatnonzero(~high)[-1])
+    return float(inputs[last_low]), float(inputs[last_low + 1])
+
+
+def narrow_bracket(bracket, probe, state, rising):
+    """One bisection step: the half of the bracket that holds the change, given the state at probe."""
+    low, high = bracket
+    if not low < probe < high:
+        raise ValueError(f"probe {probe:.4g} lies outside the bracket {low:.4g} to {high:.4g}")
+    if state not in (0, 1):
+        raise ValueError("state must be 0 or 1")
+    reached = state == (1 if rising else 0)
+    return (low, probe) if reached else (probe, high)
+
+
+def keeper_thresholds(flips):
+    """Offset and level thresholds of one keeper code from the flips of its eight outputs.
+
+    flips maps up0 to up3 and dn1 to dn3 to the input (fb after ref) at which each output turns on
+    (up) or off (dn). The offset is up0's flip; level L stands (up_L - dn_L) / 2 above it, as in
+    detector_thresholds.
+    """
+    names = ["up0"] + [f"{side}{level}" for side in ("up", "dn") for level in LEVELS]
+    for name in names:
+        if name not in flips or not np.isfinite(flips[name]):
+            raise ValueError(f"no flip of {name}")
+    thresholds = [0.5 * (flips[f"up{level}"] - flips[f"dn{level}"]) for level in LEVELS]
+    if thresholds[0] <= 0:
+        raise ValueError("level 1 is reached on the down side above the up side")
+    for level, (low, high) in zip(LEVELS[1:], zip(thresholds, thresholds[1:])):
+        if high <= low:
+            raise ValueError(f"level {level} is reached no later than level {level - 1}")
+    return float(flips["up0"]), thresholds
+
+
 def count_threshold(states, inputs, rising):
     """Threshold of an output from a fine sweep in equal steps, by counting the compares below it.
 
@@ -156,6 +242,17 @@ def interpolate_linear(points, values, at):
     segment = int(np.clip(np.searchsorted(points, at) - 1, 0, len(points) - 2))
     x0, x1 = points[segment], points[segment + 1]
     return float(values[segment] + (values[segment + 1] - values[segment]) * (at - x0) / (x1 - x0))
+
+
+def interpolate_held(points, values, at):
+    """Piecewise-linear interpolation that holds the end values beyond the ends."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(points) < 1 or points.shape != values.shape or np.any(np.diff(points) <= 0):
+        raise ValueError("one or more increasing points with one value each are needed")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values must be finite")
+    return float(np.interp(at, points, values))
 
 
 def write_parameters(path, header, entries):

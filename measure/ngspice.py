@@ -3,11 +3,16 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# CPU seconds of every ngspice run, by the folder it ran in
+_cpu_lock = threading.Lock()
+_cpu_by_folder = {}
 
 # lines that make a run worthless, whatever it printed after them
 FATAL = re.compile(
@@ -73,18 +78,30 @@ def run(deck_text, folder, name):
     text = deck_text if deck_text.rstrip().lower().endswith(".end") else deck_text.rstrip() + "\n.end\n"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with _cpu_lock:
+        key = folder.resolve()
+        _cpu_by_folder[key] = _cpu_by_folder.get(key, 0.0) + usage.ru_utime + usage.ru_stime
+    output = log.read_text(errors="replace")
     found = FATAL.search(output)
     if found:
         start = output.rfind("\n", 0, found.start()) + 1
         stop = output.find("\n", found.end())
         line = output[start:stop if stop >= 0 else len(output)].strip()
         raise RuntimeError(f"ngspice failed on {deck}: {line} (see {log})")
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {done.returncode} on {deck} (see {log})")
+    if process.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {process.returncode} on {deck} (see {log})")
     return output
+
+
+def cpu_under(folder):
+    """CPU seconds of the ngspice runs made in a folder and the folders below it."""
+    top = Path(folder).resolve()
+    with _cpu_lock:
+        return sum(seconds for path, seconds in _cpu_by_folder.items() if path == top or top in path.parents)
 
 
 def read_wrdata(path):

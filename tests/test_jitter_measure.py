@@ -226,3 +226,22 @@ def test_isf_rms_and_dc():
         jitter.isf_summary(phases[:3], h[:3], 20e-15)
     with pytest.raises(ValueError):
         jitter.isf_summary(phases, h, 0.0)
+
+
+def test_reference_edge_jitter_of_a_white_floor():
+    # -150 dBc/Hz at 100 MHz up to 50 MHz: sqrt(1e-15 / 1e8) / (2 pi) = 0.503 ps
+    assert jitter.reference_edge_jitter(-150, 100e6) == pytest.approx(0.5033e-12, rel=1e-3)
+    # 6 dB more floor doubles it, and the same floor at half the reference gives sqrt(2) times more
+    assert jitter.reference_edge_jitter(-143.98, 100e6) == pytest.approx(2 * 0.5033e-12, rel=1e-3)
+    assert jitter.reference_edge_jitter(-150, 50e6) == pytest.approx(np.sqrt(2) * 0.5033e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        jitter.reference_edge_jitter(float("nan"), 100e6)
+    with pytest.raises(ValueError):
+        jitter.reference_edge_jitter(-150, 0)
+
+
+def test_reference_edge_jitter_matches_sampled_white_edges():
+    # white edge errors of sigma sampled once a cycle have the floor's S_x
+    sigma = jitter.reference_edge_jitter(-150, 100e6)
+    density = jitter.sampled_white(sigma ** 2, 100e6)
+    assert density == pytest.approx(jitter.reference_time_noise(np.array([1e6]), -150, 100e6)[0], rel=1e-9)

@@ -206,3 +206,17 @@ def test_run_names_the_whole_error_line(tmp_path):
     with pytest.raises(RuntimeError) as caught:
         ngspice.run("* missing include\n.include no_such_file_xyz.sp\nv1 a 0 1\n.tran 1p 1n\n.end\n", tmp_path, "missing")
     assert "no_such_file_xyz" in str(caught.value)
+
+
+def test_run_counts_cpu_by_folder(tmp_path):
+    deck = "* rc step\nv1 a 0 pulse(0 1 0 1p 1p 1 2)\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 200n\n.meas tran vb find v(b) at=100n\n.end\n"
+    ngspice.run(deck, tmp_path / "part" / "one", "rc")
+    first = ngspice.cpu_under(tmp_path / "part" / "one")
+    assert first > 0
+    ngspice.run(deck, tmp_path / "part" / "two", "rc")
+    assert ngspice.cpu_under(tmp_path / "part") == pytest.approx(first + ngspice.cpu_under(tmp_path / "part" / "two"))
+    assert ngspice.cpu_under(tmp_path / "other") == 0
+    # a failed run still counts
+    with pytest.raises(RuntimeError):
+        ngspice.run("* broken\nr1 a b\n.tran 1p 1n\n.end\n", tmp_path / "part" / "three", "broken")
+    assert ngspice.cpu_under(tmp_path / "part" / "three") >= 0

@@ -281,3 +281,90 @@ def test_count_threshold_refuses_bad_sweeps():
         model.count_threshold([0, 0, 1, 1, 1, 1], [0, 1, 2, 4, 5, 6], True)  # unequal steps
     with pytest.raises(ValueError):
         model.count_threshold([0, 1], [0.0, 1.0], True)
+
+
+# DCO code step and detector bisection
+
+def settling_crossings(before_hz, after_hz, capture, tau, stop, dead=0.0, step=1e-13):
+    """Rising and falling zero crossings of a signal whose frequency steps at the capture and
+    settles with a dead time and then a first-order lag."""
+    t = np.arange(0.0, stop, step)
+    late = np.clip(t - capture - dead, 0.0, None)
+    frequency = np.where(t < capture + dead, before_hz, after_hz + (before_hz - after_hz) * np.exp(-late / tau))
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1]) * step]) + 0.1
+    crossings = (np.arange(np.ceil(2 * phase[0]), np.floor(2 * phase[-1]) + 1)) / 2
+    times = np.interp(crossings, phase, t)
+    whole = np.isclose(crossings % 1, 0)
+    return times[whole], times[~whole]
+
+
+def test_step_time_constant_of_a_first_order_step_both_ways():
+    rises, falls = settling_crossings(2.0e9, 2.1e9, 3e-9, 1.2e-9, 20e-9)
+    assert model.step_time_constant(rises, falls, 3e-9, 19e-9, 2.0e9, 2.1e9) == pytest.approx(1.2e-9, rel=0.01)
+    rises, falls = settling_crossings(2.1e9, 2.0e9, 3e-9, 0.6e-9, 20e-9)
+    assert model.step_time_constant(rises, falls, 3e-9, 19e-9, 2.1e9, 2.0e9) == pytest.approx(0.6e-9, rel=0.01)
+
+
+def test_step_time_constant_counts_a_dead_time_in():
+    rises, falls = settling_crossings(2.0e9, 2.1e9, 3e-9, 0.8e-9, 20e-9, dead=0.4e-9)
+    assert model.step_time_constant(rises, falls, 3e-9, 19e-9, 2.0e9, 2.1e9) == pytest.approx(1.2e-9, rel=0.01)
+
+
+def test_step_time_constant_refuses_no_step_or_a_window_outside_the_crossings():
+    rises, falls = settling_crossings(2.0e9, 2.1e9, 3e-9, 1.2e-9, 20e-9)
+    with pytest.raises(ValueError):
+        model.step_time_constant(rises, falls, 3e-9, 19e-9, 2.1e9, 2.1e9)
+    with pytest.raises(ValueError):
+        model.step_time_constant(rises, falls, 3e-9, 25e-9, 2.0e9, 2.1e9)
+    with pytest.raises(ValueError):
+        model.step_time_constant(rises, falls, 5e-9, 4e-9, 2.0e9, 2.1e9)
+
+
+def test_phase_at_counts_half_cycles():
+    rises = np.arange(5) * 1e-9
+    falls = rises + 0.5e-9
+    assert model.phase_at(rises, falls, [0.0, 1.25e-9, 3.5e-9]) == pytest.approx([0.0, 1.25, 3.5])
+
+
+def test_flip_bracket_of_rising_and_falling_outputs():
+    inputs = np.arange(-8, 9, 4) * 1e-12
+    assert model.flip_bracket(inputs, [0, 0, 1, 1, 1], True) == pytest.approx((-4e-12, 0.0))
+    assert model.flip_bracket(inputs, [1, 1, 1, 0, 0], False) == pytest.approx((0.0, 4e-12))
+    # a dithered output is taken where it last changes
+    assert model.flip_bracket(inputs, [0, 1, 0, 1, 1], True) == pytest.approx((0.0, 4e-12))
+    # never on, or on from the first input
+    assert model.flip_bracket(inputs, [0, 0, 0, 0, 0], True) is None
+    assert model.flip_bracket(inputs, [0, 0, 0, 0, 0], False) is None
+    with pytest.raises(ValueError):
+        model.flip_bracket(inputs, [0, 0, 2, 1, 1], True)
+    with pytest.raises(ValueError):
+        model.flip_bracket(inputs[::-1], [0, 0, 1, 1, 1], True)
+
+
+def test_narrow_bracket_keeps_the_half_with_the_change():
+    assert model.narrow_bracket((0.0, 4.0), 2.0, 1, True) == (0.0, 2.0)
+    assert model.narrow_bracket((0.0, 4.0), 2.0, 0, True) == (2.0, 4.0)
+    assert model.narrow_bracket((0.0, 4.0), 2.0, 0, False) == (0.0, 2.0)
+    with pytest.raises(ValueError):
+        model.narrow_bracket((0.0, 4.0), 5.0, 1, True)
+
+
+def test_keeper_thresholds_from_flips():
+    flips = {"up0": 2e-12, "up1": 9e-12, "up2": 17e-12, "up3": 24e-12, "dn1": -5e-12, "dn2": -12e-12, "dn3": -22e-12}
+    offset, thresholds = model.keeper_thresholds(flips)
+    assert offset == 2e-12 and thresholds == pytest.approx([7e-12, 14.5e-12, 23e-12])
+    # swapped levels, a missing flip and sides the wrong way round all fail
+    with pytest.raises(ValueError):
+        model.keeper_thresholds(flips | {"up2": 30e-12, "up3": 20e-12, "dn2": -20e-12})
+    with pytest.raises(ValueError):
+        model.keeper_thresholds({name: value for name, value in flips.items() if name != "dn3"})
+    with pytest.raises(ValueError):
+        model.keeper_thresholds(flips | {"up1": -5e-12, "dn1": 9e-12})
+
+
+def test_interpolate_held_holds_the_ends():
+    assert model.interpolate_held([9, 12], [2.0, 3.5], 10) == pytest.approx(2.5)
+    assert model.interpolate_held([9, 12], [2.0, 3.5], 0) == 2.0
+    assert model.interpolate_held([9], [2.0], 15) == 2.0
+    with pytest.raises(ValueError):
+        model.interpolate_held([12, 9], [2.0, 3.5], 10)
