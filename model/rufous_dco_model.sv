@@ -1,4 +1,6 @@
-// DCO: f = f_table(band, code) x (1 + drift + band_drift[band]), with white period jitter
+// DCO: f = f_table(band, code) x (1 + drift + band_drift[band]), with white period jitter.
+// A new band or code is reached through a first-order lag of the fitted code path's time constant,
+// applied once a half period.
 `timescale 1ns / 1fs
 
 module rufous_dco_model (
@@ -11,7 +13,7 @@ module rufous_dco_model (
   real drift = 0.0;     // fraction of frequency, set by the harness
   real band_drift [8] = '{default: 0.0};
   int  seed  = 1;
-  real frequency_mhz, period_ns;
+  real frequency_mhz, target_mhz, period_ns, half_ns;
 
   function automatic real frequency_now();
     return dco_table_mhz(int'(band), int'(code)) * (1.0 + drift + band_drift[band]);
@@ -20,11 +22,17 @@ module rufous_dco_model (
   initial begin
     dco = 1'b0;
     #0.001;
+    frequency_mhz = frequency_now();
     forever begin
-      frequency_mhz = frequency_now();
-      period_ns     = 1000.0 / frequency_mhz + dco_jitter * normal(seed);
-      #(period_ns / 2.0) dco = 1'b1;
-      #(period_ns / 2.0) dco = 1'b0;
+      period_ns = 1000.0 / frequency_mhz + dco_jitter * normal(seed);
+      for (int half = 0; half < 2; half++) begin
+        #(period_ns / 2.0) dco = ~dco;
+        target_mhz = frequency_now();
+        if (dco_settle > 0.0)
+          frequency_mhz = target_mhz + (frequency_mhz - target_mhz) * $exp(-period_ns / 2.0 / dco_settle);
+        else
+          frequency_mhz = target_mhz;
+      end
     end
   end
 

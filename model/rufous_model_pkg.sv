@@ -7,8 +7,10 @@ package rufous_model_pkg;
   bit  dco_point_given [8][512];
   real divider_delay   [17];
   bit  divider_given   [17];
-  real pd_offset;
-  bit  pd_offset_given;
+  real pd_offset       [16];
+  bit  pd_offset_given [16];
+  real dco_settle;
+  bit  dco_settle_given;
   real pd_threshold    [16][4];
   bit  pd_threshold_given [16][4];
   real ref_jitter, dco_jitter;
@@ -16,7 +18,7 @@ package rufous_model_pkg;
 
   // one entry a line: NAME INDEX1 INDEX2 VALUE, with # comments
   function automatic void load(string file);
-    int    fd, fields, line_number, index1, index2, missing;
+    int    fd, fields, line_number, index1, index2, missing, offsets;
     string line, name, rest;
     real   value;
 
@@ -48,8 +50,16 @@ package rufous_model_pkg;
           divider_given[index1] = 1'b1;
         end
         "pd_offset_ps": begin
-          pd_offset       = value / 1000.0;
-          pd_offset_given = 1'b1;
+          if (index1 < 0 || index1 > 15)
+            $fatal(1, "params: %s line %0d: pd_offset_ps needs keeper 0 to 15", file, line_number);
+          pd_offset[index1]       = value / 1000.0;
+          pd_offset_given[index1] = 1'b1;
+        end
+        "dco_settle_ns": begin
+          if (value < 0.0)
+            $fatal(1, "params: %s line %0d: dco_settle_ns needs a time of 0 or more", file, line_number);
+          dco_settle       = value;
+          dco_settle_given = 1'b1;
         end
         "pd_threshold_ps": begin
           if (index1 < 0 || index1 > 15 || index2 < 1 || index2 > 3 || value <= 0.0)
@@ -88,7 +98,10 @@ package rufous_model_pkg;
           $display("params: no pd_threshold_ps for keeper %0d level %0d", keeper, level);
           missing++;
         end
-    if (!pd_offset_given)  begin $display("params: no pd_offset_ps");  missing++; end
+    offsets = 0;
+    for (int keeper = 0; keeper < 16; keeper++) offsets += int'(pd_offset_given[keeper]);
+    if (offsets == 0)      begin $display("params: no pd_offset_ps");  missing++; end
+    if (!dco_settle_given) begin $display("params: no dco_settle_ns"); missing++; end
     if (!ref_jitter_given) begin $display("params: no ref_jitter_ps"); missing++; end
     if (!dco_jitter_given) begin $display("params: no dco_jitter_ps"); missing++; end
     if (missing != 0) $fatal(1, "params: %0d entries missing from %s", missing, file);
@@ -108,6 +121,18 @@ package rufous_model_pkg;
     if (above == below) return dco_point_mhz[band][below];
     return dco_point_mhz[band][below]
            + (dco_point_mhz[band][above] - dco_point_mhz[band][below]) * real'(code - below) / real'(above - below);
+  endfunction
+
+  // detector offset at a keeper code: linear between the given codes, held beyond them
+  function automatic real pd_offset_at(int keeper);
+    int below, above;
+    below = keeper;
+    while (below >= 0 && !pd_offset_given[below]) below--;
+    above = keeper;
+    while (above <= 15 && !pd_offset_given[above]) above++;
+    if (below < 0) return pd_offset[above];
+    if (above > 15 || above == below) return pd_offset[below];
+    return pd_offset[below] + (pd_offset[above] - pd_offset[below]) * real'(keeper - below) / real'(above - below);
   endfunction
 
   // seeded normal deviate (Box-Muller)

@@ -48,10 +48,10 @@ module rufous_model_top;
   rufous_divider_model u_divider (.dco, .p, .n16, .restart(divider_restart), .out_clk, .fb);
   rufous_pd_model      u_pd      (.ref_clk(ref_in), .fb, .keeper, .up, .dn, .interval_ps);
 
-  // reference: white period jitter and a sinusoidal phase modulation
+  // reference: white edge jitter (a flat phase noise floor) and a sinusoidal phase modulation
   int  seed = 1;
   real pm_amplitude_ns = 0.0, pm_mhz = 0.0;
-  real clean_edge = 0.0, jitter_sum = 0.0, next_edge = 10.0;
+  real clean_edge = 0.0, next_edge = 10.0;
   longint cycle = 0;
 
   initial begin
@@ -59,8 +59,7 @@ module rufous_model_top;
       #(next_edge - $realtime) ref_in = 1'b1;
       cycle++;
       clean_edge += REF_PERIOD_NS;
-      jitter_sum += ref_jitter * normal(seed);
-      next_edge = clean_edge + REF_PERIOD_NS + jitter_sum
+      next_edge = clean_edge + REF_PERIOD_NS + ref_jitter * normal(seed)
                   + pm_amplitude_ns * $sin(2.0 * 3.14159265358979 * pm_mhz * 1.0e-3 * (clean_edge + REF_PERIOD_NS));
       #(REF_PERIOD_NS / 2.0) ref_in = 1'b0;
     end

@@ -1,4 +1,4 @@
-// Detector: e = t_fb - t_ref - offset; sign of e, magnitude = thresholds of the keeper code below |e|
+// Detector: e = t_fb - t_ref - offset of the keeper code; sign of e, magnitude = thresholds of the keeper code below |e|
 `timescale 1ns / 1fs
 
 module rufous_pd_model (
@@ -35,7 +35,7 @@ module rufous_pd_model (
       interval = t_fb - t_ref;
     else
       interval = WINDOW_NS;
-    excess = interval - pd_offset;
+    excess = interval - pd_offset_at(int'(keeper));
     lead   = excess > 0.0;
     level  = 0;
     for (int k = 1; k <= 3; k++)
