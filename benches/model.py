@@ -1,13 +1,10 @@
 """Model bench: block fits at the corner on transistors, then the closed-loop model's cases."""
 
-import fcntl
-import hashlib
 import os
 import re
 import resource
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,33 +18,38 @@ from measure.ngspice import deck
 ROOT = Path.cwd()
 WORKERS = 2                 # ngspice processes at once, one thread each
 REFERENCE_MHZ = 100.0
+REFERENCE_FLOOR_DBC = -150  # the reference input's white phase noise floor
 BANDS = range(8)
-COARSE_CODES = (0, 256, 511)
-FINE_CODES = (0, 128, 256, 384, 511)
-# The tail DAC settles with about 1.7 ns at slow, so a held code is read 8 ns after its capture,
-# and a slot is longer than 10 ns where the band is too slow for the window.
-DCO_SLOT = 10e-9
-DCO_SETTLE = 8e-9
+MID_CODE = 256
+# DCO walk: one reference cycle a setting, read from 8 ns after its capture (5 ns where only the
+# band changed), as the code path settles within about 3 ns
+DCO_PERIOD = 10e-9
 DCO_FIRST = 0.5e-9
 DCO_STEP = 5e-12
-DCO_CROSSINGS = 6          # in the read window, else the setting is walked again in a longer slot
-DCO_ROUGH_AFTER = 2e-9
-NOISE_KICKS = 12            # half the jitter bench's 24, to halve the kick run
-DIVIDER_MODULI = (8, 12, 16)
+DCO_READ = {"code": 8e-9, "band": 5e-9}
+DCO_CROSSINGS = 3
+DCO_TUNING = 0.26           # a band's span over its 511 codes, by design; only places the lock walk's codes
+DCO_NEAR_MID = 48           # a lock walk code this close to mid code moves out to MID_CODE +- DCO_AWAY
+DCO_AWAY = 80
+DCO_STEP_MIN = 0.01         # a code step this large (relative) or more times the code path
+NOISE_KICKS = 6
+DIVIDER_MODULI = (8, 16)
 DIVIDER_STOP = 22e-9
 DIVIDER_SETTLE = 12e-9
 DIVIDER_POINTS = 50
-KEEPER_CODES = (0, 5, 10, 15)
-PD_PERIOD = 4e-9            # as bench pd_gain: at slow the saturated outputs take about 1.4 ns, past the high phase of 2.5 ns
+KEEPER_CODES = (9, 12)      # the codes that calibration picks lie between, at every corner so far
+PD_PERIOD = 4e-9            # as bench pd_gain: at 2.5 ns the detector is not reset between compares
 PD_FIRST = 1e-9
-PD_SWEEPS = [(-60e-12, 1.5e-12, 81), (-120e-12, 3e-12, 81)]
-PD_STEP = 1.5e-12
-PD_MARGIN = 1.3             # sweep of a middle code, in units of its predicted level 3
+PD_EDGE = 30e-12
+PD_COARSE = (-40e-12, 4e-12)
+PD_REACH = 120e-12          # a flip not found by here fails the fit
+PD_ROUNDS = 2               # bisection rounds after the coarse sweep, 4 ps to 1 ps
 PD_FINE = 0.25e-12          # bench pd: step around each 1 ps threshold
 PD_FINE_REACH = 0.75e-12
+PD_MARGIN = 1.3             # bench pd: 1 ps sweep in units of level 3 either side of the offset
 PD_OUTPUTS = [f"up{k}" for k in range(4)] + [f"dn{k}" for k in range(4)]
+PD_FLIPS = ["up0", "up1", "up2", "up3", "dn1", "dn2", "dn3"]
 
-FITS = ROOT / "build" / "fit"
 MODEL = ROOT / "build" / "model" / "rufous_model"
 CASES = ROOT / "model" / "cases"
 REF_PERIOD_NS = 10.0
@@ -65,6 +67,10 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def wrapped(body):
+    return re.sub(r"(.{1,90})(\s|$)", r"\1\n+ ", body).rstrip("+ \n")
+
+
 # decks
 
 def level_source(name, node, levels, changes):
@@ -73,118 +79,152 @@ def level_source(name, node, levels, changes):
     for time, before, after in zip(changes[1:], levels, levels[1:]):
         if before != after:
             points += [f"{time:.6e} {before}", f"{time + 1e-12:.6e} {after}"]
-    body = " ".join(points)
-    wrapped = re.sub(r"(.{1,90})(\s|$)", r"\1\n+ ", body).rstrip("+ \n")
-    return f"{name} {node} 0 pwl({wrapped})"
+    return f"{name} {node} 0 pwl({wrapped(' '.join(points))})"
 
 
 # DCO
 
-def dco_walk(header, netlist, folder, settings, name, lengths=None):
-    """One transient that walks the settings (band, code), each for a slot of its own length.
+def dco_walk(header, netlist, folder, settings, name):
+    """One transient that walks the settings (band, code), one reference cycle each.
 
-    Returns the MHz of each setting whose read window holds DCO_CROSSINGS crossings or more, and
-    for each of the others a rough frequency from the whole slot after the DAC's first settling,
-    from which a longer slot can be sized. The first setting gets a spare slot first, for the
-    start-up of the ring and its bias.
+    The first setting also gets the cycle before its own, for the start-up of the ring and its
+    bias. Returns each setting's MHz, read from its capture plus DCO_READ to the next capture,
+    and the time constant of every code step within a band of DCO_STEP_MIN or more.
     """
-    lengths = list(lengths or [DCO_SLOT] * len(settings))
-    if len(lengths) != len(settings) or min(lengths) < DCO_SLOT:
-        raise ValueError("every setting needs a slot of DCO_SLOT or longer")
     slots = [settings[0]] + list(settings)
-    lengths = [lengths[0]] + lengths
-    captures = DCO_FIRST + np.concatenate([[0.0], np.cumsum(lengths)])
-    stop = captures[-1]
-    changes = [0.0] + [capture - 0.5 * DCO_SLOT for capture in captures[1:-1]]
-    clock = ["0 0"]
-    for capture in captures[:-1]:
-        high = capture + 0.5 * DCO_SLOT
-        clock += [f"{capture:.6e} 0", f"{capture + 40e-12:.6e} {{vdd}}",
-                  f"{high:.6e} {{vdd}}", f"{high + 40e-12:.6e} 0"]
-    clock_body = re.sub(r"(.{1,90})(\s|$)", r"\1\n+ ", " ".join(clock)).rstrip("+ \n")
+    captures = DCO_FIRST + DCO_PERIOD * np.arange(len(slots) + 1)
+    changes = [0.0] + list(captures[1:-1] - DCO_PERIOD / 2)
     text = deck("model_dco", header, netlist,
-                params={"slot": f"{DCO_SLOT:.4g}", "first": f"{DCO_FIRST:.4g}", "tstep": f"{DCO_STEP:.4g}",
-                        "stop": f"{stop:.6g}"},
+                params={"period": f"{DCO_PERIOD:.4g}", "first": f"{DCO_FIRST:.4g}", "tstep": f"{DCO_STEP:.4g}",
+                        "stop": f"{captures[-1]:.6g}"},
                 sources={"vband": level_source("vband", "band", [band for band, _ in slots], changes),
-                         "vcode": level_source("vcode", "code", [code for _, code in slots], changes),
-                         "vclk": f"vclk clk_src 0 pwl({clock_body})"},
+                         "vcode": level_source("vcode", "code", [code for _, code in slots], changes)},
                 control=["set num_threads=1", "tran $&tstep $&stop 0 $&tstep",
                          f"wrdata {name}.txt v(outp)-v(outn)"])
     ngspice.run(text, folder, name)
     data = ngspice.read_wrdata(folder / f"{name}.txt")
     rises = wave.crossings(data[:, 0], data[:, 1], 0.0, "rise")
     falls = wave.crossings(data[:, 0], data[:, 1], 0.0, "fall")
-    frequencies, short = {}, {}
+    frequencies, steps = {}, []
     for index, setting in enumerate(slots[1:], 1):
-        start, end = captures[index] + DCO_SETTLE, captures[index + 1] - 0.1e-9
-        if len(model.window_crossings(rises, falls, start, end)) >= DCO_CROSSINGS:
+        before = slots[index - 1]
+        read = DCO_READ["band"] if setting[1] == before[1] else DCO_READ["code"]
+        start, end = captures[index] + read, captures[index + 1] - 0.1e-9
+        try:
             frequencies[setting] = 1e-6 * model.slot_frequency(rises, falls, start, end, DCO_CROSSINGS)
-        else:
-            short[setting] = model.slot_frequency(rises, falls, captures[index] + DCO_ROUGH_AFTER, end)
-    return frequencies, short
+        except ValueError as error:
+            raise RuntimeError(f"{name}: band {setting[0]} code {setting[1]}: {error}") from None
+        if index > 1 and setting[0] == before[0] and setting[1] != before[1]:
+            low, high = frequencies[before], frequencies[setting]
+            if abs(high - low) >= DCO_STEP_MIN * high:
+                tau = model.step_time_constant(rises, falls, captures[index], end, 1e6 * low, 1e6 * high)
+                steps.append((before, setting, tau))
+    return frequencies, steps
 
 
-def dco_walk_all(header, netlist, folder, settings, name, lengths=None):
-    """The walk, then a second walk with longer slots for every setting that read too few crossings."""
-    curve, short = dco_walk(header, netlist, folder, settings, name, lengths)
-    if short:
-        longer = [model.slot_length(rough, DCO_SETTLE, DCO_CROSSINGS) for rough in short.values()]
-        print(f"fit: DCO {len(short)} settings read fewer than {DCO_CROSSINGS} crossings in "
-              f"{(DCO_SLOT - DCO_SETTLE) * 1e9:.1f} ns, walked again in slots of "
-              f"{min(longer) * 1e9:.0f} to {max(longer) * 1e9:.0f} ns", flush=True)
-        again, still = dco_walk(header, netlist, folder, list(short), name + "_long", longer)
-        if still:
-            raise RuntimeError(f"the DCO still reads too few crossings at {sorted(still)}")
-        curve |= again
-    return curve
+def split_walk(settings):
+    """Two walks of about equal length for the two workers, split between bands."""
+    bands = list(dict.fromkeys(band for band, _ in settings))
+    best = min(range(len(bands) + 1),
+               key=lambda cut: abs(2 * sum(1 for band, _ in settings if band in bands[:cut]) - len(settings)))
+    first = [setting for setting in settings if setting[0] in bands[:best]]
+    second = [setting for setting in settings if setting[0] in bands[best:]]
+    return [part for part in (first, second) if part]
 
 
-def zigzag(bands, codes):
-    settings = []
-    for index, band in enumerate(bands):
-        settings += [(band, code) for code in (codes if index % 2 == 0 else codes[::-1])]
-    return settings
+def walks(header, netlist, folder, pool, settings, name):
+    jobs = [pool.submit(dco_walk, header, netlist, folder / f"{name}{index}", part, f"{name}{index}")
+            for index, part in enumerate(split_walk(settings))]
+    curve, steps = {}, []
+    for job in jobs:
+        frequencies, found = job.result()
+        curve |= frequencies
+        steps += found
+    return curve, steps
 
 
-def lock_bands(curve):
-    """For each N, the band whose mid-code frequency is nearest 2N times the reference."""
-    return {n: min(BANDS, key=lambda band: abs(curve[(band, 256)] - 2 * n * REFERENCE_MHZ)) for n in range(8, 17)}
+def lock_bands(mid):
+    """For each N, the band whose mid-code frequency is nearest 2N times the reference, as band search picks it."""
+    return {n: min(BANDS, key=lambda band: abs(mid[band] - 2 * n * REFERENCE_MHZ)) for n in range(8, 17)}
 
 
-def fit_dco(header, netlist, folder, pool, then=lambda curve: None):
-    """Both walks, each split into a low and a high half of its bands that run side by side.
+def lock_walk_codes(mid):
+    """A code near each N's lock point, placed from its band's mid-code frequency and the design's tuning.
 
-    then(curve) is called with the first walk's table before the second walk is queued.
+    A code close to mid code moves out to MID_CODE +- DCO_AWAY, so that every band gets a slope.
     """
-    def walks(bands, codes, name, length_of=lambda band: DCO_SLOT):
-        halves = [bands[:len(bands) // 2], bands[len(bands) // 2:]]
-        jobs = []
-        for index, half in enumerate(halves):
-            if not half:
-                continue
-            settings = zigzag(half, codes)
-            jobs.append(pool.submit(dco_walk_all, header, netlist, folder / f"{name}{index}", settings,
-                                    f"{name}{index}", [length_of(band) for band, _ in settings]))
-        curve = {}
-        for job in jobs:
-            curve |= job.result()
-        return curve
+    codes = {}
+    for n, band in lock_bands(mid).items():
+        relative = (2 * n * REFERENCE_MHZ - mid[band]) / mid[band]
+        code = MID_CODE + relative / DCO_TUNING * 511
+        if abs(code - MID_CODE) < DCO_NEAR_MID:
+            code = MID_CODE + (DCO_AWAY if code >= MID_CODE else -DCO_AWAY)
+        codes.setdefault(band, set()).add(int(np.clip(round(code), 8, 503)))
+    return codes
 
-    curve = walks(list(BANDS), list(COARSE_CODES), "dco_coarse")
-    queued = then(curve)
-    bands = sorted(set(lock_bands(curve).values()))
-    extra = [code for code in FINE_CODES if code not in COARSE_CODES]
-    # each band's slot from its slowest code, so the fine walk needs no second pass
-    curve |= walks(bands, extra, "dco_fine",
-                   lambda band: max(DCO_SLOT, model.slot_length(1e6 * curve[(band, 0)], DCO_SETTLE, DCO_CROSSINGS)))
+
+def band_ends(curve, mid):
+    """Codes 0 and 511 of every band: the line through a fitted band's outermost points, or for a
+    band fitted at mid code alone, the relative ends of the nearest fitted band."""
+    ends, fitted = {}, {}
     for band in BANDS:
         codes = sorted(code for b, code in curve if b == band)
+        if len(codes) < 2:
+            continue
         values = [curve[(band, code)] for code in codes]
-        print(f"fit: DCO band {band}: " + ", ".join(f"{code} {value:.1f}" for code, value in zip(codes, values))
+        ends[(band, 0)] = model.interpolate_linear(codes[:2], values[:2], 0)
+        ends[(band, 511)] = model.interpolate_linear(codes[-2:], values[-2:], 511)
+        fitted[band] = (ends[(band, 0)] / curve[(band, MID_CODE)], ends[(band, 511)] / curve[(band, MID_CODE)])
+    if not fitted:
+        raise RuntimeError("no band was fitted at more than its mid code")
+    for band in BANDS:
+        if band not in fitted:
+            nearest = min(fitted, key=lambda other: abs(other - band))
+            ends[(band, 0)] = mid[band] * fitted[nearest][0]
+            ends[(band, 511)] = mid[band] * fitted[nearest][1]
+    return ends
+
+
+def fit_dco(header, netlist, folder, pool, then=lambda mid, codes: None):
+    """Every band at mid code, then a code near each N's lock point; each walk on two workers.
+
+    then(mid, codes) is called once the lock walk's codes are known, before its walks are queued.
+    Returns the table with its ends, the measured settings, the code step's time constant and
+    what then returned.
+    """
+    mid_curve, _ = walks(header, netlist, folder / "dco_mid", pool, [(band, MID_CODE) for band in BANDS], "dco_mid")
+    mid = {band: mid_curve[(band, MID_CODE)] for band in BANDS}
+    print("fit: DCO at mid code: " + ", ".join(f"band {band} {mid[band]:.1f}" for band in BANDS) + " MHz", flush=True)
+    if np.any(np.diff([mid[band] for band in BANDS]) <= 0):
+        raise RuntimeError("the DCO's mid-code frequency does not rise with the band")
+    codes = lock_walk_codes(mid)
+    queued = then(mid, codes)
+    # each band's walk starts at its mid code, so that the first step in it is a code step
+    settings = []
+    for band in sorted(codes):
+        settings += [(band, MID_CODE)] + [(band, code) for code in sorted(codes[band])]
+    lock_curve, steps = walks(header, netlist, folder / "dco_lock", pool, settings, "dco_lock")
+    # a fitted band keeps the lock walk's mid code, read after a code step like its other codes
+    measured = mid_curve | lock_curve
+    for band in codes:
+        print(f"fit: DCO band {band} mid code: {mid[band]:.1f} MHz after a band change, "
+              f"{lock_curve[(band, MID_CODE)]:.1f} MHz after a code step", flush=True)
+    if not steps:
+        raise RuntimeError(f"the lock walk holds no code step of {100 * DCO_STEP_MIN:g}% or more to time")
+    for before, after, tau in steps:
+        print(f"fit: DCO code step band {before[0]} code {before[1]} to {after[1]}: time constant "
+              f"{tau * 1e9:.3f} ns", flush=True)
+    tau = float(np.median([value for _, _, value in steps]))
+    curve = measured | band_ends(measured, mid)
+    for band in BANDS:
+        band_codes = sorted(code for b, code in curve if b == band)
+        values = [curve[(band, code)] for code in band_codes]
+        print(f"fit: DCO band {band}: " + ", ".join(
+            f"{code} {value:.1f}{'' if (band, code) in measured else ' (end)'}" for code, value in zip(band_codes, values))
               + " MHz", flush=True)
         if np.any(np.diff(values) <= 0):
             raise RuntimeError(f"the DCO does not speed up with code in band {band}")
-    return curve, bands, queued
+    return curve, measured, tau, queued
 
 
 def bandwidth_point(curve):
@@ -222,24 +262,6 @@ def dco_noise(header, netlist, folder, band, code, ring_mhz):
     return model.period_jitter(white_terms, 1 / period), 1e-6 / period
 
 
-def fit_dco_and_noise(header, netlist, folder, pool):
-    """The DCO's table, and its noise at the bandwidth case's lock point as the first walk finds it."""
-    point = {}
-
-    def queue_noise(coarse):
-        n, band, code, _ = bandwidth_point(coarse)
-        point.update(n=n, band=band, code=int(round(code)))
-        return pool.submit(dco_noise, header, netlist, folder / "noise", band, point["code"],
-                           curve_mhz(coarse, band, code))
-
-    curve, bands, job = fit_dco(header, netlist, folder, pool, queue_noise)
-    jitter_s, ring_mhz = job.result()
-    print(f"fit: DCO white period jitter {jitter_s * 1e12:.3f} ps rms a period at the lock point of "
-          f"N = {point['n']} in the first walk (band {point['band']}, code {point['code']}, ring {ring_mhz:.1f} MHz "
-          f"in the kick run), from .noise and the ISF of {NOISE_KICKS} kicks", flush=True)
-    return curve, bands, jitter_s * 1e12
-
-
 def curve_mhz(curve, band, code):
     codes = sorted(c for b, c in curve if b == band)
     return float(np.interp(code, codes, [curve[(band, c)] for c in codes]))
@@ -262,81 +284,108 @@ def divider_run(header, netlist, folder, modulus):
                                wave.crossings(t, data[:, 5], vdd / 2, "rise"), DIVIDER_SETTLE)
 
 
-def fit_divider(header, netlist, folder):
-    delays = {}
-    for modulus in DIVIDER_MODULI:
-        delays[modulus] = divider_run(header, netlist, folder, modulus)
-        print(f"fit: divider N = {modulus}: {delays[modulus] * 1e12:.1f} ps from the output clock edge to fb",
-              flush=True)
-    return {n: model.interpolate_linear(list(delays), list(delays.values()), n) for n in range(8, 17)}
-
-
 # detector
 
-def detector_run(header, netlist, folder, keeper, sweep):
-    start, step, compares = sweep
-    name = f"pd_k{keeper}_{int(round(-start * 1e12))}"
+def compare_source(name, node, inputs):
+    """A driver source low for half of each compare, its falling edge inputs[k] after compare k's start.
+
+    The deck's kit inverters turn it into a rising edge, so inputs of 0 for one source and x for
+    the other put fb x after ref.
+    """
+    points = ["0 {vdd}"]
+    for index, delay in enumerate(inputs):
+        fall = PD_FIRST + index * PD_PERIOD + delay
+        rise = fall + PD_PERIOD / 2
+        points += [f"{fall:.6e} {{vdd}}", f"{fall + PD_EDGE:.6e} 0", f"{rise:.6e} 0", f"{rise + PD_EDGE:.6e} {{vdd}}"]
+    return f"{name} {node} 0 pwl({wrapped(' '.join(points))})"
+
+
+def detector_run(header, netlist, folder, keeper, inputs, name=None):
+    """The eight outputs at one keeper code for a list of inputs (fb after ref), one compare each.
+
+    The run starts with one more compare at the first input, which is dropped, because the
+    detector's state before it is the operating point's, not that of a neighbouring compare.
+    Returns the states, a row an output in PD_OUTPUTS order.
+    """
+    inputs = [float(value) for value in inputs]
+    if not inputs or any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
+        raise ValueError("a detector run needs one or more rising inputs")
+    name = name or f"pd_k{keeper}"
+    driven = [inputs[0]] + inputs
     text = deck("model_pd", header, netlist,
                 params={"keeper": keeper, "period": f"{PD_PERIOD:.4g}", "first": f"{PD_FIRST:.4g}",
-                        "tstep": f"{step:.4g}", "tstart": f"{start:.4g}", "compares": compares},
-                control=["set num_threads=1", "tran 2p $&stop 0 5p",
+                        "compares": len(driven)},
+                sources={"vref": compare_source("vref", "ref_src", [0.0] * len(driven)),
+                         "vfb": compare_source("vfb", "fb_src", driven)},
+                control=["set num_threads=1", "tran 2p $&stop 0 20p",
                          f"wrdata {name}.txt " + " ".join(f"v({output}_in)" for output in PD_OUTPUTS)])
     ngspice.run(text, folder, name)
     data = ngspice.read_wrdata(folder / f"{name}.txt")
     if data.shape[1] != 2 * len(PD_OUTPUTS):
         raise ValueError(f"{name}.txt: expected {2 * len(PD_OUTPUTS)} columns, found {data.shape[1]}")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    inputs = start + step * np.arange(compares)
     # each output read just before the next compare
-    samples = PD_FIRST + PD_PERIOD * np.arange(compares) + 0.9 * PD_PERIOD
+    samples = PD_FIRST + PD_PERIOD * np.arange(1, len(driven)) + 0.9 * PD_PERIOD
     if samples[-1] > data[-1, 0]:
         raise ValueError(f"{name}: the run ends before its last compare is read")
-    states = [(np.interp(samples, data[:, 0], data[:, 2 * column + 1]) > vdd / 2).astype(int)
-              for column in range(len(PD_OUTPUTS))]
-    return model.detector_thresholds(inputs, states[:4], states[4:])
+    return np.array([(np.interp(samples, data[:, 0], data[:, 2 * column + 1]) > vdd / 2).astype(int)
+                     for column in range(len(PD_OUTPUTS))])
 
 
-def fit_keeper(header, netlist, folder, keeper, sweeps):
-    """Offset and thresholds at one keeper code, from the first sweep that holds every threshold."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for sweep in sweeps:
-        offset, thresholds = detector_run(header, netlist, folder, keeper, sweep)
-        if np.all(np.isfinite(thresholds)):
-            return offset, thresholds
-        print(f"fit: keeper {keeper}: a threshold lies beyond {-sweep[0] * 1e12:.0f} ps, swept wider", flush=True)
-    raise RuntimeError(f"keeper code {keeper}: a threshold lies beyond the widest sweep")
+def fit_keeper(header, netlist, folder, keeper):
+    """Offset and thresholds at one keeper code: a 4 ps sweep, then bisection of every flip.
 
-
-def inner_sweep(offset, level3):
-    """A sweep of PD_STEP from the offset less PD_MARGIN times level 3 to as far above it."""
-    reach = PD_MARGIN * level3 + PD_STEP
-    compares = int(np.ceil(2 * reach / PD_STEP)) + 1
-    start = PD_STEP * np.floor((offset - reach) / PD_STEP)
-    return (start, PD_STEP, compares)
-
-
-def fit_detector(header, netlist, folder, pool, then=lambda: None):
-    """The end codes on the fixed sweeps, then the codes between on sweeps sized from the ends.
-
-    then() is called once the end codes are queued, so that other jobs queue behind them.
+    A flip beyond the sweep is looked for in a further sweep on its side, out to PD_REACH. Each
+    bisection round probes the middle of every bracket in one run, in rising order.
     """
-    table, offsets = {}, {}
-    ends = (KEEPER_CODES[-1], KEEPER_CODES[0])
-    jobs = {keeper: pool.submit(fit_keeper, header, netlist, folder / f"pd_k{keeper}", keeper, PD_SWEEPS)
-            for keeper in ends}
-    queued = then()
-    for keeper in ends:
-        offsets[keeper], table[keeper] = jobs[keeper].result()
-    middle = [keeper for keeper in KEEPER_CODES if keeper not in ends]
-    offset = float(np.mean(list(offsets.values())))
-    jobs = {}
-    for keeper in middle:
-        level3 = model.interpolate_log(list(ends[::-1]), [table[code][-1] for code in ends[::-1]], keeper)
-        sweeps = [inner_sweep(offset, level3)] + PD_SWEEPS
-        jobs[keeper] = pool.submit(fit_keeper, header, netlist, folder / f"pd_k{keeper}", keeper, sweeps)
-    for keeper in middle:
-        offsets[keeper], table[keeper] = jobs[keeper].result()
+    start, step = PD_COARSE
+    inputs = start + step * np.arange(int(round(-2 * start / step)) + 1)
+    states = detector_run(header, netlist, folder, keeper, inputs, f"pd_k{keeper}_sweep")
+    brackets = {}
+    for name in PD_FLIPS:
+        rising = name.startswith("up")
+        brackets[name] = model.flip_bracket(inputs, states[PD_OUTPUTS.index(name)], rising)
+    missing = [name for name, bracket in brackets.items() if bracket is None]
+    reach = inputs[-1]
+    while missing:
+        if reach >= PD_REACH:
+            raise RuntimeError(f"keeper code {keeper}: {', '.join(missing)} never flip within {PD_REACH * 1e12:.0f} ps")
+        print(f"fit: keeper {keeper}: {', '.join(missing)} beyond {reach * 1e12:.0f} ps, swept further", flush=True)
+        further = reach + step * np.arange(1, int(round(reach / step)) + 1)
+        sides = {"up": further, "dn": -further[::-1]}
+        for side, extra in sides.items():
+            names = [name for name in missing if name.startswith(side)]
+            if not names:
+                continue
+            # the nearest input of the first sweep leads in, so the extra sweep joins on
+            joined = np.concatenate([[inputs[-1]], extra]) if side == "up" else np.concatenate([extra, [inputs[0]]])
+            extra_states = detector_run(header, netlist, folder, keeper, joined,
+                                        f"pd_k{keeper}_{side}_{int(round(reach * 1e12))}")
+            for name in names:
+                brackets[name] = model.flip_bracket(joined, extra_states[PD_OUTPUTS.index(name)], side == "up")
+        missing = [name for name, bracket in brackets.items() if bracket is None]
+        reach = further[-1]
+    for round_index in range(PD_ROUNDS):
+        probes = {name: round(0.5 * sum(bracket), 15) for name, bracket in brackets.items()}
+        inputs = sorted(set(probes.values()))
+        states = detector_run(header, netlist, folder, keeper, inputs, f"pd_k{keeper}_round{round_index + 1}")
+        for name, probe in probes.items():
+            state = int(states[PD_OUTPUTS.index(name)][inputs.index(probe)])
+            brackets[name] = model.narrow_bracket(brackets[name], probe, state, name.startswith("up"))
+    flips = {name: 0.5 * sum(bracket) for name, bracket in brackets.items()}
+    return model.keeper_thresholds(flips)
+
+
+def fit_detector(header, netlist, folder, pool):
+    """Offset and thresholds at KEEPER_CODES on transistors, the other codes from them.
+
+    Thresholds are log-linear in the code through the fitted codes and extend their line beyond.
+    """
+    jobs = {keeper: pool.submit(fit_keeper, header, netlist, folder / f"pd_k{keeper}", keeper)
+            for keeper in KEEPER_CODES}
+    offsets, table = {}, {}
     for keeper in KEEPER_CODES:
+        offsets[keeper], table[keeper] = jobs[keeper].result()
         print(f"fit: keeper {keeper}: offset {offsets[keeper] * 1e12:+.2f} ps, thresholds "
               + " ".join(f"{value * 1e12:.2f}" for value in table[keeper]) + " ps", flush=True)
     fitted = {}
@@ -344,113 +393,103 @@ def fit_detector(header, netlist, folder, pool, then=lambda: None):
         for index, level in enumerate(model.LEVELS):
             fitted[(keeper, level)] = model.interpolate_log(
                 KEEPER_CODES, [table[code][index] for code in KEEPER_CODES], keeper)
-    return float(np.mean([offsets[code] for code in KEEPER_CODES])), fitted, table, queued
+    return offsets, fitted
 
 
 # parameter file
 
-def fit(header, netlist, folder):
-    """The parameter file of the model at this corner."""
+def fit(header, netlist, folder, noise=True):
+    """The model's parameter file at this corner, fitted in folder, and the DCO's table.
+
+    With noise False the DCO's jitter is not fitted and the file carries none.
+    """
+    folder = Path(folder)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    # Only the pool's workers run ngspice; the DCO's chain of walks and noise waits in a thread of
-    # its own, so that no worker sits blocked on another job.
+    point = {}
+
+    def queue_noise(mid, codes):
+        if not noise:
+            return None
+        provisional = {(band, MID_CODE): value for band, value in mid.items()}
+        for band in BANDS:
+            provisional[(band, 0)] = mid[band] * (1 - DCO_TUNING / 2)
+            provisional[(band, 511)] = mid[band] * (1 + DCO_TUNING / 2)
+        n, band, code, _ = bandwidth_point(provisional)
+        point.update(n=n, band=band, code=int(round(code)))
+        return pool.submit(dco_noise, header, netlist, folder / "noise", band, point["code"],
+                           curve_mhz(provisional, band, code))
+
+    # Only the pool's workers run ngspice; the DCO's chain of walks waits in a thread of its own,
+    # so that no worker sits blocked on another job.
     with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(1) as chain:
-        dco_job = chain.submit(fit_dco_and_noise, header, netlist, folder, pool)
-        offset, thresholds, table, divider_jobs = fit_detector(header, netlist, folder, pool, lambda: {
-            modulus: pool.submit(divider_run, header, netlist, folder / f"divider_n{modulus}", modulus)
-            for modulus in DIVIDER_MODULI})
-        curve, bands, jitter_ps = dco_job.result()
+        dco_job = chain.submit(fit_dco, header, netlist, folder, pool, queue_noise)
+        divider_jobs = {modulus: pool.submit(divider_run, header, netlist, folder / f"divider_n{modulus}", modulus)
+                        for modulus in DIVIDER_MODULI}
+        offsets, thresholds = fit_detector(header, netlist, folder, pool)
+        curve, measured, tau, noise_job = dco_job.result()
         delays = {modulus: job.result() for modulus, job in divider_jobs.items()}
+        jitter_ps = 0.0
+        if noise_job is not None:
+            jitter_s, ring_mhz = noise_job.result()
+            jitter_ps = jitter_s * 1e12
+            print(f"fit: DCO white period jitter {jitter_ps:.3f} ps rms a period at the lock point of N = {point['n']} "
+                  f"placed from the mid-code walk (band {point['band']}, code {point['code']}, ring {ring_mhz:.1f} MHz "
+                  f"in the kick run), from .noise and the ISF of {NOISE_KICKS} kicks", flush=True)
     for modulus, delay in delays.items():
         print(f"fit: divider N = {modulus}: {delay * 1e12:.1f} ps from the output clock edge to fb", flush=True)
     delays = {n: model.interpolate_linear(list(delays), list(delays.values()), n) for n in range(8, 17)}
+    reference_ps = 1e12 * jitter.reference_edge_jitter(REFERENCE_FLOOR_DBC, REFERENCE_MHZ * 1e6)
+    print(f"fit: DCO code step time constant {tau * 1e9:.3f} ns (median of the lock walk's steps); reference "
+          f"edge jitter {reference_ps:.3f} ps rms from its {REFERENCE_FLOOR_DBC} dBc/Hz floor up to "
+          f"{REFERENCE_MHZ / 2:g} MHz", flush=True)
 
     entries = [("dco_mhz", band, code, value) for (band, code), value in sorted(curve.items())]
+    entries += [("dco_settle_ns", 0, 0, tau * 1e9)]
     entries += [("divider_delay_ps", n, 0, delays[n] * 1e12) for n in range(8, 17)]
-    entries += [("pd_offset_ps", 0, 0, offset * 1e12)]
+    entries += [("pd_offset_ps", keeper, 0, offsets[keeper] * 1e12) for keeper in KEEPER_CODES]
     entries += [("pd_threshold_ps", keeper, level, value * 1e12) for (keeper, level), value in sorted(thresholds.items())]
-    # The reference's jitter is the input's own, from its -150 dBc/Hz floor.
-    entries += [("ref_jitter_ps", 0, 0, 0.2), ("dco_jitter_ps", 0, 0, jitter_ps)]
+    entries += [("ref_jitter_ps", 0, 0, reference_ps), ("dco_jitter_ps", 0, 0, jitter_ps)]
+    measured_text = ", ".join(f"{band}:{code}" for band, code in sorted(measured))
     path = folder / "model_params.txt"
     model.write_parameters(path, [
         f"rufous-tick model parameters, fitted at corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
         f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C) by bench model",
-        f"dco_mhz: DCO at a held code, {DCO_SETTLE * 1e9:g} ns after the bank's capture, bands with lock points "
-        f"{bands} on codes {list(FINE_CODES)}, the rest on {list(COARSE_CODES)}",
+        f"dco_mhz: captured on the 100 MHz reference, read {DCO_READ['code'] * 1e9:g} ns after a code step; "
+        f"measured at band:code {measured_text}; codes 0 and 511 extend each band's outer points, or the "
+        f"nearest fitted band's shape where a band has its mid code only",
+        "dco_settle_ns: time constant of a code step, the phase it loses against an instant step",
         f"divider_delay_ps: output clock edge to fb, simulated at N = {list(DIVIDER_MODULI)}, linear in N between",
-        f"pd_threshold_ps: simulated at keeper codes {list(KEEPER_CODES)}, log-linear in the code between",
-        "ref_jitter_ps: the reference input's own; dco_jitter_ps: white period jitter a DCO period, from .noise "
-        "and the ISF",
+        f"pd_offset_ps and pd_threshold_ps: simulated at keeper codes {list(KEEPER_CODES)}; thresholds "
+        "log-linear in the code through them, offsets interpolated by the model and held beyond",
+        f"ref_jitter_ps: white edge jitter of the reference's {REFERENCE_FLOOR_DBC} dBc/Hz floor; dco_jitter_ps: "
+        + ("white period jitter a DCO period, from .noise and the ISF" if noise else "not fitted in this bench, 0"),
     ], entries)
     print(f"fit: parameters in {path}", flush=True)
     return path, curve
 
 
-def fit_key(header, netlist):
-    """A digest of all that the fit reads: the corner's header and cells, the subcircuits above them,
-    the benches and the measurements.
-
-    Comment lines of the header and cells are left out, because signoff names the bench in them.
-    """
-    digest = hashlib.sha256()
-    for path in (header, netlist):
-        lines = Path(path).read_text().splitlines()
-        digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
-    for path in [*sorted((ROOT / "spice").glob("*.sp")), *sorted((ROOT / "benches").glob("*.sp")),
-                 *sorted((ROOT / "benches").glob("*.py")), *sorted((ROOT / "measure").glob("*.py"))]:
-        digest.update(path.read_bytes())
-    for name in sorted(os.environ):
-        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            digest.update(f"{name}={os.environ[name]}\n".encode())
-    return digest.hexdigest()[:16]
+def print_fit_cpu(folder):
+    """ngspice CPU of the fit by part, and its sum."""
+    folder = Path(folder)
+    parts = {f"detector keeper {keeper}": folder / f"pd_k{keeper}" for keeper in KEEPER_CODES}
+    parts |= {"DCO mid-code walk": folder / "dco_mid", "DCO lock walk": folder / "dco_lock",
+              "DCO noise (kicks and .noise)": folder / "noise"}
+    parts |= {f"divider N = {modulus}": folder / f"divider_n{modulus}" for modulus in DIVIDER_MODULI}
+    for label, path in parts.items():
+        print(f"CPU: fit, {label}: {ngspice.cpu_under(path):.0f} s", flush=True)
+    total = ngspice.cpu_under(folder)
+    print(f"CPU: fit, all ngspice: {total:.0f} s ({total / 60:.1f} core-minutes)", flush=True)
+    return total
 
 
-def shared_fit(header, netlist, mode):
-    """The fit at this corner, made once for the benches model and pd, which run side by side.
-
-    The first bench to take the lock fits and builds the model; the other waits and reads the same
-    files. A fit that stops leaves no done file, and the next bench fits again.
-    """
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    folder = FITS / f"{corner}-{fit_key(header, netlist)}"
-    folder.mkdir(parents=True, exist_ok=True)
-    done = folder / "fit.done"
-    waited = time.monotonic()
-    with open(folder / "fit.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if done.is_file():
-            print(f"fit: read from {folder.relative_to(ROOT)} after waiting {time.monotonic() - waited:.0f} s "
-                  f"({done.read_text().strip()})", flush=True)
-        else:
-            before = cpu_seconds()
-            params, _ = fit(header, netlist, folder)
-            quiet_parameters(params)
-            done.write_text(f"fitted by bench {mode} in {os.environ.get('SIGNOFF_DIR', '?')}, "
-                            f"{cpu_seconds() - before:.0f} s of ngspice\n")
-            print(f"fit: made in {folder.relative_to(ROOT)}", flush=True)
-        build_model()
-    fit_cpu = re.search(r"(\d+) s of ngspice", done.read_text())
-    if not fit_cpu:
-        raise RuntimeError(f"{done} does not say the fit's CPU time")
-    params = folder / "model_params.txt"
-    curve = {(band, code): value for (name, band, code), value in model.read_parameters(params).items()
-             if name == "dco_mhz"}
-    if not curve:
-        raise RuntimeError(f"{params} holds no dco_mhz entries")
-    return params, curve, float(fit_cpu[1])
+def model_binary():
+    """The closed-loop model, which make all builds before sign-off; a bench builds nothing shared."""
+    if not MODEL.is_file():
+        raise RuntimeError(f"no model binary {MODEL.relative_to(ROOT)}: run make all (or make model) first")
+    return MODEL
 
 
 # closed-loop model
-
-def build_model():
-    # benches at other corners build it at the same time
-    MODEL.parent.mkdir(parents=True, exist_ok=True)
-    with open(MODEL.parent.parent / "model.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = subprocess.run(["make", "--no-print-directory", "model"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not MODEL.is_file():
-        raise RuntimeError("make model failed: " + (done.stdout + done.stderr).strip()[-400:])
-
 
 def run_case(name, params, folder, values=None, tag=None, seed=1):
     """One scenario from model/cases, with its {placeholders} filled in; the trace and the printed values."""
@@ -466,7 +505,7 @@ def run_case(name, params, folder, values=None, tag=None, seed=1):
     case = folder / f"{tag}.case"
     case.write_text(text)
     trace = folder / f"{tag}.csv"
-    command = [str(MODEL), f"+params={Path(params).resolve()}", f"+case={case}", f"+trace={trace}", f"+seed={seed}"]
+    command = [str(model_binary()), f"+params={Path(params).resolve()}", f"+case={case}", f"+trace={trace}", f"+seed={seed}"]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{tag}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -568,7 +607,7 @@ def run_model(params, curve, folder):
     Cold start and the bandwidth run with it.
     """
     figures, failures = {}, []
-    quiet = quiet_path(params)
+    quiet = quiet_parameters(params)
 
     for n in range(8, 17):
         band, code, step = lock_point(curve, n)
@@ -710,7 +749,8 @@ def calibrated_keeper(params, curve, folder):
     if printed["locked"] != 1:
         raise RuntimeError(f"the loop is not locked at the end of the calibration case at N = {n}")
     keeper = int(printed["keeper"])
-    print(f"calibration: the logic picks keeper code {keeper} at N = {n}, model fitted at this corner", flush=True)
+    print(f"calibration: the logic picks keeper code {keeper} at N = {n}, around the model fitted at this corner "
+          f"by this run ({Path(params).name})", flush=True)
     return keeper
 
 
@@ -774,7 +814,7 @@ def measure_steps(header, netlist, folder, keeper, offset, level3):
 def run_pd(header, netlist, folder, params, curve):
     keeper = calibrated_keeper(params, curve, folder)
     entries = model.read_parameters(params)
-    offset = entries[("pd_offset_ps", 0, 0)] * 1e-12
+    offset = detector_offset(entries, keeper)
     level3 = entries[("pd_threshold_ps", keeper, 3)] * 1e-12
     up, dn, coarse_steps = measure_steps(header, netlist, folder, keeper, offset, level3)
     steps = pd_gain.steps(up, dn)
@@ -788,28 +828,60 @@ def run_pd(header, netlist, folder, params, curve):
     return keeper, steps
 
 
+def detector_offset(entries, keeper):
+    """The model's offset at a keeper code, in seconds: interpolated between the fitted codes, held beyond."""
+    offsets = {first: value for (name, first, _), value in entries.items() if name == "pd_offset_ps"}
+    if not offsets:
+        raise RuntimeError("the parameter file holds no pd_offset_ps")
+    codes = sorted(offsets)
+    return 1e-12 * model.interpolate_held(codes, [offsets[code] for code in codes], keeper)
+
+
+def run_loop(header, netlist, folder, params, curve, keeper):
+    try:
+        from benches import loop
+    except ImportError as error:
+        raise RuntimeError(f"benches/loop.py cannot be imported: {error}") from None
+    if not hasattr(loop, "run"):
+        raise RuntimeError("benches/loop.py has no run(header, netlist, folder, params, curve, keeper) yet")
+    return loop.run(header, netlist, folder, params, curve, keeper)
+
+
 def main(mode):
+    if mode not in ("model", "pd", "loop"):
+        raise RuntimeError(f"unknown mode {mode}: model, pd or loop")
     header, netlist = ngspice.header_and_netlist()
     folder = ngspice.run_folder()
-    if mode not in ("model", "pd"):
-        raise RuntimeError(f"unknown mode {mode}: model or pd")
+    model_binary()
     before = cpu_seconds()
-    params, curve, fit_cpu = shared_fit(header, netlist, mode)
-    print(f"CPU: fit {fit_cpu:.0f} s of ngspice, by whichever bench made it", flush=True)
+    # The DCO's jitter only matters to the model's noise cases, so pd and loop fit without it.
+    params, curve = fit(header, netlist, folder / "fit", noise=mode == "model")
+    fit_cpu = print_fit_cpu(folder / "fit")
 
     if mode == "pd":
-        # calibration with the DCO's jitter at 0, as in the model's settling cases
-        keeper, steps = run_pd(header, netlist, folder, quiet_path(params), curve)
-        print(f"CPU: calibration and steps {cpu_seconds() - before:.0f} s in this bench", flush=True)
-        print("run: keeper code from the model fitted at this corner, every step on transistors (schematic)")
+        keeper, steps = run_pd(header, netlist, folder, params, curve)
+        steps_cpu = ngspice.cpu_under(folder / "steps") + sum(
+            ngspice.cpu_under(path) for path in folder.glob("fine_*"))
+        print(f"CPU: transistor steps {steps_cpu:.0f} s of ngspice; whole bench {cpu_seconds() - before:.0f} s "
+              f"(the fit's {fit_cpu:.0f} s, the calibration case and the steps)", flush=True)
+        print("run: keeper code from the logic's calibration around the model fitted at this corner by this run, "
+              "every step on transistors (schematic)")
         ngspice.figure("keeper_code", keeper)
         for value in steps:
             ngspice.figure("lsb_ps", value * 1e12)
+        ngspice.figure("fit_cpu_s", fit_cpu)
         ngspice.figure("cpu_s", cpu_seconds() - before)
         return 0
 
+    if mode == "loop":
+        keeper = calibrated_keeper(params, curve, folder)
+        print(f"CPU: fit and calibration {cpu_seconds() - before:.0f} s", flush=True)
+        return run_loop(header, netlist, folder, params, curve, keeper) or 0
+
+    cases_before = cpu_seconds()
     figures, failures = run_model(params, curve, folder)
-    print(f"CPU: {cpu_seconds() - before:.0f} s in this bench, with the fit where this bench made it", flush=True)
+    print(f"CPU: fit {fit_cpu:.0f} s of ngspice, model cases {cpu_seconds() - cases_before:.0f} s, whole bench "
+          f"{cpu_seconds() - before:.0f} s", flush=True)
     print("run: every figure below comes from the model, fitted at this corner by the runs above")
     for tag, (settle, lock, fallbacks) in figures.get("entry", {}).items():
         ngspice.figure(f"{tag}_settle_us", settle)
@@ -819,6 +891,7 @@ def main(mode):
         if key in figures:
             ngspice.figure(name, figures[key])
     ngspice.figure("fit_cpu_s", fit_cpu)
+    ngspice.figure("cases_cpu_s", cpu_seconds() - cases_before)
     ngspice.figure("cpu_s", cpu_seconds() - before)
     # A case that ran and missed (no lock code for an N, a run ending out of lock) leaves its figure
     # unprinted, so that its row fails as not measured while the other rows are judged.

@@ -1,4 +1,4 @@
-* model fit: DCO frequency over a walk of band and code, with its /2 and converter as load
+* model fit: DCO frequency over a walk of band and code, captured on the 100 MHz reference as in the loop
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/dco.sp
 
@@ -10,10 +10,10 @@ xbias vdd_cml 0 ibd ibv ibs1 ibc ibs2 bias_cell
 xsink1 ibs1 ibs1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xsink2 ibs2 ibs2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
-* Band and code walk through a schedule of slots, as levels that kit buffers turn into bits.
-* The bench replaces the two level sources with its schedule; each setting is decoded 5 ns
-* before the clock edge that the DCO's register bank captures it on.
-.param slot=10n first=0.5n tstep=5p stop=90.5n
+* Band and code walk through one reference cycle a setting, as levels that kit buffers turn into
+* bits. The bench replaces the two level sources with its schedule; each setting changes at the
+* falling edge of the reference, half a cycle before the bank captures it, as the logic drives it.
+.param period=10n first=0.5n tstep=5p stop=90.5n
 vband band 0 pwl(0 3)
 vcode code 0 pwl(0 0 5.5n 0 5.501n 64 15.5n 64 15.501n 128
 + 25.5n 128 25.501n 192 35.5n 192 35.501n 256 45.5n 256 45.501n 320
@@ -70,10 +70,13 @@ xc6 c6 c6_in vdd 0 sg13g2_buf_1
 xc7 c7 c7_in vdd 0 sg13g2_buf_1
 xc8 c8 c8_in vdd 0 sg13g2_buf_1
 
-* register bank clock, 40 ps edges; the bench replaces it with one rising edge a slot, as a slow
-* band gets a longer slot
-vclk clk_src 0 pulse(0 {vdd} {first} 40p 40p {slot/2} {slot})
-xbclk clk clk_src vdd 0 sg13g2_buf_2
+* reference: 40 ps edges through a source impedance, then the analog top's buffer to the bank and
+* the logic's buffer as its load
+vref ref_src 0 pulse(0 {vdd} {first-20p} 40p 40p {period/2-40p} {period})
+rref ref_src ref_in 100
+cref ref_in 0 20f
+xrefbuf clk ref_in vdd 0 sg13g2_buf_4
+xreflogic ref_logic clk vdd 0 sg13g2_buf_1
 
 * DCO, its /2, the converter and the converter's load
 xdco vdd vdd_cml 0 ibd clk b0 b1 b2 c0 c1 c2 c3 c4 c5 c6 c7 c8 outp outn dco
@@ -84,8 +87,9 @@ xld ckb ck vdd 0 sg13g2_inv_2
 * the balanced ring sits at its metastable point after the operating point, so it is kicked
 ikick xdco.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 
+* 100 Mohm from every node to ground, as in the loop's decks of the whole top
 .csparam tstep={tstep} stop={stop}
-.option method=trap
+.option method=trap rshunt=1e8
 .control
 set num_threads=1
 tran $&tstep $&stop 0 $&tstep

@@ -2,7 +2,8 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/phase_detector.sp
 
-* fb moves tstep later each compare, from tstart on; one compare every period
+* fb moves tstep later each compare, from tstart on; one compare every period. The bench replaces
+* vfb with a list of its own inputs.
 .param keeper=6 period=4n first=1n tstep=1.5p tstart=-45p compares=61
 .param k0={keeper-2*floor(keeper/2)} k1={floor(keeper/2)-2*floor(keeper/4)}
 .param k2={floor(keeper/4)-2*floor(keeper/8)} k3={floor(keeper/8)-2*floor(keeper/16)}
@@ -43,9 +44,11 @@ xl7 dn3_in dn3 vdd vss sg13g2_buf_1
 * ("timestep too small" at xdut.ya, with trap, gear and itl4=40 alike); 1 Tohm from every node to
 * ground (1 pA at 1 V) lets it through and moves no threshold.
 .option method=trap rshunt=1e12
+* The step limit only sets the step between the edges, where every node is at rest, because each
+* source corner is a breakpoint; 20 ps reads the same states as 5 ps at half the time.
 .control
 set num_threads=1
-tran 2p $&stop 0 5p
+tran 2p $&stop 0 20p
 wrdata pd.txt v(up0_in) v(up1_in) v(up2_in) v(up3_in) v(dn0_in) v(dn1_in) v(dn2_in) v(dn3_in)
 .endc
 .end

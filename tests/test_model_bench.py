@@ -105,16 +105,6 @@ def test_calibration_n_falls_back_below_16():
         bench.calibration_n(straight_curve(1500.0, 5.0))
 
 
-def test_inner_sweep_covers_both_sides_of_the_offset():
-    start, step, compares = bench.inner_sweep(3e-12, 20e-12)
-    stop = start + step * (compares - 1)
-    assert step == bench.PD_STEP
-    assert start <= 3e-12 - 1.3 * 20e-12 and stop >= 3e-12 + 1.3 * 20e-12
-    assert compares < 81
-    # a wider level widens the sweep
-    assert bench.inner_sweep(3e-12, 40e-12)[2] > compares
-
-
 def test_step_sweep_holds_every_threshold_at_the_step():
     values = bench.step_sweep(5e-12, 26e-12, 1e-12)
     stop = values["tstart"] + values["tstep"] * (values["cycles"] - 1)
@@ -207,76 +197,122 @@ def test_measure_steps_does_not_repeat_other_failures(monkeypatch, tmp_path):
         bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
 
 
-def shared_fit_setup(monkeypatch, tmp_path, corner="typical"):
-    """A fake fit that counts its calls and writes a two-entry table."""
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text(f"* {corner}\n")
-    netlist.write_text(".subckt a\n.ends\n")
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
-    monkeypatch.setattr(bench, "FITS", tmp_path / "build" / "fit")
-    monkeypatch.setattr(bench, "build_model", lambda: None)
-    monkeypatch.setenv("SIGNOFF_CORNER", corner)
-    calls = []
-
-    def fake_fit(header, netlist, folder):
-        calls.append(folder)
-        path = folder / "model_params.txt"
-        path.write_text("dco_mhz 2 0 790.5\ndco_mhz 2 511 1010.25\ndco_jitter_ps 0 0 0.3\n")
-        return path, {}
-
-    monkeypatch.setattr(bench, "fit", fake_fit)
-    return header, netlist, calls
+def test_split_walk_cuts_between_bands_into_two_halves():
+    settings = [(1, 256), (1, 100), (2, 256), (2, 50), (2, 400), (4, 256), (4, 300)]
+    first, second = bench.split_walk(settings)
+    assert first == settings[:2] and second == settings[2:] or first == settings[:5] and second == settings[5:]
+    assert abs(len(first) - len(second)) <= 3
+    assert {band for band, _ in first}.isdisjoint({band for band, _ in second})
+    assert bench.split_walk([(3, 256)]) == [[(3, 256)]]
 
 
-def test_shared_fit_fits_once_and_reads_back(monkeypatch, tmp_path):
-    header, netlist, calls = shared_fit_setup(monkeypatch, tmp_path)
-    params, curve, _ = bench.shared_fit(header, netlist, "model")
-    again, curve_again, _ = bench.shared_fit(header, netlist, "pd")
-    assert len(calls) == 1 and again == params
-    assert curve == curve_again == {(2, 0): 790.5, (2, 511): 1010.25}
-    assert bench.model.read_parameters(bench.quiet_path(params))[("dco_jitter_ps", 0, 0)] == 0
+def test_lock_walk_codes_place_each_n_in_its_band():
+    # mid codes 18% apart from 1400 MHz: 1600 MHz (N = 8) lies nearest band 1 (1652 MHz), 3.1% below
+    # its mid code
+    mid = {band: 1400.0 * 1.18 ** band for band in range(8)}
+    codes = bench.lock_walk_codes(mid)
+    bands = bench.lock_bands(mid)
+    assert bands[8] == 1 and bands[16] == 5
+    expected = 256 + (1600 - mid[1]) / mid[1] / bench.DCO_TUNING * 511
+    assert min(codes[1]) == round(expected) and min(codes[1]) < 256 - bench.DCO_NEAR_MID
+    # a lock point near mid code moves out to one side, so every band gets a slope
+    near = {band: 1600.0 * 1.18 ** (band - 1) * (1.0 if band != 1 else 1.004) for band in range(8)}
+    assert 256 - bench.DCO_AWAY in bench.lock_walk_codes(near)[1]
+    assert all(8 <= code <= 503 for band_codes in codes.values() for code in band_codes)
 
 
-def test_shared_fit_fits_again_after_a_stopped_fit_or_a_changed_corner(monkeypatch, tmp_path):
-    header, netlist, calls = shared_fit_setup(monkeypatch, tmp_path)
-    params, _, _ = bench.shared_fit(header, netlist, "model")
-    (params.parent / "fit.done").unlink()
-    bench.shared_fit(header, netlist, "pd")
-    assert len(calls) == 2 and calls[0] == calls[1]
-    monkeypatch.setenv("SIGNOFF_TEMP", "125")
-    bench.shared_fit(header, netlist, "pd")
-    assert len(calls) == 3 and calls[2] != calls[0]
-
-
-def test_shared_fit_fails_on_a_table_without_dco_entries(monkeypatch, tmp_path):
-    header, netlist, calls = shared_fit_setup(monkeypatch, tmp_path)
-
-    def empty_fit(header, netlist, folder):
-        path = folder / "model_params.txt"
-        path.write_text("dco_jitter_ps 0 0 0.3\n")
-        return path, {}
-
-    monkeypatch.setattr(bench, "fit", empty_fit)
+def test_band_ends_extend_fitted_bands_and_scale_the_rest():
+    mid = {band: 1000.0 * 1.2 ** band for band in range(8)}
+    curve = {(band, 256): value for band, value in mid.items()}
+    curve[(3, 128)] = mid[3] * (1 - 0.05)
+    curve[(3, 384)] = mid[3] * (1 + 0.06)
+    ends = bench.band_ends(curve, mid)
+    # band 3: the line through 128 and 256 down to 0, through 256 and 384 up to 511
+    assert ends[(3, 0)] == pytest.approx(mid[3] * 0.90)
+    assert ends[(3, 511)] == pytest.approx(mid[3] * (1 + 0.06 * 255 / 128))
+    # band 6 has its mid code only and takes band 3's relative ends
+    assert ends[(6, 0)] / mid[6] == pytest.approx(0.90)
+    assert ends[(6, 511)] / mid[6] == pytest.approx(ends[(3, 511)] / mid[3])
     with pytest.raises(RuntimeError):
-        bench.shared_fit(header, netlist, "model")
+        bench.band_ends({(band, 256): value for band, value in mid.items()}, mid)
 
 
-def test_shared_fit_is_shared_between_benches_whose_cells_differ_in_comments_only(monkeypatch, tmp_path):
-    header, netlist, calls = shared_fit_setup(monkeypatch, tmp_path)
-    netlist.write_text("* The cells of bench model\n.subckt a\n.ends\n")
-    bench.shared_fit(header, netlist, "model")
-    netlist.write_text("* The cells of bench pd\n.subckt a\n.ends\n")
-    bench.shared_fit(header, netlist, "pd")
-    netlist.write_text("* The cells of bench pd\n.subckt b\n.ends\n")
-    bench.shared_fit(header, netlist, "pd")
-    assert len(calls) == 2 and calls[0] != calls[1]
+def test_compare_source_puts_fb_later_by_each_input():
+    line = bench.compare_source("vfb", "fb_src", [0.0, 5e-12, -3e-12])
+    assert line.startswith("vfb fb_src 0 pwl(")
+    words = line[line.index("(") + 1:line.rindex(")")].replace("+", " ").split()
+    points = list(zip(words[0::2], words[1::2]))
+    falls = [float(time) for (time, value), (_, after) in zip(points, points[1:]) if value == "{vdd}" and after == "0"]
+    starts = bench.PD_FIRST + bench.PD_PERIOD * np.arange(3)
+    assert falls == pytest.approx(list(starts + [0.0, 5e-12, -3e-12]), abs=1e-18)
 
 
-def test_shared_fit_fits_again_after_a_subcircuit_changes(monkeypatch, tmp_path):
-    header, netlist, calls = shared_fit_setup(monkeypatch, tmp_path)
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / "divider.sp").write_text(".subckt divider fb\n.ends\n")
-    bench.shared_fit(header, netlist, "model")
-    (tmp_path / "spice" / "divider.sp").write_text(".subckt divider fb\nxdrive fb q buf\n.ends\n")
-    bench.shared_fit(header, netlist, "model")
-    assert len(calls) == 2 and calls[0] != calls[1]
+def fake_compares(flips, runs):
+    """A stand-in for detector_run: each output at its side of its flip, up rising and dn falling."""
+    def run(header, netlist, folder, keeper, inputs, name=None):
+        runs.append(list(inputs))
+        inputs = np.asarray(inputs)
+        rows = []
+        for output in bench.PD_OUTPUTS:
+            flip = flips.get(output, flips["up0"] - 2e-12 if output == "dn0" else None)
+            rows.append((inputs > flip).astype(int) if output.startswith("up") else (inputs < flip).astype(int))
+        return np.array(rows)
+    return run
+
+
+def test_fit_keeper_bisects_every_flip_to_a_picosecond(monkeypatch, tmp_path):
+    flips = {"up0": 2.3e-12, "up1": 9.1e-12, "up2": 17.7e-12, "up3": 26.2e-12,
+             "dn1": -5.4e-12, "dn2": -13.9e-12, "dn3": -21.6e-12}
+    runs = []
+    monkeypatch.setattr(bench, "detector_run", fake_compares(flips, runs))
+    offset, thresholds = bench.fit_keeper("h", "n", tmp_path, 10)
+    assert offset == pytest.approx(2.3e-12, abs=0.51e-12)
+    expected = [(flips[f"up{k}"] - flips[f"dn{k}"]) / 2 for k in (1, 2, 3)]
+    assert thresholds == pytest.approx(expected, abs=0.51e-12)
+    # one sweep and one run a round, each round with at most one probe a flip
+    assert len(runs) == 1 + bench.PD_ROUNDS and all(len(inputs) <= 7 for inputs in runs[1:])
+
+
+def test_fit_keeper_sweeps_further_for_a_far_level_and_fails_past_the_reach(monkeypatch, tmp_path):
+    flips = {"up0": 1.0e-12, "up1": 12.0e-12, "up2": 30.0e-12, "up3": 52.5e-12,
+             "dn1": -10.0e-12, "dn2": -28.0e-12, "dn3": -47.0e-12}
+    runs = []
+    monkeypatch.setattr(bench, "detector_run", fake_compares(flips, runs))
+    offset, thresholds = bench.fit_keeper("h", "n", tmp_path, 15)
+    assert thresholds[2] == pytest.approx(49.75e-12, abs=0.51e-12)
+    assert len(runs) == 3 + bench.PD_ROUNDS
+    monkeypatch.setattr(bench, "detector_run", fake_compares(flips | {"up3": 400e-12}, []))
+    with pytest.raises(RuntimeError):
+        bench.fit_keeper("h", "n", tmp_path, 15)
+
+
+def test_detector_offset_interpolates_between_fitted_codes_and_holds_beyond():
+    entries = {("pd_offset_ps", 9, 0): 2.0, ("pd_offset_ps", 12, 0): 3.5, ("pd_threshold_ps", 9, 1): 6.0}
+    assert bench.detector_offset(entries, 10) == pytest.approx(2.5e-12)
+    assert bench.detector_offset(entries, 3) == pytest.approx(2.0e-12)
+    assert bench.detector_offset(entries, 15) == pytest.approx(3.5e-12)
+    with pytest.raises(RuntimeError):
+        bench.detector_offset({("pd_threshold_ps", 9, 1): 6.0}, 10)
+
+
+def test_model_binary_missing_fails_plainly(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setattr(bench, "MODEL", tmp_path / "build" / "model" / "rufous_model")
+    with pytest.raises(RuntimeError, match="make all"):
+        bench.model_binary()
+
+
+def test_loop_mode_fails_plainly_without_loop_run(monkeypatch):
+    import types
+    monkeypatch.setitem(__import__("sys").modules, "benches.loop", types.ModuleType("benches.loop"))
+    with pytest.raises(RuntimeError, match="no run"):
+        bench.run_loop("h", "n", "f", "p", {}, 9)
+
+
+def test_print_fit_cpu_sums_the_parts(monkeypatch, tmp_path, capsys):
+    seconds = {tmp_path / "fit" / "pd_k9": 100.0, tmp_path / "fit" / "dco_mid" / "dco_mid0": 40.0,
+               tmp_path / "fit" / "noise": 20.0, tmp_path / "other": 7.0}
+    monkeypatch.setattr(bench.ngspice, "_cpu_by_folder", {path.resolve(): value for path, value in seconds.items()})
+    assert bench.print_fit_cpu(tmp_path / "fit") == pytest.approx(160.0)
+    printed = capsys.readouterr().out
+    assert "detector keeper 9: 100 s" in printed and "DCO mid-code walk: 40 s" in printed
