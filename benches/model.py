@@ -46,9 +46,9 @@ PD_REACH = 120e-12          # a flip not found by here fails the fit
 PD_ROUNDS = 2               # bisection rounds after the coarse sweep, 4 ps to 1 ps
 PD_FINE = 0.25e-12          # bench pd: step around each 1 ps threshold
 PD_FINE_REACH = 0.75e-12
-PD_MARGIN = 1.3             # bench pd: 1 ps sweep in units of level 3 either side of the offset
 PD_OUTPUTS = [f"up{k}" for k in range(4)] + [f"dn{k}" for k in range(4)]
-PD_FLIPS = ["up0", "up1", "up2", "up3", "dn1", "dn2", "dn3"]
+PD_FLIPS = ["up0", "up1", "up2", "up3", "dn0", "dn1", "dn2", "dn3"]
+PD_WIDE_REACH = 2e-12       # bench pd: a fine run that misses its threshold is run again this far out
 
 MODEL = ROOT / "build" / "model" / "rufous_model"
 CASES = ROOT / "model" / "cases"
@@ -373,7 +373,22 @@ def fit_keeper(header, netlist, folder, keeper):
             state = int(states[PD_OUTPUTS.index(name)][inputs.index(probe)])
             brackets[name] = model.narrow_bracket(brackets[name], probe, state, name.startswith("up"))
     flips = {name: 0.5 * sum(bracket) for name, bracket in brackets.items()}
+    # bench pd starts its fine runs at the calibrated code from these
+    (folder / "flips.txt").write_text("".join(f"{name} {value:.6e}\n" for name, value in flips.items()))
     return model.keeper_thresholds(flips)
+
+
+def read_flips(path):
+    """The flips that fit_keeper wrote, by output name."""
+    flips = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) != 2 or words[0] not in PD_FLIPS:
+            raise ValueError(f"{path}: not a flip line: {line!r}")
+        flips[words[0]] = float(words[1])
+    if sorted(flips) != sorted(PD_FLIPS):
+        raise ValueError(f"{path}: flips of {', '.join(sorted(set(PD_FLIPS) - set(flips)))} missing")
+    return flips
 
 
 def fit_detector(header, netlist, folder, pool):
@@ -754,74 +769,70 @@ def calibrated_keeper(params, curve, folder):
     return keeper
 
 
-def step_sweep(offset, level3, step):
-    """The pd_gain step run at a finer step or wider span: tstart and cycles to hold every threshold."""
-    reach = PD_MARGIN * level3 + 2 * step
-    start = step * np.floor((offset - reach) / step)
-    cycles = int(np.ceil((offset + reach - start) / step)) + 1
-    return {**pd_gain.STEP_RUN, "tstart": float(start), "tstep": step, "cycles": max(cycles, pd_gain.STEP_RUN["cycles"])}
-
-
-def output_flip(result, output):
-    return wave.flip(result["states"][output], result["inputs"])
-
-
-def measure_steps(header, netlist, folder, keeper, offset, level3):
-    """Thresholds at the keeper code from a 1 ps sweep, each refined by a sweep of PD_FINE around it."""
+def measure_steps(header, netlist, folder, keeper, centres):
+    """Thresholds at the keeper code on the pd_gain bench's deck, each from a sweep of PD_FINE around
+    the flip that the model's detector deck bisected to 1 ps (centres), wider where it misses."""
     os.environ.setdefault("ROOT", str(ROOT))
-    coarse_values = step_sweep(offset, level3, pd_gain.STEP_RUN["tstep"])
-    coarse = pd_gain.run(header, netlist, folder / "steps", keeper, coarse_values)
-    outputs = pd_gain.OUTPUTS
-    coarse_flips = {name: output_flip(coarse, name) for name in outputs}
-    missing = [name for name, value in coarse_flips.items() if not np.isfinite(value)]
-    if missing:
-        raise RuntimeError(f"keeper {keeper}: {', '.join(missing)} never flip in the 1 ps sweep")
-    print(f"pd: keeper {keeper}, 1 ps sweep from {coarse_values['tstart'] * 1e12:+.0f} ps: "
-          + " ".join(f"{name} {value * 1e12:+.1f}" for name, value in coarse_flips.items()) + " ps", flush=True)
 
-    def refine(name):
+    def fine_run(name, reach):
         # The first compare of a run is a lead-in and is dropped, because the detector's state
         # before it is the operating point's, not that of a neighbouring compare.
         # pd_gain.sp has no node shunt, and a run can stop with "timestep too small" at a source's
         # corner, as the model's detector deck did at fast; the run is then repeated once with one
         # more lead-in compare, which moves every corner in time, and that compare is dropped too.
-        centre = coarse_flips[name]
+        centre = centres[name]
         for lead in (1, 2):
-            values = {**pd_gain.STEP_RUN, "tstart": centre - PD_FINE_REACH - lead * PD_FINE, "tstep": PD_FINE,
-                      "cycles": int(round(2 * PD_FINE_REACH / PD_FINE)) + 1 + lead}
+            values = {**pd_gain.STEP_RUN, "tstart": centre - reach - lead * PD_FINE, "tstep": PD_FINE,
+                      "cycles": int(round(2 * reach / PD_FINE)) + 1 + lead}
             try:
-                result = pd_gain.run(header, netlist, folder / f"fine_{name}_{lead}", keeper, values)
+                result = pd_gain.run(header, netlist, folder / f"fine_{name}_{lead}_{reach * 1e12:g}", keeper, values)
                 break
             except RuntimeError as error:
                 if "timestep too small" not in str(error).lower() or lead == 2:
                     raise
                 print(f"pd: {name} fine run stopped with timestep too small, run again from one compare "
                       f"earlier", flush=True)
-        try:
-            return model.count_threshold(result["states"][name][lead:], result["inputs"][lead:],
-                                         name.startswith("up"))
-        except ValueError as error:
-            raise RuntimeError(f"keeper {keeper}: {name} within {PD_FINE_REACH * 1e12:.2f} ps of its 1 ps "
-                               f"threshold {centre * 1e12:+.1f} ps: {error}") from None
+        return model.count_threshold(result["states"][name][lead:], result["inputs"][lead:], name.startswith("up"))
 
+    def refine(name):
+        try:
+            return fine_run(name, PD_FINE_REACH)
+        except ValueError:
+            print(f"pd: {name} lies more than {PD_FINE_REACH * 1e12:.2f} ps from the model deck's "
+                  f"{centres[name] * 1e12:+.2f} ps, run again {PD_WIDE_REACH * 1e12:g} ps either side", flush=True)
+        try:
+            return fine_run(name, PD_WIDE_REACH)
+        except ValueError as error:
+            raise RuntimeError(f"keeper {keeper}: {name} within {PD_WIDE_REACH * 1e12:.2f} ps of the model deck's "
+                               f"{centres[name] * 1e12:+.2f} ps: {error}") from None
+
+    outputs = pd_gain.OUTPUTS
     with ThreadPoolExecutor(WORKERS) as pool:
         fine = dict(zip(outputs, pool.map(refine, outputs)))
+    for name in outputs:
+        print(f"pd: {name} at {fine[name] * 1e12:+.2f} ps on the pd_gain deck, {centres[name] * 1e12:+.2f} ps on "
+              "the model's detector deck", flush=True)
     up = [fine[f"up{k}"] for k in range(4)]
     dn = [fine[f"dn{k}"] for k in range(4)]
-    return up, dn, pd_gain.steps([coarse_flips[f"up{k}"] for k in range(4)], [coarse_flips[f"dn{k}"] for k in range(4)])
+    return up, dn, pd_gain.steps([centres[f"up{k}"] for k in range(4)], [centres[f"dn{k}"] for k in range(4)])
 
 
 def run_pd(header, netlist, folder, params, curve):
     keeper = calibrated_keeper(params, curve, folder)
-    entries = model.read_parameters(params)
-    offset = detector_offset(entries, keeper)
-    level3 = entries[("pd_threshold_ps", keeper, 3)] * 1e-12
-    up, dn, coarse_steps = measure_steps(header, netlist, folder, keeper, offset, level3)
+    fitted = folder / "fit" / f"pd_k{keeper}" / "flips.txt"
+    if fitted.is_file():
+        centres = read_flips(fitted)
+    else:
+        print(f"pd: keeper code {keeper} was not fitted, its flips are bisected on the model's detector deck first",
+              flush=True)
+        fit_keeper(header, netlist, folder / f"pd_k{keeper}", keeper)
+        centres = read_flips(folder / f"pd_k{keeper}" / "flips.txt")
+    up, dn, coarse_steps = measure_steps(header, netlist, folder, keeper, centres)
     steps = pd_gain.steps(up, dn)
     print(f"pd: keeper {keeper}, thresholds at {PD_FINE * 1e12:g} ps: up "
           + " ".join(f"{value * 1e12:+.2f}" for value in up) + ", dn "
           + " ".join(f"{value * 1e12:+.2f}" for value in dn) + " ps", flush=True)
-    print("pd: steps at 1 ps (up 1-0, 2-1, 3-2, then down): "
+    print("pd: steps on the model's detector deck at 1 ps (up 1-0, 2-1, 3-2, then down): "
           + " ".join(f"{value * 1e12:.1f}" for value in coarse_steps) + " ps", flush=True)
     print(f"pd: steps at {PD_FINE * 1e12:g} ps: " + " ".join(f"{value * 1e12:.2f}" for value in steps) + " ps",
           flush=True)
@@ -860,8 +871,7 @@ def main(mode):
 
     if mode == "pd":
         keeper, steps = run_pd(header, netlist, folder, params, curve)
-        steps_cpu = ngspice.cpu_under(folder / "steps") + sum(
-            ngspice.cpu_under(path) for path in folder.glob("fine_*"))
+        steps_cpu = sum(ngspice.cpu_under(path) for path in [*folder.glob("fine_*"), *folder.glob("pd_k*")])
         print(f"CPU: transistor steps {steps_cpu:.0f} s of ngspice; whole bench {cpu_seconds() - before:.0f} s "
               f"(the fit's {fit_cpu:.0f} s, the calibration case and the steps)", flush=True)
         print("run: keeper code from the logic's calibration around the model fitted at this corner by this run, "

@@ -105,14 +105,6 @@ def test_calibration_n_falls_back_below_16():
         bench.calibration_n(straight_curve(1500.0, 5.0))
 
 
-def test_step_sweep_holds_every_threshold_at_the_step():
-    values = bench.step_sweep(5e-12, 26e-12, 1e-12)
-    stop = values["tstart"] + values["tstep"] * (values["cycles"] - 1)
-    assert values["tstep"] == 1e-12
-    assert values["tstart"] <= 5e-12 - 1.3 * 26e-12 and stop >= 5e-12 + 1.3 * 26e-12
-    assert values["period"] == bench.pd_gain.STEP_RUN["period"]
-
-
 def fake_detector(up_thresholds, dn_thresholds, runs):
     """A stand-in for pd_gain.run: outputs that flip exactly at the given input times."""
     def run(header, netlist, folder, code, values):
@@ -124,27 +116,48 @@ def fake_detector(up_thresholds, dn_thresholds, runs):
     return run
 
 
+def centres_near(up, dn, shift=0.4e-12):
+    return {f"up{k}": value + shift for k, value in enumerate(up)} | {f"dn{k}": value - shift for k, value in enumerate(dn)}
+
+
 def test_measure_steps_refines_each_threshold(monkeypatch, tmp_path):
     up = [3.1e-12, 11.3e-12, 19.6e-12, 27.2e-12]
     dn = [2.9e-12, -5.2e-12, -13.9e-12, -21.4e-12]
     runs = []
     monkeypatch.setattr(bench.pd_gain, "run", fake_detector(up, dn, runs))
-    found_up, found_dn, coarse = bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
+    found_up, found_dn, coarse = bench.measure_steps("h", "n", tmp_path, 7, centres_near(up, dn))
     # the fine sweep halves 0.25 ps, so every threshold comes back within 0.125 ps
     assert found_up == pytest.approx(up, abs=0.13e-12)
     assert found_dn == pytest.approx(dn, abs=0.13e-12)
     steps = bench.pd_gain.steps(found_up, found_dn)
     assert steps == pytest.approx([8.2e-12, 8.3e-12, 7.6e-12, 8.1e-12, 8.7e-12, 7.5e-12], abs=0.26e-12)
     assert coarse == pytest.approx(steps, abs=1.01e-12)
-    assert runs[0]["tstep"] == 1e-12 and all(values["tstep"] == bench.PD_FINE for values in runs[1:])
-    assert len(runs) == 9
+    assert all(values["tstep"] == bench.PD_FINE for values in runs) and len(runs) == 8
 
 
-def test_measure_steps_fails_when_a_threshold_is_out_of_reach(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench.pd_gain, "run", fake_detector([3e-12, 11e-12, 19e-12, 90e-12],
-                                                            [3e-12, -5e-12, -13e-12, -21e-12], []))
+def test_measure_steps_widens_a_run_that_misses_and_fails_past_that(monkeypatch, tmp_path):
+    up = [3.1e-12, 11.3e-12, 19.6e-12, 27.2e-12]
+    dn = [2.9e-12, -5.2e-12, -13.9e-12, -21.4e-12]
+    runs = []
+    monkeypatch.setattr(bench.pd_gain, "run", fake_detector(up, dn, runs))
+    centres = centres_near(up, dn) | {"up2": up[2] + 1.6e-12}
+    found_up, _, _ = bench.measure_steps("h", "n", tmp_path, 7, centres)
+    assert found_up[2] == pytest.approx(up[2], abs=0.13e-12) and len(runs) == 9
     with pytest.raises(RuntimeError):
-        bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
+        bench.measure_steps("h", "n", tmp_path, 7, centres | {"up3": up[3] - 3e-12})
+
+
+def test_read_flips_round_trip_and_garbled(tmp_path):
+    path = tmp_path / "flips.txt"
+    flips = {name: 1e-12 * index for index, name in enumerate(bench.PD_FLIPS)}
+    path.write_text("".join(f"{name} {value:.6e}\n" for name, value in flips.items()))
+    assert bench.read_flips(path) == pytest.approx(flips)
+    path.write_text("up0 1e-12\n")
+    with pytest.raises(ValueError):
+        bench.read_flips(path)
+    path.write_text("up0 one\n")
+    with pytest.raises(ValueError):
+        bench.read_flips(path)
 
 
 def test_quiet_parameters_zero_only_the_dco_jitter(tmp_path):
@@ -175,13 +188,13 @@ def test_measure_steps_repeats_a_fine_run_that_stops_once(monkeypatch, tmp_path)
     stopped = []
 
     def run(header, netlist, folder, code, values):
-        if folder.name == "fine_up2_1":
+        if folder.name == "fine_up2_1_0.75":
             stopped.append(folder)
             raise RuntimeError("ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 1e-08")
         return clean(header, netlist, folder, code, values)
 
     monkeypatch.setattr(bench.pd_gain, "run", run)
-    found_up, _, _ = bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
+    found_up, _, _ = bench.measure_steps("h", "n", tmp_path, 7, centres_near(up, dn))
     assert len(stopped) == 1
     assert found_up[2] == pytest.approx(up[2], abs=0.13e-12)
 
@@ -194,7 +207,8 @@ def test_measure_steps_does_not_repeat_other_failures(monkeypatch, tmp_path):
             header, netlist, folder, code, values)
     monkeypatch.setattr(bench.pd_gain, "run", run)
     with pytest.raises(RuntimeError):
-        bench.measure_steps("h", "n", tmp_path, 7, 3e-12, 24e-12)
+        bench.measure_steps("h", "n", tmp_path, 7, centres_near([3e-12, 11e-12, 19e-12, 27e-12],
+                                                                 [3e-12, -5e-12, -13e-12, -21e-12]))
 
 
 def test_split_walk_cuts_between_bands_into_two_halves():
@@ -270,7 +284,8 @@ def test_fit_keeper_bisects_every_flip_to_a_picosecond(monkeypatch, tmp_path):
     expected = [(flips[f"up{k}"] - flips[f"dn{k}"]) / 2 for k in (1, 2, 3)]
     assert thresholds == pytest.approx(expected, abs=0.51e-12)
     # one sweep and one run a round, each round with at most one probe a flip
-    assert len(runs) == 1 + bench.PD_ROUNDS and all(len(inputs) <= 7 for inputs in runs[1:])
+    assert len(runs) == 1 + bench.PD_ROUNDS and all(len(inputs) <= len(bench.PD_FLIPS) for inputs in runs[1:])
+    assert bench.read_flips(tmp_path / "flips.txt")["dn0"] == pytest.approx(0.3e-12, abs=0.51e-12)
 
 
 def test_fit_keeper_sweeps_further_for_a_far_level_and_fails_past_the_reach(monkeypatch, tmp_path):
