@@ -117,7 +117,8 @@ def dco_walk(header, netlist, folder, settings, name):
         if index > 1 and setting[0] == before[0] and setting[1] != before[1]:
             low, high = frequencies[before], frequencies[setting]
             if abs(high - low) >= DCO_STEP_MIN * high:
-                tau = model.step_time_constant(rises, falls, captures[index], end, 1e6 * low, 1e6 * high)
+                last = model.window_crossings(rises, falls, start, end)[-1]
+                tau = model.step_time_constant(rises, falls, captures[index], last, 1e6 * low, 1e6 * high)
                 steps.append((before, setting, tau))
     return frequencies, steps
 

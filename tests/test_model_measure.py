@@ -368,3 +368,11 @@ def test_interpolate_held_holds_the_ends():
     assert model.interpolate_held([9], [2.0], 15) == 2.0
     with pytest.raises(ValueError):
         model.interpolate_held([12, 9], [2.0, 3.5], 10)
+
+
+def test_step_time_constant_needs_the_end_inside_the_crossings():
+    rises, falls = settling_crossings(2.0e9, 2.1e9, 3e-9, 1.2e-9, 20e-9)
+    last = max(rises[-1], falls[-1])
+    assert model.step_time_constant(rises, falls, 3e-9, last, 2.0e9, 2.1e9) == pytest.approx(1.2e-9, rel=0.01)
+    with pytest.raises(ValueError):
+        model.step_time_constant(rises, falls, 3e-9, last + 0.05e-9, 2.0e9, 2.1e9)
