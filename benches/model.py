@@ -710,8 +710,11 @@ def run_model(params, curve, folder):
         n_fast = bandwidth_point(curve)[0]
         result = {}
         for gear, control in (("acquisition", 1), ("tracking", 2)):
-            traces = [run_case("bandwidth", params, folder, {"n": n_fast, "control": control},
-                               tag=f"bandwidth_{gear}_{seed}", seed=seed)[0] for seed in NOISE_SEEDS]
+            # the model runs of the seeds side by side, as they run no ngspice
+            with ThreadPoolExecutor(WORKERS) as pool:
+                traces = list(pool.map(lambda seed: run_case("bandwidth", params, folder,
+                                                             {"n": n_fast, "control": control},
+                                                             tag=f"bandwidth_{gear}_{seed}", seed=seed)[0], NOISE_SEEDS))
             print(f"bandwidth, {gear} gear held, N = {n_fast}, reference and DCO jitter as the stimulus, "
                   f"{len(NOISE_SEEDS)} seeds:")
             result[gear] = bandwidth_mhz(traces)

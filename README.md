@@ -107,8 +107,9 @@ typical and slow at the end of the run, while at fast it passed its 30-minute ti
 sample takes about 3.3 core-minutes (single run), 30 of them in CI. The same runs cost about half this
 CPU time in the CI run of commit bc60530 (loop 42.6 core-minutes at typical, model 41.8), so the same
 work took about twice the CPU time on this machine on this day, and the 80-minute budget was missed by
-32 minutes. The time-outs are now 110 minutes for the loop, 90 for model and pd, and 60 for jitter
-and dco.
+32 minutes. Benches model, pd and loop now make their own fit in their own run folder
+(`doc/notes/model-fit.md`). Their time-outs are 45, 55 and 120 minutes, about three times their CPU
+budgets, and jitter and dco keep 60.
 
 ## Sign-off
 
