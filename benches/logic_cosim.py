@@ -10,6 +10,7 @@ STATUS = (["band2", "band1", "band0"] + [f"code{bit}" for bit in range(8, -1, -1
           + ["p2", "p1", "p0", "n16"] + [f"keeper{bit}" for bit in range(3, -1, -1)]
           + ["locked", "tracking"] + [f"d2_{bit}" for bit in range(3, -1, -1)]
           + [f"integral{bit}" for bit in range(8, 3, -1)])
+FILTER = [f"held{bit}" for bit in range(14, -1, -1)] + [f"word{bit}" for bit in range(14, -1, -1)]
 
 
 def field(value, width, name):
@@ -29,18 +30,18 @@ def preset_bits(band, code, n, keeper):
 def instance(control, preset, status, library, name="alogic", delay="200p"):
     """Model and instance lines.
 
-    control and status map port bit names to digital nodes; a status bit left out gets a node of
-    its own. preset holds 27 digital nodes, most significant first.
+    control and status map port bit names to digital nodes; a status or filter bit left out gets a
+    node of its own. preset holds 27 digital nodes, most significant first.
     """
     missing = [bit for bit in CONTROL if bit not in control]
     if missing:
         raise ValueError(f"control bits without a node: {', '.join(missing)}")
-    unknown = [bit for bit in list(control) + list(status) if bit not in CONTROL + STATUS]
+    unknown = [bit for bit in list(control) + list(status) if bit not in CONTROL + STATUS + FILTER]
     if unknown:
         raise ValueError(f"no such logic port bit: {', '.join(unknown)}")
     if len(preset) != 27:
         raise ValueError(f"the preset vector has 27 bits, not {len(preset)}")
     inputs = [control[bit] for bit in CONTROL] + list(preset)
-    outputs = [status.get(bit, f"{name}_{bit}") for bit in STATUS]
+    outputs = [status.get(bit, f"{name}_{bit}") for bit in STATUS + FILTER]
     return (f".model {name}_model d_cosim simulation=\"{library}\" delay={delay}\n"
             f"{name} [{' '.join(inputs)}] [{' '.join(outputs)}] {name}_model\n")

@@ -54,6 +54,14 @@ def test_status_order_follows_the_wrapper():
     assert logic_cosim.STATUS[-5:] == ["integral8", "integral7", "integral6", "integral5", "integral4"]
 
 
+def test_filter_vector_follows_the_wrapper():
+    text = Path("rtl/cosim/rufous_logic_cosim.sv").read_text()
+    assert re.search(r"output\s+logic\s+\[29:0\]\s+filter\b", text)
+    assert re.findall(r"assign\s+filter\[(\d+):(\d+)\]", text) == [("29", "15"), ("14", "0")]
+    assert len(logic_cosim.FILTER) == 30
+    assert logic_cosim.FILTER[0] == "held14" and logic_cosim.FILTER[15] == "word14"
+
+
 def test_instance_lists_inputs_then_outputs():
     control = {bit: f"d_{bit}" for bit in logic_cosim.CONTROL}
     lines = logic_cosim.instance(control, [f"q{index}" for index in range(27)], {"code0": "c0"}, "x.so")
@@ -61,7 +69,7 @@ def test_instance_lists_inputs_then_outputs():
     assert vectors[0].split()[:2] == ["d_ref_in", "d_rst_n"]
     assert len(vectors[0].split()) == 39
     assert vectors[1].split()[logic_cosim.STATUS.index("code0")] == "c0"
-    assert len(vectors[1].split()) == 31
+    assert len(vectors[1].split()) == 61
 
 
 def test_instance_rejects_a_missing_or_unknown_bit():

@@ -1,11 +1,15 @@
 // rufous_logic behind one control vector, one preset vector and one status vector for d_cosim.
 // The sequencer's hooks are tied off, so the loop runs from the presets exactly as in reset.
+// The filter's word and the integral it holds (both Q9.6) leave on a vector of their own, because
+// the modulator's dither hides a move of less than a code in the code, and because d_cosim's
+// library maps the bits of a port wider than 32 onto the low 32.
 `timescale 1ns / 1ps
 
 module rufous_logic_cosim (
   input  logic [11:0] control,
   input  logic [26:0] preset,
-  output logic [30:0] status
+  output logic [30:0] status,
+  output logic [29:0] filter
 );
 
   logic [8:0]  integral_code;
@@ -46,5 +50,8 @@ module rufous_logic_cosim (
   );
 
   assign status[4:0] = integral_code[8:4];
+
+  assign filter[29:15] = u_logic.u_filter.integral_q[23:9];
+  assign filter[14:0]  = u_logic.word;
 
 endmodule
