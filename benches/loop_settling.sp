@@ -79,7 +79,11 @@ alogic [dref drst du3 du2 du1 du0 dd3 dd2 dd1 dd0 d_lo d_lo
 + [dig_band2 dig_band1 dig_band0 dig_code8 dig_code7 dig_code6 dig_code5 dig_code4 dig_code3 dig_code2
 + dig_code1 dig_code0 dig_p2 dig_p1 dig_p0 dig_n16 dig_keeper3 dig_keeper2 dig_keeper1 dig_keeper0
 + dig_locked dig_tracking dig_d2_3 dig_d2_2 dig_d2_1 dig_d2_0
-+ dig_integral8 dig_integral7 dig_integral6 dig_integral5 dig_integral4] alogic_model
++ dig_integral8 dig_integral7 dig_integral6 dig_integral5 dig_integral4 dig_held14 dig_held13
++ dig_held12 dig_held11 dig_held10 dig_held9 dig_held8 dig_held7 dig_held6 dig_held5 dig_held4
++ dig_held3 dig_held2 dig_held1 dig_held0 dig_word14 dig_word13 dig_word12 dig_word11 dig_word10
++ dig_word9 dig_word8 dig_word7 dig_word6 dig_word5 dig_word4 dig_word3 dig_word2 dig_word1
++ dig_word0] alogic_model
 aout [dig_locked dig_tracking dig_d2_3 dig_d2_2 dig_d2_1 dig_d2_0]
 + [st_locked st_tracking st_d3 st_d2 st_d1 st_d0] to_analog
 

@@ -105,13 +105,34 @@ alogic [dref drst du3 du2 du1 du0 dd3 dd2 dd1 dd0 d_lo d_lo
 + [dig_band2 dig_band1 dig_band0 dig_code8 dig_code7 dig_code6 dig_code5 dig_code4 dig_code3 dig_code2
 + dig_code1 dig_code0 dig_p2 dig_p1 dig_p0 dig_n16 dig_keeper3 dig_keeper2 dig_keeper1 dig_keeper0
 + dig_locked dig_tracking dig_d2_3 dig_d2_2 dig_d2_1 dig_d2_0
-+ dig_integral8 dig_integral7 dig_integral6 dig_integral5 dig_integral4] alogic_model
++ dig_integral8 dig_integral7 dig_integral6 dig_integral5 dig_integral4 dig_held14 dig_held13
++ dig_held12 dig_held11 dig_held10 dig_held9 dig_held8 dig_held7 dig_held6 dig_held5 dig_held4
++ dig_held3 dig_held2 dig_held1 dig_held0 dig_word14 dig_word13 dig_word12 dig_word11 dig_word10
++ dig_word9 dig_word8 dig_word7 dig_word6 dig_word5 dig_word4 dig_word3 dig_word2 dig_word1
++ dig_word0] alogic_model
 aout [dig_locked dig_tracking dig_d2_3 dig_d2_2 dig_d2_1 dig_d2_0 dig_band0 dig_band1 dig_band2
 + dig_code0 dig_code1 dig_code2 dig_code3 dig_code4 dig_code5 dig_code6 dig_code7 dig_code8
 + dig_p0 dig_p1 dig_p2 dig_n16 dig_keeper0 dig_keeper1 dig_keeper2 dig_keeper3]
 + [st_locked st_tracking st_d3 st_d2 st_d1 st_d0 l_band0 l_band1 l_band2
 + l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8
 + l_p0 l_p1 l_p2 l_n16 l_keeper0 l_keeper1 l_keeper2 l_keeper3] to_analog
+
+* the filter's word and the integral it holds (Q9.6), and the code written to the bank, in codes
+aword [dig_word14 dig_word13 dig_word12 dig_word11 dig_word10 dig_word9 dig_word8 dig_word7
++ dig_word6 dig_word5 dig_word4 dig_word3 dig_word2 dig_word1 dig_word0 dig_held14 dig_held13
++ dig_held12 dig_held11 dig_held10 dig_held9 dig_held8 dig_held7 dig_held6 dig_held5 dig_held4
++ dig_held3 dig_held2 dig_held1 dig_held0]
++ [st_word14 st_word13 st_word12 st_word11 st_word10 st_word9 st_word8 st_word7 st_word6 st_word5
++ st_word4 st_word3 st_word2 st_word1 st_word0 st_held14 st_held13 st_held12 st_held11 st_held10
++ st_held9 st_held8 st_held7 st_held6 st_held5 st_held4 st_held3 st_held2 st_held1 st_held0] to_analog
+bword word 0 v=(16384*v(st_word14) + 8192*v(st_word13) + 4096*v(st_word12) + 2048*v(st_word11)
++ + 1024*v(st_word10) + 512*v(st_word9) + 256*v(st_word8) + 128*v(st_word7) + 64*v(st_word6)
++ + 32*v(st_word5) + 16*v(st_word4) + 8*v(st_word3) + 4*v(st_word2) + 2*v(st_word1) + 1*v(st_word0))/{64*vdd}
+bheld_word held_word 0 v=(16384*v(st_held14) + 8192*v(st_held13) + 4096*v(st_held12) + 2048*v(st_held11)
++ + 1024*v(st_held10) + 512*v(st_held9) + 256*v(st_held8) + 128*v(st_held7) + 64*v(st_held6)
++ + 32*v(st_held5) + 16*v(st_held4) + 8*v(st_held3) + 4*v(st_held2) + 2*v(st_held1) + 1*v(st_held0))/{64*vdd}
+bcode code 0 v=(256*v(l_code8) + 128*v(l_code7) + 64*v(l_code6) + 32*v(l_code5) + 16*v(l_code4)
++ + 8*v(l_code3) + 4*v(l_code2) + 2*v(l_code1) + 1*v(l_code0))/{vdd}
 
 xtop vdd vdd_cml 0 ref_in clk_out fb dco_p dco_n l_band0 l_band1 l_band2
 + l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8 l_p0 l_p1 l_p2 l_n16
@@ -159,7 +180,7 @@ ikick dco_p 0 pulse(0 200u 50p 20p 20p 50p 1)
 .control
 set num_threads=1
 tran $&tstep $&stop 0 $&tstep
-wrdata transistor.dat v(ref_in) v(fb) v(clk_out) i(vsupply) i(vsupply_cml) v(st_locked) v(st_tracking) v(st_d3) v(st_d2) v(st_d1) v(st_d0) v(first_edge) v(held)
+wrdata transistor.dat v(ref_in) v(fb) v(clk_out) i(vsupply) i(vsupply_cml) v(st_locked) v(st_tracking) v(st_d3) v(st_d2) v(st_d1) v(st_d0) v(first_edge) v(held) v(code) v(word) v(held_word)
 rusage all
 .endc
 .end

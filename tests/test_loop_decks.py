@@ -50,9 +50,9 @@ def test_deck_replaces_a_source_and_its_continuation_lines(monkeypatch):
 def test_deck_refuses_an_unknown_parameter_or_source(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     with pytest.raises(RuntimeError, match="no .param bogus"):
-        loop.deck("loop_fit", "h", "c", {"bogus": 1})
+        loop.deck("loop_settling", "h", "c", {"bogus": 1})
     with pytest.raises(RuntimeError, match="no source vbogus"):
-        loop.deck("loop_fit", "h", "c", sources={"vbogus": "vbogus a 0 0"})
+        loop.deck("loop_settling", "h", "c", sources={"vbogus": "vbogus a 0 0"})
 
 
 def bank_start(band, code, vdd=1.2):
@@ -77,3 +77,31 @@ def bank_start(band, code, vdd=1.2):
 @pytest.mark.parametrize("band, code", [(5, 377.22), (3, 354.0), (6, 256.5), (0, 511.984375), (7, 1.0)])
 def test_register_bank_starts_at_the_preset_band_and_integer_code(band, code):
     assert bank_start(band, code) == (band, int(code))
+
+
+def logic_outputs(deck_name):
+    """The output vector of the deck's alogic instance, with continuation lines joined."""
+    text = (loop.ROOT / "benches" / f"{deck_name}.sp").read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.startswith("alogic "))
+    return re.findall(r"\[([^\]]*)\]", line)[1].split()
+
+
+@pytest.mark.parametrize("deck_name", ["loop_transistor", "loop_settling"])
+def test_deck_logic_outputs_follow_the_wrapper(deck_name):
+    outputs = logic_outputs(deck_name)
+    assert len(outputs) == len(logic_cosim.STATUS) + len(logic_cosim.FILTER)
+    names = [name.removeprefix("dig_") for name in outputs]
+    assert names[:len(logic_cosim.STATUS)] == logic_cosim.STATUS
+    assert names[len(logic_cosim.STATUS):] == logic_cosim.FILTER
+
+
+def test_transistor_deck_writes_the_columns_that_the_bench_reads():
+    text = (loop.ROOT / "benches" / "loop_transistor.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("wrdata transistor.dat"))
+    vectors = line.split()[2:]
+    column = {vector: 2 * index + 1 for index, vector in enumerate(vectors)}
+    assert column["v(ref_in)"] == 1 and column["v(fb)"] == 3 and column["v(clk_out)"] == 5
+    assert column["i(vsupply)"] == 7 and column["i(vsupply_cml)"] == 9
+    assert [column[f"v(st_d{bit})"] for bit in (3, 2, 1, 0)] == [15, 17, 19, 21]
+    assert column["v(first_edge)"] == 23 and column["v(held)"] == 25
+    assert column["v(code)"] == 27 and column["v(word)"] == 29 and column["v(held_word)"] == 31
