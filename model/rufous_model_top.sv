@@ -39,9 +39,14 @@ module rufous_model_top;
   logic [2:0] dco_band = '0;
   logic [8:0] dco_code = '0;
 
+  // A scenario's start command puts its own band and integer code into the bank for one capture.
+  bit          start_pending = 1'b0;
+  logic [2:0]  start_band = '0;
+  logic [14:0] start_code = '0;
+
   always @(posedge ref_in) begin
-    dco_band <= band;
-    dco_code <= code;
+    dco_band <= start_pending ? start_band : band;
+    dco_code <= start_pending ? start_code[14:6] : code;
   end
 
   rufous_dco_model     u_dco     (.band(dco_band), .code(dco_code), .dco);
@@ -272,6 +277,25 @@ module rufous_model_top;
           reg_addr = 5'(first);
           #1 read_value = reg_rdata;
           $display("read %.3f us: register %0d = 0x%04x", $realtime / 1000.0, first, read_value);
+        end
+        // Loop state of the transistor run at its first compare, as the cosim logic leaves reset: the
+        // bank captures the preset's integer code at the next rising edge, and after the falling
+        // edge that samples that compare the filter and modulator restart from the preset.
+        "start": begin
+          if ($sscanf(line, "%f %s %d %d", at_us, command, first, second) != 4 || first < 0 || first > 7
+              || second < 0 || second > 32767)
+            $fatal(1, "scenario: %s line %0d: start BAND CODE64", file, line_number);
+          start_band    = 3'(first);
+          start_code    = 15'(second);
+          start_pending = 1'b1;
+          @(posedge ref_in);
+          #0.1 start_pending = 1'b0;
+          @(negedge ref_in);
+          #0.1;
+          u_logic.u_loop.band_q                   = start_band;
+          u_logic.u_loop.u_filter.integral_q      = {start_code, 9'b0};
+          u_logic.u_loop.u_filter.run_q           = 1'b0;
+          u_logic.u_loop.u_sigma_delta.residue    = '0;
         end
         "lowest_reset": begin
           lowest_code  = 511;
