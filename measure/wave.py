@@ -174,18 +174,19 @@ def count_errors(fast_edges, slow_edges, ratio):
     return int(np.sum(counts != ratio))
 
 
-def sign_errors(errors, corrections, dead_band):
+def sign_errors(errors, corrections, zero):
     """Cycles whose correction opposes the phase error that caused it.
 
     errors[k] is the phase error seen in cycle k (positive when fb lags) and corrections[k] the
-    code change that it caused (positive when the DCO speeds up). Errors within the dead band
-    carry no sign.
+    correction that it caused (positive when the DCO speeds up). zero is the detector's own zero:
+    an error between 0 and zero lies on the detector's other side and carries no sign. A
+    correction of 0 counts as wrong.
     """
     errors = np.asarray(errors, dtype=float)
     corrections = np.asarray(corrections, dtype=float)
     if errors.ndim != 1 or errors.shape != corrections.shape or len(errors) == 0:
         raise ValueError("errors and corrections must be two 1-D arrays of one length")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(corrections))):
-        raise ValueError("an error or correction is not finite")
-    signed = np.abs(errors) > dead_band
-    return int(np.sum(signed & (np.sign(corrections) == -np.sign(errors))))
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(corrections)) and np.isfinite(zero)):
+        raise ValueError("an error, correction or the zero is not finite")
+    signed = (errors > max(0.0, zero)) | (errors < min(0.0, zero))
+    return int(np.sum(signed & (np.sign(corrections) != np.sign(errors))))
