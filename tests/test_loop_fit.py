@@ -1,4 +1,4 @@
-"""Known-answer tests of the loop bench's lock-code fit and in-lock period selection."""
+"""Known-answer tests of the loop bench's preset and in-lock period selection."""
 
 import numpy as np
 import pytest
@@ -6,37 +6,49 @@ import pytest
 from benches import loop
 
 
-# lock code on a straight line
+# lock point from the fit's table, then the preset from one measured point
 
-def test_line_code_finds_the_code_of_a_known_line():
-    codes = [392.5, 400.5]
-    frequencies = [1.59e9 + 0.6e6 * (code - 392.5) for code in codes]
-    slope, offset, code = loop.line_code(codes, frequencies, 1.6e9)
-    assert slope == pytest.approx(0.6e6)
-    assert code == pytest.approx(392.5 + 10e6 / 0.6e6)
-    assert offset + slope * code == pytest.approx(1.6e9)
+TABLE = {(band, code): 1000.0 + 300 * band + 0.8 * code for band in range(8) for code in (0, 256, 511)}
 
 
-def test_line_code_is_the_same_in_either_order():
-    forward = loop.line_code([100.5, 108.5], [1.58e9, 1.59e9], 1.6e9)
-    backward = loop.line_code([108.5, 100.5], [1.59e9, 1.58e9], 1.6e9)
-    assert forward == pytest.approx(backward)
-    assert forward[2] == pytest.approx(116.5)
+def test_table_lock_point_finds_the_band_and_code_of_a_known_table():
+    band, code, slope = loop.table_lock_point(TABLE)
+    # 3200 MHz of ring: band 7 at code 256 (3304.8 MHz) is nearer than band 6 (3004.8 MHz)
+    assert band == 7
+    assert code == pytest.approx((3200 - 1000 - 2100) / 0.8)
+    assert slope == pytest.approx(0.8e6 / 2)
 
 
-def test_line_code_refuses_a_falling_curve():
-    with pytest.raises(RuntimeError, match="does not speed up"):
-        loop.line_code([100.5, 108.5], [1.59e9, 1.58e9], 1.6e9)
+def test_table_lock_point_refuses_a_target_outside_the_band():
+    low = {key: value - 2500 for key, value in TABLE.items()}
+    with pytest.raises(RuntimeError, match="outside band 7"):
+        loop.table_lock_point(low)
 
 
-def test_line_code_refuses_a_code_outside_the_bank():
+def test_preset_code_moves_along_the_slope_from_either_side():
+    assert loop.preset_code(380.5, 1.598e9, 0.5e6) == pytest.approx(384.5)
+    assert loop.preset_code(380.5, 1.602e9, 0.5e6) == pytest.approx(376.5)
+    assert loop.preset_code(380.5, 1.6e9, 0.5e6) == pytest.approx(380.5)
+
+
+def test_preset_code_refuses_a_falling_slope_a_missing_point_or_a_code_outside_the_bank():
+    with pytest.raises(ValueError, match="does not speed up"):
+        loop.preset_code(380.5, 1.598e9, -0.5e6)
+    with pytest.raises(ValueError, match="no frequency"):
+        loop.preset_code(380.5, np.nan, 0.5e6)
     with pytest.raises(RuntimeError, match="outside 0 to 511"):
-        loop.line_code([500.5, 508.5], [1.50e9, 1.51e9], 1.6e9)
+        loop.preset_code(500.5, 1.59e9, 0.5e6)
 
 
-def test_line_code_refuses_a_missing_frequency():
-    with pytest.raises(ValueError, match="missing"):
-        loop.line_code([100.5, 108.5], [1.58e9, np.nan], 1.6e9)
+def test_preset_window_holds_whole_cycles_of_both_codes_after_the_settling_cycles():
+    rises, falls, (start, stop) = loop.preset_window()
+    assert start == pytest.approx(rises[0] + loop.PRESET_SETTLE * loop.REF_PERIOD)
+    assert stop - start == pytest.approx(loop.PRESET_MEASURE * loop.REF_PERIOD)
+    assert loop.PRESET_MEASURE % 2 == 0
+    # the code toggles at each falling edge, so the window sees each code for the same time
+    inside = [fall for fall in falls if start < fall < stop]
+    assert len(inside) == loop.PRESET_MEASURE
+    assert all(rise < fall < rise + loop.REF_PERIOD for rise, fall in zip(rises, falls))
 
 
 # in-lock periods

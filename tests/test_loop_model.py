@@ -69,51 +69,49 @@ def test_a_garbled_trace_fails():
         model.read_trace(CASES / "phase_step_garbled.csv")
 
 
-# the model's DCO table from the loop's fits
+# the model's start from the transistor run
 
-COARSE = {"bands": np.array([0.88, 1.02, 1.23, 1.52, 1.78, 2.02, 2.40, 2.93]) * 1e9,
-          "codes": {128: 1.40e9, 256: 1.50e9, 384: 1.60e9}}
-
-
-def test_dco_table_holds_the_preset_line_and_meets_it_at_lock():
-    slope, offset = 0.8e6, 1.6e9 - 0.8e6 * 360
-    table = loop.dco_table(3, COARSE, slope, offset, [356, 365])
-    assert table[(3, 356)] == pytest.approx(2 * (offset + slope * 356))
-    assert table[(3, 365)] == pytest.approx(2 * (offset + slope * 365))
-    # the coarse points are scaled so that their line passes 1.6 GHz at code 360
-    scale = 1.6e9 / (1.50e9 + 0.1e9 * (360 - 256) / 128)
-    assert table[(3, 256)] == pytest.approx(2 * 1.50e9 * scale)
-    assert table[(3, 511)] == pytest.approx(2 * scale * (1.50e9 + 0.1e9 * 255 / 128))
-    assert table[(3, 0)] == pytest.approx(2 * scale * 1.30e9)
+def test_step_percent_moves_a_later_fb_with_a_slower_dco():
+    # 4.5 ps later over 9 ns is 0.05% slower
+    assert loop.step_percent(12.5e-12, 8.0e-12, 9.0) == pytest.approx(-0.05)
+    assert loop.step_percent(8.0e-12, 12.5e-12, 9.0) == pytest.approx(0.05)
+    assert loop.step_percent(-3.0e-12, -3.0e-12, 9.0) == 0
 
 
-def test_dco_table_gives_every_band_its_ends_in_the_lock_band_shape():
-    table = loop.dco_table(3, COARSE, 0.8e6, 1.6e9 - 0.8e6 * 360, [356, 365])
-    for band in range(8):
-        assert {(band, 0), (band, 256), (band, 511)} <= set(table)
-        assert table[(band, 0)] < table[(band, 256)] < table[(band, 511)]
-        assert table[(band, 511)] / table[(band, 256)] == pytest.approx(table[(3, 511)] / table[(3, 256)])
-    assert table[(5, 256)] / table[(3, 256)] == pytest.approx(2.02 / 1.50)
+def test_step_percent_refuses_a_missing_error():
+    with pytest.raises(ValueError, match="finite"):
+        loop.step_percent(np.nan, 8e-12, 9.0)
 
 
-def test_dco_table_refuses_a_table_that_reaches_zero():
-    steep = {"bands": COARSE["bands"], "codes": {128: 0.2e9, 256: 1.0e9, 384: 1.8e9}}
-    with pytest.raises(RuntimeError, match="0 or less"):
-        loop.dco_table(3, steep, 6.25e6, 1.6e9 - 6.25e6 * 330, [326, 335])
+def test_noiseless_parameters_zero_both_jitters_and_keep_the_rest(tmp_path):
+    path = loop.noiseless_parameters(CASES / "params_step.txt", tmp_path / "step.txt")
+    entries = model.read_parameters(path)
+    assert entries[("ref_jitter_ps", 0, 0)] == 0 and entries[("dco_jitter_ps", 0, 0)] == 0
+    assert entries[("dco_mhz", 5, 256)] == 3150.0
+    assert entries[("pd_offset_ps", 10, 0)] == -1.0
 
 
-# keeper code of the corner
-
-def test_keeper_code_follows_the_corner(monkeypatch):
-    for corner, code in (("typical", 7), ("slow", 10), ("fast", 6)):
-        monkeypatch.setenv("SIGNOFF_CORNER", corner)
-        assert loop.keeper_code() == code
+def test_noiseless_parameters_refuse_a_file_without_a_jitter_entry(tmp_path):
+    with pytest.raises(RuntimeError, match="dco_jitter_ps"):
+        loop.noiseless_parameters(CASES / "params_no_jitter.txt", tmp_path / "step.txt")
 
 
-def test_keeper_code_refuses_an_unknown_or_missing_corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
-    with pytest.raises(RuntimeError, match="no keeper code"):
-        loop.keeper_code()
-    monkeypatch.delenv("SIGNOFF_CORNER")
-    with pytest.raises(RuntimeError, match="no keeper code"):
-        loop.keeper_code()
+def test_detector_zero_reads_the_keeper_code_or_between_codes():
+    entries = model.read_parameters(CASES / "params_step.txt")
+    assert loop.detector_zero(entries, 5) == pytest.approx(2.0e-12)
+    assert loop.detector_zero(entries, 10) == pytest.approx(-1.0e-12)
+    assert loop.detector_zero(entries, 12) == pytest.approx(-1.8e-12)
+    assert loop.detector_zero(entries, 9) == pytest.approx(-0.4e-12)
+
+
+def test_detector_zero_of_a_file_with_one_offset_holds_for_every_code():
+    entries = model.read_parameters(CASES / "params_no_jitter.txt")
+    assert loop.detector_zero(entries, 9) == pytest.approx(0.75e-12)
+
+
+def test_detector_zero_refuses_a_file_without_an_offset_or_a_code_outside_it():
+    entries = model.read_parameters(CASES / "params_step.txt")
+    with pytest.raises(RuntimeError, match="outside"):
+        loop.detector_zero({key: value for key, value in entries.items() if key[1] <= 10}, 12)
+    with pytest.raises(RuntimeError, match="no pd_offset_ps"):
+        loop.detector_zero({("dco_mhz", 5, 0): 2900.0}, 9)
