@@ -282,19 +282,12 @@ def settling_run(header, netlist, folder, band, code, slope, offset, keeper):
 # model agreement: the fit's model started from the transistor run's own state
 
 def detector_zero(entries, keeper):
-    """The detector's zero (s) at a keeper code from the parameter file's pd_offset_ps entries.
-
-    A file with one entry has one offset for every code; entries at several codes are read
-    linearly between them.
-    """
+    """The detector's zero (s) at a keeper code from the parameter file's pd_offset_ps entries, read
+    linearly between the codes that hold one and held beyond them, as the model reads them."""
     offsets = {index: value for (name, index, _), value in entries.items() if name == "pd_offset_ps"}
     if not offsets:
         raise RuntimeError("the parameter file has no pd_offset_ps")
-    if len(offsets) == 1:
-        return next(iter(offsets.values())) * 1e-12
     codes = sorted(offsets)
-    if not codes[0] <= keeper <= codes[-1]:
-        raise RuntimeError(f"keeper code {keeper} lies outside the detector offsets' codes {codes}")
     return float(np.interp(keeper, codes, [offsets[code] for code in codes])) * 1e-12
 
 

@@ -109,9 +109,14 @@ def test_detector_zero_of_a_file_with_one_offset_holds_for_every_code():
     assert loop.detector_zero(entries, 9) == pytest.approx(0.75e-12)
 
 
-def test_detector_zero_refuses_a_file_without_an_offset_or_a_code_outside_it():
+def test_detector_zero_holds_the_end_codes_beyond_them():
     entries = model.read_parameters(CASES / "params_step.txt")
-    with pytest.raises(RuntimeError, match="outside"):
-        loop.detector_zero({key: value for key, value in entries.items() if key[1] <= 10}, 12)
+    assert loop.detector_zero({key: value for key, value in entries.items() if key[1] <= 10}, 12) == \
+        pytest.approx(-1.0e-12)
+    assert loop.detector_zero({key: value for key, value in entries.items() if key[1] >= 5}, 2) == \
+        pytest.approx(2.0e-12)
+
+
+def test_detector_zero_refuses_a_file_without_an_offset():
     with pytest.raises(RuntimeError, match="no pd_offset_ps"):
         loop.detector_zero({("dco_mhz", 5, 0): 2900.0}, 9)
