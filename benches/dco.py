@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""DCO bench: tuning curves, band overlap, code margin, fine gain and carry kick."""
+"""DCO bench: band ends and overlap, lock points and code margin, drift, DAC carries and carry kick."""
 
 import csv
 import os
 import re
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,15 +15,18 @@ from measure import ngspice, wave
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-CODES = tuple(range(0, 512, 32)) + (511,)
+CODES = (0, 256, 511)
+LOCK_SPAN = 16
 CARRIES = (127, 255, 383)
 DRIFT_TEMPS = (-40, 125)
 DRIFT_VDD_CML = (1.71, 1.89)
 TARGETS_GHZ = {8: 0.8, 16: 1.6}
 CLOCK_EDGE = 40e-12
 SETUP = 1.0e-9
-STEP_SETTLE = 1.6e-9
+START = 1.5e-9
 WINDOW_PERIODS = 1.6
+DIVISION_TOLERANCE = 0.05
+WORKERS = 2
 
 
 def stdcells():
@@ -86,63 +91,141 @@ def slot_frequencies(t, out, starts, slot, settle):
     return freqs
 
 
-def divides_cleanly(t, ring, divided, starts, slot, settle):
-    """For each slot, whether the /2 output has one crossing for every two ring crossings, within one."""
-    result = []
-    for start in starts:
-        window = (t >= start + settle) & (t <= start + slot)
-        ring_count = sum(len(wave.crossings(t[window], ring[window], 0.0, edge)) for edge in ("rise", "fall"))
-        div_count = sum(len(wave.crossings(t[window], divided[window], 0.0, edge)) for edge in ("rise", "fall"))
-        if ring_count < 4:
-            raise ValueError(f"slot at {start:.3e} s: fewer than four ring crossings after settling")
-        result.append(abs(div_count - ring_count / 2) <= 1)
-    return result
+def half_period(t, v, start, stop):
+    """Mean half period between start and stop over an even number of half periods, so duty does not bias it."""
+    crossings = np.sort(np.concatenate([wave.crossings(t, v, 0.0, "rise"), wave.crossings(t, v, 0.0, "fall")]))
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    count = len(inside) - 1 - (len(inside) - 1) % 2
+    if count < 2:
+        raise ValueError(f"fewer than two half periods between {start:.3e} and {stop:.3e} s")
+    return (inside[count] - inside[0]) / count
 
 
-def sweep(header, netlist, folder):
-    """Each band on its own transient, the register bank stepping through CODES a slot each.
+def division_ratio(t, ring, divided, start, stop):
+    """Ring frequency over the /2 output's frequency between start and stop: 2 for a /2 that divides."""
+    return half_period(t, divided, start, stop) / half_period(t, ring, start, stop)
 
-    The output frequency is half the ring's, read at the buffer output that drives the /2. Slots
-    where the /2 does not give exactly one output edge for every two ring edges are listed.
+
+def check_division(ratio, where):
+    if not abs(ratio - 2) <= DIVISION_TOLERANCE * 2:
+        raise ValueError(f"the /2 divides by {ratio:.3f} instead of 2 at {where}")
+
+
+def window(band, code):
+    """Start and stop of the reading after the ring's kick, for a corner 30% slower than the guess.
+
+    A ring started at its code runs within 0.03% of its settled frequency after START and one ring
+    period (3 ns in band 0, 2 ns in band 6 at typical), and is then read for WINDOW_PERIODS output periods.
     """
-    curve, unclean = {}, []
-    for band in range(8):
-        # slots sized for a corner 30% slower than the guess. Steps longer than 10 ps lose the
-        # replica's npn at the ring's start at fast (timestep too small in band 1).
-        slot = STEP_SETTLE + WINDOW_PERIODS / (0.7 * guess_ghz(band, 0) * 1e9)
-        first = 0.3e-9 + slot
-        step = float(np.clip(1 / (50 * 2 * guess_ghz(band, 511) * 1e9), 2.5e-12, 10e-12))
-        name = f"dco_band_{band}"
-        params = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
-                  "first": first, "slot": slot, "tstep": step, "tstop": first + len(CODES) * slot}
-        ngspice.run(bench_deck("dco_band.sp", name, header, netlist, folder, params), folder, name)
-        data = folder / "band.txt"
-        target = folder / f"band_{band}.txt"
-        data.replace(target)
-        t, (ring, divided) = columns(target, 2)
-        starts = first + slot * np.arange(len(CODES))
-        freqs = slot_frequencies(t, ring, starts, slot, STEP_SETTLE)
-        clean = divides_cleanly(t, ring, divided, starts, slot, STEP_SETTLE)
-        for code, freq, ok in zip(CODES, freqs, clean):
-            curve[(band, code)] = 0.5 * freq / 1e9
-            if not ok:
-                unclean.append((band, code))
-    return curve, unclean
+    slow_hz = 0.7 * guess_ghz(band, code) * 1e9
+    start = START + 0.5 / slow_hz
+    return start, start + WINDOW_PERIODS / slow_hz
+
+
+def band_run(header, netlist, folder, band, codes, tag):
+    """Three copies at one band, each started at its own code: the /2 output frequency (GHz) of each.
+
+    The ring runs at twice the output frequency and is read at the buffer output that drives the /2.
+    The /2 must divide by 2 in the window, or the bench fails.
+    """
+    start, stop = window(band, min(codes))
+    # steps longer than 10 ps lose the replica's npn at the ring's start at fast (timestep too small in band 1)
+    step = float(np.clip(1 / (50 * 2 * guess_ghz(band, max(codes)) * 1e9), 2.5e-12, 10e-12))
+    name = f"dco_{tag}"
+    params = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
+              "codea": codes[0], "codeb": codes[1], "codec": codes[2],
+              "tstep": step, "tstop": stop, "tsave": start - 0.5e-9}
+    # each run in a folder of its own, because the deck's output file has one name
+    folder = folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.run(bench_deck("dco_band.sp", name, header, netlist, folder, params), folder, name)
+    target = folder / f"{tag}.txt"
+    (folder / "band.txt").replace(target)
+    t, outs = columns(target, 6)
+    freqs = {}
+    for code, ring, divided in zip(codes, outs[0::2], outs[1::2]):
+        check_division(division_ratio(t, ring, divided, start, stop), f"band {band}, code {code}")
+        freqs[code] = 0.5 * slot_frequencies(t, ring, [start], stop - start, 0.0)[0] / 1e9
+    return freqs
+
+
+def sweep(header, netlist, folder, pool):
+    """Each band at codes 0, 256 and 511: the band ends and the code that band search reads."""
+    runs = pool.map(lambda band: band_run(header, netlist, folder, band, CODES, f"band_{band}"), range(8))
+    return {(band, code): value for band, freqs in enumerate(runs) for code, value in freqs.items()}
+
+
+def band_search(curve, target):
+    """Band whose code-256 frequency is nearest the target, as band search picks it."""
+    return min(range(8), key=lambda band: abs(curve[(band, 256)] - target))
+
+
+def code_estimate(freqs, target):
+    """Code at which the band reaches the target, from a quadratic in frequency through its readings.
+
+    None when the target lies outside the readings' range, so no margin is made up.
+    """
+    codes = sorted(freqs)
+    values = np.array([freqs[code] for code in codes])
+    if len(codes) < 3 or np.any(np.diff(values) <= 0):
+        raise ValueError(f"the band does not rise with code: {dict(zip(codes, values))}")
+    if not values[0] <= target <= values[-1]:
+        return None
+    fit = np.polyfit(values, codes, 2)
+    return float(np.clip(np.polyval(fit, target), codes[0], codes[-1]))
+
+
+def lock_code(freqs, target):
+    """Code of the target inside a lock deck's three readings, and the fine gain in ppm of the target a code.
+
+    The code is None when the target lies outside the readings, so the deck must move.
+    """
+    codes = sorted(freqs)
+    values = np.array([freqs[code] for code in codes])
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"the band does not rise with code: {dict(zip(codes, values))}")
+    kdco = 1e6 * (values[-1] - values[0]) / (codes[-1] - codes[0]) / target
+    if not values[0] <= target <= values[-1]:
+        return None, kdco
+    return float(np.interp(target, values, codes)), kdco
+
+
+def lock_point(header, netlist, folder, curve, n, target):
+    """Band, code and fine gain of a lock point, the code read on codes 16 apart around the estimate."""
+    band = band_search(curve, target)
+    code = code_estimate({code: curve[(band, code)] for code in CODES}, target)
+    if code is None:
+        return band, None, None, {}
+    readings = {}
+    for attempt in range(3):
+        centre = int(np.clip(round(code), LOCK_SPAN, 511 - LOCK_SPAN))
+        codes = (centre - LOCK_SPAN, centre, centre + LOCK_SPAN)
+        freqs = band_run(header, netlist, folder, band, codes, f"lock_n{n}_{attempt}")
+        readings.update({(band, step): value for step, value in freqs.items()})
+        found, kdco = lock_code(freqs, target)
+        if found is not None:
+            return band, found, kdco, readings
+        ends = (0, 511)
+        if (target < freqs[codes[0]] and codes[0] in ends) or (target > freqs[codes[-1]] and codes[-1] in ends):
+            return band, None, None, readings
+        code = centre + (target - freqs[centre]) * 1e6 / (kdco * target)
+    raise ValueError(f"lock point N = {n}: the code search in band {band} did not settle in three runs")
 
 
 def point_ghz(header, netlist, folder, band, code, tag, corner=None):
     """/2 output frequency at one band and code, from a transient that starts at that code."""
-    first = 0.1e-9
-    settle = 4e-9
-    span = 2.2 / (0.7 * guess_ghz(band, code) * 1e9)
-    params = {**bits(band, code), "tstop": settle + span, "tsave": settle,
+    start, stop = window(band, code)
+    params = {**bits(band, code), "tstop": stop, "tsave": start - 0.5e-9,
               "tstep": float(np.clip(1 / (50 * 2 * guess_ghz(band, code) * 1e9), 2.5e-12, 8e-12))}
     name = f"dco_point_{tag}"
+    folder = folder / name
+    folder.mkdir(parents=True, exist_ok=True)
     ngspice.run(bench_deck("dco_point.sp", name, header, netlist, folder, params, corner), folder, name)
     target = folder / f"point_{tag}.txt"
     (folder / "point.txt").replace(target)
-    t, (ring, _) = columns(target, 2)
-    return 0.5 * slot_frequencies(t, ring, [settle - first], span + first, first)[0] / 1e9
+    t, (ring, divided) = columns(target, 2)
+    check_division(division_ratio(t, ring, divided, start, stop), f"band {band}, code {code} ({tag})")
+    return 0.5 * slot_frequencies(t, ring, [start], stop - start, 0.0)[0] / 1e9
 
 
 def dac_current(header, netlist, folder, code):
@@ -171,32 +254,15 @@ def drift_codes(nominal, shifted, kdco_ppm):
     return min(moves), max(moves)
 
 
-def lock_point(curve, target):
-    """Band whose mid-code frequency is nearest the target, and the interpolated code there.
-
-    Code and slope are None when the target lies outside that band, so no margin is made up.
-    """
-    band = min(range(8), key=lambda b: abs(np.interp(256, CODES, [curve[(b, c)] for c in CODES]) - target))
-    freqs = np.array([curve[(band, code)] for code in CODES])
-    if np.any(np.diff(freqs) <= 0):
-        raise ValueError(f"band {band} does not rise with code: {freqs}")
-    if not freqs[0] <= target <= freqs[-1]:
-        return band, None, None
-    code = float(np.interp(target, freqs, CODES))
-    segment = int(np.clip(np.searchsorted(CODES, code) - 1, 0, len(CODES) - 2))
-    lo, hi = CODES[segment], CODES[segment + 1]
-    slope = (curve[(band, hi)] - curve[(band, lo)]) / (hi - lo)
-    return band, code, 1e6 * slope / target
-
-
 def carry(header, netlist, folder, band):
     """Code 255 to 256 at one clock edge and back at the next, against copies held at 255 and 256."""
-    # the first step waits for the ring to start at the slow corner
+    # the first step waits for the ring to start at the slow corner; the run ends an output period after e3
     first, period = 1e-9, 4e-9
     edges = [first + period, first + 2 * period, first + 3 * period]
     params = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
               "first": first, "period": period, "setup": SETUP, "edge": CLOCK_EDGE,
-              "tstep": min(6e-12, 1 / (50 * 2 * guess_ghz(band, 256) * 1e9)), "tstop": first + 4 * period}
+              "tstep": min(6e-12, 1 / (50 * 2 * guess_ghz(band, 256) * 1e9)),
+              "tstop": edges[-1] + 1 / (0.7 * guess_ghz(band, 256) * 1e9)}
     ngspice.run(bench_deck("dco_carry.sp", "dco_carry", header, netlist, folder, params), folder, "dco_carry")
     t, outs = columns(folder / "carry.txt", 3)
     phase = {}
@@ -239,20 +305,19 @@ def main():
     for cell in ("dco_stage", "dco_dac", "dco_replica", "cml_divide2", "cml_to_cmos"):
         if not has_cell(netlist, cell):
             raise RuntimeError(f"{cell} is not in {netlist}")
+    # runs side by side; a failed run cancels those still waiting
+    pool = ThreadPoolExecutor(WORKERS)
+    try:
+        measure_all(header, netlist, folder, pool)
+    finally:
+        pool.shutdown(cancel_futures=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
 
-    # tuning curves
-    curve, unclean = sweep(header, netlist, folder)
-    if unclean:
-        low = max(curve[point] for point in unclean)
-        print(f"/2 not dividing cleanly at {len(unclean)} points, up to {low:.4f} GHz: "
-              + " ".join(f"{band}/{code}" for band, code in unclean), flush=True)
-    clean = [value for point, value in curve.items() if point not in unclean]
-    ngspice.figure("dco_div2_clean_min_ghz", min(clean))
-    with open(folder / "dco_tuning.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "code", "out_ghz"])
-        for (band, code), value in sorted(curve.items()):
-            writer.writerow([band, code, f"{value:.6f}"])
+
+def measure_all(header, netlist, folder, pool):
+    # band ends and band search's code
+    curve = sweep(header, netlist, folder, pool)
     ngspice.figure("out_min_ghz", curve[(0, 0)])
     ngspice.figure("out_max_ghz", curve[(7, 511)])
     for band in range(7):
@@ -260,43 +325,61 @@ def main():
                                         curve[(band + 1, 0)], curve[(band + 1, 511)])
         ngspice.figure("band_overlap_pct", overlap)
 
-    # lock points and fine gain
+    # lock points and fine gain, with the carry kick in the N = 16 band beside them
+    carry_run = pool.submit(carry, header, netlist, folder, band_search(curve, TARGETS_GHZ[16]))
+    lock_runs = {n: pool.submit(lock_point, header, netlist, folder, curve, n, target)
+                 for n, target in TARGETS_GHZ.items()}
     locks = {}
-    for n, target in TARGETS_GHZ.items():
-        band, code, kdco = lock_point(curve, target)
+    for n, run in lock_runs.items():
+        band, code, kdco, readings = run.result()
+        curve.update(readings)
         locks[n] = (band, code, kdco)
         if code is None:
-            print(f"lock point N = {n}: {target} GHz lies outside band {band}, so no code locks it", flush=True)
+            print(f"lock point N = {n}: {TARGETS_GHZ[n]} GHz lies outside band {band}, so no code locks it", flush=True)
             continue
         print(f"lock point N = {n}: band {band}, code {code:.1f}", flush=True)
         ngspice.figure(f"dco_kdco_ppm_{'0g8' if n == 8 else '1g6'}", kdco)
+    with open(folder / "dco_tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "code", "out_ghz"])
+        for (band, code), value in sorted(curve.items()):
+            writer.writerow([band, code, f"{value:.6f}"])
     margins = {n: None if code is None else min(code, 511 - code) for n, (_, code, _) in locks.items()}
     if None in margins.values():
-        print("code_margin not printed: a lock point lies outside the band that the search picks", flush=True)
+        print("code_margin not printed: a lock point lies outside the band that band search picks", flush=True)
     else:
         ngspice.figure("code_margin", min(margins.values()))
 
     # DAC step at the major carries
-    currents = {code: dac_current(header, netlist, folder, code)
-                for code in sorted({0, 511, *CARRIES, *(code + 1 for code in CARRIES)})}
+    codes = sorted({0, 511, *CARRIES, *(code + 1 for code in CARRIES)})
+    currents = dict(zip(codes, pool.map(lambda code: dac_current(header, netlist, folder, code), codes)))
     for code, step in carry_steps_lsb(currents).items():
         print(f"dac step {code} to {code + 1}: {step:.3f} LSB", flush=True)
         ngspice.figure("dco_dac_carry_step_lsb", step)
 
     # drift of each lock point's band and code over temperature and vdd_cml, at this corner's process
     if None not in margins.values():
+        conditions = [(None, None)] + [(temp, vdd_cml) for temp in DRIFT_TEMPS for vdd_cml in DRIFT_VDD_CML]
+
+        def drift_point(job):
+            n, (temp, vdd_cml) = job
+            band, code, _ = locks[n]
+            if temp is None:
+                return point_ghz(header, netlist, folder, band, int(round(code)), f"n{n}")
+            return point_ghz(header, netlist, folder, band, int(round(code)), f"n{n}_{temp}_{vdd_cml:g}",
+                             {"temp": temp, "vdd_cml": vdd_cml})
+
+        jobs = [(n, condition) for n in locks for condition in conditions]
+        points = dict(zip(jobs, pool.map(drift_point, jobs)))
         reserves = []
         for n, (band, code, kdco) in locks.items():
-            code = int(round(code))
-            nominal = point_ghz(header, netlist, folder, band, code, f"n{n}")
+            nominal = points[(n, conditions[0])]
             shifted = []
-            for temp in DRIFT_TEMPS:
-                for vdd_cml in DRIFT_VDD_CML:
-                    tag = f"n{n}_{temp}_{vdd_cml:g}"
-                    freq = point_ghz(header, netlist, folder, band, code, tag, {"temp": temp, "vdd_cml": vdd_cml})
-                    print(f"drift N = {n}: band {band} code {code} at {temp} C, vdd_cml {vdd_cml} V: "
-                          f"{freq:.5f} GHz against {nominal:.5f}", flush=True)
-                    shifted.append(freq)
+            for temp, vdd_cml in conditions[1:]:
+                freq = points[(n, (temp, vdd_cml))]
+                print(f"drift N = {n}: band {band} code {round(code)} at {temp} C, vdd_cml {vdd_cml} V: "
+                      f"{freq:.5f} GHz against {nominal:.5f}", flush=True)
+                shifted.append(freq)
             low, high = drift_codes(nominal, shifted, kdco)
             span = high - low
             ngspice.figure("dco_drift_codes", span)
@@ -306,7 +389,7 @@ def main():
         print("drift_reserve_codes not printed: a lock point has no code", flush=True)
 
     # carry kick at the N = 16 band
-    edges, phase = carry(header, netlist, folder, locks[16][0])
+    edges, phase = carry_run.result()
     up, down, f255, f256 = carry_kick_ps(edges, phase)
     print(f"carry step band {locks[16][0]}: 255 at {f255 / 1e9:.5f} GHz, 256 at {f256 / 1e9:.5f} GHz, "
           f"kick up {up:.3f} ps, down {down:.3f} ps", flush=True)

@@ -1,4 +1,4 @@
-* DCO at one band and code: /2 output period after the register bank's first edge
+* DCO at one band and code, the register bank started at them: ring and /2 output
 
 .param band0=0 band1=0 band2=0
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0 code8=0
@@ -47,6 +47,22 @@ xdco vdd vdd_cml 0 ibd clk b0 b1 b2 c0 c1 c2 c3 c4 c5 c6 c7 c8 outp outn dco
 xdiv vdd_cml 0 ibv outp outn d2p d2n cml_divide2
 xcv vdd vdd_cml 0 ibc d2p d2n ck cml_to_cmos
 xld ckb ck vdd 0 sg13g2_inv_2
+
+* The operating point leaves every flip-flop of the bank at 0, so the first edge would step the DAC from
+* code 0, and a code step creeps for tens of ns. A current into each slave latch (net5, which Q follows)
+* until 40 ps presets the bank to the band and code instead, and the first edge loads the same values.
+ipb0 0 xdco.xrb0.net5 pwl(0 {band0*200u} 20p {band0*200u} 40p 0)
+ipb1 0 xdco.xrb1.net5 pwl(0 {band1*200u} 20p {band1*200u} 40p 0)
+ipb2 0 xdco.xrb2.net5 pwl(0 {band2*200u} 20p {band2*200u} 40p 0)
+ipc0 0 xdco.xrc0.net5 pwl(0 {code0*200u} 20p {code0*200u} 40p 0)
+ipc1 0 xdco.xrc1.net5 pwl(0 {code1*200u} 20p {code1*200u} 40p 0)
+ipc2 0 xdco.xrc2.net5 pwl(0 {code2*200u} 20p {code2*200u} 40p 0)
+ipc3 0 xdco.xrc3.net5 pwl(0 {code3*200u} 20p {code3*200u} 40p 0)
+ipc4 0 xdco.xrc4.net5 pwl(0 {code4*200u} 20p {code4*200u} 40p 0)
+ipc5 0 xdco.xrc5.net5 pwl(0 {code5*200u} 20p {code5*200u} 40p 0)
+ipc6 0 xdco.xrc6.net5 pwl(0 {code6*200u} 20p {code6*200u} 40p 0)
+ipc7 0 xdco.xrc7.net5 pwl(0 {code7*200u} 20p {code7*200u} 40p 0)
+ipc8 0 xdco.xrc8.net5 pwl(0 {code8*200u} 20p {code8*200u} 40p 0)
 
 * the balanced ring sits at its metastable point after the operating point, so it is kicked
 ikick xdco.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
