@@ -67,6 +67,7 @@ def bench_deck(deck, name, header, netlist, folder, params, corner=None):
         f".include {netlist}",
         f".include {stdcells()}",
         f".include {ROOT / 'spice' / 'dco.sp'}",
+        f".include {ROOT / 'benches' / 'dco_held.sp'}",
         f".include {ROOT / 'benches' / deck}",
         f".param {words}" if words else "",
         ".end",
@@ -114,8 +115,9 @@ def check_division(ratio, where):
 def window(band, code):
     """Start and stop of the reading after the ring's kick, for a corner 30% slower than the guess.
 
-    A ring started at its code runs within 0.03% of its settled frequency after START and one ring
-    period (3 ns in band 0, 2 ns in band 6 at typical), and is then read for WINDOW_PERIODS output periods.
+    A ring that holds its code from the operating point on runs within 0.03% of its settled frequency
+    after START and one ring period (3 ns in band 0, 2 ns in band 6 at typical), and is then read for
+    WINDOW_PERIODS output periods.
     """
     slow_hz = 0.7 * guess_ghz(band, code) * 1e9
     start = START + 0.5 / slow_hz
@@ -123,7 +125,7 @@ def window(band, code):
 
 
 def band_run(header, netlist, folder, band, codes, tag):
-    """Three copies at one band, each started at its own code: the /2 output frequency (GHz) of each.
+    """Three copies at one band, each holding its own code: the /2 output frequency (GHz) of each.
 
     The ring runs at twice the output frequency and is read at the buffer output that drives the /2.
     The /2 must divide by 2 in the window, or the bench fails.
@@ -201,7 +203,7 @@ def lock_point(header, netlist, folder, curve, n, target):
         centre = int(np.clip(round(code), LOCK_SPAN, 511 - LOCK_SPAN))
         codes = (centre - LOCK_SPAN, centre, centre + LOCK_SPAN)
         freqs = band_run(header, netlist, folder, band, codes, f"lock_n{n}_{attempt}")
-        readings.update({(band, step): value for step, value in freqs.items()})
+        readings.update({(band, read): value for read, value in freqs.items()})
         found, kdco = lock_code(freqs, target)
         if found is not None:
             return band, found, kdco, readings
@@ -213,7 +215,7 @@ def lock_point(header, netlist, folder, curve, n, target):
 
 
 def point_ghz(header, netlist, folder, band, code, tag, corner=None):
-    """/2 output frequency at one band and code, from a transient that starts at that code."""
+    """/2 output frequency at one band and code, held from the operating point on."""
     start, stop = window(band, code)
     params = {**bits(band, code), "tstop": stop, "tsave": start - 0.5e-9,
               "tstep": float(np.clip(1 / (50 * 2 * guess_ghz(band, code) * 1e9), 2.5e-12, 8e-12))}

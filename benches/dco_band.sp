@@ -1,4 +1,4 @@
-* DCO at one band: three copies at codea, codeb and codec, each started at its code
+* DCO at one band: three copies with their codes held at codea, codeb and codec
 
 .param band0=0 band1=0 band2=0
 .param codea=0 codeb=256 codec=511
@@ -10,141 +10,151 @@
 vdd vdd 0 {vdd}
 vcml vdd_cml 0 {vdd_cml}
 
-* band bits, static and shared
-vb0 b0s 0 {band0*vdd}
-vb1 b1s 0 {band1*vdd}
-vb2 b2s 0 {band2*vdd}
-xbb0 b0 b0s vdd 0 sg13g2_buf_1
-xbb1 b1 b1s vdd 0 sg13g2_buf_1
-xbb2 b2 b2s vdd 0 sg13g2_buf_1
+* band switches, shared: the register bank drives them from Q_N, so a band bit at 0 turns its switch on
+vs0 s0s 0 {(1-band0)*vdd}
+vs1 s1s 0 {(1-band1)*vdd}
+vcap caps 0 {(1-band2)*vdd}
+xbs0 seg0 s0s vdd 0 sg13g2_buf_1
+xbs1 seg1 s1s vdd 0 sg13g2_buf_1
+xbcap capon caps vdd 0 sg13g2_buf_1
 
-* one clock edge loads the three banks
-vclk clks 0 pulse(0 {vdd} 100p 40p 40p 1u 2u)
-xbclk clk clks vdd 0 sg13g2_buf_4
-
-* copy a: bias cell with its spare outputs loaded, static code bits through kit buffers, the DCO,
-* its /2 and the converter with its inverter load
+* copy a: bias cell with its spare outputs loaded, code bits and their complements through kit buffers,
+* the DCO, its /2 and the converter with its inverter load
 xbiasa vdd_cml 0 ibda ibva ibs1a ibca ibs2a bias_cell
 xsink1a ibs1a ibs1a 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xsink2a ibs2a ibs2a 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-vca0 ca0s 0 {bit(codea,0)*vdd}
-vca1 ca1s 0 {bit(codea,1)*vdd}
-vca2 ca2s 0 {bit(codea,2)*vdd}
-vca3 ca3s 0 {bit(codea,3)*vdd}
-vca4 ca4s 0 {bit(codea,4)*vdd}
-vca5 ca5s 0 {bit(codea,5)*vdd}
-vca6 ca6s 0 {bit(codea,6)*vdd}
-vca7 ca7s 0 {bit(codea,7)*vdd}
-vca8 ca8s 0 {bit(codea,8)*vdd}
-xbca0 ca0 ca0s vdd 0 sg13g2_buf_1
-xbca1 ca1 ca1s vdd 0 sg13g2_buf_1
-xbca2 ca2 ca2s vdd 0 sg13g2_buf_1
-xbca3 ca3 ca3s vdd 0 sg13g2_buf_1
-xbca4 ca4 ca4s vdd 0 sg13g2_buf_1
-xbca5 ca5 ca5s vdd 0 sg13g2_buf_1
-xbca6 ca6 ca6s vdd 0 sg13g2_buf_1
-xbca7 ca7 ca7s vdd 0 sg13g2_buf_1
-xbca8 ca8 ca8s vdd 0 sg13g2_buf_1
-xdcoa vdd vdd_cml 0 ibda clk b0 b1 b2 ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 outpa outna dco
+vqa0 qa0s 0 {bit(codea,0)*vdd}
+vqna0 qna0s 0 {(1-bit(codea,0))*vdd}
+xbqa0 qa0 qa0s vdd 0 sg13g2_buf_1
+xbqna0 qna0 qna0s vdd 0 sg13g2_buf_1
+vqa1 qa1s 0 {bit(codea,1)*vdd}
+vqna1 qna1s 0 {(1-bit(codea,1))*vdd}
+xbqa1 qa1 qa1s vdd 0 sg13g2_buf_1
+xbqna1 qna1 qna1s vdd 0 sg13g2_buf_1
+vqa2 qa2s 0 {bit(codea,2)*vdd}
+vqna2 qna2s 0 {(1-bit(codea,2))*vdd}
+xbqa2 qa2 qa2s vdd 0 sg13g2_buf_1
+xbqna2 qna2 qna2s vdd 0 sg13g2_buf_1
+vqa3 qa3s 0 {bit(codea,3)*vdd}
+vqna3 qna3s 0 {(1-bit(codea,3))*vdd}
+xbqa3 qa3 qa3s vdd 0 sg13g2_buf_1
+xbqna3 qna3 qna3s vdd 0 sg13g2_buf_1
+vqa4 qa4s 0 {bit(codea,4)*vdd}
+vqna4 qna4s 0 {(1-bit(codea,4))*vdd}
+xbqa4 qa4 qa4s vdd 0 sg13g2_buf_1
+xbqna4 qna4 qna4s vdd 0 sg13g2_buf_1
+vqa5 qa5s 0 {bit(codea,5)*vdd}
+vqna5 qna5s 0 {(1-bit(codea,5))*vdd}
+xbqa5 qa5 qa5s vdd 0 sg13g2_buf_1
+xbqna5 qna5 qna5s vdd 0 sg13g2_buf_1
+vqa6 qa6s 0 {bit(codea,6)*vdd}
+vqna6 qna6s 0 {(1-bit(codea,6))*vdd}
+xbqa6 qa6 qa6s vdd 0 sg13g2_buf_1
+xbqna6 qna6 qna6s vdd 0 sg13g2_buf_1
+vqa7 qa7s 0 {bit(codea,7)*vdd}
+vqna7 qna7s 0 {(1-bit(codea,7))*vdd}
+xbqa7 qa7 qa7s vdd 0 sg13g2_buf_1
+xbqna7 qna7 qna7s vdd 0 sg13g2_buf_1
+vqa8 qa8s 0 {bit(codea,8)*vdd}
+vqna8 qna8s 0 {(1-bit(codea,8))*vdd}
+xbqa8 qa8 qa8s vdd 0 sg13g2_buf_1
+xbqna8 qna8 qna8s vdd 0 sg13g2_buf_1
+xdcoa vdd vdd_cml 0 ibda seg0 seg1 capon qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qna0 qna1 qna2 qna3 qna4 qna5 qna6 qna7 qna8 outpa outna dco_held
 xdiva vdd_cml 0 ibva outpa outna d2pa d2na cml_divide2
 xcva vdd vdd_cml 0 ibca d2pa d2na cka cml_to_cmos
 xlda ckba cka vdd 0 sg13g2_inv_2
 
-* copy b: bias cell with its spare outputs loaded, static code bits through kit buffers, the DCO,
-* its /2 and the converter with its inverter load
+* copy b: bias cell with its spare outputs loaded, code bits and their complements through kit buffers,
+* the DCO, its /2 and the converter with its inverter load
 xbiasb vdd_cml 0 ibdb ibvb ibs1b ibcb ibs2b bias_cell
 xsink1b ibs1b ibs1b 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xsink2b ibs2b ibs2b 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-vcb0 cb0s 0 {bit(codeb,0)*vdd}
-vcb1 cb1s 0 {bit(codeb,1)*vdd}
-vcb2 cb2s 0 {bit(codeb,2)*vdd}
-vcb3 cb3s 0 {bit(codeb,3)*vdd}
-vcb4 cb4s 0 {bit(codeb,4)*vdd}
-vcb5 cb5s 0 {bit(codeb,5)*vdd}
-vcb6 cb6s 0 {bit(codeb,6)*vdd}
-vcb7 cb7s 0 {bit(codeb,7)*vdd}
-vcb8 cb8s 0 {bit(codeb,8)*vdd}
-xbcb0 cb0 cb0s vdd 0 sg13g2_buf_1
-xbcb1 cb1 cb1s vdd 0 sg13g2_buf_1
-xbcb2 cb2 cb2s vdd 0 sg13g2_buf_1
-xbcb3 cb3 cb3s vdd 0 sg13g2_buf_1
-xbcb4 cb4 cb4s vdd 0 sg13g2_buf_1
-xbcb5 cb5 cb5s vdd 0 sg13g2_buf_1
-xbcb6 cb6 cb6s vdd 0 sg13g2_buf_1
-xbcb7 cb7 cb7s vdd 0 sg13g2_buf_1
-xbcb8 cb8 cb8s vdd 0 sg13g2_buf_1
-xdcob vdd vdd_cml 0 ibdb clk b0 b1 b2 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 outpb outnb dco
+vqb0 qb0s 0 {bit(codeb,0)*vdd}
+vqnb0 qnb0s 0 {(1-bit(codeb,0))*vdd}
+xbqb0 qb0 qb0s vdd 0 sg13g2_buf_1
+xbqnb0 qnb0 qnb0s vdd 0 sg13g2_buf_1
+vqb1 qb1s 0 {bit(codeb,1)*vdd}
+vqnb1 qnb1s 0 {(1-bit(codeb,1))*vdd}
+xbqb1 qb1 qb1s vdd 0 sg13g2_buf_1
+xbqnb1 qnb1 qnb1s vdd 0 sg13g2_buf_1
+vqb2 qb2s 0 {bit(codeb,2)*vdd}
+vqnb2 qnb2s 0 {(1-bit(codeb,2))*vdd}
+xbqb2 qb2 qb2s vdd 0 sg13g2_buf_1
+xbqnb2 qnb2 qnb2s vdd 0 sg13g2_buf_1
+vqb3 qb3s 0 {bit(codeb,3)*vdd}
+vqnb3 qnb3s 0 {(1-bit(codeb,3))*vdd}
+xbqb3 qb3 qb3s vdd 0 sg13g2_buf_1
+xbqnb3 qnb3 qnb3s vdd 0 sg13g2_buf_1
+vqb4 qb4s 0 {bit(codeb,4)*vdd}
+vqnb4 qnb4s 0 {(1-bit(codeb,4))*vdd}
+xbqb4 qb4 qb4s vdd 0 sg13g2_buf_1
+xbqnb4 qnb4 qnb4s vdd 0 sg13g2_buf_1
+vqb5 qb5s 0 {bit(codeb,5)*vdd}
+vqnb5 qnb5s 0 {(1-bit(codeb,5))*vdd}
+xbqb5 qb5 qb5s vdd 0 sg13g2_buf_1
+xbqnb5 qnb5 qnb5s vdd 0 sg13g2_buf_1
+vqb6 qb6s 0 {bit(codeb,6)*vdd}
+vqnb6 qnb6s 0 {(1-bit(codeb,6))*vdd}
+xbqb6 qb6 qb6s vdd 0 sg13g2_buf_1
+xbqnb6 qnb6 qnb6s vdd 0 sg13g2_buf_1
+vqb7 qb7s 0 {bit(codeb,7)*vdd}
+vqnb7 qnb7s 0 {(1-bit(codeb,7))*vdd}
+xbqb7 qb7 qb7s vdd 0 sg13g2_buf_1
+xbqnb7 qnb7 qnb7s vdd 0 sg13g2_buf_1
+vqb8 qb8s 0 {bit(codeb,8)*vdd}
+vqnb8 qnb8s 0 {(1-bit(codeb,8))*vdd}
+xbqb8 qb8 qb8s vdd 0 sg13g2_buf_1
+xbqnb8 qnb8 qnb8s vdd 0 sg13g2_buf_1
+xdcob vdd vdd_cml 0 ibdb seg0 seg1 capon qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qnb0 qnb1 qnb2 qnb3 qnb4 qnb5 qnb6 qnb7 qnb8 outpb outnb dco_held
 xdivb vdd_cml 0 ibvb outpb outnb d2pb d2nb cml_divide2
 xcvb vdd vdd_cml 0 ibcb d2pb d2nb ckb cml_to_cmos
 xldb ckbb ckb vdd 0 sg13g2_inv_2
 
-* copy c: bias cell with its spare outputs loaded, static code bits through kit buffers, the DCO,
-* its /2 and the converter with its inverter load
+* copy c: bias cell with its spare outputs loaded, code bits and their complements through kit buffers,
+* the DCO, its /2 and the converter with its inverter load
 xbiasc vdd_cml 0 ibdc ibvc ibs1c ibcc ibs2c bias_cell
 xsink1c ibs1c ibs1c 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xsink2c ibs2c ibs2c 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-vcc0 cc0s 0 {bit(codec,0)*vdd}
-vcc1 cc1s 0 {bit(codec,1)*vdd}
-vcc2 cc2s 0 {bit(codec,2)*vdd}
-vcc3 cc3s 0 {bit(codec,3)*vdd}
-vcc4 cc4s 0 {bit(codec,4)*vdd}
-vcc5 cc5s 0 {bit(codec,5)*vdd}
-vcc6 cc6s 0 {bit(codec,6)*vdd}
-vcc7 cc7s 0 {bit(codec,7)*vdd}
-vcc8 cc8s 0 {bit(codec,8)*vdd}
-xbcc0 cc0 cc0s vdd 0 sg13g2_buf_1
-xbcc1 cc1 cc1s vdd 0 sg13g2_buf_1
-xbcc2 cc2 cc2s vdd 0 sg13g2_buf_1
-xbcc3 cc3 cc3s vdd 0 sg13g2_buf_1
-xbcc4 cc4 cc4s vdd 0 sg13g2_buf_1
-xbcc5 cc5 cc5s vdd 0 sg13g2_buf_1
-xbcc6 cc6 cc6s vdd 0 sg13g2_buf_1
-xbcc7 cc7 cc7s vdd 0 sg13g2_buf_1
-xbcc8 cc8 cc8s vdd 0 sg13g2_buf_1
-xdcoc vdd vdd_cml 0 ibdc clk b0 b1 b2 cc0 cc1 cc2 cc3 cc4 cc5 cc6 cc7 cc8 outpc outnc dco
+vqc0 qc0s 0 {bit(codec,0)*vdd}
+vqnc0 qnc0s 0 {(1-bit(codec,0))*vdd}
+xbqc0 qc0 qc0s vdd 0 sg13g2_buf_1
+xbqnc0 qnc0 qnc0s vdd 0 sg13g2_buf_1
+vqc1 qc1s 0 {bit(codec,1)*vdd}
+vqnc1 qnc1s 0 {(1-bit(codec,1))*vdd}
+xbqc1 qc1 qc1s vdd 0 sg13g2_buf_1
+xbqnc1 qnc1 qnc1s vdd 0 sg13g2_buf_1
+vqc2 qc2s 0 {bit(codec,2)*vdd}
+vqnc2 qnc2s 0 {(1-bit(codec,2))*vdd}
+xbqc2 qc2 qc2s vdd 0 sg13g2_buf_1
+xbqnc2 qnc2 qnc2s vdd 0 sg13g2_buf_1
+vqc3 qc3s 0 {bit(codec,3)*vdd}
+vqnc3 qnc3s 0 {(1-bit(codec,3))*vdd}
+xbqc3 qc3 qc3s vdd 0 sg13g2_buf_1
+xbqnc3 qnc3 qnc3s vdd 0 sg13g2_buf_1
+vqc4 qc4s 0 {bit(codec,4)*vdd}
+vqnc4 qnc4s 0 {(1-bit(codec,4))*vdd}
+xbqc4 qc4 qc4s vdd 0 sg13g2_buf_1
+xbqnc4 qnc4 qnc4s vdd 0 sg13g2_buf_1
+vqc5 qc5s 0 {bit(codec,5)*vdd}
+vqnc5 qnc5s 0 {(1-bit(codec,5))*vdd}
+xbqc5 qc5 qc5s vdd 0 sg13g2_buf_1
+xbqnc5 qnc5 qnc5s vdd 0 sg13g2_buf_1
+vqc6 qc6s 0 {bit(codec,6)*vdd}
+vqnc6 qnc6s 0 {(1-bit(codec,6))*vdd}
+xbqc6 qc6 qc6s vdd 0 sg13g2_buf_1
+xbqnc6 qnc6 qnc6s vdd 0 sg13g2_buf_1
+vqc7 qc7s 0 {bit(codec,7)*vdd}
+vqnc7 qnc7s 0 {(1-bit(codec,7))*vdd}
+xbqc7 qc7 qc7s vdd 0 sg13g2_buf_1
+xbqnc7 qnc7 qnc7s vdd 0 sg13g2_buf_1
+vqc8 qc8s 0 {bit(codec,8)*vdd}
+vqnc8 qnc8s 0 {(1-bit(codec,8))*vdd}
+xbqc8 qc8 qc8s vdd 0 sg13g2_buf_1
+xbqnc8 qnc8 qnc8s vdd 0 sg13g2_buf_1
+xdcoc vdd vdd_cml 0 ibdc seg0 seg1 capon qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qnc0 qnc1 qnc2 qnc3 qnc4 qnc5 qnc6 qnc7 qnc8 outpc outnc dco_held
 xdivc vdd_cml 0 ibvc outpc outnc d2pc d2nc cml_divide2
 xcvc vdd vdd_cml 0 ibcc d2pc d2nc ckc cml_to_cmos
 xldc ckbc ckc vdd 0 sg13g2_inv_2
-
-* The operating point leaves every flip-flop of a bank at 0, so the first edge would step the DAC from code 0,
-* and a code step creeps for tens of ns. A current into each slave latch (net5, which Q follows) until 40 ps
-* presets each bank to the band and its code instead, and the first edge loads the same values.
-ipab0 0 xdcoa.xrb0.net5 pwl(0 {band0*200u} 20p {band0*200u} 40p 0)
-ipab1 0 xdcoa.xrb1.net5 pwl(0 {band1*200u} 20p {band1*200u} 40p 0)
-ipab2 0 xdcoa.xrb2.net5 pwl(0 {band2*200u} 20p {band2*200u} 40p 0)
-ipac0 0 xdcoa.xrc0.net5 pwl(0 {bit(codea,0)*200u} 20p {bit(codea,0)*200u} 40p 0)
-ipac1 0 xdcoa.xrc1.net5 pwl(0 {bit(codea,1)*200u} 20p {bit(codea,1)*200u} 40p 0)
-ipac2 0 xdcoa.xrc2.net5 pwl(0 {bit(codea,2)*200u} 20p {bit(codea,2)*200u} 40p 0)
-ipac3 0 xdcoa.xrc3.net5 pwl(0 {bit(codea,3)*200u} 20p {bit(codea,3)*200u} 40p 0)
-ipac4 0 xdcoa.xrc4.net5 pwl(0 {bit(codea,4)*200u} 20p {bit(codea,4)*200u} 40p 0)
-ipac5 0 xdcoa.xrc5.net5 pwl(0 {bit(codea,5)*200u} 20p {bit(codea,5)*200u} 40p 0)
-ipac6 0 xdcoa.xrc6.net5 pwl(0 {bit(codea,6)*200u} 20p {bit(codea,6)*200u} 40p 0)
-ipac7 0 xdcoa.xrc7.net5 pwl(0 {bit(codea,7)*200u} 20p {bit(codea,7)*200u} 40p 0)
-ipac8 0 xdcoa.xrc8.net5 pwl(0 {bit(codea,8)*200u} 20p {bit(codea,8)*200u} 40p 0)
-ipbb0 0 xdcob.xrb0.net5 pwl(0 {band0*200u} 20p {band0*200u} 40p 0)
-ipbb1 0 xdcob.xrb1.net5 pwl(0 {band1*200u} 20p {band1*200u} 40p 0)
-ipbb2 0 xdcob.xrb2.net5 pwl(0 {band2*200u} 20p {band2*200u} 40p 0)
-ipbc0 0 xdcob.xrc0.net5 pwl(0 {bit(codeb,0)*200u} 20p {bit(codeb,0)*200u} 40p 0)
-ipbc1 0 xdcob.xrc1.net5 pwl(0 {bit(codeb,1)*200u} 20p {bit(codeb,1)*200u} 40p 0)
-ipbc2 0 xdcob.xrc2.net5 pwl(0 {bit(codeb,2)*200u} 20p {bit(codeb,2)*200u} 40p 0)
-ipbc3 0 xdcob.xrc3.net5 pwl(0 {bit(codeb,3)*200u} 20p {bit(codeb,3)*200u} 40p 0)
-ipbc4 0 xdcob.xrc4.net5 pwl(0 {bit(codeb,4)*200u} 20p {bit(codeb,4)*200u} 40p 0)
-ipbc5 0 xdcob.xrc5.net5 pwl(0 {bit(codeb,5)*200u} 20p {bit(codeb,5)*200u} 40p 0)
-ipbc6 0 xdcob.xrc6.net5 pwl(0 {bit(codeb,6)*200u} 20p {bit(codeb,6)*200u} 40p 0)
-ipbc7 0 xdcob.xrc7.net5 pwl(0 {bit(codeb,7)*200u} 20p {bit(codeb,7)*200u} 40p 0)
-ipbc8 0 xdcob.xrc8.net5 pwl(0 {bit(codeb,8)*200u} 20p {bit(codeb,8)*200u} 40p 0)
-ipcb0 0 xdcoc.xrb0.net5 pwl(0 {band0*200u} 20p {band0*200u} 40p 0)
-ipcb1 0 xdcoc.xrb1.net5 pwl(0 {band1*200u} 20p {band1*200u} 40p 0)
-ipcb2 0 xdcoc.xrb2.net5 pwl(0 {band2*200u} 20p {band2*200u} 40p 0)
-ipcc0 0 xdcoc.xrc0.net5 pwl(0 {bit(codec,0)*200u} 20p {bit(codec,0)*200u} 40p 0)
-ipcc1 0 xdcoc.xrc1.net5 pwl(0 {bit(codec,1)*200u} 20p {bit(codec,1)*200u} 40p 0)
-ipcc2 0 xdcoc.xrc2.net5 pwl(0 {bit(codec,2)*200u} 20p {bit(codec,2)*200u} 40p 0)
-ipcc3 0 xdcoc.xrc3.net5 pwl(0 {bit(codec,3)*200u} 20p {bit(codec,3)*200u} 40p 0)
-ipcc4 0 xdcoc.xrc4.net5 pwl(0 {bit(codec,4)*200u} 20p {bit(codec,4)*200u} 40p 0)
-ipcc5 0 xdcoc.xrc5.net5 pwl(0 {bit(codec,5)*200u} 20p {bit(codec,5)*200u} 40p 0)
-ipcc6 0 xdcoc.xrc6.net5 pwl(0 {bit(codec,6)*200u} 20p {bit(codec,6)*200u} 40p 0)
-ipcc7 0 xdcoc.xrc7.net5 pwl(0 {bit(codec,7)*200u} 20p {bit(codec,7)*200u} 40p 0)
-ipcc8 0 xdcoc.xrc8.net5 pwl(0 {bit(codec,8)*200u} 20p {bit(codec,8)*200u} 40p 0)
 
 * the balanced rings sit at their metastable point after the operating point, so they are kicked
 ikicka xdcoa.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)

@@ -1,4 +1,6 @@
-"""Known-answer tests of the DCO bench's slot, DAC-step and drift measurements."""
+"""Known-answer tests of the DCO bench's measurements and its decks' parameters."""
+
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -335,3 +337,35 @@ def test_band_run_fails_without_its_data(tmp_path, monkeypatch):
     monkeypatch.setattr(dco.ngspice, "run", lambda text, folder, name: "")
     with pytest.raises((ValueError, FileNotFoundError)):
         dco.band_run(header, tmp_path / "cells.spice", tmp_path, 5, (0, 256, 511), "band_5")
+
+
+# held DCO
+
+def body(path, name):
+    """Instance lines of one subcircuit, comments and blank lines left out."""
+    lines, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and not line.startswith("*"):
+            lines.append(" ".join(words))
+    return lines
+
+
+def test_held_dco_is_the_dco_without_its_register_bank():
+    dco_lines = body(dco.ROOT / "spice" / "dco.sp", "dco")
+    held_lines = body(dco.ROOT / "benches" / "dco_held.sp", "dco_held")
+    bank = [line for line in dco_lines if line.split()[-1] == "sg13g2_dfrbp_1"]
+    assert len(bank) == 12
+    assert held_lines == [line for line in dco_lines if line not in bank]
+
+
+def test_held_dco_ports_are_the_bank_outputs():
+    bank = [line.split() for line in body(dco.ROOT / "spice" / "dco.sp", "dco") if line.endswith("sg13g2_dfrbp_1")]
+    driven = {words[1] for words in bank[3:]} | {words[2] for words in bank}
+    header = next(line.split() for line in (dco.ROOT / "benches" / "dco_held.sp").read_text().splitlines()
+                  if line.startswith(".subckt"))
+    assert driven <= set(header[2:])
