@@ -80,25 +80,13 @@ def bits(band, code):
     return values
 
 
-def slot_frequencies(t, out, starts, slot, settle):
-    """Output frequency in each slot from the half periods after settle, rising and falling crossings."""
-    crossings = np.sort(np.concatenate([wave.crossings(t, out, 0.0, "rise"), wave.crossings(t, out, 0.0, "fall")]))
-    freqs = []
-    for start in starts:
-        inside = crossings[(crossings >= start + settle) & (crossings <= start + slot)]
-        if len(inside) < 4:
-            raise ValueError(f"slot at {start:.3e} s: fewer than three half periods after settling")
-        freqs.append(0.5 / ((inside[-1] - inside[0]) / (len(inside) - 1)))
-    return freqs
-
-
 def half_period(t, v, start, stop):
     """Mean half period between start and stop over an even number of half periods, so duty does not bias it."""
     crossings = np.sort(np.concatenate([wave.crossings(t, v, 0.0, "rise"), wave.crossings(t, v, 0.0, "fall")]))
     inside = crossings[(crossings >= start) & (crossings <= stop)]
     count = len(inside) - 1 - (len(inside) - 1) % 2
     if count < 2:
-        raise ValueError(f"fewer than two half periods between {start:.3e} and {stop:.3e} s")
+        raise ValueError(f"fewer than two whole half periods between {start:.3e} and {stop:.3e} s")
     return (inside[count] - inside[0]) / count
 
 
@@ -115,7 +103,7 @@ def check_division(ratio, where):
 def window(band, code):
     """Start and stop of the reading after the ring's kick, for a corner 30% slower than the guess.
 
-    A ring that holds its code from the operating point on runs within 0.03% of its settled frequency
+    A ring that holds its code from the operating point on runs within 0.05% of its settled frequency
     after START and one ring period (3 ns in band 0, 2 ns in band 6 at typical), and is then read for
     WINDOW_PERIODS output periods.
     """
@@ -147,7 +135,7 @@ def band_run(header, netlist, folder, band, codes, tag):
     freqs = {}
     for code, ring, divided in zip(codes, outs[0::2], outs[1::2]):
         check_division(division_ratio(t, ring, divided, start, stop), f"band {band}, code {code}")
-        freqs[code] = 0.5 * slot_frequencies(t, ring, [start], stop - start, 0.0)[0] / 1e9
+        freqs[code] = 0.25 / half_period(t, ring, start, stop) / 1e9
     return freqs
 
 
@@ -227,7 +215,7 @@ def point_ghz(header, netlist, folder, band, code, tag, corner=None):
     (folder / "point.txt").replace(target)
     t, (ring, divided) = columns(target, 2)
     check_division(division_ratio(t, ring, divided, start, stop), f"band {band}, code {code} ({tag})")
-    return 0.5 * slot_frequencies(t, ring, [start], stop - start, 0.0)[0] / 1e9
+    return 0.25 / half_period(t, ring, start, stop) / 1e9
 
 
 def dac_current(header, netlist, folder, code):

@@ -14,29 +14,20 @@ def square(t, freq_of):
     return np.sin(2 * np.pi * phase)
 
 
-# slot frequencies
+# reading a frequency
 
-def test_slot_frequencies_read_each_slot_after_settling():
+def test_half_period_of_a_ring_in_a_window():
     t = np.linspace(0, 12e-9, 240001)
-    starts = [0.0, 4e-9, 8e-9]
-    out = square(t, lambda time: np.where(time < 4e-9, 1.0e9, np.where(time < 8e-9, 1.5e9, 2.0e9)))
-    freqs = dco.slot_frequencies(t, out, starts, 4e-9, 1e-9)
-    assert freqs == pytest.approx([1.0e9, 1.5e9, 2.0e9], rel=2e-3)
+    ring = square(t, lambda time: np.where(time < 6e-9, 2.0e9, 3.0e9))
+    assert dco.half_period(t, ring, 1e-9, 6e-9) == pytest.approx(0.25e-9, rel=1e-3)
+    assert dco.half_period(t, ring, 6.5e-9, 12e-9) == pytest.approx(1 / 6e9, rel=1e-3)
 
 
-def test_slot_frequencies_skip_the_settling_part():
-    t = np.linspace(0, 8e-9, 160001)
-    # wrong frequency for the first 1.5 ns of the second slot
-    out = square(t, lambda time: np.where((time > 4e-9) & (time < 5.5e-9), 3.0e9, 1.0e9))
-    freqs = dco.slot_frequencies(t, out, [0.0, 4e-9], 4e-9, 1.6e-9)
-    assert freqs == pytest.approx([1.0e9, 1.0e9], rel=2e-3)
-
-
-def test_slot_frequencies_need_half_periods_in_the_window():
+def test_half_period_needs_two_half_periods_in_the_window():
     t = np.linspace(0, 4e-9, 40001)
-    out = square(t, lambda time: np.full_like(time, 0.3e9))
+    ring = square(t, lambda time: np.full_like(time, 0.3e9))
     with pytest.raises(ValueError):
-        dco.slot_frequencies(t, out, [0.0], 4e-9, 1e-9)
+        dco.half_period(t, ring, 0.0, 3e-9)
 
 
 # DAC step at the carries
