@@ -4,6 +4,7 @@
 import json
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,10 +20,12 @@ TARGET_HZ = 1.6e9
 REFERENCE_HZ = 100e6
 FIRST_BAND = 5
 STAGES = 4
-KICKS = 24
+KICKS = 12
 KICK_PARTS = 2             # kick runs side by side, one ngspice process each
 KICK_GAP_CYCLES = 5
 KICK_CHARGE = 0.25e-15
+KICK_START = 3.5e-9
+HOLD_SAVE, HOLD_STOP = 3e-9, 6e-9
 HELD_FRACTIONS = (0.0, 0.15, 0.35, 0.65, 1.0)
 FLICKER_BELOW = 1e5
 LOW_HZ, HIGH_HZ = 1e4, 50e6
@@ -41,6 +44,7 @@ def bench_deck(deck, name, header, netlist, params):
         f".include {netlist}",
         f".include {stdcells()}",
         f".include {ROOT / 'spice' / 'dco.sp'}",
+        f".include {ROOT / 'benches' / 'dco_held.sp'}",
         f".include {ROOT / 'benches' / deck}",
         f".param {words}",
         ".end",
@@ -56,14 +60,14 @@ def band_bits(band):
 
 
 def run_pair(header, netlist, folder, name, band, code_a, code_b, extra=None):
-    """Both copies of jitter_dco.sp; returns time and the five saved columns.
+    """Both copies of jitter_dco.sp, each holding its code; returns time and the five saved columns.
 
-    Every run holds the step to 200 points a cycle of the 3.2 GHz ring, as the kick run needs.
-    The ring is still speeding up when the held-code runs end (about 0.5% from 4 to 40 ns), so the
-    lock code is a little low and the kick run reads the settled frequency itself.
+    Every run holds the step to 200 points a cycle of the 3.2 GHz ring, as the kick run needs. The
+    copies hold their codes from the operating point on, so the ring runs at its settled frequency
+    within about 2 ns and a held-code run reads it from HOLD_SAVE.
     """
     params = {**band_bits(band), **code_bits("codea", code_a), **code_bits("codeb", code_b),
-              "tstop": 10e-9, "tstep": 1 / (200 * 2 * TARGET_HZ), "tsave": 4e-9, **(extra or {})}
+              "tstop": HOLD_STOP, "tstep": 1 / (200 * 2 * TARGET_HZ), "tsave": HOLD_SAVE, **(extra or {})}
     # each run in a folder of its own, because the deck's output file has one name
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -151,13 +155,13 @@ def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts
     each = kicks // parts
     spacing = (KICK_GAP_CYCLES + 1 / kicks) * ring_period
     edge, width = 2e-12, 3e-12
-    first = 5e-9
+    first = KICK_START
 
     def part(index):
         start = first + index * each / kicks * ring_period
         extra = {"kick": KICK_CHARGE / (width + edge), "kickedge": edge, "kickwidth": width,
                  "kickfirst": start, "kickperiod": spacing,
-                 "tstop": start + each * spacing - 0.02 * ring_period, "tsave": 3e-9,
+                 "tstop": start + each * spacing - 0.02 * ring_period, "tsave": KICK_START - 1.5e-9,
                  "tstep": ring_period / 200}
         t, columns = run_pair(header, netlist, folder, "isf" if parts == 1 else f"isf_{index}", band, code, code,
                               extra)
@@ -214,6 +218,47 @@ def spectra(folder, kind, white_at):
     return np.array(result)
 
 
+def dco_terms(phases, h, cycle_input, points, shared, local):
+    """White, local flicker and shared flicker terms of the four stages, from the ISF and the held noise.
+
+    Each node's noise over the cycle is read from the held points by the stage input's magnitude.
+    The shared flicker reaches every stage at once, so it is summed over the stages before squaring.
+    """
+    _, h_grid = jitter.on_grid(phases, h, len(cycle_input))
+    level = np.abs(cycle_input)
+    sign = np.sign(cycle_input)
+    white_local = np.interp(level, points, local[:, 0])
+    white_shared = np.clip(np.interp(level, points, shared[:, 0]) - white_local, 0, None)
+    flicker_local = np.interp(level, points, local[:, 1])
+    flicker_shared = np.clip(np.interp(level, points, shared[:, 1]) - flicker_local, 0, None)
+    return {"white": STAGES * np.mean(h_grid ** 2 * (white_local + white_shared)),
+            "flicker_local": STAGES * np.mean(h_grid * sign * np.sqrt(flicker_local)) ** 2,
+            "flicker_shared": (STAGES * np.mean(h_grid * sign * np.sqrt(flicker_shared))) ** 2}
+
+
+def loop_estimate(terms, ring_hz, step_s, proportional, integral, lsb_s):
+    """Each source's time-error spectrum at the output in the tracking gear, and the total.
+
+    The detector's error depends on the jitter it sees, so it is iterated.
+    """
+    frequency = np.logspace(np.log10(LOW_HZ), np.log10(HIGH_HZ), 600)
+    closed, error = jitter.transfers(frequency, proportional, integral, REFERENCE_HZ)
+    sources = {
+        "dco_white": jitter.dco_time_noise(frequency, ring_hz, terms["white"], 0.0) * error,
+        "dco_flicker_stage": jitter.dco_time_noise(frequency, ring_hz, 0.0, terms["flicker_local"]) * error,
+        "dco_flicker_bias": jitter.dco_time_noise(frequency, ring_hz, 0.0, terms["flicker_shared"]) * error,
+        "sigma_delta": jitter.sigma_delta_time_noise(frequency, step_s, REFERENCE_HZ) * error,
+        "reference": jitter.reference_time_noise(frequency, REFERENCE_FLOOR_DBC, REFERENCE_HZ) * closed,
+    }
+    sigma = 0.5 * lsb_s
+    for _ in range(20):
+        variance = jitter.quantiser_variance(lsb_s, sigma)
+        sources["detector"] = jitter.sampled_white(variance, REFERENCE_HZ) * closed
+        total = sum(sources.values())
+        sigma = jitter.rms_time(frequency, total, LOW_HZ, HIGH_HZ)
+    return frequency, sources, total
+
+
 def main():
     header, netlist = ngspice.header_and_netlist()
     folder = ngspice.run_folder()
@@ -254,16 +299,7 @@ def main():
               flush=True)
 
     # ISF with each node's noise over the cycle
-    _, h_grid = jitter.on_grid(phases, h, len(grid))
-    level = np.abs(cycle_input)
-    sign = np.sign(cycle_input)
-    white_local = np.interp(level, points, local[:, 0])
-    white_shared = np.clip(np.interp(level, points, shared[:, 0]) - white_local, 0, None)
-    flicker_local = np.interp(level, points, local[:, 1])
-    flicker_shared = np.clip(np.interp(level, points, shared[:, 1]) - flicker_local, 0, None)
-    white_terms = STAGES * np.mean(h_grid ** 2 * (white_local + white_shared))
-    flicker_local_terms = STAGES * np.mean(h_grid * sign * np.sqrt(flicker_local)) ** 2
-    flicker_shared_terms = (STAGES * np.mean(h_grid * sign * np.sqrt(flicker_shared))) ** 2
+    terms = dco_terms(phases, h, cycle_input, points, shared, local)
 
     # loop in the tracking gear
     kp_word, ki_word, lsb_s = rtl_gains()
@@ -271,23 +307,7 @@ def main():
     corner = jitter.bandwidth(proportional, integral, REFERENCE_HZ)
     print(f"tracking gear: KP {kp_word}, KI {ki_word}, LSB {1e12 * lsb_s:.1f} ps, loop gain {proportional:.4f} "
           f"proportional, {integral:.5f} integral, closed-loop -3 dB at {corner / 1e6:.2f} MHz", flush=True)
-
-    frequency = np.logspace(np.log10(LOW_HZ), np.log10(HIGH_HZ), 600)
-    closed, error = jitter.transfers(frequency, proportional, integral, REFERENCE_HZ)
-    sources = {
-        "dco_white": jitter.dco_time_noise(frequency, ring_hz, white_terms, 0.0) * error,
-        "dco_flicker_stage": jitter.dco_time_noise(frequency, ring_hz, 0.0, flicker_local_terms) * error,
-        "dco_flicker_bias": jitter.dco_time_noise(frequency, ring_hz, 0.0, flicker_shared_terms) * error,
-        "sigma_delta": jitter.sigma_delta_time_noise(frequency, step_s, REFERENCE_HZ) * error,
-        "reference": jitter.reference_time_noise(frequency, REFERENCE_FLOOR_DBC, REFERENCE_HZ) * closed,
-    }
-    # the detector's error depends on the jitter it sees, so it is iterated
-    sigma = 0.5 * lsb_s
-    for _ in range(20):
-        variance = jitter.quantiser_variance(lsb_s, sigma)
-        sources["detector"] = jitter.sampled_white(variance, REFERENCE_HZ) * closed
-        total = sum(sources.values())
-        sigma = jitter.rms_time(frequency, total, LOW_HZ, HIGH_HZ)
+    frequency, sources, total = loop_estimate(terms, ring_hz, step_s, proportional, integral, lsb_s)
     rms = {name: jitter.rms_time(frequency, value, LOW_HZ, HIGH_HZ) for name, value in sources.items()}
     total_rms = jitter.rms_time(frequency, total, LOW_HZ, HIGH_HZ)
 
@@ -308,6 +328,8 @@ def main():
     print(f"estimate with the bias network's flicker taken as independent in each stage: "
           f"{1e12 * total_apart:.3f} ps rms (not the figure)", flush=True)
     ngspice.figure("rms_ps", 1e12 * total_rms)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
 
 
 if __name__ == "__main__":

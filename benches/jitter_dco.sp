@@ -1,4 +1,4 @@
-* Two DCO copies at one band, each at its own code; copy b takes periodic charge kicks at r1
+* Two DCO copies at one band, each holding its own code; copy b takes periodic charge kicks at r1
 
 .param band0=0 band1=0 band2=0
 .param codea0=0 codea1=0 codea2=0 codea3=0 codea4=0 codea5=0 codea6=0 codea7=0 codea8=0
@@ -17,64 +17,96 @@ xbiasb vdd_cml 0 ibdb ibvb ibs1b ibcb ibs2b bias_cell
 xsink1b ibs1b ibs1b 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xsink2b ibs2b ibs2b 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
-* static band bits through kit buffers
-vb0 b0s 0 {band0*vdd}
-vb1 b1s 0 {band1*vdd}
-vb2 b2s 0 {band2*vdd}
-xbb0 b0 b0s vdd 0 sg13g2_buf_1
-xbb1 b1 b1s vdd 0 sg13g2_buf_1
-xbb2 b2 b2s vdd 0 sg13g2_buf_1
+* band switches, shared: the register bank drives them from Q_N, so a band bit at 0 turns its switch on
+vs0 s0s 0 {(1-band0)*vdd}
+vs1 s1s 0 {(1-band1)*vdd}
+vcap caps 0 {(1-band2)*vdd}
+xbs0 seg0 s0s vdd 0 sg13g2_buf_1
+xbs1 seg1 s1s vdd 0 sg13g2_buf_1
+xbcap capon caps vdd 0 sg13g2_buf_1
 
-* static code bits of copy a
-vca0 ca0s 0 {codea0*vdd}
-vca1 ca1s 0 {codea1*vdd}
-vca2 ca2s 0 {codea2*vdd}
-vca3 ca3s 0 {codea3*vdd}
-vca4 ca4s 0 {codea4*vdd}
-vca5 ca5s 0 {codea5*vdd}
-vca6 ca6s 0 {codea6*vdd}
-vca7 ca7s 0 {codea7*vdd}
-vca8 ca8s 0 {codea8*vdd}
-xbca0 ca0 ca0s vdd 0 sg13g2_buf_1
-xbca1 ca1 ca1s vdd 0 sg13g2_buf_1
-xbca2 ca2 ca2s vdd 0 sg13g2_buf_1
-xbca3 ca3 ca3s vdd 0 sg13g2_buf_1
-xbca4 ca4 ca4s vdd 0 sg13g2_buf_1
-xbca5 ca5 ca5s vdd 0 sg13g2_buf_1
-xbca6 ca6 ca6s vdd 0 sg13g2_buf_1
-xbca7 ca7 ca7s vdd 0 sg13g2_buf_1
-xbca8 ca8 ca8s vdd 0 sg13g2_buf_1
+* held code bits of copy a and their complements through kit buffers
+vqa0 qa0s 0 {codea0*vdd}
+vqna0 qna0s 0 {(1-codea0)*vdd}
+xbqa0 qa0 qa0s vdd 0 sg13g2_buf_1
+xbqna0 qna0 qna0s vdd 0 sg13g2_buf_1
+vqa1 qa1s 0 {codea1*vdd}
+vqna1 qna1s 0 {(1-codea1)*vdd}
+xbqa1 qa1 qa1s vdd 0 sg13g2_buf_1
+xbqna1 qna1 qna1s vdd 0 sg13g2_buf_1
+vqa2 qa2s 0 {codea2*vdd}
+vqna2 qna2s 0 {(1-codea2)*vdd}
+xbqa2 qa2 qa2s vdd 0 sg13g2_buf_1
+xbqna2 qna2 qna2s vdd 0 sg13g2_buf_1
+vqa3 qa3s 0 {codea3*vdd}
+vqna3 qna3s 0 {(1-codea3)*vdd}
+xbqa3 qa3 qa3s vdd 0 sg13g2_buf_1
+xbqna3 qna3 qna3s vdd 0 sg13g2_buf_1
+vqa4 qa4s 0 {codea4*vdd}
+vqna4 qna4s 0 {(1-codea4)*vdd}
+xbqa4 qa4 qa4s vdd 0 sg13g2_buf_1
+xbqna4 qna4 qna4s vdd 0 sg13g2_buf_1
+vqa5 qa5s 0 {codea5*vdd}
+vqna5 qna5s 0 {(1-codea5)*vdd}
+xbqa5 qa5 qa5s vdd 0 sg13g2_buf_1
+xbqna5 qna5 qna5s vdd 0 sg13g2_buf_1
+vqa6 qa6s 0 {codea6*vdd}
+vqna6 qna6s 0 {(1-codea6)*vdd}
+xbqa6 qa6 qa6s vdd 0 sg13g2_buf_1
+xbqna6 qna6 qna6s vdd 0 sg13g2_buf_1
+vqa7 qa7s 0 {codea7*vdd}
+vqna7 qna7s 0 {(1-codea7)*vdd}
+xbqa7 qa7 qa7s vdd 0 sg13g2_buf_1
+xbqna7 qna7 qna7s vdd 0 sg13g2_buf_1
+vqa8 qa8s 0 {codea8*vdd}
+vqna8 qna8s 0 {(1-codea8)*vdd}
+xbqa8 qa8 qa8s vdd 0 sg13g2_buf_1
+xbqna8 qna8 qna8s vdd 0 sg13g2_buf_1
 
-* static code bits of copy b
-vcb0 cb0s 0 {codeb0*vdd}
-vcb1 cb1s 0 {codeb1*vdd}
-vcb2 cb2s 0 {codeb2*vdd}
-vcb3 cb3s 0 {codeb3*vdd}
-vcb4 cb4s 0 {codeb4*vdd}
-vcb5 cb5s 0 {codeb5*vdd}
-vcb6 cb6s 0 {codeb6*vdd}
-vcb7 cb7s 0 {codeb7*vdd}
-vcb8 cb8s 0 {codeb8*vdd}
-xbcb0 cb0 cb0s vdd 0 sg13g2_buf_1
-xbcb1 cb1 cb1s vdd 0 sg13g2_buf_1
-xbcb2 cb2 cb2s vdd 0 sg13g2_buf_1
-xbcb3 cb3 cb3s vdd 0 sg13g2_buf_1
-xbcb4 cb4 cb4s vdd 0 sg13g2_buf_1
-xbcb5 cb5 cb5s vdd 0 sg13g2_buf_1
-xbcb6 cb6 cb6s vdd 0 sg13g2_buf_1
-xbcb7 cb7 cb7s vdd 0 sg13g2_buf_1
-xbcb8 cb8 cb8s vdd 0 sg13g2_buf_1
-
-* one clock edge loads both banks
-vclk clks 0 pulse(0 {vdd} 100p 40p 40p 1u 2u)
-xbclk clk clks vdd 0 sg13g2_buf_2
+* held code bits of copy b and their complements through kit buffers
+vqb0 qb0s 0 {codeb0*vdd}
+vqnb0 qnb0s 0 {(1-codeb0)*vdd}
+xbqb0 qb0 qb0s vdd 0 sg13g2_buf_1
+xbqnb0 qnb0 qnb0s vdd 0 sg13g2_buf_1
+vqb1 qb1s 0 {codeb1*vdd}
+vqnb1 qnb1s 0 {(1-codeb1)*vdd}
+xbqb1 qb1 qb1s vdd 0 sg13g2_buf_1
+xbqnb1 qnb1 qnb1s vdd 0 sg13g2_buf_1
+vqb2 qb2s 0 {codeb2*vdd}
+vqnb2 qnb2s 0 {(1-codeb2)*vdd}
+xbqb2 qb2 qb2s vdd 0 sg13g2_buf_1
+xbqnb2 qnb2 qnb2s vdd 0 sg13g2_buf_1
+vqb3 qb3s 0 {codeb3*vdd}
+vqnb3 qnb3s 0 {(1-codeb3)*vdd}
+xbqb3 qb3 qb3s vdd 0 sg13g2_buf_1
+xbqnb3 qnb3 qnb3s vdd 0 sg13g2_buf_1
+vqb4 qb4s 0 {codeb4*vdd}
+vqnb4 qnb4s 0 {(1-codeb4)*vdd}
+xbqb4 qb4 qb4s vdd 0 sg13g2_buf_1
+xbqnb4 qnb4 qnb4s vdd 0 sg13g2_buf_1
+vqb5 qb5s 0 {codeb5*vdd}
+vqnb5 qnb5s 0 {(1-codeb5)*vdd}
+xbqb5 qb5 qb5s vdd 0 sg13g2_buf_1
+xbqnb5 qnb5 qnb5s vdd 0 sg13g2_buf_1
+vqb6 qb6s 0 {codeb6*vdd}
+vqnb6 qnb6s 0 {(1-codeb6)*vdd}
+xbqb6 qb6 qb6s vdd 0 sg13g2_buf_1
+xbqnb6 qnb6 qnb6s vdd 0 sg13g2_buf_1
+vqb7 qb7s 0 {codeb7*vdd}
+vqnb7 qnb7s 0 {(1-codeb7)*vdd}
+xbqb7 qb7 qb7s vdd 0 sg13g2_buf_1
+xbqnb7 qnb7 qnb7s vdd 0 sg13g2_buf_1
+vqb8 qb8s 0 {codeb8*vdd}
+vqnb8 qnb8s 0 {(1-codeb8)*vdd}
+xbqb8 qb8 qb8s vdd 0 sg13g2_buf_1
+xbqnb8 qnb8 qnb8s vdd 0 sg13g2_buf_1
 
 * copies, each with its /2 and the converter with its inverter load
-xdcoa vdd vdd_cml 0 ibda clk b0 b1 b2 ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 outpa outna dco
+xdcoa vdd vdd_cml 0 ibda seg0 seg1 capon qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qna0 qna1 qna2 qna3 qna4 qna5 qna6 qna7 qna8 outpa outna dco_held
 xdiva vdd_cml 0 ibva outpa outna d2pa d2na cml_divide2
 xcva vdd vdd_cml 0 ibca d2pa d2na cka cml_to_cmos
 xlda ckba cka vdd 0 sg13g2_inv_2
-xdcob vdd vdd_cml 0 ibdb clk b0 b1 b2 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 outpb outnb dco
+xdcob vdd vdd_cml 0 ibdb seg0 seg1 capon qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qnb0 qnb1 qnb2 qnb3 qnb4 qnb5 qnb6 qnb7 qnb8 outpb outnb dco_held
 xdivb vdd_cml 0 ibvb outpb outnb d2pb d2nb cml_divide2
 xcvb vdd vdd_cml 0 ibcb d2pb d2nb ckb cml_to_cmos
 xldb ckbb ckb vdd 0 sg13g2_inv_2
