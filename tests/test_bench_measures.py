@@ -53,28 +53,32 @@ def curve_of(start_ghz, ratio=1.18, span=1.28):
             for band in range(8) for code in dco.CODES}
 
 
-def test_lock_point_picks_the_band_by_its_mid_code_and_interpolates():
+def readings(curve, band):
+    return {code: curve[(band, code)] for code in dco.CODES}
+
+
+def test_band_search_picks_the_band_by_its_mid_code_and_the_estimate_interpolates():
     curve = curve_of(0.6)
-    band, code, kdco = dco.lock_point(curve, 1.6)
+    band = dco.band_search(curve, 1.6)
     mids = [curve[(b, 256)] for b in range(8)]
     assert band == int(np.argmin(np.abs(np.array(mids) - 1.6)))
     low, high = curve[(band, 0)], curve[(band, 511)]
     assert low < 1.6 < high
     expected = np.interp(1.6, [curve[(band, c)] for c in dco.CODES], dco.CODES)
-    assert code == pytest.approx(expected)
-    assert kdco > 0
+    assert dco.code_estimate(readings(curve, band), 1.6) == pytest.approx(expected)
 
 
-def test_lock_point_gives_no_code_outside_the_band():
-    band, code, kdco = dco.lock_point(curve_of(0.85), 0.8)
-    assert band == 0 and code is None and kdco is None
+def test_code_estimate_gives_no_code_outside_the_band():
+    curve = curve_of(0.85)
+    band = dco.band_search(curve, 0.8)
+    assert band == 0 and dco.code_estimate(readings(curve, band), 0.8) is None
 
 
-def test_lock_point_refuses_a_falling_band():
+def test_code_estimate_refuses_a_falling_band():
     curve = curve_of(0.6)
     curve[(3, 511)] = curve[(3, 0)] * 0.9
     with pytest.raises(ValueError):
-        dco.lock_point(curve, curve[(3, 256)])
+        dco.code_estimate(readings(curve, 3), curve[(3, 256)])
 
 
 # divider modulus loop
