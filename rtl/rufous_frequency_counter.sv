@@ -1,8 +1,10 @@
 // Frequency counter: counts rising edges of the output clock over a gate of whole reference cycles.
-// The gate is set and cleared on falling edges of ref_in and passes a two-flop synchroniser into
-// the counted clock, so both ends see the same delay and the count is exact to one edge. The
-// result is read in the reference domain four cycles after the gate closes, when the counter has
-// stopped.
+// The gate opens and closes on falling edges of ref_in and reaches the output clock through a
+// two-flop synchroniser, so both ends see the same delay and the count is exact to one edge. Only
+// the first stage runs on count_clk; every later bit is a ripple stage clocked by the bit below, so
+// no carry chain has to settle within an output period. The ripple has long settled when the
+// reference domain reads it, four cycles after the gate closes, and the counter is then held clear
+// until the next gate opens.
 `timescale 1ns / 1ps
 
 module rufous_frequency_counter (
@@ -18,14 +20,15 @@ module rufous_frequency_counter (
 
   logic [9:0]  remaining;
   logic [2:0]  settle;
-  logic        gate;
-  logic [2:0]  gate_sync;
+  logic        gate, clearing;
+  logic [1:0]  gate_sync;
   logic [15:0] edges;
 
-  // gate in the reference domain
+  // gate, read and clear in the reference domain
   always_ff @(negedge ref_in or negedge rst_n) begin
     if (!rst_n) begin
       gate      <= 1'b0;
+      clearing  <= 1'b1;
       busy      <= 1'b0;
       done      <= 1'b0;
       remaining <= '0;
@@ -35,6 +38,7 @@ module rufous_frequency_counter (
       done <= 1'b0;
       if (start && !busy) begin
         gate      <= 1'b1;
+        clearing  <= 1'b0;
         busy      <= 1'b1;
         remaining <= gate_cycles - 10'd1;
       end else if (gate) begin
@@ -45,27 +49,51 @@ module rufous_frequency_counter (
           remaining <= remaining - 10'd1;
       end else if (busy) begin
         if (settle == '0) begin
-          busy  <= 1'b0;
-          done  <= 1'b1;
-          count <= edges;
+          busy     <= 1'b0;
+          done     <= 1'b1;
+          /* verilator lint_off SYNCASYNCNET */
+          count    <= edges;    // read long after the last ripple edge
+          /* verilator lint_on SYNCASYNCNET */
+          clearing <= 1'b1;
         end else
           settle <= settle - 3'd1;
       end
     end
   end
 
-  // edge count in the output clock's domain
+  // gate synchroniser and first stage on the output clock
   always_ff @(posedge count_clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n)
       gate_sync <= '0;
-      edges     <= '0;
-    end else begin
-      gate_sync <= {gate_sync[1:0], gate};
-      if (gate_sync[1] && !gate_sync[2])
-        edges <= 16'd1;
-      else if (gate_sync[1])
-        edges <= edges + 16'd1;
+    else
+      gate_sync <= {gate_sync[0], gate};
+  end
+
+  // The clear is released at the same falling edge that opens the gate, and the gate needs two
+  // output clock edges to reach the first stage, so the release always comes first.
+  logic first;
+
+  always_ff @(posedge count_clk or posedge clearing) begin
+    if (clearing)
+      first <= 1'b0;
+    else if (gate_sync[1])
+      first <= !first;
+  end
+
+  assign edges[0] = first;
+
+  // ripple stages
+  for (genvar k = 1; k < 16; k++) begin : g_ripple
+    logic stage;
+
+    always_ff @(negedge edges[k - 1] or posedge clearing) begin
+      if (clearing)
+        stage <= 1'b0;
+      else
+        stage <= !stage;
     end
+
+    assign edges[k] = stage;
   end
 
 endmodule
