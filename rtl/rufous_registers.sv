@@ -26,6 +26,8 @@ module rufous_registers (
   input  logic        cal_failed,
   input  logic        table_valid,
   input  logic        loss_seen,
+  input  logic        no_lock_code,
+  input  logic        reference_lost_seen,
   input  logic [3:0]  state,
   input  logic [2:0]  band,
   input  logic [8:0]  code,
@@ -97,7 +99,8 @@ module rufous_registers (
     case (address)
       CTRL:    read_data = {13'd0, control};
       TARGET:  read_data = {11'd0, target};
-      STATUS:  read_data = {4'd0, state, 2'd0, loss_seen, table_valid, refused, cal_failed, tracking, locked};
+      STATUS:  read_data = {4'd0, state, no_lock_code, reference_lost_seen, loss_seen, table_valid, refused,
+                            cal_failed, tracking, locked};
       BAND:    read_data = {4'd0, band, code};
       GEAR:    read_data = {15'd0, tracking};
       KEEPER:  read_data = {12'd0, keeper};

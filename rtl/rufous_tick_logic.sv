@@ -1,7 +1,9 @@
 // Logic of rufous-tick: the loop, the start-up sequencer with its band table and calibration, the
-// frequency counter and the register block. The divider restart leaves on a rising edge of ref_in,
-// together with the band and code that the bank beside the DAC captures, so the divider starts
-// its first count on the reference edge where the new entry takes effect.
+// frequency counter, the reference watchdog and the register block. The divider restart changes on
+// a falling edge of ref_in together with the programme bits, and one register in the analog top
+// takes all of them on the next rising edge, with the band and code in the bank beside the DAC, so
+// the divider starts its first count with the new N on the reference edge where the entry takes
+// effect.
 `timescale 1ns / 1ps
 
 module rufous_tick_logic (
@@ -48,7 +50,9 @@ module rufous_tick_logic (
   logic [2:0]        table_band;
   logic [14:0]       table_code;
   logic [15:0]       table_gain;
-  logic              table_valid, cal_failed, loss_seen;
+  logic              table_valid, cal_failed, loss_seen, no_lock_code;
+  logic              sequencer_locked, reference_lost, reference_lost_flag, reference_acknowledge;
+  logic              reference_lost_seen;
 
   rufous_logic u_loop (
     .ref_in, .rst_n, .up, .dn,
@@ -84,9 +88,23 @@ module rufous_tick_logic (
     .keeper           (seq_keeper),
     .restart_request, .count_start, .gate_cycles, .count_done, .count_busy, .count,
     .target, .target_write, .keeper_write, .keeper_value, .skip_calibration, .table_index,
-    .table_band, .table_code, .table_gain, .table_valid, .cal_failed, .locked, .loss_seen,
-    .state_number (state)
+    .table_band, .table_code, .table_gain, .table_valid, .cal_failed,
+    .locked           (sequencer_locked),
+    .loss_seen, .no_lock_code,
+    .reference_lost   (reference_lost_flag),
+    .reference_acknowledge, .reference_lost_seen,
+    .state_number     (state)
   );
+
+  rufous_reference_watchdog u_watchdog (
+    .ref_in, .count_clk, .rst_n,
+    .acknowledge (reference_acknowledge),
+    .lost        (reference_lost),
+    .lost_flag   (reference_lost_flag)
+  );
+
+  // a stopped reference clears locked at once, from the output clock's domain
+  assign locked = sequencer_locked && !reference_lost_flag;
 
   rufous_registers u_registers (
     .ref_in, .rst_n,
@@ -97,29 +115,22 @@ module rufous_tick_logic (
     .hold_acquisition (reg_hold),
     .track            (reg_track),
     .skip_calibration, .target, .target_write, .keeper_write, .keeper_value, .dcc_code, .table_index,
-    .locked, .tracking, .cal_failed, .table_valid, .loss_seen, .state, .band, .code, .keeper,
+    .locked, .tracking, .cal_failed, .table_valid, .loss_seen, .no_lock_code, .reference_lost_seen,
+    .state, .band, .code, .keeper,
     .loop_locked, .table_band, .table_code
   );
 
   // the keeper code reaches the detector straight from the sequencer, so calibration never reloads the loop
   assign keeper = seq_keeper;
 
-  // the loop loads the new entry on the falling edge after the request, and the bank and the
-  // divider take it on the rising edge after that
-  logic restart_loaded;
-
+  // The loop loads the new entry and programme bits on the falling edge after the request, and
+  // divider_restart goes with them; the analog top's register takes all of them on the next rising
+  // edge, so the restart never meets the old N or a half-changed programme.
   always_ff @(negedge ref_in or negedge rst_n) begin
-    if (!rst_n)
-      restart_loaded <= 1'b0;
-    else
-      restart_loaded <= restart_request;
-  end
-
-  always_ff @(posedge ref_in or negedge rst_n) begin
     if (!rst_n)
       divider_restart <= 1'b0;
     else
-      divider_restart <= restart_loaded;
+      divider_restart <= restart_request;
   end
 
 endmodule
