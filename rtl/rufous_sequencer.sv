@@ -2,8 +2,9 @@
 // After the bias wait it fills one table entry (band, code with fraction, local slope) for every N
 // by counting the output clock, then loads the target's entry, locks, calibrates the keeper code
 // and relocks in tracking before it raises locked. A retarget carries the drift since start-up to
-// the new entry as a fraction of frequency, and only evidence of a failed pull-in sends the loop
-// back to frequency acquisition.
+// the new entry as a fraction of frequency, or counts the new entry directly when the loop has left
+// the band of its own entry. Only evidence of a failed pull-in, in phase acquisition, calibration
+// or relock, sends the loop back to frequency acquisition, and a target with no lock code parks.
 `timescale 1ns / 1ps
 
 module rufous_sequencer #(
@@ -14,7 +15,9 @@ module rufous_sequencer #(
   parameter int SETTLE_CYCLES = 3,      // bank and DCO settling before a gate opens
   parameter int RUN_LIMIT     = 224,    // saturated run of one sign that an in-slew entry can't give
   parameter int ENTRY_LIMIT   = 10,     // codes of entry error that the slew and integral can't absorb
-  parameter int CAL_SETTLE    = 12
+  parameter int CAL_SETTLE    = 12,
+  parameter int CAL_FAILED_TRIALS = 4,  // calibration trials that may lose lock before cal_failed
+  parameter int CODE_MARGIN   = 2       // an entry nearer a code end than this is no lock code
 ) (
   input  logic              ref_in,
   input  logic              rst_n,
@@ -59,12 +62,17 @@ module rufous_sequencer #(
   output logic              cal_failed,
   output logic              locked,
   output logic              loss_seen,
+  output logic              no_lock_code,
+  // reference watchdog
+  input  logic              reference_lost,
+  output logic              reference_acknowledge,
+  output logic              reference_lost_seen,
   output logic [3:0]        state_number
 );
 
   typedef enum logic [3:0] {
     S_RESET, S_BIAS, S_BAND, S_NEIGHBOUR, S_CODE, S_FINE, S_ENTRY, S_LOAD,
-    S_PHASE, S_CAL, S_RELOCK, S_LOCKED, S_RETARGET
+    S_PHASE, S_CAL, S_RELOCK, S_LOCKED, S_RETARGET, S_GAP
   } state_t;
 
   state_t      state;
@@ -75,6 +83,7 @@ module rufous_sequencer #(
   logic [2:0]  entry_band [9];
   logic [14:0] entry_code [9];
   logic [15:0] entry_gain [9];
+  logic        entry_has_code [9];
 
   // search
   logic [4:0]  search_n;
@@ -87,6 +96,8 @@ module rufous_sequencer #(
   logic [8:0]  fine_low, fine_high;
   logic [15:0] count_low, count_high;
   logic [15:0] target_count;
+  logic        band_retried;
+  logic signed [18:0] entry_value;
 
   // measurement
   logic        measuring, measure_fine;
@@ -112,6 +123,8 @@ module rufous_sequencer #(
   logic [15:0] watch_count;
   logic        watch_negative, from_table;
   logic [5:0]  trial_codes;
+  logic        calibrated, trial_lost, direct;
+  logic [3:0]  failed_trials;
 
   // calibration
   logic [4:0]  cal_low, cal_high, cal_mid;
@@ -122,6 +135,18 @@ module rufous_sequencer #(
   logic [3:0]  default_keeper;
 
   logic [7:0]  gain_span;
+
+  // evidence that pull-in failed: a saturated run longer than an entry within the slew gives, or the
+  // counter beside the loop reading an entry error beyond the slew (phase acquisition and relock), or
+  // a count more than 1% off (calibration, whose steps void the entry error)
+  logic pull_in_failed;
+
+  assign pull_in_failed = run_length >= 9'(RUN_LIMIT)
+                          || (watch_ready && (watch_error > 18'sd64 * 18'(ENTRY_LIMIT)
+                                              || watch_error < -18'sd64 * 18'(ENTRY_LIMIT)))
+                          || (state == S_CAL && watch_count_ready
+                              && distance(watch_count, 16'(current_n) * 16'(WATCH_CYCLES))
+                                 > 17'(current_n) * 17'(WATCH_CYCLES) / 17'd100);
 
   // calibration step of this trial: sixteen trials whose steps add up to 16 x 16 ps
   always_comb begin
@@ -154,6 +179,10 @@ module rufous_sequencer #(
     return a > b ? 17'(a - b) : 17'(b - a);
   endfunction
 
+  function automatic logic in_range(input logic signed [18:0] value);
+    return value >= 19'sd64 * 19'(CODE_MARGIN) && value <= 19'sd64 * 19'(511 - CODE_MARGIN);
+  endfunction
+
   function automatic logic [14:0] clamp_code(input logic signed [17:0] value);
     if (value < 0) return '0;
     if (value > 18'sd32767) return 15'h7fff;
@@ -166,6 +195,16 @@ module rufous_sequencer #(
   assign state_number = state;
   assign target_count = counts_for(search_n, measure_fine);
   assign locked       = state == S_LOCKED && loop_locked && !retarget_pending;
+
+  // interpolated entry of the search, in Q9.6, before it is clamped to the code range
+  always_comb begin
+    if (quotient[47:17] != '0)
+      entry_value = target_count > count_low ? 19'sh3ffff : -19'sh3ffff;
+    else if (target_count > count_low)
+      entry_value = $signed(19'({fine_low, 6'd0})) + $signed(19'(quotient[16:0]));
+    else
+      entry_value = $signed(19'({fine_low, 6'd0})) - $signed(19'(quotient[16:0]));
+  end
 
   always_comb begin
     hold_acquisition = state == S_PHASE || state == S_CAL;
@@ -182,7 +221,16 @@ module rufous_sequencer #(
         entry_band[k] <= '0;
         entry_code[k] <= '0;
         entry_gain[k] <= '0;
+        entry_has_code[k] <= 1'b0;
       end
+      band_retried     <= 1'b0;
+      no_lock_code     <= 1'b0;
+      reference_acknowledge <= 1'b1;
+      reference_lost_seen   <= 1'b0;
+      calibrated       <= 1'b0;
+      trial_lost       <= 1'b0;
+      direct           <= 1'b0;
+      failed_trials    <= '0;
       search_n         <= 5'd8;
       filling          <= 1'b1;
       band_sel         <= '0;
@@ -251,6 +299,7 @@ module rufous_sequencer #(
       divide_start    <= 1'b0;
       watch_ready       <= 1'b0;
       watch_count_ready <= 1'b0;
+      reference_acknowledge <= 1'b0;
 
       // register writes
       if (keeper_write) begin
@@ -263,8 +312,28 @@ module rufous_sequencer #(
         hold_off         <= 1'b1;
       end
 
-      // one count at a set band and code with the loop open
-      if (measuring) begin
+      // The reference stopped: whatever ran is void. The flag stays set while the reference is away,
+      // and the search starts once it is back; a table fill starts again from N = 8.
+      if (reference_lost) begin
+        reference_acknowledge <= 1'b1;
+        reference_lost_seen   <= 1'b1;
+        measuring     <= 1'b0;
+        measure_phase <= 3'd0;
+        open_loop     <= 1'b1;
+        hold_off      <= 1'b1;
+        code_step     <= '0;
+        step          <= '0;
+        if (state == S_RESET || state == S_BIAS) begin
+          // nothing measured yet
+        end else if (filling) begin
+          search_n <= 5'd8;
+          state    <= S_BAND;
+        end else begin
+          if (state == S_LOCKED) loss_seen <= 1'b1;
+          search_n <= current_n;
+          state    <= S_BAND;
+        end
+      end else if (measuring) begin
         case (measure_phase)
           3'd0: begin
             load_band     <= measure_band;
@@ -313,9 +382,10 @@ module rufous_sequencer #(
           S_BAND: begin
             case (step)
               4'd0: begin
-                band_sel  <= '0;
-                bit_index <= 3'd2;
-                step      <= 4'd1;
+                band_sel     <= '0;
+                bit_index    <= 3'd2;
+                band_retried <= 1'b0;
+                step         <= 4'd1;
               end
               4'd1: begin
                 measure_band <= band_sel | (3'd1 << bit_index);
@@ -436,14 +506,26 @@ module rufous_sequencer #(
               end
               4'd1: begin
                 if (divide_done) begin
-                  if (target_count > count_low)
-                    loaded_code <= clamp_code(18'({fine_low, 6'd0}) + 18'(quotient[16:0]));
-                  else
-                    loaded_code <= clamp_code(18'({fine_low, 6'd0}) - 18'(quotient[16:0]));
-                  divide_numerator   <= count_high > count_low ? 48'(count_high - count_low) << 24 : 48'd0;
-                  divide_denominator <= 32'(gain_span) * 32'(search_n) * 32'(FINE_CYCLES);
-                  divide_start       <= 1'b1;
-                  step               <= 4'd2;
+                  loaded_code <= entry_value < 0 ? 15'd0
+                                 : entry_value > 19'sd32767 ? 15'h7fff : 15'(entry_value);
+                  if (!in_range(entry_value) && !band_retried
+                      && (entry_value < 0 ? band_sel != 3'd0 : band_sel != 3'd7)) begin
+                    // the neighbour rule kept a band that ends short of the target: try the next one
+                    band_retried <= 1'b1;
+                    band_sel     <= entry_value < 0 ? band_sel - 3'd1 : band_sel + 3'd1;
+                    code_sel     <= '0;
+                    bit_index    <= 3'd4;
+                    state        <= S_CODE;
+                    step         <= '0;
+                  end else begin
+                    entry_has_code[slot(search_n)] <= filling ? in_range(entry_value)
+                                                              : entry_has_code[slot(search_n)];
+                    no_lock_code       <= !filling && !in_range(entry_value);
+                    divide_numerator   <= count_high > count_low ? 48'(count_high - count_low) << 24 : 48'd0;
+                    divide_denominator <= 32'(gain_span) * 32'(search_n) * 32'(FINE_CYCLES);
+                    divide_start       <= 1'b1;
+                    step               <= 4'd2;
+                  end
                 end
               end
               default: begin
@@ -460,7 +542,10 @@ module rufous_sequencer #(
                     from_table  <= filling;
                     filling     <= 1'b0;
                     table_valid <= 1'b1;
-                    state       <= S_LOAD;
+                    if (!filling && no_lock_code)
+                      state <= S_GAP;
+                    else
+                      state <= S_LOAD;
                   end
                   step <= '0;
                 end
@@ -476,7 +561,12 @@ module rufous_sequencer #(
               band_sel         <= entry_band[slot(target)];
               loaded_code      <= entry_code[slot(target)];
               retarget_pending <= 1'b0;
+              if (!entry_has_code[slot(target)]) begin
+                no_lock_code <= 1'b1;
+                state        <= S_GAP;
+              end
             end else begin
+              no_lock_code    <= 1'b0;
               load_band       <= band_sel;
               load_code       <= loaded_code;
               load_n          <= current_n;
@@ -498,8 +588,8 @@ module rufous_sequencer #(
                 cal_low   <= '0;
                 cal_high  <= 5'd16;
                 step      <= '0;
-                clear_lock <= skip_calibration;
-                if (skip_calibration)
+                clear_lock <= skip_calibration || calibrated;
+                if (skip_calibration || calibrated)
                   state <= S_RELOCK;
                 else
                   state <= S_CAL;
@@ -510,9 +600,7 @@ module rufous_sequencer #(
             end else if (retarget_pending && started) begin
               step  <= '0;
               state <= S_RETARGET;
-            end else if (run_length >= 9'(RUN_LIMIT)
-                         || (watch_ready && (watch_error > 18'sd64 * 18'(ENTRY_LIMIT)
-                                             || watch_error < -18'sd64 * 18'(ENTRY_LIMIT)))) begin
+            end else if (pull_in_failed) begin
               search_n <= current_n;
               filling  <= 1'b0;
               state    <= S_BAND;
@@ -523,7 +611,18 @@ module rufous_sequencer #(
           // keeper code: binary search for the highest code whose 16 ps step reads level 2 at most half
           // the time. The bank's gain rises with the code, so the search runs over 15 - code.
           S_CAL: begin
-            case (step)
+            if (pull_in_failed || failed_trials == 4'(CAL_FAILED_TRIALS)) begin
+              // lock lost during calibration: the default keeper code, then frequency acquisition
+              cal_failed <= failed_trials == 4'(CAL_FAILED_TRIALS) ? 1'b1 : cal_failed;
+              calibrated <= failed_trials == 4'(CAL_FAILED_TRIALS);
+              keeper     <= default_keeper;
+              open_loop  <= 1'b0;
+              code_step  <= '0;
+              search_n   <= current_n;
+              filling    <= 1'b0;
+              state      <= S_BAND;
+              step       <= '0;
+            end else case (step)
               4'd0: if (!divide_busy) begin
                 divide_numerator   <= 48'd429497;     // 16 x 16 ps x 2^24 / 10 ns
                 divide_denominator <= 32'(entry_gain[slot(current_n)]);
@@ -538,6 +637,7 @@ module rufous_sequencer #(
               end
               4'd2: begin
                 if (cal_low == cal_high) begin
+                  calibrated <= 1'b1;
                   cal_failed <= cal_low == 5'd16 || (cal_low == 5'd0 && hits_at_zero == '0);
                   keeper     <= (cal_low == 5'd16 || (cal_low == 5'd0 && hits_at_zero == '0))
                                 ? default_keeper : 4'd15 - cal_low[3:0];
@@ -549,13 +649,21 @@ module rufous_sequencer #(
                   keeper     <= 4'd15 - 4'((cal_low + cal_high) >> 1);
                   cal_trial  <= '0;
                   cal_hits   <= '0;
+                  trial_lost <= 1'b0;
                   wait_count <= 11'(CAL_SETTLE);
                   step       <= 4'd3;
                 end
               end
-              // settle closed, then step the code for one cycle and back
+              // settle closed, then step the code for one cycle and back; a trial whose loop was
+              // saturated late in its settling has lost lock, and it is repeated
               4'd3: begin
-                if (wait_count == '0) begin
+                if (wait_count < 11'(CAL_SETTLE - 4) && saturated)
+                  trial_lost <= 1'b1;
+                if (wait_count == '0 && (trial_lost || saturated)) begin
+                  failed_trials <= failed_trials + 4'd1;
+                  trial_lost    <= 1'b0;
+                  wait_count    <= 11'(CAL_SETTLE);
+                end else if (wait_count == '0) begin
                   open_loop  <= 1'b1;
                   step_codes <= trial_codes;
                   code_step  <= cal_trial[0] ? -$signed(trial_codes) : $signed(trial_codes);
@@ -600,6 +708,11 @@ module rufous_sequencer #(
               started  <= 1'b1;
               hold_off <= 1'b0;
               state    <= S_LOCKED;
+            end else if (pull_in_failed) begin
+              search_n <= current_n;
+              filling  <= 1'b0;
+              state    <= S_BAND;
+              step     <= '0;
             end
           end
 
@@ -620,10 +733,23 @@ module rufous_sequencer #(
             end
           end
 
-          // drift since start-up as a fraction, carried to the new entry
+          // drift since start-up as a fraction, carried to the new entry; where the loop has left its
+          // entry's band, or has no entry to refer to, the new entry is counted instead
           S_RETARGET: begin
             case (step)
-              4'd0: if (!divide_busy) begin
+              4'd0: if (!entry_has_code[slot(target)]) begin
+                current_n        <= target;
+                retarget_pending <= 1'b0;
+                no_lock_code     <= 1'b1;
+                state            <= S_GAP;
+              end else if (direct || load_band != entry_band[slot(current_n)]) begin
+                search_n     <= target;
+                measure_band <= entry_band[slot(target)];
+                measure_code <= entry_code[slot(target)][14:6];
+                measure_fine <= 1'b1;
+                measuring    <= 1'b1;
+                step         <= 4'd2;
+              end else if (!divide_busy) begin
                 watch_negative     <= integral_word < entry_code[slot(current_n)];
                 divide_numerator   <= 48'(integral_word < entry_code[slot(current_n)]
                                           ? 15'(entry_code[slot(current_n)] - integral_word)
@@ -633,7 +759,7 @@ module rufous_sequencer #(
                 divide_start       <= 1'b1;
                 step               <= 4'd1;
               end
-              default: begin
+              4'd1: begin
                 if (divide_done) begin
                   current_n        <= target;
                   retarget_pending <= 1'b0;
@@ -645,7 +771,47 @@ module rufous_sequencer #(
                   step             <= '0;
                 end
               end
+              // counted at the new entry: the error in codes is the count's error over the slope
+              4'd2: if (!divide_busy) begin
+                watch_negative     <= count > target_count;
+                divide_numerator   <= 48'(distance(count, target_count)) << 30;
+                divide_denominator <= 32'(entry_gain[slot(target)]) * 32'(target) * 32'(FINE_CYCLES);
+                divide_start       <= 1'b1;
+                step               <= 4'd3;
+              end
+              default: begin
+                if (divide_done) begin
+                  current_n        <= target;
+                  retarget_pending <= 1'b0;
+                  direct           <= 1'b0;
+                  if (quotient[47:16] == '0 && in_range(watch_negative
+                        ? $signed(19'({measure_code, 6'd0})) - $signed(19'(quotient[15:0]))
+                        : $signed(19'({measure_code, 6'd0})) + $signed(19'(quotient[15:0])))) begin
+                    band_sel    <= entry_band[slot(target)];
+                    loaded_code <= watch_negative ? 15'({measure_code, 6'd0}) - 15'(quotient[15:0])
+                                                  : 15'({measure_code, 6'd0}) + 15'(quotient[15:0]);
+                    state       <= S_LOAD;
+                  end else begin
+                    // beyond the entry's band: frequency acquisition for the new N
+                    search_n <= target;
+                    filling  <= 1'b0;
+                    state    <= S_BAND;
+                  end
+                  step <= '0;
+                end
+              end
             endcase
+          end
+
+          // no lock code for this N: the loop stays open until the next target
+          S_GAP: begin
+            open_loop <= 1'b1;
+            hold_off  <= 1'b1;
+            direct    <= 1'b1;
+            if (retarget_pending) begin
+              step  <= '0;
+              state <= S_RETARGET;
+            end
           end
 
           default: state <= S_RESET;
@@ -653,7 +819,7 @@ module rufous_sequencer #(
       end
 
       // counter and saturated run beside the closed loop
-      if (!measuring && (state == S_PHASE || state == S_LOCKED)) begin
+      if (!measuring && (state == S_PHASE || state == S_CAL || state == S_RELOCK || state == S_LOCKED)) begin
         if (saturated && (run_length == '0 || lead == run_lead))
           run_length <= run_length == 9'h1ff ? run_length : run_length + 9'd1;
         else
@@ -674,7 +840,7 @@ module rufous_sequencer #(
             watch_busy        <= 1'b0;
             watch_count       <= count;
             watch_count_ready <= 1'b1;
-            if (state == S_PHASE && !divide_busy) begin
+            if ((state == S_PHASE || state == S_RELOCK) && !divide_busy) begin
               // entry error in codes: counted error over the slope, less the code's own move
               watch_divide       <= 1'b1;
               watch_negative     <= count < 16'(current_n) * 16'(WATCH_CYCLES);
