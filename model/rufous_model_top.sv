@@ -33,19 +33,25 @@ module rufous_model_top;
     .band, .code, .p, .n16, .keeper, .divider_restart, .dcc_code, .locked
   );
 
-  // DAC register bank
-  // The analog top captures band and code on the rising edge of ref_in, half a cycle after the
-  // logic changes them, so the model's DCO reads them through the same register.
+  // DAC register bank and the divider's programme register
+  // The analog top captures band and code, and the divider's programme bits with its restart, on the
+  // rising edge of ref_in, half a cycle after the logic changes them, so the models read them
+  // through the same registers.
   logic [2:0] dco_band = '0;
   logic [8:0] dco_code = '0;
+  logic [2:0] divider_p = '0;
+  logic       divider_n16 = 1'b1, divider_restart_q = 1'b0;
 
   always @(posedge ref_in) begin
-    dco_band <= band;
-    dco_code <= code;
+    dco_band          <= band;
+    dco_code          <= code;
+    divider_p         <= p;
+    divider_n16       <= n16;
+    divider_restart_q <= divider_restart;
   end
 
   rufous_dco_model     u_dco     (.band(dco_band), .code(dco_code), .dco);
-  rufous_divider_model u_divider (.dco, .p, .n16, .restart(divider_restart), .out_clk, .fb);
+  rufous_divider_model u_divider (.dco, .p(divider_p), .n16(divider_n16), .restart(divider_restart_q), .out_clk, .fb);
   rufous_pd_model      u_pd      (.ref_clk(ref_in), .fb, .keeper, .up, .dn, .interval_ps);
 
   // reference: white period jitter and a sinusoidal phase modulation
@@ -53,10 +59,19 @@ module rufous_model_top;
   real pm_amplitude_ns = 0.0, pm_mhz = 0.0;
   real clean_edge = 0.0, jitter_sum = 0.0, next_edge = 10.0;
   longint cycle = 0;
+  bit  ref_running = 1'b1;
 
   initial begin
     forever begin
-      #(next_edge - $realtime) ref_in = 1'b1;
+      #(next_edge - $realtime);
+      // a stopped reference resumes on the 10 ns grid
+      if (!ref_running) begin
+        wait (ref_running);
+        clean_edge = REF_PERIOD_NS * $ceil($realtime / REF_PERIOD_NS) - REF_PERIOD_NS;
+        next_edge  = clean_edge + REF_PERIOD_NS + jitter_sum;
+        #(next_edge - $realtime);
+      end
+      ref_in = 1'b1;
       cycle++;
       clean_edge += REF_PERIOD_NS;
       jitter_sum += ref_jitter * normal(seed);
@@ -82,6 +97,12 @@ module rufous_model_top;
       "target":         return real'(u_logic.target);
       "table_valid":    return real'(u_logic.table_valid);
       "loss_seen":      return real'(u_logic.loss_seen);
+      "no_lock_code":   return real'(u_logic.no_lock_code);
+      "reference_lost_seen": return real'(u_logic.reference_lost_seen);
+      "loaded_code":    return real'(u_logic.u_sequencer.loaded_code) / 64.0;
+      "abs_entry_error": return (u_logic.integral_word > u_logic.u_sequencer.loaded_code
+                                 ? real'(u_logic.integral_word - u_logic.u_sequencer.loaded_code)
+                                 : real'(u_logic.u_sequencer.loaded_code - u_logic.integral_word)) / 64.0;
       "fallbacks":      return real'(fallbacks);
       "locked_in_cal":  return real'(locked_in_cal);
       "internal_lock_in_cal": return real'(internal_lock_in_cal);
@@ -157,7 +178,7 @@ module rufous_model_top;
       code_jumps++;
       $display("model: code jumped from %0d to %0d at %.3f us", last_code, code, $realtime / 1000.0);
     end
-    if (last_state == 4'd8 && u_logic.state == 4'd2) fallbacks++;
+    if ((last_state == 4'd8 || last_state == 4'd9 || last_state == 4'd10) && u_logic.state == 4'd2) fallbacks++;
     if (last_state == 4'd11 && u_logic.state == 4'd2) losses++;
     if (locked && (u_logic.state == 4'd9 || u_logic.state == 4'd10)) locked_in_cal++;
     if (u_logic.loop_locked && u_logic.state == 4'd9) internal_lock_in_cal++;
@@ -273,6 +294,8 @@ module rufous_model_top;
           #1 read_value = reg_rdata;
           $display("read %.3f us: register %0d = 0x%04x", $realtime / 1000.0, first, read_value);
         end
+        "ref_stop":   ref_running = 1'b0;
+        "ref_resume": ref_running = 1'b1;
         "lowest_reset": begin
           lowest_code  = 511;
           highest_code = 0;
@@ -313,7 +336,7 @@ module rufous_model_top;
   real first_edge_ps  = 0.0;
   bit  first_edge_set = 1'b0;
 
-  always @(posedge divider_restart)
+  always @(posedge divider_restart_q)
     u_divider.first_edge_at = first_edge_set ? next_edge + first_edge_ps / 1000.0 : -1.0;
 
   initial begin
