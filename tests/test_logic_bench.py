@@ -51,3 +51,44 @@ def test_unit_and_reset_results():
     assert not logic.reset_result("9696 checks, 3 with an unknown output\n", 1)[0]
     assert not logic.reset_result("0 checks, 0 with an unknown output\n", 0)[0]
     assert not logic.reset_result("garbled\n", 0)[0]
+
+
+def netlist(flops):
+    """A Yosys JSON netlist with count_clk on bit 7 and the given (name, type, clock bit, width)."""
+    cells = {f"$driver${name}": {"type": kind, "parameters": {"WIDTH": format(width, "032b")},
+                                 "connections": {"CLK": [clock], "D": [1], "Q": [2]}}
+             for name, kind, clock, width in flops}
+    return {"modules": {"rufous_tick_logic": {"ports": {"count_clk": {"bits": [7]}}, "cells": cells}}}
+
+
+def test_clock_flops_counts_only_the_output_clock():
+    design = netlist([("first", "$aldff", 7, 1), ("sync", "$aldff", 7, 3), ("table", "$dff", 9, 16)])
+    assert logic.count_clock_flops(design) == (4, ["first[1]", "sync[3]"])
+
+
+def test_clock_domain_with_a_synchronous_counter_fails():
+    import json
+    ripple = netlist([("first", "$aldff", 7, 1), ("gate_sync", "$aldff", 7, 2), ("watch", "$aldff", 7, 5)])
+    counter = netlist([("gate_sync", "$aldff", 7, 3), ("edges", "$aldff", 7, 16)])
+    assert logic.clock_domain_result(json.dumps(ripple), 0) == (True, "8 flop bits on count_clk: "
+                                                                    "first[1], gate_sync[2], watch[5]")
+    passed, detail = logic.clock_domain_result(json.dumps(counter), 0)
+    assert not passed and "19 flop bits" in detail
+
+
+def test_clock_domain_garbled_missing_or_empty_fails():
+    import json
+    assert not logic.clock_domain_result("", 0)[0]
+    assert not logic.clock_domain_result("{\"modules\": {}}", 0)[0]
+    assert not logic.clock_domain_result(json.dumps(netlist([])), 0)[0]
+    assert not logic.clock_domain_result(json.dumps(netlist([("first", "$aldff", 7, 1)])), 1)[0]
+
+
+def test_tally_counts_passed_cases_and_listed_misses():
+    results = [("a", True, "ok"), ("b", False, "missed"), ("c", False, "slow"), ("d", True, "ok")]
+    lines, failures, passed = logic.tally(results, {"c": "too slow"})
+    assert (failures, passed) == (1, 2)
+    assert lines[1].startswith("FAIL b") and lines[2].startswith("MISS c") and "too slow" in lines[2]
+    lines, failures, passed = logic.tally(results, {"a": "listed"})
+    assert (failures, passed) == (3, 1)
+    assert lines[0].startswith("FAIL a: passes, but is listed")
