@@ -1,15 +1,15 @@
 * rufous-tick analog top: every analog block, with the kit buffers between it and the logic
 *
 * The logic runs beside this subcircuit (d_cosim in the benches). Its outputs arrive on the l_*
-* ports and reach the blocks only through kit buffers; the detector's outputs and the reference
-* leave for the logic through kit buffers too. fb and the DCO outputs are brought out for the
-* benches to observe.
+* ports and reach the blocks only through kit buffers; the detector's outputs, the reference and
+* the output clock that the logic counts (count_clk) leave for the logic through kit buffers too.
+* fb and the DCO outputs are brought out for the benches to observe.
 
 .subckt rufous_tick_analog vdd vdd_cml vss ref_in clk_out fb dco_p dco_n
 + l_band0 l_band1 l_band2
 + l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8
 + l_p0 l_p1 l_p2 l_n16 l_keeper0 l_keeper1 l_keeper2 l_keeper3
-+ ref_logic up0_logic up1_logic up2_logic up3_logic dn0_logic dn1_logic dn2_logic dn3_logic
++ ref_logic up0_logic up1_logic up2_logic up3_logic dn0_logic dn1_logic dn2_logic dn3_logic count_clk
 
 * bias
 xbias vdd_cml vss ib_dco ib_div2 ib_divcml ib_conv_out ib_conv_div bias_cell
@@ -38,6 +38,9 @@ xdco vdd vdd_cml vss ib_dco ref_clk band0 band1 band2
 xdiv2 vdd_cml vss ib_div2 dco_p dco_n out_p out_n cml_divide2
 xconv vdd vdd_cml vss ib_conv_out out_p out_n out_cmos cml_to_cmos
 xobuf vdd vss out_cmos clk_out output_buffer
+* the logic's frequency counter and reference watchdog count the output clock; a buf_1 adds about
+* 2 fF to out_cmos and keeps the logic's wiring off the output buffer's input
+xcountbuf count_clk out_cmos vdd vss sg13g2_buf_1
 
 * feedback divider
 xbp0 p0 l_p0 vdd vss sg13g2_buf_1
