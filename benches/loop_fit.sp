@@ -47,7 +47,7 @@ vkeeper2 l_keeper2 0 {k2*vdd}
 vkeeper3 l_keeper3 0 {k3*vdd}
 
 xtop vdd vdd_cml 0 ref_in clk_out fb dco_p dco_n l_band0 l_band1 l_band2
-+ l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8 l_p0 l_p1 l_p2 l_n16
++ l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8 l_p0 l_p1 l_p2 l_n16 0
 + l_keeper0 l_keeper1 l_keeper2 l_keeper3 ref_logic up0_logic up1_logic up2_logic up3_logic
 + dn0_logic dn1_logic dn2_logic dn3_logic count_clk rufous_tick_analog
 

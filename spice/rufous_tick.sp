@@ -8,13 +8,13 @@
 .subckt rufous_tick_analog vdd vdd_cml vss ref_in clk_out fb dco_p dco_n
 + l_band0 l_band1 l_band2
 + l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8
-+ l_p0 l_p1 l_p2 l_n16 l_keeper0 l_keeper1 l_keeper2 l_keeper3
++ l_p0 l_p1 l_p2 l_n16 l_restart l_keeper0 l_keeper1 l_keeper2 l_keeper3
 + ref_logic up0_logic up1_logic up2_logic up3_logic dn0_logic dn1_logic dn2_logic dn3_logic count_clk
 
 * bias
 xbias vdd_cml vss ib_dco ib_div2 ib_divcml ib_conv_out ib_conv_div bias_cell
 
-* reference clock to the DAC register bank and the logic
+* reference clock to the DAC register bank, the divider's programme register and the logic
 xrefbuf ref_clk ref_in vdd vss sg13g2_buf_4
 xreflogic ref_logic ref_clk vdd vss sg13g2_buf_1
 
@@ -43,11 +43,23 @@ xobuf vdd vss out_cmos clk_out output_buffer
 xcountbuf count_clk out_cmos vdd vss sg13g2_buf_1
 
 * feedback divider
-xbp0 p0 l_p0 vdd vss sg13g2_buf_1
-xbp1 p1 l_p1 vdd vss sg13g2_buf_1
-xbp2 p2 l_p2 vdd vss sg13g2_buf_1
-xbn16 n16 l_n16 vdd vss sg13g2_buf_1
-xdivider vdd vdd_cml vss ib_divcml ib_conv_div out_p out_n p0 p1 p2 n16 fb divider
+xbp0 p0_d l_p0 vdd vss sg13g2_buf_1
+xbp1 p1_d l_p1 vdd vss sg13g2_buf_1
+xbp2 p2_d l_p2 vdd vss sg13g2_buf_1
+xbn16 n16_d l_n16 vdd vss sg13g2_buf_1
+xbrestart restart_d l_restart vdd vss sg13g2_buf_1
+
+* programme register
+* The logic changes N and raises the restart on a falling edge of ref; one register takes them all
+* on the next rising edge, with band and code in the DAC's bank, so the divider never counts with
+* a half-changed programme and restarts with the new N.
+xrp0 p0 p0_n ref_clk p0_d register_tie vdd vss sg13g2_dfrbp_1
+xrp1 p1 p1_n ref_clk p1_d register_tie vdd vss sg13g2_dfrbp_1
+xrp2 p2 p2_n ref_clk p2_d register_tie vdd vss sg13g2_dfrbp_1
+xrn16 n16 n16_n ref_clk n16_d register_tie vdd vss sg13g2_dfrbp_1
+xrrestart restart restart_n ref_clk restart_d register_tie vdd vss sg13g2_dfrbp_1
+xregistertie register_tie vdd vss sg13g2_tiehi
+xdivider vdd vdd_cml vss ib_divcml ib_conv_div out_p out_n p0 p1 p2 n16 restart fb divider
 
 * phase detector
 xbk0 keeper0 l_keeper0 vdd vss sg13g2_buf_1

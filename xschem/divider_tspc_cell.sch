@@ -11,7 +11,9 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=p}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=modin}
 C {opin.sym} -400 200 0 0 {name=p6 lab=modout}
 C {opin.sym} -400 240 0 0 {name=p7 lab=out}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=restart_b}
 T {on the rising edge of clk: out' = not out or e, modout' = not out and modin; e = modout and p} 0 -250 0 0 0.15 0.15 {}
+T {restart_b low holds out and modout at 0 whatever the clock does; it must rise while clk is low} 0 -220 0 0 0.15 0.15 {}
 T {output flop, the modulus loop closes through its first stage} 300 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MA1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l1 lab=a_A}
@@ -76,7 +78,7 @@ T {narrower than stage 2 so y wins the race at the edge} 940 160 0 0 0.15 0.15 {
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MA11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l41 lab=c_A}
 C {lab_pin.sym} 880 300 0 0 {name=l42 lab=y_A}
-C {lab_pin.sym} 920 330 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 920 330 0 0 {name=l43 lab=r_A}
 C {lab_pin.sym} 920 300 0 0 {name=l44 lab=vss}
 T {same as M10} 940 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MA12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -183,7 +185,7 @@ T {narrower than stage 2 so y wins the race at the edge} 940 960 0 0 0.15 0.15 {
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MB11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1070 0 0 {name=l107 lab=c_B}
 C {lab_pin.sym} 880 1100 0 0 {name=l108 lab=y_B}
-C {lab_pin.sym} 920 1130 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 920 1130 0 0 {name=l109 lab=r_B}
 C {lab_pin.sym} 920 1100 0 0 {name=l110 lab=vss}
 T {same as M10} 940 1110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MB12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -247,3 +249,35 @@ C {sg13g2_pr/cap_cpara.sym} 1050 1600 0 0 {name=C4 model=cparasitic C=1f spicepr
 C {lab_pin.sym} 1050 1570 0 0 {name=l142 lab=e}
 C {lab_pin.sym} 1050 1630 0 0 {name=l143 lab=vss}
 T {wire} 1070 1600 0 0 0.15 0.15 {}
+T {restart: qb and mb held high, their pull-downs cut, so nothing fights the hold} 1300 -100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=MA14 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 420 0 0 {name=l144 lab=r_A}
+C {lab_pin.sym} 880 450 0 0 {name=l145 lab=restart_b}
+C {lab_pin.sym} 920 480 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 920 450 0 0 {name=l147 lab=vss}
+T {cuts qb's pull-down in restart; twice M11, so the out edge slows only a few ps} 940 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MA15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 30 0 0 {name=l148 lab=qb}
+C {lab_pin.sym} 1280 0 0 0 {name=l149 lab=restart_b}
+C {lab_pin.sym} 1320 -30 0 0 {name=l150 lab=vdd}
+C {lab_pin.sym} 1320 0 0 0 {name=l151 lab=vdd}
+T {holds qb high (out low) in restart; no fight, so small} 1340 10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=MB14 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1220 0 0 {name=l152 lab=r_B}
+C {lab_pin.sym} 880 1250 0 0 {name=l153 lab=restart_b}
+C {lab_pin.sym} 920 1280 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 920 1250 0 0 {name=l155 lab=vss}
+T {cuts mb's pull-down in restart, as MA14} 940 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 800 0 0 {name=MB15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 830 0 0 {name=l156 lab=mb}
+C {lab_pin.sym} 1280 800 0 0 {name=l157 lab=restart_b}
+C {lab_pin.sym} 1320 770 0 0 {name=l158 lab=vdd}
+C {lab_pin.sym} 1320 800 0 0 {name=l159 lab=vdd}
+T {holds mb high (modout low) in restart, as MA15} 1340 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1600 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 1570 0 0 {name=l160 lab=r_A}
+C {lab_pin.sym} 1200 1630 0 0 {name=l161 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1350 1600 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1350 1570 0 0 {name=l162 lab=r_B}
+C {lab_pin.sym} 1350 1630 0 0 {name=l163 lab=vss}
+T {restart wire, each} 1220 1650 0 0 0.15 0.15 {}
