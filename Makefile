@@ -77,3 +77,18 @@ build/model/rufous_model: $(MODEL) $(RTL)
 		--top-module rufous_model_top --Mdir build/model/obj -o ../rufous_model \
 		model/rufous_model_pkg.sv $(filter-out model/rufous_model_pkg.sv,$(MODEL)) $(RTL) > build/model/build.log 2>&1 \
 		|| { tail -30 build/model/build.log; exit 1; }
+
+# divider restart on the whole analog top at typical, outside CI (benches/loop_retarget.sp)
+.PHONY: retarget-run
+retarget-run: netlists
+	@mkdir -p build/retarget
+	printf '%s\n' '* typical' \
+		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt' \
+		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt' \
+		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ' \
+		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ' \
+		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ' \
+		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt' \
+		'.temp 27' '.param vdd=1.2' '.param vdd_cml=1.8' > build/retarget/header.spice
+	cat $(NETLISTS) > build/retarget/cells.spice
+	PYTHONPATH=. python3 benches/loop_retarget.py build/retarget/header.spice build/retarget/cells.spice build/retarget
