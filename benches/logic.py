@@ -37,9 +37,7 @@ CASES = [
 
 # cases that fail and are listed with their reason; each prints MISS, is neither a failure nor a
 # passed case, and fails the bench once it passes, so that the list is kept short
-LISTED_MISSES = {
-    "retarget_slow": "locks 2.40 us after its write, against 2.0; the phase settles at 1.96 us",
-}
+LISTED_MISSES = {}
 
 # flop bits that the output clock may clock directly: the counter's gate synchroniser and first
 # stage, and the watchdog's synchroniser, its clear and first stage; every other bit ripples

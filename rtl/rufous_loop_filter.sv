@@ -2,8 +2,8 @@
 // The integral is kept in code units (Q9.15), so a gear shift changes only the gains and leaves
 // the average code, and with it the phase, where it was. While the detector is saturated the
 // proportional term becomes a fixed slew of SLEW_CODES, and the integral goes on integrating the
-// saturated value but moves at most SLEW_CODES from where the saturated run began. Every sum clamps
-// to the code range 0 to 511 and never wraps.
+// saturated value, SATURATED_GAIN times faster, but moves at most SLEW_CODES from where the
+// saturated run began. Every sum clamps to the code range 0 to 511 and never wraps.
 `timescale 1ns / 1ps
 
 module rufous_loop_filter #(
@@ -17,7 +17,11 @@ module rufous_loop_filter #(
   parameter int KI_ACQ     = 94 * LSB_FS / KDCO_FS,
   parameter int KP_TRK     = 1408 * LSB_FS / KDCO_FS,
   parameter int KI_TRK     = 30 * LSB_FS / KDCO_FS,
-  parameter int SLEW_CODES = 4
+  parameter int SLEW_CODES = 4,
+  // While saturated the integral learns the entry's frequency error from the phase alone, and at
+  // KI it needed most of 2 us for 4 codes (0.028 code a cycle); twice that settles a 4-code entry
+  // with the first edge one output period late in 1.0 us. Outside saturation KI is unchanged.
+  parameter int SATURATED_GAIN = 2
 ) (
   input  logic              clk,          // state changes on the falling edge
   input  logic              load,
@@ -65,7 +69,7 @@ module rufous_loop_filter #(
 
   // integral path, bounded within a saturated run
   always_comb begin
-    integral_sum = $signed({3'b0, integral_q}) + 27'(ki) * 27'(d2);
+    integral_sum = $signed({3'b0, integral_q}) + 27'(ki) * 27'(d2) * (saturated ? 27'(SATURATED_GAIN) : 27'sd1);
     if (saturated && integral_sum > run_high)
       integral_sum = run_high;
     else if (saturated && integral_sum < run_low)

@@ -208,7 +208,7 @@ module tb_logic;
     int captured, step, expected_integral, expected_word;
     // dut.integral is the value that the next falling edge stores, one sample ahead of the flop
     bit steady = 1'b1;
-    step = dut.u_filter.KI_ACQ * 7;
+    step = dut.u_filter.KI_ACQ * 7 * dut.u_filter.SATURATED_GAIN;
     restart(200.0);
     cycle_fixed(error_ps_in, captured);
     for (int k = 1; k <= 20; k++) begin
