@@ -31,14 +31,40 @@ of modin and p is shifted to a CML level by a switched 150 uA sink into 2 kohm.
 
 | Cell | Ports, in order |
 |---|---|
-| divider (spice/divider.sp) | vdd vdd_cml vss ibias_cml ibias_conv clkp clkn p0 p1 p2 n16 fb |
+| divider (spice/divider.sp) | vdd vdd_cml vss ibias_cml ibias_conv clkp clkn p0 p1 p2 n16 restart fb |
 | divider_cml_cell | vdd vdd_cml vss ibias clkp clkn p modin outp outn |
-| divider_tspc_cell | vdd vss clk p modin modout out |
+| divider_tspc_cell | vdd vss clk p modin modout out restart_b |
 | divider_retime | vdd vss clk d q |
 
 The CML cell has no modout, because nothing sits ahead of it. Its p and modin are 1.2 V CMOS, and
 outp/outn are CML levels for the converter. ibias_cml feeds the CML cell's own diode and ibias_conv
-the converter's, 50 uA each from the bias cell.
+the converter's, 50 uA each from the bias cell. restart is 1.2 V CMOS, high for one reference cycle.
+
+## Restart
+
+A retarget must start the new count on a reference edge, or the first fb edge with the new N lands
+anywhere in a reference period. The logic raises `divider_restart` on the falling edge of ref where
+it changes N, and the analog top takes the restart and the programme bits in one register of kit
+flops (`sg13g2_dfrbp_1` on the buffered ref) on the next rising edge, beside the DAC's bank. So
+restart is high for exactly one reference cycle, and it meets the new N from its first moment.
+
+While restart is high the three TSPC cells hold out and modout at 0. In each flop of a cell a PMOS
+holds the output stage's node (qb, mb) high and an NMOS in series with that stage's pull-down cuts
+it, so the hold never fights the clock, and the cells need no clock edge to enter it: the second
+cell's clock keeps running, the later cells' clocks stop low. With modin at 0 the CML cell divides by
+2, and the retiming flop samples fbd at 0 and clears, so no fb edge leaves in that cycle. When restart
+falls, the next q1 edge ripples through all three cells at once, which is the state at the start of
+every count, and the divider counts N from there. A behavioural model of the chain shows the first
+fb edge 0 or 1 output period after the release, then N periods, at every N from 8 to 16 and every
+phase of the CML cell.
+
+The output stages hold their state only while their clock is low, so the hold must begin and end
+while q1 is low. The divider therefore takes restart on the falling edge of q1 in its own kit flop,
+whose inverted output (buffered by a buf_2 for the twelve gates) is `restart_b`; the release follows
+the falling edge of q1 by a flop delay, within the low phase of one output period (625 ps at
+1.6 GHz). The series NMOS is twice the width of the device above it, so the rising edge of a cell's
+output is only a little slower; at typical the first cell's modulus loop went from 46% to 47.7% of
+its period.
 
 ## Results
 

@@ -38,11 +38,21 @@ schematic's estimate.
 
 While the detector is saturated the proportional term is replaced by a fixed offset of
 `SLEW_CODES = 4` codes in the direction of the sign (22 ps a cycle at nominal gain). The integral goes
-on integrating the saturated value (0.043 code a cycle in acquisition), but it moves at most 4 codes
-from where a saturated run of one sign began. A run ends at a sample below saturation or at a change
-of sign, and the next run may move another 4 codes. The integral can therefore absorb an entry error
-within the slew, but never winds up far past lock while the phase is out of the detector's range. A
-larger frequency error is left to the counter. Every sum (integral, integral plus proportional, modulator) clamps at 0 and 511 and never wraps.
+on integrating the saturated value at `SATURATED_GAIN = 2` times its gain (0.056 code a cycle in
+acquisition with the default `KDCO_FS`), but it moves at most 4 codes from where a saturated run of
+one sign began. A run ends at a sample below saturation or at a change of sign, and the next run may
+move another 4 codes. The integral can therefore absorb an entry error within the slew, but never
+winds up far past lock while the phase is out of the detector's range. A larger frequency error is
+left to the counter.
+
+The saturated gain was 1 at first. In the logic bench's retarget_slow case (entry 4 codes slow, first
+fb edge 833 ps late) the slew then only just held the entry's error, the integral took most of the
+run to learn it, and the loop left saturation about a code short and rang between 8 and 20 ps: the
+phase settled at 1.96 us and `locked` rose at 2.40 us, past the 2 us of the retarget row. With twice
+the gain while saturated it settles at 1.00 us and locks at 1.37 us, and the four entry cases of
+retarget_entries lock within 1.56 us. Small retargets overshoot a little more (retarget_drift locks
+0.87 and 0.76 us after its writes, against 0.64 and 0.68), and the gain outside saturation, which
+sets the bandwidth, is unchanged. Every sum (integral, integral plus proportional, modulator) clamps at 0 and 511 and never wraps.
 The modulator only adds its carry, so it needs the clamp at 511 alone.
 
 The integral stays in code units when the gear changes, so a shift alters only the gains, the average
@@ -132,7 +142,7 @@ line a case and a closing `N passed, N failed`. The same bench runs in Icarus (`
 |---|---|
 | presets | outputs equal the presets in reset, divider bits for N = 8 to 16 |
 | modulator_average | over 64 cycles the code sums to exactly 64 x word for fractions 0, 1, 23, 32 and 63/64, and 511 + 40/64 stays at 511 |
-| slew_up, slew_down | saturated at +3.5 and -3.5, the word is the integral plus or minus 4 every cycle, and the integral moves by exactly `KI_ACQ x 7` a sample |
+| slew_up, slew_down | saturated at +3.5 and -3.5, the word is the integral plus or minus 4 every cycle, and the integral moves by exactly `KI_ACQ x 7 x SATURATED_GAIN` a sample |
 | saturated_run_limit | a run of 200 saturated samples moves the integral exactly 4 codes, a sample below saturation starts a new run of 4, and a run of the other sign moves it back 4 |
 | saturated_clamp_top, saturated_clamp_bottom | saturated runs from codes 509 and 2 stop the integral at 511 and 0, inside their run limits |
 | saturate_top, saturate_bottom | d held at 2.5 and then 3.5 LSB from codes 509 and 2, the filter word never moves back and ends at 511 and 0 |

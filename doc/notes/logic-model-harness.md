@@ -5,7 +5,9 @@ registers) with one real-number model for each block. The reference source drive
 detector model compares it with the divider's feedback and returns the same `up` and `dn`
 thermometer bits as the transistor detector, the logic sets band and code, and the DCO model runs at
 the frequency that the band and code give. The divider's output clock also feeds the logic's
-frequency counter (`count_clk`), and the logic's `divider_restart` restarts the divider model.
+frequency counter and reference watchdog (`count_clk`). As in the analog top, band and code reach
+the DCO model, and the programme bits and `divider_restart` reach the divider model, through one
+register on the rising edge of `ref_in`.
 Every edge is an event in simulated time with femtosecond resolution, and a run of a few hundred
 microseconds takes about half a second of one core.
 
@@ -69,6 +71,8 @@ and a file without `end` is an error.
 | `band_drift BAND PERCENT` | a further drift of one band alone, for unequal drift |
 | `ref_pm PS MHZ` | sinusoidal phase modulation of the reference, amplitude in ps |
 | `first_edge PS` | from now on, place the first fb edge after each divider restart this far after the next reference edge (negative is early) |
+| `ref_stop` | stop the reference after its current cycle |
+| `ref_resume` | start the reference again on the 10 ns grid |
 | `expect SIGNAL OP VALUE` | compare a signal now with `==`, `!=`, `<`, `<=`, `>` or `>=` |
 | `print SIGNAL` | print `value SIGNAL = X` |
 | `lowest_reset` | restart the lowest and highest code seen |
@@ -83,12 +87,13 @@ A command that takes time (`release`, `write`) moves the clock on, so the next l
 | `integral` | the filter's integral in codes, with its fraction |
 | `gear` | 1 in tracking |
 | `state` | sequencer state (see the sequencer note) |
-| `target`, `refused`, `cal_failed`, `table_valid`, `loss_seen` | register and status bits |
+| `target`, `refused`, `cal_failed`, `table_valid`, `loss_seen`, `reference_lost_seen`, `no_lock_code` | register and status bits |
+| `loaded_code`, `abs_entry_error` | the code that the sequencer loaded last, and its distance from the integral now, in codes |
 | `phase_error_ps`, `abs_phase_error_ps`, `saturated` | the last comparison |
 | `out_mhz`, `drift_pct` | output frequency and the common drift |
 | `first_lock_us` | first rise of `locked` after time 0 |
 | `lock_us`, `settle_us` | after the last register write: first rise of `locked` after it went low, and the last cycle with more than 20 ps of error |
-| `fallbacks`, `losses` | returns to frequency acquisition from phase acquisition and from lock |
+| `fallbacks`, `losses` | returns to frequency acquisition from phase acquisition, calibration or relock, and from lock |
 | `locked_in_cal`, `internal_lock_in_cal` | cycles of calibration and relock with `locked` high, and calibration cycles with the loop's own lock high |
 | `lowest_code`, `highest_code` | codes seen with the loop closed since `lowest_reset` |
 | `lock_errors`, `range_end_in_lock`, `code_jumps` | assertion counts |

@@ -2,9 +2,15 @@
 
 `rtl/rufous_tick_logic.sv` is the whole logic. It holds the loop (`rufous_logic`, described in the
 loop note), the start-up sequencer with its band table (`rufous_sequencer`), the frequency counter
-(`rufous_frequency_counter`), a small iterative divider (`rufous_divide`) and the register block
-(`rufous_registers`). Every flop changes on the falling edge of `ref_in`, except the counter's own
-flops and the divider restart, which leaves on a rising edge together with the band and code.
+(`rufous_frequency_counter`), the reference watchdog (`rufous_reference_watchdog`), a small
+iterative divider (`rufous_divide`) and the register block (`rufous_registers`). Every flop changes
+on the falling edge of `ref_in`, except the counter's and the watchdog's flops, which run on the
+output clock (`count_clk`) or ripple from it.
+
+The divider restart (`divider_restart`) changes on the same falling edge as the programme bits
+`p` and `n16`. The analog top takes all of them in one register of kit flops on the next rising edge
+of `ref_in`, together with band and code in the bank beside the DAC, so the divider restarts with the
+new N and never counts with a half-changed programme.
 
 The sequencer drives the loop through a few hooks: it can load band, code, N and keeper at any
 falling edge (`load_request`), open the loop with the integral held (`open_loop`), add a code step
@@ -27,7 +33,8 @@ wrapper ties all of these off, so the transistor loop runs exactly as before.
 | calibrate | 9 | keeper calibration, loop in lock |
 | relock | 10 | relock in the tracking gear |
 | locked | 11 | `locked` follows the lock detector |
-| retarget | 12 | carry the drift to the new entry |
+| retarget | 12 | carry the drift to the new entry, or count it directly |
+| gap | 13 | no lock code for this N: loop open, `no_lock_code` set, wait for the next target |
 
 States 2 to 6 run once for every N from 8 to 16, which fills the table. The sequencer then loads the
 entry of `TARGET` (16 after reset), locks, calibrates, and relocks in tracking. The loop's lock
@@ -41,8 +48,17 @@ relocked in the tracking gear after calibration. In the typical model run `locke
 The counter counts rising edges of the output clock (the DCO divided by 2, 0.8 to 1.6 GHz, the clock
 that feeds the feedback divider) over a gate of whole reference cycles. The gate opens and closes on
 falling edges of `ref_in` and reaches the counted clock through two flops, so both ends of the gate
-see the same delay and the count is exact to one edge. The result is read four reference cycles
-after the gate closes.
+see the same delay and the count is exact to one edge. Only the first stage, a toggle enabled by the
+synchronised gate, runs on `count_clk`. Each of the other 15 bits toggles on the falling edge of the
+bit below, so no carry has to settle within an output period. A synchronous 16-bit incrementer
+would have to close in 0.6 ns at 1.65 GHz, where a kit flop's clock-to-output time alone is 0.19 to
+0.29 ns. The ripple has settled long before the result is read, four reference cycles after the
+gate closes, and the counter is then held clear until the next gate opens. The release of that clear
+comes with the gate, two output clock edges before the first stage can toggle.
+
+Seven flop bits run on `count_clk` directly: the counter's gate synchroniser and first stage, and
+the watchdog's synchroniser, edge flop and first stage. The logic bench counts them in a Yosys
+netlist of the RTL (count_clk_domain case, at most 8), which the synchronous counter failed with 24.
 
 At the target the count is `N x gate`. The band and code bits use 64-cycle gates (512 counts at
 N = 8, 0.2% a count, which is finer than a band or a code bit needs). The two counts that set the
@@ -66,8 +82,19 @@ so a target that lies above one band's mid code but nearer the next band's goes 
     entry = low x 64 + (N x 512 - count_low) x (high - low) x 64 / (count_high - count_low)    (Q9.6)
     slope = (count_high - count_low) x 2^24 / ((high - low) x N x 512)                         (fraction a code, 2^-24)
 
-Each entry keeps band, code with six fractional bits, and slope. The table is filled at start-up and
-never written again.
+Each entry keeps band, code with six fractional bits, slope and whether the N has a lock code. The
+table is filled at start-up and never written again.
+
+An entry that lands within 2 codes of either end of the code range, or beyond it, is no lock code.
+The search then tries the band on the side of the target once, in case the neighbour rule kept a band
+that ends short of it. If that band has no lock code either, the target lies in a true gap between
+bands. At start-up the entry is marked, and a target without a lock code (at start-up, after a
+retarget or after a fallback search) sends the sequencer to the gap state: the loop stays open,
+`locked` stays low, and `STATUS.no_lock_code` is set until a target with a lock code is loaded. The
+true_gap case moves band 3 up by 18%, so 2000 MHz (N = 10) lies between bands 2 and 3; a retarget
+there parks with no fallback, and the next retarget (to N = 16) counts its entry directly and locks
+6.2 us after its write. Before this state the same case fell back twice in 50 us and never set a
+status bit.
 
 ## Retarget
 
@@ -77,29 +104,43 @@ back to codes with the new entry's slope:
 
     code_new = entry_new + (integral - entry_current) x slope_current / slope_new
 
-The new band, code and N are loaded on a falling edge, and the divider restarts on the next rising
-edge, when the bank takes them, so the first fb edge lands within about one output period of the
-reference edge. The loop runs in the acquisition gear and moves to tracking 32 cycles after lock.
-Because the drift is taken against the start-up entry, a second retarget never applies it twice
-(retarget_drift case: 1.0, 1.2 and 1.0 GHz after 1% of drift, locked 0.79 and 0.61 us after the
-two writes, and within 20 ps from 0.25 and 0.29 us).
+The new band, code, N and the restart are loaded on a falling edge, and the analog top's registers
+take them on the next rising edge. The divider holds its count for that reference cycle and starts
+again when the restart falls (see the divider note), so its first fb edge comes near the following
+reference edge. The loop runs in the acquisition gear and moves to tracking 32 cycles after
+lock.
 
-Phase acquisition returns to frequency acquisition only on evidence that pull-in has failed:
+Where the loop has left the band of the current N's start-up entry (after a loss of lock and a new
+search), the integral's codes belong to another band and say nothing about the entry's. The new
+entry is then counted directly instead: the sequencer loads the new N's start-up entry with the loop
+open, counts 512 reference cycles, converts the error to codes with the entry's slope and loads the
+corrected code. If the corrected code leaves the entry's band, it searches band and code for the new
+N. The band_move_retarget case drifts the DCO by -14%, which moves N = 16 from band 6 to band 7;
+TARGET = 12 then counts, finds the entry beyond band 4 and searches, and locks in band 5 27.3 us
+after the write with no fallback. Carrying the drift in band 7's codes instead loaded band 4 and fell
+back after the entry error showed.
+Because the drift is taken against the start-up entry, a second retarget never applies it twice
+(retarget_drift case: 1.0, 1.2 and 1.0 GHz after 1% of drift, locked 0.87 and 0.76 us after the
+two writes, and within 20 ps from 0.37 and 0.36 us).
+
+Phase acquisition, calibration and relock return to frequency acquisition only on evidence that
+pull-in has failed:
 
 - a saturated run of one sign over 224 cycles, longer than an entry within the slew gives with the
   first edge one output period away, or
 - the counter beside the loop (256-cycle gates) showing an entry error over 10 codes. The entry error
   is the counted frequency error in codes, less the code's own move from the loaded entry over the
-  gate, so the slew and the integral do not count as error.
+  gate, so the slew and the integral do not count as error. Calibration steps the code, which voids
+  that figure, so in calibration the count itself must lie within 1% of `N x 256`, as in lock.
 
 Neither is a count of cycles since the write. A retarget whose entry lands 4 codes off with the first
-edge 833 ps late settles near cycle 180 and is kept (retarget_slow case), while one that lands 15
+edge 833 ps late settles near cycle 100 and is kept (retarget_slow case), while one that lands 15
 codes off is sent back after the first gate and relocks after a search of its own N (unequal_drift
-case, locked 28 us after the write). Frequency acquisition after a fallback or a loss of lock loads
+case, locked 27 us after the write). Frequency acquisition after a fallback or a loss of lock loads
 the code it finds but leaves the table as it was, so later retargets still take their drift against
 the start-up entries.
 
-## Lock and loss of lock
+## Lock, loss of lock and the reference watchdog
 
 `locked` rises when the lock detector has seen magnitude 0 in 28 of the last 32 cycles. In the locked
 state, lock is lost after 64 saturated cycles of one sign, or when a 256-cycle count beside the loop
@@ -107,6 +148,17 @@ differs from `N x 256` by more than 1%. A large step of the DCO makes the phase 
 the sign of the saturated samples then changes every few cycles, so the count is what catches it
 (loss_relock case, a 2% step). After a loss the sequencer searches band and code for the current N,
 loads the result and goes through phase acquisition again.
+
+Every flop above runs on `ref_in`, so a stopped reference would freeze `locked` high while the DCO
+free-runs. The watchdog runs on the output clock instead. A toggle of `ref_in` crosses into the
+`count_clk` domain through three flops and clears a ripple counter of output edges. After 128 edges
+without a toggle (38 ns at the fastest output clock of 3.4 GHz, 0.36 us at the slowest of 0.35 GHz,
+where a running reference toggles every 10 ns) it sets `lost`, which sets a flag in the reference
+domain at once and so clears `locked` with no reference edge. Once the reference is back, the
+sequencer sees the flag, clears it, sets `STATUS.reference_lost` and searches band and code for the
+current N, as after a loss of lock (a table fill that was running starts again). In the
+reference_stop case `locked` falls within 0.5 us of the stop and the loop relocks within 40 us of the
+restart.
 
 ## Keeper calibration
 
@@ -118,17 +170,23 @@ that they average exactly 16 ps (two LSB), using the slope that the counter meas
 
     k_total = 16 x 16 ps x 2^24 / (10 ns x slope)       k of trial i = k_total / 16, plus 1 for the first (k_total mod 16)
 
-A keeper code whose second level is below 16 ps reads magnitude 2 or more in most trials. A binary
-search finds the lowest code that reads it in at most half the trials, which puts the second level at
-16 ps and the LSB at 8 ps. When every code reads it in most trials (gain too high everywhere), or code 0
-never reads it at all (gain too low everywhere), `cal_failed` is set and the keeper code goes back to
-its default (6, or the last `KEEPER` write). With thresholds of 20, 40 and 60 ps at every code it fails
-and the loop still locks on code 6 (cal_failure case).
+A keeper code whose second level is below 16 ps reads magnitude 2 or more in most trials. The
+detector's gain rises with the code, so a binary search over `15 - code` finds the highest code that
+reads it in at most half the trials, which puts the second level at 16 ps and the LSB at 8 ps (see
+the note on keeper calibration against the rebuilt detector). When every code reads it in most trials
+(gain too high everywhere), or code 15 never reads it at all (gain too low everywhere), `cal_failed`
+is set and the keeper code goes back to its default (6, or the last `KEEPER` write). With thresholds
+of 20, 40 and 60 ps at every code it fails and the loop still locks on code 6 (cal_failure case).
 
-Note that the search assumes thresholds that rise with the code. The rebuilt detector's fall with the
-code, so calibration fails on the fitted typical thresholds, where it should pick code 8 (cal_success
-and jitter_start cases). The note on keeper calibration against the rebuilt detector gives the cause and
-the fix, which is not made yet.
+A trial is only worth reading if the loop was in lock when its step was made. A trial whose loop
+was saturated in the last 8 of its 12 settling cycles has lost lock: it is not read, it is repeated
+after another 12 cycles, and it counts as a failed trial. After 4 failed trials `cal_failed` is set,
+the keeper code goes back to its default, and the sequencer searches band and code for the current
+N, locks again and relocks in tracking without calibrating again. The counter and saturated-run rules
+above also hold throughout calibration and relock, and a fallback there calibrates again after the
+new lock, unless calibration has already ended. Before these rules, a 2% DCO step at 180 us (in
+calibration) left the loop saturated in relock for 200 us and reported success on keeper code 7; the
+cal_dco_step case now sees `cal_failed` with code 6, one fallback and lock again at 201.5 us.
 
 ## Registers
 
@@ -141,7 +199,7 @@ that bit clears it.
 |---|---|---|---|
 | 0 | CTRL | read, write | bit 0 hold the acquisition gear, bit 1 force tracking, bit 2 skip calibration; other bits must be 0 |
 | 1 | TARGET | read, write | N, 8 to 16; a write retargets (reset value 16) |
-| 2 | STATUS | read, write 1 to clear bit 3 | bit 0 locked, 1 tracking, 2 cal_failed, 3 refused, 4 table valid, 5 loss of lock seen, bits 11 to 8 state |
+| 2 | STATUS | read, write 1 to clear bit 3 | bit 0 locked, 1 tracking, 2 cal_failed, 3 refused, 4 table valid, 5 loss of lock seen, 6 reference lost seen, 7 no lock code for the target, bits 11 to 8 state |
 | 3 | BAND | read | band (bits 11 to 9) and code (bits 8 to 0) |
 | 4 | GEAR | read | bit 0 tracking |
 | 5 | KEEPER | read, write | keeper code, 0 to 15; a write sets it and makes it the default |
@@ -152,37 +210,67 @@ that bit clears it.
 
 ## Reset
 
-`rst_n` resets every flop of the sequencer, counter, divider and registers asynchronously, and the
-loop shows its presets, which the sequencer holds at band 0, code 256, N = 16 and keeper code 6. The
-Icarus reset test (`tests/logic/tb_reset.sv`) asserts reset from an unknown level before the first
-clock edge, then checks every output and every register through the read port for unknown bits in
-reset, for 300 cycles after release, and in a second reset.
+`rst_n` resets every flop of the sequencer, divider and registers asynchronously, and the loop shows
+its presets, which the sequencer holds at band 0, code 256, N = 16 and keeper code 6. The counter's
+ripple stages are held clear in reset, and the watchdog's flag is cleared on each reference edge in
+reset, because the sequencer holds its acknowledge high there (a kit flop has no asynchronous set
+and reset together). The Icarus reset test (`tests/logic/tb_reset.sv`) asserts reset from an
+unknown level before the first clock edge, then checks every output and every register through the
+read port for unknown bits in reset, for 300 cycles after release, and in a second reset.
 
 ## Bench
 
 `benches/logic.py` (bench `logic`, no corners) builds the model, runs each case in
-`tests/cases/logic/` around the block models with its parameter file, runs the loop filter's
-Verilator test and the Icarus reset test, and prints one line a case, then `failures` and `cases`.
-From `signoff sim signoff/rufous_tick.toml logic --corner typical` on the RTL of this note, with the
-block parameters that the model bench fitted at typical on the schematic:
+`tests/cases/logic/` around the block models with its parameter file, counts the flops on
+`count_clk` in a Yosys netlist, runs the loop filter's Verilator test and the Icarus reset test, and
+prints one line a case, then `failures` and `cases`, the number of cases that passed. A case listed
+in the bench as a known miss prints MISS with its reason and counts as neither; once it passes it
+fails the bench until it is taken off the list. From `signoff sim signoff/rufous_tick.toml logic` on
+the RTL of this note, with the block parameters that the model bench fitted at typical on the
+schematic:
 
 | Case | Parameters | What is checked | Result |
 |---|---|---|---|
-| cold_start | typical | lock at 1.6 GHz in band 6, table valid, tracking, within 20 ps, no fallback, no assertion | pass, first lock at 190.3 us |
-| retarget_drift | typical | 1.0, 1.2, 1.0 GHz after 1% of drift: each locked and settled within 2 us of its write, no fallback | pass, locked 0.59 us after each write |
-| unequal_drift | typical | band 3 drifted 1%, band 4 0.2%: fallback, then lock in band 4 | pass, locked 28.4 us after the write |
-| retarget_slow | typical | entry 4 codes off, first edge 833 ps late: settled after 1.5 to 2.1 us with no fallback | pass, settled at 1.82 us |
-| cal_success | typical | cal_failed low, keeper code 7 to 9, locked | fail, cal_failed and code 6 |
+| cold_start | typical | lock at 1.6 GHz in band 6, table valid, tracking, within 20 ps, no fallback, no assertion | pass, first lock at 187.8 us |
+| retarget_drift | typical | 1.0, 1.2, 1.0 GHz after 1% of drift: each locked and settled within 2 us of its write, no fallback | pass, locked 0.87 and 0.76 us after the writes |
+| unequal_drift | typical | band 3 drifted 1%, band 4 0.2%: fallback, then lock in band 4 | pass, locked 26.6 us after the write |
+| retarget_slow | typical | entry 4 codes off, first edge 833 ps late: settled and locked within 2.0 us, no fallback | pass, settled at 1.00 us, locked at 1.37 us |
+| cal_success | typical | cal_failed low, keeper code 7 to 9, locked | pass, code 8 |
 | cal_failure | pd_low_gain | cal_failed, keeper code 6, locked within 20 ps | pass |
 | locked_low_in_cal | typical | internal lock during calibration with `locked` low throughout, then locked | pass |
 | band_gap | band_gap | 2400 MHz between the mid codes of bands 3 and 4 goes to band 4 below code 200 | pass |
 | code_ends | typical | drift to code 511 and later to code 0: both reached, lock lost and found in another band, no jump | pass |
 | loss_relock | typical | 2% step: locked low within 7 us, loss seen, relocked | pass |
 | bad_writes | typical | six refused writes, each setting refused and changing nothing, lock kept | pass |
-| jitter_start | jitter | cold start, calibration (code 7 to 9) and a 1.6 to 1.2 GHz retarget with 1 ps of reference and 0.3 ps of DCO period jitter | fail, cal_failed and code 6 |
+| jitter_start | jitter | cold start, calibration (code 7 to 9) and a 1.6 to 1.2 GHz retarget with 1 ps of reference and 0.3 ps of DCO period jitter | pass, code 8, locked 1.08 us after the write |
+| retarget_entries | typical | 1.6 to 1.2 to 1.6 to 1.2 to 1.6 GHz, entry about 4 codes off both ways, first edge one output period late and early: each settled and locked within 2 us, no fallback | pass, worst settling 1.00 us, worst lock 1.56 us |
+| opposite_ends | typical | N = 9 (code 431 of band 2) to 15 (code 123 of band 6) and back after 2% of drift: loaded code within 2 codes of the settled integral, within 2 us | pass, 0.16 and 0.17 codes |
+| cal_dco_step | typical | 2% DCO step in calibration: cal_failed, code 6, a fallback, locked within 20 ps by 230 us | pass, locked at 201.3 us |
+| band_move_retarget | typical | -14% drift moves N = 16 into band 7, then TARGET = 12: lock within 30 us with no fallback | pass, 27.3 us, band 5 |
+| reference_stop | typical | reference stopped 10 us in lock: locked low within 0.5 us and while stopped, relocked by 40 us after, reference_lost_seen | pass |
+| true_gap | true_gap | N = 10 in a gap between bands: gap state, no_lock_code, no fallback; then N = 16 locks | pass, locked 6.6 us after the second write |
+| count_clk_domain | | flop bits clocked by count_clk in the RTL, at most 8 | pass, 8 |
 | loop_filter_unit | | the loop filter's Verilator test (loop note) | pass, 12 tests |
 | reset_icarus | | no unknown output in reset, after release and in a second reset | pass, 9,696 checks |
 
-The bench takes about 19 s of one core from a clean build, with its builds. The OpenROAD flow has not been run on this
+Each new case was run once on a scratch copy of the logic without the repair it covers, outside
+the repository, and failed there:
+
+| Case | Scratch copy | What failed |
+|---|---|---|
+| retarget_entries | divider restart tied low in the model, as the analog top had it | settling 2.35, 2.16, 2.07 and 2.20 us |
+| retarget_slow | integral at its plain gain while saturated | settled at 1.96 us, locked at 2.40 us |
+| count_clk_domain | the synchronous 16-bit counter | 24 flop bits on count_clk |
+| cal_dco_step | no supervision in calibration and relock | cal_failed low on keeper code 7, out of lock at 230 us, 2 ns of phase error |
+| band_move_retarget | drift carried in band 7's codes | a fallback after the retarget |
+| opposite_ends | drift carried in codes (a deliberate bug: the new entry's slope replaced by the old one's) | loaded 164.1 against a settled 157.1, then a fallback |
+| reference_stop | no watchdog | `locked` high through the 10 us stop, no reference_lost_seen |
+| true_gap | every entry taken as a lock code | two fallbacks by 300 us, no status bit |
+
+The scratch copies for retarget_entries and retarget_slow ran before the saturated gain of 2 (loop
+note); the others ran with the logic of this note less the one repair. No case is listed as a miss.
+
+The bench takes about 94 s of one core with its builds (2 min 11 s of wall time with the machine's
+load average near 10). The OpenROAD flow has not been run on this
 logic, so its timing is not known yet. The widest paths are the sequencer's products in one step
 (16 by 16 bits for the retarget) and the divider's two subtractions a cycle.
