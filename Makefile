@@ -89,6 +89,8 @@ retarget-run: netlists
 		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ' \
 		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ' \
 		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt' \
-		'.temp 27' '.param vdd=1.2' '.param vdd_cml=1.8' > build/retarget/header.spice
+		'.option seed=1' '.temp 27' '.param vdd=1.2' '.param vdd_cml=1.8' > build/retarget/header.spice
 	cat $(NETLISTS) > build/retarget/cells.spice
+	printf 'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/%s\n' mosvar.osdi psp103.osdi psp103_nqs.osdi r3_cmc.osdi \
+		> build/retarget/.spiceinit
 	PYTHONPATH=. python3 benches/loop_retarget.py build/retarget/header.spice build/retarget/cells.spice build/retarget

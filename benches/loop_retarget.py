@@ -60,7 +60,7 @@ def restart_figures(time, ref, fb, clock, restart_b, q1, vdd=VDD):
 
 
 def main(header, netlist, folder):
-    text = ngspice.deck("loop_retarget", header, netlist)
+    text = ngspice.deck("loop_retarget", Path(header).resolve(), Path(netlist).resolve())
     log = ngspice.run(text, folder, "loop_retarget", minutes=240)
     data = ngspice.read_wrdata(Path(folder) / "retarget.dat")
     figures = restart_figures(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 5], data[:, 6])

@@ -66,6 +66,11 @@ the falling edge of q1 by a flop delay, within the low phase of one output perio
 output is only a little slower; at typical the first cell's modulus loop went from 46% to 47.7% of
 its period.
 
+The programme register and the divider's restart flop hold whatever Newton picks until their first
+clock edge, as the DAC's bank does, so a deck that starts the loop in lock sets their slave nodes
+(`net5` and `net2` of `xrp0` to `xrp2`, `xrn16`, `xrrestart` and `xdivider.xrestart`) with `.ic`, as
+benches/loop_retarget.sp does.
+
 ## Results
 
 Bench `divider` (benches/divider.sp, run by benches/divider.py), schematic, with the output path's
@@ -84,6 +89,12 @@ to the swallow request at the CML cell (wb), as a share of 1.25 ns, the first-ce
 | fast | 0 | 4 | 3.65 ns (N = 11) | 34% | 2 min 40 s |
 
 Runs: `signoff sim signoff/rufous_tick.toml divider --corner CORNER -j 1`, one for each corner.
+
+With the restart input (commit 22fbe99, the bench holding restart low through a kit buffer) the
+same runs gave count_errors 0 at every N and corner, the same fb high time of 3.65 ns, and a
+first-cell modulus loop of 47.7%, 66.6% and 34.4% at typical, slow and fast, within the 80% budget
+at slow. Each run took 10.5 to 12 minutes of wall time at about one core, with the machine's load
+average near 9.5 on 8 cores; the deck prints no CPU time.
 
 ## fb driver
 
