@@ -98,6 +98,7 @@ ikick dco_p 0 pulse(0 200u 50p 20p 20p 50p 1)
 .csparam tstep={tstep} stop={stop}
 .control
 set num_threads=1
+set wr_singlescale
 tran $&tstep $&stop 0 $&tstep
 wrdata retarget.dat v(ref_in) v(fb) v(xtop.out_p)-v(xtop.out_n) v(xtop.restart) v(xtop.xdivider.restart_b) v(xtop.xdivider.q1)
 rusage all
