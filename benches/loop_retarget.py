@@ -14,13 +14,15 @@ VDD = 1.2
 BEFORE, AFTER = 16, 12
 
 
-def restart_figures(time, ref, fb, clock, restart_b, q1, vdd=VDD):
+def restart_figures(time, ref, fb, clock, restart, restart_b, q1, vdd=VDD):
     """Release time against the reference edge and within q1's low phase, the first fb edge after it
-    against the reference edge nearest to it, the output period there, and the output edges in each fb
-    period before the restart and after the release."""
+    against the reference edge nearest to it, the output period there, the output edges in each fb
+    period before the programme register changed and after the release, and the fb edges that left
+    between the change and the hold."""
     ref_rise = wave.crossings(time, ref, vdd / 2, "rise")
     fb_rise = wave.crossings(time, fb, vdd / 2, "rise")
     clock_rise = wave.crossings(time, clock, 0.0, "rise")
+    changed = wave.crossings(time, restart, vdd / 2, "rise")
     held = wave.crossings(time, restart_b, vdd / 2, "fall")
     released = wave.crossings(time, restart_b, vdd / 2, "rise")
     if len(held) == 0:
@@ -34,7 +36,7 @@ def restart_figures(time, ref, fb, clock, restart_b, q1, vdd=VDD):
     if not np.any(q1_fall < release) or not np.any(q1_rise > release):
         raise ValueError("no q1 edge around the release")
     after = fb_rise[fb_rise > release]
-    before = fb_rise[fb_rise < held[0]]
+    before = fb_rise[fb_rise < changed[0]]
     if len(after) < 3:
         raise ValueError(f"only {len(after)} fb edges after the release at {release * 1e9:.3f} ns")
     if len(before) < 2:
@@ -56,6 +58,7 @@ def restart_figures(time, ref, fb, clock, restart_b, q1, vdd=VDD):
         "output_period_ps": output_period * 1e12,
         "counts_before": counts(before),
         "counts_after": counts(after),
+        "edges_before_hold": int(np.sum((fb_rise > changed[0]) & (fb_rise < held[0]))),
     }
 
 
@@ -63,7 +66,7 @@ def main(header, netlist, folder):
     text = ngspice.deck("loop_retarget", Path(header).resolve(), Path(netlist).resolve())
     log = ngspice.run(text, folder, "loop_retarget", minutes=240)
     data = ngspice.read_wrdata(Path(folder) / "retarget.dat")
-    figures = restart_figures(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 5], data[:, 6])
+    figures = restart_figures(*(data[:, k] for k in range(7)))
     for name, value in figures.items():
         print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
     errors = sum(c != BEFORE for c in figures["counts_before"]) + sum(c != AFTER for c in figures["counts_after"])

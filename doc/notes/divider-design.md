@@ -71,6 +71,10 @@ clock edge, as the DAC's bank does, so a deck that starts the loop in lock sets 
 (`net5` and `net2` of `xrp0` to `xrp2`, `xrn16`, `xrrestart` and `xdivider.xrestart`) with `.ic`, as
 benches/loop_retarget.sp does.
 
+On the whole analog top (benches/loop_retarget.sp, typical) the counts after a restart are right,
+but the first fb edge lands 2.96 ns after the reference edge; see the note on the first feedback edge
+after a restart.
+
 ## Results
 
 Bench `divider` (benches/divider.sp, run by benches/divider.py), schematic, with the output path's

@@ -1,0 +1,57 @@
+# First feedback edge after a restart lands about 3 ns late
+
+The divider's restart (see the divider note) holds the count for the reference cycle in which the
+programme register's restart is high and starts it again when the restart falls. The retarget run
+on the whole analog top shows that the first fb edge of the new count then lands about 3 ns after
+the reference edge, against the one output period that a retarget should start within and the 0.5
+to 1.1 ns that the model's divider gives.
+
+## Run
+
+`make retarget-run` runs benches/loop_retarget.sp at typical on the schematic of every block: the
+logic's side held by bench sources, band 5 and code 377 held (the default preset of the transistor
+run's deck, which the loop bench replaces with its own fit; here the DCO runs at 1.497 GHz at the
+output), N = 16 until a falling edge of ref, then N = 12 and the restart high for one reference cycle.
+The run (commit 172bb2f, measured with the script of the commit that adds this note) took 693 s of
+ngspice CPU and 11 min 39 s of wall time with the machine's load average near 9.5 on 8 cores.
+
+| Figure | Value |
+|---|---|
+| release of the hold after the reference edge where the register takes restart = 0 | 1.04 ns |
+| release after the falling edge of q1, and before its next rising edge | 0.26 ns, 0.41 ns |
+| first fb edge after the release, against the nearest reference edge | +2.96 ns, 4.4 output periods of 668 ps |
+| output periods in each of the four fb periods after it | 12, 12, 12, 12 |
+| output periods in the fb periods before the programme changed | 16, 16 |
+| fb edges between the programme change and the hold | 1 |
+
+The count after the restart is right, and the release falls inside q1's low phase with 0.41 ns to
+spare. The one edge between the change and the hold left at 36.93 ns, 0.61 ns after the register
+changed N and 0.78 ns before the cells were held, and ended the running N = 16 count after 10
+output periods. In this open-loop run the count's phase was arbitrary; in lock a count starts at the
+reference edge where the register changes, so the new count is at most 1.4 ns old when the hold
+begins and no edge can leave.
+
+## Cause
+
+The latency has three parts, each measured in the run:
+
+- the programme register's clock-to-output time and the divider's own restart flop, which waits for
+  the next falling edge of q1 before it releases the cells (release 1.04 ns after the reference edge);
+- the wait for the next rising edge of q1, where the count starts (0.41 ns);
+- the retiming flop, which takes the last cell's output one q1 period later (two output periods,
+  1.34 ns), and the fb driver.
+
+In lock the loop absorbs the last part in the DCO's phase, because the count's start comes a fixed
+time before every fb edge. After a restart it does not, and the model's divider, which starts its
+count at the rising edge of the restart and fires N output edges and its fitted delay later, has no
+term for the first two parts or for the hold.
+
+## Fix
+
+Not made. Two routes are open. The logic can program N minus the latency in output periods for the
+first count after a restart and N from the next reference edge, so the first count ends where a
+count would have ended in lock; the latency depends on the output period and on the phase of q1 at
+the release (up to one q1 period), so it needs a measured table or a count of its own. Or the model's
+divider takes the hold and the release latency structurally (first edge at the second q1 edge after
+the release, plus its fitted delay), so the logic bench's retarget cases see the first edge where the
+transistors put it and judge the loop against it.
