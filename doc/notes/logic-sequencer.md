@@ -270,7 +270,7 @@ the repository, and failed there:
 The scratch copies for retarget_entries and retarget_slow ran before the saturated gain of 2 (loop
 note); the others ran with the logic of this note less the one repair. No case is listed as a miss.
 
-The bench takes about 94 s of one core with its builds (2 min 11 s of wall time with the machine's
-load average near 10). The OpenROAD flow has not been run on this
-logic, so its timing is not known yet. The widest paths are the sequencer's products in one step
+The bench takes 63 to 94 s of one core with its builds (1 to 2.2 minutes of wall time with the
+machine's load average near 10). The OpenROAD flow has not been run on this logic, so its timing is
+not known yet. The widest paths are the sequencer's products in one step
 (16 by 16 bits for the retarget) and the divider's two subtractions a cycle.
