@@ -46,12 +46,25 @@ time before every fb edge. After a restart it does not, and the model's divider,
 count at the rising edge of the restart and fires N output edges and its fitted delay later, has no
 term for the first two parts or for the hold.
 
+## Effect
+
+The logic bench's retarget_slow case with its first edge placed 2.96 ns late instead of 833 ps
+(model, typical parameters, run by hand) settles at 2.00 us and locks at 2.37 us; with an exact entry
+it settles at 2.07 us and locks at 2.86 us. So a retarget on transistors would miss the 2 us of the
+retarget row, although the model's rows, whose restart carries no such latency, meet it.
+
 ## Fix
 
-Not made. Two routes are open. The logic can program N minus the latency in output periods for the
-first count after a restart and N from the next reference edge, so the first count ends where a
-count would have ended in lock; the latency depends on the output period and on the phase of q1 at
-the release (up to one q1 period), so it needs a measured table or a count of its own. Or the model's
-divider takes the hold and the release latency structurally (first edge at the second q1 edge after
-the release, plus its fitted delay), so the logic bench's retarget cases see the first edge where the
-transistors put it and judge the loop against it.
+Not made. Most of the latency is a whole number of output periods: the wait for q1's falling and
+rising edges and the retiming flop's q1 period come to about 3.5 output periods at every N, and the
+fixed part (the register and the fb driver, about 0.5 ns) adds less than one. Two routes are open:
+
+- Hold the cells in the state of two q1 edges after a count start (second cell out high, third cell
+  out low, fourth cell out high, modout low) instead of the start itself. No edge then leaves at the
+  release, and the first count after it is N less 4 output periods, which lands the first compared
+  edge about 0.37 ns early at N = 12 with this run's figures. The third cell's flop needs the
+  opposite hold (qb low, its pull-up cut), so that cell needs a second variant or a hold-value input,
+  and the divider bench and this run must be repeated at every corner.
+- Let the model's divider take the hold and the release latency structurally (first edge at the
+  second q1 edge after the release, plus its fitted delay), so the logic bench's retarget cases judge
+  the loop against the first edge that the transistors give.
