@@ -55,16 +55,17 @@ retarget row, although the model's rows, whose restart carries no such latency, 
 
 ## Fix
 
-Not made. Most of the latency is a whole number of output periods: the wait for q1's falling and
+Not made. Most of the latency is a whole number of output periods: the waits for q1's falling and
 rising edges and the retiming flop's q1 period come to about 3.5 output periods at every N, and the
-fixed part (the register and the fb driver, about 0.5 ns) adds less than one. Two routes are open:
+fixed part (the register and the fb driver, about 0.5 ns) adds less than one. So the first count
+after a restart should be about 4 output periods shorter than N. A behavioural model of the 2/3
+chain shows that the hold state alone cannot give that: each of the eight held states of the three
+TSPC cells puts the first edge a fixed 0 to 7 output periods after the release, the same at every N
+below 16, while the count needed grows with N. Two routes are open:
 
-- Hold the cells in the state of two q1 edges after a count start (second cell out high, third cell
-  out low, fourth cell out high, modout low) instead of the start itself. No edge then leaves at the
-  release, and the first count after it is N less 4 output periods, which lands the first compared
-  edge about 0.37 ns early at N = 12 with this run's figures. The third cell's flop needs the
-  opposite hold (qb low, its pull-up cut), so that cell needs a second variant or a hold-value input,
-  and the divider bench and this run must be repeated at every corner.
-- Let the model's divider take the hold and the release latency structurally (first edge at the
-  second q1 edge after the release, plus its fitted delay), so the logic bench's retarget cases judge
-  the loop against the first edge that the transistors give.
+- The logic programs N - 4 together with the restart and N from the next reference edge, which the
+  divider allows from N = 12; below that the hold must end earlier, for example with the programme
+  register on the falling edge of ref.
+- The model's divider takes the hold and the release latency structurally (first edge at the second
+  q1 edge after the release, plus its fitted delay), so the logic bench's retarget cases judge the loop
+  against the first edge that the transistors give.
