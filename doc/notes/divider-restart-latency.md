@@ -63,9 +63,9 @@ chain shows that the hold state alone cannot give that: each of the eight held s
 TSPC cells puts the first edge a fixed 0 to 7 output periods after the release, the same at every N
 below 16, while the count needed grows with N. Two routes are open:
 
-- The logic programs N - 4 together with the restart and N from the next reference edge, which the
-  divider allows from N = 12; below that the hold must end earlier, for example with the programme
-  register on the falling edge of ref.
+- The logic programs N - 4 with the restart and keeps it until the reference edge after the
+  release, then N, which the divider allows from N = 12; below that the hold must end earlier, for
+  example with the programme register on the falling edge of ref.
 - The model's divider takes the hold and the release latency structurally (first edge at the second
   q1 edge after the release, plus its fitted delay), so the logic bench's retarget cases judge the loop
   against the first edge that the transistors give.
