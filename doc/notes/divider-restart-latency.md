@@ -3,8 +3,8 @@
 The divider's restart (see the divider note) holds the count for the reference cycle in which the
 programme register's restart is high and starts it again when the restart falls. The retarget run
 on the whole analog top shows that the first fb edge of the new count then lands about 3 ns after
-the reference edge, against the one output period that a retarget should start within and the 0.5
-to 1.1 ns that the model's divider gives.
+the reference edge, against the one output period that a retarget should start within and the
+model's divider, which gives its fitted delay (about 0.5 ns) plus up to one output period.
 
 ## Run
 

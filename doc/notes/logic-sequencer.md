@@ -108,7 +108,7 @@ The new band, code, N and the restart are loaded on a falling edge, and the anal
 take them on the next rising edge. The divider holds its count for that reference cycle and starts
 again when the restart falls (see the divider note). On transistors its first fb edge then lands
 about 3 ns after the following reference edge, where the model's divider, which starts its count on
-the capturing edge, puts it 0.5 to 1.1 ns after (see the note on the first feedback edge after a
+the capturing edge, puts it its fitted delay (about 0.5 ns) plus up to one output period after (see the note on the first feedback edge after a
 restart). The loop runs in the acquisition gear and moves to tracking 32 cycles after
 lock.
 
