@@ -107,10 +107,10 @@ back to codes with the new entry's slope:
 The new band, code, N and the restart are loaded on a falling edge, and the analog top's registers
 take them on the next rising edge. The divider holds its count for that reference cycle and starts
 again when the restart falls (see the divider note). On transistors its first fb edge then lands
-about 3 ns after the following reference edge, where the model's divider, which starts its count on
-the capturing edge, puts it its fitted delay (about 0.5 ns) plus up to one output period after (see the note on the first feedback edge after a
-restart). The loop runs in the acquisition gear and moves to tracking 32 cycles after
-lock.
+about 3 ns after the following reference edge. The model's divider starts its count on the capturing
+edge instead and puts that edge its fitted delay (about 0.5 ns) plus up to one output period after
+it (see the note on the first feedback edge after a restart). The loop runs in the acquisition gear
+and moves to tracking 32 cycles after lock.
 
 Where the loop has left the band of the current N's start-up entry (after a loss of lock and a new
 search), the integral's codes belong to another band and say nothing about the entry's. The new
