@@ -106,9 +106,11 @@ back to codes with the new entry's slope:
 
 The new band, code, N and the restart are loaded on a falling edge, and the analog top's registers
 take them on the next rising edge. The divider holds its count for that reference cycle and starts
-again when the restart falls (see the divider note), so its first fb edge comes near the following
-reference edge. The loop runs in the acquisition gear and moves to tracking 32 cycles after
-lock.
+again when the restart falls (see the divider note). On transistors its first fb edge then lands
+about 3 ns after the following reference edge. The model's divider starts its count on the capturing
+edge instead and puts that edge its fitted delay (about 0.5 ns) plus up to one output period after
+it (see the note on the first feedback edge after a restart). The loop runs in the acquisition gear
+and moves to tracking 32 cycles after lock.
 
 Where the loop has left the band of the current N's start-up entry (after a loss of lock and a new
 search), the integral's codes belong to another band and say nothing about the entry's. The new
@@ -270,7 +272,7 @@ the repository, and failed there:
 The scratch copies for retarget_entries and retarget_slow ran before the saturated gain of 2 (loop
 note); the others ran with the logic of this note less the one repair. No case is listed as a miss.
 
-The bench takes about 94 s of one core with its builds (2 min 11 s of wall time with the machine's
-load average near 10). The OpenROAD flow has not been run on this
-logic, so its timing is not known yet. The widest paths are the sequencer's products in one step
+The bench takes 63 to 94 s of one core with its builds (1 to 2.2 minutes of wall time with the
+machine's load average near 10). The OpenROAD flow has not been run on this logic, so its timing is
+not known yet. The widest paths are the sequencer's products in one step
 (16 by 16 bits for the retarget) and the divider's two subtractions a cycle.
