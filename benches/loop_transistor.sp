@@ -173,6 +173,14 @@ ikick dco_p 0 pulse(0 200u 50p 20p 20p 50p 1)
 .ic v(xtop.xdco.xrc7.net5)={pre22*vdd} v(xtop.xdco.xrc7.net2)={(1-pre22)*vdd}
 .ic v(xtop.xdco.xrc8.net5)={pre23*vdd} v(xtop.xdco.xrc8.net2)={(1-pre23)*vdd}
 
+* the divider's programme register and restart flop hold the preset's N, restart low
+.ic v(xtop.xrp0.net5)={pre4*vdd} v(xtop.xrp0.net2)={(1-pre4)*vdd}
+.ic v(xtop.xrp1.net5)={pre5*vdd} v(xtop.xrp1.net2)={(1-pre5)*vdd}
+.ic v(xtop.xrp2.net5)={pre6*vdd} v(xtop.xrp2.net2)={(1-pre6)*vdd}
+.ic v(xtop.xrn16.net5)={pre8*vdd} v(xtop.xrn16.net2)={(1-pre8)*vdd}
+.ic v(xtop.xrrestart.net5)=0 v(xtop.xrrestart.net2)={vdd}
+.ic v(xtop.xdivider.xrestart.net5)=0 v(xtop.xdivider.xrestart.net2)={vdd}
+
 * A 10 GOhm shunt left the whole top without an operating point at slow; 100 MOhm converges there
 * and draws at most 19 nA from a node.
 .option method=trap rshunt=1e8

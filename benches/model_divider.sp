@@ -55,7 +55,12 @@ xb1 b1_buf b1_in vdd vss sg13g2_buf_1
 xb2 b2_buf b2_in vdd vss sg13g2_buf_1
 xb16 b16_buf b16_in vdd vss sg13g2_buf_1
 
-xdut vdd vdd_cml vss ib_divcml ib_conv_div out_p out_n b0_buf b1_buf b2_buf b16_buf fb divider
+* restart held low: the count runs undisturbed
+vrestart restart_src 0 0
+rrestart restart_src restart_in 200
+xrestart restart_buf restart_in vdd vss sg13g2_buf_1
+
+xdut vdd vdd_cml vss ib_divcml ib_conv_div out_p out_n b0_buf b1_buf b2_buf b16_buf restart_buf fb divider
 
 * detector's input buffer as the load on fb
 xpdin pd_in fb vdd vss sg13g2_buf_8
