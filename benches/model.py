@@ -852,14 +852,19 @@ def detector_offset(entries, keeper):
     return 1e-12 * model.interpolate_held(codes, [offsets[code] for code in codes], keeper)
 
 
-def run_loop(header, netlist, folder, params, curve, keeper):
+def loop_run():
+    """benches/loop.py's run, looked up before the fit so that a missing one fails at once."""
     try:
         from benches import loop
     except ImportError as error:
         raise RuntimeError(f"benches/loop.py cannot be imported: {error}") from None
     if not hasattr(loop, "run"):
         raise RuntimeError("benches/loop.py has no run(header, netlist, folder, params, curve, keeper) yet")
-    return loop.run(header, netlist, folder, params, curve, keeper)
+    return loop.run
+
+
+def run_loop(header, netlist, folder, params, curve, keeper):
+    return loop_run()(header, netlist, folder, params, curve, keeper)
 
 
 def main(mode):
@@ -868,6 +873,8 @@ def main(mode):
     header, netlist = ngspice.header_and_netlist()
     folder = ngspice.run_folder()
     model_binary()
+    if mode == "loop":
+        loop_run()
     before = cpu_seconds()
     # The DCO's jitter only matters to the model's noise cases, so pd and loop fit without it.
     params, curve = fit(header, netlist, folder / "fit", noise=mode == "model")
