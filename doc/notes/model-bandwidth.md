@@ -113,3 +113,27 @@ A peak of this size near a sixth of the reference points at a loop close to its 
 N = 8 at fast, where the DCO's step a code is largest. Calibration at fast now also picks keeper code
 9 rather than 8, a detector about 10% more sensitive, and the delay and the code were not separated.
 Not fixed, and both rows stand in the pending list.
+
+## With the code path's settling
+
+The model's DCO now follows a new code through a first-order lag whose time constant the fit
+measures on the DCO's own code steps (1.77 ns at typical, 2.22 ns at slow; see the note on the model
+fit), and the reference carries white edge jitter from its -150 dBc/Hz floor (0.503 ps) in place of
+0.2 ps of period jitter added to a running sum. The lag adds about 8 degrees of phase at 13 MHz, and
+the bandwidth case now shows how close that brings the loop to its stability edge.
+
+| Run (bench model, schematic, acquisition gear) | DCO jitter | Code step time constant | -3 dB | Peak |
+|---|---|---|---|---|
+| typical, ca1f3b9 (three seeds) | 0.612 ps | 1.765 ns | 5.87 MHz | none above 1.05 |
+| same fit, hand run (two seeds) | 0.8 ps | 1.765 ns | 18.7 MHz | 2.9 at 13.3 MHz |
+| same fit, hand run (two seeds) | 0.8 ps | 0 | 5.60 MHz | none above 1.0 |
+| slow, a11570a (three seeds) | 1.238 ps | 2.223 ns | 17.62 MHz | 2.3 at 13.3 MHz |
+| same fit, hand run (two seeds) | 1.238 ps | 0 | 5.33 MHz | 0.67 at 13.3 MHz |
+
+Without the lag both corners sit near 5.5 MHz, as before. With it, the loop at slow and the loop at
+typical with 30% more DCO jitter than fitted peak near 13 MHz, so acq_bandwidth and gear_ratio read
+past the peak. Why more jitter brings the peak out was not traced; a likely path is the saturated
+cycles, which apply the fixed 4-code slew whatever the gear. The lag itself is the code path's
+settling that the note on the DCO code step settling records (63% in about 1.5 ns against the 0.7 ns
+asked), so the remedy lies in the DAC and its replica loop, or in a lower proportional gain where the
+DCO's step a code is largest.

@@ -1,109 +1,124 @@
 # Model fit and the model bench
 
 The bench `model` (`benches/model.py`) fits the block parameters of the real-number model on
-transistors at the corner, writes them to `model_params.txt` in its run folder, builds the
-closed-loop model with `make model`, and runs it on the cases in `model/cases/`. Every figure
-that it prints comes from the model, and every fitted value from the schematics at that corner.
-ngspice runs one deck at a time.
+transistors at the corner, writes them to `fit/model_params.txt` in its run folder, and runs the
+closed-loop model (`build/model/rufous_model`, which `make all` builds before sign-off) on the cases
+in `model/cases/`. Every figure that it prints comes from the model, and every fitted value from the
+schematics at that corner. The same script runs benches pd and loop in its other modes, each with a
+fit of its own.
 
 ## Fit
 
 Each block has its own deck, which the bench fills with the corner's header and cells and a few
-`.param` values. Two ngspice processes run at once, one thread each, every run in a folder of its
-own.
+`.param` values. Two ngspice processes run at once, one thread each, and every run has a folder of
+its own under the bench's run folder (`fit/`). Benches model, pd and loop each make this fit
+themselves, and nothing is read from another bench.
 
 | Block | Deck | What runs | Parameters |
 |---|---|---|---|
-| DCO | `benches/model_dco.sp` | `dco` with its CML /2, converter and an inverter as load, from the bias cell; band and code walk through slots of 10 ns or more and are captured by the DCO's own register bank | `dco_mhz`, from the crossings of the DCO output from 8 ns after each capture to the next |
-| DCO noise | the jitter bench's `jitter_dco.sp` and `jitter_noise.sp` | 24 charge kicks at the lock point of the bandwidth case, then `.noise` at five held bias points | `dco_jitter_ps`, white period jitter a DCO period |
-| divider | `benches/model_divider.sp` | `divider` behind the real CML /2, driven by CML levels at 2N x 100 MHz through 500 ohm, at N = 8, 12 and 16 | `divider_delay_ps`, from the /2 output's rising edge that launches the retiming clock edge to fb, linear in N between |
-| detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, fb 1.5 ps later at each compare, compares of 4 ns with a 5 ps step limit, at keeper codes 0, 5, 10 and 15 | `pd_offset_ps` (mean of the sign flips), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in keeper code between |
+| DCO | `benches/model_dco.sp` | `dco` with its CML /2, converter and an inverter as load, from the bias cell; the register bank is clocked by a 100 MHz reference through the analog top's buf_4, band and code bits reach it through kit buffers and change at the reference's falling edge, as the logic drives them; 100 Mohm node shunt as in the loop's decks | `dco_mhz`, from the crossings of the DCO output from 8 ns after each capture to the next (5 ns where only the band changed); `dco_settle_ns`, from the phase that each code step loses |
+| DCO noise | the jitter bench's `jitter_dco.sp` and `jitter_noise.sp` | 6 charge kicks at the lock point of the bandwidth case placed from the mid-code walk, then `.noise` at five held bias points | `dco_jitter_ps`, white period jitter a DCO period |
+| divider | `benches/model_divider.sp` | `divider` behind the real CML /2, driven by CML levels at 2N x 100 MHz through 500 ohm, at N = 8 and 16 | `divider_delay_ps`, linear in N between |
+| detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, fb against ref at a list of inputs, one 4 ns compare each, at keeper codes 9 and 12 | `pd_offset_ps` at each fitted code (up0's flip), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in the code through the two codes |
+| reference | none | the input's white floor of -150 dBc/Hz at 100 MHz, up to 50 MHz | `ref_jitter_ps`, white edge jitter (0.503 ps rms) |
 
-The DCO walk runs twice: every band at codes 0, 256 and 511, then codes 128 and 384 in every band
-that holds a lock point of N = 8 to 16 (the band whose mid-code frequency is nearest, as band
-search picks it). Each walk is split into its lower and upper bands, which run side by side. The
-first slot of each walk is a spare for the ring's start-up.
+The DCO is walked one reference cycle a setting. The first walk reads every band at code 256, which
+is all that band search uses. Each N from 8 to 16 then gets a code near its lock point in the band
+whose mid-code frequency is nearest (as band search picks it), placed from that frequency and the
+design's span of about 26% over a band. A code that would land within 48 codes of mid code is moved
+to 80 codes from it, so that every band that holds a lock point gets a slope, and the second walk
+reads each such band at code 256 and then at its codes. Codes 0 and 511 extend the line through a
+band's two outermost points, and a band read at mid code alone takes the relative ends of the
+nearest band read at more codes. These ends only bound the table, because the loop visits those
+bands at mid code only. Each walk is split into two halves by band, which run side by side, and the
+first cycle of each half is a spare for the ring's start-up.
 
-A slot is 10 ns unless its band is too slow for that. The window from 8 ns after the capture to the
-next capture must hold six crossings of the DCO output, and at slow the lower bands run at 0.7 to
-1.2 GHz, so they hold two to four. A setting that reads fewer than six is walked again in a slot
-sized from a rough frequency (the crossings from 2 ns after its capture), 11 to 14 ns at slow, and
-the fine walk sizes each band's slots from its code 0. The 8 ns of settling are kept in every slot.
+A code step reaches the ring about 0.4 ns after the capture and then settles with about 1 ns (see
+the note on the DCO code step settling). The bench takes the phase that the ring loses against an
+instant step, from the capture to the end of the slot, over the size of the step. That is the time
+constant of a first-order step that loses the same phase, dead time included, and the model's DCO
+follows every new code through that lag. Steps of 1% or more within a band count, and the median
+goes into the file.
 
-The detector's end codes (0 and 15) run first, from -60 ps in 81 compares, or from -120 ps in
-3 ps steps where a threshold lies beyond 60 ps. Codes 5 and 10 then sweep only 1.3 times their
-level 3 either side of the offset, which the ends predict log-linearly, and fall back to the wide
-sweeps if a threshold still lies outside. At typical the prediction lies within 18% of the first
-cut's fitted level 3.
+Each fitted keeper code is swept from -40 to +40 ps in 4 ps steps. Each output's change is then
+bisected twice, every bracket's middle in one run with the probes in rising order, which leaves
+every flip within 0.5 ps. A flip beyond the sweep is looked for in a further sweep on its side. Every
+run starts with one compare that is dropped, because the first compare starts from the operating
+point. The transient's step limit is 20 ps in place of 5 ps. Every source corner is a breakpoint,
+so the limit only sets the step between the edges, where every node is at rest: eleven compares at
+keeper code 10 (typical, 3 ps apart) read the same states at both limits, in 43 s against 95 s. A
+shorter compare of 2.5 ns read other states, because the detector is not reset in time, so the
+compares stay at 4 ns. Calibration picks codes 9 to 12 at the three corners, so codes 9 and 12 are
+fitted and the codes between are interpolated. The offset is interpolated by the model between the
+fitted codes and held beyond them, and the thresholds extend the line of the two codes.
 
-The DCO's white period jitter comes from the jitter bench's own functions, run at the lock point
-of the bandwidth case (the N with the largest DCO step a code, as the first walk finds it) rather
-than at 1.6 GHz, which slow cannot reach. The kick run uses 12 kicks where the jitter bench uses 24,
-which halves its 6 minutes. With white current noise weighted by the ISF, `white_terms`, the phase diffuses as
-`white_terms / 2` rad^2 a second, so one DCO period of T gathers `white_terms T / (2 (2 pi f)^2)`
-of time variance. The flicker part, which dominates the jitter bench's estimate, is left out,
-because the model's DCO has white period jitter only. The reference's jitter is the input's own
-0.2 ps.
-
-Note that the tail DAC settles slowly after a capture. At slow the frequency still moves by about
-1% in the fifth nanosecond after a 256-code step (time constant about 1.7 ns), so the first cut of
-the fit, which read each code 4 ns after its capture, gave tables whose local slope changed by a
-factor of four from one segment to the next. A retarget at slow after a -1% drift then landed far
-enough off to fall back to band search, and had not relocked 10 us after the write. The fit now
-reads each code 8 ns after its capture. The values are held-code values, not values under the
-loop's own conditions (code path toggling, modulator dithering), which the loop bench found 0.5%
-apart.
-
-At fast, keeper code 15 stopped with "timestep too small" until the detector deck got a 1 Tohm
-shunt on every node (see the note on the detector fit at fast).
+The DCO's white period jitter is the jitter bench's estimate without its flicker part, at the lock
+point of the bandwidth case as the mid-code walk and the design's span place it. With white current
+noise weighted by the ISF, `white_terms`, one DCO period of T gathers `white_terms T / (2 (2 pi
+f)^2)` of time variance. Six kicks, a kick every sixth of a cycle, sample the ISF, where the jitter
+bench uses 24. The reference's edge jitter comes from its floor by `reference_edge_jitter` in
+`measure/jitter.py`: the reference is seen once a cycle, so the floor folds into 0 to 50 MHz, where
+white edge jitter of sigma has the same spectrum. The model now draws each reference edge on its
+own, as a flat phase noise floor does, where it used to add a period jitter of 0.2 ps to a running
+sum.
 
 ## Run time
 
-Two ngspice processes run at once, one thread each. CPU is that of the bench's child processes
-(ngspice, the model build and the model runs), wall time from the start of `signoff sim` to its end.
+CPU is that of ngspice's child processes, which the bench adds up by run folder and prints by part.
+The machine carried the other benches of the day (load average 9 to 11 on 8 cores), which costs
+about twice the CPU time of an idle machine, so every figure below is high by that much.
 
-| Run (bench model, schematic) | Fit CPU | Whole bench CPU | Wall |
+| Part (bench model, schematic) | Typical, ca1f3b9 | Slow, a11570a | Fast, FASTCOMMIT |
 |---|---|---|---|
-| typical, 9b2afd5 (24 kicks) | 30.1 min | 31.9 min | 20.6 min |
-| typical, c0a6cb6 | 24.0 min | 25.5 min | 14.3 min |
-| slow, e9dc76c | 34.4 min | 35.7 min | 19.4 min |
-| fast, c0a6cb6 | 23.6 min | 24.5 min | 13.2 min |
+| Detector, keeper codes 9 and 12 (sweep and two rounds each) | 155 + 157 s | 111 + 117 s | FASTPD |
+| DCO mid-code walk (8 settings and 2 spares) | 424 s | 344 s | FASTMID |
+| DCO lock walk (14 to 16 settings and 2 spares) | 611 s | 521 s | FASTLOCK |
+| DCO noise (6 kicks and .noise) | 385 s | 313 s | FASTNOISE |
+| Divider, N = 8 and 16 | 21 + 39 s | 22 + 28 s | FASTDIV |
+| Fit, all ngspice | 1792 s (29.9 min) | 1457 s (24.3 min) | FASTFIT |
+| Model cases | 199 s | 185 s | FASTCASES |
 
-At typical (c0a6cb6) the detector takes about 12.6 minutes of CPU (4.1 and 4.0 for the end codes
-at 81 compares, 2.8 and 1.7 for the middle codes on their narrower sweeps), the DCO walks about 8.3
-(the first walk 2.3 and 2.4, the second walk of the slow bands 1.4, the fine walk 1.0 and 1.25), the
-DCO noise 2.8 and the dividers 0.3. The fit went from about 27 minutes of wall time at typical to 14,
-but its CPU stays near 24 minutes against the 10 planned, and at slow, where the lower bands need longer
-slots and code 0 needs the wide detector sweep, it is 34.
+The shared fit before it took 4429 to 5247 s of ngspice a corner (detector sweeps 2361 s, DCO walks
+1532 s, noise 479 s and dividers 64 s at typical, commit f97d167). The detector now costs about a
+seventh of that and the noise four fifths, but the DCO walks cost about two thirds of the fit,
+because a DCO slot of 10 ns costs about 40 s of ngspice on this machine. The fit is still two to
+three times the 10 core-minutes planned. What would cut it further, in order of what it saves: the
+lock walk without the mid code of each band it visits (5 slots, but then a band's slope mixes two
+walks whose mid codes differ by up to 0.3%, see below), a kick run whose 5 ns start-up and 200
+points a cycle are set inside the jitter bench's `isf_run`, and one divider run.
 
 ## Fitted parameters
 
-Bench `model`, schematics of commit e09c941, DCO frequency in MHz:
+Bench `model`, schematics, DCO frequency in MHz at the codes that were read (codes 0 and 511 of
+every band are extended, as above):
 
-| Band | Typical, code 0 | 256 | 511 | Slow, code 0 | 256 | 511 |
-|---|---|---|---|---|---|---|
-| 0 | 1345.1 | 1526.3 | 1700.1 | 1256.4 | 1442.0 | 1625.2 |
-| 1 | 1496.6 | 1699.9 | 1889.6 | 1404.7 | 1618.9 | 1820.8 |
-| 2 | 1781.0 | 2015.9 | 2243.6 | 1693.7 | 1946.0 | 2194.3 |
-| 3 | 2089.6 | 2370.7 | 2632.2 | 2016.9 | 2328.7 | 2613.8 |
-| 4 | 2419.5 | 2731.9 | 3031.9 | 2208.7 | 2516.2 | 2822.7 |
-| 5 | 2680.1 | 3031.8 | 3355.8 | 2455.1 | 2813.5 | 3145.6 |
-| 6 | 3169.7 | 3569.0 | 3951.3 | 2936.7 | 3352.7 | 3757.6 |
-| 7 | 3694.1 | 4164.1 | 4595.1 | 3468.6 | 3973.0 | 4425.8 |
+| Band | Typical (ca1f3b9) | Slow (a11570a) | Fast (FASTCOMMIT) |
+|---|---|---|---|
+| 0 | 256: 1185.5 | 256: 843.2 | FB0 |
+| 1 | 256: 1352.4 | 256: 959.8 | FB1 |
+| 2 | 176: 1559.3, 256: 1632.3, 457: 1813.0 | 256: 1158.3 | FB2 |
+| 3 | 176: 1933.5, 256: 2026.9, 427: 2215.7 | 256: 1437.3 | FB3 |
+| 4 | 197: 2394.7, 256: 2473.6, 356: 2607.8 | 90: 1580.3, 256: 1747.2, 315: 1804.6 | FB4 |
+| 5 | 176: 2683.1, 256: 2808.4, 392: 3011.3 | 256: 1980.9, 336: 2071.0 | FB5 |
+| 6 | 164: 3193.0, 256: 3360.6 | 115: 2183.3, 256: 2371.1, 336: 2475.3, 446: 2621.4 | FB6 |
+| 7 | 256: 4108.7 | 184: 2794.1, 256: 2914.9, 319: 3011.4, 454: 3226.7 | FB7 |
 
-Codes 128 and 384 are fitted too in bands 0 to 5 at typical and 1 to 6 at slow. The other blocks:
+| Parameter | Typical | Slow | Fast |
+|---|---|---|---|
+| code step time constant (ns), median and range | 1.765 (1.693 to 1.804, 9 steps) | 2.223 (2.201 to 2.323, 9 steps) | FTAU |
+| divider delay at N = 8 and 16 (ps) | 524.7, 541.1 | 727.6, 749.8 | FDIV |
+| keeper 9: offset, levels 1 to 3 (ps) | +1.50, 8.50, 14.50, 22.00 | +1.50, 10.50, 19.50, 28.50 | FK9 |
+| keeper 12: offset, levels 1 to 3 (ps) | +0.50, 5.50, 10.50, 15.50 | +1.50, 8.00, 14.50, 21.50 | FK12 |
+| DCO white period jitter (ps a period), where | 0.612, N = 16 (band 6, code 164) | 1.238, N = 8 (band 4, code 90) | FJIT |
+| reference edge jitter (ps) | 0.503 | 0.503 | 0.503 |
 
-| Parameter | Typical | Slow |
-|---|---|---|
-| divider delay at N = 8, 12, 16 (ps) | 454.6, 465.1, 470.9 | 629.3, 642.9, 651.5 |
-| sign flip at keeper 0, 5, 10, 15 (ps) | +0.75, +2.25, +3.75, +5.25 | +2.25, +3.75, +5.25, +7.50 |
-| levels 1, 2, 3 at keeper 0 (ps) | 6.75, 11.25, 14.25 | 9.75, 16.50, 21.75 |
-| levels at keeper 5 | 11.25, 18.75, 24.00 | 15.75, 26.25, 33.00 |
-| levels at keeper 10 | 15.00, 26.25, 32.25 | 21.00, 36.00, 46.50 |
-| levels at keeper 15 | 20.25, 33.75, 41.25 | 27.00, 46.50, 60.00 (swept to 120 ps) |
-
-The sign flips on a 1.5 ps grid, and the model takes their mean (+3.0 ps typical, +4.7 ps slow).
-The fit takes 598 s of CPU at typical and 565 s at slow, and the whole bench 666 s and 632 s.
+The mid code of a band that the lock walk visits is read twice, after a band change in the first
+walk and after a code step in the second. The two differ by 0.0% to 0.14% at typical (band 3, 2024.0
+against 2026.9 MHz) and by up to 0.29% at slow (band 7), which is the slow settling of a band change
+that the note on the DCO's creep after start-up describes. The table keeps the second reading, so
+that a band's slope comes from one walk. Every lock point lies within 35 codes of a code that was
+read at typical (4 codes for N = 16) and within 22 codes at slow, and every one lies between two
+codes that were read, so no lock point rests on an extended end.
 
 ## Cases
 
@@ -155,59 +170,34 @@ first crossing of 0.707 moves with small changes.
 
 The bench `pd` runs the same script in its pd mode (`benches/model.py pd`). It makes the fit above
 but for the DCO noise runs, because calibration needs the DCO table and the detector's thresholds
-and the noise runs cost about 6 minutes of one core (the model then carries no DCO jitter in this
-mode). It then runs the case
-`calibrate` on the model: start-up with TARGET written in the bias wait, band search, lock, keeper
-calibration and relock, with the keeper code, `cal_failed` and `locked` printed at 300 us. The
-target is N = 16, or the highest N with a lock code where 1.6 GHz lies outside the fitted DCO (slow).
+and not the DCO's jitter (the model then carries no DCO jitter in this mode, as the model's settling
+cases run without it). It then runs the case `calibrate` on the model: start-up with TARGET written
+in the bias wait, band search, lock, keeper calibration and relock, with the keeper code,
+`cal_failed` and `locked` printed at 300 us. The target is N = 16, or the highest N with a lock code
+where 1.6 GHz lies outside the fitted DCO (slow).
 
 At the code that calibration leaves, the detector is simulated on transistors with the pd_gain
-bench's own deck and function (`pd_gain.sp`, 4 ns compares), first in 1 ps steps over 1.3 times the
-fitted level 3 either side of the offset, then in 0.25 ps steps over 1.5 ps around each of the
-eight flips, two runs at once. Each step between neighbouring thresholds (three up, three down) is
-printed as `lsb_ps`, from the 0.25 ps thresholds.
+bench's own deck and function (`pd_gain.sp`, 4 ns compares), in 0.25 ps steps over 1.5 ps around
+each of the eight flips, two runs at once. The flips come from the model's detector deck, bisected to
+1 ps: the fit's own where calibration picks a fitted code, or a run of the same bisection at the
+picked code. A fine run that does not hold its flip is run again 2 ps either side. Each step between
+neighbouring thresholds (three up, three down) is printed as `lsb_ps`, from the 0.25 ps thresholds.
+Bench pd used to find the flips with a 1 ps sweep on the pd_gain deck over 1.3 times level 3 either
+side of the offset, about 60 compares.
 
-The first run of bench pd at typical (commit 02c0886) stopped in the fine
-sweeps: at keeper code 8, up0 read 1, 0, 1, 1, 1, 1, 1 from +0.75 ps in 0.25 ps steps, so the output
-changed twice. Near its threshold the sign comparator dithers over a quarter picosecond, and the
-first compare of a run starts from the operating point rather than from a neighbouring compare.
-Each fine run now begins with one compare that is dropped, and its threshold counts the compares on
-the low side, which gives the midpoint of a clean change and the mean position of a dithered one.
+Each fine run begins with one compare that is dropped, because near its threshold the sign
+comparator dithers over a quarter picosecond and the first compare of a run starts from the
+operating point, and its threshold counts the compares on the low side, which gives the midpoint of
+a clean change and the mean position of a dithered one (first run of bench pd at typical, commit
+02c0886). A fine run that stops with "timestep too small" is repeated once with one more lead-in
+compare (commit 3d7487d). At commit aeaf14d the repeat stopped again at the same input, near -17.5 ps
+for dn2 at typical, so the stop follows the input. The pd_gain deck carries no node shunt, and the
+remedy (the shunt that the model's detector deck carries) was not run.
 
-The second run at typical (commit 3d7487d) stopped in the fine run of dn2 with "timestep too small"
-at 16.98 ns, at node vss#branch, the kind of stop that the model's detector deck met at fast (see
-the note on the detector fit at fast). The pd_gain bench's deck carries no node shunt and is not
-edited here, so a fine run that stops that way is repeated once with one more lead-in compare,
-which moves every source corner in time, and the extra compare is dropped as well.
+## Bench loop
 
-The third run at typical (commit aeaf14d) stopped the same way: the repeated run of dn2 stopped at
-20.98 ns, 4 ns after the first, that is, at the same input (near -17.5 ps) one compare later. The
-stop follows the input, not the time of the source corners, so the repeat does not help and bench
-pd gives no figure yet. The likely remedy is the node shunt that the model's detector deck carries,
-in pd_gain.sp or in a deck of bench pd's own; it was not run.
-
-## One fit for benches model and pd
-
-Bench pd used to repeat the model bench's fit at every corner, and in the CI run of commit bc60530
-both benches passed their 45-minute time-outs at some corners while every bench shared the machine.
-The two benches now share one fit a corner. The first to take a lock file in `build/fit/` fits there
-and builds the model; the other waits and reads the same parameter file. The folder is named by the
-corner and a digest of the corner's header, the cells and the benches' sources, so a changed circuit
-or bench fits again and a fit that stopped leaves no done file. Bench pd still calibrates with the
-DCO's jitter at 0 (the quiet copy that the model's settling cases use), so its choice of keeper code
-is made as before.
-
-At typical (commit f97d167, model and pd started side by side) the fit took 4429 s of ngspice on two
-workers and 38 minutes of wall time, on a machine that also carried a loop bench. By run:
-
-| Runs | ngspice CPU |
-|---|---|
-| Detector sweeps at keeper codes 0, 5, 10 and 15 | 2361 s |
-| DCO walks (coarse, the longer re-walk, fine) | 1532 s |
-| DCO kick run for the jitter (12 kicks) and .noise | 479 s |
-| Divider at N = 8, 12 and 16 | 64 s |
-
-Bench pd waited 2275 s for the fit and then passed its 45-minute time-out in the steps, so the
-time-outs of model and pd are now 90 minutes, which covers the wait. The detector sweep at a maximum
-step of 10 ps or 20 ps in place of 5 ps took 196 s or 130 s against 356 s at code 10, and moved
-level 3 from 19.50 to 20.25 ps, so the step was kept.
+The bench `loop` runs the same script in its loop mode (`benches/model.py loop`): the fit without
+the DCO noise, the calibration case above, and then `run(header, netlist, folder, params, curve,
+keeper)` of `benches/loop.py` with the parameter file, the DCO table and the keeper code that the
+logic's calibration picked around the model fitted in the same run. The bench prints that code and
+where it came from.
