@@ -127,10 +127,10 @@ aword [dig_word14 dig_word13 dig_word12 dig_word11 dig_word10 dig_word9 dig_word
 + st_held9 st_held8 st_held7 st_held6 st_held5 st_held4 st_held3 st_held2 st_held1 st_held0] to_analog
 bword word 0 v=(16384*v(st_word14) + 8192*v(st_word13) + 4096*v(st_word12) + 2048*v(st_word11)
 + + 1024*v(st_word10) + 512*v(st_word9) + 256*v(st_word8) + 128*v(st_word7) + 64*v(st_word6)
-+ + 32*v(st_word5) + 16*v(st_word4) + 8*v(st_word3) + 4*v(st_word2) + 2*v(st_word1) + 1*v(st_word0))/{64*vdd}
++ + 32*v(st_word5) + 16*v(st_word4) + 8*v(st_word3) + 4*v(st_word2) + 2*v(st_word1) + 1*v(st_word0))/64/{vdd}
 bheld_word held_word 0 v=(16384*v(st_held14) + 8192*v(st_held13) + 4096*v(st_held12) + 2048*v(st_held11)
 + + 1024*v(st_held10) + 512*v(st_held9) + 256*v(st_held8) + 128*v(st_held7) + 64*v(st_held6)
-+ + 32*v(st_held5) + 16*v(st_held4) + 8*v(st_held3) + 4*v(st_held2) + 2*v(st_held1) + 1*v(st_held0))/{64*vdd}
++ + 32*v(st_held5) + 16*v(st_held4) + 8*v(st_held3) + 4*v(st_held2) + 2*v(st_held1) + 1*v(st_held0))/64/{vdd}
 bcode code 0 v=(256*v(l_code8) + 128*v(l_code7) + 64*v(l_code6) + 32*v(l_code5) + 16*v(l_code4)
 + + 8*v(l_code3) + 4*v(l_code2) + 2*v(l_code1) + 1*v(l_code0))/{vdd}
 

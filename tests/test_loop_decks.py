@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 
 import pytest
 
@@ -105,3 +106,24 @@ def test_transistor_deck_writes_the_columns_that_the_bench_reads():
     assert [column[f"v(st_d{bit})"] for bit in (3, 2, 1, 0)] == [15, 17, 19, 21]
     assert column["v(first_edge)"] == 23 and column["v(held)"] == 25
     assert column["v(code)"] == 27 and column["v(word)"] == 29 and column["v(held_word)"] == 31
+
+
+def test_transistor_deck_decodes_the_filter_and_the_code_in_codes(tmp_path):
+    # ngspice puts a braced parameter into a B source's expression without brackets, so /{64*vdd}
+    # once read as /64*vdd; the decoding lines run here as ngspice reads them
+    text = (loop.ROOT / "benches" / "loop_transistor.sp").read_text()
+    lines = ["* decoding of the logic's outputs", ".param vdd=1.2"]
+    values = {"st_word": (10674, 15), "st_held": (10659, 15), "l_code": (167, 9)}
+    for node, (value, width) in values.items():
+        lines += [f"v{node}{bit} {node}{bit} 0 {1.2 * ((value >> bit) & 1)}" for bit in range(width)]
+    for source in ("bword", "bheld_word", "bcode"):
+        found = re.search(rf"^{source} .*(\n\+.*)*", text, re.MULTILINE)
+        assert found, f"no source {source} in the deck"
+        lines.append(found.group(0))
+    lines += [".control", "op", "print v(word) v(held_word) v(code)", ".endc", ".end"]
+    (tmp_path / "decode.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "decode.sp"], cwd=tmp_path, capture_output=True, text=True)
+    printed = dict(re.findall(r"^(v\(\w+\)) = (\S+)", done.stdout, re.MULTILINE))
+    assert float(printed["v(word)"]) == pytest.approx(10674 / 64)
+    assert float(printed["v(held_word)"]) == pytest.approx(10659 / 64)
+    assert float(printed["v(code)"]) == pytest.approx(167)
