@@ -104,11 +104,13 @@ core-minutes at typical, slow and fast (4515, 5247 and 4467 s of ngspice), and b
 12 core-minutes after it, in 69, 48 and 9 minutes of wall time (at typical and slow mostly waiting
 for the fit). The jitter bench took 32.5 minutes of wall time, and the dco bench 29 and 28 minutes at
 typical and slow at the end of the run, while at fast it passed its 30-minute time-out. A pd_offset
-sample takes about 3.3 core-minutes (single run), 30 of them in CI. The same runs cost about half this
+sample took about 3.3 core-minutes (single run), 30 of them in CI. The same runs cost about half this
 CPU time in the CI run of commit bc60530 (loop 42.6 core-minutes at typical, model 41.8), so the same
 work took about twice the CPU time on this machine on this day, and the 80-minute budget was missed by
 32 minutes. The time-outs are now 110 minutes for the loop, 90 for model and pd, and 60 for jitter
-and dco.
+and dco. The pd_offset deck now finds the sign flip by bisection over short transients at keeper
+code 9, in 59 s of CPU a sample on the shared machine, and puts the worst of the 30 samples at
+9.375 ps (commit 4ccb4ef, "Detector: mismatch offset of the follower generator").
 
 ## Sign-off
 

@@ -52,8 +52,9 @@ as not measured.
 
 ### Mismatch across reset
 
-A copy of the deck ran four trials at 2, 2, -6 and 2 ps, with alterparam and a reset before each,
-through `signoff sim` at typical for samples 1 and 2. It read the judged compare's output times.
+A copy of the deck (then with 2.5 ns between the compares) ran four trials at 2, 2, -6 and 2 ps,
+with alterparam and a reset before each, through `signoff sim` at typical for samples 1 and 2. It
+read the judged compare's output times.
 
 | Sample | tin | ya rise | ya - yb | up0, dn0 |
 |---|---|---|---|---|
@@ -100,3 +101,27 @@ Every bisection flip lies inside the 0.5 ps step in which the scan saw up0 set, 
 within 0.125 ps. Both ran on the shared machine at a load average of 8 to 10 on 8 cores. The scan
 took 183 to 305 s of ngspice's elapsed time a sample (248 s on average), and the bisection 305 s
 of CPU for the five samples, 61 s a sample.
+
+### 30 samples
+
+All 30 samples at typical and keeper code 9 (`signoff sim ... --samples 30`, commit 4ccb4ef) put
+the flip at most 9.375 ps from zero, in sample 21 (+9.375 ps), against the specification's 12 ps.
+The flips run from -6.625 to +9.375 ps, with a mean of +0.74 ps and a sigma of 4.1 ps (2.36 ps for
+the magnitudes that the bench prints). No run was void. The 30 samples took 1773 s of CPU, 59 s a
+sample, and 30.5 minutes of wall time at a load average of 8 to 10 on 8 cores.
+
+| Sample | Flip | Sample | Flip | Sample | Flip |
+|---|---|---|---|---|---|
+| 1 | +1.625 ps | 11 | -0.375 ps | 21 | +9.375 ps |
+| 2 | +0.875 ps | 12 | -1.625 ps | 22 | -5.375 ps |
+| 3 | +7.875 ps | 13 | -4.625 ps | 23 | -1.875 ps |
+| 4 | +2.125 ps | 14 | +3.375 ps | 24 | -1.625 ps |
+| 5 | -6.125 ps | 15 | -0.875 ps | 25 | +1.625 ps |
+| 6 | -4.375 ps | 16 | +5.375 ps | 26 | +5.375 ps |
+| 7 | +2.125 ps | 17 | -6.625 ps | 27 | -1.625 ps |
+| 8 | +2.875 ps | 18 | +2.625 ps | 28 | -0.375 ps |
+| 9 | +6.125 ps | 19 | -0.125 ps | 29 | +4.625 ps |
+| 10 | +2.625 ps | 20 | +3.375 ps | 30 | -4.125 ps |
+
+The 16 ps span leaves 6.6 ps beyond the largest flip. A flip beyond it voids the run, and would
+fail the row in any case.
