@@ -11,6 +11,7 @@
 * search span and trials: 32 ps halved 7 times leaves 0.25 ps
 .csparam span_lo=-16p span_hi=16p trials=7
 .csparam stop={first+period+settle} judged={first+period}
+.csparam fb_high={vdd} fb_delay={first+lead} fb_base={period-lead}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -54,10 +55,12 @@ let hi = $&span_hi
 let void = 0
 
 * bisection on up0, which is set when fb is later than the flip
+* Each trial moves fb's second edge to tin = mid through fb's period. alter needs no reset, which
+* would parse the netlist again, about 1 s of CPU a trial.
 repeat $&trials
   let mid = (lo + hi) / 2
-  alterparam tin = $&mid
-  reset
+  let fb_period = $&fb_base + mid
+  alter @vfb[pulse] = [ $&fb_high 0 $&fb_delay 30p 30p 0.75n $&fb_period ]
   tran 2p $&stop 0 10p
   meas tran lead_up find v(up0_in) at=$&judged
   let judged_up = v(up0_in)[length(time) - 1]
