@@ -8,19 +8,23 @@ import pytest
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "pd_offset.sp"
 
-# up0_in holds lead_level through the lead-in, then settles to end_level if fb is later than flip
+# acc integrates fb_src over 40 ps either side of an edge at flip, so it passes vdd times 40 ps
+# when fb is later than flip; up0_in holds lead_level through the lead-in, then shows the decision
 STAND_IN = """\
-vup up0_in 0 pwl(0 {lead_level} {first+period} {lead_level} {first+period+0.5n} {tin > flip ? end_level : 0})
-rup up0_in 0 1k
+.param vdd=1.2 edge={first+period+flip+15p}
+vwin win 0 pwl(0 0 {edge-40p} 0 {edge-39.99p} 1 {edge+40p} 1 {edge+40.01p} 0)
+bint 0 acc i = v(win) * v(fb_src)
+cacc acc 0 1p
+bup up0_in 0 v = time < {first+period+0.3n} ? {lead_level} : (v(acc) > {vdd*40} ? {end_level} : 0)
 """
 
 
 def run_bisection(tmp_path, flip, lead_level=0, end_level=1.2, stand_in=STAND_IN):
-    """The deck's .param lines and .control block around the stand-in; ngspice's output."""
+    """The deck's parameters, fb source and .control block around the stand-in; ngspice's output."""
     text = DECK.read_text()
-    params = [line for line in text.splitlines() if re.match(r"\.(cs)?param\b", line)]
+    lines = [line for line in text.splitlines() if re.match(r"\.(cs)?param\b|vfb\s", line)]
     control = text[text.index(".control"):text.index(".endc") + len(".endc")]
-    deck = "\n".join(["* pd_offset bisection on a stand-in", *params,
+    deck = "\n".join(["* pd_offset bisection on a stand-in", *lines,
                       f".param flip={flip} lead_level={lead_level} end_level={end_level}",
                       stand_in, control, ".end", ""])
     (tmp_path / "bisection.sp").write_text(deck)
@@ -57,7 +61,8 @@ def test_a_lead_in_that_sets_up0_prints_no_offset(tmp_path):
 
 
 def test_an_undecided_output_prints_no_offset(tmp_path):
-    output = run_bisection(tmp_path, "3.3p", end_level=0.6)
+    # 0.8 V reads as set, so only the undecided check can void this run
+    output = run_bisection(tmp_path, "3.3p", end_level=0.8)
     assert printed(output, r"offset_ps = (\S+)") == []
 
 
