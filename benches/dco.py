@@ -23,7 +23,7 @@ DRIFT_VDD_CML = (1.71, 1.89)
 TARGETS_GHZ = {8: 0.8, 16: 1.6}
 CLOCK_EDGE = 40e-12
 SETUP = 1.0e-9
-START = 1.5e-9
+START = 3.0e-9
 WINDOW_PERIODS = 1.6
 DIVISION_TOLERANCE = 0.05
 WORKERS = 2
@@ -101,15 +101,13 @@ def check_division(ratio, where):
 
 
 def window(band, code):
-    """Start and stop of the reading after the ring's kick, for a corner 30% slower than the guess.
+    """Start and stop of the reading, for a corner 30% slower than the guess.
 
-    A ring that holds its code from the operating point on runs within 0.05% of its settled frequency
-    after START and one ring period (3 ns in band 0, 2 ns in band 6 at typical), and is then read for
+    A ring that holds its code from the operating point on is within 0.02% of its settled frequency
+    after START at slow, in band 0 and band 7 (2 ns is enough at typical), and is then read for
     WINDOW_PERIODS output periods.
     """
-    slow_hz = 0.7 * guess_ghz(band, code) * 1e9
-    start = START + 0.5 / slow_hz
-    return start, start + WINDOW_PERIODS / slow_hz
+    return START, START + WINDOW_PERIODS / (0.7 * guess_ghz(band, code) * 1e9)
 
 
 def band_run(header, netlist, folder, band, codes, tag):

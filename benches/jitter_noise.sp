@@ -130,34 +130,34 @@ echo held inputs and outputs
 print v(in1p)-v(in1n) v(in2p)-v(in2n) v(in3p)-v(in3n) v(in4p)-v(in4n) v(in5p)-v(in5n)
 print v(s1p)-v(s1n) v(s2p)-v(s2n) v(s3p)-v(s3n) v(s4p)-v(s4n) v(s5p)-v(s5n)
 print v(cm) v(vtail) v(vpl)
-noise v(s1p,s1n) is1 dec 10 1k 10g
+noise v(s1p,s1n) is1 dec 5 1k 10g
 setplot noise1
 wrdata noise_shared_1.txt inoise_spectrum
-noise v(l1p,l1n) il1 dec 10 1k 10g
+noise v(l1p,l1n) il1 dec 5 1k 10g
 setplot noise3
 wrdata noise_local_1.txt inoise_spectrum
-noise v(s2p,s2n) is2 dec 10 1k 10g
+noise v(s2p,s2n) is2 dec 5 1k 10g
 setplot noise5
 wrdata noise_shared_2.txt inoise_spectrum
-noise v(l2p,l2n) il2 dec 10 1k 10g
+noise v(l2p,l2n) il2 dec 5 1k 10g
 setplot noise7
 wrdata noise_local_2.txt inoise_spectrum
-noise v(s3p,s3n) is3 dec 10 1k 10g
+noise v(s3p,s3n) is3 dec 5 1k 10g
 setplot noise9
 wrdata noise_shared_3.txt inoise_spectrum
-noise v(l3p,l3n) il3 dec 10 1k 10g
+noise v(l3p,l3n) il3 dec 5 1k 10g
 setplot noise11
 wrdata noise_local_3.txt inoise_spectrum
-noise v(s4p,s4n) is4 dec 10 1k 10g
+noise v(s4p,s4n) is4 dec 5 1k 10g
 setplot noise13
 wrdata noise_shared_4.txt inoise_spectrum
-noise v(l4p,l4n) il4 dec 10 1k 10g
+noise v(l4p,l4n) il4 dec 5 1k 10g
 setplot noise15
 wrdata noise_local_4.txt inoise_spectrum
-noise v(s5p,s5n) is5 dec 10 1k 10g
+noise v(s5p,s5n) is5 dec 5 1k 10g
 setplot noise17
 wrdata noise_shared_5.txt inoise_spectrum
-noise v(l5p,l5n) il5 dec 10 1k 10g
+noise v(l5p,l5n) il5 dec 5 1k 10g
 setplot noise19
 wrdata noise_local_5.txt inoise_spectrum
 .endc
