@@ -24,7 +24,9 @@ TARGETS_GHZ = {8: 0.8, 16: 1.6}
 CLOCK_EDGE = 40e-12
 SETUP = 1.0e-9
 START = 3.0e-9
-WINDOW_PERIODS = 1.6
+WINDOW_PERIODS = 1.5
+# the slow corner runs at 0.61 to 0.74 of the guess, band by band
+SLOW = 0.55
 DIVISION_TOLERANCE = 0.05
 WORKERS = 2
 
@@ -101,13 +103,13 @@ def check_division(ratio, where):
 
 
 def window(band, code):
-    """Start and stop of the reading, for a corner 30% slower than the guess.
+    """Start and stop of the reading, for a corner SLOW times the guess.
 
     A ring that holds its code from the operating point on is within 0.02% of its settled frequency
     after START at slow, in band 0 and band 7 (2 ns is enough at typical), and is then read for
     WINDOW_PERIODS output periods.
     """
-    return START, START + WINDOW_PERIODS / (0.7 * guess_ghz(band, code) * 1e9)
+    return START, START + WINDOW_PERIODS / (SLOW * guess_ghz(band, code) * 1e9)
 
 
 def band_run(header, netlist, folder, band, codes, tag):
@@ -250,7 +252,7 @@ def carry(header, netlist, folder, band):
     params = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
               "first": first, "period": period, "setup": SETUP, "edge": CLOCK_EDGE,
               "tstep": min(6e-12, 1 / (50 * 2 * guess_ghz(band, 256) * 1e9)),
-              "tstop": edges[-1] + 1 / (0.7 * guess_ghz(band, 256) * 1e9)}
+              "tstop": edges[-1] + 1 / (SLOW * guess_ghz(band, 256) * 1e9)}
     ngspice.run(bench_deck("dco_carry.sp", "dco_carry", header, netlist, folder, params), folder, "dco_carry")
     t, outs = columns(folder / "carry.txt", 3)
     phase = {}

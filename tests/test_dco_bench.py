@@ -360,3 +360,11 @@ def test_held_dco_ports_are_the_bank_outputs():
     header = next(line.split() for line in (dco.ROOT / "benches" / "dco_held.sp").read_text().splitlines()
                   if line.startswith(".subckt"))
     assert driven <= set(header[2:])
+
+
+def test_window_holds_three_half_periods_of_the_divider_at_the_slowest_band():
+    # the slow corner ran at 0.61 of the guess in band 6 at code 0
+    for band in range(8):
+        start, stop = dco.window(band, 0)
+        assert start == dco.START
+        assert (stop - start) * 0.61 * dco.guess_ghz(band, 0) * 1e9 >= 1.5
