@@ -319,7 +319,10 @@ def test_model_binary_missing_fails_plainly(monkeypatch, tmp_path):
 
 def test_loop_mode_fails_plainly_without_loop_run(monkeypatch):
     import types
-    monkeypatch.setitem(__import__("sys").modules, "benches.loop", types.ModuleType("benches.loop"))
+    import benches
+    empty = types.ModuleType("benches.loop")
+    monkeypatch.setitem(__import__("sys").modules, "benches.loop", empty)
+    monkeypatch.setattr(benches, "loop", empty, raising=False)
     with pytest.raises(RuntimeError, match="no run"):
         bench.run_loop("h", "n", "f", "p", {}, 9)
 
