@@ -149,7 +149,8 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - The keeper current is referenced to the bias cell and dominates the current that
        discharges r, and the bank steps by about 10% in ratio over about 4 to 1.
      - development bench ``pd_gain`` at three corners with the codes left at each end
-       (``doc/notes/pd-keeper-bank.md``); row pd_lsb of bench ``pd``
+       (``doc/notes/pd-keeper-bank.md``); row pd_lsb of bench ``pd``; the reference to the bias
+       cell is not built, and three attempts are recorded in ``doc/notes/pd-bias-reference.md``
    * - R5
      - A DAC that settles within 0.7 ns removes at most 0.07% of the 0.5% between a held-code fit
        and the running loop, so acquisition would start 8 to 10 times outside the hand-over.

@@ -78,5 +78,6 @@ code 7, 2g is 5.26 at fast against 6.29 at typical (16% lower), and at code 6 4.
 (16% lower). Referencing it needs a current from the bias cell in each generator, so a new output of
 bias_cell and a bias input on phase_detector and tda_generator. The loop, model, pd_offset and
 pd_gain decks instantiate those subcircuits with their present ports, so the change has to go in
-with all of them, and it was not attempted here. The corners' codes (6, 7 and 10) fit, and the 5
-spare codes above slow are the margin for that drift.
+with all of them. The corners' codes (6, 7 and 10) fit, and the 5 spare codes above slow are the
+margin for that drift. Three attempts at the reference are recorded in "Detector: discharge current
+referenced to the bias cell, three attempts", and none is kept.
