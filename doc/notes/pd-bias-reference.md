@@ -1,11 +1,12 @@
 # Detector: discharge current referenced to the bias cell, three attempts
 
-In each generator the current that discharges r in the slow part of a compare is the nand2
-pull-down less the keepers, I_C = I_N2 - I_CP. Neither is referenced, so 2g at one code moves with
-the drive of NMOS against PMOS: at code 7 it is 6.29 at typical and 5.26 at fast (16% lower), at
-code 6 5.64 against 4.71 (see "Detector: keeper bank of switched C-PMOS width"). The design review
-(Review of the changes after the first loop) asks for that current to be referenced to the bias
-cell, with the switched keeper current a large part of it. Three attempts were simulated and none is kept. The circuit stays as it was.
+In each generator the current that discharges r in the slow part of a compare is the nand2 pull-down
+less the keepers, I_C = I_N2 - I_CP. Neither is referenced, so 2g at one code moves with the drive
+of NMOS against PMOS: at code 7 it is 6.29 at typical and 5.26 at fast (16% lower), at code 6 5.64
+against 4.71 (see "Detector: keeper bank of switched C-PMOS width"). The design review (Review of
+the changes after the first loop) asks for that current to be referenced to the bias cell, with the
+switched keeper current a large part of it. Three attempts were simulated and none is kept. The
+circuit stays as it was.
 
 ## What the currents do over the corners
 
@@ -43,25 +44,27 @@ already rises 46% over the present circuit at typical.
 
 With the keepers behind PMOS sources (A), the base keeper carried 72 uA in DC against the 97 uA it
 was sized for. Its source had only 0.2 V across it at about 0.3 V of overdrive, so the C-PMOS set
-the current, which still fell from 80 to 28 uA as s rose from 0.2 to 0.6 V. Read back from the
-measured 2g, the keepers deliver 20% to 54% of the tail within a compare, where the DC currents add
-up to 34% to 100%. Wider sources (C) raise 2g by 12% to 56%, but the top code's DC keeper current
-then exceeds the tail, so the late generator hangs once s has settled.
+the current, which still fell from 80 to 28 uA as s rose from 0.2 to 0.6 V. With both generators' r
+discharged by the tail and only the late one's keepers on, 2g is about (I_T + I_K) / (I_T - I_K), so
+the measured 2g puts the keepers at 20% to 54% of the tail within a compare, where their DC currents
+add up to 34% to 100% of it. Wider sources (C) raise 2g by 12% to 56%, but the top code's DC keeper
+current then exceeds the tail, so the late generator hangs once s has settled.
 
 The cause is the same in A and C. The gain comes from the difference between the keeper current of
 the generator whose t has fallen (s near 0.3 V) and that of the other one (s at its idle 0.54 V), a
-swing of only 0.24 V on s. A referenced source caps the keeper current in both states, so the
-C-PMOS must be nearly off at 0.54 V, which leaves it short of the referenced current at 0.3 V while
-s is still settling. The keeper's share of I_C is then set by the follower and t's balance, which
-are not referenced, and 2g at fast still lies 20% under typical.
+swing of only 0.24 V on s. A referenced source caps the keeper current in both states, so the C-PMOS
+must be nearly off at 0.54 V, which leaves it short of the referenced current at 0.3 V while s is
+still settling. The keeper's share of I_C is then set by the follower and t's balance, which are not
+referenced, and 2g at fast still lies 20% under typical.
 
 ## Shortfall
 
-The design review's fix, a discharge current referenced to the bias cell, is not met. The present circuit remains the best:
-2g at one code is 16% lower at fast than at typical, and the corners use codes 6, 7 and 10 of the
-pd_gain bench's calibration with at least 5 codes to spare at each end. A referenced keeper would
-need a switch for the keeper current that is driven by t with a threshold well inside t's swing,
-or a wider swing on s, which a lower balance of t can give once a tail carries the pull-down.
+The design review's fix, a discharge current referenced to the bias cell, is not met. The present
+circuit remains the best: 2g at one code is 16% lower at fast than at typical, and the corners use
+codes 6, 7 and 10 of the pd_gain bench's calibration with at least 5 codes to spare at each end. A
+referenced keeper would need a switch for the keeper current that is driven by t with a threshold
+well inside t's swing, or a wider swing on s, which a lower balance of t can give once a tail
+carries the pull-down.
 
-The offset with mismatch (pd_offset), the codes left at slow and fast and the saturated resolve
-time were not run for any attempt, because each already misses the keeper range at typical.
+The offset with mismatch (pd_offset), the codes left at slow and fast and the saturated resolve time
+were not run for any attempt, because each already misses the keeper range at typical.

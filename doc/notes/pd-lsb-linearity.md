@@ -100,5 +100,6 @@ schematic, are 6.50 to 7.00 ps at typical, 5.75 to 6.25 ps at fast and 6.25 to 7
 against 6.4 to 9.6 ps. Before the divider drove fb through a buf_8 (commit f97d167) calibration
 picked code 8 at typical and fast, where fast read 6.50 to 7.25 ps. Every corner lands near the
 bottom of the window, about 1 ps under the 8 ps aim, so the model's thresholds at the picked code
-are read larger than the transistors give, or the logic rounds toward the more sensitive code. This
-was not separated. Not fixed.
+are read larger than the transistors give, or the logic rounds toward the more sensitive code. At
+fast the fitted thresholds agree with the transistors' at code 9, and the cause lies in the
+calibration's phase step and its reading (see "Detector: calibrated steps on the small side").
