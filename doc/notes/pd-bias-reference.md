@@ -36,7 +36,7 @@ with the bias cell in the deck (schematic level, estimated wire loads).
 |---|---|---|---|---|
 | A | tail 10/1 um (5 x ib_pd), nand2 stack 5.2/0.3 um, base keeper source 7.5/0.5 um (1.9 x ib_pd), segment sources 1.14 to 0.30/0.5 um, every C-PMOS 1.5 um, base C-PMOS 5 um, CR 60 fF, CT 7 fF | 1.49, 2.22, 3.38 | not run | 2g spans 2.3 to 1 and reaches 3.4, where typical needs 6.6 |
 | B | present generator and bank, tail 12/1 um (6 x ib_pd) only | 3.12, 9.20, no output | not run | the late output never rises at code 15; 2.11 ns resolve at code 7 |
-| C | A with the PMOS diode 12/0.5 um and every PMOS source three times as wide, base C-PMOS 8 um, segments 2 um | 1.67, 3.46, no output | 1.34, 2.76 | 2g 20% lower at fast than at typical; the late output never rises at code 15 |
+| C | A with the PMOS diode 12/0.5 um and every PMOS source three times as wide, base C-PMOS 8 um, segments 2 um | 1.67, 3.46, no output | 1.34, 2.76 | 2g 20% lower at fast than at typical; the late output never rises at code 15; at slow, code 7, the outputs come 2.2 ns after the later input |
 
 A tail alone (B) leaves I_C the difference of a referenced tail and a PMOS keeper that gains 76% at
 fast, so the top codes run out of net current and the late generator hangs, and the gain at code 7
@@ -67,4 +67,5 @@ well inside t's swing, or a wider swing on s, which a lower balance of t can giv
 carries the pull-down.
 
 The offset with mismatch (pd_offset), the codes left at slow and fast and the saturated resolve time
-were not run for any attempt, because each already misses the keeper range at typical.
+were not run for any attempt, because each already misses the keeper range at typical. Only codes
+0, 7 and 15 were run at typical, codes 0 and 7 at fast for C, and code 7 at slow for C.

@@ -88,11 +88,11 @@ run there. The divider delays are the figures of the model and loop benches at N
 
 The mean step at the read was 14.61 ps at typical and 14.73 ps at slow as now, and 16.15 and 16.02
 ps one compare later. At typical and slow the codes read as now are CI's (9 and 12) or one code
-below. Code 8 at typical steps 7 to 8 ps (1 ps sweep above) and code 7 8.3 to 8.8 ps, code 11 at
-slow 2g of 10.33 (about 7.2 ps) and code 10 9.26 (about 8.0 ps), all from the pd_gain bench. At fast
-the present cells calibrate to code 7 (2g 5.26, about 7.4 ps a step) with either read, and without
-the reference's jitter in six seeds of six. CI's code 9 at fast is therefore not reproduced, and
-what made it was not found.
+below. Code 8 at typical steps 7, 8 and 8 ps and code 11 at slow 7, 8 and 7 ps on both sides
+(pd_gain deck, 1 ps sweeps, flips at +-1.5, +-8.5, +-16.5 and +-23.5 ps at slow), code 7 at typical
+8.3 to 8.8 ps and code 10 at slow about 8.0 ps (pd_gain bench). At fast the present cells calibrate
+to code 7 (2g 5.26, about 7.4 ps a step) with either read, and without the reference's jitter in six
+seeds of six. CI's code 9 at fast is therefore not reproduced, and what made it was not found.
 
 ## Fix
 
@@ -100,7 +100,9 @@ The fix belongs to the sequencer's keeper calibration, and none of it is applied
 
 1. Read the magnitude at the compare after the return step, one cycle later than now, so that the
    whole step is read at every divider delay. With the present cells this moves the calibrated
-   code from 9 to 8 or 7 at typical and from 11 or 12 to 10 or 11 at slow (table above).
+   code from 9 to 8 or 7 at typical and from 11 or 12 to 10 or 11 at slow (table above). The logic
+   bench passes with this change in a scratch copy (failures 0, cases 14), where cal_success now
+   picks keeper code 8 and jitter_start 7.
 2. Aim the step at 16 ps plus the dead zone (about 17.5 ps), or read level 3 after 24 ps, where d
    weighs a third as much.
 3. A settle count that differs from trial to trial spreads the starting phase over the loop's
@@ -111,3 +113,7 @@ The first alone puts the calibrated LSB at 7.25 to 8.2 ps when the model's thres
 transistors' (level 2 between 16 ps and one code's 10% to 14% above it, less d / 2). With the read
 as now it is 6.8 to 7.7 ps at typical and 6.6 to 7.5 ps at slow, close to CI's 6.50 to 7.00 and 6.25
 to 7.00 ps.
+
+Every transistor figure in this note comes from hand runs on the schematic cells of commit c37387e
+(estimated wire loads, no layout). The model figures come from scratch builds of the model and the
+logic with a print of each trial, on parameter files written by hand as described above.
