@@ -30,7 +30,8 @@ so the pull-down of r is limited to a multiple of the bias current. Attempts A a
 into a PMOS diode (bp) and put a PMOS source from bp in series with the base C-PMOS and with every
 keeper segment, sized for a 10% step a code. All runs are hand runs of the pd_gain deck's gain run
 (five compares from -12 to +12 ps at 4 ns, Gear, 4 ps limit) on scratch copies of the subcircuits,
-with the bias cell in the deck (schematic level, estimated wire loads).
+with the bias cell in the deck (schematic cells of commit c37387e changed as listed, estimated wire
+loads, no layout).
 
 | Attempt | Change | 2g at codes 0, 7, 15, typical | Fast | Result |
 |---|---|---|---|---|
