@@ -681,19 +681,21 @@ module rufous_sequencer #(
               end
               4'd6: begin
                 code_step <= '0;
-                if (magnitude >= 2'd2) cal_hits <= cal_hits + 5'd1;
                 step      <= 4'd7;
               end
+              // The compare after the return step holds the whole phase step. The one before it
+              // misses the part of the offset cycle that falls within the divider's delay.
               default: begin
                 open_loop <= 1'b0;
                 if (cal_trial == 4'd15) begin
-                  if (cal_mid == 5'd0) hits_at_zero <= cal_hits;
-                  if (cal_hits > 5'd8)
+                  if (cal_mid == 5'd0) hits_at_zero <= cal_hits + 5'(magnitude >= 2'd2);
+                  if (cal_hits + 5'(magnitude >= 2'd2) > 5'd8)
                     cal_low <= cal_mid + 5'd1;
                   else
                     cal_high <= cal_mid;
                   step <= 4'd2;
                 end else begin
+                  if (magnitude >= 2'd2) cal_hits <= cal_hits + 5'd1;
                   cal_trial  <= cal_trial + 4'd1;
                   wait_count <= 11'(CAL_SETTLE);
                   step       <= 4'd3;
