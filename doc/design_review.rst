@@ -4,7 +4,9 @@ Design review
 Before any circuit was designed, concrete cases were worked through the plan by calculation, from
 the specification and the plan alone, and only faults shown by a failing case were kept. A second
 pass over the plan added four cases (S1 to S4), and a review of the changes after the first loop
-on transistors added five more (R1 to R5). The table keeps each failing case, its severity, the fix, and the test or run that covers it. A case
+on transistors added five more (R1 to R5). A review of the logic, model and corners work, which
+ran the logic bench with planted bugs in a scratch copy and CI once in a clean clone, added thirteen
+(V1 to V12 and V2a). The table keeps each failing case, its severity, the fix, and the test or run that covers it. A case
 marked *to come* has no test yet, and its part stands in the pending list.
 
 .. list-table::
@@ -160,3 +162,105 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - ``doc/notes/loop-dco-settle.md`` with those runs; the transistor run of bench ``loop``
        started within 12.2 ps of lock at all three corners, with the register bank preset; row
        model_agreement of bench ``loop`` (missed, see ``doc/notes/loop-model-agreement.md``)
+   * - V1
+     - Benches model and pd shared one fit through files under ``build/fit``, keyed by a digest of
+       the decks, so the second bench read the first one's results without simulating. The fit
+       itself cost 75 to 87 core-minutes a corner.
+     - high
+     - Every bench fits what it uses in its own run folder: ``benches/model.py`` in its modes
+       model, pd and loop. The fit reads the detector at the two keeper codes that calibration
+       uses, by a short sweep and bisection rounds, and the DCO at mid code in every band and near
+       each N's lock point, on the 100 MHz reference through the top's buffers.
+     - each bench's log in CI prints its own fit and its CPU by part; the fit is still over its
+       10 core-minutes (pending row ``model``)
+   * - V2
+     - CI took 112 minutes in its last recorded run and 143 in a clean clone, with the layout, the
+       corrector, the flow and four faults still to come. The fit twice, the loop, 30 pd_offset
+       samples of a 154 ns scan and the dco bench made most of it.
+     - high
+     - Budgets in core-minutes by bench; pd_offset bisects the sign flip over short transients
+       inside one ngspice run; the dco bench reads only the codes its figures need, on a DCO
+       without its register bank where no code step is judged; the loop bench uses the fit's DCO
+       table and one preset run.
+     - README table of each bench's CPU at each corner and CI's wall time from one clean-clone run
+   * - V2a
+     - Benches put wall-clock time-outs on their own ngspice runs, so the loop and model benches
+       failed under the load of the other benches and the same commit passed or failed with the
+       machine's load.
+     - high
+     - ngspice runs are bounded by their transient length and ngspice's own limits; the bench's
+       ``minutes`` in the configuration is the only time limit.
+     - ``measure/ngspice.py`` (``run`` has no time-out); the same commit in clean-clone CI
+   * - V3
+     - The loop ran the detector at typed keeper codes (7, 10 and 6) while the logic's
+       calibration picked 9, 12 and 9.
+     - high
+     - Every loop and detector deck takes the code that the logic's calibration picks around the
+       model fitted at that corner; pd_offset runs the code calibration picks at typical.
+     - bench ``loop`` prints the code and where it came from; bench ``pd``
+   * - V4
+     - sign_errors compared the phase error with the detector's output, with errors under 12 ps
+       exempt, so a sign slip in the filter passed.
+     - high
+     - The transistor run records the filter's move each cycle and judges its sign against the
+       phase error in every in-lock cycle, with no dead band beyond the detector's own zero.
+     - row sign_errors; a deliberate filter sign slip as a patch in ``tests/``, run once on a
+       scratch copy (``doc/notes/loop-model-agreement.md``)
+   * - V5
+     - The analog top had no count_clk and no divider restart, and the programme bits reached
+       the divider mid-count; with the restart tied low a retarget after drift locked 2.45 us
+       after the write.
+     - high
+     - count_clk leaves the output path through a kit buffer; the programme bits and the restart
+       reach the divider from one register of kit flip-flops on ref_in, and the divider's TSPC
+       cells hold the start of a count while restart is high.
+     - logic bench cases; ``make retarget-run`` on transistors (``doc/notes/divider-restart-latency.md``,
+       where the first fb edge lands 2.96 ns late, listed)
+   * - V6
+     - The frequency counter was a 16-bit incrementer at up to 1.65 GHz, which no flop of the
+       kit closes.
+     - medium
+     - One toggle stage on count_clk and ripple stages above it, read after the gate settles.
+     - logic bench case count_clk_domain; flow slack rows *to come*
+   * - V7
+     - Calibration and relock ran unsupervised: a 2% DCO step during calibration left the loop
+       saturated for 200 us and reported success at the wrong code.
+     - high
+     - A trial that loses lock is repeated, and cal_failed rises after four failed trials.
+     - logic bench case cal_dco_step
+   * - V8
+     - Drift was carried across a band change with the wrong sign, so a retarget after a -14%
+       drift loaded band 4 about 93 codes off and needed a fallback search.
+     - high
+     - Where the loop has left its start-up band, the new N is counted directly.
+     - logic bench case band_move_retarget
+   * - V9
+     - logic_cases counted cases attempted, retarget_slow accepted 2.1 us, and a drift carried in
+       codes passed every case.
+     - medium
+     - logic_cases counts passed cases; entry cases with the first edge a period early and late;
+       retarget_slow bounded at 2.0 us for settling and lock; a case with the lock codes at
+       opposite band ends.
+     - logic bench cases retarget_entries, retarget_slow and opposite_ends, the last failed once
+       by a planted drift-in-codes patch on a scratch copy
+   * - V10
+     - Nothing detected a lost reference, and a target in a true band gap gave repeated
+       fallbacks with no status bit.
+     - medium
+     - A watchdog in the count_clk domain clears locked when ref_in stops; a target with no lock
+       code sets STATUS bit 7.
+     - logic bench cases reference_stop and true_gap
+   * - V11
+     - Integrated jitter was 30.1 ps against 10: the tracking gear ran at 1.95 MHz and the DCO's
+       bias flicker moves all four stages together.
+     - high
+     - The loop's gains normalised by the table's local slope and its bandwidth raised, and the
+       DCO's second cut for noise; this is the work that follows.
+     - bench ``jitter`` at typical (row jitter, listed); rows acq_bandwidth and gear_ratio
+   * - V12
+     - model_agreement compared a transistor run that starts 0.7 code slow with a model stepped
+       from lock, built from one keeper code's thresholds and no DAC settling.
+     - medium
+     - The model run starts from the transistor run's own band, code, frequency and first error,
+       on the fit of that corner with an offset for each keeper code and the code path's settling.
+     - row model_agreement at three corners
