@@ -1,6 +1,7 @@
 """Closed loop at one corner: preset fit, settling and transistor runs, and the model's phase step.
 
-benches/model.py runs this as its mode loop, after its fit and the logic's keeper calibration.
+benches/model.py runs this as its mode loop, after it has built the model, fitted it and run the
+logic's keeper calibration.
 """
 
 import os
@@ -346,29 +347,42 @@ def step_rows(trace, at_ns, cycles):
     return slice(first, first + cycles)
 
 
-def model_step(folder, params, curve, keeper, band, code, transistor):
-    """The model's errors (s), one per transistor cycle, started from the transistor run's state."""
+def model_step(folder, params, curve, keeper, band, code, fitted_hz, transistor):
+    """The model's errors (s), one per transistor cycle, started from the transistor run's state.
+
+    The model's DCO runs at the frequency that the preset fit gives at the preset code (fitted_hz)
+    by a drift held on its table from the step on. The step's drift reaches the DCO through the code
+    path's lag, so part of it lands after the compare; one further run scales it by what it missed.
+    """
     at_ns = STEP_AT_US * 1e3
     code64 = int(round(code * 64))
-    values = {"keeper": keeper, "band": band, "code64": code64,
+    table_hz = model_bench.curve_mhz(curve, band, code) * 1e6 / 2
+    hold = 100 * (fitted_hz / table_hz - 1)
+    values = {"keeper": keeper, "band": band, "code64": code64, "hold": f"{hold:.6f}",
               "start": f"{(at_ns - STEP_WINDOW_NS - 0.5) / 1e3:.7f}", "stop": f"{(at_ns - 0.5) / 1e3:.7f}",
               "end": f"{at_ns / 1e3 + 0.01 * (len(transistor) + 2):.7f}"}
-    table_mhz = model_bench.curve_mhz(curve, band, code64 / 64) / 2
     print(f"model step: starts at band {band}, code {code64 / 64:.4f}, where the fitted table gives "
-          f"{table_mhz:.3f} MHz (fb moves {(1 - table_mhz * 1e6 / TARGET_HZ) * REF_PERIOD * 1e12:+.2f} ps a "
-          f"cycle), from the transistor run's first error {transistor[0] * 1e12:.2f} ps", flush=True)
+          f"{table_hz / 1e6:.3f} MHz and the preset fit {fitted_hz / 1e6:.3f} MHz, so the DCO runs {hold:+.4f}% "
+          f"off its table from the step on; first error {transistor[0] * 1e12:.2f} ps as in the transistor run",
+          flush=True)
 
-    base, _ = model_bench.run_case(MODEL_CASE, params, folder, values | {"percent": 0}, tag="phase_step_base")
+    base, _ = model_bench.run_case(MODEL_CASE, params, folder, values | {"percent": f"{hold:.6f}"},
+                                   tag="phase_step_base")
     rows = step_rows(base, at_ns, len(transistor))
     before = rows.start - 1
     for name, wanted in (("locked", 1), ("gear", 0), ("state", MODEL_LOCKED_STATE)):
         if base[name][before] != wanted:
             raise RuntimeError(f"the model's loop is not locked in the acquisition gear before the start "
                                f"({name} {base[name][before]:g})")
-    percent = step_percent(transistor[0], base["phase_error_ps"][rows.start] * 1e-12)
-    stepped, _ = model_bench.run_case(MODEL_CASE, params, folder, values | {"percent": f"{percent:.6f}"},
-                                      tag="phase_step")
-    errors = stepped["phase_error_ps"][step_rows(stepped, at_ns, len(transistor))] * 1e-12
+    start_error = base["phase_error_ps"][rows.start] * 1e-12
+    step = step_percent(transistor[0], start_error)
+    for attempt in ("phase_step_first", "phase_step"):
+        stepped, _ = model_bench.run_case(MODEL_CASE, params, folder, values | {"percent": f"{hold + step:.6f}"},
+                                          tag=attempt)
+        errors = stepped["phase_error_ps"][step_rows(stepped, at_ns, len(transistor))] * 1e-12
+        moved = errors[0] - start_error
+        if attempt == "phase_step_first" and abs(moved) > 0.1e-12:
+            step *= (transistor[0] - start_error) / moved
     print("model step: cycle, transistor run, model (ps)")
     for index, (ours, theirs) in enumerate(zip(transistor, errors)):
         print(f"  {index:3d}  {ours * 1e12:8.2f}  {theirs * 1e12:8.2f}")
@@ -427,9 +441,8 @@ def run(header, netlist, folder, params, curve, keeper):
     cpu_ngspice = cpu_preset + cpu_settling + cpu_transistor
     try:
         noiseless = noiseless_parameters(params, folder / "model_params_step.txt")
-        model_bench.build_model()
         compared = leading_finite(figures["errors"])
-        model_errors = model_step(folder, noiseless, curve, keeper, band, code, compared)
+        model_errors = model_step(folder, noiseless, curve, keeper, band, code, offset + slope * code, compared)
         ngspice.figure("model_error_pct", step_difference_pct(compared, model_errors))
     except (RuntimeError, ValueError) as error:
         print(f"loop: model agreement: {error}", flush=True)
