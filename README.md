@@ -80,6 +80,19 @@ where the steps at fast fall to 5.75 ps, and at fast the model's bandwidth case 
 peak near 15 MHz (both listed). The jitter estimate on the cascoded DAC is 30.1 ps rms, most of it
 DCO flicker (`doc/notes/jitter-dco-flicker.md`).
 
+The loop bench now runs as the model bench's mode loop. It fits the model at the corner in its own
+run, runs the logic's keeper calibration around it, and runs every loop deck at the code that
+calibration picks. It judges sign_errors on the correction that the logic's filter applies, and
+starts the model's phase step from the transistor run's own state. Its first run at typical
+(commit 905194c with the model bench of the fit branch, schematic, keeper code 9) gives lock_cycles
+47, start_error 56.2 ps, count_errors 0, period_jitter 0.82 ps and 10.66 mW, as above. The new
+judge finds one wrong cycle at +2.89 ps, where the detector already reads fb early while the fit
+puts its zero at +1.50 ps (note "Sign of the correction in the transistor run"), and
+model_agreement is 67.5%, set by the transistor DCO's creep after the preset fit (note "Model
+agreement on the phase step", section "Started from the transistor run's state"). Both figures
+come from that run's recorded data with the bench's decoding and model step fixed after it. Slow
+and fast were not run in this form.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (Debian with the IHP SG13G2 kit in
@@ -88,7 +101,7 @@ packages of `requirements.txt` and builds what it needs.
 
 | Command | What it does |
 |---|---|
-| `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical (25 to 55 minutes of wall time on two cores, with the machine's load) |
+| `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical, its model fit included (about an hour of wall time on two cores on a loaded machine) |
 | `make test` | runs the tests: the logic's Verilator test and the measurement tests (pytest) |
 
 `bash .ci/run` is what CI runs: the set-up, `make all`, `make test`, then `signoff run` on every

@@ -14,12 +14,47 @@ bench therefore takes the plan's two-run form:
 
 ## Parts and their time
 
-The bench runs in four parts. The coarse fit (bands at code 256 in 4 ns windows, then codes 128,
-256 and 384 of the chosen band in 6 ns windows) runs alone. The two preset fit runs go side by side,
-and so do the settling and transistor runs, each as its own ngspice process. The CPU figures are
-ngspice's own analysis time of each run. Run 3 is the loop bench at typical from commit ea76c0c, with
-the preset fit on the transistor run's own deck (46 ns each); run 1 (commit f45d8ce) had a 41 ns
-preset fit deck of its own. Both ran on a machine shared with other benches.
+The loop bench runs as the model bench's mode loop (`benches/model.py loop`). The model bench
+fits the model at the corner in the loop bench's own run folder (two ngspice processes), runs the
+logic's keeper calibration around it, and hands the parameter file, the DCO table and the keeper
+code to the loop bench. The fit's table gives the lock band and a first lock code, one preset fit
+run on the transistor run's own deck measures the output there, and the preset moves along the
+table's step to 1.6 GHz. The settling and transistor runs then go side by side, one ngspice
+process each, and the model's two or three runs follow. The CPU figures are ngspice's own analysis
+time of each run.
+
+Run at typical from commit 905194c with the model bench of the fit branch at commit ca1f3b9, on
+the machine shared with the other benches (load average 9 to 11 on 8 cores throughout), so every
+part took about three times its time on a lightly loaded machine (the transistor run 2065 s against
+663 s in the run of commit eb71473 below).
+
+| Part | typical, 905194c | wall |
+|---|---|---|
+| fit: detector at keeper codes 9 and 12 | 151 s and 153 s | |
+| fit: DCO mid-code walk, lock walk | 413 s, 627 s | |
+| fit: divider at N = 8 and 16 | 20 s and 35 s | |
+| fit, all ngspice | 1399 s | 19 min |
+| calibration case (model) | about 1 s | |
+| preset fit (one run, 46 ns at 3.125 ps) | 673 s | 11 min |
+| settling run (52 reference cycles) | 395 s | 33 min with the transistor run |
+| transistor run (14 reference cycles at 3.125 ps) | 2065 s (147 s a reference cycle) | |
+| whole bench, ngspice | 4532 s (75.5 core-minutes) | 63 min |
+
+Scaled by the transistor run's ratio of 3.1, the whole bench would take about 24 core-minutes on a
+lightly loaded machine, against the 30 planned: the fit about 8, the preset fit about 4, and the
+settling and transistor runs about 13. That is an estimate from one loaded run, not a measurement
+made alone. The loop's own part after the fit no longer has a band scan, a
+coarse fit or a second preset fit run (217 s and half of 502 s at typical before). Slow and fast
+were not run in this form.
+
+## Earlier form
+
+Before, the bench fitted the DCO itself in four parts. A coarse fit (bands at code 256 in 4 ns
+windows, then codes 128, 256 and 384 of the chosen band in 6 ns windows) ran alone, then two
+preset fit runs side by side, then the settling and transistor runs side by side. Run 3 is the loop
+bench at typical from commit ea76c0c, with the preset fit on the transistor run's own deck (46 ns
+each); run 1 (commit f45d8ce) had a 41 ns preset fit deck of its own. Both ran on a machine shared
+with other benches.
 
 | Part | Run 3, typical: CPU | Run 3: wall | Run 1: CPU |
 |---|---|---|---|

@@ -53,10 +53,15 @@ code apart as expected (0.67 MHz a code).
 The lock point is now fitted with the transistor run's own deck: the whole top with the logic in
 d_cosim held in reset, the same 10 ns reference and operating point, the code reaching the bank
 through the logic and its kit buffers, and the code toggling between two neighbours at every falling
-edge of the reference, as the modulator does at a fraction of 1/2. Two such runs side by side, eight
-codes apart, measure from 26 to 46 ns, the first two cycles of the transistor run's loop. At typical
-this put the lock point at code 377.2, 13.7 codes (0.57%) below the coarse fit's estimate of 390.9
-from 6 ns windows, and the transistor run started 4.2 ps late and stayed within 12 ps of lock in all 12 cycles.
+edge of the reference, as the modulator does at a fraction of 1/2. The run measures from 26 to 46 ns,
+the first two cycles of the transistor run's loop. The first version ran two such runs side by side,
+eight codes apart. At typical this put the lock point at code 377.2, 13.7 codes (0.57%) below a
+coarse fit's estimate of 390.9 from 6 ns windows, and the transistor run started 4.2 ps late and
+stayed within 12 ps of lock in all 12 cycles.
+
+The bench now runs one such run at the lock code that the model bench's DCO table gives, and moves
+the preset from the measured frequency along the table's step a code. The table is fitted in the
+same run of the loop bench, so the second run and the bench's own band scan are no longer needed.
 
 The whole top also runs faster than the DCO alone at the same code: at code 380 in band 5 the
 preset fit's line gives 1.6019 GHz against the DCO alone's 1.5966 GHz (0.33%). The whole top

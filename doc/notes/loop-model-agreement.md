@@ -7,25 +7,24 @@ step (the transistor run's first error).
 
 ## How the loop bench runs the model
 
-The model's parameters come from runs that the loop bench makes at the corner anyway, plus two
-short block runs of bench model's own decks, run beside the coarse fit on the core it leaves idle.
-
-| Parameter | Source |
-|---|---|
-| `dco_mhz`, lock band | the preset fit's line at its two codes, and the coarse fit's codes 128, 256 and 384 scaled to meet that line at the lock point (the coarse fit reads the DCO early in its creep) |
-| `dco_mhz`, other bands | the band scan at code 256 with the same scale, and codes 0 and 511 in the lock band's shape |
-| `divider_delay_ps` | the divider at N = 16 (`benches/model_divider.sp`), written for every N |
-| `pd_offset_ps`, `pd_threshold_ps` | the detector at the corner's keeper code (`benches/model_pd.sp`), written for every code |
-| `ref_jitter_ps`, `dco_jitter_ps` | 0, as in the noiseless transistor run |
+The loop bench runs as the model bench's mode loop (`benches/model.py loop`). The model bench fits
+the model at the corner in the loop bench's own run folder and runs the logic's keeper calibration
+around it, and the loop bench then uses that parameter file as it stands, with the reference's and
+the DCO's jitter set to 0 as in the noiseless transistor run. The file carries a detector offset
+for each fitted keeper code and the code path's settling time constant.
 
 The case `model/cases/phase_step.case` starts the model cold at N = 16 with calibration skipped,
-the keeper code written and the acquisition gear held (CTRL = 5), so that it locks in the same gear
-as the transistor run's logic. At 300 us, long after lock (about 174 us), the DCO is pulled off by a
-drift for 9 ns inside one reference cycle, which moves the next fb edge by the step and nothing
-else. A first run without the drift gives the error that the step is added to, so both sequences
-start from the transistor run's first error. The model's DCO takes a new frequency at the start of
-its next period, so the step lands within one DCO period's worth of drift (0.9 ps off at fast). The
-bench checks that the model is locked in the lock band and in the acquisition gear at the step.
+the calibrated keeper code written and the acquisition gear held (CTRL = 5). At 600 us, long after
+lock, the model is put in the transistor run's state at its first compare:
+
+| State | How the model takes it |
+|---|---|
+| first phase error | a drift of the DCO over 9 ns before the compare, scaled once by what a first run missed, because the drift reaches the DCO through the code path's lag |
+| band and code | the scenario command `start`: the bank captures the preset band and integer code at the compare, as the cosim logic in reset shows them, and after the falling edge the filter's integral and the modulator restart from the preset, as the logic does when it leaves reset |
+| frequency at that code | a drift held on the table from the step on, so that the preset code runs at the frequency of the preset fit's line (1.6 GHz) and not at the table's |
+
+A first run without the step gives the error that the step is added to. The bench checks that the
+model's loop is locked in the acquisition gear (sequencer state S_LOCKED) just before the start.
 
 ## Results
 
@@ -217,3 +216,28 @@ a preset off by a code or more. The preset fit there measured codes 488.5 and 49
 the lock code to 431.60, 60 codes away, because the coarse fit's estimate was 491. At slow the model
 run is still not in lock in band 7 in the acquisition gear at the step, so there is no
 model_agreement figure.
+
+## Started from the transistor run's state
+
+Bench loop at typical (schematic), run from commit 905194c with the model bench of the fit branch at
+commit ca1f3b9, keeper code 9 from calibration. The run itself stopped before its model step (the
+model bench there has no `build_model`), so the comparison below is the fixed bench of commit
+6fa2acb on that run's recorded transistor errors and fit.
+
+The preset fit put the lock point at code 166.79 in band 6, 1.07 codes below the fit's table, so at
+the preset code the table gives 1599.03 MHz against the preset fit's 1600.00 MHz. Without the held
+drift the model started 6.1 ps a cycle slow and the figure was 234%.
+
+| Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistor run (ps) | 12.38 | 16.56 | 16.36 | 13.77 | 11.10 | 8.40 | 5.65 | 2.89 | 0.09 | -2.74 | -5.58 | -4.11 |
+| model (ps) | 12.38 | 18.04 | 18.18 | 16.97 | 15.75 | 10.21 | 7.63 | 6.41 | 5.20 | 3.98 | 2.76 | 1.55 |
+
+model_agreement is 67.5% (largest difference 8.34 ps in cycle 10, step 12.38 ps), against 92.2%
+before. Both start with the same growth from the integer code before release (+4.2 and +5.7 ps).
+From cycle 2 the transistor run falls by 2.6 to 2.8 ps a cycle while its filter's word sits only
+0.17 to 0.37 code above the preset, and it keeps falling at 2.8 ps a cycle at a word 0.05 code
+below it. Its DCO is about half a code faster than the preset fit found, so it still speeds up after
+the preset fit's window (26 to 46 ns), as in the note on the DCO's creep. The model's DCO has no
+such creep and falls by about 1.2 ps a cycle. The row is not met. Slow and fast were not run in this
+form.

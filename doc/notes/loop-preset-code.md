@@ -9,11 +9,12 @@ held, and that is less than the frequency error of the preset. The count and the
 in every cycle (count_errors 0, sign_errors 0), which shows that neither row sees this case.
 
 The cause is the preset, not the loop: the bench must start the transistor run from the lock
-point of the DCO it simulates. The loop bench now finds that point itself at the corner, first with
-a coarse straight fit across the band in 6 ns windows, then with a preset fit on the transistor
-run's own deck at two codes near the estimate (see the note on the transistor run's start). Short
-windows alone put the lock point about 0.5% too high, because the DCO keeps speeding up for tens of
-nanoseconds after it starts.
+point of the DCO it simulates. The loop bench finds that point itself at the corner. The model
+bench's fit, made in the loop bench's own run, gives the lock band, a first estimate of the code and
+the DCO's step a code from its table. One preset fit run on the transistor run's own deck then
+measures the output at that estimate, and the preset moves from there along the table's step to
+1.6 GHz (see the note on the DCO's creep). A table read at held codes alone can put the lock point
+about 0.5% away, because the DCO keeps speeding up for tens of nanoseconds after it starts.
 
 The case also shows the plan's weakness at the second review's case S2: with the integral held
 while saturated, any preset more than 4 codes off drifts away for good. That stands in the
