@@ -44,8 +44,14 @@ Scaled by the transistor run's ratio of 3.1, the whole bench would take about 24
 lightly loaded machine, against the 30 planned: the fit about 8, the preset fit about 4, and the
 settling and transistor runs about 13. That is an estimate from one loaded run, not a measurement
 made alone. The loop's own part after the fit no longer has a band scan, a
-coarse fit or a second preset fit run (217 s and half of 502 s at typical before). Slow and fast
-were not run in this form.
+coarse fit or a second preset fit run (217 s and half of 502 s at typical before).
+
+At fast (same commits, load average 3.5 to 6) the fit took 1203 s, the preset fit 742 s and the
+settling run 279 s. Calibration picked keeper code 9, the table put the lock point at band 3 code
+367.10, and the preset fit moved it 4.79 codes down to 362.30. The settling run gives start_error
+50.87 ps and lock_cycles 47 (counted with the bench's own measure from its printed errors). The
+transistor run was stopped after 21 minutes of CPU, unfinished, so fast has no transistor or model
+figures in this form. Slow was not run.
 
 ## Earlier form
 
