@@ -58,3 +58,12 @@ in this cut. The carry kick meets its row at every corner (see the carry-kick no
 The dco bench reads each slot of its band sweep from 1.6 ns after the clock edge, so the readings
 of a 32-code step lie about 6 codes (0.35%) behind the settled curve. That makes out_max and the
 upper code margins conservative, and the lower code margins a few codes optimistic.
+
+## In the model
+
+The model bench now reads the same settling from its own DCO walk, as the phase that each code step
+loses against an instant step: 1.69 to 1.80 ns at typical and 2.20 to 2.32 ns at slow over steps of
+60 to 280 codes (bench model, schematic, commits ca1f3b9 and a11570a). Dead time and lag together,
+that matches the table above. The model's DCO follows every code through a first-order lag of that
+time constant, and with it the model's loop peaks near 13 MHz at slow (see the note on the model's
+bandwidth).

@@ -65,22 +65,23 @@ sum.
 ## Run time
 
 CPU is that of ngspice's child processes, which the bench adds up by run folder and prints by part.
-The machine carried the other benches of the day (load average 9 to 11 on 8 cores), which costs
-about twice the CPU time of an idle machine, so every figure below is high by that much.
+The machine carried other benches at the same time (load average 9 to 11 on 8 cores). A load like
+that doubled the CPU time of the same work in the CI runs that the README compares, and no run on an
+idle machine was made here.
 
-| Part (bench model, schematic) | Typical, ca1f3b9 | Slow, a11570a | Fast, FASTCOMMIT |
+| Part (bench model, schematic) | Typical, ca1f3b9 | Slow, a11570a | Fast, f705509 |
 |---|---|---|---|
-| Detector, keeper codes 9 and 12 (sweep and two rounds each) | 155 + 157 s | 111 + 117 s | FASTPD |
-| DCO mid-code walk (8 settings and 2 spares) | 424 s | 344 s | FASTMID |
-| DCO lock walk (14 to 16 settings and 2 spares) | 611 s | 521 s | FASTLOCK |
-| DCO noise (6 kicks and .noise) | 385 s | 313 s | FASTNOISE |
-| Divider, N = 8 and 16 | 21 + 39 s | 22 + 28 s | FASTDIV |
-| Fit, all ngspice | 1792 s (29.9 min) | 1457 s (24.3 min) | FASTFIT |
-| Model cases | 199 s | 185 s | FASTCASES |
+| Detector, keeper codes 9 and 12 (sweep and two rounds each) | 155 + 157 s | 111 + 117 s | 135 + 138 s |
+| DCO mid-code walk (8 settings and 2 spares) | 424 s | 344 s | 488 s |
+| DCO lock walk (13 or 14 settings and 2 spares) | 611 s | 521 s | 641 s |
+| DCO noise (6 kicks and .noise) | 385 s | 313 s | 308 s |
+| Divider, N = 8 and 16 | 21 + 39 s | 22 + 28 s | 16 + 39 s |
+| Fit, all ngspice | 1792 s (29.9 min) | 1457 s (24.3 min) | 1766 s (29.4 min) |
+| Model cases | 199 s | 185 s | 172 s |
 
 The shared fit before it took 4429 to 5247 s of ngspice a corner (detector sweeps 2361 s, DCO walks
 1532 s, noise 479 s and dividers 64 s at typical, commit f97d167). The detector now costs about a
-seventh of that and the noise four fifths, but the DCO walks cost about two thirds of the fit,
+seventh of that and the noise four fifths, but the DCO walks cost more than half of the fit,
 because a DCO slot of 10 ns costs about 40 s of ngspice on this machine. The fit is still two to
 three times the 10 core-minutes planned. What would cut it further, in order of what it saves: the
 lock walk without the mid code of each band it visits (5 slots, but then a band's slope mixes two
@@ -92,24 +93,24 @@ points a cycle are set inside the jitter bench's `isf_run`, and one divider run.
 Bench `model`, schematics, DCO frequency in MHz at the codes that were read (codes 0 and 511 of
 every band are extended, as above):
 
-| Band | Typical (ca1f3b9) | Slow (a11570a) | Fast (FASTCOMMIT) |
+| Band | Typical (ca1f3b9) | Slow (a11570a) | Fast (f705509) |
 |---|---|---|---|
-| 0 | 256: 1185.5 | 256: 843.2 | FB0 |
-| 1 | 256: 1352.4 | 256: 959.8 | FB1 |
-| 2 | 176: 1559.3, 256: 1632.3, 457: 1813.0 | 256: 1158.3 | FB2 |
-| 3 | 176: 1933.5, 256: 2026.9, 427: 2215.7 | 256: 1437.3 | FB3 |
-| 4 | 197: 2394.7, 256: 2473.6, 356: 2607.8 | 90: 1580.3, 256: 1747.2, 315: 1804.6 | FB4 |
-| 5 | 176: 2683.1, 256: 2808.4, 392: 3011.3 | 256: 1980.9, 336: 2071.0 | FB5 |
-| 6 | 164: 3193.0, 256: 3360.6 | 115: 2183.3, 256: 2371.1, 336: 2475.3, 446: 2621.4 | FB6 |
-| 7 | 256: 4108.7 | 184: 2794.1, 256: 2914.9, 319: 3011.4, 454: 3226.7 | FB7 |
+| 0 | 256: 1185.5 | 256: 843.2 | 68: 1580.1, 256: 1769.3, 336: 1846.7 |
+| 1 | 256: 1352.4 | 256: 959.8 | 176: 1936.9, 256: 2027.8, 423: 2212.5 |
+| 2 | 176: 1559.3, 256: 1632.3, 457: 1813.0 | 256: 1158.3 | 176: 2332.7, 256: 2437.9, 386: 2606.7 |
+| 3 | 176: 1933.5, 256: 2026.9, 427: 2215.7 | 256: 1437.3 | 110: 2785.4, 176: 2891.1, 256: 3026.0, 370: 3204.5 |
+| 4 | 197: 2394.7, 256: 2473.6, 356: 2607.8 | 90: 1580.3, 256: 1747.2, 315: 1804.6 | 256: 3673.4 |
+| 5 | 176: 2683.1, 256: 2808.4, 392: 3011.3 | 256: 1980.9, 336: 2071.0 | 256: 4178.6 |
+| 6 | 164: 3193.0, 256: 3360.6 | 115: 2183.3, 256: 2371.1, 336: 2475.3, 446: 2621.4 | 256: 4969.7 |
+| 7 | 256: 4108.7 | 184: 2794.1, 256: 2914.9, 319: 3011.4, 454: 3226.7 | 256: 6062.1 |
 
 | Parameter | Typical | Slow | Fast |
 |---|---|---|---|
-| code step time constant (ns), median and range | 1.765 (1.693 to 1.804, 9 steps) | 2.223 (2.201 to 2.323, 9 steps) | FTAU |
-| divider delay at N = 8 and 16 (ps) | 524.7, 541.1 | 727.6, 749.8 | FDIV |
-| keeper 9: offset, levels 1 to 3 (ps) | +1.50, 8.50, 14.50, 22.00 | +1.50, 10.50, 19.50, 28.50 | FK9 |
-| keeper 12: offset, levels 1 to 3 (ps) | +0.50, 5.50, 10.50, 15.50 | +1.50, 8.00, 14.50, 21.50 | FK12 |
-| DCO white period jitter (ps a period), where | 0.612, N = 16 (band 6, code 164) | 1.238, N = 8 (band 4, code 90) | FJIT |
+| code step time constant (ns), median and range | 1.765 (1.693 to 1.804, 9 steps) | 2.223 (2.201 to 2.323, 9 steps) | 1.376 (1.342 to 1.397, 9 steps) |
+| divider delay at N = 8 and 16 (ps) | 524.7, 541.1 | 727.6, 749.8 | 380.0, 392.2 |
+| keeper 9: offset, levels 1 to 3 (ps) | +1.50, 8.50, 14.50, 22.00 | +1.50, 10.50, 19.50, 28.50 | +1.50, 6.50, 13.00, 18.50 |
+| keeper 12: offset, levels 1 to 3 (ps) | +0.50, 5.50, 10.50, 15.50 | +1.50, 8.00, 14.50, 21.50 | +0.50, 5.50, 8.50, 13.00 |
+| DCO white period jitter (ps a period), where | 0.612, N = 16 (band 6, code 164) | 1.238, N = 8 (band 4, code 90) | 0.875, N = 8 (band 0, code 68) |
 | reference edge jitter (ps) | 0.503 | 0.503 | 0.503 |
 
 The mid code of a band that the lock walk visits is read twice, after a band change in the first
@@ -117,8 +118,8 @@ walk and after a code step in the second. The two differ by 0.0% to 0.14% at typ
 against 2026.9 MHz) and by up to 0.29% at slow (band 7), which is the slow settling of a band change
 that the note on the DCO's creep after start-up describes. The table keeps the second reading, so
 that a band's slope comes from one walk. Every lock point lies within 35 codes of a code that was
-read at typical (4 codes for N = 16) and within 22 codes at slow, and every one lies between two
-codes that were read, so no lock point rests on an extended end.
+read (35 at typical, 22 at slow and 29 at fast, and 4, 17 and 3 codes for N = 16), and every one
+lies between two codes that were read, so no lock point rests on an extended end.
 
 ## Cases
 
@@ -137,34 +138,40 @@ trace's edge times, so no stimulus is added that could set the bang-bang gain it
 
 ## Results
 
-Bench `model`, model fitted at each corner from the schematics of commit e09c941:
+Bench `model`, model fitted at each corner from the schematics, commits ca1f3b9 (typical), a11570a
+(slow) and f705509 (fast), which differ only outside the fit and the model. The CI run of commit
+5ce969c (the README's table) is given for comparison.
 
-| Figure | Typical | Slow | Fast | Limit |
-|---|---|---|---|---|
-| retarget_us | 0.325 | 0.325 | no figure | at most 2 |
-| retarget_drift_us (worse of +1% and -1%) | 0.315 | 0.315 | no figure | at most 2 |
-| acq_bandwidth_mhz (N = 11) | 13.7 | 19.0 | no figure | at most 10 |
-| gear_ratio | 0.544 (tracking 7.4 MHz) | 0.536 (tracking 10.2 MHz) | no figure | at most 0.8 |
-| cold_start_us | 187.2 | 190.1 | no figure | stretch, none |
-| entry 4 codes, early: settled, locked (us) | 1.44, 2.05 | 1.34, 1.80 | | |
-| entry 4 codes, late: settled, locked (us) | 1.77, 2.40 | 1.74, 2.36 | | |
-| entry 13 codes, early: settled, locked (us) | 25.9, 26.6 | 26.2, 26.8 | | |
-| entry 13 codes, late: settled, locked (us) | 25.9, 26.7 | 26.3, 26.9 | | |
+| Figure | Typical | Slow | Fast | CI run of 5ce969c | Limit |
+|---|---|---|---|---|---|
+| retarget_us | 0.465 | 0.515 | 0.445 | 0.325, 0.365, 0.325 | at most 2 |
+| retarget_drift_us (worse of +1% and -1%) | 0.745 | 0.525 | 0.435 | 0.345, 0.355, 0.315 | at most 2 |
+| acq_bandwidth_mhz | 5.87 (N = 10) | 17.62 (N = 8) | 3.03 (N = 8) | 4.47, 9.12, 17.06 | at most 10 |
+| gear_ratio | 0.655 (tracking 3.84 MHz) | 1.03 (tracking 18.14 MHz) | 0.929 (tracking 2.82 MHz) | 0.63, 0.73, 1.19 | at most 0.8 |
+| cold_start_us | 188.3 | out of lock | 373.7 | 193, 500, out of lock | stretch, none |
+| entry 4 codes, early: settled, locked (us) | 2.24, 2.92 | 1.48, 2.59 | 1.78, 2.63 | | |
+| entry 4 codes, late: settled, locked (us) | 2.78, 3.46 | 3.00, 3.66 | 2.62, 3.45 | | |
+| entry 13 codes, early: settled, locked (us) | 28.3, 29.1 | 26.5, 27.3 | 26.2, 26.9 | | |
+| entry 13 codes, late: settled, locked (us) | 28.3, 29.0 | 27.0, 27.6 | 25.9, 26.6 | | |
 
-The table puts N = 10 at code 238 of band 2 and N = 12 at code 285 of band 3 at typical (309 and
-326 at slow), all near mid-band, so the case of two lock codes at opposite ends of their bands
-does not arise from the fitted tables. A 1% drift moves them by about 22 codes either way. The
-table's own entry for N = 12 lands within 0.6 codes of lock, and the entry cases land 4.05 and
-12.90 codes above lock at typical (4.24 and 13.11 at slow). With 4 codes the loop stays in phase
-acquisition and its phase settles within the retarget row's 2 us in every case, but the locked
-flag comes 2.05 to 2.41 us after the write (205 to 241 cycles), later than the 140 cycles the
-design review asked of the model. With 13 codes the sequencer falls back to frequency acquisition
-once and relocks after about 26 us.
+Most of the change comes from the code path's settling, which the model now carries. The same
+typical fit with the time constant set to 0 gives 0.315 us for the retarget and 0.305 us for both
+drifts (hand runs of the model on the bench's parameter file), against 0.465 and 0.745 us with it.
+Each code step then costs the phase of about 1.8 ns of the step, so the phase settles more slowly
+after the write, and a late first fb edge now settles in 2.6 to 3.0 us with 4 codes of entry
+error, past the retarget row's 2 us, while the early one settles in 1.5 to 2.2 us.
 
-The bandwidth estimates scatter: at typical the first cut of the fit, whose table differed by a
-few tenths of a percent, gave 14.2 MHz and a tracking bandwidth of 11.8 MHz (ratio 0.84), where
-this fit gives 13.7 and 7.4 MHz. The responses peak near 4 MHz and again near 10 MHz, so the
-first crossing of 0.707 moves with small changes.
+At slow the bandwidth case peaks at 2.3 near 13 MHz and reads 17.62 MHz, and with the time constant
+set to 0 the same fit gives 5.33 MHz. At typical the peak appears when the DCO's jitter is raised
+by 30% (see the note on the model's bandwidth). At fast the acquisition gear reads 3.03 MHz and
+holds 0.5 to 0.7 from 6 to 16 MHz, and the tracking gear 2.82 MHz, whose ratio of 0.93 misses
+gear_ratio. The fast figures of the CI run (17.06 MHz, 1.19) read past a peak near 15 MHz that this
+fit does not show.
+
+The cold start at slow ends out of lock with the time constant at 0 as well. There the DCO's jitter
+comes from N = 8 (1.238 ps a period) and the model applies it at N = 16 too, as the note on the cold
+start out of lock describes for fast. At fast the jitter (0.875 ps) is now taken at band 0's lock
+point of N = 8 and the cold start locks after 374 us.
 
 ## Bench pd
 
