@@ -192,6 +192,15 @@ neighbouring thresholds (three up, three down) is printed as `lsb_ps`, from the 
 Bench pd used to find the flips with a 1 ps sweep on the pd_gain deck over 1.3 times level 3 either
 side of the offset, about 60 compares.
 
+At typical (bench pd, commit 7e19970, schematic) calibration picks keeper code 9 at N = 16, a fitted
+code, and the steps are 6.75, 7.00 and 7.00 ps up and 6.50, 7.00 and 7.00 ps down, as in the CI run
+of commit 5ce969c (6.50 to 7.00 ps at code 9). Each of the eight thresholds on the pd_gain deck lies
+within 0.63 ps of the model deck's flip (for example up1 at +7.87 against +8.50 ps, dn3 at -21.87
+against -22.50 ps), so no fine run had to be widened, and the model deck with its 20 ps step limit
+agrees with the pd_gain deck at 4 ps within the 1 ps of its bisection. The bench took 903 s of
+ngspice for the fit and 666 s for the fine runs (26 minutes of CPU in all, with the model's
+calibration case), against a budget of 8 minutes for what follows the fit.
+
 Each fine run begins with one compare that is dropped, because near its threshold the sign
 comparator dithers over a quarter picosecond and the first compare of a run starts from the
 operating point, and its threshold counts the compares on the low side, which gives the midpoint of
