@@ -79,6 +79,11 @@ idle machine was made here.
 | Fit, all ngspice | 1792 s (29.9 min) | 1457 s (24.3 min) | 1766 s (29.4 min) |
 | Model cases | 199 s | 185 s | 172 s |
 
+Bench pd at typical (commit 7e19970) made the same fit without the DCO noise in 903 s, when the
+load had fallen to about 7: the DCO walks took 671 s against 1035 s in bench model and the detector
+191 s against 312 s, with the same results to the last digit printed, so the figures above move
+with the load by about half.
+
 The shared fit before it took 4429 to 5247 s of ngspice a corner (detector sweeps 2361 s, DCO walks
 1532 s, noise 479 s and dividers 64 s at typical, commit f97d167). The detector now costs about a
 seventh of that and the noise four fifths, but the DCO walks cost more than half of the fit,
