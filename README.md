@@ -109,8 +109,8 @@ CPU time in the CI run of commit bc60530 (loop 42.6 core-minutes at typical, mod
 work took about twice the CPU time on this machine on this day, and the 80-minute budget was missed by
 32 minutes. The time-outs are now 110 minutes for the loop, 90 for model and pd, and 60 for jitter
 and dco. The pd_offset deck now finds the sign flip by bisection over short transients at keeper
-code 9, in 59 s of CPU a sample on the shared machine, and puts the worst of the 30 samples at
-9.375 ps (commit 4ccb4ef, "Detector: mismatch offset of the follower generator").
+code 9, in 43 s of CPU a sample on the shared machine, and puts the worst of the 30 samples at
+9.375 ps (commit 4e0277f, "Detector: mismatch offset of the follower generator").
 
 ## Sign-off
 

@@ -40,9 +40,11 @@ short transients that each judge one input time.
 | decision | up0_in at the end of the transient, set means fb is later than the flip |
 | search | -16 to +16 ps halved 7 times, so the flip lies within 0.125 ps of the printed value |
 
-Each trial sets tin with alterparam and a reset. A trial costs about 1600 Newton iterations (210 for
-the operating point, 445 time points), so a sample costs about 11,200. A 31 ns slice of the old
-deck took 9761 iterations, which puts the whole scan near 48,500.
+Each trial moves fb's second edge to tin with `alter` on fb's source. The first form of the deck
+set tin with alterparam and a reset, but a reset parses the netlist again, and ten resets of this
+deck took 11.4 s of CPU against 1.1 s for a run with none. A trial costs about 1600 Newton
+iterations (210 for the operating point, 445 time points), so a sample costs about 11,200. A 31 ns
+slice of the old deck took 9761 iterations, which puts the whole scan near 48,500.
 
 The run is void, and prints no offset_ps, when a lead-in sets up0 (the flip lies below the
 lead-in), when up0_in ends between 0.2 and 1 V, or when the bracket never leaves an end of the
@@ -65,8 +67,9 @@ read the judged compare's output times.
 
 The two samples differ by 56 ps in ya and by 4.3 ps in the skew, while the repeats of one sample
 agree in every printed digit, before and after another input time. So a reset keeps the sample's
-mismatch, and the bisection judges one circuit. A hand run of sample 2 that moved fb with `alter`
-on its source, with no reset, gave the same seven decisions and the same flip.
+mismatch, and a bisection with resets judges one circuit. `alter` parses nothing again, and a hand
+run of sample 2 that moved fb with it gave the same seven decisions and the same flip as the run
+with resets.
 
 ### The decision at the flip
 
@@ -86,8 +89,9 @@ the lead-in.
 
 Both decks ran at keeper code 9 through `signoff sim signoff/rufous_tick.toml pd_offset --corner
 typical --samples 5`, which draws samples 1 to 5 with the same seeds for any deck. The scan was a
-copy of the old deck with its keeper code moved from 7 to 9, the bisection the deck of commit
-4ccb4ef. The scan prints the magnitude only.
+copy of the old deck with its keeper code moved from 7 to 9. The bisection ran just before commit
+4ccb4ef, which changed only two comments of its deck, and the 30-sample run of that commit gives the
+same five flips. The scan prints the magnitude only.
 
 | Sample | Scan | Bisection (flip) |
 |---|---|---|
@@ -98,17 +102,21 @@ copy of the old deck with its keeper code moved from 7 to 9, the bisection the d
 | 5 | 6.25 ps | 6.125 ps (-6.125) |
 
 Every bisection flip lies inside the 0.5 ps step in which the scan saw up0 set, so the two agree
-within 0.125 ps. Both ran on the shared machine at a load average of 8 to 10 on 8 cores. The scan
-took 183 to 305 s of ngspice's elapsed time a sample (248 s on average), and the bisection 305 s
-of CPU for the five samples, 61 s a sample.
+within 0.125 ps. Both ran on the shared machine at a load average of 8 to 10 on 8 cores, one
+ngspice process at a time. The scan took 954 s of CPU for the five samples, 191 s a sample, and
+the bisection (then still with resets) 305 s, 61 s a sample.
 
 ### 30 samples
 
-All 30 samples at typical and keeper code 9 (`signoff sim ... --samples 30`, commit 4ccb4ef) put
-the flip at most 9.375 ps from zero, in sample 21 (+9.375 ps), against the specification's 12 ps.
-The flips run from -6.625 to +9.375 ps, with a mean of +0.74 ps and a sigma of 4.1 ps (2.36 ps for
-the magnitudes that the bench prints). No run was void. The 30 samples took 1773 s of CPU, 59 s a
-sample, and 30.5 minutes of wall time at a load average of 8 to 10 on 8 cores.
+All 30 samples at typical and keeper code 9 (`signoff sim ... --samples 30`) put the flip at most
+9.375 ps from zero, in sample 21 (+9.375 ps), against the specification's 12 ps. The flips run
+from -6.625 to +9.375 ps, with a mean of +0.74 ps and a sigma of 4.1 ps (2.36 ps for the
+magnitudes that the bench prints). No run was void. Both forms of the deck gave the same 30 flips.
+
+| Deck | Commit | User CPU, 30 samples | CPU a sample | Wall time | Load average |
+|---|---|---|---|---|---|
+| alterparam and reset | 4ccb4ef | 1773 s | 59 s | 30.5 min | 8 to 10 |
+| alter | 4e0277f | 1286 s | 43 s | 21.6 min | 6.5 to 10 |
 
 | Sample | Flip | Sample | Flip | Sample | Flip |
 |---|---|---|---|---|---|
