@@ -55,6 +55,25 @@ the tail diode with a smaller ratio to the stage tails, or a buffer on vtail, an
 replica), which changes the DAC's current, the swing reference and the power, so it was not tried
 in this cut. The carry kick meets its row at every corner (see the carry-kick note).
 
-The dco bench reads each slot of its band sweep from 1.6 ns after the clock edge, so the readings
-of a 32-code step lie about 6 codes (0.35%) behind the settled curve. That makes out_max and the
-upper code margins conservative, and the lower code margins a few codes optimistic.
+## The slow tail
+
+After the first 90% the step keeps creeping for tens of ns. Hand runs of the three-code band deck
+(typical, band 6, the register bank stepping every 14 ns from code 0 to 256 to 511, and in a second
+run from 511 to 256 to 0) counted the ring over 1 ns windows:
+
+| Time after the clock edge (ns) | 3 | 5 | 8 | 13 |
+|---|---|---|---|---|
+| 0 to 256, output frequency (GHz) | 1.6627 | 1.6691 | 1.6728 | 1.6752 |
+| 256 to 511 | 1.8869 | 1.8924 | 1.8957 | 1.8980 |
+| 511 to 256 | 1.6902 | 1.6841 | 1.6810 | |
+| 256 to 0 | 1.4537 | 1.4462 | 1.4416 | |
+
+A bank that starts at code 511 gives 1.9000 GHz from 2 ns on, flat to 0.01%, and one that starts at
+code 0 gives 1.4360 GHz. So 13 ns after a 256-code step the ring is still 0.1% from its settled
+frequency, and the tail is the same up and down. The operating point leaves every flip-flop of the
+bank at 0, so every deck whose bank loads its code at the first clock edge sees this tail: the old
+band sweep read its slots a few codes behind the settled curve, the point decks read 0.7% low (see
+the range note), and the jitter bench's ring kept speeding up for tens of ns (see the ring-settling
+note). The dco and jitter benches now preset the bank to its band and code in the operating point,
+which is why their readings no longer depend on the code path's lag. The tail itself is a property
+of the DAC and is not traced.

@@ -29,6 +29,17 @@ After the second cut of the range (cascoded DAC, new capacitors), the dco bench 
 Its top lock point sits at code 457, where a code is worth least (0.049%), which makes its drift the
 largest in codes.
 
+The dco bench now reads every frequency on a DCO that holds its code from the operating point on
+(see the DCO note), so the lock codes no longer lag the settled curve. At slow they fall 13 and 20
+codes lower (band 4 at code 117, band 7 at code 437), which leaves N = 16 with 74 codes of margin
+instead of 54. Commit 708c021 gives:
+
+| Corner | Lock points (band, code) | dco_drift_codes (N = 8, N = 16) | drift_reserve_codes |
+|---|---|---|---|
+| Typical | 2, 225.7 and 6, 172.5 | 427, 467 | -294 |
+| Slow | 4, 117.4 and 7, 436.7 | 444, 533 | -458 |
+| Fast | 0, 94.5 and 3, 375.4 | 327, 422 | -287 |
+
 ## Cause
 
 Temperature moves the frequency by about 16% from -40 to 125 C, and vdd_cml by 7% to 10% over

@@ -86,3 +86,9 @@ edge). These read about 0.7% below the bench's sweep, which reads after a longer
 The dco bench on the design that was taken gives out_max 1.642 GHz at slow with N = 16 at code 457
 of band 7 (54 codes from the top), and out_min 0.753 GHz at fast with N = 8 at code 97 of band 0.
 The figures at every corner are in the DCO design note.
+
+The point decks of this note loaded their code through the register bank at the first clock edge,
+after an operating point at code 0, so they read a ring that was still creeping after a step of
+several hundred codes: about 2% low at slow against a ring that holds its code from the start
+(band 7, code 511: 1.6271 GHz here, 1.6584 GHz held, see the code path note). The dco bench now
+reads held codes, so its out_max at slow is about 1% above the figure of the old sweep.

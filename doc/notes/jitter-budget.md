@@ -12,13 +12,16 @@ period jitter) is deterministic and is never counted here.
 
 | Step | Deck | What it gives |
 |---|---|---|
-| lock point | `jitter_dco.sp`, two copies at codes 0 and 511, then at the code found and 16 codes apart | band and code for a 3.2 GHz ring, ring gain in Hz a code |
-| ISF | `jitter_dco.sp`, a reference copy and a kicked copy at the lock code, 24 differential kicks of 0.25 fC on r1, five cycles apart and stepping through the phase | phase shift of each kick, node capacitance from the first kick's step, charge swing |
+| lock point | `jitter_dco.sp`, two copies at codes 0 and 511, then at the code found and 16 codes apart, each read from 3 to 6 ns | band and code for a 3.2 GHz ring, ring gain in Hz a code |
+| ISF | `jitter_dco.sp`, a reference copy and a kicked copy at the lock code, 12 differential kicks of 0.25 fC on r1 from 3.5 ns on, five cycles apart and stepping through the phase, in two runs side by side | phase shift of each kick, node capacitance from the first kick's step, charge swing |
 | noise | `jitter_noise.sp`, a stage on the real DAC and replica held at five input voltages from 0 to the ring's peak, with the next stage as load, and a copy on noiseless copies of vtail and vpl | differential current noise at the stage output, white (at the ring frequency) and flicker (K/f below 100 kHz), shared and local |
 | loop | RTL parameters of `rufous_logic` | tracking-gear words KP_TRK and KI_TRK, the detector LSB the gains were built for |
 
 Every deck runs at the corner's models through the cells that signoff hands over, so nothing of
-the circuit is typed into the bench.
+the circuit is typed into the bench. The copies in `jitter_dco.sp` are the DCO without its register
+bank (`benches/dco_held.sp`, the lines of spice/dco.sp less the twelve flip-flops), whose DAC holds
+its code from the operating point on. The ring then runs at its settled frequency within about
+2 ns, and a copy costs about 2.5 times less to simulate than through the bank.
 
 Each kick's phase shift is the mean shift of the kicked copy's zero crossings against the
 reference copy, from 2.5 cycles after the kick to the next kick, less the same mean before it.
@@ -72,6 +75,46 @@ so the sampling of the ISF moves the figure by about 1%. `doc/plots/phase_noise.
 made by `tools/plot_phase_noise.py` from the run folder. The bench took 8 min of one core (7 min 38 s
 in the run above), most of it in the ISF transient.
 
+## Bench time
+
+The bench took 32.5 minutes of wall time in the CI run of commit 5ce969c, with its kick runs and
+the held-code runs all loading their codes through the register bank. It now runs the DCO without
+its bank (see above), reads the held-code runs from 3 to 6 ns instead of 4 to 10 ns, starts the kicks
+at 3.5 ns instead of 5 ns, and takes the noise at 5 points a decade instead of 10. At typical
+(`signoff sim ... jitter --corner typical`, commit 5c27908, schematic, load average about 9.5 on
+the 8 cores) the bench's ngspice runs took 8.7 minutes of CPU time (cpu_minutes 8.66) in 6.2 minutes
+of wall time.
+
+| Source | Commit f97d167 | Held DCO, 24 kicks | Change |
+|---|---|---|---|
+| DCO flicker, bias network | 22.5 ps | 21.0 ps | -6.5% |
+| DCO flicker, stage devices | 17.2 ps | 17.7 ps | +2.7% |
+| DCO white | 9.6 ps | 9.4 ps | -2.1% |
+| Detector quantisation | 3.2 ps | 3.0 ps | -5.6% |
+| Modulator | 1.7 ps | 1.7 ps | |
+| Reference | 0.1 ps | 0.1 ps | |
+| rms_ps | 30.1 ps | 29.2 ps | -2.9% |
+
+The lock point is band 6, code 170 (code 175 before), because the held-code runs now read the
+settled ring, and the ring gain there is 581 ppm a code (564 before). The kick run's ring now runs
+at 3.1999 GHz, the frequency it was planned for, so the 24 kicks fall evenly over one cycle; before,
+the ring was still speeding up and the kicks spread over 1.7 cycles. Taken with the old gain, the
+new run's ISF and noise give 29.9 ps, so about 2.3 of the 2.9% come from the gain and the rest from
+the ISF's sampling and the held DCO.
+
+The kick count stays at 24. From the same run, every other kick (12) gives 27.6 ps and every third
+(8) 23.2 ps, and a run with 12 kicks (commit d289982) gave 27.6 ps. The ISF falls from its peak to less than half
+within a twelfth of a cycle after each zero crossing of r1, and the flicker terms weigh the ISF by
+the sign of the stage input, so they depend on where that steep part falls. 12 evenly spaced kicks
+do not resolve it, and from the trend (8, 12 and 24 kicks) 24 still read 2 to 5% low. Kicks placed
+densely around the two crossings and sparsely elsewhere would resolve the shape with fewer runs;
+that is not built.
+
+The five held points stay as well: leaving out the point at 0.65 of the peak gives 34.4 ps, and
+leaving out 0.15 and 0.65 together 15.0 ps, so the interpolation of the noise over the stage input
+is itself coarse at five points. Five points a decade instead of ten moved the estimate by 0.02%
+(the 12-kick run's spectra taken at every other point).
+
 ## Assumptions of the estimate
 
 - The ring is linear-time-varying around its limit cycle: 0.25 fC kicks shift the phase by at most
@@ -90,7 +133,7 @@ in the run above), most of it in the ISF transient.
 - At this much jitter the detector saturates often, so the linear loop itself is only a guide; the
   figure says that the DCO's noise is far too high, not by how much exactly.
 - The sigma-delta's code error is white and uniform over one code, with no tones.
-- The held-code runs read the ring between 4 and 10 ns, while it is still speeding up, so the kick
-  run settles 0.5% above 3.2 GHz. The noise hardly depends on so small a step, and the kick
-  spacing, planned from the held-code frequency, spreads the 24 kicks over 1.7 cycles instead of
-  one.
+- The ISF is sampled at 24 evenly spaced kicks, which read the flicker terms a few percent low
+  (see Bench time).
+- The noise over the cycle is interpolated between five held input voltages, to which the flicker
+  terms are sensitive (see Bench time).

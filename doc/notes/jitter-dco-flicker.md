@@ -41,3 +41,12 @@ at 564 ppm a code, and the ring holds 9.44 fC of charge swing (44.3 fF at 0.213 
 The bias network's flicker is 22.5 ps against 26.7 ps in the first run above, and the held
 stage's flicker at 1 MHz still rises from 19 to 96 pA/rtHz as it switches. With the bias flicker
 taken as independent in each stage the estimate is 23.0 ps. Not fixed, for the reasons above.
+
+## On the held DCO
+
+With the jitter bench's copies on the DCO without its register bank (jitter bench, typical,
+schematic, commit 5c27908), the estimate is 29.2 ps rms: bias network flicker 21.0 ps, stage
+flicker 17.7 ps, white 9.4 ps, detector 3.0 ps, modulator 1.7 ps.
+The lock point is band 6, code 170, at 581 ppm a code, and the ring holds 9.35 fC of charge swing
+(43.9 fF at 0.213 V, Gamma rms 0.57). The change against 30.1 ps is explained in the jitter budget
+note. Not fixed.

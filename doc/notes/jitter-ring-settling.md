@@ -23,3 +23,13 @@ A bench that reads the DCO a few nanoseconds after start (the dco bench's sweep 
 will place the lock point about 0.5% low. That is the size of the offset that the transistor loop
 run shows between its fit and the running DCO, but whether the loop bench's fit reads the ring
 that early has not been checked here. Not fixed: the jitter bench only notes it, because the noise estimate hardly depends on it.
+
+## Cause
+
+The creep is the code path's slow tail, not a bias node settling from the operating point. The
+operating point leaves every flip-flop of the register bank at 0, so the deck ran at code 0 until
+its first clock edge loaded code 397, and a code step keeps creeping for tens of ns (see the code
+path note, where a bank that starts at its code runs flat within 0.01% from 2 ns on). The jitter
+and dco benches now run the DCO without its register bank (benches/dco_held.sp), its DAC holding
+the code from the operating point on, so the held-code runs read the settled ring and the kick run
+settles at the frequency they found.
