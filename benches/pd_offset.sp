@@ -4,7 +4,7 @@
 
 * Each trial is two compares, a lead-in with fb lead from ref and the judged one with fb tin from ref.
 * settle covers up0's latch after a slow decision at the flip (up0_in rises up to 1.4 ns after ref).
-.param keeper=9 period=2n first=0.1n settle=1.6n lead=-16p tin=0
+.param keeper=8 period=2n first=0.1n settle=1.6n lead=-16p tin=0
 .param k0={keeper-2*floor(keeper/2)} k1={floor(keeper/2)-2*floor(keeper/4)}
 .param k2={floor(keeper/4)-2*floor(keeper/8)} k3={floor(keeper/8)-2*floor(keeper/16)}
 

@@ -133,3 +133,10 @@ magnitudes that the bench prints). No run was void. Both forms of the deck gave 
 
 The 16 ps span leaves 6.6 ps beyond the largest flip. A flip beyond it voids the run, and would
 fail the row in any case.
+
+### Keeper code 8
+
+With the calibration reading the compare after its return step, the logic's calibration picks keeper
+code 8 at typical (bench pd, typical, schematic, merged tree before CI: steps of 7.5 to 8 ps), so the
+deck now runs code 8. The 30 samples above were run at code 9; the CI run of this tree gives the
+figure at code 8.
