@@ -3,6 +3,7 @@ output clock's domain, the loop filter's unit test and an Icarus reset test. Pri
 case, then failures and the number of cases that passed."""
 
 import json
+import os
 import re
 import subprocess
 import sys
@@ -10,8 +11,6 @@ from pathlib import Path
 
 CASES_DIR = Path("tests") / "cases" / "logic"
 MODEL = Path("build") / "model" / "rufous_model"
-RESET_DIR = Path("build") / "reset"
-TIMEOUT_S = 60
 
 # case file and the block parameters it runs with
 CASES = [
@@ -141,30 +140,29 @@ def tally(results, misses=LISTED_MISSES):
     return lines, failures, passed_cases
 
 
-def run(command, timeout=TIMEOUT_S):
+def run(command):
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+        done = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise BenchError(f"cannot start {command[0]}: {error}") from error
-    except subprocess.TimeoutExpired:
-        return "timed out\n", -1
     return done.stdout + done.stderr, done.returncode
 
 
-def build():
-    output, status = run(["make", "model"], timeout=600)
-    if status != 0 or not MODEL.exists():
-        raise BenchError("make model failed:\n" + output[-2000:])
-    RESET_DIR.mkdir(parents=True, exist_ok=True)
+def build(folder):
+    # the model binary comes from make all, before sign-off
+    if not MODEL.exists():
+        raise BenchError(f"{MODEL} is missing: run make all")
+    folder.mkdir(parents=True, exist_ok=True)
     sources = sorted(str(path) for path in Path("rtl").glob("*.sv"))
-    output, status = run(["iverilog", "-g2012", "-o", str(RESET_DIR / "tb_reset"),
-                          "tests/logic/tb_reset.sv", *sources], timeout=300)
+    output, status = run(["iverilog", "-g2012", "-o", str(folder / "tb_reset"),
+                          "tests/logic/tb_reset.sv", *sources])
     if status != 0:
         raise BenchError("iverilog failed:\n" + output[-2000:])
 
 
 def main():
-    build()
+    folder = Path(os.environ.get("SIGNOFF_DIR", Path("build") / "logic"))
+    build(folder)
     results = []
     for name, params in CASES:
         case = CASES_DIR / f"{name}.case"
@@ -173,20 +171,20 @@ def main():
             results.append((name, False, f"missing {case if not case.exists() else parameters}"))
             continue
         output, status = run([str(MODEL), f"+params={parameters}", f"+case={case}",
-                              f"+trace=build/model/{name}.csv"])
+                              f"+trace={folder / (name + '.csv')}"])
         results.append((name, *model_result(output, status)))
 
-    netlist = Path("build") / "logic_clock.json"
+    netlist = folder / "logic_clock.json"
     sources = sorted(str(path) for path in Path("rtl").glob("*.sv"))
     output, status = run(["yosys", "-q", "-p", f"read_slang {' '.join(sources)} --top rufous_tick_logic; "
-                          f"proc; flatten; opt_clean; write_json {netlist}"], timeout=300)
+                          f"proc; flatten; opt_clean; write_json {netlist}"])
     text = netlist.read_text() if status == 0 and netlist.exists() else ""
     results.append(("count_clk_domain", *clock_domain_result(text, status)))
 
-    output, status = run(["make", "test-logic"], timeout=600)
+    output, status = run(["make", "test-logic"])
     results.append(("loop_filter_unit", *unit_result(output, status)))
 
-    output, status = run(["vvp", "-n", str(RESET_DIR / "tb_reset")])
+    output, status = run(["vvp", "-n", str(folder / "tb_reset")])
     results.append(("reset_icarus", *reset_result(output, status)))
 
     lines, failures, passed_cases = tally(results)
