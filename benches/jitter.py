@@ -155,7 +155,9 @@ def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts
     each = kicks // parts
     spacing = (KICK_GAP_CYCLES + 1 / kicks) * ring_period
     edge, width = 2e-12, 3e-12
-    first = KICK_START
+    # A slow ring (the model's lock point at N = 8) needs more than the usual 1.5 ns of saved run
+    # before the kicks to hold two whole cycles ahead of the first one.
+    first = max(KICK_START, KICK_START - 1.5e-9 + 3.5 * ring_period)
 
     def part(index):
         start = first + index * each / kicks * ring_period

@@ -23,7 +23,7 @@ table's step to 1.6 GHz. The settling and transistor runs then go side by side, 
 process each, and the model's two or three runs follow. The CPU figures are ngspice's own analysis
 time of each run.
 
-Run at typical from commit 905194c with the model bench of the fit branch at commit ca1f3b9, on
+Run at typical from commit 905194c with the model bench of commit ca1f3b9, on
 the machine shared with the other benches (load average 9 to 11 on 8 cores throughout), so every
 part took about three times its time on a lightly loaded machine (the transistor run 2065 s against
 663 s in the run of commit eb71473 below).

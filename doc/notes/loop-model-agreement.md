@@ -219,7 +219,7 @@ model_agreement figure.
 
 ## Started from the transistor run's state
 
-Bench loop at typical (schematic), run from commit 905194c with the model bench of the fit branch at
+Bench loop at typical (schematic), run from commit 905194c with the model bench of
 commit ca1f3b9, keeper code 9 from calibration. The run itself stopped before its model step (the
 model bench there has no `build_model`), so the comparison below is the fixed bench of commit
 6fa2acb on that run's recorded transistor errors and fit.

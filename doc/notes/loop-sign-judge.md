@@ -57,7 +57,7 @@ bench's own measurement, and the decoding is fixed in commit 07a62fb.
 ## First run at typical
 
 Bench loop at typical (schematic, keeper code 9 from calibration), run from commit 905194c with the
-model bench of the fit branch at commit ca1f3b9. The run printed sign_errors = 12. Eleven of them
+model bench of commit ca1f3b9. The run printed sign_errors = 12. Eleven of them
 were the deck's decoding slip: `/{64*vdd}` in a B source reads as `/64*vdd` in ngspice, so word
 and held integral came out 1.44 times too large and no written code followed its word. With the
 recorded data decoded as the fixed deck does, 11 in-lock cycles are judged and one is wrong.
