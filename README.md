@@ -19,13 +19,14 @@ fb ------>| input buffer --+                                 +------------------
   ^       +-----------------------------------------------------------------------------------+  logic (SV)
   |                                                                                               loop filter,
   |  divider: 2/3 CML cell --> CML to CMOS --> 3 TSPC 2/3 cells --> retiming flop, fb buffer       sigma-delta,
-  |     ^                                                                                          sequencer,
-  |     |                                                                                          band table,
+  |     ^        ^                                                                                 sequencer,
+  |     |        +--- programme register (p, n16, restart) on ref_in <--- p, n16, divider_restart --+ band table,
   |     |                                                                                          calibration,
-  |     |                                                                                          registers
-  |   CML /2 <--- DCO: 4-stage npn13G2 CML ring, 3 band bits, 9-bit tail DAC <--- band, code -------+
-  |     |
-  |     +--> CML to CMOS --> output buffer --> clk_out
+  |     |                                                                                          counter,
+  |   CML /2 <--- DCO: 4-stage npn13G2 CML ring, 3 band bits, 9-bit tail DAC <--- band, code -------+ registers
+  |     |                                                                                          ^
+  |     +--> CML to CMOS --> output buffer --> clk_out                                             |
+  |                               +--> count_clk (kit buffer) -------------------------------------+
   +--- bias cell serves every block
 ```
 

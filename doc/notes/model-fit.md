@@ -222,3 +222,15 @@ the DCO noise, the calibration case above, and then `run(header, netlist, folder
 keeper)` of `benches/loop.py` with the parameter file, the DCO table and the keeper code that the
 logic's calibration picked around the model fitted in the same run. The bench prints that code and
 where it came from.
+
+## DCO noise run at fast
+
+In the CI run of commit 6c62611 the model bench stopped at fast in its DCO noise run with "no whole
+reference cycle before the first kick", so every model row at fast went unmeasured. The noise run
+reuses the jitter bench's kick run, which saves its data from 1.5 ns before the first kick at
+3.5 ns. That holds two whole cycles of the ring at the jitter bench's 3.2 GHz, but the model's noise
+run sits at the lock point of N = 8 at fast, a ring of about 1.6 GHz, whose period of 0.6 ns leaves
+one. The first kick now comes no earlier than 3.5 ring periods after the saved data starts, which
+leaves the jitter bench at 1.6 GHz unchanged (its kicks still start at 3.5 ns). Bench model at fast
+on the fixed commit, alone on the machine, gave retarget 0.655 us, retarget_drift 0.655 us,
+acq_bandwidth 3.13 MHz, gear_ratio 0.806 and cold_start 461 us, with 856 s of fit and 1082 s in all.
