@@ -32,67 +32,71 @@ fb ------>| input buffer --+                                 +------------------
 
 ## Results
 
-Figures of commit 5ce969c, every block simulated from its schematic with estimated wire loads, no
-layout yet, from its CI run (`bash .ci/run` in a fresh clone with an empty HOME), which ended
-SIGNOFF FAIL after 6744 s. Three things failed that were not on the pending list: the dco bench at
-fast passed its 30-minute time-out, and acq_bandwidth and gear_ratio missed at fast. The dco bench
-now has a 60-minute time-out and the two rows stand in `signoff/pending`. The DCO figures at fast are
-from the CI run of commit bc60530, whose DCO is the same. "settling run" and "transistor run" are the
-two runs of the loop bench (`doc/notes/loop-cpu-time.md`), and "model" means the real-number model
-fitted on the schematics at that corner by bench `model`. A row marked open stands in
+Figures of the CI run of commit 6c62611 (`bash .ci/run` in a fresh clone with an empty HOME, 3700 s),
+every block simulated from its schematic with estimated wire loads, no layout yet. That run ended
+SIGNOFF FAIL on two things that were not on the pending list: sign_errors read 1 at typical, and the
+model bench stopped at fast in its DCO noise run. sign_errors now stands in `signoff/pending`, and the
+noise run is mended (`doc/notes/model-fit.md`, section "DCO noise run at fast"), so the model's fast
+figures below come from bench model run alone on the mended commit (`signoff sim`), not from CI.
+"settling run" and "transistor run" are the two runs of the loop bench (`doc/notes/loop-cpu-time.md`),
+and "model" means the real-number model fitted on the schematics at that corner by the bench itself.
+Every loop and detector figure is taken at the keeper code that the logic's calibration picks around
+the model fitted at that corner (8, 11 and 7 at typical, slow and fast). A row marked open stands in
 `signoff/pending` with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| out_min | at most 0.8 GHz | 0.501 | 0.354 | 0.753 (bc60530) | schematic, bench dco | met |
-| out_max | at least 1.6 GHz | 2.314 | 1.642 | 3.400 (bc60530) | schematic, bench dco | met |
-| band_overlap (worst pair) | at least 20% | 28.9 | 33.2 | 24.6 (bc60530) | schematic, bench dco | met |
-| code_margin | at least 32 | 181 | 54 | 97 (bc60530) | schematic, bench dco | met |
-| carry_kick | at most 5 ps | 0.71 | 1.10 | 0.85 (bc60530) | schematic, bench dco | met |
-| drift_reserve (project row) | at least 0 codes | -295 | -499 | -309 (bc60530) | schematic, bench dco | open |
+| out_min | at most 0.8 GHz | 0.501 | 0.354 | 0.751 | schematic, bench dco | met |
+| out_max | at least 1.6 GHz | 2.326 | 1.658 | 3.407 | schematic, bench dco | met |
+| band_overlap (worst pair) | at least 20% | 29.7 | 34.1 | 25.2 | schematic, bench dco | met |
+| code_margin | at least 32 | 172 | 74 | 95 | schematic, bench dco | met |
+| carry_kick | at most 5 ps | 0.71 | 1.10 | 0.85 | schematic, bench dco | met |
+| drift_reserve (project row) | at least 0 codes | -294 | -458 | -287 | schematic, bench dco | open |
 | divider_count | 0 | 0 | 0 | 0 | schematic, bench divider | met |
-| pd_offset (30 samples) | at most 12 ps | 8.75 worst | | | schematic with mismatch, bench pd_offset | met |
-| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 6.50 to 7.00 (code 9) | 6.25 to 7.00 (code 12) | 5.75 to 6.25 (code 9) | keeper code from the logic's calibration around the model, steps on the schematic, bench pd | open |
-| lock_typical | at least 20 cycles | 46 | | | settling run: schematic detector, DCO fitted, exact divider | met |
-| lock | at least 20 cycles | 46 | 47 | 47 | settling run | met |
-| start_error | at least 40 ps | 57.1 | 53.5 | 51.6 | settling run | met |
+| pd_offset (30 samples, keeper code 8) | at most 12 ps | 9.13 worst | | | schematic with mismatch, bench pd_offset | met |
+| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.50 to 8.00 (code 8) | 7.00 to 7.75 (code 11) | 7.25 to 8.00 (code 7) | keeper code from the logic's calibration around the model, steps on the schematic, bench pd | met |
+| lock_typical | at least 20 cycles | 47 | | | settling run: schematic detector, DCO fitted, exact divider | met |
+| lock | at least 20 cycles | 47 | 47 | 47 | settling run | met |
+| start_error | at least 40 ps | 56.1 | 49.7 | 50.9 | settling run | met |
 | count_errors | 0 | 0 | 0 | 0 | transistor run: schematic, every block | met |
-| sign_errors | 0 | 0 | 0 | 0 | transistor run: schematic, every block | met |
-| period_jitter | at most 15 ps, in lock | 0.72 | 0.85 | 0.67 | transistor run: schematic, every block | met |
-| model_agreement | at most 20% | 92.2 | no figure | 122 | model against the transistor run | open |
-| retarget | at most 2 us | 0.325 | 0.365 | 0.325 | model | met |
-| retarget_drift | at most 2 us | 0.345 | 0.355 | 0.315 | model | met |
-| acq_bandwidth | at most 10 MHz | 4.47 | 9.12 | 17.06 | model with the DCO's white jitter | open |
-| gear_ratio | at most 0.8 | 0.63 | 0.73 | 1.19 | model with the DCO's white jitter | open |
-| cold_start (stretch) | | 193 us | 500 us | out of lock | model | printed |
-| jitter (estimate) | at most 10 ps rms | 30.1 | | | estimate from .noise, the ISF and the linear loop, bench jitter | open |
-| logic_failures, logic_cases | 0, at least 6 | 0, 14 | | | logic bench around the model, Verilator and Icarus | met |
-| loop power (half of the 30 mW goal) | | 10.64 mW | 10.09 mW | 17.30 mW | transistor run: schematic, every block | goal open |
+| sign_errors | 0 | 1 | 0 | 0 | transistor run, judged on the filter's move | open |
+| period_jitter | at most 15 ps, in lock | 0.81 | 0.74 | 0.67 | transistor run: schematic, every block | met |
+| model_agreement | at most 20% | 94.3 | 40.4 | 94.6 | model started from the transistor run's state | open |
+| retarget | at most 2 us | 0.785 | 0.875 | 0.655 (alone) | model | met |
+| retarget_drift | at most 2 us | 0.905 | 0.865 | 0.655 (alone) | model | met |
+| acq_bandwidth | at most 10 MHz | 3.07 | 2.10 | 3.13 (alone) | model with the DCO's white jitter | met |
+| gear_ratio | at most 0.8 | 0.652 | 0.976 | 0.806 (alone) | model with the DCO's white jitter | open |
+| cold_start (stretch) | | 189 us | 233 us | 461 us (alone) | model | printed |
+| jitter (estimate) | at most 10 ps rms | 29.2 | | | estimate from .noise, the ISF and the linear loop, bench jitter | open |
+| logic_failures, logic_cases | 0, at least 6 | 0, 21 | | | logic bench around the model, Verilator, Icarus and Yosys | met |
+| loop power (half of the 30 mW goal) | | 10.71 mW | 10.16 mW | 17.39 mW | transistor run: schematic, every block | goal open |
 | duty, flow rows | | | | | not built yet | open |
 
-The divider now drives fb through a kit buf_8. Before, fb reached the detector's input buffer with
-44 ps edges against ref's 24 ps, and that buffer's delay grows about 0.6 ps for every ps of input
-edge, so the detector's zero in the loop lay 13, 23 and 6 ps early at typical, slow and fast. With
-the driver it lies within 4.5 ps at every corner (`doc/notes/loop-model-agreement.md`). The
-transistor run now stays within 20 ps in all 12 cycles at slow and fast (largest 19.3 and 19.7 ps)
-and peaks at 20.7 ps in cycle 2 at typical, and model_agreement fell from 365% to 92% at typical.
-The new fb delay also moved the model's calibration from keeper code 8 to 9 at typical and fast,
-where the steps at fast fall to 5.75 ps, and at fast the model's bandwidth case now reads past a
-peak near 15 MHz (both listed). The jitter estimate on the cascoded DAC is 30.1 ps rms, most of it
-DCO flicker (`doc/notes/jitter-dco-flicker.md`).
+The calibration now counts the detector at the compare after its return step. The compare before
+it holds only the part of the 16 ps phase step that falls outside the divider's delay, 4% to 8%
+short, so calibration used to pick a code or two too high and the steps came out 15% to 25% small
+(`doc/notes/pd-calibration-steps.md`). Referencing the current that discharges r to the bias cell was
+tried three ways and none was kept (`doc/notes/pd-bias-reference.md`).
 
-The loop bench now runs as the model bench's mode loop. It fits the model at the corner in its own
-run, runs the logic's keeper calibration around it, and runs every loop deck at the code that
-calibration picks. It judges sign_errors on the correction that the logic's filter applies, and
-starts the model's phase step from the transistor run's own state. Its first run at typical
-(commit 905194c with the model bench of the fit branch, schematic, keeper code 9) gives lock_cycles
-47, start_error 56.2 ps, count_errors 0, period_jitter 0.82 ps and 10.66 mW, as above. The new
-judge finds one wrong cycle at +2.89 ps, where the detector already reads fb early while the fit
-puts its zero at +1.50 ps (note "Sign of the correction in the transistor run"), and
-model_agreement is 67.5%, set by the transistor DCO's creep after the preset fit (note "Model
-agreement on the phase step", section "Started from the transistor run's state"). Both figures
-come from that run's recorded data with the bench's decoding and model step fixed after it. Slow
-and fast were not run in this form.
+The loop bench runs as the model bench's mode loop. It fits the model at the corner in its own run
+folder, runs the logic's keeper calibration around it, and runs every loop deck at that code. It
+judges sign_errors on the correction that the logic's filter applies, against the phase error in
+every in-lock cycle. At typical one cycle at +1.66 ps moves the wrong way, because the detector's
+zero in the loop lies a little later than the fitted zero that exempts the smallest errors
+(`doc/notes/loop-sign-judge.md`). The model's phase step starts from the transistor run's own band,
+code, frequency and first error, and model_agreement still misses because the transistor DCO keeps
+speeding up after the preset fit (`doc/notes/loop-model-agreement.md`).
+
+With the code path's measured settling (1.4 to 2.2 ns) in the model, both gears of the loop sit near
+2 to 3 MHz, so acq_bandwidth is met at every corner and gear_ratio misses at slow and fast. The
+gains are not yet normalised by the local DCO slope (`doc/notes/model-bandwidth.md`).
+
+The logic now brings count_clk and divider_restart to the analog top, whose programme register
+captures p, n16 and the restart together on ref_in, counts with a ripple counter on count_clk,
+supervises calibration and relock, counts a new N directly after a band move, and flags a lost
+reference and a band gap in STATUS (`doc/notes/logic-sequencer.md`). On transistors a restart gives
+the right counts, but its first fb edge lands 2.96 ns after the reference edge, against one output
+period (`doc/notes/divider-restart-latency.md`, listed).
 
 ## Set-up and use
 
@@ -111,19 +115,33 @@ real-number model (`model/`, around the logic of `rtl/`), which the benches `log
 run. The plots are made by `tools/plot_dco.py`, `tools/plot_loop.py` and
 `tools/plot_phase_noise.py` from a bench's run folder.
 
-In the CI run of commit 5ce969c the benches ran side by side on 8 cores. Set-up, build and tests
-took about a minute and a half, and sign-off 111 minutes. From the benches' own logs, the loop took 72.3, 71.8 and 89.1 core-minutes and 68.8, 68.7 and 81.4 minutes of
-wall time at typical, slow and fast. The shared fit of benches model and pd took 75, 87 and 74
-core-minutes at typical, slow and fast (4515, 5247 and 4467 s of ngspice), and bench pd 12, 18 and
-12 core-minutes after it, in 69, 48 and 9 minutes of wall time (at typical and slow mostly waiting
-for the fit). The jitter bench took 32.5 minutes of wall time, and the dco bench 29 and 28 minutes at
-typical and slow at the end of the run, while at fast it passed its 30-minute time-out. A pd_offset
-sample takes about 3.3 core-minutes (single run), 30 of them in CI. The same runs cost about half this
-CPU time in the CI run of commit bc60530 (loop 42.6 core-minutes at typical, model 41.8), so the same
-work took about twice the CPU time on this machine on this day, and the 80-minute budget was missed by
-32 minutes. Benches model, pd and loop now make their own fit in their own run folder
-(`doc/notes/model-fit.md`). Their time-outs are 45, 55 and 120 minutes, about three times their CPU
-budgets, and jitter and dco keep 60.
+## CI time
+
+In the CI run of commit 6c62611 on 8 cores, set-up, build and tests took about a minute, and
+sign-off 61 minutes (3700 s in all). signoff starts every bench run at once, up to one a core, and
+the command benches run two ngspice processes each, so the machine carried 10 to 16 runnable
+processes for most of the run and every bench paid for the others. CPU is what each bench prints
+(the CPU of its child processes, or ngspice's own figure where it gives no other), and wall time is
+that of its run folder. None of these was measured alone, so each stands above the plan's budget
+measured alone by an unknown share.
+
+| Bench | CPU (core-minutes) typical, slow, fast | Wall (minutes) typical, slow, fast | Plan (core-minutes, alone) |
+|---|---|---|---|
+| loop (fit, preset run, settling and transistor runs) | 46.4, 46.0, 60.3 | 48.6, 48.3, 61.0 | 30 |
+| of which the fit | 12.4, 12.1, 14.7 | | 10 |
+| model (fit and cases) | 17.2, 16.7, failed at fast (18.0 alone after the mend) | 17.4, 17.5, 15.8 | 15 |
+| pd (fit, calibration, steps) | 25.2, 22.0, 23.4 | 22.7, 17.7, 17.5 | 18 |
+| dco | 5.1, 5.4, 6.2 | 4.0, 4.7, 5.1 | 5 |
+| divider (one process) | about 7.0, 5.7, 6.1 | 7.0, 5.7, 6.1 | 3 |
+| pd_offset, 30 samples at typical | about 19 (0.63 a sample) | 19 in all, one process a sample | 30 |
+| jitter, typical | 5.2 | 6.0 | 15 |
+| logic, no corners | about 1.3 | 1.3 | 2 |
+
+The run took about 376 core-minutes, and the loop at fast set its length. CI is therefore 17 minutes
+over the 45 minutes it must keep today, and of the 80 minutes for the whole design only 18 remain for
+the layout's configuration, the corrector's bench, the flow and four faults, each fault rerunning its
+row at every corner. The listed row `ci_budget` holds this. Benches model, pd and loop each make their
+own fit in their own run folder (`doc/notes/model-fit.md`), with time-outs of 45, 55 and 120 minutes.
 
 ## Sign-off
 
