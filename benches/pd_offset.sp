@@ -46,7 +46,7 @@ xl7 dn3_in dn3 vdd vss sg13g2_buf_1
 
 * r ramps slowly, and a 20 ps step limit put picoseconds of noise on the output times; 10 ps gives
 * the same flip as 5 ps. The operating point always ends in gmin stepping, so noopiter skips the
-* direct Newton attempt before it; the lead-in overwrites the latch states it finds.
+* direct Newton attempt before it; its lead-in overwrites the latch states it finds.
 .option method=trap noopiter
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ import pytest
 DECK = Path(__file__).resolve().parent.parent / "benches" / "pd_offset.sp"
 
 # acc integrates fb_src over 40 ps either side of an edge at flip, so it passes vdd times 40 ps
-# when fb is later than flip; up0_in holds lead_level through the lead-in, then shows the decision
+# when fb is later than flip; up0_in holds lead_level through its lead-in, then shows the decision
 STAND_IN = """\
 .param vdd=1.2 edge={first+period+flip+15p}
 vwin win 0 pwl(0 0 {edge-40p} 0 {edge-39.99p} 1 {edge+40p} 1 {edge+40.01p} 0)

@@ -80,10 +80,10 @@ falls early enough, and at 0.975 ps up0 rose 1.29 ns and up0_in 1.39 ns after th
 trial therefore runs 1.6 ns past the judged edge. The old deck gave the same race, with the same
 0.75 ns input pulses, and counted a rise up to a whole period late.
 
-The judged compare comes 2 ns after the lead-in instead of 2.5 ns. In sample 2 the skew ya - yb
+The judged compare comes 2 ns after its lead-in instead of 2.5 ns. In sample 2 the skew ya - yb
 at 0.75, 0.875 and 1 ps was 14.129, 15.714 and 16.664 ps with 2.5 ns, 14.130, 15.716 and 16.667 ps
 with 2 ns, and 14.361, 16.000 and 16.979 ps with 1.5 ns, so at 2 ns the detector has settled from
-the lead-in.
+that lead-in.
 
 ### Against the scan
 
