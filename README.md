@@ -38,6 +38,8 @@ SIGNOFF FAIL on two things that were not on the pending list: sign_errors read 1
 model bench stopped at fast in its DCO noise run. sign_errors now stands in `signoff/pending`, and the
 noise run is mended (`doc/notes/model-fit.md`, section "DCO noise run at fast"), so the model's fast
 figures below come from bench model run alone on the mended commit (`signoff sim`), not from CI.
+The mend also moves the kicks of the noise run at slow, so bench model was run alone there too on
+the final tree ("alone" in the slow column); at typical it gave the CI run's figures again.
 "settling run" and "transistor run" are the two runs of the loop bench (`doc/notes/loop-cpu-time.md`),
 and "model" means the real-number model fitted on the schematics at that corner by the bench itself.
 Every loop and detector figure is taken at the keeper code that the logic's calibration picks around
@@ -64,9 +66,9 @@ the model fitted at that corner (8, 11 and 7 at typical, slow and fast). A row m
 | model_agreement | at most 20% | 94.3 | 40.4 | 94.6 | model started from the transistor run's state | open |
 | retarget | at most 2 us | 0.785 | 0.875 | 0.655 (alone) | model | met |
 | retarget_drift | at most 2 us | 0.905 | 0.865 | 0.655 (alone) | model | met |
-| acq_bandwidth | at most 10 MHz | 3.07 | 2.10 | 3.13 (alone) | model with the DCO's white jitter | met |
-| gear_ratio | at most 0.8 | 0.652 | 0.976 | 0.806 (alone) | model with the DCO's white jitter | open |
-| cold_start (stretch) | | 189 us | 233 us | 461 us (alone) | model | printed |
+| acq_bandwidth | at most 10 MHz | 3.07 | 2.10 (1.83 alone) | 3.13 (alone) | model with the DCO's white jitter | met |
+| gear_ratio | at most 0.8 | 0.652 | 0.976 (0.915 alone) | 0.806 (alone) | model with the DCO's white jitter | open |
+| cold_start (stretch) | | 189 us | 233 us (390 us alone) | 461 us (alone) | model | printed |
 | jitter (estimate) | at most 10 ps rms | 29.2 | | | estimate from .noise, the ISF and the linear loop, bench jitter | open |
 | logic_failures, logic_cases | 0, at least 6 | 0, 21 | | | logic bench around the model, Verilator, Icarus and Yosys | met |
 | loop power (half of the 30 mW goal) | | 10.71 mW | 10.16 mW | 17.39 mW | transistor run: schematic, every block | goal open |
