@@ -157,13 +157,14 @@ def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts
     edge, width = 2e-12, 3e-12
     # A slow ring (the model's lock point at N = 8) needs more than the usual 1.5 ns of saved run
     # before the kicks to hold two whole cycles ahead of the first one.
-    first = max(KICK_START, KICK_START - 1.5e-9 + 3.5 * ring_period)
+    saved = KICK_START - 1.5e-9
+    first = max(KICK_START, saved + 3.5 * ring_period)
 
     def part(index):
         start = first + index * each / kicks * ring_period
         extra = {"kick": KICK_CHARGE / (width + edge), "kickedge": edge, "kickwidth": width,
                  "kickfirst": start, "kickperiod": spacing,
-                 "tstop": start + each * spacing - 0.02 * ring_period, "tsave": KICK_START - 1.5e-9,
+                 "tstop": start + each * spacing - 0.02 * ring_period, "tsave": saved,
                  "tstep": ring_period / 200}
         t, columns = run_pair(header, netlist, folder, "isf" if parts == 1 else f"isf_{index}", band, code, code,
                               extra)
