@@ -144,18 +144,18 @@ def walks(header, netlist, folder, pool, settings, name):
     return curve, steps
 
 
-def lock_bands(mid):
+def lock_bands(mid, moduli=range(8, 17)):
     """For each N, the band whose mid-code frequency is nearest 2N times the reference, as band search picks it."""
-    return {n: min(BANDS, key=lambda band: abs(mid[band] - 2 * n * REFERENCE_MHZ)) for n in range(8, 17)}
+    return {n: min(BANDS, key=lambda band: abs(mid[band] - 2 * n * REFERENCE_MHZ)) for n in moduli}
 
 
-def lock_walk_codes(mid):
+def lock_walk_codes(mid, moduli=range(8, 17)):
     """A code near each N's lock point, placed from its band's mid-code frequency and the design's tuning.
 
     A code close to mid code moves out to MID_CODE +- DCO_AWAY, so that every band gets a slope.
     """
     codes = {}
-    for n, band in lock_bands(mid).items():
+    for n, band in lock_bands(mid, moduli).items():
         relative = (2 * n * REFERENCE_MHZ - mid[band]) / mid[band]
         code = MID_CODE + relative / DCO_TUNING * 511
         if abs(code - MID_CODE) < DCO_NEAR_MID:
@@ -186,8 +186,8 @@ def band_ends(curve, mid):
     return ends
 
 
-def fit_dco(header, netlist, folder, pool, then=lambda mid, codes: None):
-    """Every band at mid code, then a code near each N's lock point; each walk on two workers.
+def fit_dco(header, netlist, folder, pool, then=lambda mid, codes: None, moduli=range(8, 17)):
+    """Every band at mid code, then a code near the lock point of each N in moduli; each walk on two workers.
 
     then(mid, codes) is called once the lock walk's codes are known, before its walks are queued.
     Returns the table with its ends, the measured settings, the code step's time constant and
@@ -198,7 +198,7 @@ def fit_dco(header, netlist, folder, pool, then=lambda mid, codes: None):
     print("fit: DCO at mid code: " + ", ".join(f"band {band} {mid[band]:.1f}" for band in BANDS) + " MHz", flush=True)
     if np.any(np.diff([mid[band] for band in BANDS]) <= 0):
         raise RuntimeError("the DCO's mid-code frequency does not rise with the band")
-    codes = lock_walk_codes(mid)
+    codes = lock_walk_codes(mid, moduli)
     queued = then(mid, codes)
     # each band's walk starts at its mid code, so that the first step in it is a code step
     settings = []
@@ -414,10 +414,12 @@ def fit_detector(header, netlist, folder, pool):
 
 # parameter file
 
-def fit(header, netlist, folder, noise=True):
+def fit(header, netlist, folder, noise=True, moduli=range(8, 17)):
     """The model's parameter file at this corner, fitted in folder, and the DCO's table.
 
-    With noise False the DCO's jitter is not fitted and the file carries none.
+    With noise False the DCO's jitter is not fitted and the file carries none. The lock walk
+    measures the lock points of the N in moduli; the other bands keep their mid code and the
+    shape of the nearest fitted band.
     """
     folder = Path(folder)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -438,7 +440,7 @@ def fit(header, netlist, folder, noise=True):
     # Only the pool's workers run ngspice; the DCO's chain of walks waits in a thread of its own,
     # so that no worker sits blocked on another job.
     with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(1) as chain:
-        dco_job = chain.submit(fit_dco, header, netlist, folder, pool, queue_noise)
+        dco_job = chain.submit(fit_dco, header, netlist, folder, pool, queue_noise, moduli)
         divider_jobs = {modulus: pool.submit(divider_run, header, netlist, folder / f"divider_n{modulus}", modulus)
                         for modulus in DIVIDER_MODULI}
         offsets, thresholds = fit_detector(header, netlist, folder, pool)
@@ -876,8 +878,10 @@ def main(mode):
     if mode == "loop":
         loop_run()
     before = cpu_seconds()
-    # The DCO's jitter only matters to the model's noise cases, so pd and loop fit without it.
-    params, curve = fit(header, netlist, folder / "fit", noise=mode == "model")
+    # The DCO's jitter only matters to the model's noise cases, and pd and loop calibrate and lock
+    # at N = 16 alone, so they fit without the jitter and walk that N's lock point only.
+    moduli = range(8, 17) if mode == "model" else (16,)
+    params, curve = fit(header, netlist, folder / "fit", noise=mode == "model", moduli=moduli)
     fit_cpu = print_fit_cpu(folder / "fit")
 
     if mode == "pd":

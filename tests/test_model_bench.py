@@ -235,6 +235,13 @@ def test_lock_walk_codes_place_each_n_in_its_band():
     assert all(8 <= code <= 503 for band_codes in codes.values() for code in band_codes)
 
 
+def test_lock_walk_of_one_n_walks_its_band_alone():
+    mid = {band: 1400.0 * 1.18 ** band for band in range(8)}
+    assert list(bench.lock_walk_codes(mid, (16,))) == [5]
+    assert bench.lock_walk_codes(mid, (16,))[5] < bench.lock_walk_codes(mid)[5]
+    assert list(bench.lock_walk_codes(mid, (8,))) == [1]
+
+
 def test_band_ends_extend_fitted_bands_and_scale_the_rest():
     mid = {band: 1000.0 * 1.2 ** band for band in range(8)}
     curve = {(band, 256): value for band, value in mid.items()}
