@@ -25,7 +25,7 @@ MID_CODE = 256
 # band changed), as the code path settles within about 3 ns
 DCO_PERIOD = 10e-9
 DCO_FIRST = 0.5e-9
-DCO_STEP = 5e-12
+DCO_STEP = 6.25e-12         # the transistor run's step, so that the table and that run share the solver's error
 DCO_READ = {"code": 8e-9, "band": 5e-9}
 DCO_CROSSINGS = 3
 DCO_TUNING = 0.26           # a band's span over its 511 codes, by design; only places the lock walk's codes

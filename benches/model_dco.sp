@@ -13,7 +13,7 @@ xsink2 ibs2 ibs2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 * Band and code walk through one reference cycle a setting, as levels that kit buffers turn into
 * bits. The bench replaces the two level sources with its schedule; each setting changes at the
 * falling edge of the reference, half a cycle before the bank captures it, as the logic drives it.
-.param period=10n first=0.5n tstep=5p stop=90.5n
+.param period=10n first=0.5n tstep=6.25p stop=90.5n
 vband band 0 pwl(0 3)
 vcode code 0 pwl(0 0 5.5n 0 5.501n 64 15.5n 64 15.501n 128
 + 25.5n 128 25.501n 192 35.5n 192 35.501n 256 45.5n 256 45.501n 320
