@@ -17,6 +17,7 @@ from measure.ngspice import deck
 
 ROOT = Path.cwd()
 WORKERS = 2                 # ngspice processes at once, one thread each
+LOOP_FIT_WORKERS = 3        # bench loop sets CI's length, so its fit takes one more
 REFERENCE_MHZ = 100.0
 REFERENCE_FLOOR_DBC = -150  # the reference input's white phase noise floor
 BANDS = range(8)
@@ -414,7 +415,7 @@ def fit_detector(header, netlist, folder, pool):
 
 # parameter file
 
-def fit(header, netlist, folder, noise=True, moduli=range(8, 17)):
+def fit(header, netlist, folder, noise=True, moduli=range(8, 17), workers=WORKERS):
     """The model's parameter file at this corner, fitted in folder, and the DCO's table.
 
     With noise False the DCO's jitter is not fitted and the file carries none. The lock walk
@@ -439,7 +440,7 @@ def fit(header, netlist, folder, noise=True, moduli=range(8, 17)):
 
     # Only the pool's workers run ngspice; the DCO's chain of walks waits in a thread of its own,
     # so that no worker sits blocked on another job.
-    with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(1) as chain:
+    with ThreadPoolExecutor(workers) as pool, ThreadPoolExecutor(1) as chain:
         dco_job = chain.submit(fit_dco, header, netlist, folder, pool, queue_noise, moduli)
         divider_jobs = {modulus: pool.submit(divider_run, header, netlist, folder / f"divider_n{modulus}", modulus)
                         for modulus in DIVIDER_MODULI}
@@ -881,7 +882,8 @@ def main(mode):
     # The DCO's jitter only matters to the model's noise cases, and pd and loop calibrate and lock
     # at N = 16 alone, so they fit without the jitter and walk that N's lock point only.
     moduli = range(8, 17) if mode == "model" else (16,)
-    params, curve = fit(header, netlist, folder / "fit", noise=mode == "model", moduli=moduli)
+    params, curve = fit(header, netlist, folder / "fit", noise=mode == "model", moduli=moduli,
+                        workers=LOOP_FIT_WORKERS if mode == "loop" else WORKERS)
     fit_cpu = print_fit_cpu(folder / "fit")
 
     if mode == "pd":
