@@ -104,3 +104,44 @@ The runs of commit 2a5d759 shared the machine with other benches, so their fast 
 | transistor run | 588 s (42 s a reference cycle) | 1224 s (87 s a reference cycle) |
 | whole bench, CPU | 25.1 min | 40.2 min |
 | whole bench, wall | 17.3 min | 29.3 min |
+
+## 50 points a DCO cycle
+
+The analog top has grown since these runs (register bank of kit flip-flops, the keeper bank's
+decoder, the cascoded DAC), and ngspice now solves 6174 equations for the loop deck. At fast a
+reference cycle of the transistor run cost about 140 s of one core at 100 points a DCO cycle
+(3.125 ps), which put bench loop at fast past 50 minutes alone and made it CI's critical path. Most
+of the time goes into loading the devices: in a 16 ns run of the preset deck at fast (band 5,
+code 300, commit c36b51c) the matrix load took 190 s of the 224 s, over 5170 time points with 4.2
+Newton iterations each. The time point count follows the step limit, not the truncation error.
+
+| Run of that deck, 16 ns | Step limit | CPU | Output, 8 to 16 ns |
+|---|---|---|---|
+| sparse solver | 3.125 ps | 234 s | 2.1428 GHz |
+| KLU | 3.125 ps | 210 s | 2.1428 GHz |
+| sparse solver | 6.25 ps | 150 s | 2.1380 GHz |
+| KLU | 6.25 ps | 147 s | 2.1380 GHz |
+
+KLU saves 10% at the finer step and nothing at the coarser one, so the decks keep the default
+solver. The transistor and preset runs now step at 6.25 ps (50 points a DCO cycle). That is finer
+than the detector fit's 20 ps limit between edges, and the model fit's DCO walks now use the same
+step, so the table and the preset fit carry the same solver error (the ring runs 0.2% slower at
+6.25 ps than at 3.125 ps). The preset fit then lands 2.05 codes below the table at fast, where it
+landed 4.79 codes below with the walks at 5 ps.
+
+Bench loop at fast on commit 5df4969, run alone beside two other
+benches (load average 4 to 6 on 8 cores):
+
+| Part | CPU | Wall |
+|---|---|---|
+| fit (lock walk at N = 16 only, two processes) | 536 s | 5.1 min with calibration |
+| preset fit (46 ns) | 390 s | 6.5 min |
+| settling run | 203 s | 16.9 min with the transistor run |
+| transistor run (14 reference cycles) | 1015 s (72.2 s a reference cycle) | |
+| model step and the rest | 17 s | 0.3 min |
+| whole bench | 36.0 core-minutes | 28.8 min |
+
+The transistor run started 6.22 ps late and stayed within 7.4 ps in all 12 cycles, count_errors 0
+and period_jitter_pp 0.90 ps (0.67 ps at 100 points in the CI run of commit 6c62611). Its
+sign_errors of 6 come from the detector's zero in the loop (see the note on the sign of the
+correction), not from the step.

@@ -10,9 +10,11 @@ fit of its own.
 ## Fit
 
 Each block has its own deck, which the bench fills with the corner's header and cells and a few
-`.param` values. Two ngspice processes run at once, one thread each, and every run has a folder of
-its own under the bench's run folder (`fit/`). Benches model, pd and loop each make this fit
-themselves, and nothing is read from another bench.
+`.param` values. Two ngspice processes run at once, one thread each (three in bench loop, whose
+runs set the length of CI), and every run has a folder of its own under the bench's run folder
+(`fit/`). Benches model, pd and loop each make this fit themselves, and nothing is read from
+another bench. Benches pd and loop calibrate and lock at N = 16 alone, so their lock walk reads
+that N's band only, and they fit no DCO noise.
 
 | Block | Deck | What runs | Parameters |
 |---|---|---|---|
@@ -22,7 +24,8 @@ themselves, and nothing is read from another bench.
 | detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, fb against ref at a list of inputs, one 4 ns compare each, at keeper codes 9 and 12 | `pd_offset_ps` at each fitted code (up0's flip), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in the code through the two codes |
 | reference | none | the input's white floor of -150 dBc/Hz at 100 MHz, up to 50 MHz | `ref_jitter_ps`, white edge jitter (0.503 ps rms) |
 
-The DCO is walked one reference cycle a setting. The first walk reads every band at code 256, which
+The DCO is walked one reference cycle a setting, at a step limit of 6.25 ps, the transistor
+run's own, so that the table and the loop bench's preset fit share the solver's error. The first walk reads every band at code 256, which
 is all that band search uses. Each N from 8 to 16 then gets a code near its lock point in the band
 whose mid-code frequency is nearest (as band search picks it), placed from that frequency and the
 design's span of about 26% over a band. A code that would land within 48 codes of mid code is moved
@@ -92,6 +95,25 @@ three times the 10 core-minutes planned. What would cut it further, in order of 
 lock walk without the mid code of each band it visits (5 slots, but then a band's slope mixes two
 walks whose mid codes differ by up to 0.3%, see below), a kick run whose 5 ns start-up and 200
 points a cycle are set inside the jitter bench's `isf_run`, and one divider run.
+
+### Fit cut to what each bench uses
+
+Bench loop and bench model at fast (commit 5df4969, walks at 6.25 ps), each run alone beside one or
+two other benches:
+
+| Part | loop, fast | model, fast |
+|---|---|---|
+| detector, keeper codes 9 and 12 | 92 + 98 s | 80 + 80 s |
+| DCO mid-code walk | 232 s | 227 s |
+| DCO lock walk | 73 s (N = 16, 3 slots) | 326 s (N = 8 to 16, 16 slots) |
+| DCO noise | not fitted | 62 s |
+| divider, N = 8 and 16 | 13 + 27 s | 19 + 26 s |
+| fit, all ngspice | 536 s (8.9 min) | 819 s (13.6 min) |
+
+Bench pd at typical on the tree before (commit c36b51c, full lock walk at 5 ps) took 725 s for the
+same fit and 783 s for its steps, 25.1 core-minutes in all. The mid-code walk is now the largest
+part of every fit, at about 23 s of ngspice a 10 ns slot, so bench model's fit stays above the
+10 minutes planned.
 
 ## Fitted parameters
 
