@@ -105,7 +105,7 @@ two other benches:
 |---|---|---|
 | detector, keeper codes 9 and 12 | 92 + 98 s | 80 + 80 s |
 | DCO mid-code walk | 232 s | 227 s |
-| DCO lock walk | 73 s (N = 16, 3 slots) | 326 s (N = 8 to 16, 16 slots) |
+| DCO lock walk | 73 s (N = 16, 3 slots) | 326 s (N = 8 to 16) |
 | DCO noise | not fitted | 62 s |
 | divider, N = 8 and 16 | 13 + 27 s | 19 + 26 s |
 | fit, all ngspice | 536 s (8.9 min) | 819 s (13.6 min) |
