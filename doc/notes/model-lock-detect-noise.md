@@ -30,5 +30,6 @@ Two things stay open:
 Bench model at fast on commit 5df4969 (fit at 6.25 ps, DCO white jitter 0.886 ps a period at
 N = 8) shows the same: phase acquisition from about 170 us to the end at 500 us with the phase
 error at 10.6 ps rms, and no internal lock, so cold_start_us is not printed at fast. The CI run of
-commit 6c62611 had printed 461 us there, which was a chance run of 28 quiet cycles in 32 near the
-end of the case, not a margin.
+commit 6c62611 had printed 461 us there, 39 us before the case ends. With the error at about 10 ps
+rms against a first threshold near 6.5 ps, whether 28 of 32 cycles fall inside it before 500 us
+depends on the noise draw, so that figure was no margin.
