@@ -40,7 +40,8 @@ DIVIDER_POINTS = 50
 KEEPER_CODES = (9, 12)      # the codes that calibration picks lie between, at every corner so far
 PD_PERIOD = 4e-9            # as bench pd_gain: at 2.5 ns the detector is not reset between compares
 PD_FIRST = 1e-9
-PD_EDGE = 30e-12
+PD_MARK_STEP = 8e-12        # breakpoints around each input edge, out past the detector's input buffer
+PD_MARK_SPAN = (-16e-12, 88e-12)
 PD_COARSE = (-40e-12, 4e-12)
 PD_REACH = 120e-12          # a flip not found by here fails the fit
 PD_ROUNDS = 2               # bisection rounds after the coarse sweep, 4 ps to 1 ps
@@ -287,61 +288,106 @@ def divider_run(header, netlist, folder, modulus):
 
 # detector
 
-def compare_source(name, node, inputs):
-    """A driver source low for half of each compare, its falling edge inputs[k] after compare k's start.
+def shift_source(inputs):
+    """vshift: each compare's input in ps, how far ref's edge comes ahead of fb's grid.
 
-    The deck's kit inverters turn it into a rising edge, so inputs of 0 for one source and x for
-    the other put fb x after ref.
+    The value changes in the middle of ref's low phase before the edge, where the tanh source sits
+    flat at 0 V, so a change never bends an edge.
     """
-    points = ["0 {vdd}"]
-    for index, delay in enumerate(inputs):
-        fall = PD_FIRST + index * PD_PERIOD + delay
-        rise = fall + PD_PERIOD / 2
-        points += [f"{fall:.6e} {{vdd}}", f"{fall + PD_EDGE:.6e} 0", f"{rise:.6e} 0", f"{rise + PD_EDGE:.6e} {{vdd}}"]
-    return f"{name} {node} 0 pwl({wrapped(' '.join(points))})"
+    points = [f"0 {1e12 * inputs[0]:.4f}"]
+    for index, (before, after) in enumerate(zip(inputs, inputs[1:])):
+        change = PD_FIRST + (index + 0.75) * PD_PERIOD
+        points += [f"{change:.6e} {1e12 * before:.4f}", f"{change + 1e-12:.6e} {1e12 * after:.4f}"]
+    return f"vshift shift 0 pwl({wrapped(' '.join(points))})"
 
 
-def detector_run(header, netlist, folder, keeper, inputs, name=None):
-    """The eight outputs at one keeper code for a list of inputs (fb after ref), one compare each.
+def mark_source(centres):
+    """vmark: a flat source whose corners are breakpoints, every PD_MARK_STEP over the union of
+    PD_MARK_SPAN around each centre."""
+    spans = sorted((centre + PD_MARK_SPAN[0], centre + PD_MARK_SPAN[1]) for centre in centres)
+    if not spans or spans[0][0] <= 0:
+        raise ValueError("breakpoints must fall after the start of the run")
+    merged = [list(spans[0])]
+    for low, high in spans[1:]:
+        if low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    times = []
+    for low, high in merged:
+        count = int(np.ceil((high - low) / PD_MARK_STEP - 1e-9))
+        times += list(low + (high - low) * np.arange(count + 1) / count)
+    return f"vmark mark 0 pwl({wrapped('0 0 ' + ' '.join(f'{time:.6e} 0' for time in times))})"
 
-    The run starts with one more compare at the first input, which is dropped, because the
-    detector's state before it is the operating point's, not that of a neighbouring compare.
-    Returns the states, a row an output in PD_OUTPUTS order.
+
+def detector_run(header, netlist, folder, keeper, inputs, name=None, leads=(0.0, 0.0)):
+    """The eight outputs at one keeper code for a list of source inputs (ref ahead of fb), one compare each.
+
+    leads are where ref and fb crossed vdd/2 against their sources in an earlier run (ref's after
+    its source's edge, fb's after the compare's start), which places the breakpoints. The run starts
+    with one more compare at the first input, which is dropped, because the detector's state before
+    it is the operating point's, not that of a neighbouring compare. Returns the states, a row an
+    output in PD_OUTPUTS order; the inputs at the vdd/2 crossings of ref and fb (fb after ref); the
+    same at the detector's buffered inputs; and this run's leads.
     """
     inputs = [float(value) for value in inputs]
     if not inputs or any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
         raise ValueError("a detector run needs one or more rising inputs")
     name = name or f"pd_k{keeper}"
-    driven = [inputs[0]] + inputs
+    driven = np.array([inputs[0]] + inputs)
+    starts = PD_FIRST + PD_PERIOD * np.arange(len(driven))
+    ref_lead, fb_lead = leads
     text = deck("model_pd", header, netlist,
                 params={"keeper": keeper, "period": f"{PD_PERIOD:.4g}", "first": f"{PD_FIRST:.4g}",
                         "compares": len(driven)},
-                sources={"vref": compare_source("vref", "ref_src", [0.0] * len(driven)),
-                         "vfb": compare_source("vfb", "fb_src", driven)},
+                sources={"vshift": shift_source(driven),
+                         "vmark": mark_source(np.concatenate([starts - driven + ref_lead, starts + fb_lead]))},
                 control=["set num_threads=1", "tran 2p $&stop 0 20p",
-                         f"wrdata {name}.txt " + " ".join(f"v({output}_in)" for output in PD_OUTPUTS)])
+                         f"wrdata {name}.txt v(ref) v(fb) v(xdut.refb) v(xdut.fbb) "
+                         + " ".join(f"v({output}_in)" for output in PD_OUTPUTS)])
     ngspice.run(text, folder, name)
     data = ngspice.read_wrdata(folder / f"{name}.txt")
-    if data.shape[1] != 2 * len(PD_OUTPUTS):
-        raise ValueError(f"{name}.txt: expected {2 * len(PD_OUTPUTS)} columns, found {data.shape[1]}")
+    if data.shape[1] != 2 * (4 + len(PD_OUTPUTS)):
+        raise ValueError(f"{name}.txt: expected {2 * (4 + len(PD_OUTPUTS))} columns, found {data.shape[1]}")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    t = data[:, 0]
+    crossed, ref_edges, fb_edges = model.compare_edges(t, data[:, 1], data[:, 3], vdd / 2, starts, PD_PERIOD / 4)
+    buffered = model.compare_edges(t, data[:, 5], data[:, 7], vdd / 2, starts, PD_PERIOD / 4)[0]
     # each output read just before the next compare
-    samples = PD_FIRST + PD_PERIOD * np.arange(1, len(driven)) + 0.9 * PD_PERIOD
-    if samples[-1] > data[-1, 0]:
+    samples = starts[1:] + 0.9 * PD_PERIOD
+    if samples[-1] > t[-1]:
         raise ValueError(f"{name}: the run ends before its last compare is read")
-    return np.array([(np.interp(samples, data[:, 0], data[:, 2 * column + 1]) > vdd / 2).astype(int)
-                     for column in range(len(PD_OUTPUTS))])
+    states = np.array([(np.interp(samples, t, data[:, 2 * column + 9]) > vdd / 2).astype(int)
+                       for column in range(len(PD_OUTPUTS))])
+    measured = (float(np.mean((ref_edges - (starts - driven))[1:])), float(np.mean((fb_edges - starts)[1:])))
+    return states, crossed[1:], buffered[1:], measured
 
 
 def fit_keeper(header, netlist, folder, keeper):
     """Offset and thresholds at one keeper code: a 4 ps sweep, then bisection of every flip.
 
-    A flip beyond the sweep is looked for in a further sweep on its side, out to PD_REACH. Each
-    bisection round probes the middle of every bracket in one run, in rising order.
+    Every input is taken at the vdd/2 crossings of ref and fb, as the loop bench takes its phase
+    error. A short aiming run first finds where the crossings lie against the sources, and each run
+    sets its sources and breakpoints from the run before. A flip beyond the sweep is looked for in
+    a further sweep on its side, out to PD_REACH. Each bisection round probes the middle of every
+    bracket in one run, in rising order.
     """
+    leads = [(0.0, 0.0)]
+    skews = []
+
+    def compares(targets, tag):
+        ref_lead, fb_lead = leads[-1]
+        states, crossed, buffered, found = detector_run(header, netlist, folder, keeper,
+                                                        np.asarray(targets) - (fb_lead - ref_lead),
+                                                        f"pd_k{keeper}_{tag}", leads[-1])
+        leads.append(found)
+        if tag != "aim":
+            skews.extend(buffered - crossed)
+        return states, crossed
+
+    compares([0.0], "aim")
     start, step = PD_COARSE
-    inputs = start + step * np.arange(int(round(-2 * start / step)) + 1)
-    states = detector_run(header, netlist, folder, keeper, inputs, f"pd_k{keeper}_sweep")
+    states, inputs = compares(start + step * np.arange(int(round(-2 * start / step)) + 1), "sweep")
     brackets = {}
     for name in PD_FLIPS:
         rising = name.startswith("up")
@@ -360,22 +406,28 @@ def fit_keeper(header, netlist, folder, keeper):
                 continue
             # the nearest input of the first sweep leads in, so the extra sweep joins on
             joined = np.concatenate([[inputs[-1]], extra]) if side == "up" else np.concatenate([extra, [inputs[0]]])
-            extra_states = detector_run(header, netlist, folder, keeper, joined,
-                                        f"pd_k{keeper}_{side}_{int(round(reach * 1e12))}")
+            extra_states, crossed = compares(joined, f"{side}_{int(round(reach * 1e12))}")
             for name in names:
-                brackets[name] = model.flip_bracket(joined, extra_states[PD_OUTPUTS.index(name)], side == "up")
+                brackets[name] = model.flip_bracket(crossed, extra_states[PD_OUTPUTS.index(name)], side == "up")
         missing = [name for name, bracket in brackets.items() if bracket is None]
         reach = further[-1]
     for round_index in range(PD_ROUNDS):
         probes = {name: round(0.5 * sum(bracket), 15) for name, bracket in brackets.items()}
-        inputs = sorted(set(probes.values()))
-        states = detector_run(header, netlist, folder, keeper, inputs, f"pd_k{keeper}_round{round_index + 1}")
+        targets = sorted(set(probes.values()))
+        states, crossed = compares(targets, f"round{round_index + 1}")
         for name, probe in probes.items():
-            state = int(states[PD_OUTPUTS.index(name)][inputs.index(probe)])
-            brackets[name] = model.narrow_bracket(brackets[name], probe, state, name.startswith("up"))
+            index = targets.index(probe)
+            state = int(states[PD_OUTPUTS.index(name)][index])
+            brackets[name] = model.narrow_bracket(brackets[name], crossed[index], state, name.startswith("up"))
     flips = {name: 0.5 * sum(bracket) for name, bracket in brackets.items()}
-    # bench pd starts its fine runs at the calibrated code from these
-    (folder / "flips.txt").write_text("".join(f"{name} {value:.6e}\n" for name, value in flips.items()))
+    # Bench pd centres its fine runs on the pd_gain deck from these. Its two inputs have equal
+    # drivers and equal edges, so its input time is where the buffered inputs here put each flip.
+    skew = float(np.mean(skews))
+    (folder / "flips.txt").write_text("".join(f"{name} {value + skew:.6e}\n" for name, value in flips.items()))
+    print(f"fit: keeper {keeper}: fb's input buffer {skew * 1e12:+.2f} ps against ref's "
+          f"({np.min(skews) * 1e12:+.2f} to {np.max(skews) * 1e12:+.2f} ps over {len(skews)} compares); "
+          f"ref and fb cross vdd/2 {leads[-1][0] * 1e12:+.1f} and {leads[-1][1] * 1e12:+.1f} ps from their sources",
+          flush=True)
     return model.keeper_thresholds(flips)
 
 
@@ -477,8 +529,9 @@ def fit(header, netlist, folder, noise=True, moduli=range(8, 17)):
         f"nearest fitted band's shape where a band has its mid code only",
         "dco_settle_ns: time constant of a code step, the phase it loses against an instant step",
         f"divider_delay_ps: output clock edge to fb, simulated at N = {list(DIVIDER_MODULI)}, linear in N between",
-        f"pd_offset_ps and pd_threshold_ps: simulated at keeper codes {list(KEEPER_CODES)}; thresholds "
-        "log-linear in the code through them, offsets interpolated by the model and held beyond",
+        f"pd_offset_ps and pd_threshold_ps: simulated at keeper codes {list(KEEPER_CODES)} with ref and fb driven "
+        "as in the loop, inputs at their vdd/2 crossings; thresholds log-linear in the code through them, offsets "
+        "interpolated by the model and held beyond",
         f"ref_jitter_ps: white edge jitter of the reference's {REFERENCE_FLOOR_DBC} dBc/Hz floor; dco_jitter_ps: "
         + ("white period jitter a DCO period, from .noise and the ISF" if noise else "not fitted in this bench, 0"),
     ], entries)
@@ -777,7 +830,8 @@ def calibrated_keeper(params, curve, folder):
 
 def measure_steps(header, netlist, folder, keeper, centres):
     """Thresholds at the keeper code on the pd_gain bench's deck, each from a sweep of PD_FINE around
-    the flip that the model's detector deck bisected to 1 ps (centres), wider where it misses."""
+    the flip that the model's detector deck bisected to 1 ps (centres, at that deck's buffered
+    inputs), wider where it misses."""
     os.environ.setdefault("ROOT", str(ROOT))
 
     def fine_run(name, reach):
@@ -816,8 +870,8 @@ def measure_steps(header, netlist, folder, keeper, centres):
     with ThreadPoolExecutor(WORKERS) as pool:
         fine = dict(zip(outputs, pool.map(refine, outputs)))
     for name in outputs:
-        print(f"pd: {name} at {fine[name] * 1e12:+.2f} ps on the pd_gain deck, {centres[name] * 1e12:+.2f} ps on "
-              "the model's detector deck", flush=True)
+        print(f"pd: {name} at {fine[name] * 1e12:+.2f} ps on the pd_gain deck, {centres[name] * 1e12:+.2f} ps at "
+              "the model's detector deck's buffered inputs", flush=True)
     up = [fine[f"up{k}"] for k in range(4)]
     dn = [fine[f"dn{k}"] for k in range(4)]
     return up, dn, pd_gain.steps([centres[f"up{k}"] for k in range(4)], [centres[f"dn{k}"] for k in range(4)])

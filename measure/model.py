@@ -142,6 +142,33 @@ def detector_thresholds(inputs, up, dn):
     return offset, thresholds
 
 
+def compare_edges(t, ref, fb, level, starts, reach):
+    """Each compare's rising crossings of ref and fb, and its input (fb after ref).
+
+    A compare takes the one rising crossing of each node that lies within reach of its start; none
+    or more than one (a glitch through the level) raises. Returns three arrays, a value a compare:
+    the inputs, the ref crossings and the fb crossings.
+    """
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or len(starts) == 0 or not np.all(np.isfinite(starts)) or np.any(np.diff(starts) <= 0):
+        raise ValueError("compare starts must be finite and increasing")
+    if not reach > 0 or np.any(np.diff(starts) < 2 * reach):
+        raise ValueError("the reach must be positive and keep neighbouring compares apart")
+    picked = []
+    for name, values in (("ref", ref), ("fb", fb)):
+        rises = wave.crossings(t, values, level, "rise")
+        edges = []
+        for start in starts:
+            near = rises[np.abs(rises - start) < reach]
+            if len(near) != 1:
+                raise ValueError(f"{name} crosses {level:g} rising {len(near)} times within "
+                                 f"{reach * 1e12:.0f} ps of the compare at {start * 1e9:.3f} ns, not once")
+            edges.append(near[0])
+        picked.append(np.array(edges))
+    ref_edges, fb_edges = picked
+    return fb_edges - ref_edges, ref_edges, fb_edges
+
+
 def flip_bracket(inputs, states, rising):
     """The two neighbouring inputs across which an output last changes to its high side.
 

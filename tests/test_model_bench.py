@@ -69,8 +69,8 @@ def test_level_source_steps_only_where_the_level_changes():
 
 def test_deck_sets_parameters_and_refuses_unknown_ones(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    text = bench.deck("model_pd", "header.spice", "cells.spice", params={"keeper": 11, "tstep": "2p"})
-    assert ".param keeper=11 " in text and " tstep=2p " in text
+    text = bench.deck("model_pd", "header.spice", "cells.spice", params={"keeper": 11, "lead": "2p"})
+    assert ".param keeper=11 " in text and " lead=2p" in text
     assert text.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
     with pytest.raises(RuntimeError):
         bench.deck("model_pd", "header.spice", "cells.spice", params={"no_such": 1})
@@ -258,26 +258,58 @@ def test_band_ends_extend_fitted_bands_and_scale_the_rest():
         bench.band_ends({(band, 256): value for band, value in mid.items()}, mid)
 
 
-def test_compare_source_puts_fb_later_by_each_input():
-    line = bench.compare_source("vfb", "fb_src", [0.0, 5e-12, -3e-12])
-    assert line.startswith("vfb fb_src 0 pwl(")
+def pwl_points(line):
     words = line[line.index("(") + 1:line.rindex(")")].replace("+", " ").split()
-    points = list(zip(words[0::2], words[1::2]))
-    falls = [float(time) for (time, value), (_, after) in zip(points, points[1:]) if value == "{vdd}" and after == "0"]
-    starts = bench.PD_FIRST + bench.PD_PERIOD * np.arange(3)
-    assert falls == pytest.approx(list(starts + [0.0, 5e-12, -3e-12]), abs=1e-18)
+    return np.array([(float(time), float(value)) for time, value in zip(words[0::2], words[1::2])])
 
 
-def fake_compares(flips, runs):
-    """A stand-in for detector_run: each output at its side of its flip, up rising and dn falling."""
-    def run(header, netlist, folder, keeper, inputs, name=None):
-        runs.append(list(inputs))
-        inputs = np.asarray(inputs)
+def test_shift_source_holds_each_input_in_ps_over_its_edge():
+    inputs = [-3e-12, 0.0, 5e-12, 40e-12]
+    line = bench.shift_source(inputs)
+    assert line.startswith("vshift shift 0 pwl(")
+    points = pwl_points(line)
+    # ref's edge for compare k lies near PD_FIRST + k PD_PERIOD - input
+    edges = bench.PD_FIRST + bench.PD_PERIOD * np.arange(len(inputs)) - np.array(inputs)
+    held = np.interp(edges, points[:, 0], points[:, 1])
+    assert held == pytest.approx([-3.0, 0.0, 5.0, 40.0], abs=1e-9)
+    # every change lies in the middle of ref's low phase, a quarter period from either edge
+    changes = points[1:][np.diff(points[:, 1]) != 0, 0]
+    phase = (changes - bench.PD_FIRST) % bench.PD_PERIOD / bench.PD_PERIOD
+    assert len(changes) == 3 and phase == pytest.approx([0.75] * 3, abs=1e-3)
+
+
+def test_mark_source_covers_each_window_at_the_step_and_merges_overlaps():
+    centres = [1e-9, 1.03e-9, 5e-9]
+    times = pwl_points(bench.mark_source(centres))[1:, 0]
+    assert np.all(np.diff(times) > 0) and np.all(pwl_points(bench.mark_source(centres))[:, 1] == 0)
+    low, high = bench.PD_MARK_SPAN
+    # the first two windows overlap and share one grid
+    assert times[0] == pytest.approx(1e-9 + low) and times[-1] == pytest.approx(5e-9 + high)
+    first = times[times < 3e-9]
+    assert first[-1] == pytest.approx(1.03e-9 + high)
+    assert np.max(np.diff(first)) <= bench.PD_MARK_STEP * (1 + 1e-6)
+    assert len(first) == int(np.ceil((0.03e-9 + high - low) / bench.PD_MARK_STEP)) + 1
+    with pytest.raises(ValueError):
+        bench.mark_source([0.0])
+    with pytest.raises(ValueError):
+        bench.mark_source([])
+
+
+LAG = 7.0e-12      # fb crosses this much later against ref than the sources put it
+SKEW = -2.6e-12    # fb's input buffer against ref's
+
+
+def fake_compares(flips, runs, lag=LAG, skew=SKEW):
+    """A stand-in for detector_run: each output at its side of its flip (inputs at the crossings),
+    up rising and dn falling, with the crossings lag after the sources."""
+    def run(header, netlist, folder, keeper, inputs, name=None, leads=(0.0, 0.0)):
+        runs.append((list(inputs), leads))
+        crossed = np.asarray(inputs) + lag
         rows = []
         for output in bench.PD_OUTPUTS:
             flip = flips.get(output, flips["up0"] - 2e-12 if output == "dn0" else None)
-            rows.append((inputs > flip).astype(int) if output.startswith("up") else (inputs < flip).astype(int))
-        return np.array(rows)
+            rows.append((crossed > flip).astype(int) if output.startswith("up") else (crossed < flip).astype(int))
+        return np.array(rows), crossed, crossed + skew, (1e-12, 1e-12 + lag)
     return run
 
 
@@ -290,9 +322,26 @@ def test_fit_keeper_bisects_every_flip_to_a_picosecond(monkeypatch, tmp_path):
     assert offset == pytest.approx(2.3e-12, abs=0.51e-12)
     expected = [(flips[f"up{k}"] - flips[f"dn{k}"]) / 2 for k in (1, 2, 3)]
     assert thresholds == pytest.approx(expected, abs=0.51e-12)
-    # one sweep and one run a round, each round with at most one probe a flip
-    assert len(runs) == 1 + bench.PD_ROUNDS and all(len(inputs) <= len(bench.PD_FLIPS) for inputs in runs[1:])
-    assert bench.read_flips(tmp_path / "flips.txt")["dn0"] == pytest.approx(0.3e-12, abs=0.51e-12)
+    # an aiming run, one sweep and one run a round, each round with at most one probe a flip
+    assert len(runs) == 2 + bench.PD_ROUNDS and all(len(inputs) <= len(bench.PD_FLIPS) for inputs, _ in runs[2:])
+    # after the aiming run the sources stand the lag ahead, so the sweep spans -40 to +40 ps at the crossings
+    sweep, leads = runs[1]
+    assert sweep[0] + LAG == pytest.approx(bench.PD_COARSE[0]) and sweep[-1] + LAG == pytest.approx(-bench.PD_COARSE[0])
+    assert leads == pytest.approx((1e-12, 1e-12 + LAG)) and runs[0][1] == (0.0, 0.0)
+    # bench pd gets the flips at the buffered inputs
+    written = bench.read_flips(tmp_path / "flips.txt")
+    assert written["dn0"] == pytest.approx(0.3e-12 + SKEW, abs=0.51e-12)
+    assert written["up3"] == pytest.approx(26.2e-12 + SKEW, abs=0.51e-12)
+
+
+def test_fit_keeper_takes_the_inputs_at_the_crossings_whatever_the_lag(monkeypatch, tmp_path):
+    flips = {"up0": -1.2e-12, "up1": 6.1e-12, "up2": 14.0e-12, "up3": 21.9e-12,
+             "dn1": -9.4e-12, "dn2": -16.9e-12, "dn3": -24.6e-12}
+    for lag in (-12e-12, 12e-12):
+        monkeypatch.setattr(bench, "detector_run", fake_compares(flips, [], lag=lag, skew=3e-12))
+        offset, _ = bench.fit_keeper("h", "n", tmp_path, 10)
+        assert offset == pytest.approx(-1.2e-12, abs=0.51e-12)
+        assert bench.read_flips(tmp_path / "flips.txt")["up0"] == pytest.approx(1.8e-12, abs=0.51e-12)
 
 
 def test_fit_keeper_sweeps_further_for_a_far_level_and_fails_past_the_reach(monkeypatch, tmp_path):
@@ -302,10 +351,28 @@ def test_fit_keeper_sweeps_further_for_a_far_level_and_fails_past_the_reach(monk
     monkeypatch.setattr(bench, "detector_run", fake_compares(flips, runs))
     offset, thresholds = bench.fit_keeper("h", "n", tmp_path, 15)
     assert thresholds[2] == pytest.approx(49.75e-12, abs=0.51e-12)
-    assert len(runs) == 3 + bench.PD_ROUNDS
+    assert len(runs) == 4 + bench.PD_ROUNDS
     monkeypatch.setattr(bench, "detector_run", fake_compares(flips | {"up3": 400e-12}, []))
     with pytest.raises(RuntimeError):
         bench.fit_keeper("h", "n", tmp_path, 15)
+
+
+def test_fit_keeper_fails_when_a_probe_lands_outside_its_bracket(monkeypatch, tmp_path):
+    flips = {"up0": 2.3e-12, "up1": 9.1e-12, "up2": 17.7e-12, "up3": 26.2e-12,
+             "dn1": -5.4e-12, "dn2": -13.9e-12, "dn3": -21.6e-12}
+    steady = fake_compares(flips, [])
+    calls = []
+
+    def drifting(header, netlist, folder, keeper, inputs, name=None, leads=(0.0, 0.0)):
+        # from the first round on, fb crosses 3 ps later than the run before showed
+        calls.append(name)
+        states, crossed, buffered, found = steady(header, netlist, folder, keeper, inputs, name, leads)
+        extra = 3e-12 if len(calls) > 2 else 0.0
+        return states, crossed + extra, buffered + extra, found
+
+    monkeypatch.setattr(bench, "detector_run", drifting)
+    with pytest.raises(ValueError, match="outside the bracket"):
+        bench.fit_keeper("h", "n", tmp_path, 10)
 
 
 def test_detector_offset_interpolates_between_fitted_codes_and_holds_beyond():

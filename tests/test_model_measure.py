@@ -326,6 +326,62 @@ def test_phase_at_counts_half_cycles():
     assert model.phase_at(rises, falls, [0.0, 1.25e-9, 3.5e-9]) == pytest.approx([0.0, 1.25, 3.5])
 
 
+def ramps(edges, width=20e-12, high=1.2, span=(0.0, 12e-9), step=1e-12, falls=()):
+    """A node that rises through each edge time (as vdd/2 crossings) and falls at each of falls."""
+    t = np.arange(span[0], span[1], step)
+    v = np.zeros_like(t)
+    for edge in edges:
+        v = v + high * np.clip((t - edge) / width + 0.5, 0, 1)
+    for edge in falls:
+        v = v - high * np.clip((t - edge) / width + 0.5, 0, 1)
+    return t, v
+
+
+def test_compare_edges_give_fb_after_ref_at_each_compare():
+    starts = np.array([1e-9, 5e-9, 9e-9])
+    ref_edges = starts - np.array([3e-12, -4.5e-12, 0.25e-12])
+    fb_edges = starts + 20e-12
+    t, ref = ramps(ref_edges, falls=ref_edges + 2e-9)
+    _, fb = ramps(fb_edges, falls=fb_edges + 2e-9)
+    inputs, found_ref, found_fb = model.compare_edges(t, ref, fb, 0.6, starts, 1e-9)
+    assert inputs == pytest.approx([23e-12, 15.5e-12, 20.25e-12], abs=1e-15)
+    assert found_ref == pytest.approx(ref_edges, abs=1e-15) and found_fb == pytest.approx(fb_edges, abs=1e-15)
+    # swapped nodes give the same inputs with the other sign
+    swapped, _, _ = model.compare_edges(t, fb, ref, 0.6, starts, 1e-9)
+    assert swapped == pytest.approx(-inputs, abs=1e-15)
+
+
+def test_compare_edges_take_rising_crossings_only():
+    starts = np.array([1e-9, 5e-9])
+    t, ref = ramps(starts - 10e-12, falls=starts + 2e-9)
+    # fb falls near each compare and rises 300 ps later: the fall is not its edge
+    _, fb = ramps(starts + 300e-12, falls=starts - 100e-12)
+    fb = fb + 1.2
+    inputs, _, _ = model.compare_edges(t, ref, fb, 0.6, starts, 1e-9)
+    assert inputs == pytest.approx([310e-12, 310e-12], abs=1e-15)
+
+
+def test_compare_edges_fail_on_a_missing_edge_a_glitch_or_garbled_input():
+    starts = np.array([1e-9, 5e-9, 9e-9])
+    t, ref = ramps(starts)
+    _, fb = ramps(starts[:2] + 10e-12)
+    with pytest.raises(ValueError):
+        model.compare_edges(t, ref, fb, 0.6, starts, 1e-9)
+    # a second rise within the reach of a compare
+    _, fb = ramps(list(starts + 10e-12) + [5.5e-9], falls=[5.3e-9])
+    with pytest.raises(ValueError):
+        model.compare_edges(t, ref, fb, 0.6, starts, 1e-9)
+    _, fb = ramps(starts + 10e-12)
+    garbled = fb.copy()
+    garbled[500] = np.nan
+    with pytest.raises(ValueError):
+        model.compare_edges(t, ref, garbled, 0.6, starts, 1e-9)
+    with pytest.raises(ValueError):
+        model.compare_edges(t, ref, fb, 0.6, starts[::-1], 1e-9)
+    with pytest.raises(ValueError):
+        model.compare_edges(t, ref, fb, 0.6, starts, 3e-9)
+
+
 def test_flip_bracket_of_rising_and_falling_outputs():
     inputs = np.arange(-8, 9, 4) * 1e-12
     assert model.flip_bracket(inputs, [0, 0, 1, 1, 1], True) == pytest.approx((-4e-12, 0.0))
