@@ -241,3 +241,52 @@ below it. Its DCO is about half a code faster than the preset fit found, so it s
 the preset fit's window (26 to 46 ns), as in the note on the DCO's creep. The model's DCO has no
 such creep and falls by about 1.2 ps a cycle. The row is not met. Slow and fast were not run in this
 form.
+
+## Detector fit driven as the loop
+
+The model bench's detector deck now drives the detector as the loop bench does. ref comes from the
+tanh source through 100 ohm and 20 fF and is loaded by the top's buf_4, and fb comes from the
+divider's retiming flop through its buf_8 driver. Every input of the fit is taken at the vdd/2
+crossings of ref and fb, as this bench takes its phase error (the note on the model fit gives the
+deck and its breakpoints). The model therefore carries the zero of the loop's own drive, so the few
+ps by which fb's buffer is quicker than ref's at typical are now inside it.
+
+| Fitted offset (ps), typical | Keeper code 9 | Keeper code 12 |
+|---|---|---|
+| inverter drive on both inputs (bench pd, commit c36b51c) | +1.50 | +0.50 |
+| loop's drive, at the crossings (bench pd and bench loop, commit 980feee) | +3.67 | +3.66 |
+
+The thresholds move by less than the bisection's 1 ps (code 9: 8.05, 14.93 and 22.16 ps against
+8.50, 14.50 and 22.00 ps). fb's input buffer is 2.64 ps quicker than ref's in the deck, as deck
+pd_input found (2.49 ps).
+
+Bench loop at typical on the schematics, commit 980feee, keeper code 8 from calibration (the model's
+offset there is held from code 9, +3.67 ps). Slow and fast were not run on this commit.
+
+| Figure | typical |
+|---|---|
+| start_error_ps, lock_cycles (settling run) | 51.92, 47 |
+| count_errors, sign_errors (transistor run, 11 in-lock cycles judged) | 0, 0 |
+| period_jitter_pp_ps (in-lock cycles) | 0.56 |
+| power_mw | 10.72 |
+| model_error_pct | 52.4 (step 7.45 ps) |
+
+| Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistor run (ps) | 7.45 | 9.55 | 11.50 | 13.45 | 10.96 | 7.16 | 7.72 | 5.18 | 5.72 | 3.10 | -0.94 | -0.50 |
+| detector value (LSB) | 0.5 | 0.5 | 1.5 | 1.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | -0.5 | -0.5 | |
+| filter's move (codes) | +0.109 | +0.109 | +0.344 | +0.328 | +0.109 | +0.109 | +0.125 | +0.125 | +0.109 | -0.109 | -0.109 | |
+| model (ps) | 7.45 | 10.70 | 12.75 | 14.80 | 12.61 | 9.09 | 5.57 | 6.30 | 4.12 | 4.86 | 2.67 | 3.40 |
+
+The preset landed 2.12 codes above the table's lock point, and the transistor run started 7.45 ps
+late, so this step is smaller than the CI run's 11.03 ps. The detector's sign changes between +5.18
+and +3.10 ps (cycles 7 and 9), and the fitted zero of +3.67 ps lies between them. Every level the
+transistor run reads agrees with the bisection at code 8 in bench pd within 0.2 ps (its level 1
+flip lies at +11.69 ps at the crossings, and cycle 2 at +11.50 ps reads level 1).
+
+Both runs now close in on the same zero. The model follows the transistor run within 2.2 ps up to
+cycle 9. It lies 1.2 to 1.9 ps higher from cycle 1 on, because its DCO runs a little slow in the
+first cycle, and from cycle 9 the transistor run falls faster (4.0 ps from cycle 9 to 10 against
+2.2 ps in the model). That looks like the DCO's creep after the preset fit of the section above, and
+it was not traced here. The largest difference is 3.90 ps in cycle 11, which is 52% of this small
+step, against 94.3% (step 11.03 ps) in the CI run of commit 6c62611. The row is still not met.

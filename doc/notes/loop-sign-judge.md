@@ -78,3 +78,30 @@ at typical, while the model bench's detector deck drives both inputs alike, so i
 hold that part. The row is missed by this one cycle. It is not
 fixed. The fix lies in the fit (a detector deck driven as the loop drives it) or in equal input
 paths at the detector, not in the judge.
+
+## Fit driven as the loop
+
+The fit now drives the detector as the loop does and takes every input at the vdd/2 crossings of
+ref and fb (the note on the model fit, and the note on model agreement, section "Detector fit
+driven as the loop"). Its zero therefore holds the difference of the two input buffers' delays that
+the inverter-driven deck could not see. At typical the zero at keeper code 9, which the model holds
+down to code 8, moves from +1.50 to +3.67 ps, and a bisection at code 8 itself puts it at +3.71 ps
+(bench pd, commit 980feee, schematic).
+
+Bench loop at typical on the schematics, commit 980feee, keeper code 8 from calibration, gave
+sign_errors = 0 over 11 in-lock cycles, with no slip between the filter and the bank. This run
+started 7.45 ps late against the CI run's 11.03 ps, so its path is not the same, but it meets the
+same situation in cycle 9.
+
+| Cycle | Error | Detector | Move |
+|---|---|---|---|
+| 7 | +5.18 ps | +0.5 LSB | +0.1250 |
+| 8 | +5.72 ps | +0.5 LSB | +0.1094 |
+| 9 | +3.10 ps | -0.5 LSB | -0.1094 (within the zero, not judged) |
+| 10 | -0.94 ps | -0.5 LSB | -0.1094 |
+
+In cycle 9 the detector reads fb early at +3.10 ps. Against the former zero of +1.50 ps that cycle
+would have counted as a sign error. The run puts the loop's zero at code 8 between +3.10 and
++5.18 ps, and the fit's +3.67 ps lies between them. The row is met at typical in this run. Bench
+loop was not run at slow or fast on this commit. Hand runs of the new fit on the schematics move the
+zero from +1.50 to +0.68 ps at slow (code 9) and from +0.50 to +6.18 ps at fast (code 12).

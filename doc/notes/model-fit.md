@@ -19,7 +19,7 @@ themselves, and nothing is read from another bench.
 | DCO | `benches/model_dco.sp` | `dco` with its CML /2, converter and an inverter as load, from the bias cell; the register bank is clocked by a 100 MHz reference through the analog top's buf_4, band and code bits reach it through kit buffers and change at the reference's falling edge, as the logic drives them; 100 Mohm node shunt as in the loop's decks | `dco_mhz`, from the crossings of the DCO output from 8 ns after each capture to the next (5 ns where only the band changed); `dco_settle_ns`, from the phase that each code step loses |
 | DCO noise | the jitter bench's `jitter_dco.sp` and `jitter_noise.sp` | 6 charge kicks at the lock point of the bandwidth case placed from the mid-code walk, then `.noise` at five held bias points | `dco_jitter_ps`, white period jitter a DCO period |
 | divider | `benches/model_divider.sp` | `divider` behind the real CML /2, driven by CML levels at 2N x 100 MHz through 500 ohm, at N = 8 and 16 | `divider_delay_ps`, linear in N between |
-| detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, fb against ref at a list of inputs, one 4 ns compare each, at keeper codes 9 and 12 | `pd_offset_ps` at each fitted code (up0's flip), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in the code through the two codes |
+| detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, its inputs driven as in the loop (ref from a tanh source through 100 ohm and 20 fF with the top's buf_4, fb from the divider's retiming flop and buf_8), ref moved against fb over a list of inputs, one 4 ns compare each, at keeper codes 9 and 12 | `pd_offset_ps` at each fitted code (up0's flip), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in the code through the two codes, every input taken as fb after ref at their vdd/2 crossings |
 | reference | none | the input's white floor of -150 dBc/Hz at 100 MHz, up to 50 MHz | `ref_jitter_ps`, white edge jitter (0.503 ps rms) |
 
 The DCO is walked one reference cycle a setting. The first walk reads every band at code 256, which
@@ -44,13 +44,36 @@ Each fitted keeper code is swept from -40 to +40 ps in 4 ps steps. Each output's
 bisected twice, every bracket's middle in one run with the probes in rising order, which leaves
 every flip within 0.5 ps. A flip beyond the sweep is looked for in a further sweep on its side. Every
 run starts with one compare that is dropped, because the first compare starts from the operating
-point. The transient's step limit is 20 ps in place of 5 ps. Every source corner is a breakpoint,
-so the limit only sets the step between the edges, where every node is at rest: eleven compares at
-keeper code 10 (typical, 3 ps apart) read the same states at both limits, in 43 s against 95 s. A
-shorter compare of 2.5 ns read other states, because the detector is not reset in time, so the
-compares stay at 4 ns. Calibration picks codes 9 to 12 at the three corners, so codes 9 and 12 are
-fitted and the codes between are interpolated. The offset is interpolated by the model between the
-fitted codes and held beyond them, and the thresholds extend the line of the two codes.
+point. A shorter compare of 2.5 ns read other states, because the detector is not reset in time, so
+the compares stay at 4 ns. Calibration picks codes 9 to 12 at the three corners, so codes 9 and 12
+are fitted and the codes between are interpolated. The offset is interpolated by the model between
+the fitted codes and held beyond them, and the thresholds extend the line of the two codes.
+
+The detector's zero follows the edges at its inputs (about 0.6 ps of zero a ps of edge, see the note
+on model agreement), so the deck drives both inputs as the loop bench does. ref comes from the
+loop's tanh source through 100 ohm and 20 fF and is loaded by the top's buf_4, and fb comes from the
+divider's retiming flop and its buf_8 driver, with a kit inverter in place of the converter that
+clocks the flop. The flop is clocked at 500 MHz and its input toggles once a compare, so fb rises
+once in every 4 ns, and ref is moved against it by a source input held in `vshift`. Every input that
+the fit uses is measured as fb after ref at their vdd/2 crossings in that compare, which is how the
+loop bench takes its phase error. A first run of one compare at 0 finds where both nodes cross
+against their sources (fb crosses about 72 ps later at slow and 47 ps earlier at fast than at
+typical), and every later run sets its sources from the run before, so that the sweep spans -40 to
++40 ps at the crossings.
+
+The transient's step limit is 20 ps, but the tanh edge and the flop's output have no corners that
+ngspice could take as breakpoints. With the limit alone, fb's 16 ps edge came out at 24 ps and its
+crossing 1.6 ps late at typical. A flat source (`vmark`) therefore puts a breakpoint every 8 ps from
+16 ps before each input's crossing to 88 ps after it, through the detector's input buffers. Against
+a run at a 2 ps limit (typical, keeper code 9, schematic), this gives the offset and the thresholds
+within 0.17 ps (+3.67, 8.05, 14.93, 22.16 ps against +3.50, 8.00, 15.00, 22.00 ps, both within the
+bisection's 0.5 ps), where breakpoints every 12 ps moved level 3 by 0.9 ps. At a 30 or 40 ps limit
+fb crossed 2.0 to 3.3 ps later than at 20 ps, so the limit stays at 20 ps. fb's crossing still
+wanders by about 0.2 ps from compare to compare, which is why each compare's input is measured
+rather than taken from its source. The edges in the deck match the loop's transistor run: 23.2 and
+16.6 ps (20 to 80%) on ref and fb at typical, 22.9 and 22.5 ps at slow, against 23.0 and 16.3 ps,
+22.9 and 22.3 ps in the loop. These comparisons are hand runs of the fit's own functions on the
+schematics, with the circuits and deck of commit 980feee.
 
 The DCO's white period jitter is the jitter bench's estimate without its flicker part, at the lock
 point of the bandwidth case as the mid-code walk and the design's span place it. With white current
@@ -78,6 +101,11 @@ idle machine was made here.
 | Divider, N = 8 and 16 | 21 + 39 s | 22 + 28 s | 16 + 39 s |
 | Fit, all ngspice | 1792 s (29.9 min) | 1457 s (24.3 min) | 1766 s (29.4 min) |
 | Model cases | 199 s | 185 s | 172 s |
+
+The loop's drive (commit 980feee) makes the detector about 1.5 to 1.7 times as costly a keeper code.
+Bench pd at typical took 103 and 105 s for codes 9 and 12, and at fast, code 12, the fit took 132 s
+against 77 s for the former deck, the two run side by side on a lightly loaded machine. The drivers
+and the flop cost about a third more a compare, and the breakpoints about a seventh more.
 
 Bench pd at typical (commit 7e19970) made the same fit without the DCO noise in 903 s, when the
 load had fallen to about 7: the DCO walks took 671 s against 1035 s in bench model and the detector
@@ -117,6 +145,14 @@ every band are extended, as above):
 | keeper 12: offset, levels 1 to 3 (ps) | +0.50, 5.50, 10.50, 15.50 | +1.50, 8.00, 14.50, 21.50 | +0.50, 5.50, 8.50, 13.00 |
 | DCO white period jitter (ps a period), where | 0.612, N = 16 (band 6, code 164) | 1.238, N = 8 (band 4, code 90) | 0.875, N = 8 (band 0, code 68) |
 | reference edge jitter (ps) | 0.503 | 0.503 | 0.503 |
+
+These detector rows come from the former deck, whose inverters drove both inputs alike. Driven as
+the loop drives it (bench pd at typical, commit 980feee, schematic), code 9 gives an offset of
++3.67 ps and levels of 8.05, 14.93 and 22.16 ps, and code 12 +3.66, 6.06, 10.07 and 15.55 ps. Hand
+runs of the same fit at slow (code 9) and fast (code 12) gave +0.68 ps (10.57, 19.61, 29.49 ps) and
++6.18 ps (4.82, 8.76, 13.25 ps). Against the former deck the offset moves by about ref's input
+buffer delay less fb's (+2.64 ps at typical, -0.85 ps at slow and +4.76 ps at fast in these runs),
+within the 1 ps of the two bisections.
 
 The mid code of a band that the lock walk visits is read twice, after a band change in the first
 walk and after a code step in the second. The two differ by 0.0% to 0.14% at typical (band 3, 2024.0
@@ -190,12 +226,16 @@ where 1.6 GHz lies outside the fitted DCO (slow).
 
 At the code that calibration leaves, the detector is simulated on transistors with the pd_gain
 bench's own deck and function (`pd_gain.sp`, 4 ns compares), in 0.25 ps steps over 1.5 ps around
-each of the eight flips, two runs at once. The flips come from the model's detector deck, bisected to
-1 ps: the fit's own where calibration picks a fitted code, or a run of the same bisection at the
-picked code. A fine run that does not hold its flip is run again 2 ps either side. Each step between
-neighbouring thresholds (three up, three down) is printed as `lsb_ps`, from the 0.25 ps thresholds.
-Bench pd used to find the flips with a 1 ps sweep on the pd_gain deck over 1.3 times level 3 either
-side of the offset, about 60 compares.
+each of the eight flips, two runs at once. The flips come from the model's detector deck, bisected
+to 1 ps: the fit's own where calibration picks a fitted code, or a run of the same bisection at the
+picked code. That deck drives its inputs as the loop does, while the pd_gain deck drives both from
+kit inverters with equal edges, so the two put the detector's zero some ps apart at the inputs but
+within about 0.35 ps of each other behind the detector's input buffers (deck pd_drive). The fit
+therefore writes the flips for bench pd at the buffered inputs (refb and fbb), shifted by fb's
+buffer delay less ref's (-2.64 ps at typical). A fine run that does not hold its flip is run again 2
+ps either side. Each step between neighbouring thresholds (three up, three down) is printed as
+`lsb_ps`, from the 0.25 ps thresholds. Bench pd used to find the flips with a 1 ps sweep on the
+pd_gain deck over 1.3 times level 3 either side of the offset, about 60 compares.
 
 At typical (bench pd, commit 7e19970, schematic) calibration picks keeper code 9 at N = 16, a fitted
 code, and the steps are 6.75, 7.00 and 7.00 ps up and 6.50, 7.00 and 7.00 ps down, as in the CI run
@@ -205,6 +245,13 @@ against -22.50 ps), so no fine run had to be widened, and the model deck with it
 agrees with the pd_gain deck at 4 ps within the 1 ps of its bisection. The bench took 903 s of
 ngspice for the fit and 666 s for the fine runs (26 minutes of CPU in all, with the model's
 calibration case), against a budget of 8 minutes for what follows the fit.
+
+With the fit driven as the loop (bench pd at typical, commit 980feee, schematic), calibration picks
+keeper code 8 at N = 16, which is bisected on the model's deck first, and the steps are 7.47, 7.79
+and 7.95 ps up and 7.37, 7.77 and 8.11 ps down, within 6.4 to 9.6 ps. Each threshold on the pd_gain
+deck lies within 0.63 ps of the flip at the buffered inputs (up3 at +24.66 against +25.29 ps, dn0 at
+-1.45 against -2.08 ps), so no fine run had to be widened. The bench took 483 s of ngspice for the
+fit and 500 s for the bisection at code 8 and the fine runs, 985 s in all.
 
 Each fine run begins with one compare that is dropped, because near its threshold the sign
 comparator dithers over a quarter picosecond and the first compare of a run starts from the
