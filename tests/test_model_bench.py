@@ -402,9 +402,10 @@ def test_loop_mode_fails_plainly_without_loop_run(monkeypatch):
 
 
 def test_print_fit_cpu_sums_the_parts(monkeypatch, tmp_path, capsys):
-    seconds = {tmp_path / "fit" / "pd_k9": 100.0, tmp_path / "fit" / "dco_mid" / "dco_mid0": 40.0,
+    keeper = bench.KEEPER_CODES[0]
+    seconds = {tmp_path / "fit" / f"pd_k{keeper}": 100.0, tmp_path / "fit" / "dco_mid" / "dco_mid0": 40.0,
                tmp_path / "fit" / "noise": 20.0, tmp_path / "other": 7.0}
     monkeypatch.setattr(bench.ngspice, "_cpu_by_folder", {path.resolve(): value for path, value in seconds.items()})
     assert bench.print_fit_cpu(tmp_path / "fit") == pytest.approx(160.0)
     printed = capsys.readouterr().out
-    assert "detector keeper 9: 100 s" in printed and "DCO mid-code walk: 40 s" in printed
+    assert f"detector keeper {keeper}: 100 s" in printed and "DCO mid-code walk: 40 s" in printed

@@ -21,7 +21,7 @@ that N's band only, and they fit no DCO noise.
 | DCO | `benches/model_dco.sp` | `dco` with its CML /2, converter and an inverter as load, from the bias cell; the register bank is clocked by a 100 MHz reference through the analog top's buf_4, band and code bits reach it through kit buffers and change at the reference's falling edge, as the logic drives them; 100 Mohm node shunt as in the loop's decks | `dco_mhz`, from the crossings of the DCO output from 8 ns after each capture to the next (5 ns where only the band changed); `dco_settle_ns`, from the phase that each code step loses |
 | DCO noise | the jitter bench's `jitter_dco.sp` and `jitter_noise.sp` | 6 charge kicks at the lock point of the bandwidth case placed from the mid-code walk, then `.noise` at five held bias points | `dco_jitter_ps`, white period jitter a DCO period |
 | divider | `benches/model_divider.sp` | `divider` behind the real CML /2, driven by CML levels at 2N x 100 MHz through 500 ohm, at N = 8 and 16 | `divider_delay_ps`, linear in N between |
-| detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, its inputs driven as in the loop (ref from a tanh source through 100 ohm and 20 fF with the top's buf_4, fb from the divider's retiming flop and buf_8), ref moved against fb over a list of inputs, one 4 ns compare each, at keeper codes 9 and 12 | `pd_offset_ps` at each fitted code (up0's flip), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in the code through the two codes, every input taken as fb after ref at their vdd/2 crossings |
+| detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, its inputs driven as in the loop (ref from a tanh source through 100 ohm and 20 fF with the top's buf_4, fb from the divider's retiming flop and buf_8), ref moved against fb over a list of inputs, one 4 ns compare each, at keeper codes 8 and 11 | `pd_offset_ps` at each fitted code (up0's flip), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in the code through the two codes, every input taken as fb after ref at their vdd/2 crossings |
 | reference | none | the input's white floor of -150 dBc/Hz at 100 MHz, up to 50 MHz | `ref_jitter_ps`, white edge jitter (0.503 ps rms) |
 
 The DCO is walked one reference cycle a setting, at a step limit of 6.25 ps, the transistor
@@ -48,8 +48,10 @@ bisected twice, every bracket's middle in one run with the probes in rising orde
 every flip within 0.5 ps. A flip beyond the sweep is looked for in a further sweep on its side. Every
 run starts with one compare that is dropped, because the first compare starts from the operating
 point. A shorter compare of 2.5 ns read other states, because the detector is not reset in time, so
-the compares stay at 4 ns. Calibration picks codes 9 to 12 at the three corners, so codes 9 and 12
-are fitted and the codes between are interpolated. The offset is interpolated by the model between
+the compares stay at 4 ns. On the fit driven as the loop drives the detector, calibration picks
+code 8 at typical and at fast (bench pd, commit 980feee), and it picked 11 at slow in the CI run of
+commit 6c62611, so codes 8 and 11 are fitted and the codes between are interpolated. Until then
+codes 9 and 12 were fitted, and bench pd bisected code 8 at typical and fast on its own. The offset is interpolated by the model between
 the fitted codes and held beyond them, and the thresholds extend the line of the two codes.
 
 The detector's zero follows the edges at its inputs (about 0.6 ps of zero a ps of edge, see the note
