@@ -169,8 +169,10 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - high
      - Every bench fits what it uses in its own run folder: ``benches/model.py`` in its modes
        model, pd and loop. The fit reads the detector at the two keeper codes that calibration
-       uses, by a short sweep and bisection rounds, and the DCO at mid code in every band and near
-       each N's lock point, on the 100 MHz reference through the top's buffers.
+       uses, by a short sweep and bisection rounds with its inputs driven as the loop drives them,
+       and the DCO at mid code in every band and near the lock point of each N that the bench
+       uses (every N in bench model, N = 16 in benches pd and loop), on the 100 MHz reference
+       through the top's buffers.
      - each bench's log in CI prints its own fit and its CPU by part; the fit is still over its
        10 core-minutes (pending row ``model``)
    * - V2
@@ -181,7 +183,9 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - Budgets in core-minutes by bench; pd_offset bisects the sign flip over short transients
        inside one ngspice run; the dco bench reads only the codes its figures need, on a DCO
        without its register bank where no code step is judged; the loop bench uses the fit's DCO
-       table and one preset run.
+       table and one preset run, and its transistor runs step at 50 points a DCO cycle; every
+       other command bench runs at nice 10, so the loop's runs, which set CI's length, keep
+       their cores.
      - README table of each bench's CPU at each corner and CI's wall time from one clean-clone run
    * - V2a
      - Benches put wall-clock time-outs on their own ngspice runs, so the loop and model benches
@@ -203,7 +207,8 @@ marked *to come* has no test yet, and its part stands in the pending list.
        exempt, so a sign slip in the filter passed.
      - high
      - The transistor run records the filter's move each cycle and judges its sign against the
-       phase error in every in-lock cycle, with no dead band beyond the detector's own zero.
+       phase error in every in-lock cycle, with no dead band beyond the detector's own zero, which
+       the fit takes with the detector's inputs driven as the loop drives them.
      - row sign_errors; a deliberate filter sign slip as a patch in ``tests/``, run once on a
        scratch copy (``doc/notes/loop-model-agreement.md``)
    * - V5
