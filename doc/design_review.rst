@@ -210,7 +210,7 @@ marked *to come* has no test yet, and its part stands in the pending list.
        phase error in every in-lock cycle, with no dead band beyond the detector's own zero, which
        the fit takes with the detector's inputs driven as the loop drives them.
      - row sign_errors; a deliberate filter sign slip as a patch in ``tests/``, run once on a
-       scratch copy (``doc/notes/loop-model-agreement.md``)
+       scratch copy (``doc/notes/loop-sign-judge.md``)
    * - V5
      - The analog top had no count_clk and no divider restart, and the programme bits reached
        the divider mid-count; with the restart tied low a retarget after drift locked 2.45 us
