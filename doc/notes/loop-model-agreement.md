@@ -290,3 +290,26 @@ first cycle, and from cycle 9 the transistor run falls faster (4.0 ps from cycle
 2.2 ps in the model). That looks like the DCO's creep after the preset fit of the section above, and
 it was not traced here. The largest difference is 3.90 ps in cycle 11, which is 52% of this small
 step, against 94.3% (step 11.03 ps) in the CI run of commit 6c62611. The row is still not met.
+
+## CI run of commit a555e56
+
+Clean clone, schematics, the fit at keeper codes 8 and 11 with the detector driven as the loop drives
+it, the DCO walks and the transistor runs at 6.25 ps. Phase errors in ps, transistor run against
+model.
+
+| Cycle | typical (code 8) | slow (code 11) | fast (code 7) |
+|---|---|---|---|
+| 0 | 7.45, 7.46 | 7.92, 7.94 | 6.22, 6.23 |
+| 2 | 11.54, 13.57 | 7.27, 9.27 | 5.21, 6.75 |
+| 4 | 5.35, 9.16 | 2.45, 10.04 | 4.14, 7.52 |
+| 6 | 3.38, 9.01 | 0.22, 5.86 | 7.10, 8.29 |
+| 8 | 1.33, 8.86 | -2.37, 3.14 | 2.79, 3.98 |
+| 10 | -0.89, 7.40 | -5.45, 2.42 | -0.03, 4.75 |
+| 11 | -0.54, 5.85 | -7.24, 2.81 | -0.75, 5.14 |
+| model_error_pct | 111.2 | 126.8 | 94.5 |
+
+The steps are small (6 to 8 ps), so a few picoseconds of difference make a large share. In every
+corner the transistor run keeps drifting early after its first cycles while the model settles a few
+picoseconds late of zero, which fits the DCO's creep after the preset fit's window. At typical the
+same commit line gave 52.4% on commit 980feee, whose preset landed 2.12 codes above the table
+instead of 1.14, so the figure also moves with where the preset lands. The row is not met.

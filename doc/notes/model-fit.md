@@ -48,10 +48,10 @@ bisected twice, every bracket's middle in one run with the probes in rising orde
 every flip within 0.5 ps. A flip beyond the sweep is looked for in a further sweep on its side. Every
 run starts with one compare that is dropped, because the first compare starts from the operating
 point. A shorter compare of 2.5 ns read other states, because the detector is not reset in time, so
-the compares stay at 4 ns. On the fit driven as the loop drives the detector, calibration picks
-code 8 at typical and at fast (bench pd, commit 980feee), and it picked 11 at slow in the CI run of
-commit 6c62611, so codes 8 and 11 are fitted and the codes between are interpolated. Until then
-codes 9 and 12 were fitted, and bench pd bisected code 8 at typical and fast on its own. The offset is interpolated by the model between
+the compares stay at 4 ns. On the fit driven as the loop drives the detector, calibration picked
+code 8 at typical and at fast from codes 9 and 12 (bench pd, commit 980feee), and 11 at slow in the
+CI run of commit 6c62611, so codes 8 and 11 are fitted and the codes between are interpolated. On
+codes 8 and 11 calibration picks 8, 11 and 7 at typical, slow and fast (CI run of commit a555e56). The offset is interpolated by the model between
 the fitted codes and held beyond them, and the thresholds extend the line of the two codes.
 
 The detector's zero follows the edges at its inputs (about 0.6 ps of zero a ps of edge, see the note
@@ -128,8 +128,8 @@ points a cycle are set inside the jitter bench's `isf_run`, and one divider run.
 
 ### Fit cut to what each bench uses
 
-Bench loop and bench model at fast (commit 5df4969, walks at 6.25 ps), each run alone beside one or
-two other benches:
+Bench loop at fast (commit 5df4969) and bench model at fast (commit 2909c42, the same fit), with the
+walks at 6.25 ps and the detector driven as before, each run alone beside one or two other benches:
 
 | Part | loop, fast | model, fast |
 |---|---|---|
@@ -144,6 +144,19 @@ Bench pd at typical on the tree before (commit c36b51c, full lock walk at 5 ps) 
 same fit and 783 s for its steps, 25.1 core-minutes in all. The mid-code walk is now the largest
 part of every fit, at about 23 s of ngspice a 10 ns slot, so bench model's fit stays above the
 10 minutes planned.
+
+With the detector driven as the loop drives it and keeper codes 8 and 11, the CI run of commit
+a555e56 (clean clone, every bench side by side on 8 cores) gives these fits, in core-minutes at
+typical, slow and fast:
+
+| Bench | Fit | Whole bench |
+|---|---|---|
+| model (every N, DCO noise) | 15.4, 15.9, 18.5 | 19.6, 19.6, 22.5 |
+| pd (N = 16) | 10.0, 10.1, 12.9 | 18.3, 20.1, 27.8 |
+| loop (N = 16, three processes) | 8.8, 9.3, 10.6 | 31.4, 30.4, 41.1 |
+
+Calibration picked codes 8, 11 and 7 there, so bench pd at fast bisected code 7 on its own and
+widened three of its fine runs, which made it the last bench to finish.
 
 ## Fitted parameters
 

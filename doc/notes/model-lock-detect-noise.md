@@ -27,7 +27,7 @@ Two things stay open:
   the LSB, so a detector that asks for magnitude 0 in 28 of 32 cycles can refuse a loop that is in
   lock. The logic's lock criterion was not changed.
 
-Bench model at fast on commit 5df4969 (fit at 6.25 ps, DCO white jitter 0.886 ps a period at
+Bench model at fast on commit 2909c42 (fit at 6.25 ps, DCO white jitter 0.886 ps a period at
 N = 8) shows the same: phase acquisition from about 170 us to the end at 500 us with the phase
 error at 10.6 ps rms, and no internal lock, so cold_start_us is not printed at fast. The CI run of
 commit 6c62611 had printed 461 us there, 39 us before the case ends. With the error at about 10 ps
