@@ -32,19 +32,15 @@ fb ------>| input buffer --+                                 +------------------
 
 ## Results
 
-Figures of the CI run of commit 6c62611 (`bash .ci/run` in a fresh clone with an empty HOME, 3700 s),
+Figures of the CI run of commit a555e56 (`bash .ci/run` in a fresh clone with an empty HOME, 2602 s),
 every block simulated from its schematic with estimated wire loads, no layout yet. That run ended
-SIGNOFF FAIL on two things that were not on the pending list: sign_errors read 1 at typical, and the
-model bench stopped at fast in its DCO noise run. sign_errors now stands in `signoff/pending`, and the
-noise run is mended (`doc/notes/model-fit.md`, section "DCO noise run at fast"), so the model's fast
-figures below come from bench model run alone on the mended commit (`signoff sim`), not from CI.
-The mend also moves the kicks of the noise run at slow, so bench model was run alone there too on
-the final tree ("alone" in the slow column); at typical it gave the CI run's figures again.
-"settling run" and "transistor run" are the two runs of the loop bench (`doc/notes/loop-cpu-time.md`),
-and "model" means the real-number model fitted on the schematics at that corner by the bench itself.
-Every loop and detector figure is taken at the keeper code that the logic's calibration picks around
-the model fitted at that corner (8, 11 and 7 at typical, slow and fast). A row marked open stands in
-`signoff/pending` with its reason.
+SIGNOFF FAIL on one thing only: sign_errors was met at every corner while it still stood in
+`signoff/pending`, and signoff fails a pending row under which nothing fails. The row has been
+removed, and since then only comments, notes and the pending list have changed. "settling run" and "transistor run" are
+the two runs of the loop bench (`doc/notes/loop-cpu-time.md`), and "model" means the real-number model
+fitted on the schematics at that corner by the bench itself. Every loop and detector figure is taken
+at the keeper code that the logic's calibration picks around the model fitted at that corner (8, 11
+and 7 at typical, slow and fast). A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -56,22 +52,22 @@ the model fitted at that corner (8, 11 and 7 at typical, slow and fast). A row m
 | drift_reserve (project row) | at least 0 codes | -294 | -458 | -287 | schematic, bench dco | open |
 | divider_count | 0 | 0 | 0 | 0 | schematic, bench divider | met |
 | pd_offset (30 samples, keeper code 8) | at most 12 ps | 9.13 worst | | | schematic with mismatch, bench pd_offset | met |
-| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.50 to 8.00 (code 8) | 7.00 to 7.75 (code 11) | 7.25 to 8.00 (code 7) | keeper code from the logic's calibration around the model, steps on the schematic, bench pd | met |
+| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.37 to 8.11 (code 8) | 7.04 to 7.74 (code 11) | 7.21 to 8.00 (code 7) | keeper code from the logic's calibration around the model, steps on the schematic, bench pd | met |
 | lock_typical | at least 20 cycles | 47 | | | settling run: schematic detector, DCO fitted, exact divider | met |
 | lock | at least 20 cycles | 47 | 47 | 47 | settling run | met |
-| start_error | at least 40 ps | 56.1 | 49.7 | 50.9 | settling run | met |
+| start_error | at least 40 ps | 53.1 | 49.0 | 48.8 | settling run | met |
 | count_errors | 0 | 0 | 0 | 0 | transistor run: schematic, every block | met |
-| sign_errors | 0 | 1 | 0 | 0 | transistor run, judged on the filter's move | open |
-| period_jitter | at most 15 ps, in lock | 0.81 | 0.74 | 0.67 | transistor run: schematic, every block | met |
-| model_agreement | at most 20% | 94.3 | 40.4 | 94.6 | model started from the transistor run's state | open |
-| retarget | at most 2 us | 0.785 | 0.875 | 0.655 (alone) | model | met |
-| retarget_drift | at most 2 us | 0.905 | 0.865 | 0.655 (alone) | model | met |
-| acq_bandwidth | at most 10 MHz | 3.07 | 2.10 (1.83 alone) | 3.13 (alone) | model with the DCO's white jitter | met |
-| gear_ratio | at most 0.8 | 0.652 | 0.976 (0.915 alone) | 0.806 (alone) | model with the DCO's white jitter | open |
-| cold_start (stretch) | | 189 us | 233 us (390 us alone) | 461 us (alone) | model | printed |
+| sign_errors | 0 | 0 | 0 | 0 | transistor run, judged on the filter's move | met |
+| period_jitter | at most 15 ps, in lock | 0.60 | 0.57 | 0.90 | transistor run: schematic, every block | met |
+| model_agreement | at most 20% | 111.2 | 126.8 | 94.5 | model started from the transistor run's state | open |
+| retarget | at most 2 us | 0.845 | 0.885 | 0.515 | model | met |
+| retarget_drift | at most 2 us | 0.905 | 0.935 | 0.565 | model | met |
+| acq_bandwidth | at most 10 MHz | 4.04 | 2.39 | 3.22 | model with the DCO's white jitter | met |
+| gear_ratio | at most 0.8 | 0.458 | 0.904 | 0.861 | model with the DCO's white jitter | open |
+| cold_start (stretch) | | 189 us | 202 us | 209 us | model | printed |
 | jitter (estimate) | at most 10 ps rms | 29.2 | | | estimate from .noise, the ISF and the linear loop, bench jitter | open |
 | logic_failures, logic_cases | 0, at least 6 | 0, 21 | | | logic bench around the model, Verilator, Icarus and Yosys | met |
-| loop power (half of the 30 mW goal) | | 10.71 mW | 10.16 mW | 17.39 mW | transistor run: schematic, every block | goal open |
+| loop power (half of the 30 mW goal) | | 10.73 mW | 10.17 mW | 17.42 mW | transistor run: schematic, every block | goal open |
 | duty, flow rows | | | | | not built yet | open |
 
 The calibration now counts the detector at the compare after its return step. The compare before
@@ -83,14 +79,15 @@ tried three ways and none was kept (`doc/notes/pd-bias-reference.md`).
 The loop bench runs as the model bench's mode loop. It fits the model at the corner in its own run
 folder, runs the logic's keeper calibration around it, and runs every loop deck at that code. It
 judges sign_errors on the correction that the logic's filter applies, against the phase error in
-every in-lock cycle. At typical one cycle at +1.66 ps moves the wrong way, because the detector's
-zero in the loop lies a little later than the fitted zero that exempts the smallest errors
-(`doc/notes/loop-sign-judge.md`). The model's phase step starts from the transistor run's own band,
-code, frequency and first error, and model_agreement still misses because the transistor DCO keeps
-speeding up after the preset fit (`doc/notes/loop-model-agreement.md`).
+every in-lock cycle. Errors between 0 and the detector's zero carry no sign, and the fit now takes
+that zero with ref and fb driven as the loop drives them, so it holds the difference of the two
+input buffers' delays (+3.71 ps at typical, +6.18 ps at fast, `doc/notes/loop-sign-judge.md`). The
+model's phase step starts from the transistor run's own band, code, frequency and first error, and
+model_agreement still misses because the transistor DCO keeps speeding up after the preset fit
+(`doc/notes/loop-model-agreement.md`).
 
 With the code path's measured settling (1.4 to 2.2 ns) in the model, both gears of the loop sit near
-2 to 3 MHz, so acq_bandwidth is met at every corner and gear_ratio misses at slow and fast. The
+2 to 4 MHz, so acq_bandwidth is met at every corner and gear_ratio misses at slow and fast. The
 gains are not yet normalised by the local DCO slope (`doc/notes/model-bandwidth.md`).
 
 The logic now brings count_clk and divider_restart to the analog top, whose programme register
@@ -108,7 +105,7 @@ packages of `requirements.txt` and builds what it needs.
 
 | Command | What it does |
 |---|---|
-| `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical, its model fit included (about an hour of wall time on two cores on a loaded machine) |
+| `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical, its model fit included (about 25 minutes of wall time on three cores) |
 | `make test` | runs the tests: the logic's Verilator test and the measurement tests (pytest) |
 
 `bash .ci/run` is what CI runs: the set-up, `make all`, `make test`, then `signoff run` on every
@@ -119,31 +116,34 @@ run. The plots are made by `tools/plot_dco.py`, `tools/plot_loop.py` and
 
 ## CI time
 
-In the CI run of commit 6c62611 on 8 cores, set-up, build and tests took about a minute, and
-sign-off 61 minutes (3700 s in all). signoff starts every bench run at once, up to one a core, and
-the command benches run two ngspice processes each, so the machine carried 10 to 16 runnable
-processes for most of the run and every bench paid for the others. CPU is what each bench prints
-(the CPU of its child processes, or ngspice's own figure where it gives no other), and wall time is
-that of its run folder. None of these was measured alone, so each stands above the plan's budget
-measured alone by an unknown share.
+In the CI run of commit a555e56 on 8 cores, set-up, build and tests took about a minute, and
+sign-off 42.7 minutes (2602 s in all). signoff starts up to eight bench runs at once, in the order
+of the locked rows, so the three loop runs start first. The loop's runs set CI's length, so every
+other command bench runs at nice 10 and takes the cores that the loop leaves free. CPU is what each
+bench prints (its child processes, or ngspice's own figures where it gives no other), and wall time
+is that of its run folder. None of these was measured alone; they are from the shared machine.
 
 | Bench | CPU (core-minutes) typical, slow, fast | Wall (minutes) typical, slow, fast | Plan (core-minutes, alone) |
 |---|---|---|---|
-| loop (fit, preset run, settling and transistor runs) | 46.4, 46.0, 60.3 | 48.6, 48.3, 61.0 | 30 |
-| of which the fit | 12.4, 12.1, 14.7 | | 10 |
-| model (fit and cases) | 17.2, 16.7, failed at fast (18.0 alone after the mend) | 17.4, 17.5, 15.8 | 15 |
-| pd (fit, calibration, steps) | 25.2, 22.0, 23.4 | 22.7, 17.7, 17.5 | 18 |
-| dco | 5.1, 5.4, 6.2 | 4.0, 4.7, 5.1 | 5 |
-| divider (one process) | about 7.0, 5.7, 6.1 | 7.0, 5.7, 6.1 | 3 |
-| pd_offset, 30 samples at typical | about 19 (0.63 a sample) | 19 in all, one process a sample | 30 |
-| jitter, typical | 5.2 | 6.0 | 15 |
-| logic, no corners | about 1.3 | 1.3 | 2 |
+| loop (fit, preset run, settling and transistor runs) | 31.4, 30.4, 41.1 | 23.2, 22.4, 32.2 | 30 |
+| of which the fit | 8.8, 9.3, 10.6 | | 10 |
+| model (fit and cases) | 19.6, 19.6, 22.5 | 26.6, 26.4, 30.2 | 15 |
+| of which the fit | 15.4, 15.9, 18.5 | | 10 |
+| pd (fit, calibration, steps) | 18.3, 20.1, 27.8 | 19.1, 19.1, 20.3 | 18 |
+| dco | 5.7, 6.0, 6.8 | 4.6, 4.8, 5.0 | 5 |
+| divider (one process) | about 6.3, 5.9, 6.4 | 6.3, 5.9, 6.4 | 3 |
+| pd_offset, 30 samples at typical | about 18 (0.6 a sample) | 17.9 in all, one process a sample | 30 |
+| jitter, typical | 6.5 | 11.6 | 15 |
+| logic, no corners | about 1.3 | 4.4 | 2 |
 
-The run took about 376 core-minutes, and the loop at fast set its length. CI is therefore 17 minutes
-over the 45 minutes it must keep today, and of the 80 minutes for the whole design only 18 remain for
-the layout's configuration, the corrector's bench, the flow and four faults, each fault rerunning its
-row at every corner. The listed row `ci_budget` holds this. Benches model, pd and loop each make their
-own fit in their own run folder (`doc/notes/model-fit.md`), with time-outs of 45, 55 and 120 minutes.
+The run took about 295 core-minutes. The loop at fast ended after 32 minutes and bench pd at fast,
+which started 22 minutes in and bisected keeper code 7 on its own, ended last, at 42.7 minutes.
+Against the 80 minutes for the whole design, about 37 minutes remain for the layout's configuration,
+the corrector's bench, the flow and four faults, each fault rerunning its row at every corner.
+What bought the time (`doc/notes/loop-cpu-time.md`, `doc/notes/model-fit.md`): the transistor and
+preset runs at 50 points a DCO cycle instead of 100, the lock walk of benches pd and loop at N = 16
+alone, the fit's DCO walks at the transistor run's step, the loop's fit on three processes, and the
+other benches at nice 10. The model bench's fit is still over its 10 minutes (pending row `model`).
 
 ## Sign-off
 
