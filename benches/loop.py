@@ -282,16 +282,6 @@ def settling_run(header, netlist, folder, band, code, slope, offset, keeper):
 
 # model agreement: the fit's model started from the transistor run's own state
 
-def detector_zero(entries, keeper):
-    """The detector's zero (s) at a keeper code from the parameter file's pd_offset_ps entries, read
-    linearly between the codes that hold one and held beyond them, as the model reads them."""
-    offsets = {index: value for (name, index, _), value in entries.items() if name == "pd_offset_ps"}
-    if not offsets:
-        raise RuntimeError("the parameter file has no pd_offset_ps")
-    codes = sorted(offsets)
-    return float(np.interp(keeper, codes, [offsets[code] for code in codes])) * 1e-12
-
-
 def noiseless_parameters(params, path):
     """A copy of the parameter file with the reference's and the DCO's jitter at 0, as in the
     noiseless transistor run."""
@@ -413,7 +403,7 @@ def run(header, netlist, folder, params, curve, keeper):
         lambda: settling_run(header, netlist, folder, band, code, slope, offset, keeper),
         lambda: transistor_run(header, netlist, folder, band, code, keeper))
     entries = model_measure.read_parameters(params)
-    zero = detector_zero(entries, keeper)
+    zero = model_bench.detector_offset(entries, keeper)
     figures = transistor_figures(data, release_edge, cpu_transistor, stop, zero)
     print(f"sign: {figures['judged']} in-lock cycles judged on the filter's move against the phase error, "
           f"errors between 0 and the detector's zero at keeper code {keeper} ({zero * 1e12:+.2f} ps, fit) "

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import loop
+from benches import model as model_bench
 from measure import model
 
 CASES = Path(__file__).parent / "cases" / "loop"
@@ -96,27 +97,27 @@ def test_noiseless_parameters_refuse_a_file_without_a_jitter_entry(tmp_path):
         loop.noiseless_parameters(CASES / "params_no_jitter.txt", tmp_path / "step.txt")
 
 
-def test_detector_zero_reads_the_keeper_code_or_between_codes():
+def test_loop_detector_zero_reads_the_keeper_code_or_between_codes():
     entries = model.read_parameters(CASES / "params_step.txt")
-    assert loop.detector_zero(entries, 5) == pytest.approx(2.0e-12)
-    assert loop.detector_zero(entries, 10) == pytest.approx(-1.0e-12)
-    assert loop.detector_zero(entries, 12) == pytest.approx(-1.8e-12)
-    assert loop.detector_zero(entries, 9) == pytest.approx(-0.4e-12)
+    assert model_bench.detector_offset(entries, 5) == pytest.approx(2.0e-12)
+    assert model_bench.detector_offset(entries, 10) == pytest.approx(-1.0e-12)
+    assert model_bench.detector_offset(entries, 12) == pytest.approx(-1.8e-12)
+    assert model_bench.detector_offset(entries, 9) == pytest.approx(-0.4e-12)
 
 
-def test_detector_zero_of_a_file_with_one_offset_holds_for_every_code():
+def test_loop_detector_zero_of_a_file_with_one_offset_holds_for_every_code():
     entries = model.read_parameters(CASES / "params_no_jitter.txt")
-    assert loop.detector_zero(entries, 9) == pytest.approx(0.75e-12)
+    assert model_bench.detector_offset(entries, 9) == pytest.approx(0.75e-12)
 
 
-def test_detector_zero_holds_the_end_codes_beyond_them():
+def test_loop_detector_zero_holds_the_end_codes_beyond_them():
     entries = model.read_parameters(CASES / "params_step.txt")
-    assert loop.detector_zero({key: value for key, value in entries.items() if key[1] <= 10}, 12) == \
+    assert model_bench.detector_offset({key: value for key, value in entries.items() if key[1] <= 10}, 12) == \
         pytest.approx(-1.0e-12)
-    assert loop.detector_zero({key: value for key, value in entries.items() if key[1] >= 5}, 2) == \
+    assert model_bench.detector_offset({key: value for key, value in entries.items() if key[1] >= 5}, 2) == \
         pytest.approx(2.0e-12)
 
 
-def test_detector_zero_refuses_a_file_without_an_offset():
+def test_loop_detector_zero_refuses_a_file_without_an_offset():
     with pytest.raises(RuntimeError, match="no pd_offset_ps"):
-        loop.detector_zero({("dco_mhz", 5, 0): 2900.0}, 9)
+        model_bench.detector_offset({("dco_mhz", 5, 0): 2900.0}, 9)
