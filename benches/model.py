@@ -17,7 +17,8 @@ from measure.ngspice import deck
 
 ROOT = Path.cwd()
 WORKERS = 2                 # ngspice processes at once, one thread each
-LOOP_FIT_WORKERS = 3        # bench loop sets CI's length, so its fit takes one more
+CRITICAL_FIT_WORKERS = 3    # benches loop and pd set CI's length, so their fits take one more
+PD_STEP_WORKERS = 4         # bench pd at fast ends CI on an otherwise idle machine
 REFERENCE_MHZ = 100.0
 REFERENCE_FLOOR_DBC = -150  # the reference input's white phase noise floor
 BANDS = range(8)
@@ -868,7 +869,7 @@ def measure_steps(header, netlist, folder, keeper, centres):
                                f"{centres[name] * 1e12:+.2f} ps: {error}") from None
 
     outputs = pd_gain.OUTPUTS
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(PD_STEP_WORKERS) as pool:
         fine = dict(zip(outputs, pool.map(refine, outputs)))
     for name in outputs:
         print(f"pd: {name} at {fine[name] * 1e12:+.2f} ps on the pd_gain deck, {centres[name] * 1e12:+.2f} ps at "
@@ -937,7 +938,7 @@ def main(mode):
     # at N = 16 alone, so they fit without the jitter and walk that N's lock point only.
     moduli = range(8, 17) if mode == "model" else (16,)
     params, curve = fit(header, netlist, folder / "fit", noise=mode == "model", moduli=moduli,
-                        workers=LOOP_FIT_WORKERS if mode == "loop" else WORKERS)
+                        workers=CRITICAL_FIT_WORKERS if mode in ("loop", "pd") else WORKERS)
     fit_cpu = print_fit_cpu(folder / "fit")
 
     if mode == "pd":
