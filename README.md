@@ -32,11 +32,12 @@ fb ------>| input buffer --+                                 +------------------
 
 ## Results
 
-Figures of the CI run of commit a555e56 (`bash .ci/run` in a fresh clone with an empty HOME, 2602 s),
+Figures of the CI run of commit a555e56 (`bash .ci/run` in a fresh clone with an empty HOME, 2602 s,
+the same figures in the runs of d5ff48b and 9475376),
 every block simulated from its schematic with estimated wire loads, no layout yet. That run ended
 SIGNOFF FAIL on one thing only: sign_errors was met at every corner while it still stood in
 `signoff/pending`, and signoff fails a pending row under which nothing fails. The row has been
-removed, and since then only comments, notes and the pending list have changed. "settling run" and "transistor run" are
+removed, and the runs of commits d5ff48b and 9475376 ended SIGNOFF OPEN. "settling run" and "transistor run" are
 the two runs of the loop bench (`doc/notes/loop-cpu-time.md`), and "model" means the real-number model
 fitted on the schematics at that corner by the bench itself. Every loop and detector figure is taken
 at the keeper code that the logic's calibration picks around the model fitted at that corner (8, 11
@@ -116,34 +117,40 @@ run. The plots are made by `tools/plot_dco.py`, `tools/plot_loop.py` and
 
 ## CI time
 
-In the CI run of commit a555e56 on 8 cores, set-up, build and tests took about a minute, and
-sign-off 42.7 minutes (2602 s in all). signoff starts up to eight bench runs at once, in the order
-of the locked rows, so the three loop runs start first. The loop's runs set CI's length, so every
-other command bench runs at nice 10 and takes the cores that the loop leaves free. CPU is what each
-bench prints (its child processes, or ngspice's own figures where it gives no other), and wall time
-is that of its run folder. None of these was measured alone; they are from the shared machine.
+Three clean-clone CI runs were made on 8 cores, each with every figure below the same. The run of
+commit a555e56 took 2602 s and the run of commit d5ff48b 2780 s (SIGNOFF OPEN, 46.3 minutes, over
+the 45 allowed), both with bench pd at fast ending last. Bench pd then took three ngspice processes
+for its fit and four for its fine runs, and the run of commit 9475376 took 2678 s (44.6 minutes,
+SIGNOFF OPEN). The table is from that last run. signoff starts up to eight bench runs at once, in
+the order of the locked rows, so the three loop runs start first; the loop's runs set CI's length,
+so every other command bench runs at nice 10. CPU is what each bench prints (its child processes, or
+ngspice's own figures where it gives no other), and wall time is that of its run folder. None of
+these was measured alone; the machine carried 10 to 16 runnable processes for most of the run, which
+raises each figure against a run alone (bench loop at fast took 36.0 core-minutes beside two other
+benches, `doc/notes/loop-cpu-time.md`).
 
 | Bench | CPU (core-minutes) typical, slow, fast | Wall (minutes) typical, slow, fast | Plan (core-minutes, alone) |
 |---|---|---|---|
-| loop (fit, preset run, settling and transistor runs) | 31.4, 30.4, 41.1 | 23.2, 22.4, 32.2 | 30 |
-| of which the fit | 8.8, 9.3, 10.6 | | 10 |
-| model (fit and cases) | 19.6, 19.6, 22.5 | 26.6, 26.4, 30.2 | 15 |
-| of which the fit | 15.4, 15.9, 18.5 | | 10 |
-| pd (fit, calibration, steps) | 18.3, 20.1, 27.8 | 19.1, 19.1, 20.3 | 18 |
-| dco | 5.7, 6.0, 6.8 | 4.6, 4.8, 5.0 | 5 |
-| divider (one process) | about 6.3, 5.9, 6.4 | 6.3, 5.9, 6.4 | 3 |
-| pd_offset, 30 samples at typical | about 18 (0.6 a sample) | 17.9 in all, one process a sample | 30 |
-| jitter, typical | 6.5 | 11.6 | 15 |
-| logic, no corners | about 1.3 | 4.4 | 2 |
+| loop (fit, preset run, settling and transistor runs) | 36.3, 35.5, 47.3 | 27.2, 26.2, 36.0 | 30 |
+| of which the fit | 11.0, 11.3, 13.7 | | 10 |
+| model (fit and cases) | 22.4, 22.7, 25.8 | 34.8, 33.9, 35.9 | 15 |
+| of which the fit | 17.9, 18.7, 21.8 | | 10 |
+| pd (fit, calibration, steps) | 21.8, 23.1, 33.0 | 18.6, 17.9, 19.9 | 18 |
+| dco | 6.3, 7.0, 7.5 | 4.7, 5.0, 5.3 | 5 |
+| divider (one process) | about 6.9, 7.1, 7.1 | 6.9, 7.1, 7.1 | 3 |
+| pd_offset, 30 samples at typical | about 17 (0.6 a sample) | 16.7 in all, one process a sample | 30 |
+| jitter, typical | 7.3 | 14.1 | 15 |
+| logic, no corners | about 1.3 | 5.4 | 2 |
 
-The run took about 295 core-minutes. The loop at fast ended after 32 minutes and bench pd at fast,
-which started 22 minutes in and bisected keeper code 7 on its own, ended last, at 42.7 minutes.
-Against the 80 minutes for the whole design, about 37 minutes remain for the layout's configuration,
-the corrector's bench, the flow and four faults, each fault rerunning its row at every corner.
-What bought the time (`doc/notes/loop-cpu-time.md`, `doc/notes/model-fit.md`): the transistor and
-preset runs at 50 points a DCO cycle instead of 100, the lock walk of benches pd and loop at N = 16
-alone, the fit's DCO walks at the transistor run's step, the loop's fit on three processes, and the
-other benches at nice 10. The model bench's fit is still over its 10 minutes (pending row `model`).
+Bench pd at fast started 24 minutes in, bisected keeper code 7 on its own and widened three of its
+fine runs, and ended last, at 43.9 minutes. CI is therefore just inside its 45 minutes and has no
+margin. Against the 80 minutes for the whole design, about 35 minutes remain for the layout's
+configuration, the corrector's bench, the flow and four faults, each fault rerunning its row at
+every corner. What bought the time (`doc/notes/loop-cpu-time.md`, `doc/notes/model-fit.md`): the
+transistor and preset runs at 50 points a DCO cycle instead of 100, the lock walk of benches pd and
+loop at N = 16 alone, the fit's DCO walks at the transistor run's step, more processes for the fits
+of benches loop and pd and for pd's fine runs, and the other benches at nice 10. The model bench's
+fit is still over its 10 minutes (pending row `model`).
 
 ## Sign-off
 
