@@ -78,10 +78,11 @@ build/model/rufous_model: $(MODEL) $(RTL)
 		model/rufous_model_pkg.sv $(filter-out model/rufous_model_pkg.sv,$(MODEL)) $(RTL) > build/model/build.log 2>&1 \
 		|| { tail -30 build/model/build.log; exit 1; }
 
-# divider restart on the whole analog top at typical, outside CI (benches/loop_retarget.sp)
-.PHONY: retarget-run
-retarget-run: netlists
-	@mkdir -p build/retarget
+# typical corner for the runs outside CI: models, cells and ngspice's start-up file
+TYPICAL := build/typical
+.PHONY: typical
+typical: netlists
+	@mkdir -p $(TYPICAL)/spice
 	printf '%s\n' '* typical' \
 		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt' \
 		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt' \
@@ -89,8 +90,25 @@ retarget-run: netlists
 		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ' \
 		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ' \
 		'.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt' \
-		'.option seed=1' '.temp 27' '.param vdd=1.2' '.param vdd_cml=1.8' > build/retarget/header.spice
-	cat $(NETLISTS) > build/retarget/cells.spice
+		'.option seed=1' '.temp 27' '.param vdd=1.2' '.param vdd_cml=1.8' > $(TYPICAL)/header.spice
+	cat $(NETLISTS) > $(TYPICAL)/cells.spice
 	printf 'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/%s\n' mosvar.osdi psp103.osdi psp103_nqs.osdi r3_cmc.osdi \
-		> build/retarget/.spiceinit
-	PYTHONPATH=. python3 benches/loop_retarget.py build/retarget/header.spice build/retarget/cells.spice build/retarget
+		> $(TYPICAL)/spice/.spiceinit
+	printf '%s\n' 'set num_threads=1' "setcs sourcepath = ( \$$sourcepath '$(CURDIR)' )" >> $(TYPICAL)/spice/.spiceinit
+
+TYPICAL_ENV := SPICE_USERINIT_DIR=$(abspath $(TYPICAL)/spice) SIGNOFF_HEADER=$(abspath $(TYPICAL)/header.spice) \
+	SIGNOFF_NETLIST=$(abspath $(TYPICAL)/cells.spice) SIGNOFF_CORNER=typical SIGNOFF_PROCESS=typical \
+	SIGNOFF_TEMP=27 SIGNOFF_VDD=1.2 SIGNOFF_VDD_CML=1.8
+
+# divider restart on the whole analog top at typical, outside CI (benches/loop_retarget.sp)
+.PHONY: retarget-run
+retarget-run: typical
+	@mkdir -p build/retarget
+	$(TYPICAL_ENV) PYTHONPATH=. python3 benches/loop_retarget.py $(TYPICAL)/header.spice $(TYPICAL)/cells.spice build/retarget
+
+# the single long run at typical, outside CI: settling from 50 ps and 20 cycles held in lock with
+# every block on transistors, about an hour of one core after a fit on three (benches/loop_single.py)
+.PHONY: loop-single
+loop-single: setup all typical
+	rm -rf build/loop_single && mkdir -p build/loop_single
+	$(TYPICAL_ENV) SIGNOFF_DIR=$(abspath build/loop_single) PYTHONPATH=. python3 benches/loop_single.py

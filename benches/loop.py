@@ -120,9 +120,25 @@ def preset_fit(header, netlist, folder, band, code, keeper):
     return wave.frequency(data[inside, 0], data[inside, 3], float(os.environ["SIGNOFF_VDD"]) / 2), cpu
 
 
+def preset(header, netlist, folder, curve, keeper):
+    """Band and preset code of the transistor run, the table's slope (Hz a code), the fitted line's
+    offset (Hz) and the preset fit's CPU seconds."""
+    band, estimate, slope = table_lock_point(curve)
+    fitted = int(np.clip(2 * round((estimate - 0.5) / 2), 0, 510))
+    frequency, cpu = preset_fit(header, netlist, folder, band, fitted, keeper)
+    code = preset_code(fitted + 0.5, frequency, slope)
+    offset = frequency - slope * (fitted + 0.5)
+    print(f"preset fit: the table puts {TARGET_HZ / 1e9:.1f} GHz at band {band} code {estimate:.2f}, "
+          f"{slope / 1e6:.3f} MHz a code; codes {fitted} and {fitted + 1} alternating give "
+          f"{frequency / 1e9:.5f} GHz, so the preset is code {code:.2f} ({code - estimate:+.2f} codes from the "
+          f"table)", flush=True)
+    return band, code, slope, offset, cpu
+
+
 # transistor run
 
-def transistor_deck(header, netlist, band, code, keeper, preset_fit=False):
+def transistor_deck(header, netlist, band, code, keeper, preset_fit=False, start=TRANSISTOR_START,
+                    cycles=TRANSISTOR_CYCLES):
     """The whole loop on transistors, with the reference moved onto the fb grid before release.
 
     With preset_fit the same deck keeps the logic in reset and the reference on its first grid, and
@@ -131,10 +147,10 @@ def transistor_deck(header, netlist, band, code, keeper, preset_fit=False):
     """
     if preset_fit and code % 2:
         raise ValueError(f"the preset fit toggles the LSB of an even code, not {code}")
-    stop = SWITCH + 2e-9 + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
+    stop = SWITCH + 2e-9 + (cycles + 1.6) * REF_PERIOD
     params = {"band": band, "code": f"{code:.9g}", "n": N, "keeper": keeper,
               "period": f"{REF_PERIOD:.4g}", "capture": f"{CAPTURE:.4g}", "switch": f"{SWITCH:.4g}",
-              "first_after": f"{SWITCH + 2e-9:.4g}", "start": f"{TRANSISTOR_START:.4g}",
+              "first_after": f"{SWITCH + 2e-9:.4g}", "start": f"{start:.4g}",
               "tstep": f"{1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE):.4g}"}
     if not preset_fit:
         return deck("loop_transistor", header, netlist, params | {"stop": f"{stop:.5g}"}), stop
@@ -148,12 +164,12 @@ def transistor_deck(header, netlist, band, code, keeper, preset_fit=False):
     return deck("loop_transistor", header, netlist, params, sources, control), window
 
 
-def transistor_run(header, netlist, folder, band, code, keeper):
-    text, stop = transistor_deck(header, netlist, band, code, keeper)
+def transistor_run(header, netlist, folder, band, code, keeper, start=TRANSISTOR_START, cycles=TRANSISTOR_CYCLES):
+    text, stop = transistor_deck(header, netlist, band, code, keeper, start=start, cycles=cycles)
     cpu = run_timed(text, folder, "transistor")
     data = ngspice.read_wrdata(folder / "transistor.dat")
     release_edge = float(data[-1, 23])
-    if not SWITCH < release_edge < stop - TRANSISTOR_CYCLES * REF_PERIOD:
+    if not SWITCH < release_edge < stop - cycles * REF_PERIOD:
         raise RuntimeError(f"the first compared edge at {release_edge * 1e9:.2f} ns is outside the run")
     print(f"transistor run: fb held at {(CAPTURE + data[-1, 25]) * 1e9:.3f} ns, first compared edge at "
           f"{release_edge * 1e9:.3f} ns", flush=True)
@@ -389,15 +405,7 @@ def run(header, netlist, folder, params, curve, keeper):
     print(f"loop: keeper code {keeper} in every loop deck, from the logic's calibration around the model "
           f"fitted at this corner (benches/model.py)", flush=True)
 
-    band, estimate, slope = table_lock_point(curve)
-    fitted = int(np.clip(2 * round((estimate - 0.5) / 2), 0, 510))
-    frequency, cpu_preset = preset_fit(header, netlist, folder, band, fitted, keeper)
-    code = preset_code(fitted + 0.5, frequency, slope)
-    offset = frequency - slope * (fitted + 0.5)
-    print(f"preset fit: the table puts {TARGET_HZ / 1e9:.1f} GHz at band {band} code {estimate:.2f}, "
-          f"{slope / 1e6:.3f} MHz a code; codes {fitted} and {fitted + 1} alternating give "
-          f"{frequency / 1e9:.5f} GHz, so the preset is code {code:.2f} ({code - estimate:+.2f} codes from the "
-          f"table)", flush=True)
+    band, code, slope, offset, cpu_preset = preset(header, netlist, folder, curve, keeper)
 
     (settling_errors, cpu_settling), (data, release_edge, cpu_transistor, stop) = in_parallel(
         lambda: settling_run(header, netlist, folder, band, code, slope, offset, keeper),

@@ -113,7 +113,10 @@ packages of `requirements.txt` and builds what it needs.
 configuration in `signoff/`, and the list of open items. `make model` builds the closed-loop
 real-number model (`model/`, around the logic of `rtl/`), which the benches `logic` and `model`
 run. The plots are made by `tools/plot_dco.py`, `tools/plot_loop.py` and
-`tools/plot_phase_noise.py` from a bench's run folder.
+`tools/plot_phase_noise.py` from a bench's run folder. Two transistor runs at typical stand outside CI:
+`make loop-single` is the single long run of the whole loop (settling from a start error above
+40 ps and 20 cycles held in lock, about an hour of one core after its fit), and `make retarget-run`
+is the divider's restart on the analog top.
 
 ## CI time
 
