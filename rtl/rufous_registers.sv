@@ -14,6 +14,7 @@ module rufous_registers (
   output logic        hold_acquisition,
   output logic        track,
   output logic        skip_calibration,
+  output logic        hold_band,
   output logic [4:0]  target,
   output logic        target_write,
   output logic        keeper_write,
@@ -28,6 +29,7 @@ module rufous_registers (
   input  logic        loss_seen,
   input  logic        no_lock_code,
   input  logic        reference_lost_seen,
+  input  logic        move_seen,
   input  logic [3:0]  state,
   input  logic [2:0]  band,
   input  logic [8:0]  code,
@@ -40,19 +42,20 @@ module rufous_registers (
   localparam logic [4:0] CTRL = 5'd0, TARGET = 5'd1, STATUS = 5'd2, BAND = 5'd3, GEAR = 5'd4,
                          KEEPER = 5'd5, LOCK = 5'd6, DCC = 5'd7, TABLE_FIRST = 5'd8, TABLE_LAST = 5'd16;
 
-  logic [2:0] control;
+  logic [3:0] control;
   logic       refused;
   logic       accepted;
 
   assign hold_acquisition = control[0];
   assign track            = control[1];
   assign skip_calibration = control[2];
+  assign hold_band        = control[3];
   assign table_index      = 4'(address - TABLE_FIRST);
 
   // what a write may change
   always_comb begin
     case (address)
-      CTRL:    accepted = write_data[15:3] == '0;
+      CTRL:    accepted = write_data[15:4] == '0;
       TARGET:  accepted = write_data >= 16'd8 && write_data <= 16'd16;
       STATUS:  accepted = write_data[15:4] == '0 && write_data[2:0] == '0;
       KEEPER:  accepted = write_data[15:4] == '0;
@@ -77,7 +80,7 @@ module rufous_registers (
         refused <= 1'b1;
       else if (write) begin
         case (address)
-          CTRL:   control <= write_data[2:0];
+          CTRL:   control <= write_data[3:0];
           TARGET: begin
             target       <= write_data[4:0];
             target_write <= 1'b1;
@@ -97,9 +100,9 @@ module rufous_registers (
   // read
   always_comb begin
     case (address)
-      CTRL:    read_data = {13'd0, control};
+      CTRL:    read_data = {12'd0, control};
       TARGET:  read_data = {11'd0, target};
-      STATUS:  read_data = {4'd0, state, no_lock_code, reference_lost_seen, loss_seen, table_valid, refused,
+      STATUS:  read_data = {3'd0, move_seen, state, no_lock_code, reference_lost_seen, loss_seen, table_valid, refused,
                             cal_failed, tracking, locked};
       BAND:    read_data = {4'd0, band, code};
       GEAR:    read_data = {15'd0, tracking};

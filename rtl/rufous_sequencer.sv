@@ -3,8 +3,9 @@
 // by counting the output clock, then loads the target's entry, locks, calibrates the keeper code
 // and relocks in tracking before it raises locked. A retarget carries the drift since start-up to
 // the new entry as a fraction of frequency, or counts the new entry directly when the loop has left
-// the band of its own entry. Only evidence of a failed pull-in, in phase acquisition, calibration
-// or relock, sends the loop back to frequency acquisition, and a target with no lock code parks.
+// the band of its own entry. When drift walks the integral to an end of the code range in lock, the
+// sequencer counts the neighbouring band, loads the code found there and relocks. Only evidence of
+// a failed pull-in sends the loop back to frequency acquisition, and a target with no lock code parks.
 `timescale 1ns / 1ps
 
 module rufous_sequencer #(
@@ -17,7 +18,8 @@ module rufous_sequencer #(
   parameter int ENTRY_LIMIT   = 10,     // codes of entry error that the slew and integral can't absorb
   parameter int CAL_SETTLE    = 12,
   parameter int CAL_FAILED_TRIALS = 4,  // calibration trials that may lose lock before cal_failed
-  parameter int CODE_MARGIN   = 2       // an entry nearer a code end than this is no lock code
+  parameter int CODE_MARGIN   = 2,      // an entry nearer a code end than this is no lock code
+  parameter int MOVE_MARGIN   = 9       // slew 4, a saturated run's reach 4, modulator carry 1
 ) (
   input  logic              ref_in,
   input  logic              rst_n,
@@ -39,6 +41,7 @@ module rufous_sequencer #(
   output logic              track,
   output logic [2:0]        load_band,
   output logic [14:0]       load_code,
+  output logic [15:0]       load_gain,
   output logic [4:0]        load_n,
   output logic [3:0]        keeper,
   output logic              restart_request,
@@ -54,6 +57,7 @@ module rufous_sequencer #(
   input  logic              keeper_write,
   input  logic [3:0]        keeper_value,
   input  logic              skip_calibration,
+  input  logic              hold_band,
   input  logic [3:0]        table_index,
   output logic [2:0]        table_band,
   output logic [14:0]       table_code,
@@ -63,6 +67,7 @@ module rufous_sequencer #(
   output logic              locked,
   output logic              loss_seen,
   output logic              no_lock_code,
+  output logic              move_seen,
   // reference watchdog
   input  logic              reference_lost,
   output logic              reference_acknowledge,
@@ -72,7 +77,7 @@ module rufous_sequencer #(
 
   typedef enum logic [3:0] {
     S_RESET, S_BIAS, S_BAND, S_NEIGHBOUR, S_CODE, S_FINE, S_ENTRY, S_LOAD,
-    S_PHASE, S_CAL, S_RELOCK, S_LOCKED, S_RETARGET, S_GAP
+    S_PHASE, S_CAL, S_RELOCK, S_LOCKED, S_RETARGET, S_GAP, S_MOVE
   } state_t;
 
   state_t      state;
@@ -113,6 +118,7 @@ module rufous_sequencer #(
   // loop supervision
   logic [4:0]  current_n;
   logic [14:0] loaded_code;
+  logic [15:0] loaded_gain;
   logic        started, retarget_pending;
   logic [8:0]  run_length;
   logic        run_lead;
@@ -135,6 +141,9 @@ module rufous_sequencer #(
   logic [3:0]  default_keeper;
 
   logic [7:0]  gain_span;
+
+  // band move
+  logic        move_held, near_top, near_bottom;
 
   // evidence that pull-in failed: a saturated run longer than an entry within the slew gives, or the
   // counter beside the loop reading an entry error beyond the slew (phase acquisition and relock), or
@@ -195,6 +204,8 @@ module rufous_sequencer #(
   assign state_number = state;
   assign target_count = counts_for(search_n, measure_fine);
   assign locked       = state == S_LOCKED && loop_locked && !retarget_pending;
+  assign near_top     = integral_word > 15'(64 * (511 - MOVE_MARGIN));
+  assign near_bottom  = integral_word < 15'(64 * MOVE_MARGIN);
 
   // interpolated entry of the search, in Q9.6, before it is clamped to the code range
   always_comb begin
@@ -253,6 +264,9 @@ module rufous_sequencer #(
       divide_denominator <= 32'd1;
       current_n        <= 5'd16;
       loaded_code      <= '0;
+      loaded_gain      <= 16'd1;
+      move_held        <= 1'b0;
+      move_seen        <= 1'b0;
       started          <= 1'b0;
       retarget_pending <= 1'b0;
       run_length       <= '0;
@@ -288,6 +302,7 @@ module rufous_sequencer #(
       hold_off         <= 1'b1;
       load_band        <= '0;
       load_code        <= 15'(256 * 64);
+      load_gain        <= 16'd1;
       load_n           <= 5'd16;
       restart_request  <= 1'b0;
       count_start      <= 1'b0;
@@ -530,6 +545,7 @@ module rufous_sequencer #(
               end
               default: begin
                 if (divide_done) begin
+                  loaded_gain <= quotient[15:0] == '0 ? 16'd1 : quotient[15:0];
                   if (filling) begin
                     entry_band[slot(search_n)] <= band_sel;
                     entry_code[slot(search_n)] <= loaded_code;
@@ -560,6 +576,7 @@ module rufous_sequencer #(
               current_n        <= target;
               band_sel         <= entry_band[slot(target)];
               loaded_code      <= entry_code[slot(target)];
+              loaded_gain      <= entry_gain[slot(target)];
               retarget_pending <= 1'b0;
               if (!entry_has_code[slot(target)]) begin
                 no_lock_code <= 1'b1;
@@ -569,6 +586,7 @@ module rufous_sequencer #(
               no_lock_code    <= 1'b0;
               load_band       <= band_sel;
               load_code       <= loaded_code;
+              load_gain       <= loaded_gain;
               load_n          <= current_n;
               load_request    <= 1'b1;
               restart_request <= 1'b1;
@@ -718,7 +736,7 @@ module rufous_sequencer #(
             end
           end
 
-          // locked: a retarget, or loss of lock back to frequency acquisition
+          // locked: a retarget, loss of lock back to frequency acquisition, or a band move
           S_LOCKED: begin
             if (retarget_pending) begin
               step  <= '0;
@@ -732,7 +750,55 @@ module rufous_sequencer #(
               filling   <= 1'b0;
               state     <= S_BAND;
               step      <= '0;
-            end
+            end else if (!hold_band && !move_held && count_done
+                         && ((near_top && load_band != 3'd7) || (near_bottom && load_band != 3'd0))) begin
+              // The move starts as a gate of the counter beside the loop ends, because the counter
+              // can't be stopped and the loop would otherwise sit open while the gate runs out.
+              move_seen  <= 1'b1;
+              move_held  <= 1'b1;
+              hold_off   <= 1'b1;
+              clear_lock <= 1'b1;
+              band_sel   <= near_top ? load_band + 3'd1 : load_band - 3'd1;
+              search_n   <= current_n;
+              filling    <= 1'b0;
+              state      <= S_MOVE;
+              step       <= '0;
+            end else if (!near_top && !near_bottom)
+              move_held <= 1'b0;
+          end
+
+          // Band move: the neighbouring band is counted at mid code and the present slope points at a
+          // code there, which the two fine counts of a search then pin down. No move starts again
+          // until the integral has left the margin, so a move that comes back to its own band can't
+          // repeat.
+          S_MOVE: begin
+            case (step)
+              4'd0: begin
+                measure_band <= band_sel;
+                measure_code <= 9'd256;
+                measure_fine <= 1'b0;
+                measuring    <= 1'b1;
+                step         <= 4'd1;
+              end
+              4'd1: if (!divide_busy) begin
+                watch_negative     <= count > counts_for(current_n, 1'b0);
+                divide_numerator   <= 48'(distance(count, counts_for(current_n, 1'b0))) << 24;
+                divide_denominator <= 32'(count) * 32'(loaded_gain);
+                divide_start       <= 1'b1;
+                step               <= 4'd2;
+              end
+              default: begin
+                if (divide_done) begin
+                  if (quotient[47:8] != '0)
+                    code_sel <= watch_negative ? 9'd0 : 9'd511;
+                  else
+                    code_sel <= watch_negative ? 9'd256 - 9'(quotient[7:0]) : 9'd256 + 9'(quotient[7:0]);
+                  band_retried <= 1'b0;
+                  state        <= S_FINE;
+                  step         <= '0;
+                end
+              end
+            endcase
           end
 
           // drift since start-up as a fraction, carried to the new entry; where the loop has left its
@@ -766,6 +832,7 @@ module rufous_sequencer #(
                   current_n        <= target;
                   retarget_pending <= 1'b0;
                   band_sel         <= entry_band[slot(target)];
+                  loaded_gain      <= entry_gain[slot(target)];
                   loaded_code      <= watch_negative
                                       ? clamp_code(18'(entry_code[slot(target)]) - 18'(quotient[16:0]))
                                       : clamp_code(18'(entry_code[slot(target)]) + 18'(quotient[16:0]));
@@ -790,6 +857,7 @@ module rufous_sequencer #(
                         ? $signed(19'({measure_code, 6'd0})) - $signed(19'(quotient[15:0]))
                         : $signed(19'({measure_code, 6'd0})) + $signed(19'(quotient[15:0])))) begin
                     band_sel    <= entry_band[slot(target)];
+                    loaded_gain <= entry_gain[slot(target)];
                     loaded_code <= watch_negative ? 15'({measure_code, 6'd0}) - 15'(quotient[15:0])
                                                   : 15'({measure_code, 6'd0}) + 15'(quotient[15:0]);
                     state       <= S_LOAD;

@@ -28,10 +28,11 @@ module rufous_tick_logic (
 
   // loop
   logic              load_request, open_loop, clear_lock, hold_off;
-  logic              seq_hold, seq_track, reg_hold, reg_track, skip_calibration;
+  logic              seq_hold, seq_track, reg_hold, reg_track, skip_calibration, hold_band;
   logic signed [5:0] code_step;
   logic [2:0]        load_band;
   logic [14:0]       load_code;
+  logic [15:0]       load_gain;
   logic [4:0]        load_n;
   logic [3:0]        loop_keeper, seq_keeper;
   logic              loop_locked, tracking, saturated, lead, lost;
@@ -50,7 +51,7 @@ module rufous_tick_logic (
   logic [2:0]        table_band;
   logic [14:0]       table_code;
   logic [15:0]       table_gain;
-  logic              table_valid, cal_failed, loss_seen, no_lock_code;
+  logic              table_valid, cal_failed, loss_seen, no_lock_code, move_seen;
   logic              sequencer_locked, reference_lost, reference_lost_flag, reference_acknowledge;
   logic              reference_lost_seen;
 
@@ -84,13 +85,13 @@ module rufous_tick_logic (
     .load_request, .open_loop, .code_step, .clear_lock, .hold_off,
     .hold_acquisition (seq_hold),
     .track            (seq_track),
-    .load_band, .load_code, .load_n,
+    .load_band, .load_code, .load_gain, .load_n,
     .keeper           (seq_keeper),
     .restart_request, .count_start, .gate_cycles, .count_done, .count_busy, .count,
-    .target, .target_write, .keeper_write, .keeper_value, .skip_calibration, .table_index,
+    .target, .target_write, .keeper_write, .keeper_value, .skip_calibration, .hold_band, .table_index,
     .table_band, .table_code, .table_gain, .table_valid, .cal_failed,
     .locked           (sequencer_locked),
-    .loss_seen, .no_lock_code,
+    .loss_seen, .no_lock_code, .move_seen,
     .reference_lost   (reference_lost_flag),
     .reference_acknowledge, .reference_lost_seen,
     .state_number     (state)
@@ -114,8 +115,8 @@ module rufous_tick_logic (
     .read_data        (reg_rdata),
     .hold_acquisition (reg_hold),
     .track            (reg_track),
-    .skip_calibration, .target, .target_write, .keeper_write, .keeper_value, .dcc_code, .table_index,
-    .locked, .tracking, .cal_failed, .table_valid, .loss_seen, .no_lock_code, .reference_lost_seen,
+    .skip_calibration, .hold_band, .target, .target_write, .keeper_write, .keeper_value, .dcc_code, .table_index,
+    .locked, .tracking, .cal_failed, .table_valid, .loss_seen, .no_lock_code, .reference_lost_seen, .move_seen,
     .state, .band, .code, .keeper,
     .loop_locked, .table_band, .table_code
   );
