@@ -32,11 +32,27 @@ CASES = [
     ("band_move_retarget", "typical"),
     ("reference_stop", "typical"),
     ("true_gap", "true_gap"),
+    ("drift_move_n16", "typical"),
+    ("drift_move_n8", "typical"),
+    ("drift_move_down", "typical"),
 ]
 
 # cases that fail and are listed with their reason; each prints MISS, is neither a failure nor a
 # passed case, and fails the bench once it passes, so that the list is kept short
 LISTED_MISSES = {}
+
+# band-move cases: the trace from the start of the drift ramp (us) and the moves it must show
+MOVE_CASES = {
+    "drift_move_n16": (250.0, 2),
+    "drift_move_n8": (250.0, 1),
+    "drift_move_down": (250.0, 1),
+}
+
+# A cycle slip moves the phase error by a whole output period (625 ps at N = 16), far past this.
+ERROR_IN_LOCK_PS = 100.0
+# a band move's relock, with locked low
+UNLOCKED_US = 20.0
+STATE_LOCKED, STATE_MOVE = 11, 14
 
 # flop bits that the output clock may clock directly: the counter's gate synchroniser and first
 # stage, and the watchdog's synchroniser, its clear and first stage; every other bit ripples
@@ -67,6 +83,73 @@ def model_result(output, returncode):
     if failed:
         return False, f"{failed} of {total} expects missed: " + "; ".join(missed)
     return True, f"{total} expects met" + (f" ({shown})" if shown else "")
+
+
+def lock_record(trace_text, from_us):
+    """Band moves, the largest phase error with locked high (None if never high) and the longest
+    stretch with locked low in us, over the trace lines from from_us on."""
+    lines = trace_text.splitlines()
+    if not lines:
+        raise ValueError("empty trace")
+    header = lines[0].split(",")
+    names = ("time_ns", "phase_error_ps", "locked", "state")
+    if any(name not in header for name in names):
+        raise ValueError(f"trace header lacks one of {', '.join(names)}: {lines[0]}")
+    columns = [header.index(name) for name in names]
+
+    moves, worst, longest = 0, None, 0.0
+    unlocked_from, last_state, last_time, rows = None, None, None, 0
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise ValueError(f"trace line {number} has {len(fields)} fields: {line}")
+        try:
+            time_ns, error_ps = float(fields[columns[0]]), float(fields[columns[1]])
+            locked, state = int(fields[columns[2]]), int(fields[columns[3]])
+        except ValueError:
+            raise ValueError(f"trace line {number} is not numeric: {line}") from None
+        if locked not in (0, 1):
+            raise ValueError(f"trace line {number} has locked {locked}")
+
+        if time_ns >= from_us * 1000.0:
+            rows += 1
+            if last_state == STATE_LOCKED and state == STATE_MOVE:
+                moves += 1
+            if locked:
+                worst = abs(error_ps) if worst is None else max(worst, abs(error_ps))
+                if unlocked_from is not None:
+                    longest = max(longest, time_ns - unlocked_from)
+                    unlocked_from = None
+            elif unlocked_from is None:
+                unlocked_from = time_ns
+            last_time = time_ns
+        last_state = state
+
+    if rows == 0:
+        raise ValueError(f"no trace line from {from_us} us on")
+    if unlocked_from is not None:
+        longest = max(longest, last_time - unlocked_from)
+    return moves, worst, longest / 1000.0
+
+
+def move_result(trace_text, from_us, moves_wanted):
+    """(passed, detail) of a band-move case's trace."""
+    try:
+        moves, worst, longest = lock_record(trace_text, from_us)
+    except ValueError as error:
+        return False, f"trace not read: {error}"
+    if worst is None:
+        return False, f"locked never high from {from_us} us on"
+    detail = (f"{moves} move{'' if moves == 1 else 's'}, worst error in lock {worst:.1f} ps, "
+              f"longest unlocked {longest:.2f} us")
+    missed = []
+    if moves != moves_wanted:
+        missed.append(f"{moves_wanted} moves wanted")
+    if worst >= ERROR_IN_LOCK_PS:
+        missed.append(f"error in lock at or over {ERROR_IN_LOCK_PS:g} ps")
+    if longest >= UNLOCKED_US:
+        missed.append(f"unlocked for {UNLOCKED_US:g} us or more")
+    return not missed, detail + "".join(f", {text}" for text in missed)
 
 
 def unit_result(output, returncode):
@@ -170,9 +253,14 @@ def main():
         if not case.exists() or not parameters.exists():
             results.append((name, False, f"missing {case if not case.exists() else parameters}"))
             continue
-        output, status = run([str(MODEL), f"+params={parameters}", f"+case={case}",
-                              f"+trace={folder / (name + '.csv')}"])
-        results.append((name, *model_result(output, status)))
+        trace = folder / (name + ".csv")
+        output, status = run([str(MODEL), f"+params={parameters}", f"+case={case}", f"+trace={trace}"])
+        passed, detail = model_result(output, status)
+        if passed and name in MOVE_CASES:
+            text = trace.read_text() if trace.exists() else ""
+            passed, trace_detail = move_result(text, *MOVE_CASES[name])
+            detail = f"{detail}; {trace_detail}"
+        results.append((name, passed, detail))
 
     netlist = folder / "logic_clock.json"
     sources = sorted(str(path) for path in Path("rtl").glob("*.sv"))

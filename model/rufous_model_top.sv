@@ -103,6 +103,7 @@ module rufous_model_top;
       "loss_seen":      return real'(u_logic.loss_seen);
       "no_lock_code":   return real'(u_logic.no_lock_code);
       "reference_lost_seen": return real'(u_logic.reference_lost_seen);
+      "move_seen":      return real'(u_logic.move_seen);
       "loaded_code":    return real'(u_logic.u_sequencer.loaded_code) / 64.0;
       "abs_entry_error": return (u_logic.integral_word > u_logic.u_sequencer.loaded_code
                                  ? real'(u_logic.integral_word - u_logic.u_sequencer.loaded_code)

@@ -92,3 +92,72 @@ def test_tally_counts_passed_cases_and_listed_misses():
     lines, failures, passed = logic.tally(results, {"a": "listed"})
     assert (failures, passed) == (3, 1)
     assert lines[0].startswith("FAIL a: passes, but is listed")
+
+
+TRACE_HEADER = "cycle,time_ns,phase_error_ps,band,code,code_fraction,locked,gear,state,saturated"
+
+
+def trace(rows):
+    """Trace text from (time_us, error_ps, locked, state) rows."""
+    lines = [TRACE_HEADER]
+    for cycle, (time_us, error_ps, locked, state) in enumerate(rows):
+        lines.append(f"{cycle},{time_us * 1000.0:.4f},{error_ps:.3f},6,200,0.5,{locked},1,{state},0")
+    return "\n".join(lines) + "\n"
+
+
+# locked before the window, a move at 251 us relocked at 264, a loss at 300 relocked at 305
+MOVE_TRACE = [
+    (249.0, 90.0, 1, 11), (250.0, 5.0, 1, 11), (251.0, -24.5, 0, 14), (252.0, 900.0, 0, 5),
+    (264.0, 8.0, 1, 11), (270.0, 3.0, 1, 11), (300.0, 12.0, 0, 2), (305.0, 6.0, 1, 11),
+]
+
+
+def test_lock_record_counts_moves_and_reads_the_window():
+    moves, worst, longest = logic.lock_record(trace(MOVE_TRACE), 250.0)
+    assert moves == 1
+    assert worst == 8.0                       # 90 ps lies before the window, 900 and -24.5 unlocked
+    assert abs(longest - 13.0) < 1e-9         # 251 to 264 us, against 5 us for the loss
+
+
+def test_lock_record_takes_either_sign_and_either_order():
+    rows = [(0.0, -31.0, 1, 11), (1.0, 20.0, 1, 11), (2.0, 0.0, 0, 14), (3.0, 0.0, 1, 11),
+            (4.0, 0.0, 0, 14), (7.0, 0.0, 1, 11)]
+    moves, worst, longest = logic.lock_record(trace(rows), 0.0)
+    assert (moves, worst) == (2, 31.0)
+    assert abs(longest - 3.0) < 1e-9
+    rows = [(0.0, 20.0, 1, 11), (1.0, -31.0, 1, 11), (2.0, 0.0, 0, 14), (5.0, 0.0, 1, 11),
+            (6.0, 0.0, 0, 14), (7.0, 0.0, 1, 11)]
+    assert logic.lock_record(trace(rows), 0.0)[1:] == (31.0, 3.0)
+
+
+def test_lock_record_runs_an_open_stretch_to_the_end_and_counts_only_moves_from_lock():
+    rows = [(0.0, 2.0, 1, 11), (1.0, 0.0, 0, 2), (2.0, 0.0, 0, 14), (9.5, 0.0, 0, 5)]
+    moves, worst, longest = logic.lock_record(trace(rows), 0.0)
+    assert (moves, worst) == (0, 2.0)
+    assert abs(longest - 8.5) < 1e-9
+
+
+def test_lock_record_fails_on_a_bad_trace():
+    import pytest
+    good = trace(MOVE_TRACE)
+    for text in ["", good.replace("locked,", "lock,"), good.replace(",900.000,", ",9x0,"),
+                 good.replace(",264000.0000,8.000,", ",264000.0000,"), good.replace(",1,1,11,", ",2,1,11,")]:
+        with pytest.raises(ValueError):
+            logic.lock_record(text, 250.0)
+    with pytest.raises(ValueError):
+        logic.lock_record(good, 400.0)
+
+
+def test_move_result_holds_each_limit():
+    assert logic.move_result(trace(MOVE_TRACE), 250.0, 1)[0]
+    assert not logic.move_result(trace(MOVE_TRACE), 250.0, 2)[0]
+    slip = [row if row[0] != 270.0 else (270.0, -640.0, 1, 11) for row in MOVE_TRACE]
+    passed, detail = logic.move_result(trace(slip), 250.0, 1)
+    assert not passed and "640.0 ps" in detail
+    later = {264.0: 272.0, 270.0: 280.0}
+    long_relock = [(later.get(time, time), error, locked, state) for time, error, locked, state in MOVE_TRACE]
+    passed, detail = logic.move_result(trace(long_relock), 250.0, 1)
+    assert not passed and "21.00 us" in detail
+    never = [(time, error, 0, state) for time, error, _, state in MOVE_TRACE]
+    assert not logic.move_result(trace(never), 250.0, 1)[0]
+    assert not logic.move_result("", 250.0, 1)[0]
