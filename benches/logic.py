@@ -52,6 +52,9 @@ MOVE_CASES = {
 ERROR_IN_LOCK_PS = 100.0
 # a band move's relock, with locked low
 UNLOCKED_US = 20.0
+# Cycles in the locked state with locked low: one where a loss or a retarget is seen, and many where
+# a relock ran there, with loss of lock armed, instead of in phase acquisition.
+LOCKED_STATE_LOW_CYCLES = 2
 STATE_LOCKED, STATE_MOVE = 11, 14
 
 # flop bits that the output clock may clock directly: the counter's gate synchroniser and first
@@ -86,8 +89,9 @@ def model_result(output, returncode):
 
 
 def lock_record(trace_text, from_us):
-    """Band moves, the largest phase error with locked high (None if never high) and the longest
-    stretch with locked low in us, over the trace lines from from_us on."""
+    """Band moves, the largest phase error with locked high (None if never high), the longest
+    stretch with locked low in us and the longest run of cycles in the locked state with locked low,
+    over the trace lines from from_us on."""
     lines = trace_text.splitlines()
     if not lines:
         raise ValueError("empty trace")
@@ -97,7 +101,7 @@ def lock_record(trace_text, from_us):
         raise ValueError(f"trace header lacks one of {', '.join(names)}: {lines[0]}")
     columns = [header.index(name) for name in names]
 
-    moves, worst, longest = 0, None, 0.0
+    moves, worst, longest, low_run, longest_low_run = 0, None, 0.0, 0, 0
     unlocked_from, last_state, last_time, rows = None, None, None, 0
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split(",")
@@ -122,6 +126,8 @@ def lock_record(trace_text, from_us):
                     unlocked_from = None
             elif unlocked_from is None:
                 unlocked_from = time_ns
+            low_run = low_run + 1 if state == STATE_LOCKED and not locked else 0
+            longest_low_run = max(longest_low_run, low_run)
             last_time = time_ns
         last_state = state
 
@@ -129,19 +135,19 @@ def lock_record(trace_text, from_us):
         raise ValueError(f"no trace line from {from_us} us on")
     if unlocked_from is not None:
         longest = max(longest, last_time - unlocked_from)
-    return moves, worst, longest / 1000.0
+    return moves, worst, longest / 1000.0, longest_low_run
 
 
 def move_result(trace_text, from_us, moves_wanted):
     """(passed, detail) of a band-move case's trace."""
     try:
-        moves, worst, longest = lock_record(trace_text, from_us)
+        moves, worst, longest, low_run = lock_record(trace_text, from_us)
     except ValueError as error:
         return False, f"trace not read: {error}"
     if worst is None:
         return False, f"locked never high from {from_us} us on"
     detail = (f"{moves} move{'' if moves == 1 else 's'}, worst error in lock {worst:.1f} ps, "
-              f"longest unlocked {longest:.2f} us")
+              f"longest unlocked {longest:.2f} us, {low_run} cycles in the locked state unlocked")
     missed = []
     if moves != moves_wanted:
         missed.append(f"{moves_wanted} moves wanted")
@@ -149,6 +155,8 @@ def move_result(trace_text, from_us, moves_wanted):
         missed.append(f"error in lock at or over {ERROR_IN_LOCK_PS:g} ps")
     if longest >= UNLOCKED_US:
         missed.append(f"unlocked for {UNLOCKED_US:g} us or more")
+    if low_run > LOCKED_STATE_LOW_CYCLES:
+        missed.append("a relock in the locked state")
     return not missed, detail + "".join(f", {text}" for text in missed)
 
 

@@ -113,28 +113,36 @@ MOVE_TRACE = [
 
 
 def test_lock_record_counts_moves_and_reads_the_window():
-    moves, worst, longest = logic.lock_record(trace(MOVE_TRACE), 250.0)
+    moves, worst, longest, low_run = logic.lock_record(trace(MOVE_TRACE), 250.0)
     assert moves == 1
     assert worst == 8.0                       # 90 ps lies before the window, 900 and -24.5 unlocked
     assert abs(longest - 13.0) < 1e-9         # 251 to 264 us, against 5 us for the loss
+    assert low_run == 0
 
 
 def test_lock_record_takes_either_sign_and_either_order():
     rows = [(0.0, -31.0, 1, 11), (1.0, 20.0, 1, 11), (2.0, 0.0, 0, 14), (3.0, 0.0, 1, 11),
             (4.0, 0.0, 0, 14), (7.0, 0.0, 1, 11)]
-    moves, worst, longest = logic.lock_record(trace(rows), 0.0)
+    moves, worst, longest, _ = logic.lock_record(trace(rows), 0.0)
     assert (moves, worst) == (2, 31.0)
     assert abs(longest - 3.0) < 1e-9
     rows = [(0.0, 20.0, 1, 11), (1.0, -31.0, 1, 11), (2.0, 0.0, 0, 14), (5.0, 0.0, 1, 11),
             (6.0, 0.0, 0, 14), (7.0, 0.0, 1, 11)]
-    assert logic.lock_record(trace(rows), 0.0)[1:] == (31.0, 3.0)
+    assert logic.lock_record(trace(rows), 0.0)[1:3] == (31.0, 3.0)
 
 
 def test_lock_record_runs_an_open_stretch_to_the_end_and_counts_only_moves_from_lock():
     rows = [(0.0, 2.0, 1, 11), (1.0, 0.0, 0, 2), (2.0, 0.0, 0, 14), (9.5, 0.0, 0, 5)]
-    moves, worst, longest = logic.lock_record(trace(rows), 0.0)
+    moves, worst, longest, _ = logic.lock_record(trace(rows), 0.0)
     assert (moves, worst) == (0, 2.0)
     assert abs(longest - 8.5) < 1e-9
+
+
+def test_lock_record_counts_the_longest_run_in_the_locked_state_with_locked_low():
+    rows = [(0.0, 0.0, 1, 11), (1.0, 0.0, 0, 11), (2.0, 0.0, 0, 14), (3.0, 0.0, 0, 8), (4.0, 0.0, 0, 11),
+            (5.0, 0.0, 0, 11), (6.0, 0.0, 0, 11), (7.0, 0.0, 1, 11), (8.0, 0.0, 0, 11)]
+    assert logic.lock_record(trace(rows), 0.0)[3] == 3
+    assert logic.lock_record(trace(rows[:5] + rows[7:]), 0.0)[3] == 1
 
 
 def test_lock_record_fails_on_a_bad_trace():
@@ -158,6 +166,11 @@ def test_move_result_holds_each_limit():
     long_relock = [(later.get(time, time), error, locked, state) for time, error, locked, state in MOVE_TRACE]
     passed, detail = logic.move_result(trace(long_relock), 250.0, 1)
     assert not passed and "21.00 us" in detail
+    pull_in = [(time, error, 0 if 264.0 <= time < 270.0 else locked, state)
+               for time, error, locked, state in MOVE_TRACE]
+    pull_in[5:5] = [(264.0 + step, 0.0, 0, 11) for step in (0.01, 0.02)]
+    passed, detail = logic.move_result(trace(pull_in), 250.0, 1)
+    assert not passed and "3 cycles in the locked state" in detail
     never = [(time, error, 0, state) for time, error, _, state in MOVE_TRACE]
     assert not logic.move_result(trace(never), 250.0, 1)[0]
     assert not logic.move_result("", 250.0, 1)[0]
