@@ -94,7 +94,10 @@ gains are not yet normalised by the local DCO slope (`doc/notes/model-bandwidth.
 The logic now brings count_clk and divider_restart to the analog top, whose programme register
 captures p, n16 and the restart together on ref_in, counts with a ripple counter on count_clk,
 supervises calibration and relock, counts a new N directly after a band move, and flags a lost
-reference and a band gap in STATUS (`doc/notes/logic-sequencer.md`). On transistors a restart gives
+reference and a band gap in STATUS (`doc/notes/logic-sequencer.md`). When drift walks the integral
+within 9 codes of either end of the code range in lock, the logic moves the loop to the neighbouring
+band and relocks there with `locked` low for about 14 us, which the logic bench checks on the model
+at typical with 25% of drift in 1 ms (design note on the band move). On transistors a restart gives
 the right counts, but its first fb edge lands 2.96 ns after the reference edge, against one output
 period (`doc/notes/divider-restart-latency.md`, listed).
 

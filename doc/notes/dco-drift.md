@@ -51,9 +51,10 @@ reference does not cancel.
 
 ## Not fixed
 
-Not fixed. A supply term of this size calls for cascoded or longer stage tails and a cascoded
-summing mirror, and the temperature term for a reference current with a set temperature
+Not fixed in the circuit. A supply term of this size calls for cascoded or longer stage tails and a
+cascoded summing mirror, and the temperature term for a reference current with a set temperature
 coefficient. Even then the drift must come down by more than a factor of ten before a band can
-hold it with margin, so the retarget and band table of the logic (which re-run band search or
-carry the settled drift) are the likely answer at the system level. The row stands in the pending
-list.
+hold it with margin. The logic now answers it at the system level: when the integral comes within
+9 codes of either end of the code range in lock, it moves the loop to the neighbouring band and
+relocks there (band move note). The row measures the reserve of a fixed band and code, so it stays
+in the pending list with its best figure.

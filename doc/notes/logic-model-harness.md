@@ -87,7 +87,7 @@ A command that takes time (`release`, `write`) moves the clock on, so the next l
 | `integral` | the filter's integral in codes, with its fraction |
 | `gear` | 1 in tracking |
 | `state` | sequencer state (see the sequencer note) |
-| `target`, `refused`, `cal_failed`, `table_valid`, `loss_seen`, `reference_lost_seen`, `no_lock_code` | register and status bits |
+| `target`, `refused`, `cal_failed`, `table_valid`, `loss_seen`, `reference_lost_seen`, `no_lock_code`, `move_seen` | register and status bits |
 | `loaded_code`, `abs_entry_error` | the code that the sequencer loaded last, and its distance from the integral now, in codes |
 | `phase_error_ps`, `abs_phase_error_ps`, `saturated` | the last comparison |
 | `out_mhz`, `drift_pct` | output frequency and the common drift |

@@ -14,8 +14,10 @@ new N and never counts with a half-changed programme.
 
 The sequencer drives the loop through a few hooks: it can load band, code, N and keeper at any
 falling edge (`load_request`), open the loop with the integral held (`open_loop`), add a code step
-for one cycle (`code_step`), and clear the lock detector or hold off its loss of lock. The d_cosim
-wrapper ties all of these off, so the transistor loop runs exactly as before.
+for one cycle (`code_step`), and clear the lock detector or hold off its loss of lock. With each load
+it also gives the slope of the code it loads (`load_gain`, fraction of frequency a code in 2^-24),
+which the loop does not use yet. The d_cosim wrapper ties all of these off, so the transistor loop
+runs exactly as before.
 
 ## Start-up
 
@@ -35,6 +37,7 @@ wrapper ties all of these off, so the transistor loop runs exactly as before.
 | locked | 11 | `locked` follows the lock detector |
 | retarget | 12 | carry the drift to the new entry, or count it directly |
 | gap | 13 | no lock code for this N: loop open, `no_lock_code` set, wait for the next target |
+| move | 14 | in lock near an end of the code range: count the neighbouring band at mid code, then fine and entry as in a search |
 
 States 2 to 6 run once for every N from 8 to 16, which fills the table. The sequencer then loads the
 entry of `TARGET` (16 after reset), locks, calibrates, and relocks in tracking. The loop's lock
@@ -93,7 +96,7 @@ retarget or after a fallback search) sends the sequencer to the gap state: the l
 `locked` stays low, and `STATUS.no_lock_code` is set until a target with a lock code is loaded. The
 true_gap case moves band 3 up by 18%, so 2000 MHz (N = 10) lies between bands 2 and 3; a retarget
 there parks with no fallback, and the next retarget (to N = 16) counts its entry directly and locks
-6.2 us after its write. Before this state the same case fell back twice in 50 us and never set a
+6.5 us after its write. Before this state the same case fell back twice in 50 us and never set a
 status bit.
 
 ## Retarget
@@ -112,18 +115,18 @@ edge instead and puts that edge its fitted delay (about 0.5 ns) plus up to one o
 it (see the note on the first feedback edge after a restart). The loop runs in the acquisition gear
 and moves to tracking 32 cycles after lock.
 
-Where the loop has left the band of the current N's start-up entry (after a loss of lock and a new
-search), the integral's codes belong to another band and say nothing about the entry's. The new
-entry is then counted directly instead: the sequencer loads the new N's start-up entry with the loop
-open, counts 512 reference cycles, converts the error to codes with the entry's slope and loads the
-corrected code. If the corrected code leaves the entry's band, it searches band and code for the new
-N. The band_move_retarget case drifts the DCO by -14%, which moves N = 16 from band 6 to band 7;
-TARGET = 12 then counts, finds the entry beyond band 4 and searches, and locks in band 5 27.3 us
-after the write with no fallback. Carrying the drift in band 7's codes instead loaded band 4 and fell
-back after the entry error showed.
+Where the loop has left the band of the current N's start-up entry (after a band move, or after a
+loss of lock and a new search), the integral's codes belong to another band and say nothing about
+the entry's. The new entry is then counted directly instead: the sequencer loads the new N's
+start-up entry with the loop open, counts 512 reference cycles, converts the error to codes with the
+entry's slope and loads the corrected code. If the corrected code leaves the entry's band, it
+searches band and code for the new N. The band_move_retarget case drifts the DCO by -14%, which
+moves N = 16 from band 6 to band 7 in lock; TARGET = 12 then counts, finds the entry beyond band 4
+and searches, and locks in band 5 28.0 us after the write with no fallback. Carrying the drift in
+band 7's codes instead loaded band 4 and fell back after the entry error showed.
 Because the drift is taken against the start-up entry, a second retarget never applies it twice
-(retarget_drift case: 1.0, 1.2 and 1.0 GHz after 1% of drift, locked 0.87 and 0.76 us after the
-two writes, and within 20 ps from 0.37 and 0.36 us).
+(retarget_drift case: 1.0, 1.2 and 1.0 GHz after 1% of drift, locked 0.75 and 0.73 us after the
+two writes, and within 20 ps from 0.30 and 0.36 us).
 
 Phase acquisition, calibration and relock return to frequency acquisition only on evidence that
 pull-in has failed:
@@ -150,6 +153,10 @@ differs from `N x 256` by more than 1%. A large step of the DCO makes the phase 
 the sign of the saturated samples then changes every few cycles, so the count is what catches it
 (loss_relock case, a 2% step). After a loss the sequencer searches band and code for the current N,
 loads the result and goes through phase acquisition again.
+
+Drift alone no longer runs the loop into an end of the code range. When the integral comes within
+9 codes of either end in lock, the sequencer moves the loop to the neighbouring band and relocks
+there, with `locked` low and loss of lock held off for that relock (band move note).
 
 Every flop above runs on `ref_in`, so a stopped reference would freeze `locked` high while the DCO
 free-runs. The watchdog runs on the output clock instead. A toggle of `ref_in` crosses into the
@@ -199,9 +206,9 @@ that bit clears it.
 
 | Address | Register | Access | Contents |
 |---|---|---|---|
-| 0 | CTRL | read, write | bit 0 hold the acquisition gear, bit 1 force tracking, bit 2 skip calibration; other bits must be 0 |
+| 0 | CTRL | read, write | bit 0 hold the acquisition gear, bit 1 force tracking, bit 2 skip calibration, bit 3 hold the band (no band move in lock); other bits must be 0 |
 | 1 | TARGET | read, write | N, 8 to 16; a write retargets (reset value 16) |
-| 2 | STATUS | read, write 1 to clear bit 3 | bit 0 locked, 1 tracking, 2 cal_failed, 3 refused, 4 table valid, 5 loss of lock seen, 6 reference lost seen, 7 no lock code for the target, bits 11 to 8 state |
+| 2 | STATUS | read, write 1 to clear bit 3 | bit 0 locked, 1 tracking, 2 cal_failed, 3 refused, 4 table valid, 5 loss of lock seen, 6 reference lost seen, 7 no lock code for the target, bits 11 to 8 state, 12 band move seen |
 | 3 | BAND | read | band (bits 11 to 9) and code (bits 8 to 0) |
 | 4 | GEAR | read | bit 0 tracking |
 | 5 | KEEPER | read, write | keeper code, 0 to 15; a write sets it and makes it the default |
@@ -228,29 +235,31 @@ read port for unknown bits in reset, for 300 cycles after release, and in a seco
 prints one line a case, then `failures` and `cases`, the number of cases that passed. A case listed
 in the bench as a known miss prints MISS with its reason and counts as neither; once it passes it
 fails the bench until it is taken off the list. From `signoff sim signoff/rufous_tick.toml logic` on
-the RTL of this note, with the block parameters that the model bench fitted at typical on the
-schematic:
+commit a7d26e3, with the block parameters that the model bench fitted at typical on the schematic:
 
 | Case | Parameters | What is checked | Result |
 |---|---|---|---|
 | cold_start | typical | lock at 1.6 GHz in band 6, table valid, tracking, within 20 ps, no fallback, no assertion | pass, first lock at 187.8 us |
-| retarget_drift | typical | 1.0, 1.2, 1.0 GHz after 1% of drift: each locked and settled within 2 us of its write, no fallback | pass, locked 0.87 and 0.76 us after the writes |
+| retarget_drift | typical | 1.0, 1.2, 1.0 GHz after 1% of drift: each locked and settled within 2 us of its write, no fallback | pass, locked 0.75 and 0.73 us after the writes |
 | unequal_drift | typical | band 3 drifted 1%, band 4 0.2%: fallback, then lock in band 4 | pass, locked 26.6 us after the write |
 | retarget_slow | typical | entry 4 codes off, first edge 833 ps late: settled and locked within 2.0 us, no fallback | pass, settled at 1.00 us, locked at 1.37 us |
 | cal_success | typical | cal_failed low, keeper code 7 to 9, locked | pass, code 8 |
 | cal_failure | pd_low_gain | cal_failed, keeper code 6, locked within 20 ps | pass |
 | locked_low_in_cal | typical | internal lock during calibration with `locked` low throughout, then locked | pass |
 | band_gap | band_gap | 2400 MHz between the mid codes of bands 3 and 4 goes to band 4 below code 200 | pass |
-| code_ends | typical | drift to code 511 and later to code 0: both reached, lock lost and found in another band, no jump | pass |
+| code_ends | typical | with `CTRL.hold_band`, drift to code 511 and later to code 0: both reached, lock lost and found in another band, no jump | pass |
 | loss_relock | typical | 2% step: locked low within 7 us, loss seen, relocked | pass |
-| bad_writes | typical | six refused writes, each setting refused and changing nothing, lock kept | pass |
-| jitter_start | jitter | cold start, calibration (code 7 to 9) and a 1.6 to 1.2 GHz retarget with 1 ps of reference and 0.3 ps of DCO period jitter | pass, code 8, locked 1.08 us after the write |
+| bad_writes | typical | six refused writes (the reserved CTRL bit is bit 4), each setting refused and changing nothing, lock kept | pass |
+| jitter_start | jitter | cold start, calibration (code 7 to 9) and a 1.6 to 1.2 GHz retarget with 1 ps of reference and 0.3 ps of DCO period jitter | pass, code 8, locked 0.82 us after the write |
 | retarget_entries | typical | 1.6 to 1.2 to 1.6 to 1.2 to 1.6 GHz, entry about 4 codes off both ways, first edge one output period late and early: each settled and locked within 2 us, no fallback | pass, worst settling 1.00 us, worst lock 1.56 us |
 | opposite_ends | typical | N = 9 (code 431 of band 2) to 15 (code 123 of band 6) and back after 2% of drift: loaded code within 2 codes of the settled integral, within 2 us | pass, 0.16 and 0.17 codes |
 | cal_dco_step | typical | 2% DCO step in calibration: cal_failed, code 6, a fallback, locked within 20 ps by 230 us | pass, locked at 201.3 us |
-| band_move_retarget | typical | -14% drift moves N = 16 into band 7, then TARGET = 12: lock within 30 us with no fallback | pass, 27.3 us, band 5 |
+| band_move_retarget | typical | -14% drift moves N = 16 into band 7 in lock, no loss, then TARGET = 12: lock within 30 us with no fallback | pass, 28.0 us, band 5 |
 | reference_stop | typical | reference stopped 10 us in lock: locked low within 0.5 us and while stopped, relocked by 40 us after, reference_lost_seen | pass |
-| true_gap | true_gap | N = 10 in a gap between bands: gap state, no_lock_code, no fallback; then N = 16 locks | pass, locked 6.6 us after the second write |
+| true_gap | true_gap | N = 10 in a gap between bands: gap state, no_lock_code, no fallback; then N = 16 locks | pass, locked 6.5 us after the second write |
+| drift_move_n16 | typical | start-up at +12.5% of drift, ramp to -12.5% in 1 ms: two band moves up, no loss or fallback, in lock at the end (band move note) | pass, `locked` low 13.94 us at most, 25.3 ps worst error in lock |
+| drift_move_n8 | typical | the same at N = 8: one band move up | pass, 13.82 us, 25.2 ps |
+| drift_move_down | typical | start-up at -12.5%, ramp to +12.5% in 1 ms at N = 16: one band move down | pass, 14.66 us, 18.0 ps |
 | count_clk_domain | | flop bits clocked by count_clk in the RTL, at most 8 | pass, 8 |
 | loop_filter_unit | | the loop filter's Verilator test (loop note) | pass, 12 tests |
 | reset_icarus | | no unknown output in reset, after release and in a second reset | pass, 9,696 checks |
@@ -270,9 +279,11 @@ the repository, and failed there:
 | true_gap | every entry taken as a lock code | two fallbacks by 300 us, no status bit |
 
 The scratch copies for retarget_entries and retarget_slow ran before the saturated gain of 2 (loop
-note); the others ran with the logic of this note less the one repair. No case is listed as a miss.
+note); the others ran with the logic of this note less the one repair. The band move note gives the
+scratch runs of the drift_move cases. No case is listed as a miss.
 
 The bench takes 63 to 94 s of one core with its builds (1 to 2.2 minutes of wall time with the
-machine's load average near 10). The OpenROAD flow has not been run on this logic, so its timing is
+machine's load average near 10). With the three drift_move cases it took 60 and 72 s of CPU in two
+runs. The OpenROAD flow has not been run on this logic, so its timing is
 not known yet. The widest paths are the sequencer's products in one step
 (16 by 16 bits for the retarget) and the divider's two subtractions a cycle.

@@ -1,0 +1,182 @@
+# Band move in lock
+
+A band and code drift by 21% to 29% of frequency from -40 to 125 C and over vdd_cml 1.71 to 1.89 V
+(dco drift note), and a band tunes over about 33%, so no lock code can keep the whole drift in
+reserve from both ends of the code range. The logic therefore lets the integral follow the drift
+until it comes near an end of the code range, and then moves the loop to the neighbouring band and
+relocks there. `locked` is low for that relock only, and loss of lock is held off while it runs, as
+after a `TARGET` write.
+
+## Trigger
+
+In the locked state the sequencer watches the integral's code. A move starts when the integral lies
+within `MOVE_MARGIN = 9` codes of code 0 or code 511 and the band has a neighbour on that side. The
+margin covers the 4-code slew of the proportional path while saturated, the 4 codes that one
+saturated run can add to the integral, and the modulator's carry of one code, so the code in use
+never reaches the clamp before the move. Near code 511 the loop moves one band up (integral above
+code 502), and near code 0 one band down (integral below code 9).
+
+The move starts as a gate of the counter beside the loop ends. That counter can't be stopped, and
+the move needs it, so waiting for it keeps the loop closed and `locked` high for up to 2.6 us more
+instead of holding the DCO open while the gate runs out. At 25% in 1 ms the integral moves about
+1.2 codes in that time.
+
+A retarget or a loss of lock in the same cycle takes priority. `CTRL.hold_band` (bit 3) turns moves
+off, in which case the loop runs into the end of the range and loses lock as before. In band 0 near
+code 0 and in band 7 near code 511 there is no neighbour, and the same happens.
+
+## Move
+
+The move counts the new band rather than carrying any code across, because a code in one band says
+nothing about the codes of another:
+
+| Step | State | Gate | What happens |
+|---|---|---|---|
+| 1 | move (14) | 64 cycles | loop open, lock detector cleared, the new band counted at code 256, as band search does |
+| 2 | move (14) | | first guess: `256 - (count - 64 N) x 2^24 / (count x slope)`, with the slope of the code loaded last |
+| 3 | fine (5) | 2 x 512 cycles | counts at the guess minus 16 and plus 32 codes, as at start-up |
+| 4 | entry (6) | | entry code with fraction and its slope, interpolated as at start-up |
+| 5 | load (7) | | band, code and slope loaded with a divider restart |
+| 6 | phase (8) | | phase acquisition in the acquisition gear, with the usual evidence rules |
+| 7 | locked (11) | | `locked` rises with the loop's own lock, tracking 32 cycles later |
+
+The guess only has to land within a few tens of codes of the lock point, because the two fine counts
+interpolate, or extrapolate, on the new band's own curve. The mid-code count is taken afresh rather
+than kept from start-up. The start-up counts of two bands give their ratio, but placing the present
+frequency in the new band from them also needs the drift since start-up, and in the old band that is
+known only as a distance in that band's codes, which is what must never be carried across. Counting
+the new band costs 0.7 us and gives its frequency at today's drift directly. No keeper calibration
+runs after a move.
+
+After a move no other move starts until the integral has left the margin. A move whose entry falls
+outside the new band's codes tries the band on that side once, as start-up does, and that may be the
+band it came from, so without the hold the loop could trade between two bands. A move whose search
+finds no lock code parks in the gap state like any other search.
+
+The sequencer drives `load_gain`, the slope of the code it loads (fraction of frequency a code,
+2^-24, the units of the table's slope), on every load. After a move it is the slope that the two
+fine counts measured in the new band. The loop filter does not use it yet.
+
+While the move counts, the output clock runs off its target. In the typical cases below, the
+mid-code count runs the output 5% to 9% fast for 0.7 us on a move up (6% slow on the move down), and
+the two fine counts run it about 1% slow and 2% fast for 5.1 us each. A tile must treat `locked` low
+as a clock out of specification.
+
+## Retarget after a move
+
+A retarget checks whether the loop still runs in the band of the current N's start-up entry. After a
+move it does not, so the new N is counted directly (sequencer note, retarget), and the drift is
+never carried across the move. If a later move brings the loop back into the entry's band, the
+integral and the entry are codes of one band again and the drift is carried as before. The
+band_move_retarget case now reaches band 7 by a move instead of a loss of lock, and `TARGET = 12`
+still counts its entry, finds it beyond band 4 and locks in band 5 with no fallback.
+
+## Registers
+
+| Register | Bit | Meaning |
+|---|---|---|
+| CTRL | 3 | hold the band: no move in lock |
+| STATUS | 12 | a band move has happened since reset |
+| STATUS | 11 to 8 | state, 14 while a move counts |
+
+## Lock detector cleared at the move
+
+The first version opened the loop for the move without clearing the loop's lock detector. Loss of
+lock is held off through the move, so the detector stayed set through the counts, and phase
+acquisition passed on to the locked state in its first cycle, with 2.7 ns of phase error. `locked`
+itself stayed low, because the load clears the detector one cycle later, but the pull-in then ran
+in the locked state, with loss of lock armed and without the evidence rules of phase acquisition.
+The move now clears the detector when it starts, as a `TARGET` write does.
+
+## Model cases
+
+The model's DCO scales every band and code by one drift fraction, which matches the dco bench's
+figures (about the same fraction at the lock points of N = 8 and N = 16), so the cases need no new
+term. Each case starts up at one end of a 25% drift and ramps to the other end in 1 ms, which is
+far faster than any change of die temperature. The logic bench reads the trace from the start of the
+ramp: the number of moves, the largest phase error while `locked` is high (a cycle slip would show a
+whole output period, 625 ps at N = 16), and the longest stretch with `locked` low.
+
+| Case | Start-up drift, ramp | N | Bands | Limits |
+|---|---|---|---|---|
+| drift_move_n16 | +12.5%, to -12.5% in 1 ms | 16 | 5, 6, 7 | 2 moves, no loss, no fallback, error in lock below 100 ps, unlocked below 20 us, at most 2 cycles in the locked state with `locked` low |
+| drift_move_n8 | +12.5%, to -12.5% in 1 ms | 8 | 1, 2 | 1 move, the rest as above |
+| drift_move_down | -12.5%, to +12.5% in 1 ms | 16 | 7, 6 | 1 move, the rest as above |
+
+The last limit catches a relock that runs in the locked state instead of in phase acquisition (one
+cycle is normal, where a loss or a retarget is seen). Each case also expects `locked` at the end,
+the final band, `STATUS.move_seen`, and no code at 0 or 511 in lock.
+
+## Results
+
+From `signoff sim signoff/rufous_tick.toml logic` on commit a7d26e3, with the block parameters that
+the model bench fitted at typical on the schematic (model figures). The lock code at each load is
+worked out from the parameter table and the drift at that moment, and the loaded code was printed
+by a scratch copy of the harness with the same logic.
+
+| Case | Moves (bands) | Move starts | Lock code, loaded code | `locked` low | Worst error in lock |
+|---|---|---|---|---|---|
+| drift_move_n16 | 5 to 6, 6 to 7 | 579.7 us, 1243.7 us | 166.95 and 164.58, then 111.36 and 110.55 | 13.94 us, 12.40 us | 25.3 ps |
+| drift_move_n8 | 1 to 2 | 624.6 us | 166.25 and 164.17 | 13.82 us | 25.2 ps |
+| drift_move_down | 7 to 6 | 482.1 us | 363.72 and 366.64 | 14.66 us | 18.0 ps |
+
+Every move holds the loop open for 11.86 us (the mid-code gate, the two fine gates and the
+divisions), and phase acquisition then takes 0.5 to 2.8 us. The first guess lands 7 to 13 codes
+from the lock point, and the fine counts bring the loaded code within 0.8 to 2.9 codes of it. What
+is left is the drift during the counts, which the loaded code lags by about half the two fine
+gates, and it stays inside the 4-code slew. Through the ramp the tracking gear lags the drift by
+about 19 ps, which is most of the worst error in lock. No case saw a loss of lock, a fallback, a
+code at 0 or 511 in lock or a code jump. band_move_retarget moves at 1282.0 us, relocks 12.96 us
+later, and its retarget locks in band 5 27.95 us after the write.
+
+The three cases take 3.5 to 6.1 s of one core each, and the whole bench took 60 s of CPU on commit
+a7d26e3 (72 s in an earlier run of the same cases on a busier machine), inside its 2 core-minutes.
+
+Two scratch runs, outside the repository, show that the cases catch what they cover:
+
+| Change | What failed |
+|---|---|
+| `CTRL.hold_band` written before start-up, so no move | each case: a loss of lock at the code end, `locked` high at code 0 or 511 for 182 to 210 cycles, 101 to 114 ps of error in lock, `locked` low for 21.2 to 23.7 us |
+| no clear of the lock detector at the move | every expect met, and the trace check failed with 194 to 278 cycles in the locked state with `locked` low |
+
+## Slow and fast fits
+
+The same ramps were run outside the bench on the parameters that the model bench fitted at slow and
+at fast in its runs on commit 97b4fce (the logic of a7d26e3), with the reference and DCO jitter set
+to 0 as in the typical file. The slow fit is hot and at low supply and the fast fit cold and at high
+supply, so each ramps between its own fit and 25% away from it, and at slow also over its measured
+29%.
+
+| Fit | N | Drift at start-up, at the end | Moves (bands) | `locked` low | Worst error in lock | Result |
+|---|---|---|---|---|---|---|
+| slow | 16 | +25%, 0 | 6 to 7 | 12.67 us | 21.5 ps | pass |
+| slow | 16 | +29%, 0 | 6 to 7 | 12.58 us | 24.6 ps | pass |
+| slow | 16 | 0, +29% | 7 to 6 | 14.20 us | 21.0 ps | pass |
+| slow | 8 | +25%, 0 | 2 to 3 | 12.95 us | 21.3 ps | pass |
+| slow | 8 | 0, +25% | 4 to 3 | 13.24 us | 17.9 ps | pass |
+| fast | 16 | 0, -25% | 3 to 4, 4 to 5 | 90.78 us | 41.5 ps | two fallbacks after the second move |
+| fast | 16 | -25%, 0 | 5 to 4 | 14.33 us | 27.2 ps | pass |
+| fast | 8 | 0, -25% | 0 to 1 | 15.37 us | 41.2 ps | pass |
+| fast | 8 | -25%, 0 | 1 to 0 | 12.85 us | 29.3 ps | pass |
+
+With the fitted jitter left in (1.2 ps a DCO period at slow), every move relocked with no fallback,
+in 13.8 to 18.4 us, with 47 to 75 ps of worst error in lock. Six of those eight runs fell back once
+from calibration at start-up, before the ramp, which the move does not touch, and one ended on a
+33.8 ps sample against the 20 ps that its scratch case asked for. On the typical file with the
+jitter of the jitter_start case, the three bench cases pass with 38.7 to 42.5 ps of worst error in
+lock.
+
+## Limit: the drift rate
+
+The relock needs the loop's own lock detector, 28 of 32 cycles with magnitude 0, while the integral
+is still learning the ramp. In the acquisition gear a ramp of 0.0046 codes a cycle (25% in 1 ms at
+0.054% a code) needs a mean detector value of about 0.56 LSB, so the phase sits near the first
+threshold and magnitude 1 comes too often. At typical, 25% in 0.7 ms still relocks (two moves,
+`locked` low for 18.74 us at worst), and 25% in 0.6 ms does not. The relock then waits in phase
+acquisition until the counter beside the loop reads the code's drift-following as an entry error
+over 10 codes, and 12 fallbacks follow until the ramp ends. The fast fail above is the same effect
+at 1 ms, at a band whose codes are worth a little less. A die's temperature moves far slower than
+165 K in 1 ms, but the cases at 25% in 1 ms have little margin. A fast move of the supply is a step
+rather than a ramp, and a step beyond the slew is a loss of lock and a new search (loss_relock
+case), with or without the band move. A relock rule that accepts a steady lag, or a lock detector
+that does, would remove the limit, and neither is built.
