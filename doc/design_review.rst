@@ -111,9 +111,13 @@ marked *to come* has no test yet, and its part stands in the pending list.
        left at the limit overlap.
      - medium
      - Measure the drift at fixed band and code over temperature and supply, and keep that
-       drift in reserve at every N's lock code.
+       drift in reserve at every N's lock code. Where no code can hold it, the logic moves the
+       loop to the neighbouring band in lock when the integral comes within 9 codes of either
+       end of the code range, and relocks there.
      - row drift_reserve of bench ``dco`` (missed: the drift is 21% to 29% of frequency, see
-       ``doc/notes/dco-drift.md``)
+       ``doc/notes/dco-drift.md``); logic bench cases drift_move_n16, drift_move_n8 and
+       drift_move_down (25% of drift in 1 ms, model at typical, see the design note on the
+       band move)
    * - S4
      - locked rises before keeper calibration moves the code by tens of codes, so the tile runs
        on an overclocked, unlocked clock.
