@@ -128,7 +128,8 @@ def lock_point(header, netlist, folder):
 
 
 def rtl_gains(path=RTL):
-    """Tracking-gear filter words and the detector LSB that the logic was built for, from its parameters."""
+    """Tracking-gear loop gain words (2^-16 a reference cycle) and the detector LSB that the logic was
+    built for, from its parameters."""
     text = Path(path).read_text()
     values = {}
     for name, expression in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*([^,\n/]+(?:/[^,\n/]+)*?)\s*(?:,|\n|\))", text):
@@ -137,10 +138,10 @@ def rtl_gains(path=RTL):
             raise ValueError(f"{path}: cannot read parameter {name} = {expression!r}")
         python = re.sub(r"(?<!/)/(?!/)", "//", expression)
         values[name] = eval(python, {"__builtins__": {}}, dict(values))
-    for name in ("KP_TRK", "KI_TRK", "LSB_FS"):
+    for name in ("GAIN_P_TRK", "GAIN_I_TRK", "LSB_FS"):
         if name not in values:
             raise ValueError(f"{path}: no parameter {name}")
-    return values["KP_TRK"], values["KI_TRK"], values["LSB_FS"] * 1e-15
+    return values["GAIN_P_TRK"], values["GAIN_I_TRK"], values["LSB_FS"] * 1e-15
 
 
 def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts=1):

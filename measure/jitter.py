@@ -162,13 +162,15 @@ def dco_time_noise(frequency, ring_hz, white_terms, flicker_terms):
 # loop
 
 def loop_gains(kp_word, ki_word, step_s, lsb_s):
-    """Proportional and integral gain per reference cycle, from the filter words in 2^-14 code per LSB.
+    """Proportional and integral gain per reference cycle, from the filter's gain words in 2^-16.
 
-    step_s is the DCO's phase step per reference cycle per code and lsb_s the detector LSB.
+    The filter turns each word into codes per LSB with the slope of the loaded table entry, so the
+    DCO's phase step per code (step_s) cancels, and at the detector LSB it was built for (lsb_s) the
+    loop gain is the word itself. Both must still be positive.
     """
-    step_s = _positive(step_s, "phase step per code")
-    lsb_s = _positive(lsb_s, "detector LSB")
-    return kp_word / 2 ** 14 * step_s / lsb_s, ki_word / 2 ** 14 * step_s / lsb_s
+    _positive(step_s, "phase step per code")
+    _positive(lsb_s, "detector LSB")
+    return _positive(kp_word, "proportional gain word") / 2 ** 16, _positive(ki_word, "integral gain word") / 2 ** 16
 
 
 def open_loop(frequency, proportional, integral, reference_hz, latency=1):

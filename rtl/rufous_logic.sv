@@ -8,14 +8,14 @@
 `timescale 1ns / 1ps
 
 module rufous_logic #(
-  parameter int KDCO_FS     = 5700,   // measured: 570 ppm a code at 1.6 GHz, bench dco, typical, schematic
-  parameter int LSB_FS      = 8000,
-  parameter int KP_ACQ      = 2478 * LSB_FS / KDCO_FS,
-  parameter int KI_ACQ      = 94 * LSB_FS / KDCO_FS,
-  parameter int KP_TRK      = 1408 * LSB_FS / KDCO_FS,
-  parameter int KI_TRK      = 30 * LSB_FS / KDCO_FS,
-  parameter int SLEW_CODES  = 4,
-  parameter int TRACK_AFTER = 32
+  parameter int GAIN_P_ACQ    = 16384,  // loop gains a reference cycle in 2^-16, see the filter
+  parameter int GAIN_I_ACQ    = 512,
+  parameter int GAIN_P_TRK    = 11141,
+  parameter int GAIN_I_TRK    = 237,
+  parameter int LSB_FS        = 8000,
+  parameter int SLOPE_NOMINAL = 9563,   // 570 ppm a code at 1.6 GHz, bench dco, typical, schematic
+  parameter int SLEW_CODES    = 4,
+  parameter int TRACK_AFTER   = 32
 ) (
   input  logic              ref_in,
   input  logic              rst_n,
@@ -32,6 +32,7 @@ module rufous_logic #(
   input  logic [14:0]       preset_code,     // Q9.6
   input  logic [4:0]        preset_n,        // 8 to 16
   input  logic [3:0]        preset_keeper,
+  input  logic [15:0]       preset_gain,     // DCO slope of the entry, 2^-24 a code; 0 for none
   output logic [2:0]        band,
   output logic [8:0]        code,
   output logic [2:0]        p,
@@ -107,18 +108,20 @@ module rufous_logic #(
   );
 
   rufous_loop_filter #(
-    .KDCO_FS    (KDCO_FS),
-    .LSB_FS     (LSB_FS),
-    .KP_ACQ     (KP_ACQ),
-    .KI_ACQ     (KI_ACQ),
-    .KP_TRK     (KP_TRK),
-    .KI_TRK     (KI_TRK),
-    .SLEW_CODES (SLEW_CODES)
+    .GAIN_P_ACQ    (GAIN_P_ACQ),
+    .GAIN_I_ACQ    (GAIN_I_ACQ),
+    .GAIN_P_TRK    (GAIN_P_TRK),
+    .GAIN_I_TRK    (GAIN_I_TRK),
+    .LSB_FS        (LSB_FS),
+    .SLOPE_NOMINAL (SLOPE_NOMINAL),
+    .SLEW_CODES    (SLEW_CODES)
   ) u_filter (
     .clk         (ref_in),
+    .rst_n       (rst_n),
     .load        (load),
     .advance     (running && !open_loop),
     .preset_word (preset_code),
+    .preset_gain (preset_gain),
     .tracking    (tracking_q),
     .d2          (d2_sample),
     .saturated   (saturated),

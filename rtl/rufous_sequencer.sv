@@ -40,6 +40,7 @@ module rufous_sequencer #(
   output logic [2:0]        load_band,
   output logic [14:0]       load_code,
   output logic [4:0]        load_n,
+  output logic [15:0]       load_gain,      // slope of the loaded entry, as entry_gain
   output logic [3:0]        keeper,
   output logic              restart_request,
   // counter
@@ -289,6 +290,7 @@ module rufous_sequencer #(
       load_band        <= '0;
       load_code        <= 15'(256 * 64);
       load_n           <= 5'd16;
+      load_gain        <= '0;
       restart_request  <= 1'b0;
       count_start      <= 1'b0;
     end else begin
@@ -339,6 +341,7 @@ module rufous_sequencer #(
             load_band     <= measure_band;
             load_code     <= {measure_code, 6'd0};
             load_n        <= search_n;
+            load_gain     <= entry_gain[slot(search_n)];
             load_request  <= 1'b1;
             open_loop     <= 1'b1;
             wait_count    <= 11'(SETTLE_CYCLES);
@@ -570,6 +573,7 @@ module rufous_sequencer #(
               load_band       <= band_sel;
               load_code       <= loaded_code;
               load_n          <= current_n;
+              load_gain       <= entry_gain[slot(current_n)];
               load_request    <= 1'b1;
               restart_request <= 1'b1;
               open_loop       <= 1'b0;

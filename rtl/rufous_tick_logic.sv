@@ -33,6 +33,7 @@ module rufous_tick_logic (
   logic [2:0]        load_band;
   logic [14:0]       load_code;
   logic [4:0]        load_n;
+  logic [15:0]       load_gain;
   logic [3:0]        loop_keeper, seq_keeper;
   logic              loop_locked, tracking, saturated, lead, lost;
   logic signed [3:0] d2;
@@ -63,6 +64,7 @@ module rufous_tick_logic (
     .preset_code      (load_code),
     .preset_n         (load_n),
     .preset_keeper    (seq_keeper),
+    .preset_gain      (load_gain),
     .band, .code, .p, .n16,
     .keeper           (loop_keeper),
     .locked           (loop_locked),
@@ -84,7 +86,7 @@ module rufous_tick_logic (
     .load_request, .open_loop, .code_step, .clear_lock, .hold_off,
     .hold_acquisition (seq_hold),
     .track            (seq_track),
-    .load_band, .load_code, .load_n,
+    .load_band, .load_code, .load_n, .load_gain,
     .keeper           (seq_keeper),
     .restart_request, .count_start, .gate_cycles, .count_done, .count_busy, .count,
     .target, .target_write, .keeper_write, .keeper_value, .skip_calibration, .table_index,

@@ -13,15 +13,15 @@ CASES = Path(__file__).parent / "cases"
 
 def test_tracking_gains_of_the_logic():
     kp, ki, lsb = jitter.rtl_gains()
-    assert kp == 1408 * 8000 // 5700
-    assert ki == 30 * 8000 // 5700
+    assert kp == 11141
+    assert ki == 237
     assert lsb == pytest.approx(8e-12)
 
 
 def test_integer_division_as_in_systemverilog():
-    kp, ki, _ = jitter.rtl_gains()
-    assert kp == 1976
-    assert ki == 42
+    kp, ki, _ = jitter.rtl_gains(CASES / "jitter_rtl_expression.sv")
+    assert kp == 11141
+    assert ki == 236
 
 
 def test_unreadable_or_missing_gain_fails():

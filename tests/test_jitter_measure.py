@@ -57,10 +57,10 @@ def test_doubled_gain_doubles_the_corner():
     assert two / one == pytest.approx(2.0, rel=0.03)
 
 
-def test_tracking_gear_of_the_design_is_near_two_megahertz():
-    # g_p = 0.086 and g_i = g_p^2 / 4 with one cycle of latency, as the filter's comment gives
-    corner = jitter.bandwidth(0.086, 0.086 ** 2 / 4, 100e6, latency=1)
-    assert 1.6e6 < corner < 2.6e6
+def test_tracking_gear_of_the_design_is_near_four_megahertz():
+    # g_p = 0.17 and g_i = g_p^2 / 8 with one cycle of latency, as the filter's comment gives
+    corner = jitter.bandwidth(0.17, 0.17 ** 2 / 8, 100e6, latency=1)
+    assert 3.9e6 < corner < 4.7e6
 
 
 def test_closed_loop_tracks_low_and_rejects_dco_noise():
@@ -70,12 +70,18 @@ def test_closed_loop_tracks_low_and_rejects_dco_noise():
     assert error[1] == pytest.approx(1.0, abs=0.3)
 
 
-def test_loop_gain_from_filter_words():
-    proportional, integral = jitter.loop_gains(3003, 64, 3.75e-12, 8e-12)
-    assert proportional == pytest.approx(3003 / 16384 * 3.75 / 8)
-    assert integral == pytest.approx(64 / 16384 * 3.75 / 8)
+def test_loop_gain_from_normalised_words():
+    proportional, integral = jitter.loop_gains(11141, 237, 5.7e-12, 8e-12)
+    assert proportional == pytest.approx(11141 / 65536)
+    assert integral == pytest.approx(237 / 65536)
+    # the filter divides by the table's slope, so a DCO twice as steep leaves the loop gain alone
+    assert jitter.loop_gains(11141, 237, 11.4e-12, 8e-12) == (proportional, integral)
     with pytest.raises(ValueError):
-        jitter.loop_gains(3003, 64, 0.0, 8e-12)
+        jitter.loop_gains(11141, 237, 0.0, 8e-12)
+    with pytest.raises(ValueError):
+        jitter.loop_gains(11141, float("nan"), 5.7e-12, 8e-12)
+    with pytest.raises(ValueError):
+        jitter.loop_gains(-11141, 237, 5.7e-12, 8e-12)
 
 
 # sources

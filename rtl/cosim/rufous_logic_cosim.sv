@@ -1,5 +1,6 @@
 // rufous_logic behind one control vector, one preset vector and one status vector for d_cosim.
-// The sequencer's hooks are tied off, so the loop runs from the presets exactly as in reset.
+// The sequencer's hooks are tied off, so the loop runs from the presets exactly as in reset, and
+// with no slope loaded the filter keeps the gains of its nominal DCO slope.
 // The filter's word and the integral it holds (both Q9.6) leave on a vector of their own, because
 // the modulator's dither hides a move of less than a code in the code, and because d_cosim's
 // library maps the bits of a port wider than 32 onto the low 32.
@@ -33,6 +34,7 @@ module rufous_logic_cosim (
     .preset_code      (preset[23:9]),
     .preset_n         (preset[8:4]),
     .preset_keeper    (preset[3:0]),
+    .preset_gain      (16'd0),
     .band             (status[30:28]),
     .code             (status[27:19]),
     .p                (status[18:16]),

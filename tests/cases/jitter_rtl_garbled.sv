@@ -1,7 +1,8 @@
 module rufous_logic #(
-  parameter int KDCO_FS     = 3750,
-  parameter int LSB_FS      = 8000,
-  parameter int KP_TRK      = $clog2(LSB_FS) * 1408,
-  parameter int KI_TRK      = 30 * LSB_FS / KDCO_FS
+  parameter int GAIN_P_ACQ    = 16384,
+  parameter int GAIN_I_ACQ    = 512,
+  parameter int GAIN_P_TRK    = $clog2(LSB_FS) * 11141,
+  parameter int GAIN_I_TRK    = 237,
+  parameter int LSB_FS        = 8000
 ) ();
 endmodule

@@ -1,6 +1,7 @@
 module rufous_logic #(
-  parameter int KDCO_FS     = 3750,
-  parameter int LSB_FS      = 8000,
-  parameter int KP_ACQ      = 2478 * LSB_FS / KDCO_FS
+  parameter int GAIN_P_ACQ    = 16384,
+  parameter int GAIN_I_ACQ    = 512,
+  parameter int GAIN_P_TRK    = 11141,
+  parameter int LSB_FS        = 8000
 ) ();
 endmodule

@@ -17,6 +17,7 @@ module tb_logic;
   logic [14:0]       preset_code = 15'd0;
   logic [4:0]        preset_n = 5'd16;
   logic [3:0]        preset_keeper = 4'd9;
+  logic [15:0]       preset_gain = 16'd0;
   logic [2:0]        band;
   logic [8:0]        code;
   logic [2:0]        p;
@@ -208,7 +209,7 @@ module tb_logic;
     int captured, step, expected_integral, expected_word;
     // dut.integral is the value that the next falling edge stores, one sample ahead of the flop
     bit steady = 1'b1;
-    step = dut.u_filter.KI_ACQ * 7 * dut.u_filter.SATURATED_GAIN;
+    step = dut.u_filter.ki_acquisition * 7 * dut.u_filter.SATURATED_GAIN;
     restart(200.0);
     cycle_fixed(error_ps_in, captured);
     for (int k = 1; k <= 20; k++) begin
@@ -227,11 +228,11 @@ module tb_logic;
   // the integral moves at most four codes in one saturated run of one sign
   task automatic case_saturated_run();
     int captured;
-    real first_run, second_run, third_run, at_94;
+    real first_run, second_run, third_run, early;
     restart(200.0);
     for (int k = 0; k < 200; k++) begin
       cycle_fixed(40.0, captured);
-      if (k == 60) at_94 = integral_now();
+      if (k == 30) early = integral_now();
     end
     first_run = integral_now();
     cycle_fixed(12.0, captured);
@@ -241,10 +242,10 @@ module tb_logic;
     third_run = integral_now();
     for (int k = 0; k < 200; k++) cycle_fixed(-40.0, captured);
     third_run = integral_now() - third_run;
-    report("saturated_run_limit", first_run == 204.0 && at_94 < 204.0 && second_run == 4.0
+    report("saturated_run_limit", first_run == 204.0 && early < 204.0 && second_run == 4.0
            && third_run == -4.0 && captured == int'(integral_now()) - 4,
-           $sformatf("integral 200 -> %.4f (at cycle 61 %.4f), next run +%.4f, run of the other sign %.4f, code %0d",
-                     first_run, at_94, second_run, third_run, captured));
+           $sformatf("integral 200 -> %.4f (at cycle 31 %.4f), next run +%.4f, run of the other sign %.4f, code %0d",
+                     first_run, early, second_run, third_run, captured));
   endtask
 
   // saturated at the top from 509: the integral stops at 511, not at its run limit of 513
@@ -316,6 +317,64 @@ module tb_logic;
            $sformatf("locked after %0d quiet samples, lost after %0d saturated samples", first_lock, first_loss));
   endtask
 
+  // gain words from the loaded slope: g x LSB / (slope x T_ref) in 2^-14 code per LSB
+  function automatic real expected_word(input int gain, input int slope);
+    return real'(gain) / 65536.0 * LSB_PS / (real'(slope) / 16777216.0 * PERIOD_NS * 1000.0) * 16384.0;
+  endfunction
+
+  function automatic bit near(input int word, input real expected);
+    return magnitude_of(real'(word) - expected) <= 1.0;
+  endfunction
+
+  task automatic load_slope(input int slope);
+    @(posedge ref_in);
+    #1 preset_gain = 16'(slope);
+    load_request = 1'b1;
+    @(negedge ref_in);
+    #1 load_request = 1'b0;
+  endtask
+
+  task automatic case_gain_normalised();
+    int nominal, steep_p, steep_i, shallow_p, shallow_i, last_p, none_p, reset_p;
+    bit ok;
+    nominal = dut.SLOPE_NOMINAL;
+    restart(250.0);
+    open_loop = 1'b1;
+    repeat (2) @(posedge ref_in);
+    reset_p = dut.u_filter.kp_acquisition;
+    load_slope(2 * nominal);
+    repeat (40) @(posedge ref_in);
+    steep_p = dut.u_filter.kp_acquisition;
+    steep_i = dut.u_filter.ki_tracking;
+    load_slope(nominal / 2);
+    repeat (40) @(posedge ref_in);
+    shallow_p = dut.u_filter.kp_acquisition;
+    shallow_i = dut.u_filter.ki_tracking;
+    // a second load during the division: the later slope wins
+    load_slope(2 * nominal);
+    load_slope(nominal / 2);
+    repeat (40) @(posedge ref_in);
+    last_p = dut.u_filter.kp_acquisition;
+    load_slope(0);
+    repeat (40) @(posedge ref_in);
+    none_p = dut.u_filter.kp_acquisition;
+    open_loop = 1'b0;
+    ok = near(reset_p, expected_word(dut.GAIN_P_ACQ, nominal))
+         && near(steep_p, expected_word(dut.GAIN_P_ACQ, 2 * nominal))
+         && near(steep_i, expected_word(dut.GAIN_I_TRK, 2 * nominal))
+         && near(shallow_p, expected_word(dut.GAIN_P_ACQ, nominal / 2))
+         && near(shallow_i, expected_word(dut.GAIN_I_TRK, nominal / 2))
+         && near(last_p, expected_word(dut.GAIN_P_ACQ, nominal / 2))
+         && near(none_p, expected_word(dut.GAIN_P_ACQ, nominal));
+    report("gain_normalised", ok,
+           $sformatf("KP acquisition %0d after reset, %0d at twice the nominal slope, %0d at half, %0d after two loads, %0d with no slope (expected %.1f, %.1f, %.1f); KI tracking %0d and %0d (expected %.1f, %.1f)",
+                     reset_p, steep_p, shallow_p, last_p, none_p, expected_word(dut.GAIN_P_ACQ, nominal),
+                     expected_word(dut.GAIN_P_ACQ, 2 * nominal), expected_word(dut.GAIN_P_ACQ, nominal / 2),
+                     steep_i, shallow_i, expected_word(dut.GAIN_I_TRK, 2 * nominal),
+                     expected_word(dut.GAIN_I_TRK, nominal / 2)));
+    preset_gain = 16'd0;
+  endtask
+
   // presets while in reset, and the divider program for every N
   task automatic case_presets();
     bit ok = 1'b1;
@@ -344,6 +403,7 @@ module tb_logic;
     case_lock();
     case_gear_shift();
     case_gear_auto();
+    case_gain_normalised();
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
       $fatal(1, "logic test failed");
