@@ -37,9 +37,10 @@ minus local) reaches every stage at once, so its flicker term is summed over the
 squaring. The free ring's time error is then S_x(f) = (white + flicker / f) / ((2 pi f)^2 (2 pi f_ring)^2).
 
 The loop is the discrete model of the filter with one cycle of latency,
-L(z) = (g_p + g_i / (1 - 1/z)) z^-1 / (z - 1). Each gain is g = (K / 2^14) x step / LSB, with K
-the filter word (2^-14 code per LSB) and the step the measured ring gain over the ring frequency
-times 10 ns, the phase that one code adds in a reference cycle. The DCO and sigma-delta see 1/(1 + L),
+L(z) = (g_p + g_i / (1 - 1/z)) z^-1 / (z - 1). Each gain is the filter's tracking gain word
+over 2^16, because the filter scales its code words by the slope of the loaded table entry, so the
+DCO's phase step a code cancels. The step (the measured ring gain over the ring frequency times
+10 ns) still sets the sigma-delta's noise. The DCO and sigma-delta see 1/(1 + L),
 the detector and reference see L/(1 + L). The detector is a sampled white source whose variance is
 that of its quantiser (outputs at +-0.5 to +-3.5 LSB, saturated beyond) for a Gaussian time error
 equal to the total, iterated to agree. The sigma-delta is a first-order modulator whose code error

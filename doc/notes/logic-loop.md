@@ -18,28 +18,38 @@ The logic carries `2d` (odd, -7 to +7). At `|d| = 3.5` the detector is saturated
 
 The filter is proportional plus integral, `code = I + Kp d` with `I += Ki d` every cycle. The integral
 is held in code units with 15 fractional bits (Q9.15), and the filter's output word has six
-fractional bits (Q9.6), which the modulator dithers onto the 9-bit code. The gains are module
-parameters in units of 2^-14 code per LSB, derived from `KDCO_FS`, the DCO's phase step per reference
-cycle per code in femtoseconds:
+fractional bits (Q9.6), which the modulator dithers onto the 9-bit code.
 
-    K = g * LSB / Kdco        g_i = g_p^2 / 4
+The gains are given as loop gains, the share of a phase error that the loop takes back in one
+reference cycle, in units of 2^-16 (`GAIN_P_ACQ`, `GAIN_I_ACQ`, `GAIN_P_TRK`, `GAIN_I_TRK`). The
+filter turns them into code words (2^-14 code per LSB) with the DCO slope of the table entry that was
+loaded last (`preset_gain`, the fraction of frequency a code in 2^-24, as the sequencer's table stores
+it):
 
-| Gear | g_p | g_i | KP | KI | Closed-loop -3 dB | Phase margin | Peaking |
-|---|---|---|---|---|---|---|---|
-| acquisition | 0.151 | 0.0057 | 3604 | 136 | 4.0 MHz | 63 deg | 1.5 dB |
-| tracking | 0.086 | 0.0018 | 2048 | 43 | 2.0 MHz | 69 deg | 1.3 dB |
+    K = g * LSB / (slope * T_ref)        g_i = g_p^2 / 8
 
-These figures come from the discrete-time loop `L(z) = g (Kp + Ki / (1 - 1/z)) / (z (z - 1))`, with
-the integer gains above and the nominal Kdco of 5.5 ps. Near lock the first detector step behaves as
-a bang-bang detector whose gain can be 1.45 times the linear one (2.2 ps of jitter). With that, the
-acquisition gear reaches 6.7 MHz at 61 degrees, and with a further 20% of Kdco error 8.9 MHz at
-59 degrees, so it stays under 10 MHz. `KDCO_FS` must be set from the measured DCO gain, never from the
-schematic's estimate.
+After every load it divides `2^38 LSB / T_ref` by the slope once, in a restoring divider of its own
+(the sequencer's design, 16 reference cycles), and multiplies the quotient by the four gains. Until the division is done the
+previous words stay, and a load during a division drops that result and divides again. Reset gives
+the words of the nominal slope `SLOPE_NOMINAL` (570 ppm a code), and so does a load with no slope (0),
+which is what the d_cosim wrapper and band search give. The division never sits in the detector's path.
+
+| Gear | g_p | g_i | Closed-loop -3 dB | Phase margin | Gain margin | Peaking |
+|---|---|---|---|---|---|---|
+| acquisition | 0.25 | 0.0078 | 8.5 MHz | 58 deg | 11.3 dB | 1.0 dB |
+| tracking | 0.17 | 0.0036 | 4.6 MHz | 66 deg | 14.7 dB | 0.8 dB |
+
+These figures come from the discrete-time loop with one cycle of latency and a code path that moves
+the phase of a code step partly into the following cycle, `L(z) = g (Kp + Ki / (1 - 1/z)) ((1 - a) z^-2
++ a z^-3) / (1 - 1/z)`, with `a = 0.23` at typical (the settling time constant and the divider's
+delay over 10 ns). Over the corners `a` runs from 0.18 to 0.30 and moves the acquisition gear by
+0.3 MHz and 1 degree. The model's loop sees the detector's gain near lock, which differs from one LSB
+per 8 ps with the phase noise, and the note on the model's bandwidth gives what it reads.
 
 While the detector is saturated the proportional term is replaced by a fixed offset of
 `SLEW_CODES = 4` codes in the direction of the sign (22 ps a cycle at nominal gain). The integral goes
-on integrating the saturated value at `SATURATED_GAIN = 2` times its gain (0.056 code a cycle in
-acquisition with the default `KDCO_FS`), but it moves at most 4 codes from where a saturated run of
+on integrating the saturated value at `SATURATED_GAIN = 2` times its gain (0.077 code a cycle in
+acquisition at the nominal slope), but it moves at most 4 codes from where a saturated run of
 one sign began. A run ends at a sample below saturation or at a change of sign, and the next run may
 move another 4 codes. The integral can therefore absorb an entry error within the slew, but never
 winds up far past lock while the phase is out of the detector's range. A larger frequency error is
@@ -89,6 +99,7 @@ and `p = 0`. `preset_n` outside 8 to 16 is clamped.
 | preset_code | input | 15 | code while in reset, Q9.6 |
 | preset_n | input | 5 | divide ratio N, 8 to 16 |
 | preset_keeper | input | 4 | keeper code |
+| preset_gain | input | 16 | DCO slope of the loaded entry, 2^-24 a code, 0 for none; taken at every load |
 | load_request | input | 1 | load the presets at this falling edge, as in reset |
 | open_loop | input | 1 | hold the integral, no proportional term |
 | code_step | input | 6 | signed codes added to the word (calibration step) |
@@ -112,7 +123,8 @@ and `p = 0`. `preset_n` outside 8 to 16 is clamped.
 `rtl/cosim/rufous_logic_cosim.sv` packs the ports into vectors for ngspice's d_cosim, and ties the
 sequencer's inputs (`load_request`, `open_loop`, `code_step`, `clear_lock`, `hold_off`) to 0. The Verilator
 shim of ngspice sets and reads port bits with a 32-bit shift, so no port may be wider than 32 bits,
-and the inputs take two vectors. Verilator orders ports by width, so d_cosim sees `control` first and
+and the inputs take two vectors. `preset_gain` is tied to 0, so the transistor runs use the gains of
+the nominal slope. Verilator orders ports by width, so d_cosim sees `control` first and
 then `preset`, and `make logic` fails if the generated port list ever differs. In the instance line,
 each vector is listed from its most significant bit.
 
@@ -142,13 +154,14 @@ line a case and a closing `N passed, N failed`. The same bench runs in Icarus (`
 |---|---|
 | presets | outputs equal the presets in reset, divider bits for N = 8 to 16 |
 | modulator_average | over 64 cycles the code sums to exactly 64 x word for fractions 0, 1, 23, 32 and 63/64, and 511 + 40/64 stays at 511 |
-| slew_up, slew_down | saturated at +3.5 and -3.5, the word is the integral plus or minus 4 every cycle, and the integral moves by exactly `KI_ACQ x 7 x SATURATED_GAIN` a sample |
+| slew_up, slew_down | saturated at +3.5 and -3.5, the word is the integral plus or minus 4 every cycle, and the integral moves by exactly `Ki x 7 x SATURATED_GAIN` a sample, with the acquisition word of the nominal slope |
 | saturated_run_limit | a run of 200 saturated samples moves the integral exactly 4 codes, a sample below saturation starts a new run of 4, and a run of the other sign moves it back 4 |
 | saturated_clamp_top, saturated_clamp_bottom | saturated runs from codes 509 and 2 stop the integral at 511 and 0, inside their run limits |
 | saturate_top, saturate_bottom | d held at 2.5 and then 3.5 LSB from codes 509 and 2, the filter word never moves back and ends at 511 and 0 |
 | lock_detect | locked after exactly 28 quiet samples, lost after exactly 64 saturated samples |
 | gear_shift | closed loop in the bench, forced shift in lock: integral unchanged, mean code unchanged within 0.1, phase error within 2 LSB after the shift |
 | gear_auto | tracking exactly `TRACK_AFTER` cycles after lock |
+| gain_normalised | code words within one count of `g LSB / (slope T_ref)` after reset, at twice and half the nominal slope, after two loads in a row (the later one holds) and after a load with no slope |
 
 ## Behavioural loop
 
