@@ -87,9 +87,11 @@ model's phase step starts from the transistor run's own band, code, frequency an
 model_agreement still misses because the transistor DCO keeps speeding up after the preset fit
 (`doc/notes/loop-model-agreement.md`).
 
-With the code path's measured settling (1.4 to 2.2 ns) in the model, both gears of the loop sit near
-2 to 4 MHz, so acq_bandwidth is met at every corner and gear_ratio misses at slow and fast. The
-gains are not yet normalised by the local DCO slope (`doc/notes/model-bandwidth.md`).
+The loop filter's gains are now normalised by the DCO slope of the table entry that the sequencer
+loads, and they aim at 8.5 MHz in the acquisition gear and 4.6 MHz in tracking with the code path's
+settling (1.4 to 2.2 ns). The model reads the detector's gain near lock as 0.7 to 1.1 times one LSB
+per 8 ps over the corners, because it falls as the phase noise grows, so the bench's bandwidths
+differ by corner (`doc/notes/model-bandwidth.md`).
 
 The logic now brings count_clk and divider_restart to the analog top, whose programme register
 captures p, n16 and the restart together on ref_in, counts with a ripple counter on count_clk,
