@@ -224,9 +224,10 @@ better than a few MHz.
 
 ### Results
 
-Bench `model` at each corner on commit 0239c53 (`signoff sim signoff/rufous_tick.toml model`, model
-fitted at the corner from the schematics; each fit came out identical to that of the CI run of
-commit 9475376), against the CI run of commit a555e56 with the fixed gains:
+Bench `model` at each corner on the RTL and benches of commit 0239c53 (`signoff sim
+signoff/rufous_tick.toml model`, model fitted at the corner from the schematics; each fit came out
+identical to that of the CI run of commit 9475376), against the CI run of commit a555e56 with the
+fixed gains:
 
 | Figure | Typical | Slow | Fast | CI run of a555e56 | Limit |
 |---|---|---|---|---|---|
