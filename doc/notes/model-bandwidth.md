@@ -167,8 +167,8 @@ error is learnt sooner than with the old gains.
 With the latency alone the loop's phase reaches -180 degrees at 16.7 MHz, a sixth of the reference,
 where a proportional gain of 1.0 a cycle makes it oscillate. The code path's lag and the divider's
 delay move that crossing to 15.0, 14.6 and 14.0 MHz at fast, typical and slow, and lower the critical
-gain to 0.97, 0.95 and 0.92. Every peak recorded above (13.3 to 15.6 MHz) lies on these crossings, so
-they are the loop at its stability edge, and a longer delay to fb brings the edge closer and lower.
+gain to 0.97, 0.95 and 0.92. Every peak recorded above (13.3 to 15.6 MHz) lies at or just below these
+crossings, so they are the loop at its stability edge, and a longer delay to fb brings the edge closer and lower.
 Two things near lock can raise the effective gain that far. The detector's first level acts as a
 bang-bang detector whose gain grows as the phase noise falls (about 0.4 LSB per rms error), and the
 saturated slew of 4 codes moves 20 to 25 ps a cycle against an error just past level 3 (22 to 25 ps),
@@ -180,10 +180,10 @@ parameter file:
 
 | DCO jitter a period | Phase error in lock | Detector gain near lock | Acquisition | Tracking | Peak |
 |---|---|---|---|---|---|
-| 0.591 ps (as fitted) | 5.1 ps rms | 1.08 | 9.14 MHz | 4.67 MHz | none above 1.09 |
+| 0.591 ps (as fitted) | 5.1 ps rms | 1.08 | 9.14 MHz | 4.67 MHz | 1.18 at 3.9 MHz, a single bin |
 | 0.3 ps | 3.0 ps rms | 1.24 | 11.35 MHz | 5.06 MHz | none above 1.09 |
-| 0 | 1.8 ps rms | | 22.1 MHz | 18.9 MHz | 2.2 at 12.5 MHz |
-| 0, code path settling at 0 | 1.9 ps rms | | 47.2 MHz | 19.2 MHz | 1.4, broad, 7 to 17 MHz |
+| 0 | 1.8 ps rms | not fitted | 22.1 MHz | 18.9 MHz | 2.2 at 12.5 MHz |
+| 0, code path settling at 0 | 1.9 ps rms | not fitted | 47.2 MHz | 19.2 MHz | 1.4, broad, 7 to 17 MHz |
 
 The detector's gain near lock is the factor on the design's gains that best fits the measured
 transfer with the discrete loop above. With no DCO jitter the phase error shrinks to the loop's own
@@ -196,10 +196,10 @@ acquisition gains lowered with it.
 
 ### How the tracking gain was chosen, and how far the estimate moves
 
-The architecture aims the tracking gear at about 6 MHz, a gear ratio near 0.7. The bench's estimate of either
-gear moves by several MHz when a gain moves by a few percent, because the transfer stays between 0.6
-and 0.8 from 5 to 10 MHz and single bins near 2 to 4 MHz scatter by 0.1 to 0.3 between seeds (tones of
-the loop's own noise, likely the modulator's, against a stimulus of 0.5 ps). Hand runs of the
+The architecture aims the tracking gear at about 6 MHz, a gear ratio near 0.7. The bench's estimate
+of either gear moves by several MHz when a gain moves by a few percent, because the transfer stays
+between 0.6 and 0.8 from 5 to 10 MHz and single bins near 2 to 4 MHz scatter by 0.1 to 0.3 between
+seeds (tones of the loop's own noise, likely the modulator's, against a stimulus of 0.5 ps). Hand runs of the
 bandwidth case on the fits of the CI run of commit 9475376, seeds 1 to 3, with the gains of the RTL
 changed for the run:
 
