@@ -302,7 +302,7 @@ module rufous_sequencer #(
       hold_off         <= 1'b1;
       load_band        <= '0;
       load_code        <= 15'(256 * 64);
-      load_gain        <= 16'd1;
+      load_gain        <= '0;
       load_n           <= 5'd16;
       restart_request  <= 1'b0;
       count_start      <= 1'b0;

@@ -64,6 +64,7 @@ module rufous_tick_logic (
     .preset_code      (load_code),
     .preset_n         (load_n),
     .preset_keeper    (seq_keeper),
+    .preset_gain      (load_gain),
     .band, .code, .p, .n16,
     .keeper           (loop_keeper),
     .locked           (loop_locked),
