@@ -47,7 +47,7 @@ $(COSIM): rtl/cosim/rufous_logic_cosim.sv $(RTL)
 	cd build/cosim && ngspice -b vlnggen -- --build-jobs 1 --top-module rufous_logic_cosim -Wno-fatal \
 		$(abspath $^) > vlnggen.log 2>&1
 	@test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
-	@printf '%s\n' 'VL_DATA(16,control,11,0)' 'VL_DATA(,preset,26,0)' 'VL_DATA(,status,30,0)' 'VL_DATA(,filter,29,0)' > build/cosim/ports.expected
+	@printf '%s\n' 'VL_DATA(16,control,11,0)' 'VL_DATA(16,slope,15,0)' 'VL_DATA(,preset,26,0)' 'VL_DATA(,status,30,0)' 'VL_DATA(,filter,29,0)' > build/cosim/ports.expected
 	@grep -h VL_DATA build/cosim/_obj_dir/inputs.h build/cosim/_obj_dir/outputs.h | diff build/cosim/ports.expected - \
 		|| { echo "d_cosim port order changed: see rtl/cosim/rufous_logic_cosim.sv"; exit 1; }
 	mv build/cosim/.so $@

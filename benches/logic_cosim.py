@@ -27,11 +27,20 @@ def preset_bits(band, code, n, keeper):
             + field(keeper, 4, "keeper"))
 
 
-def instance(control, preset, status, library, name="alogic", delay="200p"):
+def slope_bits(slope):
+    """The 16 bits of the DCO slope (fraction of frequency a code, in 2^-24), most significant first.
+
+    0 leaves the filter at its nominal slope.
+    """
+    return field(slope, 16, "slope")
+
+
+def instance(control, slope, preset, status, library, name="alogic", delay="200p"):
     """Model and instance lines.
 
     control and status map port bit names to digital nodes; a status or filter bit left out gets a
-    node of its own. preset holds 27 digital nodes, most significant first.
+    node of its own. slope holds 16 digital nodes and preset 27, most significant first, and they
+    follow control in the order that Verilator gives the ports.
     """
     missing = [bit for bit in CONTROL if bit not in control]
     if missing:
@@ -39,9 +48,11 @@ def instance(control, preset, status, library, name="alogic", delay="200p"):
     unknown = [bit for bit in list(control) + list(status) if bit not in CONTROL + STATUS + FILTER]
     if unknown:
         raise ValueError(f"no such logic port bit: {', '.join(unknown)}")
+    if len(slope) != 16:
+        raise ValueError(f"the slope vector has 16 bits, not {len(slope)}")
     if len(preset) != 27:
         raise ValueError(f"the preset vector has 27 bits, not {len(preset)}")
-    inputs = [control[bit] for bit in CONTROL] + list(preset)
+    inputs = [control[bit] for bit in CONTROL] + list(slope) + list(preset)
     outputs = [status.get(bit, f"{name}_{bit}") for bit in STATUS + FILTER]
     return (f".model {name}_model d_cosim simulation=\"{library}\" delay={delay}\n"
             f"{name} [{' '.join(inputs)}] [{' '.join(outputs)}] {name}_model\n")

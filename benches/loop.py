@@ -89,6 +89,15 @@ def table_lock_point(curve):
     return band, code, step * TARGET_HZ
 
 
+def table_gain(slope, target=TARGET_HZ):
+    """The slope (Hz a code) as the band table stores it for the filter: a fraction of frequency a
+    code, in 2^-24."""
+    gain = int(round(slope / target * 2 ** 24))
+    if not 0 < gain < 2 ** 16:
+        raise ValueError(f"a slope of {slope / 1e6:.4g} MHz a code does not fit the table's 16 bits")
+    return gain
+
+
 def preset_code(measured_code, frequency, slope, target=TARGET_HZ):
     """The code that reaches target from one measured point along the table's slope (Hz a code)."""
     if not (np.isfinite(frequency) and frequency > 0):
@@ -138,7 +147,7 @@ def preset(header, netlist, folder, curve, keeper):
 # transistor run
 
 def transistor_deck(header, netlist, band, code, keeper, preset_fit=False, start=TRANSISTOR_START,
-                    cycles=TRANSISTOR_CYCLES):
+                    cycles=TRANSISTOR_CYCLES, gain=0):
     """The whole loop on transistors, with the reference moved onto the fb grid before release.
 
     With preset_fit the same deck keeps the logic in reset and the reference on its first grid, and
@@ -151,7 +160,7 @@ def transistor_deck(header, netlist, band, code, keeper, preset_fit=False, start
     params = {"band": band, "code": f"{code:.9g}", "n": N, "keeper": keeper,
               "period": f"{REF_PERIOD:.4g}", "capture": f"{CAPTURE:.4g}", "switch": f"{SWITCH:.4g}",
               "first_after": f"{SWITCH + 2e-9:.4g}", "start": f"{start:.4g}",
-              "tstep": f"{1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE):.4g}"}
+              "tstep": f"{1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE):.4g}", "gain": gain}
     if not preset_fit:
         return deck("loop_transistor", header, netlist, params | {"stop": f"{stop:.5g}"}), stop
 
@@ -164,8 +173,9 @@ def transistor_deck(header, netlist, band, code, keeper, preset_fit=False, start
     return deck("loop_transistor", header, netlist, params, sources, control), window
 
 
-def transistor_run(header, netlist, folder, band, code, keeper, start=TRANSISTOR_START, cycles=TRANSISTOR_CYCLES):
-    text, stop = transistor_deck(header, netlist, band, code, keeper, start=start, cycles=cycles)
+def transistor_run(header, netlist, folder, band, code, keeper, gain, start=TRANSISTOR_START,
+                   cycles=TRANSISTOR_CYCLES):
+    text, stop = transistor_deck(header, netlist, band, code, keeper, start=start, cycles=cycles, gain=gain)
     cpu = run_timed(text, folder, "transistor")
     data = ngspice.read_wrdata(folder / "transistor.dat")
     release_edge = float(data[-1, 23])
@@ -274,7 +284,8 @@ def settling_deck(header, netlist, band, code, slope, offset, keeper):
     release = 30e-9
     params = {"band": band, "code": f"{code:.9g}", "n": N, "keeper": keeper,
               "slope": f"{slope:.9e}", "offset": f"{offset:.9e}", "start_error": f"{START_ERROR:.4g}",
-              "period": f"{REF_PERIOD:.4g}", "release": f"{release:.4g}", "cycles": SETTLING_CYCLES}
+              "period": f"{REF_PERIOD:.4g}", "release": f"{release:.4g}", "cycles": SETTLING_CYCLES,
+              "gain": table_gain(slope)}
     return deck("loop_settling", header, netlist, params), release
 
 
@@ -406,10 +417,12 @@ def run(header, netlist, folder, params, curve, keeper):
           f"fitted at this corner (benches/model.py)", flush=True)
 
     band, code, slope, offset, cpu_preset = preset(header, netlist, folder, curve, keeper)
+    print(f"loop: the filter's gains follow the table's slope at the preset, {table_gain(slope)} in 2^-24 "
+          f"({1e6 * slope / TARGET_HZ:.0f} ppm a code), in both decks", flush=True)
 
     (settling_errors, cpu_settling), (data, release_edge, cpu_transistor, stop) = in_parallel(
         lambda: settling_run(header, netlist, folder, band, code, slope, offset, keeper),
-        lambda: transistor_run(header, netlist, folder, band, code, keeper))
+        lambda: transistor_run(header, netlist, folder, band, code, keeper, table_gain(slope)))
     entries = model_measure.read_parameters(params)
     zero = model_bench.detector_offset(entries, keeper)
     figures = transistor_figures(data, release_edge, cpu_transistor, stop, zero)

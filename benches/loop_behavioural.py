@@ -75,7 +75,8 @@ def deck(header):
     lines += [
         "",
         "* the logic",
-        logic_cosim.instance(control, ["d_hi" if bit else "d_lo" for bit in preset], status, LIBRARY),
+        logic_cosim.instance(control, ["d_lo"] * 16, ["d_hi" if bit else "d_lo" for bit in preset], status,
+                             LIBRARY),
         "",
         "* register bank of band and code, captured on the rising edge of ref",
         ".model bank_0 d_dff clk_delay=100p set_delay=100p reset_delay=100p rise_delay=20p fall_delay=20p ic=0",

@@ -41,7 +41,8 @@ def main():
     keeper = model_bench.calibrated_keeper(params, curve, folder)
     band, code, slope, offset, cpu_preset = loop.preset(header, netlist, folder, curve, keeper)
     data, release_edge, cpu, stop = loop.transistor_run(header, netlist, folder, band, code, keeper,
-                                                        start=START_ERROR, cycles=CYCLES)
+                                                        loop.table_gain(slope), start=START_ERROR,
+                                                        cycles=CYCLES)
     zero = model_bench.detector_offset(model_measure.read_parameters(params), keeper)
     figures = loop.transistor_figures(data, release_edge, cpu, stop, zero)
     np.savetxt(folder / "single_errors.csv", figures["errors"] * 1e12, fmt="%.3f",

@@ -14,6 +14,16 @@
 .param period=10n capture=12n switch=22.5n first_after=24.5n start=15p
 .param stop=140.5n tstep=3.125p
 
+* DCO slope that sets the filter's gains, as a table entry holds it (fraction of frequency a
+* code in 2^-24, most significant bit first); 0 leaves the filter at its nominal slope
+.param gain=9563
+.param sl15={floor(gain/32768)-2*floor(gain/65536)} sl14={floor(gain/16384)-2*floor(gain/32768)} sl13={floor(gain/8192)-2*floor(gain/16384)}
+.param sl12={floor(gain/4096)-2*floor(gain/8192)} sl11={floor(gain/2048)-2*floor(gain/4096)} sl10={floor(gain/1024)-2*floor(gain/2048)}
+.param sl9={floor(gain/512)-2*floor(gain/1024)} sl8={floor(gain/256)-2*floor(gain/512)} sl7={floor(gain/128)-2*floor(gain/256)}
+.param sl6={floor(gain/64)-2*floor(gain/128)} sl5={floor(gain/32)-2*floor(gain/64)} sl4={floor(gain/16)-2*floor(gain/32)}
+.param sl3={floor(gain/8)-2*floor(gain/16)} sl2={floor(gain/4)-2*floor(gain/8)} sl1={floor(gain/2)-2*floor(gain/4)}
+.param sl0={gain-2*floor(gain/2)}
+
 * preset bits, most significant first: band, code in 1/64, N and keeper
 .param code64={floor(code*64+0.5)}
 .param pre26={floor(band/4)} pre25={floor(band/2)-2*floor(band/4)} pre24={band-2*floor(band/2)}
@@ -98,8 +108,28 @@ apre [pre26_a pre25_a pre24_a pre23_a pre22_a pre21_a pre20_a pre19_a pre18_a pr
 + pre13_a pre12_a pre11_a pre10_a pre9_a pre8_a pre7_a pre6_a pre5_a pre4_a pre3_a pre2_a pre1_a pre0_a]
 + [dpre26 dpre25 dpre24 dpre23 dpre22 dpre21 dpre20 dpre19 dpre18 dpre17 dpre16 dpre15 dpre14
 + dpre13 dpre12 dpre11 dpre10 dpre9 dpre8 dpre7 dpre6 dpre5 dpre4 dpre3 dpre2 dpre1 dpre0] to_digital
+vsl15 sl15_a 0 {sl15*vdd}
+vsl14 sl14_a 0 {sl14*vdd}
+vsl13 sl13_a 0 {sl13*vdd}
+vsl12 sl12_a 0 {sl12*vdd}
+vsl11 sl11_a 0 {sl11*vdd}
+vsl10 sl10_a 0 {sl10*vdd}
+vsl9 sl9_a 0 {sl9*vdd}
+vsl8 sl8_a 0 {sl8*vdd}
+vsl7 sl7_a 0 {sl7*vdd}
+vsl6 sl6_a 0 {sl6*vdd}
+vsl5 sl5_a 0 {sl5*vdd}
+vsl4 sl4_a 0 {sl4*vdd}
+vsl3 sl3_a 0 {sl3*vdd}
+vsl2 sl2_a 0 {sl2*vdd}
+vsl1 sl1_a 0 {sl1*vdd}
+vsl0 sl0_a 0 {sl0*vdd}
+asl [sl15_a sl14_a sl13_a sl12_a sl11_a sl10_a sl9_a sl8_a
++ sl7_a sl6_a sl5_a sl4_a sl3_a sl2_a sl1_a sl0_a]
++ [dsl15 dsl14 dsl13 dsl12 dsl11 dsl10 dsl9 dsl8 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0] to_digital
 .model alogic_model d_cosim simulation="$ROOT/build/cosim/rufous_logic.so" delay=200p
 alogic [dref drst du3 du2 du1 du0 dd3 dd2 dd1 dd0 d_lo d_lo
++ dsl15 dsl14 dsl13 dsl12 dsl11 dsl10 dsl9 dsl8 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0
 + dpre26 dpre25 dpre24 dpre23 dpre22 dpre21 dpre20 dpre19 dpre18 dpre17 dpre16 dpre15 dpre14
 + dpre13 dpre12 dpre11 dpre10 dpre9 dpre8 dpre7 dpre6 dpre5 dpre4 dpre3 dpre2 dpre1 dpre0]
 + [dig_band2 dig_band1 dig_band0 dig_code8 dig_code7 dig_code6 dig_code5 dig_code4 dig_code3 dig_code2

@@ -64,10 +64,10 @@ def test_filter_vector_follows_the_wrapper():
 
 def test_instance_lists_inputs_then_outputs():
     control = {bit: f"d_{bit}" for bit in logic_cosim.CONTROL}
-    lines = logic_cosim.instance(control, [f"q{index}" for index in range(27)], {"code0": "c0"}, "x.so")
+    lines = logic_cosim.instance(control, ["s"] * 16, [f"q{index}" for index in range(27)], {"code0": "c0"}, "x.so")
     vectors = re.findall(r"\[([^\]]*)\]", lines.splitlines()[1])
     assert vectors[0].split()[:2] == ["d_ref_in", "d_rst_n"]
-    assert len(vectors[0].split()) == 39
+    assert len(vectors[0].split()) == 55
     assert vectors[1].split()[logic_cosim.STATUS.index("code0")] == "c0"
     assert len(vectors[1].split()) == 61
 
@@ -75,9 +75,31 @@ def test_instance_lists_inputs_then_outputs():
 def test_instance_rejects_a_missing_or_unknown_bit():
     control = {bit: bit for bit in logic_cosim.CONTROL[1:]}
     with pytest.raises(ValueError):
-        logic_cosim.instance(control, ["q"] * 27, {}, "x.so")
+        logic_cosim.instance(control, ["s"] * 16, ["q"] * 27, {}, "x.so")
     control = {bit: bit for bit in logic_cosim.CONTROL}
     with pytest.raises(ValueError):
-        logic_cosim.instance(control, ["q"] * 27, {"cod0": "c0"}, "x.so")
+        logic_cosim.instance(control, ["s"] * 16, ["q"] * 27, {"cod0": "c0"}, "x.so")
     with pytest.raises(ValueError):
-        logic_cosim.instance(control, ["q"] * 26, {}, "x.so")
+        logic_cosim.instance(control, ["s"] * 16, ["q"] * 26, {}, "x.so")
+
+
+def test_slope_bits_of_a_known_slope():
+    bits = logic_cosim.slope_bits(9563)
+    assert len(bits) == 16 and int("".join(map(str, bits)), 2) == 9563
+    assert bits[0] == 0 and bits[-1] == 1
+    with pytest.raises(ValueError):
+        logic_cosim.slope_bits(65536)
+    with pytest.raises(ValueError):
+        logic_cosim.slope_bits(-1)
+
+
+def test_slope_vector_follows_the_wrapper():
+    text = Path("rtl/cosim/rufous_logic_cosim.sv").read_text()
+    assert re.search(r"input\s+logic\s+\[15:0\]\s+slope\b", text)
+    assert re.search(r"\.preset_gain\s*\(slope\)", text)
+    lines = logic_cosim.instance({bit: f"n_{bit}" for bit in logic_cosim.CONTROL}, [f"s{bit}" for bit in range(16)],
+                                 [f"p{bit}" for bit in range(27)], {}, "lib.so")
+    inputs = lines.splitlines()[1].split("[")[1].split("]")[0].split()
+    assert inputs[12] == "s0" and inputs[27] == "s15" and inputs[28] == "p0"
+    with pytest.raises(ValueError):
+        logic_cosim.instance({bit: "n" for bit in logic_cosim.CONTROL}, ["s"] * 15, ["p"] * 27, {}, "lib.so")

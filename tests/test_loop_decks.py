@@ -127,3 +127,37 @@ def test_transistor_deck_decodes_the_filter_and_the_code_in_codes(tmp_path):
     assert float(printed["v(word)"]) == pytest.approx(10674 / 64)
     assert float(printed["v(held_word)"]) == pytest.approx(10659 / 64)
     assert float(printed["v(code)"]) == pytest.approx(167)
+
+
+def slope_bits(deck_name, gain):
+    """sl15 to sl0 of a deck, evaluated as ngspice would from its .param lines."""
+    text = (loop.ROOT / "benches" / f"{deck_name}.sp").read_text()
+    values = {"gain": gain}
+    for name, expression in re.findall(r"\b(sl\d+)=\{([^}]*)\}", text):
+        values[name] = eval(expression, {"floor": math.floor}, dict(values))
+    return [values[f"sl{index}"] for index in range(15, -1, -1)]
+
+
+@pytest.mark.parametrize("deck_name", ["loop_transistor", "loop_settling"])
+@pytest.mark.parametrize("gain", [9563, 8926, 1, 65535, 0])
+def test_deck_slope_bits_match_the_logic_port(deck_name, gain):
+    assert slope_bits(deck_name, gain) == logic_cosim.slope_bits(gain)
+
+
+@pytest.mark.parametrize("deck_name", ["loop_transistor", "loop_settling"])
+def test_deck_wires_the_slope_between_control_and_preset(deck_name):
+    text = (loop.ROOT / "benches" / f"{deck_name}.sp").read_text()
+    found = re.search(r"^alogic \[(.*?)\]", text, re.MULTILINE | re.DOTALL)
+    inputs = found.group(1).replace("\n+", " ").split()
+    assert inputs[12:28] == [f"dsl{bit}" for bit in range(15, -1, -1)]
+    assert inputs[28] == "dpre26" and inputs[-1] == "dpre0"
+
+
+def test_table_gain_is_the_fraction_a_code_in_2_to_the_minus_24():
+    assert loop.table_gain(0.851e6) == round(0.851e6 / 1.6e9 * 2 ** 24)
+    assert loop.table_gain(0.851e6) == pytest.approx(8924, abs=1)
+    assert abs(loop.table_gain(1.702e6) - 2 * loop.table_gain(0.851e6)) <= 1
+    with pytest.raises(ValueError):
+        loop.table_gain(-0.8e6)
+    with pytest.raises(ValueError):
+        loop.table_gain(7e6)

@@ -1,6 +1,6 @@
 // rufous_logic behind one control vector, one preset vector and one status vector for d_cosim.
 // The sequencer's hooks are tied off, so the loop runs from the presets exactly as in reset, and
-// with no slope loaded the filter keeps the gains of its nominal DCO slope.
+// the filter's gains follow the DCO slope on the slope vector, as they follow a table entry's.
 // The filter's word and the integral it holds (both Q9.6) leave on a vector of their own, because
 // the modulator's dither hides a move of less than a code in the code, and because d_cosim's
 // library maps the bits of a port wider than 32 onto the low 32.
@@ -9,6 +9,7 @@
 module rufous_logic_cosim (
   input  logic [11:0] control,
   input  logic [26:0] preset,
+  input  logic [15:0] slope,
   output logic [30:0] status,
   output logic [29:0] filter
 );
@@ -34,7 +35,7 @@ module rufous_logic_cosim (
     .preset_code      (preset[23:9]),
     .preset_n         (preset[8:4]),
     .preset_keeper    (preset[3:0]),
-    .preset_gain      (16'd0),
+    .preset_gain      (slope),
     .band             (status[30:28]),
     .code             (status[27:19]),
     .p                (status[18:16]),
