@@ -244,3 +244,11 @@ typical, 0.66 at slow and 0.78 at fast in the acquisition gear, where the phase 
 10.3 and 7.1 ps rms, so the corners' bandwidths still differ by the detector and not by the DCO. The
 model cases took 261, 265 and 229 s of CPU against 272, 242 and 235 s before, so the bench costs no
 more. The 13-code entries still fall back to frequency acquisition once, as before.
+
+Bench `loop` at typical on the same commit keeps its rows: calibration picks keeper code 8, the
+settling run starts 53.1 ps off and locks in 47 cycles, and the transistor run, whose d_cosim logic
+has no slope loaded and so runs the gains of the nominal 570 ppm (569 ppm in the table at N = 16),
+gives no count or sign error and 0.59 ps of period jitter. model_agreement reads 98.6% against 111.2%
+in the CI run of commit a555e56 and stays open. At slow and fast the table's slope at N = 16 (500 and
+488 ppm) differs from the nominal one, so there the model's loop runs 14% and 17% slower than the
+transistor run's, which model_agreement will carry until the d_cosim logic is given the slope.
