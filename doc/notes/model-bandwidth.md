@@ -249,6 +249,6 @@ Bench `loop` at typical on the same commit keeps its rows: calibration picks kee
 settling run starts 53.1 ps off and locks in 47 cycles, and the transistor run, whose d_cosim logic
 has no slope loaded and so runs the gains of the nominal 570 ppm (569 ppm in the table at N = 16),
 gives no count or sign error and 0.59 ps of period jitter. model_agreement reads 98.6% against 111.2%
-in the CI run of commit a555e56 and stays open. At slow and fast the table's slope at N = 16 (500 and
-488 ppm) differs from the nominal one, so there the model's loop runs 14% and 17% slower than the
-transistor run's, which model_agreement will carry until the d_cosim logic is given the slope.
+in the CI run of commit a555e56 and stays open. At slow and fast the DCO's slope at N = 16 is 500 and
+488 ppm, so there the transistor run's loop, with its words from 570 ppm, runs 12% and 14% slower
+than the model's, and model_agreement will carry that until the d_cosim logic is given the slope.
