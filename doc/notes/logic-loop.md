@@ -32,7 +32,7 @@ After every load it divides `2^38 LSB / T_ref` by the slope once, in a restoring
 (the sequencer's design, 16 reference cycles), and multiplies the quotient by the four gains. Until the division is done the
 previous words stay, and a load during a division drops that result and divides again. Reset gives
 the words of the nominal slope `SLOPE_NOMINAL` (570 ppm a code), and so does a load with no slope (0),
-which is what the d_cosim wrapper and band search give. The division never sits in the detector's path.
+which is what band search gives. The division never sits in the detector's path.
 
 | Gear | g_p | g_i | Closed-loop -3 dB | Phase margin | Gain margin | Peaking |
 |---|---|---|---|---|---|---|
@@ -123,21 +123,23 @@ and `p = 0`. `preset_n` outside 8 to 16 is clamped.
 `rtl/cosim/rufous_logic_cosim.sv` packs the ports into vectors for ngspice's d_cosim, and ties the
 sequencer's inputs (`load_request`, `open_loop`, `code_step`, `clear_lock`, `hold_off`) to 0. The Verilator
 shim of ngspice sets and reads port bits with a 32-bit shift, so no port may be wider than 32 bits,
-and the inputs take two vectors. `preset_gain` is tied to 0, so the transistor runs use the gains of
-the nominal slope. Verilator orders ports by width, so d_cosim sees `control` first and
+and the inputs take three vectors. `preset_gain` comes from the `slope` vector, which the loop bench
+sets to the table's slope at its preset, so the transistor runs use the gains that a table entry
+would give there. Verilator orders ports by width, so d_cosim sees `control` first, then `slope` and
 then `preset`, and `make logic` fails if the generated port list ever differs. In the instance line,
 each vector is listed from its most significant bit.
 
 | Vector | Bits, most significant first |
 |---|---|
 | control[11:0] | ref_in, rst_n, up[3:0], dn[3:0], hold_acquisition, track |
+| slope[15:0] | preset_gain[15:0] |
 | preset[26:0] | preset_band[2:0], preset_code[14:0], preset_n[4:0], preset_keeper[3:0] |
 | status[30:0] | band[2:0], code[8:0], p[2:0], n16, keeper[3:0], locked, tracking, d2[3:0], integral_code[8:4] |
 
-An instance takes the 39 input bits in that order and then the 31 output bits:
+An instance takes the 55 input bits in that order and then the 31 output bits:
 
     .model logic d_cosim simulation="build/cosim/rufous_logic.so" delay=200p
-    alogic [dref drst up3 up2 up1 up0 dn3 dn2 dn1 dn0 dhold dtrack pb2 pb1 pb0 pc14 ... pk0]
+    alogic [dref drst up3 up2 up1 up0 dn3 dn2 dn1 dn0 dhold dtrack sl15 ... sl0 pb2 pb1 pb0 pc14 ... pk0]
     +      [s30 s29 ... s0] logic
 
 `delay` is the logic's clock-to-output time (ngspice's default is 1 ns). `make logic` builds

@@ -250,5 +250,6 @@ settling run starts 53.1 ps off and locks in 47 cycles, and the transistor run, 
 has no slope loaded and so runs the gains of the nominal 570 ppm (569 ppm in the table at N = 16),
 gives no count or sign error and 0.59 ps of period jitter. model_agreement reads 98.6% against 111.2%
 in the CI run of commit a555e56 and stays open. At slow and fast the DCO's slope at N = 16 is 500 and
-488 ppm, so there the transistor run's loop, with its words from 570 ppm, runs 12% and 14% slower
-than the model's, and model_agreement will carry that until the d_cosim logic is given the slope.
+488 ppm, so there the transistor run's loop, with its words from 570 ppm, ran 12% and 14% slower
+than the model's. The loop bench now hands the table's slope at its preset to the d_cosim logic
+(its `slope` vector), so both of its decks run the words that a table entry gives.
