@@ -10,7 +10,7 @@ from benches import model as model_bench
 from measure import model as model_measure
 from measure import ngspice, wave
 
-CYCLES = 80                 # the settling run locks within 50 cycles at every corner, then 20 held
+CYCLES = 40                 # the settling run holds within 20 ps from its fourth cycle at every corner
 HELD = 20
 FIT_WORKERS = 3
 # The first compare reads about 7.5 ps under the deck's start at typical (loop bench, transistor

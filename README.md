@@ -120,7 +120,7 @@ real-number model (`model/`, around the logic of `rtl/`), which the benches `log
 run. The plots are made by `tools/plot_dco.py`, `tools/plot_loop.py` and
 `tools/plot_phase_noise.py` from a bench's run folder. Two transistor runs at typical stand outside CI:
 `make loop-single` is the single long run of the whole loop (settling from a start error above
-40 ps and 20 cycles held in lock, about an hour of one core after its fit), and `make retarget-run`
+40 ps and 20 cycles held in lock, about 40 minutes of one core after its fit), and `make retarget-run`
 is the divider's restart on the analog top.
 
 ## CI time
