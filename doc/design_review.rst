@@ -266,8 +266,8 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - The loop's gains normalised by the slope that the band table stores with each entry, with
        the acquisition gear at 8.5 MHz and tracking at 4.6 MHz, and the estimate's bias copies held
        at their lines' own voltage. The DCO's second cut (split tails on a filtered static line,
-       loads with gate area, the replica's swing) has been run in recorded attempts and is not yet
-       in the design, because its band moves do not yet settle within a reference cycle.
+       loads with gate area, the replica's swing) is built on a branch and not yet in the design,
+       because its band moves do not settle within a reference cycle.
      - bench ``jitter`` at typical (9.66 ps on commit 2e41fab, met inside the ISF sampling's error);
        rows acq_bandwidth and gear_ratio, bench ``model`` at three corners on commit 05105af
    * - V12
