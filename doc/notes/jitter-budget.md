@@ -76,28 +76,6 @@ so the sampling of the ISF moves the figure by about 1%. `doc/plots/phase_noise.
 made by `tools/plot_phase_noise.py` from the run folder. The bench took 8 min of one core (7 min 38 s
 in the run above), most of it in the ISF transient.
 
-## With the normalised loop, on the first cuts' DCO
-
-With the loop filter's gains normalised by the table's slope (tracking gear 0.17 a cycle, 4.31 MHz
-closed loop here, against 1.86 MHz before) and the bias copies held at their lines' own voltage, the
-bench reads 9.66 ps at typical on the first cuts' DCO (bench jitter, commit 2e41fab, schematic,
-6.1 core-minutes). The row is met, but the margin of 0.34 ps lies inside the 2 to 5% that the evenly
-spaced kicks read low, so it is not a robust pass. The DCO's second cut is what should give the
-margin.
-
-| Source | rms |
-|---|---|
-| DCO white | 6.77 ps |
-| DCO flicker, bias lines | 6.42 ps (vtail alone 8.80, vpl alone 8.94) |
-| sigma-delta | 1.78 ps |
-| DCO flicker, stage loads | 1.42 ps |
-| detector quantisation | 0.82 ps |
-| DCO flicker, stage tail | 0.63 ps |
-| reference | 0.18 ps |
-| total | 9.66 ps |
-
-`doc/plots/phase_noise.png` is made from this run.
-
 ## Bench time
 
 The bench took 32.5 minutes of wall time in the CI run of commit 5ce969c, with its kick runs and
