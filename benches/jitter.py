@@ -27,9 +27,7 @@ KICK_CHARGE = 0.25e-15
 KICK_START = 3.5e-9
 HOLD_SAVE, HOLD_STOP = 3e-9, 6e-9
 HELD_FRACTIONS = (0.0, 0.15, 0.35, 0.65, 1.0)
-# columns of the local copy's device file: tail, then load and npn on outn, then on outp
-DEVICES = ("tail", "load_n", "npn_n", "load_p", "npn_p")
-BIAS_LINES = ("tail", "gate")
+FLICKER_BELOW = 1e5
 LOW_HZ, HIGH_HZ = 1e4, 50e6
 REFERENCE_FLOOR_DBC = -150
 
@@ -210,126 +208,36 @@ def noise_run(header, netlist, folder, band, code, input_peak):
     for stale in folder.glob("noise_*.txt"):
         stale.unlink()
     output = ngspice.run(bench_deck("jitter_noise.sp", "noise", header, netlist, params), folder, "noise")
-    # each noise analysis makes a spectrum and an integrated plot, for the shared, local, tail and gate copies
-    if output.count("No. of Data Rows") < 2 * (2 + len(BIAS_LINES)) * len(HELD_FRACTIONS):
+    # each noise analysis makes a spectrum and an integrated plot, for shared and local copies
+    if output.count("No. of Data Rows") < 4 * len(HELD_FRACTIONS):
         raise ValueError("the noise deck did not finish every noise analysis")
     return held, output
 
 
-def estimate_grid():
-    """Offset frequencies of the estimate, 10 kHz to 50 MHz."""
-    return np.logspace(np.log10(LOW_HZ), np.log10(HIGH_HZ), 600)
-
-
-def split_spectrum(frequency, power, white_at, grid):
-    """White level W (A^2/Hz) at white_at and the excess S - W on the grid, floored at zero.
-
-    The excess is taken from the spectrum itself, so a filtered bias line that falls faster than
-    1/f above its corner is counted as it is, not as the K/f of its low-frequency part.
-    """
-    frequency = np.asarray(frequency, dtype=float)
-    power = np.asarray(power, dtype=float)
-    if not frequency[0] <= min(white_at, grid[0]) or not frequency[-1] >= max(white_at, grid[-1]):
-        raise ValueError("the spectrum does not cover the ring frequency and the estimate's band")
-    logs = np.log(np.maximum(power, np.finfo(float).tiny))
-    white = float(np.exp(np.interp(np.log(white_at), np.log(frequency), logs)))
-    excess = np.exp(np.interp(np.log(grid), np.log(frequency), logs)) - white
-    return white, np.clip(excess, 0, None)
-
-
-def spectra(folder, kind, white_at, grid):
-    """W at the ring frequency and the excess on the grid at each held point of one copy."""
-    whites, excesses = [], []
+def spectra(folder, kind, white_at):
+    result = []
     for index in range(len(HELD_FRACTIONS)):
         frequency, density = jitter.read_spectrum(folder / f"noise_{kind}_{index + 1}.txt")
-        white, excess = split_spectrum(frequency, density ** 2, white_at, grid)
-        whites.append(white)
-        excesses.append(excess)
-    return np.array(whites), np.array(excesses)
+        result.append(jitter.white_and_flicker(frequency, density, white_at, FLICKER_BELOW))
+    return np.array(result)
 
 
-def device_spectra(folder, white_at, grid):
-    """W and excess of each device of the local copy at each held point, as input-referred current.
+def dco_terms(phases, h, cycle_input, points, shared, local):
+    """White, local flicker and shared flicker terms of the four stages, from the ISF and the held noise.
 
-    Each device's output noise is scaled by the copy's own ratio of input to output noise.
-    Returns arrays of (points, devices) and (points, devices, grid).
-    """
-    whites, excesses = [], []
-    for index in range(len(HELD_FRACTIONS)):
-        frequency, current = jitter.read_spectrum(folder / f"noise_local_{index + 1}.txt")
-        name = f"noise_devices_{index + 1}.txt"
-        data = ngspice.read_wrdata(folder / name)
-        if data.shape != (len(frequency), 2 * (1 + len(DEVICES))):
-            raise ValueError(f"{name}: expected {len(frequency)} rows of {2 * (1 + len(DEVICES))} columns, "
-                             f"found {data.shape}")
-        if not np.allclose(data[:, 0], frequency, rtol=1e-6) or np.any(data[:, 1] <= 0) or np.any(data[:, 3::2] < 0):
-            raise ValueError(f"{name} does not match the local spectrum")
-        transfer = (current / data[:, 1]) ** 2
-        parts = [split_spectrum(frequency, data[:, 2 * column + 3] ** 2 * transfer, white_at, grid)
-                 for column in range(len(DEVICES))]
-        whites.append([part[0] for part in parts])
-        excesses.append([part[1] for part in parts])
-    return np.array(whites), np.array(excesses)
-
-
-def dco_terms(phases, h, cycle_input, points, shared, local, devices=None, alone=None):
-    """White term and low-frequency terms of the four stages on the grid, by source.
-
-    Every noise argument is a pair (W at each held point, excess over W at each point on the grid).
     Each node's noise over the cycle is read from the held points by the stage input's magnitude.
-    The shared excess reaches every stage at once, so it is summed over the stages before squaring.
-    The tail's excess follows the stage's state, so it is summed over the whole cycle. Each load and
-    each npn is a source of its own with a fixed direction, which carries current in one half of the
-    cycle, so the two halves add in power. devices holds the tail, the load and npn on outn, and the
-    load and npn on outp, held with the stage's input positive (outn low); the rest of the local
-    noise is summed as the tail's. alone maps a name to the noise with one bias line real, whose
-    excess over local is taken as that line's part. A low-frequency term T(f) adds T / (2 pi f)^2
-    to the phase, as the white term does.
+    The shared flicker reaches every stage at once, so it is summed over the stages before squaring.
     """
     _, h_grid = jitter.on_grid(phases, h, len(cycle_input))
     level = np.abs(cycle_input)
     sign = np.sign(cycle_input)
-    positive = cycle_input >= 0
-    points = np.asarray(points, dtype=float)
-
-    def along(values):
-        # values at the held points, or at the held points by the grid, onto the cycle
-        values = np.asarray(values, dtype=float)
-        if values.ndim == 1:
-            return np.interp(level, points, values)
-        return np.array([np.interp(level, points, column) for column in values.T])
-
-    def coherent(excess):
-        return np.mean(h_grid * sign * np.sqrt(np.clip(excess, 0, None)), axis=-1)
-
-    def own_source(on_side, off_side):
-        # the device on outn at a positive input is the one on outp at a negative one
-        return (np.mean(h_grid * np.sqrt(np.where(positive, on_side, off_side)), axis=-1) ** 2
-                + np.mean(h_grid * np.sqrt(np.where(positive, off_side, on_side)), axis=-1) ** 2)
-
-    white_local = along(local[0])
-    white_shared = np.clip(along(shared[0]) - white_local, 0, None)
-    excess_local = along(local[1])
-    terms = {"white": STAGES * np.mean(h_grid ** 2 * (white_local + white_shared)),
-             "flicker_shared": (STAGES * coherent(along(shared[1]) - excess_local)) ** 2,
-             "flicker_stage_coherent": STAGES * coherent(excess_local) ** 2}
-    if devices is None:
-        zero = np.zeros_like(terms["flicker_shared"])
-        terms.update(flicker_tail=terms["flicker_stage_coherent"], flicker_load=zero, flicker_npn=zero,
-                     flicker_other=zero)
-    else:
-        excess = np.asarray(devices[1], dtype=float)
-        if excess.shape[:2] != (len(points), len(DEVICES)):
-            raise ValueError(f"device noise must be {len(points)} points by {len(DEVICES)} devices, "
-                             f"not {excess.shape[:2]}")
-        tail, load_n, npn_n, load_p, npn_p = (along(excess[:, column]) for column in range(len(DEVICES)))
-        terms["flicker_tail"] = STAGES * coherent(tail) ** 2
-        terms["flicker_load"] = STAGES * own_source(load_n, load_p)
-        terms["flicker_npn"] = STAGES * own_source(npn_n, npn_p)
-        terms["flicker_other"] = STAGES * coherent(excess_local - tail - load_n - npn_n - load_p - npn_p) ** 2
-    for name, held in (alone or {}).items():
-        terms[f"flicker_shared_{name}"] = (STAGES * coherent(along(held[1]) - excess_local)) ** 2
-    return terms
+    white_local = np.interp(level, points, local[:, 0])
+    white_shared = np.clip(np.interp(level, points, shared[:, 0]) - white_local, 0, None)
+    flicker_local = np.interp(level, points, local[:, 1])
+    flicker_shared = np.clip(np.interp(level, points, shared[:, 1]) - flicker_local, 0, None)
+    return {"white": STAGES * np.mean(h_grid ** 2 * (white_local + white_shared)),
+            "flicker_local": STAGES * np.mean(h_grid * sign * np.sqrt(flicker_local)) ** 2,
+            "flicker_shared": (STAGES * np.mean(h_grid * sign * np.sqrt(flicker_shared))) ** 2}
 
 
 def loop_estimate(terms, ring_hz, step_s, proportional, integral, lsb_s):
@@ -337,15 +245,12 @@ def loop_estimate(terms, ring_hz, step_s, proportional, integral, lsb_s):
 
     The detector's error depends on the jitter it sees, so it is iterated.
     """
-    frequency = estimate_grid()
+    frequency = np.logspace(np.log10(LOW_HZ), np.log10(HIGH_HZ), 600)
     closed, error = jitter.transfers(frequency, proportional, integral, REFERENCE_HZ)
     sources = {
         "dco_white": jitter.dco_time_noise(frequency, ring_hz, terms["white"], 0.0) * error,
-        "dco_flicker_bias": jitter.dco_time_noise(frequency, ring_hz, terms["flicker_shared"], 0.0) * error,
-        "dco_flicker_tail": jitter.dco_time_noise(frequency, ring_hz, terms["flicker_tail"], 0.0) * error,
-        "dco_flicker_load": jitter.dco_time_noise(frequency, ring_hz, terms["flicker_load"], 0.0) * error,
-        "dco_flicker_npn": jitter.dco_time_noise(frequency, ring_hz, terms["flicker_npn"], 0.0) * error,
-        "dco_flicker_other": jitter.dco_time_noise(frequency, ring_hz, terms["flicker_other"], 0.0) * error,
+        "dco_flicker_stage": jitter.dco_time_noise(frequency, ring_hz, 0.0, terms["flicker_local"]) * error,
+        "dco_flicker_bias": jitter.dco_time_noise(frequency, ring_hz, 0.0, terms["flicker_shared"]) * error,
         "sigma_delta": jitter.sigma_delta_time_noise(frequency, step_s, REFERENCE_HZ) * error,
         "reference": jitter.reference_time_noise(frequency, REFERENCE_FLOOR_DBC, REFERENCE_HZ) * closed,
     }
@@ -388,24 +293,17 @@ def main():
 
     # device noise at the held bias points
     held, _ = noise_run(header, netlist, folder, band, code, float(np.max(np.abs(cycle_input))))
-    grid = estimate_grid()
-    shared = spectra(folder, "shared", 1 / period, grid)
-    local = spectra(folder, "local", 1 / period, grid)
-    devices = device_spectra(folder, 1 / period, grid)
-    alone = {line: spectra(folder, line, 1 / period, grid) for line in BIAS_LINES}
+    shared = spectra(folder, "shared", 1 / period)
+    local = spectra(folder, "local", 1 / period)
     points = np.array(list(held.values()))
-    at_1mhz = int(np.argmin(np.abs(grid - 1e6)))
     for index, value in enumerate(points):
-        print(f"held input {1e3 * value:6.1f} mV: white {1e12 * np.sqrt(shared[0][index]):.2f} pA/rtHz "
-              f"({1e12 * np.sqrt(local[0][index]):.2f} local), excess at 1 MHz "
-              f"{1e12 * np.sqrt(shared[1][index, at_1mhz]):.2f} pA/rtHz ({1e12 * np.sqrt(local[1][index, at_1mhz]):.2f} "
-              f"local; vtail alone {1e12 * np.sqrt(alone['tail'][1][index, at_1mhz]):.2f}, vpl alone "
-              f"{1e12 * np.sqrt(alone['gate'][1][index, at_1mhz]):.2f}; local tail, loads, npn "
-              + ", ".join(f"{1e12 * np.sqrt(devices[1][index, column, at_1mhz]):.2f}" for column in range(len(DEVICES)))
-              + ")", flush=True)
+        print(f"held input {1e3 * value:6.1f} mV: white {1e12 * np.sqrt(shared[index, 0]):.2f} pA/rtHz "
+              f"({1e12 * np.sqrt(local[index, 0]):.2f} local), flicker at 1 MHz "
+              f"{1e12 * np.sqrt(shared[index, 1] / 1e6):.2f} pA/rtHz ({1e12 * np.sqrt(local[index, 1] / 1e6):.2f} local)",
+              flush=True)
 
     # ISF with each node's noise over the cycle
-    terms = dco_terms(phases, h, cycle_input, points, shared, local, devices, alone)
+    terms = dco_terms(phases, h, cycle_input, points, shared, local)
 
     # loop in the tracking gear
     kp_word, ki_word, lsb_s = rtl_gains()
@@ -433,14 +331,6 @@ def main():
     total_apart = jitter.rms_time(frequency, total - sources["dco_flicker_bias"] + apart, LOW_HZ, HIGH_HZ)
     print(f"estimate with the bias network's flicker taken as independent in each stage: "
           f"{1e12 * total_apart:.3f} ps rms (not the figure)", flush=True)
-
-    # the bias flicker with one line real at a time, and the stage's devices summed as one source
-    error = jitter.transfers(frequency, proportional, integral, REFERENCE_HZ)[1]
-    for name, label in (("flicker_shared_tail", "vtail alone"), ("flicker_shared_gate", "vpl alone"),
-                        ("flicker_stage_coherent", "stage devices summed as one source")):
-        spectrum = jitter.dco_time_noise(frequency, ring_hz, terms[name], 0.0) * error
-        print(f"DCO flicker, {label}: {1e12 * jitter.rms_time(frequency, spectrum, LOW_HZ, HIGH_HZ):.3f} ps rms "
-              f"(not part of the figure)", flush=True)
     ngspice.figure("rms_ps", 1e12 * total_rms)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     ngspice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)

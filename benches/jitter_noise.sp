@@ -1,6 +1,5 @@
-* One DCO stage held at five input voltages of its cycle, on the DAC and replica (shared), on noiseless
-* copies of vtail and vpl (local), and on one of the two real with the other noiseless (tail, load gate).
-* .noise gives the differential current noise at its outputs, and each device's part in the local copies.
+* One DCO stage held at five input voltages of its cycle, each twice: on the DAC and replica (shared),
+* and on a noiseless copy of their outputs (local). .noise gives the differential current noise at its outputs.
 
 .param band0=0 band1=0 band2=0
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0 code8=0
@@ -64,15 +63,11 @@ xbqn8 qn8 qn8s vdd 0 sg13g2_buf_1
 xdac ibd seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 vtail vdd vdd_cml 0 dco_dac
 xrep vtail ibd vpl vdd_cml 0 dco_replica
 
-* Noiseless copies of vtail and vpl for the local copies: a noiseless 1 Gohm and 1 F take the noise
-* off, and a controlled source drives the gates, because they leak. A resistor alone left the copies
-* 81 mV and 250 mV off the lines they copy.
-rtailf vtail vtailf 1e9 noisy=0
-ctailf vtailf 0 1
-etail vtailq 0 vtailf 0 1
-rplf vpl vplf 1e9 noisy=0
-cplf vplf 0 1
-epl vplq 0 vplf 0 1
+* noiseless copies of vtail and vpl for the local copies: the gates draw no current, so they hold the same voltage
+rtail vtail vtailq 1e9 noisy=0
+ctail vtailq 0 1
+rpl vpl vplq 1e9 noisy=0
+cpl vplq 0 1
 
 * common mode of the ring from a stage with its output fed back to its input, copied without load
 xcm cmn cmp cmp cmn vtail vpl capon vdd_cml 0 0 0 dco_stage
@@ -87,12 +82,6 @@ is1 s1n s1p dc 0 ac 0
 xtl1 in1p in1n l1p l1n vtailq vplq capon vdd_cml 0 0 0 dco_stage
 xll1 l1p l1n ll1p ll1n vtailq vplq capon vdd_cml 0 0 0 dco_stage
 il1 l1n l1p dc 0 ac 0
-xtt1 in1p in1n t1p t1n vtail vplq capon vdd_cml 0 0 0 dco_stage
-xlt1 t1p t1n lt1p lt1n vtail vplq capon vdd_cml 0 0 0 dco_stage
-it1 t1n t1p dc 0 ac 0
-xtg1 in1p in1n g1p g1n vtailq vpl capon vdd_cml 0 0 0 dco_stage
-xlg1 g1p g1n lg1p lg1n vtailq vpl capon vdd_cml 0 0 0 dco_stage
-ig1 g1n g1p dc 0 ac 0
 
 * bias point 2
 vin2p in2p cm {vd2/2}
@@ -103,12 +92,6 @@ is2 s2n s2p dc 0 ac 0
 xtl2 in2p in2n l2p l2n vtailq vplq capon vdd_cml 0 0 0 dco_stage
 xll2 l2p l2n ll2p ll2n vtailq vplq capon vdd_cml 0 0 0 dco_stage
 il2 l2n l2p dc 0 ac 0
-xtt2 in2p in2n t2p t2n vtail vplq capon vdd_cml 0 0 0 dco_stage
-xlt2 t2p t2n lt2p lt2n vtail vplq capon vdd_cml 0 0 0 dco_stage
-it2 t2n t2p dc 0 ac 0
-xtg2 in2p in2n g2p g2n vtailq vpl capon vdd_cml 0 0 0 dco_stage
-xlg2 g2p g2n lg2p lg2n vtailq vpl capon vdd_cml 0 0 0 dco_stage
-ig2 g2n g2p dc 0 ac 0
 
 * bias point 3
 vin3p in3p cm {vd3/2}
@@ -119,12 +102,6 @@ is3 s3n s3p dc 0 ac 0
 xtl3 in3p in3n l3p l3n vtailq vplq capon vdd_cml 0 0 0 dco_stage
 xll3 l3p l3n ll3p ll3n vtailq vplq capon vdd_cml 0 0 0 dco_stage
 il3 l3n l3p dc 0 ac 0
-xtt3 in3p in3n t3p t3n vtail vplq capon vdd_cml 0 0 0 dco_stage
-xlt3 t3p t3n lt3p lt3n vtail vplq capon vdd_cml 0 0 0 dco_stage
-it3 t3n t3p dc 0 ac 0
-xtg3 in3p in3n g3p g3n vtailq vpl capon vdd_cml 0 0 0 dco_stage
-xlg3 g3p g3n lg3p lg3n vtailq vpl capon vdd_cml 0 0 0 dco_stage
-ig3 g3n g3p dc 0 ac 0
 
 * bias point 4
 vin4p in4p cm {vd4/2}
@@ -135,12 +112,6 @@ is4 s4n s4p dc 0 ac 0
 xtl4 in4p in4n l4p l4n vtailq vplq capon vdd_cml 0 0 0 dco_stage
 xll4 l4p l4n ll4p ll4n vtailq vplq capon vdd_cml 0 0 0 dco_stage
 il4 l4n l4p dc 0 ac 0
-xtt4 in4p in4n t4p t4n vtail vplq capon vdd_cml 0 0 0 dco_stage
-xlt4 t4p t4n lt4p lt4n vtail vplq capon vdd_cml 0 0 0 dco_stage
-it4 t4n t4p dc 0 ac 0
-xtg4 in4p in4n g4p g4n vtailq vpl capon vdd_cml 0 0 0 dco_stage
-xlg4 g4p g4n lg4p lg4n vtailq vpl capon vdd_cml 0 0 0 dco_stage
-ig4 g4n g4p dc 0 ac 0
 
 * bias point 5
 vin5p in5p cm {vd5/2}
@@ -151,12 +122,6 @@ is5 s5n s5p dc 0 ac 0
 xtl5 in5p in5n l5p l5n vtailq vplq capon vdd_cml 0 0 0 dco_stage
 xll5 l5p l5n ll5p ll5n vtailq vplq capon vdd_cml 0 0 0 dco_stage
 il5 l5n l5p dc 0 ac 0
-xtt5 in5p in5n t5p t5n vtail vplq capon vdd_cml 0 0 0 dco_stage
-xlt5 t5p t5n lt5p lt5n vtail vplq capon vdd_cml 0 0 0 dco_stage
-it5 t5n t5p dc 0 ac 0
-xtg5 in5p in5n g5p g5n vtailq vpl capon vdd_cml 0 0 0 dco_stage
-xlg5 g5p g5n lg5p lg5n vtailq vpl capon vdd_cml 0 0 0 dco_stage
-ig5 g5n g5p dc 0 ac 0
 
 .control
 set num_threads=1
@@ -165,75 +130,34 @@ echo held inputs and outputs
 print v(in1p)-v(in1n) v(in2p)-v(in2n) v(in3p)-v(in3n) v(in4p)-v(in4n) v(in5p)-v(in5n)
 print v(s1p)-v(s1n) v(s2p)-v(s2n) v(s3p)-v(s3n) v(s4p)-v(s4n) v(s5p)-v(s5n)
 print v(cm) v(vtail) v(vpl)
-
 noise v(s1p,s1n) is1 dec 5 1k 10g
 setplot noise1
 wrdata noise_shared_1.txt inoise_spectrum
-* the local copy's analysis also gives each device's output noise, one summary a point
-noise v(l1p,l1n) il1 dec 5 1k 10g 1
+noise v(l1p,l1n) il1 dec 5 1k 10g
 setplot noise3
 wrdata noise_local_1.txt inoise_spectrum
-wrdata noise_devices_1.txt onoise_spectrum onoise_n.xtl1.xm1.nsg13_lv_nmos onoise_n.xtl1.xm2.nsg13_lv_pmos onoise_q.xtl1.xq1.qnpn13g2 onoise_n.xtl1.xm3.nsg13_lv_pmos onoise_q.xtl1.xq2.qnpn13g2
-noise v(t1p,t1n) it1 dec 5 1k 10g
-setplot noise5
-wrdata noise_tail_1.txt inoise_spectrum
-noise v(g1p,g1n) ig1 dec 5 1k 10g
-setplot noise7
-wrdata noise_gate_1.txt inoise_spectrum
 noise v(s2p,s2n) is2 dec 5 1k 10g
-setplot noise9
+setplot noise5
 wrdata noise_shared_2.txt inoise_spectrum
-* the local copy's analysis also gives each device's output noise, one summary a point
-noise v(l2p,l2n) il2 dec 5 1k 10g 1
-setplot noise11
+noise v(l2p,l2n) il2 dec 5 1k 10g
+setplot noise7
 wrdata noise_local_2.txt inoise_spectrum
-wrdata noise_devices_2.txt onoise_spectrum onoise_n.xtl2.xm1.nsg13_lv_nmos onoise_n.xtl2.xm2.nsg13_lv_pmos onoise_q.xtl2.xq1.qnpn13g2 onoise_n.xtl2.xm3.nsg13_lv_pmos onoise_q.xtl2.xq2.qnpn13g2
-noise v(t2p,t2n) it2 dec 5 1k 10g
-setplot noise13
-wrdata noise_tail_2.txt inoise_spectrum
-noise v(g2p,g2n) ig2 dec 5 1k 10g
-setplot noise15
-wrdata noise_gate_2.txt inoise_spectrum
 noise v(s3p,s3n) is3 dec 5 1k 10g
-setplot noise17
+setplot noise9
 wrdata noise_shared_3.txt inoise_spectrum
-* the local copy's analysis also gives each device's output noise, one summary a point
-noise v(l3p,l3n) il3 dec 5 1k 10g 1
-setplot noise19
+noise v(l3p,l3n) il3 dec 5 1k 10g
+setplot noise11
 wrdata noise_local_3.txt inoise_spectrum
-wrdata noise_devices_3.txt onoise_spectrum onoise_n.xtl3.xm1.nsg13_lv_nmos onoise_n.xtl3.xm2.nsg13_lv_pmos onoise_q.xtl3.xq1.qnpn13g2 onoise_n.xtl3.xm3.nsg13_lv_pmos onoise_q.xtl3.xq2.qnpn13g2
-noise v(t3p,t3n) it3 dec 5 1k 10g
-setplot noise21
-wrdata noise_tail_3.txt inoise_spectrum
-noise v(g3p,g3n) ig3 dec 5 1k 10g
-setplot noise23
-wrdata noise_gate_3.txt inoise_spectrum
 noise v(s4p,s4n) is4 dec 5 1k 10g
-setplot noise25
+setplot noise13
 wrdata noise_shared_4.txt inoise_spectrum
-* the local copy's analysis also gives each device's output noise, one summary a point
-noise v(l4p,l4n) il4 dec 5 1k 10g 1
-setplot noise27
+noise v(l4p,l4n) il4 dec 5 1k 10g
+setplot noise15
 wrdata noise_local_4.txt inoise_spectrum
-wrdata noise_devices_4.txt onoise_spectrum onoise_n.xtl4.xm1.nsg13_lv_nmos onoise_n.xtl4.xm2.nsg13_lv_pmos onoise_q.xtl4.xq1.qnpn13g2 onoise_n.xtl4.xm3.nsg13_lv_pmos onoise_q.xtl4.xq2.qnpn13g2
-noise v(t4p,t4n) it4 dec 5 1k 10g
-setplot noise29
-wrdata noise_tail_4.txt inoise_spectrum
-noise v(g4p,g4n) ig4 dec 5 1k 10g
-setplot noise31
-wrdata noise_gate_4.txt inoise_spectrum
 noise v(s5p,s5n) is5 dec 5 1k 10g
-setplot noise33
+setplot noise17
 wrdata noise_shared_5.txt inoise_spectrum
-* the local copy's analysis also gives each device's output noise, one summary a point
-noise v(l5p,l5n) il5 dec 5 1k 10g 1
-setplot noise35
+noise v(l5p,l5n) il5 dec 5 1k 10g
+setplot noise19
 wrdata noise_local_5.txt inoise_spectrum
-wrdata noise_devices_5.txt onoise_spectrum onoise_n.xtl5.xm1.nsg13_lv_nmos onoise_n.xtl5.xm2.nsg13_lv_pmos onoise_q.xtl5.xq1.qnpn13g2 onoise_n.xtl5.xm3.nsg13_lv_pmos onoise_q.xtl5.xq2.qnpn13g2
-noise v(t5p,t5n) it5 dec 5 1k 10g
-setplot noise37
-wrdata noise_tail_5.txt inoise_spectrum
-noise v(g5p,g5n) ig5 dec 5 1k 10g
-setplot noise39
-wrdata noise_gate_5.txt inoise_spectrum
 .endc

@@ -15,11 +15,8 @@ from measure import jitter  # noqa: E402
 
 LABELS = {
     "dco_white": "DCO white",
-    "dco_flicker_bias": "DCO flicker, bias lines (DAC, replica)",
-    "dco_flicker_tail": "DCO flicker, stage tail",
-    "dco_flicker_load": "DCO flicker, stage loads",
-    "dco_flicker_npn": "DCO flicker, stage npn",
-    "dco_flicker_other": "DCO flicker, rest of the stage",
+    "dco_flicker_stage": "DCO flicker, stage devices",
+    "dco_flicker_bias": "DCO flicker, DAC and replica",
     "sigma_delta": "sigma-delta",
     "detector": "detector quantisation",
     "reference": "reference floor",
