@@ -263,9 +263,12 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - Integrated jitter was 30.1 ps against 10: the tracking gear ran at 1.95 MHz and the DCO's
        bias flicker moves all four stages together.
      - high
-     - The loop's gains normalised by the table's local slope and its bandwidth raised, and the
-       DCO's second cut for noise; this is the work that follows.
-     - bench ``jitter`` at typical (row jitter, listed); rows acq_bandwidth and gear_ratio
+     - The loop's gains normalised by the slope that the band table stores with each entry, with
+       the acquisition gear at 8.5 MHz and tracking at 4.6 MHz (done); the DCO's second cut for
+       noise (split tails on a filtered static line, loads with gate area, the replica's swing),
+       not yet in the design.
+     - bench ``jitter`` at typical (17.8 ps on commit 05105af, row jitter listed); rows
+       acq_bandwidth and gear_ratio, bench ``model`` at three corners on commit 05105af
    * - V12
      - model_agreement compared a transistor run that starts 0.7 code slow with a model stepped
        from lock, built from one keeper code's thresholds and no DAC settling.
