@@ -106,7 +106,7 @@ retarget-run: typical
 	@mkdir -p build/retarget
 	$(TYPICAL_ENV) PYTHONPATH=. python3 benches/loop_retarget.py $(TYPICAL)/header.spice $(TYPICAL)/cells.spice build/retarget
 
-# the single long run at typical, outside CI: settling from 50 ps and 20 cycles held in lock with
+# the single long run at typical, outside CI: settling from above 40 ps and 20 cycles held in lock with
 # every block on transistors, about 40 minutes of one core after a fit on three (benches/loop_single.py)
 .PHONY: loop-single
 loop-single: setup all typical
