@@ -27,7 +27,12 @@ KICK_CHARGE = 0.25e-15
 KICK_START = 3.5e-9
 HOLD_SAVE, HOLD_STOP = 3e-9, 6e-9
 HELD_FRACTIONS = (0.0, 0.15, 0.35, 0.65, 1.0)
-FLICKER_BELOW = 1e5
+NOISE_DECK = ROOT / "benches" / "jitter_noise.sp"
+# columns of the held stage's device file: tail, then load and npn on outn, then on outp
+DEVICES = ("tail", "load_n", "npn_n", "load_p", "npn_p")
+COPY_TOLERANCE = 1e-3
+# the DCO's parts of the figure, each a term of dco_terms
+DCO_SOURCES = ("white", "flicker_bias", "flicker_tail", "flicker_load", "flicker_npn", "flicker_rest")
 LOW_HZ, HIGH_HZ = 1e4, 50e6
 REFERENCE_FLOOR_DBC = -150
 
@@ -201,43 +206,153 @@ def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts
     return phases, shifts, period, capacitance, amplitude, grid, cycle_input
 
 
+def bias_lines(path=NOISE_DECK):
+    """Names of the bias lines that the noise deck copies, from its bias_lines list.
+
+    The deck holds the only list, so a line added there is split out here without a change.
+    """
+    text = Path(path).read_text()
+    found = re.findall(r"^\s*set\s+bias_lines\s*=\s*\(([^)]*)\)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one bias_lines list, found {len(found)}")
+    names = found[0].split()
+    if not names or len(set(names)) != len(names) or not all(re.fullmatch(r"[a-z]\w*", name) for name in names):
+        raise ValueError(f"{path}: cannot read the bias lines {found[0].strip()!r}")
+    for name in names:
+        if not re.search(rf"^xcopy_{name}\s+{name}\s+{name}_copy\s+bias_copy\s*$", text, re.MULTILINE | re.IGNORECASE):
+            raise ValueError(f"{path}: bias line {name} has no copy xcopy_{name}")
+    return names
+
+
 def noise_run(header, netlist, folder, band, code, input_peak):
-    """Differential current noise of a held stage at each bias point, shared and local, W and K."""
+    """Noise of a held stage at each bias point, and each bias line with its copy at the operating point.
+
+    Fails if a copy sits more than COPY_TOLERANCE off its line, because the held stages on the copies
+    would then stand at another bias than the ring.
+    """
+    lines = bias_lines()
     held = {f"vd{index + 1}": fraction * input_peak for index, fraction in enumerate(HELD_FRACTIONS)}
     params = {**band_bits(band), **code_bits("code", code), **held}
     for stale in folder.glob("noise_*.txt"):
         stale.unlink()
     output = ngspice.run(bench_deck("jitter_noise.sp", "noise", header, netlist, params), folder, "noise")
-    # each noise analysis makes a spectrum and an integrated plot, for shared and local copies
-    if output.count("No. of Data Rows") < 4 * len(HELD_FRACTIONS):
+    # each noise analysis makes a spectrum and an integrated plot: every line real, none, each one off, each alone
+    if output.count("No. of Data Rows") < 2 * (2 + 2 * len(lines)) * len(HELD_FRACTIONS):
         raise ValueError("the noise deck did not finish every noise analysis")
-    return held, output
+    copies = jitter.bias_copies(output, lines, COPY_TOLERANCE)
+    return held, copies
 
 
-def spectra(folder, kind, white_at):
-    result = []
+def estimate_grid():
+    return np.logspace(np.log10(LOW_HZ), np.log10(HIGH_HZ), 600)
+
+
+def held_spectra(folder, kind, white_at, grid):
+    """W at the ring frequency and the excess over W on the grid at each held point of one run."""
+    whites, excesses = [], []
     for index in range(len(HELD_FRACTIONS)):
         frequency, density = jitter.read_spectrum(folder / f"noise_{kind}_{index + 1}.txt")
-        result.append(jitter.white_and_flicker(frequency, density, white_at, FLICKER_BELOW))
-    return np.array(result)
+        white, excess = jitter.split_spectrum(frequency, density ** 2, white_at, grid)
+        whites.append(white)
+        excesses.append(excess)
+    return np.array(whites), np.array(excesses)
 
 
-def dco_terms(phases, h, cycle_input, points, shared, local):
-    """White, local flicker and shared flicker terms of the four stages, from the ISF and the held noise.
+def device_spectra(folder, white_at, grid):
+    """W and excess of each device of the held stage at each point, referred to the stage output current.
 
-    Each node's noise over the cycle is read from the held points by the stage input's magnitude.
-    The shared flicker reaches every stage at once, so it is summed over the stages before squaring.
+    Each device's output noise is scaled by the run's own ratio of input to output noise.
+    Returns arrays of (points, devices) and (points, devices, grid).
+    """
+    whites, excesses = [], []
+    for index in range(len(HELD_FRACTIONS)):
+        frequency, current = jitter.read_spectrum(folder / f"noise_local_{index + 1}.txt")
+        name = folder / f"noise_devices_{index + 1}.txt"
+        data = ngspice.read_wrdata(name)
+        if data.shape != (len(frequency), 2 * (1 + len(DEVICES))):
+            raise ValueError(f"{name}: expected {len(frequency)} rows of {2 * (1 + len(DEVICES))} columns, "
+                             f"found {data.shape[0]} of {data.shape[1]}")
+        if not np.allclose(data[:, 0::2], frequency[:, None], rtol=1e-6) or np.any(data[:, 1] <= 0) \
+                or np.any(data[:, 3::2] < 0):
+            raise ValueError(f"{name} does not match the local spectrum")
+        transfer = (current / data[:, 1]) ** 2
+        parts = [jitter.split_spectrum(frequency, data[:, 2 * column + 3] ** 2 * transfer, white_at, grid)
+                 for column in range(len(DEVICES))]
+        whites.append([part[0] for part in parts])
+        excesses.append([part[1] for part in parts])
+    return np.array(whites), np.array(excesses)
+
+
+def white_term(phases, h, cycle_input, points, shared_white, local_white):
+    """<h^2 W> of the four stages, with W read from the held points by the stage input's magnitude.
+
+    The bias lines' white noise (shared less local, floored at zero) adds in power like the stage's own.
+    """
+    _, h_grid = jitter.on_grid(phases, h, len(cycle_input))
+    level = np.abs(cycle_input)
+    white_local = np.interp(level, points, local_white)
+    white_shared = np.clip(np.interp(level, points, shared_white) - white_local, 0, None)
+    return STAGES * float(np.mean(h_grid ** 2 * (white_local + white_shared)))
+
+
+def dco_terms(phases, h, cycle_input, points, shared, local, devices, without, alone):
+    """White term and low-frequency terms T(f) of the four stages on the estimate's grid, by source.
+
+    shared and local are pairs (W at each held point, excess over W at each point on the grid), with
+    every bias line real and with none; devices the held stage's devices in the run with none, held
+    with the stage input positive (outn low); without maps each line to the run with that line alone
+    noiseless, and alone to the run with that line alone real. A T(f) adds T / (2 pi f)^2 to the
+    phase, as the white term does.
+
+    The bias lines reach every stage at once, so their part is summed over the stages before
+    squaring. The lines' noise is correlated (the replica sets vpl from vtail), so a line's part
+    is given twice and neither adds up to the whole: the bias term with that line noiseless, and
+    with that line alone real.
+    The tail's current goes to the side the stage input points to, so its part follows the stage's
+    state over the whole cycle. A load or an npn has a side of its own and carries current in one
+    half cycle, so each one is a source of its own and the four add in power. The rest of the
+    stage's noise (the next stage's base current, the capacitor switches) is taken to follow the
+    stage's state like the tail, which bounds it from above.
     """
     _, h_grid = jitter.on_grid(phases, h, len(cycle_input))
     level = np.abs(cycle_input)
     sign = np.sign(cycle_input)
-    white_local = np.interp(level, points, local[:, 0])
-    white_shared = np.clip(np.interp(level, points, shared[:, 0]) - white_local, 0, None)
-    flicker_local = np.interp(level, points, local[:, 1])
-    flicker_shared = np.clip(np.interp(level, points, shared[:, 1]) - flicker_local, 0, None)
-    return {"white": STAGES * np.mean(h_grid ** 2 * (white_local + white_shared)),
-            "flicker_local": STAGES * np.mean(h_grid * sign * np.sqrt(flicker_local)) ** 2,
-            "flicker_shared": (STAGES * np.mean(h_grid * sign * np.sqrt(flicker_shared))) ** 2}
+    positive = cycle_input >= 0
+    points = np.asarray(points, dtype=float)
+
+    def along(values):
+        # excess at the held points by the grid, onto the cycle by the grid
+        values = np.asarray(values, dtype=float)
+        if values.shape[0] != len(points):
+            raise ValueError(f"noise must be given at {len(points)} held points, not {values.shape[0]}")
+        return np.array([np.interp(level, points, column) for column in values.T])
+
+    def with_state(excess):
+        return np.mean(h_grid * sign * np.sqrt(np.clip(excess, 0, None)), axis=-1)
+
+    def own_side(on_n, on_p):
+        # the device on outn at a positive input stands where the one on outp stands at a negative one
+        return (np.mean(h_grid * np.sqrt(np.where(positive, on_n, on_p)), axis=-1) ** 2
+                + np.mean(h_grid * np.sqrt(np.where(positive, on_p, on_n)), axis=-1) ** 2)
+
+    excess = np.asarray(devices[1], dtype=float)
+    if excess.ndim != 3 or excess.shape[:2] != (len(points), len(DEVICES)):
+        raise ValueError(f"device noise must be {len(points)} points by {len(DEVICES)} devices, "
+                         f"not {excess.shape[:2]}")
+    tail, load_n, npn_n, load_p, npn_p = (along(excess[:, column]) for column in range(len(DEVICES)))
+    excess_local = along(local[1])
+    excess_shared = along(shared[1])
+    terms = {"white": white_term(phases, h, cycle_input, points, shared[0], local[0]),
+             "flicker_bias": (STAGES * with_state(excess_shared - excess_local)) ** 2,
+             "flicker_tail": STAGES * with_state(tail) ** 2,
+             "flicker_load": STAGES * own_side(load_n, load_p),
+             "flicker_npn": STAGES * own_side(npn_n, npn_p),
+             "flicker_rest": STAGES * with_state(excess_local - tail - load_n - npn_n - load_p - npn_p) ** 2,
+             "flicker_stage_with_state": STAGES * with_state(excess_local) ** 2}
+    for kind, runs in (("without", without), ("alone", alone)):
+        for line, run in runs.items():
+            terms[f"flicker_bias_{kind}_{line}"] = (STAGES * with_state(along(run[1]) - excess_local)) ** 2
+    return terms
 
 
 def loop_estimate(terms, ring_hz, step_s, proportional, integral, lsb_s):
@@ -245,15 +360,14 @@ def loop_estimate(terms, ring_hz, step_s, proportional, integral, lsb_s):
 
     The detector's error depends on the jitter it sees, so it is iterated.
     """
-    frequency = np.logspace(np.log10(LOW_HZ), np.log10(HIGH_HZ), 600)
+    frequency = estimate_grid()
     closed, error = jitter.transfers(frequency, proportional, integral, REFERENCE_HZ)
-    sources = {
-        "dco_white": jitter.dco_time_noise(frequency, ring_hz, terms["white"], 0.0) * error,
-        "dco_flicker_stage": jitter.dco_time_noise(frequency, ring_hz, 0.0, terms["flicker_local"]) * error,
-        "dco_flicker_bias": jitter.dco_time_noise(frequency, ring_hz, 0.0, terms["flicker_shared"]) * error,
+    sources = {f"dco_{name}": jitter.dco_time_noise(frequency, ring_hz, terms[name], 0.0) * error
+               for name in DCO_SOURCES}
+    sources.update({
         "sigma_delta": jitter.sigma_delta_time_noise(frequency, step_s, REFERENCE_HZ) * error,
         "reference": jitter.reference_time_noise(frequency, REFERENCE_FLOOR_DBC, REFERENCE_HZ) * closed,
-    }
+    })
     sigma = 0.5 * lsb_s
     for _ in range(20):
         variance = jitter.quantiser_variance(lsb_s, sigma)
@@ -278,7 +392,7 @@ def main():
           f"{1e6 * gain / ring_hz:.1f} ppm a code, phase step {1e12 * step_s:.3f} ps a reference cycle", flush=True)
 
     # impulse sensitivity
-    phases, shifts, period, capacitance, amplitude, grid, cycle_input = isf_run(
+    phases, shifts, period, capacitance, amplitude, _, cycle_input = isf_run(
         header, netlist, folder, band, code, 1 / ring, parts=KICK_PARTS)
     h = jitter.sensitivity(phases, shifts, KICK_CHARGE, period)
     swing = capacitance * amplitude
@@ -292,18 +406,33 @@ def main():
           f"{1e15 * swing:.2f} fC, Gamma rms {gamma_rms:.4f}, dc {gamma_dc:.4f}", flush=True)
 
     # device noise at the held bias points
-    held, _ = noise_run(header, netlist, folder, band, code, float(np.max(np.abs(cycle_input))))
-    shared = spectra(folder, "shared", 1 / period)
-    local = spectra(folder, "local", 1 / period)
-    points = np.array(list(held.values()))
-    for index, value in enumerate(points):
-        print(f"held input {1e3 * value:6.1f} mV: white {1e12 * np.sqrt(shared[index, 0]):.2f} pA/rtHz "
-              f"({1e12 * np.sqrt(local[index, 0]):.2f} local), flicker at 1 MHz "
-              f"{1e12 * np.sqrt(shared[index, 1] / 1e6):.2f} pA/rtHz ({1e12 * np.sqrt(local[index, 1] / 1e6):.2f} local)",
+    held, copies = noise_run(header, netlist, folder, band, code, float(np.max(np.abs(cycle_input))))
+    for line, (line_v, copy_v) in copies.items():
+        print(f"bias line {line}: {line_v:.6f} V, its copy {copy_v:.6f} V ({1e3 * (copy_v - line_v):+.3f} mV)",
               flush=True)
+    offsets = estimate_grid()
+    shared = held_spectra(folder, "shared", 1 / period, offsets)
+    local = held_spectra(folder, "local", 1 / period, offsets)
+    devices = device_spectra(folder, 1 / period, offsets)
+    without = {line: held_spectra(folder, f"without_{line}", 1 / period, offsets) for line in copies}
+    alone = {line: held_spectra(folder, f"alone_{line}", 1 / period, offsets) for line in copies}
+    points = np.array(list(held.values()))
+    at_1mhz = int(np.argmin(np.abs(offsets - 1e6)))
+
+    def pa(power):
+        return f"{1e12 * np.sqrt(power):.2f}"
+
+    for index, value in enumerate(points):
+        print(f"held input {1e3 * value:6.1f} mV: white {pa(shared[0][index])} pA/rtHz ({pa(local[0][index])} with "
+              f"the lines noiseless); excess at 1 MHz {pa(shared[1][index, at_1mhz])} pA/rtHz, "
+              f"{pa(local[1][index, at_1mhz])} with the lines noiseless, "
+              + ", ".join(f"{pa(run[1][index, at_1mhz])} without {line}" for line, run in without.items()) + ", "
+              + ", ".join(f"{pa(run[1][index, at_1mhz])} with {line} alone" for line, run in alone.items())
+              + "; " + ", ".join(f"{name} {pa(devices[1][index, column, at_1mhz])}"
+                                 for column, name in enumerate(DEVICES)), flush=True)
 
     # ISF with each node's noise over the cycle
-    terms = dco_terms(phases, h, cycle_input, points, shared, local)
+    terms = dco_terms(phases, h, cycle_input, points, shared, local, devices, without, alone)
 
     # loop in the tracking gear
     kp_word, ki_word, lsb_s = rtl_gains()
@@ -326,11 +455,29 @@ def main():
     print(f"estimate of random jitter, 10 kHz to 50 MHz at 1.6 GHz, from .noise, the ISF and the linear loop: "
           f"{1e12 * total_rms:.3f} ps rms", flush=True)
 
-    # weight of the assumption that the bias network's flicker reaches all four stages in phase
+    # the bias lines one at a time, and two bounds on the assumptions
+    error = jitter.transfers(frequency, proportional, integral, REFERENCE_HZ)[1]
+
+    def dco_rms(term):
+        return jitter.rms_time(frequency, jitter.dco_time_noise(frequency, ring_hz, term, 0.0) * error,
+                               LOW_HZ, HIGH_HZ)
+
+    bias_rms = rms["dco_flicker_bias"]
+    for line in copies:
+        quiet, only = (dco_rms(terms[f"flicker_bias_{kind}_{line}"]) for kind in ("without", "alone"))
+        print(f"estimate by bias line, {line}: bias flicker {1e12 * only:.3f} ps rms with {line} alone real, "
+              f"{1e12 * quiet:.3f} ps with {line} alone noiseless, against {1e12 * rms['dco_flicker_bias']:.3f} ps "
+              f"with every line real", flush=True)
     apart = sources["dco_flicker_bias"] / STAGES
     total_apart = jitter.rms_time(frequency, total - sources["dco_flicker_bias"] + apart, LOW_HZ, HIGH_HZ)
-    print(f"estimate with the bias network's flicker taken as independent in each stage: "
+    print(f"estimate with the bias lines' flicker taken as independent in each stage: "
           f"{1e12 * total_apart:.3f} ps rms (not the figure)", flush=True)
+    stage_parts = ("dco_flicker_tail", "dco_flicker_load", "dco_flicker_npn", "dco_flicker_rest")
+    coherent = jitter.dco_time_noise(frequency, ring_hz, terms["flicker_stage_with_state"], 0.0) * error
+    total_coherent = jitter.rms_time(frequency, total - sum(sources[name] for name in stage_parts) + coherent,
+                                     LOW_HZ, HIGH_HZ)
+    print(f"estimate with the stage's devices summed as one source that follows the stage's state: "
+          f"{1e12 * total_coherent:.3f} ps rms (not the figure)", flush=True)
     ngspice.figure("rms_ps", 1e12 * total_rms)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     ngspice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)

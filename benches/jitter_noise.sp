@@ -1,5 +1,7 @@
-* One DCO stage held at five input voltages of its cycle, each twice: on the DAC and replica (shared),
-* and on a noiseless copy of their outputs (local). .noise gives the differential current noise at its outputs.
+* One DCO stage held at five input voltages of its cycle, with the next stage as its load, on copies of the
+* bias lines that the control section makes real or noiseless. .noise gives the differential current
+* noise at the stage outputs with every line real, none, each line alone noiseless and each alone real,
+* and each device's part with every line noiseless.
 
 .param band0=0 band1=0 band2=0
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0 code8=0
@@ -63,101 +65,121 @@ xbqn8 qn8 qn8s vdd 0 sg13g2_buf_1
 xdac ibd seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 vtail vdd vdd_cml 0 dco_dac
 xrep vtail ibd vpl vdd_cml 0 dco_replica
 
-* noiseless copies of vtail and vpl for the local copies: the gates draw no current, so they hold the same voltage
-rtail vtail vtailq 1e9 noisy=0
-ctail vtailq 0 1
-rpl vpl vplq 1e9 noisy=0
-cpl vplq 0 1
+* Each held stage sees every bias line through a copy that carries the line's noise or none (gain of
+* enoise 1 or 0). The copy takes the line's operating point through a noiseless 1 Gohm onto 1 F and drives
+* the gates from controlled sources, because the gates leak: on the resistor alone the copies sat 81 and
+* 250 mV off their lines.
+.subckt bias_copy line copy
+rhold line held 1e9 noisy=0
+chold held 0 1
+ehold copy noise held 0 1
+enoise noise 0 line held 1
+.ends bias_copy
+
+* bias lines, each with its copy: a new line needs a copy here and its name in bias_lines below
+xcopy_vtail vtail vtail_copy bias_copy
+xcopy_vpl vpl vpl_copy bias_copy
 
 * common mode of the ring from a stage with its output fed back to its input, copied without load
 xcm cmn cmp cmp cmn vtail vpl capon vdd_cml 0 0 0 dco_stage
 ecm cm 0 cmp 0 1
 
+* four more stages on the real lines, so that the lines carry the gates of the DCO's ring and buffer
+xidle1 id1n id1p id1p id1n vtail vpl capon vdd_cml 0 0 0 dco_stage
+xidle2 id2n id2p id2p id2n vtail vpl capon vdd_cml 0 0 0 dco_stage
+xidle3 id3n id3p id3p id3n vtail vpl capon vdd_cml 0 0 0 dco_stage
+xidle4 id4n id4p id4p id4n vtail vpl capon vdd_cml 0 0 0 dco_stage
+
 * bias point 1
 vin1p in1p cm {vd1/2}
 vin1n in1n cm {-vd1/2}
-xts1 in1p in1n s1p s1n vtail vpl capon vdd_cml 0 0 0 dco_stage
-xls1 s1p s1n ls1p ls1n vtail vpl capon vdd_cml 0 0 0 dco_stage
-is1 s1n s1p dc 0 ac 0
-xtl1 in1p in1n l1p l1n vtailq vplq capon vdd_cml 0 0 0 dco_stage
-xll1 l1p l1n ll1p ll1n vtailq vplq capon vdd_cml 0 0 0 dco_stage
-il1 l1n l1p dc 0 ac 0
+xst1 in1p in1n o1p o1n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xld1 o1p o1n l1p l1n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+i1 o1n o1p dc 0 ac 0
 
 * bias point 2
 vin2p in2p cm {vd2/2}
 vin2n in2n cm {-vd2/2}
-xts2 in2p in2n s2p s2n vtail vpl capon vdd_cml 0 0 0 dco_stage
-xls2 s2p s2n ls2p ls2n vtail vpl capon vdd_cml 0 0 0 dco_stage
-is2 s2n s2p dc 0 ac 0
-xtl2 in2p in2n l2p l2n vtailq vplq capon vdd_cml 0 0 0 dco_stage
-xll2 l2p l2n ll2p ll2n vtailq vplq capon vdd_cml 0 0 0 dco_stage
-il2 l2n l2p dc 0 ac 0
+xst2 in2p in2n o2p o2n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xld2 o2p o2n l2p l2n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+i2 o2n o2p dc 0 ac 0
 
 * bias point 3
 vin3p in3p cm {vd3/2}
 vin3n in3n cm {-vd3/2}
-xts3 in3p in3n s3p s3n vtail vpl capon vdd_cml 0 0 0 dco_stage
-xls3 s3p s3n ls3p ls3n vtail vpl capon vdd_cml 0 0 0 dco_stage
-is3 s3n s3p dc 0 ac 0
-xtl3 in3p in3n l3p l3n vtailq vplq capon vdd_cml 0 0 0 dco_stage
-xll3 l3p l3n ll3p ll3n vtailq vplq capon vdd_cml 0 0 0 dco_stage
-il3 l3n l3p dc 0 ac 0
+xst3 in3p in3n o3p o3n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xld3 o3p o3n l3p l3n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+i3 o3n o3p dc 0 ac 0
 
 * bias point 4
 vin4p in4p cm {vd4/2}
 vin4n in4n cm {-vd4/2}
-xts4 in4p in4n s4p s4n vtail vpl capon vdd_cml 0 0 0 dco_stage
-xls4 s4p s4n ls4p ls4n vtail vpl capon vdd_cml 0 0 0 dco_stage
-is4 s4n s4p dc 0 ac 0
-xtl4 in4p in4n l4p l4n vtailq vplq capon vdd_cml 0 0 0 dco_stage
-xll4 l4p l4n ll4p ll4n vtailq vplq capon vdd_cml 0 0 0 dco_stage
-il4 l4n l4p dc 0 ac 0
+xst4 in4p in4n o4p o4n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xld4 o4p o4n l4p l4n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+i4 o4n o4p dc 0 ac 0
 
 * bias point 5
 vin5p in5p cm {vd5/2}
 vin5n in5n cm {-vd5/2}
-xts5 in5p in5n s5p s5n vtail vpl capon vdd_cml 0 0 0 dco_stage
-xls5 s5p s5n ls5p ls5n vtail vpl capon vdd_cml 0 0 0 dco_stage
-is5 s5n s5p dc 0 ac 0
-xtl5 in5p in5n l5p l5n vtailq vplq capon vdd_cml 0 0 0 dco_stage
-xll5 l5p l5n ll5p ll5n vtailq vplq capon vdd_cml 0 0 0 dco_stage
-il5 l5n l5p dc 0 ac 0
+xst5 in5p in5n o5p o5n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xld5 o5p o5n l5p l5n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+i5 o5n o5p dc 0 ac 0
 
 .control
 set num_threads=1
+set bias_lines = ( vtail vpl )
+set held_points = ( 1 2 3 4 5 )
 op
 echo held inputs and outputs
 print v(in1p)-v(in1n) v(in2p)-v(in2n) v(in3p)-v(in3n) v(in4p)-v(in4n) v(in5p)-v(in5n)
-print v(s1p)-v(s1n) v(s2p)-v(s2n) v(s3p)-v(s3n) v(s4p)-v(s4n) v(s5p)-v(s5n)
-print v(cm) v(vtail) v(vpl)
-noise v(s1p,s1n) is1 dec 5 1k 10g
-setplot noise1
-wrdata noise_shared_1.txt inoise_spectrum
-noise v(l1p,l1n) il1 dec 5 1k 10g
-setplot noise3
-wrdata noise_local_1.txt inoise_spectrum
-noise v(s2p,s2n) is2 dec 5 1k 10g
-setplot noise5
-wrdata noise_shared_2.txt inoise_spectrum
-noise v(l2p,l2n) il2 dec 5 1k 10g
-setplot noise7
-wrdata noise_local_2.txt inoise_spectrum
-noise v(s3p,s3n) is3 dec 5 1k 10g
-setplot noise9
-wrdata noise_shared_3.txt inoise_spectrum
-noise v(l3p,l3n) il3 dec 5 1k 10g
-setplot noise11
-wrdata noise_local_3.txt inoise_spectrum
-noise v(s4p,s4n) is4 dec 5 1k 10g
-setplot noise13
-wrdata noise_shared_4.txt inoise_spectrum
-noise v(l4p,l4n) il4 dec 5 1k 10g
-setplot noise15
-wrdata noise_local_4.txt inoise_spectrum
-noise v(s5p,s5n) is5 dec 5 1k 10g
-setplot noise17
-wrdata noise_shared_5.txt inoise_spectrum
-noise v(l5p,l5n) il5 dec 5 1k 10g
-setplot noise19
-wrdata noise_local_5.txt inoise_spectrum
+print v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) v(o4p)-v(o4n) v(o5p)-v(o5n)
+print v(cm)
+echo bias lines and their copies
+foreach line $bias_lines
+  print v($line) v({$line}_copy)
+end
+
+* every line real
+foreach point $held_points
+  noise v(o{$point}p,o{$point}n) i{$point} dec 5 1k 10g
+  setplot previous
+  wrdata noise_shared_{$point}.txt inoise_spectrum
+end
+
+* every line noiseless, with the output noise of the held stage's tail, loads and npn
+foreach line $bias_lines
+  alter e.xcopy_{$line}.enoise gain=0
+end
+foreach point $held_points
+  noise v(o{$point}p,o{$point}n) i{$point} dec 5 1k 10g 1
+  setplot previous
+  wrdata noise_local_{$point}.txt inoise_spectrum
+  wrdata noise_devices_{$point}.txt onoise_spectrum onoise_n.xst{$point}.xm1.nsg13_lv_nmos onoise_n.xst{$point}.xm2.nsg13_lv_pmos onoise_q.xst{$point}.xq1.qnpn13g2 onoise_n.xst{$point}.xm3.nsg13_lv_pmos onoise_q.xst{$point}.xq2.qnpn13g2
+end
+
+* one line noiseless, the others real
+foreach line $bias_lines
+  foreach other $bias_lines
+    alter e.xcopy_{$other}.enoise gain=1
+  end
+  alter e.xcopy_{$line}.enoise gain=0
+  foreach point $held_points
+    noise v(o{$point}p,o{$point}n) i{$point} dec 5 1k 10g
+    setplot previous
+    wrdata noise_without_{$line}_{$point}.txt inoise_spectrum
+  end
+end
+
+* one line real, the others noiseless
+foreach line $bias_lines
+  foreach other $bias_lines
+    alter e.xcopy_{$other}.enoise gain=0
+  end
+  alter e.xcopy_{$line}.enoise gain=1
+  foreach point $held_points
+    noise v(o{$point}p,o{$point}n) i{$point} dec 5 1k 10g
+    setplot previous
+    wrdata noise_alone_{$line}_{$point}.txt inoise_spectrum
+  end
+end
 .endc

@@ -251,18 +251,15 @@ def dco_noise(header, netlist, folder, band, code, ring_mhz):
     bias points of the cycle, combined as that bench combines them. Flicker is left out, because
     the model's DCO carries white period jitter only.
     """
-    phases, shifts, period, _, _, grid, cycle_input = jitter_bench.isf_run(
+    phases, shifts, period, _, _, _, cycle_input = jitter_bench.isf_run(
         header, netlist, folder, band, code, 1e-6 / ring_mhz, kicks=NOISE_KICKS)
     h = jitter.sensitivity(phases, shifts, jitter_bench.KICK_CHARGE, period)
     held, _ = jitter_bench.noise_run(header, netlist, folder, band, code, float(np.max(np.abs(cycle_input))))
-    shared = jitter_bench.spectra(folder, "shared", 1 / period)
-    local = jitter_bench.spectra(folder, "local", 1 / period)
+    offsets = jitter_bench.estimate_grid()
+    shared_white, _ = jitter_bench.held_spectra(folder, "shared", 1 / period, offsets)
+    local_white, _ = jitter_bench.held_spectra(folder, "local", 1 / period, offsets)
     points = np.array(list(held.values()))
-    _, h_grid = jitter.on_grid(phases, h, len(grid))
-    level = np.abs(cycle_input)
-    white_local = np.interp(level, points, local[:, 0])
-    white_shared = np.clip(np.interp(level, points, shared[:, 0]) - white_local, 0, None)
-    white_terms = jitter_bench.STAGES * np.mean(h_grid ** 2 * (white_local + white_shared))
+    white_terms = jitter_bench.white_term(phases, h, cycle_input, points, shared_white, local_white)
     return model.period_jitter(white_terms, 1 / period), 1e-6 / period
 
 

@@ -5,6 +5,8 @@ same figure holds at the ring and after the /2. L(f) in dBc/Hz at a carrier f_c 
 10 log10((2 pi f_c)^2 S_x / 2).
 """
 
+import re
+
 import numpy as np
 
 from measure import ngspice, wave
@@ -31,24 +33,56 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
-def white_and_flicker(frequency, density, white_at, flicker_below):
-    """White level W (A^2/Hz) at white_at and flicker K (A^2) with S(f) = W + K / f.
+def split_spectrum(frequency, power, white_at, grid):
+    """White level W (A^2/Hz) at white_at and the excess S - W on the grid, floored at zero.
 
-    K is the mean of (S - W) f over the points below flicker_below, so a spectrum that does not
-    fall as 1/f there still gives its average. A negative excess is a garbled spectrum.
+    The excess is read from the spectrum itself, so a part that falls faster than 1/f above a
+    corner (a filtered bias line) is counted as it is, not as the K/f of its low-frequency end.
     """
     frequency = np.asarray(frequency, dtype=float)
-    power = np.asarray(density, dtype=float) ** 2
-    if not frequency[0] <= white_at <= frequency[-1]:
-        raise ValueError(f"white_at {white_at:.3g} Hz lies outside the spectrum")
-    white = float(np.exp(np.interp(np.log(white_at), np.log(frequency), np.log(power))))
-    low = frequency < flicker_below
-    if np.count_nonzero(low) < 2:
-        raise ValueError(f"fewer than two points below {flicker_below:.3g} Hz")
-    excess = (power[low] - white) * frequency[low]
-    if np.any(excess < 0):
-        raise ValueError("the spectrum lies below its white level at low frequency")
-    return white, float(np.mean(excess))
+    power = np.asarray(power, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if len(frequency) != len(power) or len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("a spectrum needs at least three rising frequencies with a power each")
+    if np.any(power < 0) or not np.all(np.isfinite(power)):
+        raise ValueError("a noise power must be finite and not negative")
+    if not frequency[0] <= min(white_at, grid[0]) or not frequency[-1] >= max(white_at, grid[-1]):
+        raise ValueError("the spectrum does not cover the ring frequency and the estimate's band")
+    logs = np.log(np.maximum(power, np.finfo(float).tiny))
+    white = float(np.exp(np.interp(np.log(white_at), np.log(frequency), logs)))
+    excess = np.exp(np.interp(np.log(grid), np.log(frequency), logs)) - white
+    return white, np.clip(excess, 0, None)
+
+
+def bias_copies(log, lines, tolerance):
+    """Operating point of each bias line and of its copy, {line: (line V, copy V)}, from a noise run's log.
+
+    The log prints them as 'v(LINE) = value' and 'v(LINE_copy) = value'. A line or copy that is
+    missing, printed twice or not a number fails, and so does a copy more than tolerance off its
+    line, named with the worst offset.
+    """
+    copies = {}
+    for line in lines:
+        values = []
+        for node in (line, f"{line}_copy"):
+            found = re.findall(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)\s*$", log, re.MULTILINE | re.IGNORECASE)
+            if len(found) != 1:
+                raise ValueError(f"the noise run printed v({node}) {len(found)} times, not once")
+            try:
+                values.append(float(found[0]))
+            except ValueError:
+                raise ValueError(f"v({node}) is not a number: {found[0]!r}") from None
+            if not np.isfinite(values[-1]):
+                raise ValueError(f"v({node}) is not finite")
+        copies[line] = tuple(values)
+    if not copies:
+        raise ValueError("no bias lines to check")
+    worst = max(copies, key=lambda name: abs(copies[name][1] - copies[name][0]))
+    offset = copies[worst][1] - copies[worst][0]
+    if abs(offset) > tolerance:
+        raise ValueError(f"the copy of {worst} sits {1e3 * offset:+.2f} mV off its line, more than "
+                         f"{1e3 * tolerance:g} mV")
+    return copies
 
 
 # impulse sensitivity from kicks

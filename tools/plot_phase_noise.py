@@ -15,8 +15,11 @@ from measure import jitter  # noqa: E402
 
 LABELS = {
     "dco_white": "DCO white",
-    "dco_flicker_stage": "DCO flicker, stage devices",
-    "dco_flicker_bias": "DCO flicker, DAC and replica",
+    "dco_flicker_bias": "DCO flicker, bias lines (DAC, replica)",
+    "dco_flicker_tail": "DCO flicker, stage tail",
+    "dco_flicker_load": "DCO flicker, stage loads",
+    "dco_flicker_npn": "DCO flicker, stage npn",
+    "dco_flicker_rest": "DCO flicker, rest of the stage",
     "sigma_delta": "sigma-delta",
     "detector": "detector quantisation",
     "reference": "reference floor",
