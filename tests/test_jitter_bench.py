@@ -33,6 +33,105 @@ def test_unreadable_or_missing_gain_fails():
         jitter.rtl_gains(CASES / "no_such_file.sv")
 
 
+# bias lines of the noise deck
+
+def test_bias_lines_come_from_the_noise_deck():
+    assert jitter.bias_lines() == ["vtail", "vpl"]
+    assert jitter.bias_lines(CASES / "jitter_noise_three_lines.sp") == ["vtail", "vpl", "vcode"]
+
+
+def test_bias_lines_fail_without_a_list_or_a_copy():
+    with pytest.raises(ValueError, match="one bias_lines list"):
+        jitter.bias_lines(CASES / "jitter_noise_no_list.sp")
+    with pytest.raises(ValueError, match="vcode has no copy"):
+        jitter.bias_lines(CASES / "jitter_noise_no_copy.sp")
+    with pytest.raises(OSError):
+        jitter.bias_lines(CASES / "no_such_deck.sp")
+
+
+def noise_log(vtail_copy):
+    rows = "No. of Data Rows : 36\n" * (2 * (2 + 2 * 2) * len(jitter.HELD_FRACTIONS))
+    return (f"{rows}v(vtail) = 4.9792000000e-01\nv(vtail_copy) = {vtail_copy:.10e}\n"
+            "v(vpl) = 9.8464500000e-01\nv(vpl_copy) = 9.8464500000e-01\n")
+
+
+def test_noise_run_fails_when_a_copy_sits_off_its_line(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(jitter.ngspice, "run", lambda text, folder, name: noise_log(0.49812))
+    held, copies = jitter.noise_run(tmp_path / "h", tmp_path / "c", tmp_path, 6, 175, 0.2)
+    assert list(held.values()) == pytest.approx([0.2 * fraction for fraction in jitter.HELD_FRACTIONS])
+    assert copies["vtail"] == pytest.approx((0.49792, 0.49812))
+    monkeypatch.setattr(jitter.ngspice, "run", lambda text, folder, name: noise_log(0.49692))
+    with pytest.raises(ValueError, match="vtail sits -1.00 mV"):
+        jitter.noise_run(tmp_path / "h", tmp_path / "c", tmp_path, 6, 175, 0.2)
+    monkeypatch.setattr(jitter.ngspice, "run", lambda text, folder, name: noise_log(0.49792)[100:])
+    with pytest.raises(ValueError, match="every noise analysis"):
+        jitter.noise_run(tmp_path / "h", tmp_path / "c", tmp_path, 6, 175, 0.2)
+
+
+# held spectra
+
+GRID = jitter.estimate_grid()
+
+
+def write_held(folder, kind, white, flicker):
+    """Spectra W + K / f at every held point, as .noise writes them (A/rtHz)."""
+    frequency = np.logspace(3, 10, 36)
+    for index in range(len(jitter.HELD_FRACTIONS)):
+        density = np.sqrt(white + flicker * (index + 1) / frequency)
+        np.savetxt(folder / f"noise_{kind}_{index + 1}.txt", np.column_stack([frequency, density]))
+
+
+def test_held_spectra_give_white_and_excess_at_each_point(tmp_path):
+    write_held(tmp_path, "local", 4e-24, 1e-18)
+    whites, excess = jitter.held_spectra(tmp_path, "local", 3.2e9, GRID)
+    assert whites == pytest.approx(4e-24 + 1e-18 * np.arange(1, 6) / 3.2e9, rel=1e-3)
+    at_1mhz = int(np.argmin(np.abs(GRID - 1e6)))
+    assert excess[:, at_1mhz] == pytest.approx(1e-18 * np.arange(1, 6) / GRID[at_1mhz], rel=0.03)
+
+
+def test_held_spectra_fail_on_a_missing_point(tmp_path):
+    write_held(tmp_path, "local", 4e-24, 1e-18)
+    (tmp_path / "noise_local_3.txt").unlink()
+    with pytest.raises(ValueError):
+        jitter.held_spectra(tmp_path, "local", 3.2e9, GRID)
+
+
+def write_devices(folder, rows=None, columns=None, excess=1e-6):
+    """Local spectra of 2 pA/rtHz for 1 uV/rtHz at the output, and device k at 0.5 (k + 1) uV white
+    with a flicker part on the tail only."""
+    frequency = np.logspace(3, 10, 36)
+    for index in range(len(jitter.HELD_FRACTIONS)):
+        np.savetxt(folder / f"noise_local_{index + 1}.txt", np.column_stack([frequency, np.full(36, 2e-12)]))
+        devices = [np.full(36, 0.5e-6 * (column + 1)) for column in range(len(jitter.DEVICES))]
+        devices[0] = np.sqrt(devices[0] ** 2 + excess ** 2 * 1e6 / frequency)
+        values = [np.full(36, 1e-6)] + devices
+        data = np.column_stack([column for value in values for column in (frequency, value)])
+        np.savetxt(folder / f"noise_devices_{index + 1}.txt", data[:rows, :columns])
+
+
+def test_device_spectra_refer_each_device_to_the_stage_current(tmp_path):
+    write_devices(tmp_path)
+    whites, excess = jitter.device_spectra(tmp_path, 3.2e9, GRID)
+    assert whites.shape == (len(jitter.HELD_FRACTIONS), len(jitter.DEVICES))
+    # 0.5 uV of output noise is 1 pA/rtHz at the input
+    assert whites[0, 1:] == pytest.approx([(1e-12 * (column + 1)) ** 2 for column in range(1, len(jitter.DEVICES))])
+    at_1mhz = int(np.argmin(np.abs(GRID - 1e6)))
+    assert excess[0, 0, at_1mhz] == pytest.approx(4e-24, rel=0.03)
+    assert np.all(excess[:, 1:] == 0)
+
+
+def test_device_spectra_fail_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ValueError):
+        jitter.device_spectra(tmp_path, 3.2e9, GRID)
+    write_devices(tmp_path, columns=2 * len(jitter.DEVICES))
+    with pytest.raises(ValueError, match="columns"):
+        jitter.device_spectra(tmp_path, 3.2e9, GRID)
+    write_devices(tmp_path, rows=30)
+    with pytest.raises(ValueError):
+        jitter.device_spectra(tmp_path, 3.2e9, GRID)
+
+
 # DCO terms from the ISF and the held noise
 
 def square_cycle(points=256, peak=0.2):
@@ -40,54 +139,126 @@ def square_cycle(points=256, peak=0.2):
     return np.where(np.arange(points) < points // 2, peak, -peak)
 
 
-def held(white, flicker):
-    """Noise at the two held points 0 and 0.2 V, the same at both, as rows of (W, K)."""
-    return np.array([[white, flicker], [white, flicker]])
+def square_isf(points=128):
+    phases = (np.arange(points) + 0.5) / points
+    return phases, np.where(phases < 0.5, 3.0, -3.0)
 
 
-def test_dco_terms_of_a_flat_isf_with_local_noise_only():
+POINTS = np.array([0.0, 0.2])
+TWO = len(GRID)
+
+
+def held(white, excess):
+    """Noise at the two held points 0 and 0.2 V, the same at both: W and a flat excess on the grid."""
+    return np.array([white, white]), np.full((2, TWO), float(excess))
+
+
+def devices(**excess):
+    """Excess of each named device at both held points, flat on the grid; the others silent."""
+    values = np.zeros((2, len(jitter.DEVICES), TWO))
+    for name, value in excess.items():
+        values[:, jitter.DEVICES.index(name)] = value
+    return np.zeros((2, len(jitter.DEVICES))), values
+
+
+def terms_of(phases, h, shared, local, device_noise=None, without=None, alone=None, cycle=None):
+    return jitter.dco_terms(phases, h, square_cycle() if cycle is None else cycle, POINTS, shared, local,
+                            devices() if device_noise is None else device_noise, without or {}, alone or {})
+
+
+def test_dco_terms_of_a_flat_isf_cancel_the_state_following_parts():
     phases = np.arange(16) / 16
-    cycle = square_cycle()
-    h = np.full(16, 3.0)
-    terms = jitter.dco_terms(phases, h, cycle, np.array([0.0, 0.2]), held(2.0, 5.0), held(2.0, 5.0))
+    terms = terms_of(phases, np.full(16, 3.0), held(2.0, 5.0), held(2.0, 5.0), devices(tail=5.0))
     assert terms["white"] == pytest.approx(jitter.STAGES * 9.0 * 2.0)
-    # a flat ISF against a symmetric stage state cancels the flicker
-    assert terms["flicker_local"] == pytest.approx(0.0, abs=1e-9)
-    assert terms["flicker_shared"] == pytest.approx(0.0)
+    assert terms["flicker_tail"] == pytest.approx(np.zeros(TWO), abs=1e-9)
+    assert terms["flicker_bias"] == pytest.approx(np.zeros(TWO), abs=1e-9)
 
 
-def test_dco_terms_sum_the_shared_flicker_over_the_stages_before_squaring():
-    phases = (np.arange(128) + 0.5) / 128
-    cycle = square_cycle()
-    h = np.where(phases < 0.5, 3.0, -3.0)
-    terms = jitter.dco_terms(phases, h, cycle, np.array([0.0, 0.2]), held(4.0, 10.0), held(2.0, 5.0))
-    # the local flicker adds in power, stage by stage; the shared part in amplitude
-    assert terms["flicker_local"] == pytest.approx(jitter.STAGES * 9.0 * 5.0, rel=0.03)
-    assert terms["flicker_shared"] == pytest.approx(jitter.STAGES ** 2 * 9.0 * 5.0, rel=0.03)
+def test_dco_terms_sum_the_bias_part_over_the_stages_before_squaring():
+    phases, h = square_isf()
+    terms = terms_of(phases, h, held(4.0, 10.0), held(2.0, 5.0), devices(tail=5.0))
+    # the stage's tail adds in power, stage by stage; the bias lines in amplitude
+    assert terms["flicker_tail"] == pytest.approx(np.full(TWO, jitter.STAGES * 9.0 * 5.0), rel=0.03)
+    assert terms["flicker_bias"] == pytest.approx(np.full(TWO, jitter.STAGES ** 2 * 9.0 * 5.0), rel=0.03)
     assert terms["white"] == pytest.approx(jitter.STAGES * 9.0 * 4.0, rel=0.03)
 
 
-def test_dco_terms_floor_a_negative_shared_part_at_zero():
-    phases = (np.arange(128) + 0.5) / 128
-    h = np.where(phases < 0.5, 3.0, -3.0)
-    terms = jitter.dco_terms(phases, h, square_cycle(), np.array([0.0, 0.2]), held(1.0, 1.0), held(2.0, 5.0))
-    assert terms["flicker_shared"] == 0.0
+def test_dco_terms_floor_a_negative_bias_part_at_zero():
+    phases, h = square_isf()
+    terms = terms_of(phases, h, held(1.0, 1.0), held(2.0, 5.0))
+    assert np.all(terms["flicker_bias"] == 0.0)
     assert terms["white"] == pytest.approx(jitter.STAGES * 9.0 * 2.0, rel=0.03)
 
 
-def test_dco_terms_fail_on_a_garbled_isf():
+def test_dco_terms_add_each_load_half_cycle_in_power_and_the_tail_with_the_state():
+    phases, h = square_isf()
+    loads = terms_of(phases, h, held(2.0, 5.0), held(2.0, 5.0), devices(load_n=5.0))
+    # each half cycle holds one load: (3 sqrt(5) / 2)^2 twice, half of the same noise following the state
+    assert loads["flicker_load"] == pytest.approx(np.full(TWO, jitter.STAGES * 4.5 * 5.0), rel=0.03)
+    assert loads["flicker_load"] == pytest.approx(0.5 * loads["flicker_stage_with_state"], rel=0.03)
+    assert loads["flicker_rest"] == pytest.approx(np.zeros(TWO), abs=1e-6)
+    assert loads["flicker_tail"] == pytest.approx(np.zeros(TWO))
+    tail = terms_of(phases, h, held(2.0, 5.0), held(2.0, 5.0), devices(tail=5.0))
+    assert tail["flicker_tail"] == pytest.approx(np.full(TWO, jitter.STAGES * 9.0 * 5.0), rel=0.03)
+    assert tail["flicker_load"] == pytest.approx(np.zeros(TWO))
+
+
+def test_dco_terms_give_the_rest_of_the_stage_from_the_local_run():
+    phases, h = square_isf()
+    terms = terms_of(phases, h, held(2.0, 8.0), held(2.0, 8.0), devices(tail=5.0))
+    assert terms["flicker_rest"] == pytest.approx(np.full(TWO, jitter.STAGES * 9.0 * 3.0), rel=0.03)
+
+
+def test_dco_terms_read_a_device_on_its_own_side_in_either_half():
+    # the npn on outn at a positive input and the one on outp at a negative one stand alike,
+    # so noise on outn only in the held table reaches both devices over the cycle
+    phases, h = square_isf()
+    on_n = terms_of(phases, h, held(2.0, 5.0), held(2.0, 5.0), devices(npn_n=5.0))
+    on_p = terms_of(phases, -h, held(2.0, 5.0), held(2.0, 5.0), devices(npn_p=5.0))
+    assert on_n["flicker_npn"] == pytest.approx(on_p["flicker_npn"])
+    assert on_n["flicker_npn"] == pytest.approx(np.full(TWO, jitter.STAGES * 4.5 * 5.0), rel=0.03)
+    # with the ISF in the first half only, the device that conducts there carries all of it
+    half = np.where(phases < 0.5, 3.0, 0.0)
+    n_only = terms_of(phases, half, held(2.0, 5.0), held(2.0, 5.0), devices(npn_n=5.0))
+    p_only = terms_of(phases, half, held(2.0, 5.0), held(2.0, 5.0), devices(npn_p=5.0))
+    assert n_only["flicker_npn"] == pytest.approx(p_only["flicker_npn"], rel=0.03)
+    assert n_only["flicker_npn"] == pytest.approx(np.full(TWO, jitter.STAGES * 2.25 * 5.0), rel=0.03)
+
+
+def test_dco_terms_give_each_line_noiseless_and_alone_against_local():
+    phases, h = square_isf()
+    terms = terms_of(phases, h, held(4.0, 10.0), held(2.0, 5.0),
+                     without={"vtail": held(2.0, 14.0), "vpl": held(2.0, 5.0)},
+                     alone={"vtail": held(2.0, 5.0), "vpl": held(2.0, 14.0)})
+    assert terms["flicker_bias_without_vtail"] == pytest.approx(np.full(TWO, jitter.STAGES ** 2 * 9.0 * 9.0), rel=0.03)
+    assert terms["flicker_bias_without_vpl"] == pytest.approx(np.zeros(TWO))
+    assert terms["flicker_bias_alone_vpl"] == pytest.approx(terms["flicker_bias_without_vtail"])
+    assert terms["flicker_bias_alone_vtail"] == pytest.approx(np.zeros(TWO))
+
+
+def test_dco_terms_fail_on_a_garbled_isf_or_device_table():
     with pytest.raises(ValueError):
-        jitter.dco_terms(np.array([0.1, 0.4, 1.2, 0.7]), np.ones(4), square_cycle(), np.array([0.0, 0.2]),
-                         held(1.0, 1.0), held(1.0, 1.0))
+        terms_of(np.array([0.1, 0.4, 1.2, 0.7]), np.ones(4), held(1.0, 1.0), held(1.0, 1.0))
     with pytest.raises(ValueError):
-        jitter.dco_terms(np.array([0.1, 0.4]), np.ones(2), square_cycle(), np.array([0.0, 0.2]),
-                         held(1.0, 1.0), held(1.0, 1.0))
+        terms_of(np.array([0.1, 0.4]), np.ones(2), held(1.0, 1.0), held(1.0, 1.0))
+    phases, h = square_isf()
+    whites, excess = devices(tail=1.0)
+    with pytest.raises(ValueError):
+        terms_of(phases, h, held(1.0, 1.0), held(1.0, 1.0), (whites, excess[:, :3]))
+    with pytest.raises(ValueError):
+        terms_of(phases, h, held(1.0, 1.0), (np.ones(3), np.ones((3, TWO))))
 
 
 # loop
 
+def dco_sources(white, tail, bias):
+    zero = np.zeros_like(GRID)
+    return {"white": white, "flicker_bias": bias * np.ones_like(GRID), "flicker_tail": tail * np.ones_like(GRID),
+            "flicker_load": zero, "flicker_npn": zero, "flicker_rest": zero}
+
+
 def test_loop_estimate_iterates_the_detector_to_agree_with_the_total():
-    terms = {"white": 1e28, "flicker_local": 1e33, "flicker_shared": 0.0}
+    terms = dco_sources(1e28, 1e33 / GRID, 0.0)
     step = 3.9e-12
     lsb = 8e-12
     frequency, sources, total = jitter.loop_estimate(terms, 3.2e9, step, 0.09, 0.002, lsb)
@@ -100,12 +271,14 @@ def test_loop_estimate_iterates_the_detector_to_agree_with_the_total():
 
 
 def test_loop_estimate_scales_each_dco_source_with_its_term():
-    base = {"white": 1e28, "flicker_local": 1e33, "flicker_shared": 4e33}
-    _, one, _ = jitter.loop_estimate(base, 3.2e9, 3.9e-12, 0.09, 0.002, 8e-12)
-    _, two, _ = jitter.loop_estimate({key: 2 * value for key, value in base.items()}, 3.2e9, 3.9e-12, 0.09, 0.002, 8e-12)
-    for name in ("dco_white", "dco_flicker_stage", "dco_flicker_bias"):
+    _, one, _ = jitter.loop_estimate(dco_sources(1e28, 1e33 / GRID, 4e33 / GRID), 3.2e9, 3.9e-12, 0.09, 0.002, 8e-12)
+    _, two, _ = jitter.loop_estimate(dco_sources(2e28, 2e33 / GRID, 8e33 / GRID), 3.2e9, 3.9e-12, 0.09, 0.002, 8e-12)
+    for name in ("dco_white", "dco_flicker_tail", "dco_flicker_bias"):
         assert two[name] == pytest.approx(2 * one[name])
-    assert one["dco_flicker_bias"] == pytest.approx(4 * one["dco_flicker_stage"])
+    assert one["dco_flicker_bias"] == pytest.approx(4 * one["dco_flicker_tail"])
+    # a term given as T(f) = K / f is flicker of K
+    closed, error = measure_jitter.transfers(GRID, 0.09, 0.002, jitter.REFERENCE_HZ)
+    assert one["dco_flicker_tail"] == pytest.approx(measure_jitter.dco_time_noise(GRID, 3.2e9, 0.0, 1e33) * error)
 
 
 # deck parameters

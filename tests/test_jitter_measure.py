@@ -130,12 +130,48 @@ def test_flicker_falls_a_decade_faster():
 
 # noise spectra
 
-def test_white_and_flicker_of_a_known_spectrum():
+GRID = np.array([1e4, 1e6, 5e7])
+
+
+def test_split_spectrum_gives_the_white_floor_and_the_excess_on_the_grid():
     frequency = np.logspace(3, 10, 71)
-    density = np.sqrt(1e-22 + 1e-16 / frequency)
-    white, flicker = jitter.white_and_flicker(frequency, density, 3e9, 1e5)
+    power = 1e-22 + 1e-16 / frequency
+    white, excess = jitter.split_spectrum(frequency, power, 3e9, GRID)
     assert white == pytest.approx(1e-22 + 1e-16 / 3e9, rel=1e-3)
-    assert flicker == pytest.approx(1e-16, rel=1e-3)
+    assert excess == pytest.approx(1e-16 / GRID - 1e-16 / 3e9, rel=0.01)
+
+
+def test_split_spectrum_follows_a_part_that_falls_faster_than_flicker():
+    frequency = np.logspace(3, 10, 71)
+    power = 1e-22 + 1e-16 / frequency / (1 + (frequency / 1e5) ** 2)
+    _, excess = jitter.split_spectrum(frequency, power, 3e9, GRID)
+    assert excess[1] == pytest.approx(1e-16 / 1e6 / 101, rel=0.02)
+    # K / f from the low end would read a hundred times more at 1 MHz
+    assert excess[1] < 0.02 * 1e-16 / 1e6
+
+
+def test_split_spectrum_floors_a_dip_below_white_at_zero():
+    frequency = np.logspace(3, 10, 71)
+    power = np.where(frequency < 1e5, 0.5e-22, 1e-22)
+    white, excess = jitter.split_spectrum(frequency, power, 3e9, GRID)
+    assert white == pytest.approx(1e-22)
+    assert np.all(excess == 0)
+
+
+def test_split_spectrum_fails_outside_its_band_or_on_garbled_power():
+    frequency = np.logspace(5, 10, 26)
+    with pytest.raises(ValueError):
+        jitter.split_spectrum(frequency, np.ones(26), 3e9, GRID)
+    frequency = np.logspace(3, 9, 31)
+    with pytest.raises(ValueError):
+        jitter.split_spectrum(frequency, np.ones(31), 3e9, GRID)
+    frequency = np.logspace(3, 10, 36)
+    with pytest.raises(ValueError):
+        jitter.split_spectrum(frequency, np.full(36, np.nan), 3e9, GRID)
+    with pytest.raises(ValueError):
+        jitter.split_spectrum(frequency, -np.ones(36), 3e9, GRID)
+    with pytest.raises(ValueError):
+        jitter.split_spectrum(frequency[::-1], np.ones(36), 3e9, GRID)
 
 
 def test_spectrum_file_reads_and_garbled_ones_fail(tmp_path):
@@ -152,11 +188,34 @@ def test_spectrum_file_reads_and_garbled_ones_fail(tmp_path):
         jitter.read_spectrum(empty)
 
 
-def test_spectrum_below_its_white_level_fails():
-    frequency = np.logspace(3, 10, 71)
-    density = np.where(frequency < 1e5, 1e-12, 1e-11)
+# bias copies
+
+def test_bias_copies_read_from_the_log():
+    log = (CASES / "jitter_bias_copies.log").read_text()
+    copies = jitter.bias_copies(log, ["vtail", "vpl"], 1e-3)
+    assert copies == {"vtail": pytest.approx((0.49792, 0.49812)), "vpl": pytest.approx((0.984645, 0.984645))}
+
+
+def test_bias_copy_off_its_line_fails_whichever_line_is_worst():
+    log = (CASES / "jitter_bias_copies_off.log").read_text()
+    # vpl's copy sits 2 mV below and vtail's 0.5 mV above; the check names vpl in either order
+    for lines in (["vtail", "vpl"], ["vpl", "vtail"]):
+        with pytest.raises(ValueError, match=r"vpl sits -2\.00 mV"):
+            jitter.bias_copies(log, lines, 1e-3)
+    assert jitter.bias_copies(log, ["vtail"], 1e-3)["vtail"] == pytest.approx((0.4979, 0.4984))
+    assert jitter.bias_copies(log, ["vpl", "vtail"], 3e-3)["vpl"] == pytest.approx((0.9846, 0.9826))
+
+
+def test_bias_copies_fail_on_a_missing_or_garbled_line():
+    log = (CASES / "jitter_bias_copies.log").read_text()
+    with pytest.raises(ValueError, match="vfilter"):
+        jitter.bias_copies(log, ["vtail", "vfilter"], 1e-3)
+    with pytest.raises(ValueError, match="not a number"):
+        jitter.bias_copies((CASES / "jitter_bias_copies_garbled.log").read_text(), ["vtail", "vpl"], 1e-3)
     with pytest.raises(ValueError):
-        jitter.white_and_flicker(frequency, density, 3e9, 1e5)
+        jitter.bias_copies(log + log, ["vtail", "vpl"], 1e-3)
+    with pytest.raises(ValueError):
+        jitter.bias_copies(log, [], 1e-3)
 
 
 # impulse sensitivity from kicks

@@ -1,5 +1,8 @@
 """Known-answer tests of the model bench's own helpers."""
 
+import inspect
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -409,3 +412,38 @@ def test_print_fit_cpu_sums_the_parts(monkeypatch, tmp_path, capsys):
     assert bench.print_fit_cpu(tmp_path / "fit") == pytest.approx(160.0)
     printed = capsys.readouterr().out
     assert f"detector keeper {keeper}: 100 s" in printed and "DCO mid-code walk: 40 s" in printed
+
+
+# the DCO's white jitter through the jitter bench's functions
+
+def test_dco_noise_calls_the_jitter_bench_as_it_stands(tmp_path, monkeypatch):
+    jitter_bench = bench.jitter_bench
+    isf_run = jitter_bench.isf_run
+    period = 1 / 3.2e9
+    phases = (np.arange(8) + 0.5) / 8
+    grid = np.arange(256) / 256
+    shift = -1e-13
+
+    def fake_isf(*args, **kwargs):
+        inspect.signature(isf_run).bind(*args, **kwargs)
+        return phases, np.full(8, shift), period, 44e-15, 0.21, grid, 0.21 * np.sin(2 * np.pi * grid)
+
+    def fake_ngspice(text, folder, name):
+        frequency = np.logspace(3, 10, 36)
+        for index in range(len(jitter_bench.HELD_FRACTIONS)):
+            for kind, white in (("shared", 9e-24), ("local", 4e-24)):
+                np.savetxt(Path(folder) / f"noise_{kind}_{index + 1}.txt",
+                           np.column_stack([frequency, np.full(36, np.sqrt(white))]))
+        rows = "No. of Data Rows : 36\n" * (2 * (2 + 2 * 2) * len(jitter_bench.HELD_FRACTIONS))
+        return rows + "".join(f"v({node}) = 0.5\n" for node in ("vtail", "vtail_copy", "vpl", "vpl_copy"))
+
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(jitter_bench, "isf_run", fake_isf)
+    monkeypatch.setattr(jitter_bench.ngspice, "run", fake_ngspice)
+    jitter_s, ring_mhz = bench.dco_noise(tmp_path / "h", tmp_path / "c", tmp_path, 6, 175, 3200.0)
+
+    # a flat ISF over the cycle: every stage sees h^2 of the shared white level
+    h = 2 * np.pi * 1e-13 / (period * jitter_bench.KICK_CHARGE)
+    white = jitter_bench.STAGES * h ** 2 * 9e-24
+    assert ring_mhz == pytest.approx(3200.0)
+    assert jitter_s == pytest.approx(np.sqrt(white / (2 * (2 * np.pi * 3.2e9) ** 2 * 3.2e9)), rel=1e-6)
