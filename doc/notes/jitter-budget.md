@@ -14,7 +14,7 @@ period jitter) is deterministic and is never counted here.
 |---|---|---|
 | lock point | `jitter_dco.sp`, two copies at codes 0 and 511, then at the code found and 16 codes apart, each read from 3 to 6 ns | band and code for a 3.2 GHz ring, ring gain in Hz a code |
 | ISF | `jitter_dco.sp`, a reference copy and a kicked copy at the lock code, 12 differential kicks of 0.25 fC on r1 from 3.5 ns on, five cycles apart and stepping through the phase, in two runs side by side | phase shift of each kick, node capacitance from the first kick's step, charge swing |
-| noise | `jitter_noise.sp`, a stage on the real DAC and replica held at five input voltages from 0 to the ring's peak, with the next stage as load, and a copy on noiseless copies of vtail and vpl | differential current noise at the stage output, white (at the ring frequency) and flicker (K/f below 100 kHz), shared and local |
+| noise | `jitter_noise.sp`, a stage held at five input voltages from 0 to the ring's peak, with the next stage as load, on copies of the bias lines vtail and vpl; runs with every line real, every line noiseless, each line alone noiseless and each line alone real | differential current noise at the stage output at each point: white (at the ring frequency) and the excess over it on the estimate's band, for every run and for the tail, the two loads and the two npn of the held stage |
 | loop | RTL parameters of `rufous_logic` | tracking-gear words KP_TRK and KI_TRK, the detector LSB the gains were built for |
 
 Every deck runs at the corner's models through the cells that signoff hands over, so nothing of
@@ -31,10 +31,42 @@ Gamma = h q_max, where q_max is the differential node capacitance times the ring
 amplitude. Only h enters the phase noise, so the normalisation does not move the figure.
 
 The noise at phase x of the cycle is read from the held points by the stage input |v_in(x)| of the
-reference copy. For each of the four stages the white noise adds <h^2 W(x)> to the phase's random
-walk, and flicker adds <h sgn(v_in) sqrt(K(x))>^2 / f. The noise of the DAC and replica (shared
-minus local) reaches every stage at once, so its flicker term is summed over the four stages before
-squaring. The free ring's time error is then S_x(f) = (white + flicker / f) / ((2 pi f)^2 (2 pi f_ring)^2).
+reference copy. For each of the four stages the white noise W adds <h^2 W(x)> to the phase's random
+walk. Every other part is taken from its own spectrum as the excess E(f) = S(f) - W over the band
+of the estimate, so a part that does not fall as 1/f is counted as it is. A part that follows the
+stage's state adds <h sgn(v_in) sqrt(E(x, f))>^2 to the same random walk at each offset f.
+
+The parts are these.
+
+| Part | Spectrum | How it adds |
+|---|---|---|
+| bias lines | every line real less every line noiseless | the same noise in all four stages, so summed over the stages before squaring |
+| tail | the held stage's tail device in the run with the lines noiseless | follows the stage's state, in power over the stages |
+| loads, npn | each device of the held stage on its own | each device is a source with a fixed side and carries current in one half cycle, so each of the four adds in power |
+| rest | local less the five devices (mostly the next stage's base current) | taken to follow the stage's state, an upper bound |
+
+The device on outn at a positive input stands where the device on outp stands at a negative one,
+so one held table of five devices gives every device over the whole cycle.
+
+### Bias lines and their copies
+
+Each held stage sits on a copy of every bias line. The copy takes the line's operating point
+through a noiseless 1 Gohm onto 1 F and drives the gates from a controlled source, whose gain of 1
+or 0 passes the line's noise or not. The deck lists the lines once (`set bias_lines`), with a copy
+`xcopy_NAME` for each, and the bench reads that list, so a line added in the DCO's second cut needs
+a copy and an entry in the list and nothing in the bench. The real lines carry the xcm stage and four
+idle stages, the gate load of the DCO's four ring stages and its buffer.
+
+Earlier the copies hung on the 1 Gohm alone, and gate leakage pulled them off their lines (60 mV
+low on vtail and 192 mV high on vpl at the present lock point). The held stages on the copies then
+stood at another bias than the ring, and the split between the lines and the stage's own devices
+was wrong. The deck now prints each line and its copy after the operating point, the bench prints
+both in its log, and it fails if a copy sits more than 1 mV off its line.
+
+The lines' noise is correlated, because the replica sets vpl from vtail, so a line's part is given
+twice, with that line alone real and with that line alone noiseless, and neither adds up to the
+bias part. The free ring's time error is S_x(f) = (white + T(f)) / ((2 pi f)^2 (2 pi f_ring)^2),
+with T(f) the sum of the parts above at offset f.
 
 The loop is the discrete model of the filter with one cycle of latency,
 L(z) = (g_p + g_i / (1 - 1/z)) z^-1 / (z - 1). Each gain is the filter's tracking gain word
@@ -49,32 +81,74 @@ is a flat -150 dBc/Hz floor at 100 MHz.
 
 ## Figures
 
-Run: jitter bench, typical corner, schematic of every DCO cell, `build/signoff/jitter-typical`.
+Run: jitter bench at the typical corner on commit 6aa8809, schematic of every DCO cell
+(`signoff sim signoff/rufous_tick.toml jitter --corner typical`, 5.1 core-minutes).
 
 | Quantity | Value |
 |---|---|
-| lock point | band 5, code 397 (ring at 3.217 GHz once settled, see below) |
-| ring gain | 1.263 MHz a code (395 ppm), 3.95 ps a reference cycle a code |
-| ISF | Gamma rms 0.574, dc -0.007, on 43.8 fF differential at 0.215 V amplitude (9.40 fC) |
-| white current noise, held stage | 7.6 to 9.5 pA/rtHz differential over the cycle |
-| flicker current noise at 1 MHz, held stage | 19 pA/rtHz at the crossing to 97 pA/rtHz switched |
-| tracking gear | g_p 0.0904, g_i 0.00193, closed-loop -3 dB at 2.08 MHz |
-| rms_ps (estimate) | 32.9 ps, 10 kHz to 50 MHz at 1.6 GHz |
+| lock point | band 6, code 170, ring at 3.1999 GHz in the kick run |
+| ring gain | 1.860 MHz a code (581 ppm), 5.81 ps a reference cycle a code |
+| ISF | Gamma rms 0.572, dc -0.004, on 43.9 fF differential at 0.213 V amplitude (9.35 fC) |
+| bias lines at the operating point | vtail 0.497920 V, vpl 0.984645 V, both copies within 0.001 mV |
+| white current noise, held stage | 8.1 to 9.5 pA/rtHz differential over the cycle (7.6 to 9.5 with the lines noiseless) |
+| excess at 1 MHz, held stage | 19 pA/rtHz at the crossing to 102 pA/rtHz switched, 56 pA/rtHz of it with the lines noiseless |
+| excess at 1 MHz, held stage switched, by device | conducting load 53 pA/rtHz, tail 17 pA/rtHz, npn below 0.01 pA/rtHz |
+| tracking gear | g_p 0.170, g_i 0.00362, closed-loop -3 dB at 4.31 MHz |
+| rms_ps (estimate) | 9.81 ps, 10 kHz to 50 MHz at 1.6 GHz |
 
 | Source | Estimate, ps rms | Share of the power | Planned, ps rms |
 |---|---|---|---|
-| DCO flicker, DAC and replica | 26.7 | 66% | 2.8 (all DCO) |
-| DCO flicker, stage devices | 16.4 | 25% | |
-| DCO white | 9.3 | 8% | |
-| detector quantisation | 3.9 | 1.4% | 0.7 |
-| sigma-delta | 1.2 | 0.1% | 1.5 |
-| reference | 0.13 | below 0.1% | 0.2 |
+| DCO white | 6.99 | 50.8% | 2.8 (all DCO) |
+| DCO flicker, bias lines | 6.41 | 42.7% | |
+| DCO flicker, stage loads | 1.42 | 2.1% | |
+| DCO flicker, stage tail | 0.63 | 0.4% | |
+| DCO flicker, rest of the stage | 0.06 | below 0.1% | |
+| DCO flicker, stage npn | 0.004 | below 0.1% | |
+| sigma-delta | 1.78 | 3.3% | 1.5 |
+| detector quantisation | 0.82 | 0.7% | 0.7 |
+| reference | 0.18 | below 0.1% | 0.2 |
 
-The specification's limit is 10 ps (typical only) and the stretch goal 7 ps, so both rows are
-missed. Earlier runs of the bench with the kicks landing at other phases gave 32.6 and 32.7 ps,
-so the sampling of the ISF moves the figure by about 1%. `doc/plots/phase_noise.png` shows the phase noise of each source and the total; it is
-made by `tools/plot_phase_noise.py` from the run folder. The bench took 8 min of one core (7 min 38 s
-in the run above), most of it in the ISF transient.
+The bias lines' part, one line at a time (same run):
+
+| Bias lines | DCO flicker, bias lines, ps rms |
+|---|---|
+| both real | 6.41 |
+| vtail alone real (vpl noiseless) | 8.81 |
+| vpl alone real (vtail noiseless) | 8.95 |
+
+Either line alone gives more than both together. The replica moves vpl to hold the swing when
+vtail moves, and the two effects on the stage partly cancel. Note that a filter on one line alone
+would therefore raise this part, from 6.4 to about 9 ps, unless the other line is filtered too.
+
+The limit is 10 ps (typical only) and the stretch goal 7 ps, so the limit is met by 0.19 ps and
+the stretch goal is missed. The margin is small against the estimate's own errors: the ISF's
+sampling likely reads 2 to 5% low (see Bench time), and the real lines' gate load matters, since a
+run of the same deck by hand with the four idle stages taken off the lines gives 10.64 ps (white
+8.07 ps). The bench prints two bounds beside the figure: 8.09 ps with the bias part taken as
+independent in each stage, and 9.93 ps with the stage's devices summed as one source that follows
+the stage's state. `doc/plots/phase_noise.png` shows the phase noise of each source and the total;
+it is made by `tools/plot_phase_noise.py` from the run folder.
+
+### What moved the figure from 17.8 ps
+
+The figure on commit 05105af was 17.8 ps. The steps below were taken by hand outside the bench,
+on the ISF of the run above and the spectra of each deck at its lock point (band 6, code 170), with
+the earlier and the present way of combining them.
+
+| Deck | Combination | rms_ps |
+|---|---|---|
+| copies on 1 Gohm (off their lines), held stages on the real lines | K/f below 100 kHz, the stage as one source | 17.77 |
+| copies at their lines, four idle stages on the real lines | K/f below 100 kHz, the stage as one source | 9.36 |
+| copies at their lines, four idle stages on the real lines | excess from each spectrum, by device and by line (the bench) | 9.86 |
+| copies at their lines, no idle stages | excess from each spectrum, by device and by line | 10.64 |
+
+Most of the change comes from the copies. With vpl's copy 192 mV high, the loads of the local
+stage stood far weaker than the ring's, and its noise was misread as the stage's own (10.4 ps
+against 2.2 ps) and the bias part as larger (12.3 ps against 5.5 ps). The excess read from each
+spectrum raises the bias part by about a sixth, because the bias lines' noise falls slower than 1/f
+above 100 kHz. With the stage switched, E f of the held stage rises from 9.1e-15 A^2 at 10 kHz to
+1.9e-14 A^2 at 10 MHz with the lines real, and stays near 3.1e-15 A^2 with the lines noiseless.
+The last row differs from the bench's 9.81 ps by the kick times that the hand analysis put back.
 
 ## Bench time
 
@@ -122,17 +196,19 @@ is itself coarse at five points. Five points a decade instead of ten moved the e
   1.3 ps, and the held stage stands for a node at the same stage input.
 - A held stage's noise stands for the node at that input voltage of the moving cycle. The held
   stage's output reaches 0.38 V, the moving ring's only 0.21 V.
-- Every flicker source is taken to push the output in the direction of the stage's state, as the
-  tail current does. That gives the largest upconversion. A source of fixed sign on a symmetric
-  waveform would cancel, so the stage-flicker term is an upper bound.
-- The DAC and replica's flicker is taken as one source on all four stages. Taken as four
-  independent sources the estimate is 23.4 ps; the bench prints that figure beside the real one.
-- The shared noise is the held stage on the real bias minus the copy on noiseless bias, floored at
-  zero where the replica's feedback makes the difference negative.
+- The tail's noise and the rest of the stage's noise are taken to push the output in the direction
+  of the stage's state. Each load and each npn is a source of its own that conducts in one half
+  cycle. Summing the stage's devices as one state-following source gives 9.93 ps in the run above.
+- The bias lines' noise is taken as one source on all four stages. Taken as four independent
+  sources the estimate is 8.09 ps; the bench prints that figure beside the real one.
+- The bias part is the held stage with every line real less the same stage with every line
+  noiseless, floored at zero over the cycle where the replica's feedback makes it negative.
+- The real lines carry the gates of five stages, as in the DCO, and the held stages sit on the
+  copies, so their gates do not load the lines.
 - The detector LSB is 8 ps, the value the keeper calibration aims at and the RTL gains assume; it
   is not measured by this bench. Its gain is linear at one LSB per LSB.
-- At this much jitter the detector saturates often, so the linear loop itself is only a guide; the
-  figure says that the DCO's noise is far too high, not by how much exactly.
+- The detector's gain is taken as linear. At 9.8 ps rms the time error often spans more than one
+  LSB of 8 ps, so the loop's gain varies with it, which the linear loop does not hold.
 - The sigma-delta's code error is white and uniform over one code, with no tones.
 - The ISF is sampled at 24 evenly spaced kicks, which read the flicker terms a few percent low
   (see Bench time).
