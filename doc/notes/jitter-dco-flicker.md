@@ -50,3 +50,16 @@ flicker 17.7 ps, white 9.4 ps, detector 3.0 ps, modulator 1.7 ps.
 The lock point is band 6, code 170, at 581 ppm a code, and the ring holds 9.35 fC of charge swing
 (43.9 fF at 0.213 V, Gamma rms 0.57). The change against 30.1 ps is explained in the jitter budget
 note. Not fixed.
+
+## With the bias copies at their lines
+
+The held stages of the noise deck used to sit on copies of vtail and vpl that gate leakage pulled
+60 mV and 192 mV off their lines, which made the stage's own flicker look large and the bias part
+too. With the copies at their lines and the figure taken by device and by line (jitter bench,
+typical, schematic, commit 6aa8809), the estimate is 9.81 ps rms: white 6.99 ps, bias lines'
+flicker 6.41 ps, stage loads 1.42 ps, stage tail 0.63 ps, sigma-delta 1.78 ps, detector 0.82 ps.
+The stage's own devices are no longer a large part. The bias lines are, together with the white
+noise, and their flicker comes almost whole from the conducting load's and the tail's response to
+the lines. vtail and vpl partly cancel each other at the stage output, so filtering one of them
+alone raises the bias part to 8.8 or 9.0 ps (`doc/notes/jitter-budget.md`).
+

@@ -84,7 +84,12 @@ The DCO's white period jitter is the jitter bench's estimate without its flicker
 point of the bandwidth case as the mid-code walk and the design's span place it. With white current
 noise weighted by the ISF, `white_terms`, one DCO period of T gathers `white_terms T / (2 (2 pi
 f)^2)` of time variance. Six kicks, a kick every sixth of a cycle, sample the ISF, where the jitter
-bench uses 24. The reference's edge jitter comes from its floor by `reference_edge_jitter` in
+bench uses 24. The white terms come from the jitter bench's own `white_term`, on the same held
+spectra, so the two benches cannot drift apart, and a test in `tests/test_model_bench.py` runs
+`dco_noise` against the jitter bench's present signatures. With the jitter bench's bias copies at
+their lines' own voltage, `dco_noise` run on its own at band 6, code 170 (typical, schematic,
+commit 6aa8809) gives 0.633 ps a period, against 0.647 ps with the copies of commit 05105af that
+sat off their lines. The reference's edge jitter comes from its floor by `reference_edge_jitter` in
 `measure/jitter.py`: the reference is seen once a cycle, so the floor folds into 0 to 50 MHz, where
 white edge jitter of sigma has the same spectrum. The model now draws each reference edge on its
 own, as a flat phase noise floor does, where it used to add a period jitter of 0.2 ps to a running
