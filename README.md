@@ -72,6 +72,11 @@ and 7 at typical, slow and fast). A row marked open stands in `signoff/pending` 
 | loop power (half of the 30 mW goal) | | 10.72 mW | 10.17 mW | 17.42 mW | transistor run: schematic, every block | goal open |
 | duty, flow rows | | | | | not built yet | open |
 
+Since that run the jitter bench holds its noiseless bias copies at the lines' own voltage and
+splits the estimate by device and by bias line. It reads 9.81 ps at typical (commit 6aa8809,
+schematic), so the jitter row is met, by 0.19 ps, and has left `signoff/pending`
+(`doc/notes/jitter-budget.md`).
+
 The calibration now counts the detector at the compare after its return step. The compare before
 it holds only the part of the 16 ps phase step that falls outside the divider's delay, 4% to 8%
 short, so calibration used to pick a code or two too high and the steps came out 15% to 25% small

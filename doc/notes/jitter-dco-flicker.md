@@ -58,8 +58,7 @@ The held stages of the noise deck used to sit on copies of vtail and vpl that ga
 too. With the copies at their lines and the figure taken by device and by line (jitter bench,
 typical, schematic, commit 6aa8809), the estimate is 9.81 ps rms: white 6.99 ps, bias lines'
 flicker 6.41 ps, stage loads 1.42 ps, stage tail 0.63 ps, sigma-delta 1.78 ps, detector 0.82 ps.
-The stage's own devices are no longer a large part. The bias lines are, together with the white
-noise, and their flicker comes almost whole from the conducting load's and the tail's response to
-the lines. vtail and vpl partly cancel each other at the stage output, so filtering one of them
+The stage's own devices are no longer a large part, and the bias lines' flicker and the white
+noise set the figure. vtail and vpl partly cancel each other at the stage output, so filtering one of them
 alone raises the bias part to 8.8 or 9.0 ps (`doc/notes/jitter-budget.md`).
 
