@@ -462,7 +462,6 @@ def main():
         return jitter.rms_time(frequency, jitter.dco_time_noise(frequency, ring_hz, term, 0.0) * error,
                                LOW_HZ, HIGH_HZ)
 
-    bias_rms = rms["dco_flicker_bias"]
     for line in copies:
         quiet, only = (dco_rms(terms[f"flicker_bias_{kind}_{line}"]) for kind in ("without", "alone"))
         print(f"estimate by bias line, {line}: bias flicker {1e12 * only:.3f} ps rms with {line} alone real, "

@@ -186,6 +186,8 @@ def dco_time_noise(frequency, ring_hz, white_terms, flicker_terms):
     white_terms is the sum over nodes of <h^2 W> (rad^2/s^2 per Hz... in (rad/C)^2 A^2/Hz) and
     flicker_terms the sum of (<h sqrt(K)>)^2 for each group of correlated sources. The phase is
     a random walk, S_phi = (white + flicker / f) / (2 pi f)^2, and S_x = S_phi / (2 pi f_ring)^2.
+    Either may be an array over frequency, so a part read from its own spectrum as T(f) is passed
+    as white_terms.
     """
     frequency = np.asarray(frequency, dtype=float)
     ring_hz = _positive(ring_hz, "ring frequency")
