@@ -67,8 +67,8 @@ xrep vtail ibd vpl vdd_cml 0 dco_replica
 
 * Each held stage sees every bias line through a copy that carries the line's noise or none (gain of
 * enoise 1 or 0). The copy takes the line's operating point through a noiseless 1 Gohm onto 1 F and drives
-* the gates from controlled sources, because the gates leak: on the resistor alone the copies sat 81 and
-* 250 mV off their lines.
+* the gates from controlled sources, because the gates leak and would pull a copy on the resistor alone
+* off its line.
 .subckt bias_copy line copy
 rhold line held 1e9 noisy=0
 chold held 0 1

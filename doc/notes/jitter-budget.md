@@ -43,7 +43,7 @@ The parts are these.
 | bias lines | every line real less every line noiseless | the same noise in all four stages, so summed over the stages before squaring |
 | tail | the held stage's tail device in the run with the lines noiseless | follows the stage's state, in power over the stages |
 | loads, npn | each device of the held stage on its own | each device is a source with a fixed side and carries current in one half cycle, so each of the four adds in power |
-| rest | local less the five devices (mostly the next stage's base current) | taken to follow the stage's state, an upper bound |
+| rest | local less the five devices (the next stage's input, the capacitor switches) | taken to follow the stage's state, an upper bound |
 
 The device on outn at a positive input stands where the device on outp stands at a negative one,
 so one held table of five devices gives every device over the whole cycle.
@@ -82,7 +82,8 @@ is a flat -150 dBc/Hz floor at 100 MHz.
 ## Figures
 
 Run: jitter bench at the typical corner on commit 6aa8809, schematic of every DCO cell
-(`signoff sim signoff/rufous_tick.toml jitter --corner typical`, 5.1 core-minutes).
+(`signoff sim signoff/rufous_tick.toml jitter --corner typical`, 5.1 core-minutes). A second run
+on commit 49a8199 gave the same figures to the last digit printed (5.8 core-minutes).
 
 | Quantity | Value |
 |---|---|
