@@ -22,7 +22,11 @@ FIRST_BAND = 5
 STAGES = 4
 KICKS = 24
 KICK_PARTS = 2             # kick runs side by side, one ngspice process each
+KICK_SOURCES = 12          # kick sources in jitter_dco.sp, so the most kicks a run
 KICK_GAP_CYCLES = 5
+# 0 spaces the kicks evenly; 0.6 packs them 4 times closer at the crossings of r1 than midway between
+KICK_CROWDING = 0.6
+CYCLE_POINTS = 1024
 KICK_CHARGE = 0.25e-15
 KICK_START = 3.5e-9
 HOLD_SAVE, HOLD_STOP = 3e-9, 6e-9
@@ -149,34 +153,73 @@ def rtl_gains(path=RTL):
     return values["GAIN_P_TRK"], values["GAIN_I_TRK"], values["LSB_FS"] * 1e-15
 
 
+def kick_phases(kicks=KICKS, crowding=KICK_CROWDING):
+    """Phases of the kicks in the ring cycle from the rising crossing of r1, rising, densest at both crossings.
+
+    The ISF falls steeply just after each crossing, so the kicks crowd there and thin out midway,
+    where it changes slowly.
+    """
+    if kicks < 4 or not 0 <= crowding < 1:
+        raise ValueError(f"cannot place {kicks} kicks at crowding {crowding}")
+    even = (np.arange(kicks) + 0.5) / kicks
+    return np.sort((even - crowding / (4 * np.pi) * np.sin(4 * np.pi * even)) % 1.0)
+
+
+def kick_times(rises, phases, after, gap_cycles=KICK_GAP_CYCLES):
+    """Times of kicks at the given phases, gap_cycles apart, from the reference copy's rising crossings of r1.
+
+    The crossings are fitted with a line, cycle number against time, which carries them past the
+    run that gave them. Kick k lands gap_cycles k cycles after the first crossing past after, at
+    its phase of that cycle, so with rising phases in one cycle each kick is gap_cycles to
+    gap_cycles + 1 cycles after the one before.
+    """
+    rises = np.asarray(rises, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if len(rises) < 4 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise ValueError("at least four rising crossings in order are needed to place the kicks")
+    if len(phases) == 0 or np.any(phases < 0) or np.any(phases >= 1) or np.any(np.diff(phases) <= 0):
+        raise ValueError("kick phases must rise within [0, 1)")
+    cycles = np.arange(len(rises))
+    period, origin = np.polyfit(cycles, rises, 1)
+    spread = np.max(np.abs(rises - (origin + period * cycles)))
+    if spread > 0.01 * period:
+        raise ValueError(f"the reference's crossings stray {spread / period:.3f} of a cycle from a steady ring")
+    first = int(np.ceil((after - origin) / period))
+    return origin + period * (first + gap_cycles * np.arange(len(phases)) + phases)
+
+
 def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts=1):
     """Kicked and reference copies at the lock code; returns the kick response and the node swing.
 
-    Each kick of a run lands 1/kicks of a cycle later in the ring's phase than the one before. With
-    parts > 1 the kicks are shared among runs from the same start, side by side, each starting its
-    kicks later in phase by its share, so that together they hold the same phases as one run.
+    A run of both copies unkicked gives the reference's crossings, and the kicks are placed on them
+    at the phases of kick_phases. With parts > 1 the kicks are shared among runs side by side, each
+    taking every parts-th phase, so that together they hold the same phases as one run.
     """
-    if kicks % parts:
-        raise ValueError(f"{kicks} kicks do not split into {parts} equal parts")
-    each = kicks // parts
-    spacing = (KICK_GAP_CYCLES + 1 / kicks) * ring_period
+    if kicks % parts or kicks // parts > KICK_SOURCES:
+        raise ValueError(f"{kicks} kicks do not split into {parts} equal parts of at most {KICK_SOURCES}")
     edge, width = 2e-12, 3e-12
     # A slow ring (the model's lock point at N = 8) needs more than the usual 1.5 ns of saved run
     # before the kicks to hold two whole cycles ahead of the first one.
     saved = KICK_START - 1.5e-9
-    first = max(KICK_START, saved + 3.5 * ring_period)
+    after = max(KICK_START, saved + 3.5 * ring_period)
+
+    # reference crossings, read from HOLD_SAVE on, once the ring has settled
+    step = {"tstep": ring_period / 200}
+    t, columns = run_pair(header, netlist, folder, "isf_reference", band, code, code, step)
+    rises = wave.crossings(t, columns[0], 0.0, "rise")
+    phases = kick_phases(kicks)
+    centres = [kick_times(rises, phases[index::parts], after) for index in range(parts)]
 
     def part(index):
-        start = first + index * each / kicks * ring_period
+        # pulse peaks are centred half a width after the rising edge
+        starts = centres[index] - edge - 0.5 * width
+        spacing = float(np.min(np.diff(centres[index])))
         extra = {"kick": KICK_CHARGE / (width + edge), "kickedge": edge, "kickwidth": width,
-                 "kickfirst": start, "kickperiod": spacing,
-                 "tstop": start + each * spacing - 0.02 * ring_period, "tsave": saved,
-                 "tstep": ring_period / 200}
+                 **{f"kickat{number + 1}": value for number, value in enumerate(starts)},
+                 "tstop": centres[index][-1] + spacing - 0.02 * ring_period, "tsave": saved, **step}
         t, columns = run_pair(header, netlist, folder, "isf" if parts == 1 else f"isf_{index}", band, code, code,
                               extra)
-        # pulse peaks are centred half a width after the rising edge
-        kick_times = start + edge + 0.5 * width + spacing * np.arange(each)
-        return t, columns, jitter.kick_response(t, columns[0], columns[1], kick_times)
+        return t, columns, jitter.kick_response(t, columns[0], columns[1], centres[index])
 
     with ThreadPoolExecutor(parts) as pool:
         results = list(pool.map(part, range(parts)))
@@ -186,6 +229,7 @@ def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts
 
     # differential node capacitance from the step that the first kick leaves on r1
     t, columns, _ = results[0]
+    first = centres[0][0] - edge - 0.5 * width
     reference, kicked, stage_input = columns[0], columns[1], columns[2]
     difference = kicked - reference
     before = np.interp(first, t, difference)
@@ -200,7 +244,7 @@ def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts
     if len(rises) < 2:
         raise ValueError("no whole reference cycle before the first kick")
     start = rises[-2]
-    grid = np.arange(256) / 256
+    grid = np.arange(CYCLE_POINTS) / CYCLE_POINTS
     cycle_input = np.interp(start + grid * period, t, stage_input)
     amplitude = float(np.max(np.abs(reference[t > first - 1.5e-9])))
     return phases, shifts, period, capacitance, amplitude, grid, cycle_input
@@ -288,11 +332,11 @@ def white_term(phases, h, cycle_input, points, shared_white, local_white):
 
     The bias lines' white noise (shared less local, floored at zero) adds in power like the stage's own.
     """
-    _, h_grid = jitter.on_grid(phases, h, len(cycle_input))
+    _, square_grid = jitter.on_grid(phases, np.asarray(h, dtype=float) ** 2, len(cycle_input))
     level = np.abs(cycle_input)
     white_local = np.interp(level, points, local_white)
     white_shared = np.clip(np.interp(level, points, shared_white) - white_local, 0, None)
-    return STAGES * float(np.mean(h_grid ** 2 * (white_local + white_shared)))
+    return STAGES * float(np.mean(square_grid * (white_local + white_shared)))
 
 
 def dco_terms(phases, h, cycle_input, points, shared, local, devices, without, alone):

@@ -1,10 +1,12 @@
-* Two DCO copies at one band, each holding its own code; copy b takes periodic charge kicks at r1
+* Two DCO copies at one band, each holding its own code; copy b takes charge kicks at r1
 
 .param band0=0 band1=0 band2=0
 .param codea0=0 codea1=0 codea2=0 codea3=0 codea4=0 codea5=0 codea6=0 codea7=0 codea8=0
 .param codeb0=0 codeb1=0 codeb2=0 codeb3=0 codeb4=0 codeb5=0 codeb6=0 codeb7=0 codeb8=0
 .param tstop=10n tstep=2p tsave=2n
-.param kick=0 kickfirst=5n kickedge=2p kickwidth=3p kickperiod=2n
+.param kick=0 kickedge=2p kickwidth=3p
+.param kickat1=1 kickat2=1 kickat3=1 kickat4=1 kickat5=1 kickat6=1
+.param kickat7=1 kickat8=1 kickat9=1 kickat10=1 kickat11=1 kickat12=1
 
 vdd vdd 0 {vdd}
 vcml vdd_cml 0 {vdd_cml}
@@ -115,8 +117,20 @@ xldb ckbb ckb vdd 0 sg13g2_inv_2
 istarta xdcoa.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 istartb xdcob.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 
-* charge kicks into r1 of copy b, differential: the source takes charge from r1n and puts it on r1p
-ikick xdcob.r1n xdcob.r1p pulse(0 {kick} {kickfirst} {kickedge} {kickedge} {kickwidth} {kickperiod})
+* charge kicks into r1 of copy b, differential: each source takes charge from r1n and puts it on r1p
+* A kick left at its default of 1 s starts after the run's end and never fires.
+ikick1 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat1} {kickedge} {kickedge} {kickwidth} 1)
+ikick2 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat2} {kickedge} {kickedge} {kickwidth} 1)
+ikick3 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat3} {kickedge} {kickedge} {kickwidth} 1)
+ikick4 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat4} {kickedge} {kickedge} {kickwidth} 1)
+ikick5 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat5} {kickedge} {kickedge} {kickwidth} 1)
+ikick6 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat6} {kickedge} {kickedge} {kickwidth} 1)
+ikick7 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat7} {kickedge} {kickedge} {kickwidth} 1)
+ikick8 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat8} {kickedge} {kickedge} {kickwidth} 1)
+ikick9 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat9} {kickedge} {kickedge} {kickwidth} 1)
+ikick10 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat10} {kickedge} {kickedge} {kickwidth} 1)
+ikick11 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat11} {kickedge} {kickedge} {kickwidth} 1)
+ikick12 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat12} {kickedge} {kickedge} {kickwidth} 1)
 
 .option method=trap
 .tran {tstep} {tstop} {tsave} {tstep}

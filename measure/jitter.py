@@ -158,24 +158,64 @@ def sensitivity(phases, shifts, charge, period):
     return -2 * np.pi * np.asarray(shifts, dtype=float) / (period * charge)
 
 
-def on_grid(phases, values, points=256):
-    """Values sampled at phases in [0, 1), interpolated periodically onto a uniform grid."""
+def _cycle_samples(phases, values):
     phases = np.asarray(phases, dtype=float)
     values = np.asarray(values, dtype=float)
-    if len(phases) != len(values) or len(phases) < 4:
+    if phases.ndim != 1 or phases.shape != values.shape or len(phases) < 4:
         raise ValueError("at least four samples of one length are needed")
     if np.any(phases < 0) or np.any(phases >= 1) or not np.all(np.isfinite(values)):
         raise ValueError("phases must lie in [0, 1) and values be finite")
     order = np.argsort(phases)
+    if np.any(np.diff(phases[order]) <= 0):
+        raise ValueError("two samples share one phase")
+    return phases[order], values[order], order
+
+
+def spans(phases):
+    """Phase span each sample stands for: half the way to each neighbour around the cycle.
+
+    The spans sum to one, so sum(spans * values) is the cycle mean of samples placed unevenly.
+    """
+    phases, _, order = _cycle_samples(phases, np.zeros(len(phases)))
+    ahead = np.roll(phases, -1)
+    ahead[-1] += 1
+    behind = np.roll(phases, 1)
+    behind[0] -= 1
+    weights = np.empty(len(phases))
+    weights[order] = 0.5 * (ahead - behind)
+    return weights
+
+
+def on_grid(phases, values, points=256):
+    """Samples at phases in [0, 1) onto a uniform grid, each held over its own span.
+
+    Grid point j stands for the cell of width 1/points around j/points, and a cell that two spans
+    share takes each value by its part of the cell, so the grid's mean is exactly the span-weighted
+    mean of the samples.
+    """
+    phases, values, _ = _cycle_samples(phases, values)
+    ahead = np.append(phases[1:], phases[0] + 1)
+    bounds = 0.5 * (phases + ahead)
+    # running integral of the held samples over one period from the last bound, less one
+    knots = np.concatenate([[bounds[-1] - 1], bounds])
+    integral = np.concatenate([[0.0], np.cumsum(values * np.diff(knots))])
+
+    def running(x):
+        turns = np.floor(x - knots[0])
+        return turns * integral[-1] + np.interp(x - turns, knots, integral)
+
     grid = np.arange(points) / points
-    return grid, np.interp(grid, phases[order], values[order], period=1.0)
+    edges = (np.arange(points + 1) - 0.5) / points
+    return grid, points * np.diff(running(edges))
 
 
 def isf_summary(phases, h, charge_swing):
-    """rms and dc of the ISF normalised to the node's charge swing, Gamma = h q_max."""
+    """rms and dc of the ISF normalised to the node's charge swing, Gamma = h q_max, by span weights."""
     charge_swing = _positive(charge_swing, "charge swing")
-    _, gamma = on_grid(phases, np.asarray(h) * charge_swing)
-    return float(np.sqrt(np.mean(gamma ** 2))), float(np.mean(gamma))
+    gamma = np.asarray(h, dtype=float) * charge_swing
+    weights = spans(phases)
+    _cycle_samples(phases, gamma)
+    return float(np.sqrt(np.sum(weights * gamma ** 2))), float(np.sum(weights * gamma))
 
 
 # DCO phase noise
