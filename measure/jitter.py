@@ -187,30 +187,22 @@ def spans(phases):
 
 
 def on_grid(phases, values, points=256):
-    """Samples at phases in [0, 1) onto a uniform grid, each held over its own span.
+    """Samples at phases in [0, 1), taken as piecewise linear around the cycle, on a uniform grid.
 
-    Grid point j stands for the cell of width 1/points around j/points, and a cell that two spans
-    share takes each value by its part of the cell, so the grid's mean is exactly the span-weighted
-    mean of the samples.
+    The mean of the line through the samples is the span-weighted mean of the samples, however
+    unevenly they are placed, and the grid holds it for products with other functions of the cycle.
     """
     phases, values, _ = _cycle_samples(phases, values)
-    ahead = np.append(phases[1:], phases[0] + 1)
-    bounds = 0.5 * (phases + ahead)
-    # running integral of the held samples over one period from the last bound, less one
-    knots = np.concatenate([[bounds[-1] - 1], bounds])
-    integral = np.concatenate([[0.0], np.cumsum(values * np.diff(knots))])
-
-    def running(x):
-        turns = np.floor(x - knots[0])
-        return turns * integral[-1] + np.interp(x - turns, knots, integral)
-
     grid = np.arange(points) / points
-    edges = (np.arange(points + 1) - 0.5) / points
-    return grid, points * np.diff(running(edges))
+    return grid, np.interp(grid, phases, values, period=1.0)
 
 
 def isf_summary(phases, h, charge_swing):
-    """rms and dc of the ISF normalised to the node's charge swing, Gamma = h q_max, by span weights."""
+    """rms and dc of the ISF normalised to the node's charge swing, Gamma = h q_max, by span weights.
+
+    Note that the rms is that of the samples, not of the line through them, which would read low
+    wherever a peak falls between two samples.
+    """
     charge_swing = _positive(charge_swing, "charge swing")
     gamma = np.asarray(h, dtype=float) * charge_swing
     weights = spans(phases)
