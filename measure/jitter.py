@@ -163,7 +163,8 @@ def _cycle_samples(phases, values):
     values = np.asarray(values, dtype=float)
     if phases.ndim != 1 or phases.shape != values.shape or len(phases) < 4:
         raise ValueError("at least four samples of one length are needed")
-    if np.any(phases < 0) or np.any(phases >= 1) or not np.all(np.isfinite(values)):
+    if not np.all(np.isfinite(phases)) or np.any(phases < 0) or np.any(phases >= 1) \
+            or not np.all(np.isfinite(values)):
         raise ValueError("phases must lie in [0, 1) and values be finite")
     order = np.argsort(phases)
     if np.any(np.diff(phases[order]) <= 0):

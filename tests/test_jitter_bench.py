@@ -319,11 +319,142 @@ def test_held_code_runs_set_only_declared_parameters(tmp_path, monkeypatch):
     assert float(values["tsave"]) == jitter.HOLD_SAVE and float(values["tstop"]) == jitter.HOLD_STOP
 
 
-def test_kick_runs_start_their_kicks_after_the_settle(tmp_path, monkeypatch):
-    values = captured_params(tmp_path, monkeypatch,
-                             lambda: jitter.isf_run(tmp_path / "h", tmp_path / "c", tmp_path, 6, 175, 1 / 3.2e9, parts=1))
-    assert set(values) <= declared("jitter_dco.sp")
-    assert float(values["kickfirst"]) == pytest.approx(jitter.KICK_START)
-    assert float(values["kickperiod"]) == pytest.approx((jitter.KICK_GAP_CYCLES + 1 / jitter.KICKS) / 3.2e9)
-    assert float(values["tstop"]) == pytest.approx(
-        jitter.KICK_START + jitter.KICKS * float(values["kickperiod"]) - 0.02 / 3.2e9)
+def sine_pair(period, stop, step=None):
+    """Time and the five saved columns of a held run whose copies both ring as one sine from 0.1 ns."""
+    t = np.arange(0, stop, step or period / 200)
+    ring = 0.2 * np.sin(2 * np.pi * (t - 0.1e-9) / period)
+    return t, [ring, ring.copy(), np.roll(ring, 25), ring, -ring]
+
+
+def test_kick_runs_place_their_kicks_on_the_reference_crossings(tmp_path, monkeypatch):
+    period = 1 / 3.19e9
+    runs = {}
+
+    def fake(header, netlist, folder, name, band, code_a, code_b, extra=None):
+        runs[name] = extra
+        return sine_pair(period, extra["tstop"] if "kick" in extra else jitter.HOLD_STOP)
+
+    # the fake kicks move nothing, so the bench stops at the node's step
+    monkeypatch.setattr(jitter, "run_pair", fake)
+    with pytest.raises(ValueError, match="clean step"):
+        jitter.isf_run(tmp_path / "h", tmp_path / "c", tmp_path, 6, 175, 1 / 3.2e9, parts=2)
+    assert set(runs) == {"isf_reference", "isf_0", "isf_1"}
+    starts = np.sort(np.concatenate([[value for key, value in runs[name].items() if key.startswith("kickat")]
+                                     for name in ("isf_0", "isf_1")]))
+    assert len(starts) == jitter.KICKS
+    assert {key for name in runs for key in (runs[name] or {})} <= declared("jitter_dco.sp")
+    # each kick's centre at its phase of the sine, whose period is not the one the bench was given
+    centres = starts + 3.5e-12
+    phases = ((centres - 0.1e-9) / period) % 1.0
+    assert np.sort(phases) == pytest.approx(jitter.kick_phases(), abs=1e-6)
+    assert centres[0] > jitter.KICK_START
+    for name in ("isf_0", "isf_1"):
+        kicks = np.sort([value for key, value in runs[name].items() if key.startswith("kickat")])
+        assert np.all(np.diff(kicks) >= jitter.KICK_GAP_CYCLES * period)
+        assert runs[name]["tstop"] > kicks[-1] + jitter.KICK_GAP_CYCLES * period
+
+
+def test_kick_runs_fail_without_a_ringing_reference(tmp_path, monkeypatch):
+    def flat(header, netlist, folder, name, band, code_a, code_b, extra=None):
+        t = np.arange(0, jitter.HOLD_STOP, 1e-12)
+        return t, [np.full_like(t, 0.1)] * 5
+
+    monkeypatch.setattr(jitter, "run_pair", flat)
+    with pytest.raises(ValueError):
+        jitter.isf_run(tmp_path / "h", tmp_path / "c", tmp_path, 6, 175, 1 / 3.2e9, parts=2)
+
+
+def test_kick_runs_hold_no_more_kicks_than_the_deck_has_sources():
+    sources = [line for line in (jitter.ROOT / "benches" / "jitter_dco.sp").read_text().splitlines()
+               if line.lower().startswith("ikick")]
+    assert len(sources) == jitter.KICK_SOURCES
+    assert {f"kickat{number + 1}" for number in range(jitter.KICK_SOURCES)} <= declared("jitter_dco.sp")
+    assert jitter.KICKS // jitter.KICK_PARTS <= jitter.KICK_SOURCES
+    with pytest.raises(ValueError):
+        jitter.isf_run("h", "c", Path("."), 6, 175, 1 / 3.2e9, kicks=26, parts=2)
+
+
+# kick placement
+
+def test_kick_phases_crowd_at_both_crossings():
+    phases = jitter.kick_phases(24, 0.6)
+    assert len(phases) == 24 and np.all(np.diff(phases) > 0) and phases[0] >= 0 and phases[-1] < 1
+    gaps = np.diff(np.append(phases, phases[0] + 1))
+    # gaps of (1 - 0.6) / 24 at the crossings and (1 + 0.6) / 24 midway
+    assert np.min(gaps) == pytest.approx(0.4 / 24, rel=0.05)
+    assert np.max(gaps) == pytest.approx(1.6 / 24, rel=0.05)
+    near = np.minimum(np.abs(((phases + 0.5) % 0.5) - 0.25), 0.25)
+    assert np.count_nonzero(near > 0.25 - 0.07) == 12
+    assert jitter.kick_phases(24, 0.0) == pytest.approx((np.arange(24) + 0.5) / 24)
+    for kicks, crowding in ((3, 0.6), (24, 1.0), (24, -0.1)):
+        with pytest.raises(ValueError):
+            jitter.kick_phases(kicks, crowding)
+
+
+def test_kick_times_from_the_crossings_not_a_nominal_period():
+    period, origin = 3.13e-10, 2.01e-9
+    rises = origin + period * np.arange(12)
+    phases = np.array([0.02, 0.3, 0.49, 0.51, 0.97])
+    times = jitter.kick_times(rises, phases, 3.5e-9, 5)
+    cycles = (times - origin) / period
+    assert cycles % 1.0 == pytest.approx(phases)
+    assert np.floor(cycles) - np.floor(cycles[0]) == pytest.approx(5 * np.arange(5))
+    assert times[0] >= 3.5e-9 and times[0] - 3.5e-9 < 1.1 * period
+    # the same crossings in another order, short or garbled, fail
+    for bad in (rises[::-1], rises[:3], np.where(np.arange(12) == 4, np.nan, rises),
+                rises + np.where(np.arange(12) == 6, 0.2 * period, 0.0)):
+        with pytest.raises(ValueError):
+            jitter.kick_times(bad, phases, 3.5e-9, 5)
+    for bad in (phases[::-1], np.append(phases, 1.0)):
+        with pytest.raises(ValueError):
+            jitter.kick_times(rises, bad, 3.5e-9, 5)
+
+
+# a steep ISF: peaks of height 1 and half-width WIDTH at both crossings, with an offset
+
+WIDTH, OFFSET = 0.06, 0.1
+
+
+def spiky_isf(phases, centre=0.0):
+    def peak(at):
+        return np.clip(1 - np.abs((phases - at + 0.5) % 1.0 - 0.5) / WIDTH, 0, None)
+
+    return OFFSET + peak(centre) - peak(centre + 0.5)
+
+
+def stage_input_flipping_at(phase, points=1024):
+    grid = np.arange(points) / points
+    return np.where((grid - phase) % 1.0 < 0.5, 0.2, -0.2)
+
+
+def steep_readings(phases, centre=0.0):
+    h = spiky_isf(phases, centre)
+    rms, dc = measure_jitter.isf_summary(phases, h, 1.0)
+    terms = terms_of(phases, h, held(2.0, 5.0), held(2.0, 5.0), devices(tail=5.0),
+                     cycle=stage_input_flipping_at(0.375))
+    return rms, dc, terms
+
+
+def test_crowded_kicks_read_a_steep_isf_where_even_kicks_read_low():
+    # rms^2 = OFFSET^2 + 4 WIDTH / 3; the stage input is negative around 0 and positive around 0.5,
+    # so the tail's weighted mean is -2 WIDTH and its term STAGES 5 (2 WIDTH)^2
+    rms_known = np.sqrt(OFFSET ** 2 + 4 * WIDTH / 3)
+    tail_known = jitter.STAGES * 5.0 * (2 * WIDTH) ** 2
+    rms, dc, terms = steep_readings(jitter.kick_phases())
+    assert rms == pytest.approx(rms_known, rel=0.02)
+    assert dc == pytest.approx(OFFSET, rel=1e-6)
+    assert terms["flicker_tail"] == pytest.approx(np.full(TWO, tail_known), rel=0.02)
+    assert terms["white"] == pytest.approx(jitter.STAGES * 2.0 * rms_known ** 2, rel=0.04)
+    even = (np.arange(jitter.KICKS) + 0.5) / jitter.KICKS
+    rms, dc, terms = steep_readings(even)
+    assert rms < 0.96 * rms_known
+    assert dc == pytest.approx(OFFSET, rel=1e-6)
+    assert np.all(terms["flicker_tail"] < 0.85 * tail_known)
+
+
+def test_crowded_kicks_hold_a_steep_isf_off_the_crossing():
+    for centre in (-0.03, -0.02, -0.01, 0.01, 0.02, 0.03):
+        rms, _, terms = steep_readings(jitter.kick_phases(), centre)
+        tail_known = jitter.STAGES * 5.0 * (2 * WIDTH) ** 2
+        assert rms == pytest.approx(np.sqrt(OFFSET ** 2 + 4 * WIDTH / 3), rel=0.05)
+        assert terms["flicker_tail"] == pytest.approx(np.full(TWO, tail_known), rel=0.14)

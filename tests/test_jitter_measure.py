@@ -293,6 +293,50 @@ def test_isf_rms_and_dc():
         jitter.isf_summary(phases, h, 0.0)
 
 
+def test_spans_of_uneven_samples_in_either_order():
+    phases = np.array([0.1, 0.15, 0.5, 0.9])
+    expected = np.array([0.125, 0.2, 0.375, 0.3])
+    assert jitter.spans(phases) == pytest.approx(expected)
+    assert jitter.spans(phases[::-1]) == pytest.approx(expected[::-1])
+    assert np.sum(jitter.spans(phases)) == pytest.approx(1.0)
+
+
+def test_spans_fail_on_garbled_phases():
+    for phases in ([0.1, 0.2, 0.3], [0.1, 0.2, 0.2, 0.7], [0.1, 0.2, 0.5, 1.0], [-0.1, 0.2, 0.5, 0.7],
+                   [0.1, np.nan, 0.5, 0.7]):
+        with pytest.raises(ValueError):
+            jitter.spans(np.array(phases))
+
+
+def test_grid_mean_of_uneven_samples_is_their_span_weighted_mean():
+    phases = np.array([0.9, 0.1, 0.15, 0.5])
+    values = np.array([1.0, 2.0, 3.0, 4.0])
+    _, grid = jitter.on_grid(phases, values, 4096)
+    assert np.mean(grid) == pytest.approx(np.sum(jitter.spans(phases) * values), rel=1e-5)
+    # a plain mean of the samples would give 2.5
+    assert np.mean(grid) == pytest.approx(2.65, rel=1e-5)
+    with pytest.raises(ValueError):
+        jitter.on_grid(phases, values[:3])
+
+
+def test_isf_rms_and_dc_of_uneven_samples():
+    # five samples crowded at 0.1 to 0.2 and one far off, where the plain mean would read 0.67
+    phases = np.array([0.1, 0.125, 0.15, 0.175, 0.2, 0.7])
+    h = np.array([1.0, 1.0, 1.0, 1.0, 1.0, -1.0]) / 10e-15
+    weights = jitter.spans(phases)
+    assert weights == pytest.approx([0.2125, 0.025, 0.025, 0.025, 0.2625, 0.45])
+    rms, dc = jitter.isf_summary(phases, h, 10e-15)
+    assert rms == pytest.approx(1.0)
+    assert dc == pytest.approx(0.1)
+    rms, dc = jitter.isf_summary(phases[::-1], -h[::-1], 10e-15)
+    assert rms == pytest.approx(1.0)
+    assert dc == pytest.approx(-0.1)
+    with pytest.raises(ValueError):
+        jitter.isf_summary(phases, h[:5], 10e-15)
+    with pytest.raises(ValueError):
+        jitter.isf_summary(phases, np.where(h > 0, h, np.nan), 10e-15)
+
+
 def test_reference_edge_jitter_of_a_white_floor():
     # -150 dBc/Hz at 100 MHz up to 50 MHz: sqrt(1e-15 / 1e8) / (2 pi) = 0.503 ps
     assert jitter.reference_edge_jitter(-150, 100e6) == pytest.approx(0.5033e-12, rel=1e-3)
