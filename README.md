@@ -73,9 +73,10 @@ and 7 at typical, slow and fast). A row marked open stands in `signoff/pending` 
 | duty, flow rows | | | | | not built yet | open |
 
 Since that run the jitter bench holds its noiseless bias copies at the lines' own voltage and
-splits the estimate by device and by bias line. It reads 9.81 ps at typical (commit 6aa8809,
-schematic), so the jitter row is met, by 0.19 ps, and has left `signoff/pending`
-(`doc/notes/jitter-budget.md`).
+splits the estimate by device and by bias line. It read 9.81 ps at typical (commit 6aa8809,
+schematic) with 24 evenly spaced kicks, which cut the top off the ISF's peak. With the kicks
+crowded at the crossings of r1 it reads 10.31 ps (commit d5b3418, schematic), so the jitter row
+is open in `signoff/pending` until the DCO's second cut (`doc/notes/jitter-budget.md`).
 
 The calibration now counts the detector at the compare after its return step. The compare before
 it holds only the part of the 16 ps phase step that falls outside the divider's delay, 4% to 8%

@@ -13,7 +13,7 @@ period jitter) is deterministic and is never counted here.
 | Step | Deck | What it gives |
 |---|---|---|
 | lock point | `jitter_dco.sp`, two copies at codes 0 and 511, then at the code found and 16 codes apart, each read from 3 to 6 ns | band and code for a 3.2 GHz ring, ring gain in Hz a code |
-| ISF | `jitter_dco.sp`, a reference copy and a kicked copy at the lock code, 12 differential kicks of 0.25 fC on r1 from 3.5 ns on, five cycles apart and stepping through the phase, in two runs side by side | phase shift of each kick, node capacitance from the first kick's step, charge swing |
+| ISF | `jitter_dco.sp`, both copies unkicked at the lock code from 3 to 6 ns, then a reference copy and a kicked copy with 24 differential kicks of 0.25 fC on r1 from 3.5 ns on, crowded at the crossings of r1, five to six cycles apart, 12 in each of two runs side by side | phase shift of each kick, node capacitance from the first kick's step, charge swing |
 | noise | `jitter_noise.sp`, a stage held at five input voltages from 0 to the ring's peak, with the next stage as load, on copies of the bias lines vtail and vpl; runs with every line real, every line noiseless, each line alone noiseless and each line alone real | differential current noise at the stage output at each point: white (at the ring frequency) and the excess over it on the estimate's band, for every run and for the tail, the two loads and the two npn of the held stage |
 | loop | RTL parameters of `rufous_logic` | tracking-gear words KP_TRK and KI_TRK, the detector LSB the gains were built for |
 
@@ -22,6 +22,19 @@ the circuit is typed into the bench. The copies in `jitter_dco.sp` are the DCO w
 bank (`benches/dco_held.sp`, the lines of spice/dco.sp less the twelve flip-flops), whose DAC holds
 its code from the operating point on. The ring then runs at its settled frequency within about
 2 ns, and a copy costs about 2.5 times less to simulate than through the bank.
+
+The kicks are placed on the reference copy's own crossings. The unkicked run gives its rising
+crossings of r1, a line fitted through them carries them over the kick runs, and each kick lands at
+its phase of a cycle five cycles after the one before. The phases crowd at the two crossings of r1,
+where the ISF peaks and then falls to less than half within a twelfth of a cycle, and thin out
+midway, where it changes slowly. With u the even phases (k + 1/2)/24, a kick sits at
+u - 0.6 sin(4 pi u) / (4 pi), so the kicks are 0.017 of a cycle apart at a crossing and 0.067
+midway. Each run takes every other phase, so both runs span the whole cycle.
+
+The samples are uneven, so every mean over the cycle weighs each sample by the phase span it stands
+for, half the way to each neighbour. The bench takes the ISF as the line through its samples on a
+grid of 1024 points, whose mean is exactly that weighted sum, and the noise at each grid point
+comes from the reference copy's stage input. Gamma rms is that of the samples by the same weights.
 
 Each kick's phase shift is the mean shift of the kicked copy's zero crossings against the
 reference copy, from 2.5 cycles after the kick to the next kick, less the same mean before it.
@@ -81,54 +94,84 @@ is a flat -150 dBc/Hz floor at 100 MHz.
 
 ## Figures
 
-Run: jitter bench at the typical corner on commit 6aa8809, schematic of every DCO cell
-(`signoff sim signoff/rufous_tick.toml jitter --corner typical`, 5.1 core-minutes). A second run
-on commit 49a8199 gave the same figures to the last digit printed (5.8 core-minutes).
+Run: jitter bench at the typical corner on commit d5b3418, schematic of every DCO cell
+(`signoff sim signoff/rufous_tick.toml jitter --corner typical`, 5.5 core-minutes), with the kicks
+crowded at the crossings of r1. The column for even kicks is the run on commit 6aa8809 (same
+circuit and decks, 24 kicks evenly spaced, the ISF read through the line between its samples).
 
-| Quantity | Value |
-|---|---|
-| lock point | band 6, code 170, ring at 3.1999 GHz in the kick run |
-| ring gain | 1.860 MHz a code (581 ppm), 5.81 ps a reference cycle a code |
-| ISF | Gamma rms 0.572, dc -0.004, on 43.9 fF differential at 0.213 V amplitude (9.35 fC) |
-| bias lines at the operating point | vtail 0.497920 V, vpl 0.984645 V, both copies within 0.001 mV |
-| white current noise, held stage | 8.1 to 9.5 pA/rtHz differential over the cycle (7.6 to 9.5 with the lines noiseless) |
-| excess at 1 MHz, held stage | 19 pA/rtHz at the crossing to 102 pA/rtHz switched, 56 pA/rtHz of it with the lines noiseless |
-| excess at 1 MHz, held stage switched, by device | conducting load 53 pA/rtHz, tail 17 pA/rtHz, npn below 0.01 pA/rtHz |
-| tracking gear | g_p 0.170, g_i 0.00362, closed-loop -3 dB at 4.31 MHz |
-| rms_ps (estimate) | 9.81 ps, 10 kHz to 50 MHz at 1.6 GHz |
+| Quantity | Crowded kicks, d5b3418 | Even kicks, 6aa8809 |
+|---|---|---|
+| lock point | band 6, code 170, ring at 3.1998 GHz in the kick run | band 6, code 170, ring at 3.1999 GHz |
+| ring gain | 1.860 MHz a code (581 ppm), 5.81 ps a reference cycle a code | the same |
+| ISF | Gamma rms 0.590, dc -0.004, on 44.6 fF differential at 0.213 V amplitude (9.49 fC) | Gamma rms 0.572, dc -0.004, on 43.9 fF (9.35 fC) |
+| bias lines at the operating point | vtail 0.497920 V, vpl 0.984645 V, both copies within 0.001 mV | the same |
+| white current noise, held stage | 8.1 to 9.5 pA/rtHz differential over the cycle (7.6 to 9.5 with the lines noiseless) | the same |
+| excess at 1 MHz, held stage | 19 pA/rtHz at the crossing to 102 pA/rtHz switched, 56 pA/rtHz of it with the lines noiseless | the same |
+| excess at 1 MHz, held stage switched, by device | conducting load 53 pA/rtHz, tail 17 pA/rtHz, npn below 0.01 pA/rtHz | the same |
+| tracking gear | g_p 0.170, g_i 0.00362, closed-loop -3 dB at 4.31 MHz | the same |
+| rms_ps (estimate) | 10.31 ps, 10 kHz to 50 MHz at 1.6 GHz | 9.81 ps |
 
-| Source | Estimate, ps rms | Share of the power | Planned, ps rms |
-|---|---|---|---|
-| DCO white | 6.99 | 50.8% | 2.8 (all DCO) |
-| DCO flicker, bias lines | 6.41 | 42.7% | |
-| DCO flicker, stage loads | 1.42 | 2.1% | |
-| DCO flicker, stage tail | 0.63 | 0.4% | |
-| DCO flicker, rest of the stage | 0.06 | below 0.1% | |
-| DCO flicker, stage npn | 0.004 | below 0.1% | |
-| sigma-delta | 1.78 | 3.3% | 1.5 |
-| detector quantisation | 0.82 | 0.7% | 0.7 |
-| reference | 0.18 | below 0.1% | 0.2 |
+The node capacitance differs because the first kick, whose step gives it, now lands at another
+phase. Only h enters the phase noise, so this moves Gamma and not the figure.
 
-The bias lines' part, one line at a time (same run):
+| Source | Crowded kicks, ps rms | Share of the power | Even kicks, ps rms | Planned, ps rms |
+|---|---|---|---|---|
+| DCO white | 7.09 | 47.3% | 6.99 | 2.8 (all DCO) |
+| DCO flicker, bias lines | 7.02 | 46.3% | 6.41 | |
+| DCO flicker, stage loads | 1.54 | 2.2% | 1.42 | |
+| DCO flicker, stage tail | 0.69 | 0.4% | 0.63 | |
+| DCO flicker, rest of the stage | 0.07 | below 0.1% | 0.06 | |
+| DCO flicker, stage npn | 0.004 | below 0.1% | 0.004 | |
+| sigma-delta | 1.78 | 3.0% | 1.78 | 1.5 |
+| detector quantisation | 0.83 | 0.6% | 0.82 | 0.7 |
+| reference | 0.18 | below 0.1% | 0.18 | 0.2 |
+| total | 10.31 | | 9.81 | |
 
-| Bias lines | DCO flicker, bias lines, ps rms |
-|---|---|
-| both real | 6.41 |
-| vtail alone real (vpl noiseless) | 8.81 |
-| vpl alone real (vtail noiseless) | 8.95 |
+The bias lines' part, one line at a time (same runs):
+
+| Bias lines | Crowded kicks, ps rms | Even kicks, ps rms |
+|---|---|---|
+| both real | 7.02 | 6.41 |
+| vtail alone real (vpl noiseless) | 9.64 | 8.81 |
+| vpl alone real (vtail noiseless) | 9.81 | 8.95 |
 
 Either line alone gives more than both together. The replica moves vpl to hold the swing when
 vtail moves, and the two effects on the stage partly cancel. Note that a filter on one line alone
-would therefore raise this part, from 6.4 to about 9 ps, unless the other line is filtered too.
+would therefore raise this part, from 7.0 to about 9.7 ps, unless the other line is filtered too.
 
-The limit is 10 ps (typical only) and the stretch goal 7 ps, so the limit is met by 0.19 ps and
-the stretch goal is missed. The margin is small against the estimate's own errors: the ISF's
-sampling likely reads 2 to 5% low (see Bench time), and the real lines' gate load matters, since a
-run of the same deck by hand with the four idle stages taken off the lines gives 10.64 ps (white
-8.07 ps). The bench prints two bounds beside the figure: 8.09 ps with the bias part taken as
-independent in each stage, and 9.93 ps with the stage's devices summed as one source that follows
-the stage's state. `doc/plots/phase_noise.png` shows the phase noise of each source and the total;
+The limit is 10 ps (typical only) and the stretch goal 7 ps, so the limit is missed by 0.31 ps and
+the row is open in `signoff/pending` until the DCO's second cut. The even kicks read low because
+they cut the top off the ISF's peak just before each crossing of r1. Between 0.93 and 0.99 of the
+cycle the line through the even kicks lies up to 0.09 ps below the 1.34 ps peak shift that the
+crowded kicks (both sets below) find, and between 0.42 and 0.48 up to 0.06 ps below; elsewhere the
+two agree within 0.04 ps. The even run's ISF with the d5b3418 run's noise and stage input gives
+9.87 ps, so the ISF alone makes the difference. The flicker terms sum the ISF against the sign of
+the stage input before squaring, so they moved most (bias lines +9.5%), and the white term least
+(+1.4%). The real lines' gate load matters as well: with the four idle stages taken off the lines,
+a hand run of the same noise deck gave 10.64 ps on the even kicks. The bench prints two bounds
+beside the figure: 8.33 ps with the bias part taken as independent in each stage, and 10.45 ps
+with the stage's devices summed as one source that follows the stage's state.
+`doc/plots/phase_noise.png` shows the phase noise of each source and the total on the even kicks;
 it is made by `tools/plot_phase_noise.py` from the run folder.
+
+### How many crowded kicks are enough
+
+These figures were read by hand outside the bench, with the bench's own functions, on the noise
+spectra of the d5b3418 run. The second set of 24 kicks comes from a hand run of the same kick decks
+on that commit, with every phase moved half a step of u later, so that the two sets interleave.
+
+| ISF | rms_ps |
+|---|---|
+| 24 crowded kicks (the bench) | 10.31 |
+| 24 crowded kicks, half a step later | 10.29 |
+| both sets, 48 kicks | 10.23 |
+| 24 even kicks of the 6aa8809 run, read the same way | 9.86 |
+
+The 24 crowded kicks read 0.8% above the 48, and the even kicks 3.6% below, within the 2 to 5%
+that the even counts had pointed to. The hand reading of the even run gives 9.86 ps where its bench
+run printed 9.81 ps; the 0.05 ps was not traced. A first cut held each sample flat over its span
+instead of drawing the line between samples (commit 273fc47). It read 10.54 ps, and 10.47 and
+10.27 ps for the shifted set and for 48 kicks, so it converged more slowly and was dropped.
 
 ### What moved the figure from 17.8 ps
 
@@ -179,12 +222,13 @@ new run's ISF and noise give 29.9 ps, so about 2.3 of the 2.9% come from the gai
 the ISF's sampling and the held DCO.
 
 The kick count stays at 24. From the same run, every other kick (12) gives 27.6 ps and every third
-(8) 23.2 ps, and a run with 12 kicks (commit d289982) gave 27.6 ps. The ISF falls from its peak to less than half
-within a twelfth of a cycle after each zero crossing of r1, and the flicker terms weigh the ISF by
-the sign of the stage input, so they depend on where that steep part falls. 12 evenly spaced kicks
-do not resolve it, and from the trend (8, 12 and 24 kicks) 24 still read 2 to 5% low. Kicks placed
-densely around the two crossings and sparsely elsewhere would resolve the shape with fewer runs;
-that is not built.
+(8) 23.2 ps, and a run with 12 kicks (commit d289982) gave 27.6 ps. The ISF falls from its peak to
+less than half within a twelfth of a cycle after each zero crossing of r1, and the flicker terms
+weigh the ISF by the sign of the stage input, so they depend on where that steep part falls. The
+kicks are therefore crowded at the two crossings (see How the bench works), which holds the figure
+within 0.8% of 48 kicks (see How many crowded kicks are enough). Placing them needs the unkicked run
+of both copies from 0 to 6 ns, which costs about a quarter of one kick run; the bench took 5.5
+core-minutes at typical on commit d5b3418 against 5.1 on commit 6aa8809.
 
 The five held points stay as well: leaving out the point at 0.65 of the peak gives 34.4 ps, and
 leaving out 0.15 and 0.65 together 15.0 ps, so the interpolation of the noise over the stage input
@@ -208,10 +252,10 @@ is itself coarse at five points. Five points a decade instead of ten moved the e
   copies, so their gates do not load the lines.
 - The detector LSB is 8 ps, the value the keeper calibration aims at and the RTL gains assume; it
   is not measured by this bench. Its gain is linear at one LSB per LSB.
-- The detector's gain is taken as linear. At 9.8 ps rms the time error often spans more than one
+- The detector's gain is taken as linear. At 10.3 ps rms the time error often spans more than one
   LSB of 8 ps, so the loop's gain varies with it, which the linear loop does not hold.
 - The sigma-delta's code error is white and uniform over one code, with no tones.
-- The ISF is sampled at 24 evenly spaced kicks, which read the flicker terms a few percent low
-  (see Bench time).
+- The ISF is the line through 24 kicks crowded at the crossings of r1, which reads the figure
+  0.8% above 48 kicks (see How many crowded kicks are enough).
 - The noise over the cycle is interpolated between five held input voltages, to which the flicker
   terms are sensitive (see Bench time).
