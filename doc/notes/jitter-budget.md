@@ -194,6 +194,11 @@ above 100 kHz. With the stage switched, E f of the held stage rises from 9.1e-15
 1.9e-14 A^2 at 10 MHz with the lines real, and stays near 3.1e-15 A^2 with the lines noiseless.
 The last row differs from the bench's 9.81 ps by the kick times that the hand analysis put back.
 
+Bench model takes the DCO's white period jitter through the same kick runs with 6 kicks, which
+are now crowded as well. Read by hand on the ISF of the 48 kicks above, 6 crowded kicks give the
+white term 17% high in power (8% in jitter), and 6 even kicks gave 0.63 to 0.98 of it, by where
+they fell in the cycle. Bench model has not been run with the crowded kicks.
+
 ## Bench time
 
 The bench took 32.5 minutes of wall time in the CI run of commit 5ce969c, with its kick runs and
