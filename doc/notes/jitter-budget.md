@@ -34,7 +34,8 @@ midway. Each run takes every other phase, so both runs span the whole cycle.
 The samples are uneven, so every mean over the cycle weighs each sample by the phase span it stands
 for, half the way to each neighbour. The bench takes the ISF as the line through its samples on a
 grid of 1024 points, whose mean is exactly that weighted sum, and the noise at each grid point
-comes from the reference copy's stage input. Gamma rms is that of the samples by the same weights.
+comes from the reference copy's stage input. The white term takes the line through h^2 in the same
+way, and Gamma rms is that of the samples by the same weights.
 
 Each kick's phase shift is the mean shift of the kicked copy's zero crossings against the
 reference copy, from 2.5 cycles after the kick to the next kick, less the same mean before it.
