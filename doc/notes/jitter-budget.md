@@ -97,7 +97,8 @@ is a flat -150 dBc/Hz floor at 100 MHz.
 
 Run: jitter bench at the typical corner on commit d5b3418, schematic of every DCO cell
 (`signoff sim signoff/rufous_tick.toml jitter --corner typical`, 5.5 core-minutes), with the kicks
-crowded at the crossings of r1. The column for even kicks is the run on commit 6aa8809 (same
+crowded at the crossings of r1. A second run on commit aada2ac gave the same 10.3118 ps (5.3
+core-minutes). The column for even kicks is the run on commit 6aa8809 (same
 circuit and decks, 24 kicks evenly spaced, the ISF read through the line between its samples).
 
 | Quantity | Crowded kicks, d5b3418 | Even kicks, 6aa8809 |
