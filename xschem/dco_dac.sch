@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {diode for the 50 uA bias, unit current 79 nA} -40 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=113.4u l=1u ng=378 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isum}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isums}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
