@@ -25,7 +25,7 @@ C {lab_pin.sym} 240 0 0 0 {name=l6 lab=vstat}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
 T {half a stage static tail, to save current} 220 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M2 w=8u l=0.26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M2 w=4u l=0.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l9 lab=rep}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vpl}
 C {lab_pin.sym} 540 -30 0 0 {name=l11 lab=vdd_cml}

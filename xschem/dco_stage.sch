@@ -37,13 +37,13 @@ C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vstat}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
 T {static tail, 40 units of 0.625 um by 1 um: 150 uA, two thirds or more of the current in every band} 480 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M2 w=16u l=0.26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M2 w=8u l=0.26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=vpl}
 C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=vdd_cml}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vdd_cml}
 T {triode load, gate from the replica; twice the minimum length for its flicker} 740 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M3 w=16u l=0.26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M3 w=8u l=0.26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=vpl}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd_cml}
