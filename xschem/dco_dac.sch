@@ -39,12 +39,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {diode for the 50 uA bias, unit current 79 nA} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=113.4u l=1u ng=378 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=127.2u l=1u ng=424 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isums}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {static base, 378 units (30 uA) into its own mirror: the stage tails take it through the filter} 220 50 0 0 0.15 0.15 {}
+T {static base, 424 units (34 uA) into its own mirror: the stage tails take it through the filter} 220 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M10 w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=h0}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ibias}
@@ -249,12 +249,12 @@ C {lab_pin.sym} 1540 1040 0 0 {name=l136 lab=isum}
 C {lab_pin.sym} 1580 1010 0 0 {name=l137 lab=vdd_cml}
 C {lab_pin.sym} 1580 1040 0 0 {name=l138 lab=vdd_cml}
 T {summing diode of the code part, 0.3 um for a fast summing node} 1520 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1040 0 0 {name=M4 w=8u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1040 0 0 {name=M4 w=9u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 1070 0 0 {name=l139 lab=vtail}
 C {lab_pin.sym} 1800 1040 0 0 {name=l140 lab=isum}
 C {lab_pin.sym} 1840 1010 0 0 {name=l141 lab=vdd_cml}
 C {lab_pin.sym} 1840 1040 0 0 {name=l142 lab=vdd_cml}
-T {1:2 copy into the code diode, so the code diode runs faster} 1780 1090 0 0 0.15 0.15 {}
+T {1:2.25 copy into the code diode, so the code diode runs faster} 1780 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M5 w=6.9u l=0.26u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l143 lab=vtail}
 C {lab_pin.sym} -20 1300 0 0 {name=l144 lab=vtail}

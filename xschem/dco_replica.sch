@@ -137,13 +137,13 @@ C {lab_pin.sym} -20 4000 0 0 {name=l1075 lab=vtail}
 C {lab_pin.sym} 20 4030 0 0 {name=l1076 lab=vss}
 C {lab_pin.sym} 20 4000 0 0 {name=l1077 lab=vss}
 T {half a stage code tail} -40 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=M14 w=4.375u l=1u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=M14 w=5u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3970 0 0 {name=l1078 lab=rtail}
 C {lab_pin.sym} 240 4000 0 0 {name=l1079 lab=vstat}
 C {lab_pin.sym} 280 4030 0 0 {name=l1080 lab=rs0}
 C {lab_pin.sym} 280 4000 0 0 {name=l1081 lab=vss}
 T {band 0 segment, static, half of the stage} 220 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=M15 w=1.05u l=0.26u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=M15 w=1.2u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3970 0 0 {name=l1082 lab=rtail}
 C {lab_pin.sym} 500 4000 0 0 {name=l1083 lab=vtail}
 C {lab_pin.sym} 540 4030 0 0 {name=l1084 lab=rs0}
@@ -155,13 +155,13 @@ C {lab_pin.sym} 760 4000 0 0 {name=l1087 lab=b0}
 C {lab_pin.sym} 800 4030 0 0 {name=l1088 lab=vss}
 C {lab_pin.sym} 800 4000 0 0 {name=l1089 lab=vss}
 T {segment switch, half of the stage} 740 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4000 0 0 {name=M17 w=10.625u l=1u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4000 0 0 {name=M17 w=11.25u l=1u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3970 0 0 {name=l1090 lab=rtail}
 C {lab_pin.sym} 1020 4000 0 0 {name=l1091 lab=vstat}
 C {lab_pin.sym} 1060 4030 0 0 {name=l1092 lab=rs1}
 C {lab_pin.sym} 1060 4000 0 0 {name=l1093 lab=vss}
 T {band 1 segment, static} 1000 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 4000 0 0 {name=M18 w=2.55u l=0.26u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 4000 0 0 {name=M18 w=2.7u l=0.26u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 3970 0 0 {name=l1094 lab=rtail}
 C {lab_pin.sym} 1280 4000 0 0 {name=l1095 lab=vtail}
 C {lab_pin.sym} 1320 4030 0 0 {name=l1096 lab=rs1}

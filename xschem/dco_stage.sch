@@ -49,11 +49,11 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=vpl}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd_cml}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd_cml}
 T {load, as M2} 1000 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=7.8u l=7.8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=7.5u l=7.5u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=cbn}
-T {band 2 capacitor: bands 0 to 3 run about 2.05 times slower} 1260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=7.8u l=7.8u model=cap_cmim spiceprefix=X m=1}
+T {band 2 capacitor: sized so that bands 3 to 4 step like the others} 1260 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=7.5u l=7.5u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l23 lab=outp}
 C {lab_pin.sym} 1560 30 0 0 {name=l24 lab=cbp}
 T {as C1} 1520 50 0 0 0.15 0.15 {}
@@ -69,11 +69,11 @@ C {lab_pin.sym} -20 260 0 0 {name=l30 lab=capon}
 C {lab_pin.sym} 20 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l32 lab=vss}
 T {as M4} -40 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=C8 w=5.5u l=5.5u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=C8 w=5.2u l=5.2u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 260 290 0 0 {name=l34 lab=fixn}
 T {fixed load to fixn (vss in the ring); the buffer ties it to its own output, so it carries only the /2} 220 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C9 w=5.5u l=5.5u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C9 w=5.2u l=5.2u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 520 230 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 520 290 0 0 {name=l36 lab=fixp}
 T {as C8} 480 310 0 0 0.15 0.15 {}
@@ -103,13 +103,13 @@ C {lab_pin.sym} -20 4000 0 0 {name=l1049 lab=vtail}
 C {lab_pin.sym} 20 4030 0 0 {name=l1050 lab=vss}
 C {lab_pin.sym} 20 4000 0 0 {name=l1051 lab=vss}
 T {code tail, 40 units of 0.15 um by 0.26 um: up to 72 uA} -40 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=M7 w=8.75u l=1u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=M7 w=10u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3970 0 0 {name=l1052 lab=tail}
 C {lab_pin.sym} 240 4000 0 0 {name=l1053 lab=vstat}
 C {lab_pin.sym} 280 4030 0 0 {name=l1054 lab=s0}
 C {lab_pin.sym} 280 4000 0 0 {name=l1055 lab=vss}
-T {band 0 segment, static: 0.35 of the main tail} 220 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=M8 w=2.1u l=0.26u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band 0 segment, static: 0.4 of the main tail} 220 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=M8 w=2.4u l=0.26u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3970 0 0 {name=l1056 lab=tail}
 C {lab_pin.sym} 500 4000 0 0 {name=l1057 lab=vtail}
 C {lab_pin.sym} 540 4030 0 0 {name=l1058 lab=s0}
@@ -121,13 +121,13 @@ C {lab_pin.sym} 760 4000 0 0 {name=l1061 lab=b0}
 C {lab_pin.sym} 800 4030 0 0 {name=l1062 lab=vss}
 C {lab_pin.sym} 800 4000 0 0 {name=l1063 lab=vss}
 T {segment switch, a few mV at full current} 740 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4000 0 0 {name=M10 w=21.25u l=1u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4000 0 0 {name=M10 w=22.5u l=1u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3970 0 0 {name=l1064 lab=tail}
 C {lab_pin.sym} 1020 4000 0 0 {name=l1065 lab=vstat}
 C {lab_pin.sym} 1060 4030 0 0 {name=l1066 lab=s1}
 C {lab_pin.sym} 1060 4000 0 0 {name=l1067 lab=vss}
-T {band 1 segment, static: 0.85 of the main tail} 1000 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 4000 0 0 {name=M11 w=5.1u l=0.26u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band 1 segment, static: 0.9 of the main tail, so bands 0 to 3 step about 24%, 21% and 12%} 1000 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 4000 0 0 {name=M11 w=5.4u l=0.26u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 3970 0 0 {name=l1068 lab=tail}
 C {lab_pin.sym} 1280 4000 0 0 {name=l1069 lab=vtail}
 C {lab_pin.sym} 1320 4030 0 0 {name=l1070 lab=s1}
