@@ -29,9 +29,10 @@ C {opin.sym} -400 630 0 0 {name=p22 lab=vtail}
 C {opin.sym} -400 660 0 0 {name=p26 lab=vstat}
 C {opin.sym} -400 690 0 0 {name=p27 lab=b0}
 C {opin.sym} -400 720 0 0 {name=p28 lab=b1}
-C {iopin.sym} -400 750 0 0 {name=p23 lab=vdd}
-C {iopin.sym} -400 780 0 0 {name=p24 lab=vdd_cml}
-C {iopin.sym} -400 810 0 0 {name=p25 lab=vss}
+C {opin.sym} -400 750 0 0 {name=p29 lab=vcas}
+C {iopin.sym} -400 780 0 0 {name=p23 lab=vdd}
+C {iopin.sym} -400 810 0 0 {name=p24 lab=vdd_cml}
+C {iopin.sym} -400 840 0 0 {name=p25 lab=vss}
 T {DCO tail DAC: a static base through an RC filter, and a 9-bit binary steering DAC into the code diode} -400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=189u l=1u ng=630 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
@@ -39,12 +40,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {diode for the 50 uA bias, unit current 79 nA} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=127.2u l=1u ng=424 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=118.2u l=1u ng=394 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isums}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {static base, 424 units (34 uA) into its own mirror: the stage tails take it through the filter} 220 50 0 0 0.15 0.15 {}
+T {static base, 394 units (31 uA) into its own mirror: the stage tails take it through the filter} 220 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M10 w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=h0}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ibias}
@@ -244,17 +245,17 @@ C {lab_pin.sym} 1300 1010 0 0 {name=l133 lab=s8}
 C {lab_pin.sym} 1300 1070 0 0 {name=l134 lab=vss}
 T {steering node} 1260 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1040 0 0 {name=M3 w=4u l=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1070 0 0 {name=l135 lab=isum}
+C {lab_pin.sym} 1580 1070 0 0 {name=l135 lab=isd}
 C {lab_pin.sym} 1540 1040 0 0 {name=l136 lab=isum}
 C {lab_pin.sym} 1580 1010 0 0 {name=l137 lab=vdd_cml}
 C {lab_pin.sym} 1580 1040 0 0 {name=l138 lab=vdd_cml}
 T {summing diode of the code part, 0.3 um for a fast summing node} 1520 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1040 0 0 {name=M4 w=9u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 1070 0 0 {name=l139 lab=vtail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1040 0 0 {name=M4 w=10.4u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 1070 0 0 {name=l139 lab=itd}
 C {lab_pin.sym} 1800 1040 0 0 {name=l140 lab=isum}
 C {lab_pin.sym} 1840 1010 0 0 {name=l141 lab=vdd_cml}
 C {lab_pin.sym} 1840 1040 0 0 {name=l142 lab=vdd_cml}
-T {1:2.25 copy into the code diode, so the code diode runs faster} 1780 1090 0 0 0.15 0.15 {}
+T {1:2.6 copy into the code diode: the code part is a third of the current at full scale, and the code diode runs faster} 1780 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M5 w=6.9u l=0.26u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l143 lab=vtail}
 C {lab_pin.sym} -20 1300 0 0 {name=l144 lab=vtail}
@@ -379,16 +380,16 @@ C {sg13g2_pr/cap_cpara.sym} 520 4000 0 0 {name=C29 C=1f model=cparasitic spicepr
 C {lab_pin.sym} 520 3970 0 0 {name=l2063 lab=h9}
 C {lab_pin.sym} 520 4030 0 0 {name=l2064 lab=vss}
 T {cascode node} 480 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 4000 0 0 {name=M50 w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 4000 0 0 {name=M50 w=16u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 3970 0 0 {name=l2065 lab=vdd_cml}
 C {lab_pin.sym} 760 4000 0 0 {name=l2066 lab=isums}
-C {lab_pin.sym} 800 4030 0 0 {name=l2067 lab=isums}
+C {lab_pin.sym} 800 4030 0 0 {name=l2067 lab=ssd}
 C {lab_pin.sym} 800 4000 0 0 {name=l2068 lab=vdd_cml}
 T {static diode of the base current} 740 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 4000 0 0 {name=M51 w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 4000 0 0 {name=M51 w=16u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 3970 0 0 {name=l2069 lab=vdd_cml}
 C {lab_pin.sym} 1020 4000 0 0 {name=l2070 lab=isums}
-C {lab_pin.sym} 1060 4030 0 0 {name=l2071 lab=vsd}
+C {lab_pin.sym} 1060 4030 0 0 {name=l2071 lab=std}
 C {lab_pin.sym} 1060 4000 0 0 {name=l2072 lab=vdd_cml}
 T {1:1 copy into the static diode} 1000 4050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 4000 0 0 {name=M52 w=5u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -433,3 +434,67 @@ C {lab_pin.sym} 1020 4260 0 0 {name=l2096 lab=seg1}
 C {lab_pin.sym} 1060 4290 0 0 {name=l2097 lab=vss}
 C {lab_pin.sym} 1060 4260 0 0 {name=l2098 lab=vss}
 T {as M60} 1000 4310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4690 0 0 {name=M56 w=4u l=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4660 0 0 {name=l3100 lab=isd}
+C {lab_pin.sym} -20 4690 0 0 {name=l3101 lab=vpc}
+C {lab_pin.sym} 20 4720 0 0 {name=l3102 lab=isum}
+C {lab_pin.sym} 20 4690 0 0 {name=l3103 lab=vdd_cml}
+T {summing cascode: the diode sees the drain voltage of its copy} -40 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 4690 0 0 {name=M57 w=10.4u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 4660 0 0 {name=l3104 lab=itd}
+C {lab_pin.sym} 240 4690 0 0 {name=l3105 lab=vpc}
+C {lab_pin.sym} 280 4720 0 0 {name=l3106 lab=vtail}
+C {lab_pin.sym} 280 4690 0 0 {name=l3107 lab=vdd_cml}
+T {cascode of the copy} 220 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4690 0 0 {name=M58 w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 4660 0 0 {name=l3108 lab=ssd}
+C {lab_pin.sym} 500 4690 0 0 {name=l3109 lab=vpc}
+C {lab_pin.sym} 540 4720 0 0 {name=l3110 lab=isums}
+C {lab_pin.sym} 540 4690 0 0 {name=l3111 lab=vdd_cml}
+T {static cascode, as M56} 480 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 4690 0 0 {name=M59 w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 4660 0 0 {name=l3112 lab=std}
+C {lab_pin.sym} 760 4690 0 0 {name=l3113 lab=vpc}
+C {lab_pin.sym} 800 4720 0 0 {name=l3114 lab=vsd}
+C {lab_pin.sym} 800 4690 0 0 {name=l3115 lab=vdd_cml}
+T {static cascode of the copy} 740 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 4690 0 0 {name=M64 w=19.2u l=1u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 4660 0 0 {name=l3116 lab=vpc}
+C {lab_pin.sym} 1020 4690 0 0 {name=l3117 lab=ibias}
+C {lab_pin.sym} 1060 4720 0 0 {name=l3118 lab=vss}
+C {lab_pin.sym} 1060 4690 0 0 {name=l3119 lab=vss}
+T {PMOS cascode bias, 64 units (5 uA)} 1000 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 4690 0 0 {name=M65 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 4660 0 0 {name=l3120 lab=vdd_cml}
+C {lab_pin.sym} 1280 4690 0 0 {name=l3121 lab=vpc}
+C {lab_pin.sym} 1320 4720 0 0 {name=l3122 lab=vpc}
+C {lab_pin.sym} 1320 4690 0 0 {name=l3123 lab=vdd_cml}
+T {narrow diode: vpc sits about 1 V below vdd_cml, 0.3 V under the mirror gates} 1260 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4690 0 0 {name=M66 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 4660 0 0 {name=l3124 lab=vdd_cml}
+C {lab_pin.sym} 1540 4690 0 0 {name=l3125 lab=isums}
+C {lab_pin.sym} 1580 4720 0 0 {name=l3126 lab=vcas}
+C {lab_pin.sym} 1580 4690 0 0 {name=l3127 lab=vdd_cml}
+T {tail cascode bias, an eighth of the static current} 1520 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 4690 0 0 {name=M67 w=0.15u l=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 4660 0 0 {name=l3128 lab=vcas}
+C {lab_pin.sym} 1800 4690 0 0 {name=l3129 lab=vcas}
+C {lab_pin.sym} 1840 4720 0 0 {name=l3130 lab=vss}
+C {lab_pin.sym} 1840 4690 0 0 {name=l3131 lab=vss}
+T {narrow long diode: vcas about 0.8 V, so the tails keep 0.3 V} 1780 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4950 0 0 {name=C32 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 4920 0 0 {name=l3132 lab=vpc}
+C {lab_pin.sym} 0 4980 0 0 {name=l3133 lab=vss}
+T {cascode bias line} -40 5000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 4950 0 0 {name=C33 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 4920 0 0 {name=l3134 lab=vcas}
+C {lab_pin.sym} 260 4980 0 0 {name=l3135 lab=vss}
+T {cascode bias line to five stages} 220 5000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 520 4950 0 0 {name=C34 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 520 4920 0 0 {name=l3136 lab=isd}
+C {lab_pin.sym} 520 4980 0 0 {name=l3137 lab=vss}
+T {cascode node} 480 5000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 780 4950 0 0 {name=C35 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 780 4920 0 0 {name=l3138 lab=itd}
+C {lab_pin.sym} 780 4980 0 0 {name=l3139 lab=vss}
+T {cascode node} 740 5000 0 0 0.15 0.15 {}

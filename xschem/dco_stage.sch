@@ -12,12 +12,13 @@ C {ipin.sym} -400 120 0 0 {name=p5 lab=vtail}
 C {ipin.sym} -400 150 0 0 {name=p12 lab=vstat}
 C {ipin.sym} -400 180 0 0 {name=p13 lab=b0}
 C {ipin.sym} -400 210 0 0 {name=p14 lab=b1}
-C {ipin.sym} -400 240 0 0 {name=p6 lab=vpl}
-C {ipin.sym} -400 270 0 0 {name=p7 lab=capon}
-C {iopin.sym} -400 300 0 0 {name=p8 lab=vdd_cml}
-C {iopin.sym} -400 330 0 0 {name=p9 lab=vss}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=fixp}
-C {iopin.sym} -400 390 0 0 {name=p11 lab=fixn}
+C {ipin.sym} -400 240 0 0 {name=p15 lab=vcas}
+C {ipin.sym} -400 270 0 0 {name=p6 lab=vpl}
+C {ipin.sym} -400 300 0 0 {name=p7 lab=capon}
+C {iopin.sym} -400 330 0 0 {name=p8 lab=vdd_cml}
+C {iopin.sym} -400 360 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 390 0 0 {name=p10 lab=fixp}
+C {iopin.sym} -400 420 0 0 {name=p11 lab=fixn}
 T {DCO ring stage: npn13G2 pair, replica-biased PMOS triode loads, switched band capacitor} -400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outn}
@@ -32,7 +33,7 @@ C {lab_pin.sym} 280 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
 T {pair with Q1} 220 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M1 w=25u l=1u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=tail}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=foot}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vstat}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
@@ -98,19 +99,19 @@ C {lab_pin.sym} 1820 230 0 0 {name=l45 lab=cbp}
 C {lab_pin.sym} 1820 290 0 0 {name=l46 lab=vss}
 T {switch node} 1780 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=M6 w=6u l=0.26u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3970 0 0 {name=l1048 lab=tail}
+C {lab_pin.sym} 20 3970 0 0 {name=l1048 lab=foot}
 C {lab_pin.sym} -20 4000 0 0 {name=l1049 lab=vtail}
 C {lab_pin.sym} 20 4030 0 0 {name=l1050 lab=vss}
 C {lab_pin.sym} 20 4000 0 0 {name=l1051 lab=vss}
 T {code tail, 40 units of 0.15 um by 0.26 um: up to 72 uA} -40 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=M7 w=10u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3970 0 0 {name=l1052 lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=M7 w=8.75u l=1u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3970 0 0 {name=l1052 lab=foot}
 C {lab_pin.sym} 240 4000 0 0 {name=l1053 lab=vstat}
 C {lab_pin.sym} 280 4030 0 0 {name=l1054 lab=s0}
 C {lab_pin.sym} 280 4000 0 0 {name=l1055 lab=vss}
-T {band 0 segment, static: 0.4 of the main tail} 220 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=M8 w=2.4u l=0.26u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 3970 0 0 {name=l1056 lab=tail}
+T {band 0 segment, static: 0.35 of the main tail} 220 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=M8 w=2.1u l=0.26u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3970 0 0 {name=l1056 lab=foot}
 C {lab_pin.sym} 500 4000 0 0 {name=l1057 lab=vtail}
 C {lab_pin.sym} 540 4030 0 0 {name=l1058 lab=s0}
 C {lab_pin.sym} 540 4000 0 0 {name=l1059 lab=vss}
@@ -121,19 +122,19 @@ C {lab_pin.sym} 760 4000 0 0 {name=l1061 lab=b0}
 C {lab_pin.sym} 800 4030 0 0 {name=l1062 lab=vss}
 C {lab_pin.sym} 800 4000 0 0 {name=l1063 lab=vss}
 T {segment switch, a few mV at full current} 740 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4000 0 0 {name=M10 w=22.5u l=1u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 3970 0 0 {name=l1064 lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4000 0 0 {name=M10 w=20u l=1u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3970 0 0 {name=l1064 lab=foot}
 C {lab_pin.sym} 1020 4000 0 0 {name=l1065 lab=vstat}
 C {lab_pin.sym} 1060 4030 0 0 {name=l1066 lab=s1}
 C {lab_pin.sym} 1060 4000 0 0 {name=l1067 lab=vss}
-T {band 1 segment, static: 0.9 of the main tail, so bands 0 to 3 step about 24%, 21% and 12%} 1000 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 4000 0 0 {name=M11 w=5.4u l=0.26u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 3970 0 0 {name=l1068 lab=tail}
+T {band 1 segment, static: 0.8 of the main tail} 1000 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 4000 0 0 {name=M11 w=4.8u l=0.26u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3970 0 0 {name=l1068 lab=foot}
 C {lab_pin.sym} 1280 4000 0 0 {name=l1069 lab=vtail}
 C {lab_pin.sym} 1320 4030 0 0 {name=l1070 lab=s1}
 C {lab_pin.sym} 1320 4000 0 0 {name=l1071 lab=vss}
 T {band 1 segment, code} 1260 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4000 0 0 {name=M12 w=6u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4000 0 0 {name=M12 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 3970 0 0 {name=l1072 lab=s1}
 C {lab_pin.sym} 1540 4000 0 0 {name=l1073 lab=b1}
 C {lab_pin.sym} 1580 4030 0 0 {name=l1074 lab=vss}
@@ -147,3 +148,35 @@ C {sg13g2_pr/cap_cpara.sym} 0 4260 0 0 {name=C11 C=2f model=cparasitic spicepref
 C {lab_pin.sym} 0 4230 0 0 {name=l1078 lab=s1}
 C {lab_pin.sym} 0 4290 0 0 {name=l1079 lab=vss}
 T {segment node} -40 4310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4690 0 0 {name=M13 w=40u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4660 0 0 {name=l2081 lab=tail}
+C {lab_pin.sym} -20 4690 0 0 {name=l2082 lab=vcas}
+C {lab_pin.sym} 20 4720 0 0 {name=l2083 lab=foot}
+C {lab_pin.sym} 20 4690 0 0 {name=l2084 lab=vss}
+T {tail cascode: the tails see a fixed drain, so vdd_cml and the swing no longer move the current} -40 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 4690 0 0 {name=C12 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 4660 0 0 {name=l2085 lab=foot}
+C {lab_pin.sym} 260 4720 0 0 {name=l2086 lab=vss}
+T {cascode node} 220 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5120 0 0 {name=M14 w=6.25u l=1u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5090 0 0 {name=l3088 lab=foot}
+C {lab_pin.sym} -20 5120 0 0 {name=l3089 lab=vstat}
+C {lab_pin.sym} 20 5150 0 0 {name=l3090 lab=sy}
+C {lab_pin.sym} 20 5120 0 0 {name=l3091 lab=vss}
+T {segment under both band bits, static: 0.25, so the four levels step by 1.35, 1.33 and 1.33} -40 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 5120 0 0 {name=M15 w=1.5u l=0.26u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 5090 0 0 {name=l3092 lab=foot}
+C {lab_pin.sym} 240 5120 0 0 {name=l3093 lab=vtail}
+C {lab_pin.sym} 280 5150 0 0 {name=l3094 lab=sy}
+C {lab_pin.sym} 280 5120 0 0 {name=l3095 lab=vss}
+T {as M14, code} 220 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5120 0 0 {name=M16 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5090 0 0 {name=l3096 lab=sy}
+C {lab_pin.sym} 500 5120 0 0 {name=l3097 lab=b0}
+C {lab_pin.sym} 540 5150 0 0 {name=l3098 lab=s1}
+C {lab_pin.sym} 540 5120 0 0 {name=l3099 lab=vss}
+T {band 0 switch, in series with the band 1 switch} 480 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 780 5120 0 0 {name=C13 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 780 5090 0 0 {name=l3100 lab=sy}
+C {lab_pin.sym} 780 5150 0 0 {name=l3101 lab=vss}
+T {segment node} 740 5170 0 0 0.15 0.15 {}
