@@ -60,8 +60,8 @@ xbq8 q8 q8s vdd 0 sg13g2_buf_1
 xbqn8 qn8 qn8s vdd 0 sg13g2_buf_1
 
 * tail DAC and swing replica, as in the DCO
-xdac ibd seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 vtail vstat b0 b1 vcas vdd vdd_cml 0 dco_dac
-xrep vtail vstat b0 b1 vcas ibd vpl vdd_cml 0 dco_replica
+xdac ibd seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 vtail vstat b0 b1 b01 vcas vdd vdd_cml 0 dco_dac
+xrep vtail vstat b0 b1 b01 vcas ibd vpl vdd_cml 0 dco_replica
 
 * noiseless copies of vtail and vpl for the local copies: the gates draw no current, so they hold the same voltage
 rtail vtail vtailq 1e9 noisy=0
@@ -70,57 +70,57 @@ rpl vpl vplq 1e9 noisy=0
 cpl vplq 0 1
 
 * common mode of the ring from a stage with its output fed back to its input, copied without load
-xcm cmn cmp cmp cmn vtail vstat b0 b1 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xcm cmn cmp cmp cmn vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
 ecm cm 0 cmp 0 1
 
 * bias point 1
 vin1p in1p cm {vd1/2}
 vin1n in1n cm {-vd1/2}
-xts1 in1p in1n s1p s1n vtail vstat b0 b1 vcas vpl capon vdd_cml 0 0 0 dco_stage
-xls1 s1p s1n ls1p ls1n vtail vstat b0 b1 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xts1 in1p in1n s1p s1n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xls1 s1p s1n ls1p ls1n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
 is1 s1n s1p dc 0 ac 0
-xtl1 in1p in1n l1p l1n vtailq vstat b0 b1 vcas vplq capon vdd_cml 0 0 0 dco_stage
-xll1 l1p l1n ll1p ll1n vtailq vstat b0 b1 vcas vplq capon vdd_cml 0 0 0 dco_stage
+xtl1 in1p in1n l1p l1n vtailq vstat b0 b1 b01 vcas vplq capon vdd_cml 0 0 0 dco_stage
+xll1 l1p l1n ll1p ll1n vtailq vstat b0 b1 b01 vcas vplq capon vdd_cml 0 0 0 dco_stage
 il1 l1n l1p dc 0 ac 0
 
 * bias point 2
 vin2p in2p cm {vd2/2}
 vin2n in2n cm {-vd2/2}
-xts2 in2p in2n s2p s2n vtail vstat b0 b1 vcas vpl capon vdd_cml 0 0 0 dco_stage
-xls2 s2p s2n ls2p ls2n vtail vstat b0 b1 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xts2 in2p in2n s2p s2n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xls2 s2p s2n ls2p ls2n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
 is2 s2n s2p dc 0 ac 0
-xtl2 in2p in2n l2p l2n vtailq vstat b0 b1 vcas vplq capon vdd_cml 0 0 0 dco_stage
-xll2 l2p l2n ll2p ll2n vtailq vstat b0 b1 vcas vplq capon vdd_cml 0 0 0 dco_stage
+xtl2 in2p in2n l2p l2n vtailq vstat b0 b1 b01 vcas vplq capon vdd_cml 0 0 0 dco_stage
+xll2 l2p l2n ll2p ll2n vtailq vstat b0 b1 b01 vcas vplq capon vdd_cml 0 0 0 dco_stage
 il2 l2n l2p dc 0 ac 0
 
 * bias point 3
 vin3p in3p cm {vd3/2}
 vin3n in3n cm {-vd3/2}
-xts3 in3p in3n s3p s3n vtail vstat b0 b1 vcas vpl capon vdd_cml 0 0 0 dco_stage
-xls3 s3p s3n ls3p ls3n vtail vstat b0 b1 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xts3 in3p in3n s3p s3n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xls3 s3p s3n ls3p ls3n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
 is3 s3n s3p dc 0 ac 0
-xtl3 in3p in3n l3p l3n vtailq vstat b0 b1 vcas vplq capon vdd_cml 0 0 0 dco_stage
-xll3 l3p l3n ll3p ll3n vtailq vstat b0 b1 vcas vplq capon vdd_cml 0 0 0 dco_stage
+xtl3 in3p in3n l3p l3n vtailq vstat b0 b1 b01 vcas vplq capon vdd_cml 0 0 0 dco_stage
+xll3 l3p l3n ll3p ll3n vtailq vstat b0 b1 b01 vcas vplq capon vdd_cml 0 0 0 dco_stage
 il3 l3n l3p dc 0 ac 0
 
 * bias point 4
 vin4p in4p cm {vd4/2}
 vin4n in4n cm {-vd4/2}
-xts4 in4p in4n s4p s4n vtail vstat b0 b1 vcas vpl capon vdd_cml 0 0 0 dco_stage
-xls4 s4p s4n ls4p ls4n vtail vstat b0 b1 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xts4 in4p in4n s4p s4n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xls4 s4p s4n ls4p ls4n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
 is4 s4n s4p dc 0 ac 0
-xtl4 in4p in4n l4p l4n vtailq vstat b0 b1 vcas vplq capon vdd_cml 0 0 0 dco_stage
-xll4 l4p l4n ll4p ll4n vtailq vstat b0 b1 vcas vplq capon vdd_cml 0 0 0 dco_stage
+xtl4 in4p in4n l4p l4n vtailq vstat b0 b1 b01 vcas vplq capon vdd_cml 0 0 0 dco_stage
+xll4 l4p l4n ll4p ll4n vtailq vstat b0 b1 b01 vcas vplq capon vdd_cml 0 0 0 dco_stage
 il4 l4n l4p dc 0 ac 0
 
 * bias point 5
 vin5p in5p cm {vd5/2}
 vin5n in5n cm {-vd5/2}
-xts5 in5p in5n s5p s5n vtail vstat b0 b1 vcas vpl capon vdd_cml 0 0 0 dco_stage
-xls5 s5p s5n ls5p ls5n vtail vstat b0 b1 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xts5 in5p in5n s5p s5n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xls5 s5p s5n ls5p ls5n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
 is5 s5n s5p dc 0 ac 0
-xtl5 in5p in5n l5p l5n vtailq vstat b0 b1 vcas vplq capon vdd_cml 0 0 0 dco_stage
-xll5 l5p l5n ll5p ll5n vtailq vstat b0 b1 vcas vplq capon vdd_cml 0 0 0 dco_stage
+xtl5 in5p in5n l5p l5n vtailq vstat b0 b1 b01 vcas vplq capon vdd_cml 0 0 0 dco_stage
+xll5 l5p l5n ll5p ll5n vtailq vstat b0 b1 b01 vcas vplq capon vdd_cml 0 0 0 dco_stage
 il5 l5n l5p dc 0 ac 0
 
 .control

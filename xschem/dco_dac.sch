@@ -29,10 +29,11 @@ C {opin.sym} -400 630 0 0 {name=p22 lab=vtail}
 C {opin.sym} -400 660 0 0 {name=p26 lab=vstat}
 C {opin.sym} -400 690 0 0 {name=p27 lab=b0}
 C {opin.sym} -400 720 0 0 {name=p28 lab=b1}
-C {opin.sym} -400 750 0 0 {name=p29 lab=vcas}
-C {iopin.sym} -400 780 0 0 {name=p23 lab=vdd}
-C {iopin.sym} -400 810 0 0 {name=p24 lab=vdd_cml}
-C {iopin.sym} -400 840 0 0 {name=p25 lab=vss}
+C {opin.sym} -400 750 0 0 {name=p30 lab=b01}
+C {opin.sym} -400 780 0 0 {name=p29 lab=vcas}
+C {iopin.sym} -400 810 0 0 {name=p23 lab=vdd}
+C {iopin.sym} -400 840 0 0 {name=p24 lab=vdd_cml}
+C {iopin.sym} -400 870 0 0 {name=p25 lab=vss}
 T {DCO tail DAC: a static base through an RC filter, and a 9-bit binary steering DAC into the code diode} -400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=189u l=1u ng=630 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
@@ -410,25 +411,25 @@ C {sg13g2_pr/cap_cpara.sym} 0 4260 0 0 {name=C31 C=5f model=cparasitic spicepref
 C {lab_pin.sym} 0 4230 0 0 {name=l2081 lab=isums}
 C {lab_pin.sym} 0 4290 0 0 {name=l2082 lab=vss}
 T {static mirror gate} -40 4310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 4260 0 0 {name=M60 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 4260 0 0 {name=M60 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 4230 0 0 {name=l2083 lab=vdd}
 C {lab_pin.sym} 240 4260 0 0 {name=l2084 lab=seg0}
 C {lab_pin.sym} 280 4290 0 0 {name=l2085 lab=b0}
 C {lab_pin.sym} 280 4260 0 0 {name=l2086 lab=vdd}
-T {band bit 0 back to true level for the tail segments} 220 4310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4260 0 0 {name=M61 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band bit 0 back to true level for the tail segments; strong, because it drives the segment switches and dummies of six stages} 220 4310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4260 0 0 {name=M61 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 4230 0 0 {name=l2087 lab=b0}
 C {lab_pin.sym} 500 4260 0 0 {name=l2088 lab=seg0}
 C {lab_pin.sym} 540 4290 0 0 {name=l2089 lab=vss}
 C {lab_pin.sym} 540 4260 0 0 {name=l2090 lab=vss}
 T {as M60} 480 4310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 4260 0 0 {name=M62 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 4260 0 0 {name=M62 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 4230 0 0 {name=l2091 lab=vdd}
 C {lab_pin.sym} 760 4260 0 0 {name=l2092 lab=seg1}
 C {lab_pin.sym} 800 4290 0 0 {name=l2093 lab=b1}
 C {lab_pin.sym} 800 4260 0 0 {name=l2094 lab=vdd}
 T {band bit 1, as M60} 740 4310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4260 0 0 {name=M63 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4260 0 0 {name=M63 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 4230 0 0 {name=l2095 lab=b1}
 C {lab_pin.sym} 1020 4260 0 0 {name=l2096 lab=seg1}
 C {lab_pin.sym} 1060 4290 0 0 {name=l2097 lab=vss}
@@ -498,3 +499,27 @@ C {sg13g2_pr/cap_cpara.sym} 780 4950 0 0 {name=C35 C=1f model=cparasitic spicepr
 C {lab_pin.sym} 780 4920 0 0 {name=l3138 lab=itd}
 C {lab_pin.sym} 780 4980 0 0 {name=l3139 lab=vss}
 T {cascode node} 740 5000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5380 0 0 {name=M68 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5350 0 0 {name=l4141 lab=nor}
+C {lab_pin.sym} -20 5380 0 0 {name=l4142 lab=seg1}
+C {lab_pin.sym} 20 5410 0 0 {name=l4143 lab=b01}
+C {lab_pin.sym} 20 5380 0 0 {name=l4144 lab=vdd}
+T {NOR of the inverted band bits: b01 is high in bands 3 and 7} -40 5430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 5380 0 0 {name=M69 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 5350 0 0 {name=l4145 lab=vdd}
+C {lab_pin.sym} 240 5380 0 0 {name=l4146 lab=seg0}
+C {lab_pin.sym} 280 5410 0 0 {name=l4147 lab=nor}
+C {lab_pin.sym} 280 5380 0 0 {name=l4148 lab=vdd}
+T {as M68} 220 5430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5380 0 0 {name=M70 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5350 0 0 {name=l4149 lab=b01}
+C {lab_pin.sym} 500 5380 0 0 {name=l4150 lab=seg0}
+C {lab_pin.sym} 540 5410 0 0 {name=l4151 lab=vss}
+C {lab_pin.sym} 540 5380 0 0 {name=l4152 lab=vss}
+T {as M68} 480 5430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 5380 0 0 {name=M71 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 5350 0 0 {name=l4153 lab=b01}
+C {lab_pin.sym} 760 5380 0 0 {name=l4154 lab=seg1}
+C {lab_pin.sym} 800 5410 0 0 {name=l4155 lab=vss}
+C {lab_pin.sym} 800 5380 0 0 {name=l4156 lab=vss}
+T {as M68} 740 5430 0 0 0.15 0.15 {}

@@ -8,11 +8,12 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=vtail}
 C {ipin.sym} -400 30 0 0 {name=p6 lab=vstat}
 C {ipin.sym} -400 60 0 0 {name=p7 lab=b0}
 C {ipin.sym} -400 90 0 0 {name=p8 lab=b1}
-C {ipin.sym} -400 120 0 0 {name=p9 lab=vcas}
-C {ipin.sym} -400 150 0 0 {name=p2 lab=vbn}
-C {opin.sym} -400 180 0 0 {name=p3 lab=vpl}
-C {iopin.sym} -400 210 0 0 {name=p4 lab=vdd_cml}
-C {iopin.sym} -400 240 0 0 {name=p5 lab=vss}
+C {ipin.sym} -400 120 0 0 {name=p10 lab=b01}
+C {ipin.sym} -400 150 0 0 {name=p9 lab=vcas}
+C {ipin.sym} -400 180 0 0 {name=p2 lab=vbn}
+C {opin.sym} -400 210 0 0 {name=p3 lab=vpl}
+C {iopin.sym} -400 240 0 0 {name=p4 lab=vdd_cml}
+C {iopin.sym} -400 270 0 0 {name=p5 lab=vss}
 T {DCO swing replica: sets the load gate so a half stage at full current drops 0.4 V} -400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=rep}
@@ -198,7 +199,25 @@ C {lab_pin.sym} 280 4860 0 0 {name=l3117 lab=vss}
 T {AND segment, code} 220 4910 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 4860 0 0 {name=M23 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 4830 0 0 {name=l3118 lab=rsy}
-C {lab_pin.sym} 500 4860 0 0 {name=l3119 lab=b0}
-C {lab_pin.sym} 540 4890 0 0 {name=l3120 lab=rs1}
+C {lab_pin.sym} 500 4860 0 0 {name=l3119 lab=b01}
+C {lab_pin.sym} 540 4890 0 0 {name=l3120 lab=vss}
 C {lab_pin.sym} 540 4860 0 0 {name=l3121 lab=vss}
-T {band 0 switch, in series with the band 1 switch} 480 4910 0 0 0.15 0.15 {}
+T {switch of the shared segment, on when both band bits are 1} 480 4910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5290 0 0 {name=MD0 w=1.875u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5260 0 0 {name=l4123 lab=b0}
+C {lab_pin.sym} -20 5290 0 0 {name=l4124 lab=vstat}
+C {lab_pin.sym} 20 5320 0 0 {name=l4125 lab=b0}
+C {lab_pin.sym} 20 5290 0 0 {name=l4126 lab=vss}
+T {gate charge dummy, as in the stage} -40 5340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 5290 0 0 {name=MD1 w=4.6875u l=1u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 5260 0 0 {name=l4127 lab=b1}
+C {lab_pin.sym} 240 5290 0 0 {name=l4128 lab=vstat}
+C {lab_pin.sym} 280 5320 0 0 {name=l4129 lab=b1}
+C {lab_pin.sym} 280 5290 0 0 {name=l4130 lab=vss}
+T {gate charge dummy, as in the stage} 220 5340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5720 0 0 {name=MD2 w=1.5u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5690 0 0 {name=l5132 lab=b01}
+C {lab_pin.sym} -20 5720 0 0 {name=l5133 lab=vstat}
+C {lab_pin.sym} 20 5750 0 0 {name=l5134 lab=b01}
+C {lab_pin.sym} 20 5720 0 0 {name=l5135 lab=vss}
+T {gate charge dummy, as in the stage} -40 5770 0 0 0.15 0.15 {}

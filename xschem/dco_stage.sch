@@ -12,13 +12,14 @@ C {ipin.sym} -400 120 0 0 {name=p5 lab=vtail}
 C {ipin.sym} -400 150 0 0 {name=p12 lab=vstat}
 C {ipin.sym} -400 180 0 0 {name=p13 lab=b0}
 C {ipin.sym} -400 210 0 0 {name=p14 lab=b1}
-C {ipin.sym} -400 240 0 0 {name=p15 lab=vcas}
-C {ipin.sym} -400 270 0 0 {name=p6 lab=vpl}
-C {ipin.sym} -400 300 0 0 {name=p7 lab=capon}
-C {iopin.sym} -400 330 0 0 {name=p8 lab=vdd_cml}
-C {iopin.sym} -400 360 0 0 {name=p9 lab=vss}
-C {iopin.sym} -400 390 0 0 {name=p10 lab=fixp}
-C {iopin.sym} -400 420 0 0 {name=p11 lab=fixn}
+C {ipin.sym} -400 240 0 0 {name=p16 lab=b01}
+C {ipin.sym} -400 270 0 0 {name=p15 lab=vcas}
+C {ipin.sym} -400 300 0 0 {name=p6 lab=vpl}
+C {ipin.sym} -400 330 0 0 {name=p7 lab=capon}
+C {iopin.sym} -400 360 0 0 {name=p8 lab=vdd_cml}
+C {iopin.sym} -400 390 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 420 0 0 {name=p10 lab=fixp}
+C {iopin.sym} -400 450 0 0 {name=p11 lab=fixn}
 T {DCO ring stage: npn13G2 pair, replica-biased PMOS triode loads, switched band capacitor} -400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outn}
@@ -170,13 +171,31 @@ C {lab_pin.sym} 240 5120 0 0 {name=l3093 lab=vtail}
 C {lab_pin.sym} 280 5150 0 0 {name=l3094 lab=sy}
 C {lab_pin.sym} 280 5120 0 0 {name=l3095 lab=vss}
 T {as M14, code} 220 5170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 5120 0 0 {name=M16 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5120 0 0 {name=M16 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 5090 0 0 {name=l3096 lab=sy}
-C {lab_pin.sym} 500 5120 0 0 {name=l3097 lab=b0}
-C {lab_pin.sym} 540 5150 0 0 {name=l3098 lab=s1}
+C {lab_pin.sym} 500 5120 0 0 {name=l3097 lab=b01}
+C {lab_pin.sym} 540 5150 0 0 {name=l3098 lab=vss}
 C {lab_pin.sym} 540 5120 0 0 {name=l3099 lab=vss}
-T {band 0 switch, in series with the band 1 switch} 480 5170 0 0 0.15 0.15 {}
+T {switch of the shared segment, on when both band bits are 1} 480 5170 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 780 5120 0 0 {name=C13 C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 780 5090 0 0 {name=l3100 lab=sy}
 C {lab_pin.sym} 780 5150 0 0 {name=l3101 lab=vss}
 T {segment node} 740 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5550 0 0 {name=MD0 w=3.75u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5520 0 0 {name=l4103 lab=b0}
+C {lab_pin.sym} -20 5550 0 0 {name=l4104 lab=vstat}
+C {lab_pin.sym} 20 5580 0 0 {name=l4105 lab=b0}
+C {lab_pin.sym} 20 5550 0 0 {name=l4106 lab=vss}
+T {dummy with source and drain on b0: takes back the gate charge that the band 0 segment draws from the filtered vstat when it switches} -40 5600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 5550 0 0 {name=MD1 w=9.375u l=1u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 5520 0 0 {name=l4107 lab=b1}
+C {lab_pin.sym} 240 5550 0 0 {name=l4108 lab=vstat}
+C {lab_pin.sym} 280 5580 0 0 {name=l4109 lab=b1}
+C {lab_pin.sym} 280 5550 0 0 {name=l4110 lab=vss}
+T {dummy for the band 1 segment, as MD0} 220 5600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5980 0 0 {name=MD2 w=3.125u l=1u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5950 0 0 {name=l5112 lab=b01}
+C {lab_pin.sym} -20 5980 0 0 {name=l5113 lab=vstat}
+C {lab_pin.sym} 20 6010 0 0 {name=l5114 lab=b01}
+C {lab_pin.sym} 20 5980 0 0 {name=l5115 lab=vss}
+T {dummy for the shared segment, as MD0} -40 6030 0 0 0.15 0.15 {}
