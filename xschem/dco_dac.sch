@@ -41,12 +41,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {diode for the 50 uA bias, unit current 79 nA} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=139.5u l=1u ng=465 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=132u l=1u ng=440 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isums}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {static base, 465 units (37 uA) into its own mirror: the stage tails take it through the filter} 220 50 0 0 0.15 0.15 {}
+T {static base, 440 units (35 uA) into its own mirror: the stage tails take it through the filter} 220 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M10 w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=h0}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ibias}
@@ -251,12 +251,12 @@ C {lab_pin.sym} 1540 1040 0 0 {name=l136 lab=isum}
 C {lab_pin.sym} 1580 1010 0 0 {name=l137 lab=vdd_cml}
 C {lab_pin.sym} 1580 1040 0 0 {name=l138 lab=vdd_cml}
 T {summing diode of the code part, 0.3 um for a fast summing node} 1520 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1040 0 0 {name=M4 w=12.3u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1040 0 0 {name=M4 w=11.6u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 1070 0 0 {name=l139 lab=itd}
 C {lab_pin.sym} 1800 1040 0 0 {name=l140 lab=isum}
 C {lab_pin.sym} 1840 1010 0 0 {name=l141 lab=vdd_cml}
 C {lab_pin.sym} 1840 1040 0 0 {name=l142 lab=vdd_cml}
-T {1:3.1 copy into the code diode: the code part is a third of the current at full scale, and the code diode runs faster} 1780 1090 0 0 0.15 0.15 {}
+T {1:2.9 copy into the code diode: the code part is a third of the current at full scale, and the code diode runs faster} 1780 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M5 w=6.9u l=0.26u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l143 lab=vtail}
 C {lab_pin.sym} -20 1300 0 0 {name=l144 lab=vtail}
@@ -441,7 +441,7 @@ C {lab_pin.sym} -20 4690 0 0 {name=l3101 lab=vpc}
 C {lab_pin.sym} 20 4720 0 0 {name=l3102 lab=isum}
 C {lab_pin.sym} 20 4690 0 0 {name=l3103 lab=vdd_cml}
 T {summing cascode: the diode sees the drain voltage of its copy} -40 4740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 4690 0 0 {name=M57 w=12.3u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 4690 0 0 {name=M57 w=11.6u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 4660 0 0 {name=l3104 lab=itd}
 C {lab_pin.sym} 240 4690 0 0 {name=l3105 lab=vpc}
 C {lab_pin.sym} 280 4720 0 0 {name=l3106 lab=vtail}
