@@ -251,12 +251,12 @@ C {lab_pin.sym} 1540 1040 0 0 {name=l136 lab=isum}
 C {lab_pin.sym} 1580 1010 0 0 {name=l137 lab=vdd_cml}
 C {lab_pin.sym} 1580 1040 0 0 {name=l138 lab=vdd_cml}
 T {summing diode of the code part, 0.3 um for a fast summing node} 1520 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1040 0 0 {name=M4 w=11.6u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1040 0 0 {name=M4 w=12.4u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 1070 0 0 {name=l139 lab=itd}
 C {lab_pin.sym} 1800 1040 0 0 {name=l140 lab=isum}
 C {lab_pin.sym} 1840 1010 0 0 {name=l141 lab=vdd_cml}
 C {lab_pin.sym} 1840 1040 0 0 {name=l142 lab=vdd_cml}
-T {1:2.9 copy into the code diode: the code part is a third of the current at full scale, and the code diode runs faster} 1780 1090 0 0 0.15 0.15 {}
+T {1:3.1 copy into the code diode: the code part is a third of the current at full scale, and the code diode runs faster} 1780 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M5 w=6.9u l=0.26u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l143 lab=vtail}
 C {lab_pin.sym} -20 1300 0 0 {name=l144 lab=vtail}
@@ -441,7 +441,7 @@ C {lab_pin.sym} -20 4690 0 0 {name=l3101 lab=vpc}
 C {lab_pin.sym} 20 4720 0 0 {name=l3102 lab=isum}
 C {lab_pin.sym} 20 4690 0 0 {name=l3103 lab=vdd_cml}
 T {summing cascode: the diode sees the drain voltage of its copy} -40 4740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 4690 0 0 {name=M57 w=11.6u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 4690 0 0 {name=M57 w=12.4u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 4660 0 0 {name=l3104 lab=itd}
 C {lab_pin.sym} 240 4690 0 0 {name=l3105 lab=vpc}
 C {lab_pin.sym} 280 4720 0 0 {name=l3106 lab=vtail}
@@ -471,18 +471,12 @@ C {lab_pin.sym} 1280 4690 0 0 {name=l3121 lab=vpc}
 C {lab_pin.sym} 1320 4720 0 0 {name=l3122 lab=vpc}
 C {lab_pin.sym} 1320 4690 0 0 {name=l3123 lab=vdd_cml}
 T {narrow diode: vpc sits about 1 V below vdd_cml, 0.3 V under the mirror gates} 1260 4740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4690 0 0 {name=M66 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 4660 0 0 {name=l3124 lab=vdd_cml}
-C {lab_pin.sym} 1540 4690 0 0 {name=l3125 lab=isums}
-C {lab_pin.sym} 1580 4720 0 0 {name=l3126 lab=vcas}
-C {lab_pin.sym} 1580 4690 0 0 {name=l3127 lab=vdd_cml}
-T {tail cascode bias, an eighth of the static current} 1520 4740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 4690 0 0 {name=M67 w=0.15u l=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 4690 0 0 {name=M67 w=0.4u l=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 4660 0 0 {name=l3128 lab=vcas}
 C {lab_pin.sym} 1800 4690 0 0 {name=l3129 lab=vcas}
 C {lab_pin.sym} 1840 4720 0 0 {name=l3130 lab=vss}
 C {lab_pin.sym} 1840 4690 0 0 {name=l3131 lab=vss}
-T {narrow long diode: vcas about 0.8 V, so the tails keep 0.3 V} 1780 4740 0 0 0.15 0.15 {}
+T {narrow long diode: vcas about 0.9 V, so the tails keep 0.3 V; the cascodes hide its supply term} 1780 4740 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 0 4950 0 0 {name=C32 C=5f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 4920 0 0 {name=l3132 lab=vpc}
 C {lab_pin.sym} 0 4980 0 0 {name=l3133 lab=vss}
@@ -523,3 +517,7 @@ C {lab_pin.sym} 760 5380 0 0 {name=l4154 lab=seg1}
 C {lab_pin.sym} 800 5410 0 0 {name=l4155 lab=vss}
 C {lab_pin.sym} 800 5380 0 0 {name=l4156 lab=vss}
 T {as M68} 740 5430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 5810 0 0 {name=R2 w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 5780 0 0 {name=l5158 lab=vdd_cml}
+C {lab_pin.sym} 0 5840 0 0 {name=l5159 lab=vcas}
+T {tail cascode bias, about 10 uA from vdd_cml: a copy of the static current left vcas at 0 in the operating point, which the rshunt decks could not find} -40 5860 0 0 0.15 0.15 {}
