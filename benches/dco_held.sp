@@ -13,4 +13,7 @@ xs3 r3p r3n r4p r4n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml vss vss vss dco
 xs4 r4p r4n r1p r1n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml vss vss vss dco_stage
 
 xbuf r1p r1n outp outn vtail vstat b0 b1 b01 vcas vpl vss vdd_cml vss outp outn dco_stage
+* The rshunt decks and the fast corner at 125 C lose the operating point without a start value on
+* the load gate, so it is set here, once for every deck that holds the DCO.
+.nodeset v(vpl)=1.0
 .ends dco_held

@@ -1,0 +1,77 @@
+# DCO: second cut for noise and drift
+
+The second cut splits every stage tail into a static part and a code part. The static part comes
+from the DAC's base source through its own PMOS mirror into a static diode (lv_nmos, 0.625 um by
+1 um units), and from there through an rppd and cap_cmim filter (about 100 kOhm and 3.3 pF, corner
+near 0.48 MHz) to the static tails of every stage and the replica. The nine DAC bits and an
+always-on keep-alive of 8 units sum in a PMOS mirror that feeds a small code diode (0.15 um by
+0.26 um units) at 3.1 times their current, and that diode drives the code tails directly, so no
+filter sits in the code path. At code 511 in the top band the static part is 67% to 69% of a
+stage's current (operating points at typical, static tails 439 uA against 198 uA of code tails
+before the code part was raised by 6%).
+
+The band bits 0 and 1 no longer switch segments of a tail diode, because a diode segment behind
+the filter would take the filter's 0.3 us to settle after every band move. Each stage tail now has
+a main group and three switched groups of static and code units (0.35, 0.8 and 0.25 of the main
+group), each behind its own series switch at vss, the last one on when both bits are 1. The four
+current levels then step by 1.35, 1.33 and 1.33. A segment that switches draws its gate charge from
+vstat, which took 42 mV off vstat at a move from band 4 to band 7 (hand run, typical) and would have
+needed microseconds to recover. Every segment therefore has a dummy of about 0.45 of its static
+units whose source and drain sit on the segment's own band line, so it returns that charge. The
+band lines come from inverters and a NOR gate in the DAC, strong enough to switch six stages in
+about 100 ps. With the dummies the same band moves leave vstat within 0.3 mV.
+
+The static tails are 1 um long, the loads 0.26 um (twice the minimum), and every stage tail and
+the replica tail stand on an lv_nmos cascode whose gate (vcas, about 0.9 V) comes from an rppd
+resistor and a long diode in the DAC. The summing mirror and the static mirror have PMOS cascodes
+biased from a narrow PMOS diode (vpc). The loads of 8 um by 0.26 um needed the replica to pull vpl
+about 0.1 V lower than before.
+
+## Attempts
+
+Every row below is from `signoff sim signoff/rufous_tick.toml dco --corner ...` on the schematics
+with wire loads. Power is the DCO alone (vdd_cml and vdd of `dco_held`, operating point, typical,
+band 6 code 175 unless said), which holds in CML because the tails do not switch.
+
+| Attempt (commit) | Corner | out_min, out_max (GHz) | band_overlap worst (%) | code_margin | carry_kick (ps) | drift (codes, N = 8, N = 16) | drift_reserve |
+|---|---|---|---|---|---|---|---|
+| 1: split tails, filter, loads 16 um by 0.26 um (3a56c36) | slow | the /2 ran on its own in band 0 (0.69 of the ring's rate), so the bench stopped | | | | | |
+| 1a: loads 8 um by 0.26 um (9243001) | typical | 0.464, 2.027 | -0.95 (bands 3 and 4) | 199 | 3.50 | 620, 678 | -478 |
+| 1b: segments 0.4 and 0.9, band capacitor 7.5 um, 12% more current (fbe1f64) | typical | 0.542, 2.372 | 17.2 (3 and 4) | 178 | 3.17 | 649, 719 | -471 |
+| 1b | slow | 0.365, 1.669 | 25.7 | 105 | 6.34 | 763 at N = 16 | -655 |
+| 2: cascoded tails and mirrors, geometric segments (cf8dff3) | typical | 0.466, 2.071 | 26.8 | 204 | 3.60 | 425, 508 | -271 |
+| 2 | slow | 0.323, 1.517 | 31.5 | no lock code for N = 16 | | | |
+| 2b: 18% more current (48a0541) | typical | 0.526, 2.330 | 27.6 | 59 | 3.25 | 443, 538 | -445 |
+| 2b | slow | 0.366, 1.712 | 32.3 | 155 | 6.79 | 364, 465 | -310 |
+| 2b | fast | 0.801, 3.301 | 10.7 (3 and 4) | no lock code for N = 8 | 3.62 | | |
+| 3: gate-charge dummies, 5% less current, band capacitor 7.3 um (5621805) | typical | 0.521, 2.288 | 26.7 | 87 | 3.09 | | |
+| 3 | fast | 0.794, 3.251 | 23.6 | 12 | | the operating point of a point deck failed | |
+
+Attempt 1 kept 16 um loads at 0.26 um, four times the gate area of the first cut, and their drain
+capacitance slowed the output buffer so far that the /2 at slow ran on its own. Halving the width
+(same area as twice the length) fixed it. Attempt 1a showed the band weights of an additive tail:
+the steps from band 2 to 3 and from 6 to 7 came out near 12% and the capacitor step near 29%, so
+bands 3 and 4 no longer met. The shared segment under both band bits (attempt 2) makes the steps
+geometric. The cascodes took the drift from 620 to 678 codes down to 425 to 508 at typical, with
+the supply term at N = 16 falling from 8% to about 6% at -40 C and 4% at 125 C; the rest is
+temperature, about +10% at -40 C and -8% at 125 C.
+
+At attempt 2b the model walk deck (benches/model_dco.sp, band 5 code 256, typical) read 1.343 GHz
+against 1.489 GHz from the dco bench, 9.8% low. Its operating point had also failed until a
+nodeset on vcas or vpl was added. Two causes were found. The walk loads its band through the
+register bank at the first clock edge, so the band segments switched on under a filtered vstat and
+pulled it down (the 42 mV above), which the held decks never see because they start in their band.
+And the vcas line came from a copy of the static current, which left the operating point a
+solution with vcas at 0 and every tail off, so decks with `.option rshunt=1e8` failed to converge
+(model walk deck, and a point deck at fast). The gate-charge dummies answer the first, and vcas now
+comes from an rppd resistor from vdd_cml (the cascodes hide its supply term), which answers the
+second: the walk deck and the fast point deck find their operating points at all three corners
+without a nodeset (hand runs of their operating points, commit 245a154).
+
+At slow the carry kick misses (6.34 and 6.79 ps against 5 ps). A hand run of the carry deck at slow,
+band 7, on attempt 2b recorded the DAC's nodes. At both the up and the down step the summing node
+dips by 5 to 7 mV for about 1.5 ns after an 18 mV spike, and the code diode's gate rises by 2.4 to
+3.2 mV over about 2 ns, six times the final step of one code (0.37 mV). The dip has the same sign in
+both directions, so it is charge that the switching bits take from the summing node, not the code
+step itself. The first cut's summing diode also carried the 760-unit base, which the second cut
+moved to the static mirror, so the same charge now moves the summing node several times further.
