@@ -46,6 +46,9 @@ band 6 code 175 unless said), which holds in CML because the tails do not switch
 | 2b | fast | 0.801, 3.301 | 10.7 (3 and 4) | no lock code for N = 8 | 3.62 | | |
 | 3: gate-charge dummies, 5% less current, band capacitor 7.3 um (5621805) | typical | 0.521, 2.288 | 26.7 | 87 | 3.09 | | |
 | 3 | fast | 0.794, 3.251 | 23.6 | 12 | | the operating point of a point deck failed | |
+| 4: vcas from rppd, code part up to a third, band capacitor 7.45 um (245a154) | typical | 0.499, 2.256 | 29.7 | 149 | 3.21 | 397, 467 | -318 |
+| 4 | slow | 0.345, 1.651 | 33.9 | 71 | 5.65 | 515, 457 | -386 |
+| 4 | fast | the operating point of the point deck at 125 C and 1.89 V failed | | | | | |
 
 Attempt 1 kept 16 um loads at 0.26 um, four times the gate area of the first cut, and their drain
 capacitance slowed the output buffer so far that the /2 at slow ran on its own. Halving the width
@@ -75,3 +78,54 @@ dips by 5 to 7 mV for about 1.5 ns after an 18 mV spike, and the code diode's ga
 both directions, so it is charge that the switching bits take from the summing node, not the code
 step itself. The first cut's summing diode also carried the 760-unit base, which the second cut
 moved to the static mirror, so the same charge now moves the summing node several times further.
+
+## Where the cut stands
+
+Commit 245a154 meets out_min, out_max, band_overlap, code_margin and the DAC's carry steps (1.02 to
+1.07 LSB) at typical and slow. The fast run of that commit stopped on an operating point (point deck
+of N = 8 at 125 C and 1.89 V). A start value on vpl (`.nodeset v(vpl)=1.0`, inside the dco and
+dco_held subcircuits, so every deck that holds the DCO has it) finds that operating point, and so
+does the bias cell's nodeset; a shared include with the bias nodeset is not possible, because
+ngspice stops on a nodeset for a node that a deck does not have. The fast rows of the commit with
+that line are in the pending list if that run finished in time.
+
+The carry kick misses at slow (5.65 ps, down step, band 7). The drift at typical is 397 and 467
+codes, 21% to 26% of frequency: -40 C gives +5.7% at 1.71 V and +12.6% at 1.89 V at N = 8, 125 C
+-9.5% and -5.5%. The cascodes took about a third of the supply term out, but about 6% remains at
+-40 C and it was not traced to a device. The temperature coefficient of the swing reference was not
+set against the ring's in this cut (not attempted), and the ring was not scaled (step 4), because
+the white part was not measured: the jitter bench was not run on this cut.
+
+Power of the DCO at typical (operating point, commit 245a154): 4.39 mW at the N = 16 lock point
+(band 6, code 149), 4.44 mW at N = 8 (band 2, code 164), 6.92 mW at band 7, code 511 and 2.48 mW at
+band 0, code 0, all within the plan's 7 mW.
+
+## Code step
+
+A hand run of a copy of benches/dco_carry.sp in which copy a steps from code 256 to 288 (bit 5) at
+the clock edge and back, against copies held at 256 and 288 (typical, band 6, commit 245a154, the
+ring's frequency over one ring period as a share of the 32-code step, 1.10%), gives:
+
+| Time after the clock edge (ns) | 0.8 | 1.2 | 1.7 | 2.1 | 2.6 | 3.0 | 3.5 | 3.9 |
+|---|---|---|---|---|---|---|---|---|
+| share of the step, up | 0.07 | 0.12 | 0.26 | 0.46 | 0.63 | 0.76 | 0.84 | 0.89 |
+
+The register bank's Q crosses at 0.25 ns. The step reaches 63% about 2.6 ns after the edge, slower
+than the first cut (1.5 ns), because the code diode now carries only the code current and drives
+the code tails and the replica loop must still move vpl. The 0.7 ns is not met. The held copies of
+that run read 1.4906 GHz at 256 where the dco bench reads 1.689 GHz: the copies load band 6 and
+their code through the bank at 1 ns, and vpl was still falling at 8 ns (0.779 V at 5 ns, 0.758 V at
+8 ns, 0.763 V at 13 ns) after the move from band 0, so that run's absolute frequencies are not
+settled.
+
+## Model walk deck
+
+The model walk deck (benches/model_dco.sp with one band and code held, `.option rshunt=1e8`, read
+from 10 to 30 ns) still reads low on commit 245a154: 1.4566 GHz at band 6, code 149, typical, flat
+to 0.01% from 10 to 30 ns, against 1.6003 GHz from the dco bench (-9.0%). At the end of that run
+vstat sits at 0.4617 V, 18 mV under the held DCO's operating point (0.4801 V) at the same band and
+code, while ibias and vcas agree within a few mV, so the static tails run about 6% low. The band
+moves at the first clock edge were checked in a held DCO (bands 4 to 7, 4 to 6 and 5 to 6, and code 0 to
+256 at band 0) and leave vstat within 0.7 mV, so the 18 mV drop is not traced. The move from band 0
+to band 6 with the band capacitor's switch was not checked. Without rshunt the walk read 5% higher
+on attempt 2b, so rshunt on some node is a suspect as well.
