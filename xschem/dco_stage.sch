@@ -51,11 +51,11 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=vpl}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd_cml}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd_cml}
 T {load, as M2} 1000 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=7.45u l=7.45u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C1 w=7.35u l=7.35u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=cbn}
 T {band 2 capacitor: sized so that bands 3 to 4 step like the others} 1260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=7.45u l=7.45u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C2 w=7.35u l=7.35u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l23 lab=outp}
 C {lab_pin.sym} 1560 30 0 0 {name=l24 lab=cbp}
 T {as C1} 1520 50 0 0 0.15 0.15 {}
