@@ -49,6 +49,7 @@ band 6 code 175 unless said), which holds in CML because the tails do not switch
 | 4: vcas from rppd, code part up to a third, band capacitor 7.45 um (245a154) | typical | 0.499, 2.256 | 29.7 | 149 | 3.21 | 397, 467 | -318 |
 | 4 | slow | 0.345, 1.651 | 33.9 | 71 | 5.65 | 515, 457 | -386 |
 | 4 | fast | the operating point of the point deck at 125 C and 1.89 V failed | | | | | |
+| 5: start value on vpl (aaabb4b) | fast | 0.755, 3.171 | 23.2 | 30.4 (N = 16 at band 3, code 480.6) | 2.88 | 421, 389 | -358 |
 
 Attempt 1 kept 16 um loads at 0.26 um, four times the gate area of the first cut, and their drain
 capacitance slowed the output buffer so far that the /2 at slow ran on its own. Halving the width
@@ -86,8 +87,8 @@ Commit 245a154 meets out_min, out_max, band_overlap, code_margin and the DAC's c
 of N = 8 at 125 C and 1.89 V). A start value on vpl (`.nodeset v(vpl)=1.0`, inside the dco and
 dco_held subcircuits, so every deck that holds the DCO has it) finds that operating point, and so
 does the bias cell's nodeset; a shared include with the bias nodeset is not possible, because
-ngspice stops on a nodeset for a node that a deck does not have. The fast rows of the commit with
-that line are in the pending list if that run finished in time.
+ngspice stops on a nodeset for a node that a deck does not have. With that line the fast run finished (attempt 5), and it missed code_margin by 1.6 codes, so the
+band capacitor went to 7.35 um to lift bands 0 to 3 by about 0.7%.
 
 The carry kick misses at slow (5.65 ps, down step, band 7). The drift at typical is 397 and 467
 codes, 21% to 26% of frequency: -40 C gives +5.7% at 1.71 V and +12.6% at 1.89 V at N = 8, 125 C
@@ -121,8 +122,11 @@ settled.
 ## Model walk deck
 
 The model walk deck (benches/model_dco.sp with one band and code held, `.option rshunt=1e8`, read
-from 10 to 30 ns) still reads low on commit 245a154: 1.4566 GHz at band 6, code 149, typical, flat
-to 0.01% from 10 to 30 ns, against 1.6003 GHz from the dco bench (-9.0%). At the end of that run
+from 10 to 30 ns) still reads low on commits 245a154 and aaabb4b: 1.4566 GHz at band 6, code 149,
+typical, flat to 0.01% from 10 to 30 ns, against 1.6003 GHz from the dco bench (-9.0%); 1.4802 GHz
+at band 7, code 440, slow, against 1.6003 GHz (-7.5%, still rising by 0.3% from the first 10 ns to
+the second); 1.3573 GHz at band 3, code 256, fast, against 1.4539 GHz (-6.6%). The 1% agreement is
+not met at any corner. At the end of that run
 vstat sits at 0.4617 V, 18 mV under the held DCO's operating point (0.4801 V) at the same band and
 code, while ibias and vcas agree within a few mV, so the static tails run about 6% low. The band
 moves at the first clock edge were checked in a held DCO (bands 4 to 7, 4 to 6 and 5 to 6, and code 0 to
