@@ -50,6 +50,9 @@ band 6 code 175 unless said), which holds in CML because the tails do not switch
 | 4 | slow | 0.345, 1.651 | 33.9 | 71 | 5.65 | 515, 457 | -386 |
 | 4 | fast | the operating point of the point deck at 125 C and 1.89 V failed | | | | | |
 | 5: start value on vpl (aaabb4b) | fast | 0.755, 3.171 | 23.2 | 30.4 (N = 16 at band 3, code 480.6) | 2.88 | 421, 389 | -358 |
+| 6: band capacitor 7.35 um (0596454) | typical | 0.507, 2.257 | 29.7 | 136 | 3.25 | 396, 467 | -319 |
+| 6 | fast | 0.767, 3.173 | 26.1 | 67 | 2.93 | 411, 390 | -341 |
+| 6 | slow | 0.350, 1.652 | 33.9 | 72 | 5.75 | 515, 458 | -386 |
 
 Attempt 1 kept 16 um loads at 0.26 um, four times the gate area of the first cut, and their drain
 capacitance slowed the output buffer so far that the /2 at slow ran on its own. Halving the width
@@ -82,7 +85,10 @@ moved to the static mirror, so the same charge now moves the summing node severa
 
 ## Where the cut stands
 
-Commit 245a154 meets out_min, out_max, band_overlap, code_margin and the DAC's carry steps (1.02 to
+Commit 0596454 meets out_min, out_max, band_overlap, code_margin and the DAC's carry steps (1.01 to
+1.07 LSB) at all three corners, and the carry kick at typical and fast (3.25 and 2.93 ps). At slow the carry kick misses with 5.75 ps
+(down step, band 7), and drift_reserve misses at every corner (-319, -386 and -341). Before
+it, commit 245a154 met out_min, out_max, band_overlap, code_margin and the DAC's carry steps (1.02 to
 1.07 LSB) at typical and slow. The fast run of that commit stopped on an operating point (point deck
 of N = 8 at 125 C and 1.89 V). A start value on vpl (`.nodeset v(vpl)=1.0`, inside the dco and
 dco_held subcircuits, so every deck that holds the DCO has it) finds that operating point, and so
