@@ -1,0 +1,141 @@
+# DCO: second cut for noise and drift
+
+The second cut splits every stage tail into a static part and a code part. The static part comes
+from the DAC's base source through its own PMOS mirror into a static diode (lv_nmos, 0.625 um by
+1 um units), and from there through an rppd and cap_cmim filter (about 100 kOhm and 3.3 pF, corner
+near 0.48 MHz) to the static tails of every stage and the replica. The nine DAC bits and an
+always-on keep-alive of 8 units sum in a PMOS mirror that feeds a small code diode (0.15 um by
+0.26 um units) at 3.1 times their current, and that diode drives the code tails directly, so no
+filter sits in the code path. At code 511 in the top band the static part is 67% to 69% of a
+stage's current (operating points at typical, static tails 439 uA against 198 uA of code tails
+before the code part was raised by 6%).
+
+The band bits 0 and 1 no longer switch segments of a tail diode, because a diode segment behind
+the filter would take the filter's 0.3 us to settle after every band move. Each stage tail now has
+a main group and three switched groups of static and code units (0.35, 0.8 and 0.25 of the main
+group), each behind its own series switch at vss, the last one on when both bits are 1. The four
+current levels then step by 1.35, 1.33 and 1.33. A segment that switches draws its gate charge from
+vstat, which took 42 mV off vstat at a move from band 4 to band 7 (hand run, typical) and would have
+needed microseconds to recover. Every segment therefore has a dummy of about 0.45 of its static
+units whose source and drain sit on the segment's own band line, so it returns that charge. The
+band lines come from inverters and a NOR gate in the DAC, strong enough to switch six stages in
+about 100 ps. With the dummies the same band moves leave vstat within 0.3 mV.
+
+The static tails are 1 um long, the loads 0.26 um (twice the minimum), and every stage tail and
+the replica tail stand on an lv_nmos cascode whose gate (vcas, about 0.9 V) comes from an rppd
+resistor and a long diode in the DAC. The summing mirror and the static mirror have PMOS cascodes
+biased from a narrow PMOS diode (vpc). The loads of 8 um by 0.26 um needed the replica to pull vpl
+about 0.1 V lower than before.
+
+## Attempts
+
+Every row below is from `signoff sim signoff/rufous_tick.toml dco --corner ...` on the schematics
+with wire loads. Power is the DCO alone (vdd_cml and vdd of `dco_held`, operating point, typical,
+band 6 code 175 unless said), which holds in CML because the tails do not switch.
+
+| Attempt (commit) | Corner | out_min, out_max (GHz) | band_overlap worst (%) | code_margin | carry_kick (ps) | drift (codes, N = 8, N = 16) | drift_reserve |
+|---|---|---|---|---|---|---|---|
+| 1: split tails, filter, loads 16 um by 0.26 um (3a56c36) | slow | the /2 ran on its own in band 0 (0.69 of the ring's rate), so the bench stopped | | | | | |
+| 1a: loads 8 um by 0.26 um (9243001) | typical | 0.464, 2.027 | -0.95 (bands 3 and 4) | 199 | 3.50 | 620, 678 | -478 |
+| 1b: segments 0.4 and 0.9, band capacitor 7.5 um, 12% more current (fbe1f64) | typical | 0.542, 2.372 | 17.2 (3 and 4) | 178 | 3.17 | 649, 719 | -471 |
+| 1b | slow | 0.365, 1.669 | 25.7 | 105 | 6.34 | 763 at N = 16 | -655 |
+| 2: cascoded tails and mirrors, geometric segments (cf8dff3) | typical | 0.466, 2.071 | 26.8 | 204 | 3.60 | 425, 508 | -271 |
+| 2 | slow | 0.323, 1.517 | 31.5 | no lock code for N = 16 | | | |
+| 2b: 18% more current (48a0541) | typical | 0.526, 2.330 | 27.6 | 59 | 3.25 | 443, 538 | -445 |
+| 2b | slow | 0.366, 1.712 | 32.3 | 155 | 6.79 | 364, 465 | -310 |
+| 2b | fast | 0.801, 3.301 | 10.7 (3 and 4) | no lock code for N = 8 | 3.62 | | |
+| 3: gate-charge dummies, 5% less current, band capacitor 7.3 um (5621805) | typical | 0.521, 2.288 | 26.7 | 87 | 3.09 | | |
+| 3 | fast | 0.794, 3.251 | 23.6 | 12 | | the operating point of a point deck failed | |
+| 4: vcas from rppd, code part up to a third, band capacitor 7.45 um (245a154) | typical | 0.499, 2.256 | 29.7 | 149 | 3.21 | 397, 467 | -318 |
+| 4 | slow | 0.345, 1.651 | 33.9 | 71 | 5.65 | 515, 457 | -386 |
+| 4 | fast | the operating point of the point deck at 125 C and 1.89 V failed | | | | | |
+| 5: start value on vpl (aaabb4b) | fast | 0.755, 3.171 | 23.2 | 30.4 (N = 16 at band 3, code 480.6) | 2.88 | 421, 389 | -358 |
+| 6: band capacitor 7.35 um (0596454) | typical | 0.507, 2.257 | 29.7 | 136 | 3.25 | 396, 467 | -319 |
+| 6 | fast | 0.767, 3.173 | 26.1 | 67 | 2.93 | 411, 390 | -341 |
+| 6 | slow | 0.350, 1.652 | 33.9 | 72 | 5.75 | 515, 458 | -386 |
+
+Attempt 1 kept 16 um loads at 0.26 um, four times the gate area of the first cut, and their drain
+capacitance slowed the output buffer so far that the /2 at slow ran on its own. Halving the width
+(same area as twice the length) fixed it. Attempt 1a showed the band weights of an additive tail:
+the steps from band 2 to 3 and from 6 to 7 came out near 12% and the capacitor step near 29%, so
+bands 3 and 4 no longer met. The shared segment under both band bits (attempt 2) makes the steps
+geometric. The cascodes took the drift from 620 to 678 codes down to 425 to 508 at typical, with
+the supply term at N = 16 falling from 8% to about 6% at -40 C and 4% at 125 C; the rest is
+temperature, about +10% at -40 C and -8% at 125 C.
+
+At attempt 2b the model walk deck (benches/model_dco.sp, band 5 code 256, typical) read 1.343 GHz
+against 1.489 GHz from the dco bench, 9.8% low. Its operating point had also failed until a
+nodeset on vcas or vpl was added. Two causes were found. The walk loads its band through the
+register bank at the first clock edge, so the band segments switched on under a filtered vstat and
+pulled it down (the 42 mV above), which the held decks never see because they start in their band.
+And the vcas line came from a copy of the static current, which left the operating point a
+solution with vcas at 0 and every tail off, so decks with `.option rshunt=1e8` failed to converge
+(model walk deck, and a point deck at fast). The gate-charge dummies answer the first, and vcas now
+comes from an rppd resistor from vdd_cml (the cascodes hide its supply term), which answers the
+second: the walk deck and the fast point deck find their operating points at all three corners
+without a nodeset (hand runs of their operating points, commit 245a154).
+
+At slow the carry kick misses (6.34 and 6.79 ps against 5 ps). A hand run of the carry deck at slow,
+band 7, on attempt 2b recorded the DAC's nodes. At both the up and the down step the summing node
+dips by 5 to 7 mV for about 1.5 ns after an 18 mV spike, and the code diode's gate rises by 2.4 to
+3.2 mV over about 2 ns, six times the final step of one code (0.37 mV). The dip has the same sign in
+both directions, so it is charge that the switching bits take from the summing node, not the code
+step itself. The first cut's summing diode also carried the 760-unit base, which the second cut
+moved to the static mirror, so the same charge now moves the summing node several times further.
+
+## Where the cut stands
+
+Commit 0596454 meets out_min, out_max, band_overlap, code_margin and the DAC's carry steps (1.01 to
+1.07 LSB) at all three corners, and the carry kick at typical and fast (3.25 and 2.93 ps). At slow the carry kick misses with 5.75 ps
+(down step, band 7), and drift_reserve misses at every corner (-319, -386 and -341). Before
+it, commit 245a154 met out_min, out_max, band_overlap, code_margin and the DAC's carry steps (1.02 to
+1.07 LSB) at typical and slow. The fast run of that commit stopped on an operating point (point deck
+of N = 8 at 125 C and 1.89 V). A start value on vpl (`.nodeset v(vpl)=1.0`, inside the dco and
+dco_held subcircuits, so every deck that holds the DCO has it) finds that operating point, and so
+does the bias cell's nodeset; a shared include with the bias nodeset is not possible, because
+ngspice stops on a nodeset for a node that a deck does not have. With that line the fast run finished (attempt 5), and it missed code_margin by 1.6 codes, so the
+band capacitor went to 7.35 um to lift bands 0 to 3 by about 0.7%.
+
+The carry kick misses at slow (5.65 ps, down step, band 7). The drift at typical is 397 and 467
+codes, 21% to 26% of frequency: -40 C gives +5.7% at 1.71 V and +12.6% at 1.89 V at N = 8, 125 C
+-9.5% and -5.5%. The cascodes took about a third of the supply term out, but about 6% remains at
+-40 C and it was not traced to a device. The temperature coefficient of the swing reference was not
+set against the ring's in this cut (not attempted), and the ring was not scaled (step 4), because
+the white part was not measured: the jitter bench was not run on this cut.
+
+Power of the DCO at typical (operating point, commit 245a154): 4.39 mW at the N = 16 lock point
+(band 6, code 149), 4.44 mW at N = 8 (band 2, code 164), 6.92 mW at band 7, code 511 and 2.48 mW at
+band 0, code 0, all within the plan's 7 mW.
+
+## Code step
+
+A hand run of a copy of benches/dco_carry.sp in which copy a steps from code 256 to 288 (bit 5) at
+the clock edge and back, against copies held at 256 and 288 (typical, band 6, commit 245a154, the
+ring's frequency over one ring period as a share of the 32-code step, 1.10%), gives:
+
+| Time after the clock edge (ns) | 0.8 | 1.2 | 1.7 | 2.1 | 2.6 | 3.0 | 3.5 | 3.9 |
+|---|---|---|---|---|---|---|---|---|
+| share of the step, up | 0.07 | 0.12 | 0.26 | 0.46 | 0.63 | 0.76 | 0.84 | 0.89 |
+
+The register bank's Q crosses at 0.25 ns. The step reaches 63% about 2.6 ns after the edge, slower
+than the first cut (1.5 ns), because the code diode now carries only the code current and drives
+the code tails and the replica loop must still move vpl. The 0.7 ns is not met. The held copies of
+that run read 1.4906 GHz at 256 where the dco bench reads 1.689 GHz: the copies load band 6 and
+their code through the bank at 1 ns, and vpl was still falling at 8 ns (0.779 V at 5 ns, 0.758 V at
+8 ns, 0.763 V at 13 ns) after the move from band 0, so that run's absolute frequencies are not
+settled.
+
+## Model walk deck
+
+The model walk deck (benches/model_dco.sp with one band and code held, `.option rshunt=1e8`, read
+from 10 to 30 ns) still reads low on commits 245a154 and aaabb4b: 1.4566 GHz at band 6, code 149,
+typical, flat to 0.01% from 10 to 30 ns, against 1.6003 GHz from the dco bench (-9.0%); 1.4802 GHz
+at band 7, code 440, slow, against 1.6003 GHz (-7.5%, still rising by 0.3% from the first 10 ns to
+the second); 1.3573 GHz at band 3, code 256, fast, against 1.4539 GHz (-6.6%). The 1% agreement is
+not met at any corner. At the end of that run
+vstat sits at 0.4617 V, 18 mV under the held DCO's operating point (0.4801 V) at the same band and
+code, while ibias and vcas agree within a few mV, so the static tails run about 6% low. The band
+moves at the first clock edge were checked in a held DCO (bands 4 to 7, 4 to 6 and 5 to 6, and code 0 to
+256 at band 0) and leave vstat within 0.7 mV, so the 18 mV drop is not traced. The move from band 0
+to band 6 with the band capacitor's switch was not checked. Without rshunt the walk read 5% higher
+on attempt 2b, so rshunt on some node is a suspect as well.
