@@ -139,3 +139,36 @@ moves at the first clock edge were checked in a held DCO (bands 4 to 7, 4 to 6 a
 256 at band 0) and leave vstat within 0.7 mV, so the 18 mV drop is not traced. The move from band 0
 to band 6 with the band capacitor's switch was not checked. Without rshunt the walk read 5% higher
 on attempt 2b, so rshunt on some node is a suspect as well.
+
+### Cause of the walk's low reading
+
+The walk's shortfall is the deck's `.option rshunt=1e8`, not the DCO. That option puts 100 Mohm from
+every node to ground, internal nodes of the devices included, and every MOSFET whose gate sits on
+vstat brings its own internal gate node. About 40 such shunts in parallel draw some 200 nA through
+the filter's 100 kOhm, which drops vstat by 20 mV. Operating points of the dco bench's N = 16 point
+deck at typical (band 6, code 149, commit 0596454, schematic), without and with `rshunt=1e8`:
+
+| Node | No shunt | rshunt 1e8 |
+|---|---|---|
+| vsd (static diode, before the filter) | 0.4802 V | 0.4805 V |
+| vstat (after the filter) | 0.4801 V | 0.4604 V |
+| vpl | 0.7960 V | 0.8460 V |
+| vcas | 0.8952 V | 0.8935 V |
+
+The loop's transistor decks (loop_transistor.sp, loop_retarget.sp) carry the same shunt, because
+the whole top has no operating point at slow with 10 Gohm (doc/notes/loop-operating-point.md), so
+their DCO runs slow by the same amount and the walk is consistent with them, but not with the
+product. Either the filter's impedance comes down (about 10 kOhm and 33 pF for a 2 mV drop), or the
+shunt goes where the operating point needs it. Neither is done yet.
+
+### The cut in the jitter bench
+
+Bench jitter at typical on the cut at commit 245a154 merged with the estimate of the bias lines by
+device (commit 637f4c6, schematic, the noise deck copying vtail, vstat, vcas and vpl) reads 7.59 ps:
+white 5.00 ps, bias-line flicker 5.30 ps (vpl alone real 5.35 ps, vstat alone 2.58 ps, vtail alone
+1.72 ps, vcas alone 0.21 ps), load flicker 1.07 ps, sigma-delta 1.59 ps, detector 0.82 ps. The lock
+point is band 6, code 149 at 520 ppm a code, with 10.56 fC of charge swing at 0.238 V. The row's 10 ps
+is met and the 7 ps stretch goal is missed. The bench took 9.4 core-minutes.
+Bench model at typical on the same merge met every row (retarget 0.675 us, retarget_drift
+0.845 us, acq_bandwidth 7.12 MHz, gear_ratio 0.463, cold_start 209 us, 20.8 core-minutes), on a DCO
+table read through the shunt.
