@@ -264,11 +264,13 @@ marked *to come* has no test yet, and its part stands in the pending list.
        bias flicker moves all four stages together.
      - high
      - The loop's gains normalised by the slope that the band table stores with each entry, with
-       the acquisition gear at 8.5 MHz and tracking at 4.6 MHz (done); the DCO's second cut for
-       noise (split tails on a filtered static line, loads with gate area, the replica's swing),
-       not yet in the design.
-     - bench ``jitter`` at typical (17.8 ps on commit 05105af, row jitter listed); rows
-       acq_bandwidth and gear_ratio, bench ``model`` at three corners on commit 05105af
+       the acquisition gear at 8.5 MHz and tracking at 4.6 MHz (done); the estimate's bias
+       copies held at their lines and its ISF sampled densely at the crossings (done); the DCO's
+       second cut for noise (split tails on a filtered static line, loads with gate area, the
+       replica's swing), tried once and not yet in the design.
+     - bench ``jitter`` at typical (10.31 ps on commit d5b3418, row jitter listed; 7.59 ps on the
+       second cut's first attempt, commit 637f4c6, not in the design); rows acq_bandwidth and
+       gear_ratio, bench ``model`` at three corners on commit 05105af
    * - V12
      - model_agreement compared a transistor run that starts 0.7 code slow with a model stepped
        from lock, built from one keeper code's thresholds and no DAC settling.

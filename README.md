@@ -77,6 +77,10 @@ splits the estimate by device and by bias line. It read 9.81 ps at typical (comm
 schematic) with 24 evenly spaced kicks, which cut the top off the ISF's peak. With the kicks
 crowded at the crossings of r1 it reads 10.31 ps (commit d5b3418, schematic), so the jitter row
 is open in `signoff/pending` until the DCO's second cut (`doc/notes/jitter-budget.md`).
+A first attempt at that cut (split tails on an RC-filtered static line, cascoded tails, longer
+loads) reads 7.59 ps on the same bench (commit 637f4c6, schematic), but it is not in the design:
+the model bench's DCO walk and the loop's transistor decks read it 7 to 9% slow through their
+100 Mohm node shunt, and its carry kick misses at slow (`doc/notes/dco-second-cut.md`).
 
 The calibration now counts the detector at the compare after its return step. The compare before
 it holds only the part of the 16 ps phase step that falls outside the divider's delay, 4% to 8%
