@@ -81,6 +81,9 @@ A first attempt at that cut (split tails on an RC-filtered static line, cascoded
 loads) reads 7.59 ps on the same bench (commit 637f4c6, schematic), but it is not in the design:
 the model bench's DCO walk and the loop's transistor decks read it 7 to 9% slow through their
 100 Mohm node shunt, and its carry kick misses at slow (`doc/notes/dco-second-cut.md`).
+In the clean-clone CI run of commit 6a50732 (2211 s, SIGNOFF FAIL) gear_ratio read 0.946 at slow
+and cold_start ended out of lock at slow and fast, after the model's DCO white jitter was moved onto
+the jitter bench's crowded kicks; gear_ratio is open in `signoff/pending` until that is traced.
 
 The calibration now counts the detector at the compare after its return step. The compare before
 it holds only the part of the 16 ps phase step that falls outside the divider's delay, 4% to 8%
