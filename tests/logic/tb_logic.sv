@@ -298,23 +298,49 @@ module tb_logic;
                                      ", 511 + 40/64 stays at 511"});
   endtask
 
-  // lock after 28 of 32 quiet samples, loss after 64 saturated ones
-  task automatic case_lock();
-    int captured, first_lock, first_loss;
+  // cycle at which lock is first seen over a repeated pattern of detector errors, -1 for none
+  task automatic lock_over(input real pattern[$], input int cycles, output int first_lock);
+    int captured;
     restart(250.0);
     first_lock = -1;
-    for (int k = 0; k < 40; k++) begin
-      cycle_fixed((k % 2 == 1) ? 3.0 : -3.0, captured);
+    for (int k = 0; k < cycles; k++) begin
+      cycle_fixed(pattern[k % pattern.size()], captured);
       if (locked && first_lock < 0) first_lock = k;
     end
+  endtask
+
+  // lock criterion over a 32-sample window, each limit met exactly and missed by one; loss after
+  // 64 saturated samples of one sign
+  task automatic case_lock();
+    int captured, quiet, at_limits, saturated_over, balanced, imbalanced, small_mean, large_mean, first_loss;
+    real pattern[$];
+    // the flag seen at the end of cycle k holds the samples of cycles 0 to k - 1
+    lock_over('{3.0, -3.0}, 40, quiet);
+    // 16 saturated samples of both signs, 8 each, and 16 quiet ones
+    pattern = '{40.0, -40.0, 3.0, -3.0};
+    lock_over(pattern, 96, at_limits);
+    pattern = '{40.0, -40.0, 3.0, -3.0, 40.0, -40.0, 3.0, -3.0, 40.0, -40.0, 3.0, -3.0, 40.0, -40.0, 3.0, -3.0,
+                40.0, -40.0, 3.0, -3.0, 40.0, -40.0, 3.0, -3.0, 40.0, -40.0, 3.0, -3.0, 40.0, -40.0, 40.0, -3.0};
+    lock_over(pattern, 96, saturated_over);
+    // saturated samples of one sign: 8 are accepted, 9 are not, with the rest quiet
+    pattern = '{40.0, 40.0, 40.0, 40.0, 40.0, 40.0, 40.0, 40.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0,
+                -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0};
+    lock_over(pattern, 96, balanced);
+    pattern[8] = 40.0;
+    lock_over(pattern, 96, imbalanced);
+    // a steady error: level 1 (+1.5 LSB, a sum of 96) is accepted, level 2 (+2.5 LSB, 160) is not
+    lock_over('{12.0}, 96, small_mean);
+    lock_over('{20.0}, 96, large_mean);
+    lock_over('{3.0, -3.0}, 40, quiet);
     first_loss = -1;
     for (int k = 0; k < 80; k++) begin
       cycle_fixed(60.0, captured);
       if (!locked && first_loss < 0) first_loss = k;
     end
-    // the flag seen at the end of cycle k holds the samples of cycles 0 to k - 1
-    report("lock_detect", first_lock == 28 && first_loss == 64,
-           $sformatf("locked after %0d quiet samples, lost after %0d saturated samples", first_lock, first_loss));
+    report("lock_detect", quiet == 32 && at_limits == 32 && saturated_over < 0 && balanced == 32
+           && imbalanced < 0 && small_mean == 32 && large_mean < 0 && first_loss == 64,
+           $sformatf("locked after %0d quiet samples, at the limits after %0d, with 17 saturated %0d, with 8 of one sign %0d, with 9 %0d, at +1.5 LSB %0d, at +2.5 LSB %0d; lost after %0d saturated samples",
+                     quiet, at_limits, saturated_over, balanced, imbalanced, small_mean, large_mean, first_loss));
   endtask
 
   // gain words from the loaded slope: g x LSB / (slope x T_ref) in 2^-14 code per LSB

@@ -72,8 +72,10 @@ loss of lock returns it there.
 
 ## Lock detector
 
-`locked` rises once 28 of the last 32 samples had magnitude 0 (`|e| < 8 ps`), and falls after 64
-saturated samples in a row of one sign.
+`locked` rises once the last 32 samples hold at most 16 saturated samples, the saturated samples of
+one sign outnumber those of the other by at most 8, and the detector values (in half LSB, +-1 to +-7)
+add up to at most 128 either way. It falls after 64 saturated samples in a row of one sign. The
+sequencer note gives the reasons for these limits.
 
 ## Reset and presets
 

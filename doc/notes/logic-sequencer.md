@@ -147,12 +147,15 @@ the start-up entries.
 
 ## Lock, loss of lock and the reference watchdog
 
-`locked` rises when the lock detector has seen magnitude 0 in 28 of the last 32 cycles. In the locked
-state, lock is lost after 64 saturated cycles of one sign, or when a 256-cycle count beside the loop
-differs from `N x 256` by more than 1%. A large step of the DCO makes the phase slip whole cycles, and
-the sign of the saturated samples then changes every few cycles, so the count is what catches it
-(loss_relock case, a 2% step). After a loss the sequencer searches band and code for the current N,
-loads the result and goes through phase acquisition again.
+The loop's lock detector looks at the last 32 detector samples. It declares lock when that window
+holds at most 16 saturated samples, when the saturated samples of one sign outnumber those of the
+other by at most 8, and when the detector values (in half LSB, +-1 to +-7) add up to at most 128
+either way, a mean of 2 LSB. `locked` follows it in the locked state. In the locked state, lock is
+lost after 64 saturated cycles of one sign, or when a 256-cycle count beside the loop differs from
+`N x 256` by more than 1%. A large step of the DCO makes the phase slip whole cycles, and the sign of
+the saturated samples then changes every few cycles, so the count is what catches it (loss_relock
+case, a 2% step). After a loss the sequencer searches band and code for the current N, loads the
+result and goes through phase acquisition again.
 
 Drift alone no longer runs the loop into an end of the code range. When the integral comes within
 9 codes of either end in lock, the sequencer moves the loop to the neighbouring band and relocks

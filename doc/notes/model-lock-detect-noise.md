@@ -33,3 +33,41 @@ error at 10.6 ps rms, and no internal lock, so cold_start_us is not printed at f
 commit 6c62611 had printed 461 us there, 39 us before the case ends. With the error at about 10 ps
 rms against a first threshold near 6.5 ps, whether 28 of 32 cycles fall inside it before 500 us
 depends on the noise draw, so that figure was no margin.
+
+## Lock criterion with margin against the loop's own noise
+
+The lock detector now judges a window of 32 samples by what a loop held by its own noise looks like,
+instead of asking for a phase error inside one LSB. A window passes when it holds at most 16
+saturated samples, when the saturated samples of one sign outnumber those of the other by at most 8,
+and when the detector values (in half LSB, +-1 to +-7) add up to at most 128 either way. A loop
+that slips cycles saturates nearly every sample, a pull-in gives a long saturated run of one sign,
+and a steady error beyond 2 LSB moves the sum, so none of them passes. Loss of lock is unchanged
+(64 saturated samples of one sign, or a counted frequency error above 1% in the locked state).
+
+The limits were set from the phase error's spread in the model at the noisiest corner's DCO jitter.
+The parameter file `dco_jitter.params` is the typical file with 1.76 ps a period of DCO white
+jitter (the slow fit's, the largest of the three corners) and 1 ps rms on the reference. With the
+old detector (logic of commit 31c4555, seed 1), the loop held the phase error at the figures below
+from 150 us on, and the window statistics were read from the trace by decoding each sample with the
+thresholds of its keeper code.
+
+| Keeper code, state | Phase error | Saturated in 32 (median, 99.9%, largest) | Sign imbalance (largest) | Sum (99.9%, largest) | Windows that pass |
+|---|---|---|---|---|---|
+| 8 (written, no calibration), phase acquisition | 19.1 ps rms | 8, 18, 20 | 7 | 66, 70 | 99.73% |
+| 6 (calibration failed), locked in tracking, seed 3 | 18.2 ps rms | 3, 10, 12 | 6 | 102, 114 | 100% |
+| 6, phase acquisition | 18.2 ps rms | 3, 10, 11 | 6 | 74, 80 | 100% |
+
+Lock needs one window that passes, so the criterion reports lock within a window or two of the loop
+settling even with 1.5 times this noise, where about half the windows would still pass. The noiseless
+cases lock a little earlier than before (retarget_drift 0.56 us after each write against 0.71 us),
+because a window no longer has to sit inside one LSB.
+
+The logic bench's lock_noise case runs a cold start on `dco_jitter.params`. With the old detector
+it failed on a scratch copy of the tree (`locked` low at 400 us, phase acquisition never left). With
+the new criterion the internal lock comes at every seed from 1 to 5, and `locked` rises at 198.3 us.
+The keeper calibration still fails at this noise: its trials count a trial as lost when any of the
+last 8 of its 12 settling cycles is saturated, which a quarter of the samples are, so after 4 lost
+trials `cal_failed` is set, the keeper code returns to 6, and the sequencer searches again and
+relocks without calibrating (one fallback in the case). A 16 ps calibration step read against 19 ps
+rms of phase error also says little about the keeper code, so calibration at this noise needs
+averaged trials, which are not built.
