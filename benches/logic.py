@@ -36,6 +36,7 @@ CASES = [
     ("drift_move_n8", "typical"),
     ("drift_move_down", "typical"),
     ("lock_noise", "dco_jitter"),
+    ("retarget_twice", "true_gap"),
 ]
 
 # cases that fail and are listed with their reason; each prints MISS, is neither a failure nor a

@@ -120,6 +120,7 @@ module rufous_sequencer #(
   logic [14:0] loaded_code;
   logic [15:0] loaded_gain;
   logic        started, retarget_pending;
+  logic [4:0]  retarget_n;
   logic [8:0]  run_length;
   logic        run_lead;
   logic [24:0] code_sum;
@@ -269,6 +270,7 @@ module rufous_sequencer #(
       move_seen        <= 1'b0;
       started          <= 1'b0;
       retarget_pending <= 1'b0;
+      retarget_n       <= 5'd16;
       run_length       <= '0;
       run_lead         <= 1'b0;
       code_sum         <= '0;
@@ -616,8 +618,10 @@ module rufous_sequencer #(
                 state    <= S_LOCKED;
               end
             end else if (retarget_pending && started) begin
-              step  <= '0;
-              state <= S_RETARGET;
+              retarget_n       <= target;
+              retarget_pending <= 1'b0;
+              step             <= '0;
+              state            <= S_RETARGET;
             end else if (pull_in_failed) begin
               search_n <= current_n;
               filling  <= 1'b0;
@@ -739,8 +743,10 @@ module rufous_sequencer #(
           // locked: a retarget, loss of lock back to frequency acquisition, or a band move
           S_LOCKED: begin
             if (retarget_pending) begin
-              step  <= '0;
-              state <= S_RETARGET;
+              retarget_n       <= target;
+              retarget_pending <= 1'b0;
+              step             <= '0;
+              state            <= S_RETARGET;
             end else if (loop_lost || (watch_count_ready
                                        && distance(watch_count, 16'(current_n) * 16'(WATCH_CYCLES))
                                           > 17'(current_n) * 17'(WATCH_CYCLES) / 17'd100)) begin
@@ -802,18 +808,18 @@ module rufous_sequencer #(
           end
 
           // drift since start-up as a fraction, carried to the new entry; where the loop has left its
-          // entry's band, or has no entry to refer to, the new entry is counted instead
+          // entry's band, or has no entry to refer to, the new entry is counted instead. The target was
+          // latched as the retarget began, so a write during the count runs again afterwards.
           S_RETARGET: begin
             case (step)
-              4'd0: if (!entry_has_code[slot(target)]) begin
-                current_n        <= target;
-                retarget_pending <= 1'b0;
+              4'd0: if (!entry_has_code[slot(retarget_n)]) begin
+                current_n        <= retarget_n;
                 no_lock_code     <= 1'b1;
                 state            <= S_GAP;
               end else if (direct || load_band != entry_band[slot(current_n)]) begin
-                search_n     <= target;
-                measure_band <= entry_band[slot(target)];
-                measure_code <= entry_code[slot(target)][14:6];
+                search_n     <= retarget_n;
+                measure_band <= entry_band[slot(retarget_n)];
+                measure_code <= entry_code[slot(retarget_n)][14:6];
                 measure_fine <= 1'b1;
                 measuring    <= 1'b1;
                 step         <= 4'd2;
@@ -823,19 +829,18 @@ module rufous_sequencer #(
                                           ? 15'(entry_code[slot(current_n)] - integral_word)
                                           : 15'(integral_word - entry_code[slot(current_n)]))
                                       * 48'(entry_gain[slot(current_n)]);
-                divide_denominator <= 32'(entry_gain[slot(target)]);
+                divide_denominator <= 32'(entry_gain[slot(retarget_n)]);
                 divide_start       <= 1'b1;
                 step               <= 4'd1;
               end
               4'd1: begin
                 if (divide_done) begin
-                  current_n        <= target;
-                  retarget_pending <= 1'b0;
-                  band_sel         <= entry_band[slot(target)];
-                  loaded_gain      <= entry_gain[slot(target)];
+                  current_n        <= retarget_n;
+                  band_sel         <= entry_band[slot(retarget_n)];
+                  loaded_gain      <= entry_gain[slot(retarget_n)];
                   loaded_code      <= watch_negative
-                                      ? clamp_code(18'(entry_code[slot(target)]) - 18'(quotient[16:0]))
-                                      : clamp_code(18'(entry_code[slot(target)]) + 18'(quotient[16:0]));
+                                      ? clamp_code(18'(entry_code[slot(retarget_n)]) - 18'(quotient[16:0]))
+                                      : clamp_code(18'(entry_code[slot(retarget_n)]) + 18'(quotient[16:0]));
                   state            <= S_LOAD;
                   step             <= '0;
                 end
@@ -844,26 +849,25 @@ module rufous_sequencer #(
               4'd2: if (!divide_busy) begin
                 watch_negative     <= count > target_count;
                 divide_numerator   <= 48'(distance(count, target_count)) << 30;
-                divide_denominator <= 32'(entry_gain[slot(target)]) * 32'(target) * 32'(FINE_CYCLES);
+                divide_denominator <= 32'(entry_gain[slot(retarget_n)]) * 32'(retarget_n) * 32'(FINE_CYCLES);
                 divide_start       <= 1'b1;
                 step               <= 4'd3;
               end
               default: begin
                 if (divide_done) begin
-                  current_n        <= target;
-                  retarget_pending <= 1'b0;
+                  current_n        <= retarget_n;
                   direct           <= 1'b0;
                   if (quotient[47:16] == '0 && in_range(watch_negative
                         ? $signed(19'({measure_code, 6'd0})) - $signed(19'(quotient[15:0]))
                         : $signed(19'({measure_code, 6'd0})) + $signed(19'(quotient[15:0])))) begin
-                    band_sel    <= entry_band[slot(target)];
-                    loaded_gain <= entry_gain[slot(target)];
+                    band_sel    <= entry_band[slot(retarget_n)];
+                    loaded_gain <= entry_gain[slot(retarget_n)];
                     loaded_code <= watch_negative ? 15'({measure_code, 6'd0}) - 15'(quotient[15:0])
                                                   : 15'({measure_code, 6'd0}) + 15'(quotient[15:0]);
                     state       <= S_LOAD;
                   end else begin
                     // beyond the entry's band: frequency acquisition for the new N
-                    search_n <= target;
+                    search_n <= retarget_n;
                     filling  <= 1'b0;
                     state    <= S_BAND;
                   end
@@ -879,8 +883,10 @@ module rufous_sequencer #(
             hold_off  <= 1'b1;
             direct    <= 1'b1;
             if (retarget_pending) begin
-              step  <= '0;
-              state <= S_RETARGET;
+              retarget_n       <= target;
+              retarget_pending <= 1'b0;
+              step             <= '0;
+              state            <= S_RETARGET;
             end
           end
 

@@ -58,7 +58,9 @@ thresholds of its keeper code.
 | 6, phase acquisition | 18.2 ps rms | 3, 10, 11 | 6 | 74, 80 | 100% |
 
 Lock needs one window that passes, so the criterion reports lock within a window or two of the loop
-settling even with 1.5 times this noise, where about half the windows would still pass. The noiseless
+settling. At 1.5 times the jitter (2.64 ps a period, a scratch parameter file) the cold start still
+locks at seeds 1 and 2, with 25.8 ps rms in lock on keeper code 6 and 98% to 99.5% of the windows
+passing. The noiseless
 cases lock a little earlier than before (retarget_drift 0.56 us after each write against 0.71 us),
 because a window no longer has to sit inside one LSB.
 
