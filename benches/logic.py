@@ -37,6 +37,7 @@ CASES = [
     ("drift_move_down", "typical"),
     ("lock_noise", "dco_jitter"),
     ("retarget_twice", "true_gap"),
+    ("bias_wait", "typical"),
 ]
 
 # cases that fail and are listed with their reason; each prints MISS, is neither a failure nor a

@@ -9,7 +9,10 @@
 `timescale 1ns / 1ps
 
 module rufous_sequencer #(
-  parameter int BIAS_CYCLES   = 32,
+  // The bias cell has no enable, so after reset the DCO's static line may still be charging through
+  // its filter. The first band count waits eight of its time constants.
+  parameter int STATIC_LINE_TAU_NS = 330,   // 100 kOhm and 3.3 pF
+  parameter int BIAS_TIME_CONSTANTS = 8,
   parameter int COARSE_CYCLES = 64,     // 0.2% a count at N = 8, enough for bands and code bits
   parameter int FINE_CYCLES   = 512,    // 0.024% a count at N = 8, for the entry and its slope
   parameter int WATCH_CYCLES  = 256,    // counter beside the loop
@@ -74,6 +77,9 @@ module rufous_sequencer #(
   output logic              reference_lost_seen,
   output logic [3:0]        state_number
 );
+
+  localparam int REF_PERIOD_NS = 10;
+  localparam int BIAS_CYCLES   = (BIAS_TIME_CONSTANTS * STATIC_LINE_TAU_NS + REF_PERIOD_NS - 1) / REF_PERIOD_NS;
 
   typedef enum logic [3:0] {
     S_RESET, S_BIAS, S_BAND, S_NEIGHBOUR, S_CODE, S_FINE, S_ENTRY, S_LOAD,

@@ -24,7 +24,7 @@ runs exactly as before.
 | State | Number | What happens |
 |---|---|---|
 | reset | 0 | loop open, loss of lock held off |
-| bias | 1 | 32 cycles for the bias to settle |
+| bias | 1 | 264 cycles, eight time constants of the DCO's static-line filter |
 | band | 2 | binary search of the band bits at mid code |
 | neighbour | 3 | the band found and its two neighbours at mid code, keeping the nearest |
 | code | 4 | binary search of code bits 8 to 4 |
@@ -45,6 +45,16 @@ detector is the internal lock: it gates the step from phase acquisition to calib
 to the locked state, and the `locked` port stays low, with loss of lock held off, until the loop has
 relocked in the tracking gear after calibration. In the typical model run `locked` rises at 190 us
 (cold_start case).
+
+The bias cell has no enable, so the DCO's static line (100 kOhm and 3.3 pF, a time constant of
+0.33 us) may still be charging when reset is released soon after power-up. The static tails carry
+two thirds of the DCO's current, so a band count on an unsettled line reads the DCO slow and can keep
+a wrong band. The bias wait therefore lasts eight time constants, 264 reference cycles (2.64 us,
+`STATIC_LINE_TAU_NS` and `BIAS_TIME_CONSTANTS` in the sequencer), where it was 32 cycles, about one
+time constant. That adds 2.32 us to the cold start (first lock at 189.96 us against 187.63 us in the
+cold_start case, model, typical). The bias_wait case checks that the first band count starts after
+the wait, and it failed with the old wait on a scratch copy. The model has no bias settling, so no
+case shows a wrong band from a short wait.
 
 ## Frequency counter
 
