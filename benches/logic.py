@@ -38,6 +38,7 @@ CASES = [
     ("lock_noise", "dco_jitter"),
     ("retarget_twice", "true_gap"),
     ("bias_wait", "typical"),
+    ("move_write", "typical"),
 ]
 
 # cases that fail and are listed with their reason; each prints MISS, is neither a failure nor a

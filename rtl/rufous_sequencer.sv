@@ -1,11 +1,13 @@
 // Start-up sequencer, band search and table, keeper calibration, retarget and lock supervision.
 // After the bias wait it fills one table entry (band, code with fraction, local slope) for every N
 // by counting the output clock, then loads the target's entry, locks, calibrates the keeper code
-// and relocks in tracking before it raises locked. A retarget carries the drift since start-up to
-// the new entry as a fraction of frequency, or counts the new entry directly when the loop has left
-// the band of its own entry. When drift walks the integral to an end of the code range in lock, the
-// sequencer counts the neighbouring band, loads the code found there and relocks. Only evidence of
-// a failed pull-in sends the loop back to frequency acquisition, and a target with no lock code parks.
+// and relocks in tracking before it raises locked. The drift since start-up is kept as the start-up
+// frequency of the present lock point, measured from the last reference code and slope, and carried
+// across band moves, so a retarget loads the table entry nearest the target at today's drift and
+// counts the new N only where that entry's band can't hold it. When drift walks the integral to an
+// end of the code range in lock, the sequencer counts the neighbouring band, loads the code found
+// there and relocks. Only evidence of a failed pull-in sends the loop back to frequency acquisition,
+// and a target with no lock code parks.
 `timescale 1ns / 1ps
 
 module rufous_sequencer #(
@@ -150,7 +152,20 @@ module rufous_sequencer #(
   logic [7:0]  gain_span;
 
   // band move
-  logic        move_held, near_top, near_bottom;
+  logic        move_held, near_top, near_bottom, moving;
+
+  // Drift reference: the start-up frequency of the lock point, in units of 2 x 100 MHz (so N at an
+  // entry's own code) with 24 fractional bits, is reference_x plus reference_slope times the integral's
+  // distance from reference_code. reference_slope is the start-up frequency a code in the same units.
+  logic [14:0] reference_code;
+  logic [20:0] reference_slope;
+  logic [29:0] reference_x, x_now, x_target, x_nearest, x_offset;
+  logic signed [15:0] code_difference;
+  logic signed [37:0] drift_product;
+  logic signed [38:0] x_sum;
+  logic [45:0] move_slope;
+  logic [4:0]  nearest_n;
+  logic [6:0]  rounded_n;
 
   // evidence that pull-in failed: a saturated run longer than an entry within the slew gives, or the
   // counter beside the loop reading an entry error beyond the slew (phase acquisition and relock), or
@@ -214,6 +229,26 @@ module rufous_sequencer #(
   assign near_top     = integral_word > 15'(64 * (511 - MOVE_MARGIN));
   assign near_bottom  = integral_word < 15'(64 * MOVE_MARGIN);
 
+  // start-up frequency of the present lock point; during a move the integral holds a count's preset,
+  // so the value taken as the move began stands
+  always_comb begin
+    code_difference = $signed({1'b0, integral_word}) - $signed({1'b0, reference_code});
+    drift_product   = $signed({17'd0, reference_slope}) * 38'(code_difference);
+    x_sum           = $signed({9'd0, reference_x}) + 39'(drift_product >>> 6);
+    if (moving)
+      x_now = reference_x;
+    else if (x_sum < 0)
+      x_now = '0;
+    else if (x_sum > 39'sh3fffffff)
+      x_now = 30'h3fffffff;
+    else
+      x_now = x_sum[29:0];
+    move_slope = 46'(loaded_gain) * 46'(reference_x);
+    rounded_n  = 7'((x_target + 30'h800000) >> 24);
+    x_nearest  = 30'(nearest_n) << 24;
+    x_offset   = x_target < x_nearest ? x_nearest - x_target : x_target - x_nearest;
+  end
+
   // interpolated entry of the search, in Q9.6, before it is clamped to the code range
   always_comb begin
     if (quotient[47:17] != '0)
@@ -273,6 +308,12 @@ module rufous_sequencer #(
       loaded_code      <= '0;
       loaded_gain      <= 16'd1;
       move_held        <= 1'b0;
+      moving           <= 1'b0;
+      reference_code   <= '0;
+      reference_slope  <= '0;
+      reference_x      <= 30'(16) << 24;
+      x_target         <= '0;
+      nearest_n        <= 5'd16;
       move_seen        <= 1'b0;
       started          <= 1'b0;
       retarget_pending <= 1'b0;
@@ -356,6 +397,15 @@ module rufous_sequencer #(
           search_n <= current_n;
           state    <= S_BAND;
         end
+        moving <= 1'b0;
+      end else if (moving && retarget_pending) begin
+        // a TARGET write ends a band move, and the retarget carries the drift that the move took along
+        measuring        <= 1'b0;
+        measure_phase    <= 3'd0;
+        retarget_n       <= target;
+        retarget_pending <= 1'b0;
+        step             <= '0;
+        state            <= S_RETARGET;
       end else if (measuring) begin
         case (measure_phase)
           3'd0: begin
@@ -559,6 +609,19 @@ module rufous_sequencer #(
                     entry_code[slot(search_n)] <= loaded_code;
                     entry_gain[slot(search_n)] <= quotient[15:0] == '0 ? 16'd1 : quotient[15:0];
                   end
+                  if (moving) begin
+                    // a move measures later drift from the code it found and that code's slope
+                    reference_code  <= loaded_code;
+                    reference_slope <= move_slope[45:24] > 22'h1fffff ? 21'h1fffff : move_slope[44:24];
+                    moving          <= 1'b0;
+                  end else if (!filling) begin
+                    // a search in the entry's own band measures from the entry; elsewhere the next
+                    // retarget counts
+                    reference_code  <= entry_code[slot(search_n)];
+                    reference_slope <= 21'(search_n) * 21'(entry_gain[slot(search_n)]);
+                    reference_x     <= 30'(search_n) << 24;
+                    direct          <= band_sel != entry_band[slot(search_n)];
+                  end
                   if (filling && search_n != 5'd16) begin
                     search_n <= search_n + 5'd1;
                     state    <= S_BAND;
@@ -585,6 +648,10 @@ module rufous_sequencer #(
               band_sel         <= entry_band[slot(target)];
               loaded_code      <= entry_code[slot(target)];
               loaded_gain      <= entry_gain[slot(target)];
+              reference_code   <= entry_code[slot(target)];
+              reference_slope  <= 21'(target) * 21'(entry_gain[slot(target)]);
+              reference_x      <= 30'(target) << 24;
+              direct           <= 1'b0;
               retarget_pending <= 1'b0;
               if (!entry_has_code[slot(target)]) begin
                 no_lock_code <= 1'b1;
@@ -768,6 +835,8 @@ module rufous_sequencer #(
               // can't be stopped and the loop would otherwise sit open while the gate runs out.
               move_seen  <= 1'b1;
               move_held  <= 1'b1;
+              moving     <= 1'b1;
+              reference_x <= x_now;
               hold_off   <= 1'b1;
               clear_lock <= 1'b1;
               band_sel   <= near_top ? load_band + 3'd1 : load_band - 3'd1;
@@ -813,64 +882,109 @@ module rufous_sequencer #(
             endcase
           end
 
-          // drift since start-up as a fraction, carried to the new entry; where the loop has left its
-          // entry's band, or has no entry to refer to, the new entry is counted instead. The target was
-          // latched as the retarget began, so a write during the count runs again afterwards.
+          // The target's start-up frequency at today's drift is N x x_now / current N. The entry
+          // nearest it is loaded with the rest carried through that entry's slope, so a drift is never
+          // carried in one band's codes into another's. Where that code falls outside the entry's
+          // band, or there is no reference (after a gap or a search in a foreign band), the entry is
+          // counted instead. The target was latched as the retarget began, so a write during a count
+          // runs again afterwards.
           S_RETARGET: begin
+            // The loop stays closed at the old N while the entry is worked out, so its lock detector is
+            // held clear, or phase acquisition would take that lock for the new N's.
+            clear_lock <= 1'b1;
             case (step)
               4'd0: if (!entry_has_code[slot(retarget_n)]) begin
-                current_n        <= retarget_n;
-                no_lock_code     <= 1'b1;
-                state            <= S_GAP;
-              end else if (direct || load_band != entry_band[slot(current_n)]) begin
-                search_n     <= retarget_n;
-                measure_band <= entry_band[slot(retarget_n)];
-                measure_code <= entry_code[slot(retarget_n)][14:6];
-                measure_fine <= 1'b1;
-                measuring    <= 1'b1;
-                step         <= 4'd2;
+                current_n    <= retarget_n;
+                no_lock_code <= 1'b1;
+                moving       <= 1'b0;
+                state        <= S_GAP;
+              end else if (direct) begin
+                nearest_n <= retarget_n;
+                moving    <= 1'b0;
+                step      <= 4'd4;
               end else if (!divide_busy) begin
-                watch_negative     <= integral_word < entry_code[slot(current_n)];
-                divide_numerator   <= 48'(integral_word < entry_code[slot(current_n)]
-                                          ? 15'(entry_code[slot(current_n)] - integral_word)
-                                          : 15'(integral_word - entry_code[slot(current_n)]))
-                                      * 48'(entry_gain[slot(current_n)]);
-                divide_denominator <= 32'(entry_gain[slot(retarget_n)]);
+                // at 2^-20 the numerator stays below 2^32, so the division takes 16 cycles
+                divide_numerator   <= 48'(retarget_n) * 48'(x_now >> 4);
+                divide_denominator <= 32'(current_n);
                 divide_start       <= 1'b1;
+                moving             <= 1'b0;
                 step               <= 4'd1;
               end
               4'd1: begin
                 if (divide_done) begin
-                  current_n        <= retarget_n;
-                  band_sel         <= entry_band[slot(retarget_n)];
-                  loaded_gain      <= entry_gain[slot(retarget_n)];
-                  loaded_code      <= watch_negative
-                                      ? clamp_code(18'(entry_code[slot(retarget_n)]) - 18'(quotient[16:0]))
-                                      : clamp_code(18'(entry_code[slot(retarget_n)]) + 18'(quotient[16:0]));
-                  state            <= S_LOAD;
-                  step             <= '0;
+                  x_target <= quotient[47:26] != '0 ? 30'h3fffffff : {quotient[25:0], 4'd0};
+                  step     <= 4'd2;
                 end
               end
-              // counted at the new entry: the error in codes is the count's error over the slope
-              4'd2: if (!divide_busy) begin
+              4'd2: begin
+                if (rounded_n < 7'd8 || !entry_has_code[slot(5'(rounded_n < 7'd8 ? 7'd8 : rounded_n > 7'd16 ? 7'd16 : rounded_n))]) begin
+                  // no entry near the target: count the target's own
+                  nearest_n <= retarget_n;
+                  step      <= 4'd4;
+                end else begin
+                  nearest_n <= 5'(rounded_n > 7'd16 ? 7'd16 : rounded_n);
+                  step      <= 4'd3;
+                end
+              end
+              4'd3: if (!divide_busy) begin
+                watch_negative     <= x_target < x_nearest;
+                divide_numerator   <= {12'd0, x_offset, 6'd0};
+                divide_denominator <= 32'(nearest_n) * 32'(entry_gain[slot(nearest_n)]);
+                divide_start       <= 1'b1;
+                step               <= 4'd8;
+              end
+              4'd8: begin
+                if (divide_done) begin
+                  if (quotient[47:16] == '0 && in_range(watch_negative
+                        ? $signed(19'(entry_code[slot(nearest_n)])) - $signed(19'(quotient[15:0]))
+                        : $signed(19'(entry_code[slot(nearest_n)])) + $signed(19'(quotient[15:0])))) begin
+                    current_n       <= retarget_n;
+                    band_sel        <= entry_band[slot(nearest_n)];
+                    loaded_gain     <= entry_gain[slot(nearest_n)];
+                    loaded_code     <= watch_negative ? entry_code[slot(nearest_n)] - 15'(quotient[15:0])
+                                                      : entry_code[slot(nearest_n)] + 15'(quotient[15:0]);
+                    reference_code  <= entry_code[slot(nearest_n)];
+                    reference_slope <= 21'(nearest_n) * 21'(entry_gain[slot(nearest_n)]);
+                    reference_x     <= 30'(nearest_n) << 24;
+                    moving          <= 1'b0;
+                    state           <= S_LOAD;
+                    step            <= '0;
+                  end else
+                    step <= 4'd4;
+                end
+              end
+              // counted at the entry: the error in codes is the count's error over the slope
+              4'd4: begin
+                search_n     <= retarget_n;
+                measure_band <= entry_band[slot(nearest_n)];
+                measure_code <= entry_code[slot(nearest_n)][14:6];
+                measure_fine <= 1'b1;
+                measuring    <= 1'b1;
+                step         <= 4'd5;
+              end
+              4'd5: if (!divide_busy) begin
                 watch_negative     <= count > target_count;
                 divide_numerator   <= 48'(distance(count, target_count)) << 30;
-                divide_denominator <= 32'(entry_gain[slot(retarget_n)]) * 32'(retarget_n) * 32'(FINE_CYCLES);
+                divide_denominator <= 32'(entry_gain[slot(nearest_n)]) * 32'(retarget_n) * 32'(FINE_CYCLES);
                 divide_start       <= 1'b1;
-                step               <= 4'd3;
+                step               <= 4'd6;
               end
               default: begin
                 if (divide_done) begin
-                  current_n        <= retarget_n;
-                  direct           <= 1'b0;
+                  current_n <= retarget_n;
+                  moving    <= 1'b0;
                   if (quotient[47:16] == '0 && in_range(watch_negative
                         ? $signed(19'({measure_code, 6'd0})) - $signed(19'(quotient[15:0]))
                         : $signed(19'({measure_code, 6'd0})) + $signed(19'(quotient[15:0])))) begin
-                    band_sel    <= entry_band[slot(retarget_n)];
-                    loaded_gain <= entry_gain[slot(retarget_n)];
-                    loaded_code <= watch_negative ? 15'({measure_code, 6'd0}) - 15'(quotient[15:0])
-                                                  : 15'({measure_code, 6'd0}) + 15'(quotient[15:0]);
-                    state       <= S_LOAD;
+                    band_sel        <= entry_band[slot(nearest_n)];
+                    loaded_gain     <= entry_gain[slot(nearest_n)];
+                    loaded_code     <= watch_negative ? 15'({measure_code, 6'd0}) - 15'(quotient[15:0])
+                                                      : 15'({measure_code, 6'd0}) + 15'(quotient[15:0]);
+                    reference_code  <= entry_code[slot(nearest_n)];
+                    reference_slope <= 21'(nearest_n) * 21'(entry_gain[slot(nearest_n)]);
+                    reference_x     <= 30'(nearest_n) << 24;
+                    direct          <= 1'b0;
+                    state           <= S_LOAD;
                   end else begin
                     // beyond the entry's band: frequency acquisition for the new N
                     search_n <= retarget_n;
@@ -927,7 +1041,7 @@ module rufous_sequencer #(
               watch_divide       <= 1'b1;
               watch_negative     <= count < 16'(current_n) * 16'(WATCH_CYCLES);
               divide_numerator   <= 48'(distance(count, 16'(current_n) * 16'(WATCH_CYCLES))) << 30;
-              divide_denominator <= 32'(entry_gain[slot(current_n)]) * 32'(current_n) * 32'(WATCH_CYCLES);
+              divide_denominator <= 32'(loaded_gain) * 32'(current_n) * 32'(WATCH_CYCLES);
               divide_start       <= 1'b1;
             end
           end

@@ -64,12 +64,20 @@ as a clock out of specification.
 
 ## Retarget after a move
 
-A retarget checks whether the loop still runs in the band of the current N's start-up entry. After a
-move it does not, so the new N is counted directly (sequencer note, retarget), and the drift is
-never carried across the move. If a later move brings the loop back into the entry's band, the
-integral and the entry are codes of one band again and the drift is carried as before. The
-band_move_retarget case now reaches band 7 by a move instead of a loss of lock, and `TARGET = 12`
-still counts its entry, finds it beyond band 4 and locks in band 5 with no fallback.
+A move carries the drift with it. As the move starts, the sequencer takes the start-up frequency
+of the lock point, `x`, from the code and slope it measured drift from until then (sequencer note,
+retarget), which adds the drift left behind in the old band through that band's slope. Once the
+move's fine counts have found the code in the new band, later drift is measured from that code,
+with the slope the fine counts measured scaled by `x` to a start-up frequency a code. No code of one
+band is ever used in another's. A retarget after a move therefore carries like any other and lands
+within the slew, and the new N is counted only where the carried code falls outside the band of the
+entry nearest the target.
+
+A `TARGET` write during a move ends the move at once, whatever count is running, and the retarget
+carries the `x` taken as the move began. The move_write case writes N = 12 during the fine counts
+of the move of band_move_retarget: the loop locks in band 5 1.09 us after the write and settles
+within 20 ps at 0.99 us. Before, the write waited for the move and its relock, and on a scratch copy
+without the carry the case ended unlocked in band 4, 160 codes off, 13 us after the write.
 
 ## Registers
 

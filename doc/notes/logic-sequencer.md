@@ -111,11 +111,40 @@ status bit.
 
 ## Retarget
 
-A write to `TARGET` clears `locked` and holds off loss of lock until the next lock. The drift since
-start-up is taken as a fraction of frequency, against the current N's start-up entry, and converted
-back to codes with the new entry's slope:
+A write to `TARGET` clears `locked` and holds off loss of lock until the next lock. The retarget
+latches the target as it begins and clears the pending flag there, so a second write that arrives
+while the first is still worked out (or counted) runs again once the first has loaded, instead of
+mixing two targets (retarget_twice case: N = 12, then N = 16 3 us into the count of N = 12's entry,
+locked at N = 16 in band 6 3.26 us after the second write with no fallback; the logic before the
+latch locked 24.9 us after it).
 
-    code_new = entry_new + (integral - entry_current) x slope_current / slope_new
+The sequencer keeps the drift since start-up as the start-up frequency of the present lock point,
+`x`, in units of 200 MHz of DCO (so `x = N` at an entry's own code) with 24 fractional bits. It is
+measured from a reference code and slope:
+
+    x = reference_x + reference_slope x (integral - reference_code)
+
+At an entry's load the reference is that entry (`reference_x = N'`, its code, and `N' x slope`, the
+start-up frequency a code). A retarget from N to N_new scales `x` to the new target and looks for the
+entry nearest it:
+
+    x_new = N_new x x / N          N' = the N nearest x_new          code = entry(N') + (x_new - N') / (N' x slope(N'))
+
+Without drift `N' = N_new`, and this is the old carry: the drift as a fraction of frequency,
+converted to codes with the new entry's slope. With a drift larger than half a step of N, the
+target's start-up frequency lies nearer another entry, which is then used, in its own band and
+through its own slope, so a drift is never carried in one band's codes into another's. The new N is
+counted directly (a 512-cycle gate at the entry, 5.15 us or more) only where the carried code falls
+within 2 codes of either end of the entry's band, where the target has no lock code at start-up, or
+where there is no reference (after the gap state, or after a search that ended in another band than
+the N's own entry). A count that lands outside the band goes on to a search.
+
+The retarget takes two divisions (N_new x x / N at 2^-20, and the offset over the slope), 39
+reference cycles from the write to the load, 20 more than the single division of the old carry.
+The retarget_drift case locks 0.76 us after each write (0.56 us before) and settles within 20 ps
+after 0.49 and 0.53 us. While it works out the entry the loop stays closed at the old N, and its
+lock detector is held clear, because phase acquisition would otherwise take a full window of the old
+N's lock for the new N's and pass straight to the locked state.
 
 The new band, code, N and the restart are loaded on a falling edge, and the analog top's registers
 take them on the next rising edge. The divider holds its count for that reference cycle and starts
@@ -125,18 +154,14 @@ edge instead and puts that edge its fitted delay (about 0.5 ns) plus up to one o
 it (see the note on the first feedback edge after a restart). The loop runs in the acquisition gear
 and moves to tracking 32 cycles after lock.
 
-Where the loop has left the band of the current N's start-up entry (after a band move, or after a
-loss of lock and a new search), the integral's codes belong to another band and say nothing about
-the entry's. The new entry is then counted directly instead: the sequencer loads the new N's
-start-up entry with the loop open, counts 512 reference cycles, converts the error to codes with the
-entry's slope and loads the corrected code. If the corrected code leaves the entry's band, it
-searches band and code for the new N. The band_move_retarget case drifts the DCO by -14%, which
-moves N = 16 from band 6 to band 7 in lock; TARGET = 12 then counts, finds the entry beyond band 4
-and searches, and locks in band 5 28.0 us after the write with no fallback. Carrying the drift in
-band 7's codes instead loaded band 4 and fell back after the entry error showed.
-Because the drift is taken against the start-up entry, a second retarget never applies it twice
-(retarget_drift case: 1.0, 1.2 and 1.0 GHz after 1% of drift, locked 0.75 and 0.73 us after the
-two writes, and within 20 ps from 0.30 and 0.36 us).
+A band move keeps `x` across the move (band move note), so a retarget after a move carries like any
+other. The band_move_retarget case drifts the DCO by -14%, which moves N = 16 from band 6 to band 7
+in lock; TARGET = 12 then finds the target's start-up frequency near 13.95, loads N = 14's entry in
+band 5 with the rest carried, and locks 0.76 us after the write, settled within 20 ps at 0.55 us,
+with the loaded code 0.45 codes from the settled integral. Counting the new N directly after a move,
+as the logic did before, locked 27.36 us after the write after a search. Because the drift is always
+taken against the start-up table, a second retarget never applies it twice (retarget_drift case:
+1.0, 1.2 and 1.0 GHz after 1% of drift).
 
 Phase acquisition, calibration and relock return to frequency acquisition only on evidence that
 pull-in has failed:
