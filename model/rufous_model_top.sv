@@ -127,6 +127,7 @@ module rufous_model_top;
       "saturated":      return real'(u_logic.saturated);
       "drift_pct":      return u_dco.drift * 100.0;
       "out_mhz":        return u_dco.frequency_mhz / 2.0;
+      "move_period_ratio": return move_period_ratio;
       default: begin
         $fatal(1, "scenario: unknown signal %s", name);
         return 0.0;
@@ -141,6 +142,26 @@ module rufous_model_top;
     if (trace_fd != 0)
       $fdisplay(trace_fd, "%0d,%.4f,%.3f,%0d,%0d,%.6f,%0d,%0d,%0d,%0d", cycle, $realtime, interval_ps, band, code,
                 real'(u_logic.u_loop.word[5:0]) / 64.0, locked, u_logic.tracking, u_logic.state, u_logic.saturated);
+
+  // shortest output period from the start of each band move to the locked state again, over the
+  // target's period; 0 until a move has been seen
+  real move_period_ratio = 0.0, last_out_edge = -1.0;
+  bit  in_move = 1'b0;
+
+  always @(negedge ref_in) begin
+    if (u_logic.state == 4'd14 && !in_move) begin
+      in_move = 1'b1;
+      if (move_period_ratio == 0.0) move_period_ratio = 1.0e9;
+    end else if (u_logic.state == 4'd11 || u_logic.state == 4'd12)
+      in_move = 1'b0;
+  end
+
+  always @(posedge out_clk) begin
+    if (in_move && last_out_edge >= 0.0
+        && ($realtime - last_out_edge) * real'(u_divider.modulus) / REF_PERIOD_NS < move_period_ratio)
+      move_period_ratio = ($realtime - last_out_edge) * real'(u_divider.modulus) / REF_PERIOD_NS;
+    last_out_edge = $realtime;
+  end
 
   // lock and code assertions, counted so that a scenario can expect none
   int saturated_in_lock = 0, lock_errors = 0, code_jumps = 0, fallbacks = 0, losses = 0;

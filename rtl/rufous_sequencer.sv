@@ -152,7 +152,9 @@ module rufous_sequencer #(
   logic [7:0]  gain_span;
 
   // band move
-  logic        move_held, near_top, near_bottom, moving;
+  logic        move_held, near_top, near_bottom, moving, move_up;
+  logic [8:0]  move_base;
+  logic [11:0] five_eighths;
 
   // Drift reference: the start-up frequency of the lock point, in units of 2 x 100 MHz (so N at an
   // entry's own code) with 24 fractional bits, is reference_x plus reference_slope times the integral's
@@ -228,6 +230,8 @@ module rufous_sequencer #(
   assign locked       = state == S_LOCKED && loop_locked && !retarget_pending;
   assign near_top     = integral_word > 15'(64 * (511 - MOVE_MARGIN));
   assign near_bottom  = integral_word < 15'(64 * MOVE_MARGIN);
+  assign move_base    = move_up ? 9'd0 : 9'd256;
+  assign five_eighths = ({3'b0, quotient[8:0]} * 12'd5) >> 3;
 
   // start-up frequency of the present lock point; during a move the integral holds a count's preset,
   // so the value taken as the move began stands
@@ -309,6 +313,7 @@ module rufous_sequencer #(
       loaded_gain      <= 16'd1;
       move_held        <= 1'b0;
       moving           <= 1'b0;
+      move_up          <= 1'b0;
       reference_code   <= '0;
       reference_slope  <= '0;
       reference_x      <= 30'(16) << 24;
@@ -542,9 +547,15 @@ module rufous_sequencer #(
           S_FINE: begin
             case (step)
               4'd0: begin
-                fine_low     <= code_sel < 9'd16 ? 9'd0 : code_sel - 9'd16;
-                fine_high    <= code_sel > 9'd479 ? 9'd511 : code_sel + 9'd32;
-                step         <= 4'd1;
+                if (moving) begin
+                  // a move counts below its guess, so the output never runs fast of the target
+                  fine_low  <= code_sel < 9'd64 ? 9'd0 : code_sel - 9'd64;
+                  fine_high <= code_sel < 9'd32 ? 9'd16 : code_sel - 9'd16;
+                end else begin
+                  fine_low  <= code_sel < 9'd16 ? 9'd0 : code_sel - 9'd16;
+                  fine_high <= code_sel > 9'd479 ? 9'd511 : code_sel + 9'd32;
+                end
+                step <= 4'd1;
               end
               4'd1: begin
                 measure_band <= band_sel;
@@ -836,6 +847,7 @@ module rufous_sequencer #(
               move_seen  <= 1'b1;
               move_held  <= 1'b1;
               moving     <= 1'b1;
+              move_up    <= near_top;
               reference_x <= x_now;
               hold_off   <= 1'b1;
               clear_lock <= 1'b1;
@@ -848,32 +860,62 @@ module rufous_sequencer #(
               move_held <= 1'b0;
           end
 
-          // Band move: the neighbouring band is counted at mid code and the present slope points at a
-          // code there, which the two fine counts of a search then pin down. No move starts again
-          // until the integral has left the margin, so a move that comes back to its own band can't
-          // repeat.
+          // Band move, counted on the slow side of the target: a band above from code 0, a band below
+          // from mid code, which lies under the lock point because adjacent bands overlap by a fifth
+          // or more. The present slope points at a code there, a second count five eighths of the way
+          // to it gives the new band's own slope, and the two fine counts lie below the guess that
+          // slope gives. The band's fraction a code falls with the code, so that guess lands short
+          // of the lock point. No move starts again until the integral has left the margin, so a move
+          // that comes back to its own band can't repeat.
           S_MOVE: begin
             case (step)
               4'd0: begin
                 measure_band <= band_sel;
-                measure_code <= 9'd256;
+                measure_code <= move_base;
                 measure_fine <= 1'b0;
                 measuring    <= 1'b1;
                 step         <= 4'd1;
               end
               4'd1: if (!divide_busy) begin
+                count_low          <= count;
                 watch_negative     <= count > counts_for(current_n, 1'b0);
                 divide_numerator   <= 48'(distance(count, counts_for(current_n, 1'b0))) << 24;
                 divide_denominator <= 32'(count) * 32'(loaded_gain);
                 divide_start       <= 1'b1;
                 step               <= 4'd2;
               end
+              4'd2: begin
+                if (divide_done) begin
+                  if (watch_negative) begin
+                    // already fast at the first count: the guess lies below it
+                    code_sel     <= move_up || quotient[47:8] != '0 ? 9'd0 : 9'd256 - 9'(quotient[7:0]);
+                    band_retried <= 1'b0;
+                    state        <= S_FINE;
+                    step         <= '0;
+                  end else begin
+                    measure_code <= move_base + (quotient[47:9] != '0 || five_eighths > 12'd511 - 12'(move_base)
+                                                 ? 9'd511 - move_base : 9'(five_eighths));
+                    measuring    <= 1'b1;
+                    step         <= 4'd3;
+                  end
+                end
+              end
+              4'd3: if (!divide_busy) begin
+                count_high         <= count;
+                watch_negative     <= count > counts_for(current_n, 1'b0);
+                divide_numerator   <= 48'(distance(count, counts_for(current_n, 1'b0))) * 48'(measure_code - move_base);
+                divide_denominator <= distance(count, count_low) == '0 ? 32'd1 : 32'(distance(count, count_low));
+                divide_start       <= 1'b1;
+                step               <= 4'd4;
+              end
               default: begin
                 if (divide_done) begin
-                  if (quotient[47:8] != '0)
-                    code_sel <= watch_negative ? 9'd0 : 9'd511;
+                  if (watch_negative)
+                    code_sel <= quotient[47:9] != '0 || 9'(quotient[8:0]) > measure_code ? 9'd0
+                                                                                       : measure_code - 9'(quotient[8:0]);
                   else
-                    code_sel <= watch_negative ? 9'd256 - 9'(quotient[7:0]) : 9'd256 + 9'(quotient[7:0]);
+                    code_sel <= quotient[47:9] != '0 || 10'(quotient[8:0]) + 10'(measure_code) > 10'd511
+                                ? 9'd511 : measure_code + 9'(quotient[8:0]);
                   band_retried <= 1'b0;
                   state        <= S_FINE;
                   step         <= '0;

@@ -28,39 +28,51 @@ code 0 and in band 7 near code 511 there is no neighbour, and the same happens.
 ## Move
 
 The move counts the new band rather than carrying any code across, because a code in one band says
-nothing about the codes of another:
+nothing about the codes of another. Every count is taken on the slow side of the target, so the
+output period never falls more than 1% below the target's while the move runs, and a tile that keeps
+its clock running through a move never sees it fast:
 
 | Step | State | Gate | What happens |
 |---|---|---|---|
-| 1 | move (14) | 64 cycles | loop open, lock detector cleared, the new band counted at code 256, as band search does |
-| 2 | move (14) | | first guess: `256 - (count - 64 N) x 2^24 / (count x slope)`, with the slope of the code loaded last |
-| 3 | fine (5) | 2 x 512 cycles | counts at the guess minus 16 and plus 32 codes, as at start-up |
-| 4 | entry (6) | | entry code with fraction and its slope, interpolated as at start-up |
-| 5 | load (7) | | band, code and slope loaded with a divider restart |
-| 6 | phase (8) | | phase acquisition in the acquisition gear, with the usual evidence rules |
-| 7 | locked (11) | | `locked` rises with the loop's own lock, tracking 32 cycles later |
+| 1 | move (14) | 64 cycles | loop open, lock detector cleared, the new band counted at its base code: code 0 on a move up, code 256 on a move down |
+| 2 | move (14) | | first guess from the base: `(64 N - count) x 2^24 / (count x slope)` codes up, with the slope of the code loaded last |
+| 3 | move (14) | 64 cycles | count at five eighths of the way from the base to the first guess |
+| 4 | move (14) | | second guess, on the line through the two counts |
+| 5 | fine (5) | 2 x 512 cycles | counts at the second guess minus 64 and minus 16 codes |
+| 6 | entry (6) | | entry code with fraction and its slope, extrapolated on the two fine counts |
+| 7 | load (7) | | band, code and slope loaded with a divider restart |
+| 8 | phase (8) | | phase acquisition in the acquisition gear, with the usual evidence rules |
+| 9 | locked (11) | | `locked` rises with the loop's own lock, tracking 32 cycles later |
 
-The guess only has to land within a few tens of codes of the lock point, because the two fine counts
-interpolate, or extrapolate, on the new band's own curve. The mid-code count is taken afresh rather
-than kept from start-up. The start-up counts of two bands give their ratio, but placing the present
-frequency in the new band from them also needs the drift since start-up, and in the old band that is
-known only as a distance in that band's codes, which is what must never be carried across. Counting
-the new band costs 0.7 us and gives its frequency at today's drift directly. No keeper calibration
-runs after a move.
+A band below is counted at code 256 because its lock point lies above that. The loop moves down when
+the integral is within 9 codes of code 0, and with adjacent bands overlapping by at least a fifth of
+a band (the specification's row), the same frequency lies above code 400 in the band below. A band
+above is counted at code 0, well under its lock point.
+
+The first guess uses the old band's slope near its end, which is not the new band's: from code 0 of
+band 6 the fraction a code is about 0.067%, against 0.047% at the top of band 5, so a guess from code
+0 alone overshot the lock point by 47 codes in drift_move_n16, and fine counts 16 codes under it still
+ran the output 1.9% fast. The count at five eighths of the way gives the new band's own secant, and a
+DCO's fraction a code falls with the code (the band's curve is concave), so the second guess lands a
+little short of the lock point (7 and 2 codes short in drift_move_n16, 6 in drift_move_n8). The two
+fine counts 64 and 16 codes under it then stay slow, and the entry is extrapolated on them. The
+mid-code count is taken afresh rather than kept from start-up, because it gives the new band's
+frequency at today's drift directly. No keeper calibration runs after a move.
 
 After a move no other move starts until the integral has left the margin. A move whose entry falls
 outside the new band's codes tries the band on that side once, as start-up does, and that may be the
-band it came from, so without the hold the loop could trade between two bands. A move whose search
-finds no lock code parks in the gap state like any other search.
+band it came from, so without the hold the loop could trade between two bands. That retry runs the
+start-up search of code bits, whose trial counts can be fast, and it was not seen in any case. A
+move whose search finds no lock code parks in the gap state like any other search.
 
 The sequencer drives `load_gain`, the slope of the code it loads (fraction of frequency a code,
 2^-24, the units of the table's slope), on every load. After a move it is the slope that the two
-fine counts measured in the new band. The loop filter does not use it yet.
+fine counts measured in the new band.
 
-While the move counts, the output clock runs off its target. In the typical cases below, the
-mid-code count runs the output 5% to 9% fast for 0.7 us on a move up (6% slow on the move down), and
-the two fine counts run it about 1% slow and 2% fast for 5.1 us each. A tile must treat `locked` low
-as a clock out of specification.
+Before these counts were moved to the slow side, the mid-code count ran the output 5% to 9% fast for
+0.7 us on a move up, and the fine counts at the guess plus 32 codes about 2% fast for 5.1 us. The
+logic bench's harness now records the shortest output period from the start of each move to the
+locked state again, over the target's period, and each drift_move case expects at least 0.99.
 
 ## Retarget after a move
 
@@ -117,28 +129,28 @@ the final band, `STATUS.move_seen`, and no code at 0 or 511 in lock.
 
 ## Results
 
-From `signoff sim signoff/rufous_tick.toml logic` on commit a7d26e3, with the block parameters that
-the model bench fitted at typical on the schematic (model figures). The lock code at each load is
-worked out from the parameter table and the drift at that moment, and the loaded code was printed
-by a scratch copy of the harness with the same logic.
+From `PYTHONPATH=. python3 benches/logic.py` (the logic bench as `signoff sim` runs it) on the commit
+that moved the counts to the slow side, with the block parameters that the model bench fitted at
+typical on the schematic (model figures). The move-start times and the second guesses were read from
+the bench's traces.
 
-| Case | Moves (bands) | Move starts | Lock code, loaded code | `locked` low | Worst error in lock |
-|---|---|---|---|---|---|
-| drift_move_n16 | 5 to 6, 6 to 7 | 579.7 us, 1243.7 us | 166.95 and 164.58, then 111.36 and 110.55 | 13.94 us, 12.40 us | 25.3 ps |
-| drift_move_n8 | 1 to 2 | 624.6 us | 166.25 and 164.17 | 13.82 us | 25.2 ps |
-| drift_move_down | 7 to 6 | 482.1 us | 363.72 and 366.64 | 14.66 us | 18.0 ps |
+| Case | Moves (bands) | Move starts | Second guess against the lock code | Shortest output period over the target's | `locked` low, longest | Worst error in lock |
+|---|---|---|---|---|---|---|
+| drift_move_n16 | 5 to 6, 6 to 7 | 579.4 us, 1244.3 us | 160 against 167, 109 against 111 | 0.9966 | 13.21 us | 18.6 ps |
+| drift_move_n8 | 1 to 2 | 624.3 us | 160 against 166 | 0.9979 | 13.15 us | 21.8 ps |
+| drift_move_down | 7 to 6 | 484.4 us | 370 against about 362 | 0.9969 | 13.26 us | 29.4 ps |
 
-Every move holds the loop open for 11.86 us (the mid-code gate, the two fine gates and the
-divisions), and phase acquisition then takes 0.5 to 2.8 us. The first guess lands 7 to 13 codes
-from the lock point, and the fine counts bring the loaded code within 0.8 to 2.9 codes of it. What
-is left is the drift during the counts, which the loaded code lags by about half the two fine
-gates, and it stays inside the 4-code slew. Through the ramp the tracking gear lags the drift by
-about 19 ps, which is most of the worst error in lock. No case saw a loss of lock, a fallback, a
-code at 0 or 511 in lock or a code jump. band_move_retarget moves at 1282.0 us, relocks 12.96 us
-later, and its retarget locks in band 5 27.95 us after the write.
+Every move holds the loop open for about 12.8 us (the base count, the count at five eighths, the two
+fine gates and the divisions), 0.9 us more than with the single mid-code count, and phase
+acquisition then takes 0.4 to 0.5 us. On the move down the second guess came out above the lock
+point, because the secant from code 256 overstates the slope there, but the fine counts 16 and 64
+codes under it still lay below. Through the ramp the tracking gear lags the drift by about 19 ps,
+which is most of the worst error in lock. No case saw a loss of lock, a fallback, a code at 0 or 511
+in lock or a code jump. The same cases with the counts at mid code and at the guess plus 32 codes,
+on a scratch copy, gave a shortest period of 0.918, 0.946 and 0.988 of the target's.
 
-The three cases take 3.5 to 6.1 s of one core each, and the whole bench took 60 s of CPU on commit
-a7d26e3 (72 s in an earlier run of the same cases on a busier machine), inside its 2 core-minutes.
+The three cases take 3.5 to 6.1 s of one core each. The whole bench, with 28 cases, took 81 to 85 s
+of CPU in the runs of this work, inside its 2 core-minutes.
 
 Two scratch runs, outside the repository, show that the cases catch what they cover:
 
