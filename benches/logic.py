@@ -39,6 +39,7 @@ CASES = [
     ("retarget_twice", "true_gap"),
     ("bias_wait", "typical"),
     ("move_write", "typical"),
+    ("drift_move_rate", "typical"),
 ]
 
 # cases that fail and are listed with their reason; each prints MISS, is neither a failure nor a
@@ -50,6 +51,7 @@ MOVE_CASES = {
     "drift_move_n16": (250.0, 2),
     "drift_move_n8": (250.0, 1),
     "drift_move_down": (250.0, 1),
+    "drift_move_rate": (250.0, 2),
 }
 
 # A cycle slip moves the phase error by a whole output period (625 ps at N = 16), far past this.

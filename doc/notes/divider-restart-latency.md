@@ -53,6 +53,11 @@ The logic bench's retarget_slow case with its first edge placed 2.96 ns late ins
 it settles at 2.07 us and locks at 2.86 us. So a retarget on transistors would miss the 2 us of the
 retarget row, although the model's rows, whose restart carries no such latency, meet it.
 
+With the lock criterion of the lock note and the retarget that carries the drift to the nearest
+table entry (two divisions, 0.2 us more from the write to the load), the same hand run of the logic
+bench's model settles at 2.04 us and locks at 2.31 us (typical parameters, first edge 2.96 ns late).
+On the logic of commit 31c4555 it gave 1.88 and 2.19 us.
+
 ## Fix
 
 Not made. Most of the latency is a whole number of output periods: the waits for q1's falling and

@@ -186,17 +186,20 @@ from calibration at start-up, before the ramp, which the move does not touch, an
 jitter of the jitter_start case, the three bench cases pass with 38.7 to 42.5 ps of worst error in
 lock.
 
-## Limit: the drift rate
+## Drift rate
 
-The relock needs the loop's own lock detector, 28 of 32 cycles with magnitude 0, while the integral
-is still learning the ramp. In the acquisition gear a ramp of 0.0046 codes a cycle (25% in 1 ms at
-0.054% a code) needs a mean detector value of about 0.56 LSB, so the phase sits near the first
-threshold and magnitude 1 comes too often. At typical, 25% in 0.7 ms still relocks (two moves,
-`locked` low for 18.74 us at worst), and 25% in 0.6 ms does not. The relock then waits in phase
-acquisition until the counter beside the loop reads the code's drift-following as an entry error
-over 10 codes, and 12 fallbacks follow until the ramp ends. The fast fail above is the same effect
-at 1 ms, at a band whose codes are worth a little less. A die's temperature moves far slower than
-165 K in 1 ms, but the cases at 25% in 1 ms have little margin. A fast move of the supply is a step
-rather than a ramp, and a step beyond the slew is a loss of lock and a new search (loss_relock
-case), with or without the band move. A relock rule that accepts a steady lag, or a lock detector
-that does, would remove the limit, and neither is built.
+The relock needs the loop's own lock detector while the integral is still learning the ramp. In the
+acquisition gear a ramp of 0.0046 codes a cycle (25% in 1 ms at 0.054% a code) needs a mean detector
+value of about 0.56 LSB, so the phase sits near the first threshold. The first lock detector asked
+for 28 of 32 samples at magnitude 0, which that steady lag seldom gives: at typical, 25% in 0.7 ms
+still relocked (`locked` low for 18.74 us at worst), 25% in 0.6 ms fell back to frequency
+acquisition 12 times until the ramp ended, and on the fast fit N = 16 ramped from 0 to -25% in 1 ms
+fell back twice after its second move (logic of commit a7d26e3).
+
+The lock criterion of the lock note accepts a steady lag of up to 2 LSB, so that limit is gone at
+typical. From the ramp's start at 250 us, 25% in 0.6, 0.4 and 0.3 ms each gave two moves with no
+loss or fallback, `locked` low for 13.2 to 13.3 us a move and 25.0, 35.7 and 39.8 ps of worst error
+in lock (hand runs of the bench's model on the logic of commit bcabf9b). At 25% in 0.2 ms the loop
+held lock at a code end for 2 cycles before a move. The drift_move_rate case keeps the 0.3 ms ramp
+in the bench, and it fell back 9 times on the logic of commit 31c4555. The slow and fast fits above
+were not run again.

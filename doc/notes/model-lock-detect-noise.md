@@ -66,7 +66,8 @@ because a window no longer has to sit inside one LSB.
 
 The logic bench's lock_noise case runs a cold start on `dco_jitter.params`. With the old detector
 it failed on a scratch copy of the tree (`locked` low at 400 us, phase acquisition never left). With
-the new criterion the internal lock comes at every seed from 1 to 5, and `locked` rises at 198.3 us.
+the new criterion the internal lock comes at every seed from 1 to 5, and `locked` rises at 198.3 us
+(200.6 us with the longer bias wait of the sequencer note).
 The keeper calibration still fails at this noise: its trials count a trial as lost when any of the
 last 8 of its 12 settling cycles is saturated, which a quarter of the samples are, so after 4 lost
 trials `cal_failed` is set, the keeper code returns to 6, and the sequencer searches again and
