@@ -35,9 +35,9 @@ runs exactly as before.
 | calibrate | 9 | keeper calibration, loop in lock |
 | relock | 10 | relock in the tracking gear |
 | locked | 11 | `locked` follows the lock detector |
-| retarget | 12 | carry the drift to the new entry, or count it directly |
+| retarget | 12 | carry the drift to the table entry nearest the target, or count it directly |
 | gap | 13 | no lock code for this N: loop open, `no_lock_code` set, wait for the next target |
-| move | 14 | in lock near an end of the code range: count the neighbouring band at mid code, then fine and entry as in a search |
+| move | 14 | in lock near an end of the code range: count the neighbouring band on the slow side of the target, then fine and entry as in a search |
 
 States 2 to 6 run once for every N from 8 to 16, which fills the table. The sequencer then loads the
 entry of `TARGET` (16 after reset), locks, calibrates, and relocks in tracking. The loop's lock
@@ -169,8 +169,8 @@ pull-in has failed:
 - a saturated run of one sign over 224 cycles, longer than an entry within the slew gives with the
   first edge one output period away, or
 - the counter beside the loop (256-cycle gates) showing an entry error over 10 codes. The entry error
-  is the counted frequency error in codes, less the code's own move from the loaded entry over the
-  gate, so the slew and the integral do not count as error. Calibration steps the code, which voids
+  is the counted frequency error in codes (through the slope of the code last loaded), less the
+  code's own move from the loaded entry over the gate, so the slew and the integral do not count as error. Calibration steps the code, which voids
   that figure, so in calibration the count itself must lie within 1% of `N x 256`, as in lock.
 
 Neither is a count of cycles since the write. A retarget whose entry lands 4 codes off with the first
@@ -272,15 +272,16 @@ read port for unknown bits in reset, for 300 cycles after release, and in a seco
 `count_clk` in a Yosys netlist, runs the loop filter's Verilator test and the Icarus reset test, and
 prints one line a case, then `failures` and `cases`, the number of cases that passed. A case listed
 in the bench as a known miss prints MISS with its reason and counts as neither; once it passes it
-fails the bench until it is taken off the list. From `signoff sim signoff/rufous_tick.toml logic` on
-commit a7d26e3, with the block parameters that the model bench fitted at typical on the schematic:
+fails the bench until it is taken off the list. From `PYTHONPATH=. python3 benches/logic.py` on
+commit aaf1f00, with the block parameters that the model bench fitted at typical on the schematic
+(model figures):
 
 | Case | Parameters | What is checked | Result |
 |---|---|---|---|
-| cold_start | typical | lock at 1.6 GHz in band 6, table valid, tracking, within 20 ps, no fallback, no assertion | pass, first lock at 187.8 us |
-| retarget_drift | typical | 1.0, 1.2, 1.0 GHz after 1% of drift: each locked and settled within 2 us of its write, no fallback | pass, locked 0.75 and 0.73 us after the writes |
-| unequal_drift | typical | band 3 drifted 1%, band 4 0.2%: fallback, then lock in band 4 | pass, locked 26.6 us after the write |
-| retarget_slow | typical | entry 4 codes off, first edge 833 ps late: settled and locked within 2.0 us, no fallback | pass, settled at 1.00 us, locked at 1.37 us |
+| cold_start | typical | lock at 1.6 GHz in band 6, table valid, tracking, within 20 ps, no fallback, no assertion | pass, first lock at 189.96 us |
+| retarget_drift | typical | 1.0, 1.2, 1.0 GHz after 1% of drift: each locked and settled within 2 us of its write, no fallback | pass, locked 0.76 us after each write, settled at 0.49 and 0.53 us |
+| unequal_drift | typical | band 3 drifted 1%, band 4 0.2%: fallback, then lock in band 4 | pass, locked 26.2 us after the write |
+| retarget_slow | typical | entry 4 codes off, first edge 833 ps late: settled and locked within 2.0 us, no fallback | pass, settled at 1.07 us, locked at 1.34 us |
 | cal_success | typical | cal_failed low, keeper code 7 to 9, locked | pass, code 8 |
 | cal_failure | pd_low_gain | cal_failed, keeper code 6, locked within 20 ps | pass |
 | locked_low_in_cal | typical | internal lock during calibration with `locked` low throughout, then locked | pass |
@@ -288,21 +289,26 @@ commit a7d26e3, with the block parameters that the model bench fitted at typical
 | code_ends | typical | with `CTRL.hold_band`, drift to code 511 and later to code 0: both reached, lock lost and found in another band, no jump | pass |
 | loss_relock | typical | 2% step: locked low within 7 us, loss seen, relocked | pass |
 | bad_writes | typical | six refused writes (the reserved CTRL bit is bit 4), each setting refused and changing nothing, lock kept | pass |
-| jitter_start | jitter | cold start, calibration (code 7 to 9) and a 1.6 to 1.2 GHz retarget with 1 ps of reference and 0.3 ps of DCO period jitter | pass, code 8, locked 0.82 us after the write |
-| retarget_entries | typical | 1.6 to 1.2 to 1.6 to 1.2 to 1.6 GHz, entry about 4 codes off both ways, first edge one output period late and early: each settled and locked within 2 us, no fallback | pass, worst settling 1.00 us, worst lock 1.56 us |
-| opposite_ends | typical | N = 9 (code 431 of band 2) to 15 (code 123 of band 6) and back after 2% of drift: loaded code within 2 codes of the settled integral, within 2 us | pass, 0.16 and 0.17 codes |
-| cal_dco_step | typical | 2% DCO step in calibration: cal_failed, code 6, a fallback, locked within 20 ps by 230 us | pass, locked at 201.3 us |
-| band_move_retarget | typical | -14% drift moves N = 16 into band 7 in lock, no loss, then TARGET = 12: lock within 30 us with no fallback | pass, 28.0 us, band 5 |
+| jitter_start | jitter | cold start, calibration (code 7 to 9) and a 1.6 to 1.2 GHz retarget with 1 ps of reference and 0.3 ps of DCO period jitter | pass, code 8, locked 0.79 us after the write |
+| retarget_entries | typical | 1.6 to 1.2 to 1.6 to 1.2 to 1.6 GHz, entry about 4 codes off both ways, first edge one output period late and early: each settled and locked within 2 us, no fallback | pass, worst settling 1.08 us, worst lock 1.35 us |
+| opposite_ends | typical | N = 9 (code 431 of band 2) to 15 (code 123 of band 6) and back after 2% of drift: loaded code within 2 codes of the settled integral, within 2 us | pass, 0.84 and 1.00 codes |
+| cal_dco_step | typical | 2% DCO step in calibration: cal_failed, code 6, a fallback, locked within 20 ps by 230 us | pass, locked at 200.6 us |
+| band_move_retarget | typical | -14% drift moves N = 16 into band 7 in lock, no loss, then TARGET = 12: locked and settled within 2 us of the write, no fallback | pass, locked 0.76 us and settled 1.19 us after the write, band 5 |
 | reference_stop | typical | reference stopped 10 us in lock: locked low within 0.5 us and while stopped, relocked by 40 us after, reference_lost_seen | pass |
-| true_gap | true_gap | N = 10 in a gap between bands: gap state, no_lock_code, no fallback; then N = 16 locks | pass, locked 6.5 us after the second write |
-| drift_move_n16 | typical | start-up at +12.5% of drift, ramp to -12.5% in 1 ms: two band moves up, no loss or fallback, in lock at the end (band move note) | pass, `locked` low 13.94 us at most, 25.3 ps worst error in lock |
-| drift_move_n8 | typical | the same at N = 8: one band move up | pass, 13.82 us, 25.2 ps |
-| drift_move_down | typical | start-up at -12.5%, ramp to +12.5% in 1 ms at N = 16: one band move down | pass, 14.66 us, 18.0 ps |
+| true_gap | true_gap | N = 10 in a gap between bands: gap state, no_lock_code, no fallback; then N = 16 locks | pass, locked 5.9 us after the second write |
+| drift_move_n16 | typical | start-up at +12.5% of drift, ramp to -12.5% in 1 ms: two band moves up, no loss or fallback, in lock at the end, output period within 1% of the target's during the moves (band move note) | pass, `locked` low 13.21 us at most, 18.6 ps worst error in lock, shortest period 0.9966 of the target's |
+| drift_move_n8 | typical | the same at N = 8: one band move up | pass, 13.15 us, 21.8 ps, 0.9979 |
+| drift_move_down | typical | start-up at -12.5%, ramp to +12.5% in 1 ms at N = 16: one band move down | pass, 13.26 us, 29.4 ps, 0.9969 |
+| lock_noise | dco_jitter | cold start with 1.76 ps a period of DCO white jitter: locked by 300 us, no loss (lock note) | pass, first lock at 200.6 us, calibration failed and one fallback |
+| retarget_twice | true_gap | N = 12 counted after a gap, N = 16 written 3 us into that count: locked at N = 16 in band 6 within 10 us, entry within 4 codes, no fallback | pass, locked 3.26 us after the second write |
+| bias_wait | typical | the first band count starts after the bias wait of 2.64 us | pass |
+| move_write | typical | TARGET = 12 written during a band move's fine counts: locked and settled within 2 us of the write in band 5, no fallback | pass, locked 0.99 us and settled 0.81 us after the write |
+| drift_move_rate | typical | drift_move_n16 with the ramp in 0.3 ms | pass, 13.29 us, 39.8 ps, 0.9966 |
 | count_clk_domain | | flop bits clocked by count_clk in the RTL, at most 8 | pass, 8 |
-| loop_filter_unit | | the loop filter's Verilator test (loop note) | pass, 12 tests |
+| loop_filter_unit | | the loop filter's and lock detector's Verilator test (loop note) | pass, 13 tests |
 | reset_icarus | | no unknown output in reset, after release and in a second reset | pass, 9,696 checks |
 
-Each new case was run once on a scratch copy of the logic without the repair it covers, outside
+Each new case was run once on a scratch copy of the tree without the repair it covers, outside
 the repository, and failed there:
 
 | Case | Scratch copy | What failed |
@@ -312,16 +318,22 @@ the repository, and failed there:
 | count_clk_domain | the synchronous 16-bit counter | 24 flop bits on count_clk |
 | cal_dco_step | no supervision in calibration and relock | cal_failed low on keeper code 7, out of lock at 230 us, 2 ns of phase error |
 | band_move_retarget | drift carried in band 7's codes | a fallback after the retarget |
+| band_move_retarget | the new N counted directly after a move (no carry across moves) | locked 27.36 us and settled 27.07 us after the write |
+| move_write | the same | band 4 at 1300 us, 160 codes off, not locked, settled 12.98 us after the write |
 | opposite_ends | drift carried in codes (a deliberate bug: the new entry's slope replaced by the old one's) | loaded 164.1 against a settled 157.1, then a fallback |
 | reference_stop | no watchdog | `locked` high through the 10 us stop, no reference_lost_seen |
 | true_gap | every entry taken as a lock code | two fallbacks by 300 us, no status bit |
+| lock_noise | lock after 28 of 32 samples at magnitude 0 | `locked` low at 400 us, phase acquisition never left |
+| retarget_twice | TARGET read live in the retarget's later steps | locked 24.88 us after the second write |
+| bias_wait | the bias wait of 32 cycles | band search (state 2) at 2.68 us and state 3 at 3.0 us |
+| drift_move_n16, n8, down | the move's counts at mid code and at the guess plus 32 codes | shortest output period 0.918, 0.946 and 0.988 of the target's |
+| drift_move_rate | the logic of commit 31c4555 | 9 fallbacks |
 
 The scratch copies for retarget_entries and retarget_slow ran before the saturated gain of 2 (loop
-note); the others ran with the logic of this note less the one repair. The band move note gives the
-scratch runs of the drift_move cases. No case is listed as a miss.
+note); the others ran with the logic of this note less the one repair, each on the tree of its own
+commit. No case is listed as a miss.
 
 The bench takes 63 to 94 s of one core with its builds (1 to 2.2 minutes of wall time with the
-machine's load average near 10). With the three drift_move cases it took 60 and 72 s of CPU in two
-runs. The OpenROAD flow has not been run on this logic, so its timing is
+machine's load average near 10). With the 29 cases of commit aaf1f00 it took 82 to 85 s of CPU. The OpenROAD flow has not been run on this logic, so its timing is
 not known yet. The widest paths are the sequencer's products in one step
 (16 by 16 bits for the retarget) and the divider's two subtractions a cycle.
