@@ -278,3 +278,41 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - The model run starts from the transistor run's own band, code, frequency and first error,
        on the fit of that corner with an offset for each keeper code and the code path's settling.
      - row model_agreement at three corners
+   * - W1
+     - After a band move every retarget counted the new N directly, 27.95 us in band_move_retarget
+       against the 2 us retarget row, and a TARGET write during a move waited for the move.
+     - high
+     - The drift is kept as the start-up frequency of the lock point and carried across moves; a
+       retarget loads the table entry nearest the target at today's drift and counts only where
+       that entry's band can't hold the carried code; a TARGET write ends a move.
+     - logic bench cases band_move_retarget (settled 1.19 us after the write) and move_write
+       (0.81 us), both failed on a scratch copy without the carry
+   * - W2
+     - The counted retarget read the live TARGET register and cleared the pending flag late, so a
+       second write during the count loaded one target's code into another's band.
+     - medium
+     - The target is latched and the pending flag cleared as the retarget begins.
+     - logic bench case retarget_twice (24.9 us without the latch, 3.26 us with it)
+   * - W3
+     - A move up counted the new band at code 256 and its fine counts above the guess, running the
+       output 5 to 9% fast.
+     - medium
+     - Every count of a move lies on the slow side of the target: a band above from code 0, a
+       second count for the band's own slope, fine counts below the guess.
+     - shortest output period during each move in drift_move_n16, drift_move_n8, drift_move_down
+       and drift_move_rate, at least 0.99 of the target's (0.918 to 0.988 before)
+   * - W5
+     - The bias wait of 32 cycles was one time constant of the DCO's static-line filter.
+     - medium
+     - A bias wait of eight time constants (264 cycles, 2.64 us), set from the filter's time
+       constant; the transistor run from the supplies rising is not built.
+     - logic bench case bias_wait; cold_start 2.3 us later
+   * - W6
+     - The lock detector asked for 28 of 32 samples at magnitude 0 while the loop's own phase
+       error in lock is 14 to 21 ps rms at slow and fast in the model.
+     - high
+     - A window of 32 with at most 16 saturated samples, a sign imbalance of at most 8 and a mean
+       within 2 LSB, set from the phase error's spread at the slow fit's DCO jitter; calibration's
+       own trial rule still fails at that noise.
+     - logic bench case lock_noise (1.76 ps of DCO jitter) and the loop filter test; the model's
+       cold start at three corners over five seeds is not run here

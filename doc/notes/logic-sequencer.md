@@ -273,7 +273,8 @@ read port for unknown bits in reset, for 300 cycles after release, and in a seco
 prints one line a case, then `failures` and `cases`, the number of cases that passed. A case listed
 in the bench as a known miss prints MISS with its reason and counts as neither; once it passes it
 fails the bench until it is taken off the list. From `PYTHONPATH=. python3 benches/logic.py` on
-commit aaf1f00, with the block parameters that the model bench fitted at typical on the schematic
+commit aaf1f00 (and `signoff sim signoff/rufous_tick.toml logic` on commit 0a924ff, failures 0 and
+29 cases), with the block parameters that the model bench fitted at typical on the schematic
 (model figures):
 
 | Case | Parameters | What is checked | Result |
