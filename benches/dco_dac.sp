@@ -35,8 +35,8 @@ vseg0 seg0 0 0
 vseg1 seg1 0 0
 
 * DAC with the replica and five stage tails on vtail, as in the DCO
-xdac ibd seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 vtail vdd vdd_cml 0 dco_dac
-xrep vtail ibd vpl vdd_cml 0 dco_replica
+xdac ibd seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 vtail vstat b0 b1 b01 vcas vdd vdd_cml 0 dco_dac
+xrep vtail vstat b0 b1 b01 vcas ibd vpl vdd_cml 0 dco_replica
 
 .control
 set num_threads=1

@@ -62,8 +62,8 @@ xbq8 q8 q8s vdd 0 sg13g2_buf_1
 xbqn8 qn8 qn8s vdd 0 sg13g2_buf_1
 
 * tail DAC and swing replica, as in the DCO
-xdac ibd seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 vtail vdd vdd_cml 0 dco_dac
-xrep vtail ibd vpl vdd_cml 0 dco_replica
+xdac ibd seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 vtail vstat b0 b1 b01 vcas vdd vdd_cml 0 dco_dac
+xrep vtail vstat b0 b1 b01 vcas ibd vpl vdd_cml 0 dco_replica
 
 * Each held stage sees every bias line through a copy that carries the line's noise or none (gain of
 * enoise 1 or 0). The copy takes the line's operating point through a noiseless 1 Gohm onto 1 F and drives
@@ -78,56 +78,58 @@ enoise noise 0 line held 1
 
 * bias lines, each with its copy: a new line needs a copy here and its name in bias_lines below
 xcopy_vtail vtail vtail_copy bias_copy
+xcopy_vstat vstat vstat_copy bias_copy
+xcopy_vcas vcas vcas_copy bias_copy
 xcopy_vpl vpl vpl_copy bias_copy
 
 * common mode of the ring from a stage with its output fed back to its input, copied without load
-xcm cmn cmp cmp cmn vtail vpl capon vdd_cml 0 0 0 dco_stage
+xcm cmn cmp cmp cmn vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
 ecm cm 0 cmp 0 1
 
 * four more stages on the real lines, so that the lines carry the gates of the DCO's ring and buffer
-xidle1 id1n id1p id1p id1n vtail vpl capon vdd_cml 0 0 0 dco_stage
-xidle2 id2n id2p id2p id2n vtail vpl capon vdd_cml 0 0 0 dco_stage
-xidle3 id3n id3p id3p id3n vtail vpl capon vdd_cml 0 0 0 dco_stage
-xidle4 id4n id4p id4p id4n vtail vpl capon vdd_cml 0 0 0 dco_stage
+xidle1 id1n id1p id1p id1n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xidle2 id2n id2p id2p id2n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xidle3 id3n id3p id3p id3n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
+xidle4 id4n id4p id4p id4n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml 0 0 0 dco_stage
 
 * bias point 1
 vin1p in1p cm {vd1/2}
 vin1n in1n cm {-vd1/2}
-xst1 in1p in1n o1p o1n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
-xld1 o1p o1n l1p l1n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xst1 in1p in1n o1p o1n vtail_copy vstat_copy b0 b1 b01 vcas_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xld1 o1p o1n l1p l1n vtail_copy vstat_copy b0 b1 b01 vcas_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
 i1 o1n o1p dc 0 ac 0
 
 * bias point 2
 vin2p in2p cm {vd2/2}
 vin2n in2n cm {-vd2/2}
-xst2 in2p in2n o2p o2n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
-xld2 o2p o2n l2p l2n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xst2 in2p in2n o2p o2n vtail_copy vstat_copy b0 b1 b01 vcas_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xld2 o2p o2n l2p l2n vtail_copy vstat_copy b0 b1 b01 vcas_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
 i2 o2n o2p dc 0 ac 0
 
 * bias point 3
 vin3p in3p cm {vd3/2}
 vin3n in3n cm {-vd3/2}
-xst3 in3p in3n o3p o3n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
-xld3 o3p o3n l3p l3n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xst3 in3p in3n o3p o3n vtail_copy vstat_copy b0 b1 b01 vcas_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xld3 o3p o3n l3p l3n vtail_copy vstat_copy b0 b1 b01 vcas_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
 i3 o3n o3p dc 0 ac 0
 
 * bias point 4
 vin4p in4p cm {vd4/2}
 vin4n in4n cm {-vd4/2}
-xst4 in4p in4n o4p o4n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
-xld4 o4p o4n l4p l4n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xst4 in4p in4n o4p o4n vtail_copy vstat_copy b0 b1 b01 vcas_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xld4 o4p o4n l4p l4n vtail_copy vstat_copy b0 b1 b01 vcas_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
 i4 o4n o4p dc 0 ac 0
 
 * bias point 5
 vin5p in5p cm {vd5/2}
 vin5n in5n cm {-vd5/2}
-xst5 in5p in5n o5p o5n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
-xld5 o5p o5n l5p l5n vtail_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xst5 in5p in5n o5p o5n vtail_copy vstat_copy b0 b1 b01 vcas_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
+xld5 o5p o5n l5p l5n vtail_copy vstat_copy b0 b1 b01 vcas_copy vpl_copy capon vdd_cml 0 0 0 dco_stage
 i5 o5n o5p dc 0 ac 0
 
 .control
 set num_threads=1
-set bias_lines = ( vtail vpl )
+set bias_lines = ( vtail vstat vcas vpl )
 set held_points = ( 1 2 3 4 5 )
 op
 echo held inputs and outputs

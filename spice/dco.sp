@@ -17,16 +17,19 @@ xrc7 q7 qn7 clk code7 vdd vdd vss sg13g2_dfrbp_1
 xrc8 q8 qn8 clk code8 vdd vdd vss sg13g2_dfrbp_1
 
 * tail DAC and swing replica
-xdac ibias seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 vtail vdd vdd_cml vss dco_dac
-xrep vtail ibias vpl vdd_cml vss dco_replica
+xdac ibias seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 vtail vstat b0 b1 b01 vcas vdd vdd_cml vss dco_dac
+xrep vtail vstat b0 b1 b01 vcas ibias vpl vdd_cml vss dco_replica
 
 * ring, one inversion at the wrap
-xs1 r1n r1p r2p r2n vtail vpl capon vdd_cml vss vss vss dco_stage
-xs2 r2p r2n r3p r3n vtail vpl capon vdd_cml vss vss vss dco_stage
-xs3 r3p r3n r4p r4n vtail vpl capon vdd_cml vss vss vss dco_stage
-xs4 r4p r4n r1p r1n vtail vpl capon vdd_cml vss vss vss dco_stage
+xs1 r1n r1p r2p r2n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml vss vss vss dco_stage
+xs2 r2p r2n r3p r3n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml vss vss vss dco_stage
+xs3 r3p r3n r4p r4n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml vss vss vss dco_stage
+xs4 r4p r4n r1p r1n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml vss vss vss dco_stage
 
 * output buffer: the ring's own swing is about half the replica's, too little for the /2.
 * Its band and fixed capacitors are out, so it drives only the /2 and keeps its edges fast at low current.
-xbuf r1p r1n outp outn vtail vpl vss vdd_cml vss outp outn dco_stage
+xbuf r1p r1n outp outn vtail vstat b0 b1 b01 vcas vpl vss vdd_cml vss outp outn dco_stage
+* The rshunt decks and the fast corner at 125 C lose the operating point without a start value on
+* the load gate, so it is set here, once for every deck that holds the DCO.
+.nodeset v(vpl)=1.0
 .ends dco

@@ -36,7 +36,7 @@ def test_unreadable_or_missing_gain_fails():
 # bias lines of the noise deck
 
 def test_bias_lines_come_from_the_noise_deck():
-    assert jitter.bias_lines() == ["vtail", "vpl"]
+    assert jitter.bias_lines() == ["vtail", "vstat", "vcas", "vpl"]
     assert jitter.bias_lines(CASES / "jitter_noise_three_lines.sp") == ["vtail", "vpl", "vcode"]
 
 
@@ -50,9 +50,12 @@ def test_bias_lines_fail_without_a_list_or_a_copy():
 
 
 def noise_log(vtail_copy):
-    rows = "No. of Data Rows : 36\n" * (2 * (2 + 2 * 2) * len(jitter.HELD_FRACTIONS))
-    return (f"{rows}v(vtail) = 4.9792000000e-01\nv(vtail_copy) = {vtail_copy:.10e}\n"
-            "v(vpl) = 9.8464500000e-01\nv(vpl_copy) = 9.8464500000e-01\n")
+    """A noise deck's log for the product deck's own bias lines, vtail's copy as given."""
+    lines = jitter.bias_lines()
+    rows = "No. of Data Rows : 36\n" * (2 * (2 + 2 * len(lines)) * len(jitter.HELD_FRACTIONS))
+    others = "".join(f"v({line}) = 9.8464500000e-01\nv({line}_copy) = 9.8464500000e-01\n"
+                     for line in lines if line != "vtail")
+    return f"{rows}v(vtail) = 4.9792000000e-01\nv(vtail_copy) = {vtail_copy:.10e}\n{others}"
 
 
 def test_noise_run_fails_when_a_copy_sits_off_its_line(tmp_path, monkeypatch):

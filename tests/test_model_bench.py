@@ -434,8 +434,9 @@ def test_dco_noise_calls_the_jitter_bench_as_it_stands(tmp_path, monkeypatch):
             for kind, white in (("shared", 9e-24), ("local", 4e-24)):
                 np.savetxt(Path(folder) / f"noise_{kind}_{index + 1}.txt",
                            np.column_stack([frequency, np.full(36, np.sqrt(white))]))
-        rows = "No. of Data Rows : 36\n" * (2 * (2 + 2 * 2) * len(jitter_bench.HELD_FRACTIONS))
-        return rows + "".join(f"v({node}) = 0.5\n" for node in ("vtail", "vtail_copy", "vpl", "vpl_copy"))
+        lines = jitter_bench.bias_lines()
+        rows = "No. of Data Rows : 36\n" * (2 * (2 + 2 * len(lines)) * len(jitter_bench.HELD_FRACTIONS))
+        return rows + "".join(f"v({line}) = 0.5\nv({line}_copy) = 0.5\n" for line in lines)
 
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     monkeypatch.setattr(jitter_bench, "isf_run", fake_isf)

@@ -26,22 +26,27 @@ C {ipin.sym} -400 540 0 0 {name=p19 lab=qn6}
 C {ipin.sym} -400 570 0 0 {name=p20 lab=qn7}
 C {ipin.sym} -400 600 0 0 {name=p21 lab=qn8}
 C {opin.sym} -400 630 0 0 {name=p22 lab=vtail}
-C {iopin.sym} -400 660 0 0 {name=p23 lab=vdd}
-C {iopin.sym} -400 690 0 0 {name=p24 lab=vdd_cml}
-C {iopin.sym} -400 720 0 0 {name=p25 lab=vss}
-T {DCO tail DAC: base plus 9-bit binary steering DAC, mirrored into the tail diode, two band segments} -400 -240 0 0 0.3 0.3 {}
+C {opin.sym} -400 660 0 0 {name=p26 lab=vstat}
+C {opin.sym} -400 690 0 0 {name=p27 lab=b0}
+C {opin.sym} -400 720 0 0 {name=p28 lab=b1}
+C {opin.sym} -400 750 0 0 {name=p30 lab=b01}
+C {opin.sym} -400 780 0 0 {name=p29 lab=vcas}
+C {iopin.sym} -400 810 0 0 {name=p23 lab=vdd}
+C {iopin.sym} -400 840 0 0 {name=p24 lab=vdd_cml}
+C {iopin.sym} -400 870 0 0 {name=p25 lab=vss}
+T {DCO tail DAC: a static base through an RC filter, and a 9-bit binary steering DAC into the code diode} -400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=189u l=1u ng=630 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {diode for the 50 uA bias, unit current 79 nA} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=228u l=1u ng=760 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isum}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 w=132u l=1u ng=440 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=isums}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {base current, 760 units; full scale adds 52% of it for about 32% of frequency, 0.05% to 0.065% a code} 220 50 0 0 0.15 0.15 {}
+T {static base, 440 units (35 uA) into its own mirror: the stage tails take it through the filter} 220 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M10 w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=h0}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ibias}
@@ -240,48 +245,24 @@ C {sg13g2_pr/cap_cpara.sym} 1300 1040 0 0 {name=C18 C=1f model=cparasitic spicep
 C {lab_pin.sym} 1300 1010 0 0 {name=l133 lab=s8}
 C {lab_pin.sym} 1300 1070 0 0 {name=l134 lab=vss}
 T {steering node} 1260 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1040 0 0 {name=M3 w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1070 0 0 {name=l135 lab=isum}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1040 0 0 {name=M3 w=4u l=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1070 0 0 {name=l135 lab=isd}
 C {lab_pin.sym} 1540 1040 0 0 {name=l136 lab=isum}
 C {lab_pin.sym} 1580 1010 0 0 {name=l137 lab=vdd_cml}
 C {lab_pin.sym} 1580 1040 0 0 {name=l138 lab=vdd_cml}
-T {summing diode} 1520 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1040 0 0 {name=M4 w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 1070 0 0 {name=l139 lab=vtail}
+T {summing diode of the code part, 0.3 um for a fast summing node} 1520 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1040 0 0 {name=M4 w=12.4u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 1070 0 0 {name=l139 lab=itd}
 C {lab_pin.sym} 1800 1040 0 0 {name=l140 lab=isum}
 C {lab_pin.sym} 1840 1010 0 0 {name=l141 lab=vdd_cml}
 C {lab_pin.sym} 1840 1040 0 0 {name=l142 lab=vdd_cml}
-T {1:1 copy into the tail diode} 1780 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M5 w=4u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:3.1 copy into the code diode: the code part is a third of the current at full scale, and the code diode runs faster} 1780 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M5 w=6.9u l=0.26u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l143 lab=vtail}
 C {lab_pin.sym} -20 1300 0 0 {name=l144 lab=vtail}
 C {lab_pin.sym} 20 1330 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l146 lab=vss}
-T {tail diode, a fifth of a stage tail} -40 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=M6 w=1.56u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1270 0 0 {name=l147 lab=vtail}
-C {lab_pin.sym} 240 1300 0 0 {name=l148 lab=vtail}
-C {lab_pin.sym} 280 1330 0 0 {name=l149 lab=sg0}
-C {lab_pin.sym} 280 1300 0 0 {name=l150 lab=vss}
-T {band 0 segment: stage current / 1.39} 220 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=M7 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1270 0 0 {name=l151 lab=sg0}
-C {lab_pin.sym} 500 1300 0 0 {name=l152 lab=seg0}
-C {lab_pin.sym} 540 1330 0 0 {name=l153 lab=vss}
-C {lab_pin.sym} 540 1300 0 0 {name=l154 lab=vss}
-T {segment switch} 480 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1300 0 0 {name=M8 w=3.16u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1270 0 0 {name=l155 lab=vtail}
-C {lab_pin.sym} 760 1300 0 0 {name=l156 lab=vtail}
-C {lab_pin.sym} 800 1330 0 0 {name=l157 lab=sg1}
-C {lab_pin.sym} 800 1300 0 0 {name=l158 lab=vss}
-T {band 1 segment: stage current / 1.79, so bands 1 to 2 step about 21% at every corner} 740 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1300 0 0 {name=M9 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1270 0 0 {name=l159 lab=sg1}
-C {lab_pin.sym} 1020 1300 0 0 {name=l160 lab=seg1}
-C {lab_pin.sym} 1060 1330 0 0 {name=l161 lab=vss}
-C {lab_pin.sym} 1060 1300 0 0 {name=l162 lab=vss}
-T {segment switch} 1000 1350 0 0 0.15 0.15 {}
+T {code diode, 46 of the stage code units: 1.8 uA a unit at full scale} -40 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 1300 0 0 {name=C1 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1300 1270 0 0 {name=l163 lab=isum}
 C {lab_pin.sym} 1300 1330 0 0 {name=l164 lab=vss}
@@ -384,3 +365,159 @@ C {sg13g2_pr/cap_cpara.sym} 1820 1820 0 0 {name=C28 C=1f model=cparasitic spicep
 C {lab_pin.sym} 1820 1790 0 0 {name=l1052 lab=h8}
 C {lab_pin.sym} 1820 1850 0 0 {name=l1053 lab=vss}
 T {cascode node} 1780 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4000 0 0 {name=M19 w=2.4u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3970 0 0 {name=l2055 lab=h9}
+C {lab_pin.sym} -20 4000 0 0 {name=l2056 lab=ibias}
+C {lab_pin.sym} 20 4030 0 0 {name=l2057 lab=vss}
+C {lab_pin.sym} 20 4000 0 0 {name=l2058 lab=vss}
+T {keep-alive, 8 units always on, so the summing diode never runs dry at code 0} -40 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 4000 0 0 {name=M49 w=2.4u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3970 0 0 {name=l2059 lab=isum}
+C {lab_pin.sym} 240 4000 0 0 {name=l2060 lab=vdd}
+C {lab_pin.sym} 280 4030 0 0 {name=l2061 lab=h9}
+C {lab_pin.sym} 280 4000 0 0 {name=l2062 lab=vss}
+T {its cascode, as M40} 220 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 520 4000 0 0 {name=C29 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 520 3970 0 0 {name=l2063 lab=h9}
+C {lab_pin.sym} 520 4030 0 0 {name=l2064 lab=vss}
+T {cascode node} 480 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 4000 0 0 {name=M50 w=16u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 3970 0 0 {name=l2065 lab=vdd_cml}
+C {lab_pin.sym} 760 4000 0 0 {name=l2066 lab=isums}
+C {lab_pin.sym} 800 4030 0 0 {name=l2067 lab=ssd}
+C {lab_pin.sym} 800 4000 0 0 {name=l2068 lab=vdd_cml}
+T {static diode of the base current} 740 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 4000 0 0 {name=M51 w=16u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3970 0 0 {name=l2069 lab=vdd_cml}
+C {lab_pin.sym} 1020 4000 0 0 {name=l2070 lab=isums}
+C {lab_pin.sym} 1060 4030 0 0 {name=l2071 lab=std}
+C {lab_pin.sym} 1060 4000 0 0 {name=l2072 lab=vdd_cml}
+T {1:1 copy into the static diode} 1000 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 4000 0 0 {name=M52 w=5u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3970 0 0 {name=l2073 lab=vsd}
+C {lab_pin.sym} 1280 4000 0 0 {name=l2074 lab=vsd}
+C {lab_pin.sym} 1320 4030 0 0 {name=l2075 lab=vss}
+C {lab_pin.sym} 1320 4000 0 0 {name=l2076 lab=vss}
+T {static diode, 8 of the stage static units of 0.625 um by 1 um} 1260 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1560 4000 0 0 {name=R1 w=0.5e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 3970 0 0 {name=l2077 lab=vsd}
+C {lab_pin.sym} 1560 4030 0 0 {name=l2078 lab=vstat}
+T {filter, about 100 kOhm} 1520 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 4000 0 0 {name=C30 w=47u l=47u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1820 3970 0 0 {name=l2079 lab=vstat}
+C {lab_pin.sym} 1820 4030 0 0 {name=l2080 lab=vss}
+T {filter, about 3.3 pF: corner near 0.48 MHz, far below the loop bandwidth} 1780 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4260 0 0 {name=C31 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 4230 0 0 {name=l2081 lab=isums}
+C {lab_pin.sym} 0 4290 0 0 {name=l2082 lab=vss}
+T {static mirror gate} -40 4310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 4260 0 0 {name=M60 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 4230 0 0 {name=l2083 lab=vdd}
+C {lab_pin.sym} 240 4260 0 0 {name=l2084 lab=seg0}
+C {lab_pin.sym} 280 4290 0 0 {name=l2085 lab=b0}
+C {lab_pin.sym} 280 4260 0 0 {name=l2086 lab=vdd}
+T {band bit 0 back to true level for the tail segments; strong, because it drives the segment switches and dummies of six stages} 220 4310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4260 0 0 {name=M61 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4230 0 0 {name=l2087 lab=b0}
+C {lab_pin.sym} 500 4260 0 0 {name=l2088 lab=seg0}
+C {lab_pin.sym} 540 4290 0 0 {name=l2089 lab=vss}
+C {lab_pin.sym} 540 4260 0 0 {name=l2090 lab=vss}
+T {as M60} 480 4310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 4260 0 0 {name=M62 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 4230 0 0 {name=l2091 lab=vdd}
+C {lab_pin.sym} 760 4260 0 0 {name=l2092 lab=seg1}
+C {lab_pin.sym} 800 4290 0 0 {name=l2093 lab=b1}
+C {lab_pin.sym} 800 4260 0 0 {name=l2094 lab=vdd}
+T {band bit 1, as M60} 740 4310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4260 0 0 {name=M63 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 4230 0 0 {name=l2095 lab=b1}
+C {lab_pin.sym} 1020 4260 0 0 {name=l2096 lab=seg1}
+C {lab_pin.sym} 1060 4290 0 0 {name=l2097 lab=vss}
+C {lab_pin.sym} 1060 4260 0 0 {name=l2098 lab=vss}
+T {as M60} 1000 4310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4690 0 0 {name=M56 w=4u l=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4660 0 0 {name=l3100 lab=isd}
+C {lab_pin.sym} -20 4690 0 0 {name=l3101 lab=vpc}
+C {lab_pin.sym} 20 4720 0 0 {name=l3102 lab=isum}
+C {lab_pin.sym} 20 4690 0 0 {name=l3103 lab=vdd_cml}
+T {summing cascode: the diode sees the drain voltage of its copy} -40 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 4690 0 0 {name=M57 w=12.4u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 4660 0 0 {name=l3104 lab=itd}
+C {lab_pin.sym} 240 4690 0 0 {name=l3105 lab=vpc}
+C {lab_pin.sym} 280 4720 0 0 {name=l3106 lab=vtail}
+C {lab_pin.sym} 280 4690 0 0 {name=l3107 lab=vdd_cml}
+T {cascode of the copy} 220 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4690 0 0 {name=M58 w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 4660 0 0 {name=l3108 lab=ssd}
+C {lab_pin.sym} 500 4690 0 0 {name=l3109 lab=vpc}
+C {lab_pin.sym} 540 4720 0 0 {name=l3110 lab=isums}
+C {lab_pin.sym} 540 4690 0 0 {name=l3111 lab=vdd_cml}
+T {static cascode, as M56} 480 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 4690 0 0 {name=M59 w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 4660 0 0 {name=l3112 lab=std}
+C {lab_pin.sym} 760 4690 0 0 {name=l3113 lab=vpc}
+C {lab_pin.sym} 800 4720 0 0 {name=l3114 lab=vsd}
+C {lab_pin.sym} 800 4690 0 0 {name=l3115 lab=vdd_cml}
+T {static cascode of the copy} 740 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 4690 0 0 {name=M64 w=19.2u l=1u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 4660 0 0 {name=l3116 lab=vpc}
+C {lab_pin.sym} 1020 4690 0 0 {name=l3117 lab=ibias}
+C {lab_pin.sym} 1060 4720 0 0 {name=l3118 lab=vss}
+C {lab_pin.sym} 1060 4690 0 0 {name=l3119 lab=vss}
+T {PMOS cascode bias, 64 units (5 uA)} 1000 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 4690 0 0 {name=M65 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 4660 0 0 {name=l3120 lab=vdd_cml}
+C {lab_pin.sym} 1280 4690 0 0 {name=l3121 lab=vpc}
+C {lab_pin.sym} 1320 4720 0 0 {name=l3122 lab=vpc}
+C {lab_pin.sym} 1320 4690 0 0 {name=l3123 lab=vdd_cml}
+T {narrow diode: vpc sits about 1 V below vdd_cml, 0.3 V under the mirror gates} 1260 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 4690 0 0 {name=M67 w=0.4u l=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 4660 0 0 {name=l3128 lab=vcas}
+C {lab_pin.sym} 1800 4690 0 0 {name=l3129 lab=vcas}
+C {lab_pin.sym} 1840 4720 0 0 {name=l3130 lab=vss}
+C {lab_pin.sym} 1840 4690 0 0 {name=l3131 lab=vss}
+T {narrow long diode: vcas about 0.9 V, so the tails keep 0.3 V; the cascodes hide its supply term} 1780 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4950 0 0 {name=C32 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 4920 0 0 {name=l3132 lab=vpc}
+C {lab_pin.sym} 0 4980 0 0 {name=l3133 lab=vss}
+T {cascode bias line} -40 5000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 4950 0 0 {name=C33 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 4920 0 0 {name=l3134 lab=vcas}
+C {lab_pin.sym} 260 4980 0 0 {name=l3135 lab=vss}
+T {cascode bias line to five stages} 220 5000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 520 4950 0 0 {name=C34 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 520 4920 0 0 {name=l3136 lab=isd}
+C {lab_pin.sym} 520 4980 0 0 {name=l3137 lab=vss}
+T {cascode node} 480 5000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 780 4950 0 0 {name=C35 C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 780 4920 0 0 {name=l3138 lab=itd}
+C {lab_pin.sym} 780 4980 0 0 {name=l3139 lab=vss}
+T {cascode node} 740 5000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5380 0 0 {name=M68 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5350 0 0 {name=l4141 lab=nor}
+C {lab_pin.sym} -20 5380 0 0 {name=l4142 lab=seg1}
+C {lab_pin.sym} 20 5410 0 0 {name=l4143 lab=b01}
+C {lab_pin.sym} 20 5380 0 0 {name=l4144 lab=vdd}
+T {NOR of the inverted band bits: b01 is high in bands 3 and 7} -40 5430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 5380 0 0 {name=M69 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 5350 0 0 {name=l4145 lab=vdd}
+C {lab_pin.sym} 240 5380 0 0 {name=l4146 lab=seg0}
+C {lab_pin.sym} 280 5410 0 0 {name=l4147 lab=nor}
+C {lab_pin.sym} 280 5380 0 0 {name=l4148 lab=vdd}
+T {as M68} 220 5430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5380 0 0 {name=M70 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5350 0 0 {name=l4149 lab=b01}
+C {lab_pin.sym} 500 5380 0 0 {name=l4150 lab=seg0}
+C {lab_pin.sym} 540 5410 0 0 {name=l4151 lab=vss}
+C {lab_pin.sym} 540 5380 0 0 {name=l4152 lab=vss}
+T {as M68} 480 5430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 5380 0 0 {name=M71 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 5350 0 0 {name=l4153 lab=b01}
+C {lab_pin.sym} 760 5380 0 0 {name=l4154 lab=seg1}
+C {lab_pin.sym} 800 5410 0 0 {name=l4155 lab=vss}
+C {lab_pin.sym} 800 5380 0 0 {name=l4156 lab=vss}
+T {as M68} 740 5430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 5810 0 0 {name=R2 w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 5780 0 0 {name=l5158 lab=vdd_cml}
+C {lab_pin.sym} 0 5840 0 0 {name=l5159 lab=vcas}
+T {tail cascode bias, about 10 uA from vdd_cml: a copy of the static current left vcas at 0 in the operating point, which the rshunt decks could not find} -40 5860 0 0 0.15 0.15 {}

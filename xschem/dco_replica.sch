@@ -5,10 +5,15 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=vtail}
-C {ipin.sym} -400 30 0 0 {name=p2 lab=vbn}
-C {opin.sym} -400 60 0 0 {name=p3 lab=vpl}
-C {iopin.sym} -400 90 0 0 {name=p4 lab=vdd_cml}
-C {iopin.sym} -400 120 0 0 {name=p5 lab=vss}
+C {ipin.sym} -400 30 0 0 {name=p6 lab=vstat}
+C {ipin.sym} -400 60 0 0 {name=p7 lab=b0}
+C {ipin.sym} -400 90 0 0 {name=p8 lab=b1}
+C {ipin.sym} -400 120 0 0 {name=p10 lab=b01}
+C {ipin.sym} -400 150 0 0 {name=p9 lab=vcas}
+C {ipin.sym} -400 180 0 0 {name=p2 lab=vbn}
+C {opin.sym} -400 210 0 0 {name=p3 lab=vpl}
+C {iopin.sym} -400 240 0 0 {name=p4 lab=vdd_cml}
+C {iopin.sym} -400 270 0 0 {name=p5 lab=vss}
 T {DCO swing replica: sets the load gate so a half stage at full current drops 0.4 V} -400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=rep}
@@ -16,13 +21,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vdd_cml}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=rtail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {half-stage fully switched, as the ON side of a stage} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M1 w=10u l=0.3u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=rtail}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=vtail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M1 w=12.5u l=1u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=rfoot}
+C {lab_pin.sym} 240 0 0 0 {name=l6 lab=vstat}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {half a stage tail, to save current} 220 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M2 w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half a stage static tail, to save current} 220 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M2 w=4u l=0.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l9 lab=rep}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vpl}
 C {lab_pin.sym} 540 -30 0 0 {name=l11 lab=vdd_cml}
@@ -128,3 +133,91 @@ C {sg13g2_pr/cap_cpara.sym} 1560 520 0 0 {name=C5 C=2f model=cparasitic spicepre
 C {lab_pin.sym} 1560 490 0 0 {name=l71 lab=ref}
 C {lab_pin.sym} 1560 550 0 0 {name=l72 lab=vss}
 T {reference node} 1520 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=M13 w=3u l=0.26u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3970 0 0 {name=l1074 lab=rfoot}
+C {lab_pin.sym} -20 4000 0 0 {name=l1075 lab=vtail}
+C {lab_pin.sym} 20 4030 0 0 {name=l1076 lab=vss}
+C {lab_pin.sym} 20 4000 0 0 {name=l1077 lab=vss}
+T {half a stage code tail} -40 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=M14 w=4.375u l=1u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3970 0 0 {name=l1078 lab=rfoot}
+C {lab_pin.sym} 240 4000 0 0 {name=l1079 lab=vstat}
+C {lab_pin.sym} 280 4030 0 0 {name=l1080 lab=rs0}
+C {lab_pin.sym} 280 4000 0 0 {name=l1081 lab=vss}
+T {band 0 segment, static, half of the stage} 220 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=M15 w=1.05u l=0.26u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3970 0 0 {name=l1082 lab=rfoot}
+C {lab_pin.sym} 500 4000 0 0 {name=l1083 lab=vtail}
+C {lab_pin.sym} 540 4030 0 0 {name=l1084 lab=rs0}
+C {lab_pin.sym} 540 4000 0 0 {name=l1085 lab=vss}
+T {band 0 segment, code} 480 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 4000 0 0 {name=M16 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3970 0 0 {name=l1086 lab=rs0}
+C {lab_pin.sym} 760 4000 0 0 {name=l1087 lab=b0}
+C {lab_pin.sym} 800 4030 0 0 {name=l1088 lab=vss}
+C {lab_pin.sym} 800 4000 0 0 {name=l1089 lab=vss}
+T {segment switch, half of the stage} 740 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4000 0 0 {name=M17 w=10u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3970 0 0 {name=l1090 lab=rfoot}
+C {lab_pin.sym} 1020 4000 0 0 {name=l1091 lab=vstat}
+C {lab_pin.sym} 1060 4030 0 0 {name=l1092 lab=rs1}
+C {lab_pin.sym} 1060 4000 0 0 {name=l1093 lab=vss}
+T {band 1 segment, static} 1000 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 4000 0 0 {name=M18 w=2.4u l=0.26u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3970 0 0 {name=l1094 lab=rfoot}
+C {lab_pin.sym} 1280 4000 0 0 {name=l1095 lab=vtail}
+C {lab_pin.sym} 1320 4030 0 0 {name=l1096 lab=rs1}
+C {lab_pin.sym} 1320 4000 0 0 {name=l1097 lab=vss}
+T {band 1 segment, code} 1260 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4000 0 0 {name=M19 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3970 0 0 {name=l1098 lab=rs1}
+C {lab_pin.sym} 1540 4000 0 0 {name=l1099 lab=b1}
+C {lab_pin.sym} 1580 4030 0 0 {name=l1100 lab=vss}
+C {lab_pin.sym} 1580 4000 0 0 {name=l1101 lab=vss}
+T {segment switch} 1520 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4430 0 0 {name=M20 w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4400 0 0 {name=l2103 lab=rtail}
+C {lab_pin.sym} -20 4430 0 0 {name=l2104 lab=vcas}
+C {lab_pin.sym} 20 4460 0 0 {name=l2105 lab=rfoot}
+C {lab_pin.sym} 20 4430 0 0 {name=l2106 lab=vss}
+T {tail cascode, half of the stage} -40 4480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 4430 0 0 {name=C10 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 4400 0 0 {name=l2107 lab=rfoot}
+C {lab_pin.sym} 260 4460 0 0 {name=l2108 lab=vss}
+T {cascode node} 220 4480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4860 0 0 {name=M21 w=3.125u l=1u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4830 0 0 {name=l3110 lab=rfoot}
+C {lab_pin.sym} -20 4860 0 0 {name=l3111 lab=vstat}
+C {lab_pin.sym} 20 4890 0 0 {name=l3112 lab=rsy}
+C {lab_pin.sym} 20 4860 0 0 {name=l3113 lab=vss}
+T {AND segment, static, half of the stage} -40 4910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4860 0 0 {name=M22 w=0.75u l=0.26u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 4830 0 0 {name=l3114 lab=rfoot}
+C {lab_pin.sym} 240 4860 0 0 {name=l3115 lab=vtail}
+C {lab_pin.sym} 280 4890 0 0 {name=l3116 lab=rsy}
+C {lab_pin.sym} 280 4860 0 0 {name=l3117 lab=vss}
+T {AND segment, code} 220 4910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4860 0 0 {name=M23 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4830 0 0 {name=l3118 lab=rsy}
+C {lab_pin.sym} 500 4860 0 0 {name=l3119 lab=b01}
+C {lab_pin.sym} 540 4890 0 0 {name=l3120 lab=vss}
+C {lab_pin.sym} 540 4860 0 0 {name=l3121 lab=vss}
+T {switch of the shared segment, on when both band bits are 1} 480 4910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5290 0 0 {name=MD0 w=1.875u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5260 0 0 {name=l4123 lab=b0}
+C {lab_pin.sym} -20 5290 0 0 {name=l4124 lab=vstat}
+C {lab_pin.sym} 20 5320 0 0 {name=l4125 lab=b0}
+C {lab_pin.sym} 20 5290 0 0 {name=l4126 lab=vss}
+T {gate charge dummy, as in the stage} -40 5340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 5290 0 0 {name=MD1 w=4.6875u l=1u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 5260 0 0 {name=l4127 lab=b1}
+C {lab_pin.sym} 240 5290 0 0 {name=l4128 lab=vstat}
+C {lab_pin.sym} 280 5320 0 0 {name=l4129 lab=b1}
+C {lab_pin.sym} 280 5290 0 0 {name=l4130 lab=vss}
+T {gate charge dummy, as in the stage} 220 5340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5720 0 0 {name=MD2 w=1.5u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5690 0 0 {name=l5132 lab=b01}
+C {lab_pin.sym} -20 5720 0 0 {name=l5133 lab=vstat}
+C {lab_pin.sym} 20 5750 0 0 {name=l5134 lab=b01}
+C {lab_pin.sym} 20 5720 0 0 {name=l5135 lab=vss}
+T {gate charge dummy, as in the stage} -40 5770 0 0 0.15 0.15 {}

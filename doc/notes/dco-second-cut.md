@@ -1,10 +1,8 @@
 # DCO: second cut for noise and drift
 
-The second cut is not in the design. Its cells stand at commit 733f485 and were taken out again in
-the commit after it, because the model bench's DCO walk and the loop's transistor decks read it 7 to
-9% slow (see the last section), so benches model, pd and loop could not be trusted on it, and the
-carry kick at slow and the code step's settling got worse. The figures below are all from that commit
-or the ones before it, on schematics.
+The second cut is back in the design. It was taken out once (commit be5a9c0) because the decks
+that hold the DCO read it 7 to 9% slow through their global node shunt, and it came back with
+those decks finding their operating points from start values instead (see the last section).
 
 The second cut splits every stage tail into a static part and a code part. The static part comes
 from the DAC's base source through its own PMOS mirror into a static diode (lv_nmos, 0.625 um by

@@ -1,5 +1,8 @@
 # DCO
 
+The second cut (static and code tails, filter, cascodes) is described in dco-second-cut.md; the
+sections below describe the first cuts where they differ.
+
 The DCO is a four-stage differential ring of npn13G2 CML stages on vdd_cml, with a fifth stage as
 an output buffer into the CML /2. Its frequency follows the tail current, because the stage loads
 are PMOS triode devices whose gate (vpl) is set by a replica so that a stage at full current drops
@@ -11,9 +14,9 @@ flip-flops clocked by the reference, so every bit changes on the same edge.
 
 | Cell | Ports, in order | Contents |
 |---|---|---|
-| dco_stage | inp inn outp outn vtail vpl capon vdd_cml vss fixp fixn | npn pair, lv_nmos tail, two PMOS triode loads, band capacitor (cap_cmim and lv_nmos switch to vss) and a fixed cap_cmim on each output, its bottom plate on fixp or fixn |
-| dco_replica | vtail vbn vpl vdd_cml vss | half stage fully switched, common-gate PMOS amplifier that holds the replica drain at vdd_cml minus the swing, rppd reference carrying a copy of ibias |
-| dco_dac | ibias seg0 seg1 q0 ... q8 qn0 ... qn8 vtail vdd vdd_cml vss | 50 uA bias diode, base source and nine binary hv_nmos sources, each with an hv_nmos cascode and a steering pair sized with its current, PMOS summing mirror, tail diode with two switched segments |
+| dco_stage | inp inn outp outn vtail vstat b0 b1 b01 vcas vpl capon vdd_cml vss fixp fixn | npn pair, cascoded tail of static units on vstat and code units on vtail in a main group and three band segments with gate-charge dummies, two PMOS triode loads, band capacitor (cap_cmim and lv_nmos switch to vss) and a fixed cap_cmim on each output, its bottom plate on fixp or fixn |
+| dco_replica | vtail vstat b0 b1 b01 vcas vbn vpl vdd_cml vss | half stage fully switched, with the stage's tail groups at half size, common-gate PMOS amplifier that holds the replica drain at vdd_cml minus the swing, rppd reference carrying a copy of ibias |
+| dco_dac | ibias seg0 seg1 q0 ... q8 qn0 ... qn8 vtail vstat b0 b1 b01 vcas vdd vdd_cml vss | 50 uA bias diode, base source into a cascoded static mirror, static diode and its rppd and cap_cmim filter (vstat), nine binary hv_nmos sources, each with an hv_nmos cascode and a steering pair sized with its current, cascoded PMOS summing mirror into the code diode (vtail), band lines b0, b1 and b01, cascode biases |
 | dco (spice/dco.sp) | vdd vdd_cml vss ibias clk band0 band1 band2 code0 ... code8 outp outn | register bank of twelve sg13g2_dfrbp_1, DAC, replica, four ring stages and the buffer |
 
 band0, band1 and code are 1.2 V CMOS levels. Every switch that they drive sits at vss (the band
