@@ -87,9 +87,8 @@ xld ckb ck vdd 0 sg13g2_inv_2
 * the balanced ring sits at its metastable point after the operating point, so it is kicked
 ikick xdco.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 
-* 100 Mohm from every node to ground, as in the loop's decks of the whole top
 .csparam tstep={tstep} stop={stop}
-.option method=trap rshunt=1e8
+.option method=trap
 .control
 set num_threads=1
 tran $&tstep $&stop 0 $&tstep

@@ -2,9 +2,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/divider.sp
 
-* The TSPC flops' dynamic nodes leave the matrix near singular, so 100 Mohm from every node to
-* ground (12 nA at 1.2 V) lets the operating point converge, as in the divider bench.
-.option method=trap rshunt=1e8
+.option method=trap
 
 .param n=16 points=50 stop=33n
 .param fdco={2*n*100e6} tstep={1/(fdco*points)}
@@ -61,6 +59,14 @@ rrestart restart_src restart_in 200
 xrestart restart_buf restart_in vdd vss sg13g2_buf_1
 
 xdut vdd vdd_cml vss ib_divcml ib_conv_div out_p out_n b0_buf b1_buf b2_buf b16_buf restart_buf fb divider
+
+* Every TSPC cell and the retiming flop start from one decided state: clock stage and output nodes
+* high, first stage low. Their dynamic nodes have no DC path while the clock is held, so without
+* these start values the operating point fails at slow and fast.
+.ic v(xdut.xcell2.qb)={vdd} v(xdut.xcell2.mb)={vdd} v(xdut.xcell2.y_a)={vdd} v(xdut.xcell2.y_b)={vdd} v(xdut.xcell2.x_a)=0 v(xdut.xcell2.x_b)=0
+.ic v(xdut.xcell3.qb)={vdd} v(xdut.xcell3.mb)={vdd} v(xdut.xcell3.y_a)={vdd} v(xdut.xcell3.y_b)={vdd} v(xdut.xcell3.x_a)=0 v(xdut.xcell3.x_b)=0
+.ic v(xdut.xcell4.qb)={vdd} v(xdut.xcell4.mb)={vdd} v(xdut.xcell4.y_a)={vdd} v(xdut.xcell4.y_b)={vdd} v(xdut.xcell4.x_a)=0 v(xdut.xcell4.x_b)=0
+.ic v(xdut.xretime.qb)=0 v(xdut.xretime.x_a)={vdd} v(xdut.xretime.y_a)={vdd}
 
 * detector's input buffer as the load on fb
 xpdin pd_in fb vdd vss sg13g2_buf_8
