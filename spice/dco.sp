@@ -6,15 +6,37 @@
 xrb0 band0_q seg0 clk band0 vdd vdd vss sg13g2_dfrbp_1
 xrb1 band1_q seg1 clk band1 vdd vdd vss sg13g2_dfrbp_1
 xrb2 band2_q capon clk band2 vdd vdd vss sg13g2_dfrbp_1
-xrc0 q0 qn0 clk code0 vdd vdd vss sg13g2_dfrbp_1
-xrc1 q1 qn1 clk code1 vdd vdd vss sg13g2_dfrbp_1
-xrc2 q2 qn2 clk code2 vdd vdd vss sg13g2_dfrbp_1
-xrc3 q3 qn3 clk code3 vdd vdd vss sg13g2_dfrbp_1
-xrc4 q4 qn4 clk code4 vdd vdd vss sg13g2_dfrbp_1
-xrc5 q5 qn5 clk code5 vdd vdd vss sg13g2_dfrbp_1
-xrc6 q6 qn6 clk code6 vdd vdd vss sg13g2_dfrbp_1
-xrc7 q7 qn7 clk code7 vdd vdd vss sg13g2_dfrbp_1
-xrc8 q8 qn8 clk code8 vdd vdd vss sg13g2_dfrbp_1
+xrc0 qf0 qnf0 clk code0 vdd vdd vss sg13g2_dfrbp_1
+xrc1 qf1 qnf1 clk code1 vdd vdd vss sg13g2_dfrbp_1
+xrc2 qf2 qnf2 clk code2 vdd vdd vss sg13g2_dfrbp_1
+xrc3 qf3 qnf3 clk code3 vdd vdd vss sg13g2_dfrbp_1
+xrc4 qf4 qnf4 clk code4 vdd vdd vss sg13g2_dfrbp_1
+xrc5 qf5 qnf5 clk code5 vdd vdd vss sg13g2_dfrbp_1
+xrc6 qf6 qnf6 clk code6 vdd vdd vss sg13g2_dfrbp_1
+xrc7 qf7 qnf7 clk code7 vdd vdd vss sg13g2_dfrbp_1
+xrc8 qf8 qnf8 clk code8 vdd vdd vss sg13g2_dfrbp_1
+
+* Every steering switch is driven by a kit buffer sized with it, from Q and QN alike, so that
+* every flop sees the same load and every bit switches at the same time. A bit that lagged
+* the rest left both codes' current on the summing node for a moment at each carry.
+xbq0 q0 qf0 vdd vss sg13g2_buf_1
+xbqn0 qn0 qnf0 vdd vss sg13g2_buf_1
+xbq1 q1 qf1 vdd vss sg13g2_buf_1
+xbqn1 qn1 qnf1 vdd vss sg13g2_buf_1
+xbq2 q2 qf2 vdd vss sg13g2_buf_1
+xbqn2 qn2 qnf2 vdd vss sg13g2_buf_1
+xbq3 q3 qf3 vdd vss sg13g2_buf_1
+xbqn3 qn3 qnf3 vdd vss sg13g2_buf_1
+xbq4 q4 qf4 vdd vss sg13g2_buf_1
+xbqn4 qn4 qnf4 vdd vss sg13g2_buf_1
+xbq5 q5 qf5 vdd vss sg13g2_buf_1
+xbqn5 qn5 qnf5 vdd vss sg13g2_buf_1
+xbq6 q6 qf6 vdd vss sg13g2_buf_2
+xbqn6 qn6 qnf6 vdd vss sg13g2_buf_2
+xbq7 q7 qf7 vdd vss sg13g2_buf_4
+xbqn7 qn7 qnf7 vdd vss sg13g2_buf_4
+xbq8 q8 qf8 vdd vss sg13g2_buf_8
+xbqn8 qn8 qnf8 vdd vss sg13g2_buf_8
 
 * tail DAC and swing replica
 xdac ibias seg0 seg1 q0 q1 q2 q3 q4 q5 q6 q7 q8 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 vtail vstat b0 b1 b01 vcas vdd vdd_cml vss dco_dac

@@ -346,17 +346,25 @@ def body(path, name):
     return lines
 
 
+def bank_lines(lines):
+    """The register bank: its flops and the kit buffers that drive the DAC's switches from them."""
+    return [line for line in lines if line.split()[-1] == "sg13g2_dfrbp_1" or line.split()[-1].startswith("sg13g2_buf_")]
+
+
 def test_held_dco_is_the_dco_without_its_register_bank():
     dco_lines = body(dco.ROOT / "spice" / "dco.sp", "dco")
     held_lines = body(dco.ROOT / "benches" / "dco_held.sp", "dco_held")
-    bank = [line for line in dco_lines if line.split()[-1] == "sg13g2_dfrbp_1"]
-    assert len(bank) == 12
+    bank = bank_lines(dco_lines)
+    assert len(bank) == 12 + 18
     assert held_lines == [line for line in dco_lines if line not in bank]
 
 
 def test_held_dco_ports_are_the_bank_outputs():
-    bank = [line.split() for line in body(dco.ROOT / "spice" / "dco.sp", "dco") if line.endswith("sg13g2_dfrbp_1")]
-    driven = {words[1] for words in bank[3:]} | {words[2] for words in bank}
+    bank = [line.split() for line in bank_lines(body(dco.ROOT / "spice" / "dco.sp", "dco"))]
+    flops = [words for words in bank if words[-1] == "sg13g2_dfrbp_1"]
+    drivers = [words for words in bank if words[-1] != "sg13g2_dfrbp_1"]
+    driven = {words[2] for words in flops[:3]} | {words[1] for words in drivers}
+    assert len(driven) == 3 + 18
     header = next(line.split() for line in (dco.ROOT / "benches" / "dco_held.sp").read_text().splitlines()
                   if line.startswith(".subckt"))
     assert driven <= set(header[2:])
