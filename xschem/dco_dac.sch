@@ -399,14 +399,23 @@ C {lab_pin.sym} 1280 4000 0 0 {name=l2074 lab=vsd}
 C {lab_pin.sym} 1320 4030 0 0 {name=l2075 lab=vss}
 C {lab_pin.sym} 1320 4000 0 0 {name=l2076 lab=vss}
 T {static diode, 8 of the stage static units of 0.625 um by 1 um} 1260 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1560 4000 0 0 {name=R1 w=0.5e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 4000 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 3970 0 0 {name=l2077 lab=vsd}
 C {lab_pin.sym} 1560 4030 0 0 {name=l2078 lab=vstat}
-T {filter, about 100 kOhm} 1520 4050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1820 4000 0 0 {name=C30 w=47u l=47u model=cap_cmim spiceprefix=X m=1}
+T {filter, about 10 kOhm} 1520 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 4000 0 0 {name=C30 w=74.3u l=74.3u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1820 3970 0 0 {name=l2079 lab=vstat}
 C {lab_pin.sym} 1820 4030 0 0 {name=l2080 lab=vss}
-T {filter, about 3.3 pF: corner near 0.48 MHz, far below the loop bandwidth} 1780 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2080 4000 0 0 {name=C36 w=74.3u l=74.3u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2080 3970 0 0 {name=l5160 lab=vstat}
+C {lab_pin.sym} 2080 4030 0 0 {name=l5161 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2340 4000 0 0 {name=C37 w=74.3u l=74.3u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2340 3970 0 0 {name=l5162 lab=vstat}
+C {lab_pin.sym} 2340 4030 0 0 {name=l5163 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 4000 0 0 {name=C38 w=74.3u l=74.3u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2600 3970 0 0 {name=l5164 lab=vstat}
+C {lab_pin.sym} 2600 4030 0 0 {name=l5165 lab=vss}
+T {filter, four of 8.3 pF, about 33 pF: corner near 0.48 MHz, far below the loop bandwidth} 1780 4050 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 0 4260 0 0 {name=C31 C=5f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 4230 0 0 {name=l2081 lab=isums}
 C {lab_pin.sym} 0 4290 0 0 {name=l2082 lab=vss}
