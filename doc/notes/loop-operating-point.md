@@ -67,3 +67,31 @@ that point. Holding the DCO outputs apart with `.ic` made the operating point fa
 ramped supplies left the ring stuck near 1.75 V. The top therefore brings the DCO outputs out as
 ports `dco_p` and `dco_n`, and the bench kicks `dco_p` with a 200 uA, 50 ps current pulse, as the
 DCO bench does.
+
+## Without the node shunt
+
+The 100 MOhm shunt pulled the DCO's filtered static line 20 mV low (see the note on the DCO's second
+cut), so the loop decks (`loop_transistor.sp`, `loop_retarget.sp`) no longer carry it. Taking it out
+showed what it had been covering:
+
+| Deck (hand runs of the transistor deck's operating point) | Typical | Slow | Fast |
+|---|---|---|---|
+| no shunt, the start values above | fails | not run | not run |
+| with `.ic` on the divider's TSPC cells and retiming flop and the SAFFs' output latches | fails | converges (fb high) | not run |
+| the same, retiming flop set so that fb starts low, CML cell of the divider decided | fails | not run | fails |
+| the same with every node of the top from the old deck's operating point at typical as `.nodeset` | converges | | |
+| the same with the DCO's and the bias's nodes only | fails | | |
+| the same with the divider's, the /2's and the detector's nodes only | converges | converges | converges |
+
+The bench latch's capacitor (`held`) had no DC path at all and got `.ic v(held)=0`. The decks now
+carry the decided `.ic` lines and a `.nodeset` for every node of the divider, the /2 and the
+detector, taken from the whole top's operating point at typical with the old shunt (band 5,
+code 377, N = 16, keeper code 7). No start value sits on a DCO node, and nothing loads the static
+line. Which of those nodes the solver really needs was not narrowed down further, and the set is
+fragile: the same values rounded to four digits, without the nodes that carry an `.ic`, failed at
+typical. These are operating points of the deck as it stands (band 5, code 377, keeper code 7); the
+loop bench's fit and calibration run it at other codes, which were not checked here.
+
+`loop_retarget.sp` (make retarget-run, outside CI) carries the same lines and still has no operating
+point at typical, with its own keeper code 9 and with keeper code 7 (hand runs). Its restart run is
+therefore not possible on this deck until that is traced.
