@@ -77,10 +77,12 @@ splits the estimate by device and by bias line. It read 9.81 ps at typical (comm
 schematic) with 24 evenly spaced kicks, which cut the top off the ISF's peak. With the kicks
 crowded at the crossings of r1 it reads 10.31 ps (commit d5b3418, schematic), so the jitter row
 is open in `signoff/pending` until the DCO's second cut (`doc/notes/jitter-budget.md`).
-A first attempt at that cut (split tails on an RC-filtered static line, cascoded tails, longer
-loads) reads 7.59 ps on the same bench (commit 637f4c6, schematic), but it is not in the design:
-the model bench's DCO walk and the loop's transistor decks read it 7 to 9% slow through their
-100 Mohm node shunt, and its carry kick misses at slow (`doc/notes/dco-second-cut.md`).
+The second cut (split tails on an RC-filtered static line, cascoded tails, longer loads) is now
+in the design, with a 10 kOhm and 33 pF filter and a kit buffer on every DAC switch. It reads
+8.01 ps on the same bench (commit ae8d834, schematic), meets out_min, out_max, band_overlap,
+code_margin and carry_kick at all three corners on bench dco (carry kick 2.52, 2.38 and 1.80 ps),
+and the decks that hold it have lost their global node shunt (`doc/notes/dco-second-cut.md`).
+The DCO rows in the table above are from the first cut.
 In the clean-clone CI run of commit 6a50732 (2211 s, SIGNOFF FAIL) gear_ratio read 0.946 at slow
 and cold_start ended out of lock at slow and fast, after the model's DCO white jitter was moved onto
 the jitter bench's crowded kicks; gear_ratio is open in `signoff/pending` until that is traced.

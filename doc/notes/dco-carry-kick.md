@@ -49,3 +49,12 @@ of a pair off for longer, so the padding was left out.
 
 The code step still takes about 0.8 ns to reach the ring and overshoots by about one code before it
 settles (see the code path note).
+
+## On the second cut
+
+The second cut's summing node no longer carries the static base, so the same skew between bits
+moves it several times further. At slow the kick reached 5.75 ps, and the cause turned out to be
+timing, not the switches' own charge: the large bits' Q edges lag the small bits' and QN leads Q,
+so both codes' current reaches the summing node for a moment. Every switch is now driven by a kit
+buffer sized with it. The attempts and the three-corner figures (2.52, 2.38 and 1.80 ps) are in the
+note on the second cut.

@@ -86,3 +86,21 @@ loses against an instant step: 1.69 to 1.80 ns at typical and 2.20 to 2.32 ns at
 that matches the table above. The model's DCO follows every code through a first-order lag of that
 time constant, and with it the model's loop peaks near 13 MHz at slow (see the note on the model's
 bandwidth).
+
+## On the second cut
+
+The second cut drives its code tails from a code diode that carries only the code current, and its
+DAC switches now sit behind kit buffers (see the note on the second cut). A hand run of a copy of
+benches/dco_carry.sp in which copy a steps from code 256 to 288 (bit 5) at the clock edge and
+back 12 ns later, against copies held at 256 and 288 (typical, band 6, commit ae8d834, schematic,
+the step 1.52% of frequency), gives copy a's frequency over the copy at 256 per output period:
+
+| End of the output period after the clock edge (ns) | 1.36 | 1.95 | 2.54 | 3.13 | 3.72 | 4.30 | 4.89 | 5.47 | 6.06 |
+|---|---|---|---|---|---|---|---|---|---|
+| share of the step | 0.08 | 0.20 | 0.45 | 0.67 | 0.81 | 0.89 | 0.94 | 0.96 | 0.98 |
+
+The step reaches 63% about 3.0 ns and 90% about 4.4 ns after the clock edge, against 2.6 and 3.9 ns
+on commit 245a154 and 1.5 and 2.5 ns after Q on the first cut. Part of the difference is the kit
+buffers (one more gate between the bank and the switches), and the 245a154 run read copies whose
+vpl was still settling. The 0.7 ns is not met. The model's time constant has not been refitted on
+this cut here; bench model fits it from its own walk.

@@ -176,3 +176,116 @@ is met and the 7 ps stretch goal is missed. The bench took 9.4 core-minutes.
 Bench model at typical on the same merge met every row (retarget 0.675 us, retarget_drift
 0.845 us, acq_bandwidth 7.12 MHz, gear_ratio 0.463, cold_start 209 us, 20.8 core-minutes), on a DCO
 table read through the shunt.
+
+## Back in the design
+
+The cut came back as it stood at commit 0596454, with three changes and with the decks that hold the
+DCO finding their operating points without a node shunt. The figures in this section are from the
+schematics with wire loads. "Hand run" means a copy of a bench deck run outside signoff at the
+corner's models.
+
+### Decks without the node shunt
+
+`benches/divider.sp`, `benches/model_divider.sp` and `benches/model_dco.sp` no longer carry
+`.option rshunt`. The divider decks give their TSPC cells and retiming flop decided start values
+(`.ic`, clock stage and output nodes high, first stage low), because those dynamic nodes have no DC
+path while the clock is held and the operating point failed at slow and fast without them (hand
+runs at N = 8). The walk deck needs nothing, because its operating point converges at all three
+corners as it stands (hand runs of its operating point, commit 159ec7f). Without the shunt vstat
+sits 0.08 mV under the static diode at typical, 0.05 mV at slow and 0.17 mV at fast, which is the
+gates' own leakage through the filter. Bench divider meets divider_count at all three corners on
+these decks (commit 159ec7f).
+
+The loop's transistor decks (`loop_transistor.sp`, `loop_retarget.sp`) have lost the shunt as well.
+The transistor run's deck finds its operating point at all three corners from decided `.ic` lines
+and a `.nodeset` on the divider's, the /2's and the detector's nodes. The restart deck does not
+find one at typical yet (see the note on the whole top's operating point).
+
+### Filter
+
+A band move switches the tail segments, and their gate charge lands on vstat. The dummies return
+most of it at typical, but at fast a move from band 2 to band 3 left vstat 3.3 mV high for about a
+microsecond, and the model walk read band 3 1.1% fast against the dco bench (hand run of the fit's
+mid-code walk, fast, commit 8fcac22). The filter is therefore 10 kOhm and 33 pF now (rppd 19 um
+long, four cap_cmim of 74.3 um square), with the same 0.33 us time constant and corner near
+0.48 MHz, so the bias wait does not change. The same charge then moves vstat a tenth as far.
+
+We weighed this against the area. The four capacitors take about 22000 um², ten times the 3.3 pF
+one, which is more than the ring. The leakage drop alone would not justify it once the shunt was
+gone (0.1 to 0.2 mV at 100 kOhm), but the band move's charge would, and the smaller resistor also
+takes its thermal noise down by the same factor in power. A tenth of the disturbance means the
+dummies no longer need trimming per corner, so we kept the larger capacitor.
+
+### Model walk against the dco bench
+
+The fit's own walk function (`dco_walk` of benches/model.py, mid code in every band, two walks of
+four bands each as the fit splits them) against the dco bench's tuning curve at the same band and
+code, output frequency in GHz, commit ae8d834:
+
+| Band, code | Typical walk | Typical dco | Slow walk | Slow dco | Fast walk | Fast dco |
+|---|---|---|---|---|---|---|
+| 0, 256 | 0.5890 | 0.5899 (-0.15%) | 0.4147 | 0.4156 (-0.23%) | 0.8791 | 0.8797 (-0.07%) |
+| 1, 256 | 0.7027 | 0.7049 (-0.31%) | 0.4990 | 0.5024 (-0.68%) | 1.0352 | 1.0366 (-0.14%) |
+| 2, 256 | 0.8494 | 0.8519 (-0.30%) | 0.6092 | 0.6145 (-0.87%) | 1.2355 | 1.2356 (-0.01%) |
+| 3, 256 | 1.0270 | 1.0304 (-0.33%) | 0.7433 | 0.7513 (-1.07%) | 1.4749 | 1.4744 (+0.03%) |
+| 4, 256 | 1.1828 | 1.1862 (-0.29%) | 0.8297 | 0.8322 (-0.30%) | 1.7557 | 1.7604 (-0.27%) |
+| 5, 256 | 1.4016 | 1.4087 (-0.51%) | 0.9921 | 0.9993 (-0.72%) | 2.0519 | 2.0615 (-0.47%) |
+| 6, 256 | 1.6781 | 1.6880 (-0.59%) | 1.1995 | 1.2112 (-0.96%) | 2.4232 | 2.4358 (-0.52%) |
+| 7, 256 | 2.0040 | 2.0178 (-0.69%) | 1.4446 | 1.4626 (-1.24%) | 2.8541 | 2.8713 (-0.60%) |
+
+The walk reads within 1% at every band at typical and fast. At slow it reads 0.2% to 1.24% low and
+misses 1% in bands 3 and 7, the last band of each walk. Every walk reads its bands 5 ns after a band
+move, and the readings fall further the more moves a walk has made, so the band moves' own settling
+(vpl and the code path's slow tail) is the likely cause. It was not traced, and the fit's reading
+time after a band move was not changed. Before the
+filter changed, single-setting walks on commit 37c0635 read 1.5991 against 1.6002 GHz (band 6,
+code 148, typical), 1.5929 against 1.6002 GHz (band 7, code 439, slow) and 1.4944 against
+1.4760 GHz (band 3, code 256, fast, +1.25%, the band move above).
+
+### Carry kick
+
+At slow the carry kick missed with 5.75 ps (down step, band 7). The carry deck's DAC nodes (hand run,
+slow, band 7) show where it comes from. The flop's QN edges lead its Q edges, and the large bits'
+Q edges lag the small bits' because they drive wider switches (bit 8's 4 um against 0.15 um for bits
+0 to 3). So at the 256 to 255 step bits 0 to 7 start feeding the summing node before bit 8 has left
+it, and the ring sees both codes' current for a moment. The summing node then dips by 5 to 6 mV for
+about 1.5 ns and vtail rises by up to 3 mV.
+
+| Attempt (commit) | Change | Up, down at slow, band 7 (ps) | Source |
+|---|---|---|---|
+| 0 (37c0635) | the cut as it came back | -0.02, +5.75 | hand run of the carry deck, and bench dco (5.75) |
+| 1 (not kept) | dump switches from Q through kit inverters instead of QN | -9.56, -8.48 | hand run of the carry deck |
+| 2 (8fcac22) | every switch driven by a kit buffer sized with it (buf_1 for bits 0 to 5, then buf_2, buf_4, buf_8), from Q and QN alike | -0.45, +0.88 | hand run of the carry deck |
+
+Attempt 1 loaded bit 8's Q with an inv_4 as well, so bit 8 arrived later still and both steps lost
+current (the summing node rose by 34 mV). With attempt 2 every flop drives one small buffer input,
+and every switch sees a driver in proportion to its width, so all nine bits switch within a few ps
+of each other. The remaining kick is the skew between Q and QN, which is the same for every bit.
+The row is met at every corner (table below).
+
+### Rows at three corners
+
+`signoff sim signoff/rufous_tick.toml dco --corner X` on commit ae8d834 (schematic):
+
+| Row | Typical | Slow | Fast | Status |
+|---|---|---|---|---|
+| out_min (GHz) | 0.507 | 0.350 | 0.767 | met |
+| out_max (GHz) | 2.255 | 1.651 | 3.169 | met |
+| band_overlap, worst pair (%) | 29.8 | 34.0 | 26.1 | met |
+| code_margin | 137.8 | 70.2 | 64.1 | met |
+| DAC carry steps (LSB) | 1.019 to 1.064 | 1.027 to 1.073 | 1.007 to 1.061 | |
+| carry_kick (ps; up, down) | 2.52 (-2.52, +1.15), band 6 | 2.38 (-2.38, +1.07), band 7 | 1.80 (-1.49, +1.80), band 3 | met |
+| drift_reserve (codes) | -316.8 | -385.9 | -341.0 | missed |
+| lock point N = 8, N = 16 | band 2 code 137.8, band 6 code 149.9 | band 4 code 187.5, band 7 code 440.8 | band 0 code 70.5, band 3 code 446.9 | |
+| CPU (core-minutes) | 9.7 | 7.7 | 9.4 | |
+
+drift_reserve is unchanged by this work, and the logic's band move in lock covers it (see the note
+on drift).
+
+Power of the DCO alone at the N = 16 lock point (band 6, code 150, typical, operating point of a copy
+of the dco bench's point deck with the DCO on its own supplies, commit ae8d834): 2.421 mA from
+vdd_cml and 0.028 mA from vdd, 4.39 mW, as before the filter and drivers changed and within the
+plan's 7 mW for the DCO, so the loop keeps its 16 mW budget.
+
+Bench jitter at typical on the same commit reads 8.01 ps, which meets the specification's 10 ps
+and misses the 7 ps stretch goal (see the jitter note).

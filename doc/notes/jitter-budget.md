@@ -19,7 +19,7 @@ period jitter) is deterministic and is never counted here.
 
 Every deck runs at the corner's models through the cells that signoff hands over, so nothing of
 the circuit is typed into the bench. The copies in `jitter_dco.sp` are the DCO without its register
-bank (`benches/dco_held.sp`, the lines of spice/dco.sp less the twelve flip-flops), whose DAC holds
+bank (`benches/dco_held.sp`, the lines of spice/dco.sp less the twelve flip-flops and their buffers), whose DAC holds
 its code from the operating point on. The ring then runs at its settled frequency within about
 2 ns, and a copy costs about 2.5 times less to simulate than through the bank.
 
@@ -155,6 +155,30 @@ beside the figure: 8.33 ps with the bias part taken as independent in each stage
 with the stage's devices summed as one source that follows the stage's state.
 `doc/plots/phase_noise.png` shows the phase noise of each source and the total on the even kicks;
 it is made by `tools/plot_phase_noise.py` from the run folder.
+
+### On the DCO's second cut
+
+Bench jitter at typical on commit ae8d834 (the second cut with its 10 kOhm and 33 pF filter and
+buffered DAC switches, schematic, 9.1 core-minutes, the same 24 crowded kicks) reads 8.01 ps, so the
+specification's 10 ps is met and the 7 ps stretch goal is missed by 1.0 ps. The lock point is band 6,
+code 149 at 521 ppm a code, and the ISF reads Gamma rms 0.531 on 44.3 fF at 0.238 V (10.56 fC).
+
+| Source | ps rms | Share of the power |
+|---|---|---|
+| DCO white | 5.17 | 41.7% |
+| DCO flicker, bias lines | 5.75 | 51.5% |
+| DCO flicker, stage loads | 1.03 | 1.7% |
+| DCO flicker, stage tail | 0.21 | 0.1% |
+| DCO flicker, stage npn and rest | 0.17 | below 0.1% |
+| sigma-delta | 1.60 | 4.0% |
+| detector quantisation | 0.82 | 1.1% |
+| reference | 0.18 | below 0.1% |
+| total | 8.01 | |
+
+By bias line, with one line alone real: vpl 5.65 ps, vstat 2.68 ps, vtail 1.86 ps, vcas 0.22 ps,
+against 5.75 ps with every line real. vpl, the replica's load gate, now carries most of the flicker,
+so the stretch goal needs the replica's own noise down rather than the static line's. The bounds are
+6.27 ps (bias part independent in each stage) and 8.05 ps (the stage's devices as one source).
 
 ### How many crowded kicks are enough
 
