@@ -194,7 +194,10 @@ runs at N = 8). The walk deck needs nothing, because its operating point converg
 corners as it stands (hand runs of its operating point, commit 159ec7f). Without the shunt vstat
 sits 0.08 mV under the static diode at typical, 0.05 mV at slow and 0.17 mV at fast, which is the
 gates' own leakage through the filter. Bench divider meets divider_count at all three corners on
-these decks (commit 159ec7f).
+these decks (commit 159ec7f), and the model's divider deck starts its transient at all three
+corners (hand runs of 1 ns, commit 0d9a01c). Benches model, pd and loop were not run on this work;
+only the operating points of their decks that hold the DCO were checked (the walk deck, the
+divider deck and the transistor run's deck, each at three corners).
 
 The loop's transistor decks (`loop_transistor.sp`, `loop_retarget.sp`) have lost the shunt as well.
 The transistor run's deck finds its operating point at all three corners from decided `.ic` lines
@@ -288,4 +291,8 @@ vdd_cml and 0.028 mA from vdd, 4.39 mW, as before the filter and drivers changed
 plan's 7 mW for the DCO, so the loop keeps its 16 mW budget.
 
 Bench jitter at typical on the same commit reads 8.01 ps, which meets the specification's 10 ps
-and misses the 7 ps stretch goal (see the jitter note).
+and misses the 7 ps stretch goal (see the jitter note). `doc/plots/dco_tuning.png` is made from
+the typical run's tuning curve by `tools/plot_dco.py`.
+
+A transistor run of the DCO from the supplies rising through the bias start-up, which would show
+when vstat settles against the sequencer's bias wait, was not built in this work.
