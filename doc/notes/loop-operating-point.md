@@ -89,8 +89,10 @@ detector, taken from the whole top's operating point at typical with the old shu
 code 377, N = 16, keeper code 7). No start value sits on a DCO node, and nothing loads the static
 line. Which of those nodes the solver really needs was not narrowed down further, and the set is
 fragile: the same values rounded to four digits, without the nodes that carry an `.ic`, failed at
-typical. These are operating points of the deck as it stands (band 5, code 377, keeper code 7); the
-loop bench's fit and calibration run it at other codes, which were not checked here.
+typical. The deck also finds its operating point at each corner's N = 16 lock point from bench dco with
+the keeper code that calibration picked there (band 6, code 149.9, keeper code 8 at typical; band 7,
+code 440.8, keeper code 11 at slow; band 3, code 446.9, keeper code 7 at fast; hand runs on commit
+5730a5a). The loop bench itself was not run.
 
 `loop_retarget.sp` (make retarget-run, outside CI) carries the same lines and still has no operating
 point at typical, with its own keeper code 9 and with keeper code 7 (hand runs). Its restart run is
