@@ -136,9 +136,8 @@ def lock_point(header, netlist, folder):
     return band, code, gain, ring
 
 
-def rtl_gains(path=RTL):
-    """Tracking-gear loop gain words (2^-16 a reference cycle) and the detector LSB that the logic was
-    built for, from its parameters."""
+def rtl_parameters(path=RTL):
+    """The logic's integer parameters by name, each evaluated from its default expression."""
     text = Path(path).read_text()
     values = {}
     for name, expression in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*([^,\n/]+(?:/[^,\n/]+)*?)\s*(?:,|\n|\))", text):
@@ -147,6 +146,13 @@ def rtl_gains(path=RTL):
             raise ValueError(f"{path}: cannot read parameter {name} = {expression!r}")
         python = re.sub(r"(?<!/)/(?!/)", "//", expression)
         values[name] = eval(python, {"__builtins__": {}}, dict(values))
+    return values
+
+
+def rtl_gains(path=RTL):
+    """Tracking-gear loop gain words (2^-16 a reference cycle) and the detector LSB that the logic was
+    built for, from its parameters."""
+    values = rtl_parameters(path)
     for name in ("GAIN_P_TRK", "GAIN_I_TRK", "LSB_FS"):
         if name not in values:
             raise ValueError(f"{path}: no parameter {name}")
@@ -188,12 +194,13 @@ def kick_times(rises, phases, after, gap_cycles=KICK_GAP_CYCLES):
     return origin + period * (first + gap_cycles * np.arange(len(phases)) + phases)
 
 
-def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts=1):
+def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts=1, executor=None):
     """Kicked and reference copies at the lock code; returns the kick response and the node swing.
 
     A run of both copies unkicked gives the reference's crossings, and the kicks are placed on them
     at the phases of kick_phases. With parts > 1 the kicks are shared among runs side by side, each
-    taking every parts-th phase, so that together they hold the same phases as one run.
+    taking every parts-th phase, so that together they hold the same phases as one run. Given an
+    executor, every run goes through it, so that a caller's workers bound the ngspice processes.
     """
     if kicks % parts or kicks // parts > KICK_SOURCES:
         raise ValueError(f"{kicks} kicks do not split into {parts} equal parts of at most {KICK_SOURCES}")
@@ -205,7 +212,11 @@ def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts
 
     # reference crossings, read from HOLD_SAVE on, once the ring has settled
     step = {"tstep": ring_period / 200}
-    t, columns = run_pair(header, netlist, folder, "isf_reference", band, code, code, step)
+    if executor is None:
+        t, columns = run_pair(header, netlist, folder, "isf_reference", band, code, code, step)
+    else:
+        t, columns = executor.submit(run_pair, header, netlist, folder, "isf_reference", band, code, code,
+                                     step).result()
     rises = wave.crossings(t, columns[0], 0.0, "rise")
     phases = kick_phases(kicks)
     centres = [kick_times(rises, phases[index::parts], after) for index in range(parts)]
@@ -221,8 +232,11 @@ def isf_run(header, netlist, folder, band, code, ring_period, kicks=KICKS, parts
                               extra)
         return t, columns, jitter.kick_response(t, columns[0], columns[1], centres[index])
 
-    with ThreadPoolExecutor(parts) as pool:
-        results = list(pool.map(part, range(parts)))
+    if executor is None:
+        with ThreadPoolExecutor(parts) as pool:
+            results = list(pool.map(part, range(parts)))
+    else:
+        results = list(executor.map(part, range(parts)))
     phases = np.concatenate([result[2][0] for result in results])
     shifts = np.concatenate([result[2][1] for result in results])
     period = float(np.mean([result[2][2] for result in results]))

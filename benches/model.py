@@ -34,7 +34,9 @@ DCO_TUNING = 0.26           # a band's span over its 511 codes, by design; only 
 DCO_NEAR_MID = 48           # a lock walk code this close to mid code moves out to MID_CODE +- DCO_AWAY
 DCO_AWAY = 80
 DCO_STEP_MIN = 0.01         # a code step this large (relative) or more times the code path
-NOISE_KICKS = 6
+NOISE_KICKS = 24            # the jitter bench's own set; 6 read the white term up to twice too high in power
+NOISE_PARTS = 2             # kick runs side by side on the fit's workers
+NOISE_HIGH_N = 16           # the second noise point where the bandwidth case sits lower, for the cold start
 DIVIDER_MODULI = (8, 16)
 DIVIDER_STOP = 22e-9
 DIVIDER_SETTLE = 12e-9
@@ -63,6 +65,9 @@ ENTRY_ERRORS = (4, 13)
 NOISE_START_US = 320.0     # 20 us after CTRL holds the gear
 NOISE_SEEDS = (1, 2, 3)
 NOISE_SEGMENT = 128        # cycles, 0.78 MHz bins
+FIT_TOP_MHZ = 20.0         # every bin up to here enters the bandwidth fit
+COLD_SEEDS = (1, 2, 3, 4, 5)
+S_LOCKED = 11              # rufous_sequencer's state number in lock
 
 
 def cpu_seconds():
@@ -244,23 +249,55 @@ def bandwidth_point(curve):
     return (n, *points[n])
 
 
-def dco_noise(header, netlist, folder, band, code, ring_mhz):
+def dco_noise(header, netlist, folder, band, code, ring_mhz, executor=None):
     """White period jitter of the DCO a ring period at a held code, from the jitter bench's decks.
 
     The ISF comes from the jitter bench's charge kicks and the device noise from its .noise at
     bias points of the cycle, combined as that bench combines them. Flicker is left out, because
-    the model's DCO carries white period jitter only.
+    the model's DCO carries white period jitter only. Given an executor, every ngspice run goes
+    through it.
     """
     phases, shifts, period, _, _, _, cycle_input = jitter_bench.isf_run(
-        header, netlist, folder, band, code, 1e-6 / ring_mhz, kicks=NOISE_KICKS)
+        header, netlist, folder, band, code, 1e-6 / ring_mhz, kicks=NOISE_KICKS, parts=NOISE_PARTS,
+        executor=executor)
     h = jitter.sensitivity(phases, shifts, jitter_bench.KICK_CHARGE, period)
-    held, _ = jitter_bench.noise_run(header, netlist, folder, band, code, float(np.max(np.abs(cycle_input))))
+    peak = float(np.max(np.abs(cycle_input)))
+    if executor is None:
+        held, _ = jitter_bench.noise_run(header, netlist, folder, band, code, peak)
+    else:
+        held, _ = executor.submit(jitter_bench.noise_run, header, netlist, folder, band, code, peak).result()
     offsets = jitter_bench.estimate_grid()
     shared_white, _ = jitter_bench.held_spectra(folder, "shared", 1 / period, offsets)
     local_white, _ = jitter_bench.held_spectra(folder, "local", 1 / period, offsets)
     points = np.array(list(held.values()))
     white_terms = jitter_bench.white_term(phases, h, cycle_input, points, shared_white, local_white)
     return model.period_jitter(white_terms, 1 / period), 1e-6 / period
+
+
+def jitter_scaling(found, base):
+    """The model's jitter entries from the white period jitter at one or two lock points.
+
+    found maps N to (jitter in ps a period, ring MHz). The jitter is given at base's ring, and with a
+    second point it scales as the ring frequency to the power -exponent through both; with one point
+    it is flat.
+    """
+    if base not in found:
+        raise RuntimeError(f"no DCO jitter at N = {base}")
+    jitter_ps, ring_mhz = found[base]
+    exponent = 0.0
+    others = [key for key in found if key != base]
+    if len(others) > 1:
+        raise RuntimeError("the DCO jitter is fitted at two lock points at most")
+    if others:
+        other_ps, other_mhz = found[others[0]]
+        if not (jitter_ps > 0 and other_ps > 0 and ring_mhz > 0 and other_mhz > 0 and other_mhz != ring_mhz):
+            raise RuntimeError(f"cannot scale the DCO jitter between {jitter_ps} ps at {ring_mhz} MHz and "
+                               f"{other_ps} ps at {other_mhz} MHz")
+        exponent = float(np.log(other_ps / jitter_ps) / np.log(ring_mhz / other_mhz))
+        print(f"fit: DCO white period jitter scales as the ring frequency to the power {-exponent:.3f} between "
+              f"N = {base} and N = {others[0]}", flush=True)
+    return [("dco_jitter_ps", 0, 0, jitter_ps), ("dco_jitter_mhz", 0, 0, ring_mhz),
+            ("dco_jitter_exponent", 0, 0, exponent)]
 
 
 def curve_mhz(curve, band, code):
@@ -474,7 +511,7 @@ def fit(header, netlist, folder, noise=True, moduli=range(8, 17), workers=WORKER
     """
     folder = Path(folder)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    point = {}
+    points = {}
 
     def queue_noise(mid, codes):
         if not noise:
@@ -484,26 +521,34 @@ def fit(header, netlist, folder, noise=True, moduli=range(8, 17), workers=WORKER
             provisional[(band, 0)] = mid[band] * (1 - DCO_TUNING / 2)
             provisional[(band, 511)] = mid[band] * (1 + DCO_TUNING / 2)
         n, band, code, _ = bandwidth_point(provisional)
-        point.update(n=n, band=band, code=int(round(code)))
-        return pool.submit(dco_noise, header, netlist, folder / "noise", band, point["code"],
-                           curve_mhz(provisional, band, code))
+        points[n] = (band, int(round(code)), curve_mhz(provisional, band, code))
+        high = lock_point(provisional, NOISE_HIGH_N)
+        if n != NOISE_HIGH_N and high[1] is not None:
+            points[NOISE_HIGH_N] = (high[0], int(round(high[1])), curve_mhz(provisional, high[0], high[1]))
+        return {key: noise_chain.submit(dco_noise, header, netlist, folder / f"noise_n{key}", band, code, ring,
+                                        pool)
+                for key, (band, code, ring) in points.items()}
 
-    # Only the pool's workers run ngspice; the DCO's chain of walks waits in a thread of its own,
-    # so that no worker sits blocked on another job.
-    with ThreadPoolExecutor(workers) as pool, ThreadPoolExecutor(1) as chain:
+    # Only the pool's workers run ngspice; the DCO's chain of walks and the noise runs' chains wait in
+    # threads of their own, so that no worker sits blocked on another job.
+    with ThreadPoolExecutor(workers) as pool, ThreadPoolExecutor(1) as chain, ThreadPoolExecutor(2) as noise_chain:
         dco_job = chain.submit(fit_dco, header, netlist, folder, pool, queue_noise, moduli)
         divider_jobs = {modulus: pool.submit(divider_run, header, netlist, folder / f"divider_n{modulus}", modulus)
                         for modulus in DIVIDER_MODULI}
         offsets, thresholds = fit_detector(header, netlist, folder, pool)
-        curve, measured, tau, noise_job = dco_job.result()
+        curve, measured, tau, noise_jobs = dco_job.result()
         delays = {modulus: job.result() for modulus, job in divider_jobs.items()}
-        jitter_ps = 0.0
-        if noise_job is not None:
-            jitter_s, ring_mhz = noise_job.result()
-            jitter_ps = jitter_s * 1e12
-            print(f"fit: DCO white period jitter {jitter_ps:.3f} ps rms a period at the lock point of N = {point['n']} "
-                  f"placed from the mid-code walk (band {point['band']}, code {point['code']}, ring {ring_mhz:.1f} MHz "
-                  f"in the kick run), from .noise and the ISF of {NOISE_KICKS} kicks", flush=True)
+        jitter_entries = [("dco_jitter_ps", 0, 0, 0.0)]
+        if noise_jobs is not None:
+            found = {}
+            for key, job in noise_jobs.items():
+                jitter_s, ring_mhz = job.result()
+                found[key] = (jitter_s * 1e12, ring_mhz)
+                band, code, _ = points[key]
+                print(f"fit: DCO white period jitter {jitter_s * 1e12:.3f} ps rms a period at the lock point of "
+                      f"N = {key} placed from the mid-code walk (band {band}, code {code}, ring {ring_mhz:.1f} MHz "
+                      f"in the kick run), from .noise and the ISF of {NOISE_KICKS} kicks", flush=True)
+            jitter_entries = jitter_scaling(found, min(found))
     for modulus, delay in delays.items():
         print(f"fit: divider N = {modulus}: {delay * 1e12:.1f} ps from the output clock edge to fb", flush=True)
     delays = {n: model.interpolate_linear(list(delays), list(delays.values()), n) for n in range(8, 17)}
@@ -517,7 +562,7 @@ def fit(header, netlist, folder, noise=True, moduli=range(8, 17), workers=WORKER
     entries += [("divider_delay_ps", n, 0, delays[n] * 1e12) for n in range(8, 17)]
     entries += [("pd_offset_ps", keeper, 0, offsets[keeper] * 1e12) for keeper in KEEPER_CODES]
     entries += [("pd_threshold_ps", keeper, level, value * 1e12) for (keeper, level), value in sorted(thresholds.items())]
-    entries += [("ref_jitter_ps", 0, 0, reference_ps), ("dco_jitter_ps", 0, 0, jitter_ps)]
+    entries += [("ref_jitter_ps", 0, 0, reference_ps)] + jitter_entries
     measured_text = ", ".join(f"{band}:{code}" for band, code in sorted(measured))
     path = folder / "model_params.txt"
     model.write_parameters(path, [
@@ -532,7 +577,9 @@ def fit(header, netlist, folder, noise=True, moduli=range(8, 17), workers=WORKER
         "as in the loop, inputs at their vdd/2 crossings; thresholds log-linear in the code through them, offsets "
         "interpolated by the model and held beyond",
         f"ref_jitter_ps: white edge jitter of the reference's {REFERENCE_FLOOR_DBC} dBc/Hz floor; dco_jitter_ps: "
-        + ("white period jitter a DCO period, from .noise and the ISF" if noise else "not fitted in this bench, 0"),
+        + ("white period jitter a DCO period, from .noise and the ISF of the jitter bench's kicks, at the ring "
+           "frequency dco_jitter_mhz, scaled as that frequency to the power -dco_jitter_exponent between the "
+           "lock points where it was fitted" if noise else "not fitted in this bench, 0"),
     ], entries)
     print(f"fit: parameters in {path}", flush=True)
     return path, curve
@@ -543,7 +590,8 @@ def print_fit_cpu(folder):
     folder = Path(folder)
     parts = {f"detector keeper {keeper}": folder / f"pd_k{keeper}" for keeper in KEEPER_CODES}
     parts |= {"DCO mid-code walk": folder / "dco_mid", "DCO lock walk": folder / "dco_lock",
-              "DCO noise (kicks and .noise)": folder / "noise"}
+              **{f"DCO noise at N = {path.name[7:]} (kicks and .noise)": path
+                 for path in sorted(folder.glob("noise_n*"))}}
     parts |= {f"divider N = {modulus}": folder / f"divider_n{modulus}" for modulus in DIVIDER_MODULI}
     for label, path in parts.items():
         print(f"CPU: fit, {label}: {ngspice.cpu_under(path):.0f} s", flush=True)
@@ -627,11 +675,48 @@ def final_code(trace):
     return trace["band"][-1], float(np.mean(trace["code"][-SETTLE_TAIL:] + trace["code_fraction"][-SETTLE_TAIL:]))
 
 
-def bandwidth_mhz(traces):
-    """-3 dB frequency of fb against the reference's own jitter, from the cross-spectrum of each
-    run after NOISE_START_US, averaged over the runs."""
+def gear_gains(path=jitter_bench.RTL):
+    """Proportional and integral loop gains a reference cycle of both gears, from the logic's parameters."""
+    values = jitter_bench.rtl_parameters(path)
+    gains = {}
+    for gear, suffix in (("acquisition", "ACQ"), ("tracking", "TRK")):
+        for name in (f"GAIN_P_{suffix}", f"GAIN_I_{suffix}"):
+            if name not in values:
+                raise RuntimeError(f"{path}: no parameter {name}")
+        gains[gear] = (values[f"GAIN_P_{suffix}"] / 2 ** 16, values[f"GAIN_I_{suffix}"] / 2 ** 16)
+    return gains
+
+
+def delay_fraction(entries, n):
+    """Share of a reference period by which a code's phase lands a cycle late: the code path's
+    settling time constant and the divider's delay at N, as the model has them."""
+    for key in (("dco_settle_ns", 0, 0), ("divider_delay_ps", n, 0)):
+        if key not in entries:
+            raise RuntimeError(f"the parameter file has no {key[0]} {key[1]} {key[2]}")
+    return (entries[("dco_settle_ns", 0, 0)] + 1e-3 * entries[("divider_delay_ps", n, 0)]) / REF_PERIOD_NS
+
+
+def stayed_locked(trace, start_us):
+    """Whether a run holds locked and the sequencer's lock state in every cycle from start_us on."""
+    keep = trace["time_ns"] >= start_us * 1e3
+    if not np.any(keep):
+        raise RuntimeError(f"the trace ends before {start_us} us")
+    return bool(np.all(trace["locked"][keep] == 1) and np.all(trace["state"][keep] == S_LOCKED))
+
+
+def bandwidth_mhz(traces, proportional, integral, fraction):
+    """-3 dB frequency of the discrete loop fitted to fb's transfer from the reference's own jitter.
+
+    traces maps a run's name to its trace. Each run that stayed in lock after NOISE_START_US gives the
+    cross-spectrum of fb against the reference, and the mean over the runs is fitted with the loop of
+    loop_transfer, the gear's gains and the delay fraction fixed and one detector-gain factor free,
+    over every bin up to FIT_TOP_MHZ. Returns the fitted loop's -3 dB frequency and the factor.
+    """
     transfers = []
-    for trace in traces:
+    for name, trace in traces.items():
+        if not stayed_locked(trace, NOISE_START_US):
+            print(f"  {name}: left lock after {NOISE_START_US:g} us, not used", flush=True)
+            continue
         keep = trace["time_ns"] >= NOISE_START_US * 1e3
         cycles = trace["cycle"][keep]
         # the trace is written at the falling edge, half a period after the rising edge compared
@@ -639,12 +724,22 @@ def bandwidth_mhz(traces):
         frequencies, transfer = model.transfer_noise(reference, reference + trace["phase_error_ps"][keep],
                                                      NOISE_SEGMENT)
         transfers.append(transfer)
+    if not transfers:
+        raise RuntimeError("every run left lock")
     transfer = np.mean(transfers, axis=0)
+    gain, residual = model.fit_detector_gain(frequencies, transfer, proportional, integral, fraction,
+                                             top=FIT_TOP_MHZ / REFERENCE_MHZ)
+    fitted = model.loop_transfer(frequencies, proportional, integral, gain, fraction)
     for mhz in (0.5, 1, 2, 4, 6, 8, 10, 13, 16, 20, 25):
         index = int(np.argmin(np.abs(frequencies * REFERENCE_MHZ - mhz)))
         print(f"  {frequencies[index] * REFERENCE_MHZ:6.2f} MHz  |H| {abs(transfer[index]):.3f}  "
-              f"{np.degrees(np.angle(transfer[index])):7.1f} deg", flush=True)
-    return model.bandwidth_3db(frequencies * REFERENCE_MHZ, transfer)
+              f"{np.degrees(np.angle(transfer[index])):7.1f} deg, fitted {abs(fitted[index]):.3f}  "
+              f"{np.degrees(np.angle(fitted[index])):7.1f} deg", flush=True)
+    bandwidth = model.loop_bandwidth(proportional, integral, gain, fraction) * REFERENCE_MHZ
+    print(f"  fit over {len(transfers)} runs and every bin up to {FIT_TOP_MHZ:g} MHz: g_p {proportional:.4f}, "
+          f"g_i {integral:.5f}, delay {fraction:.3f} of a cycle, detector gain {gain:.3f}, rms misfit "
+          f"{residual:.3f}", flush=True)
+    return bandwidth, gain
 
 
 def entered_code(trace, write_us):
@@ -697,11 +792,29 @@ def run_model(params, curve, folder):
             print(f"{label}: failed: {error}", flush=True)
 
     def cold_start():
-        trace, printed = run_case("cold_start", params, folder)
+        # five seeds of the DCO's and the reference's jitter; the figure is the slowest
         release = command_time_us("cold_start", ["release"])
-        figures["cold"] = lock_us(trace, release)
-        print(f"cold start: locked {figures['cold']:.2f} us after release "
-              f"(harness first lock {printed.get('first_lock_us')} us)")
+
+        def one(seed):
+            trace, printed = run_case("cold_start", params, folder, tag=f"cold_start_{seed}", seed=seed)
+            try:
+                return lock_us(trace, release), printed
+            except ValueError as error:
+                return error, printed
+
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = dict(zip(COLD_SEEDS, pool.map(one, COLD_SEEDS)))
+        for seed, (result, printed) in results.items():
+            text = f"{result:.2f} us" if isinstance(result, float) else f"failed: {result}"
+            print(f"cold start, seed {seed}: locked {text} after release "
+                  f"(harness first lock {printed.get('first_lock_us')} us)", flush=True)
+        missed = [seed for seed, (result, _) in results.items() if not isinstance(result, float)]
+        if missed:
+            raise RuntimeError(f"seeds {', '.join(map(str, missed))} of {len(COLD_SEEDS)} end out of lock")
+        worst = max(results, key=lambda seed: results[seed][0])
+        figures["cold"] = results[worst][0]
+        print(f"cold start: the slowest of {len(COLD_SEEDS)} seeds is seed {worst}, locked "
+              f"{figures['cold']:.2f} us after release")
 
     plain = {}
 
@@ -762,6 +875,8 @@ def run_model(params, curve, folder):
     def bandwidth():
         # closed-loop bandwidth in both gears, with noise, where the DCO's step a code is largest
         n_fast = bandwidth_point(curve)[0]
+        gains = gear_gains()
+        fraction = delay_fraction(model.read_parameters(params), n_fast)
         result = {}
         for gear, control in (("acquisition", 1), ("tracking", 2)):
             # the model runs of the seeds side by side, as they run no ngspice
@@ -771,8 +886,9 @@ def run_model(params, curve, folder):
                                                              tag=f"bandwidth_{gear}_{seed}", seed=seed)[0], NOISE_SEEDS))
             print(f"bandwidth, {gear} gear held, N = {n_fast}, reference and DCO jitter as the stimulus, "
                   f"{len(NOISE_SEEDS)} seeds:")
-            result[gear] = bandwidth_mhz(traces)
-            print(f"  -3 dB at {result[gear]:.2f} MHz", flush=True)
+            result[gear] = bandwidth_mhz({f"seed {seed}": trace for seed, trace in zip(NOISE_SEEDS, traces)},
+                                         *gains[gear], fraction)[0]
+            print(f"  -3 dB of the fitted loop at {result[gear]:.2f} MHz", flush=True)
         figures.update(n_fast=n_fast, acq=result["acquisition"],
                        ratio=result["tracking"] / result["acquisition"])
 

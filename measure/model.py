@@ -441,3 +441,83 @@ def bandwidth_3db(frequencies, gains):
     f0, f1 = np.log(frequencies[index - 1]), np.log(frequencies[index])
     g0, g1 = gains[index - 1], gains[index]
     return float(np.exp(f0 + (level - g0) * (f1 - f0) / (g1 - g0)))
+
+
+# closed-loop bandwidth by a fit of the discrete loop
+
+def loop_transfer(frequencies, proportional, integral, detector_gain, delay_fraction):
+    """Closed-loop transfer of the discrete loop, fb phase over reference phase.
+
+    frequencies are in cycles a reference period. The filter's gains act on the error of each compare,
+    the bank captures the new code one cycle later, and the code path's settling plus the divider's
+    delay (delay_fraction of a reference period) pushes that share of the code's phase into the cycle
+    after: L = k (g_p + g_i / (1 - 1/z)) ((1 - a) z^-2 + a z^-3) / (1 - 1/z).
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not 0 <= delay_fraction < 1:
+        raise ValueError(f"the delay must lie within one reference period, not {delay_fraction:g} of it")
+    for name, value in (("proportional gain", proportional), ("integral gain", integral),
+                        ("detector gain", detector_gain)):
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"the {name} must be positive, not {value}")
+    inverse = np.exp(-2j * np.pi * frequencies)
+    accumulate = 1 / (1 - inverse)
+    gain = (detector_gain * (proportional + integral * accumulate)
+            * ((1 - delay_fraction) * inverse ** 2 + delay_fraction * inverse ** 3) * accumulate)
+    return gain / (1 + gain)
+
+
+def loop_bandwidth(proportional, integral, detector_gain, delay_fraction, points=20000):
+    """-3 dB frequency (cycles a reference period) of loop_transfer: where |H| last falls below
+    1/sqrt(2) under half the reference, interpolated on a log axis."""
+    frequencies = np.logspace(-5, np.log10(0.5), points)
+    gains = np.abs(loop_transfer(frequencies, proportional, integral, detector_gain, delay_fraction))
+    above = np.flatnonzero(gains >= 1 / np.sqrt(2))
+    if len(above) == 0 or above[-1] == len(frequencies) - 1:
+        raise ValueError("the fitted loop has no -3 dB point below half the reference")
+    last = above[-1]
+    return float(np.exp(np.interp(1 / np.sqrt(2), [gains[last + 1], gains[last]],
+                                  [np.log(frequencies[last + 1]), np.log(frequencies[last])])))
+
+
+def fit_detector_gain(frequencies, transfer, proportional, integral, delay_fraction, top=0.2,
+                      bounds=(0.02, 20.0)):
+    """The detector-gain factor that brings loop_transfer closest to a measured complex transfer.
+
+    Every bin up to top (cycles a reference period) counts alike, by its complex difference, so no
+    single bin sets the figure. A best factor at either bound fails, because the loop the fit
+    assumes then cannot describe the measurement. Returns the factor and the rms difference.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.shape != transfer.shape:
+        raise ValueError("frequencies and transfer must be two 1-D arrays of one length")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(transfer))):
+        raise ValueError("a frequency or transfer value is not finite")
+    used = (frequencies > 0) & (frequencies <= top)
+    if np.count_nonzero(used) < 4:
+        raise ValueError(f"fewer than four bins up to {top:g} of the reference to fit")
+
+    def misfit(log_gain):
+        model = loop_transfer(frequencies[used], proportional, integral, np.exp(log_gain), delay_fraction)
+        return float(np.mean(np.abs(model - transfer[used]) ** 2))
+
+    low, high = np.log(bounds[0]), np.log(bounds[1])
+    grid = np.linspace(low, high, 241)
+    costs = [misfit(value) for value in grid]
+    best = int(np.argmin(costs))
+    if best in (0, len(grid) - 1):
+        raise ValueError(f"the detector gain fits best at the bound {np.exp(grid[best]):.3g}, so the loop "
+                         "does not describe the measured transfer")
+    # golden section inside the grid's neighbours
+    a, b = grid[best - 1], grid[best + 1]
+    ratio = (np.sqrt(5) - 1) / 2
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    for _ in range(60):
+        if misfit(c) < misfit(d):
+            b = d
+        else:
+            a = c
+        c, d = b - ratio * (b - a), a + ratio * (b - a)
+    log_gain = 0.5 * (a + b)
+    return float(np.exp(log_gain)), float(np.sqrt(misfit(log_gain)))

@@ -1,4 +1,5 @@
-// DCO: f = f_table(band, code) x (1 + drift + band_drift[band]), with white period jitter.
+// DCO: f = f_table(band, code) x (1 + drift + band_drift[band]), with white period jitter that can
+// scale with the frequency.
 // A new band or code is reached through a first-order lag of the fitted code path's time constant,
 // applied once a half period.
 `timescale 1ns / 1fs
@@ -24,7 +25,7 @@ module rufous_dco_model (
     #0.001;
     frequency_mhz = frequency_now();
     forever begin
-      period_ns = 1000.0 / frequency_mhz + dco_jitter * normal(seed);
+      period_ns = 1000.0 / frequency_mhz + dco_jitter_at(frequency_mhz) * normal(seed);
       for (int half = 0; half < 2; half++) begin
         #(period_ns / 2.0) dco = ~dco;
         target_mhz = frequency_now();

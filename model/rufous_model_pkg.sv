@@ -15,6 +15,9 @@ package rufous_model_pkg;
   bit  pd_threshold_given [16][4];
   real ref_jitter, dco_jitter;
   bit  ref_jitter_given, dco_jitter_given;
+  // optional: dco_jitter holds at dco_jitter_mhz and scales as the frequency to the power -exponent
+  real dco_jitter_mhz, dco_jitter_exponent;
+  bit  dco_jitter_mhz_given, dco_jitter_exponent_given;
 
   // one entry a line: NAME INDEX1 INDEX2 VALUE, with # comments
   function automatic void load(string file);
@@ -75,6 +78,16 @@ package rufous_model_pkg;
           dco_jitter       = value / 1000.0;
           dco_jitter_given = 1'b1;
         end
+        "dco_jitter_mhz": begin
+          if (value <= 0.0)
+            $fatal(1, "params: %s line %0d: dco_jitter_mhz needs a frequency", file, line_number);
+          dco_jitter_mhz       = value;
+          dco_jitter_mhz_given = 1'b1;
+        end
+        "dco_jitter_exponent": begin
+          dco_jitter_exponent       = value;
+          dco_jitter_exponent_given = 1'b1;
+        end
         default: $fatal(1, "params: %s line %0d: unknown entry %s", file, line_number, name);
       endcase
     end
@@ -104,6 +117,10 @@ package rufous_model_pkg;
     if (!dco_settle_given) begin $display("params: no dco_settle_ns"); missing++; end
     if (!ref_jitter_given) begin $display("params: no ref_jitter_ps"); missing++; end
     if (!dco_jitter_given) begin $display("params: no dco_jitter_ps"); missing++; end
+    if (dco_jitter_mhz_given != dco_jitter_exponent_given) begin
+      $display("params: dco_jitter_mhz and dco_jitter_exponent go together");
+      missing++;
+    end
     if (missing != 0) $fatal(1, "params: %0d entries missing from %s", missing, file);
 
     for (int keeper = 0; keeper < 16; keeper++)
@@ -133,6 +150,12 @@ package rufous_model_pkg;
     if (below < 0) return pd_offset[above];
     if (above > 15 || above == below) return pd_offset[below];
     return pd_offset[below] + (pd_offset[above] - pd_offset[below]) * real'(keeper - below) / real'(above - below);
+  endfunction
+
+  // white period jitter at a DCO frequency
+  function automatic real dco_jitter_at(real frequency_mhz);
+    if (!dco_jitter_mhz_given) return dco_jitter;
+    return dco_jitter * $pow(dco_jitter_mhz / frequency_mhz, dco_jitter_exponent);
   endfunction
 
   // seeded normal deviate (Box-Muller)

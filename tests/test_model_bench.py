@@ -447,3 +447,91 @@ def test_dco_noise_calls_the_jitter_bench_as_it_stands(tmp_path, monkeypatch):
     white = jitter_bench.STAGES * h ** 2 * 9e-24
     assert ring_mhz == pytest.approx(3200.0)
     assert jitter_s == pytest.approx(np.sqrt(white / (2 * (2 * np.pi * 3.2e9) ** 2 * 3.2e9)), rel=1e-6)
+
+
+# bandwidth by the loop fit, and the DCO jitter's scaling
+
+def loop_trace(proportional, integral, gain, fraction, seed, cycles=40000, left_lock_at=None):
+    """A model trace of the discrete loop in lock, the reference's edge jitter as its stimulus."""
+    rng = np.random.default_rng(seed)
+    reference = rng.normal(0.0, 0.5, cycles)
+    walk = rng.normal(0.0, 0.5, cycles)
+    feedback, words = np.zeros(cycles), np.zeros(cycles)
+    total = 0.0
+    for n in range(3, cycles):
+        feedback[n] = feedback[n - 1] - (1 - fraction) * words[n - 2] - fraction * words[n - 3] + walk[n]
+        error = feedback[n] - reference[n]
+        total += error
+        words[n] = gain * (proportional * error + integral * total)
+    cycle = np.arange(cycles) + 30000.0
+    locked = np.ones(cycles)
+    state = np.full(cycles, float(bench.S_LOCKED))
+    if left_lock_at is not None:
+        locked[left_lock_at:] = 0
+        state[left_lock_at:] = 2
+    return {"cycle": cycle, "time_ns": 10.0 * cycle + 5.0 + 1e-3 * reference,
+            "phase_error_ps": feedback - reference, "locked": locked, "state": state}
+
+
+def test_bandwidth_fit_reads_both_gears_and_drops_a_run_that_left_lock(capsys):
+    gains = bench.gear_gains()
+    for gear, (proportional, integral) in gains.items():
+        true = bench.model.loop_bandwidth(proportional, integral, 0.9, 0.25) * 100
+        traces = {"seed 1": loop_trace(proportional, integral, 0.9, 0.25, 1),
+                  "seed 2": loop_trace(proportional, integral, 0.9, 0.25, 2),
+                  "seed 3": loop_trace(proportional, integral, 3.0, 0.25, 3, left_lock_at=20000)}
+        bandwidth, gain = bench.bandwidth_mhz(traces, proportional, integral, 0.25)
+        assert bandwidth == pytest.approx(true, rel=0.10)
+        assert gain == pytest.approx(0.9, rel=0.15)
+    assert "seed 3: left lock" in capsys.readouterr().out
+    with pytest.raises(RuntimeError, match="every run left lock"):
+        bench.bandwidth_mhz({"seed 3": loop_trace(0.25, 0.0078, 1.0, 0.25, 3, left_lock_at=100)}, 0.25, 0.0078, 0.25)
+
+
+def test_bandwidth_fit_tells_twice_the_gain_bandwidth():
+    proportional, integral = bench.gear_gains()["tracking"]
+    low = bench.bandwidth_mhz({"seed 1": loop_trace(proportional, integral, 0.6, 0.25, 1)}, proportional, integral, 0.25)[0]
+    high = bench.bandwidth_mhz({"seed 1": loop_trace(proportional, integral, 1.6, 0.25, 1)}, proportional, integral, 0.25)[0]
+    assert high > 1.8 * low
+
+
+def test_bandwidth_fit_fails_on_a_missing_or_garbled_trace(tmp_path):
+    with pytest.raises(ValueError, match="no trace"):
+        bench.model.read_trace(tmp_path / "missing.csv")
+    cases = Path(__file__).parent / "cases" / "model"
+    with pytest.raises(ValueError):
+        bench.model.read_trace(cases / "trace_garbled.csv")
+    garbled = loop_trace(0.25, 0.0078, 1.0, 0.25, 1)
+    garbled["phase_error_ps"][5000] = np.nan
+    with pytest.raises(ValueError):
+        bench.bandwidth_mhz({"seed 1": garbled}, 0.25, 0.0078, 0.25)
+
+
+def test_delay_fraction_adds_the_settling_and_the_divider():
+    entries = {("dco_settle_ns", 0, 0): 1.75, ("divider_delay_ps", 16, 0): 541.0}
+    assert bench.delay_fraction(entries, 16) == pytest.approx(0.2291)
+    with pytest.raises(RuntimeError, match="divider_delay_ps"):
+        bench.delay_fraction(entries, 8)
+
+
+def test_gear_gains_read_the_logic(tmp_path):
+    gains = bench.gear_gains()
+    assert gains["acquisition"] == pytest.approx((0.25, 0.25 ** 2 / 8))
+    assert gains["tracking"][0] == pytest.approx(0.17, abs=1e-4)
+    rtl = tmp_path / "logic.sv"
+    rtl.write_text("module m #(\n  parameter int GAIN_P_ACQ = 16384,\n  parameter int GAIN_I_ACQ = 512\n);\nendmodule\n")
+    with pytest.raises(RuntimeError, match="GAIN_P_TRK"):
+        bench.gear_gains(rtl)
+
+
+def test_jitter_scaling_through_two_points_in_either_order():
+    entries = bench.jitter_scaling({8: (1.2, 1600.0), 16: (0.6, 3200.0)}, 8)
+    assert entries[0] == ("dco_jitter_ps", 0, 0, 1.2) and entries[1] == ("dco_jitter_mhz", 0, 0, 1600.0)
+    assert entries[2][3] == pytest.approx(1.0)
+    entries = bench.jitter_scaling({8: (0.6, 1600.0), 16: (1.2, 3200.0)}, 8)
+    assert entries[2][3] == pytest.approx(-1.0)
+    assert bench.jitter_scaling({16: (0.6, 3200.0)}, 16)[2][3] == 0.0
+    with pytest.raises(RuntimeError):
+        bench.jitter_scaling({8: (0.0, 1600.0), 16: (0.6, 3200.0)}, 8)
+    with pytest.raises(RuntimeError):
+        bench.jitter_scaling({16: (0.6, 3200.0)}, 8)

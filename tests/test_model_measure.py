@@ -432,3 +432,84 @@ def test_step_time_constant_needs_the_end_inside_the_crossings():
     assert model.step_time_constant(rises, falls, 3e-9, last, 2.0e9, 2.1e9) == pytest.approx(1.2e-9, rel=0.01)
     with pytest.raises(ValueError):
         model.step_time_constant(rises, falls, 3e-9, last + 0.05e-9, 2.0e9, 2.1e9)
+
+
+# bandwidth by a fit of the discrete loop
+
+GEARS = {"acquisition": (0.25, 0.25 ** 2 / 8), "tracking": (0.17, 237 / 2 ** 16)}
+
+
+def test_loop_transfer_is_one_at_low_frequency_and_the_design_bandwidths():
+    for (proportional, integral), expected in zip(GEARS.values(), (0.085, 0.046)):
+        assert abs(model.loop_transfer(np.array([1e-6]), proportional, integral, 1.0, 0.23)[0]) == pytest.approx(1, abs=1e-3)
+        assert model.loop_bandwidth(proportional, integral, 1.0, 0.23) == pytest.approx(expected, rel=0.02)
+    with pytest.raises(ValueError):
+        model.loop_transfer(np.array([0.01]), 0.25, 0.0078, 1.0, 1.2)
+    with pytest.raises(ValueError):
+        model.loop_transfer(np.array([0.01]), 0.25, 0.0078, -1.0, 0.2)
+
+
+def noisy_transfer(proportional, integral, gain, fraction, seed, scatter=0.15):
+    rng = np.random.default_rng(seed)
+    frequencies = np.arange(1, 65) / 128
+    clean = model.loop_transfer(frequencies, proportional, integral, gain, fraction)
+    return frequencies, clean + scatter * (rng.normal(size=64) + 1j * rng.normal(size=64))
+
+
+def test_fit_reads_a_noisy_transfer_within_ten_percent_in_both_gears():
+    for proportional, integral in GEARS.values():
+        for gain, seed in ((0.7, 1), (1.3, 2)):
+            true = model.loop_bandwidth(proportional, integral, gain, 0.25)
+            frequencies, transfer = noisy_transfer(proportional, integral, gain, 0.25, seed)
+            fitted, _ = model.fit_detector_gain(frequencies, transfer, proportional, integral, 0.25)
+            assert model.loop_bandwidth(proportional, integral, fitted, 0.25) == pytest.approx(true, rel=0.10)
+
+
+def test_fit_tells_a_loop_twice_as_wide():
+    proportional, integral = GEARS["tracking"]
+    narrow = model.loop_bandwidth(proportional, integral, 0.6, 0.25)
+    wide_gain = 0.6
+    while model.loop_bandwidth(proportional, integral, wide_gain, 0.25) < 2 * narrow:
+        wide_gain *= 1.02
+    frequencies, transfer = noisy_transfer(proportional, integral, wide_gain, 0.25, 3)
+    fitted, _ = model.fit_detector_gain(frequencies, transfer, proportional, integral, 0.25)
+    bandwidth = model.loop_bandwidth(proportional, integral, fitted, 0.25)
+    assert bandwidth == pytest.approx(2 * narrow, rel=0.10)
+    assert bandwidth > 1.6 * narrow
+
+
+def test_fit_of_a_simulated_loop_with_dco_noise():
+    # the discrete loop in the time domain, the reference's jitter as the stimulus and a DCO
+    # random walk as strong in fb
+    rng = np.random.default_rng(5)
+    proportional, integral = GEARS["acquisition"]
+    gain, fraction, cycles = 0.8, 0.23, 60000
+    reference = rng.normal(0.0, 1.0, cycles)
+    walk = rng.normal(0.0, 1.0, cycles)
+    feedback, words = np.zeros(cycles), np.zeros(cycles)
+    total = 0.0
+    for n in range(cycles):
+        if n >= 3:
+            feedback[n] = feedback[n - 1] - (1 - fraction) * words[n - 2] - fraction * words[n - 3] + walk[n]
+        error = feedback[n] - reference[n]
+        total += error
+        words[n] = gain * (proportional * error + integral * total)
+    frequencies, transfer = model.transfer_noise(reference, feedback, 128)
+    fitted, _ = model.fit_detector_gain(frequencies, transfer, proportional, integral, fraction)
+    assert model.loop_bandwidth(proportional, integral, fitted, fraction) == pytest.approx(
+        model.loop_bandwidth(proportional, integral, gain, fraction), rel=0.10)
+
+
+def test_fit_fails_on_garbled_or_unfittable_transfers():
+    proportional, integral = GEARS["acquisition"]
+    frequencies, transfer = noisy_transfer(proportional, integral, 1.0, 0.25, 4)
+    with pytest.raises(ValueError):
+        model.fit_detector_gain(frequencies[:10], transfer, proportional, integral, 0.25)
+    garbled = transfer.copy()
+    garbled[5] = np.nan
+    with pytest.raises(ValueError):
+        model.fit_detector_gain(frequencies, garbled, proportional, integral, 0.25)
+    with pytest.raises(ValueError, match="bound"):
+        model.fit_detector_gain(frequencies, np.zeros(64, dtype=complex), proportional, integral, 0.25)
+    with pytest.raises(ValueError):
+        model.fit_detector_gain(frequencies[40:43], transfer[40:43], proportional, integral, 0.25)
