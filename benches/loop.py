@@ -27,7 +27,10 @@ REF_PERIOD = 10e-9
 LOCK_WINDOW = 20e-12
 START_ERROR = 50e-12        # settling run: fb late at the first compared edge, above the 40 ps asked for
 TRANSISTOR_START = 15e-12   # transistor run: inside the lock window
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 14
+PHASE_STEP = 40e-12         # transistor run: ref's edges delayed this much from compare STEP_CYCLE on
+STEP_CYCLE = 2
+STEP_IN_LOW = 0.7           # the delay ramps in this far into the period before that compare, while ref is low
 SETTLING_CYCLES = 50
 CAPTURE = 12e-9             # transistor run: fb edge after this time sets the reference grid
 SWITCH = 22.5e-9            # and the reference moves onto that grid here, while it is low
@@ -160,7 +163,9 @@ def transistor_deck(header, netlist, band, code, keeper, preset_fit=False, start
     params = {"band": band, "code": f"{code:.9g}", "n": N, "keeper": keeper,
               "period": f"{REF_PERIOD:.4g}", "capture": f"{CAPTURE:.4g}", "switch": f"{SWITCH:.4g}",
               "first_after": f"{SWITCH + 2e-9:.4g}", "start": f"{start:.4g}",
-              "tstep": f"{1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE):.4g}", "gain": gain}
+              "tstep": f"{1 / (2 * TARGET_HZ * STEPS_PER_DCO_CYCLE):.4g}", "gain": gain,
+              "phase_step": 0 if preset_fit else f"{PHASE_STEP:.4g}",
+              "step_after": f"{(STEP_CYCLE - 1 + STEP_IN_LOW) * REF_PERIOD:.4g}"}
     if not preset_fit:
         return deck("loop_transistor", header, netlist, params | {"stop": f"{stop:.5g}"}), stop
 
@@ -338,10 +343,10 @@ def leading_finite(errors):
     return errors[:missing[0]] if len(missing) else errors
 
 
-def step_difference_pct(transistor, model):
-    """Largest difference of two phase-error sequences over their cycles, in % of the first error.
+def step_difference_pct(transistor, model, step):
+    """Largest difference of two phase-error sequences over their cycles, in % of the phase step.
 
-    Both start from the same error, the step, which must be at least 1 ps.
+    Both start from the same error, and the step must be at least 1 ps.
     """
     transistor = np.asarray(transistor, dtype=float)
     model = np.asarray(model, dtype=float)
@@ -349,8 +354,8 @@ def step_difference_pct(transistor, model):
         raise ValueError("two phase-error sequences of one length, two cycles or more, are needed")
     if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
         raise ValueError("a phase error is missing (a slipped cycle or an unread edge)")
-    step = abs(transistor[0])
-    if step < 1e-12:
+    step = abs(step)
+    if not step >= 1e-12:
         raise ValueError(f"a step of {step * 1e12:.2f} ps is too small to judge a share of")
     return 100 * float(np.max(np.abs(transistor - model))) / step
 
@@ -377,10 +382,13 @@ def model_step(folder, params, curve, keeper, band, code, fitted_hz, transistor)
     hold = 100 * (fitted_hz / table_hz - 1)
     values = {"keeper": keeper, "band": band, "code64": code64, "hold": f"{hold:.6f}",
               "start": f"{(at_ns - STEP_WINDOW_NS - 0.5) / 1e3:.7f}", "stop": f"{(at_ns - 0.5) / 1e3:.7f}",
+              "step_at": f"{(at_ns + (STEP_CYCLE - 1) * REF_PERIOD * 1e9 - 0.5) / 1e3:.7f}",
+              "step_ps": f"{PHASE_STEP * 1e12:.4f}",
               "end": f"{at_ns / 1e3 + 0.01 * (len(transistor) + 2):.7f}"}
     print(f"model step: starts at band {band}, code {code64 / 64:.4f}, where the fitted table gives "
           f"{table_hz / 1e6:.3f} MHz and the preset fit {fitted_hz / 1e6:.3f} MHz, so the DCO runs {hold:+.4f}% "
-          f"off its table from the step on; first error {transistor[0] * 1e12:.2f} ps as in the transistor run",
+          f"off its table from the start on; first error {transistor[0] * 1e12:.2f} ps as in the transistor run, "
+          f"reference {PHASE_STEP * 1e12:.0f} ps late from compare {STEP_CYCLE} on",
           flush=True)
 
     base, _ = model_bench.run_case(MODEL_CASE, params, folder, values | {"percent": f"{hold:.6f}"},
@@ -454,7 +462,11 @@ def run(header, netlist, folder, params, curve, keeper):
         noiseless = noiseless_parameters(params, folder / "model_params_step.txt")
         compared = leading_finite(figures["errors"])
         model_errors = model_step(folder, noiseless, curve, keeper, band, code, offset + slope * code, compared)
-        ngspice.figure("model_error_pct", step_difference_pct(compared, model_errors))
+        if len(compared) <= STEP_CYCLE + 1:
+            raise RuntimeError(f"the transistor run has {len(compared)} compared cycles, none past the phase step")
+        print(f"loop: the transistor run's error moves by {(compared[STEP_CYCLE] - compared[STEP_CYCLE - 1]) * 1e12:+.2f} "
+              f"ps at compare {STEP_CYCLE}, where the reference comes {PHASE_STEP * 1e12:.0f} ps late", flush=True)
+        ngspice.figure("model_error_pct", step_difference_pct(compared, model_errors, PHASE_STEP))
     except (RuntimeError, ValueError) as error:
         print(f"loop: model agreement: {error}", flush=True)
         print(f"loop: model agreement: {error}", file=sys.stderr)

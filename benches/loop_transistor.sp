@@ -13,6 +13,7 @@
 .param band=5 code=377.22 n=16 keeper=7 release=1
 .param period=10n capture=12n switch=22.5n first_after=24.5n start=15p
 .param stop=140.5n tstep=3.125p
+.param phase_step=0 step_after=17n step_ramp=200p
 
 * DCO slope that sets the filter's gains, as a table entry holds it (fraction of frequency a
 * code in 2^-24, most significant bit first); 0 leaves the filter at its nominal slope
@@ -45,9 +46,12 @@ vsupply_cml vdd_cml 0 {vdd_cml}
 
 * Reference with real edges through a source impedance. It is held low until 3 ns, inside its low
 * phase, because with ref high at the operating point the detector sits mid-compare and Newton
-* fails at the fast corner.
+* fails at the fast corner. From step_after past the first compared edge every later edge comes
+* phase_step late. The shift ramps in over step_ramp deep in ref's low phase, where the tanh sits
+* flat, so no edge is bent.
 bref ref_src 0 v=u(time-3n)*{vdd}/2*(1 + tanh(100*sin(2*3.14159265358979*(u({switch}-time)*(time+4n)/{period}
-+ + u(time-{switch})*(time-({capture} + v(held) - {start}))/{period}))))
++ + u(time-{switch})*(time-({capture} + v(held) - {start})
++ - {phase_step}*u2((time - v(first_edge) - {step_after})/{step_ramp}))/{period}))))
 rref ref_src ref_in 100
 cref ref_in 0 20f
 

@@ -318,6 +318,15 @@ module rufous_model_top;
           u_logic.u_loop.u_filter.run_q           = 1'b0;
           u_logic.u_loop.u_sigma_delta.residue    = '0;
         end
+        // every reference edge after the next one comes PS late
+        "ref_step": begin
+          if ($sscanf(line, "%f %s %f", at_us, command, value) != 3)
+            $fatal(1, "scenario: %s line %0d: ref_step PS", file, line_number);
+          @(posedge ref_in);
+          #0.1;
+          clean_edge += value / 1000.0;
+          next_edge  += value / 1000.0;
+        end
         "ref_stop":   ref_running = 1'b0;
         "ref_resume": ref_running = 1'b1;
         "lowest_reset": begin

@@ -14,34 +14,37 @@ CASES = Path(__file__).parent / "cases" / "loop"
 
 # share of the step
 
-def test_step_difference_is_the_largest_gap_over_the_step():
-    transistor = np.array([15.0, 8.0, 3.0, -1.0]) * 1e-12
-    stepped = np.array([15.0, 9.0, 6.0, -1.5]) * 1e-12
-    assert loop.step_difference_pct(transistor, stepped) == pytest.approx(20.0)
+def test_step_difference_is_the_largest_gap_as_a_share_of_the_step():
+    transistor = np.array([5.0, 4.0, -35.0, -28.0, -15.0]) * 1e-12
+    stepped = np.array([5.0, 4.5, -35.5, -20.0, -14.0]) * 1e-12
+    assert loop.step_difference_pct(transistor, stepped, 40e-12) == pytest.approx(20.0)
+    assert loop.step_difference_pct(transistor, stepped, 20e-12) == pytest.approx(40.0)
 
 
 def test_step_difference_finds_the_worst_cycle_early_or_late():
     transistor = np.array([10.0, 5.0, 2.0, 0.0, 0.0]) * 1e-12
     early = transistor + np.array([0.0, 4.0, 1.0, 0.0, 0.0]) * 1e-12
     late = transistor + np.array([0.0, 1.0, 0.0, 0.0, -4.0]) * 1e-12
-    assert loop.step_difference_pct(transistor, early) == pytest.approx(40.0)
-    assert loop.step_difference_pct(transistor, late) == pytest.approx(40.0)
+    assert loop.step_difference_pct(transistor, early, 10e-12) == pytest.approx(40.0)
+    assert loop.step_difference_pct(transistor, late, 10e-12) == pytest.approx(40.0)
 
 
-def test_step_difference_takes_the_step_from_the_transistor_run_of_either_sign():
+def test_step_difference_takes_a_step_of_either_sign_and_either_order():
     transistor = np.array([-20.0, -10.0]) * 1e-12
     stepped = np.array([-20.0, -5.0]) * 1e-12
-    assert loop.step_difference_pct(transistor, stepped) == pytest.approx(25.0)
-    assert loop.step_difference_pct(stepped * 2, transistor * 2) == pytest.approx(25.0)
+    assert loop.step_difference_pct(transistor, stepped, -20e-12) == pytest.approx(25.0)
+    assert loop.step_difference_pct(stepped, transistor, 20e-12) == pytest.approx(25.0)
 
 
 def test_step_difference_refuses_a_missing_cycle_a_short_step_or_unequal_lengths():
     with pytest.raises(ValueError, match="missing"):
-        loop.step_difference_pct(np.array([15.0, np.nan]) * 1e-12, np.array([15.0, 8.0]) * 1e-12)
+        loop.step_difference_pct(np.array([15.0, np.nan]) * 1e-12, np.array([15.0, 8.0]) * 1e-12, 40e-12)
     with pytest.raises(ValueError, match="too small"):
-        loop.step_difference_pct(np.array([0.5, 0.2]) * 1e-12, np.array([0.5, 0.1]) * 1e-12)
+        loop.step_difference_pct(np.array([0.5, 0.2]) * 1e-12, np.array([0.5, 0.1]) * 1e-12, 0.5e-12)
+    with pytest.raises(ValueError, match="too small"):
+        loop.step_difference_pct(np.array([0.5, 0.2]) * 1e-12, np.array([0.5, 0.1]) * 1e-12, np.nan)
     with pytest.raises(ValueError, match="one length"):
-        loop.step_difference_pct(np.array([15.0, 8.0, 3.0]) * 1e-12, np.array([15.0, 8.0]) * 1e-12)
+        loop.step_difference_pct(np.array([15.0, 8.0, 3.0]) * 1e-12, np.array([15.0, 8.0]) * 1e-12, 40e-12)
 
 
 def test_leading_finite_stops_at_the_first_missing_error():
