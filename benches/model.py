@@ -36,7 +36,7 @@ DCO_AWAY = 80
 DCO_STEP_MIN = 0.01         # a code step this large (relative) or more times the code path
 NOISE_KICKS = 24            # the jitter bench's own set; 6 read the white term up to twice too high in power
 NOISE_PARTS = 2             # kick runs side by side on the fit's workers
-NOISE_HIGH_N = 16           # the second noise point where the bandwidth case sits lower, for the cold start
+NOISE_MODULI = (8, 16)      # the DCO's jitter is fitted at both ends of the lock range, a power law between
 DIVIDER_MODULI = (8, 16)
 DIVIDER_STOP = 22e-9
 DIVIDER_SETTLE = 12e-9
@@ -272,6 +272,20 @@ def dco_noise(header, netlist, folder, band, code, ring_mhz, executor=None):
     points = np.array(list(held.values()))
     white_terms = jitter_bench.white_term(phases, h, cycle_input, points, shared_white, local_white)
     return model.period_jitter(white_terms, 1 / period), 1e-6 / period
+
+
+def noise_points(curve):
+    """Where the DCO's jitter is fitted: N to (band, code, ring MHz) at the lock points of NOISE_MODULI,
+    or, where one of them has no lock code, at the bandwidth case's as well."""
+    points = {}
+    for n in NOISE_MODULI:
+        band, code, _ = lock_point(curve, n)
+        if code is not None:
+            points[n] = (band, int(round(code)), curve_mhz(curve, band, code))
+    if len(points) < 2:
+        n, band, code, _ = bandwidth_point(curve)
+        points[n] = (band, int(round(code)), curve_mhz(curve, band, code))
+    return points
 
 
 def jitter_scaling(found, base):
@@ -520,11 +534,7 @@ def fit(header, netlist, folder, noise=True, moduli=range(8, 17), workers=WORKER
         for band in BANDS:
             provisional[(band, 0)] = mid[band] * (1 - DCO_TUNING / 2)
             provisional[(band, 511)] = mid[band] * (1 + DCO_TUNING / 2)
-        n, band, code, _ = bandwidth_point(provisional)
-        points[n] = (band, int(round(code)), curve_mhz(provisional, band, code))
-        high = lock_point(provisional, NOISE_HIGH_N)
-        if n != NOISE_HIGH_N and high[1] is not None:
-            points[NOISE_HIGH_N] = (high[0], int(round(high[1])), curve_mhz(provisional, high[0], high[1]))
+        points.update(noise_points(provisional))
         return {key: noise_chain.submit(dco_noise, header, netlist, folder / f"noise_n{key}", band, code, ring,
                                         pool)
                 for key, (band, code, ring) in points.items()}

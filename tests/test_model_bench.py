@@ -535,3 +535,19 @@ def test_jitter_scaling_through_two_points_in_either_order():
         bench.jitter_scaling({8: (0.0, 1600.0), 16: (0.6, 3200.0)}, 8)
     with pytest.raises(RuntimeError):
         bench.jitter_scaling({16: (0.6, 3200.0)}, 8)
+
+
+def test_noise_points_take_both_ends_of_the_lock_range():
+    curve = straight_curve(1500.0, 500.0)
+    points = bench.noise_points(curve)
+    assert sorted(points) == [8, 16]
+    for n, (band, code, ring) in points.items():
+        assert ring == pytest.approx(200.0 * n)
+        assert bench.lock_point(curve, n)[:2] == (band, pytest.approx(code, abs=0.5))
+    # without a lock code for N = 16 the bandwidth case's point stands in
+    band = bench.lock_point(curve, 16)[0]
+    mid = curve[(band, 256)]
+    short = {key: value for key, value in curve.items() if key[0] != band}
+    short |= {(band, code): mid * (1 + 1e-5 * (code - 256)) for code in (0, 256, 511)}
+    points = bench.noise_points(short)
+    assert 16 not in points and len(points) == 2

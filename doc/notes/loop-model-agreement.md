@@ -313,3 +313,21 @@ corner the transistor run keeps drifting early after its first cycles while the 
 picoseconds late of zero, which fits the DCO's creep after the preset fit's window. At typical the
 same commit line gave 52.4% on commit 980feee, whose preset landed 2.12 codes above the table
 instead of 1.14, so the figure also moves with where the preset lands. The row is not met.
+
+## A deliberate phase step
+
+The start error of the transistor run lies inside the detector's first level (7.45 ps at typical in
+the CI run of commit a555e56), where the loop answers with bare signs, so one decision or one
+picosecond of the DCO's creep moved the figure by tens of percent (98.6% at typical). The transistor
+run now gets a step that the detector resolves into its levels. Its reference source delays every
+edge by 40 ps from the third compare on (compare 2, counted from 0). The delay ramps in over 200 ps
+from 7 ns after compare 1, deep in ref's low phase, where the tanh source sits flat, so the edge
+keeps its shape and ref_in still comes through the bench's 100 ohm and 20 fF. The first two compares
+are the run's own start in lock. The run is four cycles longer than before (14 cycles after release
+against 10), so the error has about 12 cycles to settle after the step, about a core-minute a cycle.
+
+The model takes the same step from the same state. It starts from the transistor run's band, code,
+frequency and first error as before, and a scenario command `ref_step` delays every reference edge
+after the next one by the same 40 ps, given at the compare before the step. The figure is still the
+largest difference of the two error sequences over every compared cycle, now as a share of the
+40 ps step, not of the first error.

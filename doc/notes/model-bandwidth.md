@@ -253,3 +253,37 @@ in the CI run of commit a555e56 and stays open. At slow and fast the DCO's slope
 488 ppm, so there the transistor run's loop, with its words from 570 ppm, ran 12% and 14% slower
 than the model's. The loop bench now hands the table's slope at its preset to the d_cosim logic
 (its `slope` vector), so both of its decks run the words that a table entry gives.
+
+## Bandwidth by a fit of the discrete loop
+
+Reading the first bin under 0.707 of the 0.78 MHz bin let one noisy bin set the figure. The
+transfer sits at 0.6 to 0.8 from 5 to 10 MHz and single bins scatter by 0.1 to 0.3 between seeds, so
+seeds 4 and 6 read 2.06 MHz and 0.97 at slow where seeds 1 to 3 read 4.10 MHz and 0.68. A stronger
+stimulus is no way out, because the bang-bang gain near lock follows the phase noise, and a larger
+reference jitter would change the gain being measured. The stimulus therefore stays the reference's
+own edge jitter (0.503 ps from its -150 dBc/Hz floor), and the estimate now fits the loop instead of
+reading a bin.
+
+The bench still averages the cross-spectrum of fb against the reference over the three seeds,
+128-cycle segments from 320 us on. A run that left lock in that span (locked low, or the sequencer
+out of its locked state in any cycle) is dropped and named in the log, and the bench fails when no
+run is left. The mean transfer is then fitted with the discrete loop
+
+  L(z) = k (g_p + g_i / (1 - 1/z)) ((1 - a) z^-2 + a z^-3) / (1 - 1/z),  H = L / (1 + L),
+
+where g_p and g_i are the held gear's gain words over 2^16, read from the logic's parameters, and
+a is the code path's settling time constant plus the divider's delay at that N, over the reference
+period, both from the same run's parameter file. A code captured one cycle after its compare loses
+that much of its first cycle's phase, which lands a cycle later (see gains normalised by the table's
+slope above). Only the detector-gain factor k is free. It absorbs the detector's real LSB against the
+8 ps that the gains assume and the bang-bang gain near lock. The fit takes the complex difference
+over every bin up to 20 MHz (25 bins) alike, and a best k at either end of 0.02 to 20 fails. The
+figure is the -3 dB point of the fitted loop, the last frequency below half the reference where
+|H| is at least 0.707. The loop is type II, so the fitted H is 1 at low frequency and no bin is
+needed to normalise.
+
+The tests give the fit a transfer of known bandwidth with 0.15 of complex noise on every bin and
+read it within 10% in both gears. A loop with twice the bandwidth reads twice as wide, a simulated
+loop with a DCO random walk as strong as the stimulus reads within 10%, a run that left lock is
+dropped, and a garbled or missing trace fails (`tests/test_model_measure.py`,
+`tests/test_model_bench.py`).

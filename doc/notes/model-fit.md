@@ -19,7 +19,7 @@ that N's band only, and they fit no DCO noise.
 | Block | Deck | What runs | Parameters |
 |---|---|---|---|
 | DCO | `benches/model_dco.sp` | `dco` with its CML /2, converter and an inverter as load, from the bias cell; the register bank is clocked by a 100 MHz reference through the analog top's buf_4, band and code bits reach it through kit buffers and change at the reference's falling edge, as the logic drives them; 100 Mohm node shunt as in the loop's decks | `dco_mhz`, from the crossings of the DCO output from 8 ns after each capture to the next (5 ns where only the band changed); `dco_settle_ns`, from the phase that each code step loses |
-| DCO noise | the jitter bench's `jitter_dco.sp` and `jitter_noise.sp` | 6 charge kicks at the lock point of the bandwidth case placed from the mid-code walk, then `.noise` at five held bias points | `dco_jitter_ps`, white period jitter a DCO period |
+| DCO noise | the jitter bench's `jitter_dco.sp` and `jitter_noise.sp` | the jitter bench's 24 charge kicks in two runs, then `.noise` at five held bias points, at the lock points of N = 8 and N = 16 placed from the mid-code walk | `dco_jitter_ps` and `dco_jitter_mhz`, white period jitter a DCO period at a ring frequency, and `dco_jitter_exponent`, its power law in frequency between the two points |
 | divider | `benches/model_divider.sp` | `divider` behind the real CML /2, driven by CML levels at 2N x 100 MHz through 500 ohm, at N = 8 and 16 | `divider_delay_ps`, linear in N between |
 | detector | `benches/model_pd.sp` | `phase_detector` with its keeper code through kit buffers, its inputs driven as in the loop (ref from a tanh source through 100 ohm and 20 fF with the top's buf_4, fb from the divider's retiming flop and buf_8), ref moved against fb over a list of inputs, one 4 ns compare each, at keeper codes 8 and 11 | `pd_offset_ps` at each fitted code (up0's flip), `pd_threshold_ps` (half the distance between the up and down flips of a level), log-linear in the code through the two codes, every input taken as fb after ref at their vdd/2 crossings |
 | reference | none | the input's white floor of -150 dBc/Hz at 100 MHz, up to 50 MHz | `ref_jitter_ps`, white edge jitter (0.503 ps rms) |
@@ -80,13 +80,26 @@ rather than taken from its source. The edges in the deck match the loop's transi
 22.9 and 22.3 ps in the loop. These comparisons are hand runs of the fit's own functions on the
 schematics, with the circuits and deck of commit 980feee.
 
-The DCO's white period jitter is the jitter bench's estimate without its flicker part, at the lock
-point of the bandwidth case as the mid-code walk and the design's span place it. With white current
-noise weighted by the ISF, `white_terms`, one DCO period of T gathers `white_terms T / (2 (2 pi
-f)^2)` of time variance. Six kicks, a kick every sixth of a cycle, sample the ISF, where the jitter
-bench uses 24. The white terms come from the jitter bench's own `white_term`, on the same held
-spectra, so the two benches cannot drift apart, and a test in `tests/test_model_bench.py` runs
-`dco_noise` against the jitter bench's present signatures. With the jitter bench's bias copies at
+The DCO's white period jitter is the jitter bench's estimate without its flicker part. With white
+current noise weighted by the ISF, `white_terms`, one DCO period of T gathers `white_terms T / (2 (2
+pi f)^2)` of time variance. The ISF comes from the jitter bench's own 24 kicks crowded at the
+crossings of r1, in two runs of 12 that share the fit's two workers with the walks and the detector,
+and the white terms from the jitter bench's own `white_term`, on the same held spectra, so the two
+benches cannot drift apart. A test in `tests/test_model_bench.py` runs `dco_noise` against the
+jitter bench's present signatures.
+
+The jitter is taken at the two ends of the lock range, N = 8 and N = 16, as the mid-code walk and the
+design's span place their lock points (where one of them has no lock code, the bandwidth case's
+point stands in). The model applies `dco_jitter_ps` at the ring frequency `dco_jitter_mhz` and
+scales it as the frequency to the power -`dco_jitter_exponent` through the second point, so every
+band sees about the noise of its own lock point. A single jitter for every band gave the cold start
+at N = 16 the jitter of N = 8 at slow and fast, about 2.8 times its own (see the note on the cold
+start out of lock), and the bandwidth case at typical, which the final table puts at N = 10, the
+jitter of N = 16, about half its own (bench model, typical, commit 6f5d9ea, which took the jitter at
+the bandwidth case's provisional point, N = 16, alone). The exponent read 1.52 at slow (1.637 ps at 1572 MHz, 0.548 ps at 3231 MHz, bench model,
+slow, schematic, commit 67064cb), close to the 1.5 that white terms unchanged with the frequency
+would give. The two entries are optional for the model, so the logic bench's parameter files keep
+one flat jitter. With the jitter bench's bias copies at
 their lines' own voltage, `dco_noise` run on its own at band 6, code 170 (typical, schematic,
 commit 6aa8809) gives 0.633 ps a period, against 0.647 ps with the copies of commit 05105af that
 sat off their lines. The reference's edge jitter comes from its floor by `reference_edge_jitter` in
