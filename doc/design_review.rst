@@ -278,3 +278,28 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - The model run starts from the transistor run's own band, code, frequency and first error,
        on the fit of that corner with an offset for each keeper code and the code path's settling.
      - row model_agreement at three corners
+   * - W4
+     - The bandwidth estimate read the first bin under 0.707 of the 0.78 MHz bin, so one noisy bin
+       set acq_bandwidth and gear_ratio (2.06 MHz and 0.97 at slow with seeds 4 and 6).
+     - medium
+     - The reference's own noise stays the stimulus; the discrete loop (the gear's gains, one
+       cycle of latency, the code path's settling and the divider's delay) is fitted with one
+       detector-gain factor to every bin up to 20 MHz, runs that left lock are dropped, and the
+       fitted loop's -3 dB point is reported.
+     - tests of the fit on a synthetic transfer of known bandwidth in both gears; rows
+       acq_bandwidth and gear_ratio, bench ``model`` at three corners
+   * - W7
+     - The model's DCO white jitter came from 6 kicks at the N = 8 lock point and was applied in
+       every band, 1.76 ps a period at slow where N = 16 sees about 0.55 ps.
+     - high
+     - The jitter bench's 24 kicks at the lock points of N = 8 and N = 16, and a power law in the
+       ring frequency between them in the model.
+     - jitter note: both kick sets at three corners; bench ``model`` cold start over five seeds
+       at three corners
+   * - W8
+     - model_agreement was read on the transistor run's 7.45 ps start error, inside the detector's
+       first level, where one decision moves the figure by tens of percent.
+     - medium
+     - A 40 ps phase step in the reference's source from the third compare, four more cycles to
+       settle, and the same step in the model from the same state.
+     - row model_agreement, bench ``loop`` at three corners

@@ -266,3 +266,39 @@ is itself coarse at five points. Five points a decade instead of ten moved the e
   0.8% above 48 kicks (see How many crowded kicks are enough).
 - The noise over the cycle is interpolated between five held input voltages, to which the flicker
   terms are sensitive (see Bench time).
+
+## The model's white jitter: six kicks against the full set
+
+Bench model takes the DCO's white period jitter from the same kick decks and noise deck as this
+bench, at the lock points of N = 8 (a 1.6 GHz ring) and N = 16 (3.2 GHz). It used 6 crowded kicks
+and now uses this bench's 24. The table gives both at the same band and code and on the same
+noise spectra. The 24-kick figures come from bench model (schematic); the 6-kick figures from hand
+runs of `dco_noise` with 6 kicks on the same corner's header and cells, which reproduce the 6-kick
+figure of the clean-clone CI run of commit 6a50732 to the last digit printed at slow (1.757 ps) and
+typical (0.70 ps).
+
+| Corner, lock point | Ring | 6 crowded kicks | 24 crowded kicks | 6 against 24, in power |
+|---|---|---|---|---|
+| slow, N = 8 (band 4, code 90) | 1572 MHz | 1.757 ps | 1.637 ps (commit 67064cb) | +15% |
+| slow, N = 16 (band 7, code 455) | 3231 MHz | 0.591 ps | 0.548 ps (commit 67064cb) | +16% |
+| typical, N = 8 (band 2, code 217) | 1594 MHz | 1.112 ps | 1.035 ps (hand run of the bench's `dco_noise`, commit 00c3e16) | +15% |
+| typical, N = 16 (band 6, code 165) | 3191 MHz | 0.700 ps | 0.646 ps (commit 6f5d9ea) | +17% |
+| fast, N = 8 (band 0, code 68) | 1575 MHz | 1.372 ps | 1.286 ps (commit 00c3e16) | +14% |
+| fast, N = 16 (band 3, code 372) | 3212 MHz | 0.461 ps | 0.424 ps (commit 00c3e16) | +18% |
+
+Six crowded kicks read the white term 14 to 18% high in power (7 to 8% in jitter) at every corner and
+both points, as the hand reading of the 48 kicks at typical had found (17%). They do not explain
+the 1.76 ps and 1.37 ps a period that the model carried at slow and fast. Those were the N = 8 lock
+point's jitter, where the ring runs at half the frequency, and the model applied it in every band.
+The jitter bench's own figure belongs to N = 16, where both kick sets read 0.42 to 0.70 ps. The two
+points give the jitter's law in frequency, a power of 1.52 at slow, 0.68 at typical and 1.56 at
+fast, and the model now scales its jitter with it (see the note on the model fit). From the 24-kick
+runs of slow, each half of 12 kicks (every other phase) reads 1.3 to 1.5% above the 24 (1.659 and
+1.661 ps against 1.637 ps at N = 8, 0.555 and 0.556 ps against 0.548 ps at N = 16, hand readings of
+the bench's own data), so 12 kicks would serve nearly as well at half the kick runs' cost.
+
+The two noise points cost bench model's fit 13.5 core-minutes at slow (commit 67064cb), and the
+whole fit took 30.7, 20.1 and 21.3 core-minutes at slow, typical (one point, commit 6f5d9ea) and
+fast (commit 00c3e16), against 15 to 19 before and the 10 planned. The jitter bench was not run at
+slow and fast on the DCO's second cut, because the cut was not in this design when these runs were
+made.

@@ -287,3 +287,37 @@ read it within 10% in both gears. A loop with twice the bandwidth reads twice as
 loop with a DCO random walk as strong as the stimulus reads within 10%, a run that left lock is
 dropped, and a garbled or missing trace fails (`tests/test_model_measure.py`,
 `tests/test_model_bench.py`).
+
+### Results
+
+Model fitted at each corner from the schematics, logic with the lock criterion of the note on the
+cold start out of lock. Fast is bench model on commit 00c3e16. Slow is bench model on commit 67064cb,
+whose fit is that of 00c3e16 (both fit the DCO's jitter at N = 8 and 16 there), with its cases run
+again by hand on that fit with the model of commit 6f5d9ea. Typical is the fit of bench model on
+commit 6f5d9ea, which took the jitter at N = 16 alone, with the jitter at N = 8 from a hand run of
+the bench's `dco_noise` at the lock point that commit 00c3e16 places (band 2, code 217) and the cases
+run by hand on that file. In the bench run of 6f5d9ea itself one tracking-gear model run was stopped
+by a signal from outside (empty log, the same run by hand finished), so that run printed no
+bandwidth.
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| bandwidth case N | 10 | 8 | 8 | |
+| acquisition: -3 dB, detector gain, rms misfit | 5.16 MHz, 0.72, 0.10 | 3.40 MHz, 0.51, 0.15 | 6.03 MHz, 0.81, 0.11 | acq_bandwidth at most 10 MHz |
+| tracking: -3 dB | 3.14 MHz | 2.39 MHz | 4.22 MHz | |
+| gear_ratio | 0.609 | 0.702 | 0.701 | at most 0.8 |
+| slow, bench run of 67064cb with its own model | | 3.36 MHz, 0.715 | | |
+| typical, jitter of N = 16 alone (6f5d9ea) | 6.34 MHz, 0.528 | | | |
+
+Both rows are met at every corner with the bench's seeds 1 to 3. The fit follows the measured bins
+within 0.08 to 0.16 rms, against single bins that scatter by up to 0.3, and the detector gain near
+lock falls with the DCO's jitter at the bandwidth case's point (0.89, 1.6 and 1.3 ps a period at
+typical, slow and fast).
+
+The seeds still move the figure more than the fit's own error. Seeds 4, 5 and 6 on the slow fit
+(hand runs, model of 6f5d9ea) read 4.32 MHz in acquisition and 4.48 MHz in tracking, a ratio of 1.04,
+against 3.40 MHz and 0.70 with seeds 1 to 3. Each seed alone reads 4.63, 4.47 and 3.35 MHz in
+acquisition and 2.66, 5.33 and 2.78 MHz in tracking, so seed 5's tracking run sets most of it, the
+seed whose runs gave |H| of 2 to 12 below 4 MHz before. Something in those runs still correlates
+with the reference's jitter, and it was not traced, so gear_ratio at slow is met with the bench's
+seeds and not with every draw.

@@ -71,3 +71,24 @@ trials `cal_failed` is set, the keeper code returns to 6, and the sequencer sear
 relocks without calibrating (one fallback in the case). A 16 ps calibration step read against 19 ps
 rms of phase error also says little about the keeper code, so calibration at this noise needs
 averaged trials, which are not built.
+
+## Cold start over five seeds
+
+Bench model now runs the cold start with seeds 1 to 5 of the reference's and the DCO's jitter and
+prints each seed's lock time. The figure is the slowest seed, and a seed that ends out of lock
+leaves cold_start_us unprinted. With the DCO's jitter fitted at N = 8 and N = 16 and scaled between
+them, the cold start at 1.6 GHz runs on N = 16's own jitter (0.55, 0.65 and 0.42 ps a period at
+slow, typical and fast) instead of N = 8's (1.76 and 1.37 ps at slow and fast before). Every seed
+locks at every corner.
+
+| Run | Seeds 1 to 5 (us) | cold_start_us |
+|---|---|---|
+| slow, bench model on commit 67064cb (lock criterion of 31c4555) | 186.72, 187.89, 187.37, 186.78, 187.43 | 187.89 (seed 2) |
+| slow, the same fit, cases by hand with the model of commit 6f5d9ea | 186.11, 186.15, 186.47, 186.06, 186.12 | 186.47 (seed 3) |
+| typical, fit of bench model on 6f5d9ea with the jitter of both points, cases by hand | 187.58, 187.81, 187.84, 187.59, 187.85 | 187.85 (seed 5) |
+| fast, bench model on commit 00c3e16 | 185.28, 185.39, 185.34, 185.33, 185.32 | 185.39 (seed 2) |
+
+The cold start at slow held with the former lock criterion as well, once the jitter at N = 16 was
+its own, so its loss of lock in the CI run of commit 31c4555 came from the model's jitter more than
+from the criterion. The logic's bias wait of eight filter time constants and its later repairs are
+not in these runs.
