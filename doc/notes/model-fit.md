@@ -221,15 +221,16 @@ lies between two codes that were read, so no lock point rests on an extended end
 
 | Case | What it does | Figure |
 |---|---|---|
-| `cold_start` | reset, release at 0.05 us, band search and table for N = 8 to 16, lock at 1.6 GHz, calibration, relock | `cold_start_us`, release to the last rise of locked |
+| `cold_start` | reset, release at 0.05 us, band search and table for N = 8 to 16, lock at 1.6 GHz, calibration, relock, with seeds 1 to 5 | `cold_start_us`, release to the last rise of locked, the slowest seed |
 | `retarget` | cold start with TARGET = 10, then TARGET = 12 at 300 us | `retarget_us`, write to the last cycle whose phase error lies over 20 ps from its final value (mean of the last 64 cycles) |
 | `retarget_drift` | the same, with a 1% drift ramped in over 100 us after the table is filled, at +1% and -1% | `retarget_drift_us`, the worse sign |
 | `entry_error` | the retarget with the new band drifted at the write so that the entry lands 4 or 13 codes above lock, first fb edge one output period (833 ps) early or late | `entry4_early_settle_us` and the like, with lock times |
 | `bandwidth` | lock at the N whose lock point has the largest DCO step a code, CTRL holding one gear, 10 ms in lock, three seeds | `acq_bandwidth_mhz`, `gear_ratio` |
 
-The bandwidth is the -3 dB point of fb's phase against the reference's phase, from their
-cross-spectrum over the reference's own jitter (128-cycle Hann segments, half overlapped, averaged
-over the seeds), against its value in the lowest bin. The reference's phase is read from the
+The bandwidth is the -3 dB point of the discrete loop fitted to fb's phase against the
+reference's phase, from their cross-spectrum over the reference's own jitter (128-cycle Hann
+segments, half overlapped, averaged over the seeds that stayed in lock), with one detector-gain
+factor free (see the note on the model's bandwidth). The reference's phase is read from the
 trace's edge times, so no stimulus is added that could set the bang-bang gain itself.
 
 ## Results
