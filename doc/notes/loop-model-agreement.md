@@ -353,3 +353,23 @@ in-lock cycles, 2.05 ps of period jitter in lock (0.56 ps before, because the in
 include the correction after the step), 10.73 mW, and the settling run starts 53.08 ps off and locks
 in 47 cycles. The transistor run took 990 s, 54.9 s a cycle, and the loop 24.2 core-minutes after
 the fit.
+
+Bench loop at slow on the schematics, commit 00c3e16 (the same loop bench and decks), keeper code
+11. The preset landed 4.67 codes below the table's lock point, the run started 7.92 ps late, and the
+delay moved the error by -40.44 ps at compare 2.
+
+| Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistor run (ps) | 7.92 | 7.66 | -32.77 | -36.77 | -24.63 | -6.77 | 11.01 | 18.81 | 16.62 | 11.21 | 9.25 | 3.97 | 1.74 | -3.82 | -6.31 | -8.75 |
+| model (ps) | 7.94 | 9.21 | -30.40 | -30.02 | -15.96 | 4.35 | 14.25 | 16.20 | 16.61 | 13.52 | 8.94 | 7.83 | 8.21 | 8.59 | 5.50 | 4.41 |
+
+model_error_pct is 32.9% (13.16 ps in cycle 15). The transistor run holds saturated for three cycles
+where the model leaves saturation after two, so the model's return runs up to 11.1 ps ahead in
+cycles 3 to 5. From cycle 11 the transistor run drifts on through 0 to -8.75 ps while the model
+settles 4 to 9 ps late, the tail seen at typical. No count or sign error, 1.67 ps of period jitter
+in lock, 10.17 mW, and the settling run starts 49.01 ps off and locks in 47 cycles. The loop took
+23.9 core-minutes after the fit. The row is missed at typical and slow, and fast was not run on the
+phase step in the time there was. Three changes are now recorded for this row (the state started
+from the transistor run's own, the detector fit driven as the loop drives it, and this step); the
+tail that remains is the transistor DCO's creep after the preset fit's window, which the model does
+not carry.
