@@ -313,3 +313,63 @@ corner the transistor run keeps drifting early after its first cycles while the 
 picoseconds late of zero, which fits the DCO's creep after the preset fit's window. At typical the
 same commit line gave 52.4% on commit 980feee, whose preset landed 2.12 codes above the table
 instead of 1.14, so the figure also moves with where the preset lands. The row is not met.
+
+## A deliberate phase step
+
+The start error of the transistor run lies inside the detector's first level (7.45 ps at typical in
+the CI run of commit a555e56), where the loop answers with bare signs, so one decision or one
+picosecond of the DCO's creep moved the figure by tens of percent (98.6% at typical). The transistor
+run now gets a step that the detector resolves into its levels. Its reference source delays every
+edge by 40 ps from the third compare on (compare 2, counted from 0). The delay ramps in over 200 ps
+from 7 ns after compare 1, deep in ref's low phase, where the tanh source sits flat, so the edge
+keeps its shape and ref_in still comes through the bench's 100 ohm and 20 fF. The first two compares
+are the run's own start in lock. The run is four cycles longer than before (14 cycles after release
+against 10), so the error has about 12 cycles to settle after the step, about a core-minute a cycle.
+
+The model takes the same step from the same state. It starts from the transistor run's band, code,
+frequency and first error as before, and a scenario command `ref_step` delays every reference edge
+after the next one by the same 40 ps, given at the compare before the step. The figure is still the
+largest difference of the two error sequences over every compared cycle, now as a share of the
+40 ps step, not of the first error.
+
+Bench loop at typical on the schematics, commit 6f5d9ea, keeper code 9 from calibration. The
+preset landed 1.13 codes above the table's lock point and the run started 8.79 ps late. The
+reference's delay moved the error by -37.93 ps at compare 2.
+
+| Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistor run (ps) | 8.79 | 10.78 | -27.15 | -29.54 | -15.81 | 7.69 | 19.24 | 19.07 | 15.24 | 11.23 | 7.19 | 3.14 | -1.03 | -0.75 | 0.71 | -2.11 |
+| detector value (LSB) | 0.5 | 1.5 | -3.5 | -3.5 | -2.5 | 0.5 | 2.5 | 2.5 | 1.5 | 1.5 | 0.5 | -0.5 | -0.5 | -0.5 | -0.5 | |
+| model (ps) | 8.80 | 11.43 | -25.88 | -27.44 | -9.04 | 11.64 | 22.52 | 22.27 | 15.17 | 10.99 | 8.11 | 9.49 | 7.92 | 5.04 | 6.42 | 4.85 |
+
+model_error_pct is 22.4% (8.95 ps in cycle 12), against 98.6% on the start error alone (bench loop at
+typical on commit c0f2378). Both loops saturate for two cycles, slew back and overshoot to
+19 to 23 ps, and the model follows the transistor run within 2.1 ps in cycles 0 to 3 and 6 to 10.
+It differs by 6.8 ps in cycle 4, where the transistor run's DCO takes the saturated slew more slowly,
+and from cycle 11 on, where the transistor run goes on to 0 while the model stops 5 to 9 ps late,
+the same tail that the small steps showed (the DCO's creep after the preset fit's window). The row is
+still missed at typical. The rest of the transistor run's rows hold: no count or sign error over 13
+in-lock cycles, 2.05 ps of period jitter in lock (0.56 ps before, because the in-lock cycles now
+include the correction after the step), 10.73 mW, and the settling run starts 53.08 ps off and locks
+in 47 cycles. The transistor run took 990 s, 54.9 s a cycle, and the loop 24.2 core-minutes after
+the fit.
+
+Bench loop at slow on the schematics, commit 00c3e16 (the same loop bench and decks), keeper code
+11. The preset landed 4.67 codes below the table's lock point, the run started 7.92 ps late, and the
+delay moved the error by -40.44 ps at compare 2.
+
+| Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistor run (ps) | 7.92 | 7.66 | -32.77 | -36.77 | -24.63 | -6.77 | 11.01 | 18.81 | 16.62 | 11.21 | 9.25 | 3.97 | 1.74 | -3.82 | -6.31 | -8.75 |
+| model (ps) | 7.94 | 9.21 | -30.40 | -30.02 | -15.96 | 4.35 | 14.25 | 16.20 | 16.61 | 13.52 | 8.94 | 7.83 | 8.21 | 8.59 | 5.50 | 4.41 |
+
+model_error_pct is 32.9% (13.16 ps in cycle 15). The transistor run holds saturated for three cycles
+where the model leaves saturation after two, so the model's return runs up to 11.1 ps ahead in
+cycles 3 to 5. From cycle 11 the transistor run drifts on through 0 to -8.75 ps while the model
+settles 4 to 9 ps late, the tail seen at typical. No count or sign error, 1.67 ps of period jitter
+in lock, 10.17 mW, and the settling run starts 49.01 ps off and locks in 47 cycles. The loop took
+23.9 core-minutes after the fit. The row is missed at typical and slow, and fast was not run on the
+phase step in the time there was. Three changes are now recorded for this row (the state started
+from the transistor run's own, the detector fit driven as the loop drives it, and this step); the
+tail that remains is the transistor DCO's creep after the preset fit's window, which the model does
+not carry.
