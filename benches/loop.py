@@ -178,10 +178,56 @@ def transistor_deck(header, netlist, band, code, keeper, preset_fit=False, start
     return deck("loop_transistor", header, netlist, params, sources, control), window
 
 
+def operating_point_start(header, netlist, folder, band, code, keeper):
+    """.nodeset lines for every node of the preset fit's deck at an even code next to code, written by
+    ngspice (wrnodev) 2 ps into a transient of that deck, leaving out the nodes that the transistor
+    deck sets with .ic. A plain op would ignore the deck's .ic lines, and without them it fails."""
+    even = int(np.clip(2 * (int(code) // 2), 0, 510))
+    text, _ = transistor_deck(header, netlist, band, even, keeper, preset_fit=True)
+    control = ["set num_threads=1", "tran 1p 2p", "wrnodev preset_op.txt", "rusage all"]
+    text = re.sub(r"^\.control\n(.*\n)*?\.endc", "\n".join([".control", *control, ".endc"]), text,
+                  count=1, flags=re.MULTILINE)
+    cpu = run_timed(text, folder, "preset_op")
+    return start_values((Path(folder) / "preset_op.txt").read_text(), text), cpu
+
+
+def start_values(written, deck_text):
+    """wrnodev's .ic lines as .nodeset lines, without the nodes that the deck gives an .ic."""
+    held = {name.lower() for name in re.findall(r"v\(([^)]+)\)\s*=", "\n".join(
+        line for line in deck_text.splitlines() if line.lower().startswith(".ic")))}
+    lines = []
+    for line in written.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", line.strip(), re.IGNORECASE)
+        if not found:
+            raise RuntimeError(f"unreadable line in ngspice's written operating point: {line!r}")
+        if found.group(1).lower() not in held:
+            lines.append(f".nodeset v({found.group(1)})={found.group(2)}")
+    if not lines:
+        raise RuntimeError("ngspice's written operating point holds no node")
+    return lines
+
+
 def transistor_run(header, netlist, folder, band, code, keeper, gain, start=TRANSISTOR_START,
                    cycles=TRANSISTOR_CYCLES):
     text, stop = transistor_deck(header, netlist, band, code, keeper, start=start, cycles=cycles, gain=gain)
-    cpu = run_timed(text, folder, "transistor")
+    try:
+        cpu = run_timed(text, folder, "transistor")
+    except RuntimeError as error:
+        # Newton can miss the whole top's operating point from the deck's typed start values at some
+        # codes. We then start it from the preset fit deck's own operating point next to that code,
+        # which changes no element of the circuit.
+        if "transient op failed" not in str(error).lower():
+            raise
+        print(f"transistor run: no operating point from the deck's start values ({error}); run again from "
+              "the preset fit deck's operating point", flush=True)
+        lines, op_cpu = operating_point_start(header, netlist, folder, band, code, keeper)
+        marker = "\n.option method=trap"
+        if marker not in text:
+            raise RuntimeError("benches/loop_transistor.sp has no .option method=trap line to put start values before")
+        text = text.replace(marker, "\n" + "\n".join(lines) + marker, 1)
+        cpu = op_cpu + run_timed(text, folder, "transistor")
     data = ngspice.read_wrdata(folder / "transistor.dat")
     release_edge = float(data[-1, 23])
     if not SWITCH < release_edge < stop - cycles * REF_PERIOD:

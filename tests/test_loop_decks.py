@@ -161,3 +161,17 @@ def test_table_gain_is_the_fraction_a_code_in_2_to_the_minus_24():
         loop.table_gain(-0.8e6)
     with pytest.raises(ValueError):
         loop.table_gain(7e6)
+
+
+def test_start_values_from_written_operating_point():
+    written = ("* Intermediate Transient Solution\n* Circuit: loop\n* Recorded at simulation time: 0\n"
+               ".ic v(xtop.vstat) = 0.4801\n.ic v(held) = 0\n.ic v(xtop.xdco.xrb0.net5) = 1.2\n")
+    deck_text = ".ic v(held)=0\n.ic v(xtop.xdco.xrb0.net5)={pre24*vdd} v(xtop.xdco.xrb0.net2)={(1-pre24)*vdd}\n"
+    assert loop.start_values(written, deck_text) == [".nodeset v(xtop.vstat)=0.4801"]
+
+
+def test_start_values_fail_on_a_garbled_or_empty_file():
+    with pytest.raises(RuntimeError):
+        loop.start_values(".ic v(a) = 1\nv(b) 0.5\n", "")
+    with pytest.raises(RuntimeError):
+        loop.start_values("* Recorded at simulation time: 0\n", "")
