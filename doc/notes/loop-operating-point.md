@@ -97,3 +97,20 @@ code 440.8, keeper code 11 at slow; band 3, code 446.9, keeper code 7 at fast; h
 `loop_retarget.sp` (make retarget-run, outside CI) carries the same lines and still has no operating
 point at typical, with its own keeper code 9 and with keeper code 7 (hand runs). Its restart run is
 therefore not possible on this deck until that is traced.
+
+### Typical in the first clean-clone CI run on the cut
+
+In the clean-clone CI run of commit 7b731c6 the transistor run at typical (band 6, code 156.19,
+keeper code 8) had no operating point: dynamic and true gmin stepping, source stepping and the
+transient op all failed, the last at the replica's npn, after 217 s. The preset fit of the same
+deck at code 154 had found its operating point through the transient op. Slow and fast found theirs.
+A plain `op` of the preset fit deck fails as well, because an `op` analysis ignores the `.ic` lines
+that decide the register banks, the divider and the /2, while a transient's operating point uses them.
+
+The bench therefore catches a transistor run that fails on its operating point and runs it again
+with a `.nodeset` on every node that the deck does not set with `.ic`, taken from the preset fit
+deck at the even code next to the preset and written by ngspice (`wrnodev`) 2 ps into a transient
+of that deck. By hand on the decks of that CI run at typical, the preset deck's short transient
+took about 60 s, and the transistor deck then found its operating point by source stepping in
+110 s. A run that converges from the deck's own start values is not changed. No element is added,
+so nothing loads a node.
