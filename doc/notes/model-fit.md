@@ -337,3 +337,17 @@ one. The first kick now comes no earlier than 3.5 ring periods after the saved d
 leaves the jitter bench at 1.6 GHz unchanged (its kicks still start at 3.5 ns). Bench model at fast
 on the fixed commit, alone on the machine, gave retarget 0.655 us, retarget_drift 0.655 us,
 acq_bandwidth 3.13 MHz, gear_ratio 0.806 and cold_start 461 us, with 856 s of fit and 1082 s in all.
+
+## Time-out in the first clean-clone CI run on the second cut
+
+In the clean-clone CI run of commit 7b731c6 the model bench ran out of its 45 minutes at all three
+corners and printed no figure. It runs at nice 10 beside the three loop runs, and at the time-out it
+had finished its DCO walks and was in the first kicks of its second noise point: the 24 kicks at
+each of the lock points of N = 8 and N = 16 doubled the noise runs that 6 kicks at one point had
+cost. The run was stopped by hand after 57 minutes, once every loop run had ended, so no other row
+of that run was judged either.
+
+The bench now takes 12 kicks at each point. On the slow fit of commit 67064cb, 12 of the 24 kicks
+read the white term within 1.5% (a hand reading of that run's kicks), where 6 read it 14% to 18%
+high in power. The bench's time limit is 100 minutes, because it waits for cores behind the loop
+runs; its CPU is still over the 10 minutes planned for a fit (row `model` in the pending list).
