@@ -178,17 +178,24 @@ def transistor_deck(header, netlist, band, code, keeper, preset_fit=False, start
     return deck("loop_transistor", header, netlist, params, sources, control), window
 
 
-def operating_point_start(header, netlist, folder, band, code, keeper):
-    """.nodeset lines for every node of the preset fit's deck at an even code next to code, written by
-    ngspice (wrnodev) 2 ps into a transient of that deck, leaving out the nodes that the transistor
-    deck sets with .ic. A plain op would ignore the deck's .ic lines, and without them it fails."""
-    even = int(np.clip(2 * (int(code) // 2), 0, 510))
-    text, _ = transistor_deck(header, netlist, band, even, keeper, preset_fit=True)
+def operating_point_start(folder):
+    """.nodeset lines for every node of the preset fit's own deck, written by ngspice (wrnodev) 2 ps
+    into a transient of that deck, leaving out the nodes that the transistor deck sets with .ic.
+
+    The preset fit's deck is run again as it was written, with only its control lines changed,
+    because Newton finds the top's operating point there and the same deck at a neighbouring code
+    can fail. A plain op would ignore the deck's .ic lines, and without them it fails.
+    """
+    decks = sorted(Path(folder).glob("preset_fit_*.sp"))
+    if len(decks) != 1:
+        raise RuntimeError(f"{len(decks)} preset fit decks in {folder}, where one is expected")
     control = ["set num_threads=1", "tran 1p 2p", "wrnodev preset_op.txt", "rusage all"]
-    text = re.sub(r"^\.control\n(.*\n)*?\.endc", "\n".join([".control", *control, ".endc"]), text,
-                  count=1, flags=re.MULTILINE)
+    text, count = re.subn(r"^\.control\n(.*\n)*?\.endc", "\n".join([".control", *control, ".endc"]),
+                          decks[0].read_text(), count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise RuntimeError(f"{decks[0].name} has no .control block")
     cpu = run_timed(text, folder, "preset_op")
-    return start_values((Path(folder) / "preset_op.txt").read_text(), text), cpu
+    return (Path(folder) / "preset_op.txt").read_text(), cpu
 
 
 def start_values(written, deck_text):
@@ -216,13 +223,14 @@ def transistor_run(header, netlist, folder, band, code, keeper, gain, start=TRAN
         cpu = run_timed(text, folder, "transistor")
     except RuntimeError as error:
         # Newton can miss the whole top's operating point from the deck's typed start values at some
-        # codes. We then start it from the preset fit deck's own operating point next to that code,
+        # codes. We then start it from the preset fit deck's own operating point,
         # which changes no element of the circuit.
         if "transient op failed" not in str(error).lower():
             raise
         print(f"transistor run: no operating point from the deck's start values ({error}); run again from "
               "the preset fit deck's operating point", flush=True)
-        lines, op_cpu = operating_point_start(header, netlist, folder, band, code, keeper)
+        written, op_cpu = operating_point_start(folder)
+        lines = start_values(written, text)
         marker = "\n.option method=trap"
         if marker not in text:
             raise RuntimeError("benches/loop_transistor.sp has no .option method=trap line to put start values before")

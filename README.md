@@ -32,92 +32,86 @@ fb ------>| input buffer --+                                 +------------------
 
 ## Results
 
-Figures of the CI run of commit ded4b82 (`bash .ci/run` in a fresh clone with an empty HOME, 2144 s,
-SIGNOFF OPEN; the DCO, divider, detector and transistor-run figures are the same as in the runs of
-a555e56, d5ff48b and 9475376),
-every block simulated from its schematic with estimated wire loads, no layout yet. That run ended
-SIGNOFF FAIL on one thing only: sign_errors was met at every corner while it still stood in
-`signoff/pending`, and signoff fails a pending row under which nothing fails. The row has been
-removed, and the runs of commits d5ff48b and 9475376 ended SIGNOFF OPEN. "settling run" and "transistor run" are
-the two runs of the loop bench (`doc/notes/loop-cpu-time.md`), and "model" means the real-number model
-fitted on the schematics at that corner by the bench itself. Every loop and detector figure is taken
-at the keeper code that the logic's calibration picks around the model fitted at that corner (8, 11
-and 7 at typical, slow and fast). A row marked open stands in `signoff/pending` with its reason.
+The DCO's second cut is in the design: each stage tail is split into a static part, fed through a
+10 kOhm and 33 pF filter (corner near 0.48 MHz) on the static line, and a code part on its own
+small diode, the tails and mirrors are cascoded, the loads are twice the minimum length, and every
+DAC switch is driven by a kit buffer sized with it, so all bits switch together
+(`doc/notes/dco-second-cut.md`). No deck that holds the DCO carries a global node shunt any more;
+their operating points come from start values on named nodes, and the loop bench's transistor
+run falls back on start values written by ngspice from its own preset fit deck where the typed
+ones miss (`doc/notes/loop-operating-point.md`).
+
+Every figure below is from the schematics with estimated wire loads; there is no layout yet.
+"CI run" is the clean-clone run of commit 7b731c6 (`bash .ci/run` with an empty HOME), which was
+stopped by hand after 57 minutes because bench model had timed out at its 45 minutes at every
+corner and the loop run at typical had stopped on its operating point (both since repaired, see
+below), so that run gave no verdict. "settling run" and "transistor run" are the two runs of the
+loop bench (`doc/notes/loop-cpu-time.md`), and "model" means the real-number model fitted on the
+schematics at that corner by the bench itself. Every loop and detector figure is taken at the
+keeper code that the logic's calibration picks around the model fitted at that corner (8, 10 and 7
+at typical, slow and fast in the CI run). A row marked open stands in `signoff/pending` with its
+reason.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| out_min | at most 0.8 GHz | 0.501 | 0.354 | 0.751 | schematic, bench dco | met |
-| out_max | at least 1.6 GHz | 2.326 | 1.658 | 3.407 | schematic, bench dco | met |
-| band_overlap (worst pair) | at least 20% | 29.7 | 34.1 | 25.2 | schematic, bench dco | met |
-| code_margin | at least 32 | 172 | 74 | 95 | schematic, bench dco | met |
-| carry_kick | at most 5 ps | 0.71 | 1.10 | 0.85 | schematic, bench dco | met |
-| drift_reserve (project row) | at least 0 codes | -294 | -458 | -287 | schematic, bench dco | open |
-| divider_count | 0 | 0 | 0 | 0 | schematic, bench divider | met |
-| pd_offset (30 samples, keeper code 8) | at most 12 ps | 9.13 worst | | | schematic with mismatch, bench pd_offset | met |
-| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.37 to 8.11 (code 8) | 7.04 to 7.74 (code 11) | 7.21 to 8.00 (code 7) | keeper code from the logic's calibration around the model, steps on the schematic, bench pd | met |
-| lock_typical | at least 20 cycles | 47 | | | settling run: schematic detector, DCO fitted, exact divider | met |
-| lock | at least 20 cycles | 47 | 47 | 47 | settling run | met |
-| start_error | at least 40 ps | 53.1 | 49.0 | 48.8 | settling run | met |
-| count_errors | 0 | 0 | 0 | 0 | transistor run: schematic, every block | met |
-| sign_errors | 0 | 0 | 0 | 0 | transistor run, judged on the filter's move | met |
-| period_jitter | at most 15 ps, in lock | 0.59 | 0.59 | 0.95 | transistor run: schematic, every block | met |
-| model_agreement | at most 20% | 98.6 | 117.7 | 93.5 | model started from the transistor run's state | open |
-| retarget | at most 2 us | 0.705 | 0.825 | 0.445 | model | met |
-| retarget_drift | at most 2 us | 0.725 | 0.725 | 0.435 | model | met |
-| acq_bandwidth | at most 10 MHz | 9.14 | 4.05 | 5.73 | model with the DCO's white jitter | met |
-| gear_ratio | at most 0.8 | 0.511 | 0.688 | 0.399 | model with the DCO's white jitter | met |
-| cold_start (stretch) | | 188 us | 204 us | 200 us | model | printed |
-| jitter (estimate) | at most 10 ps rms | 17.8 | | | estimate from .noise, the ISF and the linear loop, bench jitter | open |
-| logic_failures, logic_cases | 0, at least 6 | 0, 24 | | | logic bench around the model, Verilator, Icarus and Yosys | met |
-| loop power (half of the 30 mW goal) | | 10.72 mW | 10.17 mW | 17.42 mW | transistor run: schematic, every block | goal open |
+| out_min | at most 0.8 GHz | 0.507 | 0.350 | 0.767 | bench dco, CI run | met |
+| out_max | at least 1.6 GHz | 2.255 | 1.650 | 3.169 | bench dco, CI run | met |
+| band_overlap (worst pair) | at least 20% | 29.8 | 34.0 | 26.1 | bench dco, CI run | met |
+| code_margin | at least 32 | 137.8 | 70.2 | 64.1 | bench dco, CI run | met |
+| carry_kick | at most 5 ps | 2.52 | 2.38 | 1.80 | bench dco, CI run | met |
+| drift_reserve (project row) | at least 0 codes | -317 | -386 | -341 | bench dco, CI run | open |
+| divider_count | 0 | 0 | 0 | 0 | bench divider, CI run | met |
+| pd_offset (30 samples, keeper code 8) | at most 12 ps | 9.13 worst | | | bench pd_offset with mismatch, CI run | met |
+| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.37 to 8.11 (code 8) | 7.82 to 8.58 (code 10) | 7.21 to 8.00 (code 7) | bench pd, CI run | met |
+| lock_typical, lock | at least 20 cycles | LOOP_T_LOCK | 46 | 47 | settling run: schematic detector, DCO fitted, exact divider; CI run (slow, fast), LOOP_T_SRC | met |
+| start_error | at least 40 ps | LOOP_T_START | 54.0 | 48.1 | settling run | met |
+| count_errors | 0 | LOOP_T_COUNT | 0 | 0 | transistor run: every block | met |
+| sign_errors | 0 | LOOP_T_SIGN | 0 | 0 | transistor run, judged on the filter's move | met |
+| period_jitter | at most 15 ps, in lock | LOOP_T_PJ | 1.58 | 1.47 | transistor run, noiseless | met |
+| model_agreement | at most 20% | LOOP_T_MA | 41.0 | 33.3 | model stepped 40 ps from the transistor run's state | open |
+MODEL_ROWS
+| jitter (estimate) | at most 10 ps rms | 8.01 | | | estimate from .noise, the ISF and the linear loop, bench jitter, CI run | met |
+| jitter_stretch (estimate) | at most 7 ps rms | 8.01 | | | the same run | printed |
+| logic_failures, logic_cases | 0, at least 6 | 0, 29 | | | logic bench around the model, Verilator, Icarus and Yosys, CI run | met |
+| loop power (half of the 30 mW goal) | | LOOP_T_POWER | 10.44 mW | 17.74 mW | transistor run, every block | goal open |
 | duty, flow rows | | | | | not built yet | open |
 
-Since that run the jitter bench holds its noiseless bias copies at the lines' own voltage and
-splits the estimate by device and by bias line. It read 9.81 ps at typical (commit 6aa8809,
-schematic) with 24 evenly spaced kicks, which cut the top off the ISF's peak. With the kicks
-crowded at the crossings of r1 it reads 10.31 ps (commit d5b3418, schematic), so the jitter row
-is open in `signoff/pending` until the DCO's second cut (`doc/notes/jitter-budget.md`).
-The second cut (split tails on an RC-filtered static line, cascoded tails, longer loads) is now
-in the design, with a 10 kOhm and 33 pF filter and a kit buffer on every DAC switch. It reads
-8.01 ps on the same bench (commit ae8d834, schematic), meets out_min, out_max, band_overlap,
-code_margin and carry_kick at all three corners on bench dco (carry kick 2.52, 2.38 and 1.80 ps),
-and the decks that hold it have lost their global node shunt (`doc/notes/dco-second-cut.md`).
-The DCO rows in the table above are from the first cut.
-In the clean-clone CI run of commit 6a50732 (2211 s, SIGNOFF FAIL) gear_ratio read 0.946 at slow
-and cold_start ended out of lock at slow and fast, after the model's DCO white jitter was moved onto
-the jitter bench's crowded kicks; gear_ratio is open in `signoff/pending` until that is traced.
+The jitter estimate on the cut is 8.01 ps at typical: DCO white 5.17 ps, bias-line flicker 5.75 ps
+(vpl alone 5.65 ps), sigma-delta 1.60 ps and detector 0.82 ps (`doc/notes/jitter-budget.md`).
+The swing replica's load gate vpl now sets most of the flicker, so the stretch goal waits on it.
 
-The calibration now counts the detector at the compare after its return step. The compare before
-it holds only the part of the 16 ps phase step that falls outside the divider's delay, 4% to 8%
-short, so calibration used to pick a code or two too high and the steps came out 15% to 25% small
-(`doc/notes/pd-calibration-steps.md`). Referencing the current that discharges r to the bias cell was
-tried three ways and none was kept (`doc/notes/pd-bias-reference.md`).
+The loop bench now steps the reference's edges 40 ps late from the transistor run's third compare
+and runs 14 cycles, and the model is stepped the same way from the transistor run's own band,
+code, frequency and first error. model_agreement fell from about 100% on the old 7 ps start error
+to 33% to 41%, and it still misses, because the transistor DCO keeps creeping after the preset
+fit's window, which the model does not carry (`doc/notes/loop-model-agreement.md`).
 
-The loop bench runs as the model bench's mode loop. It fits the model at the corner in its own run
-folder, runs the logic's keeper calibration around it, and runs every loop deck at that code. It
-judges sign_errors on the correction that the logic's filter applies, against the phase error in
-every in-lock cycle. Errors between 0 and the detector's zero carry no sign, and the fit now takes
-that zero with ref and fb driven as the loop drives them, so it holds the difference of the two
-input buffers' delays (+3.71 ps at typical, +6.18 ps at fast, `doc/notes/loop-sign-judge.md`). The
-model's phase step starts from the transistor run's own band, code, frequency and first error, and
-model_agreement still misses because the transistor DCO keeps speeding up after the preset fit
-(`doc/notes/loop-model-agreement.md`).
+The model bench reads the loop's bandwidth by fitting the discrete loop's transfer, with the
+gear's gains, the latency and the code path's settling, and one free detector-gain factor, to
+every bin up to 20 MHz of the response to the reference's own jitter (`doc/notes/model-bandwidth.md`).
+The DCO's white jitter in the model comes from 12 charge kicks and `.noise` at the lock points of
+N = 8 and N = 16, with a power law in the ring frequency between them, so no band runs on another
+band's noise (`doc/notes/jitter-budget.md`). The cold start runs over five seeds, and the figure
+is the slowest.
 
-The loop filter's gains are now normalised by the DCO slope of the table entry that the sequencer
-loads, and they aim at 8.5 MHz in the acquisition gear and 4.6 MHz in tracking with the code path's
-settling (1.4 to 2.2 ns). The model reads the detector's gain near lock as 0.7 to 1.1 times one LSB
-per 8 ps over the corners, because it falls as the phase noise grows, so the bench's bandwidths
-differ by corner (`doc/notes/model-bandwidth.md`).
+The logic carries a drift across a band move as the start-up frequency of the lock point, so a
+retarget after a move loads the table entry at today's drift and counts the new N only where that
+entry's band can't hold it; a TARGET write ends a move. The retarget latches its target as it
+begins. A move counts on the slow side of the target, so the output period never falls more than
+1% below the target's while `locked` is low (0.4% at most in the drift cases). Lock is declared on
+a 32-sample window with at most 16 saturated samples, a sign imbalance of at most 8 and a mean
+within 2 LSB, which reports lock at 1.76 ps a period of DCO jitter where the old window never did.
+The bias wait is eight time constants of the static line's filter (264 reference cycles). Every
+repair has a logic bench case that failed on a scratch copy without it
+(`doc/notes/logic-sequencer.md`, `doc/notes/logic-band-move.md`,
+`doc/notes/model-lock-detect-noise.md`).
 
-The logic now brings count_clk and divider_restart to the analog top, whose programme register
-captures p, n16 and the restart together on ref_in, counts with a ripple counter on count_clk,
-supervises calibration and relock, counts a new N directly after a band move, and flags a lost
-reference and a band gap in STATUS (`doc/notes/logic-sequencer.md`). When drift walks the integral
-within 9 codes of either end of the code range in lock, the logic moves the loop to the neighbouring
-band and relocks there with `locked` low for about 14 us, which the logic bench checks on the model
-at typical with 25% of drift in 1 ms (design note on the band move). On transistors a restart gives
-the right counts, but its first fb edge lands 2.96 ns after the reference edge, against one output
-period (`doc/notes/divider-restart-latency.md`, listed).
+Still open in this part of the work, each in `signoff/pending`: a planted circuit slip that moves a
+row of the model (the filter capacitors tied to the unfiltered side were tried and the jitter row
+does not see them), the transistor run of the bias start-up, the restart run on the analog top
+(its deck has no operating point without the shunt yet), the single long loop run on the cut, the
+model's DCO walk at slow (1.07% and 1.24% low in two bands), and the detector decks' own 1 Tohm
+node shunt.
 
 ## Set-up and use
 
@@ -141,31 +135,25 @@ is the divider's restart on the analog top.
 
 ## CI time
 
-The table is from the clean-clone CI run of commit ded4b82 on 8 cores, 2144 s (35.7 minutes,
-SIGNOFF OPEN). The run before it, of commit b44d448, ended SIGNOFF FAIL because bench model called
-the jitter bench with a function's old arguments at every corner; that jitter bench change was taken
-out again. signoff starts up to eight bench runs at once, in the order of the locked rows, so the
-three loop runs start first, and every other command bench runs at nice 10. CPU is what each bench
-prints (its child processes, or ngspice's own figures), and wall time is that of its run folder.
-None of these was measured alone, so each figure is higher than a run alone would give.
+The last clean-clone CI run that finished is that of commit 31c4555 (2307 s on 8 cores, SIGNOFF
+OPEN), on the first-cut DCO. The run of commit 7b731c6, the first with the second cut, was stopped
+by hand after 57 minutes (see Results). Its CPU figures are below, with those of 31c4555; each is
+what the bench prints, measured with the other benches side by side on every core, so each is
+higher than a run alone would give. signoff starts up to eight bench runs at once, in the order of
+the locked rows, so the three loop runs start first, and every other command bench runs at nice 10.
 
-| Bench | CPU (core-minutes) typical, slow, fast | Wall (minutes) typical, slow, fast | Plan (core-minutes, alone) |
+| Bench | CPU (core-minutes) typical, slow, fast, 31c4555 | CPU typical, slow, fast, 7b731c6 | Plan (core-minutes, alone) |
 |---|---|---|---|
-| loop (fit, calibration, preset run, settling and transistor runs) | 29.4, 28.4, 38.2 | 21, 20, 28 | 30 |
-| of which the fit | 8.9, 9.3, 11.1 | | 10 |
-| model (fit and cases) | 18.5, 18.7, 21.0 | 28, 28, 29 | 15 |
-| of which the fit | 14.7, 15.3, 17.5 | | 10 |
-| pd (fit, calibration, steps) | 17.3, 17.8, 25.8 | 14, 13, 14 | 18 |
-| dco | 5.1, 5.6, 6.1 | 3, 4, 4 | 5 |
-| divider (one process, no CPU printed) | | 5, 5, 6 | 3 |
-| jitter, typical | 6.2 | 12 | 15 |
-| logic, no corners (no CPU printed) | | 5 | 2 |
+| loop (fit, calibration, preset run, settling and transistor runs) | 21.1, 19.6, 27.8 | failed, 33.8, 49.4 | 30 |
+| model (fit and cases) | 19.7, 19.8, 22.1 | timed out at 45 minutes | 15 |
+| pd (fit, calibration, steps) | 18.2, 19.3, 30.9 | 24.1, 27.7, 36.2 | 18 |
+| dco | 5.9, 6.4, 7.3 | 8.7, 9.4, 10.7 | 5 |
+| jitter, typical | 7.0 | 13.7 | 15 |
 
-pd_offset's 30 samples print no CPU figure, and their time was not read for this table. The
-run took 9 minutes less than that of 9475376 (2678 s). Bench pd at fast and bench divider end
-together, about 35 minutes in; why the whole run was shorter was not traced. About 44 minutes remain of the
-80 for the layout's configuration, the corrector's bench, the flow and four faults. The model bench's
-fit is still over its 10 minutes (pending row `model`).
+The loop run grew by four transistor cycles for the 40 ps phase step, and bench model by its
+second noise point, so CI on the second cut is expected to run well past the 45 minutes planned
+for today's rows; the bench model now has 100 minutes, and the fits' CPU stays an open item
+(`model` in `signoff/pending`).
 
 ## Sign-off
 

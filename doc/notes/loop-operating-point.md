@@ -108,9 +108,13 @@ A plain `op` of the preset fit deck fails as well, because an `op` analysis igno
 that decide the register banks, the divider and the /2, while a transient's operating point uses them.
 
 The bench therefore catches a transistor run that fails on its operating point and runs it again
-with a `.nodeset` on every node that the deck does not set with `.ic`, taken from the preset fit
-deck at the even code next to the preset and written by ngspice (`wrnodev`) 2 ps into a transient
+with a `.nodeset` on every node that the deck does not set with `.ic`, taken from the preset fit's own
+deck as it ran (code 154 at typical) and written by ngspice (`wrnodev`) 2 ps into a transient
 of that deck. By hand on the decks of that CI run at typical, the preset deck's short transient
 took about 60 s, and the transistor deck then found its operating point by source stepping in
 110 s. A run that converges from the deck's own start values is not changed. No element is added,
 so nothing loads a node.
+
+A first version rebuilt the preset fit deck at the even code below the preset (156 at typical), and
+that deck's short transient failed on its operating point as well (bench loop at typical by
+`signoff sim` on commit aac17fe), so the bench now reruns the preset fit's own deck file.
