@@ -104,8 +104,9 @@ In the clean-clone CI run of commit 7b731c6 the transistor run at typical (band 
 keeper code 8) had no operating point: dynamic and true gmin stepping, source stepping and the
 transient op all failed, the last at the replica's npn, after 217 s. The preset fit of the same
 deck at code 154 had found its operating point through the transient op. Slow and fast found theirs.
-A plain `op` of the preset fit deck fails as well, because an `op` analysis ignores the `.ic` lines
-that decide the register banks, the divider and the /2, while a transient's operating point uses them.
+A plain `op` of the preset fit deck fails as well (hand run). An `op` analysis does not use the `.ic`
+lines that decide the register banks, the divider and the /2, while a transient's operating point
+does, which is the likely difference.
 
 The bench therefore catches a transistor run that fails on its operating point and runs it again
 with a `.nodeset` on every node that the deck does not set with `.ic`, taken from the preset fit's own
