@@ -282,6 +282,12 @@ def bias_lines(path=NOISE_DECK):
     return names
 
 
+def finished_analyses(output):
+    """Plots that ngspice reports in its log. Its notes on stderr can land inside the stdout line
+    "No. of Data Rows" (as "No. ofNote: ... Data Rows : 1"), so only the line's end is counted."""
+    return len(re.findall(r"Data Rows\s*:\s*\d+", output))
+
+
 def noise_run(header, netlist, folder, band, code, input_peak):
     """Noise of a held stage at each bias point, and each bias line with its copy at the operating point.
 
@@ -295,7 +301,7 @@ def noise_run(header, netlist, folder, band, code, input_peak):
         stale.unlink()
     output = ngspice.run(bench_deck("jitter_noise.sp", "noise", header, netlist, params), folder, "noise")
     # each noise analysis makes a spectrum and an integrated plot: every line real, none, each one off, each alone
-    if output.count("No. of Data Rows") < 2 * (2 + 2 * len(lines)) * len(HELD_FRACTIONS):
+    if finished_analyses(output) < 2 * (2 + 2 * len(lines)) * len(HELD_FRACTIONS):
         raise ValueError("the noise deck did not finish every noise analysis")
     copies = jitter.bias_copies(output, lines, COPY_TOLERANCE)
     return held, copies

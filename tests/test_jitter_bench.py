@@ -461,3 +461,11 @@ def test_crowded_kicks_hold_a_steep_isf_off_the_crossing():
         tail_known = jitter.STAGES * 5.0 * (2 * WIDTH) ** 2
         assert rms == pytest.approx(np.sqrt(OFFSET ** 2 + 4 * WIDTH / 3), rel=0.05)
         assert terms["flicker_tail"] == pytest.approx(np.full(TWO, tail_known), rel=0.14)
+
+
+def test_finished_analyses_counts_plots_split_by_a_note():
+    from benches import jitter as jitter_bench
+    output = ("No. of Data Rows : 36\n\nNo. ofNote: Starting dynamic gmin stepping\n"
+              "Warning: Dynamic gmin stepping failed\n Data Rows : 1\nNo. of Data Rows : 1\n")
+    assert jitter_bench.finished_analyses(output) == 3
+    assert jitter_bench.finished_analyses("No. of Data Rows :\nNo. of Data\n") == 0
