@@ -69,7 +69,11 @@ reason.
 | sign_errors | 0 | LOOP_T_SIGN | 0 | 0 | transistor run, judged on the filter's move | met |
 | period_jitter | at most 15 ps, in lock | LOOP_T_PJ | 1.58 | 1.47 | transistor run, noiseless | met |
 | model_agreement | at most 20% | LOOP_T_MA | 41.0 | 33.3 | model stepped 40 ps from the transistor run's state | open |
-MODEL_ROWS
+| retarget | at most 2 us | 1.025 | 1.185 | 0.815 | model; bench model by `signoff sim` on commit aac17fe (typical, slow) and 53bf5f8 (fast) | met |
+| retarget_drift | at most 2 us | 1.045 | 1.205 | 0.925 | model, the same runs | met |
+| acq_bandwidth | at most 10 MHz | 7.44 | 8.31 | 6.10 | model with the DCO's white jitter, fitted loop | met |
+| gear_ratio | at most 0.8 | 0.573 | 0.555 | 0.586 | model with the DCO's white jitter, fitted loop | met |
+| cold_start (stretch, slowest of five seeds) | | 190.0 us | 188.9 us | 187.7 us | model | printed |
 | jitter (estimate) | at most 10 ps rms | 8.01 | | | estimate from .noise, the ISF and the linear loop, bench jitter, CI run | met |
 | jitter_stretch (estimate) | at most 7 ps rms | 8.01 | | | the same run | printed |
 | logic_failures, logic_cases | 0, at least 6 | 0, 29 | | | logic bench around the model, Verilator, Icarus and Yosys, CI run | met |
@@ -85,6 +89,8 @@ and runs 14 cycles, and the model is stepped the same way from the transistor ru
 code, frequency and first error. model_agreement fell from about 100% on the old 7 ps start error
 to 33% to 41%, and it still misses, because the transistor DCO keeps creeping after the preset
 fit's window, which the model does not carry (`doc/notes/loop-model-agreement.md`).
+
+The model rows come from bench model run by `signoff sim` one corner at a time after the CI run: at typical and slow on commit aac17fe, and at fast on commit 53bf5f8, whose only change for that bench is the count of the noise deck's plots (bench model at fast had stopped on a log line that a note on stderr split). The fits took 24.1, 26.6 and 36.3 core-minutes at typical, slow and fast, against the 10 planned.
 
 The model bench reads the loop's bandwidth by fitting the discrete loop's transfer, with the
 gear's gains, the latency and the code path's settling, and one free detector-gain factor, to
