@@ -63,12 +63,12 @@ reason.
 | divider_count | 0 | 0 | 0 | 0 | bench divider, CI run | met |
 | pd_offset (30 samples, keeper code 8) | at most 12 ps | 9.13 worst | | | bench pd_offset with mismatch, CI run | met |
 | pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.37 to 8.11 (code 8) | 7.82 to 8.58 (code 10) | 7.21 to 8.00 (code 7) | bench pd, CI run | met |
-| lock_typical, lock | at least 20 cycles | LOOP_T_LOCK | 46 | 47 | settling run: schematic detector, DCO fitted, exact divider; CI run (slow, fast), LOOP_T_SRC | met |
-| start_error | at least 40 ps | LOOP_T_START | 54.0 | 48.1 | settling run | met |
-| count_errors | 0 | LOOP_T_COUNT | 0 | 0 | transistor run: every block | met |
-| sign_errors | 0 | LOOP_T_SIGN | 0 | 0 | transistor run, judged on the filter's move | met |
-| period_jitter | at most 15 ps, in lock | LOOP_T_PJ | 1.58 | 1.47 | transistor run, noiseless | met |
-| model_agreement | at most 20% | LOOP_T_MA | 41.0 | 33.3 | model stepped 40 ps from the transistor run's state | open |
+| lock_typical, lock | at least 20 cycles | 47 | 46 | 47 | settling run: schematic detector, DCO fitted, exact divider; CI run (slow, fast), typical by `signoff sim` on commit 0bac868, through the operating-point fallback | met |
+| start_error | at least 40 ps | 49.9 | 54.0 | 48.1 | settling run | met |
+| count_errors | 0 | 0 | 0 | 0 | transistor run: every block | met |
+| sign_errors | 0 | 0 | 0 | 0 | transistor run, judged on the filter's move | met |
+| period_jitter | at most 15 ps, in lock | 1.85 | 1.58 | 1.47 | transistor run, noiseless | met |
+| model_agreement | at most 20% | 13.4 | 41.0 | 33.3 | model stepped 40 ps from the transistor run's state | open |
 | retarget | at most 2 us | 1.025 | 1.185 | 0.815 | model; bench model by `signoff sim` on commit aac17fe (typical, slow) and 53bf5f8 (fast) | met |
 | retarget_drift | at most 2 us | 1.045 | 1.205 | 0.925 | model, the same runs | met |
 | acq_bandwidth | at most 10 MHz | 7.44 | 8.31 | 6.10 | model with the DCO's white jitter, fitted loop | met |
@@ -77,7 +77,7 @@ reason.
 | jitter (estimate) | at most 10 ps rms | 8.01 | | | estimate from .noise, the ISF and the linear loop, bench jitter, CI run | met |
 | jitter_stretch (estimate) | at most 7 ps rms | 8.01 | | | the same run | printed |
 | logic_failures, logic_cases | 0, at least 6 | 0, 29 | | | logic bench around the model, Verilator, Icarus and Yosys, CI run | met |
-| loop power (half of the 30 mW goal) | | LOOP_T_POWER | 10.44 mW | 17.74 mW | transistor run, every block | goal open |
+| loop power (half of the 30 mW goal) | | 10.81 mW | 10.44 mW | 17.74 mW | transistor run, every block | goal open |
 | duty, flow rows | | | | | not built yet | open |
 
 The jitter estimate on the cut is 8.01 ps at typical: DCO white 5.17 ps, bias-line flicker 5.75 ps
@@ -87,7 +87,7 @@ The swing replica's load gate vpl now sets most of the flicker, so the stretch g
 The loop bench now steps the reference's edges 40 ps late from the transistor run's third compare
 and runs 14 cycles, and the model is stepped the same way from the transistor run's own band,
 code, frequency and first error. model_agreement fell from about 100% on the old 7 ps start error
-to 33% to 41%, and it still misses, because the transistor DCO keeps creeping after the preset
+to 13.4% at typical (met there) and 33% to 41% at fast and slow, and it still misses there, because the transistor DCO keeps creeping after the preset
 fit's window, which the model does not carry (`doc/notes/loop-model-agreement.md`).
 
 The model rows come from bench model run by `signoff sim` one corner at a time after the CI run: at typical and slow on commit aac17fe, and at fast on commit 53bf5f8, whose only change for that bench is the count of the noise deck's plots (bench model at fast had stopped on a log line that a note on stderr split). The fits took 24.1, 26.6 and 36.3 core-minutes at typical, slow and fast, against the 10 planned.
