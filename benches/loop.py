@@ -184,7 +184,8 @@ def operating_point_start(folder):
 
     The preset fit's deck is run again as it was written, with only its control lines changed,
     because Newton finds the top's operating point there and the same deck at a neighbouring code
-    can fail. A plain op would ignore the deck's .ic lines, and without them it fails.
+    can fail. A plain op of that deck failed in a hand run at typical, and an op analysis does not use
+    the deck's .ic lines, so a short transient is run instead.
     """
     decks = sorted(Path(folder).glob("preset_fit_*.sp"))
     if len(decks) != 1:
