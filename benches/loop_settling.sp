@@ -162,7 +162,7 @@ bfb fb_src 0 v={vdd}/2*(1 + tanh(90*sin(2*3.14159265358979*((time - 10n)/{period
 rfb fb_src fb 100
 cfb fb 0 5f
 
-.option method=trap
+.option method=trap klu
 .csparam stop={stop}
 .control
 set num_threads=1

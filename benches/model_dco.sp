@@ -88,7 +88,7 @@ xld ckb ck vdd 0 sg13g2_inv_2
 ikick xdco.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 
 .csparam tstep={tstep} stop={stop}
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 tran $&tstep $&stop 0 $&tstep

@@ -2,7 +2,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/divider.sp
 
-.option method=trap
+.option method=trap klu
 
 .param n=16 points=50 stop=33n
 .param fdco={2*n*100e6} tstep={1/(fdco*points)}
