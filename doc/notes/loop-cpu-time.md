@@ -145,3 +145,22 @@ The transistor run started 6.22 ps late and stayed within 7.4 ps in all 12 cycle
 and period_jitter_pp 0.90 ps (0.67 ps at 100 points in the CI run of commit 6c62611). Its
 sign_errors of 6 come from the detector's zero in the loop (see the note on the sign of the
 correction), not from the step.
+
+## KLU on the second cut
+
+The second cut added cascodes, split tails and a buffer on every DAC switch, and on it the KLU
+solver pays where it did not before. Two runs of the loop's preset fit deck (16 ns, 6.25 ps step
+limit) side by side, once with each solver, on the run folders of the CI run of commit 7b731c6:
+
+| Deck, corner | Default solver | KLU | Largest edge difference |
+|---|---|---|---|
+| preset fit, typical (band 6, code 154) | 147 s and 154 s | 113 s and 116 s | 0.00015 ps |
+| preset fit, fast (band 3, code 446) | 216 s | 181 s | 0.0021 ps |
+| DCO mid-code walk, typical (dco_mid0, 50 ns) | 131 s | 105 s | 0.9 ps at 50 ns (18 ppm) |
+| detector sweep, typical (pd_k8_sweep) | 73 s | 70 s | |
+| detector fine run, typical (pd_gain, Gear, 1 Tohm shunt) | 63 s | 65 s | |
+
+Every transient deck that holds the DCO (the dco, divider, jitter kick, model walk, loop and output
+path decks) now solves with KLU. The detector decks keep the default solver, because there it
+saves nothing, and so do the noise decks, because ngspice 45 runs no .noise analysis with KLU
+("Noise simulation is not (yet) supported with 'option KLU'").
