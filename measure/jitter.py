@@ -228,6 +228,40 @@ def dco_time_noise(frequency, ring_hz, white_terms, flicker_terms):
     return phase / (2 * np.pi * ring_hz) ** 2
 
 
+# frequency pushing by the bias lines
+
+def pushing(below_hz, above_hz, shift_v):
+    """Ring frequency change per volt (Hz/V) from two rings with one line shifted by -shift_v and +shift_v.
+
+    A pair more than 5% apart was not pushed by a small shift, so it fails.
+    """
+    below_hz = _positive(below_hz, "frequency below")
+    above_hz = _positive(above_hz, "frequency above")
+    shift_v = _positive(shift_v, "shift")
+    if abs(above_hz - below_hz) > 0.05 * min(above_hz, below_hz):
+        raise ValueError(f"{below_hz / 1e9:.4f} and {above_hz / 1e9:.4f} GHz are too far apart for a "
+                         f"{1e3 * shift_v:g} mV shift")
+    return (above_hz - below_hz) / (2 * shift_v)
+
+
+def pushing_term(frequency, density, grid):
+    """T(f) of dco_time_noise on the grid from the ring's frequency noise density (Hz/sqrt(Hz)).
+
+    The phase then wanders as S_phi = S_f / f^2, so T = (2 pi)^2 S_f.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    grid = np.asarray(grid, dtype=float)
+    if len(frequency) != len(power) or len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("a frequency noise spectrum needs at least three rising frequencies with a density each")
+    if not np.all(np.isfinite(power)):
+        raise ValueError("a frequency noise density must be finite")
+    if frequency[0] > grid[0] or frequency[-1] < grid[-1]:
+        raise ValueError("the frequency noise spectrum does not cover the estimate's band")
+    logs = np.log(np.maximum(power, np.finfo(float).tiny))
+    return (2 * np.pi) ** 2 * np.exp(np.interp(np.log(grid), np.log(frequency), logs))
+
+
 # loop
 
 def loop_gains(kp_word, ki_word, step_s, lsb_s):

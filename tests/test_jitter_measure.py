@@ -354,3 +354,52 @@ def test_reference_edge_jitter_matches_sampled_white_edges():
     sigma = jitter.reference_edge_jitter(-150, 100e6)
     density = jitter.sampled_white(sigma ** 2, 100e6)
     assert density == pytest.approx(jitter.reference_time_noise(np.array([1e6]), -150, 100e6)[0], rel=1e-9)
+
+
+# frequency pushing
+
+def test_pushing_is_the_slope_over_twice_the_shift():
+    assert jitter.pushing(3.2e9, 3.2152e9, 1e-3) == pytest.approx(7.6e9)
+    assert jitter.pushing(3.2152e9, 3.2e9, 1e-3) == pytest.approx(-7.6e9)
+    assert jitter.pushing(3.2e9, 3.2152e9, 2e-3) == pytest.approx(3.8e9)
+
+
+def test_pushing_fails_on_garbled_or_far_apart_rings():
+    with pytest.raises(ValueError):
+        jitter.pushing(float("nan"), 3.2e9, 1e-3)
+    with pytest.raises(ValueError):
+        jitter.pushing(3.2e9, -3.2e9, 1e-3)
+    with pytest.raises(ValueError):
+        jitter.pushing(3.2e9, 3.21e9, 0.0)
+    with pytest.raises(ValueError, match="too far apart"):
+        jitter.pushing(3.2e9, 3.4e9, 1e-3)
+
+
+def test_white_frequency_noise_gives_its_known_phase_noise():
+    # 100 Hz/rtHz of frequency noise is -83.0 dBc/Hz at 1 MHz, 10 log10(100^2 / (2 1e12))
+    grid = np.array([1e5, 1e6, 1e7])
+    frequency = np.logspace(3, 8, 26)
+    term = jitter.pushing_term(frequency, np.full(26, 100.0), grid)
+    spectrum = jitter.dco_time_noise(grid, 3.2e9, term, 0.0)
+    assert jitter.dbc(spectrum, 3.2e9)[1] == pytest.approx(-83.01, abs=0.01)
+    assert jitter.dbc(spectrum, 3.2e9)[0] - jitter.dbc(spectrum, 3.2e9)[2] == pytest.approx(40.0)
+
+
+def test_pushing_term_follows_a_flicker_spectrum_between_its_points():
+    frequency = np.logspace(3, 8, 11)
+    grid = np.array([2e4, 3.3e5, 7e6])
+    term = jitter.pushing_term(frequency, 1e5 / np.sqrt(frequency), grid)
+    assert term == pytest.approx((2 * np.pi) ** 2 * 1e10 / grid, rel=1e-9)
+
+
+def test_pushing_term_fails_outside_its_band_or_on_garbled_density():
+    frequency = np.logspace(3, 8, 11)
+    grid = np.array([1e4, 5e7])
+    with pytest.raises(ValueError, match="cover"):
+        jitter.pushing_term(frequency[3:], np.ones(8), grid)
+    with pytest.raises(ValueError):
+        jitter.pushing_term(frequency, np.full(11, np.nan), grid)
+    with pytest.raises(ValueError):
+        jitter.pushing_term(frequency[::-1], np.ones(11), grid)
+    with pytest.raises(ValueError):
+        jitter.pushing_term(frequency[:2], np.ones(2), grid)
