@@ -32,6 +32,8 @@ KICK_START = 3.5e-9
 HOLD_SAVE, HOLD_STOP = 3e-9, 6e-9
 HELD_FRACTIONS = (0.0, 0.15, 0.35, 0.65, 1.0)
 NOISE_DECK = ROOT / "benches" / "jitter_noise.sp"
+PUSH_DECK = "jitter_push.sp"
+PUSH_SHIFT = 1e-3
 # columns of the held stage's device file: tail, then load and npn on outn, then on outp
 DEVICES = ("tail", "load_n", "npn_n", "load_p", "npn_p")
 COPY_TOLERANCE = 1e-3
@@ -300,8 +302,8 @@ def noise_run(header, netlist, folder, band, code, input_peak):
     for stale in folder.glob("noise_*.txt"):
         stale.unlink()
     output = ngspice.run(bench_deck("jitter_noise.sp", "noise", header, netlist, params), folder, "noise")
-    # each noise analysis makes a spectrum and an integrated plot: every line real, none, each one off, each alone
-    if finished_analyses(output) < 2 * (2 + 2 * len(lines)) * len(HELD_FRACTIONS):
+    # each noise analysis makes a spectrum and an integrated plot: every line real, then none
+    if finished_analyses(output) < 2 * 2 * len(HELD_FRACTIONS):
         raise ValueError("the noise deck did not finish every noise analysis")
     copies = jitter.bias_copies(output, lines, COPY_TOLERANCE)
     return held, copies
@@ -359,24 +361,24 @@ def white_term(phases, h, cycle_input, points, shared_white, local_white):
     return STAGES * float(np.mean(square_grid * (white_local + white_shared)))
 
 
-def dco_terms(phases, h, cycle_input, points, shared, local, devices, without, alone):
-    """White term and low-frequency terms T(f) of the four stages on the estimate's grid, by source.
+def dco_terms(phases, h, cycle_input, points, shared, local, devices):
+    """White term and low-frequency terms T(f) of the four stages' own devices on the estimate's grid.
 
     shared and local are pairs (W at each held point, excess over W at each point on the grid), with
     every bias line real and with none; devices the held stage's devices in the run with none, held
-    with the stage input positive (outn low); without maps each line to the run with that line alone
-    noiseless, and alone to the run with that line alone real. A T(f) adds T / (2 pi f)^2 to the
-    phase, as the white term does.
+    with the stage input positive (outn low). A T(f) adds T / (2 pi f)^2 to the phase, as the white
+    term does.
 
-    The bias lines reach every stage at once, so their part is summed over the stages before
-    squaring. The lines' noise is correlated (the replica sets vpl from vtail), so a line's part
-    is given twice and neither adds up to the whole: the bias term with that line noiseless, and
-    with that line alone real.
     The tail's current goes to the side the stage input points to, so its part follows the stage's
     state over the whole cycle. A load or an npn has a side of its own and carries current in one
     half cycle, so each one is a source of its own and the four add in power. The rest of the
     stage's noise (the next stage's base current, the capacitor switches) is taken to follow the
     stage's state like the tail, which bounds it from above.
+
+    flicker_bias_held is the bias lines' part as the held stage reads it, summed over the stages
+    before squaring. It is not the figure's: the held stage sits at the static output of its input,
+    where the replica's answer on vpl cancels a tail current's change, while the moving ring's
+    frequency follows it. The figure takes the lines from their pushing instead (line_noise_run).
     """
     _, h_grid = jitter.on_grid(phases, h, len(cycle_input))
     level = np.abs(cycle_input)
@@ -406,17 +408,77 @@ def dco_terms(phases, h, cycle_input, points, shared, local, devices, without, a
     tail, load_n, npn_n, load_p, npn_p = (along(excess[:, column]) for column in range(len(DEVICES)))
     excess_local = along(local[1])
     excess_shared = along(shared[1])
-    terms = {"white": white_term(phases, h, cycle_input, points, shared[0], local[0]),
-             "flicker_bias": (STAGES * with_state(excess_shared - excess_local)) ** 2,
-             "flicker_tail": STAGES * with_state(tail) ** 2,
-             "flicker_load": STAGES * own_side(load_n, load_p),
-             "flicker_npn": STAGES * own_side(npn_n, npn_p),
-             "flicker_rest": STAGES * with_state(excess_local - tail - load_n - npn_n - load_p - npn_p) ** 2,
-             "flicker_stage_with_state": STAGES * with_state(excess_local) ** 2}
-    for kind, runs in (("without", without), ("alone", alone)):
-        for line, run in runs.items():
-            terms[f"flicker_bias_{kind}_{line}"] = (STAGES * with_state(along(run[1]) - excess_local)) ** 2
-    return terms
+    return {"white": white_term(phases, h, cycle_input, points, shared[0], local[0]),
+            "flicker_bias_held": (STAGES * with_state(excess_shared - excess_local)) ** 2,
+            "flicker_tail": STAGES * with_state(tail) ** 2,
+            "flicker_load": STAGES * own_side(load_n, load_p),
+            "flicker_npn": STAGES * own_side(npn_n, npn_p),
+            "flicker_rest": STAGES * with_state(excess_local - tail - load_n - npn_n - load_p - npn_p) ** 2,
+            "flicker_stage_with_state": STAGES * with_state(excess_local) ** 2}
+
+
+def deck_parameters(deck):
+    """Names that a deck's .param lines declare."""
+    names = set()
+    for line in (ROOT / "benches" / deck).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            names.update(word.split("=")[0] for word in line.split()[1:])
+    return names
+
+
+def pushing_run(header, netlist, folder, band, code, lines):
+    """Ring frequency change per volt of each bias line at the lock code (Hz/V), the other lines held.
+
+    Each run holds two copies whose ring and buffer see the line PUSH_SHIFT down and up, and two
+    runs go side by side.
+    """
+    missing = [line for line in lines if f"shift_{line}" not in deck_parameters(PUSH_DECK)]
+    if missing:
+        raise ValueError(f"benches/{PUSH_DECK} cannot shift {', '.join(missing)}")
+
+    def one(line):
+        name = f"push_{line}"
+        params = {**band_bits(band), **code_bits("code", code), "tstop": HOLD_STOP,
+                  "tstep": 1 / (200 * 2 * TARGET_HZ), "tsave": HOLD_SAVE, f"shift_{line}": PUSH_SHIFT}
+        run = folder / name
+        run.mkdir(parents=True, exist_ok=True)
+        ngspice.run(bench_deck(PUSH_DECK, name, header, netlist, params), run, name)
+        data = ngspice.read_wrdata(run / "push.txt")
+        if data.shape[1] != 4:
+            raise ValueError(f"{name}: expected 4 columns, found {data.shape[1]}")
+        return jitter.pushing(ring_hz(data[:, 0], data[:, 1]), ring_hz(data[:, 0], data[:, 3]), PUSH_SHIFT)
+
+    with ThreadPoolExecutor(KICK_PARTS) as pool:
+        return dict(zip(lines, pool.map(one, lines)))
+
+
+def line_noise_run(header, netlist, folder, band, code, gains, grid):
+    """T(f) of the ring's frequency noise from every bias line at once ("all") and from each line alone.
+
+    The lines are the noise deck's, with the DCO's gate load. Their noise is correlated, because the
+    replica sets vpl from vtail and vstat, so one source sums the lines, each weighted by its
+    pushing, and .noise adds every device's part through all the lines at once. The lines' noise
+    lies far below the ring frequency, so the ring follows it as it follows a static shift.
+    """
+    text = NOISE_DECK.read_text()
+    outputs = {"all": " + ".join(f"({gain:.8g})*v({line})" for line, gain in gains.items()),
+               **{line: f"({gain:.8g})*v({line})" for line, gain in gains.items()}}
+    lines = [text[:text.index(".control")].rstrip(), ""]
+    lines += [f"bpush_{name} push_{name} 0 v = {expression}" for name, expression in outputs.items()]
+    lines += [".control", "set num_threads=1", "op"]
+    for name in outputs:
+        lines += [f"noise v(push_{name}) i1 dec 5 1k 100meg", "setplot previous",
+                  f"wrdata push_{name}.txt onoise_spectrum"]
+    lines += [".endc", ""]
+    deck = folder / "jitter_lines.sp"
+    deck.write_text("\n".join(lines))
+    for stale in folder.glob("push_*.txt"):
+        stale.unlink()
+    output = ngspice.run(bench_deck(deck, "lines", header, netlist, {**band_bits(band), **code_bits("code", code)}),
+                         folder, "lines")
+    if finished_analyses(output) < 2 * len(outputs):
+        raise ValueError("the lines' noise deck did not finish every noise analysis")
+    return {name: jitter.pushing_term(*jitter.read_spectrum(folder / f"push_{name}.txt"), grid) for name in outputs}
 
 
 def loop_estimate(terms, ring_hz, step_s, proportional, integral, lsb_s):
@@ -478,8 +540,6 @@ def main():
     shared = held_spectra(folder, "shared", 1 / period, offsets)
     local = held_spectra(folder, "local", 1 / period, offsets)
     devices = device_spectra(folder, 1 / period, offsets)
-    without = {line: held_spectra(folder, f"without_{line}", 1 / period, offsets) for line in copies}
-    alone = {line: held_spectra(folder, f"alone_{line}", 1 / period, offsets) for line in copies}
     points = np.array(list(held.values()))
     at_1mhz = int(np.argmin(np.abs(offsets - 1e6)))
 
@@ -489,14 +549,22 @@ def main():
     for index, value in enumerate(points):
         print(f"held input {1e3 * value:6.1f} mV: white {pa(shared[0][index])} pA/rtHz ({pa(local[0][index])} with "
               f"the lines noiseless); excess at 1 MHz {pa(shared[1][index, at_1mhz])} pA/rtHz, "
-              f"{pa(local[1][index, at_1mhz])} with the lines noiseless, "
-              + ", ".join(f"{pa(run[1][index, at_1mhz])} without {line}" for line, run in without.items()) + ", "
-              + ", ".join(f"{pa(run[1][index, at_1mhz])} with {line} alone" for line, run in alone.items())
-              + "; " + ", ".join(f"{name} {pa(devices[1][index, column, at_1mhz])}"
+              f"{pa(local[1][index, at_1mhz])} with the lines noiseless; "
+              + ", ".join(f"{name} {pa(devices[1][index, column, at_1mhz])}"
                                  for column, name in enumerate(DEVICES)), flush=True)
 
     # ISF with each node's noise over the cycle
-    terms = dco_terms(phases, h, cycle_input, points, shared, local, devices, without, alone)
+    terms = dco_terms(phases, h, cycle_input, points, shared, local, devices)
+
+    # bias lines by their pushing of the ring, each with the others held
+    gains = pushing_run(header, netlist, folder, band, code, list(copies))
+    print("pushing at the lock code: " + ", ".join(f"{line} {gain / 1e9:+.3f} GHz/V" for line, gain in gains.items()),
+          flush=True)
+    pushed = line_noise_run(header, netlist, folder, band, code, gains, offsets)
+    print("frequency noise of the ring at 1 MHz from the bias lines: "
+          + ", ".join(f"{name} {np.sqrt(term[at_1mhz]) / (2 * np.pi):.1f} Hz/rtHz" for name, term in pushed.items()),
+          flush=True)
+    terms["flicker_bias"] = pushed["all"]
 
     # loop in the tracking gear
     kp_word, ki_word, lsb_s = rtl_gains()
@@ -527,10 +595,10 @@ def main():
                                LOW_HZ, HIGH_HZ)
 
     for line in copies:
-        quiet, only = (dco_rms(terms[f"flicker_bias_{kind}_{line}"]) for kind in ("without", "alone"))
-        print(f"estimate by bias line, {line}: bias flicker {1e12 * only:.3f} ps rms with {line} alone real, "
-              f"{1e12 * quiet:.3f} ps with {line} alone noiseless, against {1e12 * rms['dco_flicker_bias']:.3f} ps "
-              f"with every line real", flush=True)
+        print(f"estimate by bias line, {line}: bias flicker {1e12 * dco_rms(pushed[line]):.3f} ps rms with {line} "
+              f"alone pushing, against {1e12 * rms['dco_flicker_bias']:.3f} ps with every line", flush=True)
+    print(f"estimate of the bias lines' flicker as the held stage reads it: {1e12 * dco_rms(terms['flicker_bias_held']):.3f} "
+          f"ps rms (not the figure)", flush=True)
     apart = sources["dco_flicker_bias"] / STAGES
     total_apart = jitter.rms_time(frequency, total - sources["dco_flicker_bias"] + apart, LOW_HZ, HIGH_HZ)
     print(f"estimate with the bias lines' flicker taken as independent in each stage: "

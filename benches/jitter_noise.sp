@@ -1,7 +1,6 @@
 * One DCO stage held at five input voltages of its cycle, with the next stage as its load, on copies of the
 * bias lines that the control section makes real or noiseless. .noise gives the differential current
-* noise at the stage outputs with every line real, none, each line alone noiseless and each alone real,
-* and each device's part with every line noiseless.
+* noise at the stage outputs with every line real and with none, and each device's part with none.
 
 .param band0=0 band1=0 band2=0
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0 code8=0
@@ -76,7 +75,8 @@ ehold copy noise held 0 1
 enoise noise 0 line held 1
 .ends bias_copy
 
-* bias lines, each with its copy: a new line needs a copy here and its name in bias_lines below
+* bias lines, each with its copy: a new line needs a copy here, its name in bias_lines below and a
+* shift in jitter_push.sp
 xcopy_vtail vtail vtail_copy bias_copy
 xcopy_vstat vstat vstat_copy bias_copy
 xcopy_vcas vcas vcas_copy bias_copy
@@ -159,29 +159,4 @@ foreach point $held_points
   wrdata noise_devices_{$point}.txt onoise_spectrum onoise_n.xst{$point}.xm1.nsg13_lv_nmos onoise_n.xst{$point}.xm2.nsg13_lv_pmos onoise_q.xst{$point}.xq1.qnpn13g2 onoise_n.xst{$point}.xm3.nsg13_lv_pmos onoise_q.xst{$point}.xq2.qnpn13g2
 end
 
-* one line noiseless, the others real
-foreach line $bias_lines
-  foreach other $bias_lines
-    alter e.xcopy_{$other}.enoise gain=1
-  end
-  alter e.xcopy_{$line}.enoise gain=0
-  foreach point $held_points
-    noise v(o{$point}p,o{$point}n) i{$point} dec 5 1k 10g
-    setplot previous
-    wrdata noise_without_{$line}_{$point}.txt inoise_spectrum
-  end
-end
-
-* one line real, the others noiseless
-foreach line $bias_lines
-  foreach other $bias_lines
-    alter e.xcopy_{$other}.enoise gain=0
-  end
-  alter e.xcopy_{$line}.enoise gain=1
-  foreach point $held_points
-    noise v(o{$point}p,o{$point}n) i{$point} dec 5 1k 10g
-    setplot previous
-    wrdata noise_alone_{$line}_{$point}.txt inoise_spectrum
-  end
-end
 .endc

@@ -52,7 +52,7 @@ def test_bias_lines_fail_without_a_list_or_a_copy():
 def noise_log(vtail_copy):
     """A noise deck's log for the product deck's own bias lines, vtail's copy as given."""
     lines = jitter.bias_lines()
-    rows = "No. of Data Rows : 36\n" * (2 * (2 + 2 * len(lines)) * len(jitter.HELD_FRACTIONS))
+    rows = "No. of Data Rows : 36\n" * (2 * 2 * len(jitter.HELD_FRACTIONS))
     others = "".join(f"v({line}) = 9.8464500000e-01\nv({line}_copy) = 9.8464500000e-01\n"
                      for line in lines if line != "vtail")
     return f"{rows}v(vtail) = 4.9792000000e-01\nv(vtail_copy) = {vtail_copy:.10e}\n{others}"
@@ -164,9 +164,9 @@ def devices(**excess):
     return np.zeros((2, len(jitter.DEVICES))), values
 
 
-def terms_of(phases, h, shared, local, device_noise=None, without=None, alone=None, cycle=None):
+def terms_of(phases, h, shared, local, device_noise=None, cycle=None):
     return jitter.dco_terms(phases, h, square_cycle() if cycle is None else cycle, POINTS, shared, local,
-                            devices() if device_noise is None else device_noise, without or {}, alone or {})
+                            devices() if device_noise is None else device_noise)
 
 
 def test_dco_terms_of_a_flat_isf_cancel_the_state_following_parts():
@@ -174,7 +174,7 @@ def test_dco_terms_of_a_flat_isf_cancel_the_state_following_parts():
     terms = terms_of(phases, np.full(16, 3.0), held(2.0, 5.0), held(2.0, 5.0), devices(tail=5.0))
     assert terms["white"] == pytest.approx(jitter.STAGES * 9.0 * 2.0)
     assert terms["flicker_tail"] == pytest.approx(np.zeros(TWO), abs=1e-9)
-    assert terms["flicker_bias"] == pytest.approx(np.zeros(TWO), abs=1e-9)
+    assert terms["flicker_bias_held"] == pytest.approx(np.zeros(TWO), abs=1e-9)
 
 
 def test_dco_terms_sum_the_bias_part_over_the_stages_before_squaring():
@@ -182,14 +182,14 @@ def test_dco_terms_sum_the_bias_part_over_the_stages_before_squaring():
     terms = terms_of(phases, h, held(4.0, 10.0), held(2.0, 5.0), devices(tail=5.0))
     # the stage's tail adds in power, stage by stage; the bias lines in amplitude
     assert terms["flicker_tail"] == pytest.approx(np.full(TWO, jitter.STAGES * 9.0 * 5.0), rel=0.03)
-    assert terms["flicker_bias"] == pytest.approx(np.full(TWO, jitter.STAGES ** 2 * 9.0 * 5.0), rel=0.03)
+    assert terms["flicker_bias_held"] == pytest.approx(np.full(TWO, jitter.STAGES ** 2 * 9.0 * 5.0), rel=0.03)
     assert terms["white"] == pytest.approx(jitter.STAGES * 9.0 * 4.0, rel=0.03)
 
 
 def test_dco_terms_floor_a_negative_bias_part_at_zero():
     phases, h = square_isf()
     terms = terms_of(phases, h, held(1.0, 1.0), held(2.0, 5.0))
-    assert np.all(terms["flicker_bias"] == 0.0)
+    assert np.all(terms["flicker_bias_held"] == 0.0)
     assert terms["white"] == pytest.approx(jitter.STAGES * 9.0 * 2.0, rel=0.03)
 
 
@@ -226,17 +226,6 @@ def test_dco_terms_read_a_device_on_its_own_side_in_either_half():
     p_only = terms_of(phases, half, held(2.0, 5.0), held(2.0, 5.0), devices(npn_p=5.0))
     assert n_only["flicker_npn"] == pytest.approx(p_only["flicker_npn"], rel=0.03)
     assert n_only["flicker_npn"] == pytest.approx(np.full(TWO, jitter.STAGES * 2.25 * 5.0), rel=0.03)
-
-
-def test_dco_terms_give_each_line_noiseless_and_alone_against_local():
-    phases, h = square_isf()
-    terms = terms_of(phases, h, held(4.0, 10.0), held(2.0, 5.0),
-                     without={"vtail": held(2.0, 14.0), "vpl": held(2.0, 5.0)},
-                     alone={"vtail": held(2.0, 5.0), "vpl": held(2.0, 14.0)})
-    assert terms["flicker_bias_without_vtail"] == pytest.approx(np.full(TWO, jitter.STAGES ** 2 * 9.0 * 9.0), rel=0.03)
-    assert terms["flicker_bias_without_vpl"] == pytest.approx(np.zeros(TWO))
-    assert terms["flicker_bias_alone_vpl"] == pytest.approx(terms["flicker_bias_without_vtail"])
-    assert terms["flicker_bias_alone_vtail"] == pytest.approx(np.zeros(TWO))
 
 
 def test_dco_terms_fail_on_a_garbled_isf_or_device_table():
@@ -469,3 +458,102 @@ def test_finished_analyses_counts_plots_split_by_a_note():
               "Warning: Dynamic gmin stepping failed\n Data Rows : 1\nNo. of Data Rows : 1\n")
     assert jitter_bench.finished_analyses(output) == 3
     assert jitter_bench.finished_analyses("No. of Data Rows :\nNo. of Data\n") == 0
+
+
+# pushing by the bias lines
+
+def subcircuit(deck, name):
+    """Instance lines of one subcircuit of a bench deck, comments, continuations and blank lines left out."""
+    lines, inside = [], False
+    for line in (jitter.ROOT / "benches" / deck).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and not line.startswith(("*", "+")):
+            lines.append(" ".join(words))
+    return lines
+
+
+def test_push_deck_shifts_every_bias_line():
+    assert {f"shift_{line}" for line in jitter.bias_lines()} <= jitter.deck_parameters(jitter.PUSH_DECK)
+
+
+def test_pushed_ring_is_the_held_dco_on_shifted_lines():
+    pushed = subcircuit(jitter.PUSH_DECK, "dco_pushed")
+    shifts = [line for line in pushed if line.startswith("vshift_")]
+    assert sorted(line.split()[0] for line in shifts) == sorted(f"vshift_{name}" for name in jitter.bias_lines())
+    renamed = [" ".join(word.removesuffix("_ring") for word in line.split()) for line in pushed if line not in shifts]
+    assert renamed == subcircuit("dco_held.sp", "dco_held")
+
+
+PUSHES = {"vtail": -1.3e9, "vstat": -4.8e9, "vcas": 0.2e9, "vpl": 7.6e9}
+
+
+def pushed_rings(text, folder, name):
+    """A push run's output: copy a at 3.2 GHz less the line's push over the shift, copy b more."""
+    line = next(line for line in text.splitlines() if line.startswith(".param "))
+    values = dict(word.split("=") for word in line.split()[1:])
+    shifted = [key for key in values if key.startswith("shift_")]
+    assert len(shifted) == 1 and float(values[shifted[0]]) == jitter.PUSH_SHIFT
+    assert set(values) <= jitter.deck_parameters(jitter.PUSH_DECK)
+    step = PUSHES[shifted[0].removeprefix("shift_")] * jitter.PUSH_SHIFT
+    t = np.arange(0, jitter.HOLD_STOP, 1e-12)
+    below = np.sin(2 * np.pi * (3.2e9 - step) * t + 0.3)
+    above = np.sin(2 * np.pi * (3.2e9 + step) * t + 0.3)
+    np.savetxt(Path(folder) / "push.txt", np.column_stack([t, below, t, above])[:, :4 if "vcas" not in name else 3])
+    return ""
+
+
+def test_pushing_run_reads_each_line_from_its_two_copies(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(jitter.ngspice, "run", pushed_rings)
+    gains = jitter.pushing_run(tmp_path / "h", tmp_path / "c", tmp_path, 6, 149, ["vpl", "vstat", "vtail"])
+    assert list(gains) == ["vpl", "vstat", "vtail"]
+    for line, gain in gains.items():
+        assert gain == pytest.approx(PUSHES[line], rel=0.02)
+
+
+def test_pushing_run_fails_on_a_garbled_run_or_a_line_it_cannot_shift(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(jitter.ngspice, "run", pushed_rings)
+    with pytest.raises(ValueError, match="4 columns"):
+        jitter.pushing_run(tmp_path / "h", tmp_path / "c", tmp_path, 6, 149, ["vpl", "vcas"])
+    with pytest.raises(ValueError, match="cannot shift vcode"):
+        jitter.pushing_run(tmp_path / "h", tmp_path / "c", tmp_path, 6, 149, ["vpl", "vcode"])
+
+
+def line_noise(folder, analyses, density=lambda name: 100.0):
+    """A fake run of the lines' deck: a flat spectrum for each push source it names, and its log."""
+    def run(text, run_folder, name):
+        included = next(line.split()[1] for line in text.splitlines() if line.endswith("jitter_lines.sp"))
+        for line in Path(included).read_text().splitlines():
+            if line.startswith("wrdata "):
+                source = line.split()[1].removeprefix("push_").removesuffix(".txt")
+                frequency = np.logspace(3, 8, 26)
+                np.savetxt(Path(run_folder) / line.split()[1], np.column_stack([frequency, np.full(26, density(source))]))
+        return "No. of Data Rows : 26\n" * analyses
+    return run
+
+
+def test_line_noise_run_weights_every_line_by_its_pushing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(jitter.ngspice, "run", line_noise(tmp_path, 6, lambda name: 300.0 if name == "all" else 100.0))
+    gains = {"vtail": -1.3e9, "vpl": 7.6e9}
+    grid = np.array([1e5, 1e6])
+    terms = jitter.line_noise_run(tmp_path / "h", tmp_path / "c", tmp_path, 6, 149, gains, grid)
+    assert terms["all"] == pytest.approx((2 * np.pi * 300.0) ** 2 * np.ones(2))
+    assert terms["vpl"] == pytest.approx((2 * np.pi * 100.0) ** 2 * np.ones(2))
+    deck = (tmp_path / "jitter_lines.sp").read_text()
+    assert "bpush_all push_all 0 v = (-1.3e+09)*v(vtail) + (7.6e+09)*v(vpl)" in deck
+    assert "bpush_vpl push_vpl 0 v = (7.6e+09)*v(vpl)" in deck
+    assert deck.count("noise v(push_") == 3 and "xcopy_vpl vpl vpl_copy bias_copy" in deck
+
+
+def test_line_noise_run_fails_without_every_analysis(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(jitter.ngspice, "run", line_noise(tmp_path, 5))
+    with pytest.raises(ValueError, match="every noise analysis"):
+        jitter.line_noise_run(tmp_path / "h", tmp_path / "c", tmp_path, 6, 149, {"vtail": 1e9, "vpl": 1e9},
+                              np.array([1e5, 1e6]))
