@@ -1,10 +1,11 @@
 # Random jitter: a linear estimate
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random
-jitter of the PLL is an estimate, never a simulated figure. The jitter bench builds it from three
+jitter of the PLL is an estimate, never a simulated figure. The jitter bench builds it from four
 simulated pieces: the current noise at a ring node from `.noise` at bias points of the cycle, the
-impulse sensitivity function (ISF) of that node from charge kicks, and the DCO gain at the 1.6 GHz
-lock point. It then shapes each source by the loop's linear transfer in the tracking gear and
+impulse sensitivity function (ISF) of that node from charge kicks, the ring's frequency pushing by
+each bias line with the lines' own noise from `.noise`, and the DCO gain at the 1.6 GHz lock point.
+It then shapes each source by the loop's linear transfer in the tracking gear and
 integrates from 10 kHz to 50 MHz at 1.6 GHz. The jitter of a noiseless transient (the loop bench's
 period jitter) is deterministic and is never counted here.
 
@@ -14,7 +15,9 @@ period jitter) is deterministic and is never counted here.
 |---|---|---|
 | lock point | `jitter_dco.sp`, two copies at codes 0 and 511, then at the code found and 16 codes apart, each read from 3 to 6 ns | band and code for a 3.2 GHz ring, ring gain in Hz a code |
 | ISF | `jitter_dco.sp`, both copies unkicked at the lock code from 3 to 6 ns, then a reference copy and a kicked copy with 24 differential kicks of 0.25 fC on r1 from 3.5 ns on, crowded at the crossings of r1, five to six cycles apart, 12 in each of two runs side by side | phase shift of each kick, node capacitance from the first kick's step, charge swing |
-| noise | `jitter_noise.sp`, a stage held at five input voltages from 0 to the ring's peak, with the next stage as load, on copies of the bias lines vtail and vpl; runs with every line real, every line noiseless, each line alone noiseless and each line alone real | differential current noise at the stage output at each point: white (at the ring frequency) and the excess over it on the estimate's band, for every run and for the tail, the two loads and the two npn of the held stage |
+| noise | `jitter_noise.sp`, a stage held at five input voltages from 0 to the ring's peak, with the next stage as load, on copies of the bias lines vtail, vstat, vcas and vpl; runs with every line real and every line noiseless | differential current noise at the stage output at each point: white (at the ring frequency) and the excess over it on the estimate's band, for both runs and for the tail, the two loads and the two npn of the held stage |
+| pushing | `jitter_push.sp`, two copies at the lock code whose ring and buffer see one line 1 mV down and 1 mV up, read from 3 to 6 ns, one run a line, two side by side | the ring's frequency change per volt of each line, the other lines held |
+| lines' noise | the lines of `jitter_noise.sp` with a source that sums them, each weighted by its pushing, and one for each line alone | the ring's frequency noise from the bias lines on the estimate's band |
 | loop | RTL parameters of `rufous_logic` | tracking-gear words KP_TRK and KI_TRK, the detector LSB the gains were built for |
 
 Every deck runs at the corner's models through the cells that signoff hands over, so nothing of
@@ -54,7 +57,7 @@ The parts are these.
 
 | Part | Spectrum | How it adds |
 |---|---|---|
-| bias lines | every line real less every line noiseless | the same noise in all four stages, so summed over the stages before squaring |
+| bias lines | the ring's frequency noise, the lines' noise weighted by their pushing | a frequency noise S_f, so the phase wanders as S_f / f^2 (see below) |
 | tail | the held stage's tail device in the run with the lines noiseless | follows the stage's state, in power over the stages |
 | loads, npn | each device of the held stage on its own | each device is a source with a fixed side and carries current in one half cycle, so each of the four adds in power |
 | rest | local less the five devices (the next stage's input, the capacitor switches) | taken to follow the stage's state, an upper bound |
@@ -77,10 +80,20 @@ stood at another bias than the ring, and the split between the lines and the sta
 was wrong. The deck now prints each line and its copy after the operating point, the bench prints
 both in its log, and it fails if a copy sits more than 1 mV off its line.
 
-The lines' noise is correlated, because the replica sets vpl from vtail, so a line's part is given
-twice, with that line alone real and with that line alone noiseless, and neither adds up to the
-bias part. The free ring's time error is S_x(f) = (white + T(f)) / ((2 pi f)^2 (2 pi f_ring)^2),
-with T(f) the sum of the parts above at offset f.
+The held stages still give the white term and the stage's own devices. The bias lines take
+another path, because they move all four stages at once and far slower than the ring (50 MHz
+against 3.2 GHz), so the ring follows them as it follows a static shift. The pushing deck holds the
+DAC and the replica on the lines they make and gives the ring and buffer each line through a small
+offset, so each run reads one partial slope K with the other lines held. The lines' noise is
+correlated, because the replica sets vpl from vtail and vstat, so `.noise` is taken of one source
+that sums K times each line. It adds every device's part through all the lines at once, with the
+lines loaded by the same xcm and idle stages as above. Its output is the ring's frequency noise
+S_f in Hz/rtHz, and the bias part of T(f) is (2 pi)^2 S_f. The same deck gives each line alone
+for the log. The held stage's own reading of the lines (every line real less every line
+noiseless) is still printed beside the figure.
+
+The free ring's time error is S_x(f) = (white + T(f)) / ((2 pi f)^2 (2 pi f_ring)^2), with T(f)
+the sum of the parts above at offset f.
 
 The loop is the discrete model of the filter with one cycle of latency,
 L(z) = (g_p + g_i / (1 - 1/z)) z^-1 / (z - 1). Each gain is the filter's tracking gain word
@@ -180,6 +193,70 @@ against 5.75 ps with every line real. vpl, the replica's load gate, now carries 
 so the stretch goal needs the replica's own noise down rather than the static line's. The bounds are
 6.27 ps (bias part independent in each stage) and 8.05 ps (the stage's devices as one source).
 
+### The bias lines by their pushing
+
+A planted slip that tied the static line's four filter capacitors to the static diode (vsd)
+instead of vstat read 7.97 ps against 8.01 ps in the bench as it then stood, so we traced why the
+estimate barely moved without that filter. The hand runs below are at typical, band 6, code 149,
+on the cells of the bench's run of commit 0944a42 (schematic).
+
+The filter itself was not the reason. `.noise` of vstat on the noise deck's lines reads 194.6,
+68.0, 14.9 and 1.19 nV/rtHz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and 194.7, 70.6, 37.7 and
+6.97 nV/rtHz with the slip. Below 100 kHz both are the bias cell's and the static diode's flicker,
+which no filter near 0.5 MHz reaches, and with the slip the capacitors still filter on the diode's
+own 2.9 kOhm (gm 0.342 mS at 42 uA), a corner near 1.6 MHz against 0.37 MHz with the 10 kOhm.
+
+The held stage was. With 1 A of ac current into vstat the line moves by 12.6 kV and the replica
+answers on vpl with -33.1 kV, 2.62 times the move and opposite. The held stage's differential
+output current is then 0.54, 0.55, 0.43 and 0.39 A at the held inputs of 38 to 253 mV, against
+11.9, 23.0, 26.9 and 27.2 A with vpl's copy held, so the replica cancels 95 to 98% of it. At its
+static output a stage's tail current and its loads' conductance have the same effect on the output
+as on the replica, which is what the replica is built to cancel. Through the bench's ISF those
+currents stand for +0.17 GHz/V of vstat (+5.58 GHz/V with vpl held, +2.05 GHz/V for vpl alone).
+The moving ring does something else. A copy of the held DCO with 0.1 uA into its vstat (vstat up
+1.261 mV, vpl down 3.327 mV) runs 0.600% faster than the other copy, +15.2 GHz/V. Its frequency
+follows the tail current, as a replica-held ring should, and the held stage cannot show that
+because its output never lags its input.
+
+The bench now reads the lines by their pushing (see How the bench works). The partial slopes at
+the lock code are -1.340 GHz/V for vtail, -4.779 for vstat, -0.163 for vcas and -7.593 for vpl.
+With the replica's answer they give -4.779 + (-7.593)(-2.64) = +15.27 GHz/V for vstat, within 0.4%
+of the copy above. At 1 MHz the lines give the ring 564 Hz/rtHz of frequency noise, most of it from
+the replica's load (xrep.xm2, 388 Hz/rtHz) and then the replica's current sinks (xrep.xm5), the
+bias cell's resistor and its PMOS. At 10 MHz the total is 324 Hz/rtHz (hand run of the lines'
+noise with pts_per_summary).
+
+Bench jitter at typical, schematic (`signoff sim ... jitter --corner typical`, commit aacda7e,
+16.7 core-minutes):
+
+| Source | ps rms | Share of the power |
+|---|---|---|
+| DCO white | 5.17 | 6.3% |
+| DCO, bias lines (pushing) | 19.73 | 91.9% |
+| DCO flicker, stage loads | 1.03 | 0.3% |
+| DCO flicker, stage tail | 0.21 | below 0.1% |
+| DCO flicker, stage npn and rest | 0.17 | below 0.1% |
+| sigma-delta | 1.60 | 0.6% |
+| detector quantisation | 2.01 | 1.0% |
+| reference | 0.18 | below 0.1% |
+| total | 20.58 | |
+
+Each line alone gives vpl 20.34 ps, vstat 2.24 ps, vtail 1.57 ps and vcas 0.14 ps. The held
+stage's reading of the lines is still 5.75 ps, as on commit 0944a42, whose bench read 8.01 ps in
+all (10.9 core-minutes). The specification's 10 ps is now missed by a factor of 2 (see the note on
+DCO flicker). The bias part holds the lines' whole noise on the band, their white part included
+(the replica's sinks are most of it at 10 MHz). The detector's part grew from 0.82 to 2.01 ps
+because it is iterated on the total.
+
+The filter slip on the same bench (scratch clone of commit aacda7e with the four capacitors on vsd,
+`make all`, bench jitter at typical, schematic) reads 23.65 ps: bias lines 22.89 ps, vstat alone
+4.83 ps, vpl alone 26.03 ps, and 670 Hz/rtHz at 1 MHz. The bench now sees the slip, 3.1 ps above
+the clean design, but the clean design already misses the row, so the row cannot catch it.
+
+The stage's own devices are still read by the held stage. A load's own flicker acts on the ring
+through its conductance as vpl's does, so the load term may read low in the same way; that was not
+traced.
+
 ### How many crowded kicks are enough
 
 These figures were read by hand outside the bench, with the bench's own functions, on the noise
@@ -275,10 +352,11 @@ is itself coarse at five points. Five points a decade instead of ten moved the e
 - The tail's noise and the rest of the stage's noise are taken to push the output in the direction
   of the stage's state. Each load and each npn is a source of its own that conducts in one half
   cycle. Summing the stage's devices as one state-following source gives 9.93 ps in the run above.
-- The bias lines' noise is taken as one source on all four stages. Taken as four independent
-  sources the estimate is 8.09 ps; the bench prints that figure beside the real one.
-- The bias part is the held stage with every line real less the same stage with every line
-  noiseless, floored at zero over the cycle where the replica's feedback makes it negative.
+- The bias lines move the ring's frequency as a static shift of the same size would, because their
+  noise lies below 50 MHz and the ring runs at 3.2 GHz. The slopes are partial ones, taken at the
+  lock code with the other lines held, and the replica's coupling comes from `.noise` of their sum.
+- The bias lines' noise is one source for the whole ring. Taken as four independent sources, one a
+  stage, the estimate is 11.48 ps on commit aacda7e; the bench prints that figure beside the real one.
 - The real lines carry the gates of five stages, as in the DCO, and the held stages sit on the
   copies, so their gates do not load the lines.
 - The detector LSB is 8 ps, the value the keeper calibration aims at and the RTL gains assume; it

@@ -62,3 +62,24 @@ The stage's own devices are no longer a large part, and the bias lines' flicker 
 noise set the figure. vtail and vpl partly cancel each other at the stage output, so filtering one of them
 alone raises the bias part to 8.8 or 9.0 ps (`doc/notes/jitter-budget.md`).
 
+
+## By the ring's pushing
+
+Read through the ring's own frequency pushing instead of the held stage (jitter bench, typical,
+schematic, commit aacda7e), the estimate on the DCO's second cut is 20.58 ps rms against the
+specification's 10 ps: bias lines 19.73 ps, white 5.17 ps, stage loads 1.03 ps, detector 2.01 ps,
+sigma-delta 1.60 ps. The held stage had read the lines at 5.75 ps, because at its static output the
+replica cancels what a bias move does to it, while the moving ring's frequency follows the move
+(`doc/notes/jitter-budget.md`, The bias lines by their pushing).
+
+The cause is vpl. The ring moves by -7.59 GHz/V of vpl at the lock point (band 6, code 149), and
+vpl alone gives 20.34 ps. The replica's load (xrep.xm2, 4 um by 0.26 um) puts its own flicker on
+vpl one for one, because the replica's loop holds that load's current, and at 1 MHz it makes
+388 Hz/rtHz of the ring's 564 Hz/rtHz. The replica's current sinks (xrep.xm5 and xrep.xm6) and
+the bias cell's resistor and PMOS add most of the rest. The sinks are white to the band's end, so
+most of their part lies above the loop's 4.3 MHz, where the loop removes nothing. vpl carries only 3 um by 3 um of cap_cmim and 20 fF.
+The static line, filtered or not, is a small part (vstat alone 2.24 ps).
+
+Not fixed in this work. The fixes are in the replica: a load with several times the gate area (its
+flicker goes as one over the area), quieter sinks, and a filter on vpl inside the replica's loop
+with its stability checked, or less pushing per volt of vpl. Each needs the dco bench's rows again.
