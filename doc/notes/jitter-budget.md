@@ -221,7 +221,10 @@ because its output never lags its input.
 The bench now reads the lines by their pushing (see How the bench works). The partial slopes at
 the lock code are -1.340 GHz/V for vtail, -4.779 for vstat, -0.163 for vcas and -7.593 for vpl.
 With the replica's answer they give -4.779 + (-7.593)(-2.64) = +15.27 GHz/V for vstat, within 0.4%
-of the copy above. At 1 MHz the lines give the ring 564 Hz/rtHz of frequency noise, most of it from
+of the copy above. The ring follows the lines to the band's end: with a 1 mV sine at 40 MHz on the
+vpl of one copy's ring (hand run of the pushing deck, 100 points a cycle, 55 ns), its edges move by
+9.32 ps against the other copy's, which is 7.48 GHz/V, within 1.6% of the static slope at the same
+step (-7.60 GHz/V). At 1 MHz the lines give the ring 564 Hz/rtHz of frequency noise, most of it from
 the replica's load (xrep.xm2, 388 Hz/rtHz) and then the replica's current sinks (xrep.xm5), the
 bias cell's resistor and its PMOS. At 10 MHz the total is 324 Hz/rtHz (hand run of the lines'
 noise with pts_per_summary).
