@@ -290,8 +290,9 @@ of the dco bench's point deck with the DCO on its own supplies, commit ae8d834):
 vdd_cml and 0.028 mA from vdd, 4.39 mW, as before the filter and drivers changed and within the
 plan's 7 mW for the DCO, so the loop keeps its 16 mW budget.
 
-Bench jitter at typical on the same commit reads 8.01 ps, which meets the specification's 10 ps
-and misses the 7 ps stretch goal (see the jitter note). `doc/plots/dco_tuning.png` is made from
+Bench jitter at typical on the same commit read 8.01 ps, with the bias lines taken from a held
+stage. Read by the ring's own pushing (commit aacda7e) the cut gives 20.58 ps against the
+specification's 10 ps, nearly all of it from vpl (see the jitter note and the note on DCO flicker). `doc/plots/dco_tuning.png` is made from
 the typical run's tuning curve by `tools/plot_dco.py`.
 
 A transistor run of the DCO from the supplies rising through the bias start-up, which would show

@@ -251,9 +251,10 @@ DCO flicker). The bias part holds the lines' whole noise on the band, their whit
 (the replica's sinks are most of it at 10 MHz). The detector's part grew from 0.82 to 2.01 ps
 because it is iterated on the total.
 
-The filter slip on the same bench (scratch clone of commit aacda7e with the four capacitors on vsd,
-`make all`, bench jitter at typical, schematic) reads 23.65 ps: bias lines 22.89 ps, vstat alone
-4.83 ps, vpl alone 26.03 ps, and 670 Hz/rtHz at 1 MHz. The bench now sees the slip, 3.1 ps above
+The filter slip on the same bench reads 23.65 ps. It is a scratch clone of commit aacda7e whose
+`xschem/dco_dac.sch` labels the top pins of C30, C36, C37 and C38 vsd instead of vstat, built with
+`make all` and run by bench jitter at typical (schematic). The bias lines give 22.89 ps (vstat alone
+4.83 ps, vpl alone 26.03 ps) and 670 Hz/rtHz at 1 MHz. The bench now sees the slip, 3.1 ps above
 the clean design, but the clean design already misses the row, so the row cannot catch it.
 
 The stage's own devices are still read by the held stage. A load's own flicker acts on the ring
