@@ -15,7 +15,7 @@ from measure import jitter  # noqa: E402
 
 LABELS = {
     "dco_white": "DCO white",
-    "dco_flicker_bias": "DCO flicker, bias lines (DAC, replica)",
+    "dco_flicker_bias": "DCO, bias lines by their pushing",
     "dco_flicker_tail": "DCO flicker, stage tail",
     "dco_flicker_load": "DCO flicker, stage loads",
     "dco_flicker_npn": "DCO flicker, stage npn",
