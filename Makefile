@@ -112,3 +112,10 @@ retarget-run: typical
 loop-single: setup all typical
 	rm -rf build/loop_single && mkdir -p build/loop_single
 	$(TYPICAL_ENV) SIGNOFF_DIR=$(abspath build/loop_single) PYTHONPATH=. python3 benches/loop_single.py
+
+# the DCO's bias start-up at typical, outside CI: supplies rising through the bias wait to the end of
+# the first band count, beside a settled run at full supplies, about 1.5 hours of one core each (benches/bias_startup.py)
+.PHONY: bias-startup
+bias-startup: setup typical
+	rm -rf build/bias_startup && mkdir -p build/bias_startup
+	$(TYPICAL_ENV) SIGNOFF_DIR=$(abspath build/bias_startup) PYTHONPATH=. python3 benches/bias_startup.py
