@@ -98,12 +98,16 @@ def ring_frequency(time, voltage, start, stop):
     """Mean frequency of the ring's rising zero crossings between start and stop."""
     if not stop > start:
         raise ValueError("the window must end after it starts")
+    if not time[0] <= start or not time[-1] >= stop:
+        raise ValueError(f"the trace does not cover {start * 1e6:.4f} to {stop * 1e6:.4f} us")
     edges = wave.crossings(time, voltage, 0.0, "rise")
-    if len(edges) < 2 or edges[0] > start or edges[-1] < stop:
-        raise ValueError(f"the ring does not run through {start * 1e6:.4f} to {stop * 1e6:.4f} us")
     inside = edges[(edges >= start) & (edges <= stop)]
-    if len(inside) < 2:
-        raise ValueError("fewer than two ring edges in the window")
+    if len(inside) < 3:
+        raise ValueError("fewer than three ring edges in the window")
+    # a ring that stops or skips inside the window leaves a gap of more than twice its period
+    gaps = np.diff(np.r_[start, inside, stop])
+    if gaps.max() > 2 * np.median(np.diff(inside)):
+        raise ValueError(f"the ring does not run through {start * 1e6:.4f} to {stop * 1e6:.4f} us")
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
