@@ -114,7 +114,7 @@ loop-single: setup all typical
 	$(TYPICAL_ENV) SIGNOFF_DIR=$(abspath build/loop_single) PYTHONPATH=. python3 benches/loop_single.py
 
 # the DCO's bias start-up at typical, outside CI: supplies rising through the bias wait to the end of
-# the first band count, beside a settled run at full supplies, about 1.5 hours of one core each (benches/bias_startup.py)
+# the first band count, beside a settled run at full supplies, about 100 and 50 minutes of one core (benches/bias_startup.py)
 .PHONY: bias-startup
 bias-startup: setup typical
 	rm -rf build/bias_startup && mkdir -p build/bias_startup

@@ -315,8 +315,11 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - The bias wait of 32 cycles was one time constant of the DCO's static-line filter.
      - medium
      - A bias wait of eight time constants (264 cycles, 2.64 us), set from the filter's time
-       constant; the transistor run from the supplies rising is not built.
-     - logic bench case bias_wait; cold_start 2.3 us later
+       constant. The line settles with about 0.45 us, because the static diode's 2.9 kOhm sits in
+       series with the filter, so the wait is about six of those; vstat is 0.226% low when the
+       first band count opens and within 1% from 67 cycles before it.
+     - logic bench case bias_wait; cold_start 2.3 us later; ``make bias-startup`` (supplies
+       rising in 0.5 us through the first band count, typical, schematic, commit 992dd18)
    * - W6
      - The lock detector asked for 28 of 32 samples at magnitude 0 while the loop's own phase
        error in lock is 14 to 21 ps rms at slow and fast in the model.

@@ -112,9 +112,15 @@ repair has a logic bench case that failed on a scratch copy without it
 (`doc/notes/logic-sequencer.md`, `doc/notes/logic-band-move.md`,
 `doc/notes/model-lock-detect-noise.md`).
 
+The wait is enough at typical. In `make bias-startup` (commit 992dd18, schematic) the supplies rise
+in 0.5 us, and when the first band count opens the static line is 0.226% below its settled value
+and the ring runs 0.30% slow. The line settles with about 0.45 us rather than the filter's
+0.33 us, because the static diode's own resistance sits in series with the filter, so the wait is
+about six of its real time constants (`doc/notes/bias-startup.md`).
+
 Still open in this part of the work, each in `signoff/pending`: a planted circuit slip that moves a
 row of the model (the filter capacitors tied to the unfiltered side were tried and the jitter row
-does not see them), the transistor run of the bias start-up, the restart run on the analog top
+does not see them), the restart run on the analog top
 (its deck has no operating point without the shunt yet), the single long loop run on the cut, the
 model's DCO walk at slow (1.07% and 1.24% low in two bands), and the detector decks' own 1 Tohm
 node shunt.
@@ -134,10 +140,12 @@ packages of `requirements.txt` and builds what it needs.
 configuration in `signoff/`, and the list of open items. `make model` builds the closed-loop
 real-number model (`model/`, around the logic of `rtl/`), which the benches `logic` and `model`
 run. The plots are made by `tools/plot_dco.py`, `tools/plot_loop.py` and
-`tools/plot_phase_noise.py` from a bench's run folder. Two transistor runs at typical stand outside CI:
+`tools/plot_phase_noise.py` from a bench's run folder. Three transistor runs at typical stand outside CI:
 `make loop-single` is the single long run of the whole loop (settling from a start error above
-40 ps and 20 cycles held in lock, about 40 minutes of one core after its fit), and `make retarget-run`
-is the divider's restart on the analog top.
+40 ps and 20 cycles held in lock, about 40 minutes of one core after its fit), `make retarget-run`
+is the divider's restart on the analog top, and `make bias-startup` runs the DCO and its bias cell
+from the supplies rising through the first band count (about 100 minutes of one core, beside a
+settled run of 50).
 
 ## CI time
 

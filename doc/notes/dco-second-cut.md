@@ -294,5 +294,5 @@ Bench jitter at typical on the same commit reads 8.01 ps, which meets the specif
 and misses the 7 ps stretch goal (see the jitter note). `doc/plots/dco_tuning.png` is made from
 the typical run's tuning curve by `tools/plot_dco.py`.
 
-A transistor run of the DCO from the supplies rising through the bias start-up, which would show
-when vstat settles against the sequencer's bias wait, was not built in this work.
+The transistor run of the DCO from the supplies rising through the bias start-up to the first band
+count is `make bias-startup` (doc/notes/bias-startup.md).
