@@ -295,5 +295,5 @@ stage. Read by the ring's own pushing (commit aacda7e) the cut gives 20.58 ps ag
 specification's 10 ps, nearly all of it from vpl (see the jitter note and the note on DCO flicker). `doc/plots/dco_tuning.png` is made from
 the typical run's tuning curve by `tools/plot_dco.py`.
 
-A transistor run of the DCO from the supplies rising through the bias start-up, which would show
-when vstat settles against the sequencer's bias wait, was not built in this work.
+The transistor run of the DCO from the supplies rising through the bias start-up to the first band
+count is `make bias-startup` (doc/notes/bias-startup.md).
