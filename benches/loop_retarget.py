@@ -64,7 +64,7 @@ def restart_figures(time, ref, fb, clock, restart, restart_b, q1, vdd=VDD):
 
 def main(header, netlist, folder):
     text = ngspice.deck("loop_retarget", Path(header).resolve(), Path(netlist).resolve())
-    log = ngspice.run(text, folder, "loop_retarget", minutes=240)
+    log = ngspice.run(text, folder, "loop_retarget")
     data = ngspice.read_wrdata(Path(folder) / "retarget.dat")
     figures = restart_figures(*(data[:, k] for k in range(7)))
     for name, value in figures.items():

@@ -314,11 +314,12 @@ marked *to come* has no test yet, and its part stands in the pending list.
    * - W5
      - The bias wait of 32 cycles was one time constant of the DCO's static-line filter.
      - medium
-     - A bias wait of eight time constants (264 cycles, 2.64 us), set from the filter's time
-       constant. The line settles with about 0.45 us, because the static diode's 2.9 kOhm sits in
-       series with the filter, so the wait is about six of those; vstat is 0.226% low when the
-       first band count opens and within 1% from 67 cycles before it.
-     - logic bench case bias_wait; cold_start 2.3 us later; ``make bias-startup`` (supplies
+     - A bias wait of eight time constants. It was first set from the filter's 0.33 us (264
+       cycles); the line settles with about 0.45 us, because the static diode's 2.9 kOhm sits in
+       series with the filter, and with 264 cycles vstat was 0.226% low when the first band count
+       opened and within 1% from 67 cycles before it. The wait now takes the measured 0.45 us
+       (360 cycles, 3.6 us).
+     - logic bench case bias_wait; cold_start 2.3 us and then 0.96 us later; ``make bias-startup`` (supplies
        rising in 0.5 us through the first band count, typical, schematic, commit 992dd18)
    * - W6
      - The lock detector asked for 28 of 32 samples at magnitude 0 while the loop's own phase

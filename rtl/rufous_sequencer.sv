@@ -13,7 +13,7 @@
 module rufous_sequencer #(
   // The bias cell has no enable, so after reset the DCO's static line may still be charging through
   // its filter. The first band count waits eight of its time constants.
-  parameter int STATIC_LINE_TAU_NS = 330,   // 100 kOhm and 3.3 pF
+  parameter int STATIC_LINE_TAU_NS = 450,   // 10 kOhm and 33 pF behind the static diode, as measured at typical
   parameter int BIAS_TIME_CONSTANTS = 8,
   parameter int COARSE_CYCLES = 64,     // 0.2% a count at N = 8, enough for bands and code bits
   parameter int FINE_CYCLES   = 512,    // 0.024% a count at N = 8, for the entry and its slope

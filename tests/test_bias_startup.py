@@ -30,12 +30,12 @@ def write_ring(path, time, frequency):
 
 
 def test_sequencer_cycles_of_the_logic():
-    assert bias_startup.sequencer_cycles(bias_startup.SEQUENCER.read_text()) == (264, 3, 64)
+    assert bias_startup.sequencer_cycles(bias_startup.SEQUENCER.read_text()) == (360, 3, 64)
 
 
 def test_sequencer_cycles_follow_the_wait_and_fail_on_a_missing_or_doubled_parameter():
     text = bias_startup.SEQUENCER.read_text()
-    assert bias_startup.sequencer_cycles(text.replace("BIAS_TIME_CONSTANTS = 8", "BIAS_TIME_CONSTANTS = 1"))[0] == 33
+    assert bias_startup.sequencer_cycles(text.replace("BIAS_TIME_CONSTANTS = 8", "BIAS_TIME_CONSTANTS = 1"))[0] == 45
     with pytest.raises(ValueError):
         bias_startup.sequencer_cycles(text.replace("SETTLE_CYCLES", "SETTLING_CYCLES"))
     with pytest.raises(ValueError):

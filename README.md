@@ -112,7 +112,7 @@ begins. A move counts on the slow side of the target, so the output period never
 1% below the target's while `locked` is low (0.4% at most in the drift cases). Lock is declared on
 a 32-sample window with at most 16 saturated samples, a sign imbalance of at most 8 and a mean
 within 2 LSB, which reports lock at 1.76 ps a period of DCO jitter where the old window never did.
-The bias wait is eight time constants of the static line's filter (264 reference cycles). Every
+The bias wait is eight time constants of the static line as measured (0.45 us, 360 reference cycles). Every
 repair has a logic bench case that failed on a scratch copy without it
 (`doc/notes/logic-sequencer.md`, `doc/notes/logic-band-move.md`,
 `doc/notes/model-lock-detect-noise.md`).
@@ -120,8 +120,9 @@ repair has a logic bench case that failed on a scratch copy without it
 The wait is enough at typical. In `make bias-startup` (commit 992dd18, schematic) the supplies rise
 in 0.5 us, and when the first band count opens the static line is 0.226% below its settled value
 and the ring runs 0.30% slow. The line settles with about 0.45 us rather than the filter's
-0.33 us, because the static diode's own resistance sits in series with the filter, so the wait is
-about six of its real time constants (`doc/notes/bias-startup.md`).
+0.33 us, because the static diode's own resistance sits in series with the filter, so that wait
+of 264 cycles was about six real time constants; the sequencer now takes the measured 0.45 us, so
+the wait is 360 cycles (`doc/notes/bias-startup.md`).
 
 Still open in this part of the work, each in `signoff/pending`: the jitter row, a planted circuit
 slip that moves a row of the model (the filter capacitors tied to the unfiltered side read 23.65 ps

@@ -3,8 +3,8 @@
 The bias cell has no enable, so it starts as the supplies rise. The DCO's DAC mirrors the cell's
 ib_dco into the static diode (vsd), and the static tails of the four stages, the output stage and
 the replica take their gate line (vstat) from that diode through the 10 kOhm and 33 pF filter.
-After reset the logic shows its presets (band 0, code 256) and waits 264 reference cycles, eight
-times the filter's 0.33 us, before band search loads band 4 at code 256 and, three cycles later,
+After reset the logic shows its presets (band 0, code 256) and, in the run below, waited 264
+reference cycles, eight times the filter's 0.33 us (360 cycles since), before band search loads band 4 at code 256 and, three cycles later,
 opens the first coarse gate of 64 cycles. The question is whether vstat is within 1% of its final
 value when that gate opens.
 
@@ -83,9 +83,10 @@ with the filter's 10 kOhm, and the gates of the static tails add to the 33 pF. v
 moves with the charge that the capacitor draws (29.6% low at the ramp's end, 7.6% low 0.5 us later).
 With the old 100 kOhm and 3.3 pF the diode's resistance was 3% of the filter's and did not show.
 
-The sequencer's `STATIC_LINE_TAU_NS` is 330, so its 264 cycles are about six of the real time
-constants, not eight. The wait is still enough at typical, with the margin above, and it was not
-changed in this work. The line's time constant at slow and fast, and a release of reset before
+The sequencer's `STATIC_LINE_TAU_NS` was 330, so its 264 cycles were about six of the real time
+constants, not eight. The wait was enough at typical, with the margin above. After this run the
+sequencer takes the measured 450 ns, so the wait is now 360 cycles (3.6 us), eight real time
+constants; the run was not repeated with the longer wait, which only adds settling time. The line's time constant at slow and fast, and a release of reset before
 vdd_cml is up, were not run.
 
 ## Time step

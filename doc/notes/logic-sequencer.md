@@ -24,7 +24,7 @@ runs exactly as before.
 | State | Number | What happens |
 |---|---|---|
 | reset | 0 | loop open, loss of lock held off |
-| bias | 1 | 264 cycles, eight time constants of the DCO's static-line filter |
+| bias | 1 | 360 cycles, eight time constants of the DCO's static line |
 | band | 2 | binary search of the band bits at mid code |
 | neighbour | 3 | the band found and its two neighbours at mid code, keeping the nearest |
 | code | 4 | binary search of code bits 8 to 4 |
@@ -46,13 +46,14 @@ to the locked state, and the `locked` port stays low, with loss of lock held off
 relocked in the tracking gear after calibration. In the typical model run `locked` rises at 190 us
 (cold_start case).
 
-The bias cell has no enable, so the DCO's static line (100 kOhm and 3.3 pF, a time constant of
-0.33 us) may still be charging when reset is released soon after power-up. The static tails carry
+The bias cell has no enable, so the DCO's static line (10 kOhm and 33 pF behind the static diode,
+a time constant of 0.45 us in the bias start-up run) may still be charging when reset is released soon after power-up. The static tails carry
 two thirds of the DCO's current, so a band count on an unsettled line reads the DCO slow and can keep
-a wrong band. The bias wait therefore lasts eight time constants, 264 reference cycles (2.64 us,
+a wrong band. The bias wait therefore lasts eight time constants, 360 reference cycles (3.6 us,
 `STATIC_LINE_TAU_NS` and `BIAS_TIME_CONSTANTS` in the sequencer), where it was 32 cycles, about one
-time constant. That adds 2.32 us to the cold start (first lock at 189.96 us against 187.63 us in the
-cold_start case, model, typical). The bias_wait case checks that the first band count starts after
+time constant. The wait first took eight of the filter's own 0.33 us (264 cycles), which added
+2.32 us to the cold start (first lock at 189.96 us against 187.63 us in the cold_start case, model,
+typical); the measured time constant adds 0.96 us more. The bias_wait case checks that the first band count starts after
 the wait, and it failed with the old wait on a scratch copy. The model has no bias settling, so no
 case shows a wrong band from a short wait.
 
@@ -302,7 +303,7 @@ commit aaf1f00 (and `signoff sim signoff/rufous_tick.toml logic` on commit 0a924
 | drift_move_down | typical | start-up at -12.5%, ramp to +12.5% in 1 ms at N = 16: one band move down | pass, 13.26 us, 29.4 ps, 0.9969 |
 | lock_noise | dco_jitter | cold start with 1.76 ps a period of DCO white jitter: locked by 300 us, no loss (lock note) | pass, first lock at 200.6 us, calibration failed and one fallback |
 | retarget_twice | true_gap | N = 12 counted after a gap, N = 16 written 3 us into that count: locked at N = 16 in band 6 within 10 us, entry within 4 codes, no fallback | pass, locked 3.26 us after the second write |
-| bias_wait | typical | the first band count starts after the bias wait of 2.64 us | pass |
+| bias_wait | typical | the first band count starts after the bias wait of 3.6 us | pass |
 | move_write | typical | TARGET = 12 written during a band move's fine counts: locked and settled within 2 us of the write in band 5, no fallback | pass, locked 0.99 us and settled 0.81 us after the write |
 | drift_move_rate | typical | drift_move_n16 with the ramp in 0.3 ms | pass, 13.29 us, 39.8 ps, 0.9966 |
 | count_clk_domain | | flop bits clocked by count_clk in the RTL, at most 8 | pass, 8 |
