@@ -13,7 +13,7 @@
 .param tstop={settle + (periods+2)*10n}
 .param step={2/(fdco*points)}
 
-.option method=trap klu
+.option method=trap
 
 * supplies
 vdd vdd 0 {vdd}

@@ -175,7 +175,7 @@ ikick dco_p 0 pulse(0 200u 50p 20p 20p 50p 1)
 .nodeset v(xtop.xpd.xseg15.net5)=3.01563e-07 v(xtop.xpd.ya)=1.19993 v(xtop.xpd.ya0)=1.19998 v(xtop.xpd.ya1)=1.19998 v(xtop.xpd.ya2)=1.19998 v(xtop.xpd.ya3)=1.19998
 .nodeset v(xtop.xpd.yb)=1.35192e-07 v(xtop.xpd.yb0)=9.01212e-08 v(xtop.xpd.yb1)=9.01316e-08 v(xtop.xpd.yb2)=9.01316e-08 v(xtop.xpd.yb3)=9.01319e-08
 
-.option method=trap klu
+.option method=trap
 .csparam tstep={tstep} stop={stop}
 .control
 set num_threads=1

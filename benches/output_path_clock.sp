@@ -33,7 +33,7 @@ ctile_near clk_out 0 0.25p
 rtile clk_out tile_far 50
 ctile_far tile_far 0 0.25p
 
-.option method=trap klu
+.option method=trap
 .tran {tstep} {stop}
 .meas tran i_div2 avg i(vcml_div2) from={settle} to={stop}
 .meas tran i_conv avg i(vdd_conv) from={settle} to={stop}

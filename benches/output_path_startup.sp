@@ -17,7 +17,7 @@ xd_ib_conv_out ib_conv_out_load ib_conv_out_load 0 0 sg13_lv_nmos w=2u l=0.5u ng
 vs_ib_conv_div ib_conv_div ib_conv_div_load 0
 xd_ib_conv_div ib_conv_div_load ib_conv_div_load 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
-.option method=trap klu
+.option method=trap
 .tran 5n {stop}
 .meas tran i_ib_dco avg i(vs_ib_dco) from=9u to=10u
 .meas tran i_ib_div2 avg i(vs_ib_div2) from=9u to=10u

@@ -160,7 +160,15 @@ limit) side by side, once with each solver, on the run folders of the CI run of 
 | detector sweep, typical (pd_k8_sweep) | 73 s | 70 s | |
 | detector fine run, typical (pd_gain, Gear, 1 Tohm shunt) | 63 s | 65 s | |
 
-Every transient deck that holds the DCO (the dco, divider, jitter kick, model walk, loop and output
-path decks) now solves with KLU. The detector decks keep the default solver, because there it
-saves nothing, and so do the noise decks, because ngspice 45 runs no .noise analysis with KLU
-("Noise simulation is not (yet) supported with 'option KLU'").
+The loop's two decks (`loop_transistor.sp`, `loop_settling.sp`) and the model fit's DCO and divider
+decks (`model_dco.sp`, `model_divider.sp`) solve with KLU. Their runs with KLU found their operating
+points at every corner where they were run: bench loop at fast (`signoff sim`, commit 24e1063's
+parent a20a497, model_agreement 6.5%, the transistor run 1951 s against 2145 s in the CI run of
+commit 7b731c6), bench model at slow and typical (the same figures as before to the last digit at
+slow) and `make loop-single` at typical, whose transistor deck found its operating point with KLU
+where the default solver needs the bench's fallback. KLU is not a better solver for every operating
+point, though. In bench dco at slow the drift deck at -40 C and 1.71 V (`dco_point.sp`, N = 8) found
+none with KLU ("Transient op failed, timestep too small"), where the default solver finds it, so
+the dco bench's, divider's and jitter bench's decks keep the default solver. So do the detector
+decks, because there KLU saves nothing, and the noise decks, because ngspice 45 runs no .noise
+analysis with KLU ("Noise simulation is not (yet) supported with 'option KLU'").
