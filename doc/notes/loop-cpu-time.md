@@ -162,8 +162,8 @@ limit) side by side, once with each solver, on the run folders of the CI run of 
 
 The loop's two decks (`loop_transistor.sp`, `loop_settling.sp`) and the model fit's DCO and divider
 decks (`model_dco.sp`, `model_divider.sp`) solve with KLU. Their runs with KLU found their operating
-points at every corner where they were run: bench loop at fast (`signoff sim`, commit 24e1063's
-parent a20a497, model_agreement 6.5%, the transistor run 1951 s against 2145 s in the CI run of
+points at every corner where they were run: bench loop at fast (`signoff sim` on the tree of commit
+a20a497, model_agreement 6.5%, the transistor run 1951 s against 2145 s in the CI run of
 commit 7b731c6), bench model at slow and typical (the same figures as before to the last digit at
 slow) and `make loop-single` at typical, whose transistor deck found its operating point with KLU
 where the default solver needs the bench's fallback. KLU is not a better solver for every operating
