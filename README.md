@@ -139,7 +139,7 @@ packages of `requirements.txt` and builds what it needs.
 
 | Command | What it does |
 |---|---|
-| `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical, its model fit included (about 25 minutes of wall time on three cores) |
+| `make loop` | netlists the leaf cells, builds the logic's d_cosim library and runs the closed-loop bench at typical, its model fit included (about 40 minutes of wall time, four cores for the fit and then two) |
 | `make test` | runs the tests: the logic's Verilator test and the measurement tests (pytest) |
 
 `bash .ci/run` is what CI runs: the set-up, `make all`, `make test`, then `signoff run` on every
@@ -151,7 +151,10 @@ run. The plots are made by `tools/plot_dco.py`, `tools/plot_loop.py` and
 40 ps and 20 cycles held in lock, about 40 minutes of one core after its fit), `make retarget-run`
 is the divider's restart on the analog top, and `make bias-startup` runs the DCO and its bias cell
 from the supplies rising through the first band count (about 100 minutes of one core, beside a
-settled run of 50).
+settled run of 50). `make loop-single` ran once on the second cut (typical, schematic, commit
+a20a497): from 47.3 ps it was within 20 ps from cycle 5 and held 36 of 41 cycles, with no count
+error, 1.89 ps of period jitter and 10.81 mW; its judge counts 4 sign errors at errors 0.05 to
+0.13 ps past the fit's detector zero (`doc/notes/loop-single-run.md`).
 
 ## CI time
 
