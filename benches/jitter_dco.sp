@@ -132,7 +132,9 @@ ikick10 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat10} {kickedge} {kickedge} {kic
 ikick11 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat11} {kickedge} {kickedge} {kickwidth} 1)
 ikick12 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat12} {kickedge} {kickedge} {kickwidth} 1)
 
-.option method=trap klu
+* KLU finds no operating point for band 5 at codes 0 and 511 (singular at the PSP noise nodes),
+* so this deck keeps the default solver.
+.option method=trap
 .tran {tstep} {tstop} {tsave} {tstep}
 .control
 set num_threads=1

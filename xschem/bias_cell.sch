@@ -124,3 +124,7 @@ C {sg13g2_pr/cap_cpara.sym} 1000 320 0 0 {name=CW_ib_conv_div model=cparasitic C
 C {lab_pin.sym} 1000 290 0 0 {name=l67 lab=ib_conv_div}
 C {lab_pin.sym} 1000 350 0 0 {name=l68 lab=vss}
 T {route to the served block} 940 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 320 0 0 {name=CPG w=74.3u l=74.3u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1200 290 0 0 {name=l69 lab=vdd_cml}
+C {lab_pin.sym} 1200 350 0 0 {name=l70 lab=pg}
+T {8.3 pF across the mirror's VSG: takes the loop's noise off every output above a few MHz and moves no current} 1140 365 0 0 0.15 0.15 {}
