@@ -15,7 +15,5 @@ xs4 r4p r4n r1p r1n vtail vstat b0 b1 b01 vcas vpl capon vdd_cml vss vss vss dco
 xbuf r1p r1n outp outn vtail vstat b0 b1 b01 vcas vpl vss vdd_cml vss outp outn dco_stage
 * The rshunt decks and the fast corner at 125 C lose the operating point without a start value on
 * the load gate, so it is set here, once for every deck that holds the DCO.
-* With the wide replica KLU also needs the replica's own nodes near their values (point decks of
-* N = 8 and 16 at 125 C and 1.71 V), and the load gate nearer its own.
-.nodeset v(vpl)=0.75 v(xrep.rep)=1.35 v(xrep.gate)=0.85 v(xrep.gatef)=0.85 v(xrep.pb)=1.25 v(xrep.rtail)=0.95
+.nodeset v(vpl)=1.0
 .ends dco_held

@@ -66,7 +66,9 @@ xld ckb ck vdd 0 sg13g2_inv_2
 * the balanced ring sits at its metastable point after the operating point, so it is kicked
 ikick xdco.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 
-.option method=trap klu
+* The point decks keep the default solver: with the wide replica KLU finds no operating point
+* for some of them at 125 C and 1.71 V, where the default solver steps through.
+.option method=trap
 .tran {tstep} {tstop} {tsave} {tstep}
 .control
 set num_threads=1

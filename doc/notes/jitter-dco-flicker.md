@@ -83,3 +83,59 @@ The static line, filtered or not, is a small part (vstat alone 2.24 ps).
 Not fixed in this work. The fixes are in the replica: a load with several times the gate area (its
 flicker goes as one over the area), quieter sinks, and a filter on vpl inside the replica's loop
 with its stability checked, or less pushing per volt of vpl. Each needs the dco bench's rows again.
+
+## The replica's own noise
+
+We split the bias lines' part of bench jitter by device: the bench's lines deck (every line weighted
+by its pushing) with each device's part of `.noise`, run by hand on the bench's cells and pushing,
+integrated through the bench's own loop transfer. On the cut as it stood (typical, band 6, code
+149, schematic) the hand run reads 19.71 ps against the bench's 19.73 ps. The devices that set it:
+
+| Device | Part, ps rms | At 1 MHz, Hz/rtHz | At 10 MHz, Hz/rtHz | How it reaches the ring |
+|---|---|---|---|---|
+| xrep.xm2, replica load | 12.19 | 388 | 138 | its flicker, on vpl one for one |
+| xrep.xm5, reference sink | 6.75 | 161 | 152 | R1 carries it to ref, and rep follows ref |
+| xbias.xrs, xm3, xm1, xm2, xm4 | 8.9 together | 136 to 64 | 89 to 39 | through ref and through the tails |
+| xrep.xm6, xm9, xm11, xm12, amplifier sink and make-up | 6.5 together | 104 to 71 | 98 to 49 | into rep, over the load's gm and through M3's VSG |
+| xdac.xm1, diode of the DAC | 3.85 | 95 | 84 | through the code line |
+| xdac.xm3, xm4, xm5, code mirror | 3.3 together | 76 to 41 | 43 to 22 | through the code line |
+| xdac.xm2, xm50, xm51, xm52, xr1, static path | 4.1 together | 72 to 45 | 9 to 3 | through the static line, filtered above 0.48 MHz |
+| xrep.xm1, xm13, xm17, xm18, replica tails | 4.0 together | 72 to 36 | 51 to 20 | over the load's gm |
+
+Only the load's flicker and the sinks scale with the replica. A tail current that moves by a
+fraction moves the ring's frequency by about the same fraction once the replica has reset the
+swing, so the DAC's and the bias cell's noise through the tails is tuning noise, and no replica
+can take it out. What the replica adds on its own is its load, its reference branch and its
+amplifier. We weighed each remedy with the same hand runs before touching the cells (ideal
+capacitors and resistors in all but the last row):
+
+| Change (cumulative where marked) | Bias lines, ps rms |
+|---|---|
+| none | 19.71 |
+| 20 pF from the amplifier's gate to vdd_cml | 16.75 |
+| 10 pF from the bias cell's mirror gate (pg) to vdd_cml | 17.82 |
+| replica four times wide, with the 20 pF | 10.85 |
+| and the 10 pF on pg | 9.75 |
+| replica eight times wide instead | 8.43 |
+| the static path of the DAC four times wide as well | 8.64 against 8.74 without |
+| the replica's common-gate pair four times wide | 8.15 |
+| the gate capacitor as 25 kOhm and 8.3 pF, 8.3 pF on pg | 8.04 |
+| the same with the kit's rppd and cap_cmim (attempt 1 below) | 8.07 |
+
+The gate of the amplifier takes no current and no code step moves it, so a filter there costs the
+replica loop nothing, while a filter on vpl itself would sit in the code path. The time constant
+is kept near the static line's 0.33 us, so the sequencer's bias wait covers it. The capacitor on
+pg moves no current either, so no block's bias changes. The static path of the DAC was left alone,
+because four times its current gave 0.1 ps.
+
+What is left is the replica's load (4.3 ps at eight half stages, its flicker going as one over the
+width) and the DAC's own code and static paths (about 5 ps together), which set the floor of this
+route.
+
+### Attempts
+
+Every figure is from the schematic. Bench jitter and bench dco are `signoff sim` runs.
+
+| Attempt (commit) | Change | Bench jitter, typical | Bench dco |
+|---|---|---|---|
+| 1 (adee5f1, start values b317911) | replica eight half stages wide (load 32 um, tails, segments and cascode eight times, four emitters), common-gate pair 32 um, amplifier gate through 25 kOhm and 8.3 pF, 8.3 pF on the bias cell's pg | 9.978 ps: bias lines 8.21, white 5.27, detector 0.83, sigma-delta 1.60 (lock point band 6, code 159) | see the DCO note |

@@ -164,3 +164,16 @@ Every transient deck that holds the DCO (the dco, divider, jitter kick, model wa
 path decks) now solves with KLU. The detector decks keep the default solver, because there it
 saves nothing, and so do the noise decks, because ngspice 45 runs no .noise analysis with KLU
 ("Noise simulation is not (yet) supported with 'option KLU'").
+
+### KLU and the operating point
+
+KLU finds an operating point only where Newton's first attempt converges. When it needs gmin or
+source stepping, it stops on a singular matrix at the PSP devices' noise nodes (`#NOI`), where the
+default solver steps through. Two decks met this after the change above. The jitter bench's lock
+point deck (`jitter_dco.sp`, band 5 at codes 0 and 511, typical) failed at its first run, so bench
+jitter failed at typical until that deck went back to the default solver (commit adee5f1). With the
+replica eight half stages wide, the dco bench's point decks of N = 8 and 16 at 125 C and 1.71 V
+failed as well (N = 8 at typical and fast, N = 16 at typical). Start values on the replica's own
+nodes fixed the typical decks but broke the fast one, also on the default solver (commits 5035282
+and b317911), so the load gate keeps its one start value and the point decks (`dco_point.sp`) went
+back to the default solver, which finds all three from it.
