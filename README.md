@@ -74,20 +74,22 @@ reason.
 | acq_bandwidth | at most 10 MHz | 7.44 | 8.31 | 6.10 | model with the DCO's white jitter, fitted loop | met |
 | gear_ratio | at most 0.8 | 0.573 | 0.555 | 0.586 | model with the DCO's white jitter, fitted loop | met |
 | cold_start (stretch, slowest of five seeds) | | 190.0 us | 188.9 us | 187.7 us | model | printed |
-| jitter (estimate) | at most 10 ps rms | 20.58 | | | estimate from .noise, the ISF, the bias lines' pushing and the linear loop, bench jitter by `signoff sim` on commit aacda7e | open |
-| jitter_stretch (estimate) | at most 7 ps rms | 20.58 | | | the same run | printed |
+| jitter (estimate) | at most 10 ps rms | 9.98 | | | estimate from .noise, the ISF, the bias lines' pushing and the linear loop, bench jitter by `signoff sim` on commit adee5f1 | met |
+| jitter_stretch (estimate) | at most 7 ps rms | 9.98 | | | the same run | printed |
 | logic_failures, logic_cases | 0, at least 6 | 0, 29 | | | logic bench around the model, Verilator, Icarus and Yosys, CI run | met |
 | loop power (half of the 30 mW goal) | | 10.81 mW | 10.44 mW | 17.74 mW | transistor run, every block | goal open |
 | duty, flow rows | | | | | not built yet | open |
 
-The jitter estimate on the cut is 20.58 ps at typical, against the specification's 10 ps: the
-bias lines 19.73 ps, DCO white 5.17 ps, detector 2.01 ps and sigma-delta 1.60 ps. The bench now
-reads the bias lines by the ring's own frequency pushing (-7.59 GHz/V of vpl at the lock point)
-times the lines' noise from `.noise`. Before, it read them from a held stage at its static output,
-where the replica cancels a bias move that the moving ring follows, and that reading gave 5.75 ps
-of the 8.01 ps that the CI run printed (`doc/notes/jitter-budget.md`). vpl alone gives 20.34 ps,
-from the replica's load flicker and its current sinks, so the row waits on the replica
-(`doc/notes/jitter-dco-flicker.md`).
+The jitter estimate is 9.98 ps at typical, within the specification's 10 ps: the bias lines
+8.21 ps, DCO white 5.27 ps, detector 0.83 ps and sigma-delta 1.60 ps. The bench reads the bias
+lines by the ring's own frequency pushing (-7.65 GHz/V of vpl at the lock point) times the lines'
+noise from `.noise`. Before, it read them from a held stage at its static output, where the replica
+cancels a bias move that the moving ring follows, and that reading gave 5.75 ps of the 8.01 ps that
+the CI run printed (`doc/notes/jitter-budget.md`). Read correctly, the cut gave 20.58 ps, nearly
+all of it the replica's load flicker and its reference branch on vpl. The replica is now eight half
+stages wide, its amplifier's gate is filtered and the bias cell's mirror gate carries a capacitor,
+which costs the DCO 2.49 mW at typical and 5.40 mW at fast (`doc/notes/jitter-dco-flicker.md`).
+What remains of the bias lines is the replica's load and the DAC's own code and static paths.
 
 The loop bench now steps the reference's edges 40 ps late from the transistor run's third compare
 and runs 14 cycles, and the model is stepped the same way from the transistor run's own band,
@@ -117,9 +119,8 @@ repair has a logic bench case that failed on a scratch copy without it
 (`doc/notes/logic-sequencer.md`, `doc/notes/logic-band-move.md`,
 `doc/notes/model-lock-detect-noise.md`).
 
-Still open in this part of the work, each in `signoff/pending`: the jitter row, a planted circuit
-slip that moves a row of the model (the filter capacitors tied to the unfiltered side read 23.65 ps
-against 20.58 ps, but the row misses without them), the transistor run of the bias start-up, the restart run on the analog top
+Still open in this part of the work, each in `signoff/pending`: a planted circuit slip that moves
+a row of the model, the transistor run of the bias start-up, the restart run on the analog top
 (its deck has no operating point without the shunt yet), the single long loop run on the cut, the
 model's DCO walk at slow (1.07% and 1.24% low in two bands), and the detector decks' own 1 Tohm
 node shunt.
@@ -163,7 +164,8 @@ the locked rows, so the three loop runs start first, and every other command ben
 
 Bench jitter now adds four DCO transients for the lines' pushing, two side by side, and the noise
 deck has lost its per-line runs. By `signoff sim` at typical the bench took 16.7 core-minutes on
-commit aacda7e against 10.9 on commit 0944a42, both beside another bench's runs.
+commit aacda7e against 10.9 on commit 0944a42, both beside another bench's runs. On commit adee5f1, with its lock point deck back on the default solver (KLU found no
+operating point there), it took 10.1 core-minutes beside a dco run.
 
 The loop run grew by four transistor cycles for the 40 ps phase step, and bench model by its
 second noise point, so CI on the second cut is expected to run well past the 45 minutes planned

@@ -104,3 +104,17 @@ on commit 245a154 and 1.5 and 2.5 ns after Q on the first cut. Part of the diffe
 buffers (one more gate between the bank and the switches), and the 245a154 run read copies whose
 vpl was still settling. The 0.7 ns is not met. The model's time constant has not been refitted on
 this cut here; bench model fits it from its own walk.
+
+## With the wide replica
+
+The replica eight half stages wide (see the note on DCO flicker) has eight times the load's gm on
+the same vpl, so its loop moves vpl faster, even though vtail now drives four more stages' worth of
+code tails. The same hand run of a copy of benches/dco_carry.sp (256 to 288 at band 6, typical,
+schematic, on the cells of commit 084574d, the step 1.52% of frequency) gives:
+
+| End of the output period after the clock edge (ns) | 1.37 | 1.96 | 2.55 | 3.14 | 3.73 | 4.32 | 4.91 |
+|---|---|---|---|---|---|---|---|
+| share of the step | 0.10 | 0.44 | 0.75 | 0.90 | 0.95 | 0.97 | 0.98 |
+
+The step reaches 63% about 2.3 ns and 90% about 3.1 ns after the clock edge, against 3.0 and 4.4 ns
+before. The 0.7 ns is still not met.

@@ -12,3 +12,10 @@ cascode hides the wide sink from vpl. The settling time constant dropped to abou
 A cascode gated from vtail then gave a swing that moved with the band (rep at 1.28 to 1.34 V
 against a 1.5 V reference), because the two weak-inversion sinks saw different drain voltages.
 Both sinks are now cascoded from the same bias, and rep sits within 40 mV of the reference.
+
+The replica is now eight half stages wide, because its load's flicker reaches vpl one for one and
+set most of the ring's bias noise (see the note on DCO flicker). The amplifier keeps its 47 uA, its
+common-gate pair is four times wider, and the pair's gate comes through 25 kOhm and 8.3 pF. That
+gate carries no code step, so the filter takes the reference branch's noise off rep without
+slowing the loop. With eight times the load's gm on vpl the loop is faster, and a 32-code step
+reaches 90% about 1.3 ns sooner than before (see the note on the code step).

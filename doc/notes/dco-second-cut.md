@@ -295,5 +295,46 @@ stage. Read by the ring's own pushing (commit aacda7e) the cut gives 20.58 ps ag
 specification's 10 ps, nearly all of it from vpl (see the jitter note and the note on DCO flicker). `doc/plots/dco_tuning.png` is made from
 the typical run's tuning curve by `tools/plot_dco.py`.
 
+### With the wide replica
+
+The replica is now eight half stages wide, its common-gate pair four times wider, the amplifier's
+gate filtered by 25 kOhm and 8.3 pF, and the bias cell's mirror gate carries 8.3 pF (the note on
+DCO flicker gives the reasons and the jitter). `signoff sim signoff/rufous_tick.toml dco --corner X`
+on commit 084574d (schematic):
+
+| Row | Typical | Slow | Fast | Status |
+|---|---|---|---|---|
+| out_min (GHz) | 0.501 | 0.346 | 0.762 | met |
+| out_max (GHz) | 2.247 | 1.647 | 3.160 | met |
+| band_overlap, worst pair (%) | 29.8 | 34.0 | 26.0 | met |
+| code_margin | 148.9 | 64.4 | 56.6 | met |
+| DAC carry steps (LSB) | 1.019 to 1.064 | 1.027 to 1.073 | 1.007 to 1.061 | |
+| carry_kick (ps; up, down) | 2.41 (-2.41, +1.11), band 6 | 3.10 (-3.10, +1.77), band 7 | 1.53 (-1.08, +1.53), band 3 | met |
+| drift_reserve (codes) | -301.9 | -377.1 | -328.5 | missed |
+| lock point N = 8, N = 16 | band 2 code 148.9, band 6 code 160.6 | band 4 code 201.5, band 7 code 446.6 | band 0 code 80.4, band 3 code 454.4 | |
+| CPU (core-minutes) | 6.7 | 6.7 | 8.2 | |
+
+The ring runs about 0.5% slower at a given code, because the wider replica holds rep about 3 mV
+lower (1.392 against 1.396 V at the typical lock point in the jitter bench's noise deck), so every
+lock point moved up by 6 to 14 codes. At fast that takes 7.5 codes off the code
+margin, which keeps 24.6 codes above the row. The slow corner's carry kick grew from 2.38 to 3.10 ps.
+The first runs of this design stopped on the operating points of two point decks at 125 C and
+1.71 V, which now run on the default solver (see the note on the loop's CPU time).
+
+The DCO's current from vdd_cml at its N = 16 lock point (operating point of a held DCO on its own
+supply, the bias cell apart, hand runs on the cells of commit 084574d against those of commit
+0c5b498):
+
+| Corner, lock point | Before | Wide replica | Added |
+|---|---|---|---|
+| typical, band 6, code 161 | 2.442 mA, 4.40 mW | 3.823 mA, 6.88 mW | 2.49 mW |
+| slow (1.71 V, 125 C), band 7, code 447 | 3.057 mA, 5.23 mW | 4.816 mA, 8.24 mW | 3.01 mW |
+| fast (1.89 V, -40 C), band 3, code 454 | 4.966 mA, 9.39 mW | 7.826 mA, 14.79 mW | 5.40 mW |
+
+The DCO stays within the plan's 7 mW at typical, and the loop's power comes to about 13.3 mW at
+typical and 23.1 mW at fast (the transistor run's 10.81 and 17.74 mW plus the table's difference,
+not a new loop run), against the 16 mW planned. The specification's 30 mW at typical is not at
+risk from this.
+
 A transistor run of the DCO from the supplies rising through the bias start-up, which would show
 when vstat settles against the sequencer's bias wait, was not built in this work.

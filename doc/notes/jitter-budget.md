@@ -257,6 +257,12 @@ The filter slip on the same bench reads 23.65 ps. It is a scratch clone of commi
 4.83 ps, vpl alone 26.03 ps) and 670 Hz/rtHz at 1 MHz. The bench now sees the slip, 3.1 ps above
 the clean design, but the clean design already misses the row, so the row cannot catch it.
 
+With the wide replica (commit 084574d, 9.98 ps clean) the same slip reads 13.69 ps: bias lines
+12.57 ps (vstat alone 3.67 ps, vpl alone 16.29 ps), white 4.97 ps (scratch clone, `patch -p1` of
+`tests/faults/filter_caps_on_diode.patch`, `make all`, bench jitter at typical, schematic, 11.4
+core-minutes). The row catches it, so it stands as the configuration's circuit fault on the jitter
+row.
+
 The stage's own devices are still read by the held stage. A load's own flicker acts on the ring
 through its conductance as vpl's does, so the load term may read low in the same way; that was not
 traced.

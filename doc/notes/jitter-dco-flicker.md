@@ -80,9 +80,7 @@ the bias cell's resistor and PMOS add most of the rest. The sinks are white to t
 most of their part lies above the loop's 4.3 MHz, where the loop removes nothing. vpl carries only 3 um by 3 um of cap_cmim and 20 fF.
 The static line, filtered or not, is a small part (vstat alone 2.24 ps).
 
-Not fixed in this work. The fixes are in the replica: a load with several times the gate area (its
-flicker goes as one over the area), quieter sinks, and a filter on vpl inside the replica's loop
-with its stability checked, or less pushing per volt of vpl. Each needs the dco bench's rows again.
+The fixes are in the replica, and the next section takes them.
 
 ## The replica's own noise
 
@@ -138,4 +136,12 @@ Every figure is from the schematic. Bench jitter and bench dco are `signoff sim`
 
 | Attempt (commit) | Change | Bench jitter, typical | Bench dco |
 |---|---|---|---|
-| 1 (adee5f1, start values b317911) | replica eight half stages wide (load 32 um, tails, segments and cascode eight times, four emitters), common-gate pair 32 um, amplifier gate through 25 kOhm and 8.3 pF, 8.3 pF on the bias cell's pg | 9.978 ps: bias lines 8.21, white 5.27, detector 0.83, sigma-delta 1.60 (lock point band 6, code 159) | see the DCO note |
+| 1 (adee5f1; dco bench on 084574d, whose only further change is the point decks' solver) | replica eight half stages wide (load 32 um, tails, segments and cascode eight times, four emitters), common-gate pair 32 um, amplifier gate through 25 kOhm and 8.3 pF, 8.3 pF on the bias cell's pg | 9.978 ps: bias lines 8.21, white 5.27, stage loads 1.02, detector 0.83, sigma-delta 1.60 (lock point band 6, code 159, 10.1 core-minutes) | every row met at three corners: code_margin 148.9, 64.4 and 56.6, carry_kick 2.41, 3.10 and 1.53 ps, out_min 0.501, 0.346 and 0.762 GHz, out_max 2.247, 1.647 and 3.160 GHz, band_overlap 29.8, 34.0 and 26.0% at typical, slow and fast |
+
+Attempt 1 meets the specification's 10 ps by 0.02 ps and is kept. The 7 ps stretch goal is
+missed. The DCO draws 2.49 mW more at typical, 3.01 mW at slow and 5.40 mW at fast (the DCO note
+has the table), which puts the loop near 13.3 mW at typical and 23.1 mW at fast against the 16 mW
+planned. The bias lines now read 8.21 ps, of which vpl alone 10.09 ps, and at 1 MHz they give the
+ring 243 Hz/rtHz against 564. The detector's part fell from 2.01 to 0.83 ps because it is iterated
+on the total. The white part rose from 5.17 to 5.27 ps, with Gamma rms 0.546 against 0.531 at
+the new lock code (159 against 149).
