@@ -90,6 +90,9 @@ all of it the replica's load flicker and its reference branch on vpl. The replic
 stages wide, its amplifier's gate is filtered and the bias cell's mirror gate carries a capacitor,
 which costs the DCO 2.49 mW at typical and 5.40 mW at fast (`doc/notes/jitter-dco-flicker.md`).
 What remains of the bias lines is the replica's load and the DAC's own code and static paths.
+The configuration's circuit fault ties the static line's filter capacitors to the diode's side of
+the filter resistor (`tests/faults/filter_caps_on_diode.patch`), which reads 13.69 ps and fails
+the jitter row (scratch clone of commit 084574d, bench jitter at typical).
 
 The loop bench now steps the reference's edges 40 ps late from the transistor run's third compare
 and runs 14 cycles, and the model is stepped the same way from the transistor run's own band,
@@ -119,8 +122,8 @@ repair has a logic bench case that failed on a scratch copy without it
 (`doc/notes/logic-sequencer.md`, `doc/notes/logic-band-move.md`,
 `doc/notes/model-lock-detect-noise.md`).
 
-Still open in this part of the work, each in `signoff/pending`: a planted circuit slip that moves
-a row of the model, the transistor run of the bias start-up, the restart run on the analog top
+Still open in this part of the work, each in `signoff/pending`: the bias cell's start-up, 1.0 to
+3.6 us slower since its mirror gate carries the capacitor, the transistor run of the bias start-up, the restart run on the analog top
 (its deck has no operating point without the shunt yet), the single long loop run on the cut, the
 model's DCO walk at slow (1.07% and 1.24% low in two bands), and the detector decks' own 1 Tohm
 node shunt.

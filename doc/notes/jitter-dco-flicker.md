@@ -143,5 +143,6 @@ missed. The DCO draws 2.49 mW more at typical, 3.01 mW at slow and 5.40 mW at fa
 has the table), which puts the loop near 13.3 mW at typical and 23.1 mW at fast against the 16 mW
 planned. The bias lines now read 8.21 ps, of which vpl alone 10.09 ps, and at 1 MHz they give the
 ring 243 Hz/rtHz against 564. The detector's part fell from 2.01 to 0.83 ps because it is iterated
-on the total. The white part rose from 5.17 to 5.27 ps, with Gamma rms 0.546 against 0.531 at
+on the total. The capacitor on pg costs the bias cell 1.0 to 3.6 us of start-up after the
+supply ramp (see the note on the bias cell's start), which is open. The white part rose from 5.17 to 5.27 ps, with Gamma rms 0.546 against 0.531 at
 the new lock code (159 against 149).
