@@ -128,3 +128,9 @@ C {sg13g2_pr/cap_cmim.sym} 1200 320 0 0 {name=CPG w=74.3u l=74.3u model=cap_cmim
 C {lab_pin.sym} 1200 290 0 0 {name=l69 lab=vdd_cml}
 C {lab_pin.sym} 1200 350 0 0 {name=l70 lab=pg}
 T {8.3 pF across the mirror's VSG: takes the loop's noise off every output above a few MHz and moves no current} 1140 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 320 0 0 {name=MS4 l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 290 0 0 {name=l71 lab=pg}
+C {lab_pin.sym} 1380 320 0 0 {name=l72 lab=st}
+C {lab_pin.sym} 1420 350 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 1420 320 0 0 {name=l74 lab=vss}
+T {hv: pulls pg and its capacitor down while st is high, so the cell starts within the supply ramp} 1340 365 0 0 0.15 0.15 {}
