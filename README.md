@@ -74,7 +74,7 @@ reason.
 | acq_bandwidth | at most 10 MHz | 7.44 | 8.31 | 6.10 | model with the DCO's white jitter, fitted loop | met |
 | gear_ratio | at most 0.8 | 0.573 | 0.555 | 0.586 | model with the DCO's white jitter, fitted loop | met |
 | cold_start (stretch, slowest of five seeds) | | 190.0 us | 188.9 us | 187.7 us | model | printed |
-| jitter (estimate) | at most 10 ps rms | 9.98 | | | estimate from .noise, the ISF, the bias lines' pushing and the linear loop, bench jitter by `signoff sim` on commit adee5f1 | met |
+| jitter (estimate) | at most 10 ps rms | 9.98 | | | estimate from .noise, the ISF, the bias lines' pushing and the linear loop, bench jitter by `signoff sim` on commits adee5f1 and 81dd6f4 | met |
 | jitter_stretch (estimate) | at most 7 ps rms | 9.98 | | | the same run | printed |
 | logic_failures, logic_cases | 0, at least 6 | 0, 29 | | | logic bench around the model, Verilator, Icarus and Yosys, CI run | met |
 | loop power (half of the 30 mW goal) | | 10.81 mW | 10.44 mW | 17.74 mW | transistor run, every block | goal open |
@@ -122,8 +122,8 @@ repair has a logic bench case that failed on a scratch copy without it
 (`doc/notes/logic-sequencer.md`, `doc/notes/logic-band-move.md`,
 `doc/notes/model-lock-detect-noise.md`).
 
-Still open in this part of the work, each in `signoff/pending`: the bias cell's start-up, 1.0 to
-3.6 us slower since its mirror gate carries the capacitor, the transistor run of the bias start-up, the restart run on the analog top
+Still open in this part of the work, each in `signoff/pending`: the bias cell's start-up, 0.2 to
+1.5 us past the supply ramp since its mirror gate carries the capacitor, the transistor run of the bias start-up, the restart run on the analog top
 (its deck has no operating point without the shunt yet), the single long loop run on the cut, the
 model's DCO walk at slow (1.07% and 1.24% low in two bands), and the detector decks' own 1 Tohm
 node shunt.

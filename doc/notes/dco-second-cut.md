@@ -314,6 +314,10 @@ on commit 084574d (schematic):
 | lock point N = 8, N = 16 | band 2 code 148.9, band 6 code 160.6 | band 4 code 201.5, band 7 code 446.6 | band 0 code 80.4, band 3 code 454.4 | |
 | CPU (core-minutes) | 6.7 | 6.7 | 8.2 | |
 
+On commit 81dd6f4, which adds the bias cell's start-up pull-down on pg (off in operation), the
+three runs give the same figures to the digits shown, except the carry kick at fast (1.50 ps) and
+drift_reserve at fast (-328.4), with 6.7, 6.0 and 8.1 core-minutes.
+
 The ring runs about 0.5% slower at a given code, because the wider replica holds rep about 3 mV
 lower (1.392 against 1.396 V at the typical lock point in the jitter bench's noise deck), so every
 lock point moved up by 6 to 14 codes. At fast that takes 7.5 codes off the code

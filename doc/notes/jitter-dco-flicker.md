@@ -137,12 +137,14 @@ Every figure is from the schematic. Bench jitter and bench dco are `signoff sim`
 | Attempt (commit) | Change | Bench jitter, typical | Bench dco |
 |---|---|---|---|
 | 1 (adee5f1; dco bench on 084574d, whose only further change is the point decks' solver) | replica eight half stages wide (load 32 um, tails, segments and cascode eight times, four emitters), common-gate pair 32 um, amplifier gate through 25 kOhm and 8.3 pF, 8.3 pF on the bias cell's pg | 9.978 ps: bias lines 8.21, white 5.27, stage loads 1.02, detector 0.83, sigma-delta 1.60 (lock point band 6, code 159, 10.1 core-minutes) | every row met at three corners: code_margin 148.9, 64.4 and 56.6, carry_kick 2.41, 3.10 and 1.53 ps, out_min 0.501, 0.346 and 0.762 GHz, out_max 2.247, 1.647 and 3.160 GHz, band_overlap 29.8, 34.0 and 26.0% at typical, slow and fast |
+| 2 (81dd6f4) | attempt 1 and an hv NMOS (16 um by 0.45 um) pulling the bias cell's pg down while st is high, because the capacitor on pg had slowed the cell's start-up | 9.978 ps, the same parts (10.9 core-minutes) | every row met at three corners with the same figures but the carry kick at fast, 1.50 ps |
 
-Attempt 1 meets the specification's 10 ps by 0.02 ps and is kept. The 7 ps stretch goal is
-missed. The DCO draws 2.49 mW more at typical, 3.01 mW at slow and 5.40 mW at fast (the DCO note
+Attempt 1 meets the specification's 10 ps by 0.02 ps, and attempt 2, which leaves the noise and
+every operating point alone, is the one kept. The 7 ps stretch goal is missed. The DCO draws 2.49 mW more at typical, 3.01 mW at slow and 5.40 mW at fast (the DCO note
 has the table), which puts the loop near 13.3 mW at typical and 23.1 mW at fast against the 16 mW
 planned. The bias lines now read 8.21 ps, of which vpl alone 10.09 ps, and at 1 MHz they give the
 ring 243 Hz/rtHz against 564. The detector's part fell from 2.01 to 0.83 ps because it is iterated
-on the total. The capacitor on pg costs the bias cell 1.0 to 3.6 us of start-up after the
-supply ramp (see the note on the bias cell's start), which is open. The white part rose from 5.17 to 5.27 ps, with Gamma rms 0.546 against 0.531 at
+on the total. The capacitor on pg slowed the bias cell's start-up by 1.0 to 3.6 us after the
+supply ramp. Attempt 2 adds a pull-down on pg during start-up, which leaves 0.2 to 1.5 us (see the
+note on the bias cell's start). The white part rose from 5.17 to 5.27 ps, with Gamma rms 0.546 against 0.531 at
 the new lock code (159 against 149).
