@@ -92,7 +92,7 @@ which costs the DCO 2.49 mW at typical and 5.40 mW at fast (`doc/notes/jitter-dc
 What remains of the bias lines is the replica's load and the DAC's own code and static paths.
 The configuration's circuit fault ties the static line's filter capacitors to the diode's side of
 the filter resistor (`tests/faults/filter_caps_on_diode.patch`), which reads 13.69 ps and fails
-the jitter row (scratch clone of commit 084574d, bench jitter at typical).
+the jitter row (scratch clones of commits 084574d and cb2cc7c, bench jitter at typical).
 
 The loop bench now steps the reference's edges 40 ps late from the transistor run's third compare
 and runs 14 cycles, and the model is stepped the same way from the transistor run's own band,

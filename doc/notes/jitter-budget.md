@@ -260,7 +260,8 @@ the clean design, but the clean design already misses the row, so the row cannot
 With the wide replica (commit 084574d, 9.98 ps clean) the same slip reads 13.69 ps: bias lines
 12.57 ps (vstat alone 3.67 ps, vpl alone 16.29 ps), white 4.97 ps (scratch clone, `patch -p1` of
 `tests/faults/filter_caps_on_diode.patch`, `make all`, bench jitter at typical, schematic, 11.4
-core-minutes). The row catches it, so it stands as the configuration's circuit fault on the jitter
+core-minutes), and 13.69 ps again on commit cb2cc7c with the bias cell's start-up pull-down. The
+row catches it, so it stands as the configuration's circuit fault on the jitter
 row.
 
 The stage's own devices are still read by the held stage. A load's own flicker acts on the ring

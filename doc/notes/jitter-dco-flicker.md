@@ -107,24 +107,26 @@ can take it out. What the replica adds on its own is its load, its reference bra
 amplifier. We weighed each remedy with the same hand runs before touching the cells (ideal
 capacitors and resistors in all but the last row):
 
-| Change (cumulative where marked) | Bias lines, ps rms |
+| Change | Bias lines, ps rms |
 |---|---|
 | none | 19.71 |
 | 20 pF from the amplifier's gate to vdd_cml | 16.75 |
 | 10 pF from the bias cell's mirror gate (pg) to vdd_cml | 17.82 |
-| replica four times wide, with the 20 pF | 10.85 |
-| and the 10 pF on pg | 9.75 |
-| replica eight times wide instead | 8.43 |
-| the static path of the DAC four times wide as well | 8.64 against 8.74 without |
-| the replica's common-gate pair four times wide | 8.15 |
-| the gate capacitor as 25 kOhm and 8.3 pF, 8.3 pF on pg | 8.04 |
-| the same with the kit's rppd and cap_cmim (attempt 1 below) | 8.07 |
+| replica four times wide and the 20 pF | 10.85 |
+| replica four times wide, the 20 pF and the 10 pF | 9.75 |
+| replica eight times wide, the 20 pF and the 10 pF | 8.43 |
+| replica eight times wide, the gate through 100 kOhm and 3.3 pF, 5 pF on pg | 8.74 |
+| the same and the DAC's static path four times wide | 8.64 |
+| the same and the replica's common-gate pair four times wide | 8.15 |
+| replica and pair as above, the gate through 25 kOhm and 8.3 pF, 10 pF on pg | 8.04 |
+| the same without the capacitor on pg | 8.97 |
+| the same with 8.3 pF on pg, the kit's rppd and cap_cmim (attempt 1 below) | 8.07 |
 
 The gate of the amplifier takes no current and no code step moves it, so a filter there costs the
 replica loop nothing, while a filter on vpl itself would sit in the code path. The time constant
 is kept near the static line's 0.33 us, so the sequencer's bias wait covers it. The capacitor on
 pg moves no current either, so no block's bias changes. The static path of the DAC was left alone,
-because four times its current gave 0.1 ps.
+because four times its current gave 0.1 ps. Without the capacitor on pg the row would miss.
 
 What is left is the replica's load (4.3 ps at eight half stages, its flicker going as one over the
 width) and the DAC's own code and static paths (about 5 ps together), which set the floor of this
@@ -140,11 +142,13 @@ Every figure is from the schematic. Bench jitter and bench dco are `signoff sim`
 | 2 (81dd6f4) | attempt 1 and an hv NMOS (16 um by 0.45 um) pulling the bias cell's pg down while st is high, because the capacitor on pg had slowed the cell's start-up | 9.978 ps, the same parts (10.9 core-minutes) | every row met at three corners with the same figures but the carry kick at fast, 1.50 ps |
 
 Attempt 1 meets the specification's 10 ps by 0.02 ps, and attempt 2, which leaves the noise and
-every operating point alone, is the one kept. The 7 ps stretch goal is missed. The DCO draws 2.49 mW more at typical, 3.01 mW at slow and 5.40 mW at fast (the DCO note
-has the table), which puts the loop near 13.3 mW at typical and 23.1 mW at fast against the 16 mW
-planned. The bias lines now read 8.21 ps, of which vpl alone 10.09 ps, and at 1 MHz they give the
-ring 243 Hz/rtHz against 564. The detector's part fell from 2.01 to 0.83 ps because it is iterated
-on the total. The capacitor on pg slowed the bias cell's start-up by 1.0 to 3.6 us after the
-supply ramp. Attempt 2 adds a pull-down on pg during start-up, which leaves 0.2 to 1.5 us (see the
-note on the bias cell's start). The white part rose from 5.17 to 5.27 ps, with Gamma rms 0.546 against 0.531 at
-the new lock code (159 against 149).
+every operating point alone, is the one kept. The 7 ps stretch goal is missed.
+
+The DCO draws 2.49 mW more at typical, 3.01 mW at slow and 5.40 mW at fast (the DCO note has the
+table), which puts the loop near 13.3 mW at typical and 23.1 mW at fast against the 16 mW planned.
+The bias lines now read 8.21 ps, of which vpl alone 10.09 ps, and at 1 MHz they give the ring
+243 Hz/rtHz against 564. The detector's part fell from 2.01 to 0.83 ps because it is iterated on
+the total. The white part rose from 5.17 to 5.27 ps, with Gamma rms 0.546 against 0.531 at the new
+lock code (159 against 149). The capacitor on pg slowed the bias cell's start-up by 1.0 to 3.6 us
+after the supply ramp, and attempt 2's pull-down on pg during start-up leaves 0.2 to 1.5 us (see
+the note on the bias cell's start).
