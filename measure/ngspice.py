@@ -66,12 +66,39 @@ def deck(name, header, netlist, params=None, sources=None, control=None):
     return text
 
 
+KLU_OPTION = re.compile(r"^(\.options?\b[^\n]*?)[ \t]+klu\b", re.IGNORECASE | re.MULTILINE)
+NO_OPERATING_POINT = re.compile(r"op failed|singular matrix", re.IGNORECASE)
+
+
+def without_klu(deck_text):
+    """The deck on ngspice's default solver: klu dropped from its .option line, which must hold it."""
+    text, count = KLU_OPTION.subn(r"\1", deck_text)
+    if count != 1:
+        raise ValueError(f"the deck has {count} .option lines with klu, not one")
+    return re.sub(r"^\.options?[ \t]*$", "* klu dropped", text, flags=re.IGNORECASE | re.MULTILINE)
+
+
 def run(deck_text, folder, name):
     """Write folder/name.sp, run ngspice in batch mode there, and return its log.
 
     The run is bounded by its own transient length and ngspice's step and iteration limits, never
     by the clock, so that a loaded machine gives the same result as an idle one.
+
+    KLU finds an operating point only where Newton's first attempt converges, and stops on a
+    singular matrix where gmin or source stepping is needed. A deck on KLU that stops on its
+    operating point therefore runs once more on the default solver, as folder/name_sparse.sp.
     """
+    try:
+        return run_once(deck_text, folder, name)
+    except RuntimeError as error:
+        if not (KLU_OPTION.search(deck_text) and NO_OPERATING_POINT.search(str(error))):
+            raise
+        print(f"ngspice: {name} found no operating point with KLU ({error}); run again on the default solver",
+              flush=True)
+        return run_once(without_klu(deck_text), folder, f"{name}_sparse")
+
+
+def run_once(deck_text, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
