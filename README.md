@@ -122,23 +122,19 @@ repair has a logic bench case that failed on a scratch copy without it
 (`doc/notes/logic-sequencer.md`, `doc/notes/logic-band-move.md`,
 `doc/notes/model-lock-detect-noise.md`).
 
-<<<<<<< ours
 The wait is enough at typical. In `make bias-startup` (commit 992dd18, schematic) the supplies rise
 in 0.5 us, and when the first band count opens the static line is 0.226% below its settled value
 and the ring runs 0.30% slow. The line settles with about 0.45 us rather than the filter's
 0.33 us, because the static diode's own resistance sits in series with the filter, so that wait
 of 264 cycles was about six real time constants; the sequencer now takes the measured 0.45 us, so
-the wait is 360 cycles (`doc/notes/bias-startup.md`).
+the wait is 360 cycles (`doc/notes/bias-startup.md`). That run holds the bias cell before its
+mirror gate took 8.3 pF for the jitter, which starts 0.2 to 1.5 us later, and it has not been
+repeated on the present cell.
 
-Still open in this part of the work, each in `signoff/pending`: the jitter row, a planted circuit
-slip that moves a row of the model (the filter capacitors tied to the unfiltered side read 23.65 ps
-against 20.58 ps, but the row misses without them), the restart run on the analog top
-=======
 Still open in this part of the work, each in `signoff/pending`: the bias cell's start-up, 0.2 to
-1.5 us past the supply ramp since its mirror gate carries the capacitor, the transistor run of the bias start-up, the restart run on the analog top
->>>>>>> theirs
-(its deck has no operating point without the shunt yet), the single long loop run on the cut, the
-model's DCO walk at slow (1.07% and 1.24% low in two bands), and the detector decks' own 1 Tohm
+1.5 us past the supply ramp since its mirror gate carries the capacitor, the bias start-up run on
+that cell, the restart run on the analog top
+(its deck has no operating point without the shunt yet), the model's DCO walk at slow (1.07% and 1.24% low in two bands), and the detector decks' own 1 Tohm
 node shunt.
 
 ## Set-up and use
