@@ -36,71 +36,65 @@ The DCO's second cut is in the design: each stage tail is split into a static pa
 10 kOhm and 33 pF filter (corner near 0.48 MHz) on the static line, and a code part on its own
 small diode, the tails and mirrors are cascoded, the loads are twice the minimum length, and every
 DAC switch is driven by a kit buffer sized with it, so all bits switch together
-(`doc/notes/dco-second-cut.md`). No deck that holds the DCO carries a global node shunt any more;
-their operating points come from start values on named nodes, and the loop bench's transistor
-run falls back on start values written by ngspice from its own preset fit deck where the typed
-ones miss (`doc/notes/loop-operating-point.md`).
+(`doc/notes/dco-second-cut.md`). The swing replica is eight half stages wide with its amplifier's
+gate filtered, and the bias cell's mirror gate carries 8.3 pF, because the ring's frequency follows
+the bias lines' noise (`doc/notes/jitter-dco-flicker.md`). No deck that holds the DCO carries a
+global node shunt; their operating points come from start values on named nodes, and the loop
+bench's transistor run falls back on start values written by ngspice from its own preset fit deck
+where the typed ones miss (`doc/notes/loop-operating-point.md`).
 
 Every figure below is from the schematics with estimated wire loads; there is no layout yet.
-"CI run" is the clean-clone run of commit 7b731c6 (`bash .ci/run` with an empty HOME), which was
-stopped by hand after 57 minutes because bench model had timed out at its 45 minutes at every
-corner and the loop run at typical had stopped on its operating point (both since repaired, see
-below), so that run gave no verdict. "settling run" and "transistor run" are the two runs of the
-loop bench (`doc/notes/loop-cpu-time.md`), and "model" means the real-number model fitted on the
-schematics at that corner by the bench itself. Every loop and detector figure is taken at the
-keeper code that the logic's calibration picks around the model fitted at that corner (8, 10 and 7
-at typical, slow and fast in the CI run). A row marked open stands in `signoff/pending` with its
-reason.
+"CI run" is the clean-clone run of commit b60971e (`bash .ci/run` with an empty HOME, 3043 s,
+SIGNOFF OPEN, every failure on the pending list, the circuit fault caught). "settling run" and
+"transistor run" are the two runs of the loop bench (`doc/notes/loop-cpu-time.md`), and "model"
+means the real-number model fitted on the schematics at that corner by the bench itself. Every loop
+and detector figure is taken at the keeper code that the logic's calibration picks around the model
+fitted at that corner (8, 11 and 7 at typical, slow and fast). A row marked open stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| out_min | at most 0.8 GHz | 0.507 | 0.350 | 0.767 | bench dco, CI run | met |
-| out_max | at least 1.6 GHz | 2.255 | 1.650 | 3.169 | bench dco, CI run | met |
-| band_overlap (worst pair) | at least 20% | 29.8 | 34.0 | 26.1 | bench dco, CI run | met |
-| code_margin | at least 32 | 137.8 | 70.2 | 64.1 | bench dco, CI run | met |
-| carry_kick | at most 5 ps | 2.52 | 2.38 | 1.80 | bench dco, CI run | met |
-| drift_reserve (project row) | at least 0 codes | -317 | -386 | -341 | bench dco, CI run | open |
-| divider_count | 0 | 0 | 0 | 0 | bench divider, CI run | met |
-| pd_offset (30 samples, keeper code 8) | at most 12 ps | 9.13 worst | | | bench pd_offset with mismatch, CI run | met |
-| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.37 to 8.11 (code 8) | 7.82 to 8.58 (code 10) | 7.21 to 8.00 (code 7) | bench pd, CI run | met |
-| lock_typical, lock | at least 20 cycles | 47 | 46 | 47 | settling run: schematic detector, DCO fitted, exact divider; CI run (slow, fast), typical by `signoff sim` on commit 0bac868, through the operating-point fallback | met |
-| start_error | at least 40 ps | 49.9 | 54.0 | 48.1 | settling run | met |
+| out_min | at most 0.8 GHz | 0.501 | 0.346 | 0.762 | bench dco | met |
+| out_max | at least 1.6 GHz | 2.247 | 1.647 | 3.160 | bench dco | met |
+| band_overlap (worst pair) | at least 20% | 29.8 | 33.9 | 26.0 | bench dco | met |
+| code_margin | at least 32 | 148.9 | 64.4 | 56.6 | bench dco | met |
+| carry_kick | at most 5 ps | 2.41 | 3.10 | 1.51 | bench dco | met |
+| drift_reserve (project row) | at least 0 codes | -302 | -377 | -328 | bench dco | open |
+| divider_count | 0 | 0 | 0 | 0 | bench divider | met |
+| pd_offset (30 samples, keeper code 8) | at most 12 ps | 9.13 worst | | | bench pd_offset with mismatch | met |
+| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.37 to 8.11 (code 8) | 7.04 to 7.74 (code 11) | 7.21 to 8.00 (code 7) | bench pd | met |
+| lock_typical, lock | at least 20 cycles | 47 | 43 | 46 | settling run: schematic detector, DCO fitted, exact divider | met |
+| start_error | at least 40 ps | 52.2 | 53.5 | 53.8 | settling run | met |
 | count_errors | 0 | 0 | 0 | 0 | transistor run: every block | met |
 | sign_errors | 0 | 0 | 0 | 0 | transistor run, judged on the filter's move | met |
-| period_jitter | at most 15 ps, in lock | 1.85 | 1.58 | 1.47 | transistor run, noiseless | met |
-| model_agreement | at most 20% | 13.4 | 41.0 | 33.3 | model stepped 40 ps from the transistor run's state | open |
-| retarget | at most 2 us | 1.025 | 1.185 | 0.815 | model; bench model by `signoff sim` on commit aac17fe (typical, slow) and 53bf5f8 (fast) | met |
-| retarget_drift | at most 2 us | 1.045 | 1.205 | 0.925 | model, the same runs | met |
-| acq_bandwidth | at most 10 MHz | 7.44 | 8.31 | 6.10 | model with the DCO's white jitter, fitted loop | met |
-| gear_ratio | at most 0.8 | 0.573 | 0.555 | 0.586 | model with the DCO's white jitter, fitted loop | met |
-| cold_start (stretch, slowest of five seeds) | | 190.0 us | 188.9 us | 187.7 us | model | printed |
-| jitter (estimate) | at most 10 ps rms | 9.98 | | | estimate from .noise, the ISF, the bias lines' pushing and the linear loop, bench jitter by `signoff sim` on commits adee5f1 and 81dd6f4 | met |
+| period_jitter | at most 15 ps, in lock | 1.79 | 1.83 | 1.69 | transistor run, noiseless | met |
+| model_agreement | at most 20% | 10.9 | 22.2 | 9.6 | model stepped 40 ps from the transistor run's state | open |
+| retarget | at most 2 us | 0.955 | 1.055 | 0.795 | model | met |
+| retarget_drift | at most 2 us | 0.875 | 1.065 | 0.785 | model | met |
+| acq_bandwidth | at most 10 MHz | 6.70 | 5.38 | 5.44 | model with the DCO's white jitter, fitted loop | met |
+| gear_ratio | at most 0.8 | 0.536 | 0.575 | 0.562 | model with the DCO's white jitter, fitted loop | met |
+| cold_start (stretch, slowest of five seeds) | | 191.1 us | 189.4 us | 188.7 us | model | printed |
+| jitter (estimate) | at most 10 ps rms | 9.98 | | | estimate from .noise, the ISF, the bias lines' pushing and the linear loop, bench jitter | met |
 | jitter_stretch (estimate) | at most 7 ps rms | 9.98 | | | the same run | printed |
-| logic_failures, logic_cases | 0, at least 6 | 0, 29 | | | logic bench around the model, Verilator, Icarus and Yosys, CI run | met |
-| loop power (half of the 30 mW goal) | | 10.81 mW | 10.44 mW | 17.74 mW | transistor run, every block | goal open |
+| logic_failures, logic_cases | 0, at least 6 | 0, 29 | | | logic bench around the model, Verilator, Icarus and Yosys | met |
+| loop power (half of the 30 mW goal) | | 13.33 mW | 13.48 mW | 23.18 mW | transistor run, every block | goal open |
 | duty, flow rows | | | | | not built yet | open |
 
-The jitter estimate is 9.98 ps at typical, within the specification's 10 ps: the bias lines
-8.21 ps, DCO white 5.27 ps, detector 0.83 ps and sigma-delta 1.60 ps. The bench reads the bias
-lines by the ring's own frequency pushing (-7.65 GHz/V of vpl at the lock point) times the lines'
-noise from `.noise`. Before, it read them from a held stage at its static output, where the replica
-cancels a bias move that the moving ring follows, and that reading gave 5.75 ps of the 8.01 ps that
-the CI run printed (`doc/notes/jitter-budget.md`). Read correctly, the cut gave 20.58 ps, nearly
-all of it the replica's load flicker and its reference branch on vpl. The replica is now eight half
-stages wide, its amplifier's gate is filtered and the bias cell's mirror gate carries a capacitor,
-which costs the DCO 2.49 mW at typical and 5.40 mW at fast (`doc/notes/jitter-dco-flicker.md`).
-What remains of the bias lines is the replica's load and the DAC's own code and static paths.
-The configuration's circuit fault ties the static line's filter capacitors to the diode's side of
-the filter resistor (`tests/faults/filter_caps_on_diode.patch`), which reads 13.69 ps and fails
-the jitter row (scratch clones of commits 084574d and cb2cc7c, bench jitter at typical).
+The jitter estimate is 9.98 ps at typical, 0.02 ps under the specification's 10 ps: the bias lines
+8.21 ps, DCO white 5.27 ps, sigma-delta 1.60 ps and detector 0.83 ps (`doc/notes/jitter-budget.md`).
+The bench reads the bias lines by the ring's own frequency pushing (-7.59 GHz/V of vpl at the
+lock point on the narrow replica) times the lines' noise from `.noise`. It read them before from a
+held stage at its static output, where the replica cancels a bias move that the moving ring
+follows, and on the narrow replica that reading gave 8.01 ps where the pushing gives 20.58 ps.
+The wide replica takes most of the replica's load and sink noise off vpl, at 2.5 mW at typical and
+5.4 mW at fast, so the loop now draws 23.2 mW at fast. The planted circuit slip, the static line's
+filter capacitors tied to the unfiltered side, reads 13.69 ps in the CI run's fault check.
 
-The loop bench now steps the reference's edges 40 ps late from the transistor run's third compare
-and runs 14 cycles, and the model is stepped the same way from the transistor run's own band,
-code, frequency and first error. model_agreement fell from about 100% on the old 7 ps start error
-to 13.4% at typical (met there) and 33% to 41% at fast and slow, and it still misses there, because the transistor DCO keeps creeping after the preset
-fit's window, which the model does not carry (`doc/notes/loop-model-agreement.md`).
-
-The model rows come from bench model run by `signoff sim` one corner at a time after the CI run: at typical and slow on commit aac17fe, and at fast on commit 53bf5f8, whose only change for that bench is the count of the noise deck's plots (bench model at fast had stopped on a log line that a note on stderr split). The fits took 24.1, 26.6 and 36.3 core-minutes at typical, slow and fast, against the 10 planned.
+The loop bench steps the reference's edges 40 ps late from the transistor run's third compare and
+runs 14 cycles, and the model is stepped the same way from the transistor run's own band, code,
+frequency and first error. model_agreement reads 10.9% and 9.6% at typical and fast and 22.2% at
+slow in the CI run, so the row stays open at slow, where the transistor DCO keeps creeping after
+the preset fit's window, which the model does not carry (`doc/notes/loop-model-agreement.md`).
 
 The model bench reads the loop's bandwidth by fitting the discrete loop's transfer, with the
 gear's gains, the latency and the code path's settling, and one free detector-gain factor, to
@@ -164,30 +158,29 @@ error, 1.89 ps of period jitter and 10.81 mW; its judge counts 4 sign errors at 
 
 ## CI time
 
-The last clean-clone CI run that finished is that of commit 31c4555 (2307 s on 8 cores, SIGNOFF
-OPEN), on the first-cut DCO. The run of commit 7b731c6, the first with the second cut, was stopped
-by hand after 57 minutes (see Results). Its CPU figures are below, with those of 31c4555; each is
-what the bench prints, measured with the other benches side by side on every core, so each is
-higher than a run alone would give. signoff starts up to eight bench runs at once, in the order of
-the locked rows, so the three loop runs start first, and every other command bench runs at nice 10.
+The clean-clone CI run of commit b60971e took 3043 s on 8 cores (SIGNOFF OPEN): 2635 s for the
+spec check, 362 s for the fault check, which runs bench jitter again on the patched copy, and
+about a minute for the set-up, `make all` and `make test`. That is past the 45 minutes planned for
+today's rows, and stands in `signoff/pending` as `ci_wall_time`. The CPU figures below are what
+each bench prints, measured with the other benches side by side on every core, so each is higher
+than a run alone would give. signoff starts up to eight bench runs at once, in the order of the
+locked rows, so the three loop runs start first, and every other command bench runs at nice 10.
+The run of commit 7b731c6, the first with the second cut, was stopped by hand after 57 minutes;
+the after-stop CI run of commit 0944a42 passed in 3548 s.
 
-| Bench | CPU (core-minutes) typical, slow, fast, 31c4555 | CPU typical, slow, fast, 7b731c6 | Plan (core-minutes, alone) |
-|---|---|---|---|
-| loop (fit, calibration, preset run, settling and transistor runs) | 21.1, 19.6, 27.8 | failed, 33.8, 49.4 | 30 |
-| model (fit and cases) | 19.7, 19.8, 22.1 | timed out at 45 minutes | 15 |
-| pd (fit, calibration, steps) | 18.2, 19.3, 30.9 | 24.1, 27.7, 36.2 | 18 |
-| dco | 5.9, 6.4, 7.3 | 8.7, 9.4, 10.7 | 5 |
-| jitter, typical | 7.0 | 13.7 | 15 |
+| Bench | CPU (core-minutes) typical, slow, fast, 7b731c6 | CPU typical, slow, fast, b60971e | Wall, b60971e | Plan (core-minutes, alone) |
+|---|---|---|---|---|
+| loop (fit, calibration, preset run, settling and transistor runs) | failed, 33.8, 49.4 | 33.9, 31.6, 44.9 | 26, 23, 35 min | 30 |
+| model (fit and cases) | timed out at 45 minutes | 27.4, 28.2, 29.7 | up to 39 min | 15 |
+| pd (fit, calibration, steps) | 24.1, 27.7, 36.2 | 18.2, 18.8, 27.0 | up to 18 min | 18 |
+| dco | 8.7, 9.4, 10.7 | 7.0, 6.9, 8.9 | | 5 |
+| jitter, typical | 13.7 | 13.5, and again in the fault check | | 15 |
 
-Bench jitter now adds four DCO transients for the lines' pushing, two side by side, and the noise
-deck has lost its per-line runs. By `signoff sim` at typical the bench took 16.7 core-minutes on
-commit aacda7e against 10.9 on commit 0944a42, both beside another bench's runs. On commit adee5f1, with its lock point deck back on the default solver (KLU found no
-operating point there), it took 10.1 core-minutes beside a dco run.
-
-The loop run grew by four transistor cycles for the 40 ps phase step, and bench model by its
-second noise point, so CI on the second cut is expected to run well past the 45 minutes planned
-for today's rows; the bench model now has 100 minutes, and the fits' CPU stays an open item
-(`model` in `signoff/pending`).
+The loop's transistor and settling decks and the model fit's DCO and divider decks now solve with
+KLU, which gives the same edges within 0.002 ps at 16 to 24% less CPU; a deck on KLU that misses
+its operating point runs once more on the default solver (`doc/notes/loop-cpu-time.md`). The loop
+and pd fits run on four workers, so both detector codes run beside the DCO's two walks. With that
+the loop at fast, once CI's longest chain at 52 minutes, took 35.
 
 ## Sign-off
 
