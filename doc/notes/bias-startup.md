@@ -105,3 +105,12 @@ frequency from 25 to 40 ns; hand runs of the deck of commit 80a4abb, which is th
 The 8 ps figure is the settled run's own reading over the same window. The error falls as the
 square of the step, which puts the exact value near 2.3680 GHz, so 10 ps sits at 0.19% and 8 ps at
 0.12%. The run uses 8 ps to keep clear of the 0.2% aim.
+
+## On the present bias cell
+
+The bias cell has since taken 8.3 pF on its mirror gate, with an hv pull-down for start-up, and
+the wait is 360 cycles. One hand run of the driver on a clone of commit 1640b05 (typical,
+schematic), with its step raised from 8 to 20 ps to fit the time left, stopped at 1.33 us, while
+the supplies were still rising, on "timestep too small" at the DCO output stage's npn
+(xdco.xbuf.xq2). It was not repeated at 8 ps, so whether the coarser step or the cell caused the
+stop is not known, and the run on the present cell is still open.
