@@ -83,7 +83,7 @@ ikicka xdcoa.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 ikickb xdcob.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 ikickc xdcoc.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 
-.option method=trap
+.option method=trap klu
 .tran {tstep} {tstop} 0 {tstep}
 .control
 set num_threads=1

@@ -66,7 +66,7 @@ xld ckb ck vdd 0 sg13g2_inv_2
 * the balanced ring sits at its metastable point after the operating point, so it is kicked
 ikick xdco.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 
-.option method=trap
+.option method=trap klu
 .tran {tstep} {tstop} {tsave} {tstep}
 .control
 set num_threads=1

@@ -1,7 +1,9 @@
 """Feedback divider bench: every N from 8 to 16, each driven by the real CML /2 at its own rate."""
 
 import os
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +13,7 @@ from measure import ngspice, wave
 ROOT = Path(__file__).resolve().parent.parent
 
 MODULI = range(8, 17)
+WORKERS = 3                # ngspice runs side by side, one N and one thread each
 SETTLE_S = 4e-9
 PERIODS = 4
 POINTS = 50
@@ -25,21 +28,22 @@ def program_bits(modulus):
     return {"b0": code & 1, "b1": (code >> 1) & 1, "b2": (code >> 2) & 1, "b16": 0}
 
 
-def wrapper(header, netlist):
+def wrapper(header, netlist, modulus):
     return "\n".join([
-        "* divider bench at one corner",
+        f"* divider bench at one corner, N = {modulus}",
         f".include {header}",
         f".include {netlist}",
         f".include {Path(os.environ['PDK_ROOT']) / STDCELLS}",
         f".include {ROOT / 'spice' / 'divider.sp'}",
-        f".param settle={SETTLE_S:g} periods={PERIODS} points={POINTS}",
+        f".param modulus={modulus} settle={SETTLE_S:g} periods={PERIODS} points={POINTS}",
         f".include {DECK}",
         ".end",
     ]) + "\n"
 
 
 def measure(folder, modulus, vdd):
-    data = ngspice.read_wrdata(os.path.join(folder, f"n{modulus}.txt"))
+    """Count errors and feedback timing of the run of N = modulus in its own folder."""
+    data = ngspice.read_wrdata(os.path.join(folder, "divider.txt"))
     time, clock, fb = data[:, 0], data[:, 1], data[:, 2]
     clock_edges = wave.crossings(time, clock, 0.0, "rise")
     fb_rise = wave.crossings(time, fb, vdd / 2, "rise")
@@ -90,14 +94,20 @@ def modulus_loop(time, clock_edges, first_cell, request):
 
 def main():
     header, netlist = ngspice.header_and_netlist()
-    folder = str(ngspice.run_folder())
+    folder = ngspice.run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    ngspice.run(wrapper(header, netlist), folder, "divider")
+
+    def run(modulus):
+        ngspice.run(wrapper(header, netlist, modulus), folder / f"n{modulus}", "divider")
+
+    # the longest runs first, so that the last one to start is short
+    with ThreadPoolExecutor(WORKERS) as pool:
+        list(pool.map(run, sorted(MODULI, reverse=True)))
     total = 0
     shortest_high = np.inf
     longest_loop = 0.0
     for modulus in MODULI:
-        errors, high, fb_period, clock_period, counted, loop = measure(folder, modulus, vdd)
+        errors, high, fb_period, clock_period, counted, loop = measure(folder / f"n{modulus}", modulus, vdd)
         if loop is not None:
             longest_loop = max(longest_loop, loop)
             ngspice.figure(f"divider_n{modulus}_cell1_loop_ps", loop * 1e12)
@@ -113,6 +123,8 @@ def main():
         # share of the shortest first-cell period, two output periods at 1.6 GHz
         ngspice.figure("divider_cell1_loop_pct", 100 * longest_loop * 1.6e9 / 2)
     ngspice.figure("count_errors", total)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
 
 
 if __name__ == "__main__":

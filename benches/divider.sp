@@ -1,9 +1,9 @@
-* divider: every N from 8 to 16, each clocked by the output path's CML /2 at its own rate
+* divider: one N from 8 to 16, clocked by the output path's CML /2 at its own rate
 * Ahead of this deck, benches/divider.py includes the corner's header, the cells, the kit's
-* stdcells and spice/divider.sp, and sets settle, periods and points (time steps a /2 output
-* cycle). The count starts at the second feedback edge of the run and after settle.
+* stdcells and spice/divider.sp, and sets modulus, settle, periods and points (time steps a /2
+* output cycle). It runs every N in a run of its own, side by side. The count starts at the
+* second feedback edge of the run and after settle.
 
-.param modulus=8
 .param fdco={2*modulus*100e6}
 .param code={min(modulus-8, 7)}
 .param b16={modulus >= 16 ? 1 : 0}
@@ -13,7 +13,7 @@
 .param tstop={settle + (periods+2)*10n}
 .param step={2/(fdco*points)}
 
-.option method=trap
+.option method=trap klu
 
 * supplies
 vdd vdd 0 {vdd}
@@ -88,11 +88,6 @@ cpdin pd_in 0 5f
 .control
 set num_threads=1
 set wr_singlescale
-foreach n 8 9 10 11 12 13 14 15 16
-  alterparam modulus=$n
-  reset
-  run
-  wrdata n{$n}.txt v(out_p)-v(out_n) v(fb) v(xdut.c1p)-v(xdut.c1n) v(xdut.xcell1.wb)
-  destroy all
-end
+run
+wrdata divider.txt v(out_p)-v(out_n) v(fb) v(xdut.c1p)-v(xdut.c1n) v(xdut.xcell1.wb)
 .endc

@@ -22,6 +22,7 @@ FIRST_BAND = 5
 STAGES = 4
 KICKS = 24
 KICK_PARTS = 2             # kick runs side by side, one ngspice process each
+PUSH_WORKERS = 4           # one pushing run a bias line, all side by side
 KICK_SOURCES = 12          # kick sources in jitter_dco.sp, so the most kicks a run
 KICK_GAP_CYCLES = 5
 # 0 spaces the kicks evenly; 0.6 packs them 4 times closer at the crossings of r1 than midway between
@@ -429,7 +430,7 @@ def deck_parameters(deck):
 def pushing_run(header, netlist, folder, band, code, lines):
     """Ring frequency change per volt of each bias line at the lock code (Hz/V), the other lines held.
 
-    Each run holds two copies whose ring and buffer see the line PUSH_SHIFT down and up, and two
+    Each run holds two copies whose ring and buffer see the line PUSH_SHIFT down and up, and the
     runs go side by side.
     """
     missing = [line for line in lines if f"shift_{line}" not in deck_parameters(PUSH_DECK)]
@@ -448,8 +449,17 @@ def pushing_run(header, netlist, folder, band, code, lines):
             raise ValueError(f"{name}: expected 4 columns, found {data.shape[1]}")
         return jitter.pushing(ring_hz(data[:, 0], data[:, 1]), ring_hz(data[:, 0], data[:, 3]), PUSH_SHIFT)
 
-    with ThreadPoolExecutor(KICK_PARTS) as pool:
+    with ThreadPoolExecutor(PUSH_WORKERS) as pool:
         return dict(zip(lines, pool.map(one, lines)))
+
+
+def bias_line_terms(header, netlist, folder, band, code, lines):
+    """Each line's pushing of the ring at the lock code, and the ring's frequency noise from the lines."""
+    gains = pushing_run(header, netlist, folder, band, code, lines)
+    # a folder of its own, since the device noise run may share the time
+    run = folder / "lines"
+    run.mkdir(parents=True, exist_ok=True)
+    return gains, line_noise_run(header, netlist, run, band, code, gains, estimate_grid())
 
 
 def line_noise_run(header, netlist, folder, band, code, gains, grid):
@@ -517,6 +527,12 @@ def main():
     print(f"lock point: band {band}, code {code}, ring gain {gain / 1e6:.4f} MHz a code, "
           f"{1e6 * gain / ring_hz:.1f} ppm a code, phase step {1e12 * step_s:.3f} ps a reference cycle", flush=True)
 
+    # The bias lines' pushing and their noise depend on the lock point alone, so they run beside the
+    # kicks in a thread of their own.
+    lines = bias_lines()
+    side = ThreadPoolExecutor(1)
+    lines_job = side.submit(bias_line_terms, header, netlist, folder, band, code, lines)
+
     # impulse sensitivity
     phases, shifts, period, capacitance, amplitude, _, cycle_input = isf_run(
         header, netlist, folder, band, code, 1 / ring, parts=KICK_PARTS)
@@ -557,10 +573,12 @@ def main():
     terms = dco_terms(phases, h, cycle_input, points, shared, local, devices)
 
     # bias lines by their pushing of the ring, each with the others held
-    gains = pushing_run(header, netlist, folder, band, code, list(copies))
+    if list(copies) != lines:
+        raise ValueError(f"the noise deck's bias lines {list(copies)} are not the deck's {lines}")
+    gains, pushed = lines_job.result()
+    side.shutdown()
     print("pushing at the lock code: " + ", ".join(f"{line} {gain / 1e9:+.3f} GHz/V" for line, gain in gains.items()),
           flush=True)
-    pushed = line_noise_run(header, netlist, folder, band, code, gains, offsets)
     print("frequency noise of the ring at 1 MHz from the bias lines: "
           + ", ".join(f"{name} {np.sqrt(term[at_1mhz]) / (2 * np.pi):.1f} Hz/rtHz" for name, term in pushed.items()),
           flush=True)

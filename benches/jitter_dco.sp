@@ -132,7 +132,7 @@ ikick10 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat10} {kickedge} {kickedge} {kic
 ikick11 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat11} {kickedge} {kickedge} {kickwidth} 1)
 ikick12 xdcob.r1n xdcob.r1p pulse(0 {kick} {kickat12} {kickedge} {kickedge} {kickwidth} 1)
 
-.option method=trap
+.option method=trap klu
 .tran {tstep} {tstop} {tsave} {tstep}
 .control
 set num_threads=1

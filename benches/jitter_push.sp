@@ -101,7 +101,7 @@ xldb ckbb ckb vdd 0 sg13g2_inv_2
 istarta xdcoa.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 istartb xdcob.r1p 0 pulse(0 200u 50p 20p 20p 50p 1)
 
-.option method=trap
+.option method=trap klu
 .tran {tstep} {tstop} {tsave} {tstep}
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ def write_run(folder, modulus, fb_starts, high_periods=4, stop=56e-9):
         rise = 0.2e-9 + index * period + 50e-12
         fb[(time >= rise) & (time < rise + high * period)] = VDD
     rows = np.column_stack([time, clock, fb, clock, np.full_like(time, 1.8)])
-    np.savetxt(Path(folder) / f"n{modulus}.txt", rows, fmt="%.6e")
+    np.savetxt(Path(folder) / "divider.txt", rows, fmt="%.6e")
     return period
 
 

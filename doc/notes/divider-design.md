@@ -79,9 +79,10 @@ after a restart.
 
 Bench `divider` (benches/divider.sp, run by benches/divider.py), schematic, with the output path's
 cml_divide2, cml_to_cmos and bias_cell. The DCO stand-in drives the /2 at 2N x 100 MHz through 500 ohm
-a side, and the /2 starts from a decided state (see the note on the start-up stall). One ngspice process
-runs every N for 64 ns and counts the feedback periods that start after 4 ns and after the run's
-first feedback edge, four of them at every N.
+a side, and the /2 starts from a decided state (see the note on the start-up stall). Every N runs
+for 64 ns in an ngspice process and a run folder of its own, three side by side (until commit
+a862fbb one process ran every N in turn), and the bench counts the feedback periods that start
+after 4 ns and after the run's first feedback edge, four of them at every N.
 The first-cell modulus loop is the longest delay from the clock edge that starts a first-cell period
 to the swallow request at the CML cell (wb), as a share of 1.25 ns, the first-cell period at
 1.6 GHz; the budget is 80% at the slow corner.

@@ -354,6 +354,29 @@ leaving out 0.15 and 0.65 together 15.0 ps, so the interpolation of the noise ov
 is itself coarse at five points. Five points a decade instead of ten moved the estimate by 0.02%
 (the 12-kick run's spectra taken at every other point).
 
+### Side-by-side runs, KLU, and the kicks in four runs
+
+The fault check reruns this bench alone, with the rest of the machine idle, so its wall time adds
+to CI's in full (6.0 minutes in the CI run of commit b60971e). Three changes were tried at typical
+on the schematic (`signoff sim ... jitter --corner typical`):
+
+| Run | Kicks | Solver of the transient decks | Pushing runs | rms_ps | Gamma rms, dc | CPU, wall |
+|---|---|---|---|---|---|---|
+| a862fbb, beside the next run | 2 runs of 12 | default | two at a time, after the noise run | 9.97829 | 0.5457, -0.0178 | 11.50 core-min, 7.0 min |
+| trial, beside the run above | 4 runs of 6 | KLU | four at once | 10.069 | 0.5617, -0.0049 | 11.30 core-min, 4.8 min |
+| trial, alone | 2 runs of 12 | KLU | four at once | 9.97825 | 0.5456, -0.0178 | 10.73 core-min, 5.9 min |
+| the bench now, alone | 2 runs of 12 | KLU | four at once, beside the kicks | 9.97825 | 0.5456, -0.0178 | 10.57 core-min, 5.2 min |
+
+KLU and the order of the runs leave the figure as it was to 0.00004 ps. The bench now solves its
+transient decks (`jitter_dco.sp`, `jitter_push.sp`) with KLU, rerun on the default solver where KLU
+misses an operating point, and runs the bias lines' pushing and their `.noise` beside the kick
+runs, since those depend on the lock point alone. Four kick runs of 6 would save about a minute
+more, but they moved the figure by +0.09 ps: every kick lands earlier in its run, the ring read
+over the kicks' span runs at 3.1970 GHz against 3.1952, and the ISF's rms rises by 3%. So the ISF
+still depends on where in the run the kicks fall by about 1% of the figure, which is more than the
+row's margin of 0.02 ps. The kicks stay in two runs of 12, and the spread stands open in
+`signoff/pending` as `jitter_kick_placement`. It was not traced further here.
+
 ## Assumptions of the estimate
 
 - The ring is linear-time-varying around its limit cycle: 0.25 fC kicks shift the phase by at most

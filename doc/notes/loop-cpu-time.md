@@ -189,3 +189,22 @@ back to the default solver, which finds all three from it.
 A deck on KLU that stops on its operating point now runs once more on the default solver
 (`measure/ngspice.py`, as `NAME_sparse.sp` beside the first), so KLU only ever saves time. The
 drift deck that failed at slow above passed that way in a hand run of the fallback.
+
+### KLU on the dco, divider and jitter decks, and the tail of CI
+
+With that fallback, the dco bench's transient decks (`dco_band.sp`, `dco_point.sp`,
+`dco_carry.sp`), the divider deck and the jitter bench's transient decks (`jitter_dco.sp`,
+`jitter_push.sp`) solve with KLU as well. The noise and detector decks keep the default solver.
+Bench dco at typical, run twice side by side (`signoff sim ... dco --corner typical`, schematic):
+7.12 core-minutes on the default solver (commit a862fbb), 6.31 with KLU, the same figures to five
+digits (drift_reserve -301.868 against -301.872 codes, carry_kick 2.40528 against 2.40529 ps), and
+no deck needed the fallback at typical. For the jitter bench see the jitter note (Bench time).
+
+In the CI run of commit b60971e the spec check ran for 43.9 minutes, and for its last 3.2 minutes
+only the divider's three runs were left, each one ngspice process that ran every N in turn at nice
+10 (they started between 10:06 and 10:09 and ended between 10:13 and 10:15, the run's clock). The divider bench now runs each N in a process and a folder of its own,
+three side by side, longest first: 1.6 minutes of wall time and 4.80 core-minutes at typical, alone
+(count_errors 0, the same feedback timing, the first cell's modulus loop 47.879% of its period
+against 47.885%). Bench pd's threshold runs take eight workers, so that at fast, where three of
+them are run again wider, the bench's last minutes use the idle machine, and bench model's fit
+takes three workers in place of two. What that gives on a clean clone is in the README (CI time).

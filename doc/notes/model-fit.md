@@ -10,7 +10,7 @@ fit of its own.
 ## Fit
 
 Each block has its own deck, which the bench fills with the corner's header and cells and a few
-`.param` values. Two ngspice processes run at once, one thread each (three in benches loop and pd,
+`.param` values. Three ngspice processes run at once, one thread each (four in benches loop and pd,
 whose runs set the length of CI), and every run has a folder of its own under the bench's run folder
 (`fit/`). Benches model, pd and loop each make this fit themselves, and nothing is read from
 another bench. Benches pd and loop calibrate and lock at N = 16 alone, so their lock walk reads
@@ -82,8 +82,9 @@ schematics, with the circuits and deck of commit 980feee.
 
 The DCO's white period jitter is the jitter bench's estimate without its flicker part. With white
 current noise weighted by the ISF, `white_terms`, one DCO period of T gathers `white_terms T / (2 (2
-pi f)^2)` of time variance. The ISF comes from the jitter bench's own 24 kicks crowded at the
-crossings of r1, in two runs of 12 that share the fit's two workers with the walks and the detector,
+pi f)^2)` of time variance. The ISF comes from the jitter bench's kicks crowded at the crossings
+of r1, 12 of them in two runs of 6 (see below) that share the fit's workers with the walks and the
+detector,
 and the white terms from the jitter bench's own `white_term`, on the same held spectra, so the two
 benches cannot drift apart. A test in `tests/test_model_bench.py` runs `dco_noise` against the
 jitter bench's present signatures.
