@@ -16,9 +16,9 @@ from measure import jitter, model, ngspice, wave
 from measure.ngspice import deck
 
 ROOT = Path.cwd()
-WORKERS = 3                 # ngspice processes at once, one thread each
+WORKERS = 2                 # ngspice processes at once, one thread each
 CRITICAL_FIT_WORKERS = 4    # benches loop and pd set CI's length: both detector codes beside the two DCO walks
-PD_STEP_WORKERS = 8         # bench pd at fast ends CI: every output at once on an otherwise idle machine
+PD_STEP_WORKERS = 4         # bench pd at fast ends CI on an otherwise idle machine
 REFERENCE_MHZ = 100.0
 REFERENCE_FLOOR_DBC = -150  # the reference input's white phase noise floor
 BANDS = range(8)

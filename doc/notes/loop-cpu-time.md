@@ -205,6 +205,28 @@ only the divider's three runs were left, each one ngspice process that ran every
 10 (they started between 10:06 and 10:09 and ended between 10:13 and 10:15, the run's clock). The divider bench now runs each N in a process and a folder of its own,
 three side by side, longest first: 1.6 minutes of wall time and 4.80 core-minutes at typical, alone
 (count_errors 0, the same feedback timing, the first cell's modulus loop 47.879% of its period
-against 47.885%). Bench pd's threshold runs take eight workers, so that at fast, where three of
-them are run again wider, the bench's last minutes use the idle machine, and bench model's fit
-takes three workers in place of two. What that gives on a clean clone is in the README (CI time).
+against 47.885%). The jitter bench runs its bias lines' pushing and their `.noise` beside its
+kicks (see the jitter note).
+
+The same commit (7f3ac42) also gave bench pd's threshold runs eight workers in place of four and
+bench model's fit three in place of two, so that the last minutes of the spec check would use the
+idle machine. Its clean-clone CI run took 3630 s (3220 s spec check, 348 s fault check), against
+3043 s for commit b60971e, with the same figures. Every bench's CPU rose, although the work of
+most had fallen:
+
+| Bench | CPU, b60971e | CPU, 7f3ac42 | Alone |
+|---|---|---|---|
+| dco, typical | 7.03 | 8.19 (KLU) | 7.12, and 6.31 with KLU |
+| jitter, typical | 13.53 | 15.81 (KLU) | 10.57 with KLU |
+| model, typical | 27.4 | 33.5 | |
+| loop, typical, a reference cycle of the transistor run | 59.6 s | 72.5 s | |
+
+The load average read 16 to 20 in the samples taken during the run, against the 9 to 11 noted for
+earlier runs, and the jitter bench, at nice 10 in the first slots, took 29.7 minutes of wall time
+against 22.5, so bench pd at fast, which waits for its slot, started 7 minutes later. More ngspice
+processes than cores cost CPU time, not only wall time: each runs slower in a crowd. The two
+worker counts went back to four and two (commit after 7f3ac42), and the rest of the change stands.
+This was the third recorded attempt at CI's wall time, so `ci_wall_time` stays open with its best
+figure until the whole specification is built. What would bring it down, from this run: fewer
+processes than today at once (the loop fits' four workers each beside the model's and the jitter
+bench's runs put about 20 on 8 cores at the start), not more.

@@ -10,7 +10,7 @@ fit of its own.
 ## Fit
 
 Each block has its own deck, which the bench fills with the corner's header and cells and a few
-`.param` values. Three ngspice processes run at once, one thread each (four in benches loop and pd,
+`.param` values. Two ngspice processes run at once, one thread each (four in benches loop and pd,
 whose runs set the length of CI), and every run has a folder of its own under the bench's run folder
 (`fit/`). Benches model, pd and loop each make this fit themselves, and nothing is read from
 another bench. Benches pd and loop calibrate and lock at N = 16 alone, so their lock walk reads
