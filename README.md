@@ -44,8 +44,9 @@ bench's transistor run falls back on start values written by ngspice from its ow
 where the typed ones miss (`doc/notes/loop-operating-point.md`).
 
 Every figure below is from the schematics with estimated wire loads; there is no layout yet.
-"CI run" is the clean-clone run of commit b60971e (`bash .ci/run` with an empty HOME, 3043 s,
-SIGNOFF OPEN, every failure on the pending list, the circuit fault caught). "settling run" and
+"CI run" is the clean-clone run of commit d4de460 (`bash .ci/run` with an empty HOME, 3292 s,
+SIGNOFF OPEN, every failure on the pending list, the circuit fault caught); the plots come from the
+run of commit b60971e, whose figures differ only where the table says so. "settling run" and
 "transistor run" are the two runs of the loop bench (`doc/notes/loop-cpu-time.md`), and "model"
 means the real-number model fitted on the schematics at that corner by the bench itself. Every loop
 and detector figure is taken at the keeper code that the logic's calibration picks around the model
@@ -58,7 +59,7 @@ fitted at that corner (8, 11 and 7 at typical, slow and fast). A row marked open
 | out_max | at least 1.6 GHz | 2.247 | 1.647 | 3.160 | bench dco | met |
 | band_overlap (worst pair) | at least 20% | 29.8 | 33.9 | 26.0 | bench dco | met |
 | code_margin | at least 32 | 148.9 | 64.4 | 56.6 | bench dco | met |
-| carry_kick | at most 5 ps | 2.41 | 3.10 | 1.51 | bench dco | met |
+| carry_kick | at most 5 ps | 2.41 | 3.10 | 1.50 | bench dco | met |
 | drift_reserve (project row) | at least 0 codes | -302 | -377 | -328 | bench dco | open |
 | divider_count | 0 | 0 | 0 | 0 | bench divider | met |
 | pd_offset (30 samples, keeper code 8) | at most 12 ps | 9.13 worst | | | bench pd_offset with mismatch | met |
@@ -71,14 +72,19 @@ fitted at that corner (8, 11 and 7 at typical, slow and fast). A row marked open
 | model_agreement | at most 20% | 10.9 | 22.2 | 9.6 | model stepped 40 ps from the transistor run's state | open |
 | retarget | at most 2 us | 0.955 | 1.055 | 0.795 | model | met |
 | retarget_drift | at most 2 us | 0.875 | 1.065 | 0.785 | model | met |
-| acq_bandwidth | at most 10 MHz | 6.70 | 5.38 | 5.44 | model with the DCO's white jitter, fitted loop | met |
-| gear_ratio | at most 0.8 | 0.536 | 0.575 | 0.562 | model with the DCO's white jitter, fitted loop | met |
-| cold_start (stretch, slowest of five seeds) | | 191.1 us | 189.4 us | 188.7 us | model | printed |
+| acq_bandwidth | at most 10 MHz | 7.06 | 5.38 | 5.60 | model with the DCO's white jitter, fitted loop | met |
+| gear_ratio | at most 0.8 | 0.540 | 0.575 | 0.542 | model with the DCO's white jitter, fitted loop | met |
+| cold_start (stretch, slowest of five seeds) | | 191.0 us | 189.4 us | 188.7 us | model | printed |
 | jitter (estimate) | at most 10 ps rms | 9.98 | | | estimate from .noise, the ISF, the bias lines' pushing and the linear loop, bench jitter | met |
 | jitter_stretch (estimate) | at most 7 ps rms | 9.98 | | | the same run | printed |
 | logic_failures, logic_cases | 0, at least 6 | 0, 29 | | | logic bench around the model, Verilator, Icarus and Yosys | met |
 | loop power (half of the 30 mW goal) | | 13.33 mW | 13.48 mW | 23.18 mW | transistor run, every block | goal open |
 | duty, flow rows | | | | | not built yet | open |
+
+In the run of commit b60971e acq_bandwidth read 6.70, 5.38 and 5.44 MHz and gear_ratio 0.536,
+0.575 and 0.562. The only change to the model's inputs since is the fitted DCO jitter in its sixth
+digit (0.772778 against 0.772776 ps at typical, from the kick runs' solver), so the figures move by
+about 5% with the same seeds on a change that small (`bandwidth_estimate` in `signoff/pending`).
 
 The jitter estimate is 9.98 ps at typical, 0.02 ps under the specification's 10 ps: the bias lines
 8.21 ps, DCO white 5.27 ps, sigma-delta 1.60 ps and detector 0.83 ps (`doc/notes/jitter-budget.md`).
@@ -158,29 +164,36 @@ error, 1.89 ps of period jitter and 10.81 mW; its judge counts 4 sign errors at 
 
 ## CI time
 
-The clean-clone CI run of commit b60971e took 3043 s on 8 cores (SIGNOFF OPEN): 2635 s for the
-spec check, 362 s for the fault check, which runs bench jitter again on the patched copy, and
-about a minute for the set-up, `make all` and `make test`. That is past the 45 minutes planned for
-today's rows, and stands in `signoff/pending` as `ci_wall_time`. The CPU figures below are what
-each bench prints, measured with the other benches side by side on every core, so each is higher
-than a run alone would give. signoff starts up to eight bench runs at once, in the order of the
-locked rows, so the three loop runs start first, and every other command bench runs at nice 10.
-The run of commit 7b731c6, the first with the second cut, was stopped by hand after 57 minutes;
-the after-stop CI run of commit 0944a42 passed in 3548 s.
+The clean-clone CI run of commit d4de460 took 3292 s on 8 cores (SIGNOFF OPEN): 2823 s for the
+spec check, 417 s for the fault check, which runs bench jitter again on the patched copy, and about
+a minute for the set-up, `make all` and `make test`. The best run is still that of commit b60971e,
+3043 s (2635 s and 362 s). Both are past the 45 minutes planned for today's rows, and after three
+recorded attempts the miss stands in `signoff/pending` as `ci_wall_time` until the whole
+specification is built. signoff starts up to eight bench runs at once, in the order of the locked
+rows, so the three loop runs start first, and every other command bench runs at nice 10. The CPU
+figures below are what each bench prints, measured with the other benches side by side on every
+core.
 
-| Bench | CPU (core-minutes) typical, slow, fast, 7b731c6 | CPU typical, slow, fast, b60971e | Wall, b60971e | Plan (core-minutes, alone) |
+| Bench | CPU (core-minutes) typical, slow, fast, b60971e | CPU, 7f3ac42 | CPU, d4de460 | Plan (core-minutes, alone) |
 |---|---|---|---|---|
-| loop (fit, calibration, preset run, settling and transistor runs) | failed, 33.8, 49.4 | 33.9, 31.6, 44.9 | 26, 23, 35 min | 30 |
-| model (fit and cases) | timed out at 45 minutes | 27.4, 28.2, 29.7 | up to 39 min | 15 |
-| pd (fit, calibration, steps) | 24.1, 27.7, 36.2 | 18.2, 18.8, 27.0 | up to 18 min | 18 |
-| dco | 8.7, 9.4, 10.7 | 7.0, 6.9, 8.9 | | 5 |
-| jitter, typical | 13.7 | 13.5, and again in the fault check | | 15 |
+| loop (fit, calibration, preset run, settling and transistor runs) | 33.9, 31.6, 44.9 | 46.1, 44.7, 61.1 | 38.9, 36.3, 51.8 | 30 |
+| model (fit and cases) | 27.4, 28.2, 29.7 | 33.5, 33.7, 37.5 | 29.5, 30.1, 33.2 | 15 |
+| pd (fit, calibration, steps) | 18.2, 18.8, 27.0 | 23.6, 22.9, 33.1 | 20.1, 20.1, 33.7 | 18 |
+| dco | 7.0, 6.9, 8.9 | 8.2, 8.1, 10.0 | 7.9, 7.9, 10.1 | 5 |
+| divider | not printed | 6.7, 5.5, 6.6 | 6.7, 6.2, 7.2 | |
+| jitter, typical | 13.5 | 15.8 | 13.3 | 15 |
+| jitter on the fault's copy, alone on the machine | 9.9 in 6.0 min | 11.7 in 5.8 min | 14.2 in 6.9 min | |
 
-The loop's transistor and settling decks and the model fit's DCO and divider decks now solve with
-KLU, which gives the same edges within 0.002 ps at 16 to 24% less CPU; a deck on KLU that misses
-its operating point runs once more on the default solver (`doc/notes/loop-cpu-time.md`). The loop
-and pd fits run on four workers, so both detector codes run beside the DCO's two walks. With that
-the loop at fast, once CI's longest chain at 52 minutes, took 35.
+The third attempt (commit 7f3ac42) put the dco, divider and jitter benches' transient decks on KLU
+(bench dco 6.31 against 7.12 core-minutes at typical, the two run side by side, with the same
+figures), ran the divider's N side by side (its one process had ended the spec check of b60971e 3.2 minutes after
+every other bench) and the jitter bench's line noise beside its kicks (5.2 minutes alone at 15:35
+against 6.0 in the fault check of b60971e), and gave bench pd's steps and bench model's fit more
+workers; those two counts went back in commit d4de460. Neither run came in under b60971e. The last
+row shows why the runs cannot be set against each other: the same jitter run on the same code,
+alone on the machine, took 11.7 core-minutes in one run and 14.2 an hour later, so this machine's
+speed moved by about a fifth within the afternoon, more than any of the changes saves. The loop
+benches' figures include the fit and calibration (`doc/notes/loop-cpu-time.md`).
 
 ## Sign-off
 

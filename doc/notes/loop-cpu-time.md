@@ -211,22 +211,23 @@ kicks (see the jitter note).
 The same commit (7f3ac42) also gave bench pd's threshold runs eight workers in place of four and
 bench model's fit three in place of two, so that the last minutes of the spec check would use the
 idle machine. Its clean-clone CI run took 3630 s (3220 s spec check, 348 s fault check), against
-3043 s for commit b60971e, with the same figures. Every bench's CPU rose, although the work of
+3043 s for commit b60971e, with the same figures, and every bench's CPU rose, although the work of
 most had fallen:
 
-| Bench | CPU, b60971e | CPU, 7f3ac42 | Alone |
-|---|---|---|---|
-| dco, typical | 7.03 | 8.19 (KLU) | 7.12, and 6.31 with KLU |
-| jitter, typical | 13.53 | 15.81 (KLU) | 10.57 with KLU |
-| model, typical | 27.4 | 33.5 | |
-| loop, typical, a reference cycle of the transistor run | 59.6 s | 72.5 s | |
+| Bench | CPU, b60971e | CPU, 7f3ac42 | CPU, d4de460 | Alone |
+|---|---|---|---|---|
+| dco, typical | 7.03 | 8.19 (KLU) | 7.92 (KLU) | 7.12, and 6.31 with KLU, side by side |
+| jitter, typical | 13.53 | 15.81 (KLU) | 13.27 (KLU) | 10.57 with KLU |
+| model, typical | 27.4 | 33.5 | 29.5 | |
+| loop, typical, a reference cycle of the transistor run | 59.6 s | 72.5 s | 62.2 s | |
+| jitter on the fault's copy, alone on the machine in the fault check | 9.89 | 11.71 (KLU) | 14.18 (KLU) | |
 
-The load average read 16 to 20 in the samples taken during the run, against the 9 to 11 noted for
-earlier runs, and the jitter bench, at nice 10 in the first slots, took 29.7 minutes of wall time
-against 22.5, so bench pd at fast, which waits for its slot, started 7 minutes later. More ngspice
-processes than cores cost CPU time, not only wall time: each runs slower in a crowd. The two
-worker counts went back to four and two (commit after 7f3ac42), and the rest of the change stands.
-This was the third recorded attempt at CI's wall time, so `ci_wall_time` stays open with its best
-figure until the whole specification is built. What would bring it down, from this run: fewer
-processes than today at once (the loop fits' four workers each beside the model's and the jitter
-bench's runs put about 20 on 8 cores at the start), not more.
+The two worker counts went back to four and two in commit d4de460, whose run took 3292 s (2823 s
+spec check, 417 s fault check). That does not show that the workers slowed the run of 7f3ac42: the
+last row is the same jitter run on the same code with the machine otherwise idle, and it took 21%
+more CPU in the run of d4de460 than in that of 7f3ac42 an hour before. The machine's own speed
+moved by about a fifth within the afternoon (load averages of 12 to 18 were sampled every five
+minutes during the run of d4de460), which is more than any change here saves, so the three runs
+cannot be set against each other, and a change to CI's length needs the same work timed alone on a
+quiet machine, side by side with what it replaces. This was the third recorded attempt at CI's wall
+time, so `ci_wall_time` stays open with its best figure until the whole specification is built.
