@@ -4,7 +4,6 @@
 import csv
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -301,8 +300,7 @@ def main():
         measure_all(header, netlist, folder, pool)
     finally:
         pool.shutdown(cancel_futures=True)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+    ngspice.figure("cpu_minutes", ngspice.cpu_seconds() / 60)
 
 
 def measure_all(header, netlist, folder, pool):

@@ -1,7 +1,6 @@
 """Feedback divider bench: every N from 8 to 16, each driven by the real CML /2 at its own rate."""
 
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -123,8 +122,7 @@ def main():
         # share of the shortest first-cell period, two output periods at 1.6 GHz
         ngspice.figure("divider_cell1_loop_pct", 100 * longest_loop * 1.6e9 / 2)
     ngspice.figure("count_errors", total)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+    ngspice.figure("cpu_minutes", ngspice.cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@
 import json
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -628,8 +627,7 @@ def main():
     print(f"estimate with the stage's devices summed as one source that follows the stage's state: "
           f"{1e12 * total_coherent:.3f} ps rms (not the figure)", flush=True)
     ngspice.figure("rms_ps", 1e12 * total_rms)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+    ngspice.figure("cpu_minutes", ngspice.cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@ logic's keeper calibration.
 
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -44,11 +43,6 @@ MODEL_CASE = "phase_step"
 STEP_AT_US = 600.0          # model: the cold start has locked at N = 16 at every corner by then
 STEP_WINDOW_NS = REF_PERIOD * 1e9 - 1.0
 MODEL_LOCKED_STATE = 11     # the sequencer's S_LOCKED
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_timed(deck_text, folder, name):
@@ -475,7 +469,7 @@ def run(header, netlist, folder, params, curve, keeper):
     if not LIBRARY.is_file():
         raise RuntimeError(f"{LIBRARY} is missing: run make logic")
     folder = Path(folder)
-    before = cpu_seconds()
+    before = ngspice.cpu_seconds()
     print(f"loop: keeper code {keeper} in every loop deck, from the logic's calibration around the model "
           f"fitted at this corner (benches/model.py)", flush=True)
 
@@ -525,7 +519,7 @@ def run(header, netlist, folder, params, curve, keeper):
     except (RuntimeError, ValueError) as error:
         print(f"loop: model agreement: {error}", flush=True)
         print(f"loop: model agreement: {error}", file=sys.stderr)
-    spent = cpu_seconds() - before
+    spent = ngspice.cpu_seconds() - before
     print(f"cpu: preset fit {cpu_preset:.0f} s, settling run {cpu_settling:.0f} s, transistor run "
           f"{cpu_transistor:.0f} s ({figures['cpu_per_cycle']:.1f} s a reference cycle at {STEPS_PER_DCO_CYCLE} "
           f"points a DCO cycle), the rest (model build and runs, ngspice start-up) {spent - cpu_ngspice:.0f} s; "

@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -68,11 +67,6 @@ NOISE_SEGMENT = 128        # cycles, 0.78 MHz bins
 FIT_TOP_MHZ = 20.0         # every bin up to here enters the bandwidth fit
 COLD_SEEDS = (1, 2, 3, 4, 5)
 S_LOCKED = 11              # rufous_sequencer's state number in lock
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def wrapped(body):
@@ -1056,7 +1050,7 @@ def main(mode):
     model_binary()
     if mode == "loop":
         loop_run()
-    before = cpu_seconds()
+    before = ngspice.cpu_seconds()
     # The DCO's jitter only matters to the model's noise cases, and pd and loop calibrate and lock
     # at N = 16 alone, so they fit without the jitter and walk that N's lock point only.
     moduli = range(8, 17) if mode == "model" else (16,)
@@ -1067,7 +1061,7 @@ def main(mode):
     if mode == "pd":
         keeper, steps = run_pd(header, netlist, folder, params, curve)
         steps_cpu = sum(ngspice.cpu_under(path) for path in [*folder.glob("fine_*"), *folder.glob("pd_k*")])
-        print(f"CPU: transistor steps {steps_cpu:.0f} s of ngspice; whole bench {cpu_seconds() - before:.0f} s "
+        print(f"CPU: transistor steps {steps_cpu:.0f} s of ngspice; whole bench {ngspice.cpu_seconds() - before:.0f} s "
               f"(the fit's {fit_cpu:.0f} s, the calibration case and the steps)", flush=True)
         print("run: keeper code from the logic's calibration around the model fitted at this corner by this run, "
               "every step on transistors (schematic)")
@@ -1075,18 +1069,18 @@ def main(mode):
         for value in steps:
             ngspice.figure("lsb_ps", value * 1e12)
         ngspice.figure("fit_cpu_s", fit_cpu)
-        ngspice.figure("cpu_s", cpu_seconds() - before)
+        ngspice.figure("cpu_s", ngspice.cpu_seconds() - before)
         return 0
 
     if mode == "loop":
         keeper = calibrated_keeper(params, curve, folder)
-        print(f"CPU: fit and calibration {cpu_seconds() - before:.0f} s", flush=True)
+        print(f"CPU: fit and calibration {ngspice.cpu_seconds() - before:.0f} s", flush=True)
         return run_loop(header, netlist, folder, params, curve, keeper) or 0
 
-    cases_before = cpu_seconds()
+    cases_before = ngspice.cpu_seconds()
     figures, failures = run_model(params, curve, folder)
-    print(f"CPU: fit {fit_cpu:.0f} s of ngspice, model cases {cpu_seconds() - cases_before:.0f} s, whole bench "
-          f"{cpu_seconds() - before:.0f} s", flush=True)
+    print(f"CPU: fit {fit_cpu:.0f} s of ngspice, model cases {ngspice.cpu_seconds() - cases_before:.0f} s, whole bench "
+          f"{ngspice.cpu_seconds() - before:.0f} s", flush=True)
     print("run: every figure below comes from the model, fitted at this corner by the runs above")
     for tag, (settle, lock, fallbacks) in figures.get("entry", {}).items():
         ngspice.figure(f"{tag}_settle_us", settle)
@@ -1096,8 +1090,8 @@ def main(mode):
         if key in figures:
             ngspice.figure(name, figures[key])
     ngspice.figure("fit_cpu_s", fit_cpu)
-    ngspice.figure("cases_cpu_s", cpu_seconds() - cases_before)
-    ngspice.figure("cpu_s", cpu_seconds() - before)
+    ngspice.figure("cases_cpu_s", ngspice.cpu_seconds() - cases_before)
+    ngspice.figure("cpu_s", ngspice.cpu_seconds() - before)
     # A case that ran and missed (no lock code for an N, a run ending out of lock) leaves its figure
     # unprinted, so that its row fails as not measured while the other rows are judged.
     for failure in failures:

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 from pathlib import Path
@@ -167,6 +168,12 @@ def value(log, name):
     if not np.isfinite(number):
         raise RuntimeError(f"{name} is not finite")
     return number
+
+
+def cpu_seconds():
+    """CPU time (user and system) of every child process that this bench has waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def figure(name, value):
