@@ -5,7 +5,7 @@ CELLS    := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean
-all: netlists logic model
+all: netlists layout logic model
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,17 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# detector core in Magic: layout/tda.tcl writes build/layout/*.gds (and Magic's .mag files) only
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/tda_pair.gds
+
+build/layout/tda_pair.gds: layout/tda.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/tda.tcl) > magic.log 2>&1 < /dev/null \
+		|| { tail -30 magic.log; exit 1; }
+	@for c in tda_generator keeper_bank tda_pair; do test -s build/layout/$$c.gds || { echo "magic wrote no $$c.gds"; tail -30 build/layout/magic.log; exit 1; }; done
 
 # set-up on a fresh machine: Python packages and xschem's user folder
 .PHONY: setup test loop
