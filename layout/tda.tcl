@@ -75,8 +75,12 @@ proc keeper_bank {} {
         bank_place mc$n $x $cap_bottom w [lindex $widths [expr {$n - 1}]] \
             l [lindex $lengths [expr {$n - 1}]] topc 0
         rect metal1 [expr {$x - 0.13}] 8.85 [expr {$x + 0.13}] [expr {$cap_bottom + 0.23}]
-        rect metal1 [expr {$x + 0.19}] [expr {$cap_bottom + 0.45}] [expr {$x + 0.40}] 11.15
         rect metal1 [expr {$x - 0.40}] [expr {$cap_bottom + 0.45}] [expr {$x - 0.19}] 12.2
+
+        # The drain goes up to r on metal2 rather than metal1. A metal1 strap there ran beside k
+        # and the next column's k and coupled them to r, which then changed with the code.
+        rect metal1 [expr {$x + 0.15}] [expr {$cap_bottom + 0.42}] [expr {$x + 0.44}] [expr {$cap_bottom + 0.76}]
+        rect metal2 [expr {$x + 0.195}] [expr {$cap_bottom + 0.40}] [expr {$x + 0.395}] 10.8
 
         # switch just above r, so k stays short; its source runs up to the vdd rail
         bank_place ms$n $x $switch_bottom w 1.5 l 0.13 botc 0
@@ -90,16 +94,15 @@ proc keeper_bank {} {
         pin seg$n metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.8
 
         bank_via via1 $x 9.0
-        bank_via via1 [expr {$x + 0.295}] 11.0
+        bank_via via1 [expr {$x + 0.295}] [expr {$cap_bottom + 0.55}]
         bank_via via1 $x 13.4
         bank_via via2 $x 13.85
         bank_via via2 $x $via_seg_y
     }
 
     # s and r lines from the first column to the generator's edge
-    set line_left [expr {$left - 0.5}]
-    rect metal2 $line_left 8.8 $width 9.2
-    rect metal2 $line_left 10.8 $width 11.2
+    rect metal2 [expr {$left - 0.15}] 8.8 $width 9.2
+    rect metal2 [expr {$left + 0.145}] 10.8 $width 11.2
     pin s metal2 [expr {$width - 0.4}] 8.8 $width 9.2
     pin r metal2 [expr {$width - 0.4}] 10.8 $width 11.2
 
