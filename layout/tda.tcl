@@ -94,7 +94,8 @@ proc keeper_bank {} {
 
         # Every drain reaches r on the same metal2 strap. A metal1 strap ran beside this k and the
         # next column's, and that coupling to r changed with the code.
-        rect metal1 [expr {$x + 0.15}] [expr {$cap_bottom + 0.42}] [expr {$x + 0.44}] [expr {$cap_bottom + 0.76}]
+        rect metal1 [expr {$x + 0.15}] [expr {$cap_bottom + 0.42}] \
+            [expr {$x + 0.44}] [expr {$cap_bottom + 0.76}]
         rect metal2 [expr {$x + 0.195}] [expr {$cap_bottom + 0.40}] [expr {$x + 0.395}] 10.8
 
         # switch just above r to keep k short
@@ -122,7 +123,8 @@ proc keeper_bank {} {
     pin s metal2 [expr {$width - 0.4}] 8.8 $width 9.2
     pin r metal2 [expr {$width - 0.4}] 10.8 $width 11.2
 
-    # The well stays 0.31 um inside both side edges, so a neighbour may draw diffusion up to its own edge.
+    # The well stays 0.31 um inside both side edges, so a neighbour may draw its diffusion up to
+    # its own edge.
     rect nwell 0.31 9.2 [expr {$width - 0.31}] 20.0
 
     # rails and taps
