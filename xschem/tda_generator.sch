@@ -25,13 +25,13 @@ C {lab_pin.sym} 600 100 0 0 {name=l6 lab=r}
 C {lab_pin.sym} 640 70 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 640 100 0 0 {name=l8 lab=vdd}
 T {nand1 feedback pull-up} 560 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=MN1A l=0.3u w=1.38u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=MN1A l=0.3u w=1.40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 70 0 0 {name=l9 lab=t}
 C {lab_pin.sym} 920 100 0 0 {name=l10 lab=in1}
 C {lab_pin.sym} 960 130 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 960 100 0 0 {name=l12 lab=vss}
 T {nand1: fall of t, long for matching} 880 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 100 0 0 {name=MN1B l=0.3u w=1.38u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 100 0 0 {name=MN1B l=0.3u w=1.40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 70 0 0 {name=l13 lab=n1}
 C {lab_pin.sym} 1240 100 0 0 {name=l14 lab=r}
 C {lab_pin.sym} 1280 130 0 0 {name=l15 lab=vss}
@@ -133,35 +133,3 @@ C {lab_pin.sym} 920 760 0 0 {name=l76 lab=rob}
 C {lab_pin.sym} 960 790 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 960 760 0 0 {name=l78 lab=vss}
 T {sharp clock edge into 4 SAFFs and the line} 880 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 760 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1260 730 0 0 {name=l79 lab=t}
-C {lab_pin.sym} 1260 790 0 0 {name=l80 lab=vss}
-T {wire estimate} 1200 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1580 760 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1580 730 0 0 {name=l81 lab=r}
-C {lab_pin.sym} 1580 790 0 0 {name=l82 lab=vss}
-T {wire estimate} 1520 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 760 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1900 730 0 0 {name=l83 lab=s}
-C {lab_pin.sym} 1900 790 0 0 {name=l84 lab=vss}
-T {wire estimate} 1840 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 980 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 300 950 0 0 {name=l85 lab=n1}
-C {lab_pin.sym} 300 1010 0 0 {name=l86 lab=vss}
-T {wire estimate} 240 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 980 0 0 {name=CW5 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 620 950 0 0 {name=l87 lab=n2}
-C {lab_pin.sym} 620 1010 0 0 {name=l88 lab=vss}
-T {wire estimate} 560 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 940 980 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 940 950 0 0 {name=l89 lab=ro}
-C {lab_pin.sym} 940 1010 0 0 {name=l90 lab=vss}
-T {wire estimate} 880 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 980 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1260 950 0 0 {name=l91 lab=rob}
-C {lab_pin.sym} 1260 1010 0 0 {name=l92 lab=vss}
-T {wire estimate} 1200 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1580 980 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1580 950 0 0 {name=l93 lab=y}
-C {lab_pin.sym} 1580 1010 0 0 {name=l94 lab=vss}
-T {wire estimate} 1520 1025 0 0 0.15 0.15 {}
