@@ -43,9 +43,422 @@ proc device {name gen x y args} {
 
 # ---------------------------------------------------------------- tda_generator
 
+# Floor plan, in rows from the bottom: the vss rail, the NMOS row on it (sources on the rail),
+# the stacked nand inputs MN1A and MN2A with MF below the channel, the channel of metal2 tracks,
+# the PMOS row hanging from the vdd rail. Gate bars face the channel and drop into it on metal1;
+# drains rise on metal3. The MIM caps sit on metal5 over the devices, their bottom plates at vss.
+
+set gen(width)  15.8
+set gen(pmos_y) 12.0
+set gen(nmos_y) 1.0
+set gen(upper_top) 8.3
+set gen(drain_y) 12.87
+
+# channel tracks (metal2)
+set gen(in1) 8.45
+set gen(in2) 9.0
+set gen(s)   9.0
+set gen(t)   10.0
+set gen(r)   11.0
+set gen(ro)  11.6
+set gen(y)   11.6
+set gen(rob) 8.45
+
+proc gen_box {layer xc yc width height} {
+    rect $layer [expr {$xc - $width / 2.0}] [expr {$yc - $height / 2.0}] \
+        [expr {$xc + $width / 2.0}] [expr {$yc + $height / 2.0}]
+}
+
+# wires: horizontal at y from x1 to x2, vertical at x from y1 to y2
+proc gen_h {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.15}] [expr {$y + $half}]
+}
+proc gen_v {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
+}
+
+proc gen_via1 {x y} {
+    gen_box metal1 $x $y 0.3 0.3
+    gen_box metal2 $x $y 0.3 0.3
+    gen_box via1 $x $y 0.2 0.2
+}
+proc gen_via2 {x y} {
+    gen_box metal2 $x $y 0.3 0.3
+    gen_box metal3 $x $y 0.3 0.3
+    gen_box via2 $x $y 0.2 0.2
+}
+
+# TopMetal1 down to metal3, for a MIM top plate; the metal5 island keeps clear of the plates
+proc gen_stack {x y} {
+    gen_box metal6 $x $y 1.64 1.64
+    gen_box via5 $x $y 0.62 0.62
+    gen_box metal4 $x $y 0.3 0.5
+    gen_box via4 $x $y 0.2 0.2
+    gen_box metal3 $x $y 0.3 0.5
+    gen_box via3 $x $y 0.2 0.2
+}
+
+# metal5 down to the vss rail
+proc gen_rail_stack {x} {
+    foreach layer {metal2 metal3 metal4} { gen_box $layer $x 0.4 0.5 0.4 }
+    foreach via {via1 via2 via3 via4} { gen_box $via $x 0.4 0.2 0.2 }
+}
+
+# Place a MOS with its first source/drain strip at x0 and its lower edge at y, gate contacts
+# on the channel side only. Records the strip and gate positions under gen(NAME,...).
+proc gen_mos {name type w l nf x0 y} {
+    global gen
+    set pitch [expr {$l + 0.38}]
+    set cy [expr {$y + $w / 2.0 + 0.275}]
+    if {$type eq "pmos"} {
+        set margin 0.46
+        set args {topc 0 botc 1}
+        set y1 [expr {$cy - $w / 2.0 + 0.165}]
+        set y2 [expr {$cy + $w / 2.0 + 0.025}]
+        set gy [expr {$cy - $w / 2.0 - 0.125}]
+        set vy [expr {max(($y1 + $y2) / 2.0, $gy + 0.41)}]
+        if {$w < 0.16} {
+            # the narrow device is a dogbone with its own strip pitch
+            set pitch 0.57
+            set cy [expr {$y + 0.385}]
+            set y1 [expr {$cy + 0.055}]
+            set y2 [expr {$cy + 0.215}]
+            set gy [expr {$cy - 0.235}]
+            set vy [expr {$gy + 0.72}]
+        }
+    } else {
+        set margin 0.15
+        set args {topc 1 botc 0}
+        set y1 [expr {$cy - $w / 2.0 - 0.025}]
+        set y2 [expr {$cy + $w / 2.0 - 0.165}]
+        set gy [expr {$cy + $w / 2.0 + 0.125}]
+        set vy [expr {min(($y1 + $y2) / 2.0, $gy - 0.41)}]
+    }
+    device $name sg13_lv_$type [expr {$x0 - $margin}] $y w $w l $l nf $nf \
+        viasrc 0 viadrn 0 viagate 0 {*}$args
+    set gen($name,strips) {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend gen($name,strips) [expr {$x0 + $i * $pitch}] }
+    set gen($name,gates) {}
+    for {set i 0} {$i < $nf} {incr i} { lappend gen($name,gates) [expr {$x0 + ($i + 0.5) * $pitch}] }
+    set gen($name,y1) $y1
+    set gen($name,y2) $y2
+    set gen($name,gy) $gy
+    set gen($name,vy) $vy
+    set gen($name,type) $type
+    # gate bar across the fingers
+    rect metal1 [expr {[lindex $gen($name,gates) 0] - 0.13}] [expr {$gy - 0.08}] \
+        [expr {[lindex $gen($name,gates) end] + 0.13}] [expr {$gy + 0.08}]
+}
+
+proc gen_strip {name i} { global gen; lindex $gen($name,strips) $i }
+proc gen_gate {name i} { global gen; lindex $gen($name,gates) $i }
+
+# source strips to the device's own rail
+proc gen_sources {name indices} {
+    global gen
+    foreach i $indices {
+        set x [gen_strip $name $i]
+        if {$gen($name,type) eq "pmos"} {
+            rect metal1 [expr {$x - 0.13}] [expr {$gen($name,y2) - 0.1}] [expr {$x + 0.13}] 19.6
+        } else {
+            rect metal1 [expr {$x - 0.13}] 0.4 [expr {$x + 0.13}] [expr {$gen($name,y1) + 0.1}]
+        }
+    }
+}
+
+# drain strips joined by a metal2 bar at height y (default the device's via height); returns y
+proc gen_drains {name indices {y ""}} {
+    global gen
+    if {$y eq ""} { set y $gen($name,vy) }
+    set xs {}
+    foreach i $indices {
+        set x [gen_strip $name $i]
+        lappend xs $x
+        gen_via1 $x $y
+    }
+    if {[llength $xs] > 1} {
+        gen_h metal2 $y [lindex $xs 0] [lindex $xs end]
+    } else {
+        gen_box metal2 [lindex $xs 0] $y 0.3 0.5
+    }
+    return $y
+}
+
+# a via on the gate bar at x, the metal1 widened away from the device; returns its height
+proc gen_gate_via {name x} {
+    global gen
+    set gy $gen($name,gy)
+    if {$gen($name,type) eq "pmos"} {
+        set vy [expr {$gy - 0.025}]
+        rect metal1 [expr {$x - 0.15}] [expr {$gy - 0.13}] [expr {$x + 0.15}] [expr {$gy + 0.08}]
+    } else {
+        set vy [expr {$gy + 0.025}]
+        rect metal1 [expr {$x - 0.15}] [expr {$gy - 0.08}] [expr {$x + 0.15}] [expr {$gy + 0.13}]
+    }
+    gen_box metal2 $x $vy 0.3 0.5
+    gen_box via1 $x $vy 0.2 0.2
+    return $vy
+}
+
+# gate bar dropped on metal1 into the channel, onto the track at height y
+proc gen_gate_drop {name x y} {
+    global gen
+    gen_v metal1 $x $gen($name,gy) $y 0.2
+    gen_via1 $x $y
+}
+
 proc tda_generator {} {
+    global gen
     load tda_generator -force
-    # placeholder frame: the cell is drawn below
+    set width $gen(width)
+    set py $gen(pmos_y)
+    set ny $gen(nmos_y)
+    set top $gen(upper_top)
+    set dy $gen(drain_y)
+
+    # rails, well and taps
+    rect metal1 0 0 $width 0.8
+    rect metal1 0 19.2 $width 20
+    rect nwell 0 11.6 $width 20
+    rect psd 0.3 0.25 [expr {$width - 0.3}] 0.55
+    rect psc 0.37 0.32 [expr {$width - 0.37}] 0.48
+    rect nsd 0.3 19.3 [expr {$width - 0.3}] 19.6
+    rect nsc 0.37 19.37 [expr {$width - 0.37}] 19.53
+
+    # keepers gated from s at the left edge, where the keeper bank abuts with its own C-PMOS on r
+    gen_mos MKB pmos 4.0 0.13 1 0.70 $py
+    gen_mos MKC pmos 1.4 0.13 1 1.81 $py
+    # latch feedback and the output buffer in the middle, in signal order
+    gen_mos MP1B pmos 1.0 0.13 2 2.92 $py
+    gen_mos MP2B pmos 0.15 0.13 1 4.54 $py
+    gen_mos MPO1 pmos 1.0 0.13 1 5.71 $py
+    gen_mos MPO2 pmos 2.0 0.13 1 6.82 $py
+    gen_mos MPO3 pmos 2.0 0.13 4 7.93 $py
+    # nand inputs at the right edge, crossed (in1 on the outer PMOS and inner NMOS, in2 the other
+    # way) so that the in1 and in2 wires have the same shape and length
+    gen_mos MP2A pmos 1.0 0.13 4 10.57 $py
+    gen_mos MP1A pmos 1.0 0.13 4 13.21 $py
+    gen_mos MN1A nmos 0.35 0.3 4 9.13 [expr {$top - 0.9}]
+    gen_mos MN2A nmos 0.65 0.3 4 12.53 [expr {$top - 1.2}]
+    # nand stacks under their inputs, so n1 and n2 run straight down
+    gen_mos MN1B nmos 0.35 0.3 4 9.13 $ny
+    gen_mos MN2B nmos 0.65 0.3 4 12.53 $ny
+    # follower and its load under the keepers, next to the s pin
+    gen_mos MF nmos 1.0 0.13 1 1.30 [expr {$top - 1.55}]
+    gen_mos ML nmos 0.3 2 1 1.29 $ny
+    gen_mos MNO1 nmos 0.5 0.13 1 4.27 $ny
+    gen_mos MNO2 nmos 1.0 0.13 1 5.38 $ny
+    gen_mos MNO3 nmos 1.0 0.13 4 6.49 $ny
+
+    # supplies
+    gen_sources MKB 0
+    gen_sources MKC 0
+    gen_sources MP1B {0 2}
+    gen_sources MP2B 0
+    gen_sources MPO1 0
+    gen_sources MPO2 0
+    gen_sources MPO3 {0 2 4}
+    gen_sources MP2A {0 2 4}
+    gen_sources MP1A {0 2 4}
+    gen_sources ML 1
+    gen_sources MNO1 0
+    gen_sources MNO2 0
+    gen_sources MNO3 {0 2 4}
+    gen_sources MN1B {0 2 4}
+    gen_sources MN2B {0 2 4}
+
+    # vdd down to the follower's drain and the load's gate on metal3
+    set xv 0.45
+    gen_via1 $xv 19.6
+    gen_via2 $xv 19.6
+    gen_v metal3 $xv 19.6 2.3
+    set y [expr {[gen_strip MF 0] > 0 ? $gen(MF,y1) + 0.2 : 0}]
+    gen_via1 [gen_strip MF 0] $y
+    gen_h metal2 $y $xv [gen_strip MF 0]
+    gen_via2 $xv $y
+    set vy [gen_gate_via ML 2.5]
+    gen_via2 $xv 2.3
+    gen_h metal2 2.3 $xv 2.5
+    gen_v metal2 2.5 2.3 $vy
+
+    # t: keeper and feedback drains on one bar, the nand1 drains, the gates it drives
+    gen_via1 [gen_strip MKB 1] $dy
+    gen_drains MP1B 1 $dy
+    gen_h metal2 $dy [gen_strip MKB 1] [gen_strip MP1B 1]
+    gen_via2 [gen_strip MP1B 1] $dy
+    gen_v metal3 [gen_strip MP1B 1] $dy $gen(t)
+    gen_via2 [gen_strip MP1B 1] $gen(t)
+    gen_drains MP1A {1 3}
+    set yt [gen_drains MN1A {1 3}]
+    set xt [gen_strip MN1A 1]
+    gen_via2 $xt $yt
+    gen_v metal3 $xt $yt $gen(t)
+    gen_via2 $xt $gen(t)
+    set xt2 [gen_strip MN2B 2]
+    set vy [gen_gate_via MN2B $xt2]
+    gen_via2 $xt2 $vy
+    gen_v metal3 $xt2 $vy $dy
+    gen_via2 $xt2 $gen(t)
+    gen_via2 $xt2 $dy
+    gen_gate_drop MP2B [gen_gate MP2B 0] $gen(t)
+    gen_gate_drop MF [gen_gate MF 0] $gen(t)
+    gen_h metal2 $gen(t) [gen_gate MF 0] $xt2
+
+    # r: nand2 drains, the base C-PMOS, the gates it drives, the pin at the left edge
+    set xr [gen_strip MKC 1]
+    gen_drains MKC 1 13.4
+    gen_via2 $xr 13.4
+    gen_v metal3 $xr 13.4 $gen(r)
+    gen_via2 $xr $gen(r)
+    set xr [gen_strip MP2B 1]
+    rect metal1 [expr {$xr - 0.13}] $gen(MP2B,y1) [expr {$xr + 0.13}] [expr {$dy + 0.15}]
+    gen_drains MP2B 1 $dy
+    gen_via2 $xr $dy
+    gen_v metal3 $xr $gen(r) 15.75
+    gen_via2 $xr $gen(r)
+    set xr [gen_strip MP2A 3]
+    gen_drains MP2A {1 3}
+    gen_via2 $xr $dy
+    gen_v metal3 $xr $dy $gen(r)
+    gen_via2 $xr $gen(r)
+    set xr [gen_strip MN2A 1]
+    set yr [gen_drains MN2A {1 3}]
+    gen_via2 $xr $yr
+    gen_v metal3 $xr $yr $gen(r)
+    gen_via2 $xr $gen(r)
+    set xr [gen_strip MN1B 2]
+    set vy [gen_gate_via MN1B $xr]
+    gen_via2 $xr $vy
+    gen_v metal3 $xr $vy $gen(r)
+    gen_via2 $xr $gen(r)
+    set xr 3.9
+    rect metal1 [expr {$xr - 0.15}] [expr {$gen(MNO1,gy) - 0.08}] [gen_gate MNO1 0] [expr {$gen(MNO1,gy) + 0.08}]
+    set vy [gen_gate_via MNO1 $xr]
+    gen_via2 $xr $vy
+    gen_v metal3 $xr $vy $gen(r)
+    gen_via2 $xr $gen(r)
+    gen_gate_drop MP1B [gen_strip MP1B 1] $gen(r)
+    gen_gate_drop MPO1 [gen_gate MPO1 0] $gen(r)
+    rect metal2 0 [expr {$gen(r) - 0.2}] [gen_strip MN2A 1] [expr {$gen(r) + 0.2}]
+    pin r metal2 0 [expr {$gen(r) - 0.2}] 0.4 [expr {$gen(r) + 0.2}]
+
+    # s: follower source, load drain, keeper gates, the pin at the left edge
+    set xs [gen_strip MF 1]
+    set y [expr {$gen(MF,y2) - 0.2}]
+    gen_via1 $xs $y
+    gen_via2 $xs $y
+    gen_v metal3 $xs $y $gen(s)
+    gen_via2 $xs $gen(s)
+    set xs [gen_strip ML 0]
+    gen_drains ML 0
+    gen_via2 $xs $gen(ML,vy)
+    gen_v metal3 $xs $gen(ML,vy) $gen(s)
+    gen_via2 $xs $gen(s)
+    gen_gate_drop MKB [gen_gate MKB 0] $gen(s)
+    gen_gate_drop MKC [gen_gate MKC 0] $gen(s)
+    rect metal2 0 [expr {$gen(s) - 0.2}] [gen_gate MKC 0] [expr {$gen(s) + 0.2}]
+    pin s metal2 0 [expr {$gen(s) - 0.2}] 0.4 [expr {$gen(s) + 0.2}]
+
+    # n1 and n2: the upper device's outer strips down to a bar, the stack's inner strips up to it
+    foreach {upper lower} {MN1A MN1B MN2A MN2B} {
+        foreach i {0 2 4} {
+            set x [gen_strip $upper $i]
+            rect metal1 [expr {$x - 0.13}] 2.52 [expr {$x + 0.13}] [expr {$gen($upper,y1) + 0.1}]
+        }
+        gen_h metal1 2.6 [gen_strip $upper 0] [gen_strip $upper 4] 0.16
+        foreach i {1 3} {
+            set x [gen_strip $lower $i]
+            gen_via1 $x $gen($lower,vy)
+            gen_v metal2 $x $gen($lower,vy) 2.6
+            gen_via1 $x 2.6
+        }
+    }
+
+    # ro: first stage drains to the second stage's gates
+    set xo [gen_strip MNO1 1]
+    gen_drains MNO1 1
+    gen_via2 $xo $gen(MNO1,vy)
+    gen_v metal3 $xo $gen(MNO1,vy) $gen(ro)
+    set vy [gen_gate_via MNO2 [gen_gate MNO2 0]]
+    gen_h metal2 $vy $xo [gen_gate MNO2 0]
+    gen_via2 $xo $vy
+    gen_via2 $xo $gen(ro)
+    set xo [gen_strip MPO1 1]
+    gen_drains MPO1 1 $dy
+    gen_via2 $xo $dy
+    gen_v metal3 $xo $dy $gen(ro)
+    gen_via2 $xo $gen(ro)
+    gen_gate_drop MPO2 [gen_gate MPO2 0] $gen(ro)
+    gen_h metal2 $gen(ro) [gen_strip MNO1 1] [gen_gate MPO2 0]
+
+    # rob: second stage drains to the output stage's gates
+    set xb [gen_strip MNO2 1]
+    gen_drains MNO2 1
+    gen_via2 $xb $gen(MNO2,vy)
+    gen_v metal3 $xb $gen(MNO2,vy) $gen(rob)
+    gen_via2 $xb $gen(rob)
+    set xg [gen_gate MNO3 0]
+    set vy [gen_gate_via MNO3 $xg]
+    gen_v metal2 $xg $vy 3.0
+    gen_h metal2 3.0 $xb $xg
+    gen_via2 $xb 3.0
+    set xb [gen_strip MPO2 1]
+    gen_drains MPO2 1 $dy
+    gen_via2 $xb $dy
+    gen_v metal3 $xb $dy $gen(rob)
+    gen_via2 $xb $gen(rob)
+    gen_gate_drop MPO3 [gen_gate MPO3 1] $gen(rob)
+    gen_h metal2 $gen(rob) [gen_strip MNO2 1] [gen_gate MPO3 1]
+
+    # y: output drains to the pin at the right edge
+    set xy [gen_strip MNO3 3]
+    gen_drains MNO3 {1 3}
+    gen_via2 $xy $gen(MNO3,vy)
+    gen_v metal3 $xy $gen(MNO3,vy) $gen(y)
+    gen_via2 $xy $gen(y)
+    set xy [gen_strip MPO3 3]
+    gen_drains MPO3 {1 3} $dy
+    gen_via2 $xy $dy
+    gen_v metal3 $xy $dy $gen(y)
+    gen_via2 $xy $gen(y)
+    gen_h metal2 $gen(y) [gen_strip MNO3 3] $width
+    pin y metal2 [expr {$width - 0.4}] [expr {$gen(y) - 0.15}] $width [expr {$gen(y) + 0.15}]
+
+    # in1 and in2 from the right edge: each drops from a PMOS gate and rises from an NMOS gate
+    set left [gen_gate MN1A 2]
+    gen_gate_drop MN1A $left $gen(in1)
+    gen_gate_drop MP1A [gen_gate MP1A 2] $gen(in1)
+    gen_h metal2 $gen(in1) $left $width
+    set left [gen_gate MP2A 0]
+    gen_gate_drop MP2A $left $gen(in2)
+    gen_gate_drop MN2A [gen_gate MN2A 1] $gen(in2)
+    gen_h metal2 $gen(in2) $left $width
+    pin in1 metal2 [expr {$width - 0.4}] [expr {$gen(in1) - 0.15}] $width [expr {$gen(in1) + 0.15}]
+    pin in2 metal2 [expr {$width - 0.4}] [expr {$gen(in2) - 0.15}] $width [expr {$gen(in2) + 0.15}]
+
+    # MIM caps: CR along the right edge, so the pair's two CR caps sit side by side across the
+    # axis; 0.11 um in from the edge keeps the mirrored plates and top plates apart
+    set edge [expr {$width - 0.11}]
+    device CR cap_cmim [expr {$edge - 8.5}] 11.5 w 7.3 l 7.3
+    device CT cap_cmim [expr {$edge - 4.25}] 7.0 w 3.05 l 3.05
+    device CS cap_cmim 0.2 3.8 w 2.58 l 2.58
+    rect metal5 [expr {$edge - 4.25}] 11.25 $edge 11.5
+    rect metal5 [expr {$edge - 1.0}] 0 $edge 7.0
+    rect metal5 0.2 0 1.2 3.8
+    gen_rail_stack [expr {$edge - 0.5}]
+    gen_rail_stack 0.7
+    # top plates to their nets
+    gen_stack 5.11 15.75
+    rect metal6 4.29 14.93 [expr {$edge - 8.5 + 0.9}] 16.57
+    gen_stack $xt 9.125
+    rect metal6 [expr {$xt - 0.82}] 8.305 [expr {$edge - 4.25 + 0.9}] 9.945
+    gen_stack 1.81 8.2
+    rect metal6 0.99 6.7 2.63 8.2
+
+    pin vdd metal1 0 19.2 $width 20
+    pin vss metal1 0 0 $width 0.8
 }
 
 # ---------------------------------------------------------------- keeper_bank
