@@ -53,16 +53,17 @@ set gen(pmos_y) 12.0
 set gen(nmos_y) 1.0
 set gen(upper_top) 8.3
 set gen(drain_y) 12.87
+set gen(r_riser) 5.5
 
 # channel tracks (metal2)
-set gen(in1) 8.45
-set gen(in2) 9.0
+set gen(in1) 8.6
+set gen(in2) 9.15
 set gen(s)   9.0
 set gen(t)   10.0
 set gen(r)   11.0
 set gen(ro)  11.6
 set gen(y)   11.6
-set gen(rob) 8.45
+set gen(rob) 8.6
 
 proc gen_box {layer xc yc width height} {
     rect $layer [expr {$xc - $width / 2.0}] [expr {$yc - $height / 2.0}] \
@@ -192,10 +193,10 @@ proc gen_gate_via {name x} {
     set gy $gen($name,gy)
     if {$gen($name,type) eq "pmos"} {
         set vy [expr {$gy - 0.025}]
-        rect metal1 [expr {$x - 0.15}] [expr {$gy - 0.13}] [expr {$x + 0.15}] [expr {$gy + 0.08}]
+        rect metal1 [expr {$x - 0.15}] [expr {$gy - 0.24}] [expr {$x + 0.15}] [expr {$gy + 0.08}]
     } else {
         set vy [expr {$gy + 0.025}]
-        rect metal1 [expr {$x - 0.15}] [expr {$gy - 0.08}] [expr {$x + 0.15}] [expr {$gy + 0.13}]
+        rect metal1 [expr {$x - 0.15}] [expr {$gy - 0.08}] [expr {$x + 0.15}] [expr {$gy + 0.24}]
     }
     gen_box metal2 $x $vy 0.3 0.5
     gen_box via1 $x $vy 0.2 0.2
@@ -205,7 +206,8 @@ proc gen_gate_via {name x} {
 # gate bar dropped on metal1 into the channel, onto the track at height y
 proc gen_gate_drop {name x y} {
     global gen
-    gen_v metal1 $x $gen($name,gy) $y 0.2
+    set gy $gen($name,gy)
+    rect metal1 [expr {$x - 0.15}] [expr {min($gy, $y)}] [expr {$x + 0.15}] [expr {max($gy, $y)}]
     gen_via1 $x $y
 }
 
@@ -273,8 +275,9 @@ proc tda_generator {} {
     set xv 0.45
     gen_via1 $xv 19.6
     gen_via2 $xv 19.6
+    gen_box metal2 $xv 19.5 0.3 0.5
     gen_v metal3 $xv 19.6 2.3
-    set y [expr {[gen_strip MF 0] > 0 ? $gen(MF,y1) + 0.2 : 0}]
+    set y [expr {$gen(MF,y1) + 0.2}]
     gen_via1 [gen_strip MF 0] $y
     gen_h metal2 $y $xv [gen_strip MF 0]
     gen_via2 $xv $y
@@ -308,13 +311,16 @@ proc tda_generator {} {
 
     # r: nand2 drains, the base C-PMOS, the gates it drives, the pin at the left edge
     set xr [gen_strip MKC 1]
-    gen_drains MKC 1 13.4
-    gen_via2 $xr 13.4
-    gen_v metal3 $xr 13.4 $gen(r)
+    gen_drains MKC 1 13.5
+    gen_via2 $xr 13.5
+    gen_v metal3 $xr 13.5 $gen(r)
     gen_via2 $xr $gen(r)
+    # MP2B's drain jogs right on metal2 to clear ro's riser
     set xr [gen_strip MP2B 1]
     rect metal1 [expr {$xr - 0.13}] $gen(MP2B,y1) [expr {$xr + 0.13}] [expr {$dy + 0.15}]
     gen_drains MP2B 1 $dy
+    set xr $gen(r_riser)
+    gen_h metal2 $dy [gen_strip MP2B 1] $xr
     gen_via2 $xr $dy
     gen_v metal3 $xr $gen(r) 15.75
     gen_via2 $xr $gen(r)
@@ -333,7 +339,7 @@ proc tda_generator {} {
     gen_via2 $xr $vy
     gen_v metal3 $xr $vy $gen(r)
     gen_via2 $xr $gen(r)
-    set xr 3.9
+    set xr 4.0
     rect metal1 [expr {$xr - 0.15}] [expr {$gen(MNO1,gy) - 0.08}] [gen_gate MNO1 0] [expr {$gen(MNO1,gy) + 0.08}]
     set vy [gen_gate_via MNO1 $xr]
     gen_via2 $xr $vy
@@ -349,6 +355,7 @@ proc tda_generator {} {
     set y [expr {$gen(MF,y2) - 0.2}]
     gen_via1 $xs $y
     gen_via2 $xs $y
+    gen_box metal2 $xs $y 0.3 0.5
     gen_v metal3 $xs $y $gen(s)
     gen_via2 $xs $gen(s)
     set xs [gen_strip ML 0]
@@ -401,9 +408,9 @@ proc tda_generator {} {
     gen_via2 $xb $gen(rob)
     set xg [gen_gate MNO3 0]
     set vy [gen_gate_via MNO3 $xg]
-    gen_v metal2 $xg $vy 3.0
-    gen_h metal2 3.0 $xb $xg
-    gen_via2 $xb 3.0
+    gen_v metal2 $xg $vy 3.1
+    gen_h metal2 3.1 $xb $xg
+    gen_via2 $xb 3.1
     set xb [gen_strip MPO2 1]
     gen_drains MPO2 1 $dy
     gen_via2 $xb $dy
@@ -450,12 +457,12 @@ proc tda_generator {} {
     gen_rail_stack [expr {$edge - 0.5}]
     gen_rail_stack 0.7
     # top plates to their nets
-    gen_stack 5.11 15.75
-    rect metal6 4.29 14.93 [expr {$edge - 8.5 + 0.9}] 16.57
+    gen_stack $gen(r_riser) 15.75
+    rect metal6 [expr {$gen(r_riser) - 0.82}] 14.9 [expr {$edge - 8.5 + 0.9}] 16.6
     gen_stack $xt 9.125
-    rect metal6 [expr {$xt - 0.82}] 8.305 [expr {$edge - 4.25 + 0.9}] 9.945
+    rect metal6 [expr {$xt - 0.82}] 8.275 [expr {$edge - 4.25 + 0.9}] 9.975
     gen_stack 1.81 8.2
-    rect metal6 0.99 6.7 2.63 8.2
+    rect metal6 0.9 6.5 2.7 8.2
 
     pin vdd metal1 0 19.2 $width 20
     pin vss metal1 0 0 $width 0.8
