@@ -54,6 +54,7 @@ set gen(nmos_y) 1.0
 set gen(upper_top) 8.3
 set gen(drain_y) 12.87
 set gen(r_riser) 5.5
+set gen(r_nand) 12.05
 
 # channel tracks (metal2)
 set gen(in1) 8.6
@@ -61,8 +62,8 @@ set gen(in2) 9.15
 set gen(s)   9.0
 set gen(t)   10.0
 set gen(r)   11.0
-set gen(ro)  11.6
-set gen(y)   11.6
+set gen(ro)  9.15
+set gen(y)   5.0
 set gen(rob) 8.6
 
 proc gen_box {layer xc yc width height} {
@@ -290,9 +291,10 @@ proc tda_generator {} {
     gen_via1 [gen_strip MKB 1] $dy
     gen_drains MP1B 1 $dy
     gen_h metal2 $dy [gen_strip MKB 1] [gen_strip MP1B 1]
-    gen_via2 [gen_strip MP1B 1] $dy
-    gen_v metal3 [gen_strip MP1B 1] $dy $gen(t)
-    gen_via2 [gen_strip MP1B 1] $gen(t)
+    set xt [gen_strip MKB 1]
+    gen_via2 $xt $dy
+    gen_v metal3 $xt $dy $gen(t)
+    gen_via2 $xt $gen(t)
     gen_drains MP1A {1 3}
     set yt [gen_drains MN1A {1 3}]
     set xt [gen_strip MN1A 1]
@@ -307,7 +309,7 @@ proc tda_generator {} {
     gen_via2 $xt2 $dy
     gen_gate_drop MP2B [gen_gate MP2B 0] $gen(t)
     gen_gate_drop MF [gen_gate MF 0] $gen(t)
-    gen_h metal2 $gen(t) [gen_gate MF 0] $xt2
+    gen_h metal2 $gen(t) [gen_strip MKB 1] $xt2
 
     # r: nand2 drains, the base C-PMOS, the gates it drives, the pin at the left edge
     set xr [gen_strip MKC 1]
@@ -324,30 +326,28 @@ proc tda_generator {} {
     gen_via2 $xr $dy
     gen_v metal3 $xr $gen(r) 15.75
     gen_via2 $xr $gen(r)
-    set xr [gen_strip MP2A 3]
-    gen_drains MP2A {1 3}
-    gen_via2 $xr $dy
-    gen_v metal3 $xr $dy $gen(r)
-    gen_via2 $xr $gen(r)
-    set xr [gen_strip MN2A 1]
-    set yr [gen_drains MN2A {1 3}]
-    gen_via2 $xr $yr
-    gen_v metal3 $xr $yr $gen(r)
-    gen_via2 $xr $gen(r)
-    set xr [gen_strip MN1B 2]
+    # The nand side of r rises in the gap between the two nand columns, clear of t's risers.
+    set xr $gen(r_nand)
+    set yp [gen_drains MP2A {1 3}]
+    gen_h metal2 $yp [gen_strip MP2A 1] $xr
+    set yn [gen_drains MN2A {1 3}]
+    gen_h metal2 $yn $xr [gen_strip MN2A 3]
+    rect metal1 [lindex $gen(MN1B,gates) end] [expr {$gen(MN1B,gy) - 0.08}] [expr {$xr + 0.15}] [expr {$gen(MN1B,gy) + 0.08}]
     set vy [gen_gate_via MN1B $xr]
-    gen_via2 $xr $vy
-    gen_v metal3 $xr $vy $gen(r)
-    gen_via2 $xr $gen(r)
-    set xr 4.0
-    rect metal1 [expr {$xr - 0.15}] [expr {$gen(MNO1,gy) - 0.08}] [gen_gate MNO1 0] [expr {$gen(MNO1,gy) + 0.08}]
-    set vy [gen_gate_via MNO1 $xr]
+    foreach y [list $vy $yn $gen(r) $dy] { gen_via2 $xr $y }
+    gen_v metal3 $xr $vy $dy
+    # MNO1's gate jogs left on metal2 so its riser keeps away from ro's
+    set xg 4.0
+    rect metal1 [expr {$xg - 0.15}] [expr {$gen(MNO1,gy) - 0.08}] [gen_gate MNO1 0] [expr {$gen(MNO1,gy) + 0.08}]
+    set vy [gen_gate_via MNO1 $xg]
+    set xr 3.3
+    gen_h metal2 $vy $xr $xg
     gen_via2 $xr $vy
     gen_v metal3 $xr $vy $gen(r)
     gen_via2 $xr $gen(r)
     gen_gate_drop MP1B [gen_strip MP1B 1] $gen(r)
     gen_gate_drop MPO1 [gen_gate MPO1 0] $gen(r)
-    rect metal2 0 [expr {$gen(r) - 0.2}] [gen_strip MN2A 1] [expr {$gen(r) + 0.2}]
+    rect metal2 0 [expr {$gen(r) - 0.2}] [expr {$gen(r_nand) + 0.15}] [expr {$gen(r) + 0.2}]
     pin r metal2 0 [expr {$gen(r) - 0.2}] 0.4 [expr {$gen(r) + 0.2}]
 
     # s: follower source, load drain, keeper gates, the pin at the left edge
@@ -422,15 +422,11 @@ proc tda_generator {} {
     # y: output drains to the pin at the right edge
     set xy [gen_strip MNO3 3]
     gen_drains MNO3 {1 3}
-    gen_via2 $xy $gen(MNO3,vy)
-    gen_v metal3 $xy $gen(MNO3,vy) $gen(y)
-    gen_via2 $xy $gen(y)
-    set xy [gen_strip MPO3 3]
     gen_drains MPO3 {1 3} $dy
-    gen_via2 $xy $dy
-    gen_v metal3 $xy $dy $gen(y)
-    gen_via2 $xy $gen(y)
-    gen_h metal2 $gen(y) [gen_strip MNO3 3] $width
+    gen_h metal2 $dy $xy [gen_strip MPO3 1]
+    foreach y [list $gen(MNO3,vy) $gen(y) $dy] { gen_via2 $xy $y }
+    gen_v metal3 $xy $gen(MNO3,vy) $dy
+    gen_h metal2 $gen(y) $xy $width
     pin y metal2 [expr {$width - 0.4}] [expr {$gen(y) - 0.15}] $width [expr {$gen(y) + 0.15}]
 
     # in1 and in2 from the right edge: each drops from a PMOS gate and rises from an NMOS gate
