@@ -91,6 +91,11 @@ proc gen_via2 {x y} {
     gen_box metal3 $x $y 0.3 0.3
     gen_box via2 $x $y 0.2 0.2
 }
+proc gen_via3 {x y} {
+    gen_box metal3 $x $y 0.3 0.5
+    gen_box metal4 $x $y 0.3 0.5
+    gen_box via3 $x $y 0.2 0.2
+}
 
 # TopMetal1 down to metal3, for a MIM top plate; the metal5 island keeps clear of the plates
 proc gen_stack {x y} {
@@ -294,22 +299,30 @@ proc tda_generator {} {
     set xt [gen_strip MKB 1]
     gen_via2 $xt $dy
     gen_v metal3 $xt $dy $gen(t)
-    gen_via2 $xt $gen(t)
+    gen_via3 $xt $gen(t)
     gen_drains MP1A {1 3}
     set yt [gen_drains MN1A {1 3}]
     set xt [gen_strip MN1A 1]
     gen_via2 $xt $yt
     gen_v metal3 $xt $yt $gen(t)
-    gen_via2 $xt $gen(t)
+    gen_via3 $xt $gen(t)
     set xt2 [gen_strip MN2B 2]
     set vy [gen_gate_via MN2B $xt2]
     gen_via2 $xt2 $vy
     gen_v metal3 $xt2 $vy $dy
-    gen_via2 $xt2 $gen(t)
+    gen_via3 $xt2 $gen(t)
     gen_via2 $xt2 $dy
-    gen_gate_drop MP2B [gen_gate MP2B 0] $gen(t)
+    set x [gen_gate MP2B 0]
+    gen_gate_drop MP2B $x $gen(t)
+    gen_via2 $x $gen(t)
+    gen_via3 $x $gen(t)
+    gen_box metal2 $x $gen(t) 0.3 0.5
     gen_gate_drop MF [gen_gate MF 0] $gen(t)
-    gen_h metal2 $gen(t) [gen_strip MKB 1] $xt2
+    gen_h metal2 $gen(t) [gen_strip MKB 1] [gen_gate MF 0]
+    gen_via2 [gen_strip MKB 1] $gen(t)
+    gen_via3 [gen_strip MKB 1] $gen(t)
+    # t crosses the cell on metal4, away from the r track on metal2
+    gen_h metal4 $gen(t) [gen_strip MKB 1] $xt2
 
     # r: nand2 drains, the base C-PMOS, the gates it drives, the pin at the left edge
     set xr [gen_strip MKC 1]
