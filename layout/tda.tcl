@@ -439,18 +439,18 @@ proc tda_generator {} {
     gen_h metal2 $dy $xy [gen_strip MPO3 1]
     foreach y [list $gen(MNO3,vy) $gen(y) $dy] { gen_via2 $xy $y }
     gen_v metal3 $xy $gen(MNO3,vy) $dy
-    gen_h metal2 $gen(y) $xy $width
+    gen_h metal2 $gen(y) $xy [expr {$width - 0.15}]
     pin y metal2 [expr {$width - 0.4}] [expr {$gen(y) - 0.15}] $width [expr {$gen(y) + 0.15}]
 
     # in1 and in2 from the right edge: each drops from a PMOS gate and rises from an NMOS gate
     set left [gen_gate MN1A 2]
     gen_gate_drop MN1A $left $gen(in1)
     gen_gate_drop MP1A [gen_gate MP1A 2] $gen(in1)
-    gen_h metal2 $gen(in1) $left $width
+    gen_h metal2 $gen(in1) $left [expr {$width - 0.15}]
     set left [gen_gate MP2A 0]
     gen_gate_drop MP2A $left $gen(in2)
     gen_gate_drop MN2A [gen_gate MN2A 1] $gen(in2)
-    gen_h metal2 $gen(in2) $left $width
+    gen_h metal2 $gen(in2) $left [expr {$width - 0.15}]
     pin in1 metal2 [expr {$width - 0.4}] [expr {$gen(in1) - 0.15}] $width [expr {$gen(in1) + 0.15}]
     pin in2 metal2 [expr {$width - 0.4}] [expr {$gen(in2) - 0.15}] $width [expr {$gen(in2) + 0.15}]
 
