@@ -114,14 +114,15 @@ proc gen_rail_stack {x} {
 }
 
 # Place a MOS with its first source/drain strip at x0 and its lower edge at y, gate contacts
-# on the channel side only. Records the strip and gate positions under gen(NAME,...).
+# on the channel side only, and record its strips, gates and via heights under gen(NAME,...).
+# The offsets are those of the kit's generator cells.
 proc gen_mos {name type w l nf x0 y} {
     global gen
     set pitch [expr {$l + 0.38}]
     set cy [expr {$y + $w / 2.0 + 0.275}]
     if {$type eq "pmos"} {
         set margin 0.46
-        set args {topc 0 botc 1}
+        set contacts {topc 0 botc 1}
         set y1 [expr {$cy - $w / 2.0 + 0.165}]
         set y2 [expr {$cy + $w / 2.0 + 0.025}]
         set gy [expr {$cy - $w / 2.0 - 0.125}]
@@ -137,14 +138,14 @@ proc gen_mos {name type w l nf x0 y} {
         }
     } else {
         set margin 0.15
-        set args {topc 1 botc 0}
+        set contacts {topc 1 botc 0}
         set y1 [expr {$cy - $w / 2.0 - 0.025}]
         set y2 [expr {$cy + $w / 2.0 - 0.165}]
         set gy [expr {$cy + $w / 2.0 + 0.125}]
         set vy [expr {min(($y1 + $y2) / 2.0, $gy - 0.41)}]
     }
     device $name sg13_lv_$type [expr {$x0 - $margin}] $y w $w l $l nf $nf \
-        viasrc 0 viadrn 0 viagate 0 {*}$args
+        viasrc 0 viadrn 0 viagate 0 {*}$contacts
     set gen($name,strips) {}
     for {set i 0} {$i <= $nf} {incr i} { lappend gen($name,strips) [expr {$x0 + $i * $pitch}] }
     set gen($name,gates) {}
@@ -302,10 +303,10 @@ proc tda_generator {} {
     gen_via3 $xt $gen(t)
     gen_drains MP1A {1 3}
     set yt [gen_drains MN1A {1 3}]
-    set xt [gen_strip MN1A 1]
-    gen_via2 $xt $yt
-    gen_v metal3 $xt $yt $gen(t)
-    gen_via3 $xt $gen(t)
+    set xct [gen_strip MN1A 1]
+    gen_via2 $xct $yt
+    gen_v metal3 $xct $yt $gen(t)
+    gen_via3 $xct $gen(t)
     set xt2 [gen_strip MN2B 2]
     set vy [gen_gate_via MN2B $xt2]
     gen_via2 $xt2 $vy
@@ -339,7 +340,7 @@ proc tda_generator {} {
     gen_via2 $xr $dy
     gen_v metal3 $xr $gen(r) 15.75
     gen_via2 $xr $gen(r)
-    # The nand side of r rises in the gap between the two nand columns, clear of t's risers.
+    # nand side of r, in the gap between the nand columns and clear of t's risers
     set xr $gen(r_nand)
     set yp [gen_drains MP2A {1 3}]
     gen_h metal2 $yp [gen_strip MP2A 1] $xr
@@ -465,12 +466,12 @@ proc tda_generator {} {
     rect metal5 0.2 0 1.2 3.8
     gen_rail_stack [expr {$edge - 0.5}]
     gen_rail_stack 0.7
-    # top plates to their nets
+    # top plates down onto their risers
     gen_stack $gen(r_riser) 15.75
     rect metal6 [expr {$gen(r_riser) - 0.82}] 14.9 [expr {$edge - 8.5 + 0.9}] 16.6
-    gen_stack $xt 9.125
-    rect metal6 [expr {$xt - 0.82}] 8.275 [expr {$edge - 4.25 + 0.9}] 9.975
-    gen_stack 1.81 8.2
+    gen_stack $xct 9.125
+    rect metal6 [expr {$xct - 0.82}] 8.275 [expr {$edge - 4.25 + 0.9}] 9.975
+    gen_stack [gen_strip MF 1] 8.2
     rect metal6 0.9 6.5 2.7 8.2
 
     pin vdd metal1 0 19.2 $width 20
