@@ -553,9 +553,9 @@ proc keeper_bank {} {
     pin s metal2 [expr {$width - 0.4}] 8.8 $width 9.2
     pin r metal2 [expr {$width - 0.4}] 10.8 $width 11.2
 
-    # The well stays 0.31 um inside both side edges, so a neighbour may draw its diffusion up to
-    # its own edge.
-    rect nwell 0.31 9.2 [expr {$width - 0.31}] 20.0
+    # The well reaches the generator's edge, where the generator's own well meets it, and stays
+    # 0.31 um inside the outer edge.
+    rect nwell 0.31 9.2 $width 20.0
 
     # rails and taps
     rect nsd 0.6 19.3 [expr {$width - 0.6}] 19.7
@@ -568,9 +568,122 @@ proc keeper_bank {} {
 
 # ---------------------------------------------------------------- tda_pair
 
+# place an instance of a cell with its lower left corner at (x, y), mirrored about a vertical or a
+# horizontal line when asked
+proc place {cell name x y {flip ""}} {
+    box 0um 0um 0um 0um
+    getcell $cell
+    identify $name
+    select cell $name
+    if {$flip eq "sideways"} { sideways }
+    if {$flip eq "upsidedown"} { upsidedown }
+    set b [box values]
+    move [expr {$x - [lindex $b 0]}]um [expr {$y - [lindex $b 1]}]um
+    select clear
+}
+
+# a square via of 0.3 um centred on (x, y)
+proc pair_via {layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# wires 0.3 um wide, along x at y or along y at x
+proc pair_h {layer y x1 x2} { rect $layer [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}] }
+proc pair_v {layer x y1 y2} { rect $layer [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}] }
+
 proc tda_pair {} {
+    global gen env
     load tda_pair -force
-    # placeholder: the mirrored pair is placed below
+
+    # kit buffers, read as drawn
+    gds readonly true
+    gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+    load tda_pair
+
+    # The axis is x = 0. A channel of 2 half-widths holds the input wires between the generators,
+    # whose inputs and outputs reach their axis-side edges.
+    set half 2.4
+    set bank [expr {$half + $gen(width)}]
+    load keeper_bank
+    select top cell
+    set bank_width [lindex [box values] 2]
+    load tda_pair
+
+    # Each generator and its bank, and the mirror image of both. The 80 fF caps on r lie along the
+    # axis edges, so the two sit side by side and see the same metal around them.
+    place tda_generator gen_a [expr {-$bank}] 0
+    place keeper_bank keep_a [expr {-$bank - $bank_width}] 0
+    place tda_generator gen_b $half 0 sideways
+    place keeper_bank keep_b $bank 0 sideways
+
+    # Input buffers under the channel, upside down with their vss rails 0.4 um below the generators'
+    # (closer, their taps clash), and mirrored so each output bar sits 0.85 um from the axis.
+    # The buffer's drawn box reaches 0.24 um past its cell edges.
+    place sg13g2_buf_8 buf_ref -6.48 -4.78 upsidedown
+    place sg13g2_buf_8 buf_fb -0.24 -4.78 upsidedown
+    select cell buf_fb
+    sideways
+    select clear
+    foreach x {-6.0 5.0} { rect metal1 $x -1.0 [expr {$x + 1.0}] 0.4 }
+
+    # Input wires. ref runs up at x = -0.85 to in1 of gen_a (near) and in2 of gen_b (far), fb the
+    # mirror image. The two far runs cross the axis on metal4 at 12.0 and 12.6 um, each with one
+    # jog between the two heights, so both nets have the same length on every layer and the same
+    # vias, and only ref's far run crosses fb's riser.
+    set trunk 0.85
+    set jog 1.45
+    set drop 2.0
+    set low 12.0
+    set high 12.6
+    set tap -2.325
+    foreach {net side} {ref -1 fb 1} {
+        set x [expr {$side * $trunk}]
+        if {$side < 0} { set first $low; set second $high } else { set first $high; set second $low }
+
+        # output bar to the riser
+        rect via1 [expr {$x - 0.11}] [expr {$tap - 0.15}] [expr {$x + 0.11}] [expr {$tap + 0.15}]
+        rect metal2 [expr {$x - 0.2}] [expr {$tap - 0.2}] [expr {$x + 0.2}] [expr {$tap + 0.2}]
+        pair_via via2 $x $tap
+        pair_v metal3 $x $tap $first
+
+        # near input, on its own side
+        pair_via via2 $x $gen(in1)
+        pair_h metal2 $gen(in1) $x [expr {$side * ($half + 0.2)}]
+
+        # far input, across the axis
+        pair_via via3 $x $first
+        pair_h metal4 $first $x [expr {-$side * $jog}]
+        pair_v metal4 [expr {-$side * $jog}] $first $second
+        pair_h metal4 $second [expr {-$side * $jog}] [expr {-$side * $drop}]
+        pair_via via3 [expr {-$side * $drop}] $second
+        pair_v metal3 [expr {-$side * $drop}] $second $gen(in2)
+        pair_via via2 [expr {-$side * $drop}] $gen(in2)
+        pair_h metal2 $gen(in2) [expr {-$side * $drop}] [expr {-$side * ($half + 0.2)}]
+
+        # buffer input
+        box [expr {$side * 5.2 - 0.1}]um -2.39um [expr {$side * 5.2 + 0.1}]um -2.19um
+        label $net c metal1
+    }
+
+    # outputs into the channel, towards the delay lines
+    pin ya metal2 [expr {-$half - 0.1}] [expr {$gen(y) - 0.15}] -1.4 [expr {$gen(y) + 0.15}]
+    pin yb metal2 1.4 [expr {$gen(y) - 0.15}] [expr {$half + 0.1}] [expr {$gen(y) + 0.15}]
+    # rails across the channel; the buffers' vdd rail is joined at the level above
+    rect metal1 [expr {-$half}] 0 $half 0.8
+    rect metal1 [expr {-$half}] 19.2 $half 20.0
+    pin vss metal1 [expr {-$bank - $bank_width}] 0 [expr {-$bank}] 0.8
+    pin vdd metal1 [expr {-$bank - $bank_width}] 19.2 [expr {-$bank}] 20.0
+    box -6.0um -4.5um -5.0um -4.3um
+    label vdd c metal1
+
+    # the banks' segment lines, joined by the decoder below
+    foreach {side name} {-1 keep_a 1 keep_b} {
+        for {set n 1} {$n <= 15} {incr n} {
+            set x [expr {$side * ($bank + $bank_width - 1.05 - ($n - 1) * 1.16)}]
+            box [expr {$x - 0.1}]um 0um [expr {$x + 0.1}]um 0.2um
+            label seg$n c metal2
+        }
+    }
 }
 
 # ---------------------------------------------------------------- write
