@@ -14,13 +14,11 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* drivers: 30 ps edges behind kit inverters, then the detector's input buffers
+* drivers: 30 ps edges behind kit inverters, as the detector's input buffers see them
 vref ref_src 0 pulse({vdd} 0 {first} 30p 30p {period/2} {period})
 vfb fb_src 0 pulse({vdd} 0 {first+tin} 30p 30p {period/2} {period})
 xdrv_ref ref ref_src vdd vss sg13g2_inv_2
 xdrv_fb fb fb_src vdd vss sg13g2_inv_2
-xbuf_ref refb ref vdd vss sg13g2_buf_8
-xbuf_fb fbb fb vdd vss sg13g2_buf_8
 
 * keeper thermometer: seg k is low when the code is k or more
 vseg1 seg1 0 {keeper >= 1 ? 0 : vdd}
@@ -39,11 +37,8 @@ vseg13 seg13 0 {keeper >= 13 ? 0 : vdd}
 vseg14 seg14 0 {keeper >= 14 ? 0 : vdd}
 vseg15 seg15 0 {keeper >= 15 ? 0 : vdd}
 
-* generator pair: ya is late when ref leads, yb is late when fb leads
-xgen_a vdd vss refb fbb ya sa ra tda_generator
-xgen_b vdd vss fbb refb yb sb rb tda_generator
-xkeep_a vdd vss sa ra seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 keeper_bank
-xkeep_b vdd vss sb rb seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 keeper_bank
+* generator pair with its input buffers: ya is late when ref leads, yb is late when fb leads
+xpair vdd vss ref fb ya yb seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 tda_pair
 
 * the detector's load on ya and yb
 xline_a vdd vss ya ya0 ya1 ya2 ya3 delay_line

@@ -17,7 +17,7 @@ and r at vdd.
 
 | Device | Size | Reason |
 |---|---|---|
-| MN1A, MN1B (nand1 stack) | 1.38 / 0.3 um, 4 fingers | slow enough fall of t for s to follow, long for matching |
+| MN1A, MN1B (nand1 stack) | 1.40 / 0.3 um, 4 fingers | slow enough fall of t for s to follow, long for matching |
 | MKB (B-PMOS) | 4 / 0.13 um | balance of t near 0.8 V, so MN2B still conducts |
 | MKC (base C-PMOS) | 1.4 / 0.13 um | 2g at code 0 |
 | MN2A, MN2B (nand2 stack) | 2.6 / 0.3 um, 4 fingers | pull-down of r, long for matching |

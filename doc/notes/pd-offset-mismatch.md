@@ -22,7 +22,7 @@ device of one generator by 2% and read the output offset at zero input.
 | MF (follower) | 0.8 ps | 0.1 ps |
 
 MN2B and MN1B combine the largest sensitivity with the smallest area, so both nand stacks now use
-0.3 um channels (MN1A and MN1B 1.38 um, MN2A and MN2B 2.6 um), which is 5 and 3 times the area.
+0.3 um channels (MN1A and MN1B 1.40 um, MN2A and MN2B 2.6 um), which is 5 and 3 times the area.
 The larger MN2B gate adds to t, so CT drops from 20 fF to 14 fF.
 
 ## Bench: the flip by bisection
