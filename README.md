@@ -10,6 +10,8 @@ oscillator is a four-stage npn13G2 CML ring at twice the output frequency, with 
 three band bits and a 9-bit tail DAC, and a CML divide-by-2 gives the output clock. The logic starts
 the loop by band search with a frequency counter, fills a band table for every N, calibrates the
 keeper code, and retargets from that table. A duty-cycle corrector will follow the output buffer.
+The detector's generator pair and its keeper banks are drawn in Magic and simulated as extracted;
+every other cell is a schematic.
 
 ```
           +-------------------- phase detector ----------------------+
@@ -137,6 +139,29 @@ that cell, the restart run on the analog top
 (its deck has no operating point without the shunt yet), the model's DCO walk at slow (1.07% and 1.24% low in two bands), and the detector decks' own 1 Tohm
 node shunt.
 
+## Layout
+
+The detector core is the one layout of the IP. `layout/tda.tcl` (`make layout`) places the kit's
+devices from its Magic generators and draws every wire at fixed coordinates: the output generator
+(tda_generator, 15.8 by 20 um) and its keeper bank (keeper_bank, 18.39 by 20 um), which abut, and
+the pair (tda_pair), which mirrors both about the axis and puts the two input buffers under a
+4.8 um channel for the input wires (`doc/notes/tda-layout.md`). Both leaf cells and the pair are
+DRC clean in the kit's deck and match their schematics in LVS. `signoff/rufous_tick.toml` gives the
+two leaf cells their layouts, so the loop, pd and pd_offset benches and every fit of the detector
+simulate the extracted core, and `signoff/tda.toml` judges the pair itself with bench tda.
+
+![The generator pair as drawn: keeper banks outside, generators with their 80 fF caps on r beside the axis, input buffers below](doc/plots/tda_layout.png)
+
+The picture is made by `tools/plot_layout.py` from `build/layout/tda_pair.gds`.
+
+The extracted pair misses its offset row: bench tda reads 14.6 ps at typical with mismatch (4 of 30
+samples over 8 ps) against 10.4 ps on the schematics, and 0.125 ps without mismatch at every corner
+(`signoff sim` on the tree of commit 1538a46). The whole detector's offset, which includes that
+pair, stays within its 12 ps on the extracted core (bench pd_offset, 10.9 ps worst of 30 samples at
+typical in the same tree). The calibration picks code 8 at typical on the extracted core as it did
+on the schematic, with every step between 7.24 and 7.65 ps (bench pd at typical, `signoff sim` on
+the same tree).
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (Debian with the IHP SG13G2 kit in
@@ -151,8 +176,9 @@ packages of `requirements.txt` and builds what it needs.
 `bash .ci/run` is what CI runs: the set-up, `make all`, `make test`, then `signoff run` on every
 configuration in `signoff/`, and the list of open items. `make model` builds the closed-loop
 real-number model (`model/`, around the logic of `rtl/`), which the benches `logic` and `model`
-run. The plots are made by `tools/plot_dco.py`, `tools/plot_loop.py` and
-`tools/plot_phase_noise.py` from a bench's run folder. Three transistor runs at typical stand outside CI:
+run, and `make layout` draws the detector core into `build/layout/`. The plots are made by
+`tools/plot_dco.py`, `tools/plot_loop.py` and `tools/plot_phase_noise.py` from a bench's run
+folder, and the layout's by `tools/plot_layout.py`. Three transistor runs at typical stand outside CI:
 `make loop-single` is the single long run of the whole loop (settling from a start error above
 40 ps and 20 cycles held in lock, about 40 minutes of one core after its fit), `make retarget-run`
 is the divider's restart on the analog top, and `make bias-startup` runs the DCO and its bias cell
@@ -198,8 +224,10 @@ benches' figures include the fit and calibration (`doc/notes/loop-cpu-time.md`).
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command, which runs the benches at every corner
-and holds each figure to the specification's limits (`signoff/rufous_tick.limits.toml`, an unchanged
-copy of the locked limits). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+and holds each figure to the specification's limits. There are two configurations: the IP
+(`signoff/rufous_tick.toml`, with `signoff/rufous_tick.limits.toml`) and the drawn generator pair
+(`signoff/tda.toml`, with `signoff/tda.limits.toml`), each limits file an unchanged copy of the
+locked one. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`, which lists every row not met yet and every
 part not built yet, with its reason. CI prints that list on every run.
 
@@ -208,6 +236,7 @@ part not built yet, with its reason. CI prints that list on every run.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
+| `layout/` | the detector core's Magic script |
 | `spice/` | hand-written subcircuits above the leaf cells |
 | `benches/` | ngspice decks and command benches that signoff runs |
 | `rtl/` | the logic, synthesisable SystemVerilog |
