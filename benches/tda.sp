@@ -4,10 +4,10 @@
 .include $ROOT/build/netlist/saff.spice
 
 * keeper: the code that the logic's calibration picks at typical
-.param keeper=8 period=10n first=0.1n settle=2n tail=0.15n tin=0
+.param keeper=8 period=10n first=0.1n settle=2n tail=0.25n tin=0
 
-* search span and trials: 32 ps halved 7 times leaves 0.25 ps
-.csparam span_lo=-16p span_hi=16p trials=7
+* search span and trials: 64 ps halved 8 times leaves 0.25 ps; at slow some samples cross beyond 16 ps
+.csparam span_lo=-32p span_hi=32p trials=8
 .csparam long_stop={first+settle} tail={tail} half={vdd/2}
 .csparam fb_high={vdd} fb_first={first} fb_width={period/2} fb_period={period}
 
@@ -92,7 +92,7 @@ repeat $&trials
     end
 
     * Later trials end a tail after the first one's later output, because their input time is within
-    * 8 ps of the crossing and the later output moves by about 4 ps a ps. Running on to the long stop
+    * 16 ps of the crossing and the later output moves by about 4 ps a ps. Running on to the long stop
     * nearly doubles a trial's CPU, most of it spent in the lines and SAFFs after the outputs rise.
     if trial = 1
       let trial_stop = ya_rise + $&tail
