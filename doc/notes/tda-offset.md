@@ -92,8 +92,10 @@ count for more, and the extra load on s changes the loop that holds t. Sample 8 
 +7.375 and +8.625 ps), so some of its offset lies in devices that none of them touched, such as the
 bank segments, MPO1 or the kit buffers.
 
-We keep attempt 2. It is the only one that meets the row on the schematics, with 0.6 ps to spare,
-and it costs 13% of the gain at slow. Before it can stand, the calibration has to pick the keeper
-code again at each corner, and the layout must follow the new sizes. Before this change the extracted
-pair's worst sample was 14.625 ps against 10.375 ps on the schematics, so 0.6 ps of margin on the
-schematic is not enough to expect the extracted row to pass.
+Attempt 2 is the one to carry forward. It is the only one that meets the row on the schematics,
+with 0.6 ps to spare, and it costs 13% of the gain at slow. It is not in the design yet: the drawn
+pair and every detector and loop figure are still on the sizes before these attempts. Before it can
+stand, the layout must follow the new sizes and the calibration has to pick the keeper code again
+at each corner. The extracted pair's worst sample was 14.625 ps against 10.375 ps on the schematics
+before this change, so 0.6 ps of margin on the schematics is not enough to expect the extracted row
+to pass, and the row stays open with the extracted figure.
