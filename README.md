@@ -45,15 +45,20 @@ global node shunt; their operating points come from start values on named nodes,
 bench's transistor run falls back on start values written by ngspice from its own preset fit deck
 where the typed ones miss (`doc/notes/loop-operating-point.md`).
 
-Every figure below is from the schematics with estimated wire loads; there is no layout yet.
-"CI run" is the clean-clone run of commit d4de460 (`bash .ci/run` with an empty HOME, 3292 s,
-SIGNOFF OPEN, every failure on the pending list, the circuit fault caught); the plots come from the
-run of commit b60971e, whose figures differ only where the table says so. "settling run" and
-"transistor run" are the two runs of the loop bench (`doc/notes/loop-cpu-time.md`), and "model"
-means the real-number model fitted on the schematics at that corner by the bench itself. Every loop
-and detector figure is taken at the keeper code that the logic's calibration picks around the model
-fitted at that corner (8, 11 and 7 at typical, slow and fast). A row marked open stands in
-`signoff/pending` with its reason.
+The detector's generator pair and keeper banks are simulated as extracted from their layout in
+every bench that holds the detector (loop, pd, pd_offset and the fits of the detector); every other
+cell is a schematic with estimated wire loads. "CI run" is the clean-clone run of commit fcd1875
+(`bash .ci/run` with an empty HOME). That run shared the machine with four other jobs and took
+8285 s, and bench model at every corner and bench pd at slow and fast ran out of their time in it,
+so it ended SIGNOFF FAIL on those time-outs alone. The figures of those two benches come from the
+run of commit d4de460 (3292 s, SIGNOFF OPEN), which simulated the detector from its schematic
+with estimated wire loads, and the table says so. The plots come from the run of commit b60971e.
+"settling run" and "transistor run" are the two runs of the loop bench
+(`doc/notes/loop-cpu-time.md`), and "model" means the real-number model fitted at that corner by
+the bench itself. Every loop and detector figure is taken at the keeper code that the logic's
+calibration picks around the model fitted at that corner: 8, 10 and 7 at typical, slow and fast on
+the extracted core (8, 11 and 7 on the schematic). A row marked open stands in `signoff/pending`
+with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -64,23 +69,24 @@ fitted at that corner (8, 11 and 7 at typical, slow and fast). A row marked open
 | carry_kick | at most 5 ps | 2.41 | 3.10 | 1.50 | bench dco | met |
 | drift_reserve (project row) | at least 0 codes | -302 | -377 | -328 | bench dco | open |
 | divider_count | 0 | 0 | 0 | 0 | bench divider | met |
-| pd_offset (30 samples, keeper code 8) | at most 12 ps | 9.13 worst | | | bench pd_offset with mismatch | met |
-| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.37 to 8.11 (code 8) | 7.04 to 7.74 (code 11) | 7.21 to 8.00 (code 7) | bench pd | met |
-| lock_typical, lock | at least 20 cycles | 47 | 43 | 46 | settling run: schematic detector, DCO fitted, exact divider | met |
-| start_error | at least 40 ps | 52.2 | 53.5 | 53.8 | settling run | met |
-| count_errors | 0 | 0 | 0 | 0 | transistor run: every block | met |
+| pd_offset (30 samples, keeper code 8) | at most 12 ps | 10.875 worst | | | bench pd_offset with mismatch, extracted core | met |
+| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.24 to 7.65 (code 8) | not read (code 10) | not read (code 7) | bench pd, extracted core; slow and fast ran out of time in the CI run (schematic, d4de460: 7.04 to 7.74 at code 11, 7.21 to 8.00 at code 7) | met at typical |
+| lock_typical, lock | at least 20 cycles | 47 | 46 | 46 | settling run: extracted detector core, DCO fitted, exact divider | met |
+| start_error | at least 40 ps | 52.1 | 53.6 | 54.8 | settling run | met |
+| count_errors | 0 | 0 | 0 | 0 | transistor run: every block, detector core extracted | met |
 | sign_errors | 0 | 0 | 0 | 0 | transistor run, judged on the filter's move | met |
-| period_jitter | at most 15 ps, in lock | 1.79 | 1.83 | 1.69 | transistor run, noiseless | met |
-| model_agreement | at most 20% | 10.9 | 22.2 | 9.6 | model stepped 40 ps from the transistor run's state | open |
-| retarget | at most 2 us | 0.955 | 1.055 | 0.795 | model | met |
-| retarget_drift | at most 2 us | 0.875 | 1.065 | 0.785 | model | met |
-| acq_bandwidth | at most 10 MHz | 7.06 | 5.38 | 5.60 | model with the DCO's white jitter, fitted loop | met |
-| gear_ratio | at most 0.8 | 0.540 | 0.575 | 0.542 | model with the DCO's white jitter, fitted loop | met |
-| cold_start (stretch, slowest of five seeds) | | 191.0 us | 189.4 us | 188.7 us | model | printed |
+| tda_offset (the drawn pair, 30 samples, keeper code 8) | at most 8 ps | 14.625 worst (4 over) | 21.375 worst (10 over) | 11.375 worst (3 over) | bench tda of `signoff/tda.toml`, extracted pair with its input buffers; slow and fast are the project row tda_offset_extremes | open |
+| period_jitter | at most 15 ps, in lock | 1.84 | 1.73 | 1.38 | transistor run, noiseless | met |
+| model_agreement | at most 20% | 17.9 | 35.0 | 12.4 | model stepped 40 ps from the transistor run's state, extracted core | open |
+| retarget | at most 2 us | 0.955 | 1.055 | 0.795 | model, run of d4de460 (schematic detector) | met |
+| retarget_drift | at most 2 us | 0.875 | 1.065 | 0.785 | model, run of d4de460 | met |
+| acq_bandwidth | at most 10 MHz | 7.06 | 5.38 | 5.60 | model with the DCO's white jitter, fitted loop, run of d4de460 | met |
+| gear_ratio | at most 0.8 | 0.540 | 0.575 | 0.542 | model with the DCO's white jitter, fitted loop, run of d4de460 | met |
+| cold_start (stretch, slowest of five seeds) | | 191.0 us | 189.4 us | 188.7 us | model, run of d4de460 | printed |
 | jitter (estimate) | at most 10 ps rms | 9.98 | | | estimate from .noise, the ISF, the bias lines' pushing and the linear loop, bench jitter | met |
 | jitter_stretch (estimate) | at most 7 ps rms | 9.98 | | | the same run | printed |
 | logic_failures, logic_cases | 0, at least 6 | 0, 29 | | | logic bench around the model, Verilator, Icarus and Yosys | met |
-| loop power (half of the 30 mW goal) | | 13.33 mW | 13.48 mW | 23.18 mW | transistor run, every block | goal open |
+| loop power (half of the 30 mW goal) | | 13.34 mW | 13.48 mW | 23.19 mW | transistor run, every block | goal open |
 | duty, flow rows | | | | | not built yet | open |
 
 In the run of commit b60971e acq_bandwidth read 6.70, 5.38 and 5.44 MHz and gear_ratio 0.536,
@@ -100,9 +106,10 @@ filter capacitors tied to the unfiltered side, reads 13.69 ps in the CI run's fa
 
 The loop bench steps the reference's edges 40 ps late from the transistor run's third compare and
 runs 14 cycles, and the model is stepped the same way from the transistor run's own band, code,
-frequency and first error. model_agreement reads 10.9% and 9.6% at typical and fast and 22.2% at
-slow in the CI run, so the row stays open at slow, where the transistor DCO keeps creeping after
-the preset fit's window, which the model does not carry (`doc/notes/loop-model-agreement.md`).
+frequency and first error. model_agreement reads 17.9% and 12.4% at typical and fast and 35.0% at
+slow in the CI run on the extracted core (10.9%, 9.6% and 22.2% on the schematic detector in the
+run of commit b60971e), so the row stays open at slow, where the transistor DCO keeps creeping
+after the preset fit's window, which the model does not carry (`doc/notes/loop-model-agreement.md`).
 
 The model bench reads the loop's bandwidth by fitting the discrete loop's transfer, with the
 gear's gains, the latency and the code path's settling, and one free detector-gain factor, to
@@ -154,13 +161,17 @@ simulate the extracted core, and `signoff/tda.toml` judges the pair itself with 
 
 The picture is made by `tools/plot_layout.py` from `build/layout/tda_pair.gds`.
 
-The extracted pair misses its offset row: bench tda reads 14.6 ps at typical with mismatch (4 of 30
-samples over 8 ps) against 10.4 ps on the schematics, and 0.125 ps without mismatch at every corner
-(`signoff sim` on the tree of commit 1538a46). The whole detector's offset, which includes that
-pair, stays within its 12 ps on the extracted core (bench pd_offset, 10.9 ps worst of 30 samples at
-typical in the same tree). The calibration picks code 8 at typical on the extracted core as it did
-on the schematic, with every step between 7.24 and 7.65 ps (bench pd at typical, `signoff sim` on
-the same tree).
+The extracted pair misses its offset row: in the CI run bench tda reads 14.6 ps worst of 30
+samples at typical (4 over 8 ps), 21.4 ps at slow (10 over) and 11.4 ps at fast (3 over), against
+10.4 ps at typical on the schematics, and 0.125 ps without mismatch at every corner (`signoff sim`
+on the tree of commit 1538a46). Both leaf cells and the pair are DRC clean and match in LVS in that
+run, and the planted layout slip (a keeper drain wired to s) is caught by LVS. The whole detector's
+offset, which includes that pair, stays within its 12 ps on the extracted core (bench pd_offset,
+10.9 ps worst of 30 samples at typical in the CI run). The extracted core moved the calibrated gain
+at slow only: calibration picks code 8 at typical and 7 at fast as on the schematic, and 10 at slow
+against 11, one step of about 10% of the gain (which of the extracted loads moves it was not
+traced). At typical every step lies between 7.24 and 7.65 ps (7.37 to
+8.11 ps on the schematic).
 
 ## Set-up and use
 
@@ -190,6 +201,12 @@ error, 1.89 ps of period jitter and 10.81 mW; its judge counts 4 sign errors at 
 
 ## CI time
 
+The clean-clone CI run of commit fcd1875, the first with the extracted detector core and the pair's
+configuration, took 8285 s: it shared the machine with four other jobs of about two cores each,
+so benches ran at a third to a half of their usual speed, bench model ran out of its 100 minutes at
+every corner and bench pd out of its 55 at slow and fast, and its times are no measure of the
+benches. Its tda configuration took 13 minutes for 90 runs of the pair (spec check 785 s, DRC, LVS
+and extraction under a minute), and its fault check of the IP 724 s.
 The clean-clone CI run of commit d4de460 took 3292 s on 8 cores (SIGNOFF OPEN): 2823 s for the
 spec check, 417 s for the fault check, which runs bench jitter again on the patched copy, and about
 a minute for the set-up, `make all` and `make test`. The best run is still that of commit b60971e,

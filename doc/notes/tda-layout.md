@@ -48,6 +48,19 @@ on the schematic (`signoff sim signoff/tda.toml tda`, no mismatch), so the slow 
 noticeably more than the estimates gave. MN1A and MN1B went from 1.38 to 1.40 um, because Magic's
 generator puts each of the four fingers on a 10 nm grid.
 
+## The loop on the extracted core
+
+In the clean-clone CI run of commit fcd1875 the loop, pd and pd_offset benches simulate the drawn
+generators and banks. Calibration picks keeper code 8 at typical and 7 at fast, as on the
+schematic, and 10 at slow against 11, so the extraction moved the gain at slow by one step of the
+bank (about 10%); which of the extracted loads moves it was not traced. At typical every detector
+step lies between 7.24 and 7.65 ps against 7.37 to 8.11 ps on the schematic. Bench pd ran out of
+its time at slow and fast in that run, which shared the machine with other jobs, so the steps there
+were not read. The transistor loop locks at every corner (47, 46 and 46 cycles), and the whole
+detector's offset with mismatch is 10.9 ps worst of 30 samples at typical (9.1 ps on the schematic).
+The pair alone reads 14.6, 21.4 and 11.4 ps worst of 30 samples at typical, slow and fast in the
+same run, against 8 ps (`doc/notes/tda-offset.md`).
+
 ## Failures on the way
 
 - The bank's drain straps first ran up to r on metal1, beside its own k node and the next
