@@ -89,6 +89,11 @@ build/model/rufous_model: $(MODEL) $(RTL)
 		model/rufous_model_pkg.sv $(filter-out model/rufous_model_pkg.sv,$(MODEL)) $(RTL) > build/model/build.log 2>&1 \
 		|| { tail -30 build/model/build.log; exit 1; }
 
+# logic through the stock OpenROAD flow at ihp-sg13g2, timed at the slow and fast corners (build/flow)
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # typical corner for the runs outside CI: models, cells and ngspice's start-up file
 TYPICAL := build/typical
 .PHONY: typical

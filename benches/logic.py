@@ -199,7 +199,14 @@ def count_clock_flops(netlist, clock="count_clk", top="rufous_tick_logic"):
     bits = module["ports"][clock]["bits"]
     total, names = 0, []
     for name, cell in module["cells"].items():
-        if "ff" not in cell["type"] or cell["connections"].get("CLK") != bits:
+        if cell["connections"].get("CLK") != bits:
+            continue
+        # the kit flops that the RTL instantiates are one bit each and carry no WIDTH
+        if cell["type"].startswith("sg13g2_df"):
+            total += 1
+            names.append(f"{name}[1]")
+            continue
+        if "ff" not in cell["type"]:
             continue
         width = int(cell["parameters"]["WIDTH"], 2)
         total += width

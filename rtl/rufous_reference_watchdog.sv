@@ -1,9 +1,9 @@
 // Reference watchdog: every flop of the loop runs on ref_in, so only the output clock can notice
-// that the reference has stopped. A toggle of ref_in is synchronised into the count_clk domain and
-// clears a ripple counter of output clock edges; 128 edges without a toggle set lost (38 ns at the
-// fastest output clock of 3.4 GHz, 0.36 us at the slowest of 0.35 GHz, where a running reference
-// toggles every 10 ns). The reference domain keeps a flag that
-// lost sets at once and that only the sequencer clears, after it has seen the reference again.
+// that the reference has stopped. A toggle of ref_in is synchronised into the domain of the halved
+// output clock and clears a ripple counter of output clock edges; 128 edges without a toggle set
+// lost (38 ns at the fastest output clock of 3.4 GHz, 0.36 us at the slowest of 0.35 GHz, where a
+// running reference toggles every 10 ns). The reference domain keeps a flag that lost sets at once
+// and that only the sequencer clears, after it has seen the reference again.
 `timescale 1ns / 1ps
 
 module rufous_reference_watchdog (
@@ -15,7 +15,7 @@ module rufous_reference_watchdog (
   output logic lost_flag        // set by lost, cleared by acknowledge
 );
 
-  logic       toggle, seen;
+  logic       toggle, seen, half_n;
   logic [2:0] toggle_sync;
   logic [7:0] quiet;
 
@@ -27,7 +27,18 @@ module rufous_reference_watchdog (
       toggle <= !toggle;
   end
 
-  always_ff @(posedge count_clk or negedge rst_n) begin
+  // Output clock halved by a free-running kit flop that toggles from its inverted output, so no
+  // gate sits between flops at 1.6 GHz. The synchroniser and seen run on its falling edges, as does
+  // the first counting stage, so the clear from seen has a whole halved period to reach it.
+  sg13g2_dfrbp_1 first (
+    .CLK     (count_clk),
+    .D       (half_n),
+    .RESET_B (rst_n),
+    .Q       (quiet[0]),
+    .Q_N     (half_n)
+  );
+
+  always_ff @(negedge quiet[0] or negedge rst_n) begin
     if (!rst_n) begin
       toggle_sync <= '0;
       seen        <= 1'b1;
@@ -37,18 +48,7 @@ module rufous_reference_watchdog (
     end
   end
 
-  // output clock edges since the last toggle, as a ripple counter
-  logic first;
-
-  always_ff @(posedge count_clk or posedge seen) begin
-    if (seen)
-      first <= 1'b0;
-    else
-      first <= !first;
-  end
-
-  assign quiet[0] = first;
-
+  // output clock edges since the last toggle, in pairs, as a ripple counter
   for (genvar k = 1; k < 8; k++) begin : g_ripple
     logic stage;
 

@@ -166,6 +166,25 @@ module rufous_sequencer #(
   logic signed [37:0] drift_product;
   logic signed [38:0] x_sum;
   logic [45:0] move_slope;
+  logic [30:0] slope_low, slope_high;
+  logic [35:0] retarget_product;
+  logic        x_from_move;
+  logic [2:0]  x_capture;
+
+  // Loop values taken a cycle late, so no path runs from the detector sample through the filter into
+  // the sequencer. integral_held is the loop's registered integral. code_sum adds each code a cycle
+  // late as well, which leaves the sum exact, because it is read only after the counter's gate.
+  logic [14:0] integral_held;
+  logic [8:0]  code_held;
+  logic        add_code;
+
+  // products registered ahead of the divider steps that take them; their operands are held
+  logic [16:0] move_distance, entry_distance;
+  logic [25:0] move_product;
+  logic [24:0] entry_product;
+  logic [23:0] count_gain_low, count_gain_high;
+  logic signed [27:0] drift_low;
+  logic signed [26:0] drift_high;
   logic [4:0]  nearest_n;
   logic [6:0]  rounded_n;
 
@@ -179,7 +198,7 @@ module rufous_sequencer #(
                                               || watch_error < -18'sd64 * 18'(ENTRY_LIMIT)))
                           || (state == S_CAL && watch_count_ready
                               && distance(watch_count, 16'(current_n) * 16'(WATCH_CYCLES))
-                                 > 17'(current_n) * 17'(WATCH_CYCLES) / 17'd100);
+                                 > watch_tolerance(current_n));
 
   // calibration step of this trial: sixteen trials whose steps add up to 16 x 16 ps
   always_comb begin
@@ -189,7 +208,9 @@ module rufous_sequencer #(
       trial_codes = 6'(step_sixteenths >> 4) + 6'(cal_trial < step_sixteenths[3:0]);
   end
 
-  rufous_divide u_divide (
+  rufous_divide #(
+    .ONE_BIT     (1'b1)
+  ) u_divide (
     .clk         (ref_in),
     .rst_n       (rst_n),
     .start       (divide_start),
@@ -206,6 +227,15 @@ module rufous_sequencer #(
 
   function automatic logic [3:0] slot(input logic [4:0] n);
     return 4'(n - 5'd8);
+  endfunction
+
+  // 1% of a watch count, as a table, because a divider by 100 would be a long carry chain
+  function automatic logic [16:0] watch_tolerance(input logic [4:0] n);
+    logic [16:0] tolerance;
+    tolerance = '0;
+    for (int k = 0; k < 32; k++)
+      if (n == 5'(k)) tolerance = 17'(k * WATCH_CYCLES / 100);
+    return tolerance;
   endfunction
 
   function automatic logic [16:0] distance(input logic [15:0] a, input logic [15:0] b);
@@ -228,29 +258,71 @@ module rufous_sequencer #(
   assign state_number = state;
   assign target_count = counts_for(search_n, measure_fine);
   assign locked       = state == S_LOCKED && loop_locked && !retarget_pending;
-  assign near_top     = integral_word > 15'(64 * (511 - MOVE_MARGIN));
-  assign near_bottom  = integral_word < 15'(64 * MOVE_MARGIN);
+  assign near_top     = integral_held > 15'(64 * (511 - MOVE_MARGIN));
+  assign near_bottom  = integral_held < 15'(64 * MOVE_MARGIN);
   assign move_base    = move_up ? 9'd0 : 9'd256;
   assign five_eighths = ({3'b0, quotient[8:0]} * 12'd5) >> 3;
 
-  // start-up frequency of the present lock point; during a move the integral holds a count's preset,
-  // so the value taken as the move began stands
+  // The start-up frequency of the present lock point (x_now) is worked out over four cycles from the
+  // held integral: the difference, two partial products, their sum, then the sum with reference_x and
+  // its clamp. A move takes it five cycles after it starts, and a retarget waits for it.
   always_comb begin
-    code_difference = $signed({1'b0, integral_word}) - $signed({1'b0, reference_code});
-    drift_product   = $signed({17'd0, reference_slope}) * 38'(code_difference);
-    x_sum           = $signed({9'd0, reference_x}) + 39'(drift_product >>> 6);
-    if (moving)
-      x_now = reference_x;
-    else if (x_sum < 0)
-      x_now = '0;
-    else if (x_sum > 39'sh3fffffff)
-      x_now = 30'h3fffffff;
-    else
-      x_now = x_sum[29:0];
-    move_slope = 46'(loaded_gain) * 46'(reference_x);
-    rounded_n  = 7'((x_target + 30'h800000) >> 24);
-    x_nearest  = 30'(nearest_n) << 24;
-    x_offset   = x_target < x_nearest ? x_nearest - x_target : x_target - x_nearest;
+    x_sum     = $signed({9'd0, reference_x}) + 39'(drift_product >>> 6);
+    rounded_n = 7'((x_target + 30'h800000) >> 24);
+    x_nearest = 30'(nearest_n) << 24;
+    x_offset  = x_target < x_nearest ? x_nearest - x_target : x_target - x_nearest;
+  end
+
+  always_ff @(negedge ref_in or negedge rst_n) begin
+    if (!rst_n) begin
+      integral_held    <= 15'(256 * 64);
+      code_held        <= '0;
+      code_difference  <= '0;
+      drift_low        <= '0;
+      drift_high       <= '0;
+      drift_product    <= '0;
+      x_now            <= '0;
+      slope_low        <= '0;
+      slope_high       <= '0;
+      move_slope       <= '0;
+      retarget_product <= '0;
+      move_distance    <= '0;
+      move_product     <= '0;
+      entry_distance   <= '0;
+      entry_product    <= '0;
+      count_gain_low   <= '0;
+      count_gain_high  <= '0;
+    end else begin
+      // the loop loads the preset on a request instead of advancing
+      integral_held <= load_request ? load_code : integral_word;
+      code_held     <= code;
+
+      // drift pipeline
+      code_difference <= $signed({1'b0, integral_held}) - $signed({1'b0, reference_code});
+      drift_low       <= $signed({1'b0, reference_slope[10:0]}) * code_difference;
+      drift_high      <= $signed({1'b0, reference_slope[20:11]}) * code_difference;
+      drift_product   <= (38'(drift_high) <<< 11) + 38'(drift_low);
+      if (x_sum < 0)
+        x_now <= '0;
+      else if (x_sum > 39'sh3fffffff)
+        x_now <= 30'h3fffffff;
+      else
+        x_now <= x_sum[29:0];
+
+      // during a move the integral holds a count's preset, so the value taken as the move began stands
+      retarget_product <= 36'(retarget_n) * 36'(x_from_move ? reference_x[29:4] : x_now[29:4]);
+
+      // products for the move and entry steps
+      slope_low       <= 31'(loaded_gain) * 31'(reference_x[14:0]);
+      slope_high      <= 31'(loaded_gain) * 31'(reference_x[29:15]);
+      move_slope      <= (46'(slope_high) << 15) + 46'(slope_low);
+      move_distance   <= distance(count, counts_for(current_n, 1'b0));
+      move_product    <= 26'(move_distance) * 26'(measure_code - move_base);
+      entry_distance  <= distance(target_count, count_low);
+      entry_product   <= 25'(entry_distance) * 25'(gain_span);
+      count_gain_low  <= 24'(count) * 24'(loaded_gain[7:0]);
+      count_gain_high <= 24'(count) * 24'(loaded_gain[15:8]);
+    end
   end
 
   // interpolated entry of the search, in Q9.6, before it is clamped to the code range
@@ -317,6 +389,8 @@ module rufous_sequencer #(
       reference_code   <= '0;
       reference_slope  <= '0;
       reference_x      <= 30'(16) << 24;
+      x_from_move      <= 1'b0;
+      x_capture        <= '0;
       x_target         <= '0;
       nearest_n        <= 5'd16;
       move_seen        <= 1'b0;
@@ -326,6 +400,7 @@ module rufous_sequencer #(
       run_length       <= '0;
       run_lead         <= 1'b0;
       code_sum         <= '0;
+      add_code         <= 1'b0;
       watch_cycle      <= '0;
       watch_busy       <= 1'b0;
       watch_divide     <= 1'b0;
@@ -369,6 +444,15 @@ module rufous_sequencer #(
       watch_ready       <= 1'b0;
       watch_count_ready <= 1'b0;
       reference_acknowledge <= 1'b0;
+      add_code          <= 1'b0;
+
+      if (add_code) code_sum <= code_sum + 25'(code_held);
+
+      // a move's start-up frequency, from the integral as the move began
+      if (x_capture != '0) begin
+        x_capture <= x_capture - 3'd1;
+        if (x_capture == 3'd1) reference_x <= x_now;
+      end
 
       // register writes
       if (keeper_write) begin
@@ -562,6 +646,7 @@ module rufous_sequencer #(
                 measure_code <= fine_low;
                 measure_fine <= 1'b1;
                 measuring    <= 1'b1;
+                gain_span    <= 8'(fine_high - fine_low);
                 step         <= 4'd2;
               end
               4'd2: begin
@@ -572,7 +657,6 @@ module rufous_sequencer #(
               end
               default: begin
                 count_high <= count;
-                gain_span  <= 8'(fine_high - fine_low);
                 state      <= S_ENTRY;
                 step       <= '0;
               end
@@ -583,7 +667,7 @@ module rufous_sequencer #(
           S_ENTRY: begin
             case (step)
               4'd0: if (!divide_busy) begin
-                divide_numerator   <= 48'(distance(target_count, count_low)) * 48'(gain_span) * 48'd64;
+                divide_numerator   <= 48'(entry_product) << 6;
                 divide_denominator <= count_high > count_low ? 32'(count_high - count_low) : 32'd1;
                 divide_start       <= 1'b1;
                 step               <= 4'd1;
@@ -833,7 +917,7 @@ module rufous_sequencer #(
               state            <= S_RETARGET;
             end else if (loop_lost || (watch_count_ready
                                        && distance(watch_count, 16'(current_n) * 16'(WATCH_CYCLES))
-                                          > 17'(current_n) * 17'(WATCH_CYCLES) / 17'd100)) begin
+                                          > watch_tolerance(current_n))) begin
               loss_seen <= 1'b1;
               hold_off  <= 1'b1;
               search_n  <= current_n;
@@ -848,7 +932,7 @@ module rufous_sequencer #(
               move_held  <= 1'b1;
               moving     <= 1'b1;
               move_up    <= near_top;
-              reference_x <= x_now;
+              x_capture  <= 3'd5;
               hold_off   <= 1'b1;
               clear_lock <= 1'b1;
               band_sel   <= near_top ? load_band + 3'd1 : load_band - 3'd1;
@@ -880,7 +964,7 @@ module rufous_sequencer #(
                 count_low          <= count;
                 watch_negative     <= count > counts_for(current_n, 1'b0);
                 divide_numerator   <= 48'(distance(count, counts_for(current_n, 1'b0))) << 24;
-                divide_denominator <= 32'(count) * 32'(loaded_gain);
+                divide_denominator <= (32'(count_gain_high) << 8) + 32'(count_gain_low);
                 divide_start       <= 1'b1;
                 step               <= 4'd2;
               end
@@ -900,10 +984,12 @@ module rufous_sequencer #(
                   end
                 end
               end
-              4'd3: if (!divide_busy) begin
+              // a cycle for the product of the count
+              4'd3: if (!divide_busy) step <= 4'd10;
+              4'd10: begin
                 count_high         <= count;
                 watch_negative     <= count > counts_for(current_n, 1'b0);
-                divide_numerator   <= 48'(distance(count, counts_for(current_n, 1'b0))) * 48'(measure_code - move_base);
+                divide_numerator   <= 48'(move_product);
                 divide_denominator <= distance(count, count_low) == '0 ? 32'd1 : 32'(distance(count, count_low));
                 divide_start       <= 1'b1;
                 step               <= 4'd4;
@@ -945,12 +1031,22 @@ module rufous_sequencer #(
                 moving    <= 1'b0;
                 step      <= 4'd4;
               end else if (!divide_busy) begin
-                // at 2^-20 the numerator stays below 2^32, so the division takes 16 cycles
-                divide_numerator   <= 48'(retarget_n) * 48'(x_now >> 4);
-                divide_denominator <= 32'(current_n);
-                divide_start       <= 1'b1;
-                moving             <= 1'b0;
-                step               <= 4'd1;
+                x_from_move <= moving;
+                moving      <= 1'b0;
+                wait_count  <= 11'd5;
+                step        <= 4'd9;
+              end
+              // x_now of the integral as the retarget began, and its product; at 2^-20 the numerator
+              // stays below 2^32
+              4'd9: begin
+                if (wait_count != '0)
+                  wait_count <= wait_count - 11'd1;
+                else begin
+                  divide_numerator   <= 48'(retarget_product);
+                  divide_denominator <= 32'(current_n);
+                  divide_start       <= 1'b1;
+                  step               <= 4'd1;
+                end
               end
               4'd1: begin
                 if (divide_done) begin
@@ -1072,7 +1168,7 @@ module rufous_sequencer #(
         end else if (watch_busy) begin
           if (watch_cycle != 10'(WATCH_CYCLES)) begin
             watch_cycle <= watch_cycle + 10'd1;
-            code_sum    <= code_sum + 25'(code);
+            add_code    <= 1'b1;
           end
           if (count_done) begin
             watch_busy        <= 1'b0;

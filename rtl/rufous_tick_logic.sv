@@ -105,9 +105,6 @@ module rufous_tick_logic (
     .lost_flag   (reference_lost_flag)
   );
 
-  // a stopped reference clears locked at once, from the output clock's domain
-  assign locked = sequencer_locked && !reference_lost_flag;
-
   rufous_registers u_registers (
     .ref_in, .rst_n,
     .address          (reg_addr),
@@ -117,7 +114,8 @@ module rufous_tick_logic (
     .hold_acquisition (reg_hold),
     .track            (reg_track),
     .skip_calibration, .hold_band, .target, .target_write, .keeper_write, .keeper_value, .dcc_code, .table_index,
-    .locked, .tracking, .cal_failed, .table_valid, .loss_seen, .no_lock_code, .reference_lost_seen, .move_seen,
+    .locked, .sequencer_locked, .reference_lost_flag, .reference_lost,
+    .tracking, .cal_failed, .table_valid, .loss_seen, .no_lock_code, .reference_lost_seen, .move_seen,
     .state, .band, .code, .keeper,
     .loop_locked, .table_band, .table_code
   );

@@ -66,6 +66,15 @@ def test_clock_flops_counts_only_the_output_clock():
     assert logic.count_clock_flops(design) == (4, ["first[1]", "sync[3]"])
 
 
+def test_clock_flops_counts_kit_flops_on_the_output_clock():
+    design = netlist([("sync", "$aldff", 7, 2), ("table", "$dff", 9, 16)])
+    cells = design["modules"]["rufous_tick_logic"]["cells"]
+    cells["u_watchdog.first"] = {"type": "sg13g2_dfrbp_1", "parameters": {}, "connections": {"CLK": [7]}}
+    cells["u_counter.first"] = {"type": "sg13g2_dfrbp_1", "parameters": {}, "connections": {"CLK": [8]}}
+    cells["u_counter.clock_gate"] = {"type": "sg13g2_lgcp_1", "parameters": {}, "connections": {"CLK": [7]}}
+    assert logic.count_clock_flops(design) == (3, ["sync[2]", "u_watchdog.first[1]"])
+
+
 def test_clock_domain_with_a_synchronous_counter_fails():
     import json
     ripple = netlist([("first", "$aldff", 7, 1), ("gate_sync", "$aldff", 7, 2), ("watch", "$aldff", 7, 5)])

@@ -173,6 +173,28 @@ against 11, one step of about 10% of the gain (which of the extracted loads move
 traced). At typical every step lies between 7.24 and 7.65 ps (7.37 to
 8.11 ps on the schematic).
 
+## The logic's flow
+
+`make flow` takes the logic of `rtl/` through the kit's stock OpenROAD-flow-scripts
+(`flow/run.sh`, `flow/config.mk`, constraints in `flow/constraints.sdc`) into `build/flow/`, and
+then times the routed design at the kit's slow and fast corners, one corner at a time, with a 5%
+derate. The constraints time the half-cycle paths from the falling edge of ref_in as they run, the
+counter's ripple stages as generated clocks, and band and code against the next rising edge with an
+output delay for the kit buffers and the register bank's setup (`doc/notes/logic-constraints.md`).
+No run has finished yet, so the flow is not a bench in CI and its three rows stand open in
+`signoff/pending`. The first run synthesised about 37,000 cells and was stopped after an hour of
+detailed routing. Read before layout at slow, the loop's half cycle from the detector sample through
+the filter and the modulator to code is about 20 ns long, against 5 ns
+(`doc/notes/logic-slow-timing.md`). The sequencer, the output clock's domain and the register block
+now meet their constraints before layout (attempt 1); the filter's part of that attempt is recorded
+and not in the design (`doc/notes/logic-timing-repair-filter.md`).
+
+The planted logic slip gives the loop filter's proportional term the wrong sign, so that outside
+saturation the fast path moves the code away from the phase error. The loop still pulls in, but the
+logic bench reads 20 failures on a scratch copy: in cold_start the phase error at 400 us is 30.5 ps
+against 20 ps and the sequencer falls back once to band search, retarget_slow settles in 5.7 us,
+and calibration fails in cal_success.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (Debian with the IHP SG13G2 kit in
@@ -187,7 +209,7 @@ packages of `requirements.txt` and builds what it needs.
 `bash .ci/run` is what CI runs: the set-up, `make all`, `make test`, then `signoff run` on every
 configuration in `signoff/`, and the list of open items. `make model` builds the closed-loop
 real-number model (`model/`, around the logic of `rtl/`), which the benches `logic` and `model`
-run, and `make layout` draws the detector core into `build/layout/`. The plots are made by
+run, `make layout` draws the detector core into `build/layout/`, and `make flow` runs the logic's flow. The plots are made by
 `tools/plot_dco.py`, `tools/plot_loop.py` and `tools/plot_phase_noise.py` from a bench's run
 folder, and the layout's by `tools/plot_layout.py`. Three transistor runs at typical stand outside CI:
 `make loop-single` is the single long run of the whole loop (settling from a start error above
