@@ -12,7 +12,8 @@ create_clock -name count_clk -period 0.625 -waveform {0.000 0.3125} [get_ports c
 # The layout is read flat, so a register is found by its leaf instance. A pattern that matches no
 # register, or more than one, stops the flow.
 proc rufous_register {pattern} {
-  set cells [get_cells -quiet $pattern]
+  # flops only: the floorplan's tie cells take the name of the flop they feed
+  set cells [get_cells -quiet -filter "ref_name =~ sg13g2_df*" $pattern]
   if {[llength $cells] != 1} {
     error "constraints: $pattern matches [llength $cells] registers"
   }

@@ -182,8 +182,10 @@ derate. The constraints time the half-cycle paths from the falling edge of ref_i
 counter's ripple stages as generated clocks, and band and code against the next rising edge with an
 output delay for the kit buffers and the register bank's setup (`doc/notes/logic-constraints.md`).
 No run has finished yet, so the flow is not a bench in CI and its three rows stand open in
-`signoff/pending`. The first run synthesised about 37,000 cells and was stopped after an hour of
-detailed routing. Read before layout at slow, the loop's half cycle from the detector sample through
+`signoff/pending`. The first run synthesised about 37,000 cells, mostly wide products written at their result's
+width, and was stopped after 80 core-minutes, 60% through the detailed router's first pass, against
+the 15 planned (`doc/notes/logic-flow.md`). After its clock tree, with placement parasitics and the
+5% derate, setup read -18.74 ns at slow and -6.52 ns at fast, and hold +0.255 and +0.097 ns. Read before layout at slow, the loop's half cycle from the detector sample through
 the filter and the modulator to code is about 20 ns long, against 5 ns
 (`doc/notes/logic-slow-timing.md`). The sequencer, the output clock's domain and the register block
 now meet their constraints before layout (attempt 1); the filter's part of that attempt is recorded
