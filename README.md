@@ -51,8 +51,9 @@ cell is a schematic with estimated wire loads. "CI run" is the clean-clone run o
 (`bash .ci/run` with an empty HOME). That run shared the machine with four other jobs and took
 8285 s, and bench model at every corner and bench pd at slow and fast ran out of their time in it,
 so it ended SIGNOFF FAIL on those time-outs alone. The figures of those two benches come from the
-run of commit d4de460 (3292 s, SIGNOFF OPEN), which simulated the detector from its schematic
-with estimated wire loads, and the table says so. The plots come from the run of commit b60971e.
+clean-clone run of commit 37d8379 (the same cells, with the sequencer's first timing repairs in the
+logic), whose IP configuration ended SIGNOFF OPEN with every other figure as in the table, and the
+table says so. The plots come from the run of commit b60971e.
 "settling run" and "transistor run" are the two runs of the loop bench
 (`doc/notes/loop-cpu-time.md`), and "model" means the real-number model fitted at that corner by
 the bench itself. Every loop and detector figure is taken at the keeper code that the logic's
@@ -70,7 +71,7 @@ with its reason.
 | drift_reserve (project row) | at least 0 codes | -302 | -377 | -328 | bench dco | open |
 | divider_count | 0 | 0 | 0 | 0 | bench divider | met |
 | pd_offset (30 samples, keeper code 8) | at most 12 ps | 10.875 worst | | | bench pd_offset with mismatch, extracted core | met |
-| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.24 to 7.65 (code 8) | not read (code 10) | not read (code 7) | bench pd, extracted core; slow and fast ran out of time in the CI run (schematic, d4de460: 7.04 to 7.74 at code 11, 7.21 to 8.00 at code 7) | met at typical |
+| pd_lsb (every step, both signs) | 6.4 to 9.6 ps | 7.24 to 7.65 (code 8) | 8.04 to 8.34 (code 10) | 6.93 to 7.60 (code 7) | bench pd, extracted core; slow and fast from the run of 37d8379 | met |
 | lock_typical, lock | at least 20 cycles | 47 | 46 | 46 | settling run: extracted detector core, DCO fitted, exact divider | met |
 | start_error | at least 40 ps | 52.1 | 53.6 | 54.8 | settling run | met |
 | count_errors | 0 | 0 | 0 | 0 | transistor run: every block, detector core extracted | met |
@@ -78,11 +79,11 @@ with its reason.
 | tda_offset (the drawn pair, 30 samples, keeper code 8) | at most 8 ps | 14.625 worst (4 over) | 21.375 worst (10 over) | 11.375 worst (3 over) | bench tda of `signoff/tda.toml`, extracted pair with its input buffers; slow and fast are the project row tda_offset_extremes | open |
 | period_jitter | at most 15 ps, in lock | 1.84 | 1.73 | 1.38 | transistor run, noiseless | met |
 | model_agreement | at most 20% | 17.9 | 35.0 | 12.4 | model stepped 40 ps from the transistor run's state, extracted core | open |
-| retarget | at most 2 us | 0.955 | 1.055 | 0.795 | model, run of d4de460 (schematic detector) | met |
-| retarget_drift | at most 2 us | 0.875 | 1.065 | 0.785 | model, run of d4de460 | met |
-| acq_bandwidth | at most 10 MHz | 7.06 | 5.38 | 5.60 | model with the DCO's white jitter, fitted loop, run of d4de460 | met |
-| gear_ratio | at most 0.8 | 0.540 | 0.575 | 0.542 | model with the DCO's white jitter, fitted loop, run of d4de460 | met |
-| cold_start (stretch, slowest of five seeds) | | 191.0 us | 189.4 us | 188.7 us | model, run of d4de460 | printed |
+| retarget | at most 2 us | 0.895 | 1.125 | 0.855 | model, run of 37d8379 (extracted core, the sequencer's repaired timing) | met |
+| retarget_drift | at most 2 us | 0.965 | 1.075 | 0.865 | model, run of 37d8379 | met |
+| acq_bandwidth | at most 10 MHz | 7.24 | 3.67 | 5.36 | model with the DCO's white jitter, fitted loop, run of 37d8379 | met |
+| gear_ratio | at most 0.8 | 0.543 | 0.570 | 0.605 | model with the DCO's white jitter, fitted loop, run of 37d8379 | met |
+| cold_start (stretch, slowest of five seeds) | | 191.1 us | 189.4 us | 188.7 us | model, run of 37d8379 | printed |
 | jitter (estimate) | at most 10 ps rms | 9.98 | | | estimate from .noise, the ISF, the bias lines' pushing and the linear loop, bench jitter | met |
 | jitter_stretch (estimate) | at most 7 ps rms | 9.98 | | | the same run | printed |
 | logic_failures, logic_cases | 0, at least 6 | 0, 29 | | | logic bench around the model, Verilator, Icarus and Yosys | met |
