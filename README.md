@@ -226,6 +226,11 @@ error, 1.89 ps of period jitter and 10.81 mW; its judge counts 4 sign errors at 
 
 ## CI time
 
+The clean-clone CI run of commit 37d8379 took 6489 s (SIGNOFF OPEN for both configurations): 5343 s
+for the IP's spec check, whose first 20 minutes shared the machine with a run of the logic's flow,
+555 s for its fault check (bench jitter and the logic bench on their patched copies), and about 17
+minutes for the tda configuration. That is within the 120 minutes that land and far past the 45
+planned (`ci_wall_time` in `signoff/pending`).
 The clean-clone CI run of commit fcd1875, the first with the extracted detector core and the pair's
 configuration, took 8285 s: it shared the machine with four other jobs of about two cores each,
 so benches ran at a third to a half of their usual speed, bench model ran out of its 100 minutes at
