@@ -345,3 +345,9 @@ marked *to come* has no test yet, and its part stands in the pending list.
      - A 40 ps phase step in the reference's source from the third compare, four more cycles to
        settle, and the same step in the model from the same state.
      - row model_agreement, bench ``loop`` at three corners
+   * - D1
+     - The README called retarget, retarget_drift and the jitter estimate met without the restart
+       latency or inside the estimate's spread, and gave first-cut DCO crossings as current.
+     - medium
+     - Each figure names its run and omissions.
+     - README results table, crossings note

@@ -65,7 +65,7 @@ with its reason.
 |---|---|---|---|---|---|---|
 | out_min | at most 0.8 GHz | 0.501 | 0.346 | 0.762 | bench dco | met |
 | out_max | at least 1.6 GHz | 2.247 | 1.647 | 3.160 | bench dco | met |
-| band_overlap (worst pair) | at least 20% | 29.8 | 33.9 | 26.0 | bench dco | met |
+| band_overlap (worst pair, share of the narrower band) | at least 20% | 29.8 | 33.9 | 26.0 | bench dco | met |
 | code_margin | at least 32 | 148.9 | 64.4 | 56.6 | bench dco | met |
 | carry_kick | at most 5 ps | 2.41 | 3.10 | 1.50 | bench dco | met |
 | drift_reserve (project row) | at least 0 codes | -302 | -377 | -328 | bench dco | open |
@@ -79,12 +79,12 @@ with its reason.
 | tda_offset (the drawn pair, 30 samples, keeper code 8) | at most 8 ps | 14.625 worst (4 over) | 21.375 worst (10 over) | 11.375 worst (3 over) | bench tda of `signoff/tda.toml`, extracted pair with its input buffers; slow and fast are the project row tda_offset_extremes | open |
 | period_jitter | at most 15 ps, in lock | 1.84 | 1.73 | 1.38 | transistor run, noiseless | met |
 | model_agreement | at most 20% | 17.9 | 35.0 | 12.4 | model stepped 40 ps from the transistor run's state, extracted core | open |
-| retarget | at most 2 us | 0.895 | 1.125 | 0.855 | model, run of 37d8379 (extracted core, the sequencer's repaired timing) | met |
-| retarget_drift | at most 2 us | 0.965 | 1.075 | 0.865 | model, run of 37d8379 | met |
+| retarget | at most 2 us | 0.895 | 1.125 | 0.855 | model, run of 37d8379 (extracted core, the sequencer's repaired timing), whose divider restarts with no latency; with the first fb edge 2.96 ns late, as on transistors, a hand run of this case gave 1.874 us at typical (commit 39fd8a6, the logic bench's typical parameters), and slow and fast were not run with it (`divider_restart_latency`) | met |
+| retarget_drift | at most 2 us | 0.965 | 1.075 | 0.865 | model, run of 37d8379, with the same restart; with the first fb edge 2.96 ns late the same hand run gave 1.944 us at typical (the worse of +1% and -1%), and slow and fast were not run with it (`divider_restart_latency`) | met |
 | acq_bandwidth | at most 10 MHz | 7.24 | 3.67 | 5.36 | model with the DCO's white jitter, fitted loop, run of 37d8379 | met |
 | gear_ratio | at most 0.8 | 0.543 | 0.570 | 0.605 | model with the DCO's white jitter, fitted loop, run of 37d8379 | met |
 | cold_start (stretch, slowest of five seeds) | | 191.1 us | 189.4 us | 188.7 us | model, run of 37d8379 | printed |
-| jitter (estimate) | at most 10 ps rms | 9.98 | | | estimate from .noise, the ISF, the bias lines' pushing and the linear loop, bench jitter | met |
+| jitter (estimate) | at most 10 ps rms | 9.98 | | | estimate from .noise, the ISF, the bias lines' pushing and the linear loop, bench jitter | not shown met |
 | jitter_stretch (estimate) | at most 7 ps rms | 9.98 | | | the same run | printed |
 | logic_failures, logic_cases | 0, at least 6 | 0, 29 | | | logic bench around the model, Verilator, Icarus and Yosys | met |
 | loop power (half of the 30 mW goal) | | 13.34 mW | 13.48 mW | 23.19 mW | transistor run, every block | goal open |
@@ -95,8 +95,10 @@ In the run of commit b60971e acq_bandwidth read 6.70, 5.38 and 5.44 MHz and gear
 digit (0.772778 against 0.772776 ps at typical, from the kick runs' solver), so the figures move by
 about 5% with the same seeds on a change that small (`bandwidth_estimate` in `signoff/pending`).
 
-The jitter estimate is 9.98 ps at typical, 0.02 ps under the specification's 10 ps: the bias lines
-8.21 ps, DCO white 5.27 ps, sigma-delta 1.60 ps and detector 0.83 ps (`doc/notes/jitter-budget.md`).
+The jitter estimate is 9.98 ps at typical, 0.02 ps under the specification's 10 ps. The same bench
+with its kicks in four runs of 6 reads 10.07 ps, so the estimate's spread is larger than its margin
+and the row is not shown met (`jitter_kick_placement`). Its terms are the bias lines 8.21 ps, DCO
+white 5.27 ps, sigma-delta 1.60 ps and detector 0.83 ps (`doc/notes/jitter-budget.md`).
 The bench reads the bias lines by the ring's own frequency pushing (-7.59 GHz/V of vpl at the
 lock point on the narrow replica) times the lines' noise from `.noise`. It read them before from a
 held stage at its static output, where the replica cancels a bias move that the moving ring

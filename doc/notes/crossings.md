@@ -12,10 +12,11 @@ typical so far, and the model and jitter benches take their blocks from the same
 
 ## DCO
 
-The dco bench was run once at two crossings of the corners, with `signoff sim ... dco --at`:
-slow process at -40 C (vdd 1.14 V, vdd_cml 1.71 V), and fast process at 125 C with both supplies
-low (vdd 1.14 V, vdd_cml 1.71 V). Both are schematic runs with wire loads, of the circuit whose
-corner figures stand in the DCO design note.
+The table and the paragraph under it are of the DCO's first cut, before the second cut (split
+static and code tails, cascodes, longer loads) went into the design. The dco bench was run once at
+two crossings of the corners, with `signoff sim ... dco --at`: slow process at -40 C (vdd 1.14 V,
+vdd_cml 1.71 V), and fast process at 125 C with both supplies low (vdd 1.14 V, vdd_cml 1.71 V).
+Both are schematic runs with wire loads.
 
 | Figure | Slow, -40 C | Fast, 125 C, low supplies | Limit |
 |---|---|---|---|
@@ -36,6 +37,40 @@ carry kick and the DAC step at the 255 to 256 carry. The DAC step is worst at sl
 (2.92 LSB, and 1.41 LSB at the other two carries), where the weak-inversion sources are furthest
 from the diode's conditions. These stand in the pending list, and the DAC row now names the
 crossing.
+
+### Slow process at -40 C on the second cut
+
+The dco bench was run again at slow process and -40 C with both supplies low on the present cells
+(`signoff sim signoff/rufous_tick.toml dco --corner slow --at temp=-40`, tree of commit 39fd8a6,
+schematic). The fast, hot crossing was not run again.
+
+| Figure | Slow, -40 C, second cut | Limit |
+|---|---|---|
+| out_min_ghz | 0.416 | at most 0.8 |
+| out_max_ghz | 1.857 | at least 1.6 |
+| band_overlap_pct, pairs 0-1 to 6-7 | 25.5, 19.8, 19.6, 38.8, 25.2, 19.5, 19.4 | at least 20 |
+| code_margin | 146 (N = 8 in band 3 at code 154.8, N = 16 in band 7 at code 145.9) | at least 32 |
+| dco_dac_carry_step_lsb (127, 255, 383) | 1.04, 1.09, 1.04 | |
+| drift_reserve_codes, carry_kick_ps | none | |
+
+The range is covered with lock codes well inside their bands, but four band pairs overlap by less
+than the 20% of band_overlap, the worst by 19.4% (bands 6 and 7). The bench then stopped in its
+drift runs: the N = 8 point (band 3, code 155) at 125 C and vdd_cml 1.71 V found no transient
+operating point ("timestep too small" at the replica's npn), so drift_reserve and carry_kick have no
+figure here. Neither was traced, and both stand in the pending list as `dco_crossing_slow_cold`.
+
+Band 7 was also run by hand at this crossing with the output path loaded as in the analog top: the
+/2 drives the divider's first cell and cml_to_cmos, which drives the output buffer into the tile
+load (0.25 pF, 50 Ohm, 0.25 pF) and the count_clk buffer (a copy of `benches/dco_point.sp` with the
+corner header of the run above, trap with KLU at 4 ps steps). clk_out and count_clk swing from rail
+to rail at codes 256, 384 and 511 (1.677, 1.764 and 1.853 GHz). At code 511 they also do with
+0.5 pF lumped on clk_out, and at 2 ps steps without KLU and with Gear. A failure of band 7 code 511
+at this crossing has also been seen, in which the /2 runs but the output of cml_to_cmos does not
+swing past about 0.75 V, so clk_out and count_clk stop. The conditions of that run are not
+recorded, and these runs did not reproduce it. The converter does stop (0.09 to 0.26 V at its
+output) when 0.5 pF hangs on its own output instead of on the output buffer. The output range is
+covered here below code 256 of band 7, and the logic counts band 7 no higher than code 256, because
+N = 16 locks near code 146. The case stays listed as `dco_crossing_code511`.
 
 ## Divider
 

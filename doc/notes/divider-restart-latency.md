@@ -48,15 +48,21 @@ term for the first two parts or for the hold.
 
 ## Effect
 
-The logic bench's retarget_slow case with its first edge placed 2.96 ns late instead of 833 ps
-(model, typical parameters, run by hand) settles at 2.00 us and locks at 2.37 us; with an exact entry
-it settles at 2.07 us and locks at 2.86 us. So a retarget on transistors would miss the 2 us of the
-retarget row, although the model's rows, whose restart carries no such latency, meet it.
+The model's divider has no term for this latency, so the model's retarget rows are read with a
+restart that carries none. Hand runs of the model built from the logic of commit 39fd8a6, with the
+logic bench's typical parameters and a `first_edge` line at the TARGET write, give these times
+from the write (within 20 ps of final, then locked, as the harness prints them):
 
-With the lock criterion of the lock note and the retarget that carries the drift to the nearest
-table entry (two divisions, 0.2 us more from the write to the load), the same hand run of the logic
-bench's model settles at 2.04 us and locks at 2.31 us (typical parameters, first edge 2.96 ns late).
-On the logic of commit 31c4555 it gave 1.88 and 2.19 us.
+| Case | Model's divider | First edge 833 ps late | First edge 2.96 ns late |
+|---|---|---|---|
+| retarget (1.0 to 1.2 GHz, `model/cases/retarget.case`) | 0.604, 0.824 us | 1.134, 1.094 us | 1.874, 1.954 us |
+| retarget_drift, +1% and -1% | 0.604 and 0.564 us within 20 ps | | 1.944 and 1.914 us within 20 ps |
+| retarget_slow (logic bench, 1.6 to 1.2 GHz, entry 0.22% slow) | | 1.144, 1.414 us | 2.144, 2.404 us |
+
+With the edge that the transistors give, the two rows' own cases settle within 2 us at typical
+with 3% to 6% to spare, and the logic bench's retarget_slow misses it. The same retarget_slow run
+read 2.04 us on the logic of commit bcabf9b and 1.88 us on that of commit 31c4555. Slow and fast
+have not been run with the late edge.
 
 ## Fix
 
