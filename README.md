@@ -228,6 +228,10 @@ error, 1.89 ps of period jitter and 10.81 mW; its judge counts 4 sign errors at 
 
 ## CI time
 
+The clean-clone CI run of commit d1a3cf1, which changed only documents after 39fd8a6 and so runs
+the cells and logic of commit 37d8379, took 4071 s (SIGNOFF OPEN for both configurations, with the
+same open rows): 3302 s for the IP's spec check, 408 s for its fault check and about 5 minutes for
+the tda configuration, with nothing else on the machine. That is still past the 45 minutes planned.
 The clean-clone CI run of commit 37d8379 took 6489 s (SIGNOFF OPEN for both configurations): 5343 s
 for the IP's spec check, whose first 20 minutes shared the machine with a run of the logic's flow,
 555 s for its fault check (bench jitter and the logic bench on their patched copies), and about 17
