@@ -69,8 +69,10 @@ at this crossing has also been seen, in which the /2 runs but the output of cml_
 swing past about 0.75 V, so clk_out and count_clk stop. The conditions of that run are not
 recorded, and these runs did not reproduce it. The converter does stop (0.09 to 0.26 V at its
 output) when 0.5 pF hangs on its own output instead of on the output buffer. The output range is
-covered here below code 256 of band 7, and the logic counts band 7 no higher than code 256, because
-N = 16 locks near code 146. The case stays listed as `dco_crossing_code511`.
+covered here below code 256 of band 7. With the lock points measured here, the logic's counts in
+band 7 (band search, a move up into it, and a retarget's count at a table entry) stay at or below
+code 256, because N = 16 locks near code 146. A lock code that rises as the tile warms is not
+covered by this. The case stays listed as `dco_crossing_code511`.
 
 ## Divider
 
