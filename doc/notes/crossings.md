@@ -63,16 +63,16 @@ Band 7 was also run by hand at this crossing with the output path loaded as in t
 /2 drives the divider's first cell and cml_to_cmos, which drives the output buffer into the tile
 load (0.25 pF, 50 Ohm, 0.25 pF) and the count_clk buffer (a copy of `benches/dco_point.sp` with the
 corner header of the run above, trap with KLU at 4 ps steps). clk_out and count_clk swing from rail
-to rail at codes 256, 384 and 511 (1.677, 1.764 and 1.853 GHz). At code 511 they also do with
-0.5 pF lumped on clk_out, and at 2 ps steps without KLU and with Gear. A failure of band 7 code 511
-at this crossing has also been seen, in which the /2 runs but the output of cml_to_cmos does not
-swing past about 0.75 V, so clk_out and count_clk stop. The conditions of that run are not
-recorded, and these runs did not reproduce it. The converter does stop (0.09 to 0.26 V at its
-output) when 0.5 pF hangs on its own output instead of on the output buffer. The output range is
-covered here below code 256 of band 7. With the lock points measured here, the logic's counts in
-band 7 (band search, a move up into it, and a retarget's count at a table entry) stay at or below
-code 256, because N = 16 locks near code 146. A lock code that rises as the tile warms is not
-covered by this. The case stays listed as `dco_crossing_code511`.
+to rail at codes 256 and 384 (1.677 and 1.764 GHz). Code 511 fails: clk_out swings from rail to rail
+only early in a run, and once the circuit has settled its high level sinks well below vdd when the
+code is held from the operating point, and clk_out stops when the code is loaded through the top's
+registers at a reference edge. count_clk keeps counting, and clk_out runs again once the code is
+lowered. The converter also stops (0.09 to 0.26 V at its output) when 0.5 pF hangs on its own output
+instead of on the output buffer. The output range is covered here below code 256 of band 7. With the
+lock points measured here, the logic's counts in band 7 (band search, a move up into it, and a
+retarget's count at a table entry) stay at or below code 256, because N = 16 locks near code 146. A
+lock code that rises as the tile warms is not covered by this. The case stays listed as
+`dco_crossing_code511`.
 
 ## Divider
 
